@@ -1,0 +1,48 @@
+# Damtap build: leaf netlists, logic for co-simulation, Python package
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists venv test signoff check settle clean
+
+all: netlists rtl venv
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is searched for it
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@
+	@! grep -n 'IS MISSING' $@
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e .
+	touch $@
+
+test: all
+	$(PYTHON) -m pytest -q
+
+# Every configuration in signoff/, whole, with the virtual environment on PATH
+signoff: all
+	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/dev_'); do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run -j $$(nproc) $$config; \
+	done
+
+check: test signoff
+
+# Settling run at tt, leaving the lock transient in build/settle/
+settle: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/damtap.toml loop --corner tt
+
+clean:
+	rm -rf build
+
+include rtl/rtl.mk

@@ -1,0 +1,52 @@
+"""Line bench: band coverage of the reference range at the corner that signoff sets."""
+
+import sys
+import time
+
+import numpy as np
+
+from damtap import line, spice
+
+
+def main():
+    started = time.time()
+    folder = spice.work_folder("line")
+    table = line.measure_table(folder)
+    line.save_table(table, folder / "line_table.json")
+
+    bands = sorted(table["bands"])
+    vtune = np.asarray(table["vtune_v"])
+    ranges = [line.band_range_ghz(table["bands"][band]["d16_ps"]) for band in bands]
+    low, high = line.covered_interval(ranges, 2.0)
+    overlap = line.least_overlap_pct(ranges)
+
+    middle = len(vtune) // 2
+    band_3 = table["bands"][3]
+    d16_all = np.array([table["bands"][band]["d16_ps"] for band in bands])
+    tuning = [100 * (max(figures["tau_ps"]) - min(figures["tau_ps"])) / figures["tau_ps"][middle]
+              for figures in (table["bands"][band] for band in bands)]
+
+    print(f"usable vtune window {table['window'][0]:g} to {table['window'][1]:g} of vdd "
+          f"({vtune[0]:.3f} to {vtune[-1]:.3f} V)", file=sys.stderr)
+    for band, (band_low, band_high) in zip(bands, ranges):
+        figures = table["bands"][band]
+        print(f"band {band}: {band_low:.3f} to {band_high:.3f} GHz, tau "
+              + " ".join(f"{value:.2f}" for value in figures["tau_ps"]) + " ps", file=sys.stderr)
+    figures = {
+        "fref_low_ghz": low,
+        "fref_high_ghz": high,
+        "band_overlap_pct": overlap,
+        "tau_band3_mid_ps": band_3["tau_ps"][middle],
+        "tau_gain_band3_mid_ps_per_v": band_3["tau_gain_ps_per_v"][middle],
+        "d16_gain_band3_mid_ps_per_v": 16 * band_3["tau_gain_ps_per_v"][middle],
+        "band_spread_ratio": float(d16_all.max() / d16_all.min()),
+        "tuning_least_pct": float(min(tuning)),
+        "control_buffer_band3_mid_ps": band_3["control_buffer_ps"][middle],
+        "bench_seconds": time.time() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

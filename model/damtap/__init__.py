@@ -1,0 +1,1 @@
+"""Damtap: benches, measurements and the loop model of the 32-phase DLL."""

@@ -1,0 +1,227 @@
+"""Phase error, lock and correction figures of the closed loop."""
+
+import numpy as np
+
+from damtap.measure import MeasureError, crossings
+
+
+def phase_errors(t, ref, n16, vdd):
+    """Error of each n16 rising edge against the nearest rising ref edge.
+
+    Returns the ref edge times and e = t(n16) - t(ref) in seconds. A positive
+    error means the line is slow.
+    """
+    ref_edges = crossings(t, ref, vdd / 2, "rise")
+    tap_edges = crossings(t, n16, vdd / 2, "rise")
+    if ref_edges.size < 2 or tap_edges.size < 1:
+        raise MeasureError("too few ref or n16 edges for a phase error")
+    period = np.median(np.diff(ref_edges))
+    times, errors = [], []
+    for edge in tap_edges:
+        nearest = ref_edges[np.argmin(np.abs(ref_edges - edge))]
+        error = edge - nearest
+        if abs(error) < period / 2:
+            times.append(nearest)
+            errors.append(error)
+    if not errors:
+        raise MeasureError("no n16 edge lies within half a period of a ref edge")
+    return np.array(times), np.array(errors)
+
+
+def ripple_pp(times, errors, start):
+    """Peak-to-peak of the error from start on."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1:
+        raise MeasureError("times and errors differ in shape")
+    window = errors[times >= start]
+    if window.size < 2:
+        raise MeasureError(f"fewer than two errors after {start:g} s")
+    return float(window.max() - window.min())
+
+
+def settling_time(times, errors, start, band, group=1, hold=3):
+    """Time from start until the error, averaged over groups of edges, stays within band of its final value.
+
+    At least hold groups must lie inside the band at the end of the record.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1:
+        raise MeasureError("times and errors differ in shape")
+    if group < 1 or band <= 0:
+        raise MeasureError("group and band must be positive")
+    keep = times >= start
+    times, errors = times[keep], errors[keep]
+    count = errors.size // group
+    if count < 2:
+        raise MeasureError("too few edges after the start to judge settling")
+    averages = errors[: count * group].reshape(count, group).mean(axis=1)
+    group_times = times[: count * group].reshape(count, group)[:, 0]
+    final = averages[-1]
+    outside = np.nonzero(np.abs(averages - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] > count - 1 - hold:
+        raise MeasureError("the error has not settled by the end of the run")
+    return float(group_times[outside[-1] + 1] - start)
+
+
+def first_high(t, v, level, start=0.0):
+    """First time at or after start that v is above level, or None."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasureError("time and value arrays differ in shape")
+    index = np.nonzero((v > level) & (t >= start))[0]
+    return None if index.size == 0 else float(t[index[0]])
+
+
+def held_high(t, v, level, start):
+    """True when v stays above level from start to the end of the record."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasureError("time and value arrays differ in shape")
+    window = v[t >= start]
+    if window.size == 0:
+        raise MeasureError(f"no samples after {start:g} s")
+    return bool(np.all(window > level))
+
+
+def static_error(errors, decisions):
+    """Mean error across observed decision flips, which must occur in both directions.
+
+    errors[i] is the phase error at cycle i and decisions[i] the detector's
+    output sampled in that cycle (1 = line fast). The loop's lock point lies
+    between the errors of two cycles whose decisions differ.
+    """
+    errors = np.asarray(errors, dtype=float)
+    decisions = np.asarray(decisions)
+    if errors.shape != decisions.shape or errors.ndim != 1:
+        raise MeasureError("errors and decisions differ in shape")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("decisions must be 0 or 1")
+    change = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    rising = change[decisions[change + 1] == 1]
+    falling = change[decisions[change + 1] == 0]
+    if rising.size == 0 or falling.size == 0:
+        raise MeasureError(
+            f"decisions flipped {rising.size} times to fast and {falling.size} times to slow; "
+            "both directions are needed"
+        )
+    points = (errors[change] + errors[change + 1]) / 2
+    return float(points.mean())
+
+
+def correction_check(decisions, up_events, down_events, vtune_steps):
+    """Each decision gives one pump event of its own sign.
+
+    decisions: per half period, 1 = line fast (vtune must fall).
+    up_events, down_events: count of share pulses seen in each half period.
+    vtune_steps: vtune change over each half period.
+    Returns (ok, text).
+    """
+    decisions = np.asarray(decisions)
+    up_events = np.asarray(up_events)
+    down_events = np.asarray(down_events)
+    vtune_steps = np.asarray(vtune_steps, dtype=float)
+    shapes = {decisions.shape, up_events.shape, down_events.shape, vtune_steps.shape}
+    if len(shapes) != 1 or decisions.ndim != 1 or decisions.size == 0:
+        raise MeasureError("decision, event and step arrays differ in shape or are empty")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("decisions must be 0 or 1")
+    expected_up = (decisions == 0).astype(int)
+    expected_down = (decisions == 1).astype(int)
+    bad_count = np.nonzero((up_events != expected_up) | (down_events != expected_down))[0]
+    sign = np.where(decisions == 1, -1.0, 1.0)
+    bad_sign = np.nonzero(np.sign(vtune_steps) != sign)[0]
+    if bad_count.size:
+        return False, f"event count differs from the decision in half periods {bad_count.tolist()}"
+    if bad_sign.size:
+        return False, f"vtune moved against the decision in half periods {bad_sign.tolist()}"
+    return True, "every half period has one event of the decided sign"
+
+
+def sample(t, v, times):
+    """Values of v at the given times, by linear interpolation inside the record."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasureError("time and value arrays differ in shape")
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError("sample time outside the record")
+    return np.interp(times, t, v)
+
+
+def half_periods(t, ref, refx, vdd):
+    """Start times of every half period: rising ref and rising refx edges, in order, with their kind."""
+    starts_p = crossings(t, ref, vdd / 2, "rise")
+    starts_n = crossings(t, refx, vdd / 2, "rise")
+    if starts_p.size < 2 or starts_n.size < 1:
+        raise MeasureError("too few ref or refx edges")
+    starts = np.concatenate([starts_p, starts_n])
+    kinds = np.concatenate([np.zeros(starts_p.size, int), np.ones(starts_n.size, int)])
+    order = np.argsort(starts)
+    return starts[order], kinds[order]
+
+
+def pump_activity(t, waves, vdd, period, first=0.0):
+    """Decision, share events and vtune step for every whole half period after first.
+
+    waves holds ref, refx, early_a, early_b, upx, dn and vtune sampled at t.
+    The p half follows a rising ref and uses early_a; the n half follows a
+    rising refx and uses early_b.
+    """
+    for key in ("ref", "refx", "early_a", "early_b", "upx", "dn", "vtune"):
+        if key not in waves:
+            raise MeasureError(f"missing waveform {key}")
+    starts, kinds = half_periods(t, waves["ref"], waves["refx"], vdd)
+    keep = starts >= first
+    starts, kinds = starts[keep], kinds[keep]
+    ends = starts + period / 2
+    whole = ends <= t[-1]
+    starts, kinds, ends = starts[whole], kinds[whole], ends[whole]
+    if starts.size == 0:
+        raise MeasureError("no whole half period after the start")
+    middle = starts + period / 4
+    decision_a = sample(t, waves["early_a"], middle) > vdd / 2
+    decision_b = sample(t, waves["early_b"], middle) > vdd / 2
+    decisions = np.where(kinds == 0, decision_a, decision_b).astype(int)
+    up_edges = crossings(t, waves["upx"], vdd / 2, "rise")
+    down_edges = crossings(t, waves["dn"], vdd / 2, "rise")
+    up = np.array([np.count_nonzero((up_edges >= s) & (up_edges < e)) for s, e in zip(starts, ends)])
+    down = np.array([np.count_nonzero((down_edges >= s) & (down_edges < e)) for s, e in zip(starts, ends)])
+    steps = sample(t, waves["vtune"], ends) - sample(t, waves["vtune"], starts)
+    return {"start": starts, "kind": kinds, "decision": decisions, "up": up, "down": down, "step": steps}
+
+
+def spacings(t, phases, vdd, cycle_start, period):
+    """The 32 adjacent-phase spacings of one cycle, wrap included.
+
+    phases is the list of the 32 phase waveforms in order. The cycle starts at
+    the first rising edge of phase 0 after cycle_start, and every other phase
+    must rise once within the period that follows (less a sixty-fourth, so
+    that phase 31 is not taken for the next phase 0). Spacing j is the time from
+    phase j to phase j + 1; the last one wraps to phase 0's next edge.
+    """
+    if len(phases) != 32:
+        raise MeasureError(f"expected 32 phases, got {len(phases)}")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    guard = period / 64
+    phase0 = crossings(t, phases[0], vdd / 2, "rise")
+    later = phase0[phase0 >= cycle_start]
+    if later.size < 2:
+        raise MeasureError(f"phase 0 has fewer than two edges after {cycle_start:g} s")
+    start = later[0]
+    times = [start]
+    for index, wave in enumerate(phases[1:], start=1):
+        edges = crossings(t, wave, vdd / 2, "rise")
+        inside = edges[(edges > start - guard) & (edges < start + period - guard)]
+        if inside.size != 1:
+            raise MeasureError(f"phase {index} rises {inside.size} times in the cycle from {start:g} s")
+        times.append(inside[0])
+    times.append(later[1])
+    return np.diff(np.array(times))

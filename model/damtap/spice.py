@@ -1,0 +1,134 @@
+"""ngspice runs for the Damtap benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w]*)\s*=\s*({NUMBER})")
+FATAL = re.compile(
+    r"(^\s*error\s*(?::|on\b|in\b)|simulation\(s\) aborted|timestep too small|singular matrix"
+    r"|no such (?:vector|function)|could not find|unknown subckt|unable to find definition"
+    r"|measure .* failed|fatal)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+def osdi_path():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SpiceError("PDK_ROOT is not set")
+    path = pathlib.Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
+    if not path.is_file():
+        raise SpiceError(f"missing device model library {path}")
+    return path
+
+
+def signoff_files():
+    """Header and cell netlist that signoff hands a command bench."""
+    files = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise SpiceError(f"{name} is not set; run the bench through signoff")
+        if not pathlib.Path(value).is_file():
+            raise SpiceError(f"{name} names a missing file {value}")
+        files.append(pathlib.Path(value))
+    return files
+
+
+def corner_params():
+    """Corner figures from the environment that signoff sets."""
+    try:
+        return {
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "cap_scale": float(os.environ.get("SIGNOFF_CAP_SCALE", "1")),
+            "res_scale": float(os.environ.get("SIGNOFF_RES_SCALE", "1")),
+        }
+    except KeyError as missing:
+        raise SpiceError(f"{missing.args[0]} is not set; run the bench through signoff") from None
+    except ValueError as bad:
+        raise SpiceError(f"garbled corner setting: {bad}") from None
+
+
+def work_folder(name):
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs"))
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def includes(extra=()):
+    """.include lines for the signoff header, the leaf cells and hand blocks."""
+    lines = [f'.include "{path}"' for path in signoff_files()]
+    wire = os.environ.get("DAMTAP_WIRE_CAP", "0.15f")
+    lines.append(f".param wire_cap={wire}")
+    for block in extra:
+        path = ROOT / "spice" / f"{block}.sp"
+        if not path.is_file():
+            raise SpiceError(f"missing block {path}")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines)
+
+
+def parse_measures(text):
+    values = {}
+    for line in text.splitlines():
+        match = MEASURE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def run(deck, folder, name="bench", measures=(), extra_init=()):
+    """Run one deck in batch mode; fail on any ngspice error or missing measure."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = ["set num_threads=1", f"osdi {osdi_path()}", *extra_init]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    circuit = folder / f"{name}.cir"
+    circuit.write_text(deck if deck.endswith("\n") else deck + "\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(
+            ["ngspice", "-b", circuit.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT
+        )
+    text = log.read_text(errors="replace")
+    fatal = FATAL.search(text)
+    if result.returncode != 0 or fatal:
+        reason = fatal.group(0) if fatal else f"exit code {result.returncode}"
+        raise SpiceError(f"ngspice failed in {log}: {reason}")
+    values = parse_measures(text)
+    missing = [m for m in measures if m.lower() not in values]
+    if missing:
+        raise SpiceError(f"missing measures {missing} in {log}")
+    return values
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing waveform file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as bad:
+            raise SpiceError(f"garbled waveform file {path}: {bad}") from None
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise SpiceError(f"garbled waveform file {path}")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"non-finite samples in {path}")
+    return {name: data[:, index] for index, name in enumerate(names)}

@@ -1,0 +1,42 @@
+# dll_ctrl: Icarus builds for ngspice co-simulation and for the testbench
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+YOSYS ?= yosys
+IVERILOG_FLAGS := -g2012 -Wall
+
+RTL_DESIGN := rtl/dll_ctrl.sv
+RTL_COSIM := $(RTL_DESIGN) rtl/dll_ctrl_cosim.sv
+RTL_BENCH := $(RTL_DESIGN) tb/dll_ctrl_tb.sv
+
+.PHONY: rtl rtl-bench rtl-synth
+
+rtl: build/rtl/dll_ctrl_cosim.vvp build/rtl/dll_ctrl_cosim.param
+
+build/rtl/dll_ctrl_cosim.vvp: $(RTL_COSIM)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s dll_ctrl_cosim -o $@ $(RTL_COSIM)
+
+# d_cosim hands this path to vvp, which opens it from the run folder, so it must be absolute
+build/rtl/dll_ctrl_cosim.param: build/rtl/dll_ctrl_cosim.vvp
+	@mkdir -p $(@D)
+	printf '%s\n' '* compiled dll_ctrl for spice/dll_ctrl_cosim.sp' \
+	  '.param dll_ctrl_vvp="$(abspath build/rtl/dll_ctrl_cosim.vvp)"' > $@
+
+build/rtl/dll_ctrl_tb.vvp: $(RTL_BENCH)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s dll_ctrl_tb -o $@ $(RTL_BENCH)
+
+# vvp exits 0 whatever the checks found, so the tally on the last line decides
+rtl-bench: build/rtl/dll_ctrl_tb.vvp
+	$(VVP) -n $< > build/rtl/dll_ctrl_tb.log; status=$$?; cat build/rtl/dll_ctrl_tb.log; \
+	  test $$status -eq 0 && tail -n 1 build/rtl/dll_ctrl_tb.log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$'
+
+# Generic synthesis as a check. Every flop must have an asynchronous active-low reset, and
+# no latch may appear.
+rtl-synth: $(RTL_DESIGN)
+	@mkdir -p build/rtl
+	$(YOSYS) -q -l build/rtl/dll_ctrl_synth.log \
+	  -p 'read_slang $(RTL_DESIGN); synth -top dll_ctrl; check -assert; stat' \
+	  -p 'select -assert-min 1 t:$$_DFF_PN0_' \
+	  -p 'select -assert-none t:$$_*FF* t:$$_*LATCH* t:$$_SR_* %u %u t:$$_DFF_PN?_ t:$$_DFFE_PN?P_ %u %d'

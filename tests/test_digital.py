@@ -1,0 +1,281 @@
+import numpy as np
+import pytest
+
+from damtap import digital
+from damtap.measure import MeasureError
+
+VDD = 0.7
+STEP = 0.1e-12
+
+
+def wave(edges, stop, start_high=False, rise=10e-12, fall=10e-12, step=STEP):
+    """Piecewise-linear logic wave: edges alternate from the starting level, times at vdd/2."""
+    t = np.arange(0, stop, step)
+    level = float(start_high)
+    v = np.full_like(t, level)
+    for edge in edges:
+        target = 1.0 - level
+        ramp = rise if target else fall
+        share = np.clip((t - (edge - ramp / 2)) / ramp, 0, 1)
+        v = np.where(t >= edge - ramp / 2, level + (target - level) * share, v)
+        level = target
+    return t, VDD * v
+
+
+def clock(period, count, delay, stop):
+    edges = []
+    for k in range(count):
+        edges += [delay + k * period, delay + k * period + period / 2]
+    return wave(edges, stop)
+
+
+# logic_levels
+
+def test_logic_levels_read_both_values():
+    t, v = wave([100e-12, 300e-12], 500e-12)
+    assert list(digital.logic_levels(t, v, VDD, [50e-12, 200e-12, 400e-12])) == [0, 1, 0]
+
+
+def test_logic_levels_refuse_a_mid_level():
+    t, v = wave([100e-12], 500e-12, rise=40e-12)
+    with pytest.raises(MeasureError, match="undecided"):
+        digital.logic_levels(t, v, VDD, [100e-12])
+
+
+def test_logic_levels_refuse_a_time_outside_the_wave():
+    t, v = wave([100e-12], 500e-12)
+    with pytest.raises(MeasureError, match="outside"):
+        digital.logic_levels(t, v, VDD, [600e-12])
+
+
+# clock_to_output
+
+def test_clock_to_output_known_delay():
+    t, clk = clock(500e-12, 4, 100e-12, 2100e-12)
+    _, out = clock(500e-12, 4, 123e-12, 2100e-12)
+    rise = digital.clock_to_output(t, clk, out, VDD, "rise")
+    fall = digital.clock_to_output(t, clk, out, VDD, "fall")
+    assert np.allclose(rise, 23e-12, atol=0.05e-12)
+    # a falling output is timed from the latest rising clock edge
+    assert np.allclose(fall, 273e-12, atol=0.05e-12)
+
+
+def test_clock_to_output_on_falling_clock():
+    t, clk = clock(500e-12, 4, 100e-12, 2100e-12)
+    _, out = wave([380e-12], 2100e-12)
+    delays = digital.clock_to_output(t, clk, out, VDD, "rise", clock_edge="fall")
+    assert np.allclose(delays, 30e-12, atol=0.05e-12)
+
+
+def test_clock_to_output_refuses_a_flat_output():
+    t, clk = clock(500e-12, 2, 100e-12, 1100e-12)
+    with pytest.raises(MeasureError):
+        digital.clock_to_output(t, clk, np.zeros_like(t), VDD)
+
+
+def test_clock_to_output_refuses_mismatched_arrays():
+    t, clk = clock(500e-12, 2, 100e-12, 1100e-12)
+    with pytest.raises(MeasureError):
+        digital.clock_to_output(t, clk, clk[:-3], VDD)
+
+
+# transition_times
+
+def test_transition_times_keep_rise_and_fall_apart():
+    t, v = wave([100e-12, 300e-12, 500e-12, 700e-12], 900e-12, rise=10e-12, fall=20e-12)
+    rise, fall = digital.transition_times(t, v, VDD)
+    assert rise == pytest.approx(6e-12, abs=0.1e-12)
+    assert fall == pytest.approx(12e-12, abs=0.1e-12)
+
+
+def test_transition_times_pool_several_waves():
+    t, first = wave([100e-12], 500e-12, rise=10e-12, fall=10e-12)
+    _, second = wave([200e-12, 300e-12], 500e-12, rise=20e-12, fall=10e-12)
+    rise, fall = digital.transition_times(t, [first, second], VDD)
+    assert rise == pytest.approx(9e-12, abs=0.1e-12)
+    assert fall == pytest.approx(6e-12, abs=0.1e-12)
+
+
+def test_transition_times_need_both_edges():
+    t, v = wave([100e-12], 500e-12)
+    with pytest.raises(MeasureError, match="fall"):
+        digital.transition_times(t, v, VDD)
+
+
+# division and slot
+
+def test_division_ratio_of_four_and_of_two():
+    t, clk = clock(500e-12, 12, 100e-12, 6100e-12)
+    _, by4 = clock(2000e-12, 3, 130e-12, 6100e-12)
+    _, by2 = clock(1000e-12, 6, 130e-12, 6100e-12)
+    assert list(digital.division_ratios(t, clk, by4, VDD)) == [4, 4]
+    assert set(digital.division_ratios(t, clk, by2, VDD)) == {2}
+
+
+def test_division_ratio_needs_two_output_edges():
+    t, clk = clock(500e-12, 4, 100e-12, 2100e-12)
+    _, out = wave([130e-12], 2100e-12)
+    with pytest.raises(MeasureError):
+        digital.division_ratios(t, clk, out, VDD)
+
+
+def test_high_widths_known():
+    t, v = wave([100e-12, 350e-12, 600e-12, 1100e-12], 1500e-12)
+    assert np.allclose(digital.high_widths(t, v, VDD), [250e-12, 500e-12], atol=0.05e-12)
+
+
+@pytest.mark.parametrize("widths, worst", [((500e-12, 550e-12), 0.1), ((550e-12, 500e-12), 0.1),
+                                           ((400e-12, 550e-12), -0.2), ((550e-12, 400e-12), -0.2)])
+def test_worst_slot_error_in_both_orders(widths, worst):
+    t, clk = clock(500e-12, 9, 100e-12, 4600e-12)
+    starts = (600e-12, 2600e-12)
+    edges = [edge for start, width in zip(starts, widths) for edge in (start, start + width)]
+    _, slot = wave(edges, 4600e-12)
+    assert digital.worst_slot_error(t, clk, slot, VDD) == pytest.approx(worst, abs=0.002)
+
+
+# deserializer words
+
+def test_expected_words_oldest_first():
+    bits = [1, 0, 0, 1, 1, 0]
+    shifts = np.arange(6) * 500e-12
+    words = digital.expected_words(bits, shifts, [1600e-12, 2600e-12])
+    assert words == [(1, 0, 0, 1), (0, 1, 1, 0)]
+
+
+def test_expected_words_count_a_shift_just_before_the_load():
+    shifts = np.arange(5) * 500e-12
+    assert digital.expected_words([0, 0, 0, 0, 1], shifts, [2000.5e-12]) == [(0, 0, 0, 1)]
+    assert digital.expected_words([0, 0, 0, 0, 1], shifts, [1999.5e-12]) == [(0, 0, 0, 0)]
+
+
+@pytest.mark.parametrize("bits, shifts, loads", [
+    ([1, 0, 1], [0.0, 1e-9, 2e-9], [3e-9]),
+    ([1, 0, 2, 1], [0.0, 1e-9, 2e-9, 3e-9], [4e-9]),
+    ([1, 0, 1, 1], [0.0, 2e-9, 1e-9, 3e-9], [4e-9]),
+    ([1, 0, 1], [0.0, 1e-9, 2e-9, 3e-9], [4e-9]),
+])
+def test_expected_words_refuse_garbled_input(bits, shifts, loads):
+    with pytest.raises(MeasureError):
+        digital.expected_words(bits, shifts, loads)
+
+
+def test_load_margin_is_the_closest_change():
+    t, s0 = wave([130e-12], 1000e-12)
+    _, s1 = wave([125e-12], 1000e-12)
+    _, load = wave([150e-12, 400e-12], 1000e-12)
+    assert digital.load_margin(t, [s0, s1], load, VDD, 500e-12) == pytest.approx(20e-12, abs=0.05e-12)
+
+
+# bisection and errors
+
+@pytest.mark.parametrize("threshold", [-3.21e-12, 1.234e-12])
+def test_flip_point_finds_the_threshold(threshold):
+    point, first = digital.flip_point(lambda x: int(x < threshold), -8e-12, 8e-12, 0.01e-12)
+    assert point == pytest.approx(threshold, abs=0.01e-12)
+    assert first == 1
+
+
+def test_flip_point_with_the_opposite_sense():
+    point, first = digital.flip_point(lambda x: int(x > 2e-12), -8e-12, 8e-12, 0.01e-12)
+    assert point == pytest.approx(2e-12, abs=0.01e-12)
+    assert first == 0
+
+
+def test_flip_point_refuses_no_flip_and_bad_answers():
+    with pytest.raises(MeasureError, match="no flip"):
+        digital.flip_point(lambda x: 1, -1.0, 1.0, 0.1)
+    with pytest.raises(MeasureError, match="0 or 1"):
+        digital.flip_point(lambda x: 0.5, -1.0, 1.0, 0.1)
+    with pytest.raises(MeasureError):
+        digital.flip_point(lambda x: int(x > 0), 1.0, -1.0, 0.1)
+
+
+@pytest.mark.parametrize("model, worst", [((1.0, 2.3, 3.0), 0.3), ((1.4, 2.0, 3.0), 0.4),
+                                          ((1.0, 2.0, 2.5), -0.5), ((0.8, 2.1, 3.0), -0.2)])
+def test_worst_edge_error_keeps_sign_in_any_order(model, worst):
+    assert digital.worst_edge_error((1.0, 2.0, 3.0), model) == pytest.approx(worst)
+
+
+def test_worst_edge_error_refuses_unequal_counts():
+    with pytest.raises(MeasureError, match="counts"):
+        digital.worst_edge_error((1.0, 2.0), (1.0,))
+    with pytest.raises(MeasureError):
+        digital.worst_edge_error((), ())
+
+
+def test_input_capacitance_from_charge():
+    t = np.arange(0, 200e-12, STEP)
+    ramp = np.clip((t - 50e-12) / 20e-12, 0, 1)
+    current = 2e-15 * VDD / 20e-12 * ((t >= 50e-12) & (t < 70e-12))
+    assert digital.input_capacitance(t, current, VDD, 20e-12, 120e-12) == pytest.approx(2e-15, rel=0.01)
+    assert ramp[-1] == 1
+    with pytest.raises(MeasureError):
+        digital.input_capacitance(t, current, VDD, 100e-12, 300e-12)
+
+
+# stimulus and stand-in values
+
+def test_pwl_alternates_and_refuses_overlap():
+    text = digital.pwl([100e-12], [300e-12], False)
+    assert text.split()[:2] == ["0.0000e+00", "0"]
+    assert "{vdd}" in text
+    with pytest.raises(MeasureError, match="alternate"):
+        digital.pwl([100e-12, 200e-12], [], False)
+    with pytest.raises(MeasureError, match="overlap"):
+        digital.pwl([100e-12], [105e-12], False)
+
+
+def test_data_edges_hold_each_bit_around_its_shift():
+    shifts = 100e-12 + 500e-12 * np.arange(5)
+    rises, falls, start_high = digital.data_edges((1, 0, 0, 1, 1), shifts, 500e-12)
+    assert start_high
+    assert np.allclose(falls, [350e-12])
+    assert np.allclose(rises, [1350e-12])
+
+
+def test_standin_params_spice_lines_and_refusals():
+    text = digital.standin_params_spice({"b_delay": 2e-12, "a_cin": 0.5e-15})
+    assert text.splitlines() == [".param a_cin=5.00000e-16", ".param b_delay=2.00000e-12"]
+    with pytest.raises(MeasureError):
+        digital.standin_params_spice({"a": -1e-12})
+    with pytest.raises(MeasureError):
+        digital.standin_params_spice({"a": float("nan")})
+    with pytest.raises(MeasureError):
+        digital.standin_params_spice({})
+
+
+# detector and monitor readout
+
+def test_bbpd_decisions_read_half_a_period_later():
+    period = 500e-12
+    t, ref = clock(period, 3, 100e-12, 1600e-12)
+    _, refx = clock(period, 3, 350e-12, 1600e-12)
+    _, early_a = wave([130e-12, 630e-12], 1600e-12)
+    _, early_b = wave([380e-12], 1600e-12)
+    data = {"time": t, "v(ref_ra)": ref, "v(refx_rb)": refx, "v(early_a)": early_a, "v(early_b)": early_b}
+    decisions = digital.bbpd_decisions(data, VDD, period)
+    assert list(decisions["early_a"]) == [1, 0, 0]
+    assert list(decisions["early_b"]) == [1, 1]
+
+
+def test_pin_skew_sign():
+    t, ref = clock(500e-12, 2, 100e-12, 1100e-12)
+    _, n16 = clock(500e-12, 2, 97e-12, 1100e-12)
+    data = {"time": t, "v(ref_ra)": ref, "v(n16)": n16}
+    assert digital.pin_skew(data, VDD, "v(ref_ra)", "v(n16)", 300e-12) == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+def test_monitor_hits_skip_the_first_collect():
+    period = 500e-12
+    t, logic = clock(4 * period, 3, 390e-12, 6500e-12)
+    _, hit = wave([2400e-12, 4400e-12], 6500e-12)
+    data = {"time": t, "v(clk_logic)": logic, "v(lol_hit)": hit}
+    assert digital.monitor_hits(data, VDD, period) == (1, 0)
+
+
+def test_clock_edges_skip_the_supply_ramp():
+    t, clk = wave([350e-12, 600e-12, 850e-12], 1000e-12, start_high=True)
+    ramp = np.clip(t / digital.SUPPLY_RAMP, 0, 1)
+    edges = digital.clock_edges(t, clk * ramp, VDD)
+    assert np.allclose(edges, [600e-12], atol=0.05e-12)

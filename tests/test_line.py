@@ -1,0 +1,229 @@
+import json
+
+import numpy as np
+import pytest
+
+from damtap import line
+
+VDD = 0.7
+
+
+# band range and coverage
+
+def test_band_range_known_answer():
+    low, high = line.band_range_ghz([250.0, 230.0, 200.0])
+    assert low == pytest.approx(2.0, rel=1e-9)
+    assert high == pytest.approx(2.5, rel=1e-9)
+
+
+def test_band_range_either_order_of_ends():
+    assert line.band_range_ghz([200.0, 250.0]) == pytest.approx((2.0, 2.5))
+
+
+@pytest.mark.parametrize("d16", [[250.0], [250.0, float("nan")], [250.0, -200.0], "garbled"])
+def test_band_range_rejects_bad_input(d16):
+    with pytest.raises(line.LineError):
+        line.band_range_ghz(d16)
+
+
+def test_covered_interval_joins_overlapping_bands():
+    ranges = [(2.5, 2.8), (1.7, 2.0), (1.95, 2.3)]
+    assert line.covered_interval(ranges, 2.0) == pytest.approx((1.7, 2.3))
+
+
+def test_covered_interval_stops_at_a_gap():
+    ranges = [(1.5, 1.7), (1.75, 2.2)]
+    assert line.covered_interval(ranges, 2.0) == pytest.approx((1.75, 2.2))
+
+
+def test_covered_interval_needs_the_target_covered():
+    with pytest.raises(line.LineError, match="no band covers"):
+        line.covered_interval([(1.5, 1.9), (2.05, 2.3)], 2.0)
+
+
+@pytest.mark.parametrize("ranges", [[], [(2.0, 1.8)], [(1.8, "x")], [None]])
+def test_covered_interval_rejects_garbled_ranges(ranges):
+    with pytest.raises(line.LineError):
+        line.covered_interval(ranges, 2.0)
+
+
+def test_least_overlap_known_answer():
+    # overlap 0.2 GHz against the narrower range of 1.0 GHz
+    assert line.least_overlap_pct([(1.0, 2.0), (1.8, 3.0)]) == pytest.approx(20.0)
+
+
+def test_least_overlap_picks_the_worst_pair_in_either_order():
+    wide = [(1.0, 2.0), (1.8, 2.8), (2.75, 3.75)]
+    assert line.least_overlap_pct(wide) == pytest.approx(5.0)
+    assert line.least_overlap_pct(list(reversed(wide))) == pytest.approx(5.0)
+
+
+def test_least_overlap_is_negative_for_a_gap():
+    assert line.least_overlap_pct([(1.0, 2.0), (2.1, 3.1)]) == pytest.approx(-10.0)
+
+
+def test_least_overlap_needs_two_bands():
+    with pytest.raises(line.LineError):
+        line.least_overlap_pct([(1.0, 2.0)])
+
+
+# band table from synthetic edges
+
+def synthetic_run(tau_low, tau_high, descending=False, buffer_ps=9.0, element_1_ps=None):
+    """Edges through a line whose element delay is linear in vtune, on the vtune staircase."""
+    slot = line.schedule([0, 3], [360e-12, 360e-12])[1 if descending else 0]
+    times = [slot["start"]] + [time + line.STEP for time, _ in slot["steps"]]
+    levels = [slot["from"]] + [level for _, level in slot["steps"]]
+
+    def delay_at(time, index):
+        if index == 0 and element_1_ps is not None:
+            return element_1_ps * 1e-12
+        share = levels[int(np.searchsorted(times, time, side="right")) - 1]
+        return (tau_low + (tau_high - tau_low) * (share - 0.1) / 0.8) * 1e-12
+
+    samples = []
+    launch = slot["first"]
+    while launch <= slot["last"] + 1e-15:
+        crossings = [launch]
+        for index in range(line.TAPS + 1):
+            crossings.append(crossings[-1] + delay_at(crossings[-1], index))
+        tap = np.array(crossings[1:])
+        samples.append({"start": launch, "tap": tap, "control": tap + buffer_ps * 1e-12})
+        launch += line.PERIOD / 2
+    return slot, samples
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_band_table_known_answer(descending):
+    slot, samples = synthetic_run(20.0, 12.0, descending)
+    grid = np.linspace(0.1, 0.9, 5)
+    table = line.band_table(slot, samples, grid, VDD)
+    expected_tau = 20.0 - 8.0 * (grid - 0.1) / 0.8
+    assert table["tau_ps"] == pytest.approx(expected_tau, abs=0.05)
+    assert table["d16_ps"] == pytest.approx(16 * expected_tau, abs=0.5)
+    assert table["cd17n_ps"] == pytest.approx(17 * expected_tau + 9.0, abs=0.5)
+    assert table["cp_ps"][0][0] == pytest.approx(20.0 + 9.0, abs=0.05)
+    assert table["control_buffer_ps"] == pytest.approx([9.0] * 5, abs=1e-6)
+    # 8 ps over 0.8 of 0.7 V, falling
+    assert table["tau_gain_ps_per_v"] == pytest.approx([-8.0 / (0.8 * VDD)] * 5, rel=0.02)
+
+
+def test_hold_shares_leave_out_an_element_that_does_not_tune():
+    slot, samples = synthetic_run(20.0, 12.0, element_1_ps=13.0)
+    low = line.element_delays(samples[0])
+    high = line.element_delays(samples[-1])
+    shares = line.hold_shares(samples, slot["holds"], low, high)
+    assert shares == pytest.approx([0.25, 0.5, 0.75], abs=1e-6)
+
+
+def test_hold_shares_need_crossings_in_every_hold():
+    slot, samples = synthetic_run(20.0, 12.0)
+    low = line.element_delays(samples[0])
+    high = line.element_delays(samples[-1])
+    short = [(start, start + 10e-12, level) for start, _, level in slot["holds"]]
+    with pytest.raises(line.ScheduleError, match="element crossings"):
+        line.hold_shares(samples, short, low, high)
+
+
+def test_hold_shares_reject_garbled_end_delays():
+    slot, samples = synthetic_run(20.0, 12.0)
+    low = line.element_delays(samples[0])
+    high = line.element_delays(samples[-1])
+    high[3] = np.nan
+    with pytest.raises(line.LineError, match="non-finite"):
+        line.hold_shares(samples, slot["holds"], low, high)
+    with pytest.raises(line.LineError, match="seventeen"):
+        line.hold_shares(samples, slot["holds"], low[:5], high[:5])
+
+
+def test_band_table_needs_complete_end_edges():
+    slot, samples = synthetic_run(20.0, 12.0)
+    samples[-1]["tap"][10:] = np.nan
+    with pytest.raises(line.ScheduleError, match="did not reach"):
+        line.band_table(slot, samples, np.linspace(0.1, 0.9, 5), VDD)
+
+
+# edges in waveforms
+
+def step_waves(start, delays, vdd=VDD):
+    t = np.arange(0, 1e-9, 0.25e-12)
+    waves = {"time": t}
+
+    def edge(at):
+        return vdd * np.clip((t - at) / 10e-12 + 0.5, 0, 1)
+
+    waves["v(ref)"] = edge(start)
+    times = start + np.cumsum(delays)
+    for k in range(1, line.TAPS + 1):
+        waves[f"v(xl.p{k})"] = edge(times[k - 1])
+        waves[f"v(cp{k})"] = edge(times[k - 1] + 9e-12)
+    waves["v(xl.d17p)"] = edge(times[line.TAPS])
+    waves["v(xl.cd17p)"] = edge(times[line.TAPS] + 9e-12)
+    return t, waves, times
+
+
+def test_edge_sample_known_answer():
+    delays = np.full(line.TAPS + 1, 16e-12)
+    t, waves, times = step_waves(line.FIRST_EDGE, delays)
+    sample = line.edge_sample(t, waves, line.FIRST_EDGE, VDD, t[-1])
+    assert sample["start"] == pytest.approx(line.FIRST_EDGE, abs=0.05e-12)
+    assert sample["tap"] == pytest.approx(times, abs=0.05e-12)
+    assert sample["control"] - sample["tap"] == pytest.approx(np.full(17, 9e-12), abs=0.05e-12)
+
+
+def test_edge_sample_ignores_falling_edges():
+    delays = np.full(line.TAPS + 1, 16e-12)
+    t, waves, times = step_waves(line.FIRST_EDGE, delays)
+    waves["v(xl.p5)"] = VDD - waves["v(xl.p5)"]
+    sample = line.edge_sample(t, waves, line.FIRST_EDGE, VDD, t[-1])
+    assert np.all(np.isnan(sample["tap"][4:]))
+
+
+def test_edge_sample_rejects_a_missing_waveform():
+    delays = np.full(line.TAPS + 1, 16e-12)
+    t, waves, _ = step_waves(line.FIRST_EDGE, delays)
+    del waves["v(cp7)"]
+    with pytest.raises(line.LineError, match="cp7"):
+        line.edge_sample(t, waves, line.FIRST_EDGE, VDD, t[-1])
+
+
+# schedule and table files
+
+def test_schedule_alternates_the_staircase_and_keeps_slots_apart():
+    crossings = [300e-12, 320e-12, 340e-12]
+    slots = line.schedule([0, 1, 2], crossings)
+    assert [slot["from"] for slot in slots] == [0.1, 0.9, 0.1]
+    assert [level for _, level in slots[1]["steps"]] == pytest.approx([0.7, 0.5, 0.3, 0.1])
+    for slot, crossing in zip(slots, crossings):
+        assert slot["stair"][0] >= slot["first"] + crossing
+        assert slot["steps"][-1][0] + line.STEP + line.FINAL_SETTLE <= slot["last"] + 1e-15
+        for start, end, _ in slot["holds"]:
+            assert end - start >= line.STAIR - line.STEP - 1e-15
+    for before, after in zip(slots, slots[1:]):
+        assert after["first"] >= before["end"] + line.BAND_SETTLE
+
+
+def test_schedule_rejects_unknown_bands():
+    with pytest.raises(line.LineError):
+        line.schedule([8], [300e-12])
+
+
+def test_table_round_trip(tmp_path):
+    table = {"corner": "tt", "vdd": VDD, "temp": 27, "vtune_v": [0.07, 0.63], "window": [0.1, 0.9],
+             "bands": {0: {"tau_ps": [16.0, 12.0], "d16_ps": [256.0, 192.0], "cd17n_ps": [280.0, 215.0],
+                           "control_buffer_ps": [9.0, 8.5], "cp_ps": [[1.0], [1.0]], "cn_ps": [[1.0], [1.0]]}}}
+    path = tmp_path / "table.json"
+    line.save_table(table, path)
+    assert line.load_table(path) == table
+
+
+def test_load_table_rejects_garbled_files(tmp_path):
+    path = tmp_path / "table.json"
+    path.write_text("{not json")
+    with pytest.raises(line.LineError, match="garbled"):
+        line.load_table(path)
+    path.write_text(json.dumps({"vtune_v": [0.1, 0.2], "bands": {"0": {"tau_ps": [1.0]}}}))
+    with pytest.raises(line.LineError):
+        line.load_table(path)
+    with pytest.raises(line.LineError, match="missing"):
+        line.load_table(tmp_path / "absent.json")

@@ -1,0 +1,243 @@
+import numpy as np
+import pytest
+
+from damtap.loop import (
+    correction_check,
+    first_high,
+    held_high,
+    phase_errors,
+    ripple_pp,
+    settling_time,
+    static_error,
+)
+from damtap.measure import MeasureError
+
+PERIOD = 500e-12
+VDD = 0.7
+
+
+def clock(delay, cycles=6, step=0.25e-12, edge=8e-12):
+    t = np.arange(0, cycles * PERIOD, step)
+    phase = np.mod(t - delay, PERIOD)
+    v = VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - PERIOD / 2) / edge, 0, 1))
+    return t, v
+
+
+def test_phase_error_sign_and_size():
+    t, ref = clock(100e-12)
+    _, late = clock(103e-12)
+    _, early = clock(95e-12)
+    _, e_late = phase_errors(t, ref, late, VDD)
+    _, e_early = phase_errors(t, ref, early, VDD)
+    assert np.allclose(e_late, 3e-12, atol=0.05e-12)
+    assert np.allclose(e_early, -5e-12, atol=0.05e-12)
+
+
+def test_phase_error_needs_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        phase_errors(t, np.zeros_like(t), np.zeros_like(t), VDD)
+
+
+def test_ripple_after_start_only():
+    times = np.arange(10.0)
+    errors = np.array([9, -9, 1, 2, 1.5, 1, 2, 1, 1.5, 2.0])
+    assert ripple_pp(times, errors, 2) == pytest.approx(1.0)
+    assert ripple_pp(times, errors, 0) == pytest.approx(18.0)
+    with pytest.raises(MeasureError):
+        ripple_pp(times, errors, 9.5)
+    with pytest.raises(MeasureError):
+        ripple_pp(times, errors[:-1], 0)
+
+
+def test_settling_time_known_answer():
+    times = np.arange(20.0)
+    errors = np.where(times < 7, 10.0 - times, 0.5)
+    assert settling_time(times, errors, 0, band=1.0) == pytest.approx(7.0)
+    assert settling_time(times, errors, 2, band=1.0) == pytest.approx(5.0)
+    with pytest.raises(MeasureError):
+        settling_time(times, 2 * np.arange(20.0), 0, band=1.0)
+
+
+def test_first_high_and_held_high():
+    t = np.arange(10.0)
+    v = np.array([0, 0, 0, 1, 1, 0, 1, 1, 1, 1.0])
+    assert first_high(t, v, 0.5) == 3.0
+    assert first_high(t, v, 0.5, start=5) == 6.0
+    assert first_high(t, np.zeros(10), 0.5) is None
+    assert held_high(t, v, 0.5, 6) is True
+    assert held_high(t, v, 0.5, 3) is False
+    with pytest.raises(MeasureError):
+        held_high(t, v[:-1], 0.5, 0)
+
+
+def test_static_error_across_flips_both_orders():
+    errors = np.array([3.0, 2.0, 1.0, -1.0, 1.0, -1.0, 1.0])
+    decisions = np.array([0, 0, 0, 1, 0, 1, 0])
+    assert static_error(errors, decisions) == pytest.approx(0.0)
+    shifted = errors - 8.0
+    assert static_error(shifted, decisions) == pytest.approx(-8.0)
+    assert static_error(errors[::-1], decisions[::-1]) == pytest.approx(0.0)
+
+
+def test_static_error_fails_without_flips_both_ways():
+    with pytest.raises(MeasureError):
+        static_error(np.array([3.0, 2.0, 1.0]), np.array([0, 0, 0]))
+    with pytest.raises(MeasureError):
+        static_error(np.array([3.0, 2.0, 1.0]), np.array([0, 0, 1]))
+    with pytest.raises(MeasureError):
+        static_error(np.array([3.0, 2.0]), np.array([0, 2]))
+
+
+def test_correction_check_catches_count_and_sign():
+    decisions = np.array([0, 1, 1, 0])
+    ok, _ = correction_check(decisions, [1, 0, 0, 1], [0, 1, 1, 0], [1e-4, -1e-4, -2e-4, 1e-4])
+    assert ok
+    ok, text = correction_check(decisions, [1, 0, 0, 1], [0, 1, 1, 0], [-1e-4, 1e-4, 2e-4, -1e-4])
+    assert not ok and "against" in text
+    ok, text = correction_check(decisions, [1, 1, 0, 1], [0, 1, 1, 0], [1e-4, -1e-4, -2e-4, 1e-4])
+    assert not ok and "count" in text
+    with pytest.raises(MeasureError):
+        correction_check(decisions, [1, 0], [0, 1], [1e-4, -1e-4])
+
+
+from damtap.loop import pump_activity, sample, spacings
+
+
+def test_sample_inside_record_only():
+    t = np.array([0.0, 1.0, 2.0])
+    assert sample(t, np.array([0.0, 2.0, 4.0]), [0.5, 1.5]).tolist() == [1.0, 3.0]
+    with pytest.raises(MeasureError):
+        sample(t, np.array([0.0, 2.0, 4.0]), [3.0])
+
+
+def pulse_train(t, starts, width, edge=4e-12):
+    v = np.zeros_like(t)
+    for start in starts:
+        v += VDD * (np.clip((t - start) / edge, 0, 1) - np.clip((t - start - width) / edge, 0, 1))
+    return v
+
+
+def test_pump_activity_known_answer():
+    t = np.arange(0, 4 * PERIOD, 0.25e-12)
+    _, ref = clock(50e-12, cycles=4)
+    _, refx = clock(50e-12 + PERIOD / 2, cycles=4)
+    # p halves decide up (0), n halves decide down (1)
+    early_a = np.zeros_like(t)
+    early_b = np.full_like(t, VDD)
+    p_starts = 50e-12 + np.arange(4) * PERIOD
+    n_starts = p_starts + PERIOD / 2
+    upx = pulse_train(t, p_starts + 130e-12, 60e-12)
+    dn = pulse_train(t, n_starts + 130e-12, 60e-12)
+    vtune = np.full_like(t, 0.35)
+    for start in p_starts:
+        vtune += 1e-3 * (t > start + 160e-12)
+    for start in n_starts:
+        vtune -= 0.5e-3 * (t > start + 160e-12)
+    waves = {"ref": ref, "refx": refx, "early_a": early_a, "early_b": early_b, "upx": upx, "dn": dn, "vtune": vtune}
+    activity = pump_activity(t, waves, VDD, PERIOD)
+    kinds = activity["kind"]
+    assert np.all(activity["decision"][kinds == 0] == 0)
+    assert np.all(activity["decision"][kinds == 1] == 1)
+    assert np.all(activity["up"][kinds == 0] == 1) and np.all(activity["down"][kinds == 0] == 0)
+    assert np.all(activity["down"][kinds == 1] == 1) and np.all(activity["up"][kinds == 1] == 0)
+    assert np.allclose(activity["step"][kinds == 0], 1e-3)
+    assert np.allclose(activity["step"][kinds == 1], -0.5e-3)
+    ok, _ = correction_check(activity["decision"], activity["up"], activity["down"], activity["step"])
+    assert ok
+    del waves["dn"]
+    with pytest.raises(MeasureError):
+        pump_activity(t, waves, VDD, PERIOD)
+
+
+def test_spacings_known_answer_and_wrap():
+    tau = PERIOD / 32
+    t = np.arange(0, 3 * PERIOD, 0.25e-12)
+    offsets = np.arange(32) * tau
+    offsets[5] += 2e-12
+    phases = [clock(100e-12 + offset, cycles=3)[1] for offset in offsets]
+    gaps = spacings(t, phases, VDD, 100e-12 + PERIOD - 1e-12, PERIOD)
+    assert gaps.size == 32
+    assert gaps[4] == pytest.approx(tau + 2e-12, abs=0.05e-12)
+    assert gaps[5] == pytest.approx(tau - 2e-12, abs=0.05e-12)
+    assert gaps[31] == pytest.approx(tau, abs=0.05e-12)
+    assert gaps.sum() == pytest.approx(PERIOD, abs=0.05e-12)
+    late_start = spacings(t, phases, VDD, 100e-12 + 20 * tau, PERIOD)
+    assert late_start.sum() == pytest.approx(PERIOD, abs=0.05e-12)
+    with pytest.raises(MeasureError):
+        spacings(t, phases[:31], VDD, 0.0, PERIOD)
+    with pytest.raises(MeasureError):
+        spacings(t, phases[:5] + [phases[5] * 0] + phases[6:], VDD, 0.0, PERIOD)
+
+
+from damtap.spice import SpiceError
+from damtap.top import choose_band, lock_vtune
+
+
+def test_lock_vtune_interpolates_and_misses():
+    v = np.array([0.1, 0.3, 0.5])
+    assert lock_vtune(v, [270.0, 250.0, 230.0], 250.0) == pytest.approx(0.3)
+    assert lock_vtune(v[::-1], [230.0, 250.0, 270.0], 240.0) == pytest.approx(0.4)
+    assert lock_vtune(v, [300.0, 290.0, 280.0], 250.0) is None
+
+
+def test_choose_band_nearest_mid_both_orders():
+    v = np.linspace(0.07, 0.63, 5)
+    near = 250 + (0.35 - v) * 100
+    far = 250 + (0.15 - v) * 100
+    assert choose_band({2: (v, far), 3: (v, near)}, 250.0, 0.7)[0] == 3
+    assert choose_band({2: (v, near), 3: (v, far)}, 250.0, 0.7)[0] == 2
+    with pytest.raises(SpiceError):
+        choose_band({1: (v, near + 100)}, 250.0, 0.7)
+
+
+from damtap.top import line_curves
+
+
+def test_line_curves_reads_table_and_rejects_garbled():
+    table = {
+        "vtune_v": [0.07, 0.35, 0.63],
+        "bands": {"3": {"tau_ps": [17, 16, 15], "d16_ps": [272, 256, 240], "control_buffer_ps": [6, 6, 6]}},
+    }
+    curves = line_curves(table)
+    assert list(curves) == [3]
+    assert curves[3]["d16_ps"][1] == 256
+    table["bands"]["3"]["tau_ps"] = [17, 16]
+    with pytest.raises(SpiceError):
+        line_curves(table)
+    with pytest.raises(SpiceError):
+        line_curves({"bands": {}})
+
+
+from damtap.top import find_band
+
+
+def band_family(offsets):
+    v = np.linspace(0.07, 0.63, 5)
+    return {band: {"vtune": v, "d16_ps": 250 + offset + (0.35 - v) * 100} for band, offset in offsets.items()}
+
+
+def test_find_band_walks_down_and_measures_few():
+    family = band_family({b: (b - 6) * 20.0 for b in range(8)})
+    asked = []
+    band, point, curves = find_band(lambda b: asked.append(b) or family[b], 250.0, 0.7)
+    assert band == 6 and point == pytest.approx(0.35)
+    assert asked == [3, 4, 5, 6]
+
+
+def test_find_band_prefers_neighbour_nearer_mid_both_ways():
+    family = band_family({2: -25.0, 3: 5.0, 4: 30.0})
+    band, point, _ = find_band(lambda b: family[b], 250.0, 0.7)
+    assert band == 3
+    family = band_family({2: -5.0, 3: 20.0, 4: 45.0})
+    band, _, _ = find_band(lambda b: family[b], 250.0, 0.7)
+    assert band == 2
+
+
+def test_find_band_fails_outside_every_band_and_at_a_gap():
+    family = band_family({b: -100.0 + b for b in range(8)})
+    with pytest.raises(SpiceError):
+        find_band(lambda b: family[b], 250.0, 0.7)
+    family = band_family({2: -40.0, 3: 40.0})
+    with pytest.raises(SpiceError, match="gap"):
+        find_band(lambda b: family[b], 250.0, 0.7)

@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from damtap import pump
+from damtap.measure import MeasureError
+
+PS = 1e-12
+
+
+def clock(t, period, duty, delay, vdd=0.7, ramp=2 * PS):
+    """Trapezoid clock with 50 % points at delay + k*period and duty*period later."""
+    phase = np.mod(t - delay, period)
+    rise = np.clip(phase / ramp + 0.5, 0, 1)
+    fall = np.clip((phase - duty * period) / ramp + 0.5, 0, 1)
+    wrapped = np.clip((phase - period) / ramp + 0.5, 0, 1)
+    return vdd * (rise - fall + wrapped)
+
+
+def test_ideal_steps():
+    assert pump.ideal_up_step(0.7, 0.35, 2e-15, 0.9e-12) == pytest.approx(0.35 * 2 / 902)
+    assert pump.ideal_dn_step(0.35, 2e-15, 0.9e-12) == pytest.approx(0.35 * 2 / 902)
+    assert pump.ideal_up_step(0.7, 0.1, 2e-15, 0.9e-12) > pump.ideal_up_step(0.7, 0.6, 2e-15, 0.9e-12)
+    with pytest.raises(MeasureError):
+        pump.ideal_up_step(0.7, 0.35, 0.0, 0.9e-12)
+    with pytest.raises(MeasureError):
+        pump.ideal_dn_step(0.35, 2e-15, -1.0)
+
+
+def test_value_at_interpolates_and_rejects_outside():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 10.0, 30.0])
+    assert pump.value_at(t, v, 1.5) == pytest.approx(20.0)
+    with pytest.raises(MeasureError):
+        pump.value_at(t, v, 2.5)
+    with pytest.raises(MeasureError):
+        pump.value_at(t, v[:2], 0.5)
+
+
+def test_share_time_constant_of_exponential():
+    t = np.linspace(0, 100 * PS, 20001)
+    start = 20 * PS
+    tau = 5 * PS
+    vtune = np.full_like(t, 0.35)
+    reservoir = np.where(t < start, 0.7, 0.35 + 0.35 * np.exp(-(t - start) / tau))
+    assert pump.share_time_constant(t, reservoir, vtune, start) == pytest.approx(tau, rel=1e-3)
+
+    falling = np.where(t < start, 0.0, 0.35 - 0.35 * np.exp(-(t - start) / (2 * tau)))
+    assert pump.share_time_constant(t, falling, vtune, start) == pytest.approx(2 * tau, rel=1e-3)
+
+
+def test_share_time_constant_rejects_no_share():
+    t = np.linspace(0, 100 * PS, 1001)
+    vtune = np.full_like(t, 0.35)
+    with pytest.raises(MeasureError):
+        pump.share_time_constant(t, np.full_like(t, 0.7), vtune, 20 * PS)
+    with pytest.raises(MeasureError):
+        pump.share_time_constant(t, vtune.copy(), vtune, 20 * PS)
+
+
+def test_drift_rate_sign_and_size():
+    t = np.linspace(0, 2e-9, 401)
+    v = 0.35 - 3e3 * t
+    assert pump.drift_rate(t, v, 0.5e-9, 2e-9) == pytest.approx(-3e3)
+    assert pump.drift_rate(t, -v, 0.5e-9, 2e-9) == pytest.approx(3e3)
+    with pytest.raises(MeasureError):
+        pump.drift_rate(t, v, 3e-9, 4e-9)
+
+
+def test_pulses_high_and_low():
+    t = np.linspace(0, 500 * PS, 50001)
+    high = np.where((t > 100 * PS) & (t < 160 * PS), 0.7, 0.0)
+    found = pump.pulses(t, high, 0.35, "high")
+    assert len(found) == 1
+    assert found[0][0] == pytest.approx(100 * PS, abs=0.02 * PS)
+    assert found[0][1] - found[0][0] == pytest.approx(60 * PS, abs=0.05 * PS)
+
+    low = 0.7 - high
+    assert np.allclose(pump.pulses(t, low, 0.35, "low"), found, rtol=0, atol=0.01 * PS)
+    # read with the wrong polarity, the gap between the pulses is found instead
+    assert pump.pulses(t, low, 0.35, "high") == []
+    with pytest.raises(MeasureError):
+        pump.pulses(t, high, 0.35, "up")
+
+
+def test_half_period_slots():
+    half = 250 * PS
+    events = [(100 * PS + 3 * 15.625 * PS, 100 * PS + 7 * 15.625 * PS),
+              (100 * PS + half + 8 * 15.625 * PS, 100 * PS + half + 12 * 15.625 * PS)]
+    placed = pump.half_period_slots(events, 100 * PS, half)
+    assert [index for index, _, _ in placed] == [0, 1]
+    assert placed[0][1] == pytest.approx(3 * 15.625 * PS)
+    assert placed[1][1] == pytest.approx(8 * 15.625 * PS)
+    assert placed[1][2] == pytest.approx(4 * 15.625 * PS)
+    with pytest.raises(MeasureError):
+        pump.half_period_slots(events, 0.0, 0.0)
+
+
+def test_duty_cycle_not_inverted():
+    t = np.linspace(0, 2000 * PS, 200001)
+    v = clock(t, 500 * PS, 0.4, 50 * PS)
+    assert pump.duty_cycle(t, v, 0.35) == pytest.approx(0.4, abs=1e-3)
+    assert pump.duty_cycle(t, 0.7 - v, 0.35) == pytest.approx(0.6, abs=1e-3)
+    with pytest.raises(MeasureError):
+        pump.duty_cycle(t[:1000], v[:1000], 0.35)
+
+
+def test_transition_time_of_ramp():
+    t = np.linspace(0, 2000 * PS, 200001)
+    v = clock(t, 500 * PS, 0.5, 50 * PS, ramp=10 * PS)
+    assert pump.transition_time(t, v, 0.7, "rise") == pytest.approx(6 * PS, abs=0.05 * PS)
+    assert pump.transition_time(t, v, 0.7, "fall") == pytest.approx(6 * PS, abs=0.05 * PS)
+    with pytest.raises(MeasureError):
+        pump.transition_time(t, np.zeros_like(t), 0.7)
+    with pytest.raises(MeasureError):
+        pump.transition_time(t, v, 0.7, "both")
+
+
+def test_paired_delay():
+    t = np.linspace(0, 2000 * PS, 200001)
+    source = clock(t, 500 * PS, 0.5, 50 * PS)
+    target = clock(t, 500 * PS, 0.5, 62 * PS)
+    assert pump.paired_delay(t, source, target, 0.35) == pytest.approx(12 * PS, abs=0.05 * PS)
+    assert pump.paired_delay(t, source, target, 0.35, "fall", "fall") == pytest.approx(
+        12 * PS, abs=0.05 * PS
+    )
+    with pytest.raises(MeasureError):
+        pump.paired_delay(t, source, np.zeros_like(t), 0.35)
+
+
+def complementary(t, rising_skew, falling_skew, period=500 * PS):
+    """ref high for half a period, refx crossing it with the given offsets."""
+    true = clock(t, period, 0.5, 50 * PS)
+    width = 0.5 + (rising_skew - falling_skew) / period
+    complement = clock(t, period, width, 50 * PS + period / 2 + falling_skew)
+    return true, complement
+
+
+def test_crossing_skew_picks_worst_in_both_orders():
+    t = np.linspace(0, 2000 * PS, 400001)
+    true, complement = complementary(t, 0.3 * PS, -0.1 * PS)
+    assert pump.crossing_skew(t, true, complement, 0.35) == pytest.approx(0.3 * PS, abs=0.02 * PS)
+    true, complement = complementary(t, -0.1 * PS, 0.3 * PS)
+    assert pump.crossing_skew(t, true, complement, 0.35) == pytest.approx(0.3 * PS, abs=0.02 * PS)
+    true, complement = complementary(t, 0.1 * PS, -0.4 * PS)
+    assert pump.crossing_skew(t, true, complement, 0.35) == pytest.approx(-0.4 * PS, abs=0.02 * PS)
+
+
+def test_differential_duty_follows_crossings():
+    t = np.linspace(0, 2000 * PS, 400001)
+    # refx late on its rising edge by 0.4 ps: the pair's high time grows by 0.2 ps
+    true, complement = complementary(t, 0.0, 0.4 * PS)
+    duty = pump.differential_duty(t, true, complement)
+    assert (duty - 0.5) * 500 * PS == pytest.approx(0.2 * PS, abs=0.02 * PS)
+    duty = pump.differential_duty(t, complement, true)
+    assert (duty - 0.5) * 500 * PS == pytest.approx(-0.2 * PS, abs=0.02 * PS)
+    with pytest.raises(MeasureError):
+        pump.differential_duty(t, true, complement[:-1])
+
+
+def test_crossing_skew_needs_both_edges():
+    t = np.linspace(0, 2000 * PS, 20001)
+    true = clock(t, 500 * PS, 0.5, 50 * PS)
+    with pytest.raises(MeasureError):
+        pump.crossing_skew(t, true, np.zeros_like(t), 0.35)

@@ -1,0 +1,55 @@
+import pytest
+
+from damtap import spice
+
+
+def test_parse_measures_reads_numbers_only():
+    text = "tpd                 =  2.441123e-12 targ=  3.1e-10\nnoise line = abc\nrise_ps = -4.5\n"
+    values = spice.parse_measures(text)
+    assert values == {"tpd": pytest.approx(2.441123e-12), "rise_ps": pytest.approx(-4.5)}
+
+
+def test_run_gives_measures(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.tran 1n 10n\n.meas tran vb find v(b) at=5n\n.end\n"
+    values = spice.run(deck, tmp_path, "divider", measures=["vb"])
+    assert values["vb"] == pytest.approx(0.75, rel=1e-6)
+
+
+def test_run_fails_on_missing_measure(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.op\n.end\n"
+    with pytest.raises(spice.SpiceError, match="missing measures"):
+        spice.run(deck, tmp_path, "divider", measures=["vb"])
+
+
+def test_run_fails_on_unknown_subcircuit(tmp_path):
+    deck = "broken\nx1 a 0 nosuchcell\nv1 a 0 1\n.op\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, "broken")
+
+
+def test_wrdata_round_trip_and_garbled(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a)\n0 0.1\n1e-12 0.2\n")
+    data = spice.read_wrdata(good)
+    assert list(data) == ["time", "v(a)"]
+    assert data["v(a)"][1] == pytest.approx(0.2)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(a)\n0 0.1 7\n1e-12\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(bad)
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_signoff_files_required(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_HEADER"):
+        spice.signoff_files()
+
+
+def test_corner_params_garbled(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "zero point seven")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.corner_params()

@@ -1,0 +1,72 @@
+import numpy as np
+import pytest
+
+from damtap import spice
+from damtap.measure import MeasureError, crossings
+from damtap.standin import fit_line, fit_polynomial, line_standin_spice
+
+VTUNE = np.linspace(0.07, 0.63, 6)
+
+
+def synthetic_fits(band=3):
+    tau = 18.0 - 6.0 * VTUNE
+    d16 = 16 * tau + 1.0
+    buffer = np.full_like(VTUNE, 6.0)
+    return {band: fit_line(VTUNE, tau, d16, buffer)}
+
+
+def test_fit_polynomial_known_answer():
+    x = np.linspace(0, 1, 7)
+    coefficients, residual = fit_polynomial(x, 2 * x**2 - x + 3, 2)
+    assert np.allclose(coefficients, [2, -1, 3])
+    assert residual < 1e-9
+
+
+@pytest.mark.parametrize(
+    "x, y",
+    [(np.arange(3.0), np.arange(3.0)), (np.arange(6.0), np.arange(5.0)), (np.arange(6.0), np.full(6, np.nan))],
+)
+def test_fit_polynomial_rejects_bad_input(x, y):
+    with pytest.raises(MeasureError):
+        fit_polynomial(x, y, 3)
+
+
+def test_fit_line_rejects_negative_first_element():
+    with pytest.raises(MeasureError):
+        fit_line(VTUNE, np.full(6, 16.0), np.full(6, 200.0), np.full(6, 6.0))
+
+
+def test_standin_reproduces_delays(tmp_path):
+    fits = synthetic_fits()
+    deck = [
+        "line stand-in check",
+        ".param vdd=0.7",
+        line_standin_spice(fits),
+        "vdd vdd 0 0.7",
+        "vb0 b0 0 0.7",
+        "vb1 b1 0 0.7",
+        "vb2 b2 0 0",
+        "vtune vtune 0 0.35",
+        "vref ref 0 pulse(0 0.7 100p 10p 10p 240p 500p)",
+        "vrefx refx 0 pulse(0.7 0 100p 10p 10p 240p 500p)",
+        "x1 ref refx vtune b0 b1 b2 " + " ".join(f"ph{j}" for j in range(32))
+        + " " + " ".join(f"cp{k}" for k in range(1, 17)) + " " + " ".join(f"cn{k}" for k in range(1, 17))
+        + " cd17n vdd 0 line_standin",
+        ".tran 0.2p 1.2n",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata standin.txt v(ref) v(x1.p16) v(cp16) v(cn1)",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(deck), tmp_path, "standin")
+    waves = spice.read_wrdata(tmp_path / "standin.txt")
+    t = waves["time"]
+    ref = crossings(t, waves["v(ref)"], 0.35, "rise")[0]
+    p16 = crossings(t, waves["v(x1.p16)"], 0.35, "rise")[0]
+    cp16 = crossings(t, waves["v(cp16)"], 0.35, "rise")[0]
+    tau = 18.0 - 6.0 * 0.35
+    assert (p16 - ref) * 1e12 == pytest.approx(16 * tau + 1.0, abs=1.0)
+    assert (cp16 - p16) * 1e12 == pytest.approx(6.0, abs=0.5)

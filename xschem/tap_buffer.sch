@@ -1,0 +1,36 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tap buffer, non-inverting} 0 -220 0 0 0.3 0.3 {}
+T {first stage two fins: the same input load on every tap, about an inv input} -60 -160 0 0 0.2 0.2 {}
+T {second stage two fins: fanout of one to an inv input plus wire, about 3 ps} 140 -160 0 0 0.2 0.2 {}
+C {ipin.sym} -200 -120 0 0 {name=p1 lab=in}
+C {opin.sym} 400 -120 0 0 {name=p2 lab=out}
+C {iopin.sym} -200 -80 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -200 -40 0 1 {name=p4 lab=vss}
+C {pfet.sym} 0 -60 0 0 {name=Np1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 -60 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} 20 -90 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -60 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=l4 sig_type=std_logic lab=mid}
+C {nfet.sym} 0 60 0 0 {name=Nn1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 60 0 0 {name=l5 sig_type=std_logic lab=in}
+C {lab_pin.sym} 20 30 0 1 {name=l6 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 20 60 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 90 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {capa.sym} 100 0 0 0 {name=Cmid value=\{wire_cap\}}
+C {lab_pin.sym} 100 -30 0 1 {name=l9 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 100 30 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {pfet.sym} 200 -60 0 0 {name=Np2 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 180 -60 0 0 {name=l11 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 220 -90 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -60 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -30 0 1 {name=l14 sig_type=std_logic lab=out}
+C {nfet.sym} 200 60 0 0 {name=Nn2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 180 60 0 0 {name=l15 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 220 30 0 1 {name=l16 sig_type=std_logic lab=out}
+C {lab_pin.sym} 220 60 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 90 0 1 {name=l18 sig_type=std_logic lab=vss}
