@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test signoff check settle clean
+.PHONY: all netlists venv test signoff check settle full-lock clean
 
 all: netlists rtl venv
 
@@ -41,6 +41,10 @@ check: test signoff
 # Settling run at tt, leaving the lock transient in build/settle/
 settle: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/damtap.toml loop --corner tt
+
+# Full transistor lock at tt, hours long and outside CI
+full-lock: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/full_lock.toml full_lock --corner tt
 
 clean:
 	rm -rf build

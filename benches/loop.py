@@ -14,10 +14,10 @@ from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
-CYCLES = 320
+CYCLES = 240
 START_ERROR_PS = 24.0
 STEP = 0.25e-12
-MAX_STEP = 1e-12
+MAX_STEP = 2e-12
 DELAY = 20e-12
 EDGE = 12e-12
 RELEASE = 4e-9

@@ -22,7 +22,7 @@ LOGIC_RAMP = 10e-12
 DECISION_DELAY = 25e-12
 MODE_DELAY = 30e-12
 VTUNE_POINTS = (0.1, 0.35, 0.6)
-TAPS = ("cp3", "cp7", "cp8", "cp12", "cn3", "cn7", "cn8", "cn12")
+TAPS = ("cp5", "cp9", "cp10", "cp14", "cn5", "cn9", "cn10", "cn14")
 MODE_BITS = ("early_a", "early_b", "frz", "pump_en", "refresh_up", "refresh_dn", "slot")
 SWITCHES = {"up_b": "low", "upx": "high", "upx_b": "low", "dnx": "high", "dn": "high", "dn_b": "low"}
 OPTIONS = ".options method=trap"
@@ -166,8 +166,8 @@ def step_bench(corner, parameters, vtune):
     vdd = corner["vdd"]
     stop = ref(3) + 2 * TAU
     taps = all_taps(stop)
-    taps["cn3"] = (False, [])
-    taps["cn8"] = (False, [])
+    taps["cn5"] = (False, [])
+    taps["cn10"] = (False, [])
     modes = {
         "pump_en": (False, [(refx(0) + MODE_DELAY, True), (refx(2) + MODE_DELAY, False)]),
         "early_a": (False, [(ref(2) + DECISION_DELAY, True)]),
@@ -185,9 +185,9 @@ def step_bench(corner, parameters, vtune):
     # vtune is read just before each precharge opens and once the share has
     # closed, so leakage between the events stays out of the step
     before_up = measure.value_at(t, data["v(vtune)"], ref(1) + 2 * TAU)
-    after_up = measure.value_at(t, data["v(vtune)"], ref(1) + 15.5 * TAU)
+    after_up = measure.value_at(t, data["v(vtune)"], ref(1) + 19 * TAU)
     before_dn = measure.value_at(t, data["v(vtune)"], ref(2) + 2 * TAU)
-    after_dn = measure.value_at(t, data["v(vtune)"], ref(2) + 15.5 * TAU)
+    after_dn = measure.value_at(t, data["v(vtune)"], ref(2) + 19 * TAU)
     share_up = share_window(t, data["v(upx)"], data["v(upx_b)"], vdd)
     share_dn = share_window(t, data["v(dn)"], data["v(dn_b)"], vdd)
     tau_up = measure.share_time_constant(t, data["v(xpump.cup)"], data["v(vtune)"], share_up[0])
@@ -261,8 +261,8 @@ def leak_bench(corner, vtune):
     vdd = corner["vdd"]
     stop = ref(5)
     taps = all_taps(stop)
-    taps["cp8"] = (False, [])
-    taps["cn8"] = (False, [])
+    taps["cp10"] = (False, [])
+    taps["cn10"] = (False, [])
     modes = {
         "pump_en": (False, [(refx(0) + MODE_DELAY, True), (refx(1) - 3 * TAU, False)]),
         "early_b": (False, [(refx(0) + DECISION_DELAY, True)]),
@@ -405,7 +405,7 @@ def pulse_gen_bench(corner):
     # Gate delay only postpones a pulse. Each pulse must still open after its
     # window, stay 3 to 5 tau wide, keep half a tau from the other pulse and
     # end inside its own half period.
-    for kind, earliest in (("precharge", 3 * TAU), ("share", 8 * TAU)):
+    for kind, earliest in (("precharge", 5 * TAU), ("share", 10 * TAU)):
         for start, width in zip(starts[kind], widths[kind]):
             if not (earliest <= start and 3 * TAU <= width <= 5 * TAU and start + width <= HALF):
                 correct = False

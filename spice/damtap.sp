@@ -15,7 +15,7 @@ xbbpd ref_ra refx_rb cn16 cp16 early_a early_b vdd vss bbpd
 xmonitor ref_rm cn15 cd17n clk_logic lol_hit vdd vss monitor
 
 * pulses and pump
-xpulse cp3 cp7 cp8 cp12 cn3 cn7 cn8 cn12 early_a early_b frz pump_en refresh_up refresh_dn slot
+xpulse cp5 cp9 cp10 cp14 cn5 cn9 cn10 cn14 early_a early_b frz pump_en refresh_up refresh_dn slot
 + up_b upx upx_b dnx dn dn_b vdd vss pulse_gen
 xpump up_b upx upx_b dnx dn dn_b preset vtune vdd vss pump
 
@@ -27,25 +27,25 @@ xdeser_b early_b refl clk_logic pd_b0 pd_b1 pd_b2 pd_b3 vdd vss deser4
 * Control taps with no user get one standard gate, so every control buffer sees the same load
 xspare_cp1 cp1 spare_cp1 vdd vss inv
 xspare_cp2 cp2 spare_cp2 vdd vss inv
+xspare_cp3 cp3 spare_cp3 vdd vss inv
 xspare_cp4 cp4 spare_cp4 vdd vss inv
-xspare_cp5 cp5 spare_cp5 vdd vss inv
 xspare_cp6 cp6 spare_cp6 vdd vss inv
-xspare_cp9 cp9 spare_cp9 vdd vss inv
-xspare_cp10 cp10 spare_cp10 vdd vss inv
+xspare_cp7 cp7 spare_cp7 vdd vss inv
+xspare_cp8 cp8 spare_cp8 vdd vss inv
 xspare_cp11 cp11 spare_cp11 vdd vss inv
+xspare_cp12 cp12 spare_cp12 vdd vss inv
 xspare_cp13 cp13 spare_cp13 vdd vss inv
-xspare_cp14 cp14 spare_cp14 vdd vss inv
 xspare_cp15 cp15 spare_cp15 vdd vss inv
 xspare_cn1 cn1 spare_cn1 vdd vss inv
 xspare_cn2 cn2 spare_cn2 vdd vss inv
+xspare_cn3 cn3 spare_cn3 vdd vss inv
 xspare_cn4 cn4 spare_cn4 vdd vss inv
-xspare_cn5 cn5 spare_cn5 vdd vss inv
 xspare_cn6 cn6 spare_cn6 vdd vss inv
-xspare_cn9 cn9 spare_cn9 vdd vss inv
-xspare_cn10 cn10 spare_cn10 vdd vss inv
+xspare_cn7 cn7 spare_cn7 vdd vss inv
+xspare_cn8 cn8 spare_cn8 vdd vss inv
 xspare_cn11 cn11 spare_cn11 vdd vss inv
+xspare_cn12 cn12 spare_cn12 vdd vss inv
 xspare_cn13 cn13 spare_cn13 vdd vss inv
-xspare_cn14 cn14 spare_cn14 vdd vss inv
 
 * wire load on own nets
 cw0 ref vss {wire_cap}
@@ -98,25 +98,25 @@ cw46 cn14 vss {wire_cap}
 cw47 cn15 vss {wire_cap}
 cw48 cn16 vss {wire_cap}
 cw49 cd17n vss {wire_cap}
-cw50 spare_cp1 vss {wire_cap}
-cw51 spare_cp2 vss {wire_cap}
-cw52 spare_cp4 vss {wire_cap}
-cw53 spare_cp5 vss {wire_cap}
-cw54 spare_cp6 vss {wire_cap}
-cw55 spare_cp9 vss {wire_cap}
-cw56 spare_cp10 vss {wire_cap}
-cw57 spare_cp11 vss {wire_cap}
-cw58 spare_cp13 vss {wire_cap}
-cw59 spare_cp14 vss {wire_cap}
-cw60 spare_cp15 vss {wire_cap}
-cw61 spare_cn1 vss {wire_cap}
-cw62 spare_cn2 vss {wire_cap}
-cw63 spare_cn4 vss {wire_cap}
-cw64 spare_cn5 vss {wire_cap}
-cw65 spare_cn6 vss {wire_cap}
-cw66 spare_cn9 vss {wire_cap}
-cw67 spare_cn10 vss {wire_cap}
-cw68 spare_cn11 vss {wire_cap}
-cw69 spare_cn13 vss {wire_cap}
-cw70 spare_cn14 vss {wire_cap}
+cws_cp1 spare_cp1 vss {wire_cap}
+cws_cp2 spare_cp2 vss {wire_cap}
+cws_cp3 spare_cp3 vss {wire_cap}
+cws_cp4 spare_cp4 vss {wire_cap}
+cws_cp6 spare_cp6 vss {wire_cap}
+cws_cp7 spare_cp7 vss {wire_cap}
+cws_cp8 spare_cp8 vss {wire_cap}
+cws_cp11 spare_cp11 vss {wire_cap}
+cws_cp12 spare_cp12 vss {wire_cap}
+cws_cp13 spare_cp13 vss {wire_cap}
+cws_cp15 spare_cp15 vss {wire_cap}
+cws_cn1 spare_cn1 vss {wire_cap}
+cws_cn2 spare_cn2 vss {wire_cap}
+cws_cn3 spare_cn3 vss {wire_cap}
+cws_cn4 spare_cn4 vss {wire_cap}
+cws_cn6 spare_cn6 vss {wire_cap}
+cws_cn7 spare_cn7 vss {wire_cap}
+cws_cn8 spare_cn8 vss {wire_cap}
+cws_cn11 spare_cn11 vss {wire_cap}
+cws_cn12 spare_cn12 vss {wire_cap}
+cws_cn13 spare_cn13 vss {wire_cap}
 .ends damtap

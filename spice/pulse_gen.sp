@@ -2,7 +2,7 @@
 
 * Every tap and mode input drives exactly one gate input, so the control tap
 * buffers all carry the same load. Gates are the standard 2-fin cells.
-.subckt pulse_gen cp3 cp7 cp8 cp12 cn3 cn7 cn8 cn12 early_a early_b frz pump_en
+.subckt pulse_gen cp5 cp9 cp10 cp14 cn5 cn9 cn10 cn14 early_a early_b frz pump_en
 + refresh_up refresh_dn slot up_b upx upx_b dnx dn dn_b vdd vss
 
 * input buffers
@@ -17,11 +17,13 @@ xen2 pump_en_b pump_en_i vdd vss inv
 xslot slot slot_b vdd vss inv
 xslot2 slot_b slot_i vdd vss inv
 
-* windows, active low: precharge 3 to 7 tau and share 8 to 12 tau after each half
-xwpp cp3 cn7 pump_en_i pre_p_b vdd vss nand3
-xwsp cp8 cn12 pump_en_i share_p_b vdd vss nand3
-xwpn cn3 cp7 pump_en_i pre_n_b vdd vss nand3
-xwsn cn8 cp12 pump_en_i share_n_b vdd vss nand3
+* windows, active low: precharge 5 to 9 tau and share 10 to 14 tau after each half
+* The windows start 5 tau after the edge, so a decision that resolves slowly near
+* lock has settled before its precharge opens.
+xwpp cp5 cn9 pump_en_i pre_p_b vdd vss nand3
+xwsp cp10 cn14 pump_en_i share_p_b vdd vss nand3
+xwpn cn5 cp9 pump_en_i pre_n_b vdd vss nand3
+xwsn cn10 cp14 pump_en_i share_n_b vdd vss nand3
 
 * precharge enables, active low
 * In fine mode the decision drops out and only a refresh in the slot precharges.

@@ -9,11 +9,21 @@ Holding vtune still while one edge crosses the line at each of five values
 took over 3 ns a band, about 11 minutes a corner, against a budget of 5.
 
 The bench now runs one transient for all eight bands. In each band vtune
-holds one end of the window while an edge crosses the whole line, ramps
-to the other end while more edges cross, and holds there while a last edge
-crosses. The two end edges give every tap delay exactly at the ends of the
-window. Every element crossing during the ramp is a sample of that
-element's delay at the vtune of that moment. Scaled between its own end
-values, it gives the tuning shape that sets the table at the inner vtune
-points. Larger time steps did not help: with a 3 ps limit the run took as
-long, and with 5 ps it stopped.
+holds one end of the window while an edge crosses the whole line, steps
+through the inner points, and holds the other end while a last edge
+crosses. The two end edges give every tap delay exactly at the ends of
+the window, and at the inner points the elements that cross during each
+hold give the share of the tuning that has been reached.
+
+Two cheaper forms failed first. A vtune ramp in place of the steps gave
+a different tuning curve when it rose than when it fell, because the ramp
+drives a current through the varactors into every output. At 0.3 of vdd
+the share of the tuning reached was 0.57 in band 3 with vtune falling and
+0.39 in band 4 with it rising, against about 0.50 in both with vtune held
+(line bench, tt).
+Hold samples taken right after a step were also off, because an edge in
+the line keeps the shape it had for about two more elements (share 0.24
+and 0.37 against 0.50 settled, band 7 at 0.3 of vdd), so those crossings
+are left out. A direct check with vtune held still for the whole run
+agreed with the steps within 0.5 ps of d16 at 0.3 and 0.5 of vdd (tt,
+band 3).

@@ -76,12 +76,13 @@ from the measured gain at each point.
 Line bench
 ----------
 
-The bench drives ref and refx as a 2.0 GHz pair with 12 ps edges through
-300 ohm each (scaled by res_scale), loads every phase with a sampler load
-and every control tap with an inverter, and gives every net its wire
-capacitor. Band bits and vtune are ideal bench sources. The usable vtune
-window is 0.1 to 0.9 of vdd, because the pump's steps grow too small near
-the rails, and the bench sweeps five points across it in every band.
+The bench drives ref and refx as a 2.0 GHz pair with 12 ps source edges
+through two inverter stages (one ``inv``, then three in parallel), loads
+every phase with a sampler load and every control tap with an inverter, and
+gives every net its wire capacitor. Band bits and vtune are ideal bench
+sources. The usable vtune window is 0.1 to 0.9 of vdd, because the pump's
+steps grow too small near the rails, and the bench takes five points across
+it in every band.
 
 All eight bands run in one transient. In each band the first edge crosses
 the whole line with vtune at one end of the window, vtune then steps
@@ -90,7 +91,8 @@ other end. The two end edges give every tap delay exactly. At an inner
 point, every element crossing during the hold is scaled between that
 element's own delays at the two ends, and the mean of these shares places
 every tap delay between its end values. The run starts from 0 V with the
-supply ramping up, so it needs no operating point.
+supply ramping up, so it needs no operating point. It takes about 4.5
+minutes of one core a corner.
 
 From d16 (p16 against ref at the line input) at the two ends of the window,
 each band covers 1/(2 d16) of reference frequency. The bench prints the

@@ -16,15 +16,17 @@ GRID_POINTS = 5
 # stimulus
 PERIOD = 500e-12
 EDGE = 12e-12
-SOURCE_OHMS = 300.0
+DRIVER_COPIES = 3
 POWER_UP = 100e-12
 FIRST_EDGE = 170e-12
 BAND_SETTLE = 40e-12
 STEP = 5e-12
-STAIR = 100e-12
+STAIR = 70e-12
 HOLD_ELEMENTS = 5
 FINAL_SETTLE = 30e-12
+# ngspice loses the step at ff (-40 C) with 2 ps or 3 ps steps, but not with 1.5 ps
 MAX_STEP = "3p"
+COLD_STEP = "1.5p"
 SOLVER_OPTIONS = ""
 
 # Time from the line input to the last control tap at the low end of vtune,
@@ -110,7 +112,7 @@ def _pwl(points):
 
 
 def clock_points(stop, rising_first):
-    """PWL points of a 50 % clock with its first 50 % crossing at FIRST_EDGE."""
+    """PWL points of a 50 % clock with its first 50 % crossing near FIRST_EDGE."""
     low, high = ("0", "{vdd}") if rising_first else ("{vdd}", "0")
     points = [(0.0, "0"), (POWER_UP, low)]
     level = low
@@ -146,7 +148,7 @@ def bit_points(slots, bit):
     return points
 
 
-def deck(slots):
+def deck(slots, max_step=MAX_STEP):
     """One run over every band: the line driven through a source resistance, every output loaded."""
     stop = slots[-1]["end"]
     ph = " ".join(f"ph{j}" for j in range(2 * TAPS))
@@ -161,11 +163,13 @@ def deck(slots):
         lines.append(f"vb{bit} b{bit} 0 {_pwl(bit_points(slots, bit))}")
     lines.append(f"vtune vtune 0 {_pwl(vtune_points(slots))}")
     lines.append("")
-    lines.append("* reference pair with real edges through a source resistance")
+    lines.append("* reference pair with real edges through two inverter stages, the last three inverters wide")
     lines.append(f"vsrc src 0 {_pwl(clock_points(stop, True))}")
     lines.append(f"vsrcx srcx 0 {_pwl(clock_points(stop, False))}")
-    lines.append(f"rsrc src ref {{{SOURCE_OHMS:g}*res_scale}}")
-    lines.append(f"rsrcx srcx refx {{{SOURCE_OHMS:g}*res_scale}}")
+    for net, source in (("ref", "src"), ("refx", "srcx")):
+        lines.append(f"xd_{net} {source} d_{net} vdd 0 inv")
+        for copy in range(DRIVER_COPIES):
+            lines.append(f"xd_{net}_{copy} d_{net} {net} vdd 0 inv")
     lines.append("")
     lines.append(f"xl ref refx vtune b0 b1 b2 {ph} {cp} {cn} cd17n vdd 0 line")
     lines.append("")
@@ -177,7 +181,7 @@ def deck(slots):
         lines.append(f"xc_{net} {net} y_{net} vdd 0 inv")
     lines.append("")
     lines.append("* wire load of the bench nets")
-    nets = ["ref", "refx", "vtune", "b0", "b1", "b2"] + [f"ph{j}" for j in range(2 * TAPS)]
+    nets = ["ref", "refx", "d_ref", "d_refx", "vtune", "b0", "b1", "b2"] + [f"ph{j}" for j in range(2 * TAPS)]
     nets += controls + [f"y_{net}" for net in controls]
     for net in nets:
         lines.append(f"cw_{net} {net} 0 {{wire_cap}}")
@@ -188,7 +192,7 @@ def deck(slots):
     lines += [
         "",
         f".options method=trap {SOLVER_OPTIONS}".rstrip(),
-        f".tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP} uic",
+        f".tran 1p {stop * 1e12:.1f}p 0 {max_step} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -409,16 +413,25 @@ def slot_samples(t, waves, slot, vdd):
     return [edge_sample(t, waves, launch, vdd, slot["end"]) for launch in launches]
 
 
-def run_line(folder, bands, grid_share, crossings, vdd):
-    """One transient over the bands; returns the tables and the longest crossing of each band."""
+def run_line(folder, bands, grid_share, crossings, vdd, max_step=MAX_STEP):
+    """One transient over the bands; returns the tables and the longest crossing of each band.
+
+    A run that loses its time step is repeated once with the smaller step.
+    """
     slots = schedule(bands, crossings, grid_share)
     folder = pathlib.Path(folder)
-    spice.run(deck(slots), folder, "line", ["line_done"])
+    try:
+        spice.run(deck(slots, max_step), folder, "line", ["line_done"])
+    except spice.SpiceError as error:
+        if "timestep too small" not in str(error).lower() or max_step == COLD_STEP:
+            raise
+        folder = folder.parent / f"{folder.name}_small_step"
+        spice.run(deck(slots, COLD_STEP), folder, "line", ["line_done"])
     waves = spice.read_wrdata(folder / "line.txt")
     if "time" not in waves:
         raise LineError("missing waveform time")
     t = waves["time"]
-    if t[-1] < slots[-1]["end"] * (1 - 1e-6):
+    if t[-1] < slots[-1]["end"] - 10e-12:
         raise LineError(f"the run stopped at {t[-1] * 1e12:.0f} ps")
 
     tables, longest = {}, {}
@@ -453,12 +466,13 @@ def measure_table(folder, bands=range(8), vtunes=None):
             raise LineError("vtunes must rise through two or more values between 0 and vdd")
     bands = [int(band) for band in bands]
     crossings = first_crossings(bands, os.environ.get("SIGNOFF_PROCESS", ""))
+    max_step = COLD_STEP if corner["temp"] < 0 else MAX_STEP
     folder = pathlib.Path(folder)
     try:
-        tables, _ = run_line(folder / "run1", bands, share, crossings, vdd)
+        tables, _ = run_line(folder / "run1", bands, share, crossings, vdd, max_step)
     except ScheduleError:
         crossings = [RETRY_FACTOR * crossing for crossing in crossings]
-        tables, _ = run_line(folder / "run2", bands, share, crossings, vdd)
+        tables, _ = run_line(folder / "run2", bands, share, crossings, vdd, max_step)
     return {
         "corner": corner["corner"],
         "vdd": vdd,

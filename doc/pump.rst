@@ -56,10 +56,10 @@ inverter.
 ======== ================ =============================================
 Half     Window           Taps
 ======== ================ =============================================
-p-half   precharge        cp3 and cn7 (3 to 7 tau after ref)
-p-half   share            cp8 and cn12 (8 to 12 tau)
-n-half   precharge        cn3 and cp7 (3 to 7 tau after refx)
-n-half   share            cn8 and cp12 (8 to 12 tau)
+p-half   precharge        cp5 and cn9 (5 to 9 tau after ref)
+p-half   share            cp10 and cn14 (10 to 14 tau)
+n-half   precharge        cn5 and cp9 (5 to 9 tau after refx)
+n-half   share            cn10 and cp14 (10 to 14 tau)
 ======== ================ =============================================
 
 =========== ==================================== ============================
@@ -89,7 +89,10 @@ was dropped.
 
 Each output carries two tap_buffer inputs, as a line tap does: ref feeds the
 replicas for bbpd (ref_ra) and the monitor (ref_rm), refx feeds the replica
-for bbpd (refx_rb) and a dummy. refl and refxl are ref and refx through a
+for bbpd (refx_rb) and a dummy. Each replica input sits behind 8 kOhm, so its
+edge is as slow as that of a varactor-loaded line tap, and the replica delay
+matches a control tap buffer driven from a tap (see the note on the replica
+edge rate). refl and refxl are ref and refx through a
 2-fin and a 4-fin inverter for the logic clocks. The block has 52 transistors.
 
 Ports
@@ -99,7 +102,7 @@ Ports
 Block        Ports
 ============ =========================================================================
 pump         up_b upx upx_b dnx dn dn_b preset vtune vdd vss
-pulse_gen    cp3 cp7 cp8 cp12 cn3 cn7 cn8 cn12 early_a early_b frz pump_en refresh_up
+pulse_gen    cp5 cp9 cp10 cp14 cn5 cn9 cn10 cn14 early_a early_b frz pump_en refresh_up
              refresh_dn slot up_b upx upx_b dnx dn dn_b vdd vss
 refbuf       refin ref refx ref_ra refx_rb ref_rm refl refxl vdd vss
 ============ =========================================================================
