@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -90 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -60 0 1 {name=l2 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 -60 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {strong: twice minimum length for flicker noise and matching, seven fins put band 0 about 12 % under 14.9 ps at ss} 90 -70 0 0 0.2 0.2 {}
+T {strong: twice minimum length for flicker noise and matching, seven fins bring band 0 to 12.3 ps at the top of vtune at ss (line bench), under the 14.9 ps of 2.1 GHz} 90 -70 0 0 0.2 0.2 {}
 C {nfet.sym} 0 60 0 0 {name=Nsnp model=nmos_lvt l=40n nfin=7}
 C {lab_pin.sym} 20 30 0 1 {name=l5 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 60 0 1 {name=l6 sig_type=std_logic lab=inn}

@@ -24,10 +24,9 @@ STEP = 5e-12
 STAIR = 70e-12
 HOLD_ELEMENTS = 5
 FINAL_SETTLE = 30e-12
-# ngspice loses the step at ff (-40 C) with 2 ps or 3 ps steps, but not with 1.5 ps
+# ngspice loses its time step at -40 C with a 2 or 3 ps limit, not with 1.5 ps
 MAX_STEP = "3p"
 COLD_STEP = "1.5p"
-SOLVER_OPTIONS = ""
 
 # Time from the line input to the last control tap at the low end of vtune,
 # a little over the longest seen at each process: band 0 and the growth a
@@ -46,7 +45,7 @@ class LineError(ValueError):
 
 
 class ScheduleError(LineError):
-    """A run too short for its edges: an end edge met the ramp or a band switch."""
+    """A run too short for its edges: an end edge met a vtune step or a band switch."""
 
 
 # Stimulus
@@ -191,7 +190,7 @@ def deck(slots, max_step=MAX_STEP):
     probes += [f"v({net})" for net in controls]
     lines += [
         "",
-        f".options method=trap {SOLVER_OPTIONS}".rstrip(),
+        ".options method=trap",
         f".tran 1p {stop * 1e12:.1f}p 0 {max_step} uic",
         ".control",
         "run",

@@ -115,6 +115,31 @@ control_buffer_band3_mid_ps          mean control-path buffer delay
 bench_seconds                        wall time of the bench
 ==================================== ======================================================
 
+Results of the line bench at the three corners (schematic, wire load
+0.15 fF):
+
+==================================== ========= ========= =========
+Figure                               tt        ss        ff
+==================================== ========= ========= =========
+fref_low_ghz                         1.466     1.196     1.684
+fref_high_ghz                        3.449     2.550     4.551
+band_overlap_pct                     87.8      88.1      87.8
+tau_band3_mid_ps                     12.83     16.63     10.51
+tau_gain_band3_mid_ps_per_v          -11.2     -13.6     -9.9
+d16_gain_band3_mid_ps_per_v          -179      -218      -158
+band_spread_ratio                    2.35      2.13      2.70
+tuning_least_pct                     37.9      34.6      41.8
+control_buffer_band3_mid_ps          9.5       12.7      7.1
+bench_seconds                        224       235       272
+==================================== ========= ========= =========
+
+The tight ends are band 0 at the top of vtune at ss (2.55 GHz against
+2.1) and band 7 at the bottom of vtune at ff (1.68 GHz against 1.8). At
+every corner each band tunes by 34 % or more of its delay, and almost all
+of that happens below 0.7 of vdd. In band 3 at ss, for example, the
+element delay falls by 26, 19 and 9 ps/V over the first three steps of the
+grid and by only 1 ps/V between 0.7 and 0.9 of vdd.
+
 The loop model takes the table of ``damtap.line.measure_table``: per band
 and vtune, tau, d16, the delay from the rising line input to every control
 tap and the mean control buffer delay. Edges from refx through the n taps
