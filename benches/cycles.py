@@ -71,7 +71,9 @@ def balance(folder, values, corner, guess, gain_ps_per_v):
     def probe(vtune):
         run_folder = folder / f"balance_{len(runs)}"
         top.write_setup(run_folder, top.TRANSISTOR_BLOCKS)
-        spice.run(deck(values, corner, vtune, False, SEARCH_CYCLES, SEARCH_MAX_STEP), run_folder, "balance")
+        spice.run_with_smaller_step(
+            lambda step: deck(values, corner, vtune, False, SEARCH_CYCLES, step), SEARCH_MAX_STEP, run_folder, "balance"
+        )
         error, fast = balance_point(run_folder, vdd)
         runs.append((vtune, error, fast))
         return error, fast
@@ -121,7 +123,7 @@ def main():
     run_folder = folder / "run"
     top.write_setup(run_folder, top.TRANSISTOR_BLOCKS)
     run_started = time.time()
-    spice.run(deck(values, corner, vtune0, True, CYCLES + 0.5), run_folder, "cycles")
+    spice.run_with_smaller_step(lambda step: deck(values, corner, vtune0, True, CYCLES + 0.5, step), MAX_STEP, run_folder, "cycles")
     run_seconds = time.time() - run_started
 
     waves = spice.read_wrdata(run_folder / "waves.txt")

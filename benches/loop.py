@@ -14,7 +14,7 @@ from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
-CYCLES = 240
+CYCLES = 200
 START_ERROR_PS = 24.0
 STEP = 0.25e-12
 MAX_STEP = 2e-12
@@ -63,9 +63,10 @@ def main(full=False):
     vtune0, expected_error = start_vtune(curve["vtune"], curve["d16_ps"], lock_point, START_ERROR_PS, half_period_ps)
 
     # stand-ins fitted at the corner
-    fit = standin.fit_line(curve["vtune"], curve["tau_ps"], curve["d16_ps"], curve["buffer_ps"])
-    line_text = standin.line_standin_spice({band: fit}, name="line")
-    dividers = {"fit_error_ps": 0.0} if full else digital.fit_standins(folder / "dividers")
+    line_text, line_error, buffer_error = standin.calibrated_line(
+        curve["vtune"], curve["tau_ps"], curve["d16_ps"], curve["buffer_ps"], band, vdd, folder / "standin"
+    )
+    dividers = None if full else digital.fit_standins(folder / "dividers")
     extra = "" if full else "\n".join(
         [
             line_text,
@@ -82,27 +83,29 @@ def main(full=False):
     blocks = top.TRANSISTOR_BLOCKS + ("dll_ctrl_cosim",) if full else top.SETTLING_BLOCKS
     top.write_setup(run_folder, blocks, extra)
 
-    deck = top.deck_from_template(
-        "loop",
-        {
-            "delay": f"{DELAY:.4e}",
-            "edge": f"{EDGE:.4e}",
-            "high": f"{PERIOD / 2 - EDGE:.4e}",
-            "period": f"{PERIOD:.4e}",
-            "release": f"{RELEASE:.4e}",
-            "release_end": f"{RELEASE + 20e-12:.4e}",
-            "vtune0": f"{vtune0:.6f}",
-            "band_preset0": "vdd" if band & 1 else "0",
-            "band_preset1": "vdd" if band & 2 else "0",
-            "band_preset2": "vdd" if band & 4 else "0",
-            "step": f"{STEP:.3e}",
-            "max_step": f"{MAX_STEP:.3e}",
-            "tstop": f"{DELAY + CYCLES * PERIOD:.4e}",
-            "phase_loads": phase_loads(full),
-        },
-    )
+    def deck(max_step):
+        return top.deck_from_template(
+            "loop",
+            {
+                "delay": f"{DELAY:.4e}",
+                "edge": f"{EDGE:.4e}",
+                "high": f"{PERIOD / 2 - EDGE:.4e}",
+                "period": f"{PERIOD:.4e}",
+                "release": f"{RELEASE:.4e}",
+                "release_end": f"{RELEASE + 20e-12:.4e}",
+                "vtune0": f"{vtune0:.6f}",
+                "band_preset0": "vdd" if band & 1 else "0",
+                "band_preset1": "vdd" if band & 2 else "0",
+                "band_preset2": "vdd" if band & 4 else "0",
+                "step": f"{STEP:.3e}",
+                "max_step": f"{max_step:.3e}",
+                "tstop": f"{DELAY + CYCLES * PERIOD:.4e}",
+                "phase_loads": phase_loads(full),
+            },
+        )
+
     run_started = time.time()
-    spice.run(deck, run_folder, "settle")
+    spice.run_with_smaller_step(deck, MAX_STEP, run_folder, "settle")
     run_seconds = time.time() - run_started
 
     # figures
@@ -145,8 +148,10 @@ def main(full=False):
     print(f"vtune_start_mv = {vtune0 * 1e3:.1f}")
     print(f"vtune_lock_table_mv = {lock_point * 1e3:.1f}")
     if not full:
-        print(f"line_fit_error_ps = {fit['fit_error_ps']:.3f}")
-        print(f"divider_fit_error_ps = {dividers['fit_error_ps']:.3f}")
+        print(f"line_fit_error_ps = {line_error:.3f}")
+        print(f"buffer_fit_error_ps = {buffer_error:.3f}")
+        print(f"div4_fit_error_ps = {dividers['div4_standin_error_ps']:.3f}")
+        print(f"deser4_fit_error_ps = {dividers['deser4_standin_error_ps']:.3f}")
     print(f"seconds_per_cycle = {run_seconds / CYCLES:.2f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 

@@ -53,3 +53,29 @@ def test_corner_params_garbled(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(spice.SpiceError, match="garbled"):
         spice.corner_params()
+
+
+def test_smaller_step_after_a_lost_time_step(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(deck, folder, name="bench", measures=()):
+        tried.append(deck)
+        if deck > 1e-12:
+            raise spice.SpiceError("ngspice failed in x.log: Timestep too small")
+        return {"ok": 1.0}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    assert spice.run_with_smaller_step(lambda step: step, 4e-12, tmp_path) == {"ok": 1.0}
+    assert tried == [4e-12, 2e-12, 1e-12]
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    def fake_run(deck, folder, name="bench", measures=()):
+        raise spice.SpiceError("ngspice failed in x.log: singular matrix")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SpiceError, match="singular"):
+        spice.run_with_smaller_step(lambda step: step, 4e-12, tmp_path)
+    monkeypatch.setattr(spice, "run", lambda *a, **k: (_ for _ in ()).throw(spice.SpiceError("Timestep too small")))
+    with pytest.raises(spice.SpiceError):
+        spice.run_with_smaller_step(lambda step: step, 1e-12, tmp_path)

@@ -36,7 +36,7 @@ def test_fit_line_rejects_negative_first_element():
         fit_line(VTUNE, np.full(6, 16.0), np.full(6, 200.0), np.full(6, 6.0))
 
 
-def test_standin_reproduces_delays(tmp_path):
+def test_uncalibrated_standin_is_close_and_steady(tmp_path):
     fits = synthetic_fits()
     deck = [
         "line stand-in check",
@@ -52,7 +52,7 @@ def test_standin_reproduces_delays(tmp_path):
         "x1 ref refx vtune b0 b1 b2 " + " ".join(f"ph{j}" for j in range(32))
         + " " + " ".join(f"cp{k}" for k in range(1, 17)) + " " + " ".join(f"cn{k}" for k in range(1, 17))
         + " cd17n vdd 0 line_standin",
-        ".tran 0.2p 1.2n",
+        ".tran 0.5p 4n 0 2p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -64,9 +64,28 @@ def test_standin_reproduces_delays(tmp_path):
     spice.run("\n".join(deck), tmp_path, "standin")
     waves = spice.read_wrdata(tmp_path / "standin.txt")
     t = waves["time"]
-    ref = crossings(t, waves["v(ref)"], 0.35, "rise")[0]
-    p16 = crossings(t, waves["v(x1.p16)"], 0.35, "rise")[0]
-    cp16 = crossings(t, waves["v(cp16)"], 0.35, "rise")[0]
+    ref = crossings(t, waves["v(ref)"], 0.35, "rise")[1:7]
+    p16 = crossings(t, waves["v(x1.p16)"], 0.35, "rise")[1:7]
+    delays = (p16 - ref) * 1e12
     tau = 18.0 - 6.0 * 0.35
-    assert (p16 - ref) * 1e12 == pytest.approx(16 * tau + 1.0, abs=1.0)
-    assert (cp16 - p16) * 1e12 == pytest.approx(6.0, abs=0.5)
+    # the smooth comparator adds a steady offset that calibration removes
+    assert np.mean(delays) == pytest.approx(16 * tau + 1.0, abs=25.0)
+    assert np.ptp(delays) < 0.5
+
+
+from damtap.standin import calibrated_line, standin_delays
+
+
+def test_calibrated_line_meets_the_table_and_tracks_a_shift(tmp_path):
+    points = VTUNE[1:6]
+    tau = 18.0 - 6.0 * points
+    d16 = 16 * tau + 1.0
+    buffer = np.full(5, 6.0)
+    text, d16_error, buffer_error = calibrated_line(points, tau, d16, buffer, 3, 0.7, tmp_path / "a", "line_standin", 2)
+    assert d16_error < 0.5 and buffer_error < 0.5
+    text, d16_error, _ = calibrated_line(points, tau, d16 + 6.0, buffer, 3, 0.7, tmp_path / "b", "line_standin", 2)
+    assert d16_error < 0.5
+    measured, _ = standin_delays(text, 3, points[:1], 0.7, tmp_path / "c", "line_standin")
+    assert measured[0] == pytest.approx(d16[0] + 6.0, abs=0.5)
+    with pytest.raises(MeasureError):
+        standin_delays(text, 3, [], 0.7, tmp_path / "d", "line_standin")

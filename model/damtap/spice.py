@@ -132,3 +132,18 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise SpiceError(f"non-finite samples in {path}")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def run_with_smaller_step(make_deck, max_step, folder, name="bench", measures=(), smallest=0.5e-12):
+    """Run a deck made by make_deck(max_step); after a lost time step, run it again with half the step.
+
+    ASAP7 decks at -40 C can lose their time step with a 2 ps limit and run
+    cleanly with 1 ps. Any other failure is raised at once.
+    """
+    while True:
+        try:
+            return run(make_deck(max_step), folder, name, measures)
+        except SpiceError as failure:
+            if "timestep too small" not in str(failure).lower() or max_step / 2 < smallest:
+                raise
+            max_step /= 2

@@ -1,13 +1,19 @@
 """Behavioural stand-in of the line and its control buffers, fitted to the transistor line bench.
 
-Each element is an RC stage driven through a sharp comparator, so its delay
-from input crossing to output crossing is R*C*ln2. R follows vtune through a
-polynomial fitted to the measured element delay of the band in use. The
+Each element is an RC stage driven through a smooth comparator. R follows
+vtune through a polynomial fitted to the measured element delay of the band in
+use, and the fit is corrected by running the stand-in against the table. The
 control buffers are one more such stage with the measured buffer delay, and
 their outputs are redrawn with a real edge rate.
+
+The comparator is kept smooth (40 mV) on purpose. With a sharp one (5 mV),
+the onset of every stage fell between time steps, and at a 2 ps step n16
+wandered by 2.2 ps from cycle to cycle with vtune still. The smooth one gives
+0.2 ps, and its steady offset is taken out by the correction.
 """
 
 import math
+import pathlib
 
 import numpy as np
 
@@ -15,7 +21,7 @@ from damtap.measure import MeasureError
 
 LN2 = math.log(2.0)
 STAGE_CAP = 1e-15
-SHARPNESS = 0.005
+SHARPNESS = 0.04
 
 
 def fit_polynomial(x, y, degree=3):
@@ -128,3 +134,80 @@ def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin"
         lines.append(f"bph{j} ph{j} vss v = v({port},vss)")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def standin_delays(text, band, vtune, vdd, folder, name="line"):
+    """d16 and the cp16 buffer delay of the stand-in at each vtune, in ps."""
+    from damtap import spice
+    from damtap.measure import crossings
+
+    vtune = np.asarray(vtune, dtype=float)
+    if vtune.size == 0:
+        raise MeasureError("no vtune to run the stand-in at")
+    ports = " ".join(f"ph{j}" for j in range(32)) + " "
+    ports += " ".join(f"cp{k}" for k in range(1, 17)) + " " + " ".join(f"cn{k}" for k in range(1, 17))
+    bits = ["vdd" if band >> bit & 1 else "0" for bit in range(3)]
+    d16, buffer = [], []
+    for index, point in enumerate(vtune):
+        deck = "\n".join(
+            [
+                "line stand-in against the line table",
+                text,
+                f"vdd vdd 0 {vdd}",
+                f"vtune vtune 0 {point:.6f}",
+                f"vref ref 0 pulse(0 {vdd} 100p 12p 12p 238p 500p)",
+                f"vrefx refx 0 pulse({vdd} 0 100p 12p 12p 238p 500p)",
+                f"x1 ref refx vtune {' '.join(bits)} {ports} cd17n vdd 0 {name}",
+                ".tran 0.5p 1.5n 0 2p uic",
+                ".control",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                "run",
+                "wrdata check.txt v(ref) v(x1.p16) v(cp16)",
+                ".endc",
+                ".end",
+            ]
+        )
+        run_folder = pathlib.Path(folder) / f"check_{index}"
+        spice.run(deck, run_folder, "check")
+        waves = spice.read_wrdata(run_folder / "check.txt")
+        t = waves["time"]
+        ref = crossings(t, waves["v(ref)"], vdd / 2, "rise")
+        p16 = crossings(t, waves["v(x1.p16)"], vdd / 2, "rise")
+        cp16 = crossings(t, waves["v(cp16)"], vdd / 2, "rise")
+        # the second ref edge, after the start-up from zero
+        if ref.size < 2:
+            raise MeasureError(f"stand-in check at {point:.3f} V shows too few ref edges")
+        tap = p16[p16 > ref[1]]
+        if tap.size == 0:
+            raise MeasureError(f"stand-in check at {point:.3f} V shows no p16 edge after ref")
+        out = cp16[cp16 > tap[0]]
+        if out.size == 0:
+            raise MeasureError(f"stand-in check at {point:.3f} V shows no cp16 edge after p16")
+        d16.append((tap[0] - ref[1]) * 1e12)
+        buffer.append((out[0] - tap[0]) * 1e12)
+    return np.array(d16), np.array(buffer)
+
+
+def calibrated_line(vtune, tau_ps, d16_ps, buffer_ps, band, vdd, folder, name="line", rounds=2):
+    """Stand-in text whose d16 and buffer delay match the table when simulated.
+
+    Returns the text and the worst remaining error of d16 and of the buffer
+    delay, in ps, from a last run of the stand-in.
+    """
+    vtune = np.asarray(vtune, dtype=float)
+    tau_t = np.asarray(tau_ps, dtype=float).copy()
+    d16_t = np.asarray(d16_ps, dtype=float).copy()
+    buffer_t = np.asarray(buffer_ps, dtype=float).copy()
+    for round_index in range(rounds + 1):
+        fit = fit_line(vtune, tau_t, d16_t, buffer_t)
+        text = line_standin_spice({band: fit}, name=name)
+        d16_sim, buffer_sim = standin_delays(text, band, vtune, vdd, pathlib.Path(folder) / f"round{round_index}", name)
+        d16_error = d16_sim - np.asarray(d16_ps, dtype=float)
+        buffer_error = buffer_sim - np.asarray(buffer_ps, dtype=float)
+        if round_index == rounds:
+            break
+        tau_t -= d16_error / 16
+        d16_t -= d16_error
+        buffer_t -= buffer_error
+    return text, float(np.max(np.abs(d16_error))), float(np.max(np.abs(buffer_error)))
