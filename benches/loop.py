@@ -25,24 +25,6 @@ SETTLE_BAND_PS = 1.0
 LOCK_WINDOW_PS = 10.0
 
 
-def start_vtune(vtune, d16_ps, lock_point, start_error_ps, half_period_ps):
-    """A vtune whose phase error d16 - T/2 is start_error_ps, on the side with more room."""
-    vtune = np.asarray(vtune, dtype=float)
-    error = np.asarray(d16_ps, dtype=float) - half_period_ps
-    order = np.argsort(vtune)
-    vtune, error = vtune[order], error[order]
-    for sign in (1, -1):
-        target = sign * start_error_ps
-        # error falls as vtune rises
-        side = vtune < lock_point if sign > 0 else vtune > lock_point
-        if np.any(side) and np.max(np.abs(error[side])) >= start_error_ps:
-            candidates = np.linspace(vtune[0], vtune[-1], 2001)
-            values = np.interp(candidates, vtune, error)
-            pick = np.argmin(np.abs(values - target) + 1e3 * ((candidates < lock_point) != (sign > 0)))
-            return float(candidates[pick]), float(values[pick])
-    raise MeasureError(f"the band's sweep holds no point {start_error_ps} ps away from lock")
-
-
 def phase_loads(full):
     if full:
         return "\n".join(f"xsampler{j} ph{j} vdd 0 sampler_load\ncwire_ph{j} ph{j} 0 {{wire_cap}}" for j in range(32))
@@ -60,7 +42,7 @@ def main(full=False):
     # line at the corner, band and start point
     band, lock_point, curves = top.find_band(top.line_band_measurer(folder / "line"), half_period_ps, vdd)
     curve = curves[band]
-    vtune0, expected_error = start_vtune(curve["vtune"], curve["d16_ps"], lock_point, START_ERROR_PS, half_period_ps)
+    vtune0, expected_error = top.start_vtune(curve["vtune"], curve["d16_ps"], lock_point, START_ERROR_PS, half_period_ps)
 
     # stand-ins fitted at the corner
     line_text, line_error, buffer_error = standin.calibrated_line(

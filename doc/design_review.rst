@@ -133,8 +133,9 @@ which it stands in ``signoff/pending``.
      - Drift over the default refresh interval must stay below half the
        smallest step. The model gets a leakage table and checks ripple and
        drift with default windows.
-     - Still open. The pump bench measures the droop at each corner, and the
-       model check is not built yet (``model``).
+     - Still open. The pump bench measures the droop at each corner (up to
+       31 µV/ns at the fast-hot crossing), and the model check with default
+       windows is not built yet (``leakage-refresh``, ``model``).
    * - C2
      - After ``frz`` the loop can park at ``early_b``'s edge of the dead
        zone, where ``early_a`` never changes, so the lock bit stays 0.

@@ -241,3 +241,18 @@ def test_find_band_fails_outside_every_band_and_at_a_gap():
     family = band_family({2: -40.0, 3: 40.0})
     with pytest.raises(SpiceError, match="gap"):
         find_band(lambda b: family[b], 250.0, 0.7)
+
+
+from damtap.top import start_vtune
+
+
+def test_start_vtune_prefers_a_slow_start_and_falls_back():
+    v = np.linspace(0.07, 0.63, 9)
+    d16 = 250 + (0.35 - v) * 200
+    vtune, error = start_vtune(v, d16, 0.35, 24.0, 250.0)
+    assert error == pytest.approx(24.0, abs=0.2) and vtune == pytest.approx(0.23, abs=0.002)
+    shifted = 250 + (0.15 - v) * 200
+    vtune, error = start_vtune(v, shifted, 0.15, 24.0, 250.0)
+    assert error == pytest.approx(-24.0, abs=0.2) and vtune > 0.15
+    with pytest.raises(SpiceError):
+        start_vtune(v, 250 + (0.35 - v) * 20, 0.35, 24.0, 250.0)

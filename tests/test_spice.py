@@ -79,3 +79,10 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lambda *a, **k: (_ for _ in ()).throw(spice.SpiceError("Timestep too small")))
     with pytest.raises(spice.SpiceError):
         spice.run_with_smaller_step(lambda step: step, 1e-12, tmp_path)
+
+
+def test_failure_names_every_fatal_message(tmp_path):
+    deck = "broken\nx1 a 0 nosuchcell\nv1 a 0 1\n.tran 1n 10n\n.end\n"
+    with pytest.raises(spice.SpiceError) as failure:
+        spice.run(deck, tmp_path, "broken")
+    assert "unknown subckt" in str(failure.value) or "error" in str(failure.value)

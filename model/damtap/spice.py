@@ -105,9 +105,9 @@ def run(deck, folder, name="bench", measures=(), extra_init=()):
             ["ngspice", "-b", circuit.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT
         )
     text = log.read_text(errors="replace")
-    fatal = FATAL.search(text)
+    fatal = sorted({match.group(0).strip().lower() for match in FATAL.finditer(text)})
     if result.returncode != 0 or fatal:
-        reason = fatal.group(0) if fatal else f"exit code {result.returncode}"
+        reason = ", ".join(fatal) if fatal else f"exit code {result.returncode}"
         raise SpiceError(f"ngspice failed in {log}: {reason}")
     values = parse_measures(text)
     missing = [m for m in measures if m.lower() not in values]

@@ -149,3 +149,23 @@ def line_band_measurer(folder):
         return line_curves(table)[band]
 
     return measure
+
+
+def start_vtune(vtune, d16_ps, lock_point, start_error_ps, half_period_ps):
+    """A vtune whose phase error d16 - T/2 is start_error_ps: slow (positive) where the sweep reaches it, else fast."""
+    import numpy as np
+
+    vtune = np.asarray(vtune, dtype=float)
+    error = np.asarray(d16_ps, dtype=float) - half_period_ps
+    order = np.argsort(vtune)
+    vtune, error = vtune[order], error[order]
+    for sign in (1, -1):
+        target = sign * start_error_ps
+        # error falls as vtune rises
+        side = vtune < lock_point if sign > 0 else vtune > lock_point
+        if np.any(side) and np.max(np.abs(error[side])) >= start_error_ps:
+            candidates = np.linspace(vtune[0], vtune[-1], 2001)
+            values = np.interp(candidates, vtune, error)
+            pick = np.argmin(np.abs(values - target) + 1e3 * ((candidates < lock_point) != (sign > 0)))
+            return float(candidates[pick]), float(values[pick])
+    raise spice.SpiceError(f"the band's sweep holds no point {start_error_ps} ps away from lock")
