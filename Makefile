@@ -41,6 +41,8 @@ check: test signoff
 # Settling run at tt, leaving the lock transient in build/settle/
 settle: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/damtap.toml loop --corner tt
+	@mkdir -p build/settle
+	cp build/signoff/damtap.sim.loop/spec/loop/tt/loop/run/lock_transient.png build/settle/lock_transient_tt.png
 
 # Full transistor lock at tt, hours long and outside CI
 full-lock: all

@@ -62,8 +62,10 @@ which it stands in ``signoff/pending``.
      - high
      - Spacing is judged over all 32 pairs with both wraps, with the line
        balanced by its own detector.
-     - The cycles run prints the 32 spacings. The mismatch bench is not built
-       yet (``line-mismatch-bench``).
+     - The cycles run prints the 32 spacings. At tt both wraps read 4.6 ps
+       short, from a first element that the reference buffer drives with a
+       sharper edge than a tap's (see the note on it). The mismatch bench is
+       not built yet (``line-mismatch-bench``).
    * - R6
      - A detector sampling a buffered tap with a clock matched to the line
        input settles near -12 ps.

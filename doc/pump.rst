@@ -112,8 +112,14 @@ up_b, upx_b and dn_b are active low. vtune is the only analog port.
 Results
 -------
 
-From the pump bench at each corner. The hot column is ff at 125 °C and
-0.665 V, the fast-hot crossing.
+From the pump bench at each corner, run before the pulse windows moved from
+3 to 7 tau to 5 to 9 tau and before the replica inputs got their 8 kOhm. The
+hot column is ff at 125 °C and 0.665 V, the fast-hot crossing. The pump bench
+was run again at tt after both changes: the steps and leakage did not move
+(973 and 900 uV at 0.35 V), the pulses are 56.5 to 59.7 ps wide with a gap of
+at least 17.0 ps, and the precharge now opens 103 ps after ref. The replica
+row below predates the 8 kOhm and now reads about 3 ps more, by design. The
+other corners have not been run again.
 
 =================================== ======= ======= ======= =======
 Figure                              tt      ss      ff      ff hot
@@ -144,7 +150,7 @@ cup·(vdd - vtune), which is only 65 mV worth at vtune = 0.6 V and the low
 supply. The share follows the precharge within 80 ps, so the charge actually
 lost before a share is about a sixth of the figure. The vtune drift of 31 uV/ns
 is about 0.01 ps/ns of line delay at a gain of 0.4 ps/mV, under the
-0.02 ps/ns that the plan allows.
+0.02 ps/ns that the leakage budget allows.
 
 Benches
 -------

@@ -36,7 +36,54 @@ each share, and the logic can pick out the lock point from the decisions.
 | line, div4 and deser4 stand-ins for the settling run | behavioural | `model/damtap/standin.py`, `spice/*_standin.sp` |
 | dll_ctrl | SystemVerilog | `rtl/` |
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one run of `.ci/run` in a fresh clone of the
+revision just before this table was written in (`make check`, which runs
+`signoff run signoff/damtap.toml`), at the corners of the specification: tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +15 %) and ff
+(0.735 V, -40 °C, passives -15 %). All of it is schematic, with 0.15 fF of wire
+on every net. The line bench runs the transistor line. The settling run (bench
+`loop`) runs refbuf, bbpd, pulse_gen, pump and monitor as transistors around
+stand-ins of the line and dividers fitted at the corner, with dll_ctrl
+co-simulated at its shortest windows. The cycles run is ten reference cycles
+of the whole transistor deck. Every run is noiseless, so the ripple is that of
+the loop's own steps and no jitter.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest reference covered (GHz) | ≤ 1.8 | 1.466 | 1.196 | 1.684 | line bench |
+| Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench |
+| Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | settling run |
+| Ripple in lock, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.030 | 0.174 | 0.350 | settling run |
+| Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
+| Static error of n16 against ref (ps) | ±4 | -0.06 | 1.10 | -0.13 | cycles run |
+| Bandwidth, model agreement | | not measured | | | pending |
+
+| Figure of the settling run | tt | ss | ff |
+|---|---|---|---|
+| phase error at the start (ps) | 21.9 | 22.1 | -23.9 |
+| band (preset, from the walk over the line table) | 4 | 2 | 5 |
+| frz after reset release (ns) | 25.9 | 33.9 | 69.9 |
+| lock after reset release (ns) | 29.9 | 37.9 | 73.9 |
+| settling within 1 ps, logic-cycle average (ns) | 18.1 | 26.1 | 54.1 |
+| mean error in lock (ps) | 0.13 | 1.18 | -0.52 |
+| stand-in d16 error after calibration (ps) | 0.67 | 0.76 | 0.54 |
+| seconds a reference cycle | 6.7 | 6.4 | 7.8 |
+
+The cycles run takes 37.7 s (tt), 36.5 s (ss) and 44.9 s (ff) of one core a
+reference cycle on the whole transistor deck, and the settling run 6.4 to 7.8
+s with the stand-ins. The cycles run's 32 spacings at tt lie between 14.6
+and 16.9 ps inside each half, and the two wraps read 4.6 ps short, as the design
+note on the first element explains. The lock transient of the settling run at
+tt is `doc/lock_transient_tt.png`, drawn by `damtap.plots.lock_transient` from
+that run.
+
+The whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
+took 1944 s, about 32 minutes, against the 120-minute limit of CI. The
+benches run in parallel, and the settling runs (26 to 31 minutes each) set
+the wall time. The verdict is SIGNOFF OPEN: nine rows are met and the rest
+stand in `signoff/pending` with their reasons.
 
 ## Tools and set-up
 
@@ -50,12 +97,13 @@ reads SIGNOFF PASS is signed off. Every package that the Python code imports
 Two commands do all the set-up on a fresh machine:
 
 ```
-make settle    # settling run at tt, leaves the lock transient in build/signoff/damtap.sim.loop/
+make settle    # settling run at tt, leaves the lock transient in build/settle/lock_transient_tt.png
 make check     # netlists, logic, Python package, pytest, then signoff run on every configuration
 ```
 
 `.ci/run` calls `make check`. `make full-lock` runs the full transistor lock at
-tt, which takes hours and is not part of CI.
+tt with the co-simulated logic, which takes hours and is not part of CI. It has
+not been run yet, so it has no result to record.
 
 ## Layout
 
