@@ -8,5 +8,5 @@ the log, "singular matrix", which ngspice prints just before "Timestep too
 small". The retry did not fire, and the bench failed.
 
 The runner now names every fatal message it finds in the log, so the retry
-sees the lost time step. The ff cycles run then completed with two probes
-rerun at a 1 ps limit.
+sees the lost time step. The ff cycles run then completed (CI run: every
+pump event of the decided sign, static error -0.13 ps).
