@@ -32,7 +32,7 @@ test: all
 
 # Every configuration in signoff/, whole, with the virtual environment on PATH
 signoff: all
-	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/dev_'); do \
+	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run -j $$(nproc) $$config; \
 	done
 
