@@ -38,11 +38,17 @@ signoff: all
 
 check: test signoff
 
-# Settling run at tt, leaving the lock transient in build/settle/
+# Settling run at tt, leaving the lock transient in build/settle/. signoff sim exits
+# non-zero while any row of the bench is unmet, so the bench's own lock figure decides.
+SETTLE_RUN := build/signoff/damtap.sim.loop/spec/loop/tt
 settle: all
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/damtap.toml loop --corner tt
 	@mkdir -p build/settle
-	cp build/signoff/damtap.sim.loop/spec/loop/tt/loop/run/lock_transient.png build/settle/lock_transient_tt.png
+	rm -rf build/signoff/damtap.sim.loop
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/damtap.toml loop --corner tt
+	@test -f $(SETTLE_RUN)/command.log || { echo "make settle: the settling run left no log in $(SETTLE_RUN)" >&2; exit 1; }
+	@grep -Eq '^locked = 1$$' $(SETTLE_RUN)/command.log || { echo "make settle: the settling run did not lock at tt, see $(SETTLE_RUN)/command.log" >&2; exit 1; }
+	cp $(SETTLE_RUN)/loop/run/lock_transient.png build/settle/lock_transient_tt.png
+	@echo "make settle: locked at tt, lock transient in build/settle/lock_transient_tt.png"
 
 # Full transistor lock at tt, hours long and outside CI
 full-lock: all
