@@ -13,7 +13,7 @@ vreset rst_n 0 pwl(0 0 {{release}} 0 {{release_end}} {vdd})
 
 xdut refin ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31 band0 band1 band2 preset pump_en frz refresh_up refresh_dn
 + clk_logic pd_a0 pd_a1 pd_a2 pd_a3 pd_b0 pd_b1 pd_b2 pd_b3 lol_hit vdd 0 damtap
-xctrl clk_logic rst_n pd_a0 pd_a1 pd_a2 pd_a3 pd_b0 pd_b1 pd_b2 pd_b3 lol_hit {{band_preset0}} {{band_preset1}} {{band_preset2}}
+xctrl clk_logic rst_n pd_a0 pd_a1 pd_a2 pd_a3 pd_b0 pd_b1 pd_b2 pd_b3 lol_hit {{band_preset0}} {{band_preset1}} {{band_preset2}} 0
 + band0 band1 band2 preset pump_en frz refresh_up refresh_dn lock ctrl_error vdd 0 dll_ctrl_cosim
 
 * phase outputs and their loads
