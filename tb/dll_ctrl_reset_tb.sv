@@ -8,7 +8,7 @@ module dll_ctrl_reset_tb;
 
   logic       clk_logic = 1'b0;
   logic       clock_on = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n;
   logic [3:0] pd_a = 4'bxxxx;
   logic [3:0] pd_b = 4'bxxxx;
   logic       lol_hit = 1'bx;
@@ -62,10 +62,10 @@ module dll_ctrl_reset_tb;
   logic [12:0] unknown_wrapper = '0;
   int          samples = 0;
 
-  function automatic int unknown_bits(input logic [31:0] word);
+  function automatic int unknown_bits(input logic [31:0] seen);
     int count;
     count = 0;
-    for (int i = 0; i < 32; i++) if ($isunknown(word[i])) count++;
+    for (int i = 0; i < 32; i++) if (seen[i]) count++;
     return count;
   endfunction
 
@@ -81,7 +81,8 @@ module dll_ctrl_reset_tb;
   int total;
 
   initial begin
-    // reset asserted before any clock edge
+    // The fall from unknown is the negative edge that resets the flops, before any clock edge.
+    rst_n = 1'b0;
     #1;
     sample();
 

@@ -1,0 +1,3 @@
+// does not compile
+module dll_ctrl (input logic clk_logic
+endmodule
