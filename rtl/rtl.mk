@@ -9,7 +9,7 @@ RTL_DESIGN := rtl/dll_ctrl.sv
 RTL_COSIM := $(RTL_DESIGN) rtl/dll_ctrl_cosim.sv
 RTL_BENCH := $(RTL_DESIGN) tb/dll_ctrl_tb.sv
 
-.PHONY: rtl rtl-bench rtl-synth
+.PHONY: rtl rtl-bench rtl-synth rtl-speed
 
 rtl: build/rtl/dll_ctrl_cosim.vvp build/rtl/dll_ctrl_cosim.param
 
@@ -40,3 +40,18 @@ rtl-synth: $(RTL_DESIGN)
 	  -p 'read_slang $(RTL_DESIGN); synth -top dll_ctrl; check -assert; stat' \
 	  -p 'select -assert-min 1 t:$$_DFF_PN0_' \
 	  -p 'select -assert-none t:$$_*FF* t:$$_*LATCH* t:$$_SR_* %u %u t:$$_DFF_PN?_ t:$$_DFFE_PN?P_ %u %d'
+
+# Simulator speed on dll_ctrl: 100000 logic cycles of tb/dll_ctrl_speed_tb.sv in Icarus and in
+# Verilator, each timed by /usr/bin/time. The Verilator build is timed apart from its run.
+RTL_SPEED := $(RTL_DESIGN) tb/dll_ctrl_speed_tb.sv
+
+build/rtl/dll_ctrl_speed.vvp: $(RTL_SPEED)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s dll_ctrl_speed_tb -o $@ $(RTL_SPEED)
+
+rtl-speed: build/rtl/dll_ctrl_speed.vvp
+	/usr/bin/time -f 'icarus run: %e s wall, %U s user' $(VVP) -n $<
+	rm -rf build/rtl/speed_verilator
+	/usr/bin/time -f 'verilator build: %e s wall' verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style \
+	  --Mdir build/rtl/speed_verilator --top-module dll_ctrl_speed_tb -o speed $(RTL_SPEED) > build/rtl/speed_verilator.log
+	/usr/bin/time -f 'verilator run: %e s wall, %U s user' build/rtl/speed_verilator/speed
