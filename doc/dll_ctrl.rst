@@ -1,140 +1,347 @@
-dll_ctrl, first revision
-========================
+dll_ctrl
+========
 
 ``dll_ctrl`` (``rtl/dll_ctrl.sv``) runs the lock sequence of the loop on
-``clk_logic`` at 500 MHz. Each logic cycle it gets the last four decisions of
-each detector from the two deserialisers, eight decisions in all, where a 1
-means the line is fast and the pump must move vtune down. It holds vtune at
-mid-supply for a while, runs fast mode until the decisions dither around the
-balance point, freezes the reservoirs (``frz``), sets ``lock`` and from then on
-tracks drift with single refresh steps. This revision holds the band at its
-preset code, keeps ``error`` at 0 and does not use ``lol_hit``. The band walk,
-rail detection, the loss-of-lock count and the register block come later.
+``clk_logic`` at 500 MHz, a quarter of the reference. Each logic cycle it gets
+the last four decisions of each detector from the two deserialisers, eight
+decisions in all, where a 1 means the line is fast and asks for a down event
+(vtune lower, more delay). It holds vtune at mid-supply, walks the band to
+the one nearest the lock point, runs the pump in fast mode until the
+decisions dither, moves the band once more if vtune sits too close to a rail,
+freezes the reservoirs (``frz``), sets ``lock`` and from then on tracks drift
+with single refresh steps. A host reads and writes its settings over a small
+synchronous bus.
+
+Band 0 is the fastest band. Raising the band code adds switched load, so
+more delay.
 
 Sequence
 --------
 
 ``rst_n`` resets every flop at once and is released through a two-flop
 synchronizer, so the first active edge is the third rising edge after the
-release. The states are:
+release. The registers take their reset values from module parameters, so a
+wrapper can start with other settings.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 8 50
+   :widths: 10 6 60
 
    * - State
      - Code
      - Outputs and exit
    * - PRESET
      - 0
-     - ``preset`` is asserted for exactly ``preset_cycles`` cycles (none when
-       it is 0), ``pump_en`` is low and the band is loaded from
-       ``band_preset``. PRESET always lasts one cycle more than the preset
-       pulse.
+     - ``preset`` is asserted for exactly PRESET_CYCLES cycles (none when it
+       is 0) with the pump off, and the band is loaded from BAND. PRESET
+       lasts one cycle more than the preset pulse. It goes on to WALK, or to
+       FAST when the walk is off.
+   * - WALK
+     - 4
+     - ``preset`` stays on, so every band is judged with vtune at
+       mid-supply. Each vote adds the fast decisions and subtracts the up
+       decisions of VOTE cycles. A fast majority moves the band up one step,
+       a slow one down, and SETTLE cycles pass before the next vote. The walk
+       ends in the band where the majority flips or ties, and also where the
+       next step would pass band 0 or 7.
    * - FAST
      - 1
-     - ``pump_en`` high. Left at the end of a window that completes K windows
-       in a row holding both decision values, with y inside DCTH ± DELTA
-       (bounds included).
+     - ``pump_en`` high, the tracker runs. Left at the end of a window that
+       completes K windows in a row holding both decision values with y
+       inside DCTH ± DELTA (bounds included). If y is then above the centre
+       window the band moves one step down, if below it one step up, and fast
+       mode runs again (re-centring). Otherwise FINE follows.
    * - FINE
      - 2
      - ``frz`` high. Left at the end of the first window that holds both
        values.
    * - LOCK
      - 3
-     - ``lock`` and ``frz`` high. Held until reset.
+     - ``lock`` and ``frz`` high. Held until a loss of lock, a restart or
+       reset.
+   * - ERROR
+     - 5
+     - ``error`` high, pump off, ``lock`` never set. Entered from FAST in
+       band 0 or 7 when the decisions stay one-sided for RAIL x 32 cycles.
+       Left only by a restart, a disable or reset.
+   * - IDLE
+     - 6
+     - CTRL.enable is 0. Every output is low and vtune is left where it is.
+       Setting enable starts the sequence at PRESET.
 
-"Both values" is judged over all eight decisions of every cycle in the window,
-``early_a`` and ``early_b`` together. So lock is seen when ``early_a`` changes
-sign, and also when the loop parks at ``early_b``'s edge of the detector's
-dead zone, where ``early_a`` never changes and only ``early_b`` toggles.
+"Both values" is judged over all eight decisions of every cycle in the
+window, ``early_a`` and ``early_b`` together. So lock is seen when ``early_a``
+changes sign, and also when the loop parks at ``early_b``'s edge of the
+detector's dead zone, where ``early_a`` never changes and only ``early_b``
+toggles.
 
-Drift tracking runs in FINE and LOCK. A window whose decisions are all 0 (the
-line is slow) or all 1 counts as one-sided. After R one-sided windows in a row
-on the same side, ``refresh_up`` (all 0) or ``refresh_dn`` (all 1) is asserted
-for exactly one logic cycle and the count starts again. A window holding both
-values, or one-sided on the other side, restarts the count.
+For example, with a line whose delay at mid-supply is short up to band 3 and
+long from band 4 on, a walk from band 0 votes fast four times and steps to 1,
+2, 3 and 4. The vote in band 4 is slow, the majority has flipped and fast
+mode starts in band 4. From band 7 the same line votes slow in 7, 6, 5 and 4
+and fast in 3, so that walk ends in band 3. Either band can reach the lock
+point, and re-centring picks the better one.
 
-Every output comes straight from a flop, so it changes once a cycle just after
-the rising edge of ``clk_logic``. ``pd_a`` and ``pd_b`` are sampled on that
-same edge.
+Rail detection
+--------------
+
+A walk that ends at band 0 or 7 may have run out of bands. In fast mode at
+these two bands we count logic cycles whose eight decisions are all equal,
+with the same sign in a row. A cycle holding both values restarts the count,
+and so does a change of sign. At RAIL x 32 cycles the sequencer enters
+ERROR and stops the pump. A reachable lock point always gives a mixed cycle
+sooner, because the loop slews through it. The default of 256 cycles is about
+twice a full slew from 10 % to 90 % of the supply, which takes
+451 x ln 9, about 990 events, at a share of cup/(cup + cint) = 2 fF / 0.9 pF
+and eight events a logic cycle (hand arithmetic on the budgets of the
+architecture, Budgets). It must be raised with the measured step if the
+pump's final sizing slews more slowly.
+
+Re-centring
+-----------
+
+With cup = cdn, y settles near vtune/vdd in fast mode, so a high y means
+vtune sits high in its band and the lighter band below would let it sit
+lower. Re-centring moves at most one step a fast-mode run and never past
+band 0 or 7. Once it has moved the band one way it does not move it back in
+the same acquisition, because a band step wider than the centre window would
+otherwise swing the loop between two bands for ever. The walk bit of CTRL
+turns the walk and re-centring on and off together.
+
+Loss of lock
+------------
+
+Every logic cycle with ``lol_hit`` in LOCK adds one to LOL_COUNT, which
+saturates at 65535. Two such cycles in a row are a loss of lock: ``lock`` and
+``frz`` fall, the sticky flag in STATUS is set and fast mode runs again in
+the same band, with the tracker starting from its held y. Frz and lock then
+follow as in the first acquisition, and re-centring may move the band again.
+A single trip only counts.
+
+Drift tracking
+--------------
+
+Drift tracking runs in FINE and LOCK and counts words, not windows, so its
+rate does not depend on the window length. The eight decisions of a cycle
+form a word pair, one-sided up when all eight are 0 and one-sided down when
+all are 1. A counter keeps the number of one-sided pairs of the same sign in
+a row. A mixed pair clears it and a pair of the other sign restarts it at 1.
+When it reaches REFRESH_WORDS, ``refresh_up`` (all 0) or ``refresh_dn`` (all
+1) is asserted for exactly one logic cycle and the count clears. For the next
+REFRESH_HOLD cycles no pair is counted, because those words were decided
+before the refresh step reached the line. The count and the hold clear
+whenever ``frz`` changes.
+
+With the defaults (one word, hold 2) a run of one-sided words gives one
+refresh every three logic cycles, 6 ns. REFRESH_WORDS is 3 at most, so a
+grant comes at least every five logic cycles (10 ns) at the default hold.
+
+From ``frz`` on, the walk, re-centring and rail detection are off and y is
+held, until a loss of lock.
+
+Every output comes straight from a flop. ``pd_a`` and ``pd_b`` are sampled on
+the rising edge of ``clk_logic``. Note that ``refresh_up`` and ``refresh_dn``
+must reach pulse_gen well inside the logic cycle: their delay from the rising
+``clk_logic`` must stay below 250 ps at ss in the mapped netlist. Each request
+is high for one logic cycle and the slot that admits its precharge opens with
+each rising ``clk_logic``, so a later request would still be high when the
+next slot's precharge window opens and would give two precharges.
+
+Mode holds
+----------
+
+CTRL.hold stops the sequence when it reaches the held mode: PRESET keeps
+``preset`` on beyond its count, FAST keeps fast mode with the tracker running
+(the 10 ps step run needs this), and FINE keeps ``frz`` without setting lock
+while drift tracking runs. A hold never moves the sequence backward, and
+clearing it lets the sequence go on. Rail detection still acts in a held
+fast mode.
 
 Duty tracker
 ------------
 
-Each window of W logic cycles counts the up decisions (the zeros) among its 8W
-decisions, and the tracker filters their share x with y += (x - y) >> λ. To
-avoid a divider, we keep y in decisions per window rather than as a share: the
-``duty`` output is y x 8W with 8 fractional bits, so the share is
-``duty / (2048 W)``. DCTH and DELTA are shares in units of 1/256 and are scaled
-by 8W for the comparison. The shift truncates toward minus infinity, so y can
-settle up to 2^λ - 1 units of 1/(2048W) short of a rising x.
+Each window of W logic cycles counts the up decisions (the zeros) among its
+8W decisions, and the tracker filters their share x with
+y += (x - y) >> λ. To avoid a divider, we keep y in decisions per window
+rather than as a share: the DUTY register holds y x 8W with 8 fractional
+bits, so the share is DUTY / (2048 W). DCTH, DELTA and the centre window are
+shares in units of 1/256 and are scaled by 8W for the comparison. The shift
+truncates toward minus infinity, so y can settle up to 2^λ - 1 units of
+1/(2048W) short of a rising x. y is loaded with DCTH in PRESET and WALK, where
+vtune sits at mid-supply.
 
 For example, with W = 4 and DCTH = 128 the tracker starts at y = 1/2
-(``duty`` = 4096). A window of all zeros (x = 1) with λ = 2 moves it to 5/8
-(5120), and a window of all ones then moves it to 15/32 (3840). y is loaded
-with DCTH in PRESET, where vtune sits at mid-supply.
+(DUTY = 4096). A window of all zeros (x = 1) with λ = 2 moves it to 5/8
+(5120), and a window of all ones then moves it to 15/32 (3840).
 
-Settings
---------
+Because the scale of y follows W, WINDOWS should be written while the
+controller is idle, or followed by a start.
 
-The settings are inputs, to be driven by the register block. The package
-``dll_ctrl_settings`` at the top of ``rtl/dll_ctrl.sv`` holds both sets.
+Registers
+---------
+
+The bus is synchronous to ``clk_logic``. A write takes ``bus_address``,
+``bus_write_data`` and ``bus_write`` at a rising edge. ``bus_read_data`` shows,
+after each rising edge, the register addressed at that edge. Data are 32 bits
+wide, unused bits read 0, and writes to read-only fields are ignored.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 10 10 40
+   :widths: 14 10 20 10 46
 
-   * - Input
-     - Symbol
-     - Default
-     - Shortest
-     - Range
-   * - ``window_length``
-     - W
-     - 48
+   * - Register
+     - Bits
+     - Field
+     - Reset
+     - Function
+   * - 0 CTRL
+     - 0
+     - enable
+     - 1
+     - 0 puts the controller in IDLE, 1 runs the sequence
+   * -
+     - 1
+     - start
+     - 0
+     - Writing 1 restarts the sequence at PRESET and clears error, lock and
+       frz. Reads 0
+   * -
      - 2
-     - 1 to 255 cycles, 0 acts as 1
-   * - ``fast_windows``
-     - K
-     - 4
-     - 2
-     - 1 to 15, 0 acts as 1
-   * - ``refresh_windows``
-     - R
-     - 2
-     - 2
-     - 1 to 15, 0 acts as 1
-   * - ``lambda``
+     - walk
+     - 1
+     - Band walk and re-centring on
+   * -
+     - 5:4
+     - hold
+     - 0
+     - Mode hold: 0 none, 1 PRESET, 2 FAST, 3 FINE
+   * -
+     - 9:8
      - λ
      - 2
-     - 1
-     - 1 to 3, 0 acts as 1
-   * - ``duty_threshold``
-     - DCTH
-     - 128 (1/2)
-     - 128
-     - units of 1/256
-   * - ``duty_delta``
-     - DELTA
-     - 96 (3/8)
-     - 96
-     - units of 1/256
-   * - ``preset_cycles``
-     - 
+     - Tracker shift, 1 to 3, 0 acts as 1
+   * -
+     - 23:16
+     - PRESET_CYCLES
      - 32
+     - Length of the preset pulse in logic cycles
+   * - 1 STATUS
+     - 2:0
+     - state
      - 0
-     - 0 to 255 cycles
-   * - ``band_preset``
-     - 
+     - State code, read-only
+   * -
      - 3
+     - frz
+     - 0
+     - Read-only
+   * -
+     - 4
+     - lock
+     - 0
+     - Read-only
+   * -
+     - 5
+     - error
+     - 0
+     - Rail error, read-only
+   * -
+     - 6
+     - lost
+     - 0
+     - Sticky loss of lock, cleared by writing 1. A loss in the same cycle
+       as the write keeps it set
+   * -
+     - 10:8
+     - band
      - 3
-     - 0 to 7
+     - Band in use, read-only
+   * - 2 BAND
+     - 2:0
+     - preset band
+     - 3
+     - Band loaded in PRESET, where the walk starts
+   * -
+     - 10:8
+     - band
+     - 3
+     - Band in use, read-only
+   * - 3 DUTY_WINDOW
+     - 7:0
+     - DCTH
+     - 128
+     - Centre of the tracker window, 1/256 units (1/2)
+   * -
+     - 15:8
+     - DELTA
+     - 96
+     - Half width of the tracker window (3/8)
+   * -
+     - 23:16
+     - centre low
+     - 77
+     - Re-centring below this share (0.30)
+   * -
+     - 31:24
+     - centre high
+     - 179
+     - Re-centring above this share (0.70)
+   * - 4 WINDOWS
+     - 7:0
+     - W
+     - 48
+     - Window length in logic cycles, 0 acts as 1
+   * -
+     - 11:8
+     - K
+     - 4
+     - Windows in a row with both values that end fast mode, 0 acts as 1
+   * -
+     - 17:12
+     - SETTLE
+     - 16
+     - Cycles after a walk step before the next vote, 0 for none
+   * -
+     - 23:18
+     - VOTE
+     - 32
+     - Vote window of the walk in cycles, 0 acts as 1
+   * -
+     - 25:24
+     - REFRESH_WORDS
+     - 1
+     - One-sided pairs a refresh, 1 to 3, 0 acts as 1
+   * -
+     - 27:26
+     - REFRESH_HOLD
+     - 2
+     - Cycles not counted after a grant, 1 to 3, 0 acts as 1
+   * -
+     - 31:28
+     - RAIL
+     - 8
+     - Rail count in units of 32 cycles, 0 acts as 1
+   * - 5 LOL_COUNT
+     - 15:0
+     - count
+     - 0
+     - Cycles with ``lol_hit`` in LOCK, saturating. Any write clears it
+   * - 6 DUTY
+     - 18:0
+     - y
+     - 0
+     - Tracker output in the unit above, read-only
+   * - 7 ID
+     - 31:0
+     - identifier
+     - 444D0002
+     - Read-only
 
-On a clean dither the default set needs 33 cycles of PRESET, 192 cycles of
-fast mode and 48 more to lock. The shortest set needs one cycle of PRESET and
-6 cycles from FAST entry to lock (two fast windows and one fine window), that
-is 12 ns.
+On a clean dither the default set needs 33 cycles of PRESET, one vote of 32
+cycles (a tie ends the walk), 192 cycles of fast mode and 48 more to lock,
+610 ns in all. Each walk step adds 48 cycles (96 ns). With the walk off, the
+shortest set below needs one cycle of PRESET and 6 cycles from FAST entry to
+lock, 14 ns.
 
 Ports
 -----
@@ -158,10 +365,22 @@ Ports
        oldest
    * - ``lol_hit``
      - 1
-     - Monitor trip, not used in this revision
+     - Monitor trip of the last logic cycle
+   * - ``bus_address``
+     - 3
+     - Register address
+   * - ``bus_write_data``
+     - 32
+     - Write data
+   * - ``bus_write``
+     - 1
+     - Write enable
+   * - ``bus_read_data``
+     - 32
+     - Read data, registered
    * - ``band``
      - 3
-     - Band code, reset value 3, then ``band_preset``
+     - Band code
    * - ``preset``
      - 1
      - Holds vtune at mid-supply
@@ -179,30 +398,76 @@ Ports
      - Lock detected
    * - ``error``
      - 1
-     - Held at 0 in this revision
+     - Rail error, the loop is stopped
    * - ``state``
      - 3
      - State code, for benches
-   * - ``duty``
-     - 19
-     - Tracker output y, in the unit given above
+
+The parameters ENABLE, WALK, HOLD, LAMBDA, PRESET_CYCLES, BAND_PRESET,
+DUTY_THRESHOLD, DUTY_DELTA, CENTRE_LOW, CENTRE_HIGH, WINDOW_LENGTH,
+FAST_WINDOWS, SETTLE_CYCLES, VOTE_CYCLES, REFRESH_WORDS, REFRESH_HOLD and
+RAIL_COUNT give the reset values of the fields above. The package
+``dll_ctrl_settings`` at the top of ``rtl/dll_ctrl.sv`` holds the defaults,
+the shortest set, the addresses and the state and hold codes.
 
 Co-simulation in ngspice
 ------------------------
 
-``rtl/dll_ctrl_cosim.sv`` ties the shortest set and packs the ports into one
-input vector (``clk_logic``, ``rst_n``, ``pd_a[3:0]``, ``pd_b[3:0]``,
-``lol_hit``) and one output vector (``band[2:0]``, ``preset``, ``pump_en``,
-``frz``, ``refresh_up``, ``refresh_dn``, ``lock``, ``error``, ``state[2:0]``),
-because the Icarus shim maps ports by position and the first node of a d_cosim
-vector is the most significant bit. ``make rtl`` compiles it into
-``build/rtl/dll_ctrl_cosim.vvp`` and writes ``build/rtl/dll_ctrl_cosim.param``,
-which gives that file's absolute path, since vvp opens it from the run folder.
+``rtl/dll_ctrl_cosim.sv`` wraps ``dll_ctrl`` for transistor runs and packs
+its pins into one input vector (``hold_fast``, ``band_preset[2:0]``,
+``clk_logic``, ``rst_n``, ``pd_a[3:0]``, ``pd_b[3:0]``, ``lol_hit``) and one
+output vector (``band[2:0]``, ``preset``, ``pump_en``, ``frz``,
+``refresh_up``, ``refresh_dn``, ``lock``, ``error``, ``state[2:0]``), because
+the Icarus shim maps ports by position and the first node of a d_cosim vector
+is the most significant bit.
 
-``spice/dll_ctrl_cosim.sp`` holds the subcircuit::
+The wrapper differs from the product in these reset values:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 45
+
+   * - Setting
+     - Product
+     - Wrapper
+     - Why
+   * - W, K, λ
+     - 48, 4, 2
+     - 2, 2, 1
+     - Shortest windows for transistor runs
+   * - PRESET_CYCLES
+     - 32
+     - 0
+     - The benches start vtune from an initial condition
+   * - VOTE, SETTLE
+     - 32, 16
+     - 1, 1
+     - Shortest windows
+   * - walk
+     - 1
+     - 0
+     - The line stand-in of the settling run follows one band only
+   * - enable
+     - 1
+     - 0
+     - The wrapper loads BAND before the first preset
+
+REFRESH_WORDS, REFRESH_HOLD and RAIL keep their product values, so the
+settling run measures ripple with the product's own refresh rule, and the
+rail count still stands for a real slew. After reset the wrapper writes the
+``band_preset`` pins into BAND, then writes CTRL every cycle with enable set
+and the hold field at FAST while ``hold_fast`` is high. The controller
+leaves IDLE two cycles after the BAND write, so ``pump_en`` rises on the
+fourth active edge, 8 ns after the synchronizer releases.
+
+``make rtl`` compiles the wrapper into ``build/rtl/dll_ctrl_cosim.vvp`` and
+writes ``build/rtl/dll_ctrl_cosim.param``, which gives that file's absolute
+path, since vvp opens it from the run folder. ``spice/dll_ctrl_cosim.sp``
+holds the subcircuit::
 
    .subckt dll_ctrl_cosim clk_logic rst_n pd_a0 pd_a1 pd_a2 pd_a3 pd_b0 pd_b1 pd_b2 pd_b3 lol_hit
-   + band0 band1 band2 preset pump_en frz refresh_up refresh_dn lock error vdd vss
+   + band_preset0 band_preset1 band_preset2 hold_fast band0 band1 band2 preset pump_en frz
+   + refresh_up refresh_dn lock error vdd vss
 
 Inputs are sliced at the middle of ``vdd`` and ``vss`` with 1 ps of delay.
 Outputs swing from ``vss`` to ``vdd`` with 10 ps edges and cross mid-swing
@@ -216,17 +481,14 @@ A bench needs ``make rtl`` to have run and one line::
 
    .include "<project root>/spice/dll_ctrl_cosim.sp"
 
-The subcircuit file includes the parameter file by a path relative to itself.
 Two things to watch: words on ``pd_a`` and ``pd_b`` must change a few
 picoseconds or more after the rising edge of ``clk_logic``, as a deserialiser
 flop's would, and a top-level net named ``error`` makes ``damtap.spice.run``
 report a failure, because the initial solution it logs prints node names at
-the start of a line. Our deck names that net ``ctrl_error``.
+the start of a line. Our decks name that net ``ctrl_error``.
 
 Verification
 ------------
-
-``tests/test_rtl.py`` runs three checks through ``rtl/rtl.mk``:
 
 .. list-table::
    :header-rows: 1
@@ -234,21 +496,41 @@ Verification
 
    * - Check
      - What it covers
-   * - ``tb/dll_ctrl_tb.sv`` in Icarus
-     - Reset values before any clock edge and no unknown output at any
-       falling edge, with unknown words during preset. Preset length, with
-       and without a preset. Tracker values for a known word stream at λ = 1,
-       2 and 3. The end of fast mode at the K-th window, a restart of the
-       count after a one-sided window, and y just below and above the duty
-       window. Refresh after frz, one cycle wide and of the right sign, and
-       the restart of its count. Lock when ``early_a`` changes sign, within a
-       word and between words, and when ``early_a`` stays 0 while ``early_b``
-       toggles. The cycle counts of both settings. Asynchronous reset from
-       lock. The bench prints a last line "N passed, N failed".
-   * - Yosys generic synthesis
-     - No latch, no combinational loop, and every flop with an asynchronous reset
-   * - ``tb/dll_ctrl_cosim.cir`` in ngspice
-     - The subcircuit with an ideal 500 MHz clock and scripted words: PRESET,
-       FAST, FINE and LOCK with their state codes, band code 3, 30 ps output
-       delay, and exactly one refresh up and one refresh down, each one cycle
-       wide, at the expected edges
+   * - ``tb/dll_ctrl_tb.sv`` in Icarus (``make -f rtl/rtl.mk rtl-bench``,
+       ``tests/test_rtl.py``)
+     - 121 checks. Reset values of outputs and registers, preset length, the
+       default walk from band 3 to 7 and its rail error, tracker values at
+       λ = 1, 2 and 3, the end of fast mode, the walk from bands 0 and 7
+       stopping at the flip, rail errors in bands 0 and 7 with their cycle
+       counts and the count restarts, no rail error in band 3, re-centring
+       both ways and at both end bands with no swing back, the word-counted
+       refresh with its hold at 1 and 3 words, lock cases, y held and no rail
+       error after frz, the refresh count and hold cleared by a loss of
+       lock, loss of lock and the re-run in the same band, LOL_COUNT and its
+       saturation, the sticky flag, every mode hold, enable and start,
+       write and read-back, asynchronous reset, and no unknown output at any
+       falling edge
+   * - ``tb/dll_ctrl_reset_tb.sv`` in Icarus (bench ``logic``)
+     - Output bits of ``dll_ctrl`` at its defaults and of the wrapper that
+       are X or Z at any of 45 samples: before the first clock edge in
+       reset, at four clocks in reset and at 40 clocks after the release.
+       Printed as ``reset_unknown_outputs``
+   * - Yosys generic synthesis (``rtl-synth`` and ``tests/test_rtl.py``)
+     - No latch cell, no warning on latches, drivers or logic loops, no
+       undriven output bit, no combinational loop, and every flop with an
+       asynchronous reset
+   * - ``tb/dll_ctrl_cosim.cir`` in ngspice (``tests/test_rtl.py``)
+     - The subcircuit with an ideal 500 MHz clock and scripted words: IDLE,
+       FAST, FINE and LOCK with their state codes, band code 5 from the
+       pins, 30 ps output delay, exactly one refresh up and one refresh
+       down, each one cycle wide at the expected edges, and with
+       ``hold_fast`` high fast mode held to the end with no frz, lock or
+       refresh
+
+``make -f rtl/rtl.mk rtl-speed`` times 100000 logic cycles of
+``dll_ctrl`` at its defaults on pseudo-random words
+(``tb/dll_ctrl_speed_tb.sv``). On this machine, shared with other runs,
+Icarus took 4.1 to 4.7 s and Verilator 0.06 to 0.11 s after a build of 18 to
+22 s, both ending locked in band 0 with 25005 refreshes. A million logic
+cycles is therefore about 45 s of Icarus alone, before cocotb adds its own
+cost at every awaited clock.
