@@ -460,6 +460,14 @@ and the hold field at FAST while ``hold_fast`` is high. The controller
 leaves IDLE two cycles after the BAND write, so ``pump_en`` rises on the
 fourth active edge, 8 ns after the synchronizer releases.
 
+With this wrapper the settling run at tt (``signoff sim signoff/damtap.toml
+loop --corner tt``, schematic blocks around the fitted stand-ins, band 4 from
+the pins, 21.9 ps of start error) set ``frz`` 31.9 ns and ``lock`` 35.9 ns
+after the reset release, settled within 1 ps in 24.1 ns and held lock with
+0.030 ps of ripple and a mean error of 0.128 ps. That is 6 ns later than the
+previous wrapper, which started fast mode on the first active edge, and the
+same ripple.
+
 ``make rtl`` compiles the wrapper into ``build/rtl/dll_ctrl_cosim.vvp`` and
 writes ``build/rtl/dll_ctrl_cosim.param``, which gives that file's absolute
 path, since vvp opens it from the run folder. ``spice/dll_ctrl_cosim.sp``
