@@ -150,6 +150,8 @@ def main():
 
     last_cycle = DELAY + (CYCLES - 2) * PERIOD
     gaps = loop.spacings(t, [waves[f"v(ph{j})"] for j in range(32)], vdd, last_cycle, PERIOD)
+    worst_gap = loop.spacing_error_max(gaps, PERIOD)
+    steps = loop.event_steps(t, named["vtune"], named["upx"], named["dn"], vdd, first=first)
 
     print(f"# band {band}, balance vtune {balance_vtune * 1e3:.2f} mV +- {resolution * 1e3:.2f} mV, start {vtune0 * 1e3:.2f} mV", file=sys.stderr)
     print(f"# correction: {reason}", file=sys.stderr)
@@ -158,9 +160,14 @@ def main():
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"pump_events = {int(activity['up'].sum() + activity['down'].sum())}")
     print(f"half_periods = {activity['decision'].size}")
+    print("# spacings of the last whole cycle (ps): " + " ".join(f"{gap * 1e12:.2f}" for gap in gaps), file=sys.stderr)
     for j, gap in enumerate(gaps):
         print(f"spacing_{j:02d}_ps = {gap * 1e12:.3f}")
-    print(f"spacing_error_max_ps = {np.max(np.abs(gaps - PERIOD / 32)) * 1e12:.3f}")
+    print(f"spacing_error_max_ps = {worst_gap * 1e12:.3f}")
+    print(f"# {steps['count_up']} up and {steps['count_down']} down events measured for the step", file=sys.stderr)
+    print(f"step_up_mv = {steps['up'] * 1e3:.4f}")
+    print(f"step_dn_mv = {steps['down'] * 1e3:.4f}")
+    print(f"vtune_mv = {steps['vtune'] * 1e3:.2f}")
     print(f"band = {band}")
     print(f"balance_vtune_mv = {balance_vtune * 1e3:.2f}")
     print(f"seconds_per_cycle = {run_seconds / (CYCLES + 0.5):.1f}")

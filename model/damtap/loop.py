@@ -225,3 +225,48 @@ def spacings(t, phases, vdd, cycle_start, period):
         times.append(inside[0])
     times.append(later[1])
     return np.diff(np.array(times))
+
+
+def spacing_error_max(gaps, period):
+    """Largest |spacing - period/32| over the 32 adjacent-phase spacings, wraps included."""
+    gaps = np.asarray(gaps, dtype=float)
+    if gaps.shape != (32,):
+        raise MeasureError(f"expected 32 spacings, got shape {gaps.shape}")
+    if not np.all(np.isfinite(gaps)) or period <= 0:
+        raise MeasureError("spacings must be finite and the period positive")
+    return float(np.max(np.abs(gaps - period / 32)))
+
+
+def share_steps(t, vtune, share, vdd, first=0.0, guard=5e-12):
+    """vtune change over every whole share pulse that starts after first.
+
+    vtune is sampled guard before the pulse rises and guard after it falls.
+    Returns the steps in volts and vtune before each, in pulse order.
+    """
+    t = np.asarray(t, dtype=float)
+    rises = crossings(t, share, vdd / 2, "rise")
+    falls = crossings(t, share, vdd / 2, "fall")
+    steps, levels = [], []
+    for rise in rises[rises >= first]:
+        later = falls[falls > rise]
+        if later.size == 0 or later[0] + guard > t[-1]:
+            continue
+        before, after = sample(t, vtune, [rise - guard, later[0] + guard])
+        steps.append(after - before)
+        levels.append(before)
+    return np.array(steps), np.array(levels)
+
+
+def event_steps(t, vtune, upx, dn, vdd, first=0.0):
+    """Mean |vtune step| of the up and of the down share events, and mean vtune before them, in volts."""
+    up, up_levels = share_steps(t, vtune, upx, vdd, first)
+    down, down_levels = share_steps(t, vtune, dn, vdd, first)
+    if up.size == 0 or down.size == 0:
+        raise MeasureError(f"{up.size} whole up and {down.size} whole down events; both kinds are needed")
+    return {
+        "up": float(np.mean(np.abs(up))),
+        "down": float(np.mean(np.abs(down))),
+        "vtune": float(np.mean(np.concatenate([up_levels, down_levels]))),
+        "count_up": int(up.size),
+        "count_down": int(down.size),
+    }

@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from damtap.loop import event_steps, share_steps, spacing_error_max
+from damtap.measure import MeasureError
+
+PERIOD = 500e-12
+VDD = 0.7
+TAU = PERIOD / 32
+
+
+def test_spacing_error_max_picks_worst_of_either_sign():
+    gaps = np.full(32, TAU)
+    gaps[3] += 0.4e-12
+    gaps[31] -= 1.1e-12
+    assert spacing_error_max(gaps, PERIOD) == pytest.approx(1.1e-12, abs=1e-16)
+    gaps = np.full(32, TAU)
+    gaps[3] -= 1.1e-12
+    gaps[31] += 0.4e-12
+    assert spacing_error_max(gaps, PERIOD) == pytest.approx(1.1e-12, abs=1e-16)
+
+
+def test_spacing_error_max_against_the_period_given():
+    gaps = np.full(32, TAU)
+    assert spacing_error_max(gaps, PERIOD) == pytest.approx(0.0, abs=1e-18)
+    # the same spacings read against a period twice as long are all half a tau short
+    assert spacing_error_max(gaps, 2 * PERIOD) == pytest.approx(TAU, rel=1e-9)
+
+
+def test_spacing_error_max_rejects_short_or_garbled():
+    with pytest.raises(MeasureError):
+        spacing_error_max(np.full(31, TAU), PERIOD)
+    gaps = np.full(32, TAU)
+    gaps[7] = np.nan
+    with pytest.raises(MeasureError):
+        spacing_error_max(gaps, PERIOD)
+    with pytest.raises(MeasureError):
+        spacing_error_max([], PERIOD)
+
+
+def pulses(t, starts, width=60e-12, edge=4e-12):
+    v = np.zeros_like(t)
+    for start in starts:
+        v += VDD * (np.clip((t - start) / edge, 0, 1) - np.clip((t - start - width) / edge, 0, 1))
+    return v
+
+
+def staircase(t, changes):
+    v = np.full_like(t, 0.35)
+    for when, size in changes:
+        # the share moves vtune while its pulse is open
+        v += size * np.clip((t - when) / 20e-12, 0, 1)
+    return v
+
+
+def test_event_steps_known_answer():
+    t = np.arange(0, 3e-9, 0.25e-12)
+    up_starts = [200e-12, 1200e-12, 2200e-12]
+    down_starts = [700e-12, 1700e-12]
+    changes = [(start + 10e-12, 1.2e-3) for start in up_starts] + [(start + 10e-12, -0.6e-3) for start in down_starts]
+    vtune = staircase(t, changes)
+    steps = event_steps(t, vtune, pulses(t, up_starts), pulses(t, down_starts), VDD)
+    assert steps["up"] == pytest.approx(1.2e-3, rel=1e-3)
+    assert steps["down"] == pytest.approx(0.6e-3, rel=1e-3)
+    assert steps["count_up"] == 3 and steps["count_down"] == 2
+    assert 0.35 < steps["vtune"] < 0.35 + 3 * 1.2e-3
+    # swapped share signals swap the answers
+    swapped = event_steps(t, vtune, pulses(t, down_starts), pulses(t, up_starts), VDD)
+    assert swapped["up"] == pytest.approx(0.6e-3, rel=1e-3)
+    assert swapped["down"] == pytest.approx(1.2e-3, rel=1e-3)
+
+
+def test_share_steps_skip_early_and_unfinished_pulses():
+    t = np.arange(0, 1e-9, 0.25e-12)
+    starts = [100e-12, 500e-12, 960e-12]
+    vtune = staircase(t, [(110e-12, 2e-3), (510e-12, 1e-3)])
+    steps, levels = share_steps(t, vtune, pulses(t, starts), VDD, first=300e-12)
+    assert steps.tolist() == pytest.approx([1e-3], rel=1e-3)
+    assert levels.tolist() == pytest.approx([0.352], rel=1e-6)
+
+
+def test_event_steps_need_both_kinds():
+    t = np.arange(0, 1e-9, 0.25e-12)
+    vtune = staircase(t, [(110e-12, 1e-3)])
+    with pytest.raises(MeasureError):
+        event_steps(t, vtune, pulses(t, [100e-12]), np.zeros_like(t), VDD)
+    with pytest.raises(MeasureError):
+        event_steps(t, vtune[:-1], pulses(t, [100e-12]), pulses(t, [400e-12]), VDD)
