@@ -62,18 +62,35 @@ def test_event_steps_known_answer():
     steps = event_steps(t, vtune, pulses(t, up_starts), pulses(t, down_starts), VDD)
     assert steps["up"] == pytest.approx(1.2e-3, rel=1e-3)
     assert steps["down"] == pytest.approx(0.6e-3, rel=1e-3)
-    assert steps["count_up"] == 3 and steps["count_down"] == 2
-    assert 0.35 < steps["vtune"] < 0.35 + 3 * 1.2e-3
+    # the last up share has no share after it, so it is left out
+    assert steps["count_up"] == 2 and steps["count_down"] == 2
+    assert 0.35 < steps["vtune"] < 0.35 + 2 * 1.2e-3
     # swapped share signals swap the answers
     swapped = event_steps(t, vtune, pulses(t, down_starts), pulses(t, up_starts), VDD)
     assert swapped["up"] == pytest.approx(0.6e-3, rel=1e-3)
     assert swapped["down"] == pytest.approx(1.2e-3, rel=1e-3)
 
 
+def test_event_steps_wait_for_vtune_to_settle():
+    # each share moves vtune by +1 mV net, but 0.8 mV of it arrives 30 ps after the pulse closes
+    t = np.arange(0, 2e-9, 0.25e-12)
+    up_starts = [200e-12, 700e-12, 1200e-12]
+    down_starts = [450e-12, 950e-12, 1450e-12]
+    changes = []
+    for start in up_starts:
+        changes += [(start + 10e-12, 0.2e-3), (start + 90e-12, 0.8e-3)]
+    for start in down_starts:
+        changes += [(start + 10e-12, -1.3e-3), (start + 90e-12, 0.8e-3)]
+    vtune = staircase(t, changes)
+    steps = event_steps(t, vtune, pulses(t, up_starts), pulses(t, down_starts), VDD)
+    assert steps["up"] == pytest.approx(1.0e-3, rel=1e-3)
+    assert steps["down"] == pytest.approx(0.5e-3, rel=1e-3)
+
+
 def test_share_steps_skip_early_and_unfinished_pulses():
     t = np.arange(0, 1e-9, 0.25e-12)
-    starts = [100e-12, 500e-12, 960e-12]
-    vtune = staircase(t, [(110e-12, 2e-3), (510e-12, 1e-3)])
+    starts = [100e-12, 500e-12, 900e-12]
+    vtune = staircase(t, [(110e-12, 2e-3), (510e-12, 1e-3), (910e-12, 3e-3)])
     steps, levels = share_steps(t, vtune, pulses(t, starts), VDD, first=300e-12)
     assert steps.tolist() == pytest.approx([1e-3], rel=1e-3)
     assert levels.tolist() == pytest.approx([0.352], rel=1e-6)

@@ -237,21 +237,27 @@ def spacing_error_max(gaps, period):
     return float(np.max(np.abs(gaps - period / 32)))
 
 
-def share_steps(t, vtune, share, vdd, first=0.0, guard=5e-12):
+def share_steps(t, vtune, share, vdd, first=0.0, guard=5e-12, next_starts=None):
     """vtune change over every whole share pulse that starts after first.
 
-    vtune is sampled guard before the pulse rises and guard after it falls.
-    Returns the steps in volts and vtune before each, in pulse order.
+    vtune is read guard before the pulse rises and again guard before the
+    next share of either kind rises (next_starts, default this signal's own
+    rises), because in the whole deck vtune keeps moving for some 40 ps after
+    a share closes while the reference edge crosses the first elements. A
+    pulse with no later share is left out. Returns the steps in volts and
+    vtune before each, in pulse order.
     """
     t = np.asarray(t, dtype=float)
     rises = crossings(t, share, vdd / 2, "rise")
     falls = crossings(t, share, vdd / 2, "fall")
+    starts = rises if next_starts is None else np.sort(np.asarray(next_starts, dtype=float))
     steps, levels = [], []
     for rise in rises[rises >= first]:
-        later = falls[falls > rise]
-        if later.size == 0 or later[0] + guard > t[-1]:
+        closing = falls[falls > rise]
+        following = starts[starts > rise]
+        if closing.size == 0 or following.size == 0 or following[0] - guard < closing[0] + guard:
             continue
-        before, after = sample(t, vtune, [rise - guard, later[0] + guard])
+        before, after = sample(t, vtune, [rise - guard, following[0] - guard])
         steps.append(after - before)
         levels.append(before)
     return np.array(steps), np.array(levels)
@@ -259,8 +265,9 @@ def share_steps(t, vtune, share, vdd, first=0.0, guard=5e-12):
 
 def event_steps(t, vtune, upx, dn, vdd, first=0.0):
     """Mean |vtune step| of the up and of the down share events, and mean vtune before them, in volts."""
-    up, up_levels = share_steps(t, vtune, upx, vdd, first)
-    down, down_levels = share_steps(t, vtune, dn, vdd, first)
+    starts = np.concatenate([crossings(t, upx, vdd / 2, "rise"), crossings(t, dn, vdd / 2, "rise")])
+    up, up_levels = share_steps(t, vtune, upx, vdd, first, next_starts=starts)
+    down, down_levels = share_steps(t, vtune, dn, vdd, first, next_starts=starts)
     if up.size == 0 or down.size == 0:
         raise MeasureError(f"{up.size} whole up and {down.size} whole down events; both kinds are needed")
     return {
