@@ -461,7 +461,9 @@ def refbuf_bench(corner):
     stop = ref(6)
     lines = ["* reference buffer", spice.includes(["refbuf"]), OPTIONS, supplies(vdd)]
     lines.append(driven("refin", pwl(False, clock_edges(stop), vdd, INPUT_RAMP)))
-    lines.append("xrefbuf refin " + " ".join(REFBUF_OUTPUTS) + " vdd vss refbuf")
+    # element stages at band 3 and mid-supply vtune
+    lines.append(f"Vtune vtune vss {vdd / 2:.4f}")
+    lines.append("xrefbuf refin " + " ".join(REFBUF_OUTPUTS) + " vtune vdd vdd vss vdd vss refbuf")
     for name in REFBUF_OUTPUTS:
         lines.append(f"C{name} {name} vss {{wire_cap}}")
     # stand-in for one delay element input: two inverter inputs

@@ -3,7 +3,7 @@
 + clk_logic pd_a0 pd_a1 pd_a2 pd_a3 pd_b0 pd_b1 pd_b2 pd_b3 lol_hit vdd vss
 
 * reference and replica clocks
-xrefbuf refin ref refx ref_ra refx_rb ref_rm refl refxl vdd vss refbuf
+xrefbuf refin ref refx ref_ra refx_rb ref_rm refl refxl vtune band0 band1 band2 vdd vss refbuf
 
 * line with its tap buffers
 xline ref refx vtune band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31
