@@ -7,6 +7,9 @@ and the complement tap n_k, and element 17 loads element 16 like every
 other element and gives d17p and d17n. A rising ref reaches p_k after k
 element delays and a rising refx reaches n_k after k element delays, so in
 lock 16 tau is half a reference period (tau = 15.625 ps at 2.0 GHz).
+ref and refx come from four delay elements at the end of the reference
+buffer, which run on the line's vtune and band, so element 1 is driven by
+the edge of a tap like every other element.
 
 Every tap drives exactly two equal tap buffers, one for the phase path and
 one for the control path. The phase path goes on through a phase buffer to

@@ -82,18 +82,93 @@ Reference buffer
 
 refin drives a 3:2-fin inverter, and a second one makes the split node. The
 ref chain starts from the first inverter and the refx chain from the second,
-each three inverters tapered 3:2, 6:4 and 9:7 fins. Cross-coupled pairs tie
+each three inverters tapered 3:2, 6:4 and 12:16 fins. Cross-coupled pairs tie
 the chains at every stage and pull out the one-inverter lead of the ref chain.
 The note on the reference splitter explains why the usual pass-gate splitter
 was dropped.
 
-Each output carries two tap_buffer inputs, as a line tap does: ref feeds the
-replicas for bbpd (ref_ra) and the monitor (ref_rm), refx feeds the replica
-for bbpd (refx_rb) and a dummy. Each replica input sits behind 8 kOhm, so its
-edge is as slow as that of a varactor-loaded line tap, and the replica delay
-matches a control tap buffer driven from a tap (see the note on the replica
-edge rate). refl and refxl are ref and refx through a
-2-fin and a 4-fin inverter for the logic clocks. The block has 52 transistors.
+The inverter pair (ref0 and refx0) then drives four delay elements in a
+row, and ref and refx are the outputs of the fourth. The stages run on the
+line's own vtune and band bits, so their edges track those of the line taps
+at every corner and operating point. Element 1 of the line therefore sees the
+input edge that element 5 would see, and elements 1 and 2 lie within 0.3 ps
+of the rest at every corner (line input bench below). Fewer stages are not
+enough, because an element passes on about -0.6 of the offset between the
+rise of one input and the fall of the other, so the error alternates and
+dies out slowly (see the note on the line input stages).
+
+Every stage output is loaded as a line tap is: the next element and two tap
+buffers, each of which drives one standard gate. On ref the two tap buffers
+give the detector clock (ref_ra) and the monitor clock (ref_rm). On refx they
+give the detector clock (refx_rb) and a dummy. ref_ra and cn16 are therefore
+the same tap buffer driven by the same kind of edge, so the detector flips
+near zero phase error with no trim, and the 8 kOhm inputs of the earlier
+replicas (whose spread followed res_scale and not the transistors) are gone.
+The logic clocks refl and refxl leave one stage ahead of ref, from a tap
+buffer of stage 3 through its inverter load and a 4-fin inverter, so that ref
+and refx carry no extra load. The block has 210 transistors.
+
+=================== =============== =========================================================
+Device              Fins            Why this size
+=================== =============== =========================================================
+input, split        3:2             threshold within 12 mV of mid-supply at every corner
+chain stages 1, 2   3:2, 6:4        taper toward the output stage
+chain stage 3       12:16           its rise crosses the other side's fall where stage 1
+                                    passes on the least offset (element 1 error 0.004 ps
+                                    at tt against 0.25 ps with 9:7, band 4, 0.35 V)
+pairs               as the stage    pull the chains together, the output pair at 3:2 trims
+element stages      delay_element   the line's own element, vtune and band
+stage loads         2 tap_buffer    the load of a line tap, each buffer with one inverter
+refl, refxl         4:4             up to six gates of div4 and deser4
+=================== =============== =========================================================
+
+The line input bench (``benches/refbuf_line.py``) runs refbuf ahead of the
+transistor line with its phase and control loads, the detector and the
+monitor, at a held band and vtune, and prints the delay of every element over
+the last whole cycle. It was run in the band of each corner's cycles run, at
+the balance point of its search (tt, ss) or at the vtune measured during the
+run (ff), schematic with 0.15 fF of wire:
+
+====================================== ======= ======= =======
+Figure                                 tt      ss      ff
+====================================== ======= ======= =======
+band                                   4       2       5
+vtune (V)                              0.221   0.332   0.158
+element delay, elements 6 to 16 (ps)   15.90   15.67   15.60
+element 1 minus the rest (ps)          0.025   0.131   -0.280
+element 2 minus the rest (ps)          -0.015  -0.084  0.177
+ref to ref_ra (ps)                     10.13   11.99   8.08
+n16 to cn16 (ps)                       10.15   11.99   8.09
+refbuf stages, ref0 to ref (ps)        56.2    57.1    54.1
+====================================== ======= ======= =======
+
+The tight end is ff at the low end of vtune, where element 1 is 0.28 ps fast
+against the 0.3 ps allowed. The two detector clocks and the control taps they
+are compared with agree within 0.02 ps at every corner.
+
+The cycles run of the whole deck with this buffer gives (schematic):
+
+====================================== ======= ======= =======
+Figure                                 tt      ss      ff
+====================================== ======= ======= =======
+worst spacing against T/32 (ps)        0.231   0.192   0.250
+wrap p16 to n1 (ps)                    15.78   15.72   15.83
+wrap n16 to p1 (ps)                    15.86   15.82   15.88
+static error (ps)                      -0.104  0.133   -0.331
+correction_ok                          1       1       1
+up step of one event (mV)              1.15    0.82    1.34
+down step of one event (mV)            0.52    0.77    0.29
+vtune before the events (mV)           236.7   333.3   158.2
+seconds a reference cycle              60.4    58.9    56.2
+====================================== ======= ======= =======
+
+The step is read from just before a share opens to just before the next
+share opens (see the note on reading the event step). vtune before the events
+lies 16, 1.4 and 47 mV above the balance point that the search reports (220.7,
+332.0 and 111.1 mV), which is the initial condition of its runs and not a
+measured level. This has not been looked into. The cycles ran three at a time
+beside other jobs on the machine, so their seconds a cycle are high by an
+unknown share.
 
 Ports
 -----
@@ -104,10 +179,11 @@ Block        Ports
 pump         up_b upx upx_b dnx dn dn_b preset vtune vdd vss
 pulse_gen    cp5 cp9 cp10 cp14 cn5 cn9 cn10 cn14 early_a early_b frz pump_en refresh_up
              refresh_dn slot up_b upx upx_b dnx dn dn_b vdd vss
-refbuf       refin ref refx ref_ra refx_rb ref_rm refl refxl vdd vss
+refbuf       refin ref refx ref_ra refx_rb ref_rm refl refxl vtune b0 b1 b2 vdd vss
 ============ =========================================================================
 
-up_b, upx_b and dn_b are active low. vtune is the only analog port.
+up_b, upx_b and dn_b are active low. vtune is the only analog port. refbuf
+takes vtune and the band bits for its element stages.
 
 Results
 -------
@@ -119,7 +195,9 @@ was run again at tt after both changes: the steps and leakage did not move
 (973 and 900 uV at 0.35 V), the pulses are 56.5 to 59.7 ps wide with a gap of
 at least 17.0 ps, and the precharge now opens 103 ps after ref. The replica
 row below predates the 8 kOhm and now reads about 3 ps more, by design. The
-other corners have not been run again.
+other corners have not been run again. The pump bench has not been run with the
+reference buffer of element stages, so its refbuf rows describe the earlier
+buffer.
 
 =================================== ======= ======= ======= =======
 Figure                              tt      ss      ff      ff hot

@@ -2,9 +2,9 @@
 
 .subckt refbuf refin ref refx ref_ra refx_rb ref_rm refl refxl vtune b0 b1 b2 vdd vss
 
-* Clock inverters are sized 3:2 (PMOS:NMOS), which keeps their thresholds
-* within 12 mV of mid-supply at every corner, so the input duty cycle passes
-* through nearly unchanged.
+* The input, split and inner chain inverters are sized 3:2 (PMOS:NMOS),
+* which keeps their thresholds within 12 mV of mid-supply at every corner, so
+* the input duty cycle passes through nearly unchanged.
 
 * input stage and split
 Nin_p input refin vdd vdd pmos_lvt l=20n nfin=3
@@ -17,9 +17,9 @@ Nref1_p ref1 input vdd vdd pmos_lvt l=20n nfin=3
 Nref1_n ref1 input vss vss nmos_lvt l=20n nfin=2
 Nref2_p ref2 ref1 vdd vdd pmos_lvt l=20n nfin=6
 Nref2_n ref2 ref1 vss vss nmos_lvt l=20n nfin=4
-* 12:16 puts the rise of ref0 where the fall of refx0 crosses, which leaves
-* stage 1 the least offset to pass on (4.6 ps of spread over 9:7 and 3:2 at
-* tt in the line input bench)
+* 12:16 times the rise of ref0 against the fall of refx0 so that stage 1
+* has the least offset to pass on: element 1 lies 0.004 ps from the rest at
+* tt against 0.25 ps with 9:7 (line input bench, band 4, vtune 0.35 V)
 Nref3_p ref0 ref2 vdd vdd pmos_lvt l=20n nfin=12
 Nref3_n ref0 ref2 vss vss nmos_lvt l=20n nfin=16
 

@@ -13,8 +13,7 @@ the elements that follow, and the loop spreads the difference over the other
 fifteen. Elements 2 and 3 also alternate by about 1 ps as the disturbance of
 the input edge dies out.
 
-This is not fixed yet. The first element needs an input edge like a tap's, for
-example from a dummy element ahead of the line or a reference buffer whose
-output stage is sized to a tap's edge rate, with the replica resistors tuned
-again afterwards. The mismatch spacing bench, which judges all 32 spacings,
-is not built yet, so the row stands in the pending list with this reason.
+The reference buffer now ends in four delay elements on the line's own vtune
+and band, and the detector and monitor clocks come from its outputs through
+plain tap buffers. The note on the element stages ahead of the line gives the
+stage count and the output inverters that it took.

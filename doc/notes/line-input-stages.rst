@@ -21,8 +21,15 @@ Four stages with 9:7 left +0.25 ps at tt, +0.46 ps at ss (band 2) and
 
 The fix works on both ends. The output inverters of the chain are 12:16,
 whose rise crosses the other side's fall where stage 1 passes on the least
-offset, and four stages follow them. Element 1 is then within 0.004 ps of the
-rest at tt and 0.126 ps at ss, and the ss figure still has four stages of
-attenuation behind it. Only the inverters move with the corner, so the
-residue at ss and ff is what the element stages leave of the inverters'
-spread.
+offset, and four stages follow them. At vtune 0.35 V element 1 is then within
+0.004 ps of the rest at tt and 0.126 ps at ss. Only the inverters move with
+the corner, so the residue at ss and ff is what the element stages leave of
+the inverters' spread.
+
+At the band and vtune of each corner's cycles run the same bench reads
+element 1 at +0.025 ps (tt, band 4, 0.221 V), +0.131 ps (ss, band 2, 0.332 V)
+and -0.280 ps (ff, band 5, 0.158 V), so ff at the low end of vtune keeps only
+0.02 ps of margin. Output inverters of 12:14 split the residue more evenly
+(+0.212 ps at ss and -0.223 ps at ff at the same points). They were not taken
+because the cycles runs had been made with 12:16. A fifth stage would scale
+every residue by about -0.6 at the cost of 46 more transistors.
