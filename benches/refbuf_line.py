@@ -1,6 +1,8 @@
 """Line input bench: refbuf ahead of the transistor line, element by element, with vtune and band held.
 
-Usage: python benches/refbuf_line.py BAND VTUNE [REFBUF_FILE]
+Usage: python benches/refbuf_line.py BAND VTUNE [REFBUF_FILE], with the
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD that signoff
+gives a command bench. It is a design bench and has no row.
 """
 
 import pathlib
@@ -9,7 +11,7 @@ import time
 
 import numpy as np
 
-from damtap import spice
+from damtap import loop, spice
 from damtap.measure import MeasureError, crossings
 
 PERIOD = 0.5e-9
@@ -78,20 +80,6 @@ def deck(band, vtune, refbuf_file):
     return "\n".join(lines)
 
 
-def element_delays(t, inputs, taps, vdd, start):
-    """Rising delay of every element from the first input edge after start: taps[k] against taps[k - 1]."""
-    times = []
-    previous = start
-    for wave in [inputs] + taps:
-        edges = crossings(t, wave, vdd / 2, "rise")
-        later = edges[edges >= previous]
-        if later.size == 0:
-            raise MeasureError(f"no rising edge after {previous:g} s")
-        times.append(later[0])
-        previous = later[0]
-    return np.diff(np.array(times))
-
-
 def main():
     if len(sys.argv) not in (3, 4):
         raise MeasureError("usage: refbuf_line.py BAND VTUNE [REFBUF_FILE]")
@@ -107,9 +95,9 @@ def main():
     start = DELAY + (CYCLES - 2) * PERIOD
     p_taps = [waves[f"v(xline.p{k})"] for k in range(1, 17)]
     n_taps = [waves[f"v(xline.n{k})"] for k in range(1, 17)]
-    tau_p = element_delays(t, waves["v(ref)"], p_taps, vdd, start)
-    tau_n = element_delays(t, waves["v(refx)"], n_taps, vdd, start)
-    rest = np.concatenate([tau_p[SETTLED:], tau_n[SETTLED:]]).mean()
+    tau_p = loop.chain_delays(t, waves["v(ref)"], p_taps, vdd, start)
+    tau_n = loop.chain_delays(t, waves["v(refx)"], n_taps, vdd, start)
+    errors, rest = loop.element_errors(tau_p, tau_n, SETTLED)
 
     def delay(source, target, anchor):
         first = crossings(t, waves[source], vdd / 2, "rise")
@@ -122,7 +110,7 @@ def main():
     print("tau_n ps " + " ".join(f"{value * 1e12:6.2f}" for value in tau_n), file=sys.stderr)
     print(f"tau_rest_ps = {rest * 1e12:.3f}")
     for k in range(4):
-        print(f"tau{k + 1}_error_ps = {max(tau_p[k] - rest, tau_n[k] - rest, key=abs) * 1e12:.3f}")
+        print(f"tau{k + 1}_error_ps = {errors[k] * 1e12:.3f}")
     print(f"d16_ps = {np.sum(tau_p) * 1e12:.3f}")
     print(f"replica_a_ps = {delay('v(ref)', 'v(ref_ra)', start) * 1e12:.3f}")
     print(f"control_n16_ps = {delay('v(xline.n16)', 'v(cn16)', start) * 1e12:.3f}")

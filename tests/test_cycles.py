@@ -103,3 +103,37 @@ def test_event_steps_need_both_kinds():
         event_steps(t, vtune, pulses(t, [100e-12]), np.zeros_like(t), VDD)
     with pytest.raises(MeasureError):
         event_steps(t, vtune[:-1], pulses(t, [100e-12]), pulses(t, [400e-12]), VDD)
+
+
+from damtap.loop import chain_delays, element_errors
+
+
+def test_chain_delays_known_answer_and_missing_edge():
+    t = np.arange(0, 3 * PERIOD, 0.25e-12)
+    offsets = [100e-12, 115e-12, 128e-12, 144e-12]
+    waves = [pulses(t, [offset, offset + PERIOD, offset + 2 * PERIOD], width=PERIOD / 2) for offset in offsets]
+    delays = chain_delays(t, waves[0], waves[1:], VDD, PERIOD)
+    assert delays * 1e12 == pytest.approx([15.0, 13.0, 16.0], abs=0.01)
+    with pytest.raises(MeasureError):
+        chain_delays(t, waves[0], [waves[1], np.zeros_like(t)], VDD, PERIOD)
+
+
+def test_element_errors_worst_side_in_both_orders():
+    tau_p = np.full(16, 15.0)
+    tau_n = np.full(16, 15.0)
+    tau_p[0], tau_n[0] = 15.2, 14.7
+    errors, rest = element_errors(tau_p, tau_n, 5)
+    assert rest == pytest.approx(15.0)
+    assert errors[0] == pytest.approx(-0.3)
+    errors, _ = element_errors(tau_n, tau_p, 5)
+    assert errors[0] == pytest.approx(-0.3)
+    tau_p[1] = 15.4
+    errors, _ = element_errors(tau_p, tau_n, 5)
+    assert errors[1] == pytest.approx(0.4)
+    with pytest.raises(MeasureError):
+        element_errors(tau_p, tau_n[:15], 5)
+    with pytest.raises(MeasureError):
+        element_errors(tau_p, tau_n, 16)
+    tau_n[3] = np.nan
+    with pytest.raises(MeasureError):
+        element_errors(tau_p, tau_n, 5)

@@ -277,3 +277,33 @@ def event_steps(t, vtune, upx, dn, vdd, first=0.0):
         "count_up": int(up.size),
         "count_down": int(down.size),
     }
+
+
+def chain_delays(t, source, taps, vdd, start):
+    """Rising delay of every stage of a chain: the first source edge at or after start, then each tap's next edge."""
+    times = []
+    previous = start
+    for index, wave in enumerate([source] + list(taps)):
+        edges = crossings(t, wave, vdd / 2, "rise")
+        later = edges[edges >= previous]
+        if later.size == 0:
+            raise MeasureError(f"chain input {index} has no rising edge after {previous:g} s")
+        times.append(later[0])
+        previous = later[0]
+    return np.diff(np.array(times))
+
+
+def element_errors(tau_p, tau_n, settled):
+    """Each element's delay less the mean of the elements from index settled on, worst of the two sides.
+
+    Returns the errors and that mean.
+    """
+    tau_p = np.asarray(tau_p, dtype=float)
+    tau_n = np.asarray(tau_n, dtype=float)
+    if tau_p.shape != tau_n.shape or tau_p.ndim != 1 or not 0 < settled < tau_p.size:
+        raise MeasureError("element delays differ in shape or leave no settled elements")
+    if not (np.all(np.isfinite(tau_p)) and np.all(np.isfinite(tau_n))):
+        raise MeasureError("element delays must be finite")
+    rest = float(np.concatenate([tau_p[settled:], tau_n[settled:]]).mean())
+    errors = np.where(np.abs(tau_p - rest) >= np.abs(tau_n - rest), tau_p - rest, tau_n - rest)
+    return errors, rest
