@@ -474,7 +474,9 @@ def refbuf_bench(corner):
     lines += clock_loads("ref_rm", 2, "monitor")
     lines += gate_loads("refl", 3, "deser")
     lines += gate_loads("refxl", 6, "divider")
-    lines += [f".tran 0.5p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    # The band varactors of the element stages leave the operating point
+    # singular, so the run starts from zero like the line bench.
+    lines += [f".tran 0.5p {stop:.4e} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.dat v(refin) " + " ".join(f"v({n})" for n in REFBUF_OUTPUTS),
               ".endc", ".end"]
     folder = spice.work_folder("refbuf")

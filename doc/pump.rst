@@ -146,6 +146,14 @@ The tight end is ff at the low end of vtune, where element 1 is 0.28 ps fast
 against the 0.3 ps allowed. The two detector clocks and the control taps they
 are compared with agree within 0.02 ps at every corner.
 
+ref and refx now cross like a pair of taps. At tt the rise of ref comes
+3.39 ps before the fall of refx, as the rise of p8 comes 3.37 ps before the
+fall of n8 (line input bench), where ref0 and refx0 are -1.38 ps apart. The
+refbuf part of the pump bench, run once at tt with the stages at band 3 and
+0.35 V, reads a crossing skew of 0.84 ps (0.09 ps with the earlier buffer),
+a pair duty error of 0.08 ps and a replica error of 0.13 ps. Only rising
+edges time the phases, so the skew moves no spacing.
+
 The cycles run of the whole deck with this buffer gives (schematic):
 
 ====================================== ======= ======= =======
