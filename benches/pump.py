@@ -461,7 +461,9 @@ def refbuf_bench(corner):
     stop = ref(6)
     lines = ["* reference buffer", spice.includes(["refbuf"]), OPTIONS, supplies(vdd)]
     lines.append(driven("refin", pwl(False, clock_edges(stop), vdd, INPUT_RAMP)))
-    lines.append("xrefbuf refin " + " ".join(REFBUF_OUTPUTS) + " vdd vss refbuf")
+    # element stages at band 3 and mid-supply vtune
+    lines.append(f"Vtune vtune vss {vdd / 2:.4f}")
+    lines.append("xrefbuf refin " + " ".join(REFBUF_OUTPUTS) + " vtune vdd vdd vss vdd vss refbuf")
     for name in REFBUF_OUTPUTS:
         lines.append(f"C{name} {name} vss {{wire_cap}}")
     # stand-in for one delay element input: two inverter inputs
@@ -472,7 +474,9 @@ def refbuf_bench(corner):
     lines += clock_loads("ref_rm", 2, "monitor")
     lines += gate_loads("refl", 3, "deser")
     lines += gate_loads("refxl", 6, "divider")
-    lines += [f".tran 0.5p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    # The band varactors of the element stages leave the operating point
+    # singular, so the run starts from zero like the line bench.
+    lines += [f".tran 0.5p {stop:.4e} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.dat v(refin) " + " ".join(f"v({n})" for n in REFBUF_OUTPUTS),
               ".endc", ".end"]
     folder = spice.work_folder("refbuf")

@@ -225,3 +225,85 @@ def spacings(t, phases, vdd, cycle_start, period):
         times.append(inside[0])
     times.append(later[1])
     return np.diff(np.array(times))
+
+
+def spacing_error_max(gaps, period):
+    """Largest |spacing - period/32| over the 32 adjacent-phase spacings, wraps included."""
+    gaps = np.asarray(gaps, dtype=float)
+    if gaps.shape != (32,):
+        raise MeasureError(f"expected 32 spacings, got shape {gaps.shape}")
+    if not np.all(np.isfinite(gaps)) or period <= 0:
+        raise MeasureError("spacings must be finite and the period positive")
+    return float(np.max(np.abs(gaps - period / 32)))
+
+
+def share_steps(t, vtune, share, vdd, first=0.0, guard=5e-12, next_starts=None):
+    """vtune change over every whole share pulse that starts after first.
+
+    vtune is read guard before the pulse rises and again guard before the
+    next share of either kind rises (next_starts, default this signal's own
+    rises), because in the whole deck vtune keeps moving for some 40 ps after
+    a share closes while the reference edge crosses the first elements. A
+    pulse with no later share is left out. Returns the steps in volts and
+    vtune before each, in pulse order.
+    """
+    t = np.asarray(t, dtype=float)
+    rises = crossings(t, share, vdd / 2, "rise")
+    falls = crossings(t, share, vdd / 2, "fall")
+    starts = rises if next_starts is None else np.sort(np.asarray(next_starts, dtype=float))
+    steps, levels = [], []
+    for rise in rises[rises >= first]:
+        closing = falls[falls > rise]
+        following = starts[starts > rise]
+        if closing.size == 0 or following.size == 0 or following[0] - guard < closing[0] + guard:
+            continue
+        before, after = sample(t, vtune, [rise - guard, following[0] - guard])
+        steps.append(after - before)
+        levels.append(before)
+    return np.array(steps), np.array(levels)
+
+
+def event_steps(t, vtune, upx, dn, vdd, first=0.0):
+    """Mean |vtune step| of the up and of the down share events, and mean vtune before them, in volts."""
+    starts = np.concatenate([crossings(t, upx, vdd / 2, "rise"), crossings(t, dn, vdd / 2, "rise")])
+    up, up_levels = share_steps(t, vtune, upx, vdd, first, next_starts=starts)
+    down, down_levels = share_steps(t, vtune, dn, vdd, first, next_starts=starts)
+    if up.size == 0 or down.size == 0:
+        raise MeasureError(f"{up.size} whole up and {down.size} whole down events; both kinds are needed")
+    return {
+        "up": float(np.mean(np.abs(up))),
+        "down": float(np.mean(np.abs(down))),
+        "vtune": float(np.mean(np.concatenate([up_levels, down_levels]))),
+        "count_up": int(up.size),
+        "count_down": int(down.size),
+    }
+
+
+def chain_delays(t, source, taps, vdd, start):
+    """Rising delay of every stage of a chain: the first source edge at or after start, then each tap's next edge."""
+    times = []
+    previous = start
+    for index, wave in enumerate([source] + list(taps)):
+        edges = crossings(t, wave, vdd / 2, "rise")
+        later = edges[edges >= previous]
+        if later.size == 0:
+            raise MeasureError(f"chain input {index} has no rising edge after {previous:g} s")
+        times.append(later[0])
+        previous = later[0]
+    return np.diff(np.array(times))
+
+
+def element_errors(tau_p, tau_n, settled):
+    """Each element's delay less the mean of the elements from index settled on, worst of the two sides.
+
+    Returns the errors and that mean.
+    """
+    tau_p = np.asarray(tau_p, dtype=float)
+    tau_n = np.asarray(tau_n, dtype=float)
+    if tau_p.shape != tau_n.shape or tau_p.ndim != 1 or not 0 < settled < tau_p.size:
+        raise MeasureError("element delays differ in shape or leave no settled elements")
+    if not (np.all(np.isfinite(tau_p)) and np.all(np.isfinite(tau_n))):
+        raise MeasureError("element delays must be finite")
+    rest = float(np.concatenate([tau_p[settled:], tau_n[settled:]]).mean())
+    errors = np.where(np.abs(tau_p - rest) >= np.abs(tau_n - rest), tau_p - rest, tau_n - rest)
+    return errors, rest
