@@ -284,8 +284,8 @@ wide, unused bits read 0, and writes to read-only fields are ignored.
    * -
      - 31:24
      - centre high
-     - 179
-     - Re-centring above this share (0.70)
+     - 141
+     - Re-centring above this share (0.55)
    * - 4 WINDOWS
      - 7:0
      - W

@@ -14,7 +14,7 @@ package dll_ctrl_settings;
   localparam logic [7:0] DEFAULT_DUTY_THRESHOLD  = 8'd128;
   localparam logic [7:0] DEFAULT_DUTY_DELTA      = 8'd96;
   localparam logic [7:0] DEFAULT_CENTRE_LOW      = 8'd77;
-  localparam logic [7:0] DEFAULT_CENTRE_HIGH     = 8'd179;
+  localparam logic [7:0] DEFAULT_CENTRE_HIGH     = 8'd141;
   localparam logic [7:0] DEFAULT_WINDOW_LENGTH   = 8'd48;
   localparam logic [3:0] DEFAULT_FAST_WINDOWS    = 4'd4;
   localparam logic [5:0] DEFAULT_SETTLE_CYCLES   = 6'd16;

@@ -544,8 +544,8 @@ module dll_ctrl_tb;
     window_with_ups(26);
     check(band == 3'd2 && state == STATE_FAST && !frz && duty_share() > 0.7,
           $sformatf("y = %f high: band 3 to 2, fast mode again", duty_share()));
-    window_with_ups(16);
-    window_with_ups(16);
+    window_with_ups(10);
+    window_with_ups(10);
     check(frz && band == 3'd2 && state == STATE_FINE, $sformatf("frz in band 2 at y = %f", duty_share()));
 
     // y below it: one step heavier
