@@ -2,8 +2,6 @@
 """Pump, pulse generator and reference buffer benches at one corner."""
 
 import concurrent.futures
-import pathlib
-import re
 import sys
 import time
 
@@ -12,155 +10,14 @@ import numpy as np
 from damtap import pump as measure
 from damtap import spice
 from damtap.measure import crossings
+from damtap.pump import (FIRST_REF, HALF, LOGIC_RAMP, MODE_DELAY, DECISION_DELAY, OPTIONS, PERIOD,
+                         SWITCHES, TAU, all_taps, driven, pulse_gen_deck, pump_parameters, pwl,
+                         ref, refx, settled_pulses, share_window, supplies, waves)
 
-TAU = 15.625e-12
-PERIOD = 32 * TAU
-HALF = PERIOD / 2
-FIRST_REF = 100e-12
-TAP_RAMP = 6e-12
-LOGIC_RAMP = 10e-12
-DECISION_DELAY = 25e-12
-MODE_DELAY = 30e-12
 VTUNE_POINTS = (0.1, 0.35, 0.6)
-TAPS = ("cp5", "cp9", "cp10", "cp14", "cn5", "cn9", "cn10", "cn14")
-MODE_BITS = ("early_a", "early_b", "frz", "pump_en", "refresh_up", "refresh_dn", "slot")
-SWITCHES = {"up_b": "low", "upx": "high", "upx_b": "low", "dnx": "high", "dn": "high", "dn_b": "low"}
-OPTIONS = ".options method=trap"
-
-
-def pump_parameters():
-    """Capacitor values as the pump netlist sets them."""
-    text = (spice.ROOT / "spice" / "pump.sp").read_text()
-    values = {}
-    for name in ("cint_value", "reservoir_value"):
-        match = re.search(rf"\.param\s+{name}\s*=\s*([0-9.eE+-]+)([pf]?)", text)
-        if not match:
-            raise spice.SpiceError(f"pump.sp has no .param {name}")
-        scale = {"p": 1e-12, "f": 1e-15, "": 1.0}[match.group(2)]
-        values[name] = float(match.group(1)) * scale
-    return values
-
-
-def pwl(initial, transitions, vdd, ramp):
-    """PWL text for a logic waveform; transitions are (50 % time, level)."""
-    level = vdd if initial else 0.0
-    points = [(0.0, level)]
-    for when, high in sorted(transitions):
-        target = vdd if high else 0.0
-        if target == level:
-            continue
-        start = when - ramp / 2
-        if start <= points[-1][0]:
-            raise spice.SpiceError(f"edge at {when:g} s overlaps the one before")
-        points += [(start, level), (start + ramp, target)]
-        level = target
-    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
-
-
-def tap_edges(name, stop):
-    """Initial level and edges of a line tap locked at TAU per element."""
-    kind, index = name[:2], int(name[2:])
-    offset = index * TAU + (HALF if kind == "cn" else 0.0)
-    edges = []
-    cycle = -2
-    while True:
-        rise = FIRST_REF + cycle * PERIOD + offset
-        if rise > stop:
-            break
-        edges += [(rise, True), (rise + HALF, False)]
-        cycle += 1
-    initial = any(rise <= 0 < fall for (rise, _), (fall, _) in zip(edges[::2], edges[1::2]))
-    return initial, [(t, high) for t, high in edges if t > 0]
-
-
-def driven(name, waveform, resistance="1k"):
-    """An input net fed by a PWL source through a source resistance."""
-    return (
-        f"V{name} {name}_source 0 PWL({waveform})\n"
-        f"R{name} {name}_source {name} {resistance}\n"
-        f"C{name} {name} vss {{wire_cap}}"
-    )
-
-
-def supplies(vdd):
-    return f"Vdd vdd 0 {vdd}\nVss vss 0 0"
-
-
-def pulse_gen_deck(title, vdd, taps, modes, stop, ic, outputs):
-    """pulse_gen loaded by the pump, taps and mode bits from sources."""
-    lines = [f"* {title}", spice.includes(["pulse_gen", "pump"]), OPTIONS, supplies(vdd)]
-    for name in TAPS:
-        initial, edges = taps.get(name, (False, []))
-        lines.append(driven(name, pwl(initial, edges, vdd, TAP_RAMP)))
-    for name in MODE_BITS:
-        initial, edges = modes.get(name, (False, []))
-        lines.append(driven(name, pwl(initial, edges, vdd, LOGIC_RAMP)))
-    lines.append(
-        "xpulse " + " ".join(TAPS + MODE_BITS) + " " + " ".join(SWITCHES) + " vdd vss pulse_gen"
-    )
-    lines.append("xpump up_b upx upx_b dnx dn dn_b preset vtune vdd vss pump")
-    lines.append(driven("preset", pwl(False, [], vdd, LOGIC_RAMP)))
-    for name in SWITCHES:
-        lines.append(f"C{name} {name} vss {{wire_cap}}")
-    lines.append("Cvtune vtune vss {wire_cap}")
-    lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in ic.items()))
-    # The operating point of this deck does not converge at ff (-40 C), so the
-    # run starts from vtune alone and lets the gates settle before the first
-    # event, which comes one reference period later.
-    lines.append(f".tran 0.5p {stop:.4e} uic")
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata waves.dat {' '.join(outputs)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines)
-
-
-def waves(folder, stop):
-    data = spice.read_wrdata(pathlib.Path(folder) / "waves.dat")
-    time_axis = data.get("time")
-    if time_axis is None or time_axis[-1] < 0.999 * stop:
-        raise spice.SpiceError(f"run in {folder} stopped before {stop:g} s")
-    return data
-
-
-def settled_pulses(t, v, level, active="high"):
-    """Pulses after the gates have settled from the start of the run."""
-    return [pulse for pulse in measure.pulses(t, v, level, active) if pulse[0] >= FIRST_REF]
-
-
-def ref(cycle):
-    return FIRST_REF + cycle * PERIOD
-
-
-def refx(cycle):
-    return ref(cycle) + HALF
-
-
-def all_taps(stop):
-    return {name: tap_edges(name, stop) for name in TAPS}
 
 
 # Charge step
-def share_window(t, gate, gate_b, vdd):
-    """From the share's 50 % turn-on to the first sign of its turn-off.
-
-    The end is taken where either half of the transmission gate starts to
-    close (10 % into its edge), because the gate edges couple into the
-    small reservoir and would otherwise read as settling.
-    """
-    halfway = settled_pulses(t, gate, vdd / 2, "high")
-    closing_n = settled_pulses(t, gate, 0.9 * vdd, "high")
-    closing_p = settled_pulses(t, gate_b, 0.1 * vdd, "low")
-    if not (len(halfway) == len(closing_n) == len(closing_p) == 1):
-        raise spice.SpiceError(f"expected exactly one share, saw {len(halfway)}")
-    return halfway[0][0], min(closing_n[0][1], closing_p[0][1])
-
-
 def step_bench(corner, parameters, vtune):
     """One fast-mode up event and one dn event, n-half windows held shut."""
     vdd = corner["vdd"]

@@ -162,3 +162,124 @@ def test_crossing_skew_needs_both_edges():
     true = clock(t, 500 * PS, 0.5, 50 * PS)
     with pytest.raises(MeasureError):
         pump.crossing_skew(t, true, np.zeros_like(t), 0.35)
+
+
+# Table functions
+CORNER_ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "27"}
+
+
+def test_temperature_line_overrides_or_stays_out():
+    assert pump.temperature_line(None) == ""
+    assert pump.temperature_line(125) == ".temp 125"
+    assert pump.temperature_line("-40") == ".temp -40"
+    for bad in (300, float("nan"), "hot"):
+        with pytest.raises((MeasureError, ValueError)):
+            pump.temperature_line(bad)
+
+
+def test_probed_pump_brings_out_reservoirs():
+    text = (".param cint_value=0.9p\n.subckt pump up_b preset vtune vdd vss\n"
+            "Cup cup vss 2f\nCdn cdn vss 2f\n.ends pump\n")
+    probed = pump.probed_pump(text)
+    assert ".subckt pump_probed up_b preset vtune vdd vss cup cdn\n" in probed
+    assert probed.rstrip().endswith(".ends pump_probed")
+    assert ".param cint_value=0.9p" in probed
+    with pytest.raises(pump.spice.SpiceError):
+        pump.probed_pump(text.replace(".ends pump", ".ends"))
+    with pytest.raises(pump.spice.SpiceError):
+        pump.probed_pump(text.replace("Cup cup", "Cup res"))
+
+
+def test_sweeps_reject_garbled_vtunes(monkeypatch, tmp_path):
+    for name, value in CORNER_ENV.items():
+        monkeypatch.setenv(name, value)
+    for sweep in (pump.step_sweep, pump.leakage_sweep):
+        for bad in ([], [0.35, float("nan")], [0.0], [0.7], ["a"], None):
+            with pytest.raises(MeasureError):
+                sweep(tmp_path, bad)
+
+
+def test_sweeps_need_the_corner(monkeypatch, tmp_path):
+    for name in CORNER_ENV:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(pump.spice.SpiceError):
+        pump.step_sweep(tmp_path, [0.35])
+    with pytest.raises(pump.spice.SpiceError):
+        pump.leakage_sweep(tmp_path, [0.35])
+
+
+def test_window_mean_of_ramp_and_outside():
+    t = np.linspace(0, 10e-9, 101)
+    assert pump.window_mean(t, 3.0 * t, 2e-9, 4e-9) == pytest.approx(9e-9)
+    assert pump.window_mean(t, np.full_like(t, 2.0), 2.05e-9, 2.07e-9) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        pump.window_mean(t, t, 9e-9, 11e-9)
+    with pytest.raises(MeasureError):
+        pump.window_mean(t, t, 4e-9, 2e-9)
+
+
+def synthetic_leak_run(vdd, vtune, leak, cup_leak, cdn_leak, cvtune, ccup, ccdn):
+    """Source currents of an ideal leakage run: a held net with a leakage into it and a capacitor."""
+    points, holds, ramps, stop = pump.leak_schedule(vdd, vtune)
+    t = np.linspace(0, stop, 20001)
+    data = {"time": t}
+    for node, capacitance in (("vtune", cvtune), ("cup", ccup), ("cdn", ccdn)):
+        times, levels = zip(*points[node])
+        level = np.interp(t, times, levels)
+        slope = np.gradient(level, t)
+        if node == "vtune":
+            into = np.full_like(t, leak)
+        elif node == "cup":
+            # the up reservoir leaks out only while it is held at vdd
+            into = np.where(np.abs(level - vdd) < 1e-9, -cup_leak, 0.0)
+        else:
+            into = np.where(level < 1e-9, cdn_leak, 0.0)
+        data[f"i(v{node})"] = into - capacitance * slope
+    return data, holds, ramps
+
+
+def test_leak_figures_known_answer():
+    vdd, vtune = 0.7, 0.35
+    data, holds, ramps = synthetic_leak_run(vdd, vtune, 2e-9, 1e-9, 0.5e-9, 1e-12, 2e-15, 4e-15)
+    values = pump.leak_currents(data, holds, ramps)
+    assert values["cap_vvtune_f"] == pytest.approx(1e-12, rel=1e-3)
+    assert values["cap_vcup_f"] == pytest.approx(2e-15, rel=1e-3)
+    assert values["cap_vcdn_f"] == pytest.approx(4e-15, rel=1e-3)
+    figures = pump.leak_figures(values, vdd, vtune)
+    # 2 nA into 1 pF raises vtune by 2 mV/us, that is 2 uV/ns
+    assert figures["droop_uv_per_ns"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["vtune_cap_ff"] == pytest.approx(1000, rel=1e-3)
+    # 1 nA for 500 ps out of 2 fF at 0.35 V of headroom
+    assert figures["cup_loss_pct"] == pytest.approx(100 * 1e-9 * 500e-12 / (2e-15 * 0.35), rel=5e-3)
+    assert figures["cdn_loss_pct"] == pytest.approx(100 * 0.5e-9 * 500e-12 / (4e-15 * 0.35), rel=5e-3)
+
+    falling, holds, ramps = synthetic_leak_run(vdd, vtune, -2e-9, 1e-9, 0.5e-9, 2e-12, 2e-15, 4e-15)
+    figures = pump.leak_figures(pump.leak_currents(falling, holds, ramps), vdd, vtune)
+    assert figures["droop_uv_per_ns"] == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_leak_figures_reject_missing_and_bad():
+    vdd, vtune = 0.7, 0.35
+    data, holds, ramps = synthetic_leak_run(vdd, vtune, 2e-9, 1e-9, 0.5e-9, 1e-12, 2e-15, 4e-15)
+    values = pump.leak_currents(data, holds, ramps)
+    for name in ("share_vtune_a", "cap_vcup_f"):
+        broken = dict(values)
+        del broken[name]
+        with pytest.raises(MeasureError):
+            pump.leak_figures(broken, vdd, vtune)
+    with pytest.raises(MeasureError):
+        pump.leak_figures(dict(values, cap_vvtune_f=-1e-12), vdd, vtune)
+    with pytest.raises(MeasureError):
+        pump.leak_figures(dict(values, share_vtune_a=float("nan")), vdd, vtune)
+    with pytest.raises(MeasureError):
+        pump.leak_figures(values, vdd, 0.8)
+
+
+def test_worst_signed_in_both_orders():
+    assert pump.worst_signed([1.0, -3.0, 2.0]) == -3.0
+    assert pump.worst_signed([2.0, -3.0, 1.0][::-1]) == -3.0
+    assert pump.worst_signed([-1.0, 4.0]) == 4.0
+    assert pump.worst_signed([4.0, -1.0]) == 4.0
+    for bad in ([], [1.0, float("inf")], ["x"]):
+        with pytest.raises(MeasureError):
+            pump.worst_signed(bad)

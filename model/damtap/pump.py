@@ -1,7 +1,12 @@
 """Measurements for the pump, its pulse generator and the reference buffer."""
 
+import concurrent.futures
+import pathlib
+import re
+
 import numpy as np
 
+from damtap import spice
 from damtap.measure import MeasureError, _checked, crossings
 
 
@@ -157,3 +162,475 @@ def crossing_skew(t, true, complement, level, after=0.0):
     rising = rising if abs(rising) < abs(early_rising) else early_rising
     falling = falling if abs(falling) < abs(early_falling) else early_falling
     return rising if abs(rising) >= abs(falling) else falling
+
+
+# Pump decks
+TAU = 15.625e-12
+PERIOD = 32 * TAU
+HALF = PERIOD / 2
+FIRST_REF = 100e-12
+TAP_RAMP = 6e-12
+LOGIC_RAMP = 10e-12
+DECISION_DELAY = 25e-12
+MODE_DELAY = 30e-12
+TAPS = ("cp5", "cp9", "cp10", "cp14", "cn5", "cn9", "cn10", "cn14")
+MODE_BITS = ("early_a", "early_b", "frz", "pump_en", "refresh_up", "refresh_dn", "slot")
+SWITCHES = {"up_b": "low", "upx": "high", "upx_b": "low", "dnx": "high", "dn": "high", "dn_b": "low"}
+OPTIONS = ".options method=trap"
+
+
+def pump_parameters():
+    """Capacitor values as the pump netlist sets them."""
+    text = (spice.ROOT / "spice" / "pump.sp").read_text()
+    values = {}
+    for name in ("cint_value", "reservoir_value"):
+        match = re.search(rf"\.param\s+{name}\s*=\s*([0-9.eE+-]+)([pf]?)", text)
+        if not match:
+            raise spice.SpiceError(f"pump.sp has no .param {name}")
+        scale = {"p": 1e-12, "f": 1e-15, "": 1.0}[match.group(2)]
+        values[name] = float(match.group(1)) * scale
+    return values
+
+
+def temperature_line(temp):
+    """A .temp card that overrides the header's, placed after the includes."""
+    if temp is None:
+        return ""
+    temp = float(temp)
+    if not np.isfinite(temp) or not -60 <= temp <= 175:
+        raise MeasureError(f"temperature {temp} C is outside -60 to 175 C")
+    return f".temp {temp:g}"
+
+
+def pwl(initial, transitions, vdd, ramp):
+    """PWL text for a logic waveform; transitions are (50 % time, level)."""
+    level = vdd if initial else 0.0
+    points = [(0.0, level)]
+    for when, high in sorted(transitions):
+        target = vdd if high else 0.0
+        if target == level:
+            continue
+        start = when - ramp / 2
+        if start <= points[-1][0]:
+            raise spice.SpiceError(f"edge at {when:g} s overlaps the one before")
+        points += [(start, level), (start + ramp, target)]
+        level = target
+    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+
+
+def tap_edges(name, stop):
+    """Initial level and edges of a line tap locked at TAU per element."""
+    kind, index = name[:2], int(name[2:])
+    offset = index * TAU + (HALF if kind == "cn" else 0.0)
+    edges = []
+    cycle = -2
+    while True:
+        rise = FIRST_REF + cycle * PERIOD + offset
+        if rise > stop:
+            break
+        edges += [(rise, True), (rise + HALF, False)]
+        cycle += 1
+    initial = any(rise <= 0 < fall for (rise, _), (fall, _) in zip(edges[::2], edges[1::2]))
+    return initial, [(t, high) for t, high in edges if t > 0]
+
+
+def all_taps(stop):
+    return {name: tap_edges(name, stop) for name in TAPS}
+
+
+def ref(cycle):
+    return FIRST_REF + cycle * PERIOD
+
+
+def refx(cycle):
+    return ref(cycle) + HALF
+
+
+def driven(name, waveform, resistance="1k"):
+    """An input net fed by a PWL source through a source resistance."""
+    return (
+        f"V{name} {name}_source 0 PWL({waveform})\n"
+        f"R{name} {name}_source {name} {resistance}\n"
+        f"C{name} {name} vss {{wire_cap}}"
+    )
+
+
+def supplies(vdd):
+    return f"Vdd vdd 0 {vdd}\nVss vss 0 0"
+
+
+def pulse_gen_deck(title, vdd, taps, modes, stop, ic, outputs, temp=None):
+    """pulse_gen loaded by the pump, taps and mode bits from sources."""
+    lines = [f"* {title}", spice.includes(["pulse_gen", "pump"]), temperature_line(temp), OPTIONS,
+             supplies(vdd)]
+    for name in TAPS:
+        initial, edges = taps.get(name, (False, []))
+        lines.append(driven(name, pwl(initial, edges, vdd, TAP_RAMP)))
+    for name in MODE_BITS:
+        initial, edges = modes.get(name, (False, []))
+        lines.append(driven(name, pwl(initial, edges, vdd, LOGIC_RAMP)))
+    lines.append(
+        "xpulse " + " ".join(TAPS + MODE_BITS) + " " + " ".join(SWITCHES) + " vdd vss pulse_gen"
+    )
+    lines.append("xpump up_b upx upx_b dnx dn dn_b preset vtune vdd vss pump")
+    lines.append(driven("preset", pwl(False, [], vdd, LOGIC_RAMP)))
+    for name in SWITCHES:
+        lines.append(f"C{name} {name} vss {{wire_cap}}")
+    lines.append("Cvtune vtune vss {wire_cap}")
+    lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in ic.items()))
+    # The operating point of this deck does not converge at ff (-40 C), so the
+    # run starts from vtune alone and lets the gates settle before the first
+    # event, which comes one reference period later.
+    lines.append(f".tran 0.5p {stop:.4e} uic")
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata waves.dat {' '.join(outputs)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(line for line in lines if line)
+
+
+def waves(folder, stop):
+    data = spice.read_wrdata(pathlib.Path(folder) / "waves.dat")
+    time_axis = data.get("time")
+    if time_axis is None or time_axis[-1] < 0.999 * stop:
+        raise spice.SpiceError(f"run in {folder} stopped before {stop:g} s")
+    return data
+
+
+def settled_pulses(t, v, level, active="high"):
+    """Pulses after the gates have settled from the start of the run."""
+    return [pulse for pulse in pulses(t, v, level, active) if pulse[0] >= FIRST_REF]
+
+
+def share_window(t, gate, gate_b, vdd):
+    """From the share's 50 % turn-on to the first sign of its turn-off.
+
+    The end is taken where either half of the transmission gate starts to
+    close (10 % into its edge), because the gate edges couple into the
+    small reservoir and would otherwise read as settling.
+    """
+    halfway = settled_pulses(t, gate, vdd / 2, "high")
+    closing_n = settled_pulses(t, gate, 0.9 * vdd, "high")
+    closing_p = settled_pulses(t, gate_b, 0.1 * vdd, "low")
+    if not (len(halfway) == len(closing_n) == len(closing_p) == 1):
+        raise spice.SpiceError(f"expected exactly one share, saw {len(halfway)}")
+    return halfway[0][0], min(closing_n[0][1], closing_p[0][1])
+
+
+def _checked_vtunes(vtunes, vdd):
+    try:
+        values = np.asarray(list(vtunes), dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"garbled vtune list {vtunes!r}") from None
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("need one or more finite vtune values")
+    if np.any(values <= 0) or np.any(values >= vdd):
+        raise MeasureError(f"vtune values must lie strictly between 0 and vdd ({vdd} V)")
+    return values
+
+
+def _parallel(jobs, workers):
+    if workers < 1:
+        raise MeasureError("need at least one worker")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: job(), jobs))
+
+
+# Charge step
+def step_event(folder, corner, vtune, temp=None):
+    """One fast-mode up event, then one down event, p-half only.
+
+    The n-half windows are held shut. vtune is read just before each
+    precharge opens and once the share has closed, so leakage between the
+    events stays out of the step.
+    """
+    vdd = corner["vdd"]
+    stop = ref(3) + 2 * TAU
+    taps = all_taps(stop)
+    taps["cn5"] = (False, [])
+    taps["cn10"] = (False, [])
+    modes = {
+        "pump_en": (False, [(refx(0) + MODE_DELAY, True), (refx(2) + MODE_DELAY, False)]),
+        "early_a": (False, [(ref(2) + DECISION_DELAY, True)]),
+    }
+    outputs = ["v(vtune)", "v(xpump.cup)", "v(xpump.cdn)", "v(upx)", "v(upx_b)", "v(dn)", "v(dn_b)"]
+    deck = pulse_gen_deck("pump charge step", vdd, taps, modes, stop, {"vtune": vtune}, outputs, temp)
+    spice.run(deck, folder, "step")
+    data = waves(folder, stop)
+    t = data["time"]
+    before_up = value_at(t, data["v(vtune)"], ref(1) + 2 * TAU)
+    after_up = value_at(t, data["v(vtune)"], ref(1) + 19 * TAU)
+    before_dn = value_at(t, data["v(vtune)"], ref(2) + 2 * TAU)
+    after_dn = value_at(t, data["v(vtune)"], ref(2) + 19 * TAU)
+    share_up = share_window(t, data["v(upx)"], data["v(upx_b)"], vdd)
+    share_dn = share_window(t, data["v(dn)"], data["v(dn_b)"], vdd)
+    tau_up = share_time_constant(t, data["v(xpump.cup)"], data["v(vtune)"], share_up[0])
+    tau_dn = share_time_constant(t, data["v(xpump.cdn)"], data["v(vtune)"], share_dn[0])
+    return {
+        "before_up": before_up,
+        "before_dn": before_dn,
+        "up": after_up - before_up,
+        "dn": before_dn - after_dn,
+        "tau_up": tau_up,
+        "tau_dn": tau_dn,
+        "constants_up": (share_up[1] - share_up[0]) / tau_up,
+        "constants_dn": (share_dn[1] - share_dn[0]) / tau_dn,
+    }
+
+
+def step_sweep(folder, vtunes, temp=None, workers=1):
+    """vtune move of one fast-mode up and one down event at each starting vtune.
+
+    Runs the transistor pulse_gen and pump at the corner that signoff sets,
+    at temp in C when given. Steps are magnitudes in mV, both positive for a
+    working pump. share_constants is the least number of share time
+    constants inside the fully-on share window at each vtune.
+    """
+    corner = spice.corner_params()
+    values = _checked_vtunes(vtunes, corner["vdd"])
+    folder = pathlib.Path(folder)
+    jobs = [lambda index=index, v=v: step_event(folder / f"step_{index}", corner, v, temp)
+            for index, v in enumerate(values)]
+    events = _parallel(jobs, workers)
+    return {
+        "vtune_v": values.tolist(),
+        "up_mv": [event["up"] * 1e3 for event in events],
+        "dn_mv": [event["dn"] * 1e3 for event in events],
+        "up_start_v": [event["before_up"] for event in events],
+        "dn_start_v": [event["before_dn"] for event in events],
+        "share_tau_ps": [max(event["tau_up"], event["tau_dn"]) * 1e12 for event in events],
+        "share_constants": [min(event["constants_up"], event["constants_dn"]) for event in events],
+        "temp_c": corner["temp"] if temp is None else float(temp),
+        "corner": corner["corner"],
+        "vdd": corner["vdd"],
+    }
+
+
+# Leakage
+POWER_UP = 100e-12
+HOLD = 400e-12
+READ = 100e-12
+RAMP = 100e-12
+RAMP_STEP = 0.01
+EDGE = 10e-12
+# reservoir states of fine mode: (name, cup, cdn) in V, or None for vtune
+RESERVOIR_STATES = ("share", "refreshed_up", "refreshed_dn")
+
+
+def probed_pump(text):
+    """The pump netlist with its reservoirs brought out as ports cup and cdn."""
+    header = re.search(r"^\.subckt\s+pump\s+([^\n]*)$", text, re.MULTILINE)
+    ending = re.search(r"^\.ends\s+pump\s*$", text, re.MULTILINE)
+    if not header or not ending:
+        raise spice.SpiceError("pump netlist has no .subckt pump ... .ends pump")
+    ports = header.group(1).split()
+    if "cup" in ports or "cdn" in ports or not re.search(r"^C\w*\s+cup\s", text, re.MULTILINE | re.IGNORECASE):
+        raise spice.SpiceError("pump netlist reservoirs are not the internal nets cup and cdn")
+    text = text[: header.start()] + ".subckt pump_probed " + " ".join(ports + ["cup", "cdn"]) + text[header.end():]
+    return re.sub(r"^\.ends\s+pump\s*$", ".ends pump_probed", text, flags=re.MULTILINE)
+
+
+def leak_schedule(vdd, vtune):
+    """Held levels of vtune, cup and cdn: three reservoir states, then three small ramps.
+
+    Returns the PWL points of each source and the windows in which the
+    currents are read: (name, start, end) for the holds and (name, start,
+    end, slope) for the ramps.
+    """
+    levels = {"vtune": vtune, "cup": vtune, "cdn": vtune}
+    points = {name: [(0.0, 0.0), (POWER_UP, level)] for name, level in levels.items()}
+    now = POWER_UP
+    holds, ramps = [], []
+
+    def move(name, target, duration):
+        points[name].append((now, levels[name]))
+        points[name].append((now + duration, target))
+        levels[name] = target
+
+    for state, cup, cdn in (("share", vtune, vtune), ("refreshed_up", vdd, vtune), ("refreshed_dn", vtune, 0.0)):
+        move("cup", cup, EDGE)
+        move("cdn", cdn, EDGE)
+        now += HOLD
+        holds.append((state, now - READ, now - EDGE))
+    for name in ("vtune", "cup", "cdn"):
+        move(name, levels[name] + RAMP_STEP, RAMP)
+        ramps.append((name, now + RAMP / 3, now + RAMP - EDGE, RAMP_STEP / RAMP))
+        now += RAMP + READ / 2
+    for name in points:
+        points[name].append((now, levels[name]))
+    return points, holds, ramps, now
+
+
+def leakage_deck(vdd, vtune, band, folder, temp=None):
+    """Pump idle in fine mode, with the preset switch and the 17 delay elements on vtune.
+
+    vtune and both reservoirs are held by sources and the currents through
+    them are recorded. The operating point of this deck does not converge at
+    ff, so every source starts at 0 V and ramps up with the supply. The
+    preset divider's middle node starts at vdd/2, where preset leaves it.
+    Every delay element has one output high and one low, as on average while
+    the line runs.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    probed = folder / "pump_probed.sp"
+    probed.write_text(probed_pump((spice.ROOT / "spice" / "pump.sp").read_text()))
+    points, _, _, stop = leak_schedule(vdd, vtune)
+
+    def ramped(name, high, resistance="1k"):
+        level = vdd if high else 0.0
+        return driven(name, f"0 0 {POWER_UP:.4e} {level:.4f}", resistance)
+
+    taps = [f"p{k}" for k in range(1, 17)] + [f"n{k}" for k in range(1, 17)]
+    lines = ["* pump leakage", spice.includes(["pulse_gen", "delay_line"]), f'.include "{probed}"',
+             temperature_line(temp), OPTIONS,
+             f"Vdd vdd 0 PWL(0 0 {POWER_UP:.4e} {vdd:.4f})", "Vss vss 0 0"]
+    modes = {"frz": True, "pump_en": True}
+    for name in TAPS:
+        lines.append(ramped(name, False))
+    for name in MODE_BITS:
+        lines.append(ramped(name, modes.get(name, False)))
+    lines.append("xpulse " + " ".join(TAPS + MODE_BITS) + " " + " ".join(SWITCHES) + " vdd vss pulse_gen")
+    lines.append("xpump up_b upx upx_b dnx dn dn_b preset vtune vdd vss cup cdn pump_probed")
+    lines.append(ramped("preset", False))
+    for name in SWITCHES:
+        lines.append(f"C{name} {name} vss {{wire_cap}}")
+    lines.append(ramped("ref", True))
+    lines.append(ramped("refx", False))
+    for bit in range(3):
+        lines.append(ramped(f"b{bit}", bool((band >> bit) & 1)))
+    lines.append(f"xline ref refx vtune b0 b1 b2 {' '.join(taps)} d17p d17n vdd vss delay_line")
+    for net in taps + ["d17p", "d17n", "vtune", "cup", "cdn"]:
+        lines.append(f"C{net} {net} vss {{wire_cap}}")
+    for name, wave in points.items():
+        lines.append(f"V{name} {name} 0 PWL(" + " ".join(f"{t:.4e} {v:.6f}" for t, v in wave) + ")")
+    lines.append(f".ic v(xpump.middle)={vdd / 2:.4f}")
+    lines += [f".tran 1p {stop:.4e} 0 5p uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata leak.dat i(vvtune) i(vcup) i(vcdn)", "echo leak_done = 1", ".endc", ".end"]
+    return "\n".join(line for line in lines if line)
+
+
+def window_mean(t, v, start, end):
+    """Time average of v over [start, end], from the trapezoidal integral."""
+    t, v = _checked(t, v)
+    if not t[0] <= start < end <= t[-1]:
+        raise MeasureError("averaging window lies outside the record")
+    inside = (t > start) & (t < end)
+    times = np.concatenate([[start], t[inside], [end]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))
+
+
+def leak_currents(data, holds, ramps):
+    """Held currents and capacitances from the source currents of a leakage run.
+
+    A source current is the current into its positive node, which the held
+    net pushes out, so a leakage current into the net reads positive and a
+    rising ramp draws a negative current of C times the slope.
+    """
+    t = data["time"]
+    values = {}
+    for state, start, end in holds:
+        for node in ("vtune", "cup", "cdn"):
+            values[f"{state}_{node}_a"] = window_mean(t, data[f"i(v{node})"], start, end)
+    last_hold = holds[-1][0]
+    for node, start, end, slope in ramps:
+        ramp_current = window_mean(t, data[f"i(v{node})"], start, end)
+        values[f"cap_v{node}_f"] = -(ramp_current - values[f"{last_hold}_{node}_a"]) / slope
+    return values
+
+
+def leak_point(folder, corner, vtune, band, temp=None):
+    vdd = corner["vdd"]
+    _, holds, ramps, stop = leak_schedule(vdd, vtune)
+    spice.run(leakage_deck(vdd, vtune, band, folder, temp), folder, "leak", ["leak_done"])
+    data = spice.read_wrdata(pathlib.Path(folder) / "leak.dat")
+    if "time" not in data or data["time"][-1] < 0.999 * stop:
+        raise spice.SpiceError(f"leakage run in {folder} stopped early")
+    for name in ("i(vvtune)", "i(vcup)", "i(vcdn)"):
+        if name not in data:
+            raise spice.SpiceError(f"leakage run in {folder} lacks {name}")
+    return leak_figures(leak_currents(data, holds, ramps), vdd, vtune)
+
+
+LEAK_VALUES = tuple(f"{state}_{node}_a" for state in RESERVOIR_STATES for node in ("vtune", "cup", "cdn"))
+LEAK_VALUES += ("cap_vvtune_f", "cap_vcup_f", "cap_vcdn_f")
+
+
+def leak_figures(values, vdd, vtune, period=PERIOD):
+    """Drift rates and reservoir losses from the held currents of one leakage run.
+
+    Rates are in uV/ns, positive where vtune rises. A reservoir's loss is the
+    share of the charge that its share can deliver, taken by one reference
+    period of leakage right after a refresh, in %.
+    """
+    missing = [name for name in LEAK_VALUES if name not in values]
+    if missing:
+        raise MeasureError(f"leakage run lacks {missing}")
+    if not all(np.isfinite(float(values[name])) for name in LEAK_VALUES):
+        raise MeasureError("leakage run holds non-finite values")
+    capacitance = {name: values[f"cap_v{name}_f"] for name in ("vtune", "cup", "cdn")}
+    if any(value <= 0 for value in capacitance.values()):
+        raise MeasureError(f"non-positive capacitance in the leakage run: {capacitance}")
+    if not 0 < vtune < vdd:
+        raise MeasureError("vtune must lie between 0 and vdd")
+    rates = {state: values[f"{state}_vtune_a"] / capacitance["vtune"] * 1e-3 for state in RESERVOIR_STATES}
+    cup_loss = -values["refreshed_up_cup_a"] * period / (capacitance["cup"] * (vdd - vtune))
+    cdn_loss = values["refreshed_dn_cdn_a"] * period / (capacitance["cdn"] * vtune)
+    return {
+        "droop_uv_per_ns": rates["share"],
+        "droop_refreshed_up_uv_per_ns": rates["refreshed_up"],
+        "droop_refreshed_dn_uv_per_ns": rates["refreshed_dn"],
+        "current_na": values["share_vtune_a"] * 1e9,
+        "vtune_cap_ff": capacitance["vtune"] * 1e15,
+        "cup_cap_ff": capacitance["cup"] * 1e15,
+        "cdn_cap_ff": capacitance["cdn"] * 1e15,
+        "cup_loss_pct": 100 * cup_loss,
+        "cdn_loss_pct": 100 * cdn_loss,
+    }
+
+
+def worst_signed(values):
+    """The value of largest magnitude, sign kept; the first on a tie."""
+    try:
+        array = np.asarray(list(values), dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"garbled values {values!r}") from None
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasureError("need one or more finite values")
+    return float(array[np.argmax(np.abs(array))])
+
+
+def leakage_sweep(folder, vtunes, temp=None, band=0, workers=1):
+    """Rate of change of vtune with the loop in fine mode and the pump idle.
+
+    A DC operating point of the pump, its pulse generator, the preset switch
+    and the 17 delay elements of the line, with vtune and the reservoirs held
+    by sources. The current into vtune is divided by the vtune capacitance
+    from a 1 MHz AC run at the same point. droop_uv_per_ns has both
+    reservoirs at vtune, as a share leaves them; the refreshed rows hold one
+    reservoir at its rail, and droop_worst_uv_per_ns is the largest of the
+    three in magnitude. Positive rates raise vtune.
+    """
+    corner = spice.corner_params()
+    values = _checked_vtunes(vtunes, corner["vdd"])
+    folder = pathlib.Path(folder)
+    jobs = [lambda index=index, v=v: leak_point(folder / f"leak_{index}", corner, v, band, temp)
+            for index, v in enumerate(values)]
+    points = _parallel(jobs, workers)
+    result = {"vtune_v": values.tolist()}
+    for name in points[0]:
+        result[name] = [point[name] for point in points]
+    result["droop_worst_uv_per_ns"] = [
+        worst_signed([point["droop_uv_per_ns"], point["droop_refreshed_up_uv_per_ns"],
+                      point["droop_refreshed_dn_uv_per_ns"]]) for point in points]
+    result["reservoir_droop_pct"] = float(max(max(result["cup_loss_pct"]), max(result["cdn_loss_pct"])))
+    result["temp_c"] = corner["temp"] if temp is None else float(temp)
+    result["corner"] = corner["corner"]
+    result["vdd"] = corner["vdd"]
+    return result
