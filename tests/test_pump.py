@@ -283,3 +283,104 @@ def test_worst_signed_in_both_orders():
     for bad in ([], [1.0, float("inf")], ["x"]):
         with pytest.raises(MeasureError):
             pump.worst_signed(bad)
+
+
+# Step table
+def linear_line(gains, vdd=0.7, points=7):
+    """Line table with d16 falling linearly at each band's gain (ps/V)."""
+    vtune = np.linspace(0.1 * vdd, 0.9 * vdd, points)
+    return {"vdd": vdd, "vtune_v": vtune.tolist(),
+            "bands": {band: {"d16_ps": (300.0 - gain * vtune).tolist()} for band, gain in enumerate(gains)}}
+
+
+def flat_steps(up_mv, dn_mv, vdd=0.7):
+    vtune = np.linspace(0.15 * vdd, 0.85 * vdd, 8)
+    return {"vtune_v": vtune.tolist(), "up_mv": [up_mv] * 8, "dn_mv": [dn_mv] * 8, "vdd": vdd}
+
+
+def test_pchip_is_exact_on_lines_and_monotone():
+    x = np.array([0.0, 1.0, 2.0, 4.0])
+    assert np.allclose(pump.pchip(x, 3 - 2 * x, [0.5, 3.0]), [2.0, -3.0])
+    y = np.array([0.0, 0.0, 1.0, 1.0])
+    fine = pump.pchip(x, y, np.linspace(0, 4, 401))
+    assert np.all(np.diff(fine) >= -1e-12) and fine.max() <= 1 + 1e-12
+    for bad in ((x[::-1], y, [1.0]), (x, y, [5.0]), (x[:1], y[:1], [0.0]), (x, y[:3], [1.0])):
+        with pytest.raises(MeasureError):
+            pump.pchip(*bad)
+
+
+def test_step_table_known_answer():
+    # 200 ps/V and a 1 mV up step give 0.2 ps; 0.5 mV down gives 0.1 ps
+    table = pump.step_table(flat_steps(1.0, 0.5), linear_line([200.0]), (0.3, 0.7))
+    band = table["bands"][0]
+    assert np.allclose(band["up_ps"], 0.2, rtol=1e-6)
+    assert np.allclose(band["dn_ps"], 0.1, rtol=1e-6)
+    assert table["largest_ps"] == pytest.approx(0.2)
+    assert table["smallest_ps"] == pytest.approx(0.1)
+    assert table["largest_at"]["event"] == "up" and table["smallest_at"]["event"] == "dn"
+    assert table["vtune_v"][0] == pytest.approx(0.21) and table["vtune_v"][-1] == pytest.approx(0.49)
+
+
+def test_step_table_sign_of_a_reversed_line():
+    # a line that slows as vtune rises makes both steps negative
+    line = linear_line([-100.0])
+    table = pump.step_table(flat_steps(1.0, 1.0), line, (0.3, 0.7))
+    assert table["largest_ps"] == pytest.approx(-0.1)
+
+
+def test_step_table_picks_extremes_over_bands_in_both_orders():
+    steps = flat_steps(1.0, 1.0)
+    for gains in ([100.0, 300.0], [300.0, 100.0]):
+        table = pump.step_table(steps, linear_line(gains), (0.3, 0.7))
+        assert table["largest_ps"] == pytest.approx(0.3)
+        assert table["smallest_ps"] == pytest.approx(0.1)
+        assert table["largest_at"]["band"] == gains.index(300.0)
+        assert table["smallest_at"]["band"] == gains.index(100.0)
+
+
+def test_step_table_follows_the_vtune_of_the_step():
+    vdd = 0.7
+    vtune = np.linspace(0.15 * vdd, 0.85 * vdd, 8)
+    steps = {"vtune_v": vtune.tolist(), "up_mv": (2.0 - vtune).tolist(), "dn_mv": (1.0 + vtune).tolist()}
+    table = pump.step_table(steps, linear_line([100.0]), (0.3, 0.7))
+    up = np.asarray(table["bands"][0]["up_ps"])
+    assert up[0] == pytest.approx(0.1 * (2.0 - 0.21)) and up[-1] == pytest.approx(0.1 * (2.0 - 0.49))
+    assert table["largest_at"]["event"] == "up" and table["largest_at"]["vtune_v"] == pytest.approx(0.21)
+
+
+def test_step_table_rejects_garbled_input():
+    steps, line = flat_steps(1.0, 1.0), linear_line([200.0])
+    with pytest.raises(MeasureError):
+        pump.step_table(steps, line, (0.7, 0.3))
+    with pytest.raises(MeasureError):
+        pump.step_table(steps, line, (0.05, 0.7))
+    with pytest.raises(MeasureError):
+        pump.step_table(dict(steps, up_mv=[1.0] * 3), line, (0.3, 0.7))
+    with pytest.raises(MeasureError):
+        pump.step_table({"up_mv": [1.0]}, line, (0.3, 0.7))
+    with pytest.raises(MeasureError):
+        pump.step_table(dict(steps, vdd=0.665), line, (0.3, 0.7))
+    with pytest.raises(MeasureError):
+        pump.step_table(steps, {"vdd": 0.7, "vtune_v": line["vtune_v"], "bands": {}}, (0.3, 0.7))
+    broken = linear_line([200.0])
+    broken["bands"][0]["d16_ps"] = broken["bands"][0]["d16_ps"][:-1]
+    with pytest.raises(MeasureError):
+        pump.step_table(steps, broken, (0.3, 0.7))
+    with pytest.raises(MeasureError):
+        pump.step_table(steps, line, "wide")
+
+
+def test_gain_lock_and_drift():
+    line = linear_line([100.0, 250.0])
+    assert pump.line_gain_ps_per_mv(line, 1, 0.35) == pytest.approx(0.25)
+    assert pump.line_gain_ps_per_mv(line, 0, 0.35) == pytest.approx(0.1)
+    assert pump.lock_vtune(line, 0, 265.0) == pytest.approx(0.35, abs=1e-6)
+    assert pump.lock_vtune(line, 0, 400.0) is None
+    with pytest.raises(MeasureError):
+        pump.line_gain_ps_per_mv(line, 5, 0.35)
+    # vtune falling at 10 uV/ns on 0.25 ps/mV slows the line by 2.5 fs/ns
+    assert pump.drift_ps_per_ns(-10.0, 0.25) == pytest.approx(0.0025)
+    assert pump.drift_ps_per_ns(10.0, 0.25) == pytest.approx(-0.0025)
+    assert pump.refresh_capacity_ps_per_ns(0.1, 8.0) == pytest.approx(0.0125)
+    with pytest.raises(MeasureError):
+        pump.refresh_capacity_ps_per_ns(0.1, 0.0)

@@ -634,3 +634,169 @@ def leakage_sweep(folder, vtunes, temp=None, band=0, workers=1):
     result["corner"] = corner["corner"]
     result["vdd"] = corner["vdd"]
     return result
+
+
+# Step table
+def pchip(x, y, at):
+    """Monotone cubic (Fritsch-Carlson) through (x, y), evaluated at the points at."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasureError("need two or more matching points to interpolate")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.isfinite(at))):
+        raise MeasureError("interpolation input holds non-finite values")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("interpolation points must rise")
+    if np.any(at < x[0] - 1e-12) or np.any(at > x[-1] + 1e-12):
+        raise MeasureError("interpolation point outside the table")
+    width = np.diff(x)
+    secant = np.diff(y) / width
+    slope = np.zeros_like(y)
+    if x.size == 2:
+        slope[:] = secant[0]
+    else:
+        for index in range(1, x.size - 1):
+            left, right = secant[index - 1], secant[index]
+            if left * right > 0:
+                w1 = 2 * width[index] + width[index - 1]
+                w2 = width[index] + 2 * width[index - 1]
+                slope[index] = (w1 + w2) / (w1 / left + w2 / right)
+        for end, inner, step in ((0, 1, 0), (-1, -2, -1)):
+            h0, h1 = (width[0], width[1]) if end == 0 else (width[-1], width[-2])
+            s0, s1 = (secant[0], secant[1]) if end == 0 else (secant[-1], secant[-2])
+            value = ((2 * h0 + h1) * s0 - h0 * s1) / (h0 + h1)
+            if value * s0 <= 0:
+                value = 0.0
+            elif s0 * s1 <= 0 and abs(value) > 3 * abs(s0):
+                value = 3 * s0
+            slope[end] = value
+    segment = np.clip(np.searchsorted(x, at, side="right") - 1, 0, x.size - 2)
+    h = width[segment]
+    share = (at - x[segment]) / h
+    h00 = (1 + 2 * share) * (1 - share) ** 2
+    h10 = share * (1 - share) ** 2
+    h01 = share ** 2 * (3 - 2 * share)
+    h11 = share ** 2 * (share - 1)
+    return (h00 * y[segment] + h10 * h * slope[segment] + h01 * y[segment + 1]
+            + h11 * h * slope[segment + 1])
+
+
+def _table_column(table, name, width):
+    try:
+        values = np.asarray(table[name], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"table lacks a usable {name}") from None
+    if values.shape != (width,) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} does not match the vtune points")
+    return values
+
+
+WINDOW_POINTS = 41
+
+
+def step_table(steps, line_table, window=(0.3, 0.7)):
+    """ps of line delay moved by one up and one down event, for every band over a vtune window.
+
+    steps is a step_sweep result and line_table a line table of the same
+    corner, window the shares of vdd where the loop settles. Each step is
+    d16 before the event less d16 after it, so both are positive when an up
+    event shortens the line and a down event lengthens it. vtune steps
+    between sweep points are interpolated linearly and d16 by a monotone
+    cubic, on WINDOW_POINTS points across the window.
+    """
+    try:
+        vdd = float(line_table["vdd"])
+        line_vtune = np.asarray(line_table["vtune_v"], dtype=float)
+        bands = dict(line_table["bands"])
+        low, high = (float(value) for value in window)
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("garbled line table or window") from None
+    if not 0 < low < high < 1:
+        raise MeasureError(f"window {window!r} must rise within 0 to 1 of vdd")
+    if not bands:
+        raise MeasureError("line table has no bands")
+    try:
+        sweep_vtune = np.asarray(steps["vtune_v"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("step sweep lacks vtune_v") from None
+    if sweep_vtune.ndim != 1 or sweep_vtune.size < 2 or np.any(np.diff(sweep_vtune) <= 0):
+        raise MeasureError("step sweep needs two or more rising vtune points")
+    up_mv = _table_column(steps, "up_mv", sweep_vtune.size)
+    dn_mv = _table_column(steps, "dn_mv", sweep_vtune.size)
+    if "vdd" in steps and abs(float(steps["vdd"]) - vdd) > 1e-6:
+        raise MeasureError(f"step sweep at {steps['vdd']} V and line table at {vdd} V")
+    vtune = np.linspace(low * vdd, high * vdd, WINDOW_POINTS)
+    if vtune[0] < sweep_vtune[0] - 1e-9 or vtune[-1] > sweep_vtune[-1] + 1e-9:
+        raise MeasureError("the step sweep does not cover the window")
+    up_v = np.interp(vtune, sweep_vtune, up_mv) * 1e-3
+    dn_v = np.interp(vtune, sweep_vtune, dn_mv) * 1e-3
+    if vtune[0] - dn_v[0] < line_vtune[0] or vtune[-1] + up_v[-1] > line_vtune[-1]:
+        raise MeasureError("the line table does not cover the window and its steps")
+
+    result = {"window": [low, high], "vtune_v": vtune.tolist(), "bands": {}}
+    extremes = []
+    for band in sorted(bands):
+        d16 = _table_column(bands[band], "d16_ps", line_vtune.size)
+        here = pchip(line_vtune, d16, vtune)
+        up_ps = here - pchip(line_vtune, d16, vtune + up_v)
+        dn_ps = pchip(line_vtune, d16, vtune - dn_v) - here
+        both = np.concatenate([up_ps, dn_ps])
+        result["bands"][band] = {
+            "up_ps": up_ps.tolist(),
+            "dn_ps": dn_ps.tolist(),
+            "largest_ps": float(both.max()),
+            "smallest_ps": float(both.min()),
+        }
+        for kind, values in (("up", up_ps), ("dn", dn_ps)):
+            extremes += [(float(values.max()), band, kind, float(vtune[np.argmax(values)]), "largest"),
+                         (float(values.min()), band, kind, float(vtune[np.argmin(values)]), "smallest")]
+    largest = max((entry for entry in extremes if entry[4] == "largest"), key=lambda entry: entry[0])
+    smallest = min((entry for entry in extremes if entry[4] == "smallest"), key=lambda entry: entry[0])
+    for name, entry in (("largest", largest), ("smallest", smallest)):
+        result[f"{name}_ps"] = entry[0]
+        result[f"{name}_at"] = {"band": entry[1], "event": entry[2], "vtune_v": entry[3]}
+    return result
+
+
+def line_gain_ps_per_mv(line_table, band, vtune):
+    """Magnitude of the d16 gain of one band at vtune, from the monotone cubic, in ps/mV."""
+    try:
+        line_vtune = np.asarray(line_table["vtune_v"], dtype=float)
+        d16 = _table_column(line_table["bands"][band], "d16_ps", line_vtune.size)
+    except (KeyError, TypeError):
+        raise MeasureError(f"line table has no band {band!r}") from None
+    delta = 1e-4
+    low = max(vtune - delta, line_vtune[0])
+    high = min(vtune + delta, line_vtune[-1])
+    if high <= low:
+        raise MeasureError("vtune outside the line table")
+    values = pchip(line_vtune, d16, [low, high])
+    return float(abs(values[1] - values[0]) / (high - low) * 1e-3)
+
+
+def lock_vtune(line_table, band, delay_ps):
+    """vtune at which band's d16 equals delay_ps, or None outside the table."""
+    try:
+        line_vtune = np.asarray(line_table["vtune_v"], dtype=float)
+        d16 = _table_column(line_table["bands"][band], "d16_ps", line_vtune.size)
+    except (KeyError, TypeError):
+        raise MeasureError(f"line table has no band {band!r}") from None
+    fine = np.linspace(line_vtune[0], line_vtune[-1], 2001)
+    curve = pchip(line_vtune, d16, fine)
+    if not min(curve[0], curve[-1]) <= delay_ps <= max(curve[0], curve[-1]):
+        return None
+    order = np.argsort(curve)
+    return float(np.interp(delay_ps, curve[order], fine[order]))
+
+
+def drift_ps_per_ns(droop_uv_per_ns, gain_ps_per_mv):
+    """Drift of the line delay from a vtune drift, in ps/ns; a rising vtune shortens the line."""
+    return -float(droop_uv_per_ns) * 1e-3 * float(gain_ps_per_mv)
+
+
+def refresh_capacity_ps_per_ns(smallest_step_ps, interval_ns):
+    """Delay that one refresh step an interval can take back, in ps/ns."""
+    if interval_ns <= 0 or smallest_step_ps < 0:
+        raise MeasureError("need a positive refresh interval and a non-negative step")
+    return float(smallest_step_ps) / float(interval_ns)
