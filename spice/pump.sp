@@ -1,6 +1,6 @@
 * Damtap charge-redistribution pump
 
-.param cint_value=0.9p
+.param cint_value=1.0p
 .param reservoir_value=2f
 
 .subckt pump up_b upx upx_b dnx dn dn_b preset vtune vdd vss
@@ -11,10 +11,20 @@ Cup cup vss {reservoir_value*cap_scale}
 Cdn cdn vss {reservoir_value*cap_scale}
 
 * precharge switches
-* 3 fins: 3.9 kOhm at ss near vdd, so cup reaches vdd within 6 time constants of a 62 ps pulse
-Nup cup up_b vdd vdd pmos_lvt l=20n nfin=3
-* 2 fins: 3.8 kOhm at ss near vss, the NMOS needs fewer fins than the PMOS
-Ndnx cdn dnx vss vss nmos_lvt l=20n nfin=2
+* Each is two devices in series. While off, the node between them is held at
+* the far rail, so the device at the reservoir sees a reverse gate bias and
+* stops refilling the reservoir, which every share would hand to vtune.
+* 8+4 fins: 12 % more resistance than the old single 3-fin device, and the
+* device at cup is the smaller one because it alone leaks a refreshed cup away
+Nup_rail up_mid up_b vdd vdd pmos_lvt l=20n nfin=8
+Nup_cup cup up_b up_mid vdd pmos_lvt l=20n nfin=4
+* 1 fin: only holds up_mid at vss between precharges
+Nup_guard up_mid up_b vss vss nmos_lvt l=20n nfin=1
+* 6+3 fins: the resistance of the old single 2-fin device, smaller at cdn for the same reason
+Ndnx_cdn cdn dnx dnx_mid vss nmos_lvt l=20n nfin=3
+Ndnx_rail dnx_mid dnx vss vss nmos_lvt l=20n nfin=6
+* 1 fin: only holds dnx_mid at vdd between precharges
+Ndnx_guard dnx_mid dnx vdd vdd pmos_lvt l=20n nfin=1
 
 * share switches
 * 6+6 fins: share time constant at most 6.1 ps at ss (pump bench), over 7
@@ -38,6 +48,8 @@ Npresetp middle preset_b vtune vdd pmos_lvt l=20n nfin=2
 * wire load
 Ccup cup vss {wire_cap}
 Ccdn cdn vss {wire_cap}
+Cup_mid up_mid vss {wire_cap}
+Cdnx_mid dnx_mid vss {wire_cap}
 Cpreset_b preset_b vss {wire_cap}
 Ctop top vss {wire_cap}
 Cmiddle middle vss {wire_cap}

@@ -384,3 +384,13 @@ def test_gain_lock_and_drift():
     assert pump.refresh_capacity_ps_per_ns(0.1, 8.0) == pytest.approx(0.0125)
     with pytest.raises(MeasureError):
         pump.refresh_capacity_ps_per_ns(0.1, 0.0)
+
+
+def test_leak_figures_count_reservoir_refill():
+    vdd, vtune = 0.7, 0.35
+    data, holds, ramps = synthetic_leak_run(vdd, vtune, 2e-9, 1e-9, 0.5e-9, 1e-12, 2e-15, 4e-15)
+    values = pump.leak_currents(data, holds, ramps)
+    refilled = pump.leak_figures(dict(values, share_cup_a=1e-9, share_cdn_a=-3e-9), vdd, vtune)
+    assert refilled["droop_uv_per_ns"] == pytest.approx(0.0, abs=2e-3)
+    assert refilled["droop_direct_uv_per_ns"] == pytest.approx(2.0, rel=1e-3)
+    assert refilled["reservoir_refill_na"] == pytest.approx(-2.0)

@@ -369,6 +369,8 @@ def step_event(folder, corner, vtune, temp=None):
     after_dn = value_at(t, data["v(vtune)"], ref(2) + 19 * TAU)
     share_up = share_window(t, data["v(upx)"], data["v(upx_b)"], vdd)
     share_dn = share_window(t, data["v(dn)"], data["v(dn_b)"], vdd)
+    shortfall = max(vdd - value_at(t, data["v(xpump.cup)"], share_up[0]),
+                    value_at(t, data["v(xpump.cdn)"], share_dn[0]))
     tau_up = share_time_constant(t, data["v(xpump.cup)"], data["v(vtune)"], share_up[0])
     tau_dn = share_time_constant(t, data["v(xpump.cdn)"], data["v(vtune)"], share_dn[0])
     return {
@@ -380,6 +382,7 @@ def step_event(folder, corner, vtune, temp=None):
         "tau_dn": tau_dn,
         "constants_up": (share_up[1] - share_up[0]) / tau_up,
         "constants_dn": (share_dn[1] - share_dn[0]) / tau_dn,
+        "shortfall": shortfall,
     }
 
 
@@ -389,7 +392,9 @@ def step_sweep(folder, vtunes, temp=None, workers=1):
     Runs the transistor pulse_gen and pump at the corner that signoff sets,
     at temp in C when given. Steps are magnitudes in mV, both positive for a
     working pump. share_constants is the least number of share time
-    constants inside the fully-on share window at each vtune.
+    constants inside the fully-on share window at each vtune, and
+    precharge_shortfall_mv how far the worse reservoir is from its rail when
+    its share opens.
     """
     corner = spice.corner_params()
     values = _checked_vtunes(vtunes, corner["vdd"])
@@ -405,6 +410,7 @@ def step_sweep(folder, vtunes, temp=None, workers=1):
         "dn_start_v": [event["before_dn"] for event in events],
         "share_tau_ps": [max(event["tau_up"], event["tau_dn"]) * 1e12 for event in events],
         "share_constants": [min(event["constants_up"], event["constants_dn"]) for event in events],
+        "precharge_shortfall_mv": [event["shortfall"] * 1e3 for event in events],
         "temp_c": corner["temp"] if temp is None else float(temp),
         "corner": corner["corner"],
         "vdd": corner["vdd"],
@@ -466,13 +472,12 @@ def leak_schedule(vdd, vtune):
     return points, holds, ramps, now
 
 
-def leakage_deck(vdd, vtune, band, folder, temp=None):
+def leakage_deck(vdd, vtune, band, folder, temp=None, line=True):
     """Pump idle in fine mode, with the preset switch and the 17 delay elements on vtune.
 
     vtune and both reservoirs are held by sources and the currents through
     them are recorded. The operating point of this deck does not converge at
-    ff, so every source starts at 0 V and ramps up with the supply. The
-    preset divider's middle node starts at vdd/2, where preset leaves it.
+    ff, so every source starts at 0 V and ramps up with the supply.
     Every delay element has one output high and one low, as on average while
     the line runs.
     """
@@ -504,12 +509,12 @@ def leakage_deck(vdd, vtune, band, folder, temp=None):
     lines.append(ramped("refx", False))
     for bit in range(3):
         lines.append(ramped(f"b{bit}", bool((band >> bit) & 1)))
-    lines.append(f"xline ref refx vtune b0 b1 b2 {' '.join(taps)} d17p d17n vdd vss delay_line")
+    if line:
+        lines.append(f"xline ref refx vtune b0 b1 b2 {' '.join(taps)} d17p d17n vdd vss delay_line")
     for net in taps + ["d17p", "d17n", "vtune", "cup", "cdn"]:
         lines.append(f"C{net} {net} vss {{wire_cap}}")
     for name, wave in points.items():
         lines.append(f"V{name} {name} 0 PWL(" + " ".join(f"{t:.4e} {v:.6f}" for t, v in wave) + ")")
-    lines.append(f".ic v(xpump.middle)={vdd / 2:.4f}")
     lines += [f".tran 1p {stop:.4e} 0 5p uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata leak.dat i(vvtune) i(vcup) i(vcdn)", "echo leak_done = 1", ".endc", ".end"]
     return "\n".join(line for line in lines if line)
@@ -545,10 +550,10 @@ def leak_currents(data, holds, ramps):
     return values
 
 
-def leak_point(folder, corner, vtune, band, temp=None):
+def leak_point(folder, corner, vtune, band, temp=None, line=True):
     vdd = corner["vdd"]
     _, holds, ramps, stop = leak_schedule(vdd, vtune)
-    spice.run(leakage_deck(vdd, vtune, band, folder, temp), folder, "leak", ["leak_done"])
+    spice.run(leakage_deck(vdd, vtune, band, folder, temp, line), folder, "leak", ["leak_done"])
     data = spice.read_wrdata(pathlib.Path(folder) / "leak.dat")
     if "time" not in data or data["time"][-1] < 0.999 * stop:
         raise spice.SpiceError(f"leakage run in {folder} stopped early")
@@ -580,13 +585,20 @@ def leak_figures(values, vdd, vtune, period=PERIOD):
     if not 0 < vtune < vdd:
         raise MeasureError("vtune must lie between 0 and vdd")
     rates = {state: values[f"{state}_vtune_a"] / capacitance["vtune"] * 1e-3 for state in RESERVOIR_STATES}
+    # In fine mode every share hands vtune what leaked into the reservoir
+    # since the last one, so the reservoirs' leakage counts as vtune's own.
+    total = values["share_vtune_a"] + values["share_cup_a"] + values["share_cdn_a"]
     cup_loss = -values["refreshed_up_cup_a"] * period / (capacitance["cup"] * (vdd - vtune))
     cdn_loss = values["refreshed_dn_cdn_a"] * period / (capacitance["cdn"] * vtune)
     return {
-        "droop_uv_per_ns": rates["share"],
+        "droop_uv_per_ns": total / capacitance["vtune"] * 1e-3,
+        "droop_direct_uv_per_ns": rates["share"],
+        "reservoir_refill_na": (values["share_cup_a"] + values["share_cdn_a"]) * 1e9,
         "droop_refreshed_up_uv_per_ns": rates["refreshed_up"],
         "droop_refreshed_dn_uv_per_ns": rates["refreshed_dn"],
         "current_na": values["share_vtune_a"] * 1e9,
+        "cup_refill_na": values["share_cup_a"] * 1e9,
+        "cdn_refill_na": values["share_cdn_a"] * 1e9,
         "vtune_cap_ff": capacitance["vtune"] * 1e15,
         "cup_cap_ff": capacitance["cup"] * 1e15,
         "cdn_cap_ff": capacitance["cdn"] * 1e15,
@@ -606,21 +618,25 @@ def worst_signed(values):
     return float(array[np.argmax(np.abs(array))])
 
 
-def leakage_sweep(folder, vtunes, temp=None, band=0, workers=1):
+def leakage_sweep(folder, vtunes, temp=None, band=0, workers=1, line=True):
     """Rate of change of vtune with the loop in fine mode and the pump idle.
 
     A DC operating point of the pump, its pulse generator, the preset switch
     and the 17 delay elements of the line, with vtune and the reservoirs held
-    by sources. The current into vtune is divided by the vtune capacitance
-    from a 1 MHz AC run at the same point. droop_uv_per_ns has both
-    reservoirs at vtune, as a share leaves them; the refreshed rows hold one
-    reservoir at its rail, and droop_worst_uv_per_ns is the largest of the
-    three in magnitude. Positive rates raise vtune.
+    by sources, in a short transient (the operating point does not converge
+    at ff). The current into vtune is divided by the vtune capacitance taken
+    from a small ramp of the same run. droop_uv_per_ns has both reservoirs
+    at vtune, as a share leaves them, and adds what leaks into them, because
+    the next share hands it to vtune; droop_direct_uv_per_ns leaves that
+    out. The refreshed rows hold one reservoir at its rail, and
+    droop_worst_uv_per_ns is the largest of the three in magnitude. Positive
+    rates raise vtune. line=False leaves the delay elements out, to tell
+    their share from the pump's.
     """
     corner = spice.corner_params()
     values = _checked_vtunes(vtunes, corner["vdd"])
     folder = pathlib.Path(folder)
-    jobs = [lambda index=index, v=v: leak_point(folder / f"leak_{index}", corner, v, band, temp)
+    jobs = [lambda index=index, v=v: leak_point(folder / f"leak_{index}", corner, v, band, temp, line)
             for index, v in enumerate(values)]
     points = _parallel(jobs, workers)
     result = {"vtune_v": values.tolist()}

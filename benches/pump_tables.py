@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Pump step table, leakage drift and refresh capacity at the corner that signoff sets."""
+
+import json
+import sys
+import time
+
+import numpy as np
+
+from damtap import line, pump, spice
+
+# centre of the vtune window, where the loop settles after re-centring (shares of vdd)
+WINDOW = (0.3, 0.6)
+LINE_GRID = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+STEP_GRID = (0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65)
+LEAK_GRID = (0.3, 0.45, 0.6)
+LOCK_DELAY_PS = 250.0
+REFRESH_INTERVAL_NS = 8.0
+REFERENCE_PERIOD_NS = 0.5
+PHASE_STEP_PS = 10.0
+WORKERS = 2
+
+
+def lock_point(table):
+    """Band whose lock vtune lies nearest the centre of the window, and that vtune."""
+    centre = sum(WINDOW) / 2 * table["vdd"]
+    found = []
+    for band in sorted(table["bands"]):
+        vtune = pump.lock_vtune(table, band, LOCK_DELAY_PS)
+        if vtune is not None:
+            found.append((abs(vtune - centre), band, vtune))
+    if not found:
+        raise pump.MeasureError(f"no band reaches {LOCK_DELAY_PS} ps")
+    _, band, vtune = min(found)
+    return band, vtune
+
+
+def main():
+    started = time.time()
+    corner = spice.corner_params()
+    vdd = corner["vdd"]
+    folder = spice.work_folder("pump_tables")
+    table = line.measure_table(folder / "line", vtunes=np.asarray(LINE_GRID) * vdd)
+    steps = pump.step_sweep(folder / "steps", np.asarray(STEP_GRID) * vdd, workers=WORKERS)
+    leak = pump.leakage_sweep(folder / "leak", np.asarray(LEAK_GRID) * vdd, workers=WORKERS)
+    for name, result in (("line", table), ("steps", steps), ("leak", leak)):
+        (folder / f"{name}.json").write_text(json.dumps(result, indent=1) + "\n")
+
+    steps_ps = pump.step_table(steps, table, WINDOW)
+    for band, figures in sorted(steps_ps["bands"].items()):
+        print(f"band {band}: up {min(figures['up_ps']):.3f} to {max(figures['up_ps']):.3f} ps, "
+              f"down {min(figures['dn_ps']):.3f} to {max(figures['dn_ps']):.3f} ps", file=sys.stderr)
+    band, vtune = lock_point(table)
+    gain = pump.line_gain_ps_per_mv(table, band, vtune)
+    droop = float(np.interp(vtune, leak["vtune_v"], leak["droop_uv_per_ns"]))
+    window_gain = max(pump.line_gain_ps_per_mv(table, b, v) for b in table["bands"]
+                      for v in steps_ps["vtune_v"])
+    worst_droop = max(abs(value) for value in leak["droop_uv_per_ns"])
+    drift = pump.drift_ps_per_ns(droop, gain)
+    worst_drift = worst_droop * 1e-3 * window_gain
+    capacity = pump.refresh_capacity_ps_per_ns(steps_ps["smallest_ps"], REFRESH_INTERVAL_NS)
+    t63_ns = PHASE_STEP_PS * 0.63 / (2 * steps_ps["largest_ps"]) * REFERENCE_PERIOD_NS
+
+    figures = {
+        "step_largest_ps": steps_ps["largest_ps"],
+        "step_smallest_ps": steps_ps["smallest_ps"],
+        "step_largest_band": steps_ps["largest_at"]["band"],
+        "step_smallest_band": steps_ps["smallest_at"]["band"],
+        "t63_ns": t63_ns,
+        "bandwidth_mhz": 1e3 / (2 * np.pi * t63_ns),
+        "share_constants_least": min(steps["share_constants"]),
+        "lock_band": band,
+        "lock_vtune_v": vtune,
+        "lock_gain_ps_per_mv": gain,
+        "leak_droop_lock_uv_per_ns": droop,
+        "leak_drift_lock_ps_per_ns": drift,
+        "leak_drift_worst_ps_per_ns": worst_drift,
+        "refresh_capacity_ps_per_ns": capacity,
+        "capacity_over_worst_drift": capacity / worst_drift if worst_drift > 0 else float("inf"),
+        "reservoir_droop_pct": leak["reservoir_droop_pct"],
+        "pump_tables_seconds": time.time() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, pump.MeasureError, line.LineError) as failure:
+        print(f"pump tables failed: {failure}", file=sys.stderr)
+        sys.exit(1)
