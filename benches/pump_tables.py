@@ -21,18 +21,38 @@ PHASE_STEP_PS = 10.0
 WORKERS = 2
 
 
-def lock_point(table):
-    """Band whose lock vtune lies nearest the centre of the window, and that vtune."""
-    centre = sum(WINDOW) / 2 * table["vdd"]
-    found = []
-    for band in sorted(table["bands"]):
-        vtune = pump.lock_vtune(table, band, LOCK_DELAY_PS)
-        if vtune is not None:
-            found.append((abs(vtune - centre), band, vtune))
-    if not found:
-        raise pump.MeasureError(f"no band reaches {LOCK_DELAY_PS} ps")
-    _, band, vtune = min(found)
-    return band, vtune
+def figures_from(table, steps, leak, window=WINDOW):
+    """Step table, drift and refresh capacity from a line table, a step sweep and a leakage sweep."""
+    steps_ps = pump.step_table(steps, table, window)
+    band, vtune = pump.lock_point(table, LOCK_DELAY_PS, window)
+    gain = pump.line_gain_ps_per_mv(table, band, vtune)
+    droop = float(np.interp(vtune, leak["vtune_v"], leak["droop_uv_per_ns"]))
+    window_gain = max(pump.line_gain_ps_per_mv(table, b, v) for b in table["bands"]
+                      for v in steps_ps["vtune_v"])
+    worst_droop = max(abs(value) for value in leak["droop_uv_per_ns"])
+    worst_drift = worst_droop * 1e-3 * window_gain
+    capacity = pump.refresh_capacity_ps_per_ns(steps_ps["smallest_ps"], REFRESH_INTERVAL_NS)
+    t63_ns = PHASE_STEP_PS * 0.63 / (2 * steps_ps["largest_ps"]) * REFERENCE_PERIOD_NS
+    figures = {
+        "step_largest_ps": steps_ps["largest_ps"],
+        "step_smallest_ps": steps_ps["smallest_ps"],
+        "step_largest_band": steps_ps["largest_at"]["band"],
+        "step_smallest_band": steps_ps["smallest_at"]["band"],
+        "t63_ns": t63_ns,
+        "bandwidth_mhz": 1e3 / (2 * np.pi * t63_ns),
+        "share_constants_least": min(steps["share_constants"]),
+        "precharge_shortfall_mv": max(steps["precharge_shortfall_mv"]),
+        "lock_band": band,
+        "lock_vtune_v": vtune,
+        "lock_gain_ps_per_mv": gain,
+        "leak_droop_lock_uv_per_ns": droop,
+        "leak_drift_lock_ps_per_ns": pump.drift_ps_per_ns(droop, gain),
+        "leak_drift_worst_ps_per_ns": worst_drift,
+        "refresh_capacity_ps_per_ns": capacity,
+        "capacity_over_worst_drift": capacity / worst_drift if worst_drift > 0 else float("inf"),
+        "reservoir_droop_pct": leak["reservoir_droop_pct"],
+    }
+    return figures, steps_ps
 
 
 def main():
@@ -46,40 +66,11 @@ def main():
     for name, result in (("line", table), ("steps", steps), ("leak", leak)):
         (folder / f"{name}.json").write_text(json.dumps(result, indent=1) + "\n")
 
-    steps_ps = pump.step_table(steps, table, WINDOW)
-    for band, figures in sorted(steps_ps["bands"].items()):
-        print(f"band {band}: up {min(figures['up_ps']):.3f} to {max(figures['up_ps']):.3f} ps, "
-              f"down {min(figures['dn_ps']):.3f} to {max(figures['dn_ps']):.3f} ps", file=sys.stderr)
-    band, vtune = lock_point(table)
-    gain = pump.line_gain_ps_per_mv(table, band, vtune)
-    droop = float(np.interp(vtune, leak["vtune_v"], leak["droop_uv_per_ns"]))
-    window_gain = max(pump.line_gain_ps_per_mv(table, b, v) for b in table["bands"]
-                      for v in steps_ps["vtune_v"])
-    worst_droop = max(abs(value) for value in leak["droop_uv_per_ns"])
-    drift = pump.drift_ps_per_ns(droop, gain)
-    worst_drift = worst_droop * 1e-3 * window_gain
-    capacity = pump.refresh_capacity_ps_per_ns(steps_ps["smallest_ps"], REFRESH_INTERVAL_NS)
-    t63_ns = PHASE_STEP_PS * 0.63 / (2 * steps_ps["largest_ps"]) * REFERENCE_PERIOD_NS
-
-    figures = {
-        "step_largest_ps": steps_ps["largest_ps"],
-        "step_smallest_ps": steps_ps["smallest_ps"],
-        "step_largest_band": steps_ps["largest_at"]["band"],
-        "step_smallest_band": steps_ps["smallest_at"]["band"],
-        "t63_ns": t63_ns,
-        "bandwidth_mhz": 1e3 / (2 * np.pi * t63_ns),
-        "share_constants_least": min(steps["share_constants"]),
-        "lock_band": band,
-        "lock_vtune_v": vtune,
-        "lock_gain_ps_per_mv": gain,
-        "leak_droop_lock_uv_per_ns": droop,
-        "leak_drift_lock_ps_per_ns": drift,
-        "leak_drift_worst_ps_per_ns": worst_drift,
-        "refresh_capacity_ps_per_ns": capacity,
-        "capacity_over_worst_drift": capacity / worst_drift if worst_drift > 0 else float("inf"),
-        "reservoir_droop_pct": leak["reservoir_droop_pct"],
-        "pump_tables_seconds": time.time() - started,
-    }
+    figures, steps_ps = figures_from(table, steps, leak)
+    for band, values in sorted(steps_ps["bands"].items()):
+        print(f"band {band}: up {min(values['up_ps']):.3f} to {max(values['up_ps']):.3f} ps, "
+              f"down {min(values['dn_ps']):.3f} to {max(values['dn_ps']):.3f} ps", file=sys.stderr)
+    figures["pump_tables_seconds"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -18,13 +18,24 @@ Cdn cdn vss {reservoir_value*cap_scale}
 * device at cup is the smaller one because it alone leaks a refreshed cup away
 Nup_rail up_mid up_b vdd vdd pmos_lvt l=20n nfin=8
 Nup_cup cup up_b up_mid vdd pmos_lvt l=20n nfin=4
-* 1 fin: only holds up_mid at vss between precharges
-Nup_guard up_mid up_b vss vss nmos_lvt l=20n nfin=1
 * 6+3 fins: the resistance of the old single 2-fin device, smaller at cdn for the same reason
 Ndnx_cdn cdn dnx dnx_mid vss nmos_lvt l=20n nfin=3
 Ndnx_rail dnx_mid dnx vss vss nmos_lvt l=20n nfin=6
+
+* middle node guards
+* A guard that switched with the precharge drained the reservoir through the
+* closing device, so each guard turns off with the precharge edge and on
+* only after two inverter delays more.
+xup_delay1 up_b up_b_late_b vdd vss inv
+xup_delay2 up_b_late_b up_b_late vdd vss inv
+xup_hold up_b up_b_late up_guard vdd vss and2
+* 1 fin: only holds up_mid at vss between precharges
+Nup_guard up_mid up_guard vss vss nmos_lvt l=20n nfin=1
+xdnx_delay1 dnx dnx_late_b vdd vss inv
+xdnx_delay2 dnx_late_b dnx_late vdd vss inv
+xdnx_hold dnx dnx_late dnx_guard vdd vss or2
 * 1 fin: only holds dnx_mid at vdd between precharges
-Ndnx_guard dnx_mid dnx vdd vdd pmos_lvt l=20n nfin=1
+Ndnx_guard dnx_mid dnx_guard vdd vdd pmos_lvt l=20n nfin=1
 
 * share switches
 * 6+6 fins: share time constant at most 6.1 ps at ss (pump bench), over 7
@@ -50,6 +61,12 @@ Ccup cup vss {wire_cap}
 Ccdn cdn vss {wire_cap}
 Cup_mid up_mid vss {wire_cap}
 Cdnx_mid dnx_mid vss {wire_cap}
+Cup_b_late_b up_b_late_b vss {wire_cap}
+Cup_b_late up_b_late vss {wire_cap}
+Cup_guard up_guard vss {wire_cap}
+Cdnx_late_b dnx_late_b vss {wire_cap}
+Cdnx_late dnx_late vss {wire_cap}
+Cdnx_guard dnx_guard vss {wire_cap}
 Cpreset_b preset_b vss {wire_cap}
 Ctop top vss {wire_cap}
 Cmiddle middle vss {wire_cap}

@@ -394,3 +394,14 @@ def test_leak_figures_count_reservoir_refill():
     assert refilled["droop_uv_per_ns"] == pytest.approx(0.0, abs=2e-3)
     assert refilled["droop_direct_uv_per_ns"] == pytest.approx(2.0, rel=1e-3)
     assert refilled["reservoir_refill_na"] == pytest.approx(-2.0)
+
+
+def test_lock_point_picks_the_band_nearest_the_centre_in_both_orders():
+    # d16 = 300 - gain * v: 265 ps sits at 0.35 V with 100 ps/V and at 0.14 V with 250 ps/V
+    for gains in ([100.0, 250.0], [250.0, 100.0]):
+        band, vtune = pump.lock_point(linear_line(gains), 265.0, (0.3, 0.7))
+        assert band == gains.index(100.0) and vtune == pytest.approx(0.35, abs=1e-6)
+    with pytest.raises(MeasureError):
+        pump.lock_point(linear_line([100.0]), 500.0, (0.3, 0.7))
+    with pytest.raises(MeasureError):
+        pump.lock_point({"bands": {}}, 265.0, (0.3, 0.7))

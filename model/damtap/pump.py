@@ -369,8 +369,13 @@ def step_event(folder, corner, vtune, temp=None):
     after_dn = value_at(t, data["v(vtune)"], ref(2) + 19 * TAU)
     share_up = share_window(t, data["v(upx)"], data["v(upx_b)"], vdd)
     share_dn = share_window(t, data["v(dn)"], data["v(dn_b)"], vdd)
-    shortfall = max(vdd - value_at(t, data["v(xpump.cup)"], share_up[0]),
-                    value_at(t, data["v(xpump.cdn)"], share_dn[0]))
+    # reservoirs read where the first half of their share gate is 10 % into its edge
+    opening_up = min(settled_pulses(t, data["v(upx)"], 0.1 * vdd, "high")[0][0],
+                     settled_pulses(t, data["v(upx_b)"], 0.9 * vdd, "low")[0][0])
+    opening_dn = min(settled_pulses(t, data["v(dn)"], 0.1 * vdd, "high")[0][0],
+                     settled_pulses(t, data["v(dn_b)"], 0.9 * vdd, "low")[0][0])
+    shortfall = max(vdd - value_at(t, data["v(xpump.cup)"], opening_up),
+                    value_at(t, data["v(xpump.cdn)"], opening_dn))
     tau_up = share_time_constant(t, data["v(xpump.cup)"], data["v(vtune)"], share_up[0])
     tau_dn = share_time_constant(t, data["v(xpump.cdn)"], data["v(vtune)"], share_dn[0])
     return {
@@ -515,6 +520,9 @@ def leakage_deck(vdd, vtune, band, folder, temp=None, line=True):
         lines.append(f"C{net} {net} vss {{wire_cap}}")
     for name, wave in points.items():
         lines.append(f"V{name} {name} 0 PWL(" + " ".join(f"{t:.4e} {v:.6f}" for t, v in wave) + ")")
+    # the divider floats up to about 0.61 V while preset is low (ff, 125 C,
+    # 0.665 V) and would not get there from 0 V within the run
+    lines.append(f".ic v(xpump.middle)={vdd:.4f}")
     lines += [f".tran 1p {stop:.4e} 0 5p uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata leak.dat i(vvtune) i(vcup) i(vcdn)", "echo leak_done = 1", ".endc", ".end"]
     return "\n".join(line for line in lines if line)
@@ -804,6 +812,24 @@ def lock_vtune(line_table, band, delay_ps):
         return None
     order = np.argsort(curve)
     return float(np.interp(delay_ps, curve[order], fine[order]))
+
+
+def lock_point(line_table, delay_ps, window):
+    """Band whose lock vtune lies nearest the centre of the window (shares of vdd), and that vtune."""
+    try:
+        centre = (float(window[0]) + float(window[1])) / 2 * float(line_table["vdd"])
+        bands = sorted(line_table["bands"])
+    except (KeyError, TypeError, ValueError, IndexError):
+        raise MeasureError("garbled line table or window") from None
+    found = []
+    for band in bands:
+        vtune = lock_vtune(line_table, band, delay_ps)
+        if vtune is not None:
+            found.append((abs(vtune - centre), band, vtune))
+    if not found:
+        raise MeasureError(f"no band reaches {delay_ps} ps")
+    _, band, vtune = min(found)
+    return band, vtune
 
 
 def drift_ps_per_ns(droop_uv_per_ns, gain_ps_per_mv):
