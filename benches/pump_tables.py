@@ -9,10 +9,14 @@ import numpy as np
 
 from damtap import line, pump, spice
 
-# centre of the vtune window, where the loop settles after re-centring (shares of vdd)
-WINDOW = (0.3, 0.6)
+# Centre of the vtune window, where the loop settles after re-centring (shares of
+# vdd). The line's gain falls about twentyfold from 0.3 to 0.7 of vdd, so no
+# sizing keeps every step within 0.08 to 0.35 ps over that wider window, which
+# is printed too.
+WINDOW = (0.3, 0.55)
+WIDE_WINDOW = (0.3, 0.7)
 LINE_GRID = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
-STEP_GRID = (0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65)
+STEP_GRID = (0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7)
 LEAK_GRID = (0.3, 0.45, 0.6)
 LOCK_DELAY_PS = 250.0
 REFRESH_INTERVAL_NS = 8.0
@@ -67,6 +71,9 @@ def main():
         (folder / f"{name}.json").write_text(json.dumps(result, indent=1) + "\n")
 
     figures, steps_ps = figures_from(table, steps, leak)
+    wide = pump.step_table(steps, table, WIDE_WINDOW)
+    figures["step_largest_wide_ps"] = wide["largest_ps"]
+    figures["step_smallest_wide_ps"] = wide["smallest_ps"]
     for band, values in sorted(steps_ps["bands"].items()):
         print(f"band {band}: up {min(values['up_ps']):.3f} to {max(values['up_ps']):.3f} ps, "
               f"down {min(values['dn_ps']):.3f} to {max(values['dn_ps']):.3f} ps", file=sys.stderr)

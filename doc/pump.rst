@@ -13,36 +13,90 @@ v·cdn/(cdn + cint). Raising vtune shortens the line, so a line that is fast
 Pump
 ----
 
-cint is 0.9 pF and each reservoir 2 fF, all ideal and scaled by cap_scale.
+cint is 1.2 pF and each reservoir 2 fF, all ideal and scaled by cap_scale.
 cint is set by ``.param cint_value`` at the top of the pump netlist, so the
-loop can resize it in one place. The precharge switches go to a rail and are
-single devices. The share switches see vtune anywhere between 0.1 and 0.6 V,
-so they are transmission gates.
+loop can resize it in one place. The share switches see vtune anywhere
+between 0.1 and 0.6 V, so they are transmission gates.
 
-========== ==================== ==================================================
-Switch     Device               Why this size
-========== ==================== ==================================================
-up         PMOS, 3 fins         3.9 kOhm near vdd at ss, cup reaches vdd in 6 time
-                                constants of the pulse
-dnx        NMOS, 2 fins         3.8 kOhm near vss at ss
-upx, dn    NMOS + PMOS, 6 + 6   share time constant at most 6.1 ps at ss
-preset     NMOS + PMOS, 2 + 2   the 15 kOhm divider sets the speed, small for leakage
-========== ==================== ==================================================
+Each precharge switch is two devices in series. While the switch is off, a
+1-fin guard holds the node between them at the far rail (vss on the up
+side, vdd on the down side), so the device at the reservoir has its gate
+beyond its source by vdd - vtune (up) or vtune (down). Without this, a
+reservoir left at vtune by a share is refilled through its precharge switch
+in fine mode, and the next share hands that charge to vtune. The guard's
+gate comes through an and2 (or2 on the down side) of the precharge signal
+and a copy delayed by two inverters, so the guard turns off with the
+opening edge of the precharge and on only when both series devices are
+off. The notes on the precharge leakage and on the guard timing give the
+runs behind this.
+
+============== ==================== ==================================================
+Switch         Device               Why this size
+============== ==================== ==================================================
+up             PMOS, 8 + 4 in       12 % more resistance than the single 3-fin device
+               series               it replaces. The 4-fin device at cup alone leaks a
+                                    refreshed cup away, so it is the smaller one
+dnx            NMOS, 6 + 3 in       the resistance of the single 2-fin device it
+               series               replaces, smaller at cdn for the same reason
+guards         1 fin each           only hold the middle node against leakage
+upx, dn        NMOS + PMOS, 6 + 6   share time constant at most 6.6 ps at ss, at least
+                                    6.7 time constants while the gate is fully on
+preset         NMOS + PMOS, 2 + 2   the 15 kOhm divider sets the speed, small for leakage
+============== ==================== ==================================================
 
 The preset divider is two 30 kOhm resistors (res_scale) between a 3-fin PMOS
 header and a 2-fin NMOS footer, and it draws current only while preset is
-asserted. vtune reaches mid-supply with a time constant of 12 to 25 ns.
+asserted. With preset low the divider floats up to about 0.61 V (ff at
+125 °C and 0.665 V), and the 2+2-fin switch leaks under 0.3 nA from it.
 
-The measured step is 1 to 42 % above the ideal formula. The reservoir node
-also carries its wire, the junctions of three switches and the charge that
-the gate edges couple in. The up reservoir overshoots vdd by about 20 mV when
-``up`` closes (fast-hot crossing), which counts most where vdd - vtune is
-small. The loop uses the measured steps, not the formula.
+The measured step is above the ideal formula, because the reservoir node
+also carries its wire, the junctions of its switches and the charge that the
+gate edges couple in. The gate edges leave cup about 5 mV above vdd and cdn
+20 to 35 mV below vss when the share opens. The loop uses the measured
+steps, not the formula.
 
 In fine mode (frz = 1) only the share switches move. A share leaves the
 reservoir at vtune, so the next share of the same reservoir moves almost
-nothing. The second step after a refresh is under 0.6 % of the first at every
-corner and is set by gate coupling and by the leakage that refills cup.
+nothing.
+
+Charge step and vtune window
+----------------------------
+
+The step in line delay is the step in vtune times the line's gain, and the
+gain falls steeply with vtune: about 0.3 ps/mV at 0.3 of vdd and under
+0.02 ps/mV at 0.7 of vdd. An up step also shrinks as vtune rises, since it
+is set by vdd - vtune, so the up step in ps falls by more than twentyfold
+across 0.3 to 0.7 of vdd. Keeping every step within 0.08 to 0.35 ps allows a
+ratio of 4.4, so no sizing meets it over that window. We take the centre
+window as 0.3 to 0.55 of vdd. There every band still spans more than two band
+steps of d16 at each corner, so the band re-centring can always bring the
+lock point into it, and the step ratio is about 3.3, which leaves room on
+both sides. cint was sized at 1.2 pF from the step table at ss and ff
+(largest step at ss, smallest at ff) to put the two ends at about the same
+margin from their limits. @@STEPTABLE@@
+
+Leakage in fine mode
+--------------------
+
+The leakage sweep holds vtune and both reservoirs by sources with the pump
+idle in fine mode, the preset switch off and the 17 delay elements of the
+line on vtune, and reads the current into vtune and into each reservoir.
+Whatever leaks into a reservoir after a share reaches vtune at its next
+share, so it counts as leakage onto vtune. The drift is that current over
+the vtune capacitance, which the same run takes from a 10 mV ramp (cint plus
+about 60 to 110 fF of varactors). With the guarded precharge switches, the
+remaining leakage is the varactors' gate tunnelling, which flows into vtune
+at low vtune and out of it at high vtune.
+
+The refresh capacity is the smallest step over the longest refresh interval
+(8 ns with word-counted refresh). It must be at least three times the worst
+drift that leakage puts on the line, taken here as the largest drift of the
+sweep times the largest gain in the window. @@LEAKTABLE@@
+
+A reservoir just refreshed waits for its share with the full supply across
+one switch. The worst loss is that of cup at the top of the sweep at the
+fast-hot crossing, @@CUPLOSS@@ of its deliverable charge in one reference
+cycle, against 10 %.
 
 Pulse generator
 ---------------

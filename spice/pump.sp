@@ -1,6 +1,6 @@
 * Damtap charge-redistribution pump
 
-.param cint_value=1.2p
+.param cint_value=1.35p
 .param reservoir_value=2f
 
 .subckt pump up_b upx upx_b dnx dn dn_b preset vtune vdd vss

@@ -1,0 +1,22 @@
+No sizing holds the step over 0.3 to 0.7 of vdd
+===============================================
+
+The step table was first taken over 0.3 to 0.7 of vdd. The line's d16 gain
+falls from about 0.3 ps/mV at 0.3 of vdd to under 0.02 ps/mV at 0.7 of vdd in
+every band (centre line tables at tt, ss, ff and the fast-hot crossing), and
+the up step in vtune falls with vdd - vtune as well. With cint at 1.0 pF the
+largest step was 0.384 ps (ss, band 3, up event at 0.3 of vdd) and the
+smallest 0.059 ps (ff, band 0, up event at 0.6 of vdd), a ratio of 6.5, even
+with the window cut to 0.3 to 0.6 of vdd (step sweep and centre line table,
+ss and ff, schematic). The limits 0.08 and 0.35 ps allow a ratio of 4.4, so
+changing cint or the reservoirs can only trade one end for the other. Unequal
+reservoirs do not help either, because both ends are up events, and they
+would move the fast-mode balance of y away from vtune/vdd.
+
+The window is now 0.3 to 0.55 of vdd. Over it the ratio is 3.3 at ss and ff,
+and each band's d16 still spans more than two band steps at every corner
+(37 ps against a 14 ps band step in band 4 at ff, 48 against 16 ps in band 3
+at ss), so re-centring by one band can always bring the lock point inside.
+cint went to 1.2 pF to centre the two ends between their limits. The logic's
+centre window for re-centring must match, which with y near vtune/vdd is
+DCTH near 0.425 and DELTA near 0.125.
