@@ -13,7 +13,7 @@ v·cdn/(cdn + cint). Raising vtune shortens the line, so a line that is fast
 Pump
 ----
 
-cint is 1.2 pF and each reservoir 2 fF, all ideal and scaled by cap_scale.
+cint is 1.35 pF and each reservoir 2 fF, all ideal and scaled by cap_scale.
 cint is set by ``.param cint_value`` at the top of the pump netlist, so the
 loop can resize it in one place. The share switches see vtune anywhere
 between 0.1 and 0.6 V, so they are transmission gates.
@@ -41,6 +41,7 @@ dnx            NMOS, 6 + 3 in       the resistance of the single 2-fin device it
 guards         1 fin each           only hold the middle node against leakage
 upx, dn        NMOS + PMOS, 6 + 6   share time constant at most 6.6 ps at ss, at least
                                     6.7 time constants while the gate is fully on
+                                    (step sweep, ss, 0.25 to 0.65 of vdd)
 preset         NMOS + PMOS, 2 + 2   the 15 kOhm divider sets the speed, small for leakage
 ============== ==================== ==================================================
 
@@ -70,10 +71,15 @@ across 0.3 to 0.7 of vdd. Keeping every step within 0.08 to 0.35 ps allows a
 ratio of 4.4, so no sizing meets it over that window. We take the centre
 window as 0.3 to 0.55 of vdd. There every band still spans more than two band
 steps of d16 at each corner, so the band re-centring can always bring the
-lock point into it, and the step ratio is about 3.3, which leaves room on
-both sides. cint was sized at 1.2 pF from the step table at ss and ff
-(largest step at ss, smallest at ff) to put the two ends at about the same
-margin from their limits. @@STEPTABLE@@
+lock point into it, and the largest step is 3.1 to 3.3 times the smallest
+at each corner, 4.0 times over all four columns of the results. cint is 1.35 pF, which puts the two ends at about the same
+margin from their limits: every step over the window lies within 0.083 ps
+(tt, band 0, up event at 0.55 of vdd) and 0.331 ps (the fast-hot crossing,
+band 4, up event at 0.3 of vdd). At 1.2 pF the crossing read 0.372 ps. Over
+0.3 to 0.645 of vdd the smallest step falls to 0.031 ps. At 1.35 pF the
+largest step gives t63 = 4.8 ns and 33 MHz of equivalent bandwidth, under
+the 50 MHz of the bandwidth row. The preset time constant grows with cint,
+by 1.5 times against the 0.9 pF it was measured with.
 
 Leakage in fine mode
 --------------------
@@ -85,18 +91,23 @@ Whatever leaks into a reservoir after a share reaches vtune at its next
 share, so it counts as leakage onto vtune. The drift is that current over
 the vtune capacitance, which the same run takes from a 10 mV ramp (cint plus
 about 60 to 110 fF of varactors). With the guarded precharge switches, the
-remaining leakage is the varactors' gate tunnelling, which flows into vtune
-at low vtune and out of it at high vtune.
+remaining leakage is mostly the varactors' gate tunnelling, which flows into
+vtune at low vtune and out of it at high vtune, and changes little from
+-40 to 125 °C.
 
 The refresh capacity is the smallest step over the longest refresh interval
 (8 ns with word-counted refresh). It must be at least three times the worst
 drift that leakage puts on the line, taken here as the largest drift of the
-sweep times the largest gain in the window. @@LEAKTABLE@@
+sweep times the largest gain in the window. It is at most about 0.2 fs/ns,
+and the capacity is 56 to 143 times that over the corners and the crossing.
+With the single-device precharge switches and cint at 0.9 pF the crossing
+drifted by up to 22 uV/ns, 8.1 fs/ns of line delay, which a step of 0.08 ps
+every 8 ns (10 fs/ns) does not cover three times.
 
 A reservoir just refreshed waits for its share with the full supply across
 one switch. The worst loss is that of cup at the top of the sweep at the
-fast-hot crossing, @@CUPLOSS@@ of its deliverable charge in one reference
-cycle, against 10 %.
+fast-hot crossing, 7.4 % of its deliverable charge in one reference cycle,
+against 10 %.
 
 Pulse generator
 ---------------
@@ -166,31 +177,102 @@ up_b, upx_b and dn_b are active low. vtune is the only analog port.
 Results
 -------
 
-From the pump bench at each corner, run before the pulse windows moved from
-3 to 7 tau to 5 to 9 tau and before the replica inputs got their 8 kOhm. The
-hot column is ff at 125 °C and 0.665 V, the fast-hot crossing. The pump bench
-was run again at tt after both changes: the steps and leakage did not move
-(973 and 900 uV at 0.35 V), the pulses are 56.5 to 59.7 ps wide with a gap of
-at least 17.0 ps, and the precharge now opens 103 ps after ref. The replica
-row below predates the 8 kOhm and now reads about 3 ps more, by design. The
-other corners have not been run again.
+The step and leakage figures below come from ``step_sweep`` and
+``leakage_sweep`` at each corner, with cint at 1.35 pF, run through the
+signoff header and cell netlist (schematic, 0.15 fF of wire on every net).
+The hot column is ff devices at 125 °C and 0.665 V, the fast-hot crossing,
+set by ``--at temp=125 --at vdd=0.665`` on ``signoff sim``. The steps in ps
+combine each sweep with a centre line table of the same corner (the line at
+0.2 to 0.8 of vdd in steps of 0.1), at 41 points across 0.3 to 0.55 of vdd.
+The lock point is the band whose d16 reaches 250 ps nearest the middle of the
+window. The worst line drift takes the largest drift of the sweep times the
+largest gain of any band in the window. The step sweep ran at 0.25 to 0.65 of vdd in
+steps of 0.05 and the leakage sweep at 0.3, 0.45 and 0.6 of vdd. The sweeps
+and the line tables were run as separate jobs and combined by the code of
+the ``pump_tables`` bench, which has not yet been run end to end.
+
+The up event, in ps of d16 over 0.3 to 0.55 of vdd:
+
+====== ============== ============== ============== ==============
+Band   tt             ss             ff             ff hot
+====== ============== ============== ============== ==============
+0      0.083 to 0.265 0.094 to 0.282 0.087 to 0.272 0.106 to 0.327
+1      0.085 to 0.267 0.093 to 0.284 0.089 to 0.265 0.112 to 0.329
+2      0.087 to 0.264 0.099 to 0.281 0.097 to 0.269 0.118 to 0.321
+3      0.089 to 0.266 0.092 to 0.284 0.089 to 0.258 0.108 to 0.330
+4      0.088 to 0.253 0.095 to 0.277 0.087 to 0.283 0.104 to 0.331
+5      0.094 to 0.273 0.097 to 0.273 0.095 to 0.264 0.109 to 0.320
+6      0.098 to 0.256 0.102 to 0.283 0.097 to 0.259 0.116 to 0.325
+7      0.093 to 0.269 0.097 to 0.278 0.097 to 0.262 0.112 to 0.320
+====== ============== ============== ============== ==============
+
+The down event:
+
+====== ============== ============== ============== ==============
+Band   tt             ss             ff             ff hot
+====== ============== ============== ============== ==============
+0      0.096 to 0.127 0.112 to 0.131 0.099 to 0.119 0.120 to 0.146
+1      0.098 to 0.125 0.111 to 0.134 0.101 to 0.123 0.126 to 0.146
+2      0.101 to 0.124 0.118 to 0.128 0.104 to 0.119 0.129 to 0.139
+3      0.102 to 0.123 0.111 to 0.135 0.101 to 0.127 0.122 to 0.149
+4      0.102 to 0.127 0.113 to 0.135 0.097 to 0.137 0.118 to 0.162
+5      0.103 to 0.126 0.113 to 0.135 0.103 to 0.115 0.123 to 0.143
+6      0.104 to 0.120 0.119 to 0.135 0.103 to 0.113 0.129 to 0.150
+7      0.106 to 0.124 0.116 to 0.135 0.104 to 0.114 0.126 to 0.143
+====== ============== ============== ============== ==============
+
+======================================== ======= ======= ======= =======
+Figure                                   tt      ss      ff      ff hot
+======================================== ======= ======= ======= =======
+largest step, 0.3 to 0.55 of vdd (ps)    0.273   0.284   0.283   0.331
+smallest step, 0.3 to 0.55 of vdd (ps)   0.083   0.092   0.087   0.104
+smallest step, 0.3 to 0.645 of vdd (ps)  0.032   0.040   0.031   0.048
+t63 of a 10 ps step at the largest (ns)  5.78    5.54    5.57    4.76
+equivalent bandwidth (MHz)               27.5    28.7    28.6    33.4
+least share time constants               11.6    6.7     19.7    15.2
+longest share time constant (ps)         4.21    6.60    2.63    3.19
+up step at 0.3 of vdd (uV)               935     835     1036    938
+down step at 0.3 of vdd (uV)             378     350     412     377
+up step at 0.55 of vdd (uV)              610     541     680     618
+down step at 0.55 of vdd (uV)            700     644     766     695
+======================================== ======= ======= ======= =======
+
+====================================== ======= ======= ======= =======
+Figure                                 tt      ss      ff      ff hot
+====================================== ======= ======= ======= =======
+vtune capacitance at 0.45 of vdd (fF)  1425    1609    1255    1238
+drift at 0.3 of vdd (uV/ns)            0.135   0.238   0.086   0.336
+drift at 0.45 of vdd (uV/ns)           -0.065  -0.000  -0.172  -0.059
+drift at 0.6 of vdd (uV/ns)            -0.362  -0.235  -0.682  -0.549
+reservoir refill, largest (nA)         0.009   0.021   0.014   0.050
+lock band                              5       1       7       4
+lock vtune (V)                         0.267   0.258   0.230   0.300
+d16 gain there (ps/mV)                 0.253   0.290   0.251   0.239
+line drift there (fs/ns)               -0.007  -0.029  -0.016  0.015
+worst line drift (fs/ns)               0.107   0.081   0.195   0.203
+refresh capacity (fs/ns)               10.4    11.6    10.9    13.0
+capacity over worst drift              97      143     56      64
+refreshed cup, loss a cycle (%)        0.11    3.50    0.01    7.38
+refreshed cdn, loss a cycle (%)        0.10    1.50    0.00    4.33
+====================================== ======= ======= ======= =======
+
+Earlier pump bench
+------------------
+
+These rows come from the pump bench at each corner with the single-device
+precharge switches and cint at 0.9 pF, before the pulse windows moved from 3
+to 7 tau to 5 to 9 tau and before the replica inputs got their 8 kOhm (the
+step and leakage rows of that run are replaced by the tables above). At tt
+after both changes the pulses were 56.5 to 59.7 ps wide with a gap of at
+least 17.0 ps, and the precharge opened 103 ps after ref. The replica row
+predates the 8 kOhm and now reads about 3 ps more, by design. The larger
+precharge switches load ``up_b`` and ``dnx`` with 12 and 9 fins where they
+had 3 and 2, and the pulse generator bench has not been run with them yet.
 
 =================================== ======= ======= ======= =======
 Figure                              tt      ss      ff      ff hot
 =================================== ======= ======= ======= =======
-up step at vtune 0.1 V (uV)         1646    1483    1830    1624
-up step at 0.35 V (uV)              973     832     1136    924
-up step at 0.6 V (uV)               286     178     397     208
-down step at 0.1 V (uV)             232     236     228     238
-down step at 0.35 V (uV)            900     886     916     932
-down step at 0.6 V (uV)             1584    1537    1649    1639
-step over ideal, least              1.03    1.05    1.01    1.06
-step over ideal, most               1.27    1.21    1.33    1.42
-least share time constants          13.1    7.3     22.0    15.9
 fine mode, second over first step   -0.001  0.003   0.000   0.006
-vtune drift at 0.1 V (uV/ns)        1.4     19.2    0.03    31.3
-vtune drift at 0.6 V (uV/ns)        -0.25   0.89    -0.16   -6.6
-cup loss a period at 0.6 V (%)      0.30    6.0     0.02    10.3
 narrowest pulse (ps)                56.6    53.6    57.9    56.4
 widest pulse (ps)                   60.0    60.5    60.2    60.1
 ref/refx crossing skew (ps)         0.09    0.09    0.04    0.06
@@ -199,15 +281,31 @@ replica minus lone tap_buffer (ps)  0.20    0.29    0.15    0.19
 preset level (mV from vdd/2)        1.3     -0.6    2.2     1.8
 =================================== ======= ======= ======= =======
 
-The cup loss is taken against the charge a share can deliver,
-cup·(vdd - vtune), which is only 65 mV worth at vtune = 0.6 V and the low
-supply. The share follows the precharge within 80 ps, so the charge actually
-lost before a share is about a sixth of the figure. The vtune drift of 31 uV/ns
-is about 0.01 ps/ns of line delay at a gain of 0.4 ps/mV, under the
-0.02 ps/ns that the leakage budget allows.
-
 Benches
 -------
+
+``step_sweep(folder, vtunes, temp=None)`` in the ``damtap.pump`` package fires
+one fast-mode up event and then one down event through pulse_gen at each
+starting vtune, with the n-half windows held shut, and returns the vtune
+moves in mV. vtune is read just before each precharge and after each share
+closes. ``leakage_sweep(folder, vtunes, temp=None)`` holds vtune and both
+reservoirs by sources with the pump idle in fine mode and the 17 delay
+elements on vtune, in three states (both reservoirs at vtune, cup at vdd,
+cdn at vss), and returns the drift in uV/ns (positive when vtune rises)
+together with ``reservoir_droop_pct``. It runs a 1.75 ns transient from an
+all-zero start rather than an operating point, which does not converge at ff
+(see the note on the leakage operating point). Both take an optional
+temperature, written as a ``.temp`` card after the header's, and the
+fast-hot crossing's leakage moved from -0.34 to +56 uV/ns (cup refreshed,
+vtune at 0.35 V, ff) when 125 °C replaced -40 °C, so the card takes effect.
+``step_table(steps, line_table, window)`` turns a sweep and a line table of
+the same corner into ps of d16 for every band.
+
+The ``pump_tables`` bench runs all three at the corner that signoff sets and
+prints the step extremes, the drift and the refresh capacity. It measures its
+own centre line table, so one corner takes about 15 to 25 minutes of one core
+for the line and 5 to 6 minutes for the pump sweeps.
+
 
 The ``pump`` bench drives pulse_gen from tap and mode waveforms through 1 kOhm
 and loads it with the pump, so every step is fired by real gate edges. vtune is

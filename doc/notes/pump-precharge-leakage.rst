@@ -23,14 +23,17 @@ current by about 300 times.
 Each precharge switch is now two devices in series, and while the switch is
 off a 1-fin guard holds the node between them at the far rail (vss for the
 up side, vdd for the down side). The device at the reservoir then sees its
-gate beyond its source by vdd - vtune (up) or vtune (down). The reservoir
-refill fell to under 0.07 nA and the fine-mode drift to at most 0.83 uV/ns
-over the same sweep, now set by the varactors (leakage sweep, ff at 125 °C
-and 0.665 V, cint 0.9 pF, schematic).
+gate beyond its source by vdd - vtune (up) or vtune (down). Over the same
+sweep the net current onto vtune and the reservoirs fell from 19.2 to
+0.42 nA at 0.2 V and from 11.7 to -0.66 nA at 0.4 V, and the reservoir
+refill to under 0.05 nA. What is left is the varactors. With cint at
+1.35 pF the drift is 0.34 to -0.55 uV/ns (leakage sweep, ff at 125 °C and
+0.665 V, schematic).
 
 The price is paid by a reservoir just refreshed. With cup at vdd and the
 middle node at vss, the device at cup has zero gate drive and the whole
-supply across it, so a refreshed cup loses charge until its share. The
-device at each reservoir is therefore the smaller one of the pair (4 of 8+4
-fins up, 3 of 6+3 down), which keeps the stack resistance within 12 % of the
-old single device.
+supply across it, so a refreshed cup loses charge until its share: 7.4 % of
+its deliverable charge in a reference cycle at 0.6 of vdd, against 3.7 %
+with the single device (same sweep). The device at each reservoir is
+therefore the smaller one of the pair (4 of 8+4 fins up, 3 of 6+3 down),
+which keeps the stack resistance within 12 % of the old single device.
