@@ -265,9 +265,18 @@ to 7 tau to 5 to 9 tau and before the replica inputs got their 8 kOhm (the
 step and leakage rows of that run are replaced by the tables above). At tt
 after both changes the pulses were 56.5 to 59.7 ps wide with a gap of at
 least 17.0 ps, and the precharge opened 103 ps after ref. The replica row
-predates the 8 kOhm and now reads about 3 ps more, by design. The larger
-precharge switches load ``up_b`` and ``dnx`` with 12 and 9 fins where they
-had 3 and 2, and the pulse generator bench has not been run with them yet.
+predates the 8 kOhm and now reads about 3 ps more, by design.
+
+The pump bench was run again at ss with the guarded precharge switches and
+cint at 1.35 pF. The precharge pulses are 59.5 to 64.2 ps wide and open
+115 ps after the edge, the least gap to a share is 13.4 ps, and the second
+fine-mode step is -0.0006 of the first. The share pulses end 1.6 to 4.3 ps
+past their half period, with the old pump as well, so the bench prints
+pulse_gen_ok = 0 (see the note on the share end at ss). A refreshed cup at
+vtune = 0.6 V, 0.9 of vdd and above the window, loses 11.7 % of its
+deliverable charge a cycle, against 6.0 % with the single device. The
+preset settles to 4.7 mV below vdd/2 with a time constant of 36 ns. The
+other corners have not been run with the new pump.
 
 =================================== ======= ======= ======= =======
 Figure                              tt      ss      ff      ff hot
