@@ -1,5 +1,8 @@
 * Damtap charge-redistribution pump
 
+* 1.35 pF with 2 fF reservoirs keeps every step between 0.083 and 0.331 ps of
+* d16 over 0.3 to 0.55 of vdd at tt, ss, ff and the fast-hot crossing
+* (step sweep with the centre line table, schematic)
 .param cint_value=1.35p
 .param reservoir_value=2f
 
@@ -38,8 +41,8 @@ xdnx_hold dnx dnx_late dnx_guard vdd vss or2
 Ndnx_guard dnx_mid dnx_guard vdd vdd pmos_lvt l=20n nfin=1
 
 * share switches
-* 6+6 fins: share time constant at most 6.1 ps at ss (pump bench), over 7
-* time constants while the gate is fully on
+* 6+6 fins: share time constant at most 6.6 ps at ss, 6.7 time constants
+* while the gate is fully on (step sweep, ss, 0.25 to 0.65 of vdd)
 Nupxn cup upx vtune vss nmos_lvt l=20n nfin=6
 Nupxp cup upx_b vtune vdd pmos_lvt l=20n nfin=6
 Ndnn cdn dn vtune vss nmos_lvt l=20n nfin=6

@@ -9,7 +9,7 @@ generator bench, ss, schematic). The same bench with the single-device
 precharge switches gives the same share pulses and the same verdict, so the
 guarded precharge switches did not cause it. The shares moved to 10 to 14
 tau when the windows moved two elements later, and at ss the gates add
-about 40 ps to the 219 ps at which the window closes.
+about 35 ps to the 219 ps at which the window closes.
 
 The overrun does the pump no harm, since the next precharge opens five
 element delays after the next edge and only a share moves vtune. It does
