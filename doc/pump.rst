@@ -312,8 +312,10 @@ the same corner into ps of d16 for every band.
 
 The ``pump_tables`` bench runs all three at the corner that signoff sets and
 prints the step extremes, the drift and the refresh capacity. It measures its
-own centre line table, so one corner takes about 15 to 25 minutes of one core
-for the line and 5 to 6 minutes for the pump sweeps.
+own centre line table. The ``pump_line`` script makes that table alone
+(``line.measure_table`` on the centre grid), which took 5 to 21 minutes a
+corner on a loaded machine, and the two sweeps took 3 to 6 minutes a corner
+with one simulation at a time.
 
 
 The ``pump`` bench drives pulse_gen from tap and mode waveforms through 1 kOhm
