@@ -69,8 +69,8 @@ gain falls steeply with vtune: about 0.3 ps/mV at 0.3 of vdd and under
 is set by vdd - vtune, so the up step in ps falls by more than twentyfold
 across 0.3 to 0.7 of vdd. Keeping every step within 0.08 to 0.35 ps allows a
 ratio of 4.4, so no sizing meets it over that window. We take the centre
-window as 0.3 to 0.55 of vdd. There every band still spans more than two band
-steps of d16 at each corner, so the band re-centring can always bring the
+window as 0.3 to 0.55 of vdd. There every band still spans about two band
+steps of d16 or more at each corner, so the band re-centring can always bring the
 lock point into it, and the largest step is 3.1 to 3.3 times the smallest
 at each corner, 4.0 times over all four columns of the results. cint is 1.35 pF, which puts the two ends at about the same
 margin from their limits: every step over the window lies within 0.083 ps

@@ -14,14 +14,13 @@ reservoirs do not help either, because both ends are up events, and they
 would move the fast-mode balance of y away from vtune/vdd.
 
 The window is now 0.3 to 0.55 of vdd. Over it the ratio is 3.1 to 3.3 at
-each corner,
-and each band's d16 still spans more than two band steps at every corner
-(37 ps against a 14 ps band step in band 4 at ff, 48 against 16 ps in band 3
-at ss), so re-centring by one band can always bring the lock point inside.
-cint first went to 1.2 pF, which held tt, ss and ff (0.094 to 0.320 ps) but
-gave 0.372 ps at the fast-hot crossing, whose line is steep at the low end
-and whose reservoirs carry the ff passives. At 1.35 pF every step of the
-four lies within 0.083 ps (tt) and 0.331 ps (fast-hot crossing), about 5 %
-inside each limit (step sweeps and centre line tables, schematic). The logic's
+each corner, and each band's d16 still spans about two band steps or more
+(37 ps in band 4 at ff against band steps of 12 to 18 ps, 43 ps in band 3
+at ss against 16 to 19 ps), so re-centring by one band can always bring the
+lock point inside. cint first went to 1.2 pF, which held tt, ss and ff
+(0.094 to 0.320 ps) but gave 0.372 ps at the fast-hot crossing, whose line
+is steepest at the low end. At 1.35 pF every step of the four lies within
+0.083 ps (tt) and 0.331 ps (fast-hot crossing), about 5 % inside each limit
+(step sweeps and centre line tables, schematic). The logic's
 centre window for re-centring must match, which with y near vtune/vdd is
 DCTH near 0.425 and DELTA near 0.125.
