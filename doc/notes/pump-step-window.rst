@@ -16,7 +16,7 @@ would move the fast-mode balance of y away from vtune/vdd.
 The window is now 0.3 to 0.55 of vdd. Over it the ratio is 3.1 to 3.3 at
 each corner, and each band's d16 still spans about two band steps or more
 (37 ps in band 4 at ff against band steps of 12 to 18 ps, 43 ps in band 3
-at ss against 16 to 19 ps), so re-centring by one band can always bring the
+at ss against 16 to 19 ps), so re-centring can bring the
 lock point inside. cint first went to 1.2 pF, which held tt, ss and ff
 (0.094 to 0.320 ps) but gave 0.372 ps at the fast-hot crossing, whose line
 is steepest at the low end. At 1.35 pF every step of the four lies within
