@@ -162,3 +162,246 @@ def test_crossing_skew_needs_both_edges():
     true = clock(t, 500 * PS, 0.5, 50 * PS)
     with pytest.raises(MeasureError):
         pump.crossing_skew(t, true, np.zeros_like(t), 0.35)
+
+
+# Table functions
+CORNER_ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "27"}
+
+
+def test_temperature_line_overrides_or_stays_out():
+    assert pump.temperature_line(None) == ""
+    assert pump.temperature_line(125) == ".temp 125"
+    assert pump.temperature_line("-40") == ".temp -40"
+    for bad in (300, float("nan"), "hot"):
+        with pytest.raises((MeasureError, ValueError)):
+            pump.temperature_line(bad)
+
+
+def test_probed_pump_brings_out_reservoirs():
+    text = (".param cint_value=0.9p\n.subckt pump up_b preset vtune vdd vss\n"
+            "Cup cup vss 2f\nCdn cdn vss 2f\n.ends pump\n")
+    probed = pump.probed_pump(text)
+    assert ".subckt pump_probed up_b preset vtune vdd vss cup cdn\n" in probed
+    assert probed.rstrip().endswith(".ends pump_probed")
+    assert ".param cint_value=0.9p" in probed
+    with pytest.raises(pump.spice.SpiceError):
+        pump.probed_pump(text.replace(".ends pump", ".ends"))
+    with pytest.raises(pump.spice.SpiceError):
+        pump.probed_pump(text.replace("Cup cup", "Cup res"))
+
+
+def test_sweeps_reject_garbled_vtunes(monkeypatch, tmp_path):
+    for name, value in CORNER_ENV.items():
+        monkeypatch.setenv(name, value)
+    for sweep in (pump.step_sweep, pump.leakage_sweep):
+        for bad in ([], [0.35, float("nan")], [0.0], [0.7], ["a"], None):
+            with pytest.raises(MeasureError):
+                sweep(tmp_path, bad)
+
+
+def test_sweeps_need_the_corner(monkeypatch, tmp_path):
+    for name in CORNER_ENV:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(pump.spice.SpiceError):
+        pump.step_sweep(tmp_path, [0.35])
+    with pytest.raises(pump.spice.SpiceError):
+        pump.leakage_sweep(tmp_path, [0.35])
+
+
+def test_window_mean_of_ramp_and_outside():
+    t = np.linspace(0, 10e-9, 101)
+    assert pump.window_mean(t, 3.0 * t, 2e-9, 4e-9) == pytest.approx(9e-9)
+    assert pump.window_mean(t, np.full_like(t, 2.0), 2.05e-9, 2.07e-9) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        pump.window_mean(t, t, 9e-9, 11e-9)
+    with pytest.raises(MeasureError):
+        pump.window_mean(t, t, 4e-9, 2e-9)
+
+
+def synthetic_leak_run(vdd, vtune, leak, cup_leak, cdn_leak, cvtune, ccup, ccdn):
+    """Source currents of an ideal leakage run: a held net with a leakage into it and a capacitor."""
+    points, holds, ramps, stop = pump.leak_schedule(vdd, vtune)
+    t = np.linspace(0, stop, 20001)
+    data = {"time": t}
+    for node, capacitance in (("vtune", cvtune), ("cup", ccup), ("cdn", ccdn)):
+        times, levels = zip(*points[node])
+        level = np.interp(t, times, levels)
+        slope = np.gradient(level, t)
+        if node == "vtune":
+            into = np.full_like(t, leak)
+        elif node == "cup":
+            # the up reservoir leaks out only while it is held at vdd
+            into = np.where(np.abs(level - vdd) < 1e-9, -cup_leak, 0.0)
+        else:
+            into = np.where(level < 1e-9, cdn_leak, 0.0)
+        data[f"i(v{node})"] = into - capacitance * slope
+    return data, holds, ramps
+
+
+def test_leak_figures_known_answer():
+    vdd, vtune = 0.7, 0.35
+    data, holds, ramps = synthetic_leak_run(vdd, vtune, 2e-9, 1e-9, 0.5e-9, 1e-12, 2e-15, 4e-15)
+    values = pump.leak_currents(data, holds, ramps)
+    assert values["cap_vvtune_f"] == pytest.approx(1e-12, rel=1e-3)
+    assert values["cap_vcup_f"] == pytest.approx(2e-15, rel=1e-3)
+    assert values["cap_vcdn_f"] == pytest.approx(4e-15, rel=1e-3)
+    figures = pump.leak_figures(values, vdd, vtune)
+    # 2 nA into 1 pF raises vtune by 2 mV/us, that is 2 uV/ns
+    assert figures["droop_uv_per_ns"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["vtune_cap_ff"] == pytest.approx(1000, rel=1e-3)
+    # 1 nA for 500 ps out of 2 fF at 0.35 V of headroom
+    assert figures["cup_loss_pct"] == pytest.approx(100 * 1e-9 * 500e-12 / (2e-15 * 0.35), rel=5e-3)
+    assert figures["cdn_loss_pct"] == pytest.approx(100 * 0.5e-9 * 500e-12 / (4e-15 * 0.35), rel=5e-3)
+
+    falling, holds, ramps = synthetic_leak_run(vdd, vtune, -2e-9, 1e-9, 0.5e-9, 2e-12, 2e-15, 4e-15)
+    figures = pump.leak_figures(pump.leak_currents(falling, holds, ramps), vdd, vtune)
+    assert figures["droop_uv_per_ns"] == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_leak_figures_reject_missing_and_bad():
+    vdd, vtune = 0.7, 0.35
+    data, holds, ramps = synthetic_leak_run(vdd, vtune, 2e-9, 1e-9, 0.5e-9, 1e-12, 2e-15, 4e-15)
+    values = pump.leak_currents(data, holds, ramps)
+    for name in ("share_vtune_a", "cap_vcup_f"):
+        broken = dict(values)
+        del broken[name]
+        with pytest.raises(MeasureError):
+            pump.leak_figures(broken, vdd, vtune)
+    with pytest.raises(MeasureError):
+        pump.leak_figures(dict(values, cap_vvtune_f=-1e-12), vdd, vtune)
+    with pytest.raises(MeasureError):
+        pump.leak_figures(dict(values, share_vtune_a=float("nan")), vdd, vtune)
+    with pytest.raises(MeasureError):
+        pump.leak_figures(values, vdd, 0.8)
+
+
+def test_worst_signed_in_both_orders():
+    assert pump.worst_signed([1.0, -3.0, 2.0]) == -3.0
+    assert pump.worst_signed([2.0, -3.0, 1.0][::-1]) == -3.0
+    assert pump.worst_signed([-1.0, 4.0]) == 4.0
+    assert pump.worst_signed([4.0, -1.0]) == 4.0
+    for bad in ([], [1.0, float("inf")], ["x"]):
+        with pytest.raises(MeasureError):
+            pump.worst_signed(bad)
+
+
+# Step table
+def linear_line(gains, vdd=0.7, points=7):
+    """Line table with d16 falling linearly at each band's gain (ps/V)."""
+    vtune = np.linspace(0.1 * vdd, 0.9 * vdd, points)
+    return {"vdd": vdd, "vtune_v": vtune.tolist(),
+            "bands": {band: {"d16_ps": (300.0 - gain * vtune).tolist()} for band, gain in enumerate(gains)}}
+
+
+def flat_steps(up_mv, dn_mv, vdd=0.7):
+    vtune = np.linspace(0.15 * vdd, 0.85 * vdd, 8)
+    return {"vtune_v": vtune.tolist(), "up_mv": [up_mv] * 8, "dn_mv": [dn_mv] * 8, "vdd": vdd}
+
+
+def test_pchip_is_exact_on_lines_and_monotone():
+    x = np.array([0.0, 1.0, 2.0, 4.0])
+    assert np.allclose(pump.pchip(x, 3 - 2 * x, [0.5, 3.0]), [2.0, -3.0])
+    y = np.array([0.0, 0.0, 1.0, 1.0])
+    fine = pump.pchip(x, y, np.linspace(0, 4, 401))
+    assert np.all(np.diff(fine) >= -1e-12) and fine.max() <= 1 + 1e-12
+    for bad in ((x[::-1], y, [1.0]), (x, y, [5.0]), (x[:1], y[:1], [0.0]), (x, y[:3], [1.0])):
+        with pytest.raises(MeasureError):
+            pump.pchip(*bad)
+
+
+def test_step_table_known_answer():
+    # 200 ps/V and a 1 mV up step give 0.2 ps; 0.5 mV down gives 0.1 ps
+    table = pump.step_table(flat_steps(1.0, 0.5), linear_line([200.0]), (0.3, 0.7))
+    band = table["bands"][0]
+    assert np.allclose(band["up_ps"], 0.2, rtol=1e-6)
+    assert np.allclose(band["dn_ps"], 0.1, rtol=1e-6)
+    assert table["largest_ps"] == pytest.approx(0.2)
+    assert table["smallest_ps"] == pytest.approx(0.1)
+    assert table["largest_at"]["event"] == "up" and table["smallest_at"]["event"] == "dn"
+    assert table["vtune_v"][0] == pytest.approx(0.21) and table["vtune_v"][-1] == pytest.approx(0.49)
+
+
+def test_step_table_sign_of_a_reversed_line():
+    # a line that slows as vtune rises makes both steps negative
+    line = linear_line([-100.0])
+    table = pump.step_table(flat_steps(1.0, 1.0), line, (0.3, 0.7))
+    assert table["largest_ps"] == pytest.approx(-0.1)
+
+
+def test_step_table_picks_extremes_over_bands_in_both_orders():
+    steps = flat_steps(1.0, 1.0)
+    for gains in ([100.0, 300.0], [300.0, 100.0]):
+        table = pump.step_table(steps, linear_line(gains), (0.3, 0.7))
+        assert table["largest_ps"] == pytest.approx(0.3)
+        assert table["smallest_ps"] == pytest.approx(0.1)
+        assert table["largest_at"]["band"] == gains.index(300.0)
+        assert table["smallest_at"]["band"] == gains.index(100.0)
+
+
+def test_step_table_follows_the_vtune_of_the_step():
+    vdd = 0.7
+    vtune = np.linspace(0.15 * vdd, 0.85 * vdd, 8)
+    steps = {"vtune_v": vtune.tolist(), "up_mv": (2.0 - vtune).tolist(), "dn_mv": (1.0 + vtune).tolist()}
+    table = pump.step_table(steps, linear_line([100.0]), (0.3, 0.7))
+    up = np.asarray(table["bands"][0]["up_ps"])
+    assert up[0] == pytest.approx(0.1 * (2.0 - 0.21)) and up[-1] == pytest.approx(0.1 * (2.0 - 0.49))
+    assert table["largest_at"]["event"] == "up" and table["largest_at"]["vtune_v"] == pytest.approx(0.21)
+
+
+def test_step_table_rejects_garbled_input():
+    steps, line = flat_steps(1.0, 1.0), linear_line([200.0])
+    with pytest.raises(MeasureError):
+        pump.step_table(steps, line, (0.7, 0.3))
+    with pytest.raises(MeasureError):
+        pump.step_table(steps, line, (0.05, 0.7))
+    with pytest.raises(MeasureError):
+        pump.step_table(dict(steps, up_mv=[1.0] * 3), line, (0.3, 0.7))
+    with pytest.raises(MeasureError):
+        pump.step_table({"up_mv": [1.0]}, line, (0.3, 0.7))
+    with pytest.raises(MeasureError):
+        pump.step_table(dict(steps, vdd=0.665), line, (0.3, 0.7))
+    with pytest.raises(MeasureError):
+        pump.step_table(steps, {"vdd": 0.7, "vtune_v": line["vtune_v"], "bands": {}}, (0.3, 0.7))
+    broken = linear_line([200.0])
+    broken["bands"][0]["d16_ps"] = broken["bands"][0]["d16_ps"][:-1]
+    with pytest.raises(MeasureError):
+        pump.step_table(steps, broken, (0.3, 0.7))
+    with pytest.raises(MeasureError):
+        pump.step_table(steps, line, "wide")
+
+
+def test_gain_lock_and_drift():
+    line = linear_line([100.0, 250.0])
+    assert pump.line_gain_ps_per_mv(line, 1, 0.35) == pytest.approx(0.25)
+    assert pump.line_gain_ps_per_mv(line, 0, 0.35) == pytest.approx(0.1)
+    assert pump.lock_vtune(line, 0, 265.0) == pytest.approx(0.35, abs=1e-6)
+    assert pump.lock_vtune(line, 0, 400.0) is None
+    with pytest.raises(MeasureError):
+        pump.line_gain_ps_per_mv(line, 5, 0.35)
+    # vtune falling at 10 uV/ns on 0.25 ps/mV slows the line by 2.5 fs/ns
+    assert pump.drift_ps_per_ns(-10.0, 0.25) == pytest.approx(0.0025)
+    assert pump.drift_ps_per_ns(10.0, 0.25) == pytest.approx(-0.0025)
+    assert pump.refresh_capacity_ps_per_ns(0.1, 8.0) == pytest.approx(0.0125)
+    with pytest.raises(MeasureError):
+        pump.refresh_capacity_ps_per_ns(0.1, 0.0)
+
+
+def test_leak_figures_count_reservoir_refill():
+    vdd, vtune = 0.7, 0.35
+    data, holds, ramps = synthetic_leak_run(vdd, vtune, 2e-9, 1e-9, 0.5e-9, 1e-12, 2e-15, 4e-15)
+    values = pump.leak_currents(data, holds, ramps)
+    refilled = pump.leak_figures(dict(values, share_cup_a=1e-9, share_cdn_a=-3e-9), vdd, vtune)
+    assert refilled["droop_uv_per_ns"] == pytest.approx(0.0, abs=2e-3)
+    assert refilled["droop_direct_uv_per_ns"] == pytest.approx(2.0, rel=1e-3)
+    assert refilled["reservoir_refill_na"] == pytest.approx(-2.0)
+
+
+def test_lock_point_picks_the_band_nearest_the_centre_in_both_orders():
+    # d16 = 300 - gain * v: 265 ps sits at 0.35 V with 100 ps/V and at 0.14 V with 250 ps/V
+    for gains in ([100.0, 250.0], [250.0, 100.0]):
+        band, vtune = pump.lock_point(linear_line(gains), 265.0, (0.3, 0.7))
+        assert band == gains.index(100.0) and vtune == pytest.approx(0.35, abs=1e-6)
+    with pytest.raises(MeasureError):
+        pump.lock_point(linear_line([100.0]), 500.0, (0.3, 0.7))
+    with pytest.raises(MeasureError):
+        pump.lock_point({"bands": {}}, 265.0, (0.3, 0.7))
