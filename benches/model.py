@@ -1,0 +1,205 @@
+"""Model bench: block tables at the corner and at -40, 27 and 125 C, then the loop model."""
+
+import os
+import sys
+import time
+
+import numpy as np
+
+from damtap import model, spice, tables
+from damtap.measure import MeasureError
+
+FREQUENCY = 2.0e9
+STEP_PS = 10.0
+SETTLE_BAND_PS = 1.0
+SETTLE_CYCLES = 400
+STEP_CYCLES = 600
+RIPPLE_CYCLES = 64
+LEAK_CYCLES = 5000
+RAMP_CYCLES = 1_000_000
+RAMP_SPAN_C = 80.0
+# the duty window DCTH +- DELTA, where y and so vtune/vdd settle in lock
+CENTRE_WINDOW = (1 / 8, 7 / 8)
+FAST = dict(preset=0, pump_en=1, frz=0, refresh_up=0, refresh_dn=0)
+FINE = dict(preset=0, pump_en=1, frz=1, refresh_up=0, refresh_dn=0)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def held(band, mode):
+    """A controller that holds one mode whatever the words say."""
+    controls = (band, mode["preset"], mode["pump_en"], mode["frz"], mode["refresh_up"], mode["refresh_dn"])
+
+    def controller(pd_a, pd_b, lol_hit):
+        return controls
+
+    return controller
+
+
+def run_with_controller(table, controller, cycles, band, vtune_v, frequency_hz=FREQUENCY, temperature_c=None,
+                        on_cycle=None, half_periods=False):
+    """A model at the corner, closed through controller(pd_a, pd_b, lol_hit) for a number of logic cycles."""
+    temperature = table.notes.get("temperature", 27.0) if temperature_c is None else temperature_c
+    loop = model.LoopModel(table, frequency_hz, temperature, band, vtune_v, half_periods=half_periods)
+    model.drive(loop, controller, cycles, on_cycle)
+    return loop
+
+
+# Model steps in ps
+
+def step_extremes(table, band, temperature, window=CENTRE_WINDOW):
+    """Largest and smallest fast-mode step (ps of d16) of one band over the window, both directions."""
+    arrays = table.model_arrays()
+    vtunes = np.linspace(window[0], window[1], 41) * table.vdd
+    steps = []
+    for vtune in vtunes:
+        up_ratio, down_ratio = model.share_ratios(arrays["ratios"], arrays["step_temperatures"],
+                                                  arrays["step_vtunes"], vtune, temperature)
+        before = d16_at(arrays, band, vtune, temperature)
+        up = before - d16_at(arrays, band, vtune + up_ratio * (table.vdd - vtune), temperature)
+        down = d16_at(arrays, band, vtune - down_ratio * vtune, temperature) - before
+        steps += [abs(up), abs(down)]
+    return max(steps), min(steps)
+
+
+def d16_at(arrays, band, vtune, temperature):
+    return model.line_delays(arrays["line"], arrays["line_temperatures"], arrays["line_vtunes"], band, vtune,
+                             temperature)[0]
+
+
+# Open-loop figures: the pump held in one mode, the loop closed by detector and pump alone
+
+def settled_loop(table, band, frequency_hz=FREQUENCY):
+    """Fast mode from mid-vtune until the error dithers; returns the model."""
+    loop = run_with_controller(table, held(band, FAST), SETTLE_CYCLES, band, table.vdd / 2, frequency_hz,
+                               half_periods=True)
+    tail = loop.record()["error_ps"][-RIPPLE_CYCLES:]
+    if np.max(np.abs(tail)) > 3.0:
+        raise MeasureError(f"fast mode in band {band} does not settle near lock (error {tail[-1]:.2f} ps)")
+    return loop
+
+
+def step_response(table, band, sign):
+    """Settling of a reference period step that moves T/2 by sign x 10 ps, fast mode held."""
+    loop = settled_loop(table, band)
+    start = loop.time_ns
+    half_ps = 0.5e12 / FREQUENCY + sign * STEP_PS
+    loop.set_frequency(0.5e12 / half_ps)
+    model.drive(loop, held(band, FAST), STEP_CYCLES)
+    halves = loop.half_record()
+    # rows start at a cycle boundary, so every second row from the second is a p-half
+    after = halves["time_ns"] >= start
+    times = halves["time_ns"][after][1::2]
+    errors = halves["error_ps"][after][1::2]
+
+    # settling: four-cycle average within 1 ps, crossing interpolated
+    average = np.convolve(errors, np.ones(4) / 4, mode="valid")
+    average_times = times[3:]
+    outside = np.nonzero(np.abs(average) > SETTLE_BAND_PS)[0]
+    if outside.size == 0 or outside[-1] + 1 >= average.size:
+        raise MeasureError("the step never settles within 1 ps")
+    last = outside[-1]
+    a, b = abs(average[last]), abs(average[last + 1])
+    crossing = average_times[last] + (a - SETTLE_BAND_PS) / (a - b) * (average_times[last + 1] - average_times[last])
+
+    # t63: the error down to 37 % of the step
+    below = np.nonzero(np.abs(errors) <= STEP_PS * np.exp(-1.0))[0]
+    if below.size == 0:
+        raise MeasureError("the step never falls to 37 % of its size")
+    return {"settling_ns": crossing - start, "t63_ns": times[below[0]] - start}
+
+
+def ripple(table, band):
+    loop = settled_loop(table, band)
+    model.drive(loop, held(band, FAST), RIPPLE_CYCLES)
+    errors = loop.half_record()["error_ps"][-2 * 4 * RIPPLE_CYCLES::2]
+    return float(np.ptp(errors))
+
+
+def leakage_drift(table, band, temperature):
+    """Error drift (ps/us) in fine mode with no refresh, after fast mode settles."""
+    loop = settled_loop(table, band)
+    loop.set_temperature(temperature)
+    start_ns, start_error = loop.time_ns, loop.error_ps
+    model.drive(loop, held(band, FINE), LEAK_CYCLES)
+    return (loop.error_ps - start_error) / (loop.time_ns - start_ns) * 1e3
+
+
+def ramp_run(table, band, temperature):
+    """A million logic cycles in fast mode through an 80 C ramp; returns seconds and worst error."""
+    low, high = tables.TEMPERATURES[0], tables.TEMPERATURES[-1]
+    target = temperature + RAMP_SPAN_C if temperature + RAMP_SPAN_C <= high else temperature - RAMP_SPAN_C
+    target = min(max(target, low), high)
+    loop = settled_loop(table, band)
+    settled_cycles = len(loop.record()["error_ps"])
+
+    def heat(model_now, cycle):
+        model_now.set_temperature(temperature + (target - temperature) * cycle / RAMP_CYCLES)
+
+    started = time.time()
+    model.drive(loop, held(band, FAST), RAMP_CYCLES, heat)
+    seconds = time.time() - started
+    errors = loop.record()["error_ps"][settled_cycles:]
+    return seconds, float(np.max(np.abs(errors))), target
+
+
+def main():
+    started = time.time()
+    corner = spice.corner_params()
+    folder = spice.work_folder("model")
+    workers = int(os.environ.get("DAMTAP_MODEL_WORKERS", "2"))
+
+    def log(text):
+        print(text, file=sys.stderr)
+
+    table, reference = tables.measure(folder / "tables", workers, log=log)
+    tables.save(table, folder / "tables.json")
+    table_seconds = time.time() - started
+    own = corner["temp"]
+    band = table.notes["operating_band"]
+
+    # tables
+    report("model_operating_band", band)
+    report("model_line_scaling_error_ps", table.notes["line_scaling_error_ps"])
+    report("model_detector_offset_ps", table.detector_offset_ps)
+    report("model_deser4_load_margin_ps", table.notes["deser4_load_margin_ps"])
+    report("model_word_lag_periods", table.word_lag)
+    report("model_preset_tau_ns", table.preset_tau_ns)
+
+    # step table in ps of d16, every band over the centre window at each temperature
+    largest, smallest = [], []
+    for temperature in table.line_temperatures:
+        for code in range(table.bands):
+            high, low = step_extremes(table, code, temperature)
+            largest.append(high)
+            smallest.append(low)
+            log(f"step at {temperature:g} C, band {code}: {low:.3f} to {high:.3f} ps")
+    report("model_step_largest_ps", max(largest))
+    report("model_step_smallest_ps", min(smallest))
+
+    # open-loop figures in the operating band
+    for sign, name in ((1, "longer"), (-1, "shorter")):
+        response = step_response(table, band, sign)
+        report(f"model_step_{name}_settling_ns", response["settling_ns"])
+        report(f"model_step_{name}_bandwidth_mhz", 1e3 / (2 * np.pi * response["t63_ns"]))
+    report("model_fast_ripple_pp_ps", ripple(table, band))
+    for temperature in sorted({own, tables.TEMPERATURES[-1]}):
+        report(f"model_fine_leak_drift_{temperature:g}c_ps_per_us", leakage_drift(table, band, temperature))
+    seconds, worst, target = ramp_run(table, band, own)
+    log(f"fast mode held through a ramp from {own:g} to {target:g} C over {RAMP_CYCLES} logic cycles")
+    report("model_ramp_fast_worst_error_ps", worst)
+    report("model_seconds_per_million_cycles", seconds * 1e6 / RAMP_CYCLES)
+    report("model_table_seconds", table_seconds)
+    report("bench_seconds", time.time() - started)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, tables.TableError, model.ModelError, MeasureError, AttributeError,
+            ImportError) as failure:
+        print(f"model bench failed: {failure!r}", file=sys.stderr)
+        sys.exit(1)

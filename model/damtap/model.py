@@ -1,0 +1,417 @@
+"""Edge-by-edge model of the Damtap loop, stepped one logic cycle at a time.
+
+The model is driven by the logic (or by a controller written in Python) at
+every rising clk_logic edge:
+
+    model = LoopModel(tables, frequency_hz, temperature_c, band, vtune_v)
+    pd_a, pd_b, lol_hit = model.logic_cycle(band, preset, pump_en, frz, refresh_up, refresh_dn)
+
+tables is a damtap.tables.Tables. The six controls are the outputs of
+dll_ctrl just after a clk_logic edge, and they act on the eight half periods
+of the logic cycle that this edge starts. The call returns what dll_ctrl
+samples at the next edge: the words pd_a and pd_b (bit 0 oldest, as deser4
+loads them) and lol_hit (as the monitor's collector flip-flop holds it).
+
+A logic cycle starts with the half period of the refx edge just before the
+clk_logic edge (div4 runs on refx), so the half periods alternate n, p, n, p,
+and so on. In each half period the detector decides on the edge that starts
+it, the pump acts on that decision, and leakage acts over the whole half
+period. Other attributes:
+
+    model.error_ps         phase error e at the last ref edge (ps)
+    model.vtune_v          vtune now (V)
+    model.set_frequency(hz), model.set_temperature(c)   from the next logic cycle on
+    model.record()         per logic cycle: time_ns, error_ps, vtune_v, band,
+                           up_events, down_events, refreshes
+    model.half_record()    per half period, when built with half_periods=True
+
+The equations are in the model document of the project (doc/model.rst).
+"""
+
+import numpy as np
+from numba import njit
+
+HALVES = 8
+# the refresh precharge happens in the first p-half of the cycle, the one div4's slot covers
+REFRESH_HALF = 1
+
+# float state
+VTUNE, UP_RESERVOIR, DOWN_RESERVOIR, TIME_PS, HALF_PS, TEMPERATURE, DUTY_PS, RESIDUAL_PS = range(8)
+STATE_SIZE = 8
+
+# per half period outputs
+OUT_ERROR, OUT_VTUNE, OUT_EARLY, OUT_EVENT, OUT_MISS, OUT_PRECHARGE = range(6)
+OUT_SIZE = 6
+
+# record columns
+RECORD_COLUMNS = ("time_ns", "error_ps", "vtune_v", "band", "up_events", "down_events", "refreshes")
+
+
+class ModelError(ValueError):
+    pass
+
+
+# Interpolation
+
+@njit(cache=False)
+def _locate(grid, x):
+    """Index and weight of x on a rising grid, held at the ends."""
+    count = grid.size
+    if count == 1 or x <= grid[0]:
+        return 0, 0.0
+    if x >= grid[count - 1]:
+        return count - 2, 1.0
+    index = np.searchsorted(grid, x) - 1
+    if index < 0:
+        index = 0
+    return index, (x - grid[index]) / (grid[index + 1] - grid[index])
+
+
+@njit(cache=False)
+def _bilinear(table, temperature_index, temperature_weight, vtune_index, vtune_weight):
+    """table[temperature, vtune], linear in both."""
+    upper_t = min(temperature_index + 1, table.shape[0] - 1)
+    upper_v = min(vtune_index + 1, table.shape[1] - 1)
+    low = table[temperature_index, vtune_index] * (1 - vtune_weight) + table[temperature_index, upper_v] * vtune_weight
+    high = table[upper_t, vtune_index] * (1 - vtune_weight) + table[upper_t, upper_v] * vtune_weight
+    return low * (1 - temperature_weight) + high * temperature_weight
+
+
+@njit(cache=False)
+def line_delays(line, line_temperatures, line_vtunes, band, vtune, temperature):
+    """d16, detector path, n15 and d17n control-tap delays (ps) at band, vtune and temperature."""
+    ti, tw = _locate(line_temperatures, temperature)
+    vi, vw = _locate(line_vtunes, vtune)
+    d16 = _bilinear(line[0, :, band, :], ti, tw, vi, vw)
+    detector = _bilinear(line[1, :, band, :], ti, tw, vi, vw)
+    n15 = _bilinear(line[2, :, band, :], ti, tw, vi, vw)
+    d17n = _bilinear(line[3, :, band, :], ti, tw, vi, vw)
+    return d16, detector, n15, d17n
+
+
+@njit(cache=False)
+def share_ratios(ratios, step_temperatures, step_vtunes, vtune, temperature):
+    """Effective cup/(cup + cint) and cdn/(cdn + cint) from the measured steps."""
+    ti, tw = _locate(step_temperatures, temperature)
+    vi, vw = _locate(step_vtunes, vtune)
+    return _bilinear(ratios[0], ti, tw, vi, vw), _bilinear(ratios[1], ti, tw, vi, vw)
+
+
+@njit(cache=False)
+def leakage_rate(leakage, leakage_temperatures, leakage_vtunes, vtune, temperature):
+    """Signed vtune drift from leakage, V/ns."""
+    ti, tw = _locate(leakage_temperatures, temperature)
+    vi, vw = _locate(leakage_vtunes, vtune)
+    return _bilinear(leakage, ti, tw, vi, vw) * 1e-6
+
+
+# Pump
+
+@njit(cache=False)
+def share(vtune, reservoir, ratio):
+    """Charge sharing of one reservoir with cint: both end at the shared voltage."""
+    shared = vtune + ratio * (reservoir - vtune)
+    return shared, shared
+
+
+@njit(cache=False)
+def preset_relax(vtune, middle, half_ps, preset_tau_ps):
+    return middle + (vtune - middle) * np.exp(-half_ps / preset_tau_ps)
+
+
+@njit(cache=False)
+def decide(detector_error_ps, offset_ps):
+    """early: the detector sees n16 (or p16) ahead of its clock, so the line is fast."""
+    return 1 if detector_error_ps < offset_ps else 0
+
+
+# Half periods of one logic cycle
+
+@njit(cache=False)
+def run_cycle(state, history, controls, constants,
+              line, line_temperatures, line_vtunes,
+              ratios, step_temperatures, step_vtunes,
+              leakage, leakage_temperatures, leakage_vtunes, out):
+    """Eight half periods with the controls of one logic cycle.
+
+    controls: band, preset, pump_en, frz, refresh_up, refresh_dn.
+    constants: vdd, detector offset, monitor offset, preset tau (ps), preset level.
+    history holds the decisions of the last and this logic cycle (16 entries).
+    """
+    band, preset, pump_en, frz, refresh_up, refresh_dn = (
+        controls[0], controls[1], controls[2], controls[3], controls[4], controls[5])
+    vdd, detector_offset, monitor_offset, preset_tau, preset_level = (
+        constants[0], constants[1], constants[2], constants[3], constants[4])
+    half = state[HALF_PS]
+    temperature = state[TEMPERATURE]
+    for h in range(HALVES):
+        vtune = state[VTUNE]
+        p_half = h % 2 == 1
+
+        # phase error of the edge that starts this half period
+        d16, detector, n15, d17n = line_delays(line, line_temperatures, line_vtunes, band, vtune, temperature)
+        skew = state[DUTY_PS] if p_half else -state[DUTY_PS]
+        error = d16 - half + skew
+        early = decide(detector - half + skew + state[RESIDUAL_PS], detector_offset)
+        history[HALVES + h] = early
+
+        # monitor at ref: n15 must be ahead of ref and d17n behind it
+        miss = 0
+        if p_half:
+            if n15 - half + skew >= monitor_offset or d17n - half + skew < monitor_offset:
+                miss = 1
+
+        # pump
+        event = 0
+        precharge = 0
+        if preset == 1:
+            vtune = preset_relax(vtune, preset_level, half, preset_tau)
+        if pump_en == 1:
+            up_ratio, down_ratio = share_ratios(ratios, step_temperatures, step_vtunes, vtune, temperature)
+            if frz == 0:
+                if early == 0:
+                    state[UP_RESERVOIR] = vdd
+                else:
+                    state[DOWN_RESERVOIR] = 0.0
+                precharge = 1
+            elif h == REFRESH_HALF:
+                if refresh_up == 1:
+                    state[UP_RESERVOIR] = vdd
+                    precharge = 1
+                if refresh_dn == 1:
+                    state[DOWN_RESERVOIR] = 0.0
+                    precharge = 1
+            if early == 0:
+                vtune, state[UP_RESERVOIR] = share(vtune, state[UP_RESERVOIR], up_ratio)
+                event = 1
+            else:
+                vtune, state[DOWN_RESERVOIR] = share(vtune, state[DOWN_RESERVOIR], down_ratio)
+                event = -1
+
+        # leakage over the half period
+        vtune += leakage_rate(leakage, leakage_temperatures, leakage_vtunes, vtune, temperature) * half * 1e-3
+
+        state[VTUNE] = vtune
+        state[TIME_PS] += half
+        out[h, OUT_ERROR] = error
+        out[h, OUT_VTUNE] = vtune
+        out[h, OUT_EARLY] = early
+        out[h, OUT_EVENT] = event
+        out[h, OUT_MISS] = miss
+        out[h, OUT_PRECHARGE] = precharge
+
+
+@njit(cache=False)
+def words(history, lag):
+    """pd_a and pd_b as deser4 presents them at the next clk_logic edge, bit 0 oldest.
+
+    deser_a shifts early_a on refx and deser_b shifts early_b on ref, and both
+    load at the falling clk_logic two reference periods into the cycle, so the
+    words hold the p-halves 5 and 7 of the last cycle and 1 and 3 of this one
+    (n-halves 4, 6, 0 and 2 for pd_b). lag counts reference periods of extra
+    delay, for a word register that misses the last shift.
+    """
+    pd_a = 0
+    pd_b = 0
+    for bit in range(4):
+        pd_a |= history[5 + 2 * bit - 2 * lag] << bit
+        pd_b |= history[4 + 2 * bit - 2 * lag] << bit
+    return pd_a, pd_b
+
+
+@njit(cache=False)
+def step_cycle(state, history, controls, constants,
+               line, line_temperatures, line_vtunes,
+               ratios, step_temperatures, step_vtunes,
+               leakage, leakage_temperatures, leakage_vtunes, out, counters, rows, halves):
+    """One logic cycle with its words, monitor collection and records.
+
+    counters: word lag, last cycle's miss, record rows used, half rows used.
+    Returns pd_a, pd_b and lol_hit packed as pd_a + 16 pd_b + 256 lol_hit.
+    """
+    start_ns = state[TIME_PS] * 1e-3
+    run_cycle(state, history, controls, constants, line, line_temperatures, line_vtunes,
+              ratios, step_temperatures, step_vtunes, leakage, leakage_temperatures, leakage_vtunes, out)
+    pd_a, pd_b = words(history, counters[0])
+    for h in range(HALVES):
+        history[h] = history[HALVES + h]
+
+    # the collector takes this cycle's misses at the next edge and holds them a cycle
+    lol_hit = counters[1]
+    miss = 0
+    for h in range(1, HALVES, 2):
+        if out[h, OUT_MISS] > 0:
+            miss = 1
+    counters[1] = miss
+
+    ups = 0
+    downs = 0
+    precharges = 0
+    for h in range(HALVES):
+        if out[h, OUT_EVENT] > 0:
+            ups += 1
+        elif out[h, OUT_EVENT] < 0:
+            downs += 1
+        precharges += int(out[h, OUT_PRECHARGE])
+    row = counters[2]
+    if row < rows.shape[0]:
+        rows[row, 0] = start_ns
+        rows[row, 1] = out[HALVES - 1, OUT_ERROR]
+        rows[row, 2] = out[HALVES - 1, OUT_VTUNE]
+        rows[row, 3] = controls[0]
+        rows[row, 4] = ups
+        rows[row, 5] = downs
+        rows[row, 6] = precharges if controls[3] == 1 else 0
+        counters[2] = row + 1
+    first = counters[3]
+    if first + HALVES <= halves.shape[0]:
+        for h in range(HALVES):
+            halves[first + h, 0] = start_ns + h * state[HALF_PS] * 1e-3
+            halves[first + h, 1] = out[h, OUT_ERROR]
+            halves[first + h, 2] = out[h, OUT_VTUNE]
+            halves[first + h, 3] = out[h, OUT_EARLY]
+            halves[first + h, 4] = out[h, OUT_EVENT]
+        counters[3] = first + HALVES
+    return pd_a + 16 * pd_b + 256 * lol_hit
+
+
+class LoopModel:
+    """The loop at one corner, advanced one logic cycle a call."""
+
+    def __init__(self, tables, frequency_hz, temperature_c, band, vtune_v, duty_error_ps=0.0,
+                 residual_ps=0.0, half_periods=False):
+        self.tables = tables
+        arrays = tables.model_arrays()
+        self._line = arrays["line"]
+        self._line_temperatures = arrays["line_temperatures"]
+        self._line_vtunes = arrays["line_vtunes"]
+        self._ratios = arrays["ratios"]
+        self._step_temperatures = arrays["step_temperatures"]
+        self._step_vtunes = arrays["step_vtunes"]
+        self._leakage = arrays["leakage"]
+        self._leakage_temperatures = arrays["leakage_temperatures"]
+        self._leakage_vtunes = arrays["leakage_vtunes"]
+        self._constants = np.array([tables.vdd, tables.detector_offset_ps, tables.monitor_offset_ps,
+                                    tables.preset_tau_ns * 1e3, tables.preset_level_v])
+        self._lag = int(tables.word_lag)
+        self._bands = self._line.shape[2]
+
+        self._state = np.zeros(STATE_SIZE)
+        self._state[VTUNE] = float(vtune_v)
+        # reservoirs start as a share left them
+        self._state[UP_RESERVOIR] = float(vtune_v)
+        self._state[DOWN_RESERVOIR] = float(vtune_v)
+        self._state[DUTY_PS] = float(duty_error_ps)
+        self._state[RESIDUAL_PS] = float(residual_ps)
+        self.set_frequency(frequency_hz)
+        self.set_temperature(temperature_c)
+        self._controls = np.zeros(6, dtype=np.int64)
+        self._out = np.zeros((HALVES, OUT_SIZE))
+        self._band = int(band)
+        if not 0 <= self._band < self._bands:
+            raise ModelError(f"band {band} is outside the table's {self._bands} bands")
+
+        # decisions before the first cycle: the start state held
+        d16, detector, _, _ = line_delays(self._line, self._line_temperatures, self._line_vtunes, self._band,
+                                          self._state[VTUNE], self._state[TEMPERATURE])
+        half = self._state[HALF_PS]
+        self._history = np.zeros(2 * HALVES, dtype=np.int64)
+        for h in range(2 * HALVES):
+            skew = duty_error_ps if h % 2 else -duty_error_ps
+            self._history[h] = decide(detector - half + skew + residual_ps, tables.detector_offset_ps)
+        self._start_error = d16 - half + duty_error_ps
+
+        # word lag, last miss, record rows and half rows used
+        self._counters = np.array([self._lag, 0, 0, 0], dtype=np.int64)
+        self._rows = np.zeros((1024, len(RECORD_COLUMNS)))
+        self._keep_halves = bool(half_periods)
+        self._halves = np.zeros((1024 * HALVES if half_periods else 0, 5))
+
+    # settings between logic cycles
+
+    def set_frequency(self, hz):
+        if not hz > 0:
+            raise ModelError(f"reference frequency must be positive, not {hz}")
+        self._state[HALF_PS] = 0.5e12 / float(hz)
+
+    def set_temperature(self, c):
+        self._state[TEMPERATURE] = float(c)
+
+    @property
+    def error_ps(self):
+        if self._counters[2] == 0:
+            return float(self._start_error)
+        return float(self._out[HALVES - 1, OUT_ERROR])
+
+    @property
+    def vtune_v(self):
+        return float(self._state[VTUNE])
+
+    @property
+    def time_ns(self):
+        return float(self._state[TIME_PS] * 1e-3)
+
+    @property
+    def temperature_c(self):
+        return float(self._state[TEMPERATURE])
+
+    @property
+    def band(self):
+        return self._band
+
+    # one logic cycle
+
+    def logic_cycle(self, band, preset, pump_en, frz, refresh_up, refresh_dn):
+        band = int(band)
+        if not 0 <= band < self._bands:
+            raise ModelError(f"band {band} is outside the table's {self._bands} bands")
+        self._band = band
+        controls = self._controls
+        controls[0] = band
+        controls[1] = 1 if preset else 0
+        controls[2] = 1 if pump_en else 0
+        controls[3] = 1 if frz else 0
+        controls[4] = 1 if refresh_up else 0
+        controls[5] = 1 if refresh_dn else 0
+        counters = self._counters
+        if counters[2] == self._rows.shape[0]:
+            self._rows = np.concatenate([self._rows, np.zeros_like(self._rows)])
+        if self._keep_halves and counters[3] + HALVES > self._halves.shape[0]:
+            self._halves = np.concatenate([self._halves, np.zeros_like(self._halves)])
+        packed = step_cycle(self._state, self._history, controls, self._constants,
+                            self._line, self._line_temperatures, self._line_vtunes,
+                            self._ratios, self._step_temperatures, self._step_vtunes,
+                            self._leakage, self._leakage_temperatures, self._leakage_vtunes,
+                            self._out, counters, self._rows, self._halves)
+        return packed & 15, (packed >> 4) & 15, packed >> 8
+
+    # records
+
+    def record(self):
+        rows = self._rows[:self._counters[2]]
+        return {name: rows[:, index].copy() for index, name in enumerate(RECORD_COLUMNS)}
+
+    def half_record(self):
+        """time_ns (edge), error_ps, vtune_v (after the pump), early and event (+1 up share, -1 down) a half period."""
+        if not self._keep_halves:
+            raise ModelError("the model was built without half_periods=True")
+        rows = self._halves[:self._counters[3]]
+        return {name: rows[:, index].copy() for index, name in
+                enumerate(("time_ns", "error_ps", "vtune_v", "early", "event"))}
+
+
+def drive(model, controller, cycles, on_cycle=None):
+    """Close the loop through controller for a number of logic cycles.
+
+    controller(pd_a, pd_b, lol_hit) returns the inputs of logic_cycle (band,
+    preset, pump_en, frz, refresh_up, refresh_dn), as dll_ctrl would at the
+    next clk_logic edge. on_cycle(model, cycle), if given, runs before each
+    cycle and may change frequency or temperature; returning True stops.
+    """
+    pd_a, pd_b, lol_hit = words(model._history, model._lag) + (0,)
+    for cycle in range(int(cycles)):
+        if on_cycle is not None and on_cycle(model, cycle):
+            return cycle
+        controls = controller(pd_a, pd_b, lol_hit)
+        pd_a, pd_b, lol_hit = model.logic_cycle(*controls)
+    return int(cycles)

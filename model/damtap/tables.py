@@ -1,0 +1,475 @@
+"""Block tables of the loop model, measured at the signoff corner and at -40, 27 and 125 C."""
+
+import concurrent.futures
+import contextlib
+import dataclasses
+import json
+import multiprocessing
+import os
+import pathlib
+import re
+
+import numpy as np
+
+from damtap import spice
+
+TEMPERATURES = (-40.0, 27.0, 125.0)
+STEP_VTUNE_SHARES = (0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9)
+LEAKAGE_VTUNE_SHARES = (0.1, 0.35, 0.6, 0.9)
+LINE_LAYERS = ("d16_ps", "detector_ps", "n15_ps", "d17n_ps")
+# bands measured at the other temperatures: the operating band and one two codes away
+SECOND_BAND_DISTANCE = 2
+PRESET_DIVIDER_OHMS = 15e3
+FREQUENCY = 2.0e9
+
+
+class TableError(ValueError):
+    pass
+
+
+def _array(value, name, ndim):
+    try:
+        array = np.array(value, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError(f"garbled {name}") from None
+    if array.ndim != ndim:
+        raise TableError(f"{name} must have {ndim} dimensions, not {array.ndim}")
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise TableError(f"{name} is empty or holds non-finite values")
+    return array
+
+
+def _grid(value, name):
+    grid = _array(value, name, 1)
+    if np.any(np.diff(grid) <= 0):
+        raise TableError(f"{name} must rise strictly")
+    return grid
+
+
+@dataclasses.dataclass
+class Tables:
+    """Everything the model takes from the benches at one corner.
+
+    line[layer, temperature, band, vtune] holds, in ps, d16 (p16 against
+    ref at the line input), and the detector-path delays of n16, n15 and
+    d17n: the control tap from refx less the mean control buffer delay,
+    which the replica buffer in front of the detector clock takes off.
+    Steps are vtune moves of one fast-mode event in mV, leakage the signed
+    vtune slope in uV/ns (positive rises). The detector offset is the data
+    minus clock skew at which dff_pd flips (damtap.digital.bbpd_offset), so
+    a decision reads early when the skew is below it. word_lag counts
+    reference periods by which the deser4 words trail the alignment of an
+    on-time load.
+    """
+
+    vdd: float
+    line_vtunes: np.ndarray
+    line_temperatures: np.ndarray
+    line: np.ndarray
+    step_vtunes: np.ndarray
+    step_temperatures: np.ndarray
+    up_mv: np.ndarray
+    dn_mv: np.ndarray
+    leakage_vtunes: np.ndarray
+    leakage_temperatures: np.ndarray
+    droop_uv_per_ns: np.ndarray
+    detector_offset_ps: float
+    monitor_offset_ps: float
+    word_lag: int
+    preset_tau_ns: float
+    preset_level_v: float
+    notes: dict = dataclasses.field(default_factory=dict)
+
+    def __post_init__(self):
+        self.vdd = float(self.vdd)
+        if not 0 < self.vdd < 5:
+            raise TableError(f"vdd {self.vdd} V is not a supply")
+        self.line_vtunes = _grid(self.line_vtunes, "line vtune grid")
+        self.line_temperatures = _grid(self.line_temperatures, "line temperatures")
+        self.line = _array(self.line, "line table", 4)
+        shape = (len(LINE_LAYERS), self.line_temperatures.size, self.line.shape[2], self.line_vtunes.size)
+        if self.line.shape != shape:
+            raise TableError(f"line table has shape {self.line.shape}, the grids need {shape}")
+        if np.any(self.line[0] <= 0):
+            raise TableError("line table holds a d16 that is not positive")
+        self.step_vtunes = _grid(self.step_vtunes, "step vtune grid")
+        self.step_temperatures = _grid(self.step_temperatures, "step temperatures")
+        for name in ("up_mv", "dn_mv"):
+            table = _array(getattr(self, name), f"step table {name}", 2)
+            if table.shape != (self.step_temperatures.size, self.step_vtunes.size):
+                raise TableError(f"step table {name} does not match its grids")
+            if np.any(table <= 0):
+                raise TableError(f"step table {name} holds a step that is not positive")
+            setattr(self, name, table)
+        if self.step_vtunes[0] <= 0 or self.step_vtunes[-1] >= self.vdd:
+            raise TableError("step vtunes must lie strictly between the rails")
+        self.leakage_vtunes = _grid(self.leakage_vtunes, "leakage vtune grid")
+        self.leakage_temperatures = _grid(self.leakage_temperatures, "leakage temperatures")
+        self.droop_uv_per_ns = _array(self.droop_uv_per_ns, "leakage table", 2)
+        if self.droop_uv_per_ns.shape != (self.leakage_temperatures.size, self.leakage_vtunes.size):
+            raise TableError("leakage table does not match its grids")
+        for name in ("detector_offset_ps", "monitor_offset_ps", "preset_tau_ns", "preset_level_v"):
+            value = getattr(self, name)
+            try:
+                value = float(value)
+            except (TypeError, ValueError):
+                raise TableError(f"garbled {name}") from None
+            if not np.isfinite(value):
+                raise TableError(f"{name} is not finite")
+            setattr(self, name, value)
+        if self.preset_tau_ns <= 0:
+            raise TableError("preset time constant must be positive")
+        if int(self.word_lag) not in (0, 1):
+            raise TableError(f"word lag {self.word_lag} must be 0 or 1 reference period")
+        self.word_lag = int(self.word_lag)
+        ratios = self.share_ratios()
+        if np.any(ratios <= 0) or np.any(ratios >= 0.5):
+            raise TableError("a measured step implies a reservoir share outside 0 to 0.5 of cint")
+
+    @property
+    def bands(self):
+        return self.line.shape[2]
+
+    def share_ratios(self):
+        """Effective c/(c + cint) of each reservoir, so a fast-mode event gives the measured step."""
+        up = self.up_mv * 1e-3 / (self.vdd - self.step_vtunes)
+        down = self.dn_mv * 1e-3 / self.step_vtunes
+        return np.stack([up, down])
+
+    def model_arrays(self):
+        return {
+            "line": np.ascontiguousarray(self.line),
+            "line_temperatures": self.line_temperatures,
+            "line_vtunes": self.line_vtunes,
+            "ratios": np.ascontiguousarray(self.share_ratios()),
+            "step_temperatures": self.step_temperatures,
+            "step_vtunes": self.step_vtunes,
+            "leakage": np.ascontiguousarray(self.droop_uv_per_ns),
+            "leakage_temperatures": self.leakage_temperatures,
+            "leakage_vtunes": self.leakage_vtunes,
+        }
+
+    def to_dict(self):
+        values = {}
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            values[field.name] = value.tolist() if isinstance(value, np.ndarray) else value
+        return values
+
+    @classmethod
+    def from_dict(cls, values):
+        if not isinstance(values, dict):
+            raise TableError("tables must be a mapping")
+        names = {field.name for field in dataclasses.fields(cls)}
+        missing = sorted(names - set(values) - {"notes"})
+        if missing:
+            raise TableError(f"tables miss {', '.join(missing)}")
+        unknown = sorted(set(values) - names)
+        if unknown:
+            raise TableError(f"tables hold unknown entries {', '.join(unknown)}")
+        return cls(**values)
+
+
+def save(tables, path):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(tables.to_dict(), indent=1) + "\n")
+
+
+def load(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"missing tables {path}")
+    try:
+        values = json.loads(path.read_text())
+    except ValueError as bad:
+        raise TableError(f"garbled tables {path}: {bad}") from None
+    return Tables.from_dict(values)
+
+
+# Line tables
+
+def line_layers(table):
+    """layers[layer, band, vtune] from a damtap.line table."""
+    try:
+        bands = sorted(int(band) for band in table["bands"])
+        width = len(table["vtune_v"])
+        layers = np.zeros((len(LINE_LAYERS), len(bands), width))
+        for index, band in enumerate(bands):
+            figures = table["bands"][band] if band in table["bands"] else table["bands"][str(band)]
+            buffer = np.asarray(figures["control_buffer_ps"], dtype=float)
+            cn = np.asarray(figures["cn_ps"], dtype=float)
+            layers[0, index] = figures["d16_ps"]
+            layers[1, index] = cn[:, 15] - buffer
+            layers[2, index] = cn[:, 14] - buffer
+            layers[3, index] = np.asarray(figures["cd17n_ps"], dtype=float) - buffer
+    except (KeyError, TypeError, ValueError, IndexError) as bad:
+        raise TableError(f"garbled line table: {bad!r}") from None
+    if not np.all(np.isfinite(layers)):
+        raise TableError("line table holds non-finite delays")
+    return bands, layers
+
+
+def operating_band(table, frequency=FREQUENCY):
+    """The band whose d16 reaches T/2 nearest mid-vtune."""
+    bands, layers = line_layers(table)
+    vtunes = np.asarray(table["vtune_v"], dtype=float)
+    half_ps = 0.5e12 / frequency
+    best = None
+    for index, band in enumerate(bands):
+        error = layers[0, index] - half_ps
+        if np.all(error > 0) or np.all(error < 0):
+            continue
+        crossing = np.interp(0.0, error[::-1], vtunes[::-1])
+        distance = abs(crossing - vtunes.mean())
+        if best is None or distance < best[1]:
+            best = (band, distance)
+    if best is None:
+        raise TableError(f"no band reaches T/2 at {frequency / 1e9:g} GHz")
+    return best[0]
+
+
+def scaled_line(reference, partials):
+    """All bands at every temperature from a full table and tables of a few bands.
+
+    reference is the full line table at one temperature, partials maps other
+    temperatures to tables of some bands on the same vtune grid. At each
+    vtune every layer of every band is scaled by the ratio of d16 that the
+    first measured band shows, and measured bands keep their own values. The
+    error of the scaling is how far it misses the other measured bands.
+    Returns the layers [layer, temperature, band, vtune], the temperatures and
+    the worst scaling error in ps.
+    """
+    bands, base = line_layers(reference)
+    vtunes = np.asarray(reference["vtune_v"], dtype=float)
+    temperatures = sorted([float(reference["temp"])] + [float(t) for t in partials])
+    layers = np.zeros((len(LINE_LAYERS), len(temperatures), len(bands), vtunes.size))
+    worst = 0.0
+    for index, temperature in enumerate(temperatures):
+        if temperature == float(reference["temp"]):
+            layers[:, index] = base
+            continue
+        partial = partials[temperature] if temperature in partials else partials[int(temperature)]
+        if not np.allclose(np.asarray(partial["vtune_v"], dtype=float), vtunes):
+            raise TableError(f"line table at {temperature:g} C is on another vtune grid")
+        measured, values = line_layers(partial)
+        if any(band not in bands for band in measured):
+            raise TableError(f"line table at {temperature:g} C holds a band the reference lacks")
+        first = bands.index(measured[0])
+        ratio = values[0, 0] / base[0, first]
+        layers[:, index] = base * ratio[np.newaxis, np.newaxis, :]
+        for position, band in enumerate(measured[1:], start=1):
+            miss = layers[0, index, bands.index(band)] - values[0, position]
+            worst = max(worst, float(np.max(np.abs(miss))))
+        for position, band in enumerate(measured):
+            layers[:, index, bands.index(band)] = values[:, position]
+    if bands != list(range(len(bands))):
+        raise TableError(f"the reference line table must hold bands 0 to {len(bands) - 1}, not {bands}")
+    return layers, np.array(temperatures), vtunes, worst
+
+
+# Temperature other than the corner's
+
+def temperature_header(folder, temperature):
+    """A header that includes the corner's and then sets another temperature."""
+    original = os.environ.get("SIGNOFF_HEADER")
+    if not original or not pathlib.Path(original).is_file():
+        raise spice.SpiceError("SIGNOFF_HEADER is not set or missing; run the bench through signoff")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"header_{temperature:g}C.spice"
+    # .temp after the corner's own .temp wins, which check_temperature confirms
+    path.write_text(f'.include "{original}"\n.temp {temperature:g}\n')
+    return path
+
+
+@contextlib.contextmanager
+def at_temperature(folder, temperature):
+    """Environment of a run at another temperature; for one process at a time."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_TEMP")
+    saved = {name: os.environ.get(name) for name in names}
+    header = temperature_header(folder, temperature)
+    os.environ["SIGNOFF_HEADER"] = str(header)
+    os.environ["SIGNOFF_TEMP"] = f"{temperature:g}"
+    try:
+        yield header
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+
+def check_temperature(folder, temperature):
+    """Run a one-line deck under the header and return the circuit temperature it reports."""
+    deck = "\n".join([
+        "* temperature check",
+        spice.includes(),
+        "Btemper tcheck 0 V=temper",
+        "Rtemper tcheck 0 1k",
+        ".control",
+        "op",
+        "let temper_check = v(tcheck)",
+        "print temper_check",
+        ".endc",
+        ".end",
+    ])
+    values = spice.run(deck, folder, "temperature", ["temper_check"])
+    seen = values["temper_check"]
+    if abs(seen - temperature) > 1e-6:
+        raise spice.SpiceError(f"the run reports {seen:g} C, not {temperature:g} C")
+    return seen
+
+
+# Preset
+
+def preset_time_constant(res_scale, cap_scale):
+    """Preset time constant in ns: the 15 kOhm divider into cint.
+
+    Taken from the pump netlist's values, not measured. The pump bench
+    measures 12 to 25 ns over corners with the same divider and cint.
+    """
+    text = (spice.ROOT / "spice" / "pump.sp").read_text()
+    match = re.search(r"\.param\s+cint_value\s*=\s*([0-9.eE+-]+)p", text)
+    if not match:
+        raise TableError("pump.sp has no .param cint_value in pF")
+    cint = float(match.group(1)) * 1e-12
+    return PRESET_DIVIDER_OHMS * res_scale * cint * cap_scale * 1e9
+
+
+# Measurements, each in its own process so that its environment is its own
+
+def _job(kind, folder, temperature, corner_temperature, arguments):
+    from damtap import digital, line
+
+    folder = pathlib.Path(folder)
+    other = temperature is not None and temperature != corner_temperature
+    if kind == "pump":
+        # the pump sweeps set their own temperature
+        return pump_tables(folder, arguments["vtunes"], arguments["leakage_vtunes"], temperature if other else None)
+    context = at_temperature(folder / f"header_{kind}", temperature) if other else contextlib.nullcontext()
+    with context:
+        if kind == "check":
+            return check_temperature(folder / "check", temperature)
+        if kind == "line":
+            return line.measure_table(folder / "line", **arguments)
+        if kind == "offset":
+            vdd = spice.corner_params()["vdd"]
+            offset, _ = digital.bbpd_offset(folder, vdd, prior=arguments["prior"])
+            return offset * 1e12
+        if kind == "deser4":
+            vdd = spice.corner_params()["vdd"]
+            _, data = digital.run_deck(digital.deser4_deck(), folder)
+            measured = digital.deser4_measured(data, vdd)
+            return {"ok": bool(measured["ok"]), "load_margin_ps": measured["load_margin"] * 1e12,
+                    "word_delay_ps": measured["word_delay"] * 1e12}
+    raise TableError(f"unknown measurement {kind}")
+
+
+def pump_tables(folder, vtunes, leakage_vtunes, temperature):
+    """Step and leakage tables from damtap.pump, the one place where they are called."""
+    from damtap import pump
+
+    folder = pathlib.Path(folder)
+    steps = pump.step_sweep(folder / "steps", vtunes, temperature=temperature)
+    leakage = pump.leakage_sweep(folder / "leakage", leakage_vtunes, temperature=temperature)
+    for name, table, keys in (("step", steps, ("vtune_v", "up_mv", "dn_mv")),
+                              ("leakage", leakage, ("vtune_v", "droop_uv_per_ns"))):
+        if not isinstance(table, dict) or any(key not in table for key in keys):
+            raise TableError(f"the {name} sweep did not return {', '.join(keys)}")
+    return {"steps": steps, "leakage": leakage}
+
+
+class Runner:
+    """Measurement jobs on a pool of processes, at most workers ngspice runs at once."""
+
+    def __init__(self, workers=1):
+        self.pool = concurrent.futures.ProcessPoolExecutor(
+            max_workers=max(1, int(workers)), mp_context=multiprocessing.get_context("spawn"))
+
+    def submit(self, *arguments):
+        return self.pool.submit(_job, *arguments)
+
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+
+def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
+    """Every table of the model at the signoff corner; returns Tables and the line table at the corner."""
+    corner = spice.corner_params()
+    vdd = corner["vdd"]
+    own = float(corner["temp"])
+    others = [float(t) for t in temperatures if float(t) != own]
+    folder = pathlib.Path(folder)
+    vtunes = [share * vdd for share in STEP_VTUNE_SHARES]
+    leakage_vtunes = [share * vdd for share in LEAKAGE_VTUNE_SHARES]
+
+    runner = Runner(workers)
+    try:
+        checks = {t: runner.submit("check", folder / f"at_{t:g}C", t, own, {}) for t in others}
+        reference_job = runner.submit("line", folder / f"at_{own:g}C", None, own, {})
+        offsets = [runner.submit("offset", folder / f"offset_after_{prior}", None, own, {"prior": prior})
+                   for prior in (0, 1)]
+        deser = runner.submit("deser4", folder / "deser4", None, own, {})
+        pumps = {t: runner.submit("pump", folder / f"at_{t:g}C", t, own,
+                                  {"vtunes": vtunes, "leakage_vtunes": leakage_vtunes})
+                 for t in [own] + others}
+        for t, job in checks.items():
+            log(f"temperature override to {t:g} C reads {job.result():g} C in the run")
+        reference = reference_job.result()
+        band = operating_band(reference)
+        second = band + SECOND_BAND_DISTANCE if band + SECOND_BAND_DISTANCE < 8 else band - SECOND_BAND_DISTANCE
+        partial_jobs = {t: runner.submit("line", folder / f"at_{t:g}C", t, own, {"bands": [band, second]})
+                        for t in others}
+        offset_values = [job.result() for job in offsets]
+        log("detector flip skew after a 0 and after a 1: " + ", ".join(f"{value:.3f}" for value in offset_values)
+            + " ps")
+        deser4 = deser.result()
+        log(f"deser4 load margin {deser4['load_margin_ps']:.2f} ps, word delay {deser4['word_delay_ps']:.2f} ps")
+        if not deser4["ok"]:
+            raise TableError("deser4 loaded wrong words on its bench")
+        partials = {t: job.result() for t, job in partial_jobs.items()}
+        layers, line_temperatures, line_vtunes, scaling_error = scaled_line(reference, partials)
+        log(f"line at {', '.join(f'{t:g}' for t in others)} C: bands {band} and {second} measured, the rest "
+            f"scaled by band {band}, worst scaling error on band {second} {scaling_error:.3f} ps")
+        pump_results = {t: job.result() for t, job in pumps.items()}
+    finally:
+        runner.close()
+
+    step_temperatures = sorted(pump_results)
+    steps = [pump_results[t]["steps"] for t in step_temperatures]
+    leaks = [pump_results[t]["leakage"] for t in step_temperatures]
+    for name, sweeps in (("step", steps), ("leakage", leaks)):
+        if any(not np.allclose(sweep["vtune_v"], sweeps[0]["vtune_v"]) for sweep in sweeps):
+            raise TableError(f"the {name} sweeps of the temperatures lie on different vtune grids")
+    tables = Tables(
+        vdd=vdd,
+        line_vtunes=line_vtunes,
+        line_temperatures=line_temperatures,
+        line=layers,
+        step_vtunes=steps[0]["vtune_v"],
+        step_temperatures=step_temperatures,
+        up_mv=[s["up_mv"] for s in steps],
+        dn_mv=[s["dn_mv"] for s in steps],
+        leakage_vtunes=leaks[0]["vtune_v"],
+        leakage_temperatures=step_temperatures,
+        droop_uv_per_ns=[s["droop_uv_per_ns"] for s in leaks],
+        # the flip point moves with the last decision, so the model takes the middle
+        detector_offset_ps=float(np.mean(offset_values)),
+        monitor_offset_ps=float(np.mean(offset_values)),
+        word_lag=0 if deser4["load_margin_ps"] > 0 else 1,
+        preset_tau_ns=preset_time_constant(corner["res_scale"], corner["cap_scale"]),
+        preset_level_v=vdd / 2,
+        notes={
+            "corner": corner["corner"],
+            "temperature": own,
+            "operating_band": band,
+            "scaled_band": second,
+            "line_scaling_error_ps": scaling_error,
+            "offsets_ps": offset_values,
+            "deser4_load_margin_ps": deser4["load_margin_ps"],
+            "deser4_word_delay_ps": deser4["word_delay_ps"],
+        },
+    )
+    return tables, reference
