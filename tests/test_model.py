@@ -1,0 +1,251 @@
+import numpy as np
+import pytest
+
+import model_tables
+from model_tables import CUP_SHARE, VDD, d16
+from damtap import model
+from damtap.model import LoopModel
+
+HALF_PS = 250.0
+FAST = (0, 1, 0, 0, 0)
+FINE = (0, 1, 1, 0, 0)
+IDLE = (0, 0, 0, 0, 0)
+
+
+def vtune_for(error_ps, band=3):
+    """vtune at which the synthetic line sits error_ps from T/2 at 2 GHz."""
+    return 0.35 + (d16(band, 0.35) - HALF_PS - error_ps) / -model_tables.GAIN_PS_PER_V
+
+
+def build(error_ps=0.0, band=3, tables=None, **options):
+    tables = model_tables.make() if tables is None else tables
+    return LoopModel(tables, 2.0e9, 27.0, band, vtune_for(error_ps, band), **options)
+
+
+# share equation
+
+def test_share_against_hand_arithmetic():
+    # cint 0.9 pF at 0.3 V and 2 fF at 0.7 V: (0.9 * 0.3 + 0.002 * 0.7) / 0.902
+    vtune, reservoir = model.share(0.3, 0.7, 2e-15 / (2e-15 + 0.9e-12))
+    assert vtune == pytest.approx(0.27140 / 0.902, abs=1e-12)
+    assert reservoir == vtune
+
+
+def test_share_ratio_reproduces_the_measured_step():
+    tables = model_tables.make()
+    up, down = model.share_ratios(tables.share_ratios(), tables.step_temperatures, tables.step_vtunes,
+                                  tables.step_vtunes[2], 27.0)
+    assert up * (VDD - tables.step_vtunes[2]) * 1e3 == pytest.approx(tables.up_mv[0, 2])
+    assert down * tables.step_vtunes[2] * 1e3 == pytest.approx(tables.dn_mv[0, 2])
+
+
+# fast mode
+
+def test_fast_mode_slew_of_a_slow_line_counts_up_events():
+    loop = build(error_ps=40.0, half_periods=True)
+    start = loop.vtune_v
+    for _ in range(5):
+        loop.logic_cycle(3, *FAST)
+    record = loop.record()
+    assert record["up_events"].tolist() == [8] * 5
+    assert record["down_events"].tolist() == [0] * 5
+    # forty precharged shares: vdd - v shrinks by (1 - a) each
+    expected = VDD - (VDD - start) * (1 - CUP_SHARE) ** 40
+    assert loop.vtune_v == pytest.approx(expected, abs=1e-12)
+
+
+def test_fast_mode_slew_of_a_fast_line_counts_down_events():
+    loop = build(error_ps=-40.0)
+    start = loop.vtune_v
+    for _ in range(3):
+        loop.logic_cycle(3, *FAST)
+    record = loop.record()
+    assert record["down_events"].tolist() == [8] * 3
+    assert record["up_events"].tolist() == [0] * 3
+    assert loop.vtune_v == pytest.approx(start * (1 - CUP_SHARE) ** 24, abs=1e-12)
+
+
+def test_pump_disabled_moves_nothing():
+    loop = build(error_ps=40.0)
+    start = loop.vtune_v
+    loop.logic_cycle(3, *IDLE)
+    assert loop.vtune_v == start
+    assert loop.record()["up_events"][0] == 0
+
+
+# fine mode
+
+def test_fine_mode_shares_shrink_by_the_reservoir_share_when_decisions_alternate():
+    # a 5 ps duty error makes the p-halves read slow and the n-halves fast near lock
+    loop = build(error_ps=0.0, duty_error_ps=5.0, half_periods=True)
+    loop._state[model.UP_RESERVOIR] = VDD
+    loop._state[model.DOWN_RESERVOIR] = 0.0
+    start = loop.vtune_v
+    loop.logic_cycle(3, *FINE)
+    halves = loop.half_record()
+    steps = np.diff(np.concatenate([[start], halves["vtune_v"]]))
+    assert halves["early"].tolist() == [1, 0] * 4
+    assert steps[0] == pytest.approx(-CUP_SHARE * start, rel=1e-9)
+    # later steps fall below the rounding of vtune itself
+    for before, after in zip(steps[1:4], steps[2:4]):
+        assert after / before == pytest.approx(-CUP_SHARE, rel=1e-6)
+
+
+def test_refresh_steps_shrink_by_cint_over_cint_plus_c():
+    loop = build(error_ps=40.0)
+    steps = []
+    for _ in range(4):
+        before = loop.vtune_v
+        loop.logic_cycle(3, 0, 1, 1, 1, 0)
+        steps.append(loop.vtune_v - before)
+    assert all(step > 0 for step in steps)
+    for before, after in zip(steps, steps[1:]):
+        assert after / before == pytest.approx(1 - CUP_SHARE, rel=1e-9)
+
+
+@pytest.mark.parametrize("error_ps, refresh, sign", [(40.0, (1, 0), 1), (-40.0, (0, 1), -1)])
+def test_one_refresh_is_one_step_of_its_sign_in_the_slot(error_ps, refresh, sign):
+    loop = build(error_ps=error_ps, half_periods=True)
+    start = loop.vtune_v
+    loop.logic_cycle(3, 0, 1, 1, *refresh)
+    loop.logic_cycle(3, *FINE)
+    vtunes = np.concatenate([[start], loop.half_record()["vtune_v"]])
+    moves = np.nonzero(np.abs(np.diff(vtunes)) > 1e-9)[0]
+    assert moves.tolist() == [model.REFRESH_HALF]
+    step = vtunes[model.REFRESH_HALF + 1] - vtunes[model.REFRESH_HALF]
+    expected = CUP_SHARE * (VDD - start) if sign > 0 else -CUP_SHARE * start
+    assert step == pytest.approx(expected, rel=1e-9)
+    assert loop.record()["refreshes"].tolist() == [1, 0]
+
+
+def test_refresh_against_the_decision_waits_for_its_share():
+    # cup precharged while the line reads fast: nothing moves up until a slow decision
+    loop = build(error_ps=-40.0, half_periods=True)
+    start = loop.vtune_v
+    loop.logic_cycle(3, 0, 1, 1, 1, 0)
+    assert loop.vtune_v == pytest.approx(start, abs=1e-12)
+    assert loop._state[model.UP_RESERVOIR] == VDD
+
+
+# leakage and preset
+
+@pytest.mark.parametrize("rate", [10.0, -4.0])
+def test_leakage_integrates_over_known_time(rate):
+    loop = build(error_ps=0.0, tables=model_tables.make(leak=rate))
+    start = loop.vtune_v
+    for _ in range(100):
+        loop.logic_cycle(3, *IDLE)
+    # 100 logic cycles of 2 ns
+    assert loop.time_ns == pytest.approx(200.0)
+    assert loop.vtune_v - start == pytest.approx(rate * 1e-6 * 200.0, rel=1e-9)
+
+
+def test_preset_relaxes_to_mid_supply_with_its_time_constant():
+    tables = model_tables.make()
+    loop = LoopModel(tables, 2.0e9, 27.0, 3, 0.1)
+    cycles = 27  # 54 ns, four time constants of 13.5 ns
+    for _ in range(cycles):
+        loop.logic_cycle(3, 1, 0, 0, 0, 0)
+    expected = VDD / 2 + (0.1 - VDD / 2) * np.exp(-2 * cycles / 13.5)
+    assert loop.vtune_v == pytest.approx(expected, abs=1e-9)
+
+
+# detector
+
+def test_decision_sign():
+    slow = build(error_ps=3.0)
+    fast = build(error_ps=-3.0)
+    assert slow.logic_cycle(3, *IDLE)[:2] == (0, 0)
+    assert fast.logic_cycle(3, *IDLE)[:2] == (15, 15)
+    slow.logic_cycle(3, *FAST)
+    fast.logic_cycle(3, *FAST)
+    assert slow.vtune_v > vtune_for(3.0)
+    assert fast.vtune_v < vtune_for(-3.0)
+
+
+def test_detector_offset_moves_the_flip():
+    # the flip skew is +1 ps, so a line 0.5 ps slow already reads early
+    loop = build(error_ps=0.5, tables=model_tables.make(offset=1.0))
+    assert loop.logic_cycle(3, *IDLE)[:2] == (15, 15)
+    loop = build(error_ps=1.5, tables=model_tables.make(offset=1.0))
+    assert loop.logic_cycle(3, *IDLE)[:2] == (0, 0)
+
+
+def test_words_take_the_deserialiser_alignment():
+    history = np.zeros(16, dtype=np.int64)
+    for index in (5, 9):
+        history[index] = 1
+    for index in (6, 10):
+        history[index] = 1
+    pd_a, pd_b = model.words(history, 0)
+    assert pd_a == 0b0101
+    assert pd_b == 0b1010
+    pd_a, pd_b = model.words(history, 1)
+    assert pd_a == 0b1010
+    assert pd_b == 0b0100
+
+
+def test_words_lag_the_decisions_by_half_a_cycle():
+    loop = build(error_ps=3.0)
+    assert loop.logic_cycle(3, *IDLE)[:2] == (0, 0)
+    loop.set_frequency(0.5e12 / (HALF_PS + 6.0))
+    # the line now reads fast: the first word holds two old and two new decisions
+    assert loop.logic_cycle(3, *IDLE)[:2] == (0b1100, 0b1100)
+    assert loop.logic_cycle(3, *IDLE)[:2] == (15, 15)
+
+
+# monitor
+
+@pytest.mark.parametrize("error_ps, trips", [(16.0, 0), (17.5, 1), (-14.0, 0), (-15.5, 1)])
+def test_monitor_window(error_ps, trips):
+    loop = build(error_ps=error_ps)
+    assert loop.logic_cycle(3, *IDLE)[2] == 0
+    assert loop.logic_cycle(3, *IDLE)[2] == trips
+
+
+# line interpolation
+
+def test_line_interpolation_at_and_between_grid_points():
+    tables = model_tables.make(temperatures=(-40.0, 125.0), line_temperature_slope=1e-3)
+    arrays = tables.model_arrays()
+    grid = tables.line_vtunes
+
+    def delay(vtune, temperature):
+        return model.line_delays(arrays["line"], arrays["line_temperatures"], grid, 2, vtune, temperature)[0]
+
+    assert delay(grid[1], -40.0) == pytest.approx(tables.line[0, 0, 2, 1])
+    middle = (grid[1] + grid[2]) / 2
+    assert delay(middle, 125.0) == pytest.approx((tables.line[0, 1, 2, 1] + tables.line[0, 1, 2, 2]) / 2)
+    assert delay(grid[1], 42.5) == pytest.approx((tables.line[0, 0, 2, 1] + tables.line[0, 1, 2, 1]) / 2)
+    # held at the ends of the grids
+    assert delay(0.0, 200.0) == pytest.approx(tables.line[0, 1, 2, 0])
+
+
+def test_band_outside_the_table_fails():
+    loop = build()
+    with pytest.raises(model.ModelError):
+        loop.logic_cycle(8, *FAST)
+    with pytest.raises(model.ModelError):
+        loop.set_frequency(0.0)
+
+
+# closed loop
+
+def test_closed_loop_fast_mode_reaches_a_bounded_ripple():
+    """Preset, then fast mode from a controller that releases the pump once vtune is mid-supply."""
+    tables = model_tables.make()
+    loop = LoopModel(tables, 2.0e9, 27.0, 4, 0.12)
+    cycles = {"count": 0}
+
+    def controller(pd_a, pd_b, lol_hit):
+        cycles["count"] += 1
+        preset = cycles["count"] <= 20
+        return 4, int(preset), int(not preset), 0, 0, 0
+
+    model.drive(loop, controller, 400)
+    errors = loop.record()["error_ps"]
+    # settles from about +25 ps, then dithers within two of its largest steps
+    largest = CUP_SHARE * VDD * -model_tables.GAIN_PS_PER_V * 1e0
+    assert abs(errors[20]) > 10
+    assert np.ptp(errors[-100:]) <= 2 * largest
+    assert abs(np.mean(errors[-100:])) < largest

@@ -1,0 +1,271 @@
+import json
+import os
+
+import numpy as np
+import pytest
+
+import model_tables
+from damtap import pump, spice, tables
+from damtap.tables import TableError, Tables
+
+VTUNES = [0.07, 0.21, 0.35, 0.49, 0.63]
+
+
+def line_table(scale=1.0, bands=range(8), temperature=27.0):
+    """A damtap.line table whose band b has d16 = scale x (200 + 10 b - 100 v) ps."""
+    figures = {}
+    vtunes = np.array(VTUNES)
+    for band in bands:
+        d16 = scale * (200.0 + 10 * band - 100 * vtunes)
+        buffer = np.full(vtunes.size, 9.0)
+        cn = np.outer(d16 / 16, np.arange(1, 17)) + 9.0
+        figures[band] = {
+            "tau_ps": (d16 / 16).tolist(),
+            "d16_ps": d16.tolist(),
+            "cp_ps": cn.tolist(),
+            "cn_ps": cn.tolist(),
+            "cd17n_ps": (d16 * 17 / 16 + 9.0).tolist(),
+            "control_buffer_ps": buffer.tolist(),
+        }
+    return {"corner": "tt", "vdd": 0.7, "temp": temperature, "vtune_v": VTUNES, "window": [0.1, 0.9],
+            "bands": figures}
+
+
+# validation
+
+def test_tables_round_trip(tmp_path):
+    original = model_tables.make()
+    tables.save(original, tmp_path / "tables.json")
+    loaded = tables.load(tmp_path / "tables.json")
+    assert np.array_equal(loaded.line, original.line)
+    assert loaded.word_lag == original.word_lag
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(TableError, match="missing"):
+        tables.load(tmp_path / "none.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "tables.json"
+    path.write_text("{ not json")
+    with pytest.raises(TableError, match="garbled"):
+        tables.load(path)
+
+
+def test_missing_entry_fails(tmp_path):
+    values = model_tables.make().to_dict()
+    del values["dn_mv"]
+    path = tmp_path / "tables.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(TableError, match="dn_mv"):
+        tables.load(path)
+
+
+@pytest.mark.parametrize("change", [
+    {"up_mv": "garbled"},
+    {"up_mv": [[1.0, 2.0]]},
+    {"dn_mv": [[0.1, 0.2, -0.3, 0.4, 0.5, 0.6, 0.7]]},
+    {"line_vtunes": [0.07, 0.35, 0.21, 0.49, 0.63]},
+    {"line_temperatures": [27.0, 125.0]},
+    {"droop_uv_per_ns": [[float("nan"), 0.0]]},
+    {"word_lag": 3},
+    {"preset_tau_ns": 0.0},
+    {"detector_offset_ps": "x"},
+    {"step_vtunes": np.linspace(0.0, 0.63, 7)},
+])
+def test_garbled_table_fails(change):
+    with pytest.raises(TableError):
+        model_tables.make(**change)
+
+
+def test_share_ratios_by_hand():
+    table = model_tables.make()
+    ratios = table.share_ratios()
+    # a 1.5 mV step at 0.07 V from a 0.7 V supply
+    table.up_mv[0, 0] = 1.5
+    assert table.share_ratios()[0, 0, 0] == pytest.approx(1.5e-3 / 0.63)
+    assert ratios[1, 0, 3] == pytest.approx(model_tables.CUP_SHARE)
+
+
+# line tables
+
+def test_line_layers_take_the_buffer_off_the_control_taps():
+    bands, layers = tables.line_layers(line_table())
+    assert bands == list(range(8))
+    d16 = 200.0 + 10 * 3 - 100 * 0.35
+    assert layers[0, 3, 2] == pytest.approx(d16)
+    assert layers[1, 3, 2] == pytest.approx(d16)
+    assert layers[2, 3, 2] == pytest.approx(d16 * 15 / 16)
+    assert layers[3, 3, 2] == pytest.approx(d16 * 17 / 16)
+
+
+def test_line_layers_reject_a_garbled_table():
+    table = line_table()
+    del table["bands"][2]["cn_ps"]
+    with pytest.raises(TableError):
+        tables.line_layers(table)
+
+
+def test_operating_band_is_nearest_mid_vtune():
+    # T/2 = 250 ps: band 7 reaches it at 0.2 V, band 8 would at 0.3 V, band 6 at 0.1 V
+    table = line_table(bands=range(8))
+    table["bands"][7]["d16_ps"] = (250.0 - 100 * (np.array(VTUNES) - 0.35)).tolist()
+    assert tables.operating_band(table) == 7
+    table = line_table(bands=range(4))
+    with pytest.raises(TableError, match="no band"):
+        tables.operating_band(table)
+
+
+def test_scaled_line_takes_the_first_band_ratio_and_reports_its_miss():
+    reference = line_table()
+    partial = line_table(scale=1.1, bands=[3, 5], temperature=125.0)
+    # band 5 heats 2 % more than band 3, which sets the scaling
+    for key in ("d16_ps",):
+        partial["bands"][5][key] = (np.array(partial["bands"][5][key]) * 1.02).tolist()
+    layers, temperatures, vtunes, worst = tables.scaled_line(reference, {125.0: partial})
+    assert temperatures.tolist() == [27.0, 125.0]
+    band0 = 200.0 - 100 * np.array(VTUNES)
+    assert layers[0, 1, 0] == pytest.approx(1.1 * band0)
+    assert layers[0, 1, 5] == pytest.approx(1.1 * 1.02 * (250.0 - 100 * np.array(VTUNES)))
+    assert worst == pytest.approx(np.max(1.1 * 0.02 * (250.0 - 100 * np.array(VTUNES))))
+
+
+def test_scaled_line_rejects_another_grid():
+    partial = line_table(bands=[3, 5], temperature=125.0)
+    partial["vtune_v"] = [0.1, 0.2, 0.35, 0.49, 0.63]
+    with pytest.raises(TableError, match="grid"):
+        tables.scaled_line(line_table(), {125.0: partial})
+
+
+# temperature override
+
+def test_temperature_header_sets_the_temperature_after_the_corner(tmp_path, monkeypatch):
+    header = tmp_path / "corner.spice"
+    header.write_text(".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with tables.at_temperature(tmp_path / "run", -40.0) as path:
+        assert os.environ["SIGNOFF_HEADER"] == str(path)
+        assert os.environ["SIGNOFF_TEMP"] == "-40"
+        assert path.read_text().splitlines() == [f'.include "{header}"', ".temp -40"]
+    assert os.environ["SIGNOFF_HEADER"] == str(header)
+    assert os.environ["SIGNOFF_TEMP"] == "27"
+
+
+def test_temperature_header_needs_the_corner_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SpiceError):
+        tables.temperature_header(tmp_path, 125.0)
+
+
+def test_preset_time_constant_from_the_pump_netlist():
+    assert tables.preset_time_constant(1.0, 1.0) == pytest.approx(15e3 * 0.9e-12 * 1e9)
+    assert tables.preset_time_constant(1.15, 1.15) == pytest.approx(13.5 * 1.15 ** 2)
+
+
+# pump sweeps, through the contract of damtap.pump
+
+def test_pump_tables_call_the_sweeps_at_the_temperature(tmp_path, monkeypatch):
+    calls = []
+
+    def step_sweep(folder, vtunes, temperature=None):
+        calls.append(("step", temperature))
+        return {"vtune_v": list(vtunes), "up_mv": [1.0] * len(vtunes), "dn_mv": [1.0] * len(vtunes)}
+
+    def leakage_sweep(folder, vtunes, temperature=None):
+        calls.append(("leakage", temperature))
+        return {"vtune_v": list(vtunes), "droop_uv_per_ns": [0.5] * len(vtunes)}
+
+    monkeypatch.setattr(pump, "step_sweep", step_sweep, raising=False)
+    monkeypatch.setattr(pump, "leakage_sweep", leakage_sweep, raising=False)
+    result = tables.pump_tables(tmp_path, [0.1, 0.3], [0.1, 0.3], -40.0)
+    assert calls == [("step", -40.0), ("leakage", -40.0)]
+    assert result["steps"]["up_mv"] == [1.0, 1.0]
+
+
+def test_pump_tables_reject_a_sweep_without_its_keys(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump, "step_sweep", lambda folder, vtunes, temperature=None: {"vtune_v": vtunes},
+                        raising=False)
+    monkeypatch.setattr(pump, "leakage_sweep", lambda folder, vtunes, temperature=None: {}, raising=False)
+    with pytest.raises(TableError, match="up_mv"):
+        tables.pump_tables(tmp_path, [0.1], [0.1], None)
+
+
+# the whole measurement, with every block bench replaced
+
+class InlineRunner:
+    def __init__(self, workers=1):
+        pass
+
+    def submit(self, *arguments):
+        result = fake_job(*arguments)
+
+        class Done:
+            def result(self):
+                return result
+
+        return Done()
+
+    def close(self):
+        pass
+
+
+def fake_job(kind, folder, temperature, corner_temperature, arguments):
+    if kind == "check":
+        return temperature
+    if kind == "line":
+        scale = 1.0 if temperature is None else 1 + 1e-3 * (temperature - corner_temperature)
+        bands = arguments.get("bands", range(8))
+        return line_table(scale, bands, corner_temperature if temperature is None else temperature)
+    if kind == "offset":
+        return -0.1 if arguments["prior"] == 0 else -0.3
+    if kind == "deser4":
+        return {"ok": True, "load_margin_ps": 17.0, "word_delay_ps": 44.0}
+    if kind == "pump":
+        vtunes = arguments["vtunes"]
+        return {"steps": {"vtune_v": vtunes, "up_mv": [1.0] * len(vtunes), "dn_mv": [0.9] * len(vtunes)},
+                "leakage": {"vtune_v": arguments["leakage_vtunes"],
+                            "droop_uv_per_ns": [1.0] * len(arguments["leakage_vtunes"])}}
+    raise AssertionError(kind)
+
+
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(tables, "Runner", InlineRunner)
+
+
+def test_measure_builds_tables_at_three_temperatures(tmp_path, monkeypatch):
+    corner(monkeypatch)
+    result, reference = tables.measure(tmp_path, log=lambda text: None)
+    assert result.line_temperatures.tolist() == [-40.0, 27.0, 125.0]
+    assert result.step_temperatures.tolist() == [-40.0, 27.0, 125.0]
+    assert result.detector_offset_ps == pytest.approx(-0.2)
+    assert result.word_lag == 0
+    assert result.notes["line_scaling_error_ps"] == pytest.approx(0.0, abs=1e-9)
+    # band 7 reaches 250 ps nearest mid-vtune (at 0.2 V), and the other temperatures measure it and band 5
+    assert result.notes["operating_band"] == 7
+    assert result.notes["scaled_band"] == 5
+    assert result.line[0, 2, 0, 0] == pytest.approx(1.098 * (200.0 - 7.0))
+
+
+def test_measure_fails_on_a_wrong_word_alignment(tmp_path, monkeypatch):
+    corner(monkeypatch)
+    original = fake_job
+
+    def job(kind, *rest):
+        if kind == "deser4":
+            return {"ok": False, "load_margin_ps": 17.0, "word_delay_ps": 44.0}
+        return original(kind, *rest)
+
+    monkeypatch.setattr(__import__(__name__), "fake_job", job)
+    with pytest.raises(TableError, match="deser4"):
+        tables.measure(tmp_path, log=lambda text: None)
+
+
+def test_measure_fails_without_the_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(spice.SpiceError):
+        tables.measure(tmp_path, log=lambda text: None)
