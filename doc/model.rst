@@ -1,0 +1,172 @@
+Loop model
+==========
+
+The loop model (``damtap.model``) follows the loop edge by edge, one half
+reference period at a time, with the line, detector, pump and monitor taken
+from tables that the model bench measures at its corner. It is stepped one
+logic cycle (four reference periods, eight half periods) a call, so that
+dll_ctrl can drive it from cocotb at every clk_logic edge, and a million
+logic cycles, one 2 ms temperature ramp, take seconds.
+
+Interface
+---------
+
+.. code-block:: python
+
+   loop = LoopModel(tables, frequency_hz, temperature_c, band, vtune_v)
+   pd_a, pd_b, lol_hit = loop.logic_cycle(band, preset, pump_en, frz, refresh_up, refresh_dn)
+
+The controls are dll_ctrl's outputs just after a rising clk_logic edge. They
+act on the eight half periods of the logic cycle that starts with the refx
+edge just before that clk_logic edge, because div4 runs on refx and the
+pulse windows open five element delays after their edge. The call returns
+what dll_ctrl samples at the next clk_logic edge.
+
+================================  ==============================================================
+Attribute or method               Meaning
+================================  ==============================================================
+``error_ps``                      phase error e at the last ref edge
+``vtune_v``                       vtune now
+``set_frequency(hz)``             reference frequency from the next logic cycle on
+``set_temperature(c)``            temperature from the next logic cycle on
+``record()``                      per logic cycle: time_ns, error_ps, vtune_v, band,
+                                  up_events, down_events, refreshes
+``half_record()``                 per half period (with ``half_periods=True``): time_ns,
+                                  error_ps, vtune_v, early, event
+``damtap.model.drive``            closes the loop through a controller in Python
+================================  ==============================================================
+
+``drive(loop, controller, cycles, on_cycle)`` calls
+``controller(pd_a, pd_b, lol_hit)`` for the six controls before every cycle,
+and ``on_cycle(loop, cycle)`` can change the frequency or temperature. The
+model bench holds a mode this way, and the logic bench replaces the
+controller by dll_ctrl.
+
+Equations
+---------
+
+In each half period the model takes, in this order:
+
+1. The line delays at the band, vtune v and temperature Θ, linear in v and
+   Θ between the table's points and held at its ends: d16 (p16 against ref at
+   the line input) and the detector-path delays of n16, n15 and d17n (the
+   control tap from refx less the mean control buffer delay, which the
+   replica buffer takes off the detector clock).
+
+2. The phase error. With refx rising T/2 + δ after ref, the p-half (early_a
+   at ref) and the n-half (early_b at refx) see
+
+   .. math::
+
+      e_a = D_{16} - T/2 + \delta, \qquad e_b = D_{16} - T/2 - \delta
+
+   so the two detectors leave a dead zone of 2δ. The detector itself sees
+   the detector-path delay in place of D16, plus a residual r of the replica
+   (0 unless given).
+
+3. The decision, early = 1 when the line is fast:
+
+   .. math::
+
+      \mathrm{early} = [\, e_{det} + r < s \,]
+
+   where s is the data-minus-clock skew at which dff_pd flips
+   (``damtap.digital.bbpd_offset``, the mean of the flips after a 0 and
+   after a 1). A 1 gives a down event, lower vtune and more delay.
+
+4. The monitor at each ref edge: n15 must be ahead of ref and d17n behind
+   it, with the same flip skew s, so it trips near e = +16τ/15 and -16τ/17
+   (τ = D16/16), +16.7 and -14.7 ps at 2.0 GHz.
+
+5. The pump. Each reservoir is followed as a voltage (u for cup, w for cdn).
+   A share with cint moves both to
+
+   .. math::
+
+      v' = \frac{C_{int} v + C u}{C_{int} + C} = v + a (u - v)
+
+   where a = C/(C + C_int) is taken from the measured step at v, so that a
+   fast-mode event reproduces the step table exactly:
+   a_up(v) = up(v)/(vdd - v) and a_dn(v) = dn(v)/v. In fast mode (pump_en,
+   not frz) every half period precharges the reservoir the decision picks
+   (u = vdd or w = 0) and shares it. In fine mode (frz) up and dnx stop,
+   every half period still shares the reservoir the decision picks, and a
+   refresh_up (refresh_dn) sets u = vdd (w = 0) in the first p-half of its
+   logic cycle, the one that div4's slot covers. Repeated refreshes of one
+   sign shrink by C_int/(C_int + C) each, and alternating shares without a
+   refresh shrink by a each.
+
+6. preset pulls vtune to mid-supply, v' = vdd/2 + (v - vdd/2)·exp(-T/(2τ_p)),
+   with τ_p = 15 kOhm × cint from the pump netlist (13.5 ns at tt).
+
+7. Leakage, v' = v + (dv/dt)(v, Θ)·T/2, from the leakage table (signed
+   slope, positive when vtune rises).
+
+Words and latency
+-----------------
+
+deser_a shifts early_a on refx and deser_b shifts early_b on ref, and both
+load their word at the falling clk_logic, two reference periods into the
+cycle, so the word that dll_ctrl reads at the next edge holds:
+
+======  ======================================================
+Word    Half periods (bit 0 first)
+======  ======================================================
+pd_a    p-halves 5 and 7 of the last cycle, 1 and 3 of this one
+pd_b    n-halves 4 and 6 of the last cycle, 0 and 2 of this one
+======  ======================================================
+
+This holds while the word register loads after the last shift has settled
+(deser4_load_margin_ps > 0 on the deser4 bench, which the model bench runs).
+Otherwise every word is one reference period older. The monitor's collector
+takes a cycle's misses at the next clk_logic edge and holds them one cycle,
+so lol_hit reaches dll_ctrl one logic cycle after the cycle it covers.
+
+Tables
+------
+
+``damtap.tables.measure`` runs every block bench through the corner's header
+and cell netlist. Other temperatures use a header that includes the corner's
+and then sets ``.temp``, and a one-line deck that reads ``temper`` confirms
+that each override takes effect.
+
+==================  =====================================================  ==================
+Table               Bench                                                  Temperatures
+==================  =====================================================  ==================
+line                ``damtap.line.measure_table``, 8 bands x 5 vtunes      corner
+line                the operating band and one two codes away              the other two
+steps               ``damtap.pump.step_sweep``, 7 vtunes                   all three
+leakage             ``damtap.pump.leakage_sweep``, 4 vtunes                all three
+detector offset     ``damtap.digital.bbpd_offset`` after a 0 and a 1       corner
+word alignment      deser4 bench (load margin)                             corner
+==================  =====================================================  ==================
+
+The full line table costs about 4 minutes of one core, so at the two other
+temperatures only two bands are measured. Every other band is scaled, vtune
+point by vtune point, by the ratio of d16 that the operating band shows, and
+the bench prints how far that scaling misses the second measured band
+(``model_line_scaling_error_ps``).
+
+Model bench
+-----------
+
+The ``model`` bench measures the tables, prints the fast-mode step in ps of
+d16 over every band and temperature across the duty window (1/8 to 7/8 of
+vdd), and runs the model in its operating band with the pump held in one
+mode and the loop closed through the detector alone:
+
+=====================================  ==================================================
+Figure                                 Meaning
+=====================================  ==================================================
+model_step_largest_ps, _smallest_ps    fast-mode step over bands, temperatures and window
+model_step_longer_settling_ns          10 ps step of T/2, four-cycle average within 1 ps
+model_step_shorter_settling_ns         the same with the step of the other sign
+model_step_*_bandwidth_mhz             1/(2π t63) of those steps
+model_fast_ripple_pp_ps                fast-mode ripple at the ref edges
+model_fine_leak_drift_*_ps_per_us      error drift in fine mode with no refresh
+model_ramp_fast_worst_error_ps         fast mode held through an 80 °C ramp in 2 ms
+model_seconds_per_million_cycles       model time of that ramp
+=====================================  ==================================================
+
+The lock time, drift and logic rows need dll_ctrl in the loop and are added
+through ``run_with_controller`` in the bench.
