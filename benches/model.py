@@ -166,6 +166,7 @@ def main():
     report("model_detector_offset_ps", table.detector_offset_ps)
     report("model_deser4_load_margin_ps", table.notes["deser4_load_margin_ps"])
     report("model_word_lag_periods", table.word_lag)
+    report("model_div4_logic_delay_ps", table.notes["div4_logic_delay_ps"])
     report("model_preset_tau_ns", table.preset_tau_ns)
 
     # step table in ps of d16, every band over the centre window at each temperature

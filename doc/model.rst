@@ -71,8 +71,10 @@ In each half period the model takes, in this order:
       \mathrm{early} = [\, e_{det} + r < s \,]
 
    where s is the data-minus-clock skew at which dff_pd flips
-   (``damtap.digital.bbpd_offset``, the mean of the flips after a 0 and
-   after a 1). A 1 gives a down event, lower vtune and more delay.
+   (``damtap.digital.bbpd_offset``, bisected to 0.1 ps after a 0). The flip
+   after a 1 lies 0.17 to 0.23 ps away on the digital bench, a hysteresis
+   that the model leaves out. A 1 gives a down event, lower vtune and more
+   delay.
 
 4. The monitor at each ref edge: n15 must be ahead of ref and d17n behind
    it, with the same flip skew s, so it trips near e = +16τ/15 and -16τ/17
@@ -137,8 +139,9 @@ line                ``damtap.line.measure_table``, 8 bands x 5 vtunes      corne
 line                the operating band and one two codes away              the other two
 steps               ``damtap.pump.step_sweep``, 7 vtunes                   all three
 leakage             ``damtap.pump.leakage_sweep``, 4 vtunes                all three
-detector offset     ``damtap.digital.bbpd_offset`` after a 0 and a 1       corner
+detector offset     ``damtap.digital.bbpd_offset`` after a 0                corner
 word alignment      deser4 bench (load margin)                             corner
+refresh slot        div4 bench (division by 4, one-period slot)            corner
 ==================  =====================================================  ==================
 
 The full line table costs about 4 minutes of one core, so at the two other

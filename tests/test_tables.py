@@ -220,6 +220,8 @@ def fake_job(kind, folder, temperature, corner_temperature, arguments):
         return line_table(scale, bands, corner_temperature if temperature is None else temperature)
     if kind == "offset":
         return -0.1 if arguments["prior"] == 0 else -0.3
+    if kind == "div4":
+        return {"ok": True, "logic_delay_ps": 22.0, "slot_delay_ps": 32.0}
     if kind == "deser4":
         return {"ok": True, "load_margin_ps": 17.0, "word_delay_ps": 44.0}
     if kind == "pump":
@@ -242,7 +244,7 @@ def test_measure_builds_tables_at_three_temperatures(tmp_path, monkeypatch):
     result, reference = tables.measure(tmp_path, log=lambda text: None)
     assert result.line_temperatures.tolist() == [-40.0, 27.0, 125.0]
     assert result.step_temperatures.tolist() == [-40.0, 27.0, 125.0]
-    assert result.detector_offset_ps == pytest.approx(-0.2)
+    assert result.detector_offset_ps == pytest.approx(-0.1)
     assert result.word_lag == 0
     assert result.notes["line_scaling_error_ps"] == pytest.approx(0.0, abs=1e-9)
     # band 7 reaches 250 ps nearest mid-vtune (at 0.2 V), and the other temperatures measure it and band 5
@@ -262,6 +264,20 @@ def test_measure_fails_on_a_wrong_word_alignment(tmp_path, monkeypatch):
 
     monkeypatch.setattr(__import__(__name__), "fake_job", job)
     with pytest.raises(TableError, match="deser4"):
+        tables.measure(tmp_path, log=lambda text: None)
+
+
+def test_measure_fails_on_a_divider_without_its_slot(tmp_path, monkeypatch):
+    corner(monkeypatch)
+    original = fake_job
+
+    def job(kind, *rest):
+        if kind == "div4":
+            return {"ok": False, "logic_delay_ps": 22.0, "slot_delay_ps": 32.0}
+        return original(kind, *rest)
+
+    monkeypatch.setattr(__import__(__name__), "fake_job", job)
+    with pytest.raises(TableError, match="div4"):
         tables.measure(tmp_path, log=lambda text: None)
 
 

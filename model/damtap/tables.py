@@ -20,6 +20,11 @@ LINE_LAYERS = ("d16_ps", "detector_ps", "n15_ps", "d17n_ps")
 # bands measured at the other temperatures: the operating band and one two codes away
 SECOND_BAND_DISTANCE = 2
 PRESET_DIVIDER_OHMS = 15e3
+# The flip after a 1 lies 0.17 to 0.23 ps from the flip after a 0 on the digital
+# bench. The model ignores that hysteresis and pays for one bisection of 8 runs.
+OFFSET_PRIORS = (0,)
+OFFSET_SPAN = 2e-12
+OFFSET_RESOLUTION = 0.1e-12
 FREQUENCY = 2.0e9
 
 
@@ -356,8 +361,15 @@ def _job(kind, folder, temperature, corner_temperature, arguments):
             return line.measure_table(folder / "line", **arguments)
         if kind == "offset":
             vdd = spice.corner_params()["vdd"]
-            offset, _ = digital.bbpd_offset(folder, vdd, prior=arguments["prior"])
+            offset, _ = digital.bbpd_offset(folder, vdd, prior=arguments["prior"], span=OFFSET_SPAN,
+                                            resolution=OFFSET_RESOLUTION)
             return offset * 1e12
+        if kind == "div4":
+            vdd = spice.corner_params()["vdd"]
+            _, data = digital.run_deck(digital.div4_deck(), folder)
+            figures = digital.div4_figures(data, vdd)
+            return {"ok": bool(figures["ok"]), "logic_delay_ps": figures["logic_delay"] * 1e12,
+                    "slot_delay_ps": figures["slot_delay"] * 1e12}
         if kind == "deser4":
             vdd = spice.corner_params()["vdd"]
             _, data = digital.run_deck(digital.deser4_deck(), folder)
@@ -410,8 +422,9 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
         checks = {t: runner.submit("check", folder / f"at_{t:g}C", t, own, {}) for t in others}
         reference_job = runner.submit("line", folder / f"at_{own:g}C", None, own, {})
         offsets = [runner.submit("offset", folder / f"offset_after_{prior}", None, own, {"prior": prior})
-                   for prior in (0, 1)]
+                   for prior in OFFSET_PRIORS]
         deser = runner.submit("deser4", folder / "deser4", None, own, {})
+        divider = runner.submit("div4", folder / "div4", None, own, {})
         pumps = {t: runner.submit("pump", folder / f"at_{t:g}C", t, own,
                                   {"vtunes": vtunes, "leakage_vtunes": leakage_vtunes})
                  for t in [own] + others}
@@ -423,12 +436,18 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
         partial_jobs = {t: runner.submit("line", folder / f"at_{t:g}C", t, own, {"bands": [band, second]})
                         for t in others}
         offset_values = [job.result() for job in offsets]
-        log("detector flip skew after a 0 and after a 1: " + ", ".join(f"{value:.3f}" for value in offset_values)
-            + " ps")
+        log("detector flip skew after " + ", ".join(f"a {prior}: {value:.3f} ps"
+                                                    for prior, value in zip(OFFSET_PRIORS, offset_values)))
         deser4 = deser.result()
         log(f"deser4 load margin {deser4['load_margin_ps']:.2f} ps, word delay {deser4['word_delay_ps']:.2f} ps")
         if not deser4["ok"]:
             raise TableError("deser4 loaded wrong words on its bench")
+        div4 = divider.result()
+        log(f"div4 clk_logic {div4['logic_delay_ps']:.2f} ps and slot {div4['slot_delay_ps']:.2f} ps after refx")
+        # the model puts the refresh precharge in the first p-half of the cycle, which needs
+        # a slot one reference period wide that starts with clk_logic
+        if not div4["ok"]:
+            raise TableError("div4 does not divide by 4 with a one-period slot on its bench")
         partials = {t: job.result() for t, job in partial_jobs.items()}
         layers, line_temperatures, line_vtunes, scaling_error = scaled_line(reference, partials)
         log(f"line at {', '.join(f'{t:g}' for t in others)} C: bands {band} and {second} measured, the rest "
@@ -455,7 +474,6 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
         leakage_vtunes=leaks[0]["vtune_v"],
         leakage_temperatures=step_temperatures,
         droop_uv_per_ns=[s["droop_uv_per_ns"] for s in leaks],
-        # the flip point moves with the last decision, so the model takes the middle
         detector_offset_ps=float(np.mean(offset_values)),
         monitor_offset_ps=float(np.mean(offset_values)),
         word_lag=0 if deser4["load_margin_ps"] > 0 else 1,
@@ -470,6 +488,8 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
             "offsets_ps": offset_values,
             "deser4_load_margin_ps": deser4["load_margin_ps"],
             "deser4_word_delay_ps": deser4["word_delay_ps"],
+            "div4_logic_delay_ps": div4["logic_delay_ps"],
+            "div4_slot_delay_ps": div4["slot_delay_ps"],
         },
     )
     return tables, reference
