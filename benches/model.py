@@ -94,21 +94,8 @@ def step_response(table, band, sign):
     times = halves["time_ns"][after][1::2]
     errors = halves["error_ps"][after][1::2]
 
-    # settling: four-cycle average within 1 ps, crossing interpolated
-    average = np.convolve(errors, np.ones(4) / 4, mode="valid")
-    average_times = times[3:]
-    outside = np.nonzero(np.abs(average) > SETTLE_BAND_PS)[0]
-    if outside.size == 0 or outside[-1] + 1 >= average.size:
-        raise MeasureError("the step never settles within 1 ps")
-    last = outside[-1]
-    a, b = abs(average[last]), abs(average[last + 1])
-    crossing = average_times[last] + (a - SETTLE_BAND_PS) / (a - b) * (average_times[last + 1] - average_times[last])
-
-    # t63: the error down to 37 % of the step
-    below = np.nonzero(np.abs(errors) <= STEP_PS * np.exp(-1.0))[0]
-    if below.size == 0:
-        raise MeasureError("the step never falls to 37 % of its size")
-    return {"settling_ns": crossing - start, "t63_ns": times[below[0]] - start}
+    return {"settling_ns": model.settling_ns(times, errors, start, SETTLE_BAND_PS),
+            "t63_ns": model.t63_ns(times, errors, start, STEP_PS)}
 
 
 def ripple(table, band):

@@ -249,3 +249,44 @@ def test_closed_loop_fast_mode_reaches_a_bounded_ripple():
     assert abs(errors[20]) > 10
     assert np.ptp(errors[-100:]) <= 2 * largest
     assert abs(np.mean(errors[-100:])) < largest
+
+
+# settling figures
+
+def ramp(sign):
+    times = np.arange(0, 20.0, 0.5)
+    return times, sign * np.clip(10.0 - times, -0.5, None)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_a_ramp_is_interpolated(sign):
+    # a four-cycle average of 10 - t reads 10.75 - t, which passes 1 ps at 9.75 ns
+    times, errors = ramp(sign)
+    assert model.settling_ns(times, errors, 0.0) == pytest.approx(9.75)
+    assert model.settling_ns(times, errors, 2.0) == pytest.approx(7.75)
+
+
+def test_settling_takes_the_last_exit_from_the_band():
+    times, errors = ramp(1)
+    errors[30] = 8.0
+    assert model.settling_ns(times, errors, 0.0) > 15.0
+
+
+def test_settling_fails_when_the_record_ends_outside():
+    times, errors = ramp(1)
+    with pytest.raises(model.ModelError):
+        model.settling_ns(times[:18], errors[:18], 0.0)
+
+
+def test_t63_of_a_ramp():
+    times, errors = ramp(-1)
+    assert model.t63_ns(times, errors, 0.0, 10.0) == pytest.approx(10.0 - 10.0 * np.exp(-1.0))
+    with pytest.raises(model.ModelError):
+        model.t63_ns(times[:5], errors[:5], 0.0, 10.0)
+
+
+def test_settling_rejects_garbled_records():
+    with pytest.raises(model.ModelError):
+        model.settling_ns([0.0, 1.0], [1.0], 0.0)
+    with pytest.raises(model.ModelError):
+        model.settling_ns([0.0, 1.0, 2.0, 3.0, 4.0, 5.0], [1.0, np.nan, 1, 1, 1, 1], 0.0)

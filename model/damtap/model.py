@@ -415,3 +415,56 @@ def drive(model, controller, cycles, on_cycle=None):
         controls = controller(pd_a, pd_b, lol_hit)
         pd_a, pd_b, lol_hit = model.logic_cycle(*controls)
     return int(cycles)
+
+
+# Figures from a record
+
+def _series(times_ns, errors_ps, start_ns):
+    times = np.asarray(times_ns, dtype=float)
+    errors = np.asarray(errors_ps, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise ModelError("times and errors differ in shape")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ModelError("times or errors hold non-finite values")
+    keep = times >= start_ns
+    return times[keep], errors[keep]
+
+
+def settling_ns(times_ns, errors_ps, start_ns, band_ps=1.0, group=4):
+    """Time from start until the error, averaged over the last group reference cycles, stays within band_ps.
+
+    The average is taken at every reference cycle and the last crossing of
+    the band is interpolated, so the figure does not move in steps of a
+    logic cycle.
+    """
+    times, errors = _series(times_ns, errors_ps, start_ns)
+    if group < 1 or band_ps <= 0:
+        raise ModelError("group and band must be positive")
+    if errors.size < group + 2:
+        raise ModelError("too few reference cycles after the start")
+    average = np.convolve(errors, np.ones(group) / group, mode="valid")
+    average_times = times[group - 1:]
+    outside = np.nonzero(np.abs(average) > band_ps)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= average.size:
+        raise ModelError("the error has not settled by the end of the record")
+    before, after = abs(average[last]), abs(average[last + 1])
+    share = (before - band_ps) / (before - after)
+    return float(average_times[last] + share * (average_times[last + 1] - average_times[last]) - start_ns)
+
+
+def t63_ns(times_ns, errors_ps, start_ns, step_ps):
+    """Time from start until the error has fallen to 1/e of the step, interpolated between cycles."""
+    times, errors = _series(times_ns, errors_ps, start_ns)
+    target = abs(step_ps) * np.exp(-1.0)
+    below = np.nonzero(np.abs(errors) <= target)[0]
+    if below.size == 0:
+        raise ModelError("the error never falls to 1/e of the step")
+    index = below[0]
+    if index == 0:
+        return float(times[0] - start_ns)
+    before, after = abs(errors[index - 1]), abs(errors[index])
+    share = (before - target) / (before - after)
+    return float(times[index - 1] + share * (times[index] - times[index - 1]) - start_ns)
