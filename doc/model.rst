@@ -137,7 +137,8 @@ Table               Bench                                                  Tempe
 ==================  =====================================================  ==================
 line                ``damtap.line.measure_table``, 8 bands x 5 vtunes      corner
 line                the operating band and one two codes away              the other two
-steps               ``damtap.pump.step_sweep``, 7 vtunes                   all three
+steps               ``damtap.pump.step_sweep``, 7 vtunes                   corner
+steps               3 vtunes, scaling the corner's table                   the other two
 leakage             ``damtap.pump.leakage_sweep``, 4 vtunes                all three
 detector offset     ``damtap.digital.bbpd_offset`` after a 0                corner
 word alignment      deser4 bench (load margin)                             corner

@@ -138,6 +138,27 @@ def test_scaled_line_rejects_another_grid():
         tables.scaled_line(line_table(), {125.0: partial})
 
 
+def test_scaled_steps_follow_the_sparse_ratio():
+    reference = {"vtune_v": [0.1, 0.2, 0.3, 0.4, 0.5], "up_mv": [2.0, 1.6, 1.2, 0.8, 0.4],
+                 "dn_mv": [0.4, 0.8, 1.2, 1.6, 2.0]}
+    sparse = {"vtune_v": [0.1, 0.5], "up_mv": [2.2, 0.4], "dn_mv": [0.4, 2.0]}
+    scaled = tables.scaled_steps(reference, sparse)
+    # ratio 1.1 at 0.1 V falling to 1.0 at 0.5 V
+    assert scaled["up_mv"] == pytest.approx([2.2, 1.6 * 1.075, 1.2 * 1.05, 0.8 * 1.025, 0.4])
+    assert scaled["dn_mv"] == pytest.approx(reference["dn_mv"])
+
+
+@pytest.mark.parametrize("sparse", [
+    {"vtune_v": [0.1, 0.5], "up_mv": [2.2], "dn_mv": [0.4, 2.0]},
+    {"vtune_v": [0.5, 0.1], "up_mv": [2.2, 0.4], "dn_mv": [0.4, 2.0]},
+    {"vtune_v": [0.1, 0.5], "dn_mv": [0.4, 2.0]},
+])
+def test_scaled_steps_reject_a_garbled_sweep(sparse):
+    reference = {"vtune_v": [0.1, 0.3, 0.5], "up_mv": [2.0, 1.2, 0.4], "dn_mv": [0.4, 1.2, 2.0]}
+    with pytest.raises(TableError):
+        tables.scaled_steps(reference, sparse)
+
+
 # temperature override
 
 def test_temperature_header_sets_the_temperature_after_the_corner(tmp_path, monkeypatch):

@@ -15,6 +15,9 @@ from damtap import spice
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 STEP_VTUNE_SHARES = (0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9)
+# Steps move by about 0.2 % from -40 to 125 C, so the other temperatures take
+# three points and scale the corner's table between them.
+OTHER_STEP_VTUNE_SHARES = (0.1, 0.5, 0.9)
 LEAKAGE_VTUNE_SHARES = (0.1, 0.35, 0.6, 0.9)
 LINE_LAYERS = ("d16_ps", "detector_ps", "n15_ps", "d17n_ps")
 # bands measured at the other temperatures: the operating band and one two codes away
@@ -273,6 +276,26 @@ def scaled_line(reference, partials):
     return layers, np.array(temperatures), vtunes, worst
 
 
+def scaled_steps(reference, sparse):
+    """Steps on the reference grid, scaled by the ratio that a sweep of fewer points shows."""
+    try:
+        grid = np.asarray(reference["vtune_v"], dtype=float)
+        points = np.asarray(sparse["vtune_v"], dtype=float)
+        scaled = {"vtune_v": grid.tolist()}
+        for name in ("up_mv", "dn_mv"):
+            base = np.asarray(reference[name], dtype=float)
+            measured = np.asarray(sparse[name], dtype=float)
+            if base.shape != grid.shape or measured.shape != points.shape:
+                raise TableError(f"step sweep {name} does not match its vtunes")
+            ratio = measured / np.interp(points, grid, base)
+            scaled[name] = (base * np.interp(grid, points, ratio)).tolist()
+    except (KeyError, TypeError, ValueError) as bad:
+        raise TableError(f"garbled step sweep: {bad!r}") from None
+    if points.size < 2 or np.any(np.diff(points) <= 0) or points[0] < grid[0] - 1e-12 or points[-1] > grid[-1] + 1e-12:
+        raise TableError("a sparse step sweep must rise inside the reference grid")
+    return scaled
+
+
 # Temperature other than the corner's
 
 def temperature_header(folder, temperature):
@@ -425,8 +448,9 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
                    for prior in OFFSET_PRIORS]
         deser = runner.submit("deser4", folder / "deser4", None, own, {})
         divider = runner.submit("div4", folder / "div4", None, own, {})
+        other_vtunes = [share * vdd for share in OTHER_STEP_VTUNE_SHARES]
         pumps = {t: runner.submit("pump", folder / f"at_{t:g}C", t, own,
-                                  {"vtunes": vtunes, "leakage_vtunes": leakage_vtunes})
+                                  {"vtunes": vtunes if t == own else other_vtunes, "leakage_vtunes": leakage_vtunes})
                  for t in [own] + others}
         for t, job in checks.items():
             log(f"temperature override to {t:g} C reads {job.result():g} C in the run")
@@ -457,11 +481,10 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
         runner.close()
 
     step_temperatures = sorted(pump_results)
-    steps = [pump_results[t]["steps"] for t in step_temperatures]
+    steps = [scaled_steps(pump_results[own]["steps"], pump_results[t]["steps"]) for t in step_temperatures]
     leaks = [pump_results[t]["leakage"] for t in step_temperatures]
-    for name, sweeps in (("step", steps), ("leakage", leaks)):
-        if any(not np.allclose(sweep["vtune_v"], sweeps[0]["vtune_v"]) for sweep in sweeps):
-            raise TableError(f"the {name} sweeps of the temperatures lie on different vtune grids")
+    if any(not np.allclose(sweep["vtune_v"], leaks[0]["vtune_v"]) for sweep in leaks):
+        raise TableError("the leakage sweeps of the temperatures lie on different vtune grids")
     tables = Tables(
         vdd=vdd,
         line_vtunes=line_vtunes,
