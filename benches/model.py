@@ -101,7 +101,8 @@ def step_response(table, band, sign):
 def ripple(table, band):
     loop = settled_loop(table, band)
     model.drive(loop, held(band, FAST), RIPPLE_CYCLES)
-    errors = loop.half_record()["error_ps"][-2 * 4 * RIPPLE_CYCLES::2]
+    # p-halves only: the errors at the ref edges
+    errors = loop.half_record()["error_ps"][-model.HALVES * RIPPLE_CYCLES + 1::2]
     return float(np.ptp(errors))
 
 
