@@ -71,10 +71,30 @@ def d16_at(arrays, band, vtune, temperature):
 
 # Open-loop figures: the pump held in one mode, the loop closed by detector and pump alone
 
-def settled_loop(table, band, frequency_hz=FREQUENCY):
+def band_at(table, temperature, frequency_hz=FREQUENCY):
+    """The band whose d16 reaches T/2 nearest mid-vtune at a temperature of the line table."""
+    index = int(np.argmin(np.abs(table.line_temperatures - temperature)))
+    if abs(table.line_temperatures[index] - temperature) > 1e-9:
+        raise MeasureError(f"the line table has no {temperature:g} C")
+    half_ps = 0.5e12 / frequency_hz
+    middle = table.line_vtunes.mean()
+    best = None
+    for band in range(table.bands):
+        error = table.line[0, index, band] - half_ps
+        if np.all(error > 0) or np.all(error < 0):
+            continue
+        distance = abs(np.interp(0.0, error[::-1], table.line_vtunes[::-1]) - middle)
+        if best is None or distance < best[1]:
+            best = (band, distance)
+    if best is None:
+        raise MeasureError(f"no band reaches T/2 at {temperature:g} C")
+    return best[0]
+
+
+def settled_loop(table, band, frequency_hz=FREQUENCY, temperature_c=None):
     """Fast mode from mid-vtune until the error dithers; returns the model."""
     loop = run_with_controller(table, held(band, FAST), SETTLE_CYCLES, band, table.vdd / 2, frequency_hz,
-                               half_periods=True)
+                               temperature_c, half_periods=True)
     tail = loop.record()["error_ps"][-RIPPLE_CYCLES:]
     if np.max(np.abs(tail)) > 3.0:
         raise MeasureError(f"fast mode in band {band} does not settle near lock (error {tail[-1]:.2f} ps)")
@@ -106,10 +126,10 @@ def ripple(table, band):
     return float(np.ptp(errors))
 
 
-def leakage_drift(table, band, temperature):
-    """Error drift (ps/us) in fine mode with no refresh, after fast mode settles."""
-    loop = settled_loop(table, band)
-    loop.set_temperature(temperature)
+def leakage_drift(table, temperature):
+    """Error drift (ps/us) in fine mode with no refresh, after fast mode settles at that temperature."""
+    band = band_at(table, temperature)
+    loop = settled_loop(table, band, temperature_c=temperature)
     start_ns, start_error = loop.time_ns, loop.error_ps
     model.drive(loop, held(band, FINE), LEAK_CYCLES)
     return (loop.error_ps - start_error) / (loop.time_ns - start_ns) * 1e3
@@ -133,29 +153,9 @@ def ramp_run(table, band, temperature):
     return seconds, float(np.max(np.abs(errors))), target
 
 
-def main():
-    started = time.time()
-    corner = spice.corner_params()
-    folder = spice.work_folder("model")
-    workers = int(os.environ.get("DAMTAP_MODEL_WORKERS", "2"))
-
-    def log(text):
-        print(text, file=sys.stderr)
-
-    table, reference = tables.measure(folder / "tables", workers, log=log)
-    tables.save(table, folder / "tables.json")
-    table_seconds = time.time() - started
-    own = corner["temp"]
+def model_figures(table, own, log):
+    """Figures of the model alone on tables measured at a corner whose temperature is own."""
     band = table.notes["operating_band"]
-
-    # tables
-    report("model_operating_band", band)
-    report("model_line_scaling_error_ps", table.notes["line_scaling_error_ps"])
-    report("model_detector_offset_ps", table.detector_offset_ps)
-    report("model_deser4_load_margin_ps", table.notes["deser4_load_margin_ps"])
-    report("model_word_lag_periods", table.word_lag)
-    report("model_div4_logic_delay_ps", table.notes["div4_logic_delay_ps"])
-    report("model_preset_tau_ns", table.preset_tau_ns)
 
     # step table in ps of d16, every band over the centre window at each temperature
     largest, smallest = [], []
@@ -175,11 +175,37 @@ def main():
         report(f"model_step_{name}_bandwidth_mhz", 1e3 / (2 * np.pi * response["t63_ns"]))
     report("model_fast_ripple_pp_ps", ripple(table, band))
     for temperature in sorted({own, tables.TEMPERATURES[-1]}):
-        report(f"model_fine_leak_drift_{temperature:g}c_ps_per_us", leakage_drift(table, band, temperature))
+        log(f"fine-mode drift at {temperature:g} C in band {band_at(table, temperature)}")
+        report(f"model_fine_leak_drift_{temperature:g}c_ps_per_us", leakage_drift(table, temperature))
     seconds, worst, target = ramp_run(table, band, own)
     log(f"fast mode held through a ramp from {own:g} to {target:g} C over {RAMP_CYCLES} logic cycles")
     report("model_ramp_fast_worst_error_ps", worst)
     report("model_seconds_per_million_cycles", seconds * 1e6 / RAMP_CYCLES)
+
+
+def main():
+    started = time.time()
+    corner = spice.corner_params()
+    folder = spice.work_folder("model")
+    workers = int(os.environ.get("DAMTAP_MODEL_WORKERS", "2"))
+
+    def log(text):
+        print(text, file=sys.stderr)
+
+    table, reference = tables.measure(folder / "tables", workers, log=log)
+    tables.save(table, folder / "tables.json")
+    table_seconds = time.time() - started
+
+    # tables
+    report("model_operating_band", table.notes["operating_band"])
+    report("model_line_scaling_error_ps", table.notes["line_scaling_error_ps"])
+    report("model_detector_offset_ps", table.detector_offset_ps)
+    report("model_deser4_load_margin_ps", table.notes["deser4_load_margin_ps"])
+    report("model_word_lag_periods", table.word_lag)
+    report("model_div4_logic_delay_ps", table.notes["div4_logic_delay_ps"])
+    report("model_preset_tau_ns", table.preset_tau_ns)
+
+    model_figures(table, corner["temp"], log)
     report("model_table_seconds", table_seconds)
     report("bench_seconds", time.time() - started)
     return 0

@@ -174,3 +174,49 @@ model_seconds_per_million_cycles       model time of that ramp
 
 The lock time, drift and logic rows need dll_ctrl in the loop and are added
 through ``run_with_controller`` in the bench.
+
+Results
+-------
+
+Every figure below is model, on schematic tables with 0.15 fF of wire on
+every net, at 2.0 GHz. The tables come from one run of the model bench a
+corner, with one ngspice process at a time. In these runs the step and
+leakage tables came from the pump bench's own step and leakage decks at each
+temperature, because the sweeps of ``damtap.pump`` were not in the project
+yet. The tt and ss runs measured seven step points at every temperature, the
+ff run three at the two other temperatures. The model figures were then run
+again on the saved tables with the bench's model part as it is now (ripple at
+the ref edges, and the hot drift settled in the band that locks at 125 °C).
+
+======================================  ========  ========  ========
+Figure (model bench)                    tt        ss        ff
+======================================  ========  ========  ========
+operating band                          6         2         7
+line scaling error (ps)                 1.21      1.46      1.04
+detector flip skew after a 0 (ps)       -0.09     0.22      -0.16
+deser4 load margin (ps)                 17.2      22.5      13.5
+div4 clk_logic after refx (ps)          22.4      29.6      17.6
+preset time constant (ns)               13.5      17.9      9.8
+largest step (ps)                       0.612     0.611     0.671
+smallest step (ps)                      0.0003    0.00001   0.0006
+settling, T/2 + 10 ps (ns)              13.4      11.5      17.8
+settling, T/2 - 10 ps (ns)              21.0      18.7      7.9
+bandwidth, T/2 + 10 ps (MHz)            17.9      21.6      12.8
+bandwidth, T/2 - 10 ps (MHz)            12.4      13.7      32.4
+fast-mode ripple (ps pp)                0.44      0.48      0.42
+fine-mode drift, corner (ps/us)         -0.15     -1.72     0.01
+fine-mode drift, 125 °C (ps/us)         -1.89     -1.72     -2.34
+band locking at 125 °C                  4         2         5
+fast mode through 80 °C, worst (ps)     4.35      0.33      0.49
+model seconds a million cycles          17.8      17.5      17.6
+table seconds (one core)                1296      1304      1412
+======================================  ========  ========  ========
+
+The ramp runs from the corner's temperature 80 °C toward the middle of the
+range: 27 to 107 °C at tt, 125 to 45 °C at ss and -40 to 40 °C at ff. At tt
+vtune reaches the rail near 90 °C, and the error then grows (see the design
+note on tuning room for heating). The largest steps come at the low end of
+vtune at 125 °C and the smallest at the high end, both outside the budget
+of 0.08 to 0.35 ps (see the design note on the step range). The fine-mode
+drift is the loop with every refresh withheld, so it is the drift that the
+refresh rule must outrun.
