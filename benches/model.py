@@ -47,49 +47,7 @@ def run_with_controller(table, controller, cycles, band, vtune_v, frequency_hz=F
     return loop
 
 
-# Model steps in ps
-
-def step_extremes(table, band, temperature, window=CENTRE_WINDOW):
-    """Largest and smallest fast-mode step (ps of d16) of one band over the window, both directions."""
-    arrays = table.model_arrays()
-    vtunes = np.linspace(window[0], window[1], 41) * table.vdd
-    steps = []
-    for vtune in vtunes:
-        up_ratio, down_ratio = model.share_ratios(arrays["ratios"], arrays["step_temperatures"],
-                                                  arrays["step_vtunes"], vtune, temperature)
-        before = d16_at(arrays, band, vtune, temperature)
-        up = before - d16_at(arrays, band, vtune + up_ratio * (table.vdd - vtune), temperature)
-        down = d16_at(arrays, band, vtune - down_ratio * vtune, temperature) - before
-        steps += [abs(up), abs(down)]
-    return max(steps), min(steps)
-
-
-def d16_at(arrays, band, vtune, temperature):
-    return model.line_delays(arrays["line"], arrays["line_temperatures"], arrays["line_vtunes"], band, vtune,
-                             temperature)[0]
-
-
 # Open-loop figures: the pump held in one mode, the loop closed by detector and pump alone
-
-def band_at(table, temperature, frequency_hz=FREQUENCY):
-    """The band whose d16 reaches T/2 nearest mid-vtune at a temperature of the line table."""
-    index = int(np.argmin(np.abs(table.line_temperatures - temperature)))
-    if abs(table.line_temperatures[index] - temperature) > 1e-9:
-        raise MeasureError(f"the line table has no {temperature:g} C")
-    half_ps = 0.5e12 / frequency_hz
-    middle = table.line_vtunes.mean()
-    best = None
-    for band in range(table.bands):
-        error = table.line[0, index, band] - half_ps
-        if np.all(error > 0) or np.all(error < 0):
-            continue
-        distance = abs(np.interp(0.0, error[::-1], table.line_vtunes[::-1]) - middle)
-        if best is None or distance < best[1]:
-            best = (band, distance)
-    if best is None:
-        raise MeasureError(f"no band reaches T/2 at {temperature:g} C")
-    return best[0]
-
 
 def settled_loop(table, band, frequency_hz=FREQUENCY, temperature_c=None):
     """Fast mode from mid-vtune until the error dithers; returns the model."""
@@ -128,7 +86,7 @@ def ripple(table, band):
 
 def leakage_drift(table, temperature):
     """Error drift (ps/us) in fine mode with no refresh, after fast mode settles at that temperature."""
-    band = band_at(table, temperature)
+    band = model.band_at(table, temperature)
     loop = settled_loop(table, band, temperature_c=temperature)
     start_ns, start_error = loop.time_ns, loop.error_ps
     model.drive(loop, held(band, FINE), LEAK_CYCLES)
@@ -161,7 +119,7 @@ def model_figures(table, own, log):
     largest, smallest = [], []
     for temperature in table.line_temperatures:
         for code in range(table.bands):
-            high, low = step_extremes(table, code, temperature)
+            high, low = model.step_extremes(table, code, temperature, CENTRE_WINDOW)
             largest.append(high)
             smallest.append(low)
             log(f"step at {temperature:g} C, band {code}: {low:.3f} to {high:.3f} ps")
@@ -175,7 +133,7 @@ def model_figures(table, own, log):
         report(f"model_step_{name}_bandwidth_mhz", 1e3 / (2 * np.pi * response["t63_ns"]))
     report("model_fast_ripple_pp_ps", ripple(table, band))
     for temperature in sorted({own, tables.TEMPERATURES[-1]}):
-        log(f"fine-mode drift at {temperature:g} C in band {band_at(table, temperature)}")
+        log(f"fine-mode drift at {temperature:g} C in band {model.band_at(table, temperature)}")
         report(f"model_fine_leak_drift_{temperature:g}c_ps_per_us", leakage_drift(table, temperature))
     seconds, worst, target = ramp_run(table, band, own)
     log(f"fast mode held through a ramp from {own:g} to {target:g} C over {RAMP_CYCLES} logic cycles")

@@ -290,3 +290,25 @@ def test_settling_rejects_garbled_records():
         model.settling_ns([0.0, 1.0], [1.0], 0.0)
     with pytest.raises(model.ModelError):
         model.settling_ns([0.0, 1.0, 2.0, 3.0, 4.0, 5.0], [1.0, np.nan, 1, 1, 1, 1], 0.0)
+
+
+# figures from the tables
+
+def test_step_extremes_against_the_linear_line():
+    # 180 ps/V and a = 2/902: up steps shrink and down steps grow with vtune
+    tables = model_tables.make()
+    largest, smallest = model.step_extremes(tables, 3, 27.0, (1 / 8, 7 / 8))
+    gain = -model_tables.GAIN_PS_PER_V
+    assert largest == pytest.approx(gain * CUP_SHARE * 0.6125, rel=1e-6)
+    assert smallest == pytest.approx(gain * CUP_SHARE * 0.0875, rel=1e-6)
+
+
+def test_band_at_picks_the_band_locking_nearest_mid_vtune():
+    tables = model_tables.make(temperatures=(27.0, 125.0))
+    assert model.band_at(tables, 27.0, 2.0e9) == 3
+    # T/2 = 263.2 ps: band 4 reaches it at 0.36 V, band 3 at 0.28 V
+    assert model.band_at(tables, 125.0, 1.9e9) == 4
+    with pytest.raises(model.ModelError):
+        model.band_at(tables, 60.0)
+    with pytest.raises(model.ModelError):
+        model.band_at(tables, 27.0, 1.0e9)

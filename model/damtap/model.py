@@ -468,3 +468,42 @@ def t63_ns(times_ns, errors_ps, start_ns, step_ps):
     before, after = abs(errors[index - 1]), abs(errors[index])
     share = (before - target) / (before - after)
     return float(times[index - 1] + share * (times[index] - times[index - 1]) - start_ns)
+
+
+# Figures from the tables through the model's own interpolation
+
+def step_extremes(tables, band, temperature, window):
+    """Largest and smallest fast-mode step of one band in ps of d16, both signs, over a vtune window in shares of vdd."""
+    arrays = tables.model_arrays()
+
+    def d16(vtune):
+        return line_delays(arrays["line"], arrays["line_temperatures"], arrays["line_vtunes"], band, vtune,
+                           temperature)[0]
+
+    steps = []
+    for vtune in np.linspace(window[0], window[1], 41) * tables.vdd:
+        up_ratio, down_ratio = share_ratios(arrays["ratios"], arrays["step_temperatures"], arrays["step_vtunes"],
+                                            vtune, temperature)
+        steps.append(abs(d16(vtune) - d16(vtune + up_ratio * (tables.vdd - vtune))))
+        steps.append(abs(d16(vtune - down_ratio * vtune) - d16(vtune)))
+    return max(steps), min(steps)
+
+
+def band_at(tables, temperature, frequency_hz=2.0e9):
+    """The band whose d16 reaches T/2 nearest the middle of the vtune grid, at a temperature of the line table."""
+    index = int(np.argmin(np.abs(tables.line_temperatures - temperature)))
+    if abs(tables.line_temperatures[index] - temperature) > 1e-9:
+        raise ModelError(f"the line table has no {temperature:g} C")
+    half_ps = 0.5e12 / frequency_hz
+    middle = tables.line_vtunes.mean()
+    best = None
+    for band in range(tables.bands):
+        error = tables.line[0, index, band] - half_ps
+        if np.all(error > 0) or np.all(error < 0):
+            continue
+        distance = abs(np.interp(0.0, error[::-1], tables.line_vtunes[::-1]) - middle)
+        if best is None or distance < best[1]:
+            best = (band, distance)
+    if best is None:
+        raise ModelError(f"no band reaches T/2 at {temperature:g} C")
+    return best[0]
