@@ -306,3 +306,13 @@ def test_measure_fails_without_the_corner(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(spice.SpiceError):
         tables.measure(tmp_path, log=lambda text: None)
+
+
+def test_runner_returns_a_worker_failure(tmp_path):
+    runner = tables.Runner(1)
+    try:
+        job = runner.submit("nothing", tmp_path, None, 27.0, {})
+        with pytest.raises(TableError, match="unknown measurement"):
+            job.result()
+    finally:
+        runner.close()
