@@ -15,6 +15,6 @@ gains is over a hundred. The loop's bandwidth and its ripple in lock
 therefore depend on where in vtune it locks, which the band choice sets
 (see the note on tuning room for heating).
 
-Nothing is changed in the circuit here. The step table that damtap.pump
-makes is printed beside the model's own, and the bandwidth row must be
-shown at the steepest operating point the logic can settle on.
+Nothing is changed in the circuit here. The steps were measured by the pump
+bench's own step deck in that run. The bandwidth row must be shown at the
+steepest operating point that the logic can settle on.
