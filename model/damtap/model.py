@@ -25,7 +25,11 @@ period. Other attributes:
                            up_events, down_events, refreshes
     model.half_record()    per half period, when built with half_periods=True
 
-The equations are in the model document of the project (doc/model.rst).
+LoopModel also takes duty_error_ps (refx late on T/2 by this much, so the
+detectors leave a dead zone twice as wide), residual_ps (of the replica
+clock path) and half_periods. drive(model, controller, cycles) closes the
+loop through a controller written in Python. The equations are given in the
+"Loop model" document, section "Equations".
 """
 
 import numpy as np
