@@ -312,3 +312,26 @@ def test_band_at_picks_the_band_locking_nearest_mid_vtune():
         model.band_at(tables, 60.0)
     with pytest.raises(model.ModelError):
         model.band_at(tables, 27.0, 1.0e9)
+
+
+def test_fine_mode_held_by_single_refreshes_against_leakage():
+    """A word of one sign earns one refresh of the opposite correction, as the drift tracking does."""
+    tables = model_tables.make(leak=20.0)
+    held = LoopModel(tables, 2.0e9, 27.0, 3, 0.35)
+    drifting = LoopModel(tables, 2.0e9, 27.0, 3, 0.35)
+    for loop in (held, drifting):
+        for _ in range(50):
+            loop.logic_cycle(3, *FAST)
+
+    def tracking(pd_a, pd_b, lol_hit):
+        return 3, 0, 1, 1, int(pd_a == 0 and pd_b == 0), int(pd_a == 15 and pd_b == 15)
+
+    model.drive(held, tracking, 3000)
+    model.drive(drifting, lambda pd_a, pd_b, lol_hit: (3, 0, 1, 1, 0, 0), 3000)
+    step = -model_tables.GAIN_PS_PER_V * CUP_SHARE * 0.35
+    errors = held.record()["error_ps"][550:]
+    assert held.record()["refreshes"][50:].sum() >= 10
+    assert np.ptp(errors) <= 3 * step
+    assert abs(np.mean(errors)) < step
+    # 20 uV/ns over 6 us moves vtune far more than the refreshes allow for
+    assert drifting.error_ps < -5.0
