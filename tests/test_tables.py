@@ -181,8 +181,8 @@ def test_temperature_header_needs_the_corner_header(tmp_path, monkeypatch):
 
 
 def test_preset_time_constant_from_the_pump_netlist():
-    assert tables.preset_time_constant(1.0, 1.0) == pytest.approx(15e3 * 0.9e-12 * 1e9)
-    assert tables.preset_time_constant(1.15, 1.15) == pytest.approx(13.5 * 1.15 ** 2)
+    assert tables.preset_time_constant(1.0, 1.0) == pytest.approx(15e3 * 1.35e-12 * 1e9)
+    assert tables.preset_time_constant(1.15, 1.15) == pytest.approx(20.25 * 1.15 ** 2)
 
 
 # pump sweeps, through the contract of damtap.pump
@@ -190,25 +190,25 @@ def test_preset_time_constant_from_the_pump_netlist():
 def test_pump_tables_call_the_sweeps_at_the_temperature(tmp_path, monkeypatch):
     calls = []
 
-    def step_sweep(folder, vtunes, temperature=None):
-        calls.append(("step", temperature))
+    def step_sweep(folder, vtunes, temp=None):
+        calls.append(("step", temp))
         return {"vtune_v": list(vtunes), "up_mv": [1.0] * len(vtunes), "dn_mv": [1.0] * len(vtunes)}
 
-    def leakage_sweep(folder, vtunes, temperature=None):
-        calls.append(("leakage", temperature))
+    def leakage_sweep(folder, vtunes, temp=None):
+        calls.append(("leakage", temp))
         return {"vtune_v": list(vtunes), "droop_uv_per_ns": [0.5] * len(vtunes)}
 
-    monkeypatch.setattr(pump, "step_sweep", step_sweep, raising=False)
-    monkeypatch.setattr(pump, "leakage_sweep", leakage_sweep, raising=False)
+    monkeypatch.setattr(pump, "step_sweep", step_sweep, raising=True)
+    monkeypatch.setattr(pump, "leakage_sweep", leakage_sweep, raising=True)
     result = tables.pump_tables(tmp_path, [0.1, 0.3], [0.1, 0.3], -40.0)
     assert calls == [("step", -40.0), ("leakage", -40.0)]
     assert result["steps"]["up_mv"] == [1.0, 1.0]
 
 
 def test_pump_tables_reject_a_sweep_without_its_keys(tmp_path, monkeypatch):
-    monkeypatch.setattr(pump, "step_sweep", lambda folder, vtunes, temperature=None: {"vtune_v": vtunes},
-                        raising=False)
-    monkeypatch.setattr(pump, "leakage_sweep", lambda folder, vtunes, temperature=None: {}, raising=False)
+    monkeypatch.setattr(pump, "step_sweep", lambda folder, vtunes, temp=None: {"vtune_v": vtunes},
+                        raising=True)
+    monkeypatch.setattr(pump, "leakage_sweep", lambda folder, vtunes, temp=None: {}, raising=True)
     with pytest.raises(TableError, match="up_mv"):
         tables.pump_tables(tmp_path, [0.1], [0.1], None)
 

@@ -407,8 +407,8 @@ def pump_tables(folder, vtunes, leakage_vtunes, temperature):
     from damtap import pump
 
     folder = pathlib.Path(folder)
-    steps = pump.step_sweep(folder / "steps", vtunes, temperature=temperature)
-    leakage = pump.leakage_sweep(folder / "leakage", leakage_vtunes, temperature=temperature)
+    steps = pump.step_sweep(folder / "steps", vtunes, temp=temperature)
+    leakage = pump.leakage_sweep(folder / "leakage", leakage_vtunes, temp=temperature)
     for name, table, keys in (("step", steps, ("vtune_v", "up_mv", "dn_mv")),
                               ("leakage", leakage, ("vtune_v", "droop_uv_per_ns"))):
         if not isinstance(table, dict) or any(key not in table for key in keys):
