@@ -18,8 +18,8 @@ RIPPLE_CYCLES = 64
 LEAK_CYCLES = 5000
 RAMP_CYCLES = 1_000_000
 RAMP_SPAN_C = 80.0
-# the duty window DCTH +- DELTA, where y and so vtune/vdd settle in lock
-CENTRE_WINDOW = (1 / 8, 7 / 8)
+# dll_ctrl's default centre window (DUTY_WINDOW), where re-centring leaves y and so vtune/vdd
+CENTRE_WINDOW = (77 / 256, 141 / 256)
 FAST = dict(preset=0, pump_en=1, frz=0, refresh_up=0, refresh_dn=0)
 FINE = dict(preset=0, pump_en=1, frz=1, refresh_up=0, refresh_dn=0)
 
