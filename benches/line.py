@@ -1,5 +1,6 @@
 """Line bench: band coverage of the reference range at the corner that signoff sets."""
 
+import concurrent.futures
 import sys
 import time
 
@@ -11,7 +12,12 @@ from damtap import line, spice
 def main():
     started = time.time()
     folder = spice.work_folder("line")
-    table = line.measure_table(folder)
+    # the table and the vtune load are two runs side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        table_job = pool.submit(line.measure_table, folder)
+        cap_job = pool.submit(line.measure_vtune_cap, folder / "vtune_cap")
+        table = table_job.result()
+        cap_points, caps = cap_job.result()
     line.save_table(table, folder / "line_table.json")
 
     bands = sorted(table["bands"])
@@ -32,6 +38,10 @@ def main():
         figures = table["bands"][band]
         print(f"band {band}: {band_low:.3f} to {band_high:.3f} GHz, tau "
               + " ".join(f"{value:.2f}" for value in figures["tau_ps"]) + " ps", file=sys.stderr)
+    cap_all = np.array([caps[band] for band in sorted(caps)])
+    print("vtune capacitance (fF) at " + " ".join(f"{value:.3f}" for value in cap_points) + " V", file=sys.stderr)
+    for band in sorted(caps):
+        print(f"band {band}: " + " ".join(f"{value:.2f}" for value in caps[band]), file=sys.stderr)
     figures = {
         "fref_low_ghz": low,
         "fref_high_ghz": high,
@@ -42,6 +52,10 @@ def main():
         "band_spread_ratio": float(d16_all.max() / d16_all.min()),
         "tuning_least_pct": float(min(tuning)),
         "control_buffer_band3_mid_ps": band_3["control_buffer_ps"][middle],
+        "vtune_cap_ff_min": float(cap_all.min()),
+        "vtune_cap_ff_max": float(cap_all.max()),
+        "vtune_cap_band3_mid_ff": caps[3][len(cap_points) // 2],
+        "vtune_cap_band_spread_ff": float(np.max(np.ptp(cap_all, axis=0))),
         "bench_seconds": time.time() - started,
     }
     for name, value in figures.items():

@@ -44,7 +44,7 @@ cwire_lock lock 0 {wire_cap}
 cwire_ctrl_error ctrl_error 0 {wire_cap}
 
 .ic v(xdut.vtune)={{vtune0}}
-.save v(xdut.ref) v(xdut.xline.n16) v(xdut.vtune) v(xdut.early_a) v(xdut.early_b) v(lock) v(frz) v(pump_en) v(preset) v(refresh_up) v(refresh_dn) v(lol_hit) v(clk_logic)
+.save v(xdut.ref) v(xdut.xline.n16) v(xdut.vtune) v(xdut.early_a) v(xdut.early_b) v(lock) v(frz) v(pump_en) v(preset) v(refresh_up) v(refresh_dn) v(lol_hit) v(clk_logic) v(xdut.upx) v(xdut.dn) v(band0) v(band1) v(band2)
 .tran {{step}} {{tstop}} 0 {{max_step}} uic
 
 .control
@@ -52,6 +52,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time
-wrdata waves.txt v(xdut.ref) v(xdut.xline.n16) v(xdut.vtune) v(xdut.early_a) v(xdut.early_b) v(lock) v(frz) v(pump_en) v(preset) v(refresh_up) v(refresh_dn) v(lol_hit) v(clk_logic)
+wrdata waves.txt v(xdut.ref) v(xdut.xline.n16) v(xdut.vtune) v(xdut.early_a) v(xdut.early_b) v(lock) v(frz) v(pump_en) v(preset) v(refresh_up) v(refresh_dn) v(lol_hit) v(clk_logic) v(xdut.upx) v(xdut.dn) v(band0) v(band1) v(band2)
 .endc
 .end

@@ -4,12 +4,13 @@ With --full the line and dividers are transistors too, which is the full
 transistor lock; it takes hours a corner and is run by `make full-lock`.
 """
 
+import concurrent.futures
 import sys
 import time
 
 import numpy as np
 
-from damtap import digital, loop, plots, spice, standin, top
+from damtap import digital, line, loop, plots, spice, standin, top
 from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
@@ -32,7 +33,7 @@ def phase_loads(full):
     return "\n".join(lines + [f"cwire_ph{j} ph{j} 0 {{wire_cap}}" for j in range(32)])
 
 
-def main(full=False):
+def main(full=False, cycles=CYCLES):
     started = time.time()
     corner = spice.corner_params()
     vdd = corner["vdd"]
@@ -40,15 +41,29 @@ def main(full=False):
     half_period_ps = PERIOD / 2 * 1e12
 
     # line at the corner, band and start point
+    prepare_started = time.time()
     band, lock_point, curves = top.find_band(top.line_band_measurer(folder / "line"), half_period_ps, vdd)
     curve = curves[band]
     vtune0, expected_error = top.start_vtune(curve["vtune"], curve["d16_ps"], lock_point, START_ERROR_PS, half_period_ps)
 
+    # tables of the bands the loop may move to, the vtune load and the dividers, two runs at a time
+    fit_bands = [other for other in (band - 1, band, band + 1) if 0 <= other <= 7]
+    measure_band = top.line_band_measurer(folder / "line")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        missing = {other: pool.submit(measure_band, other) for other in fit_bands if other not in curves}
+        cap_job = pool.submit(line.measure_vtune_cap, folder / "vtune_cap", [band])
+        divider_job = None if full else pool.submit(digital.fit_standins, folder / "dividers")
+        for other, job in missing.items():
+            curves[other] = job.result()
+        cap_points, caps = cap_job.result()
+        dividers = None if divider_job is None else divider_job.result()
+    cap_fit, cap_fit_error = standin.fit_vtune_cap(cap_points, caps)
+
     # stand-ins fitted at the corner
-    line_text, line_error, buffer_error = standin.calibrated_line(
-        curve["vtune"], curve["tau_ps"], curve["d16_ps"], curve["buffer_ps"], band, vdd, folder / "standin"
+    line_text, line_error, buffer_error, band_errors = standin.calibrated_bands(
+        {other: curves[other] for other in fit_bands}, vdd, folder / "standin", vtune_cap=cap_fit
     )
-    dividers = None if full else digital.fit_standins(folder / "dividers")
+    prepare_seconds = time.time() - prepare_started
     extra = "" if full else "\n".join(
         [
             line_text,
@@ -81,14 +96,27 @@ def main(full=False):
                 "band_preset2": "vdd" if band & 4 else "0",
                 "step": f"{STEP:.3e}",
                 "max_step": f"{max_step:.3e}",
-                "tstop": f"{DELAY + CYCLES * PERIOD:.4e}",
+                "tstop": f"{DELAY + cycles * PERIOD:.4e}",
                 "phase_loads": phase_loads(full),
             },
         )
 
+    # settling run beside the step check at the band and the middle of the fast-mode swing
+    check_vtune = (vtune0 + lock_point) / 2
+
+    def step_checks():
+        max_step = line.COLD_STEP if corner["temp"] < 0 else line.MAX_STEP
+        transistor = top.step_check(folder / "steps_line", None, band, check_vtune, vdd, max_step)
+        standin_only = top.step_check(folder / "steps_standin", line_text, band, check_vtune, vdd, max_step)
+        return transistor, standin_only
+
     run_started = time.time()
-    spice.run_with_smaller_step(deck, MAX_STEP, run_folder, "settle")
-    run_seconds = time.time() - run_started
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(spice.run_with_smaller_step, deck, MAX_STEP, run_folder, "settle")
+        check_job = None if full else pool.submit(step_checks)
+        settle_job.result()
+        run_seconds = time.time() - run_started
+        checks = None if check_job is None else check_job.result()
 
     # figures
     waves = spice.read_wrdata(run_folder / "waves.txt")
@@ -125,22 +153,48 @@ def main(full=False):
         print(f"settling_time_ns = {settle * 1e9:.2f}")
     except MeasureError as reason:
         print(f"# settling time not measured: {reason}", file=sys.stderr)
+    # pump steps in fast mode
+    fast_end = frz_at if frz_at is not None else t[-1]
+    named = {"vtune": waves["v(xdut.vtune)"], "upx": waves["v(xdut.upx)"], "dn": waves["v(xdut.dn)"]}
+    steps = top.step_figures(t, named, vdd, RELEASE, fast_end)
+    bands_seen = top.band_codes(t, [waves[f"v(band{bit})"] for bit in range(3)], vdd, RELEASE, fast_end)
+    print(f"step_up_mv = {steps['step_up_mv']:.4f}")
+    print(f"step_dn_mv = {steps['step_dn_mv']:.4f}")
+    print(f"step_events = {steps['up_events'] + steps['dn_events']}")
+    print(f"step_vtune_mv = {steps['vtune_mv']:.1f}")
+    print(f"step_band = {bands_seen[0] if len(bands_seen) == 1 else -1}")
+    if len(bands_seen) != 1:
+        print(f"# the band moved during fast mode: {bands_seen}", file=sys.stderr)
+    if checks is not None:
+        transistor, standin_only = checks
+        print(f"step_check_vtune_mv = {check_vtune * 1e3:.1f}")
+        for kind in ("up", "dn"):
+            print(f"step_check_{kind}_line_mv = {transistor[f'step_{kind}_mv']:.4f}")
+            print(f"step_check_{kind}_standin_mv = {standin_only[f'step_{kind}_mv']:.4f}")
+        agreement = max(abs(standin_only[f"step_{kind}_mv"] / transistor[f"step_{kind}_mv"] - 1) for kind in ("up", "dn"))
+        print(f"step_check_mismatch_pct = {agreement * 100:.2f}")
     print(f"start_error_ps = {start_error:.2f}")
     print(f"band = {band}")
     print(f"vtune_start_mv = {vtune0 * 1e3:.1f}")
     print(f"vtune_lock_table_mv = {lock_point * 1e3:.1f}")
     if not full:
         print(f"line_fit_error_ps = {line_error:.3f}")
+        print(f"line_fit_bands = {min(fit_bands)}{max(fit_bands)}")
+        print(f"vtune_cap_fit_error_ff = {cap_fit_error:.3f}")
+        print(f"vtune_cap_mid_ff = {float(standin.vtune_cap_ff(cap_fit, check_vtune)):.2f}")
         print(f"buffer_fit_error_ps = {buffer_error:.3f}")
         print(f"div4_fit_error_ps = {dividers['div4_standin_error_ps']:.3f}")
         print(f"deser4_fit_error_ps = {dividers['deser4_standin_error_ps']:.3f}")
-    print(f"seconds_per_cycle = {run_seconds / CYCLES:.2f}")
+    print(f"seconds_per_cycle = {run_seconds / cycles:.2f}")
+    print(f"prepare_seconds = {prepare_seconds:.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 
 
 if __name__ == "__main__":
     try:
-        main(full="--full" in sys.argv[1:])
+        arguments = sys.argv[1:]
+        count = int(arguments[arguments.index("--cycles") + 1]) if "--cycles" in arguments else CYCLES
+        main(full="--full" in arguments, cycles=count)
     except (spice.SpiceError, MeasureError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -227,3 +227,80 @@ def test_load_table_rejects_garbled_files(tmp_path):
         line.load_table(path)
     with pytest.raises(line.LineError, match="missing"):
         line.load_table(tmp_path / "absent.json")
+
+
+# vtune capacitance
+
+def synthetic_ramp(capacitance, slope=0.35e9, kick=5e-15, window=250e-12, start=0.0, end=2e-9):
+    """vtune ramp, and the source current of a line whose charge also swings with its own cycle."""
+    t = np.linspace(start, end, 40001)
+    vtune = 0.0 + slope * (t - start)
+    charge = np.cumsum(capacitance(vtune)) * (vtune[1] - vtune[0])
+    charge = charge + kick * np.sin(2 * np.pi * t / window) * (1 + vtune)
+    current = -np.gradient(charge, t)
+    return t, vtune, current
+
+
+def test_vtune_capacitance_known_answer():
+    def capacitance(v):
+        return 100e-15 - 80e-15 * v
+    t, vtune, current = synthetic_ramp(capacitance)
+    points = np.array([0.15, 0.35, 0.55])
+    measured = line.vtune_capacitance(t, vtune, current, 0.0, 2e-9, 250e-12, points)
+    assert measured == pytest.approx(capacitance(points), rel=0.03)
+
+
+def test_vtune_capacitance_either_ramp_direction():
+    def capacitance(v):
+        return 60e-15 + 40e-15 * v
+    t, vtune, current = synthetic_ramp(capacitance)
+    points = np.array([0.2, 0.5])
+    rising = line.vtune_capacitance(t, vtune, current, 0.0, 2e-9, 250e-12, points)
+    falling = line.vtune_capacitance(t, vtune[::-1].copy(), -current[::-1].copy(), 0.0, 2e-9, 250e-12, points)
+    assert rising == pytest.approx(capacitance(points), rel=0.03)
+    assert falling == pytest.approx(capacitance(points), rel=0.03)
+
+
+def test_vtune_capacitance_catches_a_swapped_sign():
+    t, vtune, current = synthetic_ramp(lambda v: np.full_like(v, 50e-15))
+    with pytest.raises(line.LineError, match="gives charge back"):
+        line.vtune_capacitance(t, vtune, -current, 0.0, 2e-9, 250e-12, [0.3])
+
+
+def test_vtune_capacitance_rejects_bad_input():
+    t, vtune, current = synthetic_ramp(lambda v: np.full_like(v, 50e-15))
+    with pytest.raises(line.LineError):
+        line.vtune_capacitance(t, vtune[:-1], current, 0.0, 2e-9, 250e-12, [0.3])
+    with pytest.raises(line.LineError):
+        line.vtune_capacitance(t, vtune, current, 0.0, 3e-9, 250e-12, [0.3])
+    with pytest.raises(line.LineError, match="outside"):
+        line.vtune_capacitance(t, vtune, current, 0.0, 2e-9, 250e-12, [0.69])
+    with pytest.raises(line.LineError, match="does not ramp"):
+        line.vtune_capacitance(t, np.full_like(t, 0.3), current, 0.0, 2e-9, 250e-12, [0.3])
+    bad = current.copy()
+    bad[100] = np.nan
+    with pytest.raises(line.LineError):
+        line.vtune_capacitance(t, vtune, bad, 0.0, 2e-9, 250e-12, [0.3])
+
+
+def test_cap_schedule_alternates_the_ramp_and_keeps_slots_apart():
+    slots = line.cap_schedule([0, 5, 7])
+    assert [slot["band"] for slot in slots] == [0, 5, 7]
+    assert slots[0]["from"] < slots[0]["to"] and slots[1]["from"] > slots[1]["to"]
+    for before, after in zip(slots, slots[1:]):
+        assert after["from"] == before["to"]
+        assert after["ramp"][0] - before["ramp"][1] == pytest.approx(line.CAP_SETTLE)
+    with pytest.raises(line.LineError):
+        line.cap_schedule([8])
+
+
+@pytest.mark.parametrize("text, value", [("0.15f", 0.15e-15), ("0.3F", 0.3e-15), ("1e-16", 1e-16)])
+def test_wire_cap_reads_the_setting(monkeypatch, text, value):
+    monkeypatch.setenv("DAMTAP_WIRE_CAP", text)
+    assert line.wire_cap() == pytest.approx(value)
+
+
+def test_wire_cap_rejects_garbled_setting(monkeypatch):
+    monkeypatch.setenv("DAMTAP_WIRE_CAP", "lots")
+    with pytest.raises(line.LineError):
+        line.wire_cap()

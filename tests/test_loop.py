@@ -10,6 +10,7 @@ from damtap.loop import (
     settling_time,
     static_error,
 )
+from damtap import top
 from damtap.measure import MeasureError
 
 PERIOD = 500e-12
@@ -256,3 +257,64 @@ def test_start_vtune_prefers_a_slow_start_and_falls_back():
     assert error == pytest.approx(-24.0, abs=0.2) and vtune > 0.15
     with pytest.raises(SpiceError):
         start_vtune(v, 250 + (0.35 - v) * 20, 0.35, 24.0, 250.0)
+
+
+# pump steps
+
+def share_record(steps, kind_times, vdd=0.7, width=60e-12):
+    """vtune that moves by each step while its share pulse is high, with the pulse wave."""
+    t = np.linspace(0, 5e-9, 50001)
+    vtune = np.full_like(t, 0.3)
+    share = np.zeros_like(t)
+    for when, step in zip(kind_times, steps):
+        on = (t >= when) & (t < when + width)
+        share[on] = vdd
+        vtune += step * np.clip((t - when) / width, 0, 1)
+    return t, vtune, share
+
+
+def test_share_steps_known_answer():
+    t, vtune, share = share_record([1.2e-3, 0.8e-3], [1e-9, 2e-9])
+    on, steps, before = top.share_steps(t, vtune, share, 0.7)
+    assert on == pytest.approx([1e-9, 2e-9], abs=2e-12)
+    assert steps == pytest.approx([1.2e-3, 0.8e-3], rel=1e-3)
+    assert before == pytest.approx([0.3, 0.3012], abs=1e-6)
+
+
+def test_share_steps_keeps_to_its_window():
+    t, vtune, share = share_record([1e-3, 1e-3, 1e-3], [1e-9, 2e-9, 3e-9])
+    on, steps, _ = top.share_steps(t, vtune, share, 0.7, start=1.5e-9, stop=2.5e-9)
+    assert on == pytest.approx([2e-9], abs=2e-12)
+    with pytest.raises(MeasureError):
+        top.share_steps(t, vtune[:-1], share, 0.7)
+
+
+def test_step_figures_sign_and_mean():
+    up_t, up_v, up_share = share_record([1.0e-3, 1.4e-3], [1e-9, 2e-9])
+    _, dn_v, dn_share = share_record([-0.6e-3], [3e-9])
+    waves = {"vtune": up_v + dn_v - 0.3, "upx": up_share, "dn": dn_share}
+    figures = top.step_figures(up_t, waves, 0.7, 0.0, 5e-9)
+    assert figures["step_up_mv"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["step_dn_mv"] == pytest.approx(0.6, rel=1e-3)
+    assert (figures["up_events"], figures["dn_events"]) == (2, 1)
+    swapped = {"vtune": waves["vtune"], "upx": dn_share, "dn": up_share}
+    with pytest.raises(MeasureError, match="against its sign"):
+        top.step_figures(up_t, swapped, 0.7, 0.0, 5e-9)
+    with pytest.raises(MeasureError, match="both kinds"):
+        top.step_figures(up_t, {"vtune": up_v, "upx": up_share, "dn": np.zeros_like(up_t)}, 0.7, 0.0, 5e-9)
+    with pytest.raises(MeasureError, match="missing"):
+        top.step_figures(up_t, {"vtune": up_v, "upx": up_share}, 0.7, 0.0, 5e-9)
+
+
+def test_band_codes_in_order_of_appearance():
+    t = np.linspace(0, 4e-9, 401)
+    b0 = np.where(t < 2e-9, 0.7, 0.0)
+    b1 = np.where(t < 2e-9, 0.7, 0.0)
+    b2 = np.where(t < 2e-9, 0.0, 0.7)
+    assert top.band_codes(t, [b0, b1, b2], 0.7, 0.0, 4e-9) == [3, 4]
+    assert top.band_codes(t, [b2, b1, b0], 0.7, 0.0, 4e-9) == [6, 1]
+    assert top.band_codes(t, [b0, b1, b2], 0.7, 2.5e-9, 4e-9) == [4]
+    with pytest.raises(MeasureError):
+        top.band_codes(t, [b0, b1], 0.7, 0.0, 4e-9)
+    with pytest.raises(MeasureError):
+        top.band_codes(t, [b0, b1, b2], 0.7, 5e-9, 6e-9)

@@ -89,3 +89,86 @@ def test_calibrated_line_meets_the_table_and_tracks_a_shift(tmp_path):
     assert measured[0] == pytest.approx(d16[0] + 6.0, abs=0.5)
     with pytest.raises(MeasureError):
         standin_delays(text, 3, [], 0.7, tmp_path / "d", "line_standin")
+
+
+from damtap.standin import calibrated_bands, fit_vtune_cap, vtune_cap_ff, vtune_charge_expression
+
+CAP_VTUNE = np.linspace(0.07, 0.63, 9)
+
+
+def falling_cap(v):
+    return 95.0 - 30.0 * v - 180.0 * v**2 + 120.0 * v**3
+
+
+def test_fit_vtune_cap_known_answer_and_clamp():
+    fit, error = fit_vtune_cap(CAP_VTUNE, {3: falling_cap(CAP_VTUNE), 4: falling_cap(CAP_VTUNE) + 2.0})
+    assert vtune_cap_ff(fit, 0.35) == pytest.approx(falling_cap(0.35) + 1.0, rel=1e-3)
+    assert vtune_cap_ff(fit, 0.9) == pytest.approx(vtune_cap_ff(fit, 0.63))
+    assert error == pytest.approx(1.0, rel=0.05)
+    assert fit["band_spread_ff"] == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [(3, 4), (4, 3)])
+def test_fit_vtune_cap_refuses_bands_that_differ(order):
+    caps = {order[0]: falling_cap(CAP_VTUNE), order[1]: falling_cap(CAP_VTUNE) + 4.0}
+    with pytest.raises(MeasureError, match="differs"):
+        fit_vtune_cap(CAP_VTUNE, caps)
+
+
+@pytest.mark.parametrize("caps", [{}, {3: [1.0, 2.0]}, {3: -falling_cap(CAP_VTUNE)}, {3: "x"}])
+def test_fit_vtune_cap_rejects_bad_input(caps):
+    with pytest.raises(MeasureError):
+        fit_vtune_cap(CAP_VTUNE, caps)
+
+
+def test_vtune_charge_is_the_integral_of_the_fit():
+    fit, _ = fit_vtune_cap(CAP_VTUNE, {3: falling_cap(CAP_VTUNE)})
+    text = vtune_charge_expression(fit, "x")
+    for point in (0.0, 0.2, 0.45, 0.7):
+        step = 1e-4
+        charge = [eval(text.replace("^", "**"), {"min": min, "max": max, "x": value})
+                  for value in (point - step, point + step)]
+        slope = (charge[1] - charge[0]) / (2 * step) * 1e15
+        assert slope == pytest.approx(float(vtune_cap_ff(fit, point)), rel=1e-3)
+
+
+def test_standin_presents_the_vtune_cap(tmp_path):
+    fit, _ = fit_vtune_cap(CAP_VTUNE, {3: falling_cap(CAP_VTUNE)})
+    text = line_standin_spice(synthetic_fits(), vtune_cap=fit)
+    deck = [
+        "stand-in vtune load",
+        text,
+        "vdd vdd 0 0.7",
+        "vref ref 0 0",
+        "vrefx refx 0 0.7",
+        "vtune vtune 0 pwl(0 0 1n 0.7)",
+        "x1 ref refx vtune 0 0 0 " + " ".join(f"ph{j}" for j in range(32))
+        + " " + " ".join(f"cp{k}" for k in range(1, 17)) + " " + " ".join(f"cn{k}" for k in range(1, 17))
+        + " cd17n vdd 0 line_standin",
+        ".tran 1p 1n 0 5p",
+        ".control",
+        "run",
+        "meas tran ilow find i(vtune) at=0.2n",
+        "meas tran ihigh find i(vtune) at=0.8n",
+        ".endc",
+        ".end",
+    ]
+    values = spice.run("\n".join(deck), tmp_path, "cap", ["ilow", "ihigh"])
+    slope = 0.7e9
+    assert -values["ilow"] / slope * 1e15 == pytest.approx(float(vtune_cap_ff(fit, 0.14)), rel=0.02)
+    assert -values["ihigh"] / slope * 1e15 == pytest.approx(float(vtune_cap_ff(fit, 0.56)), rel=0.02)
+
+
+def test_calibrated_bands_follow_the_band_bits(tmp_path):
+    points = VTUNE[1:6]
+    curves = {}
+    for band, offset in ((2, 0.0), (3, 30.0)):
+        tau = 18.0 - 6.0 * points + offset / 16
+        curves[band] = {"vtune": points, "tau_ps": tau, "d16_ps": 16 * tau + 1.0, "buffer_ps": np.full(5, 6.0)}
+    text, d16_error, buffer_error, per_band = calibrated_bands(curves, 0.7, tmp_path / "a", "line_standin", 2)
+    assert d16_error < 0.5 and buffer_error < 0.5 and set(per_band) == {2, 3}
+    low, _ = standin_delays(text, 2, points[:1], 0.7, tmp_path / "b", "line_standin")
+    high, _ = standin_delays(text, 3, points[:1], 0.7, tmp_path / "c", "line_standin")
+    assert high[0] - low[0] == pytest.approx(30.0, abs=1.0)
+    with pytest.raises(MeasureError):
+        calibrated_bands({}, 0.7, tmp_path / "d")

@@ -147,9 +147,14 @@ def bit_points(slots, bit):
     return points
 
 
-def deck(slots, max_step=MAX_STEP):
-    """One run over every band: the line driven through a source resistance, every output loaded."""
-    stop = slots[-1]["end"]
+def deck(slots, max_step=MAX_STEP, vtune=None, bits=None, probes=None, stop=None, done="line_done"):
+    """One run over every band: the line driven through a source resistance, every output loaded.
+
+    vtune and bits (PWL points) and probes replace those of the table run when given.
+    """
+    stop = slots[-1]["end"] if stop is None else stop
+    vtune = vtune_points(slots) if vtune is None else vtune
+    bits = [bit_points(slots, bit) for bit in range(3)] if bits is None else bits
     ph = " ".join(f"ph{j}" for j in range(2 * TAPS))
     cp = " ".join(f"cp{k}" for k in range(1, TAPS + 1))
     cn = " ".join(f"cn{k}" for k in range(1, TAPS + 1))
@@ -159,8 +164,8 @@ def deck(slots, max_step=MAX_STEP):
     lines.append("")
     lines.append("* band bits and vtune are bench inputs")
     for bit in range(3):
-        lines.append(f"vb{bit} b{bit} 0 {_pwl(bit_points(slots, bit))}")
-    lines.append(f"vtune vtune 0 {_pwl(vtune_points(slots))}")
+        lines.append(f"vb{bit} b{bit} 0 {_pwl(bits[bit])}")
+    lines.append(f"vtune vtune 0 {_pwl(vtune)}")
     lines.append("")
     lines.append("* reference pair with real edges through two inverter stages, the last three inverters wide")
     lines.append(f"vsrc src 0 {_pwl(clock_points(stop, True))}")
@@ -184,10 +189,11 @@ def deck(slots, max_step=MAX_STEP):
     nets += controls + [f"y_{net}" for net in controls]
     for net in nets:
         lines.append(f"cw_{net} {net} 0 {{wire_cap}}")
-    probes = ["v(ref)", "v(refx)", "v(vtune)"]
-    probes += [f"v(xl.p{k})" for k in range(1, TAPS + 1)] + [f"v(xl.n{k})" for k in range(1, TAPS + 1)]
-    probes += ["v(xl.d17p)", "v(xl.d17n)", "v(xl.cd17p)"]
-    probes += [f"v({net})" for net in controls]
+    if probes is None:
+        probes = ["v(ref)", "v(refx)", "v(vtune)"]
+        probes += [f"v(xl.p{k})" for k in range(1, TAPS + 1)] + [f"v(xl.n{k})" for k in range(1, TAPS + 1)]
+        probes += ["v(xl.d17p)", "v(xl.d17n)", "v(xl.cd17p)"]
+        probes += [f"v({net})" for net in controls]
     lines += [
         "",
         ".options method=trap",
@@ -197,12 +203,137 @@ def deck(slots, max_step=MAX_STEP):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        "wrdata line.txt " + " ".join(probes),
-        "echo line_done = 1",
+        f"wrdata {done.split('_')[0]}.txt " + " ".join(probes),
+        f"echo {done} = 1",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# vtune capacitance run
+CAP_RAMP = 2e-9
+CAP_SPAN = (-0.05, 1.05)
+CAP_START = 600e-12
+CAP_SETTLE = 250e-12
+CAP_POINTS = 9
+
+
+def cap_schedule(bands):
+    """Band slots of the capacitance run: after a band switch and a settling time, vtune ramps across the window.
+
+    The ramp rises in every other slot, so vtune never jumps.
+    """
+    bands = [int(band) for band in bands]
+    if not bands or any(band not in BANDS for band in bands):
+        raise LineError(f"bands must be codes 0 to 7, not {bands}")
+    slots = []
+    start = 0.0
+    for index, band in enumerate(bands):
+        low, high = CAP_SPAN if index % 2 == 0 else CAP_SPAN[::-1]
+        ramp = (CAP_START if index == 0 else start + CAP_SETTLE)
+        slots.append({"band": band, "start": start, "ramp": (ramp, ramp + CAP_RAMP), "from": low, "to": high})
+        start = ramp + CAP_RAMP
+    return slots
+
+
+def cap_deck(slots, max_step=MAX_STEP):
+    vtune = [(0.0, "0"), (POWER_UP, f"{{{slots[0]['from']}*vdd}}")]
+    for slot in slots:
+        vtune.append((slot["ramp"][0], f"{{{slot['from']}*vdd}}"))
+        vtune.append((slot["ramp"][1], f"{{{slot['to']}*vdd}}"))
+    bits = []
+    for bit in range(3):
+        def level(band):
+            return "{vdd}" if (band >> bit) & 1 else "0"
+        points = [(0.0, "0"), (POWER_UP, level(slots[0]["band"]))]
+        for before, after in zip(slots, slots[1:]):
+            points.append((after["start"], level(before["band"])))
+            points.append((after["start"] + EDGE, level(after["band"])))
+        bits.append(points)
+    return deck(slots, max_step, vtune, bits, ["v(vtune)", "i(vtune)"], slots[-1]["ramp"][1], "cap_done")
+
+
+def vtune_capacitance(t, vtune, current, start, end, window, points):
+    """Capacitance that vtune sees, averaged over the line's cycle, at the given vtune points.
+
+    vtune ramps between start and end while the line runs, and current is the
+    current of the vtune source (ngspice sign, so charge into the line is its
+    negative integral). The line's charge repeats every window (half a
+    reference period), so the charge averaged over one window, differenced
+    over the next window and divided by the same difference of vtune, is the
+    cycle-averaged capacitance at the vtune between them.
+    """
+    t = np.asarray(t, dtype=float)
+    vtune = np.asarray(vtune, dtype=float)
+    current = np.asarray(current, dtype=float)
+    points = np.asarray(points, dtype=float)
+    if t.ndim != 1 or t.shape != vtune.shape or t.shape != current.shape or t.size < 3:
+        raise LineError("time, vtune and current differ in shape")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(current))):
+        raise LineError("vtune or current holds non-finite values")
+    if window <= 0 or start < t[0] or end > t[-1] or end - start < 3 * window:
+        raise LineError("the ramp must lie inside the record and last three windows or more")
+    charge = -np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+    count = 200
+    step = window / count
+    grid = np.arange(start, end + step / 2, step)
+    q = np.interp(grid, t, charge)
+    v = np.interp(grid, t, vtune)
+    kernel = np.ones(count) / count
+    q_mean = np.convolve(q, kernel, "valid")
+    v_mean = np.convolve(v, kernel, "valid")
+    dq = q_mean[count:] - q_mean[:-count]
+    dv = v_mean[count:] - v_mean[:-count]
+    if np.any(np.abs(dv) < 1e-6):
+        raise LineError("vtune does not ramp")
+    centre = v[count: count + dq.size]
+    capacitance = dq / dv
+    order = np.argsort(centre)
+    centre, capacitance = centre[order], capacitance[order]
+    if points.size == 0 or points.min() < centre[0] or points.max() > centre[-1]:
+        raise LineError(f"vtune points outside the measured span {centre[0]:.3f} to {centre[-1]:.3f} V")
+    values = np.interp(points, centre, capacitance)
+    if np.any(values <= 0):
+        raise LineError("the line gives charge back as vtune rises")
+    return values
+
+
+def measure_vtune_cap(folder, bands=range(8), points=None):
+    """Cycle-averaged vtune capacitance of the line in every band, in fF, with the bench's wire taken off.
+
+    Returns the vtune points (V) and a map from band to capacitances there.
+    """
+    corner = spice.corner_params()
+    vdd = corner["vdd"]
+    points = np.linspace(WINDOW[0], WINDOW[1], CAP_POINTS) * vdd if points is None else np.asarray(points)
+    slots = cap_schedule(bands)
+    max_step = COLD_STEP if corner["temp"] < 0 else MAX_STEP
+    folder = pathlib.Path(folder)
+    spice.run(cap_deck(slots, max_step), folder, "cap", ["cap_done"])
+    waves = spice.read_wrdata(folder / "cap.txt")
+    for name in ("time", "v(vtune)", "i(vtune)"):
+        if name not in waves:
+            raise LineError(f"missing waveform {name}")
+    wire = wire_cap()
+    caps = {}
+    for slot in slots:
+        values = vtune_capacitance(waves["time"], waves["v(vtune)"], waves["i(vtune)"], *slot["ramp"],
+                                   PERIOD / 2, points)
+        caps[slot["band"]] = ((values - wire) * 1e15).tolist()
+    return points.tolist(), caps
+
+
+def wire_cap():
+    """The wire capacitor that every net carries, in F."""
+    text = os.environ.get("DAMTAP_WIRE_CAP", "0.15f").strip().lower()
+    scale = {"f": 1e-15, "p": 1e-12, "a": 1e-18}
+    try:
+        if text and text[-1] in scale:
+            return float(text[:-1]) * scale[text[-1]]
+        return float(text)
+    except ValueError:
+        raise LineError(f"garbled wire capacitance {text!r}") from None
 
 
 # Measurements

@@ -22,6 +22,7 @@ from damtap.measure import MeasureError
 LN2 = math.log(2.0)
 STAGE_CAP = 1e-15
 SHARPNESS = 0.04
+MATERIAL_FF = 3.0
 
 
 def fit_polynomial(x, y, degree=3):
@@ -76,8 +77,67 @@ def _select(fits, key, variable):
     return expression
 
 
-def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin"):
-    """Subcircuit text with the ports of the transistor line."""
+def fit_vtune_cap(vtune, caps_ff, degree=3, material_ff=MATERIAL_FF):
+    """Charge model of the line's vtune capacitance from its measured values per band.
+
+    caps_ff maps a band to the capacitance (fF) at each vtune (V). When the
+    bands differ by less than material_ff anywhere, one fit of their mean
+    serves every band. A few fF is under half a percent of what vtune
+    carries with the integration capacitor, and near the repeatability of
+    the measurement. Returns the fit and the worst residual in fF.
+    """
+    vtune = np.asarray(vtune, dtype=float)
+    if not caps_ff:
+        raise MeasureError("no vtune capacitance to fit")
+    try:
+        table = np.array([np.asarray(caps_ff[band], dtype=float) for band in sorted(caps_ff)])
+    except (TypeError, ValueError):
+        raise MeasureError("garbled vtune capacitance") from None
+    if table.ndim != 2 or table.shape[1] != vtune.size:
+        raise MeasureError("vtune capacitance does not match its vtune points")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise MeasureError("vtune capacitance must be positive")
+    mean = table.mean(axis=0)
+    spread = float(np.max(table.max(axis=0) - table.min(axis=0)))
+    if spread >= material_ff:
+        raise MeasureError(f"vtune capacitance differs by {spread:.2f} fF between bands, a band-dependent load is needed")
+    coefficients, residual = fit_polynomial(vtune, mean, degree)
+    worst = max(residual, float(np.max(np.abs(table - mean))))
+    return {
+        "cap_ff": coefficients.tolist(),
+        "vtune_range": [float(vtune.min()), float(vtune.max())],
+        "band_spread_ff": spread,
+    }, worst
+
+
+def vtune_cap_ff(fit, vtune):
+    """Capacitance of the charge model at vtune, in fF, held at its end values outside the fitted range."""
+    low, high = fit["vtune_range"]
+    return np.polyval(fit["cap_ff"], np.clip(np.asarray(vtune, dtype=float), low, high))
+
+
+def vtune_charge_expression(fit, variable):
+    """Charge (C) on vtune as an expression of variable: the integral of the fitted capacitance.
+
+    Outside the fitted range the capacitance holds its end value, so the
+    charge goes on as a straight line and stays continuous.
+    """
+    low, high = fit["vtune_range"]
+    capacitance = np.asarray(fit["cap_ff"], dtype=float) * 1e-15
+    charge = np.polyint(capacitance)
+    clamped = f"min(max({variable},{low:.4f}),{high:.4f})"
+    c_low, c_high = np.polyval(capacitance, low), np.polyval(capacitance, high)
+    return (
+        f"{_polynomial(charge.tolist(), clamped)}"
+        f"+({c_low:.6e})*min({variable}-{low:.4f},0)+({c_high:.6e})*max({variable}-{high:.4f},0)"
+    )
+
+
+def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin", vtune_cap=None):
+    """Subcircuit text with the ports of the transistor line.
+
+    vtune_cap is a fit of fit_vtune_cap; without it vtune sees input_cap only.
+    """
     if not fits:
         raise MeasureError("no band fits for the stand-in")
     low, high = (
@@ -93,7 +153,8 @@ def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin"
         f".subckt {name} ref refx vtune b0 b1 b2 {phases} {taps_p} {taps_n} cd17n vdd vss",
         f"cref ref vss {input_cap:.4e}",
         f"crefx refx vss {input_cap:.4e}",
-        f"cvtune vtune vss {input_cap:.4e}",
+        f"cvtune vtune vss {input_cap:.4e}" if vtune_cap is None
+        else f"cvtune vtune vss q='{vtune_charge_expression(vtune_cap, 'v(vtune,vss)')}'",
         "bcode code vss v = (v(b0,vss) > v(vdd,vss)/2 ? 1 : 0) + (v(b1,vss) > v(vdd,vss)/2 ? 2 : 0) + (v(b2,vss) > v(vdd,vss)/2 ? 4 : 0)",
         f"btau tau vss v = {_select(fits, 'tau', vt)}",
         f"bfirst first vss v = {_select(fits, 'first', vt)}",
@@ -137,77 +198,119 @@ def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin"
 
 
 def standin_delays(text, band, vtune, vdd, folder, name="line"):
-    """d16 and the cp16 buffer delay of the stand-in at each vtune, in ps."""
+    """d16 and the cp16 buffer delay of the stand-in at each vtune of one band, in ps."""
+    vtune = np.asarray(vtune, dtype=float)
+    return standin_points(text, [(band, point) for point in vtune], vdd, folder, name)
+
+
+def standin_points(text, points, vdd, folder, name="line"):
+    """d16 and the cp16 buffer delay of the stand-in at each (band, vtune), in ps, from one run.
+
+    Every point is its own instance with its own band bits and vtune.
+    """
     from damtap import spice
     from damtap.measure import crossings
 
-    vtune = np.asarray(vtune, dtype=float)
-    if vtune.size == 0:
+    points = [(int(band), float(value)) for band, value in points]
+    if not points:
         raise MeasureError("no vtune to run the stand-in at")
     ports = " ".join(f"ph{j}" for j in range(32)) + " "
     ports += " ".join(f"cp{k}" for k in range(1, 17)) + " " + " ".join(f"cn{k}" for k in range(1, 17))
-    bits = ["vdd" if band >> bit & 1 else "0" for bit in range(3)]
+    deck = [
+        "line stand-in against the line table",
+        text,
+        f"vdd vdd 0 {vdd}",
+        f"vhigh high 0 {vdd}",
+        f"vref ref 0 pulse(0 {vdd} 100p 12p 12p 238p 500p)",
+        f"vrefx refx 0 pulse({vdd} 0 100p 12p 12p 238p 500p)",
+    ]
+    probes = ["v(ref)"]
+    for index, (band, value) in enumerate(points):
+        bits = ["high" if band >> bit & 1 else "0" for bit in range(3)]
+        local = ports.replace(" ", f"_{index} ") + f"_{index}"
+        deck.append(f"vtune{index} vtune{index} 0 {value:.6f}")
+        deck.append(f"x{index} ref refx vtune{index} {' '.join(bits)} {local} cd17n_{index} vdd 0 {name}")
+        probes += [f"v(x{index}.p16)", f"v(cp16_{index})"]
+    deck += [
+        ".tran 0.5p 1.5n 0 2p uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata check.txt " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+    folder = pathlib.Path(folder)
+    spice.run("\n".join(deck), folder, "check")
+    waves = spice.read_wrdata(folder / "check.txt")
+    t = waves["time"]
+    ref = crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    # the second ref edge, after the start-up from zero
+    if ref.size < 2:
+        raise MeasureError("stand-in check shows too few ref edges")
     d16, buffer = [], []
-    for index, point in enumerate(vtune):
-        deck = "\n".join(
-            [
-                "line stand-in against the line table",
-                text,
-                f"vdd vdd 0 {vdd}",
-                f"vtune vtune 0 {point:.6f}",
-                f"vref ref 0 pulse(0 {vdd} 100p 12p 12p 238p 500p)",
-                f"vrefx refx 0 pulse({vdd} 0 100p 12p 12p 238p 500p)",
-                f"x1 ref refx vtune {' '.join(bits)} {ports} cd17n vdd 0 {name}",
-                ".tran 0.5p 1.5n 0 2p uic",
-                ".control",
-                "set wr_singlescale",
-                "set wr_vecnames",
-                "run",
-                "wrdata check.txt v(ref) v(x1.p16) v(cp16)",
-                ".endc",
-                ".end",
-            ]
-        )
-        run_folder = pathlib.Path(folder) / f"check_{index}"
-        spice.run(deck, run_folder, "check")
-        waves = spice.read_wrdata(run_folder / "check.txt")
-        t = waves["time"]
-        ref = crossings(t, waves["v(ref)"], vdd / 2, "rise")
-        p16 = crossings(t, waves["v(x1.p16)"], vdd / 2, "rise")
-        cp16 = crossings(t, waves["v(cp16)"], vdd / 2, "rise")
-        # the second ref edge, after the start-up from zero
-        if ref.size < 2:
-            raise MeasureError(f"stand-in check at {point:.3f} V shows too few ref edges")
+    for index, (band, value) in enumerate(points):
+        p16 = crossings(t, waves[f"v(x{index}.p16)"], vdd / 2, "rise")
+        cp16 = crossings(t, waves[f"v(cp16_{index})"], vdd / 2, "rise")
         tap = p16[p16 > ref[1]]
         if tap.size == 0:
-            raise MeasureError(f"stand-in check at {point:.3f} V shows no p16 edge after ref")
+            raise MeasureError(f"stand-in check in band {band} at {value:.3f} V shows no p16 edge after ref")
         out = cp16[cp16 > tap[0]]
         if out.size == 0:
-            raise MeasureError(f"stand-in check at {point:.3f} V shows no cp16 edge after p16")
+            raise MeasureError(f"stand-in check in band {band} at {value:.3f} V shows no cp16 edge after p16")
         d16.append((tap[0] - ref[1]) * 1e12)
         buffer.append((out[0] - tap[0]) * 1e12)
     return np.array(d16), np.array(buffer)
 
 
-def calibrated_line(vtune, tau_ps, d16_ps, buffer_ps, band, vdd, folder, name="line", rounds=2):
-    """Stand-in text whose d16 and buffer delay match the table when simulated.
+def calibrated_line(vtune, tau_ps, d16_ps, buffer_ps, band, vdd, folder, name="line", rounds=2, vtune_cap=None):
+    """Stand-in text for one band whose d16 and buffer delay match the table when simulated.
 
     Returns the text and the worst remaining error of d16 and of the buffer
     delay, in ps, from a last run of the stand-in.
     """
-    vtune = np.asarray(vtune, dtype=float)
-    tau_t = np.asarray(tau_ps, dtype=float).copy()
-    d16_t = np.asarray(d16_ps, dtype=float).copy()
-    buffer_t = np.asarray(buffer_ps, dtype=float).copy()
+    curve = {"vtune": vtune, "tau_ps": tau_ps, "d16_ps": d16_ps, "buffer_ps": buffer_ps}
+    text, d16_error, buffer_error, _ = calibrated_bands({band: curve}, vdd, folder, name, rounds, vtune_cap)
+    return text, d16_error, buffer_error
+
+
+def calibrated_bands(curves, vdd, folder, name="line", rounds=2, vtune_cap=None):
+    """Stand-in text with every band's fit, calibrated against the table in one run a round.
+
+    curves maps a band to its vtune, tau_ps, d16_ps and buffer_ps. Returns
+    the text, the worst d16 and buffer errors over all bands (ps) and the
+    worst d16 error of each band.
+    """
+    if not curves:
+        raise MeasureError("no band to calibrate")
+    bands = sorted(curves)
+    targets = {}
+    for band in bands:
+        curve = curves[band]
+        targets[band] = {key: np.asarray(curve[key], dtype=float).copy()
+                         for key in ("vtune", "tau_ps", "d16_ps", "buffer_ps")}
+    points = [(band, value) for band in bands for value in targets[band]["vtune"]]
     for round_index in range(rounds + 1):
-        fit = fit_line(vtune, tau_t, d16_t, buffer_t)
-        text = line_standin_spice({band: fit}, name=name)
-        d16_sim, buffer_sim = standin_delays(text, band, vtune, vdd, pathlib.Path(folder) / f"round{round_index}", name)
-        d16_error = d16_sim - np.asarray(d16_ps, dtype=float)
-        buffer_error = buffer_sim - np.asarray(buffer_ps, dtype=float)
+        fits = {band: fit_line(targets[band]["vtune"], targets[band]["tau_ps"], targets[band]["d16_ps"],
+                               targets[band]["buffer_ps"]) for band in bands}
+        text = line_standin_spice(fits, name=name, vtune_cap=vtune_cap)
+        d16_sim, buffer_sim = standin_points(text, points, vdd, pathlib.Path(folder) / f"round{round_index}", name)
+        errors, start = {}, 0
+        for band in bands:
+            count = targets[band]["vtune"].size
+            d16_error = d16_sim[start:start + count] - np.asarray(curves[band]["d16_ps"], dtype=float)
+            buffer_error = buffer_sim[start:start + count] - np.asarray(curves[band]["buffer_ps"], dtype=float)
+            errors[band] = (d16_error, buffer_error)
+            start += count
         if round_index == rounds:
             break
-        tau_t -= d16_error / 16
-        d16_t -= d16_error
-        buffer_t -= buffer_error
-    return text, float(np.max(np.abs(d16_error))), float(np.max(np.abs(buffer_error)))
+        for band in bands:
+            d16_error, buffer_error = errors[band]
+            targets[band]["tau_ps"] -= d16_error / 16
+            targets[band]["d16_ps"] -= d16_error
+            targets[band]["buffer_ps"] -= buffer_error
+    worst_d16 = max(float(np.max(np.abs(errors[band][0]))) for band in bands)
+    worst_buffer = max(float(np.max(np.abs(errors[band][1]))) for band in bands)
+    per_band = {band: float(np.max(np.abs(errors[band][0]))) for band in bands}
+    return text, worst_d16, worst_buffer, per_band

@@ -2,6 +2,8 @@
 
 import pathlib
 
+import numpy as np
+
 from damtap import spice
 
 TRANSISTOR_BLOCKS = ("refbuf", "delay_line", "line", "bbpd", "pulse_gen", "pump", "div4", "deser4", "monitor", "damtap")
@@ -169,3 +171,158 @@ def start_vtune(vtune, d16_ps, lock_point, start_error_ps, half_period_ps):
             pick = np.argmin(np.abs(values - target) + 1e3 * ((candidates < lock_point) != (sign > 0)))
             return float(candidates[pick]), float(values[pick])
     raise spice.SpiceError(f"the band's sweep holds no point {start_error_ps} ps away from lock")
+
+
+# Pump steps
+
+def share_steps(t, vtune, share, vdd, lead=20e-12, lag=100e-12, start=0.0, stop=None):
+    """vtune change over every share pulse between start and stop, in V.
+
+    vtune is read lead before the share switch turns on and lag after it
+    turns off. The switches kick vtune by about 0.8 mV as they open, which
+    settles within some 60 ps, so the lag must outlast that kick and still
+    end before the next share, a half period later.
+    Returns the share start times, the steps and vtune before each share.
+    """
+    from damtap import pump
+    from damtap.loop import sample
+    from damtap.measure import MeasureError
+
+    t = np.asarray(t, dtype=float)
+    vtune = np.asarray(vtune, dtype=float)
+    if t.shape != vtune.shape or t.shape != np.asarray(share).shape:
+        raise MeasureError("time, vtune and share pulse differ in shape")
+    stop = t[-1] if stop is None else stop
+    pulses = [(on, off) for on, off in pump.pulses(t, share, vdd / 2, "high")
+              if on - lead >= max(start, t[0]) and off + lag <= min(stop, t[-1])]
+    if not pulses:
+        return np.zeros(0), np.zeros(0), np.zeros(0)
+    on = np.array([pulse[0] for pulse in pulses])
+    off = np.array([pulse[1] for pulse in pulses])
+    before = sample(t, vtune, on - lead)
+    after = sample(t, vtune, off + lag)
+    return on, after - before, before
+
+
+def step_figures(t, waves, vdd, start, stop):
+    """Mean |dvtune| of the up and down shares between start and stop, in mV, with their counts and mean vtune."""
+    from damtap.measure import MeasureError
+
+    for key in ("vtune", "upx", "dn"):
+        if key not in waves:
+            raise MeasureError(f"missing waveform {key}")
+    _, up, up_before = share_steps(t, waves["vtune"], waves["upx"], vdd, start=start, stop=stop)
+    _, down, down_before = share_steps(t, waves["vtune"], waves["dn"], vdd, start=start, stop=stop)
+    if up.size == 0 or down.size == 0:
+        raise MeasureError(f"{up.size} up and {down.size} down shares, both kinds are needed")
+    if np.any(up <= 0) or np.any(down >= 0):
+        raise MeasureError("a share moved vtune against its sign")
+    return {
+        "step_up_mv": float(np.mean(np.abs(up)) * 1e3),
+        "step_dn_mv": float(np.mean(np.abs(down)) * 1e3),
+        "up_events": int(up.size),
+        "dn_events": int(down.size),
+        "vtune_mv": float(np.mean(np.concatenate([up_before, down_before])) * 1e3),
+    }
+
+
+PULSE_TAPS = ("cp5", "cp9", "cp10", "cp14", "cn5", "cn9", "cn10", "cn14")
+PULSE_MODES = ("early_a", "early_b", "frz", "pump_en", "refresh_up", "refresh_dn", "slot")
+PUMP_SWITCHES = ("up_b", "upx", "upx_b", "dnx", "dn", "dn_b")
+
+
+def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, max_step="3p"):
+    """Line, pulse_gen and pump at one band and vtune: up shares, then down shares.
+
+    With standin_text None the line is the transistor line, else the text
+    must define a subcircuit named line. Everything else is the same
+    transistor pulse_gen and pump, fed by the line's own control taps.
+    """
+    from damtap import line
+
+    period = line.PERIOD
+    switch = line.FIRST_EDGE + (1 + up_periods) * period + 20e-12
+    stop = line.FIRST_EDGE + (1 + up_periods + down_periods) * period + period / 2
+    blocks = ["delay_line", "line", "pulse_gen", "pump"] if standin_text is None else ["pulse_gen", "pump"]
+    ph = " ".join(f"ph{j}" for j in range(32))
+    cp = " ".join(f"cp{k}" for k in range(1, 17))
+    cn = " ".join(f"cn{k}" for k in range(1, 17))
+    lines = ["* Damtap pump step against the line's vtune load", spice.includes(blocks)]
+    if standin_text is not None:
+        lines.append(standin_text)
+    lines += ["", f"vdd vdd 0 {line._pwl([(0.0, '0'), (line.POWER_UP, '{vdd}')])}"]
+    for bit in range(3):
+        lines.append(f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}")
+    lines.append(f"vsrc src 0 {line._pwl(line.clock_points(stop, True))}")
+    lines.append(f"vsrcx srcx 0 {line._pwl(line.clock_points(stop, False))}")
+    for net, source in (("ref", "src"), ("refx", "srcx")):
+        lines.append(f"xd_{net} {source} d_{net} vdd 0 inv")
+        for copy in range(line.DRIVER_COPIES):
+            lines.append(f"xd_{net}_{copy} d_{net} {net} vdd 0 inv")
+    lines.append(f"xl ref refx vtune b0 b1 b2 {ph} {cp} {cn} cd17n vdd 0 line")
+
+    # mode bits through a source resistance
+    levels = {"early_a": None, "early_b": None, "frz": "0", "pump_en": "{vdd}", "refresh_up": "0",
+              "refresh_dn": "0", "slot": "0", "preset": "0"}
+    for name, level in levels.items():
+        if level is None:
+            wave = line._pwl([(0.0, "0"), (switch, "0"), (switch + line.EDGE, "{vdd}")])
+        else:
+            wave = line._pwl([(0.0, "0"), (line.POWER_UP, level)]) if level != "0" else "0"
+        lines.append(f"v{name} {name}_source 0 {wave}")
+        lines.append(f"r{name} {name}_source {name} {{1k*res_scale}}")
+    lines.append("xpulse " + " ".join(PULSE_TAPS + PULSE_MODES + PUMP_SWITCHES) + " vdd 0 pulse_gen")
+    lines.append("xpump " + " ".join(PUMP_SWITCHES) + " preset vtune vdd 0 pump")
+
+    # next stages
+    for j in range(32):
+        lines.append(f"xs{j} ph{j} vdd 0 sampler_load")
+    controls = [f"cp{k}" for k in range(1, 17)] + [f"cn{k}" for k in range(1, 17)] + ["cd17n"]
+    for net in controls:
+        if net not in PULSE_TAPS:
+            lines.append(f"xc_{net} {net} y_{net} vdd 0 inv")
+    nets = ["ref", "refx", "d_ref", "d_refx", "vtune", "b0", "b1", "b2"] + [f"ph{j}" for j in range(32)]
+    nets += controls + [f"y_{net}" for net in controls if net not in PULSE_TAPS]
+    nets += list(levels) + list(PUMP_SWITCHES)
+    for net in nets:
+        lines.append(f"cw_{net} {net} 0 {{wire_cap}}")
+    lines += [
+        f".ic v(vtune)={vtune0:.6f}",
+        ".options method=trap",
+        f".tran 0.5p {stop * 1e12:.1f}p 0 {max_step} uic",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "wrdata steps.txt v(vtune) v(upx) v(dn)",
+        "echo steps_done = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", line.FIRST_EDGE + period, stop
+
+
+def step_check(folder, standin_text, band, vtune0, vdd, max_step="3p"):
+    """Step figures (step_figures) of one step check run."""
+    deck, start, stop = step_check_deck(standin_text, band, vtune0, max_step=max_step)
+    folder = pathlib.Path(folder)
+    spice.run(deck, folder, "steps", ["steps_done"])
+    waves = spice.read_wrdata(folder / "steps.txt")
+    named = {"vtune": waves["v(vtune)"], "upx": waves["v(upx)"], "dn": waves["v(dn)"]}
+    return step_figures(waves["time"], named, vdd, start, stop)
+
+
+def band_codes(t, bits, vdd, start, stop):
+    """Band codes that the three band bits hold between start and stop, in order of first appearance."""
+    from damtap.measure import MeasureError
+
+    t = np.asarray(t, dtype=float)
+    if len(bits) != 3 or any(np.asarray(bit).shape != t.shape for bit in bits):
+        raise MeasureError("need three band bits sampled with time")
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise MeasureError("no samples between start and stop")
+    code = sum((np.asarray(bit)[inside] > vdd / 2).astype(int) << index for index, bit in enumerate(bits))
+    values, first = np.unique(code, return_index=True)
+    return [int(value) for value in values[np.argsort(first)]]
