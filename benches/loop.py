@@ -61,11 +61,12 @@ def main(full=False, cycles=CYCLES):
 
     # stand-ins fitted at the corner
     line_text, line_error, buffer_error, band_errors = standin.calibrated_bands(
-        {other: curves[other] for other in fit_bands}, vdd, folder / "standin", vtune_cap=cap_fit
+        {other: curves[other] for other in fit_bands}, vdd, folder / "standin", vtune_cap=cap_fit, quiet_phases=True
     )
     prepare_seconds = time.time() - prepare_started
     extra = "" if full else "\n".join(
         [
+            top.settling_top(),
             line_text,
             digital.standin_params_spice(dividers["params"]),
             ".subckt div4 clk clk_logic slot vdd vss",
@@ -76,6 +77,8 @@ def main(full=False, cycles=CYCLES):
             ".ends deser4",
         ]
     )
+    cint = top.pump_cint() * corner["cap_scale"]
+    vtune_ic = vtune0 if full else standin.start_vtune_ic(cap_fit, vtune0, cint)
     run_folder = folder / ("full" if full else "run")
     blocks = top.TRANSISTOR_BLOCKS + ("dll_ctrl_cosim",) if full else top.SETTLING_BLOCKS
     top.write_setup(run_folder, blocks, extra)
@@ -90,7 +93,7 @@ def main(full=False, cycles=CYCLES):
                 "period": f"{PERIOD:.4e}",
                 "release": f"{RELEASE:.4e}",
                 "release_end": f"{RELEASE + 20e-12:.4e}",
-                "vtune0": f"{vtune0:.6f}",
+                "vtune0": f"{vtune_ic:.6f}",
                 "band_preset0": "vdd" if band & 1 else "0",
                 "band_preset1": "vdd" if band & 2 else "0",
                 "band_preset2": "vdd" if band & 4 else "0",
@@ -105,9 +108,12 @@ def main(full=False, cycles=CYCLES):
     check_vtune = (vtune0 + lock_point) / 2
 
     def step_checks():
+        # The transistor line moves vtune at power-up, so the stand-in starts where the transistor deck's shares began.
         max_step = line.COLD_STEP if corner["temp"] < 0 else line.MAX_STEP
         transistor = top.step_check(folder / "steps_line", None, band, check_vtune, vdd, max_step)
-        standin_only = top.step_check(folder / "steps_standin", line_text, band, check_vtune, vdd, max_step)
+        target = transistor["first_vtune"] - top.STEP_CHECK_SKIPPED * transistor["step_up_mv"] * 1e-3
+        standin_ic = standin.start_vtune_ic(cap_fit, target, cint)
+        standin_only = top.step_check(folder / "steps_standin", line_text, band, standin_ic, vdd, max_step)
         return transistor, standin_only
 
     run_started = time.time()
@@ -122,7 +128,8 @@ def main(full=False, cycles=CYCLES):
     waves = spice.read_wrdata(run_folder / "waves.txt")
     t = waves["time"]
     edge_times, errors = loop.phase_errors(t, waves["v(xdut.ref)"], waves["v(xdut.xline.n16)"], vdd)
-    keep = edge_times >= RELEASE
+    in_band = top.first_in_band(t, [waves[f"v(band{bit})"] for bit in range(3)], vdd, band, RELEASE)
+    keep = edge_times >= in_band
     edge_times, errors = edge_times[keep], errors[keep]
     start_error = errors[0] * 1e12
     if abs(start_error) < 20:
@@ -167,15 +174,18 @@ def main(full=False, cycles=CYCLES):
         print(f"# the band moved during fast mode: {bands_seen}", file=sys.stderr)
     if checks is not None:
         transistor, standin_only = checks
-        print(f"step_check_vtune_mv = {check_vtune * 1e3:.1f}")
+        print(f"step_check_line_vtune_mv = {transistor['vtune_mv']:.1f}")
+        print(f"step_check_standin_vtune_mv = {standin_only['vtune_mv']:.1f}")
         for kind in ("up", "dn"):
             print(f"step_check_{kind}_line_mv = {transistor[f'step_{kind}_mv']:.4f}")
             print(f"step_check_{kind}_standin_mv = {standin_only[f'step_{kind}_mv']:.4f}")
-        agreement = max(abs(standin_only[f"step_{kind}_mv"] / transistor[f"step_{kind}_mv"] - 1) for kind in ("up", "dn"))
-        print(f"step_check_mismatch_pct = {agreement * 100:.2f}")
+        # compared as shares of the reservoir swing, which takes out the few mV between the two runs
+        mismatch = max(abs(standin_only[f"{kind}_share"] / transistor[f"{kind}_share"] - 1) for kind in ("up", "dn"))
+        print(f"step_check_mismatch_pct = {mismatch * 100:.2f}")
     print(f"start_error_ps = {start_error:.2f}")
     print(f"band = {band}")
     print(f"vtune_start_mv = {vtune0 * 1e3:.1f}")
+    print(f"vtune_at_release_mv = {float(np.interp(RELEASE, t, waves['v(xdut.vtune)'])) * 1e3:.1f}")
     print(f"vtune_lock_table_mv = {lock_point * 1e3:.1f}")
     if not full:
         print(f"line_fit_error_ps = {line_error:.3f}")

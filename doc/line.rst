@@ -140,8 +140,78 @@ of that happens below 0.7 of vdd. In band 3 at ss, for example, the
 element delay falls by 26, 19 and 9 ps/V over the first three steps of the
 grid and by only 1 ps/V between 0.7 and 0.9 of vdd.
 
+vtune load
+----------
+
+Only the 34 vtune varactors (one on each output of the 17 elements) load
+vtune. The band varactors have their channels on the bit inverters, so the
+band changes the load only through the shape of the output edges. Because
+the two outputs of an element are complementary, one varactor of each pair
+is near inversion and the other is off at almost every instant, and the
+load changes little within a cycle. It changes a great deal with vtune, as
+the varactor on the high output leaves inversion.
+
+A charge share sees the load averaged over the line's cycle, so that is
+what the bench measures. In a second transient beside the table run
+(``damtap.line.measure_vtune_cap``), the line runs at 2.0 GHz with the same
+drive and loads, and vtune ramps from -0.05 to 1.05 of vdd over 2 ns in
+each band in turn, with 250 ps after every band switch. The charge that
+the vtune source delivers repeats every half period (ref and refx launch
+mirror-image edges), so its average over one half period, differenced over
+the next half period and divided by the change of vtune, is the
+cycle-averaged capacitance at the vtune between them. The bench's own wire
+capacitor on vtune is taken off. Nine points from 0.1 to 0.9 of vdd are
+printed for every band.
+
+==================================== ======================================================
+Figure                               Meaning
+==================================== ======================================================
+vtune_cap_ff_min, vtune_cap_ff_max   least and largest vtune load over bands and window
+vtune_cap_band3_mid_ff               vtune load, band 3, vtune at 0.5 of vdd
+vtune_cap_band_spread_ff             largest difference between bands at one vtune
+==================================== ======================================================
+
+@@CAPRESULTS@@
+
 The loop model takes the table of ``damtap.line.measure_table``: per band
 and vtune, tau, d16, the delay from the rising line input to every control
 tap and the mean control buffer delay. Edges from refx through the n taps
 are the mirror image of edges from ref through the p taps, so the two are
 pooled and cn_k equals cp_k in the table.
+
+Stand-in
+--------
+
+The settling run replaces the line and its buffers with ``line_standin``
+(``damtap.standin``), which has the ports of ``line``. Each element is an
+RC stage driven through a smooth comparator from the one before, and its
+resistance follows vtune through a cubic fitted to the element delay of the
+band that the three band bits select. The bits are read with comparators at
+vdd/2 and pick the band's fit inside the delay expressions, so a band change
+moves every stage's delay at once. A code without a fit takes the nearest
+band that has one. The control buffers are one more stage with the measured
+buffer delay, and their outputs are redrawn with a real edge rate. Phase
+outputs copy the control outputs.
+
+The settling run fits the band it starts in and both neighbours, which are
+the bands that the walk and the re-centring can reach within the run. It
+measures those three bands with the transistor line at the corner, then
+runs every fitted point of every band as its own instance of the stand-in
+in one deck, corrects the polynomials by the d16 and buffer errors and
+repeats, two corrections in all. The worst remaining d16 error over the
+three bands is printed as ``line_fit_error_ps``.
+
+vtune sees a charge-based capacitor with the line's measured load. The load
+is a line plus a logistic step in vtune,
+C = a + b v + A / (1 + exp((v - v0) / w)), fitted to the capacitance that
+the run measures in its own band at the corner, and held at its end values
+outside the window. One load serves every band, because the bands differ by
+less than the measurement repeats (``vtune_cap_band_spread_ff``). The run
+prints the worst fit error as ``vtune_cap_fit_error_ff``.
+
+Under ``uic`` the stand-in's load starts empty and takes its charge from
+cint in the first time step. The settling run therefore raises the initial
+vtune by the load's charge over cint, so that the run starts where the
+line table puts the start error.
+
+@@STANDINRESULTS@@

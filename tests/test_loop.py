@@ -318,3 +318,41 @@ def test_band_codes_in_order_of_appearance():
         top.band_codes(t, [b0, b1], 0.7, 0.0, 4e-9)
     with pytest.raises(MeasureError):
         top.band_codes(t, [b0, b1, b2], 0.7, 5e-9, 6e-9)
+
+
+def test_settling_top_leaves_out_only_the_spare_gates(tmp_path, monkeypatch):
+    text = top.settling_top()
+    names = [line.split()[0].lower() for line in text.splitlines() if line.split()]
+    assert not any(name.startswith(("xspare_", "cws_")) for name in names)
+    for kept in ("xrefbuf", "xline", "xbbpd", "xmonitor", "xpulse", "xpump", "xdiv4", "cw7"):
+        assert kept in names
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "damtap.sp").write_text(".subckt damtap a b\nxline a b line\n.ends\n")
+    monkeypatch.setattr(top.spice, "ROOT", tmp_path)
+    with pytest.raises(SpiceError, match="no spare gates"):
+        top.settling_top()
+    (tmp_path / "spice" / "damtap.sp").unlink()
+    with pytest.raises(SpiceError, match="missing"):
+        top.settling_top()
+
+
+def test_pump_cint_reads_the_netlist(tmp_path, monkeypatch):
+    assert top.pump_cint() > 0
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "pump.sp").write_text(".param cint_value=1.2p\n")
+    monkeypatch.setattr(top.spice, "ROOT", tmp_path)
+    assert top.pump_cint() == pytest.approx(1.2e-12)
+    (tmp_path / "spice" / "pump.sp").write_text("* nothing\n")
+    with pytest.raises(SpiceError):
+        top.pump_cint()
+
+
+def test_first_in_band_known_answer():
+    t = np.linspace(0, 4e-9, 401)
+    low = np.zeros_like(t)
+    b0 = np.where(t < 2e-9, 0.7, 0.0)
+    b2 = np.where(t < 2e-9, 0.0, 0.7)
+    assert top.first_in_band(t, [b0, low, b2], 0.7, 4, 0.0) == pytest.approx(2e-9)
+    assert top.first_in_band(t, [b0, low, b2], 0.7, 1, 0.0) == 0.0
+    with pytest.raises(MeasureError):
+        top.first_in_band(t, [b0, low, b2], 0.7, 1, 3e-9)

@@ -91,20 +91,29 @@ def test_calibrated_line_meets_the_table_and_tracks_a_shift(tmp_path):
         standin_delays(text, 3, [], 0.7, tmp_path / "d", "line_standin")
 
 
-from damtap.standin import calibrated_bands, fit_vtune_cap, vtune_cap_ff, vtune_charge_expression
+import math
+
+from damtap.standin import (
+    calibrated_bands,
+    fit_vtune_cap,
+    start_vtune_ic,
+    vtune_cap_ff,
+    vtune_charge,
+    vtune_charge_expression,
+)
 
 CAP_VTUNE = np.linspace(0.07, 0.63, 9)
 
 
 def falling_cap(v):
-    return 95.0 - 30.0 * v - 180.0 * v**2 + 120.0 * v**3
+    return 10.0 + 15.0 * v + 80.0 / (1 + np.exp((v - 0.42) / 0.05))
 
 
 def test_fit_vtune_cap_known_answer_and_clamp():
     fit, error = fit_vtune_cap(CAP_VTUNE, {3: falling_cap(CAP_VTUNE), 4: falling_cap(CAP_VTUNE) + 2.0})
-    assert vtune_cap_ff(fit, 0.35) == pytest.approx(falling_cap(0.35) + 1.0, rel=1e-3)
+    assert vtune_cap_ff(fit, 0.35) == pytest.approx(falling_cap(0.35) + 1.0, abs=0.5)
     assert vtune_cap_ff(fit, 0.9) == pytest.approx(vtune_cap_ff(fit, 0.63))
-    assert error == pytest.approx(1.0, rel=0.05)
+    assert error == pytest.approx(1.0, abs=0.3)
     assert fit["band_spread_ff"] == pytest.approx(2.0, rel=0.01)
 
 
@@ -124,12 +133,16 @@ def test_fit_vtune_cap_rejects_bad_input(caps):
 def test_vtune_charge_is_the_integral_of_the_fit():
     fit, _ = fit_vtune_cap(CAP_VTUNE, {3: falling_cap(CAP_VTUNE)})
     text = vtune_charge_expression(fit, "x")
+    names = {"min": min, "max": max, "ln": math.log, "exp": math.exp}
     for point in (0.0, 0.2, 0.45, 0.7):
         step = 1e-4
-        charge = [eval(text.replace("^", "**"), {"min": min, "max": max, "x": value})
-                  for value in (point - step, point + step)]
+        charge = [eval(text, dict(names, x=value)) for value in (point - step, point + step)]
         slope = (charge[1] - charge[0]) / (2 * step) * 1e15
         assert slope == pytest.approx(float(vtune_cap_ff(fit, point)), rel=1e-3)
+        held = (vtune_charge(fit, point + step) - vtune_charge(fit, point - step)) / (2 * step) * 1e15
+        assert held == pytest.approx(slope, rel=1e-3)
+    assert vtune_charge(fit, 0.0) == 0.0
+    assert start_vtune_ic(fit, 0.3, 1e-12) == pytest.approx(0.3 + vtune_charge(fit, 0.3) / 1e-12)
 
 
 def test_standin_presents_the_vtune_cap(tmp_path):

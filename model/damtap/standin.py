@@ -77,10 +77,18 @@ def _select(fits, key, variable):
     return expression
 
 
-def fit_vtune_cap(vtune, caps_ff, degree=3, material_ff=MATERIAL_FF):
-    """Charge model of the line's vtune capacitance from its measured values per band.
+def _cap_basis(vtune, centre, width):
+    vtune = np.asarray(vtune, dtype=float)
+    return np.stack([np.ones_like(vtune), vtune, 1 / (1 + np.exp((vtune - centre) / width))], axis=1)
 
-    caps_ff maps a band to the capacitance (fF) at each vtune (V). When the
+
+def fit_vtune_cap(vtune, caps_ff, material_ff=MATERIAL_FF):
+    """Model of the line's vtune capacitance from its measured values per band.
+
+    caps_ff maps a band to the capacitance (fF) at each vtune (V). The
+    varactors leave inversion over a few tens of mV, which a polynomial
+    follows poorly, so the model is a line plus a logistic step:
+    C = a + b v + amplitude / (1 + exp((v - centre) / width)). When the
     bands differ by less than material_ff anywhere, one fit of their mean
     serves every band. A few fF is under half a percent of what vtune
     carries with the integration capacitor, and near the repeatability of
@@ -93,27 +101,50 @@ def fit_vtune_cap(vtune, caps_ff, degree=3, material_ff=MATERIAL_FF):
         table = np.array([np.asarray(caps_ff[band], dtype=float) for band in sorted(caps_ff)])
     except (TypeError, ValueError):
         raise MeasureError("garbled vtune capacitance") from None
-    if table.ndim != 2 or table.shape[1] != vtune.size:
-        raise MeasureError("vtune capacitance does not match its vtune points")
+    if table.ndim != 2 or table.shape[1] != vtune.size or vtune.size < 5:
+        raise MeasureError("vtune capacitance does not match five or more vtune points")
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise MeasureError("vtune capacitance must be positive")
     mean = table.mean(axis=0)
     spread = float(np.max(table.max(axis=0) - table.min(axis=0)))
     if spread >= material_ff:
         raise MeasureError(f"vtune capacitance differs by {spread:.2f} fF between bands, a band-dependent load is needed")
-    coefficients, residual = fit_polynomial(vtune, mean, degree)
+    low, high = float(vtune.min()), float(vtune.max())
+    best = None
+    for centre in np.linspace(low, high, 57):
+        for width in np.geomspace(0.01, 0.3, 31):
+            basis = _cap_basis(vtune, centre, width)
+            coefficients, *_ = np.linalg.lstsq(basis, mean, rcond=None)
+            residual = float(np.max(np.abs(basis @ coefficients - mean)))
+            if best is None or residual < best[0]:
+                best = (residual, centre, width, coefficients)
+    residual, centre, width, (a, b, amplitude) = best
     worst = max(residual, float(np.max(np.abs(table - mean))))
-    return {
-        "cap_ff": coefficients.tolist(),
-        "vtune_range": [float(vtune.min()), float(vtune.max())],
-        "band_spread_ff": spread,
-    }, worst
+    fit = {"a": float(a), "b": float(b), "amplitude": float(amplitude), "centre": float(centre),
+           "width": float(width), "vtune_range": [low, high], "band_spread_ff": spread}
+    return fit, worst
 
 
 def vtune_cap_ff(fit, vtune):
-    """Capacitance of the charge model at vtune, in fF, held at its end values outside the fitted range."""
+    """Capacitance of the model at vtune, in fF, held at its end values outside the fitted range."""
     low, high = fit["vtune_range"]
-    return np.polyval(fit["cap_ff"], np.clip(np.asarray(vtune, dtype=float), low, high))
+    clipped = np.clip(np.atleast_1d(np.asarray(vtune, dtype=float)), low, high)
+    values = _cap_basis(clipped, fit["centre"], fit["width"]) @ np.array([fit["a"], fit["b"], fit["amplitude"]])
+    return values if np.ndim(vtune) else float(values[0])
+
+
+def _model_charge_fc(fit, vtune):
+    low, high = fit["vtune_range"]
+    a, b, amplitude = fit["a"], fit["b"], fit["amplitude"]
+    centre, width = fit["centre"], fit["width"]
+    x = min(max(vtune, low), high)
+    charge = a * x + b * x * x / 2 + amplitude * (x - width * np.log1p(np.exp((x - centre) / width)))
+    return charge + vtune_cap_ff(fit, low) * min(vtune - low, 0) + vtune_cap_ff(fit, high) * max(vtune - high, 0)
+
+
+def vtune_charge(fit, vtune):
+    """Charge (C) that the stand-in's vtune load takes from 0 V to vtune."""
+    return float(_model_charge_fc(fit, vtune) - _model_charge_fc(fit, 0.0)) * 1e-15
 
 
 def vtune_charge_expression(fit, variable):
@@ -123,20 +154,34 @@ def vtune_charge_expression(fit, variable):
     charge goes on as a straight line and stays continuous.
     """
     low, high = fit["vtune_range"]
-    capacitance = np.asarray(fit["cap_ff"], dtype=float) * 1e-15
-    charge = np.polyint(capacitance)
-    clamped = f"min(max({variable},{low:.4f}),{high:.4f})"
-    c_low, c_high = np.polyval(capacitance, low), np.polyval(capacitance, high)
+    a, b, amplitude = (fit[key] * 1e-15 for key in ("a", "b", "amplitude"))
+    centre, width = fit["centre"], fit["width"]
+    x = f"min(max({variable},{low:.4f}),{high:.4f})"
+    c_low, c_high = (float(vtune_cap_ff(fit, end)) * 1e-15 for end in (low, high))
     return (
-        f"{_polynomial(charge.tolist(), clamped)}"
+        f"({a:.6e})*{x}+({b / 2:.6e})*{x}*{x}+({amplitude:.6e})*({x}-{width:.6e}*ln(1+exp(({x}-{centre:.6f})/{width:.6e})))"
         f"+({c_low:.6e})*min({variable}-{low:.4f},0)+({c_high:.6e})*max({variable}-{high:.4f},0)"
     )
 
 
-def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin", vtune_cap=None):
+def start_vtune_ic(fit, vtune, cint):
+    """vtune initial condition that lands the stand-in deck at vtune.
+
+    Under uic the stand-in's vtune load starts empty, so its charge comes
+    from cint in the first time step and vtune falls by about that charge
+    over cint.
+    """
+    if cint <= 0:
+        raise MeasureError("cint must be positive")
+    return vtune + vtune_charge(fit, vtune) / cint
+
+
+def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin", vtune_cap=None, quiet_phases=False):
     """Subcircuit text with the ports of the transistor line.
 
-    vtune_cap is a fit of fit_vtune_cap; without it vtune sees input_cap only.
+    vtune_cap is a fit of fit_vtune_cap; without it vtune sees input_cap
+    only. With quiet_phases the phase outputs hold at vss, for a deck in
+    which nothing reads them.
     """
     if not fits:
         raise MeasureError("no band fits for the stand-in")
@@ -192,7 +237,7 @@ def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin"
         )
     for j in range(32):
         port = f"cp{j + 1}" if j < 16 else f"cn{j - 15}"
-        lines.append(f"bph{j} ph{j} vss v = v({port},vss)")
+        lines.append(f"bph{j} ph{j} vss v = 0" if quiet_phases else f"bph{j} ph{j} vss v = v({port},vss)")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -275,7 +320,7 @@ def calibrated_line(vtune, tau_ps, d16_ps, buffer_ps, band, vdd, folder, name="l
     return text, d16_error, buffer_error
 
 
-def calibrated_bands(curves, vdd, folder, name="line", rounds=2, vtune_cap=None):
+def calibrated_bands(curves, vdd, folder, name="line", rounds=2, vtune_cap=None, quiet_phases=False):
     """Stand-in text with every band's fit, calibrated against the table in one run a round.
 
     curves maps a band to its vtune, tau_ps, d16_ps and buffer_ps. Returns
@@ -310,6 +355,8 @@ def calibrated_bands(curves, vdd, folder, name="line", rounds=2, vtune_cap=None)
             targets[band]["tau_ps"] -= d16_error / 16
             targets[band]["d16_ps"] -= d16_error
             targets[band]["buffer_ps"] -= buffer_error
+    if quiet_phases:
+        text = line_standin_spice(fits, name=name, vtune_cap=vtune_cap, quiet_phases=True)
     worst_d16 = max(float(np.max(np.abs(errors[band][0]))) for band in bands)
     worst_buffer = max(float(np.max(np.abs(errors[band][1]))) for band in bands)
     per_band = {band: float(np.max(np.abs(errors[band][0]))) for band in bands}

@@ -8,8 +8,30 @@ from damtap import spice
 
 TRANSISTOR_BLOCKS = ("refbuf", "delay_line", "line", "bbpd", "pulse_gen", "pump", "div4", "deser4", "monitor", "damtap")
 SETTLING_BLOCKS = (
-    "refbuf", "bbpd", "pulse_gen", "pump", "monitor", "damtap", "div4_standin", "deser4_standin", "dll_ctrl_cosim",
+    "refbuf", "bbpd", "pulse_gen", "pump", "monitor", "div4_standin", "deser4_standin", "dll_ctrl_cosim",
 )
+
+
+def settling_top():
+    """damtap as the settling run uses it: the spare gates on unused control taps left out.
+
+    The stand-in drives its control outputs from ideal sources, so those
+    gates load nothing that the run can see, and they cost 44 transistor
+    evaluations every iteration.
+    """
+    path = spice.ROOT / "spice" / "damtap.sp"
+    if not path.is_file():
+        raise spice.SpiceError(f"missing block {path}")
+    kept, dropped = [], 0
+    for text in path.read_text().splitlines():
+        name = text.split()[0].lower() if text.split() else ""
+        if name.startswith(("xspare_", "cws_")):
+            dropped += 1
+            continue
+        kept.append(text)
+    if dropped == 0:
+        raise spice.SpiceError("damtap.sp has no spare gates to leave out; check the settling top")
+    return "\n".join(kept) + "\n"
 
 
 def phase_ports():
@@ -205,27 +227,38 @@ def share_steps(t, vtune, share, vdd, lead=20e-12, lag=100e-12, start=0.0, stop=
 
 
 def step_figures(t, waves, vdd, start, stop):
-    """Mean |dvtune| of the up and down shares between start and stop, in mV, with their counts and mean vtune."""
+    """Pump steps of the up and down shares between start and stop.
+
+    Gives the mean |dvtune| of each kind in mV, their counts, the mean vtune
+    before them and vtune before the first share, and each kind's step as a
+    share of the reservoir's swing (vdd - vtune for up, vtune for down), which
+    lets two runs at slightly different vtune be compared.
+    """
     from damtap.measure import MeasureError
 
     for key in ("vtune", "upx", "dn"):
         if key not in waves:
             raise MeasureError(f"missing waveform {key}")
-    _, up, up_before = share_steps(t, waves["vtune"], waves["upx"], vdd, start=start, stop=stop)
-    _, down, down_before = share_steps(t, waves["vtune"], waves["dn"], vdd, start=start, stop=stop)
+    up_on, up, up_before = share_steps(t, waves["vtune"], waves["upx"], vdd, start=start, stop=stop)
+    down_on, down, down_before = share_steps(t, waves["vtune"], waves["dn"], vdd, start=start, stop=stop)
     if up.size == 0 or down.size == 0:
         raise MeasureError(f"{up.size} up and {down.size} down shares, both kinds are needed")
     if np.any(up <= 0) or np.any(down >= 0):
         raise MeasureError("a share moved vtune against its sign")
+    first = up_before[0] if up_on[0] < down_on[0] else down_before[0]
     return {
-        "step_up_mv": float(np.mean(np.abs(up)) * 1e3),
-        "step_dn_mv": float(np.mean(np.abs(down)) * 1e3),
+        "step_up_mv": float(np.mean(up) * 1e3),
+        "step_dn_mv": float(np.mean(-down) * 1e3),
         "up_events": int(up.size),
         "dn_events": int(down.size),
         "vtune_mv": float(np.mean(np.concatenate([up_before, down_before])) * 1e3),
+        "first_vtune": float(first),
+        "up_share": float(np.mean(up / (vdd - up_before))),
+        "dn_share": float(np.mean(-down / down_before)),
     }
 
 
+STEP_CHECK_SKIPPED = 2
 PULSE_TAPS = ("cp5", "cp9", "cp10", "cp14", "cn5", "cn9", "cn10", "cn14")
 PULSE_MODES = ("early_a", "early_b", "frz", "pump_en", "refresh_up", "refresh_dn", "slot")
 PUMP_SWITCHES = ("up_b", "upx", "upx_b", "dnx", "dn", "dn_b")
@@ -326,3 +359,28 @@ def band_codes(t, bits, vdd, start, stop):
     code = sum((np.asarray(bit)[inside] > vdd / 2).astype(int) << index for index, bit in enumerate(bits))
     values, first = np.unique(code, return_index=True)
     return [int(value) for value in values[np.argsort(first)]]
+
+
+def first_in_band(t, bits, vdd, band, start):
+    """First time at or after start when the band bits read band."""
+    from damtap.measure import MeasureError
+
+    t = np.asarray(t, dtype=float)
+    if len(bits) != 3 or any(np.asarray(bit).shape != t.shape for bit in bits):
+        raise MeasureError("need three band bits sampled with time")
+    code = sum((np.asarray(bit) > vdd / 2).astype(int) << index for index, bit in enumerate(bits))
+    found = np.nonzero((t >= start) & (code == band))[0]
+    if found.size == 0:
+        raise MeasureError(f"the band bits never read {band} after {start:g} s")
+    return float(t[found[0]])
+
+
+def pump_cint():
+    """Integration capacitor of the pump as its netlist sets it, before cap_scale, in F."""
+    import re
+
+    text = (spice.ROOT / "spice" / "pump.sp").read_text()
+    match = re.search(r"\.param\s+cint_value\s*=\s*([0-9.eE+-]+)([pfn]?)", text)
+    if not match:
+        raise spice.SpiceError("pump.sp has no .param cint_value")
+    return float(match.group(1)) * {"p": 1e-12, "f": 1e-15, "n": 1e-9, "": 1.0}[match.group(2)]
