@@ -122,7 +122,13 @@ def main(full=False, cycles=CYCLES):
         check_job = None if full else pool.submit(step_checks)
         settle_job.result()
         run_seconds = time.time() - run_started
-        checks = None if check_job is None else check_job.result()
+        failures = []
+        checks = None
+        if check_job is not None:
+            try:
+                checks = check_job.result()
+            except (spice.SpiceError, MeasureError) as failure:
+                failures.append(f"step check: {failure}")
 
     # figures
     waves = spice.read_wrdata(run_folder / "waves.txt")
@@ -133,7 +139,7 @@ def main(full=False, cycles=CYCLES):
     edge_times, errors = edge_times[keep], errors[keep]
     start_error = errors[0] * 1e12
     if abs(start_error) < 20:
-        raise MeasureError(f"the run starts {start_error:.1f} ps from lock, less than 20 ps")
+        failures.append(f"the run starts {start_error:.1f} ps from lock, less than 20 ps")
 
     lock_at = loop.first_high(t, waves["v(lock)"], vdd / 2, RELEASE)
     frz_at = loop.first_high(t, waves["v(frz)"], vdd / 2, RELEASE)
@@ -163,15 +169,19 @@ def main(full=False, cycles=CYCLES):
     # pump steps in fast mode
     fast_end = frz_at if frz_at is not None else t[-1]
     named = {"vtune": waves["v(xdut.vtune)"], "upx": waves["v(xdut.upx)"], "dn": waves["v(xdut.dn)"]}
-    steps = top.step_figures(t, named, vdd, RELEASE, fast_end)
-    bands_seen = top.band_codes(t, [waves[f"v(band{bit})"] for bit in range(3)], vdd, RELEASE, fast_end)
-    print(f"step_up_mv = {steps['step_up_mv']:.4f}")
-    print(f"step_dn_mv = {steps['step_dn_mv']:.4f}")
-    print(f"step_events = {steps['up_events'] + steps['dn_events']}")
-    print(f"step_vtune_mv = {steps['vtune_mv']:.1f}")
-    print(f"step_band = {bands_seen[0] if len(bands_seen) == 1 else -1}")
-    if len(bands_seen) != 1:
-        print(f"# the band moved during fast mode: {bands_seen}", file=sys.stderr)
+    try:
+        steps = top.step_figures(t, named, vdd, in_band, fast_end)
+        bands_seen = top.band_codes(t, [waves[f"v(band{bit})"] for bit in range(3)], vdd, in_band, fast_end)
+        print(f"step_up_mv = {steps['step_up_mv']:.4f}")
+        print(f"step_dn_mv = {steps['step_dn_mv']:.4f}")
+        print(f"step_up_events = {steps['up_events']}")
+        print(f"step_dn_events = {steps['dn_events']}")
+        print(f"step_vtune_mv = {steps['vtune_mv']:.1f}")
+        print(f"step_band = {bands_seen[0] if len(bands_seen) == 1 else -1}")
+        if len(bands_seen) != 1:
+            print(f"# the band moved during fast mode: {bands_seen}", file=sys.stderr)
+    except MeasureError as failure:
+        failures.append(f"pump steps of the settling run: {failure}")
     if checks is not None:
         transistor, standin_only = checks
         print(f"step_check_line_vtune_mv = {transistor['vtune_mv']:.1f}")
@@ -189,7 +199,10 @@ def main(full=False, cycles=CYCLES):
     print(f"vtune_lock_table_mv = {lock_point * 1e3:.1f}")
     if not full:
         print(f"line_fit_error_ps = {line_error:.3f}")
-        print(f"line_fit_bands = {min(fit_bands)}{max(fit_bands)}")
+        print(f"line_fit_band_low = {min(fit_bands)}")
+        print(f"line_fit_band_high = {max(fit_bands)}")
+        for other, error in band_errors.items():
+            print(f"line_fit_error_band{other}_ps = {error:.3f}")
         print(f"vtune_cap_fit_error_ff = {cap_fit_error:.3f}")
         print(f"vtune_cap_mid_ff = {float(standin.vtune_cap_ff(cap_fit, check_vtune)):.2f}")
         print(f"buffer_fit_error_ps = {buffer_error:.3f}")
@@ -198,6 +211,8 @@ def main(full=False, cycles=CYCLES):
     print(f"seconds_per_cycle = {run_seconds / cycles:.2f}")
     print(f"prepare_seconds = {prepare_seconds:.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
+    if failures:
+        raise MeasureError("; ".join(failures))
 
 
 if __name__ == "__main__":

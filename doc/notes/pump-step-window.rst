@@ -14,4 +14,5 @@ shares read large for the same reason with the opposite sign of kick.
 ``damtap.top.share_steps`` now reads 20 ps before the switch turns on and
 100 ps after it turns off, which still ends well before the next share half
 a period later. The same run then gave 1.13 mV up and 0.60 mV down, and
-moving the read to 150 ps changes these by less than 0.06 mV.
+moving the reads to 40 ps before and 150 ps after changes these by less
+than 0.06 mV.

@@ -217,6 +217,8 @@ CAP_SPAN = (-0.05, 1.05)
 CAP_START = 600e-12
 CAP_SETTLE = 250e-12
 CAP_POINTS = 9
+# the run goes on a little past the last ramp, so the record holds all of it
+CAP_TAIL = 20e-12
 
 
 def cap_schedule(bands):
@@ -251,7 +253,7 @@ def cap_deck(slots, max_step=MAX_STEP):
             points.append((after["start"], level(before["band"])))
             points.append((after["start"] + EDGE, level(after["band"])))
         bits.append(points)
-    return deck(slots, max_step, vtune, bits, ["v(vtune)", "i(vtune)"], slots[-1]["ramp"][1], "cap_done")
+    return deck(slots, max_step, vtune, bits, ["v(vtune)", "i(vtune)"], slots[-1]["ramp"][1] + CAP_TAIL, "cap_done")
 
 
 def vtune_capacitance(t, vtune, current, start, end, window, points):
