@@ -304,3 +304,20 @@ def test_wire_cap_rejects_garbled_setting(monkeypatch):
     monkeypatch.setenv("DAMTAP_WIRE_CAP", "lots")
     with pytest.raises(line.LineError):
         line.wire_cap()
+
+
+def test_cap_deck_ramps_vtune_and_runs_past_the_last_ramp(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text("* stand-in file\n")
+        monkeypatch.setenv(name, str(path))
+    slots = line.cap_schedule([2, 6])
+    text = line.cap_deck(slots)
+    tran = [row for row in text.splitlines() if row.startswith(".tran")][0]
+    stop_ps = float(tran.split()[2].rstrip("p"))
+    assert stop_ps == pytest.approx((slots[-1]["ramp"][1] + line.CAP_TAIL) * 1e12, abs=0.1)
+    vtune = [row for row in text.splitlines() if row.startswith("vtune ")][0]
+    assert "{-0.05*vdd}" in vtune and "{1.05*vdd}" in vtune
+    assert "wrdata cap.txt v(vtune) i(vtune)" in text and "echo cap_done = 1" in text
+    bit2 = [row for row in text.splitlines() if row.startswith("vb2 ")][0]
+    assert "{vdd}" in bit2
