@@ -135,7 +135,8 @@ def main(full=False, cycles=CYCLES):
     t = waves["time"]
     edge_times, errors = loop.phase_errors(t, waves["v(xdut.ref)"], waves["v(xdut.xline.n16)"], vdd)
     in_band = top.first_in_band(t, [waves[f"v(band{bit})"] for bit in range(3)], vdd, band, RELEASE)
-    keep = edge_times >= in_band
+    # the edge in flight at the band switch crosses both bands, so the first whole one comes half a period later
+    keep = edge_times >= in_band + PERIOD / 2
     edge_times, errors = edge_times[keep], errors[keep]
     start_error = errors[0] * 1e12
     if abs(start_error) < 20:

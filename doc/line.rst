@@ -214,4 +214,27 @@ cint in the first time step. The settling run therefore raises the initial
 vtune by the load's charge over cint, so that the run starts where the
 line table puts the start error.
 
-@@STANDINRESULTS@@
+The step check in the settling run shows what the load does to a pump
+step. The transistor line, with the transistor ``pulse_gen`` and ``pump``
+fed by its own control taps, runs three reference periods of up shares and
+three of down shares at the run's band, and the same deck runs again with
+the stand-in in place of the line, started at the vtune where the
+transistor run's shares began. Each step is read 20 ps before the share
+switch closes and 100 ps after it opens. The two runs are compared as
+shares of the reservoir's swing (the step over vdd - vtune for up, over
+vtune for down), which takes out the small difference of vtune between
+them. In the settling run at tt (band 4):
+
+================================ ========== ==========
+Figure                           line       stand-in
+================================ ========== ==========
+mean vtune before a share (mV)   208.2      207.9
+up step (mV)                     1.274      1.249
+down step (mV)                   0.439      0.472
+================================ ========== ==========
+
+The worst difference is 7.9 % (down shares), inside the 10 % that the
+settling run and the cycles run must agree to. The transistor line's down
+steps alternate between 0.456 and 0.425 mV from one half period to the
+next, and its up steps between 1.26 and 1.29 mV. The stand-in, whose
+outputs do not couple into vtune, shows no such alternation.
