@@ -91,8 +91,8 @@ other end. The two end edges give every tap delay exactly. At an inner
 point, every element crossing during the hold is scaled between that
 element's own delays at the two ends, and the mean of these shares places
 every tap delay between its end values. The run starts from 0 V with the
-supply ramping up, so it needs no operating point. It takes about 4.5
-minutes of one core a corner.
+supply ramping up, so it needs no operating point. The table run takes
+about 4.5 minutes of one core a corner.
 
 From d16 (p16 against ref at the line input) at the two ends of the window,
 each band covers 1/(2 d16) of reference frequency. The bench prints the
@@ -171,7 +171,24 @@ vtune_cap_band3_mid_ff               vtune load, band 3, vtune at 0.5 of vdd
 vtune_cap_band_spread_ff             largest difference between bands at one vtune
 ==================================== ======================================================
 
-@@CAPRESULTS@@
+At tt (line bench, schematic, wire load 0.15 fF) the load is the same in
+every band to within 3.5 fF, with band 0 a little higher than band 7:
+
+==================================== =====================================================
+vtune (V)                            0.07  0.14  0.21  0.28  0.35  0.42  0.49  0.56  0.63
+band 3 (fF)                          92.5  88.4  82.0  74.5  62.9  43.4  23.1  13.3  11.7
+least over bands (fF)                92.5  86.8  81.0  73.1  61.5  42.6  22.3  13.2  11.6
+largest over bands (fF)              93.7  89.0  83.7  76.6  64.3  45.6  23.8  13.5  11.7
+==================================== =====================================================
+
+So vtune_cap_ff_min is 11.6 fF, vtune_cap_ff_max 93.7 fF and
+vtune_cap_band3_mid_ff 62.9 fF. Against cint (0.9 pF at tt) the load adds
+10 % at the bottom of the window and 1.3 % at the top. A run of the same
+measurement at ss (not through signoff) gave 68.5 to 70.6 fF at the bottom
+and 11.3 to 11.4 fF at the top, with at most 2.3 fF between bands. With
+the two runs side by side the line bench took 423 s of wall time at tt on
+a busy machine. The capacitance run simulates 19 ns against about 12 ns
+for the table run, so it adds a little more than the table run's core time.
 
 The loop model takes the table of ``damtap.line.measure_table``: per band
 and vtune, tau, d16, the delay from the rising line input to every control
@@ -191,7 +208,8 @@ vdd/2 and pick the band's fit inside the delay expressions, so a band change
 moves every stage's delay at once. A code without a fit takes the nearest
 band that has one. The control buffers are one more stage with the measured
 buffer delay, and their outputs are redrawn with a real edge rate. Phase
-outputs copy the control outputs.
+outputs copy the control outputs, except in the settling run, where nothing
+reads them and they hold at vss.
 
 The settling run fits the band it starts in and both neighbours, which are
 the bands that the walk and the re-centring can reach within the run. It
@@ -199,15 +217,20 @@ measures those three bands with the transistor line at the corner, then
 runs every fitted point of every band as its own instance of the stand-in
 in one deck, corrects the polynomials by the d16 and buffer errors and
 repeats, two corrections in all. The worst remaining d16 error over the
-three bands is printed as ``line_fit_error_ps``.
+three bands is printed as ``line_fit_error_ps``, and each band's as
+``line_fit_error_bandN_ps``. In the settling run at tt (bands 3 to 5) they
+were 0.56, 0.67 and 0.63 ps, with 0.09 ps on the buffer delay.
 
 vtune sees a charge-based capacitor with the line's measured load. The load
 is a line plus a logistic step in vtune,
 C = a + b v + A / (1 + exp((v - v0) / w)), fitted to the capacitance that
 the run measures in its own band at the corner, and held at its end values
-outside the window. One load serves every band, because the bands differ by
-less than the measurement repeats (``vtune_cap_band_spread_ff``). The run
-prints the worst fit error as ``vtune_cap_fit_error_ff``.
+outside the window. One load serves every band: the bands differ by at most
+3.5 fF at tt (``vtune_cap_band_spread_ff``), about 0.35 % of what vtune
+carries with cint, and the fit refuses bands that differ by 9 fF or more.
+The run
+prints the worst fit error as ``vtune_cap_fit_error_ff`` (2.26 fF in band 4
+at tt, at the top of the window where the load is smallest).
 
 Under ``uic`` the stand-in's load starts empty and takes its charge from
 cint in the first time step. The settling run therefore raises the initial

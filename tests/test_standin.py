@@ -119,7 +119,7 @@ def test_fit_vtune_cap_known_answer_and_clamp():
 
 @pytest.mark.parametrize("order", [(3, 4), (4, 3)])
 def test_fit_vtune_cap_refuses_bands_that_differ(order):
-    caps = {order[0]: falling_cap(CAP_VTUNE), order[1]: falling_cap(CAP_VTUNE) + 4.0}
+    caps = {order[0]: falling_cap(CAP_VTUNE), order[1]: falling_cap(CAP_VTUNE) + 10.0}
     with pytest.raises(MeasureError, match="differs"):
         fit_vtune_cap(CAP_VTUNE, caps)
 

@@ -22,7 +22,7 @@ from damtap.measure import MeasureError
 LN2 = math.log(2.0)
 STAGE_CAP = 1e-15
 SHARPNESS = 0.04
-MATERIAL_FF = 3.0
+MATERIAL_FF = 9.0
 
 
 def fit_polynomial(x, y, degree=3):
@@ -90,9 +90,9 @@ def fit_vtune_cap(vtune, caps_ff, material_ff=MATERIAL_FF):
     follows poorly, so the model is a line plus a logistic step:
     C = a + b v + amplitude / (1 + exp((v - centre) / width)). When the
     bands differ by less than material_ff anywhere, one fit of their mean
-    serves every band. A few fF is under half a percent of what vtune
-    carries with the integration capacitor, and near the repeatability of
-    the measurement. Returns the fit and the worst residual in fF.
+    serves every band. 9 fF is 1 % of the 0.9 pF integration capacitor, so
+    it moves a pump step by under a tenth of the 10 % to which the stand-in
+    must agree. Returns the fit and the worst residual in fF.
     """
     vtune = np.asarray(vtune, dtype=float)
     if not caps_ff:
