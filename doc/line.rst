@@ -187,7 +187,7 @@ vtune_cap_band3_mid_ff 62.9 fF. Against cint (0.9 pF at tt) the load adds
 measurement at ss (not through signoff) gave 68.5 to 70.6 fF at the bottom
 and 11.3 to 11.4 fF at the top, with at most 2.3 fF between bands. With
 the two runs side by side the line bench took 423 s of wall time at tt on
-a busy machine. The capacitance run simulates 19 ns against about 12 ns
+a busy machine. The capacitance run simulates 18.4 ns against 11.1 ns
 for the table run, so it adds a little more than the table run's core time.
 
 The loop model takes the table of ``damtap.line.measure_table``: per band

@@ -26,3 +26,12 @@ which is as large as the ripple the run measures at tt.
 Before the transient, the run now measures the neighbour bands, the vtune
 load and the dividers two at a time, and calibrates all three bands of the
 stand-in in one deck a round instead of one deck for each point.
+
+The whole settling run at tt afterwards took 9.39 s a reference cycle (1877
+s of analysis for 200 cycles) and 486 s of preparation, on a machine at a
+load of 10 to 12 on 8 cores, with the transistor step check beside it for
+its first minutes. The figure before these changes, 6.7 s, came from a CI
+run on a quieter machine, so the two are not comparable. The preparation
+now holds the transistor runs of two more bands, the vtune load and the
+step check, and the run as a whole is further over its 18 core-minute share
+than before.
