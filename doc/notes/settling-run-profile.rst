@@ -31,7 +31,8 @@ The whole settling run at tt afterwards took 9.39 s a reference cycle (1877
 s of analysis for 200 cycles) and 486 s of preparation, on a machine at a
 load of 10 to 12 on 8 cores, with the transistor step check beside it for
 its first minutes. The figure before these changes, 6.7 s, came from a CI
-run on a quieter machine, so the two are not comparable. The preparation
-now holds the transistor runs of two more bands, the vtune load and the
-step check, and the run as a whole is further over its 18 core-minute share
-than before.
+run on a quieter machine, so the two are not comparable. The run now also
+holds the vtune load run, the calibration of three bands instead of one and
+the transistor step check, so as a whole it is further over its 18
+core-minute share than before. At tt the walk had already measured bands
+3, 4 and 5, so no band table was added.
