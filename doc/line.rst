@@ -183,9 +183,13 @@ largest over bands (fF)              93.7  89.0  83.7  76.6  64.3  45.6  23.8  1
 
 So vtune_cap_ff_min is 11.6 fF, vtune_cap_ff_max 93.7 fF and
 vtune_cap_band3_mid_ff 62.9 fF. Against cint (0.9 pF at tt) the load adds
-10 % at the bottom of the window and 1.3 % at the top. A run of the same
-measurement at ss (not through signoff) gave 68.5 to 70.6 fF at the bottom
-and 11.3 to 11.4 fF at the top, with at most 2.3 fF between bands. With
+10 % at the bottom of the window and 1.3 % at the top. The cold, fast
+corner has the largest load. At ff (line bench) it runs from 133.5 fF at
+the bottom to 12.3 fF at the top, 90.1 fF in band 3 at mid-window, with
+at most 4.9 fF between bands (at 0.44 V), and against cint (0.77 pF at ff)
+it adds 17 % at the bottom. A run of the same measurement at ss (not
+through signoff) gave 68.5 to 70.6 fF at the bottom and 11.3 to 11.4 fF
+at the top, with at most 2.3 fF between bands. With
 the two runs side by side the line bench took 423 s of wall time at tt on
 a busy machine. The capacitance run simulates 18.4 ns against 11.1 ns
 for the table run, so it adds a little more than the table run's core time.
@@ -226,8 +230,9 @@ is a line plus a logistic step in vtune,
 C = a + b v + A / (1 + exp((v - v0) / w)), fitted to the capacitance that
 the run measures in its own band at the corner, and held at its end values
 outside the window. One load serves every band: the bands differ by at most
-3.5 fF at tt (``vtune_cap_band_spread_ff``), about 0.35 % of what vtune
-carries with cint, and the fit refuses bands that differ by 9 fF or more.
+3.5 fF at tt and 4.9 fF at ff (``vtune_cap_band_spread_ff``), under 1 % of
+what vtune carries with cint, and the fit refuses bands that differ by
+9 fF or more.
 The run
 prints the worst fit error as ``vtune_cap_fit_error_ff`` (2.26 fF in band 4
 at tt, at the top of the window where the load is smallest).
