@@ -1,4 +1,4 @@
-"""Logic bench: the reset test of dll_ctrl in Icarus."""
+"""Logic bench: the reset test of dll_ctrl in Icarus, then dll_ctrl under cocotb closed around the loop model."""
 
 import os
 import pathlib
@@ -6,7 +6,14 @@ import sys
 import tempfile
 import time
 
-from damtap import logic
+from damtap import cosim, logic, logic_checks, model, spice, tables
+from damtap.measure import MeasureError
+
+SIMULATOR = "icarus"
+
+
+def log(text):
+    print(text, file=sys.stderr)
 
 
 def reset_part(folder):
@@ -17,12 +24,37 @@ def reset_part(folder):
     print(f"reset_unknown_outputs = {count}")
 
 
+def closed_loop_part(folder):
+    corner = spice.corner_params()
+    started = time.time()
+    # one temperature is the cheapest table set, and the logic runs at the corner's own
+    table, _ = tables.measure(folder / "tables", workers=2, temperatures=(corner["temp"],), log=log)
+    tables_path = cosim.save_tables(table, folder)
+    log(f"model tables at {corner['corner']} {corner['temp']:g} C took {time.time() - started:.0f} s")
+
+    context = logic_checks.Context(table, corner["temp"])
+    log(context.describe())
+    build = cosim.build(folder / "sim", SIMULATOR)
+    started = time.time()
+    records = cosim.run_plans(build, logic_checks.plans(table, context), folder / "runs", tables_path, workers=2)
+    cycles = sum(record.controls.size for record in records.values())
+    log(f"{len(records)} cocotb runs in {SIMULATOR}, {cycles} logic cycles in {time.time() - started:.0f} s")
+
+    checks, unreachable_ok = logic_checks.evaluate(records, context)
+    for name, passed, detail in checks:
+        log(f"{'pass' if passed else 'FAIL'}  {name}: {detail}")
+    print(f"checks = {len(checks)}")
+    print(f"failures = {sum(1 for _, passed, _ in checks if not passed)}")
+    print(f"unreachable_reference_ok = {unreachable_ok}")
+
+
 def main():
     started = time.time()
     work = os.environ.get("SIGNOFF_DIR")
     with tempfile.TemporaryDirectory() as scratch:
         folder = pathlib.Path(work or scratch) / "logic"
         reset_part(folder)
+        closed_loop_part(folder)
     print(f"logic bench took {time.time() - started:.1f} s")
     return 0
 
@@ -30,6 +62,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except logic.LogicError as failure:
+    except (logic.LogicError, cosim.CosimError, tables.TableError, spice.SpiceError, model.ModelError,
+            MeasureError) as failure:
         print(f"logic bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
