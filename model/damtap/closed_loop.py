@@ -208,3 +208,192 @@ def band_limits_hz(table, temperature):
     _, fastest = d16_curve(table, 0, temperature)
     _, slowest = d16_curve(table, table.bands - 1, temperature)
     return frequency_for(float(np.min(fastest))), frequency_for(float(np.max(slowest)))
+
+
+# Runs of the model bench
+
+LOCK_CYCLES = 20000
+SETTLE_CYCLES = 256
+RIPPLE_SKIP_CYCLES = 500
+RIPPLE_CYCLES = 3000
+RIPPLE_REFRESHES = 10
+FAST_CYCLES = 2500
+STEP_CYCLES = 400
+# CTRL with the walk and re-centring off and fast mode held, other fields at their reset values
+CTRL_FAST_HELD = 0x00200221
+TEMPERATURE_RANGE = (-40.0, 125.0)
+# the specification's ends of the reference range, where the bands run out
+RANGE_ENDS = {"ff": 1.8e9, "ss": 2.1e9}
+
+
+def ramps(corner):
+    """(frequency, start, end) of every 80 C ramp at a corner."""
+    low, high = TEMPERATURE_RANGE
+    middle = (low + high - RAMP_SPAN_C) / 2
+    spans = [(low, low + RAMP_SPAN_C), (low + RAMP_SPAN_C, low), (high - RAMP_SPAN_C, high),
+             (high, high - RAMP_SPAN_C), (middle, middle + RAMP_SPAN_C)]
+    frequencies = [FREQUENCY] + ([RANGE_ENDS[corner]] if corner in RANGE_ENDS else [])
+    return [(frequency, start, end) for frequency in frequencies for start, end in spans]
+
+
+def _spec(name, table, frequency, temperature, ops, expected, half_periods=False):
+    return {"name": name, "frequency_hz": float(frequency), "temperature_c": float(temperature), "band": 3,
+            "vtune_v": table.vdd / 2, "expected_cycles": int(expected), "half_periods": half_periods, "ops": ops}
+
+
+def _start(writes=()):
+    ops = [{"op": "reset", "cycles": 4}, {"op": "run", "cycles": 3}]
+    return ops + [{"op": "write", "address": address, "data": data} for address, data in writes]
+
+
+def _until_lock(tag="lock"):
+    return {"op": "run", "cycles": LOCK_CYCLES, "until": "lock", "tag": tag}
+
+
+def model_runs(table, corner, temperature):
+    """Every cocotb run of the model bench at one corner, with what the figures need to know."""
+    from damtap.cosim import BAND, CTRL
+
+    runs, notes = [], {"lock": [], "steps": [], "ramps": []}
+    slow, fast, errors = lock_time_bands(table, temperature)
+    for side, band in (("slow", slow), ("fast", fast)):
+        if band is None:
+            notes["lock"].append((side, None, None))
+            continue
+        name = f"lock_from_{side}_band_{band}"
+        runs.append(_spec(name, table, FREQUENCY, temperature,
+                          _start([(BAND, band)]) + [_until_lock()], LOCK_CYCLES))
+        notes["lock"].append((side, band, errors[band], name))
+
+    band = operating_band(table, temperature)
+    notes["band"] = band
+    runs.append(_spec("ripple", table, FREQUENCY, temperature,
+                      _start([(BAND, band)]) + [_until_lock(), {"op": "run", "cycles": RIPPLE_CYCLES}],
+                      RIPPLE_CYCLES + 2000, half_periods=True))
+
+    for share in CENTRE_SHARES:
+        half = d16_at(table, band, share * table.vdd, temperature)
+        for sign in (1, -1):
+            name = f"step_{sign * STEP_PS:+.0f}ps_at_{share:.2f}_vdd"
+            ops = _start([(CTRL, CTRL_FAST_HELD), (BAND, band)])
+            ops += [{"op": "run", "cycles": FAST_CYCLES}, {"op": "mark", "tag": "step"},
+                    {"op": "frequency", "hz": frequency_for(half + sign * STEP_PS)},
+                    {"op": "run", "cycles": STEP_CYCLES}]
+            runs.append(_spec(name, table, frequency_for(half), temperature, ops, FAST_CYCLES + STEP_CYCLES + 64,
+                              half_periods=True))
+            # a longer half period makes the line look fast, a negative error
+            notes["steps"].append((name, -sign * STEP_PS))
+
+    for frequency, start, end in ramps(corner):
+        name = f"ramp_{frequency / 1e9:.1f}GHz_{start:g}C_to_{end:g}C"
+        ops = _start() + [_until_lock(), {"op": "run", "cycles": SETTLE_CYCLES},
+                          {"op": "ramp", "from_c": start, "to_c": end, "cycles": RAMP_CYCLES, "tag": "ramp"}]
+        runs.append(_spec(name, table, frequency, start, ops, RAMP_CYCLES + 4096))
+        notes["ramps"].append(name)
+    return runs, notes
+
+
+def split(runs, plans=2):
+    """Runs in plans of about equal cycle count, longest first."""
+    groups = [[] for _ in range(plans)]
+    loads = [0] * plans
+    for run in sorted(runs, key=lambda item: -item["expected_cycles"]):
+        index = loads.index(min(loads))
+        groups[index].append(run)
+        loads[index] += run["expected_cycles"]
+    return groups
+
+
+def ripple_figure(record):
+    """Peak-to-peak error at the ref edges in lock, over ten refresh grants or more."""
+    from damtap import cosim
+
+    if not record.conditions.get("lock", False):
+        raise MeasureError("the ripple run never locks")
+    first = record.condition_cycles["lock"] + RIPPLE_SKIP_CYCLES
+    refreshes = record.bit(cosim.REFRESH_UP)[first:] + record.bit(cosim.REFRESH_DN)[first:]
+    grants = len(refresh_pulses(np.minimum(refreshes, 1)))
+    if grants < RIPPLE_REFRESHES:
+        raise MeasureError(f"the ripple window holds {grants} refresh grants, fewer than {RIPPLE_REFRESHES}")
+    errors = record.arrays["half_error_ps"][8 * first:][1::2]
+    return ripple_pp_ps(errors), grants, record.controls.size - first
+
+
+def step_figure(record, step_ps):
+    cycle = record.mark("step")
+    times = record.arrays["half_time_ns"][1::2]
+    errors = record.arrays["half_error_ps"][1::2]
+    step_ns = record.arrays["half_time_ns"][8 * cycle]
+    return t63_ns(times, errors, step_ns, step_ps)
+
+
+def ramp_figures(records, names):
+    """Worst error, band changes and lock losses over the ramps; a ramp that starts unlocked counts a loss."""
+    errors, changes, losses, lines = [], 0, 0, []
+    for name in names:
+        record = records[name]
+        first, last = record.mark("ramp_start"), record.mark("ramp_end")
+        if last - first != RAMP_CYCLES:
+            raise MeasureError(f"{name} ran {last - first} ramp cycles, not {RAMP_CYCLES}")
+        span = slice(first, last)
+        worst = worst_error_ps(record.error_ps[span])
+        band_changes = count_changes(record.band[span])
+        lost = count_losses(record.lock[span]) + (0 if record.lock[first] else 1)
+        errors.append(worst)
+        changes += band_changes
+        losses += lost
+        lines.append(f"{name}: worst error {worst:+.3f} ps, band {int(record.band[first])} to "
+                     f"{int(record.band[last - 1])}, {band_changes} band changes, {lost} lock losses"
+                     f"{'' if record.lock[first] else ' (not locked at the start)'}")
+    return worst_error_ps(errors), changes, losses, lines
+
+
+def model_bench_figures(table, corner, temperature, folder, report, log, simulator="verilator", workers=2):
+    """Lock time, drift, ripple and bandwidth of dll_ctrl closed around the model, printed through report."""
+    import time
+
+    from damtap import cosim
+
+    started = time.time()
+    runs, notes = model_runs(table, corner, temperature)
+    tables_path = cosim.save_tables(table, folder)
+    build = cosim.build(folder / "sim", simulator)
+    log(f"{simulator} build of dll_ctrl for cocotb took {build['seconds']:.0f} s")
+    records = cosim.run_plans(build, split(runs, workers), folder / "runs", tables_path, workers)
+    cycles = sum(record.controls.size for record in records.values())
+    log(f"{len(records)} cocotb runs in {simulator}, {cycles} logic cycles, {time.time() - started:.0f} s "
+        f"in {workers} processes")
+
+    times = []
+    for entry in notes["lock"]:
+        if entry[1] is None:
+            log(f"no band lies {LOCK_DISTANCE_PS:g} ps or more on the {entry[0]} side of T/2 at mid-vtune")
+            continue
+        side, band, error, name = entry
+        record = records[name]
+        value = lock_time_ns(record.time_ns, record.lock, record.release_cycle * cosim.CYCLE_NS)
+        times.append(value)
+        log(f"lock from band {band} ({side} side, d16 - T/2 = {error:+.1f} ps at mid-vtune): {value:.0f} ns, "
+            f"locked in band {int(record.band[record.condition_cycles['lock'] - 1])}")
+    if len(times) != 2:
+        raise MeasureError("lock time needs a run from each side of T/2")
+    report("lock_time_ns", max(times))
+
+    ripple, grants, window = ripple_figure(records["ripple"])
+    log(f"ripple in band {notes['band']} over {window} logic cycles holding {grants} refresh grants")
+    report("model_ripple_pp_ps", ripple)
+
+    bandwidths = []
+    for name, step_ps in notes["steps"]:
+        t63 = step_figure(records[name], step_ps)
+        bandwidths.append(bandwidth_mhz(t63))
+        log(f"{name}: t63 {t63:.2f} ns, {bandwidths[-1]:.1f} MHz")
+    report("model_bandwidth_mhz", max(bandwidths))
+
+    worst, changes, losses, lines = ramp_figures(records, notes["ramps"])
+    for line in lines:
+        log(line)
+    report("drift_error_ps", worst)
+    report("drift_band_changes", changes)
+    report("drift_lock_losses", losses)
+    report("closed_loop_seconds", time.time() - started)

@@ -31,6 +31,7 @@ class Run:
         self.marks = []
         self.reads = []
         self.conditions = []
+        self.timings = []
         self.rst_n = 0
         self.release_cycle = -1
         self.words = (0, 0, 0)
@@ -97,6 +98,12 @@ class Run:
         return until is None
 
     async def operation(self, op):
+        started, first = time.perf_counter(), self.cycle
+        await self._operation(op)
+        if self.cycle - first >= 1000:
+            self.timings.append((op["op"], op.get("tag", ""), self.cycle - first, time.perf_counter() - started))
+
+    async def _operation(self, op):
         kind = op["op"]
         if kind == "reset":
             self.dut.rst_n.value = 0
@@ -166,6 +173,7 @@ class Run:
             "marks": self.marks,
             "reads": self.reads,
             "conditions": self.conditions,
+            "timings": self.timings,
             "record": str(path),
         }
         return summary

@@ -130,6 +130,14 @@ class Record:
         self.conditions = {tag: bool(met) for tag, _, met, _ in summary["conditions"]}
         self.condition_cycles = {tag: int(cycle) for tag, _, _, cycle in summary["conditions"]}
         self.seconds = float(summary.get("seconds", 0.0))
+        self.timings = [(kind, tag, int(cycles), float(seconds)) for kind, tag, cycles, seconds in summary["timings"]]
+
+    def cycle_seconds(self):
+        """Wall seconds a logic cycle over the longest operation of the run."""
+        if not self.timings:
+            raise CosimError(f"run {self.name} has no operation long enough to time")
+        _, _, cycles, seconds = max(self.timings, key=lambda timing: timing[2])
+        return seconds / cycles
 
     def bit(self, position):
         return (self.controls >> position) & 1
@@ -169,3 +177,36 @@ class Record:
         if tag not in self.marks:
             raise CosimError(f"run {self.name} has no mark {tag}")
         return self.marks[tag]
+
+
+def speed(tables_path, folder, simulator, cycles=1000, repeats=3):
+    """Wall seconds a logic cycle in lock, the best of a few runs of cycles each, and the build seconds."""
+    table = table_module.load(tables_path)
+    build_info = build(pathlib.Path(folder) / simulator, simulator)
+    plan = []
+    for index in range(repeats):
+        ops = [{"op": "reset", "cycles": 4}, {"op": "run", "cycles": 3},
+               {"op": "run", "cycles": 20000, "until": "lock", "tag": "lock"},
+               {"op": "run", "cycles": int(cycles), "tag": "timed"}]
+        plan.append({"name": f"speed_{index}", "frequency_hz": 2e9, "temperature_c": float(table.line_temperatures[0]),
+                     "band": 3, "vtune_v": table.vdd / 2, "expected_cycles": 8192, "ops": ops})
+    records = run_plans(build_info, [plan], pathlib.Path(folder) / simulator, tables_path, workers=1)
+    timed = [seconds / count for record in records.values()
+             for kind, tag, count, seconds in record.timings if tag == "timed"]
+    if len(timed) != repeats:
+        raise CosimError("a timed run did not finish")
+    return min(timed), build_info["seconds"]
+
+
+if __name__ == "__main__":
+    import argparse
+
+    parser = argparse.ArgumentParser(description="time logic cycles of dll_ctrl under cocotb around the model")
+    parser.add_argument("tables", help="tables.json of a model or logic bench run")
+    parser.add_argument("--folder", default=str(ROOT / "build/cosim_speed"))
+    parser.add_argument("--cycles", type=int, default=1000)
+    arguments = parser.parse_args()
+    for simulator in SIMULATORS:
+        seconds, built = speed(arguments.tables, arguments.folder, simulator, arguments.cycles)
+        print(f"{simulator}: {seconds * 1e6:.1f} us a logic cycle over {arguments.cycles} cycles in lock, "
+              f"build {built:.1f} s")
