@@ -66,13 +66,164 @@ def run_bench(path_variable, work):
     )
 
 
-def test_logic_bench_prints_the_reset_figure(tmp_path):
-    result = run_bench(os.environ["PATH"], tmp_path)
-    assert result.returncode == 0, result.stderr
+def test_logic_bench_prints_the_reset_figure_and_fails_outside_signoff(tmp_path):
+    # the closed-loop part measures its tables through the corner that signoff sets
+    path_variable = os.environ["PATH"]
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(PATH=path_variable, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(ROOT / "benches/logic.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
     assert "reset_unknown_outputs = 0" in result.stdout.splitlines()
+    assert "SIGNOFF_CORNER is not set" in result.stderr
+    assert "failures" not in result.stdout
 
 
 def test_logic_bench_exits_nonzero_without_icarus(tmp_path):
     result = run_bench(str(tmp_path), tmp_path)
     assert result.returncode != 0
     assert "reset_unknown_outputs" not in result.stdout
+
+
+# Checks of the closed-loop logic bench on records written by hand
+
+import numpy as np  # noqa: E402
+
+import model_tables  # noqa: E402
+from cosim_records import make_record  # noqa: E402
+from damtap import cosim, logic_checks  # noqa: E402
+
+
+def controls(count, band=3, state=0, **bits):
+    """A controls series; each bit is given as the cycles where it is set."""
+    value = np.full(count, band | (state << cosim.STATE_SHIFT), dtype=np.int64)
+    for name, where in bits.items():
+        position = getattr(cosim, name.upper())
+        flags = np.zeros(count, dtype=np.int64)
+        flags[where] = 1
+        value |= flags << position
+    return value
+
+
+def test_context_places_the_cases_on_the_line_table():
+    context = logic_checks.Context(model_tables.make(), 27.0)
+    assert context.band == 3
+    assert context.slow_side_hz == pytest.approx(0.5e12 / 235.0)
+    assert context.fast_side_hz == pytest.approx(0.5e12 / 265.0)
+    assert context.inside_0_hz == pytest.approx(0.5e12 / (205.0 - 180 * (0.63 - 0.035 - 0.35)))
+    assert context.outside_0_hz == pytest.approx(context.high_hz * 1.01)
+    assert context.outside_7_hz == pytest.approx(context.low_hz * 0.99)
+    assert context.above_hz > context.outside_0_hz > context.high_hz > context.inside_0_hz
+    assert context.below_hz < context.outside_7_hz < context.low_hz < context.inside_7_hz
+
+
+def error_record(folder, pump_after=False, lock_at=None, met=True):
+    count = 40
+    error = slice(20, None)
+    pump = slice(8, 40 if pump_after else 20)
+    value = controls(count, band=0, error=error, pump_en=pump, lock=lock_at if lock_at is not None else [])
+    value[20:] |= cosim.STATE_ERROR << cosim.STATE_SHIFT
+    return make_record(folder, "outside", value, np.zeros(count), conditions=[("error", "error", met, 21)])
+
+
+def test_error_check_passes_on_a_clean_stop(tmp_path):
+    [(name, passed, detail)] = logic_checks.check_error(error_record(tmp_path), "outside")
+    assert passed, detail
+
+
+@pytest.mark.parametrize("change", [dict(pump_after=True), dict(lock_at=[12]), dict(met=False)])
+def test_error_check_fails_on_a_pump_left_on_a_lock_or_no_error(tmp_path, change):
+    [(name, passed, detail)] = logic_checks.check_error(error_record(tmp_path, **change), "outside")
+    assert not passed
+
+
+def lock_record(folder, band=3, drop=None, error_ps=0.2):
+    count = 60
+    locked = np.zeros(count, dtype=bool)
+    locked[30:] = True
+    if drop is not None:
+        locked[drop] = False
+    value = controls(count, band=band, lock=np.nonzero(locked)[0], pump_en=slice(10, None))
+    return make_record(folder, "lock", value, np.full(count, error_ps), conditions=[("lock", "lock", True, 31)])
+
+
+def test_lock_check_passes_and_reports_the_lock_time(tmp_path):
+    [(name, passed, detail)] = logic_checks.check_lock(lock_record(tmp_path), "lock", {3})
+    assert passed, detail
+    # released at cycle 4, locked at cycle 30
+    assert "lock at 52 ns" in detail
+
+
+@pytest.mark.parametrize("change", [dict(band=5), dict(drop=45), dict(error_ps=4.5), dict(error_ps=-4.5)])
+def test_lock_check_fails_on_a_wrong_band_a_drop_or_a_large_error(tmp_path, change):
+    [(name, passed, detail)] = logic_checks.check_lock(lock_record(tmp_path, **change), "lock", {3})
+    assert not passed
+
+
+def refresh_record(folder, up_at, down_at, width=1):
+    count = 40
+    up = [cycle + offset for cycle in up_at for offset in range(width)]
+    value = controls(count, refresh_up=up, refresh_dn=down_at, frz=slice(0, None))
+    refreshes = np.zeros(count)
+    refreshes[up + list(down_at)] = 1
+    marks = [("up_word", 5), ("up_word_end", 14), ("down_word", 14), ("down_word_end", 23)]
+    return make_record(folder, "refresh", value, np.zeros(count), marks=marks,
+                       arrays={"model_refreshes": refreshes})
+
+
+def test_refresh_check_wants_one_pulse_of_each_sign(tmp_path):
+    results = logic_checks.check_refresh(refresh_record(tmp_path, [10], [19]))
+    assert [passed for _, passed, _ in results] == [True, True]
+
+
+@pytest.mark.parametrize("up_at, down_at, width", [([10, 12], [19], 1), ([10], [], 1), ([10], [19], 2),
+                                                   ([19], [10], 1), ([11], [19], 1)])
+def test_refresh_check_fails_on_a_wrong_count_sign_width_or_cycle(tmp_path, up_at, down_at, width):
+    results = logic_checks.check_refresh(refresh_record(tmp_path, up_at, down_at, width))
+    assert not all(passed for _, passed, _ in results)
+
+
+def register_reads(changes=None):
+    values = dict(logic_checks.RESET_VALUES)
+    reads = [(f"reset_{address}", address, value, 10) for address, value in values.items()]
+    reads.append((f"reset_{cosim.STATUS}", cosim.STATUS, 0x300, 10))
+    reads += [("duty_before", cosim.DUTY, 0xC000, 20), ("band_before", cosim.BAND, 0x303, 21)]
+    back = {cosim.CTRL: 0x00A50324, cosim.BAND: 0x305, cosim.DUTY_WINDOW: 0x12345678, cosim.WINDOWS: 0x5A5A5A5A,
+            cosim.ID: 0x444D0002, cosim.DUTY: 0xC000, cosim.STATUS: 0x306, cosim.LOL_COUNT: 0}
+    back.update(changes or {})
+    reads += [(f"back_{address}", address, value, 30) for address, value in back.items()]
+    return reads
+
+
+def test_register_checks_pass_on_the_documented_values(tmp_path):
+    record = make_record(tmp_path, "registers", np.zeros(40), np.zeros(40), reads=register_reads())
+    results = logic_checks.check_registers(record)
+    assert len(results) == 15
+    assert all(passed for _, passed, _ in results), results
+
+
+@pytest.mark.parametrize("address, value", [(cosim.CTRL, 0xFFA5FF24), (cosim.ID, 0), (cosim.WINDOWS, 0x5A5A5A5B)])
+def test_register_checks_fail_on_a_wrong_read_back(tmp_path, address, value):
+    record = make_record(tmp_path, "registers", np.zeros(40), np.zeros(40),
+                         reads=register_reads({address: value}))
+    failed = [name for name, passed, _ in logic_checks.check_registers(record) if not passed]
+    assert failed == [f"register_{address}_read_back"]
+
+
+def test_evaluate_lists_every_case_and_needs_both_unreachable_references(tmp_path):
+    context = logic_checks.Context(model_tables.make(), 27.0)
+    names = ["lock_slow_side", "lock_fast_side", "walk_from_0", "walk_from_7", "inside_band_0", "inside_band_7",
+             "outside_band_0", "outside_band_7", "above_every_band", "below_every_band", "refresh_after_frz",
+             "registers", "loss_of_lock"]
+    empty = {name: make_record(tmp_path, name, np.zeros(8), np.zeros(8)) for name in names}
+
+    clean = error_record(tmp_path)
+    for good, expected in (({"above_every_band"}, 0), ({"above_every_band", "below_every_band"}, 1)):
+        records = dict(empty)
+        records.update({name: clean for name in good})
+        checks, unreachable_ok = logic_checks.evaluate(records, context)
+        assert unreachable_ok == expected
+        listed = {name for name, _, _ in checks}
+        assert {"reference_above_every_band", "reference_below_every_band", "lock_from_slow_side",
+                "walk_from_band_0_locks", "registers", "loss_of_lock"} <= listed
+        assert sum(1 for _, passed, _ in checks if not passed) == len(checks) - len(good)
