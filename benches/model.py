@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from damtap import model, spice, tables
+from damtap import closed_loop, cosim, model, spice, tables
 from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
@@ -179,6 +179,7 @@ def main():
     log(f"fast mode held through a ramp from {own:g} to {target:g} C over {RAMP_CYCLES} logic cycles")
     report("model_ramp_fast_worst_error_ps", worst)
     report("model_seconds_per_million_cycles", seconds * 1e6 / RAMP_CYCLES)
+    closed_loop.model_bench_figures(table, corner["corner"], own, folder / "closed_loop", report, log)
     report("model_table_seconds", table_seconds)
     report("bench_seconds", time.time() - started)
     return 0
@@ -187,7 +188,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, tables.TableError, model.ModelError, MeasureError, AttributeError,
+    except (spice.SpiceError, tables.TableError, model.ModelError, MeasureError, cosim.CosimError, AttributeError,
             ImportError) as failure:
         print(f"model bench failed: {failure!r}", file=sys.stderr)
         sys.exit(1)
