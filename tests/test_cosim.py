@@ -279,3 +279,17 @@ def test_cocotb_run_fails_on_a_crash_in_the_plan(tmp_path):
     plan[0]["ops"].append({"op": "dance"})
     with pytest.raises(cosim.CosimError):
         cosim.run_plans(build, [plan], tmp_path / "runs", tables_path, workers=1)
+
+
+def test_model_runs_fall_back_to_the_end_bands_and_cover_every_figure():
+    table = model_tables.make()
+    runs, notes = closed_loop.model_runs(table, "ss", 27.0)
+    # no band lies 80 ps from T/2 here, so the end bands serve, 60 and 45 ps away
+    assert [(side, band, round(error)) for side, band, error, _ in notes["lock"]] == [("slow", 7, 60), ("fast", 0, -45)]
+    names = {run["name"] for run in runs}
+    assert len(notes["ramps"]) == 10 and set(notes["ramps"]) <= names
+    assert len(notes["steps"]) == 4 and "ripple" in names
+    # a longer half period reads as a negative error
+    assert sorted(step for _, step in notes["steps"]) == [-10.0, -10.0, 10.0, 10.0]
+    ramp = next(run for run in runs if run["name"] == notes["ramps"][0])
+    assert ramp["ops"][-1]["cycles"] == closed_loop.RAMP_CYCLES

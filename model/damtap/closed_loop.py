@@ -256,6 +256,11 @@ def model_runs(table, corner, temperature):
 
     runs, notes = [], {"lock": [], "steps": [], "ramps": []}
     slow, fast, errors = lock_time_bands(table, temperature)
+    # a side with no band 80 ps away starts from the end band of that side, and the bench says so
+    if slow is None and errors[-1] > 0:
+        slow = table.bands - 1
+    if fast is None and errors[0] < 0:
+        fast = 0
     for side, band in (("slow", slow), ("fast", fast)):
         if band is None:
             notes["lock"].append((side, None, None))
@@ -364,20 +369,23 @@ def model_bench_figures(table, corner, temperature, folder, report, log, simulat
     log(f"{len(records)} cocotb runs in {simulator}, {cycles} logic cycles, {time.time() - started:.0f} s "
         f"in {workers} processes")
 
-    times = []
+    times, starts = [], []
     for entry in notes["lock"]:
         if entry[1] is None:
-            log(f"no band lies {LOCK_DISTANCE_PS:g} ps or more on the {entry[0]} side of T/2 at mid-vtune")
+            log(f"no band lies on the {entry[0]} side of T/2 at mid-vtune")
             continue
         side, band, error, name = entry
         record = records[name]
         value = lock_time_ns(record.time_ns, record.lock, record.release_cycle * cosim.CYCLE_NS)
         times.append(value)
-        log(f"lock from band {band} ({side} side, d16 - T/2 = {error:+.1f} ps at mid-vtune): {value:.0f} ns, "
+        starts.append(abs(error))
+        short = "" if abs(error) >= LOCK_DISTANCE_PS else f", less than {LOCK_DISTANCE_PS:g} ps: no band lies farther"
+        log(f"lock from band {band} ({side} side, d16 - T/2 = {error:+.1f} ps at mid-vtune{short}): {value:.0f} ns, "
             f"locked in band {int(record.band[record.condition_cycles['lock'] - 1])}")
     if len(times) != 2:
         raise MeasureError("lock time needs a run from each side of T/2")
     report("lock_time_ns", max(times))
+    report("lock_time_least_start_error_ps", min(starts))
 
     ripple, grants, window = ripple_figure(records["ripple"])
     log(f"ripple in band {notes['band']} over {window} logic cycles holding {grants} refresh grants")

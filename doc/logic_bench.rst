@@ -1,0 +1,178 @@
+Logic bench and the closed loop under cocotb
+============================================
+
+dll_ctrl runs in a Verilog simulator under cocotb, and the loop model
+(``damtap.model``) stands in for everything around it. At every falling edge
+of ``clk_logic`` a coroutine reads dll_ctrl's outputs, steps the model by one
+logic cycle with them and drives the model's words back, so the controller
+closes its loops around the model exactly as it would around the circuit.
+The logic bench checks the controller's sequences this way, and the model
+bench uses the same harness for the loop figures that need the logic (lock
+time, drift through temperature ramps, ripple in lock and the fast-mode
+step).
+
+Harness
+-------
+
+``tb/dll_ctrl_cocotb.sv`` wraps dll_ctrl at its product parameters. The
+500 MHz clock runs inside the simulator, and the ports are packed into one
+input vector (``lol_hit``, ``pd_b``, ``pd_a``) and one output vector
+(``state``, ``error``, ``lock``, ``refresh_dn``, ``refresh_up``, ``frz``,
+``pump_en``, ``preset``, ``band``), so cocotb wakes once a cycle and reads and
+writes one value each way. The register bus is left as it is and is driven
+by the bench.
+
+The timing follows the model document (Loop model, Interface and Words and
+latency). The outputs that dll_ctrl sets at a rising edge are read at the
+falling edge after it and handed to ``LoopModel.logic_cycle``, which runs
+the eight half periods of that logic cycle. The words and ``lol_hit`` it
+returns are driven at once, so dll_ctrl samples them at the next rising edge.
+A bus write is driven at a falling edge and taken at the next rising edge,
+and a read shows its data one cycle later.
+
+``damtap.cosim`` builds the wrapper with ``cocotb_tools.runner`` into a
+folder of the bench's run (under ``build/`` when signoff runs it) and runs
+plans. A plan is a list of runs, and a run is a list of operations (reset,
+bus write and read, run until a condition, temperature or frequency change,
+temperature ramp, forced words or forced ``lol_hit``) that
+``damtap.cocotb_loop`` carries out in one simulator process. Each run starts
+a fresh model and resets dll_ctrl, and it leaves a record of every cycle:
+the outputs, the words, the temperature and the model's own record, with
+every half period where a figure needs it. A missing simulator, a failed
+build, a test that raises or a plan that finishes fewer runs than it was
+given all fail the bench.
+
+Simulators
+----------
+
+cocotb returns to Python at every clock it waits for, so the cost of a cycle
+is set by cocotb and the model, not by the RTL. The table gives the wall time
+of a logic cycle in lock (the best of three runs of 1000 cycles each) and the
+build time, from ``python -m damtap.cosim`` on the tables of the logic bench
+run at tt, on the shared machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Simulator
+     - Logic cycle (µs)
+     - Build (s)
+   * - Icarus 13
+     - SPEED_ICARUS
+     - BUILD_ICARUS
+   * - Verilator 5.046
+     - SPEED_VERILATOR
+     - BUILD_VERILATOR
+
+The model bench runs its ramps, a million logic cycles each, in Verilator.
+The logic bench runs about 0.3 million cycles, for which the Verilator build
+costs more than it saves, so it stays in Icarus, as does the reset test.
+The integer of the output vector is read through cocotb's GPI handle, because
+building a ``LogicArray`` every cycle cost a third of the cycle. Unknown
+outputs are the reset test's business.
+
+Logic bench
+-----------
+
+The bench first runs the Icarus reset test (``reset_unknown_outputs``). It
+then measures the model's tables at tt with one temperature, the cheapest set
+that ``damtap.tables.measure`` offers, since every case runs at the corner's
+own temperature. The cases below are placed on that line table: the
+operating band is the one whose d16 crosses T/2 nearest mid-vtune at 2.0 GHz,
+and the ends of the bands are band 0 at the top of the table's vtune window
+and band 7 at its bottom. Every register keeps its reset value unless the
+case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Check
+     - Case and pass condition
+   * - lock_from_slow_side, lock_from_fast_side
+     - Preset band is the operating band, with the reference set so that
+       d16 - T/2 at mid-vtune is +15 ps and -15 ps. Lock within 8000
+       cycles, held for 2000 more with no error and a mean error within
+       ±4 ps.
+   * - walk_from_band_0, walk_from_band_7
+     - 2.0 GHz from preset bands 0 and 7. The walk moves one band at a time
+       in one direction, and the loop locks within one band of the
+       operating band.
+   * - reference_just_inside_band_0, _7
+     - T/2 equal to d16 of band 0 (band 7) with vtune 5 % of vdd inside the
+       top (bottom) of the table's window. Lock in band 0 (band 7).
+   * - reference_just_outside_band_0, _7
+     - T/2 1 % beyond the shortest delay of band 0 (the longest of band 7).
+       The error bit is set within 5000 cycles, the pump is off from then
+       on, the error holds for 2000 more cycles and lock is never set.
+   * - reference_above_every_band, _below_every_band
+     - The same with T/2 20 % beyond the ends. ``unreachable_reference_ok``
+       is 1 only if both pass.
+   * - one_sided_up_word_after_frz_gives_one_refresh_up, _down
+     - After lock the bench drives mixed words (``pd_a`` 0101, ``pd_b``
+       1010), one all-0 word pair and mixed words again, then the same with
+       an all-1 pair. Each one-sided pair must give exactly one refresh
+       pulse of its own sign, one cycle wide, at the next edge, none of the
+       other sign, and a precharge in the model in that cycle.
+   * - register_N_reset_value, register_N_read_back
+     - Every register read after reset against the register table of the
+       dll_ctrl document (STATUS: band 3, no flag, PRESET or WALK). Then
+       CTRL is written with enable 0 and a pattern in every field, the
+       other registers with patterns, ID, DUTY and the read-only bits of
+       STATUS with ones, and each register must read back its fields and
+       nothing else.
+   * - loss_of_lock_*
+     - ``lol_hit`` is forced by the bench, not taken from the model's
+       monitor. Trips in fast mode are not counted. Five single trips in
+       lock count five and keep lock. Two in a row count two more, drop
+       lock and frz, set the sticky flag and return to fast mode, after
+       which the loop locks again and the flag and count clear when
+       written. 65540 single trips leave the count at 65535.
+
+The bench prints ``failures`` (the failed checks), ``checks`` and
+``unreachable_reference_ok``, and lists every check with pass or FAIL and its
+figures on stderr. A case that fails stays listed.
+
+Loop figures of the model bench
+-------------------------------
+
+The model bench calls ``damtap.closed_loop.model_bench_figures`` after its
+own figures. Every run keeps the reset values of the registers unless it
+says otherwise, so the windows are the product's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Run
+   * - lock_time_ns
+     - The worse of two runs at 2.0 GHz, from the band nearest lock whose d16
+       at mid-vtune lies 80 ps or more above T/2 and from the one 80 ps or
+       more below, each written into BAND. Timed from the release of reset
+       to the first cycle with ``lock``. The specification's row is judged at
+       ss, and the figure is printed at every corner.
+   * - drift_error_ps, drift_band_changes, drift_lock_losses
+     - 80 °C ramps in 2 ms (a million logic cycles), each started 256 cycles
+       after lock at its start temperature: -40 to 40 °C and back, 45 to
+       125 °C and back, and 2.5 to 82.5 °C, at 2.0 GHz at every corner and
+       also at 1.8 GHz at ff and 2.1 GHz at ss. The error of largest
+       magnitude (at the last ref edge of each cycle) keeps its sign. Band
+       changes and falls of ``lock`` are counted over all ramps, and a ramp
+       that starts without lock counts one loss.
+   * - model_ripple_pp_ps
+     - Peak-to-peak error at every ref edge in lock, from 500 cycles after
+       lock over 2500 cycles, which must hold ten refresh grants or more.
+   * - model_bandwidth_mhz
+     - Fast mode held through CTRL, walk off, in the operating band, with the
+       reference set so that the loop settles at 77/256 and 179/256 of vdd
+       (the centre window). After 2500 cycles T/2 steps by +10 ps and by
+       -10 ps. t63 is the time until the error at the ref edges comes within
+       1/e of the step about its level before the step, interpolated, and
+       the figure is the largest 1/(2π t63) of the four.
+
+Results
+-------
+
+RESULTS
