@@ -102,6 +102,9 @@ case says otherwise.
    * - reference_just_inside_band_0, _7
      - T/2 equal to d16 of band 0 (band 7) with vtune 5 % of vdd inside the
        top (bottom) of the table's window. Lock in band 0 (band 7).
+   * - reference_1pct_inside_band_0, _7
+     - T/2 1 % inside the shortest delay of band 0 (the longest of band 7).
+       Lock in band 0 (band 7).
    * - reference_just_outside_band_0, _7
      - T/2 1 % beyond the shortest delay of band 0 (the longest of band 7).
        The error bit is set within 5000 cycles, the pump is off from then

@@ -113,6 +113,8 @@ def test_context_places_the_cases_on_the_line_table():
     assert context.inside_0_hz == pytest.approx(0.5e12 / (205.0 - 180 * (0.63 - 0.035 - 0.35)))
     assert context.outside_0_hz == pytest.approx(context.high_hz * 1.01)
     assert context.outside_7_hz == pytest.approx(context.low_hz * 0.99)
+    assert context.near_0_hz == pytest.approx(context.high_hz * 0.99)
+    assert context.near_7_hz == pytest.approx(context.low_hz * 1.01)
     assert context.above_hz > context.outside_0_hz > context.high_hz > context.inside_0_hz
     assert context.below_hz < context.outside_7_hz < context.low_hz < context.inside_7_hz
 
@@ -212,7 +214,7 @@ def test_register_checks_fail_on_a_wrong_read_back(tmp_path, address, value):
 
 def test_evaluate_lists_every_case_and_needs_both_unreachable_references(tmp_path):
     context = logic_checks.Context(model_tables.make(), 27.0)
-    names = ["lock_slow_side", "lock_fast_side", "walk_from_0", "walk_from_7", "inside_band_0", "inside_band_7",
+    names = ["lock_slow_side", "lock_fast_side", "walk_from_0", "walk_from_7", "inside_band_0", "inside_band_7", "near_band_0", "near_band_7",
              "outside_band_0", "outside_band_7", "above_every_band", "below_every_band", "refresh_after_frz",
              "registers", "loss_of_lock"]
     empty = {name: make_record(tmp_path, name, np.zeros(8), np.zeros(8)) for name in names}

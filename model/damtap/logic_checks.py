@@ -14,7 +14,7 @@ AFTER_ERROR_CYCLES = 2000
 SIDE_ERROR_PS = 15.0
 # lock point of the just-inside cases, this share of vdd inside the end of the table's vtune window
 INSIDE_SHARE = 0.05
-# the just-outside cases put T/2 this far beyond the end band's delay
+# the just-outside cases put T/2 this far beyond the end band's delay, and two more cases as far inside
 OUTSIDE_SHARE = 0.01
 UNREACHABLE_SHARE = 0.2
 SATURATION_TRIPS = 65540
@@ -63,6 +63,8 @@ class Context:
         self.inside_7_hz = closed_loop.frequency_for(
             closed_loop.d16_at(table, table.bands - 1, inside_low, temperature))
         self.high_hz, self.low_hz = closed_loop.band_limits_hz(table, temperature)
+        self.near_0_hz = self.high_hz * (1 - OUTSIDE_SHARE)
+        self.near_7_hz = self.low_hz * (1 + OUTSIDE_SHARE)
         self.outside_0_hz = self.high_hz * (1 + OUTSIDE_SHARE)
         self.outside_7_hz = self.low_hz * (1 - OUTSIDE_SHARE)
         self.above_hz = self.high_hz * (1 + UNREACHABLE_SHARE)
@@ -71,7 +73,8 @@ class Context:
     def describe(self):
         return (f"operating band {self.band} at 2 GHz; band 0 reaches {self.high_hz / 1e9:.4f} GHz and band 7 "
                 f"{self.low_hz / 1e9:.4f} GHz; just inside {self.inside_0_hz / 1e9:.4f} and "
-                f"{self.inside_7_hz / 1e9:.4f} GHz, just outside {self.outside_0_hz / 1e9:.4f} and "
+                f"{self.inside_7_hz / 1e9:.4f} GHz, 1 % inside {self.near_0_hz / 1e9:.4f} and "
+                f"{self.near_7_hz / 1e9:.4f} GHz, just outside {self.outside_0_hz / 1e9:.4f} and "
                 f"{self.outside_7_hz / 1e9:.4f} GHz, beyond every band {self.above_hz / 1e9:.4f} and "
                 f"{self.below_hz / 1e9:.4f} GHz")
 
@@ -97,6 +100,8 @@ def plans(table, context):
         spec("walk_from_7", table, closed_loop.FREQUENCY, t, lock_ops(7)),
         spec("inside_band_0", table, context.inside_0_hz, t, lock_ops()),
         spec("inside_band_7", table, context.inside_7_hz, t, lock_ops()),
+        spec("near_band_0", table, context.near_0_hz, t, lock_ops()),
+        spec("near_band_7", table, context.near_7_hz, t, lock_ops()),
         spec("outside_band_0", table, context.outside_0_hz, t, error_ops()),
         spec("outside_band_7", table, context.outside_7_hz, t, error_ops()),
         spec("above_every_band", table, context.above_hz, t, error_ops()),
@@ -281,6 +286,10 @@ def evaluate(records, context):
             name="reference_just_inside_band_0")
     guarded(check_lock, records["inside_band_7"], "reference_just_inside_band_7", {7},
             name="reference_just_inside_band_7")
+    guarded(check_lock, records["near_band_0"], "reference_1pct_inside_band_0", {0},
+            name="reference_1pct_inside_band_0")
+    guarded(check_lock, records["near_band_7"], "reference_1pct_inside_band_7", {7},
+            name="reference_1pct_inside_band_7")
     guarded(check_error, records["outside_band_0"], "reference_just_outside_band_0",
             name="reference_just_outside_band_0")
     guarded(check_error, records["outside_band_7"], "reference_just_outside_band_7",
