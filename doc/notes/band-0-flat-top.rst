@@ -18,9 +18,9 @@ lies beyond 0.63 V, where the table holds its last value. So the case is a
 covered reference that the band search flags, the failing case of R11,
 over the last 0.2 % of the reference range at the fast end.
 
-The same run locks in band 0 with T/2 1 % inside the band's end (3.415 GHz)
-and in band 7 with vtune 5 % of vdd inside the bottom of the window, where
-the curve is steep. Nothing is changed here. The line bench's coverage
+The same run locks in band 7 with vtune 5 % of vdd inside the bottom of
+the window, where the curve is steep. The bench now also places T/2 1 %
+inside the end delay of bands 0 and 7 (3.415 and 1.481 GHz at tt). Nothing is changed here. The line bench's coverage
 could be taken from the detector-path delay with the detector's flip skew,
 or the window's top could be cut to where band 0 still tunes. The failing
 case stays in the logic bench and keeps its row open.
