@@ -32,9 +32,7 @@ class Run:
         self.reads = []
         self.conditions = []
         self.timings = []
-        self.rst_n = 0
         self.release_cycle = -1
-        self.words = (0, 0, 0)
         self.forced = None
         self.forced_lol = None
         self.bus = None
@@ -107,7 +105,6 @@ class Run:
         kind = op["op"]
         if kind == "reset":
             self.dut.rst_n.value = 0
-            self.rst_n = 0
             await self.run(op.get("cycles", 4))
             self.dut.rst_n.value = 1
             self.release_cycle = self.cycle
