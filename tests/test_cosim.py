@@ -113,7 +113,7 @@ def test_t63_fails_on_a_swapped_sign():
 def test_t63_fails_when_the_error_never_settles():
     times = np.arange(0.0, 50.0, 0.5)
     errors = np.where(times >= 20.0, 10.0, 0.0)
-    with pytest.raises(MeasureError):
+    with pytest.raises(closed_loop.UnsettledError):
         closed_loop.t63_ns(times, errors, 20.0, 10.0)
 
 
@@ -293,3 +293,27 @@ def test_model_runs_fall_back_to_the_end_bands_and_cover_every_figure():
     assert sorted(step for _, step in notes["steps"]) == [-10.0, -10.0, 10.0, 10.0]
     ramp = next(run for run in runs if run["name"] == notes["ramps"][0])
     assert ramp["ops"][-1]["cycles"] == closed_loop.RAMP_CYCLES
+
+
+def step_record(folder, name, settles, tau=4.0, step_ps=-10.0):
+    halves = 8 * 40
+    times = np.arange(halves) * 0.25
+    step_ns = times[8 * 10]
+    decay = np.exp(-(times - step_ns) / tau) if settles else np.ones(halves)
+    errors = np.where(times >= step_ns, step_ps * decay, 0.0)
+    return make_record(folder, name, np.zeros(40), np.zeros(40), [("step", 10)],
+                       halves={"time_ns": times, "error_ps": errors})
+
+
+def test_step_figures_count_a_step_that_never_settles_apart(tmp_path):
+    records = {"fast": step_record(tmp_path, "fast", True, tau=2.0), "slow": step_record(tmp_path, "slow", True),
+               "stuck": step_record(tmp_path, "stuck", False)}
+    for order in (["fast", "slow", "stuck"], ["stuck", "slow", "fast"]):
+        printed = {}
+        notes = {"steps": [(name, -10.0) for name in order]}
+        closed_loop._step_figures(records, notes, printed.__setitem__, lambda text: None)
+        assert printed["model_steps_unsettled"] == 1
+        assert printed["model_bandwidth_mhz"] == pytest.approx(closed_loop.bandwidth_mhz(2.0), rel=0.05)
+    with pytest.raises(MeasureError):
+        closed_loop._step_figures({"stuck": records["stuck"]}, {"steps": [("stuck", -10.0)]},
+                                  lambda name, value: None, lambda text: None)

@@ -13,6 +13,10 @@ STEP_PS = 10.0
 CENTRE_SHARES = (77 / 256, 179 / 256)
 
 
+class UnsettledError(MeasureError):
+    """The error never came back within 1/e of a step."""
+
+
 # Checked inputs
 
 def _series(values, name, dtype=float):
@@ -112,7 +116,7 @@ def t63_ns(time_ns, error_ps, step_ns, step_ps):
         raise MeasureError(f"the error after the step shows {deviation[0] * step_ps:+.2f} ps, not {step_ps:+.2f}")
     inside = np.nonzero(deviation <= np.exp(-1.0))[0]
     if inside.size == 0:
-        raise MeasureError("the error never falls to 1/e of the step")
+        raise UnsettledError("the error never falls to 1/e of the step")
     index = inside[0]
     if index == 0:
         return float(moments[0] - step_ns)
@@ -369,6 +373,27 @@ def model_bench_figures(table, corner, temperature, folder, report, log, simulat
     log(f"{len(records)} cocotb runs in {simulator}, {cycles} logic cycles, {time.time() - started:.0f} s "
         f"in {workers} processes")
 
+    failures = []
+
+    def figure(part, *arguments):
+        try:
+            part(*arguments)
+        except MeasureError as failure:
+            log(f"{part.__name__.strip('_')} failed: {failure}")
+            failures.append(str(failure))
+
+    figure(_lock_figures, records, notes, report, log)
+    figure(_ripple_figures, records, notes, report, log)
+    figure(_step_figures, records, notes, report, log)
+    figure(_ramp_figures, records, notes, report, log)
+    report("closed_loop_seconds", time.time() - started)
+    if failures:
+        raise MeasureError("; ".join(failures))
+
+
+def _lock_figures(records, notes, report, log):
+    from damtap import cosim
+
     times, starts = [], []
     for entry in notes["lock"]:
         if entry[1] is None:
@@ -387,21 +412,36 @@ def model_bench_figures(table, corner, temperature, folder, report, log, simulat
     report("lock_time_ns", max(times))
     report("lock_time_least_start_error_ps", min(starts))
 
+
+def _ripple_figures(records, notes, report, log):
     ripple, grants, window = ripple_figure(records["ripple"])
     log(f"ripple in band {notes['band']} over {window} logic cycles holding {grants} refresh grants")
     report("model_ripple_pp_ps", ripple)
 
-    bandwidths = []
+
+def _step_figures(records, notes, report, log):
+    """The worst bandwidth of the steps that settle; a step the band cannot follow is counted apart."""
+    bandwidths, unsettled = [], 0
     for name, step_ps in notes["steps"]:
-        t63 = step_figure(records[name], step_ps)
+        try:
+            t63 = step_figure(records[name], step_ps)
+        except UnsettledError as failure:
+            unsettled += 1
+            errors = records[name].arrays["half_error_ps"][1::2]
+            log(f"{name}: {failure}, error {errors[-1]:+.2f} ps at the end")
+            continue
         bandwidths.append(bandwidth_mhz(t63))
         log(f"{name}: t63 {t63:.2f} ns, {bandwidths[-1]:.1f} MHz")
+    report("model_steps_unsettled", unsettled)
+    if not bandwidths:
+        raise MeasureError("no step settled")
     report("model_bandwidth_mhz", max(bandwidths))
 
+
+def _ramp_figures(records, notes, report, log):
     worst, changes, losses, lines = ramp_figures(records, notes["ramps"])
     for line in lines:
         log(line)
     report("drift_error_ps", worst)
     report("drift_band_changes", changes)
     report("drift_lock_losses", losses)
-    report("closed_loop_seconds", time.time() - started)
