@@ -351,11 +351,13 @@ def ramp_figures(records, names):
         errors.append(worst)
         changes += band_changes
         losses += lost
+        unlocked = (f" (lock lost {first - record.condition_cycles['lock']} cycles or less before the ramp)"
+                    if record.conditions.get("lock") else f" (never locked in {LOCK_CYCLES} cycles)")
         vtune = record.arrays.get("model_vtune_v")
         moved = "" if vtune is None else f", vtune {vtune[first]:.3f} to {vtune[last - 1]:.3f} V"
         lines.append(f"{name}: worst error {worst:+.3f} ps, band {int(record.band[first])} to "
                      f"{int(record.band[last - 1])}{moved}, {band_changes} band changes, {lost} lock losses"
-                     f"{'' if record.lock[first] else ' (not locked at the start)'}")
+                     f"{'' if record.lock[first] else unlocked}")
     return worst_error_ps(errors), changes, losses, lines
 
 
