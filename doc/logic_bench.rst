@@ -178,4 +178,81 @@ says otherwise, so the windows are the product's.
 Results
 -------
 
-RESULTS
+Every figure below is model, from runs outside CI on the shared machine.
+``damtap.tables.measure`` calls ``damtap.pump.step_sweep`` and
+``leakage_sweep``, which are not in the project yet, so in these runs the
+step and leakage decks of the pump bench (``benches/pump.py``) stood in for
+them through a ``sitecustomize`` module on ``PYTHONPATH``, as the model bench's
+own first run did. Everything else ran as committed, through ``signoff sim``
+with a copy of the bench entries. In CI both benches fail at the table
+measurement until those sweeps land.
+
+The logic bench at tt (tables at 27 °C from its own run) passed 33 of its
+34 checks and printed ``unreachable_reference_ok = 1`` and
+``reset_unknown_outputs = 0``. The one failure is
+``reference_just_inside_band_0``, which the design note on band 0's flat top
+explains. The whole bench took 698 s of wall time and 737 s of CPU, 641 s of
+the wall time in the tables with two ngspice processes, against a budget of
+about 8 core-minutes. Its cocotb part (13 runs, 164788 logic cycles in two
+Icarus processes) took 53 s. The two cases 1 % inside bands 0 and 7 were
+added after that run and passed when the cocotb part ran again on the same
+tables (36 checks, the same one failure, 169794 cycles in 29 s).
+
+.. list-table:: Closed-loop cases of the logic bench at tt (model)
+   :header-rows: 1
+   :widths: 34 18 16 32
+
+   * - Case
+     - Reference (GHz)
+     - Band at lock
+     - Lock after reset release
+   * - lock_from_slow_side (band 6, d16 15 ps above T/2)
+     - 2.1422
+     - 4
+     - 804 ns
+   * - lock_from_fast_side (band 6, d16 15 ps below T/2)
+     - 1.8983
+     - 7
+     - 708 ns
+   * - walk_from_band_0
+     - 2.0
+     - 7
+     - 1284 ns, walk 0 to 7
+   * - walk_from_band_7
+     - 2.0
+     - 6
+     - 708 ns, walk 7 to 6
+   * - reference_just_inside_band_0
+     - 3.4432
+     - 0
+     - none, error after 256 rail cycles
+   * - reference_1pct_inside_band_0
+     - 3.4149
+     - 0
+     - 900 ns
+   * - reference_just_inside_band_7
+     - 1.5179
+     - 7
+     - 1092 ns
+   * - reference_1pct_inside_band_7
+     - 1.4811
+     - 7
+     - 1092 ns
+   * - just outside 0 and 7, beyond every band
+     - 3.4839, 1.4517, 4.1393, 1.1731
+     - 0, 7, 0, 7
+     - none, error at 932, 1028, 932 and 1028 ns, pump off
+
+Band 0 reaches 3.4494 GHz and band 7 1.4664 GHz in the bench's own table,
+as the line bench found. The mean error in lock over 2000 cycles lies
+between -0.19 and -0.46 ps in every case that locks.
+
+.. list-table:: Loop figures of the model bench
+   :header-rows: 1
+   :widths: 36 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+MODEL_ROWS
