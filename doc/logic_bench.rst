@@ -154,8 +154,13 @@ says otherwise, so the windows are the product's.
      - The worse of two runs at 2.0 GHz, from the band nearest lock whose d16
        at mid-vtune lies 80 ps or more above T/2 and from the one 80 ps or
        more below, each written into BAND. Timed from the release of reset
-       to the first cycle with ``lock``. The specification's row is judged at
-       ss, and the figure is printed at every corner.
+       to the first cycle with ``lock``. Where no band lies 80 ps away on a
+       side, the run starts from the end band of that side, and
+       ``lock_time_least_start_error_ps`` gives the smaller start error.
+       Where a side has no band at all (at ff every band is fast at
+       2.0 GHz), one run serves, and ``lock_time_runs`` says so. The
+       specification's row is judged at ss, and the figure is printed at
+       every corner.
    * - drift_error_ps, drift_band_changes, drift_lock_losses
      - 80 °C ramps in 2 ms (a million logic cycles), each started 256 cycles
        after lock at its start temperature: -40 to 40 °C and back, 45 to
@@ -173,7 +178,8 @@ says otherwise, so the windows are the product's.
        (the centre window). After 2500 cycles T/2 steps by +10 ps and by
        -10 ps. t63 is the time until the error at the ref edges comes within
        1/e of the step about its level before the step, interpolated, and
-       the figure is the largest 1/(2π t63) of the four.
+       the figure is the largest 1/(2π t63) of the steps that settle.
+       ``model_steps_unsettled`` counts those that never come within 1/e.
 
 Results
 -------

@@ -317,3 +317,33 @@ def test_step_figures_count_a_step_that_never_settles_apart(tmp_path):
     with pytest.raises(MeasureError):
         closed_loop._step_figures({"stuck": records["stuck"]}, {"steps": [("stuck", -10.0)]},
                                   lambda name, value: None, lambda text: None)
+
+
+def lock_record_for(folder, name, lock_cycle):
+    controls = np.zeros(40, dtype=np.int64)
+    controls[lock_cycle:] = 1 << cosim.LOCK
+    return make_record(folder, name, controls, np.zeros(40), conditions=[("lock", "lock", True, lock_cycle + 1)])
+
+
+def test_lock_figures_take_the_worse_side_in_both_orders(tmp_path):
+    records = {"early": lock_record_for(tmp_path, "early", 10), "late": lock_record_for(tmp_path, "late", 30)}
+    for order in (["early", "late"], ["late", "early"]):
+        printed = {}
+        notes = {"lock": [("slow" if name == "early" else "fast", 7, 90.0 if name == "early" else -85.0, name)
+                          for name in order]}
+        closed_loop._lock_figures(records, notes, printed.__setitem__, lambda text: None)
+        # released at cycle 4, so 52 ns to the lock at cycle 30
+        assert printed["lock_time_ns"] == pytest.approx(52.0)
+        assert printed["lock_time_runs"] == 2
+        assert printed["lock_time_least_start_error_ps"] == pytest.approx(85.0)
+
+
+def test_lock_figures_from_one_side_when_the_other_has_no_band(tmp_path):
+    records = {"early": lock_record_for(tmp_path, "early", 10)}
+    printed = {}
+    notes = {"lock": [("slow", None, None), ("fast", 3, -84.0, "early")]}
+    closed_loop._lock_figures(records, notes, printed.__setitem__, lambda text: None)
+    assert printed["lock_time_ns"] == pytest.approx(12.0) and printed["lock_time_runs"] == 1
+    with pytest.raises(MeasureError):
+        closed_loop._lock_figures({}, {"lock": [("slow", None, None), ("fast", None, None)]},
+                                  printed.__setitem__, lambda text: None)

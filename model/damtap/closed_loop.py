@@ -411,9 +411,11 @@ def _lock_figures(records, notes, report, log):
         short = "" if abs(error) >= LOCK_DISTANCE_PS else f", less than {LOCK_DISTANCE_PS:g} ps: no band lies farther"
         log(f"lock from band {band} ({side} side, d16 - T/2 = {error:+.1f} ps at mid-vtune{short}): {value:.0f} ns, "
             f"locked in band {int(record.band[record.condition_cycles['lock'] - 1])}")
-    if len(times) != 2:
-        raise MeasureError("lock time needs a run from each side of T/2")
+    # at ff every band is fast at 2.0 GHz, so the slow side has no run
+    if not times:
+        raise MeasureError("no band lies on either side of T/2")
     report("lock_time_ns", max(times))
+    report("lock_time_runs", len(times))
     report("lock_time_least_start_error_ps", min(starts))
 
 
