@@ -33,8 +33,7 @@ tuning curves flatten toward the top of vtune (band 6 at tt gives 248.4,
 the error grows with the temperature. From frz on the band is held, and a
 loss of lock reruns fast mode in the same band, so the loop has no way back
 within the ramp. At ff the loop locks in band 7 with vtune near 0.4 V and
-just keeps the error under 5 ps. At ss it sits in heavier bands where less
-room is left.
+keeps the error just under 5 ps, with vtune at the rail by the end.
 
 Nothing is changed here. The lock point has to leave room for the heating
 drift above it: a centre window set lower in vtune, varactors that tune
