@@ -261,4 +261,70 @@ between -0.19 and -0.46 ps in every case that locks.
      - tt
      - ss
      - ff
-MODEL_ROWS
+   * - lock_time_ns
+     - 1284
+     - 1092
+     - 996
+   * - lock_time_least_start_error_ps (d16 - T/2 at mid-vtune)
+     - 11.9 (band 7)
+     - 34.6 (band 0)
+     - 84.2 (band 3, one run)
+   * - model_ripple_pp_ps
+     - 0.194
+     - 0.229
+     - 0.373
+   * - model_bandwidth_mhz
+     - 28.9
+     - 30.5
+     - 30.4
+   * - model_steps_unsettled
+     - 1
+     - 1
+     - 1
+   * - drift_error_ps
+     - +12.50
+     - +31.2
+     - +4.75
+   * - drift_band_changes
+     - 0
+     - 0
+     - 0
+   * - drift_lock_losses
+     - 0
+     - 5
+     - 0
+   * - ramps (2 ms, 80 °C)
+     - 5 at 2.0 GHz
+     - 5 at 2.0 and 5 at 2.1 GHz
+     - 5 at 2.0 and 5 at 1.8 GHz
+   * - closed-loop part (s), in two Verilator processes
+     - 136
+     - 245
+     - 251
+   * - whole bench, wall and CPU (s)
+     - 718, 1351
+     - 849, 1586
+     - 953, 1842
+
+At tt no band lies 80 ps above T/2 at mid-vtune (band 7 is 11.9 ps above,
+band 0 89.9 ps below), and at ss neither side has one (band 7 is 78.7 ps
+above, band 0 34.6 ps below), so the runs start from the end bands and the
+ss figure, which is the specification's row, does not come from an 80 ps
+error. At ff every band is fast at 2.0 GHz and only the run from band 3
+(84.2 ps below) was made. In that run the bench stopped the lock figures for
+want of a second run and logged 996 ns, and the bench now prints the figure
+from one run with ``lock_time_runs = 1``. The step that shortens T/2 by
+10 ps from the top of the centre window never settles at any corner (design
+note on that step), and the heating ramps miss the ±5 ps row at tt and ss
+(design note on heating in lock). The tt row comes from the second of two
+identical runs at tt, and ss and ff from one run each.
+
+The closed loop is the bench's smaller cost. The tables take 558 to 580 s
+of wall time with two ngspice processes, and the ten ramps at ss and ff
+about 250 s of wall time in two processes (about 35 to 45 µs a logic cycle
+in Verilator on the shared machine), so the bench is well over its budget of
+6 core-minutes a corner. The ramps would come down most by stepping the
+model for several logic cycles per wake of cocotb, which needs the word
+and control exchange moved into the simulator (a DPI model of the loop, or
+dll_ctrl translated to the model's own numba loop and checked against the
+RTL), since cocotb's wake costs more than the model's cycle.
