@@ -19,5 +19,5 @@ nor re-centring acts, and rail detection runs only in bands 0 and 7.
 Nothing is changed here, since the fix belongs to dll_ctrl or the line. A
 rail count in every band that steps the band once toward the lighter side,
 or a walk that ends in the band whose vote is fast when the next is slow,
-would both lock these two cases. The runs count as lock losses in
+are candidates, and neither has been tried. The runs count as lock losses in
 ``drift_lock_losses``.
