@@ -59,15 +59,16 @@ run at tt, on the shared machine.
      - Logic cycle (µs)
      - Build (s)
    * - Icarus 13
-     - SPEED_ICARUS
-     - BUILD_ICARUS
+     - 65.8
+     - under 0.1
    * - Verilator 5.046
-     - SPEED_VERILATOR
-     - BUILD_VERILATOR
+     - 33.2
+     - 9.6 (9 to 33 in the model bench runs)
 
 The model bench runs its ramps, a million logic cycles each, in Verilator.
-The logic bench runs about 0.3 million cycles, for which the Verilator build
-costs more than it saves, so it stays in Icarus, as does the reset test.
+The logic bench runs about 0.17 million cycles, where Verilator would save
+about 6 s and its build costs more, so it stays in Icarus, as does the reset
+test.
 The integer of the output vector is read through cocotb's GPI handle, because
 building a ``LogicArray`` every cycle cost a third of the cycle. Unknown
 outputs are the reset test's business.
@@ -316,8 +317,11 @@ want of a second run and logged 996 ns, and the bench now prints the figure
 from one run with ``lock_time_runs = 1``. The step that shortens T/2 by
 10 ps from the top of the centre window never settles at any corner (design
 note on that step), and the heating ramps miss the ±5 ps row at tt and ss
-(design note on heating in lock). The tt row comes from the second of two
-identical runs at tt, and ss and ff from one run each.
+(design note on heating in lock). Two of the ss ramp runs never locked
+before their ramp (design note on the walk ending above reach), and they
+count as lock losses. The tt and ss columns were each run twice with the
+same figures (the second ss run also printed ``lock_time_runs = 2``), and ff
+once.
 
 The closed loop is the bench's smaller cost. The tables take 558 to 580 s
 of wall time with two ngspice processes, and the ten ramps at ss and ff
