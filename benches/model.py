@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from damtap import model, spice, tables
+from damtap import closed_loop, cosim, model, spice, tables
 from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
@@ -164,6 +164,7 @@ def main():
     report("model_preset_tau_ns", table.preset_tau_ns)
 
     model_figures(table, corner["temp"], log)
+    closed_loop.model_bench_figures(table, corner["corner"], corner["temp"], folder / "closed_loop", report, log)
     report("model_table_seconds", table_seconds)
     report("bench_seconds", time.time() - started)
     return 0
@@ -172,7 +173,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, tables.TableError, model.ModelError, MeasureError, AttributeError,
+    except (spice.SpiceError, tables.TableError, model.ModelError, MeasureError, cosim.CosimError, AttributeError,
             ImportError) as failure:
         print(f"model bench failed: {failure!r}", file=sys.stderr)
         sys.exit(1)
