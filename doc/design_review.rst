@@ -3,10 +3,18 @@ Design review
 
 The plan was reviewed before any design work by readers with no part in it,
 who worked concrete cases through it by hand and ran no simulation. A second
-reading of the plan against the specification added cases C1 to C3. Each
-finding below has its fix in the design and a test or run that covers it.
-Where that test is not built yet, the line says so and gives the key under
-which it stands in ``signoff/pending``.
+reading of the plan against the specification added cases C1 to C3. The first
+loop on transistors was then read as a designer would at a design review
+(R15 to R21), and the revised plan once more (R22 to R26). Before the
+word-counted refresh rule was built, one reader with no part in it worked
+cases through the rule by hand for about ten minutes and found C4 to C7.
+
+Each finding below has its fix in the design and a test or run that covers
+it. Where that test is not built yet, or where the run shows the fix does not
+hold, the line says so and gives the key under which it stands in
+``signoff/pending``. Figures name their run: model (the loop model with its
+tables from block benches at the corner), settling run (transistor blocks
+around the fitted stand-ins), or cycles run (whole transistor deck).
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +33,10 @@ which it stands in ``signoff/pending``.
      - Two deserialisers, so the logic sees ``early_a`` and ``early_b``. Fast
        mode ends when both values appear in K windows in a row. Refresh is
        allowed from ``frz`` on.
-     - Logic bench in ``tb/`` (one-sided words after ``frz`` give one refresh
-       of the right sign), run by ``tests/test_rtl.py``. The model runs at
-       vtune 0.1, 0.35 and 0.6 V with ±0.4 ps skew are not built yet
-       (``model``).
+     - Icarus bench in ``tb/`` and the logic bench around the model: one-sided
+       word pairs after ``frz`` give exactly one refresh of the right sign a
+       grant. The model runs at vtune 0.1, 0.35 and 0.6 V with ±0.4 ps skew
+       are not built (``r1-skew-runs``).
    * - R2
      - A monitor on ``d17p`` trips every cycle at zero error and never at
        -22 ps.
@@ -44,34 +52,37 @@ which it stands in ``signoff/pending``.
      - high
      - A refresh admits exactly one precharge, in the slot that ``div4``
        marks.
-     - Block bench ``pump`` (one precharge per refresh) and the ripple row of
-       the settling run. The model run over ten refresh periods is not built
-       yet (``model``).
+     - Block bench ``pump`` (one precharge a refresh), a model test (one step
+       of the grant's sign in the slot), the model bench's ripple over about
+       800 refresh grants with default windows (``model_ripple_pp_ps``), and
+       the ripple row of the settling run with the product's refresh rule.
    * - R4
      - A band chosen at mid-vtune can leave lock one band step off centre,
        with too little tuning room for an 80 °C drift.
      - high
      - After fast mode the band moves one step when the duty estimate lies
-       outside a centre window. Each band tunes over its step plus twice the
-       drift.
-     - Not built yet: the band walk and re-centring (``band-walk``) and the
-       model drift runs (``model``).
+       outside the centre window (0.30 to 0.55 of full scale).
+     - Icarus bench: re-centring both ways, never past band 0 or 7. The model
+       bench's 80 °C ramps show the fix does not hold for heating: vtune
+       reaches the top of its range, where the line hardly tunes (design
+       notes on heating in lock and on tuning room). Open
+       (``damtap:spec:drift_error``).
    * - R5
      - The wrap spacings carry the static error, which a line bench locked at
        T/2 never shows.
      - high
      - Spacing is judged over all 32 pairs with both wraps, with the line
        balanced by its own detector.
-     - The cycles run prints the 32 spacings. At tt both wraps read 4.6 ps
-       short, from a first element that the reference buffer drives with a
-       sharper edge than a tap's (see the note on it). The mismatch bench is
-       not built yet (``line-mismatch-bench``).
+     - The cycles run prints the 32 spacings and their worst against T/32
+       (row ``spacing_nominal``). The mismatch bench is not built yet
+       (``line-mismatch-bench``).
    * - R6
      - A detector sampling a buffered tap with a clock matched to the line
        input settles near -12 ps.
      - high
-     - The detector and monitor clocks come through replicas of the tap
-       buffer with the same load.
+     - ref and refx are the outputs of element stages, and the detector and
+       monitor clocks come from them through plain tap buffers, so they match
+       a control tap.
      - ``static_error`` on the cycles run at every corner.
    * - R7
      - A whole transistor loop needs hours a corner to lock.
@@ -79,38 +90,46 @@ which it stands in ``signoff/pending``.
      - Two runs: the settling run with the line and dividers behavioural and
        fitted at the corner, and ten cycles of the whole transistor deck.
      - Both runs print their seconds a reference cycle. A full transistor
-       lock at tt is the make target ``full-lock``.
+       lock at tt is the make target ``full-lock``, recorded in the README.
    * - R8
      - A 0.3 ps step at mid-supply grows to 0.74 ps at the ends of the vtune
        window, giving 75 MHz of bandwidth.
      - high
      - Largest step at most 0.35 ps and smallest at least 0.08 ps over bands,
-       corners and the centre window, with cint sized from the measured gain.
-     - Block bench ``pump`` (step against vtune). The bandwidth row needs the
-       10 ps step run, which is not built yet (``model``).
+       corners and the centre window, with cint sized from the measured gain
+       (1.35 pF, reservoirs 2 fF).
+     - The model bench prints the step table's extremes at every corner. The
+       bandwidth row on the settling run's 10 ps steps, and the model's steps
+       of both signs at the ends of the centre window.
    * - R9
      - Taps that feed the detector, monitor and pulse generator carry more
        load and shift their phases by about 3 ps.
      - high
      - Every tap drives two equal buffers. Every control buffer drives one
        standard gate, with a spare gate where a tap has no user.
-     - The cycles run prints the 32 spacings. The mismatch bench is not built
-       yet (``line-mismatch-bench``).
+     - The cycles run prints the 32 spacings (row ``spacing_nominal``). The
+       mismatch bench is not built yet (``line-mismatch-bench``).
    * - R10
      - Off-switch leakage on cint droops the line by several ps between
        refresh grants.
      - high
-     - Leakage may drift the line by 0.02 ps/ns at most and drain a reservoir
-       by 10 % a cycle at most.
-     - Block bench ``pump`` measures the droop at the corner. The fast-hot
-       crossing and the 10 µs model run are not run yet (``corner-crossings``,
-       ``model``).
+     - Guarded precharge switches (two devices in series with the middle node
+       held at the far rail while off) cut the fine-mode drift to under
+       1 µV/ns.
+     - Pump table functions ``leakage_sweep`` at every corner and the fast-hot
+       crossing (doc/pump.rst), and the model bench's ramps and ripple with
+       that leakage table. A refreshed cup at 0.9 of vdd loses 11.7 % a cycle
+       at ss, above the centre window (``reservoir-droop-high-vtune``).
    * - R11
      - A reference beyond band 0 runs fast mode forever with no error bit.
      - high
      - The band walks one step at a time, and the end bands run with rail
        detection that stops the sequence and raises the error bit.
-     - Not built yet (``band-walk``, ``logic-bench``).
+     - Icarus bench, and the logic bench around the model with references
+       just inside and just outside bands 0 and 7 and beyond every band
+       (``unreachable_reference_ok``). A reference that the line bench counts
+       inside band 0 is flagged, a listed miss of the logic bench (design
+       note on band 0's flat top).
    * - R12
      - The monitor trips move with τ and break the 22 ps and 10 ps limits.
      - medium
@@ -120,38 +139,172 @@ which it stands in ``signoff/pending``.
      - The spacing budget sums to exactly 3.0 ps, and the worst of 32 pairs
        over few seeds reads high.
      - high
-     - Target a true 3σ of 2.0 ps, with 30 fixed seeds.
+     - Target a true 3σ of 1.5 ps (R23), with 30 fixed seeds.
      - Not built yet (``line-mismatch-bench``).
    * - R14
      - The whole CI came to about 80 minutes on 8 cores.
      - high
      - Per-bench CPU budgets. Each long bench prints its own time.
      - CI wall time in the README's results. Each bench prints its seconds.
-   * - C1
-     - At 125 °C after ``frz`` the leakage budget drifts the line faster than
-       refreshes of at most 0.35 ps can return it, and no run with default
-       windows shows it.
+       The settling, cycles, model and logic benches are over their shares
+       (``bench-budgets``).
+   * - R15
+     - Without mismatch the cycles run read the wraps at 11.3 and 11.0 ps at
+       tt and 9.3 ps at ff against 15.6 ps, because refbuf drove element 1
+       with a sharper edge than a tap's.
      - high
-     - Drift over the default refresh interval must stay below half the
-       smallest step. The model gets a leakage table and checks ripple and
-       drift with default windows.
-     - Still open. The pump bench measures the droop at each corner (up to
-       31 µV/ns at the fast-hot crossing), and the model check with default
-       windows is not built yet (``leakage-refresh``, ``model``).
+     - refbuf ends in element stages on the line's vtune and band, and the
+       8 kOhm replica resistors are retired.
+     - Row ``spacing_nominal`` (every spacing within 1 ps of T/32 without
+       mismatch) on the cycles run at tt, ss and ff.
+   * - R16
+     - Leakage drift after ``frz`` outruns one refresh step per refresh
+       interval with the default windows.
+     - high
+     - Word-counted refresh (R22) and guarded precharge switches, which cut
+       the drift at the fast-hot crossing from up to 22 µV/ns to under
+       1 µV/ns.
+     - ``leakage_sweep`` and the refresh capacity at every corner and the
+       fast-hot crossing (doc/pump.rst). Model ramps and ripple with default
+       windows in the model bench.
+   * - R17
+     - The line stand-in loaded vtune with 0.3 fF against 34 varactors and
+       ignored the band bits.
+     - high
+     - The stand-in presents the line's cycle-averaged vtune load (line bench)
+       as a charge-form capacitor, and follows the band bits with calibrated
+       fits of the run band and both neighbours.
+     - Settling run step check (stand-in against the transistor line with the
+       transistor pump, same band and vtune), printed as
+       ``step_check_mismatch_pct``. The settling run's step an event against
+       the cycles run's at the same band and vtune is not compared yet
+       (``step-agreement``).
+   * - R18
+     - The settling run slewed about 0.44 ps an event, over the 0.35 ps
+       budget, and the step varies several fold with the operating point.
+     - high
+     - cint 1.35 pF, and a centre window of 0.30 to 0.55 of full scale, over
+       which the step stays within 0.08 to 0.35 ps at every corner. No sizing
+       holds over 0.3 to 0.7 of vdd (design note on the step window).
+     - Step table printed by the model bench at every corner; bandwidth row;
+       model steps of both signs at the ends of the centre window.
+   * - R19
+     - The benches chose their band from the line table, not where the logic
+       settles.
+     - medium
+     - The settling, step and cycles runs start in the band whose lock vtune
+       lies inside the logic's centre window, nearest its middle, which is
+       where re-centring leaves the loop.
+     - Each run prints its band and vtune, and the model bench its operating
+       band.
+   * - R20
+     - The Makefile left configurations named ``signoff/dev_*`` out of
+       ``make signoff``.
+     - medium
+     - Every configuration in ``signoff/`` is run.
+     - The CI log lists every configuration.
+   * - R21
+     - ``make full-lock`` failed its start check after 72 minutes, measuring
+       the error during reset in the reset band.
+     - medium
+     - The start check takes the first whole edge after the run's band is
+       loaded and the pump starts.
+     - ``make full-lock`` recorded in the README.
+   * - R22
+     - Window-counted refresh cannot follow the fast-hot leakage, and ripple
+       at default windows was at least 3.2 ps.
+     - high
+     - Drift tracking counts one-sided word pairs (REFRESH_WORDS 1 to 3,
+       REFRESH_HOLD at least 1), one precharge in the next slot a grant.
+     - Icarus bench and logic bench; the settling run's ripple with the
+       product's rule; the model bench's ripple with default windows.
+   * - R23
+     - A true 3σ of 2.0 ps leaves the 30-seed spacing figure about 0.05 ps
+       from the limit.
+     - high
+     - Target a true 3σ of 1.5 ps.
+     - Not built yet (``line-mismatch-bench``).
+   * - R24
+     - One stage ahead of element 1 leaves it about 1 ps of error, because
+       the disturbance alternates and dies out over several elements.
+     - high
+     - Four element stages inside refbuf behind 12:16 output inverters, with
+       the detector and monitor clocks from the last through tap buffers.
+     - Line input bench (``benches/refbuf_line.py``, outside CI): elements 1
+       and 2 within 0.28 ps of the rest at tt, ss and ff; row
+       ``spacing_nominal`` on the cycles run.
+   * - R25
+     - Settling read from logic-cycle averages moves in 2 ns steps.
+     - medium
+     - The error is averaged over four reference cycles at every reference
+       cycle and the 1 ps crossing is interpolated, with the step applied at
+       the same div4 phase in both runs and of both signs.
+     - ``damtap.model.settling_ns`` and its tests; ``settling_mismatch_pct``
+       on the loop bench.
+   * - R26
+     - The settling runs were over budget, and the model tables and new
+       benches would take CI past 40 minutes.
+     - medium
+     - The 10 ps step runs of both signs run as their own ngspice processes
+       beside the acquisition run.
+     - CI wall time in the README. The benches stay over their shares
+       (``bench-budgets``).
+   * - C1
+     - At 125 °C after ``frz`` the leakage drifts the line faster than
+       refreshes can return it.
+     - high
+     - As R16 and R22.
+     - As R16.
    * - C2
      - After ``frz`` the loop can park at ``early_b``'s edge of the dead
        zone, where ``early_a`` never changes, so the lock bit stays 0.
      - high
      - Lock is set by the first window after ``frz`` whose combined
        ``early_a`` and ``early_b`` decisions hold both values.
-     - Logic bench in ``tb/``: ``early_a`` held at 0 while ``early_b``
-       toggles sets lock.
+     - Icarus bench: ``early_a`` held at 0 while ``early_b`` toggles sets
+       lock.
    * - C3
      - A cycles run started at the line-table balance point reports its own
-       start as the static error, while the real lock point lies elsewhere.
+       start as the static error.
      - high
-     - The balance point is the vtune where the transistor detectors flip,
-       with refbuf and the replicas. Static error is taken only across
-       decision flips seen in both directions, and the run fails without
-       them.
+     - The balance point is the vtune where the transistor detectors flip.
+       Static error is taken only across decision flips seen in both
+       directions, and the run fails without them.
      - ``static_error`` and ``cycles_tt`` on the cycles run.
+   * - C4
+     - At the fast-hot crossing, vtune 0.1 V, the down step (238 µV) over an
+       8 ns refresh interval covers the first pump's leakage (31 µV/ns) only
+       0.95 times, and cup = cdn cannot be resized out of it.
+     - high
+     - Leakage cut at its source (guarded precharge switches), and the centre
+       window keeps lock at 0.3 of vdd or more.
+     - ``leakage_sweep`` and refresh capacity at the crossing (56 to 143
+       times the worst drift at the corners and the crossing, doc/pump.rst).
+       The 10 µs model run at the crossing is not built (``crossing-model-run``).
+   * - C5
+     - A grant whose output delay from ``clk_logic`` lies near 290 to 380 ps
+       straddles two slot precharge windows and gives two precharges.
+     - medium
+     - The refresh outputs come straight from flip-flops, and their delay
+       from ``clk_logic`` must stay below 250 ps at ss (doc/dll_ctrl.rst).
+     - The flow's check of that output delay and a pulse_gen bench with the
+       refresh at several delays are not built (``flow``,
+       ``refresh-delay-bench``).
+   * - C6
+     - If the walk, re-centring or rail detection run after ``frz`` they read
+       the dead zone, step the band by about 30 ps or raise the error bit in
+       lock.
+     - medium
+     - From ``frz`` on the walk, re-centring and rail detection are off and y
+       is held until a loss of lock; the refresh count and hold clear on
+       every change of ``frz``.
+     - Icarus bench: after ``frz``, y held, band kept, no rail error in band 0
+       over 100 one-sided cycles, count and hold cleared when ``frz`` falls.
+   * - C7
+     - With a long refresh interval the loop can park outside the monitor
+       window with the monitor tripping every cycle and lock still set.
+     - medium
+     - REFRESH_WORDS is at most 3; two trips in a row clear lock and ``frz``
+       and re-run fast mode in the same band.
+     - Icarus bench: two trips clear lock and re-run fast mode to lock, a
+       single trip keeps lock, LOL_COUNT saturates at 65535.
