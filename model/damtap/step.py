@@ -127,6 +127,7 @@ def transistor_step(folder, values, vdd, sign, delay, edge, period, max_step, se
     return {
         "times_ns": times_ns, "errors_ps": errors_ps, "start_ns": start_ns, "div4_phase": phase,
         "fast_cycles": fast_cycles, "after_logic_cycles": after_cycles // 4, "pump_on_ns": pump_on * 1e9,
+        "cycles": count,
     }
 
 
