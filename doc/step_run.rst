@@ -1,0 +1,140 @@
+The 10 ps step run
+==================
+
+The loop's bandwidth and its agreement with the model come from a reference
+period step. The loop bench runs it twice beside its acquisition run, once
+with the period 20 ps longer and once 20 ps shorter, so that T/2 moves by
+10 ps and the loop sees a 10 ps phase error of either sign. Each step is its
+own ngspice process in its own folder, on the same blocks as the settling
+run: refbuf, bbpd, pulse_gen, pump and monitor as transistors, the line,
+div4 and deser4 as the stand-ins fitted at the corner, and dll_ctrl
+co-simulated. The three runs go side by side, so the steps add no wall time
+while they are shorter than the acquisition run.
+
+Set-up
+------
+
+A step run differs from the acquisition run in three things
+(``benches/loop_step.cir`` beside ``benches/loop.cir``):
+
+* The wrapper's ``hold_fast`` pin is tied to vdd, so dll_ctrl holds fast mode
+  (CTRL.hold at FAST) and never sets ``frz``.
+* vtune starts where the line locks in the run's band, not 24 ps away from
+  it. The band and vtune are those of the acquisition run, chosen as the
+  logic would settle (see below).
+* The reference is a PWL clock driver behind the same 100 ohm, with the
+  same 12 ps edges. Its period is 500 ps up to the step and 500 ± 20 ps from
+  then on.
+
+The step is placed at a fixed div4 phase. div4 runs on refx, and the model
+starts each logic cycle with the refx edge just before a rising clk_logic.
+The first half period with the new length therefore ends on that refx edge,
+at least 48 reference cycles into the run (fast mode starts some 12 ns in,
+so the loop has dithered about lock for 12 ns or more). div4's stand-in
+starts with both flops low and takes the refx rise at power-up as its first
+edge, so that refx edge follows source fall 3, 7, 11 and so on. Each run
+checks this on its own waveforms and prints ``step_*_div4_phase``, which
+must be 0. 96 reference cycles (48 ns) follow the step.
+
+The step's start is the refx edge that ends the first new half period,
+taken as the first ref edge with the new period less one new half period.
+Times in both runs are counted from there.
+
+Figures
+-------
+
+Errors are read at every ref edge (n16 against ref, positive when the line
+is slow). Settling and t63 come from ``damtap.model.settling_ns`` and
+``damtap.model.t63_ns``, the same functions for both runs. Settling is the
+time until the error, averaged over the last four reference cycles at
+every reference cycle, stays within 1 ps, with the last crossing
+interpolated between cycles. t63 is the interpolated time until the error
+falls to 10/e ps. Before either is taken, ``damtap.step.step_figures``
+checks that the last eight errors before the step lie within 1.5 ps and
+that the first error after it lies more than 5 ps away on the step's side.
+
+========================================  ===========================================================
+Figure                                    Meaning
+========================================  ===========================================================
+step_longer_settling_ns                   transistor run, period 520 ps after the step
+step_shorter_settling_ns                  transistor run, period 480 ps after the step
+step_*_t63_ns, step_*_bandwidth_mhz       t63 and 1/(2π t63) of each sign
+bandwidth_mhz                             the higher of the two bandwidths
+model_step_*_settling_ns                  the same steps in the model
+settling_mismatch_pct                     the worse sign of 100 |t_model - t_transistor| / t_transistor
+step_*_div4_phase                         refx edges between the step and its clk_logic edge, must be 0
+step_*_fast_cycles                        logic cycles of fast mode before the step
+step_run_band, step_run_vtune_mv          band and vtune that both runs start from
+========================================  ===========================================================
+
+Model side
+----------
+
+The loop bench measures the model's tables itself with
+``damtap.tables.measure`` at the corner's own temperature only, which is
+the cheapest set that module offers: the full line table, the detector
+offset, the deser4 and div4 checks, and the step and leakage sweeps. It
+measures them on two workers once both step runs have finished, beside the
+acquisition run, so the bench never has more than three ngspice runs at
+once. The step and leakage sweeps come from ``damtap.pump``, and a tree
+without them fails the table stage at once with a plain message (see the
+design note on the model tables).
+
+The model starts in the same band at the same vtune and runs as many logic
+cycles of fast mode as the transistor run did between ``pump_en`` and the
+step. It then takes the new period from the next logic cycle on, which is
+the same div4 phase. In these runs the logic only holds fast mode, so the
+model is driven by ``damtap.step.held_fast``, a controller that returns
+dll_ctrl's outputs in its held fast mode (band fixed, ``pump_en`` high,
+``preset``, ``frz`` and both refreshes low) whatever the words say. The full
+logic under cocotb is not needed for a held mode.
+
+Operating point
+---------------
+
+The acquisition, step and cycles runs start in the band that the logic
+settles on at the corner (``damtap.top.find_band``). The walk goes from
+band 3 to the first band that reaches T/2, and the band then steps towards
+the middle of dll_ctrl's centre window (centre low and centre high, 77/256
+and 179/256 of vdd at reset) for as long as the next band locks nearer that
+middle. When no band locks inside the window the bench keeps the band that
+locks nearest its middle, prints ``band_in_centre_window = 0`` and says so on
+its error output. The bench prints the band and the lock vtune as a share
+of vdd (``vtune_lock_share``).
+
+Start of the acquisition run
+----------------------------
+
+The acquisition run checks that the loop starts at least 20 ps from lock.
+It reads that error at the first ref edge after ``pump_en`` rises with the
+band bits at the run's band, which is the error the loop starts to correct.
+Before that edge dll_ctrl is in reset or still holds its reset band, and in
+the full transistor deck vtune also moves at power-up, so an error read
+earlier is not the loop's. The run prints it as ``start_error_ps``, with
+``start_time_ns`` counted from the release of reset.
+
+Trial figures
+-------------
+
+One trial of the step runs at tt, with the band then chosen by the older
+rule (band 4, lock at 221.6 mV, 0.32 of vdd) and the model's tables taken
+with the pump's sweeps from their development version (see the design
+note on the model tables), gave these figures (schematic and model):
+
+=================  ================  ===========  ======  ==================
+Step               Transistor (ns)   Model (ns)   t63     Bandwidth
+=================  ================  ===========  ======  ==================
+period +20 ps      19.39             16.71        13.09   12.2 MHz
+period -20 ps      7.87              7.98         4.89    32.5 MHz
+=================  ================  ===========  ======  ==================
+
+So ``bandwidth_mhz`` read 32.5 and ``settling_mismatch_pct`` 13.8, from the
+longer period. Both runs held div4 phase 0 with 5 logic cycles of fast mode
+before the step. The longer period settles more slowly because the loop
+must lower vtune, and at 0.32 of vdd a down share moves vtune by about half
+as much as an up share (v against vdd - v). The error falls along a
+straight line in both runs, as a bang-bang loop slews, so t63 measures the
+slew rate rather than a time constant. The model slews faster once vtune
+falls below 0.21 V, where its five-point line table steepens from 231 to
+331 ps/V in band 4, and that is the likely cause of most of the 2.7 ns
+between the two.
