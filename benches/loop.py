@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-from damtap import digital, line, loop, plots, spice, standin, top
+from damtap import digital, line, loop, model, plots, pump, spice, standin, step, tables, top
 from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
@@ -24,6 +24,10 @@ EDGE = 12e-12
 RELEASE = 4e-9
 SETTLE_BAND_PS = 1.0
 LOCK_WINDOW_PS = 10.0
+# step runs: fast mode from about 16 ns, the step near 26 ns, then 48 ns to settle
+STEP_SETTLE_CYCLES = 48
+STEP_AFTER_CYCLES = 96
+TABLE_WORKERS = 2
 
 
 def phase_loads(full):
@@ -31,6 +35,64 @@ def phase_loads(full):
         return "\n".join(f"xsampler{j} ph{j} vdd 0 sampler_load\ncwire_ph{j} ph{j} 0 {{wire_cap}}" for j in range(32))
     lines = ["* The stand-in line drives its phase outputs from ideal sources, so each carries only its wire."]
     return "\n".join(lines + [f"cwire_ph{j} ph{j} 0 {{wire_cap}}" for j in range(32)])
+
+
+def step_report(records, table, band, vtune, temperature):
+    """Figures of both transistor steps and, when the tables are there, the same steps in the model.
+
+    table is the model's Tables or the failure that stopped their measurement.
+    Returns the failures.
+    """
+    failures = []
+    if isinstance(table, Exception):
+        failures.append(f"model tables: {table!r}")
+        table = None
+    settling, model_settling, t63 = {}, {}, {}
+    for name, sign in step.SIGNS:
+        record = records[name]
+        if isinstance(record, Exception):
+            failures.append(f"{name} step run: {record}")
+            continue
+        print(f"step_{name}_div4_phase = {record['div4_phase']}")
+        print(f"step_{name}_fast_cycles = {record['fast_cycles']}")
+        print(f"step_{name}_seconds_per_cycle = {record['seconds'] / record['cycles']:.2f}")
+        if record["div4_phase"] != 0:
+            failures.append(f"the {name} step came {record['div4_phase']} refx edges after its logic cycle began")
+            continue
+        try:
+            figures = step.step_figures(record["times_ns"], record["errors_ps"], record["start_ns"], sign)
+        except MeasureError as failure:
+            failures.append(f"{name} step: {failure}")
+            continue
+        settling[name], t63[name] = figures["settling_ns"], figures["t63_ns"]
+        print(f"step_{name}_first_error_ps = {figures['first_error_ps']:.2f}")
+        print(f"step_{name}_settling_ns = {figures['settling_ns']:.3f}")
+        print(f"step_{name}_t63_ns = {figures['t63_ns']:.3f}")
+        print(f"step_{name}_bandwidth_mhz = {step.bandwidth_mhz(figures['t63_ns']):.2f}")
+        if table is None:
+            continue
+        try:
+            times, errors, start = step.model_record(table, band, vtune, temperature, FREQUENCY, sign,
+                                                     record["fast_cycles"], record["after_logic_cycles"])
+            model_figures = step.step_figures(times, errors, start, sign)
+        except (MeasureError, model.ModelError) as failure:
+            failures.append(f"{name} step in the model: {failure}")
+            continue
+        model_settling[name] = model_figures["settling_ns"]
+        print(f"model_step_{name}_first_error_ps = {model_figures['first_error_ps']:.2f}")
+        print(f"model_step_{name}_settling_ns = {model_figures['settling_ns']:.3f}")
+        print(f"model_step_{name}_t63_ns = {model_figures['t63_ns']:.3f}")
+    if len(t63) == len(step.SIGNS):
+        worse, bandwidth = step.worse_bandwidth(t63)
+        print(f"bandwidth_mhz = {bandwidth:.2f}")
+        print(f"# bandwidth_mhz is the {worse} step's", file=sys.stderr)
+    if len(model_settling) == len(step.SIGNS):
+        worse, mismatch = step.settling_mismatch_pct(model_settling, settling)
+        print(f"settling_mismatch_pct = {mismatch:.2f}")
+        print(f"# settling_mismatch_pct is the {worse} step's", file=sys.stderr)
+    print(f"step_run_band = {band}")
+    print(f"step_run_vtune_mv = {vtune * 1e3:.1f}")
+    return failures
 
 
 def main(full=False, cycles=CYCLES):
@@ -42,7 +104,13 @@ def main(full=False, cycles=CYCLES):
 
     # line at the corner, band and start point
     prepare_started = time.time()
-    band, lock_point, curves = top.find_band(top.line_band_measurer(folder / "line"), half_period_ps, vdd)
+    window = top.centre_window()
+    band, lock_point, curves = top.find_band(top.line_band_measurer(folder / "line"), half_period_ps, vdd,
+                                             window=window)
+    inside = top.in_window(lock_point, vdd, window)
+    if not inside:
+        print(f"# no band locks inside the centre window {window[0]:.2f} to {window[1]:.2f} of vdd; "
+              f"band {band} locks nearest it, at {lock_point / vdd:.3f} of vdd", file=sys.stderr)
     curve = curves[band]
     vtune0, expected_error = top.start_vtune(curve["vtune"], curve["d16_ps"], lock_point, START_ERROR_PS, half_period_ps)
 
@@ -83,26 +151,35 @@ def main(full=False, cycles=CYCLES):
     blocks = top.TRANSISTOR_BLOCKS + ("dll_ctrl_cosim",) if full else top.SETTLING_BLOCKS
     top.write_setup(run_folder, blocks, extra)
 
+    values = {
+        "reference": f"pulse(0 {{vdd}} {DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        "hold_fast": "0",
+        "release": f"{RELEASE:.4e}",
+        "release_end": f"{RELEASE + 20e-12:.4e}",
+        "vtune0": f"{vtune_ic:.6f}",
+        "band_preset0": "vdd" if band & 1 else "0",
+        "band_preset1": "vdd" if band & 2 else "0",
+        "band_preset2": "vdd" if band & 4 else "0",
+        "step": f"{STEP:.3e}",
+        "tstop": f"{DELAY + cycles * PERIOD:.4e}",
+        "phase_loads": phase_loads(full),
+    }
+
     def deck(max_step):
-        return top.deck_from_template(
-            "loop",
-            {
-                "delay": f"{DELAY:.4e}",
-                "edge": f"{EDGE:.4e}",
-                "high": f"{PERIOD / 2 - EDGE:.4e}",
-                "period": f"{PERIOD:.4e}",
-                "release": f"{RELEASE:.4e}",
-                "release_end": f"{RELEASE + 20e-12:.4e}",
-                "vtune0": f"{vtune_ic:.6f}",
-                "band_preset0": "vdd" if band & 1 else "0",
-                "band_preset1": "vdd" if band & 2 else "0",
-                "band_preset2": "vdd" if band & 4 else "0",
-                "step": f"{STEP:.3e}",
-                "max_step": f"{max_step:.3e}",
-                "tstop": f"{DELAY + cycles * PERIOD:.4e}",
-                "phase_loads": phase_loads(full),
-            },
-        )
+        return top.deck_from_template("loop", dict(values, max_step=f"{max_step:.3e}"))
+
+    # the step runs start at the stand-in's lock point in the same band, with fast mode held
+    step_ic = None if full else standin.start_vtune_ic(cap_fit, lock_point, cint)
+    step_values = dict(values, vtune0=f"{step_ic:.6f}") if not full else None
+
+    def step_run(name, sign):
+        step_folder = folder / f"step_{name}"
+        top.write_setup(step_folder, blocks, extra)
+        started_at = time.time()
+        record = step.transistor_step(step_folder, step_values, vdd, sign, DELAY, EDGE, PERIOD, MAX_STEP,
+                                      STEP_SETTLE_CYCLES, STEP_AFTER_CYCLES)
+        record["seconds"] = time.time() - started_at
+        return record
 
     # settling run beside the step check at the band and the middle of the fast-mode swing
     check_vtune = (vtune0 + lock_point) / 2
@@ -116,31 +193,63 @@ def main(full=False, cycles=CYCLES):
         standin_only = top.step_check(folder / "steps_standin", line_text, band, standin_ic, vdd, max_step)
         return transistor, standin_only
 
+    def beside_settling():
+        # Three ngspice runs at most: the settling run, then both steps, then the model's tables on two
+        # workers, then the step checks one at a time. Each stage keeps its own failure.
+        outcome = {"records": {}}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as inner:
+            jobs = {name: inner.submit(step_run, name, sign) for name, sign in step.SIGNS}
+            for name, job in jobs.items():
+                try:
+                    outcome["records"][name] = job.result()
+                except (spice.SpiceError, ValueError) as failure:
+                    outcome["records"][name] = failure
+        table_started = time.time()
+        try:
+            # the step and leakage sweeps come from damtap.pump, checked first so a tree without them fails at once
+            missing = [name for name in ("step_sweep", "leakage_sweep") if not hasattr(pump, name)]
+            if missing:
+                raise MeasureError(f"damtap.pump has no {' or '.join(missing)} for the model's tables")
+            outcome["table"], _ = tables.measure(folder / "tables", TABLE_WORKERS, temperatures=(corner["temp"],),
+                                                 log=lambda text: print(f"# {text}", file=sys.stderr))
+        except Exception as failure:
+            # Whatever stops a table job is kept, so the bench still prints every figure and then fails.
+            outcome["table"] = failure
+        outcome["table_seconds"] = time.time() - table_started
+        try:
+            outcome["checks"] = step_checks()
+        except (spice.SpiceError, ValueError) as failure:
+            outcome["checks"] = failure
+        return outcome
+
     run_started = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(spice.run_with_smaller_step, deck, MAX_STEP, run_folder, "settle")
-        check_job = None if full else pool.submit(step_checks)
+        beside_job = None if full else pool.submit(beside_settling)
         settle_job.result()
         run_seconds = time.time() - run_started
         failures = []
+        beside = None if beside_job is None else beside_job.result()
         checks = None
-        if check_job is not None:
-            try:
-                checks = check_job.result()
-            except (spice.SpiceError, MeasureError) as failure:
-                failures.append(f"step check: {failure}")
+        if beside is not None:
+            if isinstance(beside["checks"], Exception):
+                failures.append(f"step check: {beside['checks']}")
+            else:
+                checks = beside["checks"]
 
     # figures
     waves = spice.read_wrdata(run_folder / "waves.txt")
     t = waves["time"]
     edge_times, errors = loop.phase_errors(t, waves["v(xdut.ref)"], waves["v(xdut.xline.n16)"], vdd)
-    in_band = top.first_in_band(t, [waves[f"v(band{bit})"] for bit in range(3)], vdd, band, RELEASE)
+    bits = [waves[f"v(band{bit})"] for bit in range(3)]
+    in_band = top.first_in_band(t, bits, vdd, band, RELEASE)
     # the edge in flight at the band switch crosses both bands, so the first whole one comes half a period later
     keep = edge_times >= in_band + PERIOD / 2
     edge_times, errors = edge_times[keep], errors[keep]
-    start_error = errors[0] * 1e12
+    start_at, start_error = top.start_point(t, waves["v(pump_en)"], bits, vdd, band, RELEASE, edge_times, errors)
+    start_error *= 1e12
     if abs(start_error) < 20:
-        failures.append(f"the run starts {start_error:.1f} ps from lock, less than 20 ps")
+        failures.append(f"the loop starts {start_error:.1f} ps from lock, less than 20 ps")
 
     lock_at = loop.first_high(t, waves["v(lock)"], vdd / 2, RELEASE)
     frz_at = loop.first_high(t, waves["v(frz)"], vdd / 2, RELEASE)
@@ -183,6 +292,9 @@ def main(full=False, cycles=CYCLES):
             print(f"# the band moved during fast mode: {bands_seen}", file=sys.stderr)
     except MeasureError as failure:
         failures.append(f"pump steps of the settling run: {failure}")
+    if beside is not None:
+        failures += step_report(beside["records"], beside["table"], band, lock_point, corner["temp"])
+        print(f"model_table_seconds = {beside['table_seconds']:.0f}")
     if checks is not None:
         transistor, standin_only = checks
         print(f"step_check_line_vtune_mv = {transistor['vtune_mv']:.1f}")
@@ -194,7 +306,10 @@ def main(full=False, cycles=CYCLES):
         mismatch = max(abs(standin_only[f"{kind}_share"] / transistor[f"{kind}_share"] - 1) for kind in ("up", "dn"))
         print(f"step_check_mismatch_pct = {mismatch * 100:.2f}")
     print(f"start_error_ps = {start_error:.2f}")
+    print(f"start_time_ns = {(start_at - RELEASE) * 1e9:.2f}")
     print(f"band = {band}")
+    print(f"band_in_centre_window = {int(inside)}")
+    print(f"vtune_lock_share = {lock_point / vdd:.3f}")
     print(f"vtune_start_mv = {vtune0 * 1e3:.1f}")
     print(f"vtune_at_release_mv = {float(np.interp(RELEASE, t, waves['v(xdut.vtune)'])) * 1e3:.1f}")
     print(f"vtune_lock_table_mv = {lock_point * 1e3:.1f}")

@@ -14,8 +14,8 @@ while they are shorter than the acquisition run.
 Set-up
 ------
 
-A step run differs from the acquisition run in three things
-(``benches/loop_step.cir`` beside ``benches/loop.cir``):
+A step run fills the acquisition run's deck (``benches/loop.cir``) with
+three differences:
 
 * The wrapper's ``hold_fast`` pin is tied to vdd, so dll_ctrl holds fast mode
   (CTRL.hold at FAST) and never sets ``frz``.

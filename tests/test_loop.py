@@ -356,3 +356,77 @@ def test_first_in_band_known_answer():
     assert top.first_in_band(t, [b0, low, b2], 0.7, 1, 0.0) == 0.0
     with pytest.raises(MeasureError):
         top.first_in_band(t, [b0, low, b2], 0.7, 1, 3e-9)
+
+
+def test_find_band_recentres_to_the_band_nearest_the_window_middle():
+    # lock vtune is 0.35 + offset/100 V, the window 0.21 to 0.49 V around 0.35 V
+    family = band_family({3: -20.0, 4: -8.0, 5: 3.0, 6: 15.0})
+    asked = []
+    band, point, _ = find_band(lambda b: asked.append(b) or family[b], 250.0, 0.7, window=(0.3, 0.7))
+    inside = in_window(point, 0.7, (0.3, 0.7))
+    assert (band, inside) == (5, True) and point == pytest.approx(0.38)
+    assert asked == [3, 4, 5]
+    # the same from above the middle
+    family = band_family({3: 20.0, 2: 10.0, 1: -2.0, 0: -13.0})
+    asked = []
+    band, point, _ = find_band(lambda b: asked.append(b) or family[b], 250.0, 0.7, window=(0.3, 0.7))
+    inside = in_window(point, 0.7, (0.3, 0.7))
+    assert (band, inside) == (1, True) and point == pytest.approx(0.33)
+    assert asked == [3, 2, 1]
+
+
+def test_find_band_says_when_no_band_locks_inside_the_window():
+    family = band_family({3: 25.0, 2: 23.0, 1: 21.0, 0: 19.0})
+    band, point, _ = find_band(lambda b: family[b], 250.0, 0.7, window=(0.3, 0.7))
+    inside = in_window(point, 0.7, (0.3, 0.7))
+    assert band == 0 and point == pytest.approx(0.54) and not inside
+
+
+def test_find_band_rejects_a_window_outside_the_supply():
+    family = band_family({3: 0.0})
+    with pytest.raises(SpiceError):
+        find_band(lambda b: family[b], 250.0, 0.7, window=(0.7, 0.3))
+
+
+from damtap.top import centre_window, in_window
+
+
+def test_centre_window_reads_the_logic_defaults(tmp_path):
+    low, high = centre_window()
+    assert (low, high) == pytest.approx((77 / 256, 179 / 256))
+    source = tmp_path / "dll_ctrl.sv"
+    source.write_text("localparam logic [7:0] DEFAULT_CENTRE_LOW = 8'd77;\n")
+    with pytest.raises(SpiceError):
+        centre_window(source)
+    with pytest.raises(SpiceError):
+        centre_window(tmp_path / "missing.sv")
+
+
+from damtap.top import start_point
+
+
+def test_start_point_waits_for_pump_en_and_the_band():
+    t = np.linspace(0, 10e-9, 1001)
+    pump_en = np.where(t >= 6e-9, VDD, 0.0)
+    bits = [np.where(t >= 5e-9, VDD, 0.0), np.zeros_like(t), np.zeros_like(t)]
+    edges = np.arange(0.25e-9, 10e-9, 0.5e-9)
+    errors = np.where(edges < 5e-9, -1.1e-12, 22e-12)
+    errors[edges >= 6e-9] = 21e-12
+    when, error = start_point(t, pump_en, bits, VDD, 1, 4e-9, edges, errors)
+    assert when == pytest.approx(6.25e-9) and error == pytest.approx(21e-12)
+    # the band bits arriving after pump_en set the start
+    late_bits = [np.where(t >= 7e-9, VDD, 0.0), np.zeros_like(t), np.zeros_like(t)]
+    when, _ = start_point(t, pump_en, late_bits, VDD, 1, 4e-9, edges, errors)
+    assert when == pytest.approx(7.25e-9)
+
+
+def test_start_point_fails_without_pump_en_or_edges():
+    t = np.linspace(0, 10e-9, 1001)
+    bits = [np.full_like(t, VDD), np.zeros_like(t), np.zeros_like(t)]
+    edges = np.arange(0.25e-9, 10e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        start_point(t, np.zeros_like(t), bits, VDD, 1, 4e-9, edges, np.zeros_like(edges))
+    with pytest.raises(MeasureError):
+        start_point(t, np.full_like(t, VDD), bits, VDD, 1, 4e-9, edges[:3], np.zeros(3))
+    with pytest.raises(MeasureError):
+        start_point(t, np.full_like(t, VDD), bits, VDD, 1, 4e-9, edges, np.zeros(3))

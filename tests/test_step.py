@@ -195,3 +195,21 @@ def test_comparisons_reject_missing_or_garbled_figures():
         step.worse_bandwidth({"sideways": 5.0})
     with pytest.raises(MeasureError):
         step.worse_bandwidth(None)
+
+
+def test_the_settling_deck_takes_the_pulse_and_the_stepped_source():
+    from damtap import top
+
+    rises, falls = step.step_edges(20e-12, EDGE, PERIOD, 3, 260e-12, 6)
+    values = {"release": "4e-9", "release_end": "4.02e-9", "vtune0": "0.3", "band_preset0": "0",
+              "band_preset1": "vdd", "band_preset2": "vdd", "step": "2.5e-13", "tstop": "3e-9",
+              "max_step": "2e-12", "phase_loads": ""}
+    acquisition = top.deck_from_template("loop", dict(values, reference="pulse(0 {vdd} 2e-11 1.2e-11 1.2e-11 "
+                                                                         "2.38e-10 5e-10)", hold_fast="0"))
+    stepped = top.deck_from_template("loop", dict(values, reference=step.source_pwl(rises, falls, EDGE),
+                                                  hold_fast="vdd"))
+    controller = [line for line in stepped.splitlines() if line.startswith("xctrl")][0]
+    assert controller.endswith(" 0 vdd vdd vdd")
+    assert [line for line in acquisition.splitlines() if line.startswith("xctrl")][0].endswith(" 0 vdd vdd 0")
+    assert "vsource source 0 pwl(0.0000p 0 20.0000p 0 32.0000p {vdd}" in stepped
+    assert "v(xdut.refx)" in stepped

@@ -93,7 +93,7 @@ def transistor_record(t, ref, refx, clk_logic, edge_times, errors, vdd, source_r
 
 def transistor_step(folder, values, vdd, sign, delay, edge, period, max_step, settle_cycles, after_cycles,
                     step_ps=STEP_PS):
-    """One step run of the settling run's deck (benches/loop_step.cir) with fast mode held from reset.
+    """One step run of the settling run's deck with fast mode held from reset.
 
     values fills the deck as for the acquisition run. The source keeps the
     period until the rise that step_rise_index picks, then moves each half
@@ -105,10 +105,11 @@ def transistor_step(folder, values, vdd, sign, delay, edge, period, max_step, se
     count = step_rise + after_cycles + 2
     half_after = period / 2 + sign * step_ps * 1e-12
     rises, falls = step_edges(delay, edge, period, step_rise, half_after, count)
-    filled = dict(values, reference=source_pwl(rises, falls, edge), tstop=f"{rises[-1] + period / 4:.4e}")
+    filled = dict(values, reference=source_pwl(rises, falls, edge), hold_fast="vdd",
+                  tstop=f"{rises[-1] + period / 4:.4e}")
 
     def deck(step_limit):
-        return top.deck_from_template("loop_step", dict(filled, max_step=f"{step_limit:.3e}"))
+        return top.deck_from_template("loop", dict(filled, max_step=f"{step_limit:.3e}"))
 
     folder = pathlib.Path(folder)
     spice.run_with_smaller_step(deck, max_step, folder, "step")

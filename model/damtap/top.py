@@ -126,42 +126,81 @@ def line_curves(table):
     return curves
 
 
-def find_band(measure_band, half_period_ps, vdd, start=3, bands=range(8)):
-    """Walk the band from start, as the logic does, to the band whose lock vtune lies nearest mid-supply.
+def centre_window(path=None):
+    """dll_ctrl's reset centre window (centre low, centre high) as shares of vdd, read from the RTL."""
+    import re
 
-    measure_band(band) returns that band's curve (vtune and d16_ps arrays).
-    Only the bands on the way and one neighbour are measured.
+    path = spice.ROOT / "rtl" / "dll_ctrl.sv" if path is None else pathlib.Path(path)
+    if not path.is_file():
+        raise spice.SpiceError(f"missing logic source {path}")
+    text = path.read_text()
+    shares = []
+    for name in ("DEFAULT_CENTRE_LOW", "DEFAULT_CENTRE_HIGH"):
+        match = re.search(rf"\b{name}\s*=\s*8'd(\d+)\s*;", text)
+        if not match:
+            raise spice.SpiceError(f"{path} has no {name}")
+        shares.append(int(match.group(1)) / 256)
+    if not 0 < shares[0] < shares[1] < 1:
+        raise spice.SpiceError(f"centre window {shares} does not lie inside the supply")
+    return tuple(shares)
+
+
+def find_band(measure_band, half_period_ps, vdd, start=3, bands=range(8), window=None):
+    """The band and lock vtune that the logic settles on: the walk, then re-centring into the window.
+
+    The walk goes from start to the first band that reaches T/2. From there
+    the band steps towards the middle of the centre window (shares of vdd)
+    for as long as the next band's lock vtune lies nearer that middle.
+    A higher band needs a higher vtune for the same delay, so the bands
+    inside the window are neighbours and the nearest one is found this way.
+    measure_band(band) returns that band's curve (vtune and d16_ps arrays),
+    and only the bands on the way and one beyond are measured. When no band
+    locks inside the window the one nearest its middle is returned
+    (in_window tells). The window defaults to dll_ctrl's own.
+    Returns band, lock vtune and the curves.
     """
+    low, high = centre_window() if window is None else window
+    if not 0 < low < high < 1:
+        raise spice.SpiceError(f"centre window {low} to {high} does not lie inside the supply")
+    middle = (low + high) / 2 * vdd
     curves = {}
 
-    def curve(band):
+    def lock_point(band):
         if band not in curves:
             curves[band] = measure_band(band)
-        return curves[band]
+        return lock_vtune(curves[band]["vtune"], curves[band]["d16_ps"], half_period_ps)
 
+    # walk
     band = start
     direction = None
     while True:
         if band not in bands:
             raise spice.SpiceError(f"no band reaches half the reference period (the walk left the bands at {band})")
-        data = curve(band)
-        point = lock_vtune(data["vtune"], data["d16_ps"], half_period_ps)
+        point = lock_point(band)
         if point is not None:
             break
         # slow over the whole window: a lower code has less load
-        step = -1 if min(data["d16_ps"]) > half_period_ps else 1
+        step = -1 if min(curves[band]["d16_ps"]) > half_period_ps else 1
         if direction is not None and step != direction:
             raise spice.SpiceError(f"bands {band - step} and {band} leave a gap at half the reference period")
         direction = step
         band += step
-    neighbour = band - 1 if point > vdd / 2 else band + 1
-    best = (band, point)
-    if neighbour in bands:
-        data = curve(neighbour)
-        other = lock_vtune(data["vtune"], data["d16_ps"], half_period_ps)
-        if other is not None and abs(other - vdd / 2) < abs(point - vdd / 2):
-            best = (neighbour, other)
-    return best[0], best[1], curves
+
+    # re-centring
+    while True:
+        neighbour = band - 1 if point > middle else band + 1
+        if neighbour not in bands:
+            break
+        other = lock_point(neighbour)
+        if other is None or abs(other - middle) >= abs(point - middle):
+            break
+        band, point = neighbour, other
+    return band, point, curves
+
+
+def in_window(vtune, vdd, window=None):
+    low, high = centre_window() if window is None else window
+    return bool(low * vdd <= vtune <= high * vdd)
 
 
 def line_band_measurer(folder):
@@ -384,3 +423,27 @@ def pump_cint():
     if not match:
         raise spice.SpiceError("pump.sp has no .param cint_value")
     return float(match.group(1)) * {"p": 1e-12, "f": 1e-15, "n": 1e-9, "": 1.0}[match.group(2)]
+
+
+def start_point(t, pump_en, bits, vdd, band, release, edge_times, errors):
+    """Time and error of the first ref edge from which the loop runs: pump_en high and the band bits at band.
+
+    Before pump_en rises the loop is in reset or preset, and dll_ctrl may
+    still hold its reset band, so an error read there is not the one the
+    loop starts from.
+    """
+    from damtap.loop import first_high
+    from damtap.measure import MeasureError
+
+    edge_times = np.asarray(edge_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if edge_times.shape != errors.shape or edge_times.ndim != 1:
+        raise MeasureError("edge times and errors differ in shape")
+    pump_on = first_high(t, pump_en, vdd / 2, release)
+    if pump_on is None:
+        raise MeasureError("pump_en never rises after the release")
+    in_band = first_in_band(t, bits, vdd, band, release)
+    later = np.nonzero(edge_times >= max(pump_on, in_band))[0]
+    if later.size == 0:
+        raise MeasureError("no ref edge after pump_en rises in the band")
+    return float(edge_times[later[0]]), float(errors[later[0]])
