@@ -19,9 +19,10 @@ three differences:
 
 * The wrapper's ``hold_fast`` pin is tied to vdd, so dll_ctrl holds fast mode
   (CTRL.hold at FAST) and never sets ``frz``.
-* vtune starts where the line locks in the run's band, not 24 ps away from
-  it. The band and vtune are those of the acquisition run, chosen as the
-  logic would settle (see below).
+* vtune starts where the line table puts the lock in the run's band, not
+  24 ps away from it. The band is the acquisition run's, chosen as the
+  logic would settle (see below), and the calibrated stand-in balances
+  there within its fit error (``line_fit_error_ps``).
 * The reference is a PWL clock driver behind the same 100 ohm, with the
   same 12 ps edges. Its period is 500 ps up to the step and 500 ± 20 ps from
   then on.
@@ -29,12 +30,13 @@ three differences:
 The step is placed at a fixed div4 phase. div4 runs on refx, and the model
 starts each logic cycle with the refx edge just before a rising clk_logic.
 The first half period with the new length therefore ends on that refx edge,
-at least 48 reference cycles into the run (fast mode starts some 12 ns in,
-so the loop has dithered about lock for 12 ns or more). div4's stand-in
+at least 48 reference cycles into the run. ``pump_en`` rises about 16 ns
+in, so the loop has dithered about lock for some 10 ns (five logic cycles
+at tt) when the step comes. div4's stand-in
 starts with both flops low and takes the refx rise at power-up as its first
 edge, so that refx edge follows source fall 3, 7, 11 and so on. Each run
 checks this on its own waveforms and prints ``step_*_div4_phase``, which
-must be 0. 96 reference cycles (48 ns) follow the step.
+must be 0. The run goes on for 96 reference cycles (48 ns) after the step.
 
 The step's start is the refx edge that ends the first new half period,
 taken as the first ref edge with the new period less one new half period.
