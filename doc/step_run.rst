@@ -116,28 +116,42 @@ the full transistor deck vtune also moves at power-up, so an error read
 earlier is not the loop's. The run prints it as ``start_error_ps``, with
 ``start_time_ns`` counted from the release of reset.
 
-Trial figures
+Results at tt
 -------------
 
-One trial of the step runs at tt, with the band then chosen by the older
-rule (band 4, lock at 221.6 mV, 0.32 of vdd) and the model's tables taken
-with the pump's sweeps from their development version (see the design
-note on the model tables), gave these figures (schematic and model):
+The loop bench at tt (schematic, stand-ins fitted at the corner) chose
+band 6 with the lock at 343.1 mV, 0.490 of vdd and inside the centre
+window, and ran both steps from there beside the acquisition run:
 
-=================  ================  ===========  ======  ==================
-Step               Transistor (ns)   Model (ns)   t63     Bandwidth
-=================  ================  ===========  ======  ==================
-period +20 ps      19.39             16.71        13.09   12.2 MHz
-period -20 ps      7.87              7.98         4.89    32.5 MHz
-=================  ================  ===========  ======  ==================
+===========================  ================  ================
+Figure                       Period +20 ps     Period -20 ps
+===========================  ================  ================
+settling within 1 ps (ns)    16.40             18.01
+t63 (ns)                     10.94             11.40
+1/(2π t63) (MHz)             14.54             13.96
+first error (ps)             -9.74             10.19
+div4 phase                   0                 0
+fast-mode logic cycles       5                 5
+seconds a reference cycle    6.60              6.21
+===========================  ================  ================
 
-So ``bandwidth_mhz`` read 32.5 and ``settling_mismatch_pct`` 13.8, from the
-longer period. Both runs held div4 phase 0 with 5 logic cycles of fast mode
-before the step. The longer period settles more slowly because the loop
-must lower vtune, and at 0.32 of vdd a down share moves vtune by about half
-as much as an up share (v against vdd - v). The error falls along a
-straight line in both runs, as a bang-bang loop slews, so t63 measures the
-slew rate rather than a time constant. The model slews faster once vtune
-falls below 0.21 V, where its five-point line table steepens from 231 to
-331 ps/V in band 4, and that is the likely cause of most of the 2.7 ns
-between the two.
+So ``bandwidth_mhz`` read 14.54, from the longer period. The acquisition
+run took 5.98 s a reference cycle, the preparation 384 s and the whole
+bench 1580 s, and the steps ended before the acquisition run did. The
+model's tables were not measured in that run (see the design note on the
+model tables), so ``settling_mismatch_pct`` has no value from the bench.
+
+Two trials put the model beside these steps on tables measured at tt with
+the pump's sweeps from their development version (schematic and model).
+On the records of the bench run above the model settled in 12.96 ns
+(longer period) and 21.37 ns (shorter), 20.9 % and 18.7 % away, so the
+agreement figure would read 20.9 %. The design note on the model's line
+table explains why the two signs err in opposite directions at this lock
+point. An earlier trial with the band then chosen by the older rule (band
+4, lock at 221.6 mV, 0.32 of vdd) gave 19.39 and 7.87 ns on transistors
+against 16.71 and 7.98 ns in the model, 13.8 % at worst, with 32.5 MHz
+from the shorter period. There the longer period settled much more slowly,
+because the loop must lower vtune, and at 0.32 of vdd a down share moves
+vtune by about half as much as an up share. In every run the error falls
+along a straight line, as a bang-bang loop slews, so t63 measures the slew
+rate rather than a time constant.
