@@ -40,8 +40,8 @@ def phase_loads(full):
 def step_report(records, table, band, vtune, temperature):
     """Figures of both transistor steps and, when the tables are there, the same steps in the model.
 
-    table is the model's Tables, the failure that stopped their measurement,
-    or None when they were not measured. Returns the failures.
+    table is the model's Tables or the failure that stopped their
+    measurement, which fails the bench. Returns the failures.
     """
     failures = []
     if isinstance(table, Exception):
@@ -205,17 +205,9 @@ def main(full=False, cycles=CYCLES):
                 except (spice.SpiceError, ValueError) as failure:
                     outcome["records"][name] = failure
         table_started = time.time()
-        # The step and leakage sweeps come from damtap.pump. Without them the model is not run, so
-        # settling_mismatch_pct has no value and its row fails, while the other rows keep theirs.
-        missing = [name for name in ("step_sweep", "leakage_sweep") if not hasattr(pump, name)]
         try:
-            if missing:
-                outcome["table"] = None
-                print(f"# the model's tables are not measured: damtap.pump has no {' or '.join(missing)}",
-                      file=sys.stderr)
-            else:
-                outcome["table"], _ = tables.measure(folder / "tables", TABLE_WORKERS, temperatures=(corner["temp"],),
-                                                     log=lambda text: print(f"# {text}", file=sys.stderr))
+            outcome["table"], _ = tables.measure(folder / "tables", TABLE_WORKERS, temperatures=(corner["temp"],),
+                                                 log=lambda text: print(f"# {text}", file=sys.stderr))
         except Exception as failure:
             # Whatever stops a table job is kept, so the bench still prints every figure and then fails.
             outcome["table"] = failure

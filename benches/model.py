@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from damtap import closed_loop, cosim, model, spice, tables
+from damtap import closed_loop, cosim, model, spice, tables, top
 from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
@@ -18,8 +18,6 @@ RIPPLE_CYCLES = 64
 LEAK_CYCLES = 5000
 RAMP_CYCLES = 1_000_000
 RAMP_SPAN_C = 80.0
-# dll_ctrl's default centre window (DUTY_WINDOW), where re-centring leaves y and so vtune/vdd
-CENTRE_WINDOW = (77 / 256, 141 / 256)
 FAST = dict(preset=0, pump_en=1, frz=0, refresh_up=0, refresh_dn=0)
 FINE = dict(preset=0, pump_en=1, frz=1, refresh_up=0, refresh_dn=0)
 
@@ -119,7 +117,7 @@ def model_figures(table, own, log):
     largest, smallest = [], []
     for temperature in table.line_temperatures:
         for code in range(table.bands):
-            high, low = model.step_extremes(table, code, temperature, CENTRE_WINDOW)
+            high, low = model.step_extremes(table, code, temperature, top.centre_window())
             largest.append(high)
             smallest.append(low)
             log(f"step at {temperature:g} C, band {code}: {low:.3f} to {high:.3f} ps")

@@ -227,11 +227,12 @@ def test_find_band_walks_down_and_measures_few():
 
 
 def test_find_band_prefers_neighbour_nearer_mid_both_ways():
+    window = (0.3, 0.7)
     family = band_family({2: -25.0, 3: 5.0, 4: 30.0})
-    band, point, _ = find_band(lambda b: family[b], 250.0, 0.7)
+    band, point, _ = find_band(lambda b: family[b], 250.0, 0.7, window=window)
     assert band == 3
     family = band_family({2: -5.0, 3: 20.0, 4: 45.0})
-    band, _, _ = find_band(lambda b: family[b], 250.0, 0.7)
+    band, _, _ = find_band(lambda b: family[b], 250.0, 0.7, window=window)
     assert band == 2
 
 
@@ -393,7 +394,7 @@ from damtap.top import centre_window, in_window
 
 def test_centre_window_reads_the_logic_defaults(tmp_path):
     low, high = centre_window()
-    assert (low, high) == pytest.approx((77 / 256, 179 / 256))
+    assert (low, high) == pytest.approx((77 / 256, 141 / 256))
     source = tmp_path / "dll_ctrl.sv"
     source.write_text("localparam logic [7:0] DEFAULT_CENTRE_LOW = 8'd77;\n")
     with pytest.raises(SpiceError):
