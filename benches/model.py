@@ -155,6 +155,7 @@ def main():
     # tables
     report("model_operating_band", table.notes["operating_band"])
     report("model_line_scaling_error_ps", table.notes["line_scaling_error_ps"])
+    report("model_line_fit_error_ps", table.notes["line_fit_error_ps"])
     report("model_detector_offset_ps", table.detector_offset_ps)
     report("model_deser4_load_margin_ps", table.notes["deser4_load_margin_ps"])
     report("model_word_lag_periods", table.word_lag)

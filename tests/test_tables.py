@@ -316,3 +316,45 @@ def test_runner_returns_a_worker_failure(tmp_path):
             job.result()
     finally:
         runner.close()
+
+
+def test_smooth_line_keeps_a_cubic_and_its_slope():
+    vtunes = np.linspace(0.07, 0.63, 5)
+    curve = 300 - 400 * vtunes + 300 * vtunes ** 2 - 150 * vtunes ** 3
+    layers = np.broadcast_to(curve, (4, 3, 8, 5)).copy()
+    smooth, fine, worst = tables.smooth_line(layers, vtunes)
+    assert fine.size == tables.LINE_FINE_POINTS
+    assert fine[0] == pytest.approx(0.07) and fine[-1] == pytest.approx(0.63)
+    assert worst < 1e-9
+    exact = 300 - 400 * fine + 300 * fine ** 2 - 150 * fine ** 3
+    assert np.allclose(smooth[2, 1, 5], exact)
+    # slope at 0.343 V: the fit follows the curve, where the linear table is a knot away from it
+    at = np.searchsorted(fine, 0.343)
+    fitted = (smooth[0, 0, 0, at] - smooth[0, 0, 0, at - 1]) / (fine[at] - fine[at - 1])
+    true = -400 + 600 * 0.343 - 450 * 0.343 ** 2
+    assert fitted == pytest.approx(true, rel=0.05)
+
+
+def test_smooth_line_reports_its_residual_for_a_curve_a_cubic_misses():
+    vtunes = np.linspace(0.07, 0.63, 5)
+    curve = np.where(vtunes < 0.3, 320.0, 250.0)
+    smooth, _, worst = tables.smooth_line(np.broadcast_to(curve, (4, 1, 1, 5)).copy(), vtunes)
+    assert 5.0 < worst < 70.0
+    assert smooth.shape == (4, 1, 1, tables.LINE_FINE_POINTS)
+
+
+def test_smooth_line_rejects_garbled_tables():
+    vtunes = np.linspace(0.07, 0.63, 5)
+    layers = np.ones((4, 1, 1, 5))
+    with pytest.raises(TableError):
+        tables.smooth_line(layers[..., :4], vtunes)
+    with pytest.raises(TableError):
+        tables.smooth_line(layers, vtunes[::-1])
+    with pytest.raises(TableError):
+        tables.smooth_line(layers[..., :3], vtunes[:3])
+    broken = layers.copy()
+    broken[0, 0, 0, 2] = np.nan
+    with pytest.raises(TableError):
+        tables.smooth_line(broken, vtunes)
+    with pytest.raises(TableError):
+        tables.smooth_line(layers[0], vtunes)

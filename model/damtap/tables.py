@@ -20,6 +20,9 @@ STEP_VTUNE_SHARES = (0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9)
 OTHER_STEP_VTUNE_SHARES = (0.1, 0.5, 0.9)
 LEAKAGE_VTUNE_SHARES = (0.1, 0.35, 0.6, 0.9)
 LINE_LAYERS = ("d16_ps", "detector_ps", "n15_ps", "d17n_ps")
+# The model reads the line on a fine grid from a cubic fit of each band, as the stand-in does.
+LINE_FIT_DEGREE = 3
+LINE_FINE_POINTS = 57
 # bands measured at the other temperatures: the operating band and one two codes away
 SECOND_BAND_DISTANCE = 2
 PRESET_DIVIDER_OHMS = 15e3
@@ -276,6 +279,36 @@ def scaled_line(reference, partials):
     return layers, np.array(temperatures), vtunes, worst
 
 
+def smooth_line(layers, vtunes, points=LINE_FINE_POINTS, degree=LINE_FIT_DEGREE):
+    """Line layers on a fine vtune grid from a cubic fit of every band, layer and temperature.
+
+    The line table holds few vtunes, and linear interpolation between them
+    changes the slope at every knot, so a loop that crosses a knot slews at the
+    wrong rate. A cubic in vtune follows the line as the settling run's
+    stand-in does. Returns the layers [layer, temperature, band, vtune] on the
+    fine grid, the grid, and the worst residual of the fits at the measured
+    points in ps.
+    """
+    layers = np.asarray(layers, dtype=float)
+    vtunes = np.asarray(vtunes, dtype=float)
+    if layers.ndim != 4 or vtunes.ndim != 1 or layers.shape[-1] != vtunes.size:
+        raise TableError(f"line layers of shape {layers.shape} do not lie on {vtunes.size} vtunes")
+    if vtunes.size <= degree:
+        raise TableError(f"a fit of degree {degree} needs more than {vtunes.size} vtunes")
+    if not (np.all(np.isfinite(layers)) and np.all(np.isfinite(vtunes))):
+        raise TableError("the line layers hold non-finite values")
+    if np.any(np.diff(vtunes) <= 0):
+        raise TableError("the line's vtunes must rise")
+    fine = np.linspace(vtunes[0], vtunes[-1], points)
+    smooth = np.empty(layers.shape[:-1] + (points,))
+    worst = 0.0
+    for index in np.ndindex(layers.shape[:-1]):
+        fit = np.polynomial.Polynomial.fit(vtunes, layers[index], degree)
+        smooth[index] = fit(fine)
+        worst = max(worst, float(np.max(np.abs(fit(vtunes) - layers[index]))))
+    return smooth, fine, worst
+
+
 def scaled_steps(reference, sparse):
     """Steps on the reference grid, scaled by the ratio that a sweep of fewer points shows."""
     try:
@@ -474,6 +507,8 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
             raise TableError("div4 does not divide by 4 with a one-period slot on its bench")
         partials = {t: job.result() for t, job in partial_jobs.items()}
         layers, line_temperatures, line_vtunes, scaling_error = scaled_line(reference, partials)
+        layers, line_vtunes, fit_error = smooth_line(layers, line_vtunes)
+        log(f"line fitted by a cubic in vtune on every band, worst residual {fit_error:.3f} ps")
         log(f"line at {', '.join(f'{t:g}' for t in others)} C: bands {band} and {second} measured, the rest "
             f"scaled by band {band}, worst scaling error on band {second} {scaling_error:.3f} ps")
         pump_results = {t: job.result() for t, job in pumps.items()}
@@ -508,6 +543,7 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
             "operating_band": band,
             "scaled_band": second,
             "line_scaling_error_ps": scaling_error,
+            "line_fit_error_ps": fit_error,
             "offsets_ps": offset_values,
             "deser4_load_margin_ps": deser4["load_margin_ps"],
             "deser4_word_delay_ps": deser4["word_delay_ps"],
