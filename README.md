@@ -12,13 +12,15 @@ charge: a small reservoir is precharged to a rail and then shared with the
 integration capacitor, so the loop locks by counting charge-sharing events.
 In fine mode the reservoirs are no longer refilled, so the steps shrink with
 each share, and the logic can pick out the lock point from the decisions.
+In lock the logic grants one refill, one step, for each run of one-sided
+decision words, which is all the drift tracking there is.
 
 ## Block diagram
 
 ```
  refin ─► refbuf ─► ref / refx ─► delay_line: 16 elements + dummy ─► p1..p16, n1..n16, d17n
               │                      ▲ vtune   ▲ band[2:0]            │ two equal tap buffers a tap
-              │ replica tap buffers  │         │                      ├─► phase path ─► phase[31:0] ─► lane samplers
+              │ 4 element stages     │         │                      ├─► phase path ─► phase[31:0] ─► lane samplers
               │                      │         │                      └─► control path (one standard gate each)
               ├─► bbpd (early_a at ref, early_b at refx) ◄────────────┤ n16, p16
               ├─► monitor (n15 must read 1, d17n must read 0) ◄───────┤ n15, d17n ─► lol_hit
@@ -26,7 +28,8 @@ each share, and the logic can pick out the lock point from the decisions.
               │          pump ◄── pulse_gen ◄── taps, early_a, early_b, frz, refresh, slot
               │   (cint, cup, cdn; up, upx, dn, dnx)
               ├─► div4 ─► clk_logic (500 MHz), slot
-              └─► deser4 x2 ─► pd_a[3:0], pd_b[3:0] ─► dll_ctrl (SystemVerilog) ─► band, frz, pump_en, refresh, lock
+              └─► deser4 x2 ─► pd_a[3:0], pd_b[3:0] ─► dll_ctrl (SystemVerilog) ─► band, frz, pump_en, refresh, lock, error
+                                                         ▲ register bus (CTRL, STATUS, BAND, DUTY_WINDOW, WINDOWS, LOL_COUNT, DUTY, ID)
 ```
 
 | Block | Kind | Source |
@@ -34,7 +37,8 @@ each share, and the logic can pick out the lock point from the decisions.
 | delay_element, tap_buffer, phase_buffer, sampler_load, inv, nand2, nor2, and2, or2, nand3, and3, dff, dff_pd | leaf cells | `xschem/` |
 | refbuf, delay_line, line, bbpd, pulse_gen, pump, div4, deser4, monitor, damtap (top) | hand SPICE | `spice/` |
 | line, div4 and deser4 stand-ins for the settling run | behavioural | `model/damtap/standin.py`, `spice/*_standin.sp` |
-| dll_ctrl | SystemVerilog | `rtl/` |
+| dll_ctrl | SystemVerilog | `rtl/`, described in `doc/dll_ctrl.rst` |
+| loop model, its block tables, the logic under cocotb | Python (numpy, numba, cocotb) | `model/damtap/model.py`, `tables.py`, `cosim.py`, described in `doc/model.rst` and `doc/logic_bench.rst` |
 
 ## Results
 
@@ -88,11 +92,12 @@ stand in `signoff/pending` with their reasons.
 ## Tools and set-up
 
 The project needs the machine's ngspice 45 (with OSDI and XSPICE), xschem,
-Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3.10 or newer,
-and the sign-off command `signoff`. Only a run of `signoff` whose last line
-reads SIGNOFF PASS is signed off. Every package that the Python code imports
-(numpy, numba, matplotlib, pytest, cocotb) is served by PyPI and installed into
-`build/venv` by the Makefile.
+Icarus Verilog, Verilator 5.036 or newer, Yosys (with read_slang built in), the
+ASAP7 kit under `$PDK_ROOT`, Python 3.10 or newer, and the sign-off command
+`signoff`. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed
+off. Every package that the Python code imports (numpy, numba, matplotlib,
+pytest, cocotb) is served by PyPI and installed into `build/venv` by the
+Makefile.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -101,9 +106,10 @@ make settle    # settling run at tt, leaves the lock transient in build/settle/l
 make check     # netlists, logic, Python package, pytest, then signoff run on every configuration
 ```
 
-`.ci/run` calls `make check`. `make full-lock` runs the full transistor lock at
-tt with the co-simulated logic, which takes hours and is not part of CI. It has
-not been run yet, so it has no result to record.
+`make settle` exits 0 when the run locks, whatever the bench's other rows say,
+and stops with a plain message when it does not. `.ci/run` calls `make check`.
+`make full-lock` runs the full transistor lock at tt with the co-simulated
+logic, which takes hours and is not part of CI (its result is below).
 
 ## Layout
 
@@ -112,11 +118,14 @@ not been run yet, so it has no result to record.
 | `xschem/` | leaf cells and their symbols |
 | `spice/` | hand SPICE blocks, the top `damtap.sp` and the stand-ins |
 | `benches/` | ngspice decks and the measurement scripts that signoff runs |
-| `rtl/`, `tb/` | dll_ctrl, its co-simulation wrapper and its benches |
-| `model/damtap/` | the Python package: ngspice runner, measurements, stand-in fits |
+| `rtl/`, `tb/` | dll_ctrl, its co-simulation wrappers and its Icarus benches |
+| `model/damtap/` | the Python package: ngspice runner, measurements, stand-in fits, the loop model and its tables, the cocotb harness |
 | `signoff/` | `damtap.toml`, the locked limits and the pending list |
-| `tests/` | pytest, `tests/cases/`, `tests/fixtures/`, `tests/faults/` |
-| `doc/` | the design review, block notes and design notes |
+| `tests/` | pytest; `tests/cases/` holds the small RTL inputs of the synthesis and reset checks, and every other test makes its signals in code |
+| `doc/` | the design review, block and bench documents, design notes |
+
+No test uses a file from elsewhere, so there is no `tests/fixtures/` yet, and
+the planted faults of `tests/faults/` are not built yet (`signoff/pending`).
 
 ## What is not checked
 
