@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from damtap import top
 from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
@@ -9,8 +10,6 @@ LOCK_DISTANCE_PS = 80.0
 RAMP_CYCLES = 1_000_000
 RAMP_SPAN_C = 80.0
 STEP_PS = 10.0
-# centre window of the re-centring, 77/256 and 179/256 of vdd at the reset values
-CENTRE_SHARES = (77 / 256, 179 / 256)
 
 
 class UnsettledError(MeasureError):
@@ -280,7 +279,8 @@ def model_runs(table, corner, temperature):
                       _start([(BAND, band)]) + [_until_lock(), {"op": "run", "cycles": RIPPLE_CYCLES}],
                       RIPPLE_CYCLES + 2000, half_periods=True))
 
-    for share in CENTRE_SHARES:
+    # the ends of the re-centring's centre window at dll_ctrl's reset values
+    for share in top.centre_window():
         half = d16_at(table, band, share * table.vdd, temperature)
         for sign in (1, -1):
             name = f"step_{sign * STEP_PS:+.0f}ps_at_{share:.2f}_vdd"
