@@ -42,52 +42,84 @@ decision words, which is all the drift tracking there is.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of the
-revision just before this table was written in (`make check`, which runs
-`signoff run signoff/damtap.toml`), at the corners of the specification: tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +15 %) and ff
-(0.735 V, -40 °C, passives -15 %). All of it is schematic, with 0.15 fF of wire
-on every net. The line bench runs the transistor line. The settling run (bench
-`loop`) runs refbuf, bbpd, pulse_gen, pump and monitor as transistors around
-stand-ins of the line and dividers fitted at the corner, with dll_ctrl
-co-simulated at its shortest windows. The cycles run is ten reference cycles
-of the whole transistor deck. Every run is noiseless, so the ripple is that of
-the loop's own steps and no jitter.
+The figures below come from one run of `.ci/run` (`make check`, which runs
+`signoff run signoff/damtap.toml`) in a fresh clone of revision fd88252 with an
+empty HOME, on 8 cores, at the corners of the specification: tt (0.70 V,
+27 °C), ss (0.665 V, 125 °C, passives +15 %) and ff (0.735 V, -40 °C, passives
+-15 %). Every circuit figure is schematic, with 0.15 fF of wire on every net.
+The line bench runs the transistor line. The settling run (bench `loop`) runs
+refbuf, bbpd, pulse_gen, pump and monitor as transistors around stand-ins of
+the line and dividers fitted at the corner, with dll_ctrl co-simulated. The
+cycles run is ten reference cycles of the whole transistor deck. The model
+and logic benches run the loop model on tables that they measure from the
+block benches at the corner, with dll_ctrl under cocotb. Every run is
+noiseless, so the ripple is that of the loop's own steps and no jitter.
+
+That run had not finished its settling runs when this table was written, so
+the settling-run rows name the separate runs that made them. A dash marks a
+figure that no finished run has given yet.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lowest reference covered (GHz) | ≤ 1.8 | 1.466 | 1.196 | 1.684 | line bench |
 | Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench |
 | Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
-| Reaches and holds lock | 1 | 1 | 1 | 1 | settling run |
-| Ripple in lock, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.030 | 0.174 | 0.350 | settling run |
-| Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
-| Static error of n16 against ref (ps) | ±4 | -0.06 | 1.10 | -0.13 | cycles run |
-| Bandwidth, model agreement | | not measured | | | pending |
+| Correct count and sign of pump events | 1 | 1 | 1 | - | cycles run |
+| Static error of n16 against ref (ps) | ±4 | -0.24 | 0.02 | - | cycles run |
+| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.55 | 0.35 | - | cycles run |
+| Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 1668 | 1284 | - | model |
+| Phase error through 80 °C ramps (ps) | ±5 | 12.6 | 43.3 | - | model, unmet |
+| Band changes in the ramps | 0 | 0 | 0 | - | model |
+| Losses of lock in the ramps | 0 | 0 | 1 | - | model, unmet |
+| Failed checks of the logic bench | 0 | 1 | | | logic bench (model), see below |
+| Reference outside every band fails cleanly | 1 | 1 | | | logic bench (model) |
+| Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
+
+The one failed check of that logic bench run was the reset value of
+DUTY_WINDOW, which the bench still expected at the old centre window; the
+revision after it expects the narrowed window. The settling runs, as run
+separately on the design of this revision or the one before it:
 
 | Figure of the settling run | tt | ss | ff |
 |---|---|---|---|
-| phase error at the start (ps) | 21.9 | 22.1 | -23.9 |
-| band (preset, from the walk over the line table) | 4 | 2 | 5 |
-| frz after reset release (ns) | 25.9 | 33.9 | 69.9 |
-| lock after reset release (ns) | 29.9 | 37.9 | 73.9 |
-| settling within 1 ps, logic-cycle average (ns) | 18.1 | 26.1 | 54.1 |
-| mean error in lock (ps) | 0.13 | 1.18 | -0.52 |
-| stand-in d16 error after calibration (ps) | 0.67 | 0.76 | 0.54 |
-| seconds a reference cycle | 6.7 | 6.4 | 7.8 |
+| locked | 1 | 1 | 0 |
+| band, chosen by | 6, centre window | 2, line table | 5, line table |
+| ripple in lock, peak to peak (ps) | 0.036 | 0.045 | - |
+| lock after reset release (ns) | 47.9 | 56.0 | - |
+| 10 ps step, bandwidth (MHz) | 14.5 | - | - |
+| seconds a reference cycle | 6.0 | 8.8 | 11.7 |
+| run | loop bench, pump of 0.9 pF | loop bench | loop bench |
 
-The cycles run takes 37.7 s (tt), 36.5 s (ss) and 44.9 s (ff) of one core a
-reference cycle on the whole transistor deck, and the settling run 6.4 to 7.8
-s with the stand-ins. The cycles run's 32 spacings at tt lie between 14.6
-and 16.9 ps inside each half, and the two wraps read 4.6 ps short, as the design
-note on the first element explains. The lock transient of the settling run at
-tt is `doc/lock_transient_tt.png`, drawn by `damtap.plots.lock_transient` from
-that run.
+The ss and ff runs above chose their band by the earlier rule, the band whose
+lock point the line table puts nearest mid-vtune. At ff that put the lock at
+0.19 of vdd in band 5, where the down steps are smallest, and the run settled
+to within 1 ps at 82.6 ns but had not locked by the end of its 100 ns. The
+band rule of this revision starts every run in the band whose lock point lies
+inside dll_ctrl's centre window, as the logic settles (0.30 to 0.55 of vdd).
+The tt run used the pump before cint went to 1.35 pF.
 
-The whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
-took 1944 s, about 32 minutes, against the 120-minute limit of CI. The
-benches run in parallel, and the settling runs (26 to 31 minutes each) set
-the wall time. The verdict is SIGNOFF OPEN: nine rows are met and the rest
-stand in `signoff/pending` with their reasons.
+The step table of the model bench (ps of line delay an up or a down event,
+every band, the centre window, -40, 27 and 125 °C) reads 0.073 to 0.288 ps
+at tt, 0.061 to 0.275 ps at ss and 0.081 to 0.316 ps at ff. The pump tables
+at the corner's own temperature read 0.083 to 0.331 ps, with the refresh
+capacity 56 to 143 times the worst leakage drift at every corner and at the
+fast-hot crossing (doc/pump.rst).
+
+`make full-lock` was run once, outside CI, on revision 385e627 (new reference
+buffer and pump, band chosen by the earlier rule): the whole transistor deck
+with dll_ctrl co-simulated locked at tt in band 4, 43.4 ns after the release
+of reset from a start error of 22.5 ps, with a mean error in lock of
+-0.28 ps and a ripple of 0.014 ps peak to peak, at 38.7 s of one core a
+reference cycle (8004 s in all). Its steps were 0.893 mV up and 0.360 mV
+down at 210 mV.
+
+The whole CI run is well over the 40 minutes it is allowed. Its line
+benches took 8 to 16 minutes, the cycles runs about 25 to 29 minutes, the
+model benches 24 to 27 minutes, and the settling runs were still running
+after 55 minutes, because each runs three ngspice processes (acquisition
+and both 10 ps steps) on a machine with more jobs than cores. The verdict is
+SIGNOFF OPEN at best: the rows above that are not met stand in
+`signoff/pending` with their reasons, together with every part not built.
 
 ## Tools and set-up
 
