@@ -127,9 +127,9 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        detection that stops the sequence and raises the error bit.
      - Icarus bench, and the logic bench around the model with references
        just inside and just outside bands 0 and 7 and beyond every band
-       (``unreachable_reference_ok``). A reference that the line bench counts
-       inside band 0 is flagged, a listed miss of the logic bench (design
-       note on band 0's flat top).
+       (``unreachable_reference_ok``). With the wider centre window a
+       reference just inside band 0 was flagged (design note on band 0's flat
+       top); in the CI run with the present window it locks in band 0.
    * - R12
      - The monitor trips move with τ and break the 22 ps and 10 ps limits.
      - medium
