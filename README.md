@@ -55,48 +55,57 @@ and logic benches run the loop model on tables that they measure from the
 block benches at the corner, with dll_ctrl under cocotb. Every run is
 noiseless, so the ripple is that of the loop's own steps and no jitter.
 
-That run had not finished its settling runs when this table was written, so
-the settling-run rows name the separate runs that made them. A dash marks a
-figure that no finished run has given yet.
+That run's settling run at ff had not finished when these tables were
+written, so its ff column is open.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lowest reference covered (GHz) | ≤ 1.8 | 1.466 | 1.196 | 1.684 | line bench |
 | Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench |
 | Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
-| Correct count and sign of pump events | 1 | 1 | 1 | - | cycles run |
-| Static error of n16 against ref (ps) | ±4 | -0.24 | 0.02 | - | cycles run |
-| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.55 | 0.35 | - | cycles run |
-| Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 1668 | 1284 | - | model |
-| Phase error through 80 °C ramps (ps) | ±5 | 12.6 | 43.3 | - | model, unmet |
-| Band changes in the ramps | 0 | 0 | 0 | - | model |
-| Losses of lock in the ramps | 0 | 0 | 1 | - | model, unmet |
+| Reaches and holds lock | 1 | 1 | 1 | - | settling run |
+| Ripple in lock, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.013 | 0.053 | - | settling run |
+| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.0 | 20.1 | - | settling run |
+| Model against the settling run on the step (%) | ≤ 20 | 7.2 | 11.7 | - | settling run and model |
+| Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
+| Static error of n16 against ref (ps) | ±4 | -0.24 | 0.02 | -0.25 | cycles run |
+| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.55 | 0.35 | 0.29 | cycles run |
+| Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 1668 | 1284 | 996 | model |
+| Phase error through 80 °C ramps (ps) | ±5 | 12.6 | 43.3 | 4.7 | model, unmet |
+| Band changes in the ramps | 0 | 0 | 0 | 0 | model |
+| Losses of lock in the ramps | 0 | 0 | 1 | 0 | model, unmet |
 | Failed checks of the logic bench | 0 | 1 | | | logic bench (model), see below |
 | Reference outside every band fails cleanly | 1 | 1 | | | logic bench (model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 
 The one failed check of that logic bench run was the reset value of
-DUTY_WINDOW, which the bench still expected at the old centre window; the
-revision after it expects the narrowed window. The settling runs, as run
-separately on the design of this revision or the one before it:
+DUTY_WINDOW, which the bench still expected at the old centre window. The
+revision after it expects the narrowed window, and the other 35 checks
+passed, references just inside and just outside bands 0 and 7 among them.
 
-| Figure of the settling run | tt | ss | ff |
+| Figure of the settling run (bench `loop`) | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 1 | 0 |
-| band, chosen by | 6, centre window | 2, line table | 5, line table |
-| ripple in lock, peak to peak (ps) | 0.036 | 0.045 | - |
-| lock after reset release (ns) | 47.9 | 56.0 | - |
-| 10 ps step, bandwidth (MHz) | 14.5 | - | - |
-| seconds a reference cycle | 6.0 | 8.8 | 11.7 |
-| run | loop bench, pump of 0.9 pF | loop bench | loop bench |
+| locked | 1 | 1 | - |
+| band (lock vtune as a share of vdd) | 5 (0.40) | 1 (0.40) | - |
+| phase error at the start (ps) | 22.1 | 22.2 | - |
+| lock after reset release (ns) | 47.9 | 48.0 | - |
+| ripple in lock, peak to peak (ps) | 0.013 | 0.053 | - |
+| mean error in lock (ps) | -0.11 | -0.41 | - |
+| 10 ps step, period +20 ps: settling, settling run / model (ns) | 23.5 / 21.9 | 21.7 / 19.2 | - |
+| 10 ps step, period -20 ps: settling, settling run / model (ns) | 14.6 / 13.5 | 12.6 / 12.8 | - |
+| bandwidth, the worse step (MHz, limit 50) | 17.0 | 20.1 | - |
+| model against the settling run (%, limit 20) | 7.2 | 11.7 | - |
+| step an event, up / down (mV) at vtune (mV) | 0.82 / 0.47 at 242 | 0.83 / 0.43 at 234 | - |
+| seconds a reference cycle | 15.6 | 15.0 | - |
 
-The ss and ff runs above chose their band by the earlier rule, the band whose
-lock point the line table puts nearest mid-vtune. At ff that put the lock at
-0.19 of vdd in band 5, where the down steps are smallest, and the run settled
-to within 1 ps at 82.6 ns but had not locked by the end of its 100 ns. The
-band rule of this revision starts every run in the band whose lock point lies
-inside dll_ctrl's centre window, as the logic settles (0.30 to 0.55 of vdd).
-The tt run used the pump before cint went to 1.35 pF.
+The lock transient of the settling run at tt is `doc/lock_transient_tt.png`,
+drawn by `damtap.plots.lock_transient` from that run. The separate runs made
+during the work, before the band rule of the centre window, locked at ss in
+band 2 and failed to lock at ff in band 5, where the line table put the lock
+at 0.19 of vdd and the down steps are smallest: that run settled within 1 ps
+at 82.6 ns but had not locked by the end of its 100 ns. The band rule now
+starts every run in the band whose lock point lies inside dll_ctrl's centre
+window, as the logic settles.
 
 The step table of the model bench (ps of line delay an up or a down event,
 every band, the centre window, -40, 27 and 125 °C) reads 0.073 to 0.288 ps
@@ -115,9 +124,9 @@ down at 210 mV.
 
 The whole CI run is well over the 40 minutes it is allowed. Its line
 benches took 8 to 16 minutes, the cycles runs about 25 to 29 minutes, the
-model benches 24 to 27 minutes, and the settling runs were still running
-after 55 minutes, because each runs three ngspice processes (acquisition
-and both 10 ps steps) on a machine with more jobs than cores. The verdict is
+model benches 24 to 27 minutes, and the settling runs at tt and ss 62 and
+59 minutes (the one at ff longer), because each runs three ngspice processes
+(acquisition and both 10 ps steps) on a machine with more jobs than cores. The verdict is
 SIGNOFF OPEN at best: the rows above that are not met stand in
 `signoff/pending` with their reasons, together with every part not built.
 
