@@ -55,18 +55,15 @@ and logic benches run the loop model on tables that they measure from the
 block benches at the corner, with dll_ctrl under cocotb. Every run is
 noiseless, so the ripple is that of the loop's own steps and no jitter.
 
-That run's settling run at ff had not finished when these tables were
-written, so its ff column is open.
-
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lowest reference covered (GHz) | ≤ 1.8 | 1.466 | 1.196 | 1.684 | line bench |
 | Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench |
 | Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
-| Reaches and holds lock | 1 | 1 | 1 | - | settling run |
-| Ripple in lock, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.013 | 0.053 | - | settling run |
-| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.0 | 20.1 | - | settling run |
-| Model against the settling run on the step (%) | ≤ 20 | 7.2 | 11.7 | - | settling run and model |
+| Reaches and holds lock | 1 | 1 | 1 | 1 | settling run |
+| Ripple in lock, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.013 | 0.053 | 0.026 | settling run |
+| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.0 | 20.1 | 20.9 | settling run |
+| Model against the settling run on the step (%) | ≤ 20 | 7.2 | 11.7 | 15.6 | settling run and model |
 | Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
 | Static error of n16 against ref (ps) | ±4 | -0.24 | 0.02 | -0.25 | cycles run |
 | Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.55 | 0.35 | 0.29 | cycles run |
@@ -85,18 +82,18 @@ passed, references just inside and just outside bands 0 and 7 among them.
 
 | Figure of the settling run (bench `loop`) | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 1 | - |
-| band (lock vtune as a share of vdd) | 5 (0.40) | 1 (0.40) | - |
-| phase error at the start (ps) | 22.1 | 22.2 | - |
-| lock after reset release (ns) | 47.9 | 48.0 | - |
-| ripple in lock, peak to peak (ps) | 0.013 | 0.053 | - |
-| mean error in lock (ps) | -0.11 | -0.41 | - |
-| 10 ps step, period +20 ps: settling, settling run / model (ns) | 23.5 / 21.9 | 21.7 / 19.2 | - |
-| 10 ps step, period -20 ps: settling, settling run / model (ns) | 14.6 / 13.5 | 12.6 / 12.8 | - |
-| bandwidth, the worse step (MHz, limit 50) | 17.0 | 20.1 | - |
-| model against the settling run (%, limit 20) | 7.2 | 11.7 | - |
-| step an event, up / down (mV) at vtune (mV) | 0.82 / 0.47 at 242 | 0.83 / 0.43 at 234 | - |
-| seconds a reference cycle | 15.6 | 15.0 | - |
+| locked | 1 | 1 | 1 |
+| band (lock vtune as a share of vdd) | 5 (0.40) | 1 (0.40) | 7 (0.32) |
+| phase error at the start (ps) | 22.1 | 22.2 | 21.1 |
+| lock after reset release (ns) | 47.9 | 48.0 | 43.9 |
+| ripple in lock, peak to peak (ps) | 0.013 | 0.053 | 0.026 |
+| mean error in lock (ps) | -0.11 | -0.41 | -0.18 |
+| 10 ps step, period +20 ps: settling, settling run / model (ns) | 23.5 / 21.9 | 21.7 / 19.2 | 27.5 / 24.0 |
+| 10 ps step, period -20 ps: settling, settling run / model (ns) | 14.6 / 13.5 | 12.6 / 12.8 | 11.9 / 10.0 |
+| bandwidth, the worse step (MHz, limit 50) | 17.0 | 20.1 | 20.9 |
+| model against the settling run (%, limit 20) | 7.2 | 11.7 | 15.6 |
+| step an event, up / down (mV) at vtune (mV) | 0.82 / 0.47 at 242 | 0.83 / 0.43 at 234 | 0.95 / 0.40 at 208 |
+| seconds a reference cycle | 15.6 | 15.0 | 16.8 |
 
 The lock transient of the settling run at tt is `doc/lock_transient_tt.png`,
 drawn by `damtap.plots.lock_transient` from that run. The separate runs made
@@ -124,11 +121,14 @@ down at 210 mV.
 
 The whole CI run is well over the 40 minutes it is allowed. Its line
 benches took 8 to 16 minutes, the cycles runs about 25 to 29 minutes, the
-model benches 24 to 27 minutes, and the settling runs at tt and ss 62 and
-59 minutes (the one at ff longer), because each runs three ngspice processes
-(acquisition and both 10 ps steps) on a machine with more jobs than cores. The verdict is
-SIGNOFF OPEN at best: the rows above that are not met stand in
-`signoff/pending` with their reasons, together with every part not built.
+model benches 24 to 27 minutes, and the settling runs 59 to 67 minutes,
+because each runs three ngspice processes (acquisition and both 10 ps steps)
+on a machine with more jobs than cores. The whole run took about 75 minutes
+against the 40 minutes allowed and the 120-minute limit of CI. Its verdict
+was SIGNOFF FAIL, for two reasons fixed in the commits after it: the pending
+row of the model agreement, which the run met at every corner, and the
+logic bench's stale reset value. Every other failed row stands in
+`signoff/pending` with its reason, together with every part not built.
 
 ## Tools and set-up
 
