@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-from damtap import digital, line, loop, model, plots, pump, spice, standin, step, tables, top
+from damtap import digital, line, loop, model, plots, spice, standin, step, tables, top
 from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9

@@ -78,10 +78,9 @@ the cheapest set that module offers: the full line table, the detector
 offset, the deser4 and div4 checks, and the step and leakage sweeps. It
 measures them on two workers once both step runs have finished, beside the
 acquisition run, so the bench never has more than three ngspice runs at
-once. The step and leakage sweeps come from ``damtap.pump``. A tree
-without them skips the model with a plain message, so
-``settling_mismatch_pct`` has no value (see the design note on the model
-tables).
+once. The step and leakage sweeps come from ``damtap.pump``. A table that
+cannot be measured fails the bench after it has printed every other
+figure.
 
 The model starts in the same band at the same vtune and runs as many logic
 cycles of fast mode as the transistor run did between ``pump_en`` and the
