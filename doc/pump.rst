@@ -142,6 +142,92 @@ ref at ss. A decision that arrives late can start a precharge of the wrong
 reservoir, which does no harm because only the share pulses move vtune and
 they open 8 tau after the edge. The block has 146 transistors.
 
+Refresh grant timing
+--------------------
+
+In fine mode a refresh passes pulse_gen only in the p-half precharge window of
+the period that slot marks. div4 raises slot with each rising ``clk_logic``,
+and dll_ctrl raises ``refresh_up`` or ``refresh_dn`` from a flip-flop on the
+same edge and holds it for one logic cycle. The request therefore falls, by
+its own delay d, after the next rising ``clk_logic``, while the next slot is
+open. That slot's precharge window opens half a period and 5 tau (328 ps)
+after refx, and the gates add 20 to 37 ps. A request whose delay lies near
+that window can reach the first slot's window late and still be high in the
+second slot's, so the grant gives two precharges or a shortened one. dll_ctrl
+must keep that delay below 250 ps at ss (dll_ctrl, Drift tracking),
+which the flow is to check, and the ``refresh`` bench shows what happens on
+either side of that bound.
+
+The bench first places ``clk_logic`` and slot. A short transient clocks the
+transistor div4 as refbuf does, from a tap-shaped source at refbuf's stage 3
+through its tap buffer, the inverter behind it and the refxl driver, with the
+clock pins of both deserializers and the monitor as loads. Edges are given
+from the control tap of refx, and refbuf's last stage is taken as one element
+delay, as in lock. The second transient runs pulse_gen and the pump with the
+taps from locked sources, ``frz`` and ``pump_en`` high and every decision up
+(0), so cup is shared back to vtune in every half. slot and ``refresh_up`` are
+logic waveforms at the measured places, and each grant is raised d after
+``clk_logic`` and held four periods. A precharge is counted from cup as a
+share of the swing from vtune to vdd: from 0.25 it counts, and from 0.9 it is
+full. The largest move of cup at rest is under half that threshold (table
+below), and a full precharge reads 1.03 to 1.09.
+
+Grants are packed five periods apart in one run, which the logic never does,
+and only the up side is run. The down side has the same gates up to its own
+NOR. The notes on the refresh bench's cost and on the rest level of the
+reservoir give the reasons.
+
+The results below are from the refresh bench at each corner (schematic, 0.15
+fF of wire on every net, vtune starting at 0.425 of vdd). Each grant cell
+gives the precharges counted and then the vtune step of the grant over that of
+the grant at d = 0. A partial precharge is given by its peak.
+
+====================================== ========== ========== ==========
+Figure                                 tt         ss         ff
+====================================== ========== ========== ==========
+clk_logic after the refx tap (ps)      19.5       30.8       11.9
+slot opens after the refx tap (ps)     30.0       44.8       20.1
+slot closes after the next (ps)        23.4       36.5       14.7
+step of the grant at d = 0 (uV)        776        696        863
+largest move of cup at rest            0.079      0.058      0.108
+====================================== ========== ========== ==========
+
+========= ==================== ==================== ====================
+d (ps)    tt                   ss                   ff
+========= ==================== ==================== ====================
+0         1, 1.000             1, 1.000             1, 1.000
+150       1, 0.998             1, 0.998             1, 0.998
+250       1, 0.996             1, 0.998             1, 0.996
+290       1, 0.995             1, 0.984             1, 0.994
+310       1, 0.991             partial 0.81, 0.834  1, 0.992
+330       2, 1.837             1 (peak 0.96), 0.911 2, 1.893
+350       1, 0.985             1, 0.988             2, 1.905
+380       1, 0.986             1, 0.990             1, 0.983
+========= ==================== ==================== ====================
+
+===================================== ======= ======= =======
+Figure                                tt      ss      ff
+===================================== ======= ======= =======
+refresh_single_max_delay_ps           310     290     310
+refresh_double_count                  1       1       2
+refresh_delay_ok                      1       1       1
+===================================== ======= ======= =======
+
+Every grant up to 290 ps gives one full precharge at every corner, and the
+first sampled delay that goes wrong lies 60 ps (ss) to 80 ps (tt, ff) above
+the 250 ps bound. The band of trouble is narrower than the 290 to 380 ps that
+the design review gives. At tt and ff a request at 330 ps gives two full
+precharges. At ss both pulses of a straddling request are short: at 310 ps one
+fills cup to 0.81 of its swing and the other reaches the switch but moves cup
+too little to count, so the grant gives 0.83 of a step, and at 330 ps a single
+pulse reaches the switch and gives 0.91 of a step. The single steps shrink by
+about 0.2 % a grant because each grant raises vtune. An earlier run of the
+same bench at tt, with delays of 0, 100, 200, 250, 300, 350, 400 and 500 ps,
+gave one full precharge for each of them, since 300 and 350 ps fall just
+outside the band at tt and a request at 400 ps or later comes after the first
+window and is counted once, in the second. One corner takes about 150 s of one
+core.
+
 Reference buffer
 ----------------
 
@@ -411,3 +497,11 @@ represented by two inverter inputs on ref and on refx until the delay element
 is available. The lone tap_buffer for the replica check is fed by a ramp with
 the 20 to 80 % time of ref and loaded by one dff_pd clock pin, like ref_ra.
 One corner takes about 110 s with two simulations at a time.
+
+The ``refresh`` bench (``benches/refresh.py``, with its measurements in
+``damtap.refresh``) runs the logic clock timing and one grant run at the
+corner that signoff sets, one simulation at a time, and prints the counts
+and steps of every grant with the three figures of the table above. Its row
+``refresh_delay`` asks for ``refresh_delay_ok`` = 1. The reservoir count is
+``precharge_events`` and ``count_precharges``, and ``refresh_figures`` turns
+the counts of a sweep into the figures.

@@ -10,8 +10,8 @@ from damtap.pump import (HALF, LOGIC_RAMP, MODE_DELAY, OPTIONS, PERIOD, TAP_RAMP
                          refx, settled_pulses, supplies, value_at, waves)
 
 # A precharge counts once the reservoir has gone a quarter of the way from
-# vtune to its rail, about three times what the share edges couple in at
-# rest, and as full from nine tenths on.
+# vtune to its rail, over twice what the share edges couple in at rest
+# (0.11 at ff), and as full from nine tenths on.
 PARTIAL = 0.25
 FULL = 0.9
 EDGE_GUARD = 2 * TAU
