@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Refresh grants at swept delays from clk_logic, precharges counted at one corner."""
 
+import os
 import resource
 import sys
 import time
@@ -8,7 +9,13 @@ import time
 from damtap import refresh, spice
 from damtap.measure import MeasureError
 
-SIDES = ("up",)
+
+def sides():
+    """Refresh sides to run, up unless DAMTAP_REFRESH_SIDES names others (up, dn or both)."""
+    names = os.environ.get("DAMTAP_REFRESH_SIDES", "up").replace(",", " ").split()
+    if not names or any(name not in ("up", "dn") for name in names):
+        raise MeasureError(f"DAMTAP_REFRESH_SIDES must name up, dn or both, not {names!r}")
+    return names
 
 
 def main():
@@ -26,7 +33,7 @@ def main():
 
     grants = {}
     rest_peak = 0.0
-    for side in SIDES:
+    for side in sides():
         results = refresh.grant_sweep(folder, corner, delays, timing, side)
         reference = results[0]["step"]
         for result in results:
@@ -40,8 +47,8 @@ def main():
             rest_peak = max(rest_peak, result["rest_peak"])
             counts = (result["full"], result["partial"])
             grants[result["delay"]] = refresh.worse(grants.get(result["delay"], counts), counts)
-    judged = refresh.refresh_figures({delay * 1e12: counts for delay, counts in grants.items()},
-                                     refresh.DELAY_BOUND * 1e12)
+    judged = refresh.refresh_figures({round(delay * 1e12, 3): counts for delay, counts in grants.items()},
+                                     round(refresh.DELAY_BOUND * 1e12, 3))
     if rest_peak >= refresh.PARTIAL:
         raise MeasureError(f"the reservoir moves {rest_peak:.2f} of its swing at rest, so no count holds")
     figures["rest_peak"] = rest_peak

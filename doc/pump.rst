@@ -172,10 +172,11 @@ share of the swing from vtune to vdd: from 0.25 it counts, and from 0.9 it is
 full. The largest move of cup at rest is under half that threshold (table
 below), and a full precharge reads 1.03 to 1.09.
 
-Grants are packed five periods apart in one run, which the logic never does,
-and only the up side is run. The down side has the same gates up to its own
-NOR. The notes on the refresh bench's cost and on the rest level of the
-reservoir give the reasons.
+Grants are packed five periods apart in one run, which the logic never does.
+The row runs only the up side, to keep a corner near 150 s of one core. The
+down side has the same gates up to its own NOR, and it was run once at ss with
+``DAMTAP_REFRESH_SIDES=dn`` (below). The notes on the refresh bench's cost and
+on the rest level of the reservoir give the reasons for these choices.
 
 The results below are from the refresh bench at each corner (schematic, 0.15
 fF of wire on every net, vtune starting at 0.425 of vdd). Each grant cell
@@ -225,8 +226,10 @@ about 0.2 % a grant because each grant raises vtune. An earlier run of the
 same bench at tt, with delays of 0, 100, 200, 250, 300, 350, 400 and 500 ps,
 gave one full precharge for each of them, since 300 and 350 ps fall just
 outside the band at tt and a request at 400 ps or later comes after the first
-window and is counted once, in the second. One corner takes about 150 s of one
-core.
+window and is counted once, in the second. The down side at ss goes wrong at
+the same delay: one full discharge for every grant up to 290 ps and at 330 to
+380 ps (0.96 to 0.99 of a step), and one full and one partial discharge at 310
+ps (1.41 steps of 492 uV). One corner takes about 150 s of one core.
 
 Reference buffer
 ----------------
@@ -500,8 +503,9 @@ One corner takes about 110 s with two simulations at a time.
 
 The ``refresh`` bench (``benches/refresh.py``, with its measurements in
 ``damtap.refresh``) runs the logic clock timing and one grant run at the
-corner that signoff sets, one simulation at a time, and prints the counts
-and steps of every grant with the three figures of the table above. Its row
-``refresh_delay`` asks for ``refresh_delay_ok`` = 1. The reservoir count is
-``precharge_events`` and ``count_precharges``, and ``refresh_figures`` turns
-the counts of a sweep into the figures.
+corner that signoff sets, one simulation at a time, and prints the counts and
+steps of every grant with the three figures of the table above.
+``DAMTAP_REFRESH_SIDES`` (up, dn or both) picks the sides, up by default. Its
+row ``refresh_delay`` asks for ``refresh_delay_ok`` = 1. The reservoir count
+is ``precharge_events`` and ``count_precharges``, and ``refresh_figures``
+turns the counts of a sweep into the figures.

@@ -32,5 +32,6 @@ Four changes, and eight delays in place of fourteen, brought it to about
   and vtune. A grant's second slot then runs into the next grant's first,
   and the two form one slot pulse two periods long.
 
-The sweep has eight delays, four of them in the 290 to 380 ps band, and the
-down side is not run.
+The sweep has eight delays, five of them in the 290 to 380 ps band. The
+row's run leaves out the down side, which ``DAMTAP_REFRESH_SIDES=dn``
+selects for a run of its own.

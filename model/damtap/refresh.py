@@ -6,8 +6,8 @@ import numpy as np
 
 from damtap import spice
 from damtap.measure import MeasureError, _checked, crossings
-from damtap.pump import (HALF, LOGIC_RAMP, MODE_DELAY, OPTIONS, PERIOD, TAP_RAMP, TAU, all_taps, driven, pulse_gen_deck, pwl, ref,
-                         refx, settled_pulses, supplies, value_at, waves)
+from damtap.pump import (HALF, LOGIC_RAMP, MODE_DELAY, OPTIONS, PERIOD, TAP_RAMP, TAU, all_taps, driven,
+                         pulse_gen_deck, pwl, ref, refx, settled_pulses, supplies, value_at, waves)
 
 # A precharge counts once the reservoir has gone a quarter of the way from
 # vtune to its rail, over twice what the share edges couple in at rest
@@ -215,8 +215,6 @@ def logic_clock_timing(folder, corner):
 
 
 # Grant sweep
-
-
 def with_max_step(deck, stop, max_step=MAX_STEP):
     """The deck with its .tran line given a time step limit."""
     line = f".tran 0.5p {stop:.4e} uic"
@@ -268,7 +266,7 @@ def grant_modes(delays, timing, side="up"):
 
 
 def grant_sweep(folder, corner, delays, timing, side="up", vtune=None):
-    """Precharges and vtune step of every grant, one grant every two logic cycles in one run."""
+    """Precharges and vtune step of every grant, one grant every GRANT_PERIODS in one run."""
     vdd = corner["vdd"]
     vtune = 0.425 * vdd if vtune is None else vtune
     stop = refx(grant_start(len(delays))) + 4 * TAU
