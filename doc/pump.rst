@@ -229,7 +229,7 @@ outside the band at tt and a request at 400 ps or later comes after the first
 window and is counted once, in the second. The down side at ss goes wrong at
 the same delay: one full discharge for every grant up to 290 ps and at 330 to
 380 ps (0.96 to 0.99 of a step), and one full and one partial discharge at 310
-ps (1.41 steps of 492 uV). One corner takes about 150 s of one core.
+ps (1.41 steps of 492 uV). One corner takes 150 to 160 s of one core.
 
 Reference buffer
 ----------------

@@ -10,7 +10,7 @@ alone, and a trial of the grant run covered 8.6 ns in 100 s, which put the
 whole sweep near ten minutes a corner against three.
 
 Four changes, and eight delays in place of fourteen, brought it to about
-150 s of one core a corner (tt and ss):
+150 to 160 s of one core a corner (tt, ss and ff):
 
 * The timing run drives refbuf's stage 3 output from a tap-shaped source and
   keeps only what lies behind it: the tap buffer, the inverter it drives and
