@@ -65,9 +65,10 @@ endpackage
 // step at a time until the majority of the decisions flips, then runs the pump in fast mode
 // while a tracker filters the share of up decisions per window. Fast mode ends (frz) after K
 // windows in a row with both decision values and y inside DCTH +- DELTA, unless y lies outside
-// the centre window, which moves the band one step and runs fast mode again. From frz on,
-// one-sided word pairs earn single refresh steps, and two monitor trips in a row in lock send
-// the loop back to fast mode.
+// the centre window, which moves the band one step and runs fast mode again. A rail in fast
+// mode (vtune pinned at a supply) steps the band toward the lock point, or stops the loop with
+// the error bit where no band is left. From frz on, one-sided word pairs earn single refresh
+// steps, and two monitor trips in a row in lock send the loop back to fast mode.
 module dll_ctrl
   import dll_ctrl_settings::*;
 #(
@@ -327,16 +328,30 @@ module dll_ctrl
   assign vote_lighter = vote_total < 10'sd0;
   assign vote_done    = {3'd0, phase_count[5:0]} + 9'd1 >= {3'd0, vote_span};
 
-  // rail detection: one-sided cycles of the same sign in a row, in bands 0 and 7
+  // Rail detection in every band. A cycle asks up when its words are all up or y lies above
+  // the duty window, down when they are all down or y lies below it. The second form catches a
+  // lock point so close to a rail that mixed words still come now and then, where fast mode
+  // can never end. A cycle that asks both ways keeps the run on its side.
   logic [8:0] rail_run;
   logic       rail_up;
+  logic       duty_over;
+  logic       duty_under;
+  logic       ask_up;
+  logic       ask_down;
+  logic       rail_keeps;
   logic [8:0] rail_run_next;
-  logic       end_band;
+  logic       rail_up_next;
+  logic       rail;
 
-  assign rail_run_next = !(pair_up || pair_down)                ? 9'd0 :
-                         (rail_run != 9'd0 && rail_up != pair_up) ? 9'd1 :
-                         (rail_run == 9'h1ff)                   ? rail_run : rail_run + 9'd1;
-  assign end_band      = band == 3'd0 || band == 3'd7;
+  assign duty_over     = {1'b0, duty} > duty_high;
+  assign duty_under    = {1'b0, duty} < duty_low;
+  assign ask_up        = pair_up || duty_over;
+  assign ask_down      = pair_down || duty_under;
+  assign rail_keeps    = rail_run != 9'd0 && (rail_up ? ask_up : ask_down);
+  assign rail_run_next = rail_keeps           ? ((rail_run == 9'h1ff) ? rail_run : rail_run + 9'd1) :
+                         (ask_up || ask_down) ? 9'd1 : 9'd0;
+  assign rail_up_next  = rail_keeps ? rail_up : ask_up && !duty_under;
+  assign rail          = rail_run_next >= rail_span;
 
   // drift tracking: one-sided word pairs of the same sign in a row
   logic [1:0] word_count;
@@ -349,7 +364,22 @@ module dll_ctrl
   // re-centring steps taken since the last start, so the band cannot swing back
   logic recentred_lighter;
   logic recentred_heavier;
+  logic recentred_last;
+  logic recentring_blocked;
   logic lol_last;
+
+  // Rail steps taken since the last start. A rail that asks back across a rail step finds a
+  // gap between two bands, and one that undoes the last re-centring returns and stays.
+  logic rail_lighter;
+  logic rail_heavier;
+  logic rerun;
+  logic rail_steps;
+  logic rail_back;
+  logic rail_gap;
+
+  assign rail_steps = walk && hold != HOLD_FAST;
+  assign rail_back  = recentred_last && (rail_up_next ? recentred_heavier : recentred_lighter);
+  assign rail_gap   = rail_up_next ? band == 3'd0 || rail_heavier : band == 3'd7 || rail_lighter;
 
   assign lol_trip  = state == STATE_LOCK && lol_hit;
   assign lol_event = lol_trip && lol_last;
@@ -381,9 +411,14 @@ module dll_ctrl
       word_count        <= 2'd0;
       word_up           <= 1'b0;
       hold_count        <= 2'd0;
-      recentred_lighter <= 1'b0;
-      recentred_heavier <= 1'b0;
-      lol_last          <= 1'b0;
+      recentred_lighter  <= 1'b0;
+      recentred_heavier  <= 1'b0;
+      recentred_last     <= 1'b0;
+      recentring_blocked <= 1'b0;
+      rail_lighter       <= 1'b0;
+      rail_heavier       <= 1'b0;
+      rerun              <= 1'b0;
+      lol_last           <= 1'b0;
     end else begin
       refresh_up <= 1'b0;
       refresh_dn <= 1'b0;
@@ -412,8 +447,6 @@ module dll_ctrl
         phase_count       <= 9'd0;
         word_count        <= 2'd0;
         hold_count        <= 2'd0;
-        recentred_lighter <= 1'b0;
-        recentred_heavier <= 1'b0;
       end else if (!enable) begin
         state      <= STATE_IDLE;
         preset     <= 1'b0;
@@ -426,8 +459,15 @@ module dll_ctrl
       end else begin
         case (state)
           STATE_PRESET: begin
-            band <= band_preset;
-            duty <= duty_centre;
+            band               <= band_preset;
+            duty               <= duty_centre;
+            recentred_lighter  <= 1'b0;
+            recentred_heavier  <= 1'b0;
+            recentred_last     <= 1'b0;
+            recentring_blocked <= 1'b0;
+            rail_lighter       <= 1'b0;
+            rail_heavier       <= 1'b0;
+            rerun              <= 1'b0;
             if (hold == HOLD_PRESET) begin
               preset <= 1'b1;
             end else if (phase_count < {1'b0, preset_cycles}) begin
@@ -477,31 +517,55 @@ module dll_ctrl
           end
 
           STATE_FAST: begin
+            rail_run <= rail_run_next;
+            rail_up  <= rail_up_next;
             if (window_end) begin
               duty         <= duty_next;
               mixed_streak <= mixed_streak_next;
-              if (fast_done && hold != HOLD_FAST) begin
-                if (walk && duty_above_centre && band != 3'd0 && !recentred_heavier) begin
-                  band              <= band - 3'd1;
-                  recentred_lighter <= 1'b1;
-                  mixed_streak      <= 4'd0;
-                end else if (walk && duty_below_centre && band != 3'd7 && !recentred_lighter) begin
-                  band              <= band + 3'd1;
-                  recentred_heavier <= 1'b1;
-                  mixed_streak      <= 4'd0;
-                end else begin
-                  state <= STATE_FINE;
-                  frz   <= 1'b1;
-                end
-              end
             end
 
-            rail_run <= end_band ? rail_run_next : 9'd0;
-            rail_up  <= pair_up;
-            if (end_band && rail_run_next >= rail_span) begin
-              state   <= STATE_ERROR;
-              pump_en <= 1'b0;
-              error   <= 1'b1;
+            // a rail wins over the end of fast mode in the same cycle
+            if (rail) begin
+              if (!rail_steps || (!rerun && !rail_back && rail_gap)) begin
+                state   <= STATE_ERROR;
+                pump_en <= 1'b0;
+                error   <= 1'b1;
+              end else if (rerun) begin
+                state       <= STATE_PRESET;
+                pump_en     <= 1'b0;
+                phase_count <= 9'd0;
+              end else begin
+                // vtune stays at the rail and the loop slews from there in the new band
+                band               <= rail_up_next ? band - 3'd1 : band + 3'd1;
+                rail_lighter       <= rail_lighter || rail_up_next;
+                rail_heavier       <= rail_heavier || !rail_up_next;
+                recentred_last     <= 1'b0;
+                recentring_blocked <= recentring_blocked || rail_back;
+                duty               <= duty_centre;
+                mixed_streak       <= 4'd0;
+                rail_run           <= 9'd0;
+                cycle_count        <= 8'd0;
+                up_count           <= 11'd0;
+                seen_up            <= 1'b0;
+                seen_down          <= 1'b0;
+              end
+            end else if (window_end && fast_done && hold != HOLD_FAST) begin
+              if (walk && duty_above_centre && band != 3'd0 && !recentred_heavier && !recentring_blocked
+                  && !rail_heavier) begin
+                band              <= band - 3'd1;
+                recentred_lighter <= 1'b1;
+                recentred_last    <= 1'b1;
+                mixed_streak      <= 4'd0;
+              end else if (walk && duty_below_centre && band != 3'd7 && !recentred_lighter && !recentring_blocked
+                           && !rail_lighter) begin
+                band              <= band + 3'd1;
+                recentred_heavier <= 1'b1;
+                recentred_last    <= 1'b1;
+                mixed_streak      <= 4'd0;
+              end else begin
+                state <= STATE_FINE;
+                frz   <= 1'b1;
+              end
             end
           end
 
@@ -531,6 +595,7 @@ module dll_ctrl
             // two trips in a row: tracker re-run in the same band
             if (lol_event) begin
               state        <= STATE_FAST;
+              rerun        <= 1'b1;
               frz          <= 1'b0;
               lock         <= 1'b0;
               refresh_up   <= 1'b0;

@@ -212,6 +212,36 @@ module dll_ctrl_tb;
     end
   endtask
 
+  // walk on a tie, so fast mode starts in the preset band
+  task automatic fast_in_band(input logic [2:0] target);
+    int count;
+    band_preset = target;
+    restart();
+    run_until(STATE_FAST, DITHER_A, DITHER_B, 100, count);
+  endtask
+
+  // cycles in fast mode until the band moves or the state changes
+  task automatic until_band_moves(input logic [3:0] a, input logic [3:0] b, input int limit,
+                                  output int count);
+    logic [2:0] start_band;
+    start_band = band;
+    count = 0;
+    while (band === start_band && state === STATE_FAST && count < limit) begin
+      step(a, b);
+      count++;
+    end
+  endtask
+
+  task automatic windows_with_ups_until_moved(input int ups, input int limit, output int count);
+    logic [2:0] start_band;
+    start_band = band;
+    count = 0;
+    while (band === start_band && state === STATE_FAST && count < limit) begin
+      window_with_ups(ups);
+      count += window_length;
+    end
+  endtask
+
   function automatic real duty_share();
     return real'(dut.duty) / (2048.0 * window_length);
   endfunction
@@ -514,25 +544,219 @@ module dll_ctrl_tb;
     check(state == STATE_ERROR && error && !pump_en && !ever_locked && band == 3'd7 && cycles == 32,
           $sformatf("rail at band 7: error after %0d cycles, pump off, no lock", cycles));
 
-    // a cycle with both values, or the other sign, restarts the rail count
-    band_preset = 3'd0;
+    // A cycle with both values, or the other sign, restarts the count of one-sided words.
+    // Windows of 64 keep y inside the duty window here, so only the words count.
+    band_preset   = 3'd0;
+    window_length = 8'd64;
     restart();
     walk_on_line(0, walk_cycles);
     repeat (31) step(ALL_UP, ALL_UP);
     step(DITHER_A, ALL_UP);
     repeat (31) step(ALL_UP, ALL_UP);
     repeat (31) step(ALL_DOWN, ALL_DOWN);
-    check(state == STATE_FAST && !error, "rail count restarted by a mixed cycle and by a change of sign");
+    check(state == STATE_FAST && !error && band == 3'd0,
+          "rail count restarted by a mixed cycle and by a change of sign");
     step(ALL_DOWN, ALL_DOWN);
-    check(state == STATE_ERROR && error, "rail error on the 32nd down cycle in a row");
+    check(state == STATE_FAST && !error && band == 3'd1 && pump_en,
+          $sformatf("32nd down cycle in a row at band 0: rail step to band %0d", band));
+    window_length = 8'd4;
 
-    // no rail detection away from the end bands
+    // Rail in a middle band, asking up: one band lighter after 32 cycles, fast mode goes on
+    // from vtune where it is.
+    fast_in_band(3'd3);
+    until_band_moves(ALL_UP, ALL_UP, 100, cycles);
+    check(cycles == 32 && band == 3'd2 && state == STATE_FAST && pump_en && !preset && !error && !frz,
+          $sformatf("rail asking up in band 3: band %0d after %0d cycles, fast mode goes on", band, cycles));
+    check(dut.duty == 19'd4096 && dut.rail_run == 9'd0 && dut.mixed_streak == 4'd0 && dut.cycle_count == 8'd0,
+          $sformatf("at the rail step y is the duty centre (%0d), rail run, streak and window cleared", dut.duty));
+    check(dut.rail_lighter && !dut.rail_heavier && !dut.recentred_lighter && !dut.recentred_heavier,
+          "rail step flag lighter set, re-centring flags untouched");
+    window(DITHER_A, DITHER_B);
+    check(state == STATE_FAST, "one window after the rail step: still fast");
+    window(DITHER_A, DITHER_B);
+    check(frz && band == 3'd2 && state == STATE_FINE, "frz in band 2, K windows after the rail step");
+
+    // and asking down: one band heavier
+    fast_in_band(3'd3);
+    until_band_moves(ALL_DOWN, ALL_DOWN, 100, cycles);
+    check(cycles == 32 && band == 3'd4 && state == STATE_FAST && pump_en && !error
+          && dut.rail_heavier && !dut.rail_lighter && dut.duty == 19'd4096,
+          $sformatf("rail asking down in band 3: band %0d after %0d cycles", band, cycles));
+
+    // Re-centring never undoes a rail step: y above the centre window after a heavier rail step
+    // keeps band 4.
+    window_with_ups(26);
+    window_with_ups(26);
+    check(frz && band == 3'd4 && duty_share() > 0.7,
+          $sformatf("y = %f high after a heavier rail step: frz in band 4, no step back", duty_share()));
+
+    fast_in_band(3'd3);
+    until_band_moves(ALL_UP, ALL_UP, 100, cycles);
+    window_with_ups(6);
+    window_with_ups(6);
+    check(frz && band == 3'd2 && duty_share() < 0.3,
+          $sformatf("y = %f low after a lighter rail step: frz in band 2, no step back", duty_share()));
+
+    // Near the rail: a mixed word in every window breaks every run of one-sided words, but y
+    // above the duty window (7/8) asks up. The run starts with the first cycle that sees y above
+    // it, after the third window (cycle 13), so the step comes at cycle 44. K = 15 keeps
+    // re-centring out of the way.
+    fast_windows = 4'd15;
+    fast_in_band(3'd5);
+    windows_with_ups_until_moved(31, 200, cycles);
+    check(cycles == 44 && band == 3'd4 && state == STATE_FAST && !error && !frz,
+          $sformatf("near the top rail with mixed words: band %0d after %0d cycles", band, cycles));
+    check(dut.rail_lighter && dut.duty == 19'd4096, "near-rail step: lighter flag, y at the centre");
+
+    fast_in_band(3'd5);
+    repeat (10) window_with_ups(31);
+    repeat (3) step(ALL_UP, ALL_UP);
+    check(band == 3'd5 && state == STATE_FAST, "no near-rail step in the first 43 cycles");
+    step(ALL_UP, 4'b1000);
+    check(band == 3'd4 && state == STATE_FAST, "near-rail step at the 44th cycle, a mixed one");
+
+    // and below it (1/8), asking down
+    fast_in_band(3'd2);
+    windows_with_ups_until_moved(1, 200, cycles);
+    check(cycles == 44 && band == 3'd3 && state == STATE_FAST && !error && dut.rail_heavier,
+          $sformatf("near the bottom rail with mixed words: band %0d after %0d cycles", band, cycles));
+
+    // the same words with a duty window reaching 255/256 keep y inside: no rail, no error
+    duty_delta = 8'd127;
+    hold       = HOLD_FAST;
+    fast_in_band(3'd5);
+    ok = 1'b1;
+    repeat (50) begin
+      window_with_ups(31);
+      ok &= band == 3'd5 && !error && state == STATE_FAST;
+    end
+    check(ok && duty_share() > 0.95, $sformatf("y = %f inside a wider duty window: no rail", duty_share()));
+    duty_delta   = DEFAULT_DUTY_DELTA;
+    hold         = HOLD_NONE;
+    fast_windows = 4'd2;
+
+    // A rail that reverses a rail step finds a gap between the bands: error, pump off.
+    fast_in_band(3'd3);
+    until_band_moves(ALL_UP, ALL_UP, 100, cycles);
+    cycles = 0;
+    ever_locked = 1'b0;
+    while (state === STATE_FAST && cycles < 100) begin
+      step(ALL_DOWN, ALL_DOWN);
+      ever_locked |= lock | frz;
+      cycles++;
+    end
+    check(state == STATE_ERROR && error && !pump_en && band == 3'd2 && cycles == 32 && !ever_locked,
+          $sformatf("rail down after a rail up step: error in band %0d after %0d cycles", band, cycles));
+
+    fast_in_band(3'd3);
+    until_band_moves(ALL_DOWN, ALL_DOWN, 100, cycles);
+    until_band_moves(ALL_UP, ALL_UP, 100, cycles);
+    check(state == STATE_ERROR && error && !pump_en && band == 3'd4,
+          $sformatf("rail up after a rail down step: error in band %0d", band));
+
+    // A rail that reverses a re-centring step returns to the band before it, and re-centring
+    // stays off from then on.
+    fast_in_band(3'd3);
+    window_with_ups(6);
+    window_with_ups(6);
+    check(band == 3'd4 && dut.recentred_heavier && state == STATE_FAST, "re-centring heavier, band 3 to 4");
+    until_band_moves(ALL_UP, ALL_UP, 100, cycles);
+    check(cycles == 32 && band == 3'd3 && state == STATE_FAST && !error && dut.recentring_blocked,
+          $sformatf("rail up after re-centring heavier: back to band %0d after %0d cycles, no error", band, cycles));
+    window_with_ups(6);
+    window_with_ups(6);
+    check(frz && band == 3'd3 && duty_share() < 0.3,
+          $sformatf("y = %f low after the return: no further re-centring, frz in band 3", duty_share()));
+
+    fast_in_band(3'd3);
+    window_with_ups(26);
+    window_with_ups(26);
+    check(band == 3'd2 && dut.recentred_lighter, "re-centring lighter, band 3 to 2");
+    until_band_moves(ALL_DOWN, ALL_DOWN, 100, cycles);
+    check(cycles == 32 && band == 3'd3 && state == STATE_FAST && !error,
+          $sformatf("rail down after re-centring lighter: back to band %0d, no error", band));
+    until_band_moves(ALL_UP, ALL_UP, 100, cycles);
+    check(state == STATE_ERROR && error && !pump_en && band == 3'd3,
+          "a rail up after that return reverses its step: error");
+
+    // with fast mode held or the walk off a rail raises the error bit, in any band
+    hold = HOLD_FAST;
+    fast_in_band(3'd3);
+    until_band_moves(ALL_UP, ALL_UP, 100, cycles);
+    check(state == STATE_ERROR && error && !pump_en && band == 3'd3 && cycles == 32,
+          $sformatf("fast mode held: rail error in band %0d after %0d cycles", band, cycles));
+    hold = HOLD_NONE;
+
     band_preset = 3'd3;
     walk        = 1'b0;
     restart();
     run_until(STATE_FAST, ALL_UP, ALL_UP, 10, cycles);
-    repeat (100) step(ALL_UP, ALL_UP);
-    check(state == STATE_FAST && !error && pump_en, "no rail error in band 3");
+    until_band_moves(ALL_DOWN, ALL_DOWN, 100, cycles);
+    check(state == STATE_ERROR && error && !pump_en && band == 3'd3 && cycles == 32,
+          $sformatf("walk off: rail error in band %0d after %0d cycles", band, cycles));
+
+    hold = HOLD_FAST;
+    restart();
+    run_until(STATE_FAST, DITHER_A, DITHER_B, 10, cycles);
+    ok = 1'b1;
+    repeat (200) begin
+      step(DITHER_A, DITHER_B);
+      ok &= state == STATE_FAST && !error && band == 3'd3;
+    end
+    check(ok, "no rail on a dither in band 3");
+    hold = HOLD_NONE;
+    walk = 1'b1;
+
+    // A rail and the end of fast mode in the same cycle, W = 40 and K = 1: 8 up cycles, then
+    // 32 down cycles end a mixed window with y at 0.35, inside both windows. The rail wins.
+    window_length = 8'd40;
+    fast_windows  = 4'd1;
+    fast_in_band(3'd3);
+    repeat (8) step(ALL_UP, ALL_UP);
+    repeat (31) step(ALL_DOWN, ALL_DOWN);
+    check(state == STATE_FAST && band == 3'd3, "still fast one cycle before the window ends");
+    step(ALL_DOWN, ALL_DOWN);
+    check(state == STATE_FAST && band == 3'd4 && !frz && dut.rail_heavier && !dut.recentred_heavier
+          && dut.mixed_streak == 4'd0 && dut.duty == 19'd40960,
+          "rail and end of fast mode in one cycle: rail step, no frz");
+
+    fast_in_band(3'd3);
+    repeat (9) step(ALL_UP, ALL_UP);
+    repeat (31) step(ALL_DOWN, ALL_DOWN);
+    check(frz && band == 3'd3 && state == STATE_FINE, "one down cycle fewer: frz in band 3");
+    window_length = 8'd4;
+    fast_windows  = 4'd2;
+
+    // The widest rail count, 15 x 32 = 480 cycles, fits the run counter.
+    rail_count = 4'hf;
+    fast_in_band(3'd3);
+    until_band_moves(ALL_UP, ALL_UP, 1000, cycles);
+    check(cycles == 480 && band == 3'd2 && !error, $sformatf("rail count 15: step after %0d cycles", cycles));
+    rail_count = 4'd1;
+
+    // A rail in the fast-mode rerun after a loss of lock starts over from PRESET and the walk,
+    // from the band in BAND, with the flags cleared.
+    fast_in_band(3'd4);
+    until_band_moves(ALL_UP, ALL_UP, 100, cycles);
+    run_until(STATE_LOCK, DITHER_A, DITHER_B, 100, cycles);
+    check(lock && band == 3'd3 && dut.rail_lighter, "lock in band 3 after a rail step from band 4");
+    lol_hit = 1'b1;
+    repeat (2) step(DITHER_A, DITHER_B);
+    lol_hit = 1'b0;
+    check(state == STATE_FAST && band == 3'd3 && dut.rerun, "loss of lock: fast mode rerun in band 3");
+    cycles = 0;
+    while (state === STATE_FAST && cycles < 100) begin
+      step(ALL_UP, ALL_UP);
+      cycles++;
+    end
+    check(cycles == 32 && state == STATE_PRESET && !pump_en && !error && !lock,
+          $sformatf("rail in the rerun after %0d cycles: PRESET again", cycles));
+    step(DITHER_A, DITHER_B);
+    check(band == 3'd4 && preset && !dut.rail_lighter && !dut.rail_heavier && !dut.rerun,
+          $sformatf("band %0d from BAND, flags cleared", band));
+    run_until(STATE_LOCK, DITHER_A, DITHER_B, 200, cycles);
+    check(lock && band == 3'd4, "lock again after the restart");
+    band_preset = 3'd3;
 
     // Re-centring: y above the centre window moves the band one step lighter, and fast mode
     // runs again there until y is inside.
