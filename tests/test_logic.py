@@ -229,3 +229,65 @@ def test_evaluate_lists_every_case_and_needs_both_unreachable_references(tmp_pat
         assert {"reference_above_every_band", "reference_below_every_band", "lock_from_slow_side",
                 "walk_from_band_0_locks", "registers", "loss_of_lock"} <= listed
         assert sum(1 for _, passed, _ in checks if not passed) == len(checks) - len(good)
+
+
+def flat_top_table(drops):
+    """The synthetic line with the given bands flat above mid-vtune, falling by drop ps to the top."""
+    table = model_tables.make()
+    vtunes = table.line_vtunes
+    for band, drop in drops.items():
+        curve = model_tables.d16(band, np.minimum(vtunes, 0.35)) - drop * np.clip((vtunes - 0.35) / 0.28, 0, 1)
+        for layer, scale in enumerate((1, 1, 15 / 16, 17 / 16)):
+            table.line[layer, 0, band] = curve * scale
+    return table
+
+
+@pytest.mark.parametrize("drops, band", [({2: 2.0, 5: 4.0}, 2), ({2: 4.0, 5: 2.0}, 5)])
+def test_beyond_rail_case_takes_the_widest_gap(drops, band):
+    found, frequency = logic_checks.beyond_rail_case(flat_top_table(drops), 27.0)
+    assert found == band
+    # T/2 halfway between the lighter band at mid-vtune and this band at the top
+    lighter = model_tables.d16(band - 1, 0.35)
+    assert frequency == pytest.approx(0.5e12 / (lighter + (15.0 - drops[band]) / 2))
+
+
+def test_beyond_rail_case_fails_where_every_band_reaches_past_its_neighbour():
+    with pytest.raises(logic_checks.MeasureError):
+        logic_checks.beyond_rail_case(model_tables.make(), 27.0)
+    context = logic_checks.Context(model_tables.make(), 27.0)
+    assert context.beyond_rail is None and "no middle band" in context.beyond_rail_reason
+
+
+def beyond_rail_record(folder, fast_band=5, lock_band=4):
+    count = 60
+    band = np.full(count, fast_band - 1)
+    band[10:20] = fast_band
+    band[20:] = lock_band
+    state = np.zeros(count, dtype=np.int64)
+    state[4:10] = cosim.STATE_WALK
+    state[10:28] = cosim.STATE_FAST
+    state[28:30] = cosim.STATE_FINE
+    state[30:] = cosim.STATE_LOCK
+    value = band | (state << cosim.STATE_SHIFT)
+    value[10:] |= 1 << cosim.PUMP_EN
+    value[30:] |= 1 << cosim.LOCK
+    return make_record(folder, "beyond_rail", value, np.full(count, 0.2), conditions=[("lock", "lock", True, 31)])
+
+
+def test_beyond_rail_check_wants_the_walk_there_and_lock_one_band_lighter(tmp_path):
+    results = logic_checks.check_beyond_rail(beyond_rail_record(tmp_path), "beyond", 5)
+    assert [passed for _, passed, _ in results] == [True, True], results
+    assert "in band 4" in results[1][2]
+
+
+@pytest.mark.parametrize("change", [dict(fast_band=4), dict(lock_band=5), dict(lock_band=6)])
+def test_beyond_rail_check_fails_on_the_wrong_bands(tmp_path, change):
+    results = logic_checks.check_beyond_rail(beyond_rail_record(tmp_path, **change), "beyond", 5)
+    assert not all(passed for _, passed, _ in results)
+
+
+def test_beyond_rail_check_fails_without_fast_mode(tmp_path):
+    value = controls(40, band=5, state=cosim.STATE_WALK)
+    record = make_record(tmp_path, "beyond_rail", value, np.zeros(40))
+    [(name, passed, detail)] = logic_checks.check_beyond_rail(record, "beyond", 5)
+    assert not passed and "never ran" in detail

@@ -18,6 +18,8 @@ INSIDE_SHARE = 0.05
 OUTSIDE_SHARE = 0.01
 UNREACHABLE_SHARE = 0.2
 SATURATION_TRIPS = 65540
+# the beyond-rail case wants this much room on each side of T/2, in ps
+BEYOND_RAIL_MARGIN_PS = 1.0
 
 # reset values of the register block, from the register table of dll_ctrl's document
 RESET_VALUES = {CTRL: 0x00200205, BAND: 0x00000303, DUTY_WINDOW: 0x8D4D6080, WINDOWS: 0x89810430,
@@ -69,6 +71,12 @@ class Context:
         self.outside_7_hz = self.low_hz * (1 - OUTSIDE_SHARE)
         self.above_hz = self.high_hz * (1 + UNREACHABLE_SHARE)
         self.below_hz = self.low_hz * (1 - UNREACHABLE_SHARE)
+        try:
+            self.beyond_rail = beyond_rail_case(table, temperature)
+            self.beyond_rail_reason = ""
+        except MeasureError as failure:
+            self.beyond_rail = None
+            self.beyond_rail_reason = str(failure)
 
     def describe(self):
         return (f"operating band {self.band} at 2 GHz; band 0 reaches {self.high_hz / 1e9:.4f} GHz and band 7 "
@@ -77,6 +85,29 @@ class Context:
                 f"{self.near_7_hz / 1e9:.4f} GHz, just outside {self.outside_0_hz / 1e9:.4f} and "
                 f"{self.outside_7_hz / 1e9:.4f} GHz, beyond every band {self.above_hz / 1e9:.4f} and "
                 f"{self.below_hz / 1e9:.4f} GHz")
+
+
+def beyond_rail_case(table, temperature):
+    """(band, reference) of a middle band whose lock point lies above the top of vtune.
+
+    T/2 lies below the band's d16 at the top of the table's vtune window and above the d16 of
+    the next lighter band at mid-vtune, so a walk from that lighter band votes fast there, slow
+    here, and ends here. The band with the widest such gap is taken.
+    """
+    top = float(table.line_vtunes[-1])
+    middle = table.vdd / 2
+    best = None
+    for band in range(1, table.bands - 1):
+        beyond = closed_loop.d16_at(table, band, top, temperature)
+        lighter = closed_loop.d16_at(table, band - 1, middle, temperature)
+        gap = beyond - lighter
+        if closed_loop.d16_at(table, band, middle, temperature) < beyond:
+            continue
+        if gap >= 2 * BEYOND_RAIL_MARGIN_PS and (best is None or gap > best[1]):
+            best = (band, gap, (beyond + lighter) / 2)
+    if best is None:
+        raise MeasureError("no middle band has its d16 at the top of vtune above the lighter band's at mid-vtune")
+    return best[0], closed_loop.frequency_for(best[2])
 
 
 def lock_ops(band=None):
@@ -109,6 +140,9 @@ def plans(table, context):
         spec("refresh_after_frz", table, closed_loop.FREQUENCY, t, refresh_ops(context.band)),
         spec("registers", table, closed_loop.FREQUENCY, t, register_ops()),
     ]
+    if context.beyond_rail is not None:
+        band, frequency = context.beyond_rail
+        short.append(spec("beyond_rail", table, frequency, t, lock_ops(band - 1)))
     return [short, [spec("loss_of_lock", table, closed_loop.FREQUENCY, t, loss_ops(context.band),
                          expected=2 * SATURATION_TRIPS + 20000)]]
 
@@ -268,6 +302,17 @@ def check_error(record, name):
     return [(name, bool(ok), detail)]
 
 
+def check_beyond_rail(record, name, band):
+    """The walk ends in the band, its rail steps one band lighter and the loop locks there."""
+    fast = np.nonzero(record.state == cosim.STATE_FAST)[0]
+    if not fast.size:
+        return [(f"{name}_walk_ends_in_that_band", False, "fast mode never ran")]
+    entered = int(record.band[fast[0]])
+    results = [(f"{name}_walk_ends_in_that_band", entered == band,
+                f"fast mode starts in band {entered}, expected {band}")]
+    return results + check_lock(record, f"{name}_locks_one_band_lighter", {band - 1})
+
+
 def evaluate(records, context):
     """Every check of the bench as (name, passed, detail), and unreachable_reference_ok."""
     checks = []
@@ -303,5 +348,11 @@ def evaluate(records, context):
     guarded(check_refresh, records["refresh_after_frz"], name="one_sided_words_after_frz")
     guarded(check_registers, records["registers"], name="registers")
     guarded(check_loss, records["loss_of_lock"], name="loss_of_lock")
+    if context.beyond_rail is None:
+        checks.append(("lock_point_beyond_rail_in_middle_band", False,
+                       f"case not built: {context.beyond_rail_reason}"))
+    else:
+        guarded(check_beyond_rail, records["beyond_rail"], "lock_point_beyond_rail_in_middle_band",
+                context.beyond_rail[0], name="lock_point_beyond_rail_in_middle_band")
     unreachable_ok = int(len(unreachable) == 2 and all(unreachable))
     return checks, unreachable_ok
