@@ -9,7 +9,8 @@ decisions in all, where a 1 means the line is fast and asks for a down event
 the one nearest the lock point, runs the pump in fast mode until the
 decisions dither, moves the band once more if vtune sits too close to a rail,
 freezes the reservoirs (``frz``), sets ``lock`` and from then on tracks drift
-with single refresh steps. A host reads and writes its settings over a small
+with single refresh steps. If fast mode pins vtune at a rail instead, the
+band steps toward the lock point and fast mode goes on. A host reads and writes its settings over a small
 synchronous bus.
 
 Band 0 is the fastest band. Raising the band code adds switched load, so
@@ -50,7 +51,9 @@ wrapper can start with other settings.
        completes K windows in a row holding both decision values with y
        inside DCTH ± DELTA (bounds included). If y is then above the centre
        window the band moves one step down, if below it one step up, and fast
-       mode runs again (re-centring). Otherwise FINE follows.
+       mode runs again (re-centring). Otherwise FINE follows. A rail (see
+       Rail detection) moves the band one step and fast mode goes on, or
+       ends in ERROR.
    * - FINE
      - 2
      - ``frz`` high. Left at the end of the first window that holds both
@@ -61,9 +64,9 @@ wrapper can start with other settings.
        reset.
    * - ERROR
      - 5
-     - ``error`` high, pump off, ``lock`` never set. Entered from FAST in
-       band 0 or 7 when the decisions stay one-sided for RAIL x 32 cycles.
-       Left only by a restart, a disable or reset.
+     - ``error`` high, pump off, ``lock`` never set. Entered from FAST on a
+       rail that no band step can answer. Left only by a restart, a disable
+       or reset.
    * - IDLE
      - 6
      - CTRL.enable is 0. Every output is low and vtune is left where it is.
@@ -85,17 +88,83 @@ point, and re-centring picks the better one.
 Rail detection
 --------------
 
-A walk that ends at band 0 or 7 may have run out of bands. In fast mode at
-these two bands we count logic cycles whose eight decisions are all equal,
-with the same sign in a row. A cycle holding both values restarts the count,
-and so does a change of sign. At RAIL x 32 cycles the sequencer enters
-ERROR and stops the pump. A reachable lock point always gives a mixed cycle
-sooner, because the loop slews through it. The default of 256 cycles is about
-twice a full slew from 10 % to 90 % of the supply, which takes
-451 x ln 9, about 990 events, at a share of cup/(cup + cint) = 2 fF / 0.9 pF
-and eight events a logic cycle (hand arithmetic on the budgets of the
-architecture, Budgets). It must be raised with the measured step if the
-pump's final sizing slews more slowly.
+In fast mode the pump drives vtune toward the lock point. If the lock point
+lies beyond a rail of the band in use, vtune runs into that rail and stays
+there, and fast mode can never end. This happens when the walk ends in a
+band whose tuning curve is flat at the top (or steep at the bottom), since
+the walk judges every band at mid-vtune only. The rail detector finds this
+case in every band and moves the band one step toward the lock point.
+
+Every fast-mode cycle is judged on two signs of a rail. A cycle asks up when
+its eight decisions are all 0 or when y lies above the duty window
+(DCTH + DELTA), and asks down when the decisions are all 1 or y lies below
+DCTH - DELTA. One counter holds the run of cycles that ask the same way. A
+cycle that asks neither way clears it, one that asks only the other way
+restarts it at 1, and one that asks both ways (an all-0 word while y is low)
+keeps it going on its own side. A rail is a run of RAIL x 32 cycles. The
+y test matters for a lock point just inside a rail: there a mixed word comes
+now and then and breaks every run of one-sided words, but y settles near
+vtune/vdd above the duty window, so the end of fast mode, which needs y
+inside it, never comes.
+
+A rail asking up means vtune is at the top and the line is still slow, so
+the band steps one code lighter (band - 1). A rail asking down steps it one
+code heavier (band + 1). At the step the run and the streak of mixed windows
+clear, a fresh window starts, y is loaded with DCTH and vtune stays where it
+is, so the loop slews from the rail toward the lock point in the new band.
+The controller remembers the direction of each rail step apart from the
+re-centring steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Rail
+     - Action
+   * - Walk off, or fast mode held (CTRL.hold = FAST)
+     - ERROR in any band, pump off
+   * - In the fast-mode rerun after a loss of lock
+     - PRESET and the walk start again from BAND, with every step
+       remembered so far forgotten
+   * - Reverses the last re-centring step
+     - The band returns to where it was before that step, re-centring is
+       off for the rest of the acquisition, fast mode goes on
+   * - Would pass band 0 or 7, or reverses an earlier rail step
+     - ERROR, pump off
+   * - Any other
+     - One band step, fast mode goes on
+
+A rail that reverses a rail step has found a gap between two bands: the
+heavier one cannot tune fast enough and the lighter one cannot tune slow
+enough. A rail that reverses a re-centring step shows that the band left by
+re-centring could reach the lock point after all, so the loop locks there,
+off-centre. When a rail and the end of fast mode fall on the same cycle, the
+rail is taken.
+
+For example, at ss a walk at 2.0 GHz may end in band 6, where mid-vtune is
+slow and the line can get only a little faster above it. Fast mode drives
+vtune to the supply, the decisions stay all 0, and after 256 cycles the band
+steps to 5 with vtune at the supply. The line is now fast, the loop slews
+down to the lock point of band 5 and fast mode ends there as usual.
+
+The count must stay longer than any slew that ends in lock. With cup = cdn
+a fast-mode event moves vtune by the share a = cup/(cup + cint) of its
+distance to the rail it charges toward. With cup = 2 fF and cint = 1.35 pF
+(the pump document, Sizing) a = 1/676, so one time constant of the slew is
+676 events, or 84.5 logic cycles at eight events a cycle. The default count
+of 256 cycles is 2048 events, 3.03 time constants. The longest one-sided
+slew that can still end in lock starts at a rail after a rail step and ends
+at the far side of the duty window, from vdd down to vdd/8 (or up from 0 to
+7/8 of vdd): ln 8 = 2.08 time constants, 176 cycles. The first slew after
+the walk starts at mid-supply and needs at most ln 4 = 1.39 time constants
+(117 cycles) to reach either side of the duty window. So the default count
+is 1.46 times the longest slew that can end in lock. The passive spread
+scales cup and cint together, so the share is the same at ss and ff, and
+the measured steps are larger than the formula (0.82 mV up and 0.47 mV down
+at 242 mV in the settling run at tt, schematic, a share of 1/560 and 1/515),
+which only shortens the slews. A shorter count would cut off the slew that
+follows a rail step and send the loop on to a gap. RAIL = 15 (480 cycles)
+fits the 9-bit counter, which saturates at 511.
 
 Re-centring
 -----------
@@ -105,8 +174,10 @@ vtune sits high in its band and the lighter band below would let it sit
 lower. Re-centring moves at most one step a fast-mode run and never past
 band 0 or 7. Once it has moved the band one way it does not move it back in
 the same acquisition, because a band step wider than the centre window would
-otherwise swing the loop between two bands for ever. The walk bit of CTRL
-turns the walk and re-centring on and off together.
+otherwise swing the loop between two bands for ever. For the same reason it
+never moves the band back across a rail step, and it stops after a rail has
+reversed it. The walk bit of CTRL turns the walk, re-centring and rail steps
+on and off together.
 
 Loss of lock
 ------------
@@ -117,6 +188,14 @@ saturates at 65535. Two such cycles in a row are a loss of lock: ``lock`` and
 the same band, with the tracker starting from its held y. Frz and lock then
 follow as in the first acquisition, and re-centring may move the band again.
 A single trip only counts.
+
+A rail in that rerun does not step the band. The drift that lost lock may
+have moved the lock point by more than one band, so the sequence goes back
+to PRESET and walks again from BAND, with the re-centring and rail steps of
+the earlier acquisition forgotten. This is a band change like any other:
+the drift rows of the model bench count it in ``drift_band_changes``, and
+the loss of lock before it in ``drift_lock_losses``. With the walk off or
+fast mode held, a rail in the rerun raises the error bit instead.
 
 Drift tracking
 --------------
@@ -155,7 +234,7 @@ CTRL.hold stops the sequence when it reaches the held mode: PRESET keeps
 (the 10 ps step run needs this), and FINE keeps ``frz`` without setting lock
 while drift tracking runs. A hold never moves the sequence backward, and
 clearing it lets the sequence go on. Rail detection still acts in a held
-fast mode.
+fast mode, where a rail raises the error bit in any band.
 
 Duty tracker
 ------------
@@ -209,7 +288,7 @@ wide, unused bits read 0, and writes to read-only fields are ignored.
      - 2
      - walk
      - 1
-     - Band walk and re-centring on
+     - Band walk, re-centring and rail steps on
    * -
      - 5:4
      - hold
@@ -341,7 +420,8 @@ On a clean dither the default set needs 33 cycles of PRESET, one vote of 32
 cycles (a tie ends the walk), 192 cycles of fast mode and 48 more to lock,
 610 ns in all. Each walk step adds 48 cycles (96 ns). With the walk off, the
 shortest set below needs one cycle of PRESET and 6 cycles from FAST entry to
-lock, 14 ns.
+lock, 14 ns. A rail step adds the rail count (256 cycles, 512 ns), the
+slew in the new band and the K windows that end fast mode there.
 
 Ports
 -----
@@ -454,7 +534,8 @@ The wrapper differs from the product in these reset values:
 
 REFRESH_WORDS, REFRESH_HOLD and RAIL keep their product values, so the
 settling run measures ripple with the product's own refresh rule, and the
-rail count still stands for a real slew. After reset the wrapper writes the
+rail count still stands for a real slew. Because the walk is off, a rail in
+any band raises the error bit and stops the pump. After reset the wrapper writes the
 ``band_preset`` pins into BAND, then writes CTRL every cycle with enable set
 and the hold field at FAST while ``hold_fast`` is high. The controller
 leaves IDLE two cycles after the BAND write, so ``pump_en`` rises on the
@@ -506,11 +587,18 @@ Verification
      - What it covers
    * - ``tb/dll_ctrl_tb.sv`` in Icarus (``make -f rtl/rtl.mk rtl-bench``,
        ``tests/test_rtl.py``)
-     - 121 checks. Reset values of outputs and registers, preset length, the
+     - 154 checks. Reset values of outputs and registers, preset length, the
        default walk from band 3 to 7 and its rail error, tracker values at
        λ = 1, 2 and 3, the end of fast mode, the walk from bands 0 and 7
-       stopping at the flip, rail errors in bands 0 and 7 with their cycle
-       counts and the count restarts, no rail error in band 3, re-centring
+       stopping at the flip, rail errors past bands 0 and 7 with their cycle
+       counts and the count restarts, rail steps in band 3 both ways with
+       what they clear and keep, near-rail steps on y with mixed words both
+       ways (none with a wider duty window), no re-centring back across a
+       rail step, the error on a rail that reverses a rail step, the return
+       on a rail that reverses re-centring, rail errors with the walk off and
+       with fast mode held, a rail winning over the end of fast mode, the
+       widest rail count, a rail in the rerun after a loss of lock starting
+       over from BAND, re-centring
        both ways and at both end bands with no swing back, the word-counted
        refresh with its hold at 1 and 3 words, lock cases, y held and no rail
        error after frz, the refresh count and hold cleared by a loss of

@@ -55,7 +55,8 @@ module dll_ctrl_cosim (
   logic [2:0] state;
 
   // The walk and re-centring stay off, because the line stand-in of the settling run follows
-  // one band only. Rail detection keeps its product count, which stands for a physical slew.
+  // one band only. Rail detection keeps its product count, which stands for a physical slew, and
+  // with the walk off a rail in any band stops the loop with the error bit.
   // The refresh rule keeps its product values, so ripple is measured with the product's rule.
   dll_ctrl #(
     .ENABLE        (1'b0),
