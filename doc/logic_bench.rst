@@ -133,6 +133,16 @@ case says otherwise.
        lock and frz, set the sticky flag and return to fast mode, after
        which the loop locks again and the flag and count clear when
        written. 65540 single trips leave the count at 65535.
+   * - lock_point_beyond_rail_in_middle_band_*
+     - A middle band and the next lighter one, BAND at the lighter. The
+       reference puts T/2 halfway between the two bands' d16 at mid-vtune,
+       so the walk ends in the middle band. When fast mode starts, T/2
+       moves below that band's d16 at the top of the table's vtune window
+       (a lock point beyond its top rail) and to where the lighter band
+       locks inside the centre window. Of the bands where this leaves at
+       least 1 ps, the one with most room is taken. Fast mode must start in
+       the middle band and the loop must lock one band lighter as in the
+       lock cases. Where no band leaves the room the check fails.
 
 The bench prints ``failures`` (the failed checks), ``checks`` and
 ``unreachable_reference_ok``, and lists every check with pass or FAIL and its

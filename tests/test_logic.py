@@ -242,18 +242,25 @@ def flat_top_table(drops):
     return table
 
 
+WINDOW = (77 / 256, 141 / 256)
+
+
 @pytest.mark.parametrize("drops, band", [({2: 2.0, 5: 4.0}, 2), ({2: 4.0, 5: 2.0}, 5)])
-def test_beyond_rail_case_takes_the_widest_gap(drops, band):
-    found, frequency = logic_checks.beyond_rail_case(flat_top_table(drops), 27.0)
+def test_beyond_rail_case_takes_the_band_with_most_room(drops, band):
+    found, walk_hz, beyond_hz = logic_checks.beyond_rail_case(flat_top_table(drops), 27.0, WINDOW)
     assert found == band
-    # T/2 halfway between the lighter band at mid-vtune and this band at the top
+    # the walk halfway between the two bands at mid-vtune, then halfway between the band's top and
+    # the lighter band's lock at the top of the centre window
     lighter = model_tables.d16(band - 1, 0.35)
-    assert frequency == pytest.approx(0.5e12 / (lighter + (15.0 - drops[band]) / 2))
+    assert walk_hz == pytest.approx(0.5e12 / (lighter + 7.5))
+    inside = model_tables.d16(band - 1, WINDOW[1] * 0.7)
+    assert beyond_hz == pytest.approx(0.5e12 / ((lighter + 15.0 - drops[band] + inside) / 2))
+    assert 0.5e12 / beyond_hz < model_tables.d16(band, 0.35) - drops[band]
 
 
 def test_beyond_rail_case_fails_where_every_band_reaches_past_its_neighbour():
     with pytest.raises(logic_checks.MeasureError):
-        logic_checks.beyond_rail_case(model_tables.make(), 27.0)
+        logic_checks.beyond_rail_case(model_tables.make(), 27.0, WINDOW)
     context = logic_checks.Context(model_tables.make(), 27.0)
     assert context.beyond_rail is None and "no middle band" in context.beyond_rail_reason
 

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from damtap import closed_loop, cosim
+from damtap import closed_loop, cosim, top
 from damtap.cosim import BAND, CTRL, DUTY, DUTY_WINDOW, ID, LOL_COUNT, STATUS, WINDOWS
 from damtap.measure import MeasureError
 
@@ -19,7 +19,7 @@ OUTSIDE_SHARE = 0.01
 UNREACHABLE_SHARE = 0.2
 SATURATION_TRIPS = 65540
 # the beyond-rail case wants this much room on each side of T/2, in ps
-BEYOND_RAIL_MARGIN_PS = 1.0
+BEYOND_RAIL_MARGIN_PS = 0.5
 
 # reset values of the register block, from the register table of dll_ctrl's document
 RESET_VALUES = {CTRL: 0x00200205, BAND: 0x00000303, DUTY_WINDOW: 0x8D4D6080, WINDOWS: 0x89810430,
@@ -72,7 +72,7 @@ class Context:
         self.above_hz = self.high_hz * (1 + UNREACHABLE_SHARE)
         self.below_hz = self.low_hz * (1 - UNREACHABLE_SHARE)
         try:
-            self.beyond_rail = beyond_rail_case(table, temperature)
+            self.beyond_rail = beyond_rail_case(table, temperature, top.centre_window())
             self.beyond_rail_reason = ""
         except MeasureError as failure:
             self.beyond_rail = None
@@ -87,27 +87,34 @@ class Context:
                 f"{self.below_hz / 1e9:.4f} GHz")
 
 
-def beyond_rail_case(table, temperature):
-    """(band, reference) of a middle band whose lock point lies above the top of vtune.
+def beyond_rail_case(table, temperature, window):
+    """(band, walk reference, reference beyond the rail) of a middle band, the band with most room.
 
-    T/2 lies below the band's d16 at the top of the table's vtune window and above the d16 of
-    the next lighter band at mid-vtune, so a walk from that lighter band votes fast there, slow
-    here, and ends here. The band with the widest such gap is taken.
+    The walk starts one band lighter with T/2 halfway between the two bands' d16 at mid-vtune, so
+    it votes fast there, slow in the band, and ends in the band. When fast mode starts, T/2 moves
+    below the band's d16 at the top of the table's vtune window, out of its reach, and to where
+    the lighter band locks inside the centre window (shares of vdd), so no re-centring follows.
     """
     top = float(table.line_vtunes[-1])
     middle = table.vdd / 2
+    low, high = (share * table.vdd for share in window)
     best = None
     for band in range(1, table.bands - 1):
-        beyond = closed_loop.d16_at(table, band, top, temperature)
-        lighter = closed_loop.d16_at(table, band - 1, middle, temperature)
-        gap = beyond - lighter
-        if closed_loop.d16_at(table, band, middle, temperature) < beyond:
+        lighter_middle = closed_loop.d16_at(table, band - 1, middle, temperature)
+        heavier_middle = closed_loop.d16_at(table, band, middle, temperature)
+        if heavier_middle <= lighter_middle:
             continue
-        if gap >= 2 * BEYOND_RAIL_MARGIN_PS and (best is None or gap > best[1]):
-            best = (band, gap, (beyond + lighter) / 2)
+        upper = min(closed_loop.d16_at(table, band, top, temperature),
+                    closed_loop.d16_at(table, band - 1, low, temperature))
+        lower = closed_loop.d16_at(table, band - 1, high, temperature)
+        room = upper - lower
+        if room >= 2 * BEYOND_RAIL_MARGIN_PS and (best is None or room > best[1]):
+            best = (band, room, (lighter_middle + heavier_middle) / 2, (upper + lower) / 2)
     if best is None:
-        raise MeasureError("no middle band has its d16 at the top of vtune above the lighter band's at mid-vtune")
-    return best[0], closed_loop.frequency_for(best[2])
+        raise MeasureError("no middle band has a lock point beyond its top rail that the lighter band "
+                           "reaches inside the centre window")
+    band, _, walk_half, beyond_half = best
+    return band, closed_loop.frequency_for(walk_half), closed_loop.frequency_for(beyond_half)
 
 
 def lock_ops(band=None):
@@ -141,8 +148,11 @@ def plans(table, context):
         spec("registers", table, closed_loop.FREQUENCY, t, register_ops()),
     ]
     if context.beyond_rail is not None:
-        band, frequency = context.beyond_rail
-        short.append(spec("beyond_rail", table, frequency, t, lock_ops(band - 1)))
+        band, walk_hz, beyond_hz = context.beyond_rail
+        ops = reset() + [write(BAND, band - 1), run(LOCK_CYCLES, "pump_en", "fast"),
+                         {"op": "frequency", "hz": beyond_hz}, run(LOCK_CYCLES, "lock", "lock"),
+                         run(HOLD_CYCLES, None, "hold")]
+        short.append(spec("beyond_rail", table, walk_hz, t, ops))
     return [short, [spec("loss_of_lock", table, closed_loop.FREQUENCY, t, loss_ops(context.band),
                          expected=2 * SATURATION_TRIPS + 20000)]]
 
