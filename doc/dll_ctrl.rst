@@ -141,8 +141,8 @@ re-centring could reach the lock point after all, so the loop locks there,
 off-centre. When a rail and the end of fast mode fall on the same cycle, the
 rail is taken.
 
-For example, at ss a walk at 2.0 GHz may end in band 6, where mid-vtune is
-slow and the line can get only a little faster above it. Fast mode drives
+For example, take a walk that ends in band 6, where mid-vtune is slow and
+the line can get only a little faster above it. Fast mode drives
 vtune to the supply, the decisions stay all 0, and after 256 cycles the band
 steps to 5 with vtune at the supply. The line is now fast, the loop slews
 down to the lock point of band 5 and fast mode ends there as usual.
