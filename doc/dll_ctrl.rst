@@ -113,7 +113,8 @@ code heavier (band + 1). At the step the run and the streak of mixed windows
 clear, a fresh window starts, y is loaded with DCTH and vtune stays where it
 is, so the loop slews from the rail toward the lock point in the new band.
 The controller remembers the direction of each rail step apart from the
-re-centring steps.
+re-centring steps. The first row of the table below that applies to a rail
+is taken.
 
 .. list-table::
    :header-rows: 1
