@@ -19,11 +19,18 @@ not 6 and 4, and no run took a rail step before lock. The runs locked
 between 708 and 1284 ns after the release of reset, and ``lock_time_ns``
 read 1284 against 2000.
 
-The rail step itself ran in the logic bench's beyond-rail case on the same
-ss tables at 125 °C (a separate run of that case in Icarus, model): the walk
-went from band 3 to 4, fast mode railed at the supply for 256 cycles, the
-band stepped to 3 and the loop locked 1220 ns after the release of reset
-with a mean error of +0.19 ps.
+The rail step itself runs in the logic bench's beyond-rail case. The logic
+bench at tt ran once outside signoff, as committed but with its tables
+measured by one ngspice process under a tt header written like signoff's
+(model): all 38 checks passed, with ``reset_unknown_outputs = 0`` and
+``unreachable_reference_ok = 1``. Its beyond-rail case took band 4, walked
+from band 3 at T/2 = 212.4 ps into band 4, and then moved T/2 to 201.5 ps,
+3.1 ps below band 4's d16 at the top of the table (0.63 V). Fast mode
+railed at the top for 256 cycles, the band stepped to 3, frz followed
+four windows later and lock came 1220 ns after the release of reset, with
+a mean error of -0.04 ps. The same case on the ss tables of the model bench
+above at 125 °C (that case alone in Icarus, model) also took band 4, stepped
+to band 3 on the rail and locked at 1220 ns with a mean error of +0.19 ps.
 
 One ramp met the rerun rule. At 2.0 GHz from -40 to 40 °C the loop locked
 in band 7 and heating drove vtune to the rail (0.662 V, +17 ps) until the
