@@ -91,7 +91,7 @@ Rail detection
 In fast mode the pump drives vtune toward the lock point. If the lock point
 lies beyond a rail of the band in use, vtune runs into that rail and stays
 there, and fast mode can never end. This happens when the walk ends in a
-band whose tuning curve is flat at the top (or steep at the bottom), since
+band whose tuning curve is flat at the top, since
 the walk judges every band at mid-vtune only. The rail detector finds this
 case in every band and moves the band one step toward the lock point.
 
@@ -151,7 +151,7 @@ down to the lock point of band 5 and fast mode ends there as usual.
 The count must stay longer than any slew that ends in lock. With cup = cdn
 a fast-mode event moves vtune by the share a = cup/(cup + cint) of its
 distance to the rail it charges toward. With cup = 2 fF and cint = 1.35 pF
-(the pump document, Sizing) a = 1/676, so one time constant of the slew is
+(the pump document, Charge step and vtune window) a = 1/676, so one time constant of the slew is
 676 events, or 84.5 logic cycles at eight events a cycle. The default count
 of 256 cycles is 2048 events, 3.03 time constants. The longest one-sided
 slew that can still end in lock starts at a rail after a rail step and ends
