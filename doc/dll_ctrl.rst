@@ -91,9 +91,9 @@ Rail detection
 In fast mode the pump drives vtune toward the lock point. If the lock point
 lies beyond a rail of the band in use, vtune runs into that rail and stays
 there, and fast mode can never end. This happens when the walk ends in a
-band whose tuning curve is flat at the top, since
-the walk judges every band at mid-vtune only. The rail detector finds this
-case in every band and moves the band one step toward the lock point.
+band whose tuning curve is flat at the top, since the walk judges every band
+at mid-vtune only. The rail detector finds this case in every band and moves
+the band one step toward the lock point.
 
 Every fast-mode cycle is judged on two signs of a rail. A cycle asks up when
 its eight decisions are all 0 or when y lies above the duty window
@@ -143,29 +143,29 @@ off-centre. When a rail and the end of fast mode fall on the same cycle, the
 rail is taken.
 
 For example, take a walk that ends in band 6, where mid-vtune is slow and
-the line can get only a little faster above it. Fast mode drives
-vtune to the supply, the decisions stay all 0, and after 256 cycles the band
-steps to 5 with vtune at the supply. The line is now fast, the loop slews
-down to the lock point of band 5 and fast mode ends there as usual.
+the line can get only a little faster above it. Fast mode drives vtune to
+the supply, the decisions stay all 0, and after 256 cycles the band steps to
+5 with vtune at the supply. The line is now fast, the loop slews down to the
+lock point of band 5 and fast mode ends there as usual.
 
-The count must stay longer than any slew that ends in lock. With cup = cdn
-a fast-mode event moves vtune by the share a = cup/(cup + cint) of its
+The count must stay longer than any slew that ends in lock. With cup = cdn a
+fast-mode event moves vtune by the share a = cup/(cup + cint) of its
 distance to the rail it charges toward. With cup = 2 fF and cint = 1.35 pF
-(the pump document, Charge step and vtune window) a = 1/676, so one time constant of the slew is
-676 events, or 84.5 logic cycles at eight events a cycle. The default count
-of 256 cycles is 2048 events, 3.03 time constants. The longest one-sided
-slew that can still end in lock starts at a rail after a rail step and ends
-at the far side of the duty window, from vdd down to vdd/8 (or up from 0 to
-7/8 of vdd): ln 8 = 2.08 time constants, 176 cycles. The first slew after
-the walk starts at mid-supply and needs at most ln 4 = 1.39 time constants
-(117 cycles) to reach either side of the duty window. So the default count
-is 1.46 times the longest slew that can end in lock. The passive spread
-scales cup and cint together, so the share is the same at ss and ff, and
-the measured steps are larger than the formula (0.82 mV up and 0.47 mV down
-at 242 mV in the settling run at tt, schematic, a share of 1/560 and 1/515),
-which only shortens the slews. A shorter count would cut off the slew that
-follows a rail step and send the loop on to a gap. RAIL = 15 (480 cycles)
-fits the 9-bit counter, which saturates at 511.
+(the pump document, Charge step and vtune window) a = 1/676, so one time
+constant of the slew is 676 events, or 84.5 logic cycles at eight events a
+cycle. The default count of 256 cycles is 2048 events, 3.03 time constants.
+The longest one-sided slew that can still end in lock starts at a rail after
+a rail step and ends at the far side of the duty window, from vdd down to
+vdd/8 (or up from 0 to 7/8 of vdd): ln 8 = 2.08 time constants, 176 cycles.
+The first slew after the walk starts at mid-supply and needs at most ln 4 =
+1.39 time constants (117 cycles) to reach either side of the duty window. So
+the default count is 1.46 times the longest slew that can end in lock. The
+passive spread scales cup and cint together, so the share is the same at ss
+and ff, and the measured steps are larger than the formula (0.82 mV up and
+0.47 mV down at 242 mV in the settling run at tt, schematic, a share of
+1/560 and 1/515), which only shortens the slews. A shorter count would cut
+off the slew that follows a rail step and send the loop on to a gap. RAIL =
+15 (480 cycles) fits the 9-bit counter, which saturates at 511.
 
 Re-centring
 -----------
