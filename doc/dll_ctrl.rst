@@ -5,13 +5,13 @@ dll_ctrl
 ``clk_logic`` at 500 MHz, a quarter of the reference. Each logic cycle it gets
 the last four decisions of each detector from the two deserialisers, eight
 decisions in all, where a 1 means the line is fast and asks for a down event
-(vtune lower, more delay). It holds vtune at mid-supply, walks the band to
-the one nearest the lock point, runs the pump in fast mode until the
-decisions dither, moves the band once more if vtune sits too close to a rail,
-freezes the reservoirs (``frz``), sets ``lock`` and from then on tracks drift
-with single refresh steps. If fast mode pins vtune at a rail instead, the
-band steps toward the lock point and fast mode goes on. A host reads and writes its settings over a small
-synchronous bus.
+(vtune lower, more delay). It holds vtune at mid-supply, walks the band to the
+one nearest the lock point, runs the pump in fast mode until the decisions
+dither, moves the band once more if vtune sits too close to a rail, freezes
+the reservoirs (``frz``), sets ``lock`` and from then on tracks drift with
+single refresh steps. If fast mode pins vtune at a rail instead, the band
+steps toward the lock point and fast mode goes on. A host reads and writes its
+settings over a small synchronous bus.
 
 Band 0 is the fastest band. Raising the band code adds switched load, so
 more delay.
@@ -534,11 +534,11 @@ The wrapper differs from the product in these reset values:
      - The wrapper loads BAND before the first preset
 
 REFRESH_WORDS, REFRESH_HOLD and RAIL keep their product values, so the
-settling run measures ripple with the product's own refresh rule, and the
-rail count still stands for a real slew. Because the walk is off, a rail in
-any band raises the error bit and stops the pump. After reset the wrapper writes the
-``band_preset`` pins into BAND, then writes CTRL every cycle with enable set
-and the hold field at FAST while ``hold_fast`` is high. The controller
+settling run measures ripple with the product's own refresh rule, and the rail
+count still stands for a real slew. Because the walk is off, a rail in any
+band raises the error bit and stops the pump. After reset the wrapper writes
+the ``band_preset`` pins into BAND, then writes CTRL every cycle with enable
+set and the hold field at FAST while ``hold_fast`` is high. The controller
 leaves IDLE two cycles after the BAND write, so ``pump_en`` rises on the
 fourth active edge, 8 ns after the synchronizer releases.
 
