@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from damtap import closed_loop, cosim
+from damtap import closed_loop, cosim, top
 from damtap.cosim import BAND, CTRL, DUTY, DUTY_WINDOW, ID, LOL_COUNT, STATUS, WINDOWS
 from damtap.measure import MeasureError
 
@@ -18,6 +18,8 @@ INSIDE_SHARE = 0.05
 OUTSIDE_SHARE = 0.01
 UNREACHABLE_SHARE = 0.2
 SATURATION_TRIPS = 65540
+# the beyond-rail case wants this much room on each side of T/2, in ps
+BEYOND_RAIL_MARGIN_PS = 0.5
 
 # reset values of the register block, from the register table of dll_ctrl's document
 RESET_VALUES = {CTRL: 0x00200205, BAND: 0x00000303, DUTY_WINDOW: 0x8D4D6080, WINDOWS: 0x89810430,
@@ -69,6 +71,12 @@ class Context:
         self.outside_7_hz = self.low_hz * (1 - OUTSIDE_SHARE)
         self.above_hz = self.high_hz * (1 + UNREACHABLE_SHARE)
         self.below_hz = self.low_hz * (1 - UNREACHABLE_SHARE)
+        try:
+            self.beyond_rail = beyond_rail_case(table, temperature, top.centre_window())
+            self.beyond_rail_reason = ""
+        except MeasureError as failure:
+            self.beyond_rail = None
+            self.beyond_rail_reason = str(failure)
 
     def describe(self):
         return (f"operating band {self.band} at 2 GHz; band 0 reaches {self.high_hz / 1e9:.4f} GHz and band 7 "
@@ -77,6 +85,36 @@ class Context:
                 f"{self.near_7_hz / 1e9:.4f} GHz, just outside {self.outside_0_hz / 1e9:.4f} and "
                 f"{self.outside_7_hz / 1e9:.4f} GHz, beyond every band {self.above_hz / 1e9:.4f} and "
                 f"{self.below_hz / 1e9:.4f} GHz")
+
+
+def beyond_rail_case(table, temperature, window):
+    """(band, walk reference, reference beyond the rail) of a middle band, the band with most room.
+
+    The walk starts one band lighter with T/2 halfway between the two bands' d16 at mid-vtune, so
+    it votes fast there, slow in the band, and ends in the band. When fast mode starts, T/2 moves
+    below the band's d16 at the top of the table's vtune window, out of its reach, and to where
+    the lighter band locks inside the centre window (shares of vdd), so no re-centring follows.
+    """
+    top = float(table.line_vtunes[-1])
+    middle = table.vdd / 2
+    low, high = (share * table.vdd for share in window)
+    best = None
+    for band in range(1, table.bands - 1):
+        lighter_middle = closed_loop.d16_at(table, band - 1, middle, temperature)
+        heavier_middle = closed_loop.d16_at(table, band, middle, temperature)
+        if heavier_middle <= lighter_middle:
+            continue
+        upper = min(closed_loop.d16_at(table, band, top, temperature),
+                    closed_loop.d16_at(table, band - 1, low, temperature))
+        lower = closed_loop.d16_at(table, band - 1, high, temperature)
+        room = upper - lower
+        if room >= 2 * BEYOND_RAIL_MARGIN_PS and (best is None or room > best[1]):
+            best = (band, room, (lighter_middle + heavier_middle) / 2, (upper + lower) / 2)
+    if best is None:
+        raise MeasureError("no middle band has a lock point beyond its top rail that the lighter band "
+                           "reaches inside the centre window")
+    band, _, walk_half, beyond_half = best
+    return band, closed_loop.frequency_for(walk_half), closed_loop.frequency_for(beyond_half)
 
 
 def lock_ops(band=None):
@@ -109,6 +147,12 @@ def plans(table, context):
         spec("refresh_after_frz", table, closed_loop.FREQUENCY, t, refresh_ops(context.band)),
         spec("registers", table, closed_loop.FREQUENCY, t, register_ops()),
     ]
+    if context.beyond_rail is not None:
+        band, walk_hz, beyond_hz = context.beyond_rail
+        ops = reset() + [write(BAND, band - 1), run(LOCK_CYCLES, "pump_en", "fast"),
+                         {"op": "frequency", "hz": beyond_hz}, run(LOCK_CYCLES, "lock", "lock"),
+                         run(HOLD_CYCLES, None, "hold")]
+        short.append(spec("beyond_rail", table, walk_hz, t, ops))
     return [short, [spec("loss_of_lock", table, closed_loop.FREQUENCY, t, loss_ops(context.band),
                          expected=2 * SATURATION_TRIPS + 20000)]]
 
@@ -268,6 +312,17 @@ def check_error(record, name):
     return [(name, bool(ok), detail)]
 
 
+def check_beyond_rail(record, name, band):
+    """The walk ends in the band, its rail steps one band lighter and the loop locks there."""
+    fast = np.nonzero(record.state == cosim.STATE_FAST)[0]
+    if not fast.size:
+        return [(f"{name}_walk_ends_in_that_band", False, "fast mode never ran")]
+    entered = int(record.band[fast[0]])
+    results = [(f"{name}_walk_ends_in_that_band", entered == band,
+                f"fast mode starts in band {entered}, expected {band}")]
+    return results + check_lock(record, f"{name}_locks_one_band_lighter", {band - 1})
+
+
 def evaluate(records, context):
     """Every check of the bench as (name, passed, detail), and unreachable_reference_ok."""
     checks = []
@@ -303,5 +358,11 @@ def evaluate(records, context):
     guarded(check_refresh, records["refresh_after_frz"], name="one_sided_words_after_frz")
     guarded(check_registers, records["registers"], name="registers")
     guarded(check_loss, records["loss_of_lock"], name="loss_of_lock")
+    if context.beyond_rail is None:
+        checks.append(("lock_point_beyond_rail_in_middle_band", False,
+                       f"case not built: {context.beyond_rail_reason}"))
+    else:
+        guarded(check_beyond_rail, records["beyond_rail"], "lock_point_beyond_rail_in_middle_band",
+                context.beyond_rail[0], name="lock_point_beyond_rail_in_middle_band")
     unreachable_ok = int(len(unreachable) == 2 and all(unreachable))
     return checks, unreachable_ok
