@@ -8,6 +8,8 @@ loop on transistors was then read as a designer would at a design review
 (R15 to R21), and the revised plan once more (R22 to R26). Before the
 word-counted refresh rule was built, one reader with no part in it worked
 cases through the rule by hand for about ten minutes and found C4 to C7.
+Rail steps in every band were read the same way before they were built, by
+one reader with no part in them, who found W1 to W9.
 
 Each finding below has its fix in the design and a test or run that covers
 it. Where that test is not built yet, or where the run shows the fix does not
@@ -130,6 +132,7 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        (``unreachable_reference_ok``). With the wider centre window a
        reference just inside band 0 was flagged (design note on band 0's flat
        top); in the CI run with the present window it locks in band 0.
+       Rail detection now acts in every band (W1 to W9 below).
    * - R12
      - The monitor trips move with τ and break the 22 ps and 10 ps limits.
      - medium
@@ -311,3 +314,84 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        and re-run fast mode in the same band.
      - Icarus bench: two trips clear lock and re-run fast mode to lock, a
        single trip keeps lock, LOL_COUNT saturates at 65535.
+   * - W1
+     - A lock point just inside a rail (0.66 V at ss) gives a mixed word now
+       and then, which clears a run of one-sided words, while fast mode can
+       only end with y inside the duty window, so fast mode runs on with the
+       pump on and no error bit.
+     - high
+     - A cycle also asks up when y lies above the duty window and down when
+       it lies below, so a near-rail lock point counts as a rail.
+     - Icarus bench: near-rail runs both ways with a mixed word in every
+       window reach the rail at the counted cycle, and a wider duty window
+       gives none.
+   * - W2
+     - Re-centring heavier into a band whose flat top cannot reach the lock
+       point, then a rail asking up, reverses the re-centring flag and raised
+       the error bit, although the band before would have locked.
+     - high
+     - Rail steps keep their own direction flags. A rail that reverses a
+       re-centring step returns to the band before it and stops re-centring.
+       Only a rail that reverses a rail step (a gap between bands) raises the
+       error bit.
+     - Icarus bench: a rail reversing a re-centring returns without error,
+       and a rail reversing a rail step raises the error bit, in both orders.
+   * - W3
+     - After a rail step y still reads near full scale, so the next
+       re-centring can step the band on the wrong way (λ = 3).
+     - medium
+     - A rail step loads y with the duty centre, and re-centring never moves
+       the band back across a rail step.
+     - Icarus bench: y equals DCTH after each rail step.
+   * - W4
+     - A loss of lock in a heating ramp reruns fast mode with vtune at the
+       rail, where a rail either raises the error bit in mission mode or steps
+       the band.
+     - medium
+     - A rail in the rerun after a loss of lock restarts preset and the walk
+       from BAND and clears the flags. This is a band change, which the drift
+       rows count.
+     - Icarus bench: the rerun's rail restarts the walk. Model bench at ss:
+       a heating ramp from -40 to 40 °C loses lock in band 7 and relocks in
+       band 5 through the restart, 1.31 µs after the loss, which counts 3
+       band changes (``damtap:spec:drift_band_changes``).
+   * - W5
+     - Rail steps ignored the walk bit and the held fast mode, so a band the
+       host pinned could change.
+     - medium
+     - With the walk off or fast mode held, a rail in any band raises the
+       error bit and turns the pump off.
+     - Icarus bench: both cases end in the error state.
+   * - W6
+     - A rail step costs at least 256 logic cycles against the 2 µs of
+       lock_time.
+     - medium
+     - None needed while the lock_time row holds.
+     - Model bench at ss: every ramp run locks before its ramp, the two runs
+       whose walk ended beyond reach in the earlier run at 804 and 708 ns,
+       and lock_time_ns 1284. On those tables no walk ended beyond reach.
+       The logic bench's beyond-rail case locks one band lighter at 1220 ns
+       (model, tables at tt).
+   * - W7
+     - A rail and the end of fast mode can fall in the same cycle when RAIL
+       is small.
+     - low
+     - The rail wins.
+     - Icarus bench: the same-cycle case ends in a rail step.
+   * - W8
+     - The rail count was argued as a rail-to-rail slew, which an
+       exponential charge-sharing slew never completes.
+     - low
+     - The count is stated in time constants of the charge sharing: 256
+       cycles are 2048 events, 3.03 time constants at cup = 2 fF and cint =
+       1.35 pF, against 2.08 for the longest slew that can end in lock
+       (doc/dll_ctrl.rst).
+     - Icarus bench: RAIL = 15 (480 cycles) fits the 9-bit counter. Logic
+       bench: a lock point beyond the rail in a middle band locks one band
+       lighter.
+   * - W9
+     - In fine mode heating can hold vtune at the rail with an error up to
+       22 ps, with no monitor trip and no status bit.
+     - low
+     - Not fixed: the lock point needs room for the heating drift.
+     - Open (``damtap:spec:drift_error``, ``line-tuning-room``).
