@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 import tempfile
 import time
@@ -14,6 +15,15 @@ SIMULATOR = "icarus"
 
 def log(text):
     print(text, file=sys.stderr)
+
+
+def cpu_seconds():
+    """User and system time of the bench and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def reset_part(folder):
@@ -55,7 +65,8 @@ def main():
         folder = pathlib.Path(work or scratch) / "logic"
         reset_part(folder)
         closed_loop_part(folder)
-    print(f"logic bench took {time.time() - started:.1f} s")
+    print(f"bench_seconds = {time.time() - started:.1f}")
+    print(f"bench_cpu_seconds = {cpu_seconds():.1f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Model bench: block tables at the corner and at -40, 27 and 125 C, then the loop model."""
 
 import os
+import resource
 import sys
 import time
 
@@ -24,6 +25,15 @@ FINE = dict(preset=0, pump_en=1, frz=1, refresh_up=0, refresh_dn=0)
 
 def report(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def cpu_seconds():
+    """User and system time of the bench and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def held(band, mode):
@@ -166,6 +176,7 @@ def main():
     closed_loop.model_bench_figures(table, corner["corner"], corner["temp"], folder / "closed_loop", report, log)
     report("model_table_seconds", table_seconds)
     report("bench_seconds", time.time() - started)
+    report("bench_cpu_seconds", cpu_seconds())
     return 0
 
 
