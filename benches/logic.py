@@ -37,8 +37,9 @@ def reset_part(folder):
 def closed_loop_part(folder):
     corner = spice.corner_params()
     started = time.time()
-    # one temperature is the cheapest table set, and the logic runs at the corner's own
-    table, _ = tables.measure(folder / "tables", workers=2, temperatures=(corner["temp"],), log=log)
+    # the cheapest table set: one temperature, the corner's own, and few points a sweep
+    table, _ = tables.measure(folder / "tables", workers=2, temperatures=(corner["temp"],), log=log,
+                              points=tables.LOGIC_POINTS)
     tables_path = cosim.save_tables(table, folder)
     log(f"model tables at {corner['corner']} {corner['temp']:g} C took {time.time() - started:.0f} s")
 

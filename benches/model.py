@@ -161,6 +161,7 @@ def main():
     table, reference = tables.measure(folder / "tables", workers, log=log)
     tables.save(table, folder / "tables.json")
     table_seconds = time.time() - started
+    table_cpu_seconds = cpu_seconds()
 
     # tables
     report("model_operating_band", table.notes["operating_band"])
@@ -173,8 +174,11 @@ def main():
     report("model_preset_tau_ns", table.preset_tau_ns)
 
     model_figures(table, corner["temp"], log)
+    closed_loop_started = cpu_seconds()
     closed_loop.model_bench_figures(table, corner["corner"], corner["temp"], folder / "closed_loop", report, log)
+    report("closed_loop_cpu_seconds", cpu_seconds() - closed_loop_started)
     report("model_table_seconds", table_seconds)
+    report("model_table_cpu_seconds", table_cpu_seconds)
     report("bench_seconds", time.time() - started)
     report("bench_cpu_seconds", cpu_seconds())
     return 0

@@ -77,9 +77,33 @@ Logic bench
 -----------
 
 The bench first runs the Icarus reset test (``reset_unknown_outputs``). It
-then measures the model's tables at tt with one temperature, the cheapest set
-that ``damtap.tables.measure`` offers, since every case runs at the corner's
-own temperature. The cases below are placed on that line table: the
+then measures the model's tables at tt with the cheapest set that still
+gives a loop the checks can judge (``damtap.tables.LOGIC_POINTS``). Every
+case runs at the corner's own temperature, so only that temperature is
+measured. The checks judge sequences, bands and lock, not the corner's
+figures to a tenth of a picosecond, so the sweeps are thinner than the model
+bench's:
+
+=================  =========================================  ==========================
+Table              Logic bench                                Model bench
+=================  =========================================  ==========================
+line               8 bands x 5 vtunes                         the same, plus two bands
+                                                              at -40 and 125 °C
+steps              3 vtunes (0.1, 0.5 and 0.9 of vdd)         7 vtunes
+leakage            3 vtunes (0.1, 0.6 and 0.9 of vdd)         4 vtunes
+detector offset    bisected to 0.4 ps (6 runs)                0.1 ps (8 runs)
+word alignment     deser4 bench, 13 cycles                    the same
+refresh slot       div4 bench                                 the same
+=================  =========================================  ==========================
+
+Every band is needed, because the walk checks cross all eight, and the
+word alignment and the refresh slot decide the loop's timing. On the model
+bench's tables at tt, the share ratio that three step points give misses the
+seven-point one by up to 11 % (up steps near 0.8 of vdd) and 3 % (down
+steps), and three leakage points miss the fourth by 0.005 µV/ns. A loop
+with steps 11 % off near the top of vtune still locks, walks and refreshes
+as the circuit does, which is all that the checks judge. The cases
+below are placed on that line table: the
 operating band is the one whose d16 crosses T/2 nearest mid-vtune at 2.0 GHz,
 and the ends of the bands are band 0 at the top of the table's vtune window
 and band 7 at its bottom. Every register keeps its reset value unless the

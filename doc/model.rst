@@ -138,10 +138,10 @@ Table               Bench                                                  Tempe
 line                ``damtap.line.measure_table``, 8 bands x 5 vtunes      corner
 line                the operating band and one two codes away              the other two
 steps               ``damtap.pump.step_sweep``, 7 vtunes                   corner
-steps               3 vtunes, scaling the corner's table                   the other two
+steps               1 vtune (mid-supply), scaling the corner's table       the other two
 leakage             ``damtap.pump.leakage_sweep``, 4 vtunes                all three
-detector offset     ``damtap.digital.bbpd_offset`` after a 0                corner
-word alignment      deser4 bench (load margin)                             corner
+detector offset     ``damtap.digital.bbpd_offset`` after a 0               corner
+word alignment      deser4 bench, 13 cycles (load margin)                  corner
 refresh slot        div4 bench (division by 4, one-period slot)            corner
 ==================  =====================================================  ==================
 
@@ -150,6 +150,14 @@ temperatures only two bands are measured. Every other band is scaled, vtune
 point by vtune point, by the ratio of d16 that the operating band shows, and
 the bench prints how far that scaling misses the second measured band
 (``model_line_scaling_error_ps``).
+
+The steps change by well under 1 % from -40 to 125 °C, so the other two
+temperatures measure one step point at mid-supply and scale the corner's
+seven by its ratio (design note on the table sweep cuts). The deser4 deck
+stops after 13 reference cycles, once the second checked word of each side
+has been read. ``damtap.tables.Points`` holds these choices, and the logic
+bench passes a cheaper set of its own (Logic bench and the closed loop
+under cocotb, Logic bench).
 
 Model bench
 -----------

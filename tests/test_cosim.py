@@ -347,3 +347,23 @@ def test_lock_figures_from_one_side_when_the_other_has_no_band(tmp_path):
     with pytest.raises(MeasureError):
         closed_loop._lock_figures({}, {"lock": [("slow", None, None), ("fast", None, None)]},
                                   printed.__setitem__, lambda text: None)
+
+
+def test_records_saved_at_level_1_load_unchanged(tmp_path):
+    from damtap import cocotb_loop
+
+    arrays = {"model_error_ps": np.linspace(-3.0, 5.0, 1001), "controls": np.arange(1001, dtype=np.int16) % 7}
+    path = tmp_path / "run.npz"
+    cocotb_loop.save_arrays(path, arrays)
+    with np.load(path) as data:
+        assert sorted(data.files) == ["controls", "model_error_ps"]
+        assert data["controls"].dtype == np.int16
+        assert np.array_equal(data["model_error_ps"], arrays["model_error_ps"])
+        assert np.array_equal(data["controls"], arrays["controls"])
+
+
+def test_records_refuse_objects(tmp_path):
+    from damtap import cocotb_loop
+
+    with pytest.raises(ValueError):
+        cocotb_loop.save_arrays(tmp_path / "run.npz", {"notes": np.array([{"a": 1}], dtype=object)})

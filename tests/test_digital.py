@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -279,3 +281,32 @@ def test_clock_edges_skip_the_supply_ramp():
     ramp = np.clip(t / digital.SUPPLY_RAMP, 0, 1)
     edges = digital.clock_edges(t, clk * ramp, VDD)
     assert np.allclose(edges, [600e-12], atol=0.05e-12)
+
+
+def test_deser4_deck_stops_after_its_cycles(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text("* stand-in file\n")
+        monkeypatch.setenv(name, str(path))
+    short = digital.deser4_deck(cycles=13)
+    full = digital.deser4_deck()
+    assert re.search(r"\.tran \S+ 6\.6000e-09 ", short)
+    assert re.search(r"\.tran \S+ 7\.6000e-09 ", full)
+    # the stimulus of the short deck is the full deck's, cut at its end
+    def edges(text):
+        times = []
+        for wave in re.findall(r"pwl\(([^)]*)\)", text):
+            values = wave.split()
+            times += [float(value) for value in values[::2]]
+        return sorted(times)
+
+    stop = 6.6e-9
+    inside = [time for time in edges(short) if time < stop]
+    assert len(inside) > 40
+    assert inside == [time for time in edges(full) if time < stop]
+
+
+@pytest.mark.parametrize("cycles", [3, 23, "many"])
+def test_deser4_deck_refuses_a_length_the_bits_do_not_cover(cycles):
+    with pytest.raises((MeasureError, ValueError)):
+        digital.deser4_deck(cycles=cycles)

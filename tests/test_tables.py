@@ -358,3 +358,78 @@ def test_smooth_line_rejects_garbled_tables():
         tables.smooth_line(broken, vtunes)
     with pytest.raises(TableError):
         tables.smooth_line(layers[0], vtunes)
+
+
+def test_scaled_steps_from_one_point_scale_by_one_ratio():
+    reference = {"vtune_v": [0.1, 0.3, 0.5], "up_mv": [2.0, 1.2, 0.4], "dn_mv": [0.4, 1.2, 2.0]}
+    sparse = {"vtune_v": [0.3], "up_mv": [1.32], "dn_mv": [0.6]}
+    scaled = tables.scaled_steps(reference, sparse)
+    assert scaled["up_mv"] == pytest.approx([2.2, 1.32, 0.44])
+    assert scaled["dn_mv"] == pytest.approx([0.2, 0.6, 1.0])
+
+
+# sweep points
+
+def test_points_default_to_the_model_bench_sweeps():
+    points = tables.Points()
+    assert points.steps == tables.STEP_VTUNE_SHARES
+    assert points.leakage == tables.LEAKAGE_VTUNE_SHARES
+    assert points.offset_resolution_ps == pytest.approx(0.1)
+    assert set(tables.LOGIC_POINTS.steps) < set(points.steps)
+    assert set(tables.LOGIC_POINTS.leakage) < set(points.leakage)
+
+
+@pytest.mark.parametrize("change", [
+    {"steps": (0.5, 0.1)},
+    {"steps": (0.0, 0.5)},
+    {"leakage": (0.5, 1.0)},
+    {"leakage": ()},
+    {"other_steps": (0.45,)},
+    {"offset_resolution_ps": 0.0},
+    {"offset_resolution_ps": 5.0},
+])
+def test_points_refuse_a_bad_sweep(change):
+    with pytest.raises(TableError):
+        tables.Points(**change)
+
+
+def test_measure_runs_the_points_it_is_given(tmp_path, monkeypatch):
+    corner(monkeypatch)
+    seen = {}
+    original = fake_job
+
+    def job(kind, folder, temperature, corner_temperature, arguments):
+        seen.setdefault(kind, []).append((temperature, arguments))
+        return original(kind, folder, temperature, corner_temperature, arguments)
+
+    monkeypatch.setattr(__import__(__name__), "fake_job", job)
+    points = tables.Points(steps=(0.1, 0.5, 0.9), other_steps=(0.5,), leakage=(0.2, 0.8),
+                           offset_resolution_ps=0.4, deser4_cycles=11)
+    result, _ = tables.measure(tmp_path, log=lambda text: None, points=points)
+    pumps = {temperature: arguments for temperature, arguments in seen["pump"]}
+    assert pumps[27.0]["vtunes"] == pytest.approx([0.07, 0.35, 0.63])
+    assert pumps[-40.0]["vtunes"] == pytest.approx([0.35])
+    assert pumps[125.0]["leakage_vtunes"] == pytest.approx([0.14, 0.56])
+    assert seen["deser4"][0][1]["cycles"] == 11
+    assert seen["offset"][0][1]["resolution_ps"] == pytest.approx(0.4)
+    # one point at the other temperatures scales the corner's three
+    assert result.step_vtunes.tolist() == pytest.approx([0.07, 0.35, 0.63])
+    assert result.up_mv.shape == (3, 3)
+    assert result.leakage_vtunes.tolist() == pytest.approx([0.14, 0.56])
+
+
+def test_measure_defaults_to_the_model_bench_points(tmp_path, monkeypatch):
+    corner(monkeypatch)
+    seen = {}
+    original = fake_job
+
+    def job(kind, folder, temperature, corner_temperature, arguments):
+        seen.setdefault(kind, []).append((temperature, arguments))
+        return original(kind, folder, temperature, corner_temperature, arguments)
+
+    monkeypatch.setattr(__import__(__name__), "fake_job", job)
+    tables.measure(tmp_path, log=lambda text: None)
+    pumps = {temperature: arguments for temperature, arguments in seen["pump"]}
+    assert len(pumps[27.0]["vtunes"]) == len(tables.Points().steps)
+    assert len(pumps[125.0]["vtunes"]) == len(tables.Points().other_steps)
+    assert seen["deser4"][0][1]["cycles"] == tables.Points().deser4_cycles

@@ -4,6 +4,7 @@ import json
 import os
 import pathlib
 import time
+import zipfile
 
 import numpy as np
 
@@ -12,6 +13,19 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 from damtap import model, tables
 from damtap.cosim import BAND_MASK, ERROR, FRZ, LOCK, PRESET, PUMP_EN, REFRESH_DN, REFRESH_UP
+
+
+def save_arrays(path, arrays):
+    """An .npz that np.load reads, deflated at level 1.
+
+    A million-cycle record took 4.4 s of CPU in np.savez_compressed (level 6)
+    and takes 1.6 s at level 1 for the same size, since the float rows hardly
+    compress at either level.
+    """
+    with zipfile.ZipFile(path, "w", zipfile.ZIP_DEFLATED, compresslevel=1) as archive:
+        for name, values in arrays.items():
+            with archive.open(f"{name}.npy", "w", force_zip64=True) as member:
+                np.lib.format.write_array(member, np.asanyarray(values), allow_pickle=False)
 
 
 class Run:
@@ -162,7 +176,7 @@ class Run:
         arrays["decisions"] = self.decisions[:self.cycle]
         arrays["temperature_c"] = self.temperatures[:self.cycle]
         path = self.folder / f"{self.spec['name']}.npz"
-        np.savez_compressed(path, **arrays)
+        save_arrays(path, arrays)
         summary = {
             "name": self.spec["name"],
             "cycles": self.cycle,

@@ -358,8 +358,11 @@ def data_edges(bits, shift_edges, period):
     return rises, falls, bool(bits[0])
 
 
-def deser4_deck(block="deser4", period=PERIOD):
-    count = DESER4_CYCLES + 1
+def deser4_deck(block="deser4", period=PERIOD, cycles=DESER4_CYCLES):
+    if not WORD_BITS <= int(cycles) < len(BITS_A):
+        raise MeasureError(f"the deser4 bench runs {WORD_BITS} to {len(BITS_A) - 1} cycles, not {cycles}")
+    cycles = int(cycles)
+    count = cycles + 1
     delay = 100e-12
     clock_edges = edge_list(period, count, delay)
     body = clock_driver("clk", "clk", period, count, delay)
@@ -385,7 +388,7 @@ def deser4_deck(block="deser4", period=PERIOD):
     if block == "deser4":
         probes += [f"v(xa.s{i})" for i in range(WORD_BITS)] + ["v(xa.load)"]
     blocks = ["div4", block]
-    return deck(f"{block} bench", blocks, body, nets, probes, delay + DESER4_CYCLES * period)
+    return deck(f"{block} bench", blocks, body, nets, probes, delay + cycles * period)
 
 
 def load_margin(t, shift_waves, load, vdd, period):

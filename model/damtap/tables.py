@@ -15,9 +15,9 @@ from damtap import spice
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 STEP_VTUNE_SHARES = (0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9)
-# Steps move by about 0.2 % from -40 to 125 C, so the other temperatures take
-# three points and scale the corner's table between them.
-OTHER_STEP_VTUNE_SHARES = (0.1, 0.5, 0.9)
+# Steps move by under 1 % from -40 to 125 C, so the other temperatures take
+# one point and scale the corner's table by its ratio.
+OTHER_STEP_VTUNE_SHARES = (0.5,)
 LEAKAGE_VTUNE_SHARES = (0.1, 0.35, 0.6, 0.9)
 LINE_LAYERS = ("d16_ps", "detector_ps", "n15_ps", "d17n_ps")
 # The model reads the line on a fine grid from a cubic fit of each band, as the stand-in does.
@@ -32,10 +32,39 @@ OFFSET_PRIORS = (0,)
 OFFSET_SPAN = 2e-12
 OFFSET_RESOLUTION = 0.1e-12
 FREQUENCY = 2.0e9
+# the second checked word of each side is read in the 13th cycle
+DESER4_CYCLES = 13
 
 
 class TableError(ValueError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Points:
+    """Where measure samples the blocks: vtune shares of each sweep, offset resolution, deser4 length."""
+
+    steps: tuple = STEP_VTUNE_SHARES
+    other_steps: tuple = OTHER_STEP_VTUNE_SHARES
+    leakage: tuple = LEAKAGE_VTUNE_SHARES
+    offset_resolution_ps: float = OFFSET_RESOLUTION * 1e12
+    deser4_cycles: int = DESER4_CYCLES
+
+    def __post_init__(self):
+        for name in ("steps", "other_steps", "leakage"):
+            shares = np.asarray(getattr(self, name), dtype=float)
+            if shares.ndim != 1 or shares.size == 0 or np.any(shares <= 0) or np.any(shares >= 1) \
+                    or np.any(np.diff(shares) <= 0):
+                raise TableError(f"{name} shares must rise strictly between 0 and 1")
+        if not set(self.other_steps) <= set(self.steps):
+            raise TableError("the other temperatures' step shares must be among the corner's")
+        if not 0 < self.offset_resolution_ps <= OFFSET_SPAN * 1e12:
+            raise TableError(f"offset resolution {self.offset_resolution_ps} ps is outside the bisection span")
+
+
+# The logic bench needs a loop that behaves like the circuit, not the corner's figures to
+# 0.1 ps, so it takes three step and three leakage points and a coarser offset.
+LOGIC_POINTS = Points(steps=(0.1, 0.5, 0.9), other_steps=(0.5,), leakage=(0.1, 0.6, 0.9), offset_resolution_ps=0.4)
 
 
 def _array(value, name, ndim):
@@ -310,7 +339,11 @@ def smooth_line(layers, vtunes, points=LINE_FINE_POINTS, degree=LINE_FIT_DEGREE)
 
 
 def scaled_steps(reference, sparse):
-    """Steps on the reference grid, scaled by the ratio that a sweep of fewer points shows."""
+    """Steps on the reference grid, scaled by the ratio that a sweep of fewer points shows.
+
+    The ratio is linear between the sparse points and held beyond them, so one
+    point scales the whole table by one ratio.
+    """
     try:
         grid = np.asarray(reference["vtune_v"], dtype=float)
         points = np.asarray(sparse["vtune_v"], dtype=float)
@@ -324,7 +357,7 @@ def scaled_steps(reference, sparse):
             scaled[name] = (base * np.interp(grid, points, ratio)).tolist()
     except (KeyError, TypeError, ValueError) as bad:
         raise TableError(f"garbled step sweep: {bad!r}") from None
-    if points.size < 2 or np.any(np.diff(points) <= 0) or points[0] < grid[0] - 1e-12 or points[-1] > grid[-1] + 1e-12:
+    if points.size < 1 or np.any(np.diff(points) <= 0) or points[0] < grid[0] - 1e-12 or points[-1] > grid[-1] + 1e-12:
         raise TableError("a sparse step sweep must rise inside the reference grid")
     return scaled
 
@@ -418,7 +451,7 @@ def _job(kind, folder, temperature, corner_temperature, arguments):
         if kind == "offset":
             vdd = spice.corner_params()["vdd"]
             offset, _ = digital.bbpd_offset(folder, vdd, prior=arguments["prior"], span=OFFSET_SPAN,
-                                            resolution=OFFSET_RESOLUTION)
+                                            resolution=arguments["resolution_ps"] * 1e-12)
             return offset * 1e12
         if kind == "div4":
             vdd = spice.corner_params()["vdd"]
@@ -428,7 +461,7 @@ def _job(kind, folder, temperature, corner_temperature, arguments):
                     "slot_delay_ps": figures["slot_delay"] * 1e12}
         if kind == "deser4":
             vdd = spice.corner_params()["vdd"]
-            _, data = digital.run_deck(digital.deser4_deck(), folder)
+            _, data = digital.run_deck(digital.deser4_deck(cycles=arguments["cycles"]), folder)
             measured = digital.deser4_measured(data, vdd)
             return {"ok": bool(measured["ok"]), "load_margin_ps": measured["load_margin"] * 1e12,
                     "word_delay_ps": measured["word_delay"] * 1e12}
@@ -463,28 +496,34 @@ class Runner:
         self.pool.shutdown(wait=True, cancel_futures=True)
 
 
-def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
-    """Every table of the model at the signoff corner; returns Tables and the line table at the corner."""
+def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, points=None):
+    """Every table of the model at the signoff corner; returns Tables and the line table at the corner.
+
+    points (a Points) sets the sweeps, by default those of the model bench.
+    """
+    points = Points() if points is None else points
     corner = spice.corner_params()
     vdd = corner["vdd"]
     own = float(corner["temp"])
     others = [float(t) for t in temperatures if float(t) != own]
     folder = pathlib.Path(folder)
-    vtunes = [share * vdd for share in STEP_VTUNE_SHARES]
-    leakage_vtunes = [share * vdd for share in LEAKAGE_VTUNE_SHARES]
+    vtunes = [share * vdd for share in points.steps]
+    other_vtunes = [share * vdd for share in points.other_steps]
+    leakage_vtunes = [share * vdd for share in points.leakage]
 
+    # longest first, so that the line at the corner, which the others wait for, starts at once
     runner = Runner(workers)
     try:
-        checks = {t: runner.submit("check", folder / f"at_{t:g}C", t, own, {}) for t in others}
         reference_job = runner.submit("line", folder / f"at_{own:g}C", None, own, {})
-        offsets = [runner.submit("offset", folder / f"offset_after_{prior}", None, own, {"prior": prior})
-                   for prior in OFFSET_PRIORS]
-        deser = runner.submit("deser4", folder / "deser4", None, own, {})
-        divider = runner.submit("div4", folder / "div4", None, own, {})
-        other_vtunes = [share * vdd for share in OTHER_STEP_VTUNE_SHARES]
+        checks = {t: runner.submit("check", folder / f"at_{t:g}C", t, own, {}) for t in others}
         pumps = {t: runner.submit("pump", folder / f"at_{t:g}C", t, own,
                                   {"vtunes": vtunes if t == own else other_vtunes, "leakage_vtunes": leakage_vtunes})
                  for t in [own] + others}
+        deser = runner.submit("deser4", folder / "deser4", None, own, {"cycles": points.deser4_cycles})
+        offsets = [runner.submit("offset", folder / f"offset_after_{prior}", None, own,
+                                 {"prior": prior, "resolution_ps": points.offset_resolution_ps})
+                   for prior in OFFSET_PRIORS]
+        divider = runner.submit("div4", folder / "div4", None, own, {})
         for t, job in checks.items():
             log(f"temperature override to {t:g} C reads {job.result():g} C in the run")
         reference = reference_job.result()
