@@ -548,8 +548,9 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, points=None
         layers, line_temperatures, line_vtunes, scaling_error = scaled_line(reference, partials)
         layers, line_vtunes, fit_error = smooth_line(layers, line_vtunes)
         log(f"line fitted by a cubic in vtune on every band, worst residual {fit_error:.3f} ps")
-        log(f"line at {', '.join(f'{t:g}' for t in others)} C: bands {band} and {second} measured, the rest "
-            f"scaled by band {band}, worst scaling error on band {second} {scaling_error:.3f} ps")
+        if others:
+            log(f"line at {', '.join(f'{t:g}' for t in others)} C: bands {band} and {second} measured, the rest "
+                f"scaled by band {band}, worst scaling error on band {second} {scaling_error:.3f} ps")
         pump_results = {t: job.result() for t, job in pumps.items()}
     finally:
         runner.close()
