@@ -151,9 +151,10 @@ point by vtune point, by the ratio of d16 that the operating band shows, and
 the bench prints how far that scaling misses the second measured band
 (``model_line_scaling_error_ps``).
 
-The steps change by well under 1 % from -40 to 125 °C, so the other two
-temperatures measure one step point at mid-supply and scale the corner's
-seven by its ratio (design note on the table sweep cuts). The deser4 deck
+The steps change by 4 % at most from -40 to 125 °C, and by nearly one ratio
+at every vtune, so the other two temperatures measure one step point at
+mid-supply and scale the corner's seven by its ratio (design note on the
+table sweep cuts). The deser4 deck
 stops after 13 reference cycles, once the second checked word of each side
 has been read. ``damtap.tables.Points`` holds these choices, and the logic
 bench passes a cheaper set of its own (Logic bench and the closed loop

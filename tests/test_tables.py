@@ -433,3 +433,24 @@ def test_measure_defaults_to_the_model_bench_points(tmp_path, monkeypatch):
     assert len(pumps[27.0]["vtunes"]) == len(tables.Points().steps)
     assert len(pumps[125.0]["vtunes"]) == len(tables.Points().other_steps)
     assert seen["deser4"][0][1]["cycles"] == tables.Points().deser4_cycles
+
+
+def test_measure_takes_a_line_table_that_the_caller_measures(tmp_path, monkeypatch):
+    import concurrent.futures
+
+    corner(monkeypatch)
+    seen = []
+    original = fake_job
+
+    def job(kind, folder, temperature, corner_temperature, arguments):
+        seen.append((kind, temperature))
+        return original(kind, folder, temperature, corner_temperature, arguments)
+
+    monkeypatch.setattr(__import__(__name__), "fake_job", job)
+    given = concurrent.futures.Future()
+    given.set_result(line_table(1.01))
+    result, reference = tables.measure(tmp_path, log=lambda text: None, line_table=given)
+    assert ("line", None) not in seen
+    assert ("line", -40.0) in seen and ("line", 125.0) in seen
+    assert reference["bands"][0]["d16_ps"][0] == pytest.approx(1.01 * (200.0 - 7.0))
+    assert result.line[0, 1, 0, 0] == pytest.approx(1.01 * (200.0 - 7.0))

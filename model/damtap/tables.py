@@ -15,8 +15,8 @@ from damtap import spice
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 STEP_VTUNE_SHARES = (0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9)
-# Steps move by under 1 % from -40 to 125 C, so the other temperatures take
-# one point and scale the corner's table by its ratio.
+# Steps move by a few percent from -40 to 125 C, by nearly one ratio at every
+# vtune, so the other temperatures take one point and scale the corner's table by it.
 OTHER_STEP_VTUNE_SHARES = (0.5,)
 LEAKAGE_VTUNE_SHARES = (0.1, 0.35, 0.6, 0.9)
 LINE_LAYERS = ("d16_ps", "detector_ps", "n15_ps", "d17n_ps")
@@ -496,9 +496,12 @@ class Runner:
         self.pool.shutdown(wait=True, cancel_futures=True)
 
 
-def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, points=None):
+def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=None, points=None):
     """Every table of the model at the signoff corner; returns Tables and the line table at the corner.
 
+    line_table may be a concurrent.futures.Future of the full line table at
+    the corner that the caller measures itself, in which case no line table
+    is measured here at the corner and the other jobs run while it comes.
     points (a Points) sets the sweeps, by default those of the model bench.
     """
     points = Points() if points is None else points
@@ -514,7 +517,8 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, points=None
     # longest first, so that the line at the corner, which the others wait for, starts at once
     runner = Runner(workers)
     try:
-        reference_job = runner.submit("line", folder / f"at_{own:g}C", None, own, {})
+        reference_job = (runner.submit("line", folder / f"at_{own:g}C", None, own, {}) if line_table is None
+                         else line_table)
         checks = {t: runner.submit("check", folder / f"at_{t:g}C", t, own, {}) for t in others}
         pumps = {t: runner.submit("pump", folder / f"at_{t:g}C", t, own,
                                   {"vtunes": vtunes if t == own else other_vtunes, "leakage_vtunes": leakage_vtunes})
