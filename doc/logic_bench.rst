@@ -160,7 +160,9 @@ case says otherwise.
 
 The bench prints ``failures`` (the failed checks), ``checks`` and
 ``unreachable_reference_ok``, and lists every check with pass or FAIL and its
-figures on stderr. A case that fails stays listed.
+figures on stderr. A case that fails stays listed. It ends with its wall and
+CPU time, ``bench_seconds`` and ``bench_cpu_seconds`` (its own process and
+every child it waited for).
 
 Loop figures of the model bench
 -------------------------------
@@ -209,7 +211,21 @@ says otherwise, so the windows are the product's.
 Results
 -------
 
-Every figure below is model, from runs outside CI on the shared machine.
+With the thinner table set, the logic bench at tt (``signoff sim``, model)
+passed all 36 checks with ``unreachable_reference_ok = 1`` and
+``reset_unknown_outputs = 0``, as it did on the full set just before. Every
+case locked at the same time in the same band, and the mean errors in lock
+moved by 0.03 to 0.04 ps, since the coarser bisection put the detector's
+flip at -0.125 ps against -0.088 ps. The bench took 577 s of CPU and 382 s
+of wall time, 347 s of it in the tables, against 697 s of CPU and 802 s of
+wall time on the full set (a more loaded machine). That is still over the
+budget's 6 core-minutes for this bench. The line table of every band takes
+about 4 core-minutes and the deser4 deck about 2, and both set the loop that
+the checks judge. The 15 cocotb runs (162914 logic
+cycles in Icarus) took 35 s.
+
+The figures below are model, from earlier runs outside CI on the shared
+machine.
 ``damtap.tables.measure`` calls ``damtap.pump.step_sweep`` and
 ``leakage_sweep``, which are not in the project yet, so in these runs the
 step and leakage decks of the pump bench (``benches/pump.py``) stood in for

@@ -179,7 +179,15 @@ model_fast_ripple_pp_ps                fast-mode ripple at the ref edges
 model_fine_leak_drift_*_ps_per_us      error drift in fine mode with no refresh
 model_ramp_fast_worst_error_ps         fast mode held through an 80 °C ramp in 2 ms
 model_seconds_per_million_cycles       model time of that ramp
+model_table_seconds, _cpu_seconds      wall and CPU time of the tables
+closed_loop_cpu_seconds                CPU time of the runs with dll_ctrl (below)
+bench_seconds, bench_cpu_seconds       wall and CPU time of the whole bench
 =====================================  ==================================================
+
+CPU times count the bench's own process and every child it has waited for
+(``resource.getrusage``, user and system), so they hold the ngspice and
+simulator processes and stay comparable on a shared machine, where wall
+time does not.
 
 The lock time, drift and logic rows need dll_ctrl in the loop and are added
 through ``run_with_controller`` in the bench.
@@ -229,3 +237,7 @@ vtune at 125 °C and the smallest at the high end, both outside the budget
 of 0.08 to 0.35 ps (see the design note on the step range). The fine-mode
 drift is the loop with every refresh withheld, so it is the drift that the
 refresh rule must outrun.
+
+The design note on the table sweep cuts gives the bench's CPU and wall time
+at tt before and after its sweeps were thinned (1193 and 1184 s of CPU,
+model bench at tt on the shared machine), and what the rest is spent on.

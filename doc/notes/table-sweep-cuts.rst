@@ -93,4 +93,42 @@ the GPI handle, not in a ReadWrite phase, changed nothing measurable.
 Cost after the cuts
 -------------------
 
-(to be filled from the after runs)
+Both benches were run again at tt through ``signoff sim`` after the cuts, on
+the same shared machine but at a higher load (about 11 against 3 to 10 on 8
+cores), under which the same line deck took 405 s against 233 s:
+
+==============================  ==========  ==========
+Model bench at tt               before      after
+==============================  ==========  ==========
+bench_cpu_seconds               1193        1184
+bench_seconds                   749         943
+tables, CPU (s)                 about 880   879
+tables, wall (s)                472         655
+closed loop, CPU (s)            about 270   280
+closed loop, wall (s)           252         263
+==============================  ==========  ==========
+
+Every figure of the run after the cuts matches the one before to its printed
+digits, except the step table ends (0.28859 and 0.073225 ps against 0.28809
+and 0.073178 ps), as the run on the one-point table showed. The cuts remove
+four step decks, two of fifteen cycles of the deser4 deck and about 3 s of
+CPU a ramp record, about 100 s of CPU at the first run's rates, and the
+higher load of the second run took that back, so the two runs do not show
+the saving. CPU time on a machine this loaded is not a steady measure of a
+deck, because the cores' shared caches and clock are loaded too.
+
+The logic bench, with the thinner set of its own (three step points,
+three leakage points, the bisection to 0.4 ps and the 13-cycle deser4
+deck), took 577 s of CPU and 382 s of wall time against 697 s and 802 s
+before (logic bench at tt, the run after at the lower load), and passed the
+same 36 checks with the same lock times and bands.
+
+The model bench stays well over its share of 6 core-minutes. At the first run's
+rates about 400 s of CPU go to the line (every band at the corner, two at
+each other temperature), 150 s to the nine step decks, 85 s to the leakage,
+115 s to deser4, 63 s to the bisection and 270 s to the closed loop, of
+which 38 s build Verilator and about 30 s start two cocotb processes and
+compile the model. What would move it further lies outside the sweeps: a
+model call that does not hand numba 17 arrays each cycle, or one line table
+shared with the loop bench, which the rule that benches share no results
+does not allow.
