@@ -239,5 +239,6 @@ drift is the loop with every refresh withheld, so it is the drift that the
 refresh rule must outrun.
 
 The design note on the table sweep cuts gives the bench's CPU and wall time
-at tt before and after its sweeps were thinned (1193 and 1184 s of CPU,
-model bench at tt on the shared machine), and what the rest is spent on.
+at tt before and after its sweeps were thinned (1193 s of CPU before, 1184
+and 1214 s in two runs after, model bench at tt on the shared machine at
+different loads), and what the rest is spent on.

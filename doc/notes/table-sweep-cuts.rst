@@ -93,29 +93,32 @@ the GPI handle, not in a ReadWrite phase, changed nothing measurable.
 Cost after the cuts
 -------------------
 
-Both benches were run again at tt through ``signoff sim`` after the cuts, on
-the same shared machine but at a higher load (about 11 against 3 to 10 on 8
-cores), under which the same line deck took 405 s against 233 s:
+The model bench was run twice at tt through ``signoff sim`` after the cuts,
+on the same shared machine, first at a load of about 11 on 8 cores and then
+at about 7 (the run before the cuts saw 3 to 10). The same line deck at
+27 °C took 233 s of wall time before, and 405 and 264 s after:
 
-==============================  ==========  ==========
-Model bench at tt               before      after
-==============================  ==========  ==========
-bench_cpu_seconds               1193        1184
-bench_seconds                   749         943
-tables, CPU (s)                 about 880   879
-tables, wall (s)                472         655
-closed loop, CPU (s)            about 270   280
-closed loop, wall (s)           252         263
-==============================  ==========  ==========
+==============================  ==========  ==========  ==========
+Model bench at tt               before      after (1)   after (2)
+==============================  ==========  ==========  ==========
+bench_cpu_seconds               1193        1184        1214
+bench_seconds                   749         943         678
+tables, CPU (s)                 about 880   879         903
+tables, wall (s)                472         655         474
+closed loop, CPU (s)            about 270   280         285
+closed loop, wall (s)           252         263         176
+==============================  ==========  ==========  ==========
 
-Every figure of the run after the cuts matches the one before to its printed
-digits, except the step table ends (0.28859 and 0.073225 ps against 0.28809
-and 0.073178 ps), as the run on the one-point table showed. The cuts remove
-four step decks, two of fifteen cycles of the deser4 deck and about 3 s of
-CPU a ramp record, about 100 s of CPU at the first run's rates, and the
-higher load of the second run took that back, so the two runs do not show
-the saving. CPU time on a machine this loaded is not a steady measure of a
-deck, because the cores' shared caches and clock are loaded too.
+The tables' CPU before the cuts is the bench's less the model part and
+closed loop, which took 312 s of CPU when run alone on the same tables.
+Every figure after the cuts matches the one before to its printed digits,
+except the step table ends (0.28859 and 0.073225 ps against 0.28809 and
+0.073178 ps), as the run on the one-point table showed. The cuts remove four
+step decks, two of fifteen cycles of the deser4 deck and about 3 s of CPU a
+ramp record, about 100 s of CPU at the first run's rates, or 8 %. The runs
+do not show it: the CPU time of one deck moves by more than that with the
+machine's load, because a loaded core runs each process slower, so these
+figures compare only runs at the same load.
 
 The logic bench, with the thinner set of its own (three step points,
 three leakage points, the bisection to 0.4 ps and the 13-cycle deser4
