@@ -84,7 +84,7 @@ in the cycles bench, and it was not run at ss or ff, so the deck keeps 1 ps.
 The closed-loop part spends its time in cocotb, not in the length of its
 runs, since every ramp is 2 ms by the specification and the other runs are a
 few thousand cycles. A logic cycle of a ramp under Verilator took about
-48 µs of CPU on the loaded machine, about 40 % of it in the model's numba
+44 µs of CPU on the loaded machine, about 40 % of it in the model's numba
 call and most of the rest in cocotb's wake at the falling clk_logic edge.
 The model's call passes 17 arrays, and the dispatch of those takes about
 8.5 µs of a 12 µs call when timed alone. Writing the words at once through
