@@ -56,7 +56,9 @@ from the first load with four shifts behind it, and the second checked word
 of each side is read in the 13th cycle, so the deck now stops there. The
 15-cycle waveform cut at 13 cycles and a 13-cycle run both read four right
 words and the same load margin (17.19 ps), and the run took 115 s of CPU
-against 130 s of wall time for 15 cycles.
+against 130 s of wall time for 15 cycles. The deck alone at ss and ff, with
+headers written as signoff writes them, read four right words at 13 cycles
+as at 15, with load margins of 22.54 and 13.52 ps at both lengths.
 
 **Records.** Each closed-loop run saves its record as an .npz, which
 ``np.savez_compressed`` deflated at level 6: 4.4 s of CPU for a
