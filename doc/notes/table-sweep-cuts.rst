@@ -3,8 +3,8 @@ Table sweeps cut for the model and logic benches
 
 The model bench took 1193 s of CPU and 749 s of wall time at tt, 472 s of
 the wall time in its tables, and the logic bench 697 s of CPU and 802 s of
-wall time (both benches at tt, on the shared machine at a load of about 10
-on 8 cores, before the cuts). Their shares of the simulation budget are 6
+wall time (both benches at tt, on the shared machine at a load of 3 to 10 on
+8 cores, before the cuts). Their shares of the simulation budget are 6
 and 8 core-minutes. The decks of the model bench's tables at tt took, in
 wall seconds of one ngspice process on that machine:
 
@@ -30,10 +30,11 @@ move by 1 % at most and the down steps by 4 % at most (the smallest, at 0.1
 of vdd), and nearly by one ratio at every vtune, so one point at mid-supply
 now scales the whole table. Against the points that the three-point sweep
 measured, the one-point table is off by 0.5 % (up) and 2.3 % (down, 0.133
-against 0.136 mV at 125 °C and 0.1 of vdd). Four decks go, about 70 s. Each step deck is independent of the
-others, so the one-point table is exactly what the bench would measure,
-and it was built from the earlier run's tables and run through the model
-part of the bench and every closed-loop run:
+against 0.136 mV at 125 °C and 0.1 of vdd). Four decks go, about 70 s.
+Each step deck is independent of the others, so the one-point table is
+exactly what the bench would measure. It was built from the earlier run's
+tables and run through the model part of the bench and every closed-loop
+run:
 
 ==================================  ===============  ===============
 Figure (model, tt)                  3 points          1 point
