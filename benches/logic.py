@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 import tempfile
 import time
@@ -16,6 +17,15 @@ def log(text):
     print(text, file=sys.stderr)
 
 
+def cpu_seconds():
+    """User and system time of the bench and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def reset_part(folder):
     count, output = logic.reset_test(folder / "reset")
     for line in output.splitlines():
@@ -27,8 +37,9 @@ def reset_part(folder):
 def closed_loop_part(folder):
     corner = spice.corner_params()
     started = time.time()
-    # one temperature is the cheapest table set, and the logic runs at the corner's own
-    table, _ = tables.measure(folder / "tables", workers=2, temperatures=(corner["temp"],), log=log)
+    # the cheapest table set: one temperature, the corner's own, and few points a sweep
+    table, _ = tables.measure(folder / "tables", workers=2, temperatures=(corner["temp"],), log=log,
+                              points=tables.LOGIC_POINTS)
     tables_path = cosim.save_tables(table, folder)
     log(f"model tables at {corner['corner']} {corner['temp']:g} C took {time.time() - started:.0f} s")
 
@@ -55,7 +66,8 @@ def main():
         folder = pathlib.Path(work or scratch) / "logic"
         reset_part(folder)
         closed_loop_part(folder)
-    print(f"logic bench took {time.time() - started:.1f} s")
+    print(f"bench_seconds = {time.time() - started:.1f}")
+    print(f"bench_cpu_seconds = {cpu_seconds():.1f}")
     return 0
 
 

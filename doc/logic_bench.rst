@@ -77,9 +77,33 @@ Logic bench
 -----------
 
 The bench first runs the Icarus reset test (``reset_unknown_outputs``). It
-then measures the model's tables at tt with one temperature, the cheapest set
-that ``damtap.tables.measure`` offers, since every case runs at the corner's
-own temperature. The cases below are placed on that line table: the
+then measures the model's tables at tt with the cheapest set that still
+gives a loop the checks can judge (``damtap.tables.LOGIC_POINTS``). Every
+case runs at the corner's own temperature, so only that temperature is
+measured. The checks judge sequences, bands and lock, not the corner's
+figures to a tenth of a picosecond, so the sweeps are thinner than the model
+bench's:
+
+=================  =========================================  ==========================
+Table              Logic bench                                Model bench
+=================  =========================================  ==========================
+line               8 bands x 5 vtunes                         the same, plus two bands
+                                                              at -40 and 125 °C
+steps              3 vtunes (0.1, 0.5 and 0.9 of vdd)         7 vtunes
+leakage            3 vtunes (0.1, 0.6 and 0.9 of vdd)         4 vtunes
+detector offset    bisected to 0.4 ps (6 runs)                0.1 ps (8 runs)
+word alignment     deser4 bench, 13 cycles                    the same
+refresh slot       div4 bench                                 the same
+=================  =========================================  ==========================
+
+Every band is needed, because the walk checks cross all eight, and the
+word alignment and the refresh slot decide the loop's timing. On the model
+bench's tables at tt, the share ratio that three step points give misses the
+seven-point one by up to 11 % (up steps near 0.8 of vdd) and 3 % (down
+steps), and three leakage points miss the fourth by 0.005 µV/ns. A loop
+with steps 11 % off near the top of vtune still locks, walks and refreshes
+as the circuit does, which is all that the checks judge. The cases
+below are placed on that line table: the
 operating band is the one whose d16 crosses T/2 nearest mid-vtune at 2.0 GHz,
 and the ends of the bands are band 0 at the top of the table's vtune window
 and band 7 at its bottom. Every register keeps its reset value unless the
@@ -146,7 +170,9 @@ case says otherwise.
 
 The bench prints ``failures`` (the failed checks), ``checks`` and
 ``unreachable_reference_ok``, and lists every check with pass or FAIL and its
-figures on stderr. A case that fails stays listed.
+figures on stderr. A case that fails stays listed. It ends with its wall and
+CPU time, ``bench_seconds`` and ``bench_cpu_seconds`` (its own process and
+every child it waited for).
 
 Loop figures of the model bench
 -------------------------------
@@ -195,7 +221,21 @@ says otherwise, so the windows are the product's.
 Results
 -------
 
-Every figure below is model, from runs outside CI on the shared machine.
+With the thinner table set, the logic bench at tt (``signoff sim``, model)
+passed all 36 checks with ``unreachable_reference_ok = 1`` and
+``reset_unknown_outputs = 0``, as it did on the full set just before. Every
+case locked at the same time in the same band, and the mean errors in lock
+moved by 0.03 to 0.04 ps, since the coarser bisection put the detector's
+flip at -0.125 ps against -0.088 ps. The bench took 577 s of CPU and 382 s
+of wall time, 347 s of it in the tables, against 697 s of CPU and 802 s of
+wall time on the full set (a more loaded machine). That is still over the
+budget's 6 core-minutes for this bench. The line table of every band takes
+about 4 core-minutes and the deser4 deck about 2, and both set the loop that
+the checks judge. The 15 cocotb runs (162914 logic
+cycles in Icarus) took 35 s.
+
+The figures below are model, from earlier runs outside CI on the shared
+machine.
 ``damtap.tables.measure`` calls ``damtap.pump.step_sweep`` and
 ``leakage_sweep``, which are not in the project yet, so in these runs the
 step and leakage decks of the pump bench (``benches/pump.py``) stood in for

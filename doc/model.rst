@@ -138,10 +138,10 @@ Table               Bench                                                  Tempe
 line                ``damtap.line.measure_table``, 8 bands x 5 vtunes      corner
 line                the operating band and one two codes away              the other two
 steps               ``damtap.pump.step_sweep``, 7 vtunes                   corner
-steps               3 vtunes, scaling the corner's table                   the other two
+steps               1 vtune (mid-supply), scaling the corner's table       the other two
 leakage             ``damtap.pump.leakage_sweep``, 4 vtunes                all three
-detector offset     ``damtap.digital.bbpd_offset`` after a 0                corner
-word alignment      deser4 bench (load margin)                             corner
+detector offset     ``damtap.digital.bbpd_offset`` after a 0               corner
+word alignment      deser4 bench, 13 cycles (load margin)                  corner
 refresh slot        div4 bench (division by 4, one-period slot)            corner
 ==================  =====================================================  ==================
 
@@ -150,6 +150,15 @@ temperatures only two bands are measured. Every other band is scaled, vtune
 point by vtune point, by the ratio of d16 that the operating band shows, and
 the bench prints how far that scaling misses the second measured band
 (``model_line_scaling_error_ps``).
+
+The steps change by 4 % at most from -40 to 125 °C, and by nearly one ratio
+at every vtune, so the other two temperatures measure one step point at
+mid-supply and scale the corner's seven by its ratio (design note on the
+table sweep cuts). The deser4 deck
+stops after 13 reference cycles, once the second checked word of each side
+has been read. ``damtap.tables.Points`` holds these choices, and the logic
+bench passes a cheaper set of its own (Logic bench and the closed loop
+under cocotb, Logic bench).
 
 Model bench
 -----------
@@ -170,7 +179,15 @@ model_fast_ripple_pp_ps                fast-mode ripple at the ref edges
 model_fine_leak_drift_*_ps_per_us      error drift in fine mode with no refresh
 model_ramp_fast_worst_error_ps         fast mode held through an 80 °C ramp in 2 ms
 model_seconds_per_million_cycles       model time of that ramp
+model_table_seconds, _cpu_seconds      wall and CPU time of the tables
+closed_loop_cpu_seconds                CPU time of the runs with dll_ctrl (below)
+bench_seconds, bench_cpu_seconds       wall and CPU time of the whole bench
 =====================================  ==================================================
+
+CPU times count the bench's own process and every child it has waited for
+(``resource.getrusage``, user and system), so they hold the ngspice and
+simulator processes and stay comparable on a shared machine, where wall
+time does not.
 
 The lock time, drift and logic rows need dll_ctrl in the loop and are added
 through ``run_with_controller`` in the bench.
@@ -220,3 +237,8 @@ vtune at 125 °C and the smallest at the high end, both outside the budget
 of 0.08 to 0.35 ps (see the design note on the step range). The fine-mode
 drift is the loop with every refresh withheld, so it is the drift that the
 refresh rule must outrun.
+
+The design note on the table sweep cuts gives the bench's CPU and wall time
+at tt before and after its sweeps were thinned (1193 s of CPU before, 1184
+and 1214 s in two runs after, model bench at tt on the shared machine at
+different loads), and what the rest is spent on.
