@@ -1,5 +1,6 @@
 """Ten reference cycles of the whole transistor deck, started next to the detectors' balance point."""
 
+import resource
 import sys
 import time
 
@@ -21,6 +22,13 @@ STEP = 0.25e-12
 MAX_STEP = 1e-12
 DELAY = 20e-12
 EDGE = 12e-12
+
+
+def cpu_seconds():
+    """User and system time of the bench and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def deck(values, corner, vtune0, pump_en, cycles, max_step=MAX_STEP):
@@ -173,6 +181,7 @@ def main():
     print(f"seconds_per_cycle = {run_seconds / (CYCLES + 0.5):.1f}")
     print(f"balance_seconds = {balance_seconds:.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
+    print(f"bench_cpu_seconds = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

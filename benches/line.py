@@ -1,12 +1,20 @@
 """Line bench: band coverage of the reference range at the corner that signoff sets."""
 
 import concurrent.futures
+import resource
 import sys
 import time
 
 import numpy as np
 
 from damtap import line, spice
+
+
+def cpu_seconds():
+    """User and system time of the bench and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -57,6 +65,7 @@ def main():
         "vtune_cap_band3_mid_ff": caps[3][len(cap_points) // 2],
         "vtune_cap_band_spread_ff": float(np.max(np.ptp(cap_all, axis=0))),
         "bench_seconds": time.time() - started,
+        "bench_cpu_seconds": cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
