@@ -1,5 +1,6 @@
 """Ten reference cycles of the whole transistor deck, started next to the detectors' balance point."""
 
+import concurrent.futures
 import resource
 import sys
 import time
@@ -7,15 +8,18 @@ import time
 import numpy as np
 
 from damtap import loop, spice, top
+from damtap.balance import flip_bracket, next_targets, vtune_for_error
 from damtap.measure import MeasureError, crossings
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
 CYCLES = 10
 SEARCH_CYCLES = 1.6
-SEARCH_STEPS = 4
-SEARCH_BISECTIONS = 3
-SEARCH_SPAN_PS = 4.0
+SEARCH_ROUNDS = 6
+SEARCH_RESOLUTION_PS = 0.5
+FIRST_SPAN_PS = 2.0
+# later probes end this long after the decision that the first ones read
+SEARCH_MARGIN = 30e-12
 SEARCH_MAX_STEP = 2e-12
 START_OFFSET_PS = 1.5
 STEP = 0.25e-12
@@ -31,7 +35,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def deck(values, corner, vtune0, pump_en, cycles, max_step=MAX_STEP):
+def deck(values, corner, vtune0, pump_en, cycles, max_step=MAX_STEP, stop=None):
     bits = [corner["vdd"] if values["band"] >> bit & 1 else 0 for bit in range(3)]
     return top.deck_from_template(
         "cycles",
@@ -49,13 +53,13 @@ def deck(values, corner, vtune0, pump_en, cycles, max_step=MAX_STEP):
             "p16": top.RAW_P16,
             "step": f"{STEP:.3e}",
             "max_step": f"{max_step:.3e}",
-            "tstop": f"{DELAY + cycles * PERIOD:.4e}",
+            "tstop": f"{DELAY + cycles * PERIOD if stop is None else stop:.4e}",
         },
     )
 
 
 def balance_point(folder, vdd):
-    """Phase error and early_a decision of the last whole cycle of a balance run."""
+    """Phase error, early_a decision and decision time of the last whole cycle of a balance run."""
     waves = spice.read_wrdata(folder / "waves.txt")
     t = waves["time"]
     times, errors = loop.phase_errors(t, waves["v(xdut.ref)"], waves[f"v({top.RAW_N16})"], vdd)
@@ -63,50 +67,51 @@ def balance_point(folder, vdd):
     if when > t[-1]:
         raise MeasureError("balance run ends before its last decision settles")
     decision = loop.sample(t, waves["v(xdut.early_a)"], [when])[0] > vdd / 2
-    return errors[-1], bool(decision)
+    return errors[-1], bool(decision), when
 
 
 def balance(folder, values, corner, guess, gain_ps_per_v):
-    """vtune where early_a flips with the pump held off, from measured phase errors.
+    """Error where early_a flips with the pump held off, and the probes that placed it.
 
-    A 1 means the line is fast, so the flip lies at a larger error. The
-    search steps the error by SEARCH_SPAN_PS until the decision flips and then
-    bisects. The table gain only turns a wanted error into a vtune.
+    Probes run two at a time. The first pair sits FIRST_SPAN_PS apart around
+    the table's lock vtune and gives the deck's own error against vtune.
+    Every later probe is aimed through the probes measured so far at an
+    error that balance.next_targets asks for, until the flip is bracketed
+    within SEARCH_RESOLUTION_PS. The table gain only places the first pair,
+    and the first pair's decision time sets where the later probes end.
     """
     vdd = corner["vdd"]
-    runs = []
+    probes = []
+    decided = []
 
-    def probe(vtune):
-        run_folder = folder / f"balance_{len(runs)}"
+    def probe(number, vtune, stop):
+        run_folder = folder / f"balance_{number}"
         top.write_setup(run_folder, top.TRANSISTOR_BLOCKS)
         spice.run_with_smaller_step(
-            lambda step: deck(values, corner, vtune, False, SEARCH_CYCLES, step), SEARCH_MAX_STEP, run_folder, "balance"
+            lambda step: deck(values, corner, vtune, False, SEARCH_CYCLES, step, stop), SEARCH_MAX_STEP, run_folder,
+            "balance",
         )
-        error, fast = balance_point(run_folder, vdd)
-        runs.append((vtune, error, fast))
-        return error, fast
+        error, fast, when = balance_point(run_folder, vdd)
+        decided.append(when)
+        return vtune, error * 1e12, fast
 
-    error, fast = probe(guess)
-    vtune = guess
-    for _ in range(SEARCH_STEPS):
-        # error falls as vtune rises
-        step = SEARCH_SPAN_PS / gain_ps_per_v
-        vtune = vtune - step if fast else vtune + step
-        next_error, next_fast = probe(vtune)
-        if next_fast != fast:
-            break
-        error, fast = next_error, next_fast
-    else:
-        raise MeasureError(f"early_a did not flip over the search: {runs}")
-    low, high = sorted((runs[-2][0], runs[-1][0]))
-    for _ in range(SEARCH_BISECTIONS):
-        middle = (low + high) / 2
-        _, middle_fast = probe(middle)
-        if middle_fast:
-            high = middle
+    # error falls as vtune rises
+    half_span = FIRST_SPAN_PS / 2 / gain_ps_per_v
+    aims = (guess + half_span, guess - half_span)
+    stop = None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for _ in range(SEARCH_ROUNDS):
+            jobs = [pool.submit(probe, len(probes) + index, vtune, stop) for index, vtune in enumerate(aims)]
+            probes += [job.result() for job in jobs]
+            low, high = flip_bracket(probes)
+            targets = next_targets(low, high, SEARCH_RESOLUTION_PS)
+            if targets is None:
+                break
+            aims = [vtune_for_error(probes, target) for target in targets]
+            stop = max(decided) + SEARCH_MARGIN
         else:
-            low = middle
-    return (low + high) / 2, high - low, runs
+            raise MeasureError(f"the balance search did not close within {SEARCH_ROUNDS} rounds: {probes}")
+    return (low + high) / 2, high - low, probes
 
 
 def main():
@@ -123,11 +128,12 @@ def main():
 
     # detectors' balance point with refbuf and the replicas
     balance_started = time.time()
-    balance_vtune, resolution, runs = balance(folder, values, corner, guess, gain_at_guess)
+    balance_error, resolution, probes = balance(folder, values, corner, guess, gain_at_guess)
+    balance_vtune = vtune_for_error(probes, balance_error)
     balance_seconds = time.time() - balance_started
 
     # ten cycles from a slow start, so the loop must cross the balance point
-    vtune0 = balance_vtune - START_OFFSET_PS / gain_at_guess
+    vtune0 = vtune_for_error(probes, balance_error + START_OFFSET_PS)
     run_folder = folder / "run"
     top.write_setup(run_folder, top.TRANSISTOR_BLOCKS)
     run_started = time.time()
@@ -161,7 +167,10 @@ def main():
     worst_gap = loop.spacing_error_max(gaps, PERIOD)
     steps = loop.event_steps(t, named["vtune"], named["upx"], named["dn"], vdd, first=first)
 
-    print(f"# band {band}, balance vtune {balance_vtune * 1e3:.2f} mV +- {resolution * 1e3:.2f} mV, start {vtune0 * 1e3:.2f} mV", file=sys.stderr)
+    print("# balance probes (vtune mV, error ps, early_a): "
+          + ", ".join(f"{vtune * 1e3:.2f} {error:.3f} {int(fast)}" for vtune, error, fast in probes), file=sys.stderr)
+    print(f"# band {band}, balance at {balance_error:.3f} ps within {resolution:.3f} ps, vtune {balance_vtune * 1e3:.2f} mV, "
+          f"start {vtune0 * 1e3:.2f} mV", file=sys.stderr)
     print(f"# correction: {reason}", file=sys.stderr)
     print(f"correction_ok = {int(ok)}")
     print(f"static_error_ps = {static * 1e12:.3f}")
@@ -178,6 +187,9 @@ def main():
     print(f"vtune_mv = {steps['vtune'] * 1e3:.2f}")
     print(f"band = {band}")
     print(f"balance_vtune_mv = {balance_vtune * 1e3:.2f}")
+    print(f"balance_error_ps = {balance_error:.3f}")
+    print(f"balance_bracket_ps = {resolution:.3f}")
+    print(f"balance_probes = {len(probes)}")
     print(f"seconds_per_cycle = {run_seconds / (CYCLES + 0.5):.1f}")
     print(f"balance_seconds = {balance_seconds:.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")

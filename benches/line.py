@@ -9,6 +9,10 @@ import numpy as np
 
 from damtap import line, spice
 
+# The bands change the vtune load only through their edge rates, band 0 the
+# highest and band 7 the lowest, so the two end bands bound the spread.
+CAP_BANDS = (0, 7)
+
 
 def cpu_seconds():
     """User and system time of the bench and of every child it has waited for."""
@@ -23,7 +27,7 @@ def main():
     # the table and the vtune load are two runs side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         table_job = pool.submit(line.measure_table, folder)
-        cap_job = pool.submit(line.measure_vtune_cap, folder / "vtune_cap")
+        cap_job = pool.submit(line.measure_vtune_cap, folder / "vtune_cap", CAP_BANDS)
         table = table_job.result()
         cap_points, caps = cap_job.result()
     line.save_table(table, folder / "line_table.json")
@@ -62,7 +66,6 @@ def main():
         "control_buffer_band3_mid_ps": band_3["control_buffer_ps"][middle],
         "vtune_cap_ff_min": float(cap_all.min()),
         "vtune_cap_ff_max": float(cap_all.max()),
-        "vtune_cap_band3_mid_ff": caps[3][len(cap_points) // 2],
         "vtune_cap_band_spread_ff": float(np.max(np.ptp(cap_all, axis=0))),
         "bench_seconds": time.time() - started,
         "bench_cpu_seconds": cpu_seconds(),
