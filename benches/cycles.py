@@ -17,6 +17,8 @@ CYCLES = 10
 SEARCH_CYCLES = 1.6
 SEARCH_ROUNDS = 6
 SEARCH_RESOLUTION_PS = 0.5
+# early_a flipped between -0.45 and 0 ps in the cycles runs at tt and ss
+EXPECTED_FLIP_PS = -0.25
 FIRST_SPAN_PS = 2.0
 # later probes end this long after the decision that the first ones read
 SEARCH_MARGIN = 30e-12
@@ -104,7 +106,7 @@ def balance(folder, values, corner, guess, gain_ps_per_v):
             jobs = [pool.submit(probe, len(probes) + index, vtune, stop) for index, vtune in enumerate(aims)]
             probes += [job.result() for job in jobs]
             low, high = flip_bracket(probes)
-            targets = next_targets(low, high, SEARCH_RESOLUTION_PS)
+            targets = next_targets(low, high, SEARCH_RESOLUTION_PS, EXPECTED_FLIP_PS)
             if targets is None:
                 break
             aims = [vtune_for_error(probes, target) for target in targets]

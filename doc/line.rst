@@ -116,6 +116,7 @@ tuning_least_pct                     least tuning range of a band, as a share of
                                      at mid-vtune
 control_buffer_band3_mid_ps          mean control-path buffer delay
 bench_seconds                        wall time of the bench
+bench_cpu_seconds                    CPU time of the bench and its ngspice runs
 ==================================== ======================================================
 
 Results of the line bench at the three corners (schematic, wire load
@@ -166,36 +167,48 @@ cycle-averaged capacitance at the vtune between them. The bench's own wire
 capacitor on vtune is taken off. Nine points from 0.1 to 0.9 of vdd are
 printed for every band.
 
+The bench ramps bands 0 and 7 only. The band changes the load through the
+edge rates alone, so band 0 carries the most and band 7 the least, and the
+bands between them scatter by about 1 fF. The settling run measures the
+load of its own band.
+
 ==================================== ======================================================
 Figure                               Meaning
 ==================================== ======================================================
-vtune_cap_ff_min, vtune_cap_ff_max   least and largest vtune load over bands and window
-vtune_cap_band3_mid_ff               vtune load, band 3, vtune at 0.5 of vdd
-vtune_cap_band_spread_ff             largest difference between bands at one vtune
+vtune_cap_ff_min, vtune_cap_ff_max   least and largest vtune load over both bands and the
+                                     window
+vtune_cap_band_spread_ff             largest difference between band 0 and band 7 at one
+                                     vtune
 ==================================== ======================================================
 
-At tt (line bench, schematic, wire load 0.15 fF) the load is the same in
-every band to within 3.5 fF, with band 0 a little higher than band 7:
+A run of all eight bands at tt (line bench before the cut to two bands,
+schematic, wire load 0.15 fF) showed the load the same in every band to
+within 3.5 fF, with band 0 highest and band 7 lowest:
 
 ==================================== =====================================================
 vtune (V)                            0.07  0.14  0.21  0.28  0.35  0.42  0.49  0.56  0.63
+band 0 (fF)                          93.7  88.8  83.7  76.6  64.3  45.6  23.8  13.5  11.7
 band 3 (fF)                          92.5  88.4  82.0  74.5  62.9  43.4  23.1  13.3  11.7
+band 7 (fF)                          92.7  87.6  81.8  73.1  61.5  42.6  22.3  13.2  11.6
 least over bands (fF)                92.5  86.8  81.0  73.1  61.5  42.6  22.3  13.2  11.6
 largest over bands (fF)              93.7  89.0  83.7  76.6  64.3  45.6  23.8  13.5  11.7
 ==================================== =====================================================
 
-So vtune_cap_ff_min is 11.6 fF, vtune_cap_ff_max 93.7 fF and
-vtune_cap_band3_mid_ff 62.9 fF. Against cint (0.9 pF at tt) the load adds
-10 % at the bottom of the window and 1.3 % at the top. The cold, fast
-corner has the largest load. At ff (line bench) it runs from 133.5 fF at
-the bottom to 12.3 fF at the top, 90.1 fF in band 3 at mid-window, with
-at most 4.9 fF between bands (at 0.44 V), and against cint (0.77 pF at ff)
-it adds 17 % at the bottom. A run of the same measurement at ss (not
-through signoff) gave 68.5 to 70.6 fF at the bottom and 11.3 to 11.4 fF
-at the top, with at most 2.3 fF between bands. With
-the two runs side by side the line bench took 423 s of wall time at tt on
-a busy machine. The capacitance run simulates 18.4 ns against 11.1 ns
-for the table run, so it adds a little more than the table run's core time.
+So vtune_cap_ff_min is 11.6 fF, vtune_cap_ff_max 93.7 fF and the spread
+3.5 fF, and the two-band run gives the same three figures. Against cint
+(0.9 pF at tt) the load adds 10 % at the bottom of the window and 1.3 % at
+the top. The cold, fast corner has the largest load. At ff (line bench,
+eight bands) it ran from 133.5 fF at the bottom to 12.3 fF at the top,
+90.1 fF in band 3 at mid-window, with at most 4.9 fF between bands (at
+0.44 V), and against cint (0.77 pF at ff) it adds 17 % at the bottom. A
+run of the same measurement at ss (not through signoff) gave 68.5 to
+70.6 fF at the bottom and 11.3 to 11.4 fF at the top, with at most 2.3 fF
+between bands.
+
+The two-band load run simulates 4.9 ns against 11.1 ns for the table run.
+At tt the bench took 380 s of CPU time and 283 s of wall time, on a machine
+loaded with about ten processes on its eight cores, against 554 s and
+352 s with all eight bands.
 
 The loop model takes the table of ``damtap.line.measure_table``: per band
 and vtune, tau, d16, the delay from the rising line input to every control

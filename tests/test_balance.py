@@ -55,12 +55,22 @@ def test_vtune_for_error_needs_two_probes_and_a_falling_error():
         vtune_for_error([(0.3, 1.0, False), (0.4, 2.0, False)], 0.0)
 
 
-def test_next_targets_cuts_a_closed_bracket_in_thirds_or_halves():
-    low, high = next_targets(-1.5, 1.5, 0.5)
-    assert (low, high) == (pytest.approx(-0.5), pytest.approx(0.5))
+def test_next_targets_halves_a_narrow_bracket():
     assert next_targets(-1.0, -0.2, 0.5) == (pytest.approx(-0.6),)
-    assert next_targets(-0.3, 0.2, 0.5) is None
     assert next_targets(-0.3, 0.25, 0.5) == (pytest.approx(-0.025),)
+    assert next_targets(-0.3, 0.2, 0.5) is None
+
+
+def test_next_targets_pairs_around_the_expected_flip_inside_a_wide_bracket():
+    assert next_targets(-1.41, 0.70, 0.5, -0.25) == (pytest.approx(-0.45), pytest.approx(-0.05))
+    # the expected flip near a closed side: the pair keeps 0.4 ps inside it
+    assert next_targets(-1.5, 1.5, 0.5, 1.4) == (pytest.approx(0.7), pytest.approx(1.1))
+    assert next_targets(-1.5, 1.5, 0.5, -1.4) == (pytest.approx(-1.1), pytest.approx(-0.7))
+
+
+def test_next_targets_cuts_a_bracket_away_from_the_expected_flip_in_thirds():
+    assert next_targets(0.3, 3.3, 0.5, -0.25) == (pytest.approx(1.3), pytest.approx(2.3))
+    assert next_targets(-3.3, -0.3, 0.5, 0.0) == (pytest.approx(-2.3), pytest.approx(-1.3))
 
 
 def test_next_targets_with_one_side_open():

@@ -55,11 +55,12 @@ def vtune_for_error(probes, error_ps):
 def next_targets(low, high, resolution_ps, centre_ps=0.0):
     """Errors (ps) for the next probes, one or two, or None when the bracket is narrow enough.
 
-    A closed bracket up to 1.6 resolutions wide is halved by one probe and a
-    wider one cut in thirds by two. With one side open two probes go 0.8 of
-    the resolution apart, around the expected flip if the bracket still holds
-    it and else just beyond the known side. The margins let a probe land a
-    little off its aim and still close the bracket within the resolution.
+    A closed bracket up to 1.6 resolutions wide is halved by one probe.
+    Otherwise two probes go 0.8 of the resolution apart around the expected
+    flip, kept that far inside a closed side. A closed bracket that does not
+    hold the expected flip, or is too narrow for the pair, is cut in thirds.
+    The margins let a probe land a little off its aim and still close the
+    bracket within the resolution.
     """
     if resolution_ps <= 0 or math.isnan(low) or math.isnan(high) or low >= high:
         raise MeasureError(f"bad bracket {low} to {high} or resolution {resolution_ps}")
@@ -67,14 +68,12 @@ def next_targets(low, high, resolution_ps, centre_ps=0.0):
         raise MeasureError("the bracket needs one closed side")
     if high - low <= resolution_ps:
         return None
-    spacing = 0.8 * resolution_ps
-    if math.isinf(high):
-        first = max(centre_ps - spacing / 2, low + spacing)
-        return first, first + spacing
-    if math.isinf(low):
-        second = min(centre_ps + spacing / 2, high - spacing)
-        return second - spacing, second
     if high - low <= 1.6 * resolution_ps:
         return ((low + high) / 2,)
-    third = (high - low) / 3
-    return low + third, low + 2 * third
+    spacing = 0.8 * resolution_ps
+    first = min(max(centre_ps - spacing / 2, low + spacing), high - 2 * spacing)
+    closed = not (math.isinf(low) or math.isinf(high))
+    if closed and not (low < centre_ps < high and first >= low + spacing):
+        third = (high - low) / 3
+        return low + third, low + 2 * third
+    return first, first + spacing

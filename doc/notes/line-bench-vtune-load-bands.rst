@@ -1,0 +1,35 @@
+Line bench over its budget: the vtune load in two bands
+========================================================
+
+The line bench has a share of 5 core-minutes a corner. At tt it took
+554 s of CPU time and 352 s of wall time with the table run and the vtune
+load run side by side (line bench, tt, schematic, a lightly loaded
+machine). The table run took 226 s and the load run 352 s, because the
+load run simulates 18.4 ns, a 2 ns vtune ramp in each of the eight bands,
+against 11.1 ns for the table.
+
+None of the bench's rows reads the vtune load. Its figures show how much
+load the pump sees and that one load can serve every band, since the
+settling run measures and fits the load of its own band at the corner.
+The bands change the load only through the edge rates of the element
+outputs, so band 0 (fastest edges) carries the most load and band 7 the
+least, with about 1 fF of scatter between the bands in between (tt run of
+all eight bands, in the line document). The bench now ramps vtune in
+bands 0 and 7 only, 4.9 ns of simulation. The figures it keeps are
+vtune_cap_ff_min, vtune_cap_ff_max and vtune_cap_band_spread_ff, now the
+difference between the two end bands. vtune_cap_band3_mid_ff is no longer
+printed.
+
+The run after the change gave the same figures to the last digit
+(11.629, 93.706 and 3.518 fF at tt), because each band's ramp is its own
+slot in the run, and the same row figures (fref_low_ghz 1.4664,
+fref_high_ghz 3.4494, band_overlap_pct 87.757). The load run took 124 s
+of wall time beside the table run, and the bench 380 s of CPU time and
+283 s of wall time, on a machine loaded with about ten processes on its
+eight cores, which stretches the CPU time of every run. On the lighter
+load of the first run the two runs come to about 226 + 95 s.
+
+What is left over the share is the table run. The rows need the window
+ends of all eight bands, and the three inner vtune points give the
+informative gain figures at mid-window, which the loop design uses. The
+table run was not changed.
