@@ -18,7 +18,10 @@ all eight bands, in the line document). The bench now ramps vtune in
 bands 0 and 7 only, 4.9 ns of simulation. The figures it keeps are
 vtune_cap_ff_min, vtune_cap_ff_max and vtune_cap_band_spread_ff, now the
 difference between the two end bands. vtune_cap_band3_mid_ff is no longer
-printed.
+printed. The least and largest load now come from two bands, and the
+scatter can put another band up to about 1 fF beyond them at one vtune
+(at tt, 0.07 V, band 3 read 92.5 fF against 92.7 fF in band 7), which is
+0.1 % of what vtune carries with cint.
 
 The run after the change gave the same figures to the last digit
 (11.629, 93.706 and 3.518 fF at tt), because each band's ramp is its own
@@ -27,7 +30,14 @@ fref_high_ghz 3.4494, band_overlap_pct 87.757). The load run took 124 s
 of wall time beside the table run, and the bench 380 s of CPU time and
 283 s of wall time, on a machine loaded with about ten processes on its
 eight cores, which stretches the CPU time of every run. On the lighter
-load of the first run the two runs come to about 226 + 95 s.
+load of the first run the table run took 226 s, and the two-band load run
+would take about 95 s if scaled from the eight-band run by simulated time,
+about 320 s for the bench.
+
+At ss the bench gave the same row figures as the last CI run before the change
+(fref_low_ghz 1.1957, fref_high_ghz 2.5495, band_overlap_pct 88.065),
+a load from 69.4 to 11.3 fF with 2.4 fF between the end bands, and took
+374 s of CPU time and 285 s of wall time on the same loaded machine.
 
 What is left over the share is the table run. The rows need the window
 ends of all eight bands, and the three inner vtune points give the
