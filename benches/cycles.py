@@ -17,7 +17,7 @@ CYCLES = 10
 SEARCH_CYCLES = 1.6
 SEARCH_ROUNDS = 6
 SEARCH_RESOLUTION_PS = 0.5
-# early_a flipped between -0.45 and 0 ps in the cycles runs at tt and ss
+# early_a flipped near -0.25 ps at tt and ss and near -0.65 ps at ff (cycles bench, schematic)
 EXPECTED_FLIP_PS = -0.25
 FIRST_SPAN_PS = 2.0
 # later probes end this long after the decision that the first ones read
