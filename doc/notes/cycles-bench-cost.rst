@@ -45,8 +45,8 @@ and give the deck's own error against vtune. The flip lies between the
 largest error read as fast and the smallest read as slow. Each later probe
 is aimed through the measured errors at a target error, two at a time
 around the expected flip (-0.25 ps, near where it lay at tt and ss, while
-at ff it lay near -0.65 ps) or one at the middle of a bracket narrower than 0.8 ps, until the bracket is
-0.5 ps or less. That is the resolution of the old search, so the ten
+at ff it lay near -0.65 ps) or one at the middle of a bracket narrower
+than 0.8 ps, until the bracket is 0.5 ps or less. That is the resolution of the old search, so the ten
 cycles start as close to 1.5 ps slow of balance as before, and the start
 vtune is now placed by the deck's own errors instead of the table gain.
 
