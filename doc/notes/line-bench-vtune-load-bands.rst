@@ -37,9 +37,16 @@ about 320 s for the bench.
 At ss the bench gave the same row figures as the last CI run before the change
 (fref_low_ghz 1.1957, fref_high_ghz 2.5495, band_overlap_pct 88.065),
 a load from 69.4 to 11.3 fF with 2.4 fF between the end bands, and took
-374 s of CPU time and 285 s of wall time on the same loaded machine.
+374 s of CPU time and 285 s of wall time on the same loaded machine. At
+ff it gave fref_low_ghz 1.6836, fref_high_ghz 4.5514 and band_overlap_pct
+87.771, as in that CI run, and a load from 133.4 to 12.3 fF with 4.9 fF
+between the end bands, the same spread as the eight-band run at ff. It
+took 518 s of CPU time and 346 s of wall time, because both runs take the
+1.5 ps step limit that ngspice needs at -40 C (table run 345 s, load run
+175 s of wall time).
 
-What is left over the share is the table run. The rows need the window
+What is left over the share is the table run, and at ff the bench stays
+over 6 core-minutes as well. The rows need the window
 ends of all eight bands, and the three inner vtune points give the
 informative gain figures at mid-window, which the loop design uses. The
 table run was not changed.
