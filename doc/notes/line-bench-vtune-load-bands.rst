@@ -46,7 +46,6 @@ took 518 s of CPU time and 346 s of wall time, because both runs take the
 175 s of wall time).
 
 What is left over the share is the table run, and at ff the bench stays
-over 6 core-minutes as well. The rows need the window
-ends of all eight bands, and the three inner vtune points give the
-informative gain figures at mid-window, which the loop design uses. The
-table run was not changed.
+over 6 core-minutes as well. The rows need the window ends of all eight
+bands, and the three inner vtune points give the informative gain figures
+at mid-window, which the loop design uses. The table run was not changed.
