@@ -4,9 +4,9 @@ Line bench over its budget: the vtune load in two bands
 The line bench has a share of 5 core-minutes a corner. At tt it took
 554 s of CPU time and 352 s of wall time with the table run and the vtune
 load run side by side (line bench, tt, schematic, a lightly loaded
-machine). The table run took 226 s and the load run 352 s, because the
-load run simulates 18.4 ns, a 2 ns vtune ramp in each of the eight bands,
-against 11.1 ns for the table.
+machine). The table run took 226 s and the load run 352 s of wall time,
+because the load run simulates 18.4 ns, a 2 ns vtune ramp in each of the
+eight bands, against 11.1 ns for the table.
 
 None of the bench's rows reads the vtune load. Its figures show how much
 load the pump sees and that one load can serve every band, since the
