@@ -60,27 +60,33 @@ Results
 
 The runs after the change were made on the same shared machine, with about
 ten other processes on its eight cores, which stretches the CPU time of
-every run. The ss run used the first form of the pair rule, which aimed
-around 0 ps and took five probes; the present rule would have aimed its
-second pair at -0.45 and -0.05 ps.
+every run. The first ss run used the first form of the pair rule, which
+aimed around 0 ps and took five probes. The second ss run used the present
+rule.
 
-=========================== =========== =========== =========== ===========
-Cycles bench                tt before   tt after    ss after    ff after
-=========================== =========== =========== =========== ===========
-correction_ok               1           1           1           1
-static_error_ps             -0.239      -0.226      -0.012      -0.205
-spacing_error_max_ps        0.551       0.540       0.254       0.368
-start_error_ps              1.112       1.126       1.119       0.690
-pump_events, half_periods   18, 18      18, 18      18, 18      18, 18
-band                        5           5           1           7
-line runs of the band walk  4           4           3           5
-balance probes              5           4           5           4
-balance bracket (ps)        0.5         0.396       0.346       0.355
-balance wall time (s)       367         138         154         262
-ten cycles, s a cycle       about 72    56.1        56.1        62.0
-bench_cpu_seconds           1014        926         939         1235
-bench_seconds               1246        865         845         1182
-=========================== =========== =========== =========== ===========
+=========================== ========= ========= ========= ========= =========
+Cycles bench                tt before tt after  ss, first ss        ff
+=========================== ========= ========= ========= ========= =========
+correction_ok               1         1         1         1         1
+static_error_ps             -0.239    -0.226    -0.012    -0.054    -0.205
+spacing_error_max_ps        0.551     0.540     0.254     0.086     0.368
+start_error_ps              1.112     1.126     1.119     1.051     0.690
+pump_events, half_periods   18, 18    18, 18    18, 18    18, 18    18, 18
+band                        5         5         1         1         7
+line runs of the band walk  4         4         3         3         5
+balance probes              5         4         5         4         4
+balance bracket (ps)        0.5       0.396     0.346     0.395     0.355
+balance wall time (s)       367       138       154       108       262
+ten cycles, s a cycle       about 72  56.1      56.1      55.7      62.0
+bench_cpu_seconds           1014      926       939       891       1235
+bench_seconds               1246      865       845       792       1182
+=========================== ========= ========= ========= ========= =========
+
+The two ss runs started 0.24 mV apart, inside one bracket, and their worst
+spacing differs by 0.17 ps (phase 31, 15.88 against 15.61 ps). The worst
+spacing depends on where in its dither the loop is in the cycle that it
+reads, so it moves by that much with the start alone. The move of 0.37 ps
+in the step limit trial above came from the same start and is larger.
 
 At ff the third probe lost its time step at the 2 ps limit and ran again at
 1 ps, as the runner does at -40 C, which doubled its cost. The last CI run
@@ -89,10 +95,10 @@ before the change took 1486 to 2468 s of wall time a corner for this bench.
 What is left over
 -----------------
 
-The search now costs four or five probes and half the wall time. The ten
-cycles at the 1 ps limit are most of the bench and were not changed. On a
-quiet machine they take 36 to 40 s a cycle, about 400 s or 6.7
-core-minutes, more than the bench's whole share. With the band walk (three
+The search now costs four or five probes and about a third of its old wall
+time. The ten cycles at the 1 ps limit are most of the bench and were not
+changed. On a quiet machine they take 36 to 40 s a cycle, about 400 s or
+6.7 core-minutes, more than the bench's whole share. With the band walk (three
 to five line runs of 25 to 50 s) and four probes of about 40 s, the bench
 comes to about 10 to 11 core-minutes and 9 to 10 minutes of wall time a
 corner on a quiet machine, an estimate from the figures above and not a
