@@ -98,9 +98,9 @@ What is left over
 The search now costs four or five probes and about a third of its old wall
 time. The ten cycles at the 1 ps limit are most of the bench and were not
 changed. On a quiet machine they take 36 to 40 s a cycle, about 400 s or
-6.7 core-minutes, more than the bench's whole share. With the band walk (three
-to five line runs of 25 to 50 s) and four probes of about 40 s, the bench
-comes to about 10 to 11 core-minutes and 9 to 10 minutes of wall time a
-corner on a quiet machine, an estimate from the figures above and not a
-measured run. Going further needs a cheaper deck per cycle, and neither a
-longer step nor the other solver gives one without moving the figures.
+6.7 core-minutes, more than the bench's whole share. With the band walk
+(three to five line runs of 25 to 50 s) and four probes of about 40 s, the
+bench comes to about 10 to 11 core-minutes and 9 to 10 minutes of wall
+time a corner on a quiet machine, an estimate from the figures above and
+not a measured run. Going further needs a cheaper deck per cycle. A longer
+step moves the figures, and the other solver gives no gain.
