@@ -37,7 +37,8 @@ def step_bench(corner, parameters, vtune):
     data = waves(folder, stop)
     t = data["time"]
 
-    cup = parameters["reservoir_value"] * corner["cap_scale"]
+    cup = parameters["cup_value"] * corner["cap_scale"]
+    cdn = parameters["cdn_value"] * corner["cap_scale"]
     cint = parameters["cint_value"] * corner["cap_scale"]
     # vtune is read just before each precharge opens and once the share has
     # closed, so leakage between the events stays out of the step
@@ -56,7 +57,7 @@ def step_bench(corner, parameters, vtune):
         f"step_up_uv_{label}": up * 1e6,
         f"step_dn_uv_{label}": down * 1e6,
         f"step_up_ratio_{label}": up / measure.ideal_up_step(vdd, before_up, cup, cint),
-        f"step_dn_ratio_{label}": down / measure.ideal_dn_step(before_dn, cup, cint),
+        f"step_dn_ratio_{label}": down / measure.ideal_dn_step(before_dn, cdn, cint),
         f"share_tau_up_ps_{label}": tau_up * 1e12,
         f"share_tau_dn_ps_{label}": tau_dn * 1e12,
         f"share_constants_up_{label}": (share_up[1] - share_up[0]) / tau_up,

@@ -4,14 +4,15 @@
 * d16 over 0.3 to 0.55 of vdd at tt, ss, ff and the fast-hot crossing
 * (step sweep with the centre line table, schematic)
 .param cint_value=1.35p
-.param reservoir_value=2f
+.param cup_value=2f
+.param cdn_value=2f
 
 .subckt pump up_b upx upx_b dnx dn dn_b preset vtune vdd vss
 
 * integration capacitor and reservoirs
 Cint vtune vss {cint_value*cap_scale}
-Cup cup vss {reservoir_value*cap_scale}
-Cdn cdn vss {reservoir_value*cap_scale}
+Cup cup vss {cup_value*cap_scale}
+Cdn cdn vss {cdn_value*cap_scale}
 
 * precharge switches
 * Each is two devices in series. While off, the node between them is held at

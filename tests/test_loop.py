@@ -221,7 +221,7 @@ def band_family(offsets):
 def test_find_band_walks_down_and_measures_few():
     family = band_family({b: (b - 6) * 20.0 for b in range(8)})
     asked = []
-    band, point, curves = find_band(lambda b: asked.append(b) or family[b], 250.0, 0.7)
+    band, point, curves = find_band(lambda b: asked.append(b) or family[b], 250.0, 0.7, window=(0.3, 0.55))
     assert band == 6 and point == pytest.approx(0.35)
     assert asked == [3, 4, 5, 6]
 
@@ -393,8 +393,11 @@ from damtap.top import centre_window, in_window
 
 
 def test_centre_window_reads_the_logic_defaults(tmp_path):
-    low, high = centre_window()
-    assert (low, high) == pytest.approx((77 / 256, 141 / 256))
+    # equal reservoirs: the shares are vtune shares
+    assert centre_window() == pytest.approx((77 / 256, 141 / 256))
+    # a down reservoir twice as strong balances the same share of up decisions at a lower vtune
+    low, high = centre_window(ratio=2.0)
+    assert low == pytest.approx(77 / (2 * 179 + 77)) and high == pytest.approx(141 / (2 * 115 + 141))
     source = tmp_path / "dll_ctrl.sv"
     source.write_text("localparam logic [7:0] DEFAULT_CENTRE_LOW = 8'd77;\n")
     with pytest.raises(SpiceError):

@@ -183,7 +183,7 @@ def pump_parameters():
     """Capacitor values as the pump netlist sets them."""
     text = (spice.ROOT / "spice" / "pump.sp").read_text()
     values = {}
-    for name in ("cint_value", "reservoir_value"):
+    for name in ("cint_value", "cup_value", "cdn_value"):
         match = re.search(rf"\.param\s+{name}\s*=\s*([0-9.eE+-]+)([pf]?)", text)
         if not match:
             raise spice.SpiceError(f"pump.sp has no .param {name}")

@@ -126,10 +126,21 @@ def line_curves(table):
     return curves
 
 
-def centre_window(path=None):
-    """dll_ctrl's reset centre window (centre low, centre high) as shares of vdd, read from the RTL."""
+def centre_window(path=None, ratio=None):
+    """dll_ctrl's reset centre window (centre low, centre high) as vtune shares of vdd, read from the RTL.
+
+    The logic compares the share of up decisions with the window, and fast
+    mode balances that share at a vtune set by the reservoirs, so the RTL's
+    values are turned into vtune through the pump's a_dn/a_up (ratio), taken
+    from its reservoir values.
+    """
     import re
 
+    from damtap import pump, window
+
+    if ratio is None:
+        values = pump.pump_parameters()
+        ratio = window.reservoir_ratio(values["cup_value"], values["cdn_value"])
     path = spice.ROOT / "rtl" / "dll_ctrl.sv" if path is None else pathlib.Path(path)
     if not path.is_file():
         raise spice.SpiceError(f"missing logic source {path}")
@@ -142,7 +153,7 @@ def centre_window(path=None):
         shares.append(int(match.group(1)) / 256)
     if not 0 < shares[0] < shares[1] < 1:
         raise spice.SpiceError(f"centre window {shares} does not lie inside the supply")
-    return tuple(shares)
+    return tuple(float(window.vtune_share(share, ratio)) for share in shares)
 
 
 def find_band(measure_band, half_period_ps, vdd, start=3, bands=range(8), window=None):
