@@ -100,10 +100,24 @@ pump's final sizing slews more slowly.
 Re-centring
 -----------
 
-With cup = cdn, y settles near vtune/vdd in fast mode, so a high y means
-vtune sits high in its band and the lighter band below would let it sit
-lower. Re-centring moves at most one step a fast-mode run and never past
-band 0 or 7. Once it has moved the band one way it does not move it back in
+In fast mode the up and down events balance, so y settles where
+y (vdd - v) a_up = (1 - y) v a_dn, with a_up and a_dn the shares of the gap
+to the rail that one up or down event moves vtune by. With s = v/vdd and
+r = a_dn/a_up this gives
+
+.. math::
+
+   y = \frac{r s}{(1 - s) + r s}
+
+so y rises with vtune, and a high y means vtune sits high in its band and
+the lighter band below would let it sit lower. The pump's two 2 fF
+reservoirs give r = 0.95 (1.8e-3 and 1.9e-3, step sweep at tt from 0.105 to
+0.315 V, schematic), so y is close to vtune/vdd. A pump with unequal
+reservoirs moves the window in vtune, and the benches convert it with
+``damtap.top.centre_window``.
+
+Re-centring moves at most one step a fast-mode run and never past band 0 or
+7. Once it has moved the band one way it does not move it back in
 the same acquisition, because a band step wider than the centre window would
 otherwise swing the loop between two bands for ever. The walk bit of CTRL
 turns the walk and re-centring on and off together.

@@ -14,9 +14,10 @@ Pump
 ----
 
 cint is 1.35 pF and each reservoir 2 fF, all ideal and scaled by cap_scale.
-cint is set by ``.param cint_value`` at the top of the pump netlist, so the
-loop can resize it in one place. The share switches see vtune anywhere
-between 0.1 and 0.6 V, so they are transmission gates.
+They are set by ``.param cint_value``, ``cup_value`` and ``cdn_value`` at
+the top of the pump netlist, so the loop can resize them in one place. The
+share switches see vtune anywhere between 0.1 and 0.6 V, so they are
+transmission gates.
 
 Each precharge switch is two devices in series. While the switch is off, a
 1-fin guard holds the node between them at the far rail (vss on the up
