@@ -7,17 +7,13 @@ import time
 
 import numpy as np
 
-from damtap import line, pump, spice
+from damtap import line, pump, spice, top
 
-# Centre of the vtune window, where the loop settles after re-centring (shares of
-# vdd). The line's gain falls about twentyfold from 0.3 to 0.7 of vdd, so no
-# sizing keeps every step within 0.08 to 0.35 ps over that wider window, which
-# is printed too.
-WINDOW = (0.3, 0.55)
-WIDE_WINDOW = (0.3, 0.7)
-LINE_GRID = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
-STEP_GRID = (0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7)
-LEAK_GRID = (0.3, 0.45, 0.6)
+# The grids cover centre windows from 0.15 to 0.6 of vdd, the line's grid with
+# the steps beyond it, and are dense where the line tunes steeply.
+LINE_GRID = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7)
+STEP_GRID = (0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6)
+LEAK_GRID = (0.2, 0.35, 0.5)
 LOCK_DELAY_PS = 250.0
 REFRESH_INTERVAL_NS = 8.0
 REFERENCE_PERIOD_NS = 0.5
@@ -25,7 +21,7 @@ PHASE_STEP_PS = 10.0
 WORKERS = 2
 
 
-def figures_from(table, steps, leak, window=WINDOW):
+def figures_from(table, steps, leak, window):
     """Step table, drift and refresh capacity from a line table, a step sweep and a leakage sweep."""
     steps_ps = pump.step_table(steps, table, window)
     band, vtune = pump.lock_point(table, LOCK_DELAY_PS, window)
@@ -70,10 +66,9 @@ def main():
     for name, result in (("line", table), ("steps", steps), ("leak", leak)):
         (folder / f"{name}.json").write_text(json.dumps(result, indent=1) + "\n")
 
-    figures, steps_ps = figures_from(table, steps, leak)
-    wide = pump.step_table(steps, table, WIDE_WINDOW)
-    figures["step_largest_wide_ps"] = wide["largest_ps"]
-    figures["step_smallest_wide_ps"] = wide["smallest_ps"]
+    window = top.centre_window()
+    print(f"centre window {window[0]:.3f} to {window[1]:.3f} of vdd", file=sys.stderr)
+    figures, steps_ps = figures_from(table, steps, leak, window)
     for band, values in sorted(steps_ps["bands"].items()):
         print(f"band {band}: up {min(values['up_ps']):.3f} to {max(values['up_ps']):.3f} ps, "
               f"down {min(values['dn_ps']):.3f} to {max(values['dn_ps']):.3f} ps", file=sys.stderr)

@@ -50,31 +50,44 @@ so a window must span a band step in d16 at every temperature, and the
 line must still reach the 80 °C drift from every lock point in it.
 ``benches/centre_window.py`` checks both from line tables at -40, 27 and
 125 °C for 1.8 to 2.1 GHz in 5 MHz steps, over the reach of the model's
-table (0.1 to 0.9 of vdd). On the line tables of the model bench runs
-below:
+table (0.1 to 0.9 of vdd). A band that locks outside the window in the
+table below is band 7 below it or band 0 above it, where re-centring
+cannot go further. Room is how far the line could still move the way the
+ramp pushes it, at the end of the worst ramp (line tables of the model
+bench runs below):
 
-====================================  ============================  ============================
-Check                                 tt                            ss
-====================================  ============================  ============================
-no band inside the window             -40 to -30 °C, 1.80 to        115 to 125 °C, 2.07 to
-                                      1.84 GHz (band 7 locks        2.10 GHz (band 0 locks
-                                      below it)                     above it)
-least room left after a heating ramp  2.1 % (-40 to 40 °C, 1.97     -1.4 % (-40 to 40 °C,
-                                      GHz, band 7)                  1.815 GHz, band 7)
-least room left after a cooling ramp  0.6 % (40 to -40 °C, 1.875    0.7 % (40 to -40 °C,
-                                      GHz, band 4)                  1.88 GHz, band 2)
-====================================  ============================  ============================
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 31 31
 
-With the design's window of 0.30 to 0.55 the same check at tt leaves
--5.8 % after heating from 2.5 to 82.5 °C at 2.025 GHz in band 7, which is
-the failure seen in CI. The window is squeezed from both sides: a band
-step, the heating drift and the cooling drift together take nearly the
-whole reach of a band, so at ss a heating ramp from -40 °C at 1.8 GHz still
-runs out by about 1.4 % on paper. The model bench ramps only 2.0 GHz at
-every corner and 2.1 GHz at ss, so it does not see that case. Below 0.1 of
-vdd the line still tunes (about 13 ps of d16 from 0.1 to 0.05 of vdd at
-tt, fine-grid line tables of ``benches/line_window.py``), but the model
-holds the line flat outside its table.
+   * - Corner
+     - No band inside the window
+     - Least room after heating
+     - Least room after cooling
+   * - tt
+     - -40 to -30 °C, 1.80 to 1.84 GHz (band 7)
+     - 2.1 % (-40 to 40 °C, 1.97 GHz, band 7)
+     - 0.6 % (40 to -40 °C, 1.875 GHz, band 4)
+   * - ss
+     - 115 to 125 °C, 2.07 to 2.10 GHz (band 0)
+     - -1.4 % (-40 to 40 °C, 1.815 GHz, band 7)
+     - 0.7 % (40 to -40 °C, 1.88 GHz, band 2)
+   * - ff
+     - -40 to -5 °C, 1.80 to 1.905 GHz (band 7)
+     - 5.1 % (-40 to 40 °C, 2.05 GHz, band 7)
+     - 2.2 % (40 to -40 °C, 1.80 GHz, band 6)
+
+With the design's window of 0.30 to 0.55 the same check leaves -5.8, -10.8
+and -2.7 % after heating at tt, ss and ff (at tt from 2.5 to 82.5 °C at
+2.025 GHz in band 7, the failure seen in CI), and 3.8, 4.0 and 5.1 % after
+cooling. The window is squeezed from both sides: a band step, the heating
+drift and the cooling drift together take nearly the whole reach of a band,
+so at ss a heating ramp from -40 °C at 1.8 GHz still runs out by about
+1.4 % on paper. The model bench ramps only 2.0 GHz at every corner, 2.1 GHz
+at ss and 1.8 GHz at ff, so it does not see that case. Below 0.1 of vdd the
+line still tunes (about 13 ps of d16 from 0.1 to 0.05 of vdd at tt,
+fine-grid line tables of ``benches/line_window.py``), but the model holds
+the line flat outside its table.
 
 Results
 -------
