@@ -132,14 +132,33 @@ point lies near the middle of the supply. Each re-centring then costs a
 whole fast-mode run of K windows, 192 logic cycles or 384 ns. The lock
 points of neighbouring bands lay at 0.64, 0.49, 0.39 and 0.31 of vdd in the
 lock runs at tt and ss, so the trial took three re-centring runs where the
-design's window, by the lock times of the CI run, took one. At ss the run from band 0 walked to band 3
-and re-centred to 2, 1 and 0, locking after 2052 ns, and the run from
-band 7 locked after 1860 ns.
+design's window, by the lock times of the CI run, took one. At ss the run
+from band 0 walked to band 3 and re-centred to 2, 1 and 0, locking after
+2052 ns, and the run from band 7 locked after 1860 ns.
 
 A lock point this low needs a cheaper way into the window before it can go
-into the design. Two candidates are a preset level near the middle of the
-window, so that the walk itself ends in the right band, and a re-centring
-that does not wait for K windows when y lies far outside the window. Both
-change dll_ctrl or the pump's preset divider and the model's preset level,
-and neither has been tried. With either, the trial's values can be set
-again as they are.
+into the design. One way is a preset level near the middle of the window,
+so that the walk itself ends in the right band. ``benches/preset_trial.py``
+reruns the model bench's lock-time runs on its saved tables with the
+trial's window written over the bus and the model's preset level changed
+(model, dll_ctrl under cocotb). At mid-supply it gives the bench's own
+figures again. At 0.3 of vdd it gives:
+
+======  ==============================  ==============================
+Corner  Preset at 0.5 of vdd (ns)       Preset at 0.3 of vdd (ns)
+======  ==============================  ==============================
+tt      1476 and 2436                   996 and 996
+ss      1860 and 2052                   1284 and 612
+ff      996                             996
+======  ==============================  ==============================
+
+The two figures are the runs from the slow and the fast side (ff has a
+fast side only). Every run locked inside the window but one: at tt the run
+from band 7 locked in band 3 at 0.23 of vdd, because y starts from DCTH
+(0.50) and had not come down to the window's floor by the end of fast mode.
+
+The pump's preset divider (two 30 kOhm halves) sets that level, and the
+model takes it as vdd/2, so the divider, the model's preset level and the
+drift and loop runs all have to follow before the trial's values can go
+into the design. A re-centring that does not wait for K windows when y lies
+far outside the window is another candidate, not tried.
