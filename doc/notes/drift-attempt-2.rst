@@ -124,6 +124,12 @@ inside the share window (6.7 with 2 fF at ss, from the pump netlist's
 notes). At ff every band is fast at 2.0 GHz at mid-vtune, so the lock time
 comes from one run, which walked to band 7 and could not re-centre further.
 
+The pump tables (``benches/pump_tables.py``, schematic) at ss with the
+trial's values read 0.133 to 0.277 ps over the window, 5.3 to 8.1 share
+time constants from 0.15 to 0.6 of vdd, a refresh capacity 75 times the
+worst leakage drift and 3.8 % of reservoir droop. With the design's values
+at tt they read 0.091 to 0.279 ps over 0.30 to 0.55 of vdd.
+
 Why the lock time grew
 ----------------------
 
