@@ -5,6 +5,7 @@ transistor lock; it takes hours a corner and is run by `make full-lock`.
 """
 
 import concurrent.futures
+import resource
 import sys
 import time
 
@@ -28,6 +29,15 @@ LOCK_WINDOW_PS = 10.0
 STEP_SETTLE_CYCLES = 48
 STEP_AFTER_CYCLES = 96
 TABLE_WORKERS = 2
+
+
+def cpu_seconds():
+    """User and system time of the bench and every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def phase_loads(full):
@@ -323,6 +333,7 @@ def main(full=False, cycles=CYCLES):
     print(f"seconds_per_cycle = {run_seconds / cycles:.2f}")
     print(f"prepare_seconds = {prepare_seconds:.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
+    print(f"bench_cpu_seconds = {cpu_seconds():.0f}")
     if failures:
         raise MeasureError("; ".join(failures))
 
