@@ -7,6 +7,7 @@ transistor lock; it takes hours a corner and is run by `make full-lock`.
 import concurrent.futures
 import resource
 import sys
+import threading
 import time
 
 import numpy as np
@@ -16,7 +17,10 @@ from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
-CYCLES = 200
+# Lock comes 44 to 48 ns after the release at every corner (about reference cycle 104), and the
+# ripple needs 32 reference cycles in lock, so 150 cycles leave 8 ns for a later lock.
+CYCLES = 150
+RIPPLE_EDGES = 32
 START_ERROR_PS = 24.0
 STEP = 0.25e-12
 MAX_STEP = 2e-12
@@ -25,10 +29,12 @@ EDGE = 12e-12
 RELEASE = 4e-9
 SETTLE_BAND_PS = 1.0
 LOCK_WINDOW_PS = 10.0
-# step runs: fast mode from about 16 ns, the step near 26 ns, then 48 ns to settle
-STEP_SETTLE_CYCLES = 48
-STEP_AFTER_CYCLES = 96
-TABLE_WORKERS = 2
+# step runs: fast mode from about 16 ns, three logic cycles of it before the step near 22 ns,
+# then 44 ns, which still reads a settling of 40 ns
+STEP_RELEASE = 4e-9
+STEP_SETTLE_CYCLES = 40
+STEP_AFTER_CYCLES = 88
+RUNS = 3
 
 
 def cpu_seconds():
@@ -111,37 +117,86 @@ def main(full=False, cycles=CYCLES):
     vdd = corner["vdd"]
     folder = spice.work_folder("loop")
     half_period_ps = PERIOD / 2 * 1e12
+    slots = threading.BoundedSemaphore(RUNS)
 
-    # line at the corner, band and start point
-    prepare_started = time.time()
-    window = top.centre_window()
-    band, lock_point, curves = top.find_band(top.line_band_measurer(folder / "line"), half_period_ps, vdd,
-                                             window=window)
-    inside = top.in_window(lock_point, vdd, window)
-    if not inside:
-        print(f"# no band locks inside the centre window {window[0]:.2f} to {window[1]:.2f} of vdd; "
-              f"band {band} locks nearest it, at {lock_point / vdd:.3f} of vdd", file=sys.stderr)
-    curve = curves[band]
-    vtune0, expected_error = top.start_vtune(curve["vtune"], curve["d16_ps"], lock_point, START_ERROR_PS, half_period_ps)
+    def in_slot(function, *arguments, **keywords):
+        with slots:
+            return function(*arguments, **keywords)
 
-    # tables of the bands the loop may move to, the vtune load and the dividers, two runs at a time
-    fit_bands = [other for other in (band - 1, band, band + 1) if 0 <= other <= 7]
-    measure_band = top.line_band_measurer(folder / "line")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        missing = {other: pool.submit(measure_band, other) for other in fit_bands if other not in curves}
-        cap_job = pool.submit(line.measure_vtune_cap, folder / "vtune_cap", [band])
-        divider_job = None if full else pool.submit(digital.fit_standins, folder / "dividers")
+    jobs = concurrent.futures.ThreadPoolExecutor(max_workers=8)
+    line_table = concurrent.futures.Future()
+    try:
+        # the model's tables that need no band start at once, on one worker, and wait for the line table
+        def model_tables():
+            with slots:
+                began = time.time()
+                measured, _ = tables.measure(folder / "tables", 1, temperatures=(corner["temp"],),
+                                             log=lambda text: print(f"# {text}", file=sys.stderr),
+                                             line_table=line_table)
+                return measured, time.time() - began
+
+        table_job = None if full else jobs.submit(model_tables)
+        divider_job = None if full else jobs.submit(in_slot, digital.fit_standins, folder / "dividers")
+
+        # line at the corner, band and start point
+        prepare_started = time.time()
+        window = top.centre_window()
+        measure_band = top.line_band_measurer(folder / "line")
+        band, lock_point, curves = top.find_band(lambda other: in_slot(measure_band, other), half_period_ps, vdd,
+                                                 window=window)
+        inside = top.in_window(lock_point, vdd, window)
+        if not inside:
+            print(f"# no band locks inside the centre window {window[0]:.2f} to {window[1]:.2f} of vdd; "
+                  f"band {band} locks nearest it, at {lock_point / vdd:.3f} of vdd", file=sys.stderr)
+        curve = curves[band]
+        vtune0, expected_error = top.start_vtune(curve["vtune"], curve["d16_ps"], lock_point, START_ERROR_PS,
+                                                 half_period_ps)
+        check_vtune = (vtune0 + lock_point) / 2
+        step_max_step = line.COLD_STEP if corner["temp"] < 0 else line.MAX_STEP
+
+        # bands the loop may move to, the vtune load, the rest of the model's line table and the transistor step check
+        fit_bands = [other for other in (band - 1, band, band + 1) if 0 <= other <= 7]
+        missing = {other: jobs.submit(in_slot, measure_band, other) for other in fit_bands if other not in curves}
+        cap_job = jobs.submit(in_slot, line.measure_vtune_cap, folder / "vtune_cap", [band])
+        model_bands = [other for other in range(8) if other not in curves and other not in fit_bands]
+        model_band_job = None
+        check_job = None
+        if not full:
+            if model_bands:
+                model_band_job = jobs.submit(in_slot, line.measure_table, folder / "line" / "model_bands", model_bands)
+            check_job = jobs.submit(in_slot, top.step_check, folder / "steps_line", None, band, check_vtune, vdd,
+                                    step_max_step)
         for other, job in missing.items():
             curves[other] = job.result()
         cap_points, caps = cap_job.result()
         dividers = None if divider_job is None else divider_job.result()
-    cap_fit, cap_fit_error = standin.fit_vtune_cap(cap_points, caps)
+        cap_fit, cap_fit_error = standin.fit_vtune_cap(cap_points, caps)
 
-    # stand-ins fitted at the corner
-    line_text, line_error, buffer_error, band_errors = standin.calibrated_bands(
-        {other: curves[other] for other in fit_bands}, vdd, folder / "standin", vtune_cap=cap_fit, quiet_phases=True
-    )
-    prepare_seconds = time.time() - prepare_started
+        # stand-ins fitted at the corner
+        used_taps = None if full else top.read_taps(top.settling_top())
+        line_text, line_error, buffer_error, band_errors = in_slot(
+            standin.calibrated_bands, {other: curves[other] for other in fit_bands}, vdd, folder / "standin",
+            vtune_cap=cap_fit, quiet_phases=True, used_taps=used_taps)
+        prepare_seconds = time.time() - prepare_started
+        measured_curves = dict(curves)
+
+        def put_line_table():
+            # the model's line table: the bands measured above and the rest from one more run
+            try:
+                if model_band_job is not None:
+                    measured_curves.update(top.kept_curves(model_band_job.result()))
+                line_table.set_result(top.line_table_from_curves(measured_curves, vdd, corner["temp"],
+                                                                 corner["corner"]))
+            except BaseException as failure:
+                line_table.set_exception(failure)
+
+        if not full:
+            jobs.submit(put_line_table)
+    except BaseException as failure:
+        if not line_table.done():
+            line_table.set_exception(MeasureError(f"the line table was not put together: {failure!r}"))
+        jobs.shutdown(wait=True)
+        raise
     extra = "" if full else "\n".join(
         [
             top.settling_top(),
@@ -180,68 +235,63 @@ def main(full=False, cycles=CYCLES):
 
     # the step runs start at the stand-in's lock point in the same band, with fast mode held
     step_ic = None if full else standin.start_vtune_ic(cap_fit, lock_point, cint)
-    step_values = dict(values, vtune0=f"{step_ic:.6f}") if not full else None
+    step_values = None if full else dict(values, vtune0=f"{step_ic:.6f}", release=f"{STEP_RELEASE:.4e}",
+                                         release_end=f"{STEP_RELEASE + 20e-12:.4e}")
 
     def step_run(name, sign):
         step_folder = folder / f"step_{name}"
         top.write_setup(step_folder, blocks, extra)
-        started_at = time.time()
-        record = step.transistor_step(step_folder, step_values, vdd, sign, DELAY, EDGE, PERIOD, MAX_STEP,
-                                      STEP_SETTLE_CYCLES, STEP_AFTER_CYCLES)
+        with slots:
+            started_at = time.time()
+            record = step.transistor_step(step_folder, step_values, vdd, sign, DELAY, EDGE, PERIOD, MAX_STEP,
+                                          STEP_SETTLE_CYCLES, STEP_AFTER_CYCLES)
         record["seconds"] = time.time() - started_at
         return record
 
-    # settling run beside the step check at the band and the middle of the fast-mode swing
-    check_vtune = (vtune0 + lock_point) / 2
-
-    def step_checks():
+    def standin_check(transistor):
         # The transistor line moves vtune at power-up, so the stand-in starts where the transistor deck's shares began.
-        max_step = line.COLD_STEP if corner["temp"] < 0 else line.MAX_STEP
-        transistor = top.step_check(folder / "steps_line", None, band, check_vtune, vdd, max_step)
         target = transistor["first_vtune"] - top.STEP_CHECK_SKIPPED * transistor["step_up_mv"] * 1e-3
         standin_ic = standin.start_vtune_ic(cap_fit, target, cint)
-        standin_only = top.step_check(folder / "steps_standin", line_text, band, standin_ic, vdd, max_step)
-        return transistor, standin_only
+        return in_slot(top.step_check, folder / "steps_standin", line_text, band, standin_ic, vdd, step_max_step)
 
     def beside_settling():
-        # Three ngspice runs at most: the settling run, then both steps, then the model's tables on two
-        # workers, then the step checks one at a time. Each stage keeps its own failure.
+        # Both steps, then the stand-in's step check, with the settling run beside them: three ngspice runs
+        # at most, which the slots also hold against the model's tables. Each stage keeps its own failure.
         outcome = {"records": {}}
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as inner:
-            jobs = {name: inner.submit(step_run, name, sign) for name, sign in step.SIGNS}
-            for name, job in jobs.items():
-                try:
-                    outcome["records"][name] = job.result()
-                except (spice.SpiceError, ValueError) as failure:
-                    outcome["records"][name] = failure
-        table_started = time.time()
+        runs = {name: jobs.submit(step_run, name, sign) for name, sign in step.SIGNS}
+        for name, job in runs.items():
+            try:
+                outcome["records"][name] = job.result()
+            except (spice.SpiceError, ValueError) as failure:
+                outcome["records"][name] = failure
         try:
-            outcome["table"], _ = tables.measure(folder / "tables", TABLE_WORKERS, temperatures=(corner["temp"],),
-                                                 log=lambda text: print(f"# {text}", file=sys.stderr))
-        except Exception as failure:
-            # Whatever stops a table job is kept, so the bench still prints every figure and then fails.
-            outcome["table"] = failure
-        outcome["table_seconds"] = time.time() - table_started
-        try:
-            outcome["checks"] = step_checks()
+            transistor = check_job.result()
+            outcome["checks"] = transistor, standin_check(transistor)
         except (spice.SpiceError, ValueError) as failure:
             outcome["checks"] = failure
+        try:
+            outcome["table"], outcome["table_seconds"] = table_job.result()
+        except Exception as failure:
+            # Whatever stops a table job is kept, so the bench still prints every figure and then fails.
+            outcome["table"], outcome["table_seconds"] = failure, None
         return outcome
 
     run_started = time.time()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(spice.run_with_smaller_step, deck, MAX_STEP, run_folder, "settle")
-        beside_job = None if full else pool.submit(beside_settling)
+    try:
+        settle_job = jobs.submit(in_slot, spice.run_with_smaller_step, deck, MAX_STEP, run_folder, "settle")
+        beside_job = None if full else jobs.submit(beside_settling)
         settle_job.result()
         run_seconds = time.time() - run_started
         failures = []
         beside = None if beside_job is None else beside_job.result()
-        checks = None
-        if beside is not None:
-            if isinstance(beside["checks"], Exception):
-                failures.append(f"step check: {beside['checks']}")
-            else:
-                checks = beside["checks"]
+    finally:
+        jobs.shutdown(wait=True)
+    checks = None
+    if beside is not None:
+        if isinstance(beside["checks"], Exception):
+            failures.append(f"step check: {beside['checks']}")
+        else:
+            checks = beside["checks"]
 
     # figures
     waves = spice.read_wrdata(run_folder / "waves.txt")
@@ -273,7 +323,10 @@ def main(full=False, cycles=CYCLES):
     if lock_at is not None:
         print(f"lock_time_ns = {(lock_at - RELEASE) * 1e9:.2f}")
         if locked:
-            print(f"ripple_pp_ps = {loop.ripple_pp(edge_times, errors, lock_at) * 1e12:.3f}")
+            try:
+                print(f"ripple_pp_ps = {loop.ripple_pp(edge_times, errors, lock_at, RIPPLE_EDGES) * 1e12:.3f}")
+            except MeasureError as failure:
+                failures.append(f"ripple: {failure}")
             print(f"lock_error_mean_ps = {np.mean(errors[edge_times >= lock_at]) * 1e12:.3f}")
     if frz_at is not None:
         print(f"frz_time_ns = {(frz_at - RELEASE) * 1e9:.2f}")
@@ -300,7 +353,9 @@ def main(full=False, cycles=CYCLES):
         failures.append(f"pump steps of the settling run: {failure}")
     if beside is not None:
         failures += step_report(beside["records"], beside["table"], band, lock_point, corner["temp"])
-        print(f"model_table_seconds = {beside['table_seconds']:.0f}")
+        if beside["table_seconds"] is not None:
+            print(f"model_table_seconds = {beside['table_seconds']:.0f}")
+        print(f"model_line_bands_measured = {len(model_bands)}")
     if checks is not None:
         transistor, standin_only = checks
         print(f"step_check_line_vtune_mv = {transistor['vtune_mv']:.1f}")

@@ -51,6 +51,17 @@ def test_ripple_after_start_only():
         ripple_pp(times, errors[:-1], 0)
 
 
+def test_ripple_needs_its_least_count():
+    times = np.arange(40.0)
+    errors = np.where(times % 2 == 0, 0.25, -0.25)
+    errors[30] = 2.0
+    assert ripple_pp(times, errors, 8, least=32) == pytest.approx(2.25)
+    with pytest.raises(MeasureError):
+        ripple_pp(times, errors, 9, least=32)
+    with pytest.raises(MeasureError):
+        ripple_pp(times, np.full(40, np.nan)[:39], 0, least=32)
+
+
 def test_settling_time_known_answer():
     times = np.arange(20.0)
     errors = np.where(times < 7, 10.0 - times, 0.5)
@@ -431,3 +442,69 @@ def test_start_point_fails_without_pump_en_or_edges():
         start_point(t, np.full_like(t, VDD), bits, VDD, 1, 4e-9, edges[:3], np.zeros(3))
     with pytest.raises(MeasureError):
         start_point(t, np.full_like(t, VDD), bits, VDD, 1, 4e-9, edges, np.zeros(3))
+
+
+def band_entry(band, grid):
+    width = len(grid)
+    d16 = [250.0 + 20 * band - 100 * (v - 0.35) for v in grid]
+    return {
+        "tau_ps": [value / 16 for value in d16],
+        "d16_ps": d16,
+        "control_buffer_ps": [6.0 + band] * width,
+        "cd17n_ps": [value + 40.0 for value in d16],
+        "cp_ps": [[value + k for k in range(16)] for value in d16],
+        "cn_ps": [[value + 2 * k + band for k in range(16)] for value in d16],
+    }
+
+
+def test_line_table_from_curves_matches_one_run_over_every_band():
+    from damtap import tables
+
+    grid = [0.07, 0.21, 0.35, 0.49, 0.63]
+    # bands 2 and 5 from runs of their own, the rest from one run, in both orders of arrival
+    single = {band: {"vtune_v": grid, "bands": {band: band_entry(band, grid)}} for band in (5, 2)}
+    rest = {"vtune_v": grid, "bands": {str(band): band_entry(band, grid) for band in (7, 0, 1, 3, 4, 6)}}
+    curves = {}
+    for table in single.values():
+        curves.update(top.kept_curves(table))
+    curves.update(top.kept_curves(rest))
+    table = top.line_table_from_curves(curves, 0.7, 27.0, "tt")
+    assert list(table["bands"]) == list(range(8))
+    assert table["window"] == pytest.approx([0.1, 0.9])
+    bands, layers = tables.line_layers(table)
+    assert bands == list(range(8))
+    assert layers[0, 5, 2] == pytest.approx(350.0)
+    assert layers[1, 2, 0] == pytest.approx(band_entry(2, grid)["d16_ps"][0] + 30 + 2 - 8)
+    whole = {"vtune_v": grid, "temp": 27.0, "bands": {band: band_entry(band, grid) for band in range(8)}}
+    assert np.array_equal(tables.scaled_line(table, {})[0], tables.scaled_line(whole, {})[0])
+
+
+def test_line_table_from_curves_needs_every_band_on_one_grid():
+    grid = [0.07, 0.21, 0.35, 0.49, 0.63]
+    curves = top.kept_curves({"vtune_v": grid, "bands": {band: band_entry(band, grid) for band in range(8)}})
+    with pytest.raises(SpiceError, match="bands \\[3\\]"):
+        top.line_table_from_curves({band: curve for band, curve in curves.items() if band != 3}, 0.7, 27.0, "tt")
+    bare = dict(curves)
+    bare[4] = {key: value for key, value in curves[4].items() if key != "figures"}
+    with pytest.raises(SpiceError):
+        top.line_table_from_curves(bare, 0.7, 27.0, "tt")
+    other = top.kept_curves({"vtune_v": [0.07, 0.2, 0.35, 0.49, 0.63], "bands": {6: band_entry(6, grid)}})
+    with pytest.raises(SpiceError, match="band 6"):
+        top.line_table_from_curves({**curves, **other}, 0.7, 27.0, "tt")
+
+
+def test_read_taps_finds_the_readers_of_the_line_taps():
+    text = "\n".join([
+        ".subckt damtap a vdd vss",
+        "xline ref refx vtune b0 b1 b2 cp1 cp2",
+        "+ cn1 cn15 cn16 cd17n vdd vss line",
+        "xbbpd ref_ra refx_rb cn16 cp16 early_a early_b vdd vss bbpd",
+        "xmonitor ref_rm cn15",
+        "+ cd17n clk_logic lol_hit vdd vss monitor",
+        "cw17 cp1 vss {wire_cap}",
+        "xother cp17 cn0 cp161 vdd vss inv",
+        ".ends",
+    ])
+    assert top.read_taps(text) == {"cn16", "cp16", "cn15", "cd17n"}
+    with pytest.raises(SpiceError):
+        top.read_taps("xline cp1 cp2 line\ncw17 cp1 vss 1f\n")

@@ -185,3 +185,53 @@ def test_calibrated_bands_follow_the_band_bits(tmp_path):
     assert high[0] - low[0] == pytest.approx(30.0, abs=1.0)
     with pytest.raises(MeasureError):
         calibrated_bands({}, 0.7, tmp_path / "d")
+
+
+def standin_edges(text, folder, probes):
+    ports = " ".join(f"ph{j}" for j in range(32)) + " " + " ".join(f"cp{k}" for k in range(1, 17))
+    ports += " " + " ".join(f"cn{k}" for k in range(1, 17)) + " cd17n"
+    deck = [
+        "line stand-in with some taps",
+        text,
+        "vdd vdd 0 0.7",
+        "vb0 b0 0 0.7",
+        "vb1 b1 0 0.7",
+        "vb2 b2 0 0",
+        "vtune vtune 0 0.35",
+        "vref ref 0 pulse(0 0.7 100p 10p 10p 240p 500p)",
+        "vrefx refx 0 pulse(0.7 0 100p 10p 10p 240p 500p)",
+        f"x1 ref refx vtune b0 b1 b2 {ports} vdd 0 line_standin",
+        ".tran 0.5p 2.2n 0 2p uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata taps.txt " + " ".join(f"v({probe})" for probe in probes),
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(deck), folder, "taps")
+    return spice.read_wrdata(folder / "taps.txt")
+
+
+def test_used_taps_keep_the_read_taps_and_quiet_the_rest(tmp_path):
+    fits = synthetic_fits()
+    probes = ["cp16", "cn15", "cd17n", "cn1", "ph3"]
+    full = standin_edges(line_standin_spice(fits), tmp_path / "full", probes)
+    used = line_standin_spice(fits, used_taps={"cp16", "cn15", "cd17n"})
+    assert "bbuf_cn1 " not in used and "bd17p " not in used and "bbuf_cp16 " in used
+    some = standin_edges(used, tmp_path / "some", probes)
+    for probe in ("cp16", "cn15", "cd17n"):
+        for edge in ("rise", "fall"):
+            before = crossings(full["time"], full[f"v({probe})"], 0.35, edge)
+            after = crossings(some["time"], some[f"v({probe})"], 0.35, edge)
+            assert before.size >= 3 and before.size == after.size
+            assert np.max(np.abs(after - before)) < 0.05e-12
+    assert np.max(np.abs(some["v(cn1)"])) < 1e-9 and np.max(np.abs(some["v(ph3)"])) < 1e-9
+    assert np.ptp(full["v(cn1)"]) > 0.6
+
+
+@pytest.mark.parametrize("taps", [set(), {"cp17"}, {"cp16", "ph3"}])
+def test_used_taps_must_be_control_taps(taps):
+    with pytest.raises(MeasureError):
+        line_standin_spice(synthetic_fits(), used_taps=taps)

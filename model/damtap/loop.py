@@ -28,15 +28,15 @@ def phase_errors(t, ref, n16, vdd):
     return np.array(times), np.array(errors)
 
 
-def ripple_pp(times, errors, start):
-    """Peak-to-peak of the error from start on."""
+def ripple_pp(times, errors, start, least=2):
+    """Peak-to-peak of the error from start on, over at least least errors."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.shape != errors.shape or times.ndim != 1:
         raise MeasureError("times and errors differ in shape")
     window = errors[times >= start]
-    if window.size < 2:
-        raise MeasureError(f"fewer than two errors after {start:g} s")
+    if window.size < max(2, least):
+        raise MeasureError(f"{window.size} errors after {start:g} s, fewer than {max(2, least)}")
     return float(window.max() - window.min())
 
 

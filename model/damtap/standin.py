@@ -176,15 +176,26 @@ def start_vtune_ic(fit, vtune, cint):
     return vtune + vtune_charge(fit, vtune) / cint
 
 
-def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin", vtune_cap=None, quiet_phases=False):
+def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin", vtune_cap=None, quiet_phases=False,
+                       used_taps=None):
     """Subcircuit text with the ports of the transistor line.
 
     vtune_cap is a fit of fit_vtune_cap; without it vtune sees input_cap
     only. With quiet_phases the phase outputs hold at vss, for a deck in
-    which nothing reads them.
+    which nothing reads them. used_taps, when given, names the control taps
+    that the deck reads (cp1 to cp16, cn1 to cn16, cd17n): only those get
+    their buffer stage, the others and the phase outputs hold at vss, and
+    the p side's dummy stage, which feeds nothing, is left out.
     """
     if not fits:
         raise MeasureError("no band fits for the stand-in")
+    all_taps = [f"cp{k}" for k in range(1, 17)] + [f"cn{k}" for k in range(1, 17)] + ["cd17n"]
+    if used_taps is not None:
+        used_taps = set(used_taps)
+        unknown = sorted(used_taps - set(all_taps))
+        if unknown or not used_taps:
+            raise MeasureError(f"used control taps {sorted(used_taps)} are not taps of the line")
+        quiet_phases = True
     low, high = (
         min(fit["vtune_range"][0] for fit in fits.values()),
         max(fit["vtune_range"][1] for fit in fits.values()),
@@ -219,6 +230,8 @@ def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin"
     for side, source in (("p", "ref"), ("n", "refx")):
         previous = source
         for k in range(1, 18):
+            if k == 17 and side == "p" and used_taps is not None:
+                break
             node = f"{side}{k}" if k < 17 else f"d17{side}"
             lines += stage(node, previous, "first" if k == 1 else "tau")
             previous = node
@@ -231,6 +244,9 @@ def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin"
     outputs += [(f"cn{k}", f"n{k}") for k in range(1, 17)]
     outputs += [("cd17n", "d17n")]
     for port, tap in outputs:
+        if used_taps is not None and port not in used_taps:
+            lines.append(f"bout_{port} {port} vss v = 0")
+            continue
         lines += stage(f"buf_{port}", tap, "buffer")
         lines.append(
             f"bout_{port} {port} vss v = v(vdd,vss)/(1+exp(-(v(buf_{port},vss)-v(vdd,vss)/2)/{spread:.4e}))"
@@ -320,12 +336,14 @@ def calibrated_line(vtune, tau_ps, d16_ps, buffer_ps, band, vdd, folder, name="l
     return text, d16_error, buffer_error
 
 
-def calibrated_bands(curves, vdd, folder, name="line", rounds=2, vtune_cap=None, quiet_phases=False):
+def calibrated_bands(curves, vdd, folder, name="line", rounds=2, vtune_cap=None, quiet_phases=False, used_taps=None):
     """Stand-in text with every band's fit, calibrated against the table in one run a round.
 
     curves maps a band to its vtune, tau_ps, d16_ps and buffer_ps. Returns
     the text, the worst d16 and buffer errors over all bands (ps) and the
-    worst d16 error of each band.
+    worst d16 error of each band. The calibration runs the whole stand-in,
+    and quiet_phases and used_taps (see line_standin_spice) apply to the
+    text returned.
     """
     if not curves:
         raise MeasureError("no band to calibrate")
@@ -355,8 +373,8 @@ def calibrated_bands(curves, vdd, folder, name="line", rounds=2, vtune_cap=None,
             targets[band]["tau_ps"] -= d16_error / 16
             targets[band]["d16_ps"] -= d16_error
             targets[band]["buffer_ps"] -= buffer_error
-    if quiet_phases:
-        text = line_standin_spice(fits, name=name, vtune_cap=vtune_cap, quiet_phases=True)
+    if quiet_phases or used_taps is not None:
+        text = line_standin_spice(fits, name=name, vtune_cap=vtune_cap, quiet_phases=True, used_taps=used_taps)
     worst_d16 = max(float(np.max(np.abs(errors[band][0]))) for band in bands)
     worst_buffer = max(float(np.max(np.abs(errors[band][1]))) for band in bands)
     per_band = {band: float(np.max(np.abs(errors[band][0]))) for band in bands}

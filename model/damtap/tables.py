@@ -463,8 +463,13 @@ class Runner:
         self.pool.shutdown(wait=True, cancel_futures=True)
 
 
-def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
-    """Every table of the model at the signoff corner; returns Tables and the line table at the corner."""
+def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=None):
+    """Every table of the model at the signoff corner; returns Tables and the line table at the corner.
+
+    line_table may be a concurrent.futures.Future of the full line table at
+    the corner that the caller measures itself, in which case no line table
+    is measured here at the corner and the other jobs run while it comes.
+    """
     corner = spice.corner_params()
     vdd = corner["vdd"]
     own = float(corner["temp"])
@@ -476,7 +481,8 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print):
     runner = Runner(workers)
     try:
         checks = {t: runner.submit("check", folder / f"at_{t:g}C", t, own, {}) for t in others}
-        reference_job = runner.submit("line", folder / f"at_{own:g}C", None, own, {})
+        reference_job = (runner.submit("line", folder / f"at_{own:g}C", None, own, {}) if line_table is None
+                         else line_table)
         offsets = [runner.submit("offset", folder / f"offset_after_{prior}", None, own, {"prior": prior})
                    for prior in OFFSET_PRIORS]
         deser = runner.submit("deser4", folder / "deser4", None, own, {})

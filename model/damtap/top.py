@@ -204,14 +204,74 @@ def in_window(vtune, vdd, window=None):
 
 
 def line_band_measurer(folder):
-    """measure_band for find_band: one transistor line run per band, kept in folder."""
+    """measure_band for find_band: one transistor line run per band, kept in folder.
+
+    Each curve also keeps the band's whole line table entry under figures.
+    """
     from damtap import line
 
     def measure(band):
         table = line.measure_table(pathlib.Path(folder) / f"band{band}", bands=[band])
-        return line_curves(table)[band]
+        return kept_curves(table)[band]
 
     return measure
+
+
+def kept_curves(table):
+    """line_curves of a line table, each with the band's own entry of the table under figures."""
+    curves = line_curves(table)
+    for band, curve in curves.items():
+        curve["figures"] = table["bands"][band] if band in table["bands"] else table["bands"][str(band)]
+    return curves
+
+
+def line_table_from_curves(curves, vdd, temperature, corner, bands=range(8)):
+    """A line table (damtap.line.measure_table's form) put together from curves of kept_curves.
+
+    Every band must be there, measured on one vtune grid at this corner, so
+    the table holds exactly what one run over all bands would have measured.
+    """
+    bands = [int(band) for band in bands]
+    missing = [band for band in bands if band not in curves or "figures" not in curves[band]]
+    if missing:
+        raise spice.SpiceError(f"no line table entry for bands {missing}")
+    grid = np.asarray(curves[bands[0]]["vtune"], dtype=float)
+    for band in bands:
+        vtune = np.asarray(curves[band]["vtune"], dtype=float)
+        if vtune.shape != grid.shape or not np.allclose(vtune, grid, rtol=0, atol=1e-9):
+            raise spice.SpiceError(f"band {band} was measured on another vtune grid")
+    if not 0 < vdd:
+        raise spice.SpiceError(f"vdd {vdd} V is not a supply")
+    return {
+        "corner": corner,
+        "vdd": vdd,
+        "temp": temperature,
+        "vtune_v": grid.tolist(),
+        "window": [float(grid[0] / vdd), float(grid[-1] / vdd)],
+        "bands": {band: curves[band]["figures"] for band in bands},
+    }
+
+
+def read_taps(text):
+    """Control taps of the line (cp1 to cp16, cn1 to cn16, cd17n) that some other instance of a netlist reads."""
+    import re
+
+    joined = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:]
+        else:
+            joined.append(raw)
+    tap = re.compile(r"^(cp([1-9]|1[0-6])|cn([1-9]|1[0-6])|cd17n)$")
+    taps = set()
+    for line in joined:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x") or words[0].lower() == "xline":
+            continue
+        taps.update(word for word in words[1:] if tap.match(word))
+    if not taps:
+        raise spice.SpiceError("no instance reads a control tap of the line")
+    return taps
 
 
 def start_vtune(vtune, d16_ps, lock_point, start_error_ps, half_period_ps):
