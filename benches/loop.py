@@ -31,7 +31,6 @@ SETTLE_BAND_PS = 1.0
 LOCK_WINDOW_PS = 10.0
 # step runs: fast mode from about 16 ns, three logic cycles of it before the step near 22 ns,
 # then 44 ns, which still reads a settling of 40 ns
-STEP_RELEASE = 4e-9
 STEP_SETTLE_CYCLES = 40
 STEP_AFTER_CYCLES = 88
 RUNS = 3
@@ -123,6 +122,14 @@ def main(full=False, cycles=CYCLES):
         with slots:
             return function(*arguments, **keywords)
 
+    # The transistor step check waits until the stand-in's calibration has its slot, which the settling
+    # run waits for.
+    calibrating = threading.Event()
+
+    def after_calibration(function, *arguments):
+        calibrating.wait()
+        return in_slot(function, *arguments)
+
     jobs = concurrent.futures.ThreadPoolExecutor(max_workers=8)
     line_table = concurrent.futures.Future()
     try:
@@ -164,8 +171,8 @@ def main(full=False, cycles=CYCLES):
         if not full:
             if model_bands:
                 model_band_job = jobs.submit(in_slot, line.measure_table, folder / "line" / "model_bands", model_bands)
-            check_job = jobs.submit(in_slot, top.step_check, folder / "steps_line", None, band, check_vtune, vdd,
-                                    step_max_step)
+            check_job = jobs.submit(after_calibration, top.step_check, folder / "steps_line", None, band,
+                                    check_vtune, vdd, step_max_step)
         for other, job in missing.items():
             curves[other] = job.result()
         cap_points, caps = cap_job.result()
@@ -174,9 +181,11 @@ def main(full=False, cycles=CYCLES):
 
         # stand-ins fitted at the corner
         used_taps = None if full else top.read_taps(top.settling_top())
-        line_text, line_error, buffer_error, band_errors = in_slot(
-            standin.calibrated_bands, {other: curves[other] for other in fit_bands}, vdd, folder / "standin",
-            vtune_cap=cap_fit, quiet_phases=True, used_taps=used_taps)
+        with slots:
+            calibrating.set()
+            line_text, line_error, buffer_error, band_errors = standin.calibrated_bands(
+                {other: curves[other] for other in fit_bands}, vdd, folder / "standin", vtune_cap=cap_fit,
+                quiet_phases=True, used_taps=used_taps)
         prepare_seconds = time.time() - prepare_started
         measured_curves = dict(curves)
 
@@ -193,6 +202,7 @@ def main(full=False, cycles=CYCLES):
         if not full:
             jobs.submit(put_line_table)
     except BaseException as failure:
+        calibrating.set()
         if not line_table.done():
             line_table.set_exception(MeasureError(f"the line table was not put together: {failure!r}"))
         jobs.shutdown(wait=True)
@@ -235,8 +245,7 @@ def main(full=False, cycles=CYCLES):
 
     # the step runs start at the stand-in's lock point in the same band, with fast mode held
     step_ic = None if full else standin.start_vtune_ic(cap_fit, lock_point, cint)
-    step_values = None if full else dict(values, vtune0=f"{step_ic:.6f}", release=f"{STEP_RELEASE:.4e}",
-                                         release_end=f"{STEP_RELEASE + 20e-12:.4e}")
+    step_values = None if full else dict(values, vtune0=f"{step_ic:.6f}")
 
     def step_run(name, sign):
         step_folder = folder / f"step_{name}"
