@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vsource source 0 {{reference}}
 rsource source refin 100
 
-* controller reset, released after two logic cycles; hold_fast holds fast mode in the step runs
+* controller reset, released before the second clk_logic edge; hold_fast holds fast mode in the step runs
 vreset rst_n 0 pwl(0 0 {{release}} 0 {{release_end}} {vdd})
 
 xdut refin ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31 band0 band1 band2 preset pump_en frz refresh_up refresh_dn

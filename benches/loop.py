@@ -17,21 +17,23 @@ from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
-# Lock comes 44 to 48 ns after the release at every corner (about reference cycle 104), and the
-# ripple needs 32 reference cycles in lock, so 150 cycles leave 8 ns for a later lock.
-CYCLES = 150
+# Lock comes 44 to 48 ns after the release at every corner (about reference cycle 98), and the
+# ripple needs 32 reference cycles in lock, so 144 cycles leave 7 ns for a later lock.
+CYCLES = 144
 RIPPLE_EDGES = 32
 START_ERROR_PS = 24.0
 STEP = 0.25e-12
 MAX_STEP = 2e-12
 DELAY = 20e-12
 EDGE = 12e-12
-RELEASE = 4e-9
+# dll_ctrl holds its reset state from the first time point, and div4's first clk_logic edge at
+# power-up falls inside the reset, so the release comes just before the second one
+RELEASE = 1e-9
 SETTLE_BAND_PS = 1.0
 LOCK_WINDOW_PS = 10.0
-# step runs: fast mode from about 16 ns, three logic cycles of it before the step near 22 ns,
+# step runs: fast mode from about 12 ns, three logic cycles of it before the step near 18 ns,
 # then 44 ns, which still reads a settling of 40 ns
-STEP_SETTLE_CYCLES = 40
+STEP_SETTLE_CYCLES = 32
 STEP_AFTER_CYCLES = 88
 RUNS = 3
 

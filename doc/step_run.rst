@@ -9,7 +9,9 @@ own ngspice process in its own folder, on the same blocks as the settling
 run: refbuf, bbpd, pulse_gen, pump and monitor as transistors, the line,
 div4 and deser4 as the stand-ins fitted at the corner, and dll_ctrl
 co-simulated. The three runs go side by side, so the steps add no wall time
-while they are shorter than the acquisition run.
+while they are shorter than the acquisition run. The bench never has more
+than three ngspice runs at once: every run takes one of three slots, and
+the model's table jobs hold one while they last.
 
 Set-up
 ------
@@ -30,13 +32,15 @@ three differences:
 The step is placed at a fixed div4 phase. div4 runs on refx, and the model
 starts each logic cycle with the refx edge just before a rising clk_logic.
 The first half period with the new length therefore ends on that refx edge,
-at least 48 reference cycles into the run. ``pump_en`` rises about 16 ns
-in, so the loop has dithered about lock for some 10 ns (five logic cycles
-at tt) when the step comes. div4's stand-in
+at least 32 reference cycles into the run. Reset is released at 1 ns and
+``pump_en`` rises about 12 ns in, so the loop has dithered about lock for
+some 6 ns (three logic cycles at tt) when the step comes. div4's stand-in
 starts with both flops low and takes the refx rise at power-up as its first
 edge, so that refx edge follows source fall 3, 7, 11 and so on. Each run
 checks this on its own waveforms and prints ``step_*_div4_phase``, which
-must be 0. The run goes on for 96 reference cycles (48 ns) after the step.
+must be 0. The run goes on for 88 reference cycles (44 ns) after the step,
+so a settling of up to 40 ns is still read with some settled cycles behind
+it.
 
 The step's start is the refx edge that ends the first new half period,
 taken as the first ref edge with the new period less one new half period.
@@ -75,12 +79,15 @@ Model side
 The loop bench measures the model's tables itself with
 ``damtap.tables.measure`` at the corner's own temperature only, which is
 the cheapest set that module offers: the full line table, the detector
-offset, the deser4 and div4 checks, and the step and leakage sweeps. It
-measures them on two workers once both step runs have finished, beside the
-acquisition run, so the bench never has more than three ngspice runs at
-once. The step and leakage sweeps come from ``damtap.pump``. A table that
-cannot be measured fails the bench after it has printed every other
-figure.
+offset, the deser4 and div4 checks, and the step and leakage sweeps. The
+line table is the one thing the bench has mostly measured already, because
+the walk and the stand-in fit run the transistor line band by band on the
+same vtune grid. So the bench puts the model's line table together from
+those runs and one more run of the bands that are still missing (four at
+tt), and hands it to ``tables.measure`` as a future. The other table jobs
+run on one worker from the start of the bench, beside the walk. The step
+and leakage sweeps come from ``damtap.pump``. A table that cannot be
+measured fails the bench after it has printed every other figure.
 
 The model starts in the same band at the same vtune and runs as many logic
 cycles of fast mode as the transistor run did between ``pump_en`` and the
