@@ -26,8 +26,8 @@ STEP = 0.25e-12
 MAX_STEP = 2e-12
 DELAY = 20e-12
 EDGE = 12e-12
-# dll_ctrl holds its reset state from the first time point, and div4's first clk_logic edge at
-# power-up falls inside the reset, so the release comes just before the second one
+# div4 makes a clk_logic edge at power-up and the next at about 1.9 ns, so a release at 1 ns
+# still has one edge inside the reset
 RELEASE = 1e-9
 SETTLE_BAND_PS = 1.0
 LOCK_WINDOW_PS = 10.0
