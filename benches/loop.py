@@ -31,9 +31,10 @@ EDGE = 12e-12
 RELEASE = 1e-9
 SETTLE_BAND_PS = 1.0
 LOCK_WINDOW_PS = 10.0
-# step runs: fast mode from about 12 ns, three logic cycles of it before the step near 18 ns,
-# then 44 ns, which still reads a settling of 40 ns
-STEP_SETTLE_CYCLES = 32
+# step runs: fast mode from about 12 ns, five logic cycles of it before the step near 22 ns,
+# then 44 ns, which still reads a settling of 40 ns. At ss the stand-in starts 2.3 ps from lock
+# and slews for 4 ns, so three cycles were too few.
+STEP_SETTLE_CYCLES = 40
 STEP_AFTER_CYCLES = 88
 RUNS = 3
 

@@ -32,9 +32,9 @@ three differences:
 The step is placed at a fixed div4 phase. div4 runs on refx, and the model
 starts each logic cycle with the refx edge just before a rising clk_logic.
 The first half period with the new length therefore ends on that refx edge,
-at least 32 reference cycles into the run. Reset is released at 1 ns and
+at least 40 reference cycles into the run. Reset is released at 1 ns and
 ``pump_en`` rises about 12 ns in, so the loop has dithered about lock for
-some 6 ns (three logic cycles at tt) when the step comes. div4's stand-in
+some 10 ns (five logic cycles) when the step comes. div4's stand-in
 starts with both flops low and takes the refx rise at power-up as its first
 edge, so that refx edge follows source fall 3, 7, 11 and so on. Each run
 checks this on its own waveforms and prints ``step_*_div4_phase``, which

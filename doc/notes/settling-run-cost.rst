@@ -36,18 +36,16 @@ Reset release. The deck released dll_ctrl's reset at 4 ns. In the waves of
 that run the band bits read the reset band (3) from 30 ps on, together with
 the clk_logic edge that div4 makes at power-up, and the next clk_logic edge
 comes at 1.89 ns. So the release now comes at 1 ns, with that first edge
-still inside the reset. dll_ctrl then goes through the same six clk_logic edges to
-``pump_en`` 4 ns earlier, in the acquisition run and in both step runs.
+still inside the reset. dll_ctrl then goes through the same six clk_logic
+edges to ``pump_en`` 4 ns earlier, in the acquisition run and in both step
+runs.
 
 Step runs. Fast mode ran five logic cycles before the step and the record
 went on 96 reference cycles after it, while the settling times were 12 to
-28 ns. The step now comes after three logic cycles of fast mode and the
-record goes on 88 cycles (44 ns), so a settling of 40 ns is still read. In
-the run before the change the error had reached its steady dither (-0.1 to
--0.3 ps, longer step at tt) 2.5 ns after ``pump_en``, and the eight errors
-that ``step_figures`` checks before the step lie within 0.95 ps at the new
-timing. The model runs the same number of fast-mode cycles as the transistor
-run, as before. A step run is now 125 reference cycles instead of 149.
+28 ns. The record now goes on 88 cycles (44 ns), so a settling of 40 ns is
+still read. A cut to three logic cycles of fast mode before the step failed
+at ss (see the note on the step runs' lead-in), so the five stay, and with
+the earlier release a step run is 133 reference cycles instead of 149.
 
 Model line table. ``tables.measure`` measured the eight-band line table at
 the corner although the walk and the stand-in fit had already measured
@@ -80,12 +78,15 @@ Before and after
 ----------------
 
 Both runs are the loop bench at tt (schematic, stand-ins fitted at the
-corner), on this machine with other benches beside them, at a load of 7 to
-9 on 8 cores before and 6 to 8 after. Solved from the two totals, a
-reference cycle of the settling deck cost about 11.5 s of CPU under that
-load, against the 5.8 to 6.7 s of wall time a cycle of the first CI runs
-on a quieter machine (architecture, Simulation budget), so the CPU times
-below are high for the same work.
+corner). The run after had three logic cycles of fast mode before the step
+and step runs of 125 cycles, the setting that later failed at ss, so its
+step figures and CPU time are those of that setting. Both ran on this
+machine with other benches beside them, at a load of 7 to 9 on 8 cores
+before and 6 to 8 after. Solved from the two totals, a reference cycle of
+the settling deck cost about 11.5 s of CPU under that load, against the 5.8
+to 6.7 s of wall time a cycle of the first CI runs on a quieter machine
+(architecture, Simulation budget), so the CPU times below are high for the
+same work.
 
 ==============================  ============  ============
 Figure                          before        after
@@ -119,6 +120,12 @@ moved by 0.15 and 0.25 ns, from the line table of its own band (see above)
 and from the two fast-mode cycles fewer, and the agreement reads 7.62 %
 against 7.22 %, both well inside the 20 % limit.
 
+The same setting at ss (schematic) locked, with ``lock_time_ns`` 46.95,
+``ripple_pp_ps`` 0.043, ``step_check_mismatch_pct`` 4.07,
+``bench_seconds`` 1723 and ``bench_cpu_seconds`` 4763, and failed both
+step runs at their settled check, so it gave no bandwidth and no model
+agreement.
+
 The bench's wall time is now the preparation plus the acquisition run
 (407 s and 1508 s of its 1922 s), and the step runs with the stand-in's
 step check ended inside the acquisition.
@@ -126,11 +133,11 @@ step check ended inside the acquisition.
 What is left over
 -----------------
 
-At tt the bench now runs 394 reference cycles of the settling deck (144 of
-acquisition and two step runs of 125), about 43 core-minutes at 6.5 s a
+The bench now runs 410 reference cycles of the settling deck (144 of
+acquisition and two step runs of 133), about 44 core-minutes at 6.5 s a
 cycle, and the preparation and tables add some 7 more (scaled from the
-same two totals). So
-the bench would take about 50 core-minutes a corner on a quiet machine,
+two totals at tt). So the bench would take about 51 core-minutes a corner
+on a quiet machine,
 above the 45 aimed for and far above the 18 of its share. The share cannot
 be met with these runs. Lock alone needs about 98 reference cycles of
 acquisition, and the ripple 32 more, and each step run needs its fast-mode
