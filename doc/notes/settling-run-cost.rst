@@ -5,8 +5,8 @@ The loop bench (the settling run) was the largest bench of the CI run, at
 59 to 67 minutes of wall time a corner against an 18 core-minute share. We
 now run fewer reference cycles of the transistor decks, measure the model's
 line table only where the bench had not measured it yet, and keep three
-ngspice runs busy for more of the bench. No block changed and every figure
-is still measured the same way. The bench prints ``bench_cpu_seconds``, the
+ngspice runs busy for more of the bench. No block changed, and the figures
+are measured as before except where said below. The bench prints ``bench_cpu_seconds``, the
 user and system time of the bench and of every process it has waited for.
 
 Where the time goes
