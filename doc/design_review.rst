@@ -148,9 +148,15 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - The whole CI came to about 80 minutes on 8 cores.
      - high
      - Per-bench CPU budgets. Each long bench prints its own time.
-     - CI wall time in the README's results. Each bench prints its seconds.
-       The settling, cycles, model and logic benches are over their shares
-       (``bench-budgets``).
+     - CI wall time in the README's results. Each bench prints its seconds
+       and its CPU time (``bench_cpu_seconds``, children included). The
+       settling run was cut to 144 acquisition cycles and 133-cycle step runs
+       with the reset released at 1 ns, the cycles bench's balance search
+       works on the deck's own errors, the line bench measures the vtune load
+       in two bands, and the model and logic benches take thinner sweeps
+       (design notes on the cost of the settling run, the cycles and line
+       benches and the table sweep cuts). Every bench but the refresh bench
+       stays over its share (``bench-budgets``).
    * - R15
      - Without mismatch the cycles run read the wraps at 11.3 and 11.0 ps at
        tt and 9.3 ps at ff against 15.6 ps, because refbuf drove element 1
@@ -273,7 +279,10 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - The balance point is the vtune where the transistor detectors flip.
        Static error is taken only across decision flips seen in both
        directions, and the run fails without them.
-     - ``static_error`` and ``cycles_tt`` on the cycles run.
+     - ``static_error`` and ``cycles_tt`` on the cycles run. The balance
+       point is bracketed within 0.5 ps of phase error by the whole deck's
+       own probes, and the ten cycles start 1.5 ps slow of it (design note on
+       the cycles bench's cost).
    * - C4
      - At the fast-hot crossing, vtune 0.1 V, the down step (238 µV) over an
        8 ns refresh interval covers the first pump's leakage (31 µV/ns) only
