@@ -9,6 +9,7 @@ import numpy as np
 
 from damtap import pump as measure
 from damtap import spice
+from damtap.tables import preset_level
 from damtap.measure import crossings
 from damtap.pump import (FIRST_REF, HALF, LOGIC_RAMP, MODE_DELAY, DECISION_DELAY, OPTIONS, PERIOD,
                          SWITCHES, TAU, all_taps, driven, pulse_gen_deck, pump_parameters, pwl,
@@ -146,7 +147,7 @@ def leak_bench(corner, vtune):
 
 # Preset
 def preset_bench(corner, vtune=0.1):
-    """vtune pulled from 0.1 V to the mid-supply divider, switches held off."""
+    """vtune pulled from 0.1 V to the preset divider's level, switches held off."""
     vdd = corner["vdd"]
     stop = 150e-9
     held = {"up_b": True, "upx": False, "upx_b": True, "dnx": False, "dn": False, "dn_b": True}
@@ -171,7 +172,7 @@ def preset_bench(corner, vtune=0.1):
         raise spice.SpiceError("preset did not move vtune")
     return {
         "preset_vtune_mv": final * 1e3,
-        "preset_error_mv": (final - vdd / 2) * 1e3,
+        "preset_error_mv": (final - preset_level(vdd, corner["res_scale"])) * 1e3,
         "preset_tau_ns": (rise[0] - 1e-9) * 1e9,
     }
 

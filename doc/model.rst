@@ -98,8 +98,12 @@ In each half period the model takes, in this order:
    sign shrink by C_int/(C_int + C) each, and alternating shares without a
    refresh shrink by a each.
 
-6. preset pulls vtune to mid-supply, v' = vdd/2 + (v - vdd/2)·exp(-T/(2τ_p)),
-   with τ_p = 15 kOhm × cint from the pump netlist (13.5 ns at tt).
+6. preset pulls vtune to the divider's level v_p, v' = v_p + (v - v_p)·exp(-T/(2τ_p)),
+   with τ_p = 15 kOhm × cint from the pump netlist (20.3 ns at tt). v_p comes
+   from the divider's resistors in the pump netlist (scaled by res_scale) with
+   2.8 kOhm for each of its header and footer. The two 30 kOhm halves give
+   vdd/2 at every corner, and the pump's preset run read 0.5005 of vdd at tt
+   (schematic).
 
 7. Leakage, v' = v + (dv/dt)(v, Θ)·T/2, from the leakage table (signed
    slope, positive when vtune rises).

@@ -185,6 +185,44 @@ def test_preset_time_constant_from_the_pump_netlist():
     assert tables.preset_time_constant(1.15, 1.15) == pytest.approx(20.25 * 1.15 ** 2)
 
 
+def divider_netlist(folder, top, bottom):
+    path = folder / "pump.sp"
+    path.write_text(f"Rtop top middle {{{top}*res_scale}}\nRbottom middle bottom {{{bottom}*res_scale}}\n")
+    return path
+
+
+def test_preset_level_from_the_pump_netlist(tmp_path):
+    # two 30k halves: mid-supply at every res_scale
+    assert tables.preset_level(0.7, 1.0) == pytest.approx(0.35)
+    assert tables.preset_level(0.7, 1.15) == pytest.approx(0.35)
+    # 54k over 21.5k with 2.8k switches: 24.3 / 81.1 of vdd
+    trial = divider_netlist(tmp_path, "54k", "21.5k")
+    assert tables.preset_level(0.7, 1.0, trial) == pytest.approx(0.7 * 24.3 / 81.1)
+    assert tables.preset_level(0.7, 1.0, trial) / 0.7 == pytest.approx(0.300, abs=2e-3)
+    # the resistors follow res_scale and the switches do not
+    assert tables.preset_level(0.7, 1.15, trial) == pytest.approx(0.7 * (21.5e3 * 1.15 + 2.8e3) / (75.5e3 * 1.15 + 5.6e3))
+
+
+def test_preset_level_follows_the_divider_both_ways(tmp_path):
+    low = tables.preset_level(1.0, 1.0, divider_netlist(tmp_path, "30k", "10k"))
+    assert low == pytest.approx(12.8 / 45.6)
+    high = tables.preset_level(1.0, 1.0, divider_netlist(tmp_path, "10k", "30k"))
+    assert high == pytest.approx(32.8 / 45.6)
+    assert low + high == pytest.approx(1.0)
+    assert tables.preset_level(0.7, 1.0, divider_netlist(tmp_path, "30k", "30k")) == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("text", ["", "Rtop top middle {30k*res_scale}\n", "Rtop top middle 30k\nRbottom middle bottom 30k\n",
+                                  "Rtop top middle {0k*res_scale}\nRbottom middle bottom {30k*res_scale}\n"])
+def test_preset_level_refuses_a_garbled_divider(tmp_path, text):
+    path = tmp_path / "pump.sp"
+    path.write_text(text)
+    with pytest.raises(TableError):
+        tables.preset_level(0.7, 1.0, path)
+    with pytest.raises(TableError):
+        tables.preset_level(0.7, 1.0, tmp_path / "missing.sp")
+
+
 # pump sweeps, through the contract of damtap.pump
 
 def test_pump_tables_call_the_sweeps_at_the_temperature(tmp_path, monkeypatch):

@@ -26,6 +26,10 @@ LINE_FINE_POINTS = 57
 # bands measured at the other temperatures: the operating band and one two codes away
 SECOND_BAND_DISTANCE = 2
 PRESET_DIVIDER_OHMS = 15e3
+# Header and footer of the preset divider, each. 2.8 kOhm puts the level of
+# 30k over 30k and of a 54k over 21k trial where the pump's preset run read
+# them at tt (0.5005 and 0.2949 of vdd, schematic).
+PRESET_SWITCH_OHMS = 2.8e3
 # The flip after a 1 lies 0.17 to 0.23 ps from the flip after a 0 on the digital
 # bench. The model ignores that hysteresis and pays for one bisection of 8 runs.
 OFFSET_PRIORS = (0,)
@@ -432,6 +436,30 @@ def preset_time_constant(res_scale, cap_scale):
     return PRESET_DIVIDER_OHMS * res_scale * cint * cap_scale * 1e9
 
 
+def preset_level(vdd, res_scale, path=None):
+    """vtune that the preset divider settles at, in V, from the divider's resistors in the pump netlist.
+
+    The header and the footer add PRESET_SWITCH_OHMS each and do not follow
+    res_scale. The pump bench's preset run measures the level itself.
+    """
+    path = spice.ROOT / "spice" / "pump.sp" if path is None else pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"missing pump netlist {path}")
+    text = path.read_text()
+    ohms = {}
+    for name in ("Rtop", "Rbottom"):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{\s*([0-9.]+(?:[eE][+-]?\d+)?)([kK]?)\s*\*\s*res_scale\s*\}}",
+                          text, re.MULTILINE)
+        if not match:
+            raise TableError(f"{path} has no {name} scaled by res_scale")
+        ohms[name] = float(match.group(1)) * (1e3 if match.group(2) else 1.0)
+    if min(ohms.values()) <= 0 or vdd <= 0 or res_scale <= 0:
+        raise TableError("the preset divider needs positive resistors, supply and scale")
+    top = ohms["Rtop"] * res_scale + PRESET_SWITCH_OHMS
+    bottom = ohms["Rbottom"] * res_scale + PRESET_SWITCH_OHMS
+    return vdd * bottom / (top + bottom)
+
+
 # Measurements, each in its own process so that its environment is its own
 
 def _job(kind, folder, temperature, corner_temperature, arguments):
@@ -580,7 +608,7 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
         monitor_offset_ps=float(np.mean(offset_values)),
         word_lag=0 if deser4["load_margin_ps"] > 0 else 1,
         preset_tau_ns=preset_time_constant(corner["res_scale"], corner["cap_scale"]),
-        preset_level_v=vdd / 2,
+        preset_level_v=preset_level(vdd, corner["res_scale"]),
         notes={
             "corner": corner["corner"],
             "temperature": own,
