@@ -63,12 +63,18 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        with too little tuning room for an 80 °C drift.
      - high
      - After fast mode the band moves one step when the duty estimate lies
-       outside the centre window (0.30 to 0.55 of full scale).
-     - Icarus bench: re-centring both ways, never past band 0 or 7. The model
-       bench's 80 °C ramps show the fix does not hold for heating: vtune
-       reaches the top of its range, where the line hardly tunes (design
-       notes on heating in lock and on tuning room). Open
-       (``damtap:spec:drift_error``).
+       outside the centre window. Lock is held low in vtune (0.25 to 0.35 of
+       vdd, window 99 to 129 of full scale with 1.4 and 3.1 fF reservoirs),
+       where the line can still get faster by an 80 °C heating drift, and the
+       preset, at which the walk judges the bands, sits at 0.30 of vdd.
+     - Icarus bench: re-centring both ways, never past band 0 or 7. With lock
+       at mid-vtune the model bench's heating ramps ran vtune to the flat top
+       of the tuning curve (12.6, 43.3 and 4.7 ps at tt, ss and ff). With the
+       low lock point they hold -0.45, +0.54 and -0.49 ps with no band change
+       and no loss of lock, and lock_time at ss is 1284 ns (model bench,
+       third drift attempt). On paper a heating ramp from -40 °C at 1.8 GHz
+       at ss, which the bench does not run, still runs out of tuning by 1.4 %
+       (``line-tuning-room``).
    * - R5
      - The wrap spacings carry the static error, which a line bench locked at
        T/2 never shows.
@@ -192,11 +198,14 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - The settling run slewed about 0.44 ps an event, over the 0.35 ps
        budget, and the step varies several fold with the operating point.
      - high
-     - cint 1.35 pF, and a centre window of 0.30 to 0.55 of full scale, over
-       which the step stays within 0.08 to 0.35 ps at every corner. No sizing
-       holds over 0.3 to 0.7 of vdd (design note on the step window).
-     - Step table printed by the model bench at every corner; bandwidth row;
-       model steps of both signs at the ends of the centre window.
+     - cint 1.35 pF with 1.4 fF up and 3.1 fF down reservoirs, and lock
+       held at 0.25 to 0.35 of vdd, over which the step stays within 0.08 to
+       0.35 ps at every corner. No sizing holds over 0.3 to 0.7 of vdd
+       (design notes on the step window and the second drift attempt).
+     - Step table printed by the model bench at every corner and at -40, 27
+       and 125 °C: 0.131 to 0.289 ps (model bench, third drift attempt);
+       bandwidth row; model steps of both signs at the ends of the centre
+       window.
    * - R19
      - The benches chose their band from the line table, not where the logic
        settles.

@@ -5,8 +5,8 @@ dll_ctrl
 ``clk_logic`` at 500 MHz, a quarter of the reference. Each logic cycle it gets
 the last four decisions of each detector from the two deserialisers, eight
 decisions in all, where a 1 means the line is fast and asks for a down event
-(vtune lower, more delay). It holds vtune at mid-supply, walks the band to the
-one nearest the lock point, runs the pump in fast mode until the decisions
+(vtune lower, more delay). It holds vtune at the preset level (0.30 of vdd),
+walks the band to the one nearest the lock point, runs the pump in fast mode until the decisions
 dither, moves the band once more if vtune sits too close to a rail, freezes
 the reservoirs (``frz``), sets ``lock`` and from then on tracks drift with
 single refresh steps. If fast mode pins vtune at a rail instead, the band
@@ -39,8 +39,8 @@ wrapper can start with other settings.
        FAST when the walk is off.
    * - WALK
      - 4
-     - ``preset`` stays on, so every band is judged with vtune at
-       mid-supply. Each vote adds the fast decisions and subtracts the up
+     - ``preset`` stays on, so every band is judged with vtune at the
+       preset level, 0.30 of vdd. Each vote adds the fast decisions and subtracts the up
        decisions of VOTE cycles. A fast majority moves the band up one step,
        a slow one down, and SETTLE cycles pass before the next vote. The walk
        ends in the band where the majority flips or ties, and also where the
@@ -78,7 +78,7 @@ changes sign, and also when the loop parks at ``early_b``'s edge of the
 detector's dead zone, where ``early_a`` never changes and only ``early_b``
 toggles.
 
-For example, with a line whose delay at mid-supply is short up to band 3 and
+For example, with a line whose delay at the preset level is short up to band 3 and
 long from band 4 on, a walk from band 0 votes fast four times and steps to 1,
 2, 3 and 4. The vote in band 4 is slow, the majority has flipped and fast
 mode starts in band 4. From band 7 the same line votes slow in 7, 6, 5 and 4
@@ -92,7 +92,7 @@ In fast mode the pump drives vtune toward the lock point. If the lock point
 lies beyond a rail of the band in use, vtune runs into that rail and stays
 there, and fast mode can never end. This happens when the walk ends in a
 band whose tuning curve is flat at the top, since the walk judges every band
-at mid-vtune only. The rail detector finds this case in every band and moves
+at the preset level only. The rail detector finds this case in every band and moves
 the band one step toward the lock point.
 
 Every fast-mode cycle is judged on two signs of a rail. A cycle asks up when
@@ -103,8 +103,8 @@ cycle that asks neither way clears it, one that asks only the other way
 restarts it at 1, and one that asks both ways (an all-0 word while y is low)
 keeps it going on its own side. A rail is a run of RAIL x 32 cycles. The
 y test matters for a lock point just inside a rail: there a mixed word comes
-now and then and breaks every run of one-sided words, but y settles near
-vtune/vdd above the duty window, so the end of fast mode, which needs y
+now and then and breaks every run of one-sided words, but y settles beyond the duty
+window, so the end of fast mode, which needs y
 inside it, never comes.
 
 A rail asking up means vtune is at the top and the line is still slow, so
@@ -148,24 +148,25 @@ the supply, the decisions stay all 0, and after 256 cycles the band steps to
 5 with vtune at the supply. The line is now fast, the loop slews down to the
 lock point of band 5 and fast mode ends there as usual.
 
-The count must stay longer than any slew that ends in lock. With cup = cdn a
-fast-mode event moves vtune by the share a = cup/(cup + cint) of its
-distance to the rail it charges toward. With cup = 2 fF and cint = 1.35 pF
-(the pump document, Charge step and vtune window) a = 1/676, so one time
-constant of the slew is 676 events, or 84.5 logic cycles at eight events a
-cycle. The default count of 256 cycles is 2048 events, 3.03 time constants.
-The longest one-sided slew that can still end in lock starts at a rail after
-a rail step and ends at the far side of the duty window, from vdd down to
-vdd/8 (or up from 0 to 7/8 of vdd): ln 8 = 2.08 time constants, 176 cycles.
-The first slew after the walk starts at mid-supply and needs at most ln 4 =
-1.39 time constants (117 cycles) to reach either side of the duty window. So
-the default count is 1.46 times the longest slew that can end in lock. The
-passive spread scales cup and cint together, so the share is the same at ss
-and ff, and the measured steps are larger than the formula (0.82 mV up and
-0.47 mV down at 242 mV in the settling run at tt, schematic, a share of
-1/560 and 1/515), which only shortens the slews. A shorter count would cut
-off the slew that follows a rail step and send the loop on to a gap. RAIL =
-15 (480 cycles) fits the 9-bit counter, which saturates at 511.
+The count must stay longer than any slew that ends in lock. A fast-mode
+event moves vtune by a share of its distance to the rail it charges toward,
+a_up for an up event and a_dn for a down event. The pump's 1.4 fF and 3.1 fF
+reservoirs on 1.35 pF (the pump document, Charge step and vtune window) gave
+a_up = 1.45e-3 and a_dn = 2.63e-3 in the step sweep of the second drift
+attempt (tt, 0.105 to 0.315 V, schematic). One time constant of a slew is
+then 690 up events or 380 down events, 86 or 48 logic cycles at eight events
+a cycle. The default count of 256 cycles is 2048 events. With r = a_dn/a_up =
+1.82 the duty window (y from 1/8 to 7/8) spans vtune from 0.073 to 0.79 of
+vdd. The longest one-sided slew that can still end in lock starts at a rail
+after a rail step and ends at the far side of the duty window, up from 0 to
+0.79 of vdd (ln 4.9 = 1.58 up time constants, 136 cycles) or down from vdd
+to 0.073 of vdd (ln 13.7 = 2.62 down time constants, 125 cycles). The first
+slew after the walk starts at the preset level of 0.30 of vdd and needs at
+most 105 cycles (up to 0.79 of vdd). So the default count is 1.88 times the
+longest slew that can end in lock. The passive spread scales the reservoirs
+and cint together, so the shares are the same at ss and ff. A shorter count
+would cut off the slew that follows a rail step and send the loop on to a
+gap. RAIL = 15 (480 cycles) fits the 9-bit counter, which saturates at 511.
 
 Re-centring
 -----------
@@ -180,11 +181,14 @@ r = a_dn/a_up this gives
    y = \frac{r s}{(1 - s) + r s}
 
 so y rises with vtune, and a high y means vtune sits high in its band and
-the lighter band below would let it sit lower. The pump's two 2 fF
-reservoirs give r = 0.95 (1.8e-3 and 1.9e-3, step sweep at tt from 0.105 to
-0.315 V, schematic), so y is close to vtune/vdd. A pump with unequal
-reservoirs moves the window in vtune, and the benches convert it with
-``damtap.top.centre_window``.
+the lighter band below would let it sit lower. The pump's 1.4 fF and 3.1 fF
+reservoirs give r = 1.82 (step sweep of the second drift attempt, tt, 0.105
+to 0.315 V, schematic), so the centre window of 99 to 129 (y from 0.39 to
+0.50) holds vtune at 0.25 to 0.35 of vdd. The preset level of 0.30 of vdd
+lies in the middle of it, so the walk usually ends in the band that locks
+there. The benches convert the window to vtune with
+``damtap.top.centre_window``, which takes r from the reservoir values plus
+0.5 fF of switch and wire load on each (1.89).
 
 Re-centring moves at most one step a fast-mode run and never past band 0 or
 7. Once it has moved the band one way it does not move it back in
@@ -262,7 +266,7 @@ bits, so the share is DUTY / (2048 W). DCTH, DELTA and the centre window are
 shares in units of 1/256 and are scaled by 8W for the comparison. The shift
 truncates toward minus infinity, so y can settle up to 2^λ - 1 units of
 1/(2048W) short of a rising x. y is loaded with DCTH in PRESET and WALK, where
-vtune sits at mid-supply.
+vtune sits at the preset level.
 
 For example, with W = 4 and DCTH = 128 the tracker starts at y = 1/2
 (DUTY = 4096). A window of all zeros (x = 1) with λ = 2 moves it to 5/8
@@ -373,13 +377,13 @@ wide, unused bits read 0, and writes to read-only fields are ignored.
    * -
      - 23:16
      - centre low
-     - 77
-     - Re-centring below this share (0.30)
+     - 99
+     - Re-centring below this share (0.39, vtune 0.25 of vdd)
    * -
      - 31:24
      - centre high
-     - 141
-     - Re-centring above this share (0.55)
+     - 129
+     - Re-centring above this share (0.50, vtune 0.35 of vdd)
    * - 4 WINDOWS
      - 7:0
      - W
@@ -478,7 +482,7 @@ Ports
      - Band code
    * - ``preset``
      - 1
-     - Holds vtune at mid-supply
+     - Holds vtune at the preset level, 0.30 of vdd
    * - ``pump_en``
      - 1
      - Pump enabled (FAST, FINE and LOCK)

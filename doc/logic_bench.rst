@@ -104,7 +104,8 @@ steps), and three leakage points miss the fourth by 0.005 µV/ns. A loop
 with steps 11 % off near the top of vtune still locks, walks and refreshes
 as the circuit does, which is all that the checks judge. The cases
 below are placed on that line table: the
-operating band is the one whose d16 crosses T/2 nearest mid-vtune at 2.0 GHz,
+operating band is the one whose d16 crosses T/2 at 2.0 GHz nearest the middle
+of the logic's centre window, where the walk and re-centring aim,
 and the ends of the bands are band 0 at the top of the table's vtune window
 and band 7 at its bottom. Every register keeps its reset value unless the
 case says otherwise.
@@ -117,7 +118,8 @@ case says otherwise.
      - Case and pass condition
    * - lock_from_slow_side, lock_from_fast_side
      - Preset band is the operating band, with the reference set so that
-       d16 - T/2 at mid-vtune is +15 ps and -15 ps. Lock within 8000
+       d16 - T/2 at the middle of the centre window is +15 ps and -15 ps.
+       Lock within 8000
        cycles, held for 2000 more with no error and a mean error within
        ±4 ps.
    * - walk_from_band_0, walk_from_band_7
@@ -159,14 +161,21 @@ case says otherwise.
        written. 65540 single trips leave the count at 65535.
    * - lock_point_beyond_rail_in_middle_band_*
      - A middle band and the next lighter one, BAND at the lighter. The
-       reference puts T/2 halfway between the two bands' d16 at mid-vtune,
+       reference puts T/2 halfway between the two bands' d16 at the preset
+       level of vtune, where the walk judges them,
        so the walk ends in the middle band. When fast mode starts, T/2
        moves below that band's d16 at the top of the table's vtune window
        (a lock point beyond its top rail) and to where the lighter band
-       locks inside the centre window. Of the bands where this leaves at
-       least 1 ps, the one with most room is taken. Fast mode must start in
-       the middle band and the loop must lock one band lighter as in the
-       lock cases. Where no band leaves the room the check fails.
+       locks between the bottom of the centre window and 0.7 of vdd, inside
+       the duty window. Of the bands where this leaves at least 1 ps, the
+       one with most room is taken. Fast mode must start in the middle band
+       and the loop must lock as in the lock cases in the first lighter band
+       whose lock point lies at or below the top of the centre window, since
+       re-centring moves on in the direction of the rail step while the lock
+       point lies above it. At tt with the centre window at 0.25 to 0.35 of
+       vdd this is band 0 (logic bench, model): the walk ends in band 4, the
+       rail steps to band 3 and re-centring takes the loop to band 0.
+       Where no band leaves the room the check fails.
 
 The bench prints ``failures`` (the failed checks), ``checks`` and
 ``unreachable_reference_ok``, and lists every check with pass or FAIL and its
@@ -189,7 +198,8 @@ says otherwise, so the windows are the product's.
      - Run
    * - lock_time_ns
      - The worse of two runs at 2.0 GHz, from the band nearest lock whose d16
-       at mid-vtune lies 80 ps or more above T/2 and from the one 80 ps or
+       at the preset level of vtune, where the loop starts, lies 80 ps or
+       more above T/2 and from the one 80 ps or
        more below, each written into BAND. Timed from the release of reset
        to the first cycle with ``lock``. Where no band lies 80 ps away on a
        side, the run starts from the end band of that side, and

@@ -13,7 +13,10 @@ v·cdn/(cdn + cint). Raising vtune shortens the line, so a line that is fast
 Pump
 ----
 
-cint is 1.35 pF and each reservoir 2 fF, all ideal and scaled by cap_scale.
+cint is 1.35 pF, cup 1.4 fF and cdn 3.1 fF, all ideal and scaled by
+cap_scale. The loop locks low in vtune (0.25 to 0.35 of vdd), where an up
+share sees about three times the gap of a down share, so cdn is the larger
+reservoir and the up and down steps meet near 0.3 of vdd.
 They are set by ``.param cint_value``, ``cup_value`` and ``cdn_value`` at
 the top of the pump netlist, so the loop can resize them in one place. The
 share switches see vtune anywhere between 0.1 and 0.6 V, so they are
@@ -43,12 +46,14 @@ guards         1 fin each           only hold the middle node against leakage
 upx, dn        NMOS + PMOS, 6 + 6   share time constant at most 6.6 ps at ss, at least
                                     6.7 time constants while the gate is fully on
                                     (step sweep, ss, 0.25 to 0.65 of vdd)
-preset         NMOS + PMOS, 2 + 2   the 15 kOhm divider sets the speed, small for leakage
+preset         NMOS + PMOS, 2 + 2   the divider (15 kOhm) sets the speed, small for leakage
 ============== ==================== ==================================================
 
-The preset divider is two 30 kOhm resistors (res_scale) between a 3-fin PMOS
-header and a 2-fin NMOS footer, and it draws current only while preset is
-asserted. With preset low the divider floats up to about 0.61 V (ff at
+The preset divider is 54 kOhm over 21.5 kOhm (res_scale) between a 3-fin
+PMOS header and a 2-fin NMOS footer, and it draws current only while preset
+is asserted. Header and footer add about 2.8 kOhm each, so vtune settles
+at 0.30 of vdd, in the middle of the lock window, and the resistors still
+make 15 kOhm in parallel. The preset level is given in the table below. With preset low the divider floats up to about 0.61 V (ff at
 125 °C and 0.665 V), and the 2+2-fin switch leaks under 0.3 nA from it.
 
 The measured step is above the ideal formula, because the reservoir node
@@ -63,6 +68,17 @@ nothing.
 
 Charge step and vtune window
 ----------------------------
+
+The loop now locks at 0.25 to 0.35 of vdd, low in vtune, where the line
+keeps its tuning range for the heating ramps (see the design notes on the
+drift attempts). There a pair of equal reservoirs gives up steps about three
+times the down steps, so cup is 1.4 fF and cdn 3.1 fF. An up event moves
+vtune by 1.45e-3 of its gap to vdd and a down event by 2.63e-3 of vtune
+(step sweep at tt from 0.105 to 0.315 V, schematic), and the model bench's
+step table reads 0.130 to 0.288 ps over the window at tt, ss and ff (second
+drift attempt, model bench on schematic tables). The rest of this section
+and the tables below describe the sizing of cint with the earlier 2 fF
+reservoirs and the window of 0.3 to 0.55 of vdd.
 
 The step in line delay is the step in vtune times the line's gain, and the
 gain falls steeply with vtune: about 0.3 ps/mV at 0.3 of vdd and under

@@ -1,11 +1,12 @@
 * Damtap charge-redistribution pump
 
-* 1.35 pF with 2 fF reservoirs keeps every step between 0.083 and 0.331 ps of
-* d16 over 0.3 to 0.55 of vdd at tt, ss, ff and the fast-hot crossing
-* (step sweep with the centre line table, schematic)
+* 1.35 pF holds every fast-mode step inside 0.130 to 0.288 ps of d16 over the
+* lock window of 0.25 to 0.35 of vdd at tt, ss and ff (model bench, schematic tables)
 .param cint_value=1.35p
-.param cup_value=2f
-.param cdn_value=2f
+* 1.4 fF: near the bottom of vtune an up share sees three times the gap of a down share
+.param cup_value=1.4f
+* 3.1 fF: r = a_dn/a_up of 1.82, so the up and down steps meet near 0.3 of vdd
+.param cdn_value=3.1f
 
 .subckt pump up_b upx upx_b dnx dn dn_b preset vtune vdd vss
 
@@ -54,8 +55,11 @@ xpreset preset preset_b vdd vss inv
 * 3 fins against 2 so that the header and the footer match near 3.8 kOhm
 Nhead top preset_b vdd vdd pmos_lvt l=20n nfin=3
 Nfoot bottom preset vss vss nmos_lvt l=20n nfin=2
-Rtop top middle {30k*res_scale}
-Rbottom middle bottom {30k*res_scale}
+* 54k over 21.5k, with about 2.8 kOhm in each of header and footer, sets vtune
+* near 0.30 of vdd, the middle of the lock window. The two still make about
+* 15 kOhm in parallel, so the preset time constant stays where it was.
+Rtop top middle {54k*res_scale}
+Rbottom middle bottom {21.5k*res_scale}
 * 2+2 fins: speed is set by the 15 kOhm divider, so the switch is kept small for leakage
 Npresetn middle preset vtune vss nmos_lvt l=20n nfin=2
 Npresetp middle preset_b vtune vdd pmos_lvt l=20n nfin=2

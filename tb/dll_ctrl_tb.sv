@@ -709,8 +709,11 @@ module dll_ctrl_tb;
 
     // A rail and the end of fast mode in the same cycle, W = 40 and K = 1: 8 up cycles, then
     // 32 down cycles end a mixed window with y at 0.35, inside both windows. The rail wins.
+    // The centre window is widened to 0.30 to 0.55, because the reset window starts above 0.35.
     window_length = 8'd40;
     fast_windows  = 4'd1;
+    centre_low    = 8'd77;
+    centre_high   = 8'd141;
     fast_in_band(3'd3);
     repeat (8) step(ALL_UP, ALL_UP);
     repeat (31) step(ALL_DOWN, ALL_DOWN);
@@ -726,6 +729,8 @@ module dll_ctrl_tb;
     check(frz && band == 3'd3 && state == STATE_FINE, "one down cycle fewer: frz in band 3");
     window_length = 8'd4;
     fast_windows  = 4'd2;
+    centre_low    = DEFAULT_CENTRE_LOW;
+    centre_high   = DEFAULT_CENTRE_HIGH;
 
     // The widest rail count, 15 x 32 = 480 cycles, fits the run counter.
     rail_count = 4'hf;

@@ -157,12 +157,20 @@ def test_lock_time_bands_from_the_line_table():
     assert (slow, fast) == (5, 1)
     assert errors[5] == pytest.approx(30.0)
     assert closed_loop.lock_time_bands(table, 27.0)[:2] == (None, None)
+    # from a preset 1/6 V lower every band reads 30 ps slower
+    table.preset_level_v = 0.35 - 1 / 6
+    slow, fast, errors = closed_loop.lock_time_bands(table, 27.0, distance_ps=30.0)
+    assert (slow, fast) == (3, None)
+    assert errors[3] == pytest.approx(30.0)
 
 
 def test_operating_band_and_band_limits():
     table = model_tables.make()
     assert closed_loop.operating_band(table, 27.0) == 3
     assert closed_loop.operating_band(table, 27.0, 0.5e12 / 265.0) == 4
+    # band 2 crosses 250 ps at 0.267 V and band 4 at 0.433 V
+    assert closed_loop.operating_band(table, 27.0, target=0.27) == 2
+    assert closed_loop.operating_band(table, 27.0, target=0.43) == 4
     high, low = closed_loop.band_limits_hz(table, 27.0)
     assert high == pytest.approx(0.5e12 / (205.0 - 180 * 0.28))
     assert low == pytest.approx(0.5e12 / (310.0 + 180 * 0.28))

@@ -91,7 +91,7 @@ import numpy as np  # noqa: E402
 
 import model_tables  # noqa: E402
 from cosim_records import make_record  # noqa: E402
-from damtap import cosim, logic_checks  # noqa: E402
+from damtap import cosim, logic_checks, top  # noqa: E402
 
 
 def controls(count, band=3, state=0, **bits):
@@ -106,10 +106,16 @@ def controls(count, band=3, state=0, **bits):
 
 
 def test_context_places_the_cases_on_the_line_table():
-    context = logic_checks.Context(model_tables.make(), 27.0)
-    assert context.band == 3
-    assert context.slow_side_hz == pytest.approx(0.5e12 / 235.0)
-    assert context.fast_side_hz == pytest.approx(0.5e12 / 265.0)
+    table = model_tables.make()
+    context = logic_checks.Context(table, 27.0)
+    # the cases aim at the middle of the logic's centre window
+    low, high = top.centre_window()
+    assert context.target_v == pytest.approx(0.5 * (low + high) * table.vdd)
+    middle = model_tables.d16(context.band, context.target_v)
+    assert context.band == int(np.argmin([abs(model_tables.d16(band, context.target_v) - 250.0)
+                                          for band in range(8)]))
+    assert context.slow_side_hz == pytest.approx(0.5e12 / (middle - 15.0))
+    assert context.fast_side_hz == pytest.approx(0.5e12 / (middle + 15.0))
     assert context.inside_0_hz == pytest.approx(0.5e12 / (205.0 - 180 * (0.63 - 0.035 - 0.35)))
     assert context.outside_0_hz == pytest.approx(context.high_hz * 1.01)
     assert context.outside_7_hz == pytest.approx(context.low_hz * 0.99)
@@ -247,15 +253,25 @@ WINDOW = (77 / 256, 141 / 256)
 
 @pytest.mark.parametrize("drops, band", [({2: 2.0, 5: 4.0}, 2), ({2: 4.0, 5: 2.0}, 5)])
 def test_beyond_rail_case_takes_the_band_with_most_room(drops, band):
-    found, walk_hz, beyond_hz = logic_checks.beyond_rail_case(flat_top_table(drops), 27.0, WINDOW)
+    found, walk_hz, beyond_hz, lock_band = logic_checks.beyond_rail_case(flat_top_table(drops), 27.0, WINDOW)
     assert found == band
     # the walk halfway between the two bands at mid-vtune, then halfway between the band's top and
-    # the lighter band's lock at the top of the centre window
+    # the lighter band's lock at 0.7 of vdd
     lighter = model_tables.d16(band - 1, 0.35)
     assert walk_hz == pytest.approx(0.5e12 / (lighter + 7.5))
-    inside = model_tables.d16(band - 1, WINDOW[1] * 0.7)
-    assert beyond_hz == pytest.approx(0.5e12 / ((lighter + 15.0 - drops[band] + inside) / 2))
+    ceiling = model_tables.d16(band - 1, logic_checks.LIGHTER_LOCK_CEILING * 0.7)
+    beyond = (lighter + 15.0 - drops[band] + ceiling) / 2
+    assert beyond_hz == pytest.approx(0.5e12 / beyond)
     assert 0.5e12 / beyond_hz < model_tables.d16(band, 0.35) - drops[band]
+    # above the centre window re-centring moves one band further
+    vtunes = np.linspace(0.0, 0.7, 70001)
+    lock_v = vtunes[np.argmin(np.abs(model_tables.d16(band - 1, vtunes) - beyond))]
+    assert lock_band == (band - 2 if lock_v > WINDOW[1] * 0.7 else band - 1)
+
+
+def test_beyond_rail_case_locks_one_band_lighter_inside_a_high_window():
+    found, _, _, lock_band = logic_checks.beyond_rail_case(flat_top_table({5: 4.0}), 27.0, (0.3, 0.95))
+    assert found == 5 and lock_band == 4
 
 
 def test_beyond_rail_case_fails_where_every_band_reaches_past_its_neighbour():
@@ -287,6 +303,14 @@ def test_beyond_rail_check_wants_the_walk_there_and_lock_one_band_lighter(tmp_pa
     assert "in band 4" in results[1][2]
 
 
+def test_beyond_rail_check_takes_the_lock_band_it_is_given(tmp_path):
+    record = beyond_rail_record(tmp_path, lock_band=3)
+    results = logic_checks.check_beyond_rail(record, "beyond", 5, 3)
+    assert [passed for _, passed, _ in results] == [True, True], results
+    assert results[1][0] == "beyond_locks_2_bands_lighter"
+    assert not all(passed for _, passed, _ in logic_checks.check_beyond_rail(record, "beyond", 5))
+
+
 @pytest.mark.parametrize("change", [dict(fast_band=4), dict(lock_band=5), dict(lock_band=6)])
 def test_beyond_rail_check_fails_on_the_wrong_bands(tmp_path, change):
     results = logic_checks.check_beyond_rail(beyond_rail_record(tmp_path, **change), "beyond", 5)
@@ -298,3 +322,12 @@ def test_beyond_rail_check_fails_without_fast_mode(tmp_path):
     record = make_record(tmp_path, "beyond_rail", value, np.zeros(40))
     [(name, passed, detail)] = logic_checks.check_beyond_rail(record, "beyond", 5)
     assert not passed and "never ran" in detail
+
+
+def test_beyond_rail_case_places_the_walk_at_the_preset_level():
+    table = flat_top_table({5: 4.0})
+    table.preset_level_v = 0.21
+    found, walk_hz, _, _ = logic_checks.beyond_rail_case(table, 27.0, WINDOW)
+    # halfway between bands 4 and 5 at 0.21 V, not at mid-vtune
+    assert found == 5
+    assert walk_hz == pytest.approx(0.5e12 / (model_tables.d16(4, 0.21) + 7.5))

@@ -404,11 +404,15 @@ from damtap.top import centre_window, in_window
 
 
 def test_centre_window_reads_the_logic_defaults(tmp_path):
+    # 1.4 and 3.1 fF plus 0.5 fF each: r = 36/19, so 99 to 129 holds vtune at 0.25 to 0.35 of vdd
+    ratio = 36 / 19
+    assert centre_window() == pytest.approx((99 / (ratio * 157 + 99), 129 / (ratio * 127 + 129)))
+    assert centre_window() == pytest.approx((0.2497, 0.3490), abs=5e-4)
     # equal reservoirs: the shares are vtune shares
-    assert centre_window() == pytest.approx((77 / 256, 141 / 256))
+    assert centre_window(ratio=1.0) == pytest.approx((99 / 256, 129 / 256))
     # a down reservoir twice as strong balances the same share of up decisions at a lower vtune
     low, high = centre_window(ratio=2.0)
-    assert low == pytest.approx(77 / (2 * 179 + 77)) and high == pytest.approx(141 / (2 * 115 + 141))
+    assert low == pytest.approx(99 / (2 * 157 + 99)) and high == pytest.approx(129 / (2 * 127 + 129))
     source = tmp_path / "dll_ctrl.sv"
     source.write_text("localparam logic [7:0] DEFAULT_CENTRE_LOW = 8'd77;\n")
     with pytest.raises(SpiceError):

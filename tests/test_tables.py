@@ -192,9 +192,13 @@ def divider_netlist(folder, top, bottom):
 
 
 def test_preset_level_from_the_pump_netlist(tmp_path):
+    # the design's divider, 54k over 21.5k: 0.30 of vdd
+    assert tables.preset_level(0.7, 1.0) / 0.7 == pytest.approx(0.300, abs=2e-3)
     # two 30k halves: mid-supply at every res_scale
-    assert tables.preset_level(0.7, 1.0) == pytest.approx(0.35)
-    assert tables.preset_level(0.7, 1.15) == pytest.approx(0.35)
+    (tmp_path / "halves").mkdir()
+    halves = divider_netlist(tmp_path / "halves", "30k", "30k")
+    assert tables.preset_level(0.7, 1.0, halves) == pytest.approx(0.35)
+    assert tables.preset_level(0.7, 1.15, halves) == pytest.approx(0.35)
     # 54k over 21.5k with 2.8k switches: 24.3 / 81.1 of vdd
     trial = divider_netlist(tmp_path, "54k", "21.5k")
     assert tables.preset_level(0.7, 1.0, trial) == pytest.approx(0.7 * 24.3 / 81.1)

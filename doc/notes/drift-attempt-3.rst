@@ -1,12 +1,13 @@
 Third drift attempt: lock low in vtune with a low preset
 =========================================================
 
-This attempt met every drift row and the lock time at ss, but the logic
-bench failed three of its checks, so the change is not in the design. The
-pump keeps its 2 fF reservoirs and its 30k over 30k divider, and dll_ctrl
-its centre window of 77 to 141. Only the model's preset level changed: it
-is now computed from the divider in the pump netlist, which gives vdd/2 as
-before.
+This attempt met every drift row and the lock time at ss, and it is in the
+design: 1.4 and 3.1 fF reservoirs, a preset divider of 54k over 21.5k and
+dll_ctrl's centre window at 99 to 129. Its first logic bench run failed
+three checks whose cases were still placed for a lock point near
+mid-vtune. The cases were placed again for the design's centre window and
+preset, as the last section describes, and the model now takes the preset
+level from the divider in the pump netlist.
 
 The second attempt held the drift rows with the loop locked at 0.25 to
 0.35 of vdd, but the lock time at ss grew to 2052 ns against 2000, because
@@ -137,35 +138,34 @@ Cycles bench at tt (``signoff sim signoff/damtap.toml cycles --corner tt``,
 whole transistor deck): correction_ok 1, static_error_ps -0.203,
 spacing_error_max_ps 0.496. Its rows were met.
 
-Why it was not taken
---------------------
+How the logic bench was mended
+------------------------------
 
-The lock time at ss came down from 2052 to 1284 ns, so the low preset did
-what it was meant to, and the drift rows held with no band change and no
-loss of lock. The logic bench broke. Its walk checks expect lock within one
-band of the band whose d16 crosses T/2 nearest mid-vtune
-(``closed_loop.operating_band``), band 6 at tt. The walk now judges bands
-at 0.30 of vdd and ends two bands lighter, and both runs locked there with
-a mean error under 0.3 ps, which is what this design asks for. The checks'
-expected band would have to come from the middle of the centre window
-instead. The beyond-rail case looks for a middle band whose top rail lies
-below a lock point that the lighter band reaches inside the centre window,
-so the band's d16 at the top of the table must lie above the lighter band's
-d16 at the top of the window with room to spare. With the window ending at
-0.35 of vdd no middle band had that room at tt, and the rail step out of a
-middle band was not exercised. A check built for the low window (for example a lock point
-beyond the bottom rail of a band) is needed before the change can go in.
+The drift rows held with no band change and no loss of lock, and the lock
+time at ss came down from 2052 to 1284 ns, so the low preset did what it
+was meant to. The three logic bench failures came from where the checks
+placed their cases, not from the logic:
 
-The same reasoning holds for the model bench's lock-time runs, which choose
-their start bands by the phase error at mid-vtune (``lock_time_bands``),
-while the loop would start from 0.30 of vdd. There a slow band is slower
-still, so the slow-side run starts at least as far from lock as the row
-asks, and the fast-side run starts nearer to it. This was not changed.
+- The walk checks expected lock within one band of the band whose d16
+  crosses T/2 nearest mid-vtune. The walk now judges bands at 0.30 of vdd
+  and re-centring aims at the middle of the centre window, so the operating
+  band of the checks is now the band that crosses T/2 nearest that middle
+  (``closed_loop.operating_band`` with a target vtune). Both walks then
+  passed, locking in bands 4 and 3 at tt.
+- The beyond-rail case looked for a lighter band that locks inside the
+  centre window, which a window ending at 0.35 of vdd never offers, and it
+  placed its walk at mid-vtune. It now places the walk at the preset level
+  and lets the lighter band lock anywhere up to 0.7 of vdd, where y stays
+  inside the duty window. Re-centring then moves on lighter while the lock
+  point lies above the centre window, so the check expects the first
+  lighter band whose lock point lies at or below the window's top. At tt
+  the walk ends in band 4, the rail steps to band 3 and re-centring takes
+  the loop to band 0 (logic bench, model). The pass condition is unchanged
+  otherwise.
 
-The values to apply again are those of the first table, with
-``cup_value=1.4f``, ``cdn_value=3.1f``, Rtop 54k and Rbottom 21.5k in the
-pump netlist, and the DUTY_WINDOW reset value in the logic checks. The
-walk-and-rail test of the Icarus testbench that ends fast mode with y at
-0.35 then needs the old centre window written for its two cases, because
-the new window starts at 0.39.
-
+The model bench's lock-time runs chose their start bands by the phase
+error at mid-vtune. They now take it at the preset level, where the loop
+starts. A band reads slower at 0.30 of vdd than at mid-vtune, so the
+slow-side start is at least as far from lock as before. The figures above
+come from the runs with the mid-vtune choice; the whole CI run gives those
+of every bench with this design and rule.

@@ -175,12 +175,13 @@ def frequency_for(delay_ps):
 
 
 def lock_time_bands(table, temperature, frequency=FREQUENCY, distance_ps=LOCK_DISTANCE_PS):
-    """The bands nearest lock whose d16 at mid-vtune lies distance_ps or more from T/2, slow side first.
+    """The bands nearest lock whose d16 at the preset vtune lies distance_ps or more from T/2, slow side first.
 
-    A side with no such band gives None.
+    The loop starts from the preset level, so the error is taken there. A side
+    with no such band gives None.
     """
     half = 0.5e12 / frequency
-    errors = [d16_at(table, band, table.vdd / 2, temperature) - half for band in range(table.bands)]
+    errors = [d16_at(table, band, table.preset_level_v, temperature) - half for band in range(table.bands)]
     slow = [band for band, error in enumerate(errors) if error >= distance_ps]
     fast = [band for band, error in enumerate(errors) if error <= -distance_ps]
     pick_slow = min(slow, key=lambda band: errors[band]) if slow else None
@@ -188,9 +189,10 @@ def lock_time_bands(table, temperature, frequency=FREQUENCY, distance_ps=LOCK_DI
     return pick_slow, pick_fast, errors
 
 
-def operating_band(table, temperature, frequency=FREQUENCY):
-    """The band whose d16 crosses T/2 nearest mid-vtune."""
+def operating_band(table, temperature, frequency=FREQUENCY, target=None):
+    """The band whose d16 crosses T/2 nearest the target vtune (mid-vtune by default)."""
     half = 0.5e12 / frequency
+    target = table.vdd / 2 if target is None else float(target)
     best = None
     for band in range(table.bands):
         vtunes, curve = d16_curve(table, band, temperature)
@@ -198,7 +200,7 @@ def operating_band(table, temperature, frequency=FREQUENCY):
         if np.all(error > 0) or np.all(error < 0):
             continue
         crossing = float(np.interp(0.0, error[::-1], vtunes[::-1]))
-        distance = abs(crossing - table.vdd / 2)
+        distance = abs(crossing - target)
         if best is None or distance < best[1]:
             best = (band, distance)
     if best is None:

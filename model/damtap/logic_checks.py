@@ -20,9 +20,12 @@ UNREACHABLE_SHARE = 0.2
 SATURATION_TRIPS = 65540
 # the beyond-rail case wants this much room on each side of T/2, in ps
 BEYOND_RAIL_MARGIN_PS = 0.5
+# With a_dn/a_up near 1.9, y at 0.7 of vdd is about 0.82, inside the duty window, so a lock
+# point there is not taken for a rail.
+LIGHTER_LOCK_CEILING = 0.7
 
 # reset values of the register block, from the register table of dll_ctrl's document
-RESET_VALUES = {CTRL: 0x00200205, BAND: 0x00000303, DUTY_WINDOW: 0x8D4D6080, WINDOWS: 0x89810430,
+RESET_VALUES = {CTRL: 0x00200205, BAND: 0x00000303, DUTY_WINDOW: 0x81636080, WINDOWS: 0x89810430,
                 LOL_COUNT: 0, ID: 0x444D0002}
 CTRL_MASK = 0x00FF0335
 MIXED = (0b0101, 0b1010, 0)
@@ -54,8 +57,11 @@ class Context:
 
     def __init__(self, table, temperature):
         self.temperature = temperature
-        self.band = closed_loop.operating_band(table, temperature)
-        mid = closed_loop.d16_at(table, self.band, table.vdd / 2, temperature)
+        # the walk and re-centring aim at the middle of the centre window
+        window = top.centre_window()
+        self.target_v = 0.5 * (window[0] + window[1]) * table.vdd
+        self.band = closed_loop.operating_band(table, temperature, target=self.target_v)
+        mid = closed_loop.d16_at(table, self.band, self.target_v, temperature)
         self.slow_side_hz = closed_loop.frequency_for(mid - SIDE_ERROR_PS)
         self.fast_side_hz = closed_loop.frequency_for(mid + SIDE_ERROR_PS)
         vtunes = table.line_vtunes
@@ -72,7 +78,7 @@ class Context:
         self.above_hz = self.high_hz * (1 + UNREACHABLE_SHARE)
         self.below_hz = self.low_hz * (1 - UNREACHABLE_SHARE)
         try:
-            self.beyond_rail = beyond_rail_case(table, temperature, top.centre_window())
+            self.beyond_rail = beyond_rail_case(table, temperature, window)
             self.beyond_rail_reason = ""
         except MeasureError as failure:
             self.beyond_rail = None
@@ -88,16 +94,21 @@ class Context:
 
 
 def beyond_rail_case(table, temperature, window):
-    """(band, walk reference, reference beyond the rail) of a middle band, the band with most room.
+    """(band, walk reference, reference beyond the rail, lock band) of the middle band with most room.
 
-    The walk starts one band lighter with T/2 halfway between the two bands' d16 at mid-vtune, so
+    The walk starts one band lighter with T/2 halfway between the two bands' d16 at the preset, so
     it votes fast there, slow in the band, and ends in the band. When fast mode starts, T/2 moves
     below the band's d16 at the top of the table's vtune window, out of its reach, and to where
-    the lighter band locks inside the centre window (shares of vdd), so no re-centring follows.
+    the lighter band locks between the bottom of the centre window (shares of vdd) and
+    LIGHTER_LOCK_CEILING of vdd. Re-centring never moves the band back across a rail step, but
+    it moves on in the same direction while the lock point lies above the centre window, so the
+    lock band is the first lighter band whose lock point lies at or below the window's top.
     """
     top = float(table.line_vtunes[-1])
-    middle = table.vdd / 2
-    low, high = (share * table.vdd for share in window)
+    # the walk judges every band with vtune held at the preset level
+    middle = table.preset_level_v
+    low = window[0] * table.vdd
+    high = max(window[1], LIGHTER_LOCK_CEILING) * table.vdd
     best = None
     for band in range(1, table.bands - 1):
         lighter_middle = closed_loop.d16_at(table, band - 1, middle, temperature)
@@ -112,9 +123,16 @@ def beyond_rail_case(table, temperature, window):
             best = (band, room, (lighter_middle + heavier_middle) / 2, (upper + lower) / 2)
     if best is None:
         raise MeasureError("no middle band has a lock point beyond its top rail that the lighter band "
-                           "reaches inside the centre window")
+                           f"reaches between the centre window's bottom and {LIGHTER_LOCK_CEILING:g} of vdd")
     band, _, walk_half, beyond_half = best
-    return band, closed_loop.frequency_for(walk_half), closed_loop.frequency_for(beyond_half)
+    # re-centring moves on lighter while the lock point lies above the centre window
+    lock_band = band - 1
+    while lock_band > 0:
+        vtunes, curve = closed_loop.d16_curve(table, lock_band, temperature)
+        if beyond_half > curve.max() or float(np.interp(beyond_half, curve[::-1], vtunes[::-1])) <= window[1] * table.vdd:
+            break
+        lock_band -= 1
+    return band, closed_loop.frequency_for(walk_half), closed_loop.frequency_for(beyond_half), lock_band
 
 
 def lock_ops(band=None):
@@ -148,7 +166,7 @@ def plans(table, context):
         spec("registers", table, closed_loop.FREQUENCY, t, register_ops()),
     ]
     if context.beyond_rail is not None:
-        band, walk_hz, beyond_hz = context.beyond_rail
+        band, walk_hz, beyond_hz, _ = context.beyond_rail
         ops = reset() + [write(BAND, band - 1), run(LOCK_CYCLES, "pump_en", "fast"),
                          {"op": "frequency", "hz": beyond_hz}, run(LOCK_CYCLES, "lock", "lock"),
                          run(HOLD_CYCLES, None, "hold")]
@@ -312,15 +330,16 @@ def check_error(record, name):
     return [(name, bool(ok), detail)]
 
 
-def check_beyond_rail(record, name, band):
-    """The walk ends in the band, its rail steps one band lighter and the loop locks there."""
+def check_beyond_rail(record, name, band, lock_band=None):
+    """The walk ends in the band, its rail steps lighter and the loop locks in lock_band (band - 1 by default)."""
+    lock_band = band - 1 if lock_band is None else lock_band
     fast = np.nonzero(record.state == cosim.STATE_FAST)[0]
     if not fast.size:
         return [(f"{name}_walk_ends_in_that_band", False, "fast mode never ran")]
     entered = int(record.band[fast[0]])
     results = [(f"{name}_walk_ends_in_that_band", entered == band,
                 f"fast mode starts in band {entered}, expected {band}")]
-    return results + check_lock(record, f"{name}_locks_one_band_lighter", {band - 1})
+    return results + check_lock(record, f"{name}_locks_{band - lock_band}_bands_lighter", {lock_band})
 
 
 def evaluate(records, context):
@@ -363,6 +382,6 @@ def evaluate(records, context):
                        f"case not built: {context.beyond_rail_reason}"))
     else:
         guarded(check_beyond_rail, records["beyond_rail"], "lock_point_beyond_rail_in_middle_band",
-                context.beyond_rail[0], name="lock_point_beyond_rail_in_middle_band")
+                context.beyond_rail[0], context.beyond_rail[3], name="lock_point_beyond_rail_in_middle_band")
     unreachable_ok = int(len(unreachable) == 2 and all(unreachable))
     return checks, unreachable_ok
