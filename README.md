@@ -43,17 +43,19 @@ decision words, which is all the drift tracking there is.
 ## Results
 
 The figures below come from one run of `.ci/run` (`make check`, which runs
-`signoff run signoff/damtap.toml`) in a fresh clone of revision fd88252 with an
-empty HOME, on 8 cores, at the corners of the specification: tt (0.70 V,
-27 °C), ss (0.665 V, 125 °C, passives +15 %) and ff (0.735 V, -40 °C, passives
--15 %). Every circuit figure is schematic, with 0.15 fF of wire on every net.
-The line bench runs the transistor line. The settling run (bench `loop`) runs
-refbuf, bbpd, pulse_gen, pump and monitor as transistors around stand-ins of
-the line and dividers fitted at the corner, with dll_ctrl co-simulated. The
-cycles run is ten reference cycles of the whole transistor deck. The model
-and logic benches run the loop model on tables that they measure from the
-block benches at the corner, with dll_ctrl under cocotb. Every run is
-noiseless, so the ripple is that of the loop's own steps and no jitter.
+pytest and then `signoff run signoff/damtap.toml`) in a fresh clone of
+revision 99a554a with an empty HOME, on 8 cores, at the corners of the
+specification: tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +15 %) and
+ff (0.735 V, -40 °C, passives -15 %). Its verdict was SIGNOFF OPEN: every row
+that failed stands in `signoff/pending`. Every circuit figure is schematic,
+with 0.15 fF of wire on every net. The line bench runs the transistor line.
+The settling run (bench `loop`) runs refbuf, bbpd, pulse_gen, pump and
+monitor as transistors around stand-ins of the line and dividers fitted at
+the corner, with dll_ctrl co-simulated. The cycles run is ten reference
+cycles of the whole transistor deck. The model and logic benches run the
+loop model on tables that they measure from the block benches at the
+corner, with dll_ctrl under cocotb. Every run is noiseless, so the ripple is
+that of the loop's own steps and no jitter.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -61,74 +63,71 @@ noiseless, so the ripple is that of the loop's own steps and no jitter.
 | Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench |
 | Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | settling run |
-| Ripple in lock, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.013 | 0.053 | 0.026 | settling run |
-| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.0 | 20.1 | 20.9 | settling run |
-| Model against the settling run on the step (%) | ≤ 20 | 7.2 | 11.7 | 15.6 | settling run and model |
+| Ripple in lock, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.013 | 0.153 | 0.031 | settling run |
+| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.4 | 20.0 | 16.4 | settling run |
+| Model against the settling run on the step (%) | ≤ 20 | 8.8 | 6.9 | 12.4 | settling run and model |
 | Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
-| Static error of n16 against ref (ps) | ±4 | -0.24 | 0.02 | -0.25 | cycles run |
-| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.55 | 0.35 | 0.29 | cycles run |
-| Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 1668 | 1284 | 996 | model |
-| Phase error through 80 °C ramps (ps) | ±5 | 12.6 | 43.3 | 4.7 | model, unmet |
+| Static error of n16 against ref (ps) | ±4 | -0.20 | 0.09 | -0.30 | cycles run |
+| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.50 | 0.12 | 0.16 | cycles run |
+| Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 996 | 1092 | 1188 | model |
+| Phase error through 80 °C ramps (ps) | ±5 | -0.45 | 0.54 | -0.49 | model |
 | Band changes in the ramps | 0 | 0 | 0 | 0 | model |
-| Losses of lock in the ramps | 0 | 0 | 1 | 0 | model, unmet |
-| Failed checks of the logic bench | 0 | 1 | | | logic bench (model), see below |
+| Losses of lock in the ramps | 0 | 0 | 0 | 0 | model |
+| Failed checks of the logic bench (of 38) | 0 | 0 | | | logic bench (model) |
 | Reference outside every band fails cleanly | 1 | 1 | | | logic bench (model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
+| A refresh grant up to 250 ps after clk_logic gives one precharge | 1 (own row) | 1 | 1 | 1 | refresh bench |
 
-The one failed check of that logic bench run was the reset value of
-DUTY_WINDOW, which the bench still expected at the old centre window. The
-revision after it expects the narrowed window, and the other 35 checks
-passed, references just inside and just outside bands 0 and 7 among them.
+The loop locks low in vtune, at 0.25 to 0.35 of vdd, where the line can
+still get faster by the drift of an 80 °C heating ramp. The pump's
+reservoirs are 1.4 fF (up) and 3.1 fF (down) on a 1.35 pF cint, dll_ctrl's
+centre window is 99 to 129 of full scale, and the preset, at which the walk
+judges the bands, holds vtune at 0.30 of vdd. Over that window the step
+table of the model bench (ps of line delay an up or a down event, every
+band, -40, 27 and 125 °C) reads 0.131 to 0.261 ps at tt, 0.131 to 0.252 ps
+at ss and 0.137 to 0.289 ps at ff. The design notes on the three drift
+attempts give the path there. Rail detection acts in every band and steps
+the band toward the lock point, so a walk that ends in a band whose lock
+point lies beyond a rail still locks (doc/dll_ctrl.rst).
 
 | Figure of the settling run (bench `loop`) | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| band (lock vtune as a share of vdd) | 5 (0.40) | 1 (0.40) | 7 (0.32) |
-| phase error at the start (ps) | 22.1 | 22.2 | 21.1 |
-| lock after reset release (ns) | 47.9 | 48.0 | 43.9 |
-| ripple in lock, peak to peak (ps) | 0.013 | 0.053 | 0.026 |
-| mean error in lock (ps) | -0.11 | -0.41 | -0.18 |
-| 10 ps step, period +20 ps: settling, settling run / model (ns) | 23.5 / 21.9 | 21.7 / 19.2 | 27.5 / 24.0 |
-| 10 ps step, period -20 ps: settling, settling run / model (ns) | 14.6 / 13.5 | 12.6 / 12.8 | 11.9 / 10.0 |
-| bandwidth, the worse step (MHz, limit 50) | 17.0 | 20.1 | 20.9 |
-| model against the settling run (%, limit 20) | 7.2 | 11.7 | 15.6 |
-| step an event, up / down (mV) at vtune (mV) | 0.82 / 0.47 at 242 | 0.83 / 0.43 at 234 | 0.95 / 0.40 at 208 |
-| seconds a reference cycle | 15.6 | 15.0 | 16.8 |
+| band (lock vtune as a share of vdd) | 4 (0.32) | 0 (0.32) | 7 (0.32) |
+| phase error at the start (ps) | 21.3 | 21.0 | 21.2 |
+| lock after reset release (ns) | 46.9 | 47.0 | 50.9 |
+| ripple in lock, peak to peak (ps) | 0.013 | 0.153 | 0.031 |
+| mean error in lock (ps) | -0.03 | -0.27 | -0.03 |
+| 10 ps step, period +20 ps: settling, settling run / model (ns) | 17.8 / 16.5 | 15.9 / 14.8 | 19.3 / 17.0 |
+| 10 ps step, period -20 ps: settling, settling run / model (ns) | 14.0 / 12.8 | 12.4 / 11.9 | 15.1 / 13.2 |
+| bandwidth, the worse step (MHz, limit 50) | 17.4 | 20.0 | 16.4 |
+| model against the settling run (%, limit 20) | 8.8 | 6.9 | 12.4 |
+| step an event, up / down (mV) at vtune (mV) | 0.69 / 0.54 at 192 | 0.70 / 0.49 at 186 | 0.73 / 0.58 at 207 |
+| stand-in against the transistor line on the step (%) | 1.5 | 8.3 | 3.9 |
+| seconds a reference cycle | 17.3 | 17.1 | 17.7 |
 
-The lock transient of the settling run at tt is `doc/lock_transient_tt.png`,
-drawn by `damtap.plots.lock_transient` from that run. The separate runs made
-during the work, before the band rule of the centre window, locked at ss in
-band 2 and failed to lock at ff in band 5, where the line table put the lock
-at 0.19 of vdd and the down steps are smallest: that run settled within 1 ps
-at 82.6 ns but had not locked by the end of its 100 ns. The band rule now
-starts every run in the band whose lock point lies inside dll_ctrl's centre
-window, as the logic settles.
+The settling run releases dll_ctrl's reset at 1 ns, so its lock and start
+times count from there (design note on the cost of the settling run). The
+lock transient of the settling run at tt is `doc/lock_transient_tt.png`,
+drawn by `damtap.plots.lock_transient` from that run.
 
-The step table of the model bench (ps of line delay an up or a down event,
-every band, the centre window, -40, 27 and 125 °C) reads 0.073 to 0.288 ps
-at tt, 0.061 to 0.275 ps at ss and 0.081 to 0.316 ps at ff. The pump tables
-at the corner's own temperature read 0.083 to 0.331 ps, with the refresh
-capacity 56 to 143 times the worst leakage drift at every corner and at the
-fast-hot crossing (doc/pump.rst).
+`make full-lock` was run once, outside CI, on revision 385e627 (before the
+low lock point, with 2 fF reservoirs and the band chosen by an earlier
+rule): the whole transistor deck with dll_ctrl co-simulated locked at tt in
+band 4, 43.4 ns after the release of reset from a start error of 22.5 ps,
+with a mean error in lock of -0.28 ps and a ripple of 0.014 ps peak to
+peak, at 38.7 s of one core a reference cycle (8004 s in all). It has not
+been run on the present design.
 
-`make full-lock` was run once, outside CI, on revision 385e627 (new reference
-buffer and pump, band chosen by the earlier rule): the whole transistor deck
-with dll_ctrl co-simulated locked at tt in band 4, 43.4 ns after the release
-of reset from a start error of 22.5 ps, with a mean error in lock of
--0.28 ps and a ripple of 0.014 ps peak to peak, at 38.7 s of one core a
-reference cycle (8004 s in all). Its steps were 0.893 mV up and 0.360 mV
-down at 210 mV.
-
-The whole CI run is well over the 40 minutes it is allowed. Its line
-benches took 8 to 16 minutes, the cycles runs about 25 to 29 minutes, the
-model benches 24 to 27 minutes, and the settling runs 59 to 67 minutes,
-because each runs three ngspice processes (acquisition and both 10 ps steps)
-on a machine with more jobs than cores. The whole run took about 75 minutes
-against the 40 minutes allowed and the 120-minute limit of CI. Its verdict
-was SIGNOFF FAIL, for two reasons fixed in the commits after it: the pending
-row of the model agreement, which the run met at every corner, and the
-logic bench's stale reset value. Every other failed row stands in
-`signoff/pending` with its reason, together with every part not built.
+The whole CI run took 3577 s (about 60 minutes) against the 40 minutes
+allowed and the 120-minute limit of CI. The settling runs took 49 to 55
+minutes of wall time and 78 to 93 core-minutes a corner, the model benches
+22 to 27 minutes (19 to 30 core-minutes), the cycles runs 23 to 38 minutes
+(13 to 23 core-minutes), the line benches 8 to 11 minutes (5 to 8
+core-minutes) and the logic bench 11 minutes (10 core-minutes), with the
+machine loaded at 11 to 18 processes on 8 cores for most of the run. Every
+bench but the refresh bench is over its share of the simulation budget
+(`bench-budgets` in `signoff/pending`).
 
 ## Tools and set-up
 
