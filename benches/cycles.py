@@ -1,7 +1,6 @@
 """Ten reference cycles of the whole transistor deck, started next to the detectors' balance point."""
 
 import concurrent.futures
-import resource
 import sys
 import time
 
@@ -9,7 +8,7 @@ import numpy as np
 
 from damtap import loop, spice, top
 from damtap.balance import flip_bracket, next_targets, vtune_for_error
-from damtap.measure import MeasureError, crossings
+from damtap.measure import MeasureError, cpu_seconds, crossings
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
@@ -28,13 +27,6 @@ STEP = 0.25e-12
 MAX_STEP = 1e-12
 DELAY = 20e-12
 EDGE = 12e-12
-
-
-def cpu_seconds():
-    """User and system time of the bench and of every child it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def deck(values, corner, vtune0, pump_en, cycles, max_step=MAX_STEP, stop=None):

@@ -1,24 +1,17 @@
 """Line bench: band coverage of the reference range at the corner that signoff sets."""
 
 import concurrent.futures
-import resource
 import sys
 import time
 
 import numpy as np
 
 from damtap import line, spice
+from damtap.measure import cpu_seconds
 
 # The bands change the vtune load only through their edge rates, band 0 the
 # highest and band 7 the lowest, so the two end bands bound the spread.
 CAP_BANDS = (0, 7)
-
-
-def cpu_seconds():
-    """User and system time of the bench and of every child it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

@@ -2,28 +2,18 @@
 
 import os
 import pathlib
-import resource
 import sys
 import tempfile
 import time
 
 from damtap import cosim, logic, logic_checks, model, spice, tables
-from damtap.measure import MeasureError
+from damtap.measure import MeasureError, cpu_seconds
 
 SIMULATOR = "icarus"
 
 
 def log(text):
     print(text, file=sys.stderr)
-
-
-def cpu_seconds():
-    """User and system time of the bench and of every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def reset_part(folder):

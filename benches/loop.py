@@ -5,7 +5,6 @@ transistor lock; it takes hours a corner and is run by `make full-lock`.
 """
 
 import concurrent.futures
-import resource
 import sys
 import threading
 import time
@@ -13,7 +12,7 @@ import time
 import numpy as np
 
 from damtap import digital, line, loop, model, plots, spice, standin, step, tables, top
-from damtap.measure import MeasureError
+from damtap.measure import MeasureError, cpu_seconds
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
@@ -37,15 +36,6 @@ LOCK_WINDOW_PS = 10.0
 STEP_SETTLE_CYCLES = 40
 STEP_AFTER_CYCLES = 88
 RUNS = 3
-
-
-def cpu_seconds():
-    """User and system time of the bench and every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def phase_loads(full):

@@ -1,14 +1,13 @@
 """Model bench: block tables at the corner and at -40, 27 and 125 C, then the loop model."""
 
 import os
-import resource
 import sys
 import time
 
 import numpy as np
 
 from damtap import closed_loop, cosim, model, spice, tables, top
-from damtap.measure import MeasureError
+from damtap.measure import MeasureError, cpu_seconds
 
 FREQUENCY = 2.0e9
 STEP_PS = 10.0
@@ -25,15 +24,6 @@ FINE = dict(preset=0, pump_en=1, frz=1, refresh_up=0, refresh_dn=0)
 
 def report(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def cpu_seconds():
-    """User and system time of the bench and of every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def held(band, mode):

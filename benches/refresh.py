@@ -2,12 +2,11 @@
 """Refresh grants at swept delays from clk_logic, precharges counted at one corner."""
 
 import os
-import resource
 import sys
 import time
 
 from damtap import refresh, spice
-from damtap.measure import MeasureError
+from damtap.measure import MeasureError, cpu_seconds
 
 
 def sides():
@@ -57,7 +56,7 @@ def main():
     figures["refresh_missed_count"] = judged["missed_count"]
     figures["refresh_delay_ok"] = judged["delay_ok"]
     figures["refresh_bench_seconds"] = time.monotonic() - began
-    figures["refresh_bench_cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures["refresh_bench_cpu_seconds"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,23 +1,11 @@
-import importlib.util
 import subprocess
 import sys
 import time
 
-import pytest
-
-from damtap.spice import ROOT
+from damtap.measure import cpu_seconds
 
 
-def bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-@pytest.mark.parametrize("name", ["model", "logic"])
-def test_cpu_seconds_count_a_waited_child_and_not_a_sleep(name):
-    cpu_seconds = bench(name).cpu_seconds
+def test_cpu_seconds_count_a_waited_child_and_not_a_sleep():
     before = cpu_seconds()
     subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\n"
                     "while time.process_time() < end: pass"], check=True)

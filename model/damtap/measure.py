@@ -1,10 +1,21 @@
 """Edge and phase measurements on sampled waveforms."""
 
+import resource
+
 import numpy as np
 
 
 class MeasureError(ValueError):
     pass
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def _checked(t, v):
