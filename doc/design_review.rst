@@ -308,11 +308,12 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - medium
      - The refresh outputs come straight from flip-flops, and their delay
        from ``clk_logic`` must stay below 250 ps at ss (doc/dll_ctrl.rst).
-     - Refresh bench (row ``refresh_delay``, schematic, tt, ss and ff):
-       every grant up to 290 ps after ``clk_logic`` gives exactly one full
-       precharge, and two or a partial one come only at the swept delays of
-       310 to 350 ps. The row runs the up side; the down side was run once at
-       ss, with the same result up to 290 ps. The flow's check of the output
+     - Refresh bench (row ``refresh_delay``, schematic, tt, ss and ff): in
+       the CI run of revision 99a554a every grant up to 310, 380 and 310 ps
+       after ``clk_logic`` gives exactly one full precharge at tt, ss and ff,
+       and two come only at the swept delays of 330 to 350 ps. The row runs
+       the up side; the down side was run once at ss, with 2 fF reservoirs,
+       and gave one full discharge up to 290 ps. The flow's check of the output
        delay is not built (``flow``).
    * - C6
      - If the walk, re-centring or rail detection run after ``frz`` they read
