@@ -53,8 +53,13 @@ The preset divider is 54 kOhm over 21.5 kOhm (res_scale) between a 3-fin
 PMOS header and a 2-fin NMOS footer, and it draws current only while preset
 is asserted. Header and footer add about 2.8 kOhm each, so vtune settles
 at 0.30 of vdd, in the middle of the lock window, and the resistors still
-make 15 kOhm in parallel. The preset level is given in the table below. With preset low the divider floats up to about 0.61 V (ff at
-125 °C and 0.665 V), and the 2+2-fin switch leaks under 0.3 nA from it.
+make 15 kOhm in parallel. A preset run from 0.1 V (a copy of the pump
+bench's preset deck started from an operating point, schematic) reads the
+level at 0.2992, 0.2988 and 0.2988 of vdd and the time constant at 26.8,
+36.4 and 25.2 ns at tt, ss and ff (design note on the third drift attempt).
+With the earlier 30 kOhm over 30 kOhm divider and preset low the divider
+floated up to about 0.61 V (ff at 125 °C and 0.665 V), and the 2+2-fin switch
+leaked under 0.3 nA from it. That case was not run with the present divider.
 
 The measured step is above the ideal formula, because the reservoir node
 also carries its wire, the junctions of its switches and the charge that the
@@ -477,7 +482,7 @@ widest pulse (ps)                   60.0    60.5    60.2    60.1
 ref/refx crossing skew (ps)         0.09    0.09    0.04    0.06
 pair duty error delta (ps)          0.07    -0.10   0.16    -0.05
 replica minus lone tap_buffer (ps)  0.20    0.29    0.15    0.19
-preset level (mV from vdd/2)        1.3     -0.6    2.2     1.8
+preset level, 30k/30k (mV, vdd/2)   1.3     -0.6    2.2     1.8
 =================================== ======= ======= ======= =======
 
 Benches
