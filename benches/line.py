@@ -16,6 +16,7 @@ CAP_BANDS = (0, 7)
 
 def main():
     started = time.time()
+    spice.lower_priority()
     folder = spice.work_folder("line")
     # the table and the vtune load are two runs side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

@@ -19,6 +19,7 @@ def sides():
 
 def main():
     began = time.monotonic()
+    spice.lower_priority()
     corner = spice.corner_params()
     folder = spice.work_folder("refresh")
     delays = [value * 1e-12 for value in refresh.DELAYS_PS]

@@ -86,3 +86,29 @@ def test_failure_names_every_fatal_message(tmp_path):
     with pytest.raises(spice.SpiceError) as failure:
         spice.run(deck, tmp_path, "broken")
     assert "unknown subckt" in str(failure.value) or "error" in str(failure.value)
+
+
+def _niceness(hook):
+    import subprocess
+    import sys
+
+    result = subprocess.run([sys.executable, "-c", "import os; print(os.nice(0))"], capture_output=True,
+                            text=True, preexec_fn=hook, check=True)
+    return int(result.stdout)
+
+
+def test_side_runs_start_behind_the_acquisition():
+    import os
+    import threading
+
+    own = os.nice(0)
+    assert spice._start_hook() is None
+    with spice.side_runs():
+        assert _niceness(spice._start_hook()) == min(own + spice.BACKGROUND_NICE, 19)
+        seen = []
+        other = threading.Thread(target=lambda: seen.append(spice._start_hook()))
+        other.start()
+        other.join()
+        assert seen == [None]
+    assert spice._start_hook() is None
+    assert _niceness(spice._start_hook()) == own

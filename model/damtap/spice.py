@@ -1,9 +1,11 @@
 """ngspice runs for the Damtap benches."""
 
+import contextlib
 import os
 import pathlib
 import re
 import subprocess
+import threading
 
 import numpy as np
 
@@ -13,6 +15,7 @@ class SpiceError(RuntimeError):
 
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+BACKGROUND_NICE = 4
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w]*)\s*=\s*({NUMBER})")
 FATAL = re.compile(
@@ -21,6 +24,33 @@ FATAL = re.compile(
     r"|measure .* failed|fatal)",
     re.IGNORECASE | re.MULTILINE,
 )
+
+
+# The settling run's acquisition is the longest chain of the sign-off run, so every other
+# ngspice run and every other bench gives way to it by a few nice steps.
+_side = threading.local()
+
+
+def lower_priority():
+    """Whole bench behind the settling run's acquisition."""
+    os.nice(BACKGROUND_NICE)
+
+
+@contextlib.contextmanager
+def side_runs():
+    """ngspice runs started by this thread go behind the acquisition."""
+    before = getattr(_side, "on", False)
+    _side.on = True
+    try:
+        yield
+    finally:
+        _side.on = before
+
+
+def _start_hook():
+    if not getattr(_side, "on", False):
+        return None
+    return lambda: os.nice(BACKGROUND_NICE)
 
 
 def osdi_path():
@@ -102,7 +132,8 @@ def run(deck, folder, name="bench", measures=(), extra_init=()):
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         result = subprocess.run(
-            ["ngspice", "-b", circuit.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT
+            ["ngspice", "-b", circuit.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+            preexec_fn=_start_hook(),
         )
     text = log.read_text(errors="replace")
     fatal = sorted({match.group(0).strip().lower() for match in FATAL.finditer(text)})
