@@ -36,7 +36,15 @@ signoff: all
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run -j $$(nproc) $$config; \
 	done
 
-check: test signoff
+# pytest runs beside the sign-off run, whose settling runs take longest, and its log
+# is printed at the end; either failing fails the check
+check: all
+	@$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signed=$$?; \
+	wait $$tests; tested=$$?; \
+	echo "== pytest, run beside the sign-off run"; cat build/pytest.log; \
+	[ $$tested -eq 0 ] || echo "pytest failed"; \
+	[ $$tested -eq 0 ] && [ $$signed -eq 0 ]
 
 # Settling run at tt, leaving the lock transient in build/settle/. signoff sim exits
 # non-zero while any row of the bench is unmet, so the bench's own lock figure decides.

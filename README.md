@@ -143,7 +143,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make settle    # settling run at tt, leaves the lock transient in build/settle/lock_transient_tt.png
-make check     # netlists, logic, Python package, pytest, then signoff run on every configuration
+make check     # netlists, logic, Python package, then pytest beside signoff run on every configuration
 ```
 
 `make settle` exits 0 when the run locks, whatever the bench's other rows say,
