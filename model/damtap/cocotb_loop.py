@@ -36,7 +36,8 @@ class Run:
         self.spec = spec
         self.folder = folder
         self.loop = model.LoopModel(table, spec["frequency_hz"], spec["temperature_c"], spec["band"],
-                                    spec["vtune_v"], half_periods=bool(spec.get("half_periods", False)))
+                                    spec["vtune_v"], duty_error_ps=float(spec.get("duty_error_ps", 0.0)),
+                                    half_periods=bool(spec.get("half_periods", False)))
         size = int(spec.get("expected_cycles", 4096))
         self.controls = np.zeros(size, dtype=np.int16)
         self.decisions = np.zeros(size, dtype=np.int16)
