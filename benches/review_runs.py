@@ -28,7 +28,7 @@ def report(name, value):
 def measured_tables(folder):
     workers = int(os.environ.get("DAMTAP_REVIEW_WORKERS", "1"))
     started = time.time()
-    table, _ = tables.measure(folder / "tables", workers, log=log)
+    table, reference = tables.measure(folder / "tables", workers, log=log)
     tables.save(table, folder / "tables.json")
     log(f"tables at {table.notes['corner']} {table.notes['temperature']:g} C took {time.time() - started:.0f} s "
         f"with {workers} ngspice process(es)")
@@ -54,7 +54,7 @@ def measured_tables(folder):
     row = list(table.leakage_temperatures).index(own)
     for vtune, slope in zip(table.leakage_vtunes, table.droop_uv_per_ns[row]):
         report(f"table_leakage_{round(vtune * 1000)}mv_uv_per_ns", slope)
-    return table
+    return table, reference
 
 
 def cosim_records(table, runs, folder):
@@ -75,10 +75,10 @@ def print_figures(prefix, figures):
         report(f"{prefix}_{name}", value)
 
 
-def skew_part(folder):
-    table = measured_tables(folder)
+def skew_set(table, folder, prefix):
+    """The skew runs on one set of tables; returns how many held runs locked and kept lock."""
     temperature = table.notes["temperature"]
-    runs, notes = review.skew_runs(table, temperature)
+    runs, notes = review.skew_runs(table, temperature, prefix=prefix)
     records = cosim_records(table, runs, folder)
     locked = 0
     for note in notes:
@@ -91,12 +91,20 @@ def skew_part(folder):
         print_figures(note["name"], figures)
         if note["settings"] == "held" and figures["locked"] and figures["lock_losses"] == 0:
             locked += 1
-    report("skew_runs_held", sum(1 for note in notes if note["settings"] == "held"))
-    report("skew_runs_locked", locked)
+    report(f"{prefix}_runs_held", sum(1 for note in notes if note["settings"] == "held"))
+    return locked
+
+
+def skew_part(folder):
+    table, reference = measured_tables(folder)
+    report("skew_runs_locked", skew_set(table, folder, "r1"))
+    # the same runs with the line at the corner through its measured points
+    monotone = review.monotone_line(table, reference)
+    report("monotone_skew_runs_locked", skew_set(monotone, folder / "monotone", "r1m"))
 
 
 def crossing_part(folder):
-    table = measured_tables(folder)
+    table, _ = measured_tables(folder)
     temperature = table.notes["temperature"]
     capacity, drift, ratio = review.refresh_capacity(table, temperature, top.centre_window())
     report("refresh_capacity_fs_per_ns", capacity)

@@ -160,3 +160,47 @@ def test_refresh_capacity_takes_the_worst_leakage_in_both_orders():
 def test_refresh_capacity_fails_on_garbled_settings(window, interval):
     with pytest.raises(MeasureError):
         review.refresh_capacity(model_tables.make(), 27.0, window, interval_ns=interval)
+
+
+# The line through its measured points
+
+def line_reference(vtunes, delay, temperature=27.0, bands=range(8)):
+    """A damtap.line table whose every layer follows delay(band, vtune), with no buffer delay."""
+    table = {"vtune_v": list(vtunes), "temp": temperature, "bands": {}}
+    for band in bands:
+        d16 = np.array([delay(band, v) for v in vtunes])
+        cn = np.outer(d16, np.arange(1, 17) / 16)
+        table["bands"][band] = {"d16_ps": d16.tolist(), "cn_ps": cn.tolist(), "control_buffer_ps": [0.0] * len(vtunes),
+                                "cd17n_ps": (d16 * 17 / 16).tolist()}
+    return table
+
+
+def flat_top(band, vtune):
+    # falls steeply and then flattens out, as the line does at the top of vtune
+    return 250.0 + 10 * band + 100 * (0.63 - vtune) ** 2 * 10
+
+
+def test_monotone_line_passes_through_the_measured_points_and_never_turns_back():
+    vtunes = np.linspace(0.07, 0.63, 5)
+    table = model_tables.make(temperatures=(-40.0, 27.0))
+    changed = review.monotone_line(table, line_reference(vtunes, flat_top))
+    fine = table.line_vtunes
+    for band in (0, 7):
+        curve = changed.line[0, 1, band]
+        assert np.interp(vtunes, fine, curve) == pytest.approx([flat_top(band, v) for v in vtunes], abs=1e-6)
+        assert np.all(np.diff(curve) <= 1e-12)
+    # n15 follows its own layer, the other temperature is left alone
+    assert changed.line[2, 1, 3, -1] == pytest.approx(flat_top(3, 0.63) * 15 / 16)
+    assert np.array_equal(changed.line[:, 0], table.line[:, 0])
+    assert np.array_equal(table.line, model_tables.make(temperatures=(-40.0, 27.0)).line)
+
+
+@pytest.mark.parametrize("reference", [
+    line_reference(np.linspace(0.07, 0.63, 5), flat_top, temperature=125.0),
+    line_reference(np.linspace(0.07, 0.63, 5), flat_top, bands=range(7)),
+    line_reference(np.linspace(0.1, 0.63, 5), flat_top),
+    {"vtune_v": [0.07, 0.63], "temp": 27.0, "bands": {0: {"d16_ps": "garbled"}}},
+])
+def test_monotone_line_fails_on_a_table_that_does_not_fit(reference):
+    with pytest.raises((MeasureError, ValueError)):
+        review.monotone_line(model_tables.make(), reference)

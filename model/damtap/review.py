@@ -1,8 +1,10 @@
 """Recorded model runs of the design review: lock at the ends of vtune with ref/refx skew, and the fast-hot crossing."""
 
+import copy
+
 import numpy as np
 
-from damtap import closed_loop, model
+from damtap import closed_loop, model, pump, tables
 from damtap.measure import MeasureError
 
 FREQUENCY = 2.0e9
@@ -47,6 +49,38 @@ def lock_reference(table, vtune, temperature, frequency=FREQUENCY):
     return best
 
 
+# The line through its measured points
+
+def monotone_line(table, reference):
+    """A copy of the tables whose line at the reference's temperature passes through the measured points.
+
+    The model reads the line from a cubic fit of each band, which at tt turns
+    back up above about 0.55 V where the line is nearly flat (design note on
+    the line fit at the top of vtune). Here every band and layer at that
+    temperature is a monotone cubic (pump.pchip) through the reference line
+    table on the model's fine grid, and the other temperatures are kept.
+    """
+    bands, layers = tables.line_layers(reference)
+    try:
+        vtunes = np.asarray(reference["vtune_v"], dtype=float)
+        temperature = float(reference["temp"])
+    except (KeyError, TypeError, ValueError) as bad:
+        raise MeasureError(f"garbled line table: {bad!r}") from None
+    if bands != list(range(table.bands)):
+        raise MeasureError(f"the line table holds bands {bands}, the model {table.bands}")
+    matches = np.nonzero(np.abs(table.line_temperatures - temperature) < 1e-9)[0]
+    if matches.size != 1:
+        raise MeasureError(f"the model's line has no {temperature:g} C")
+    if abs(vtunes[0] - table.line_vtunes[0]) > 1e-9 or abs(vtunes[-1] - table.line_vtunes[-1]) > 1e-9:
+        raise MeasureError("the line table spans other vtunes than the model's grid")
+    changed = copy.deepcopy(table)
+    for layer in range(layers.shape[0]):
+        for band in bands:
+            changed.line[layer, matches[0], band] = pump.pchip(vtunes, layers[layer, band], table.line_vtunes)
+    changed.notes = dict(table.notes, line_at_corner="monotone through the measured points")
+    return changed
+
+
 # Runs
 
 def _start(writes=()):
@@ -62,12 +96,12 @@ def _after_lock():
             {"op": "mark", "tag": "hold"}, {"op": "run", "cycles": HOLD_CYCLES, "tag": "held"}]
 
 
-def skew_name(vtune, skew_ps, settings):
+def skew_name(vtune, skew_ps, settings, prefix="r1"):
     sign = "m" if skew_ps < 0 else "p" if skew_ps > 0 else ""
-    return f"r1_{round(vtune * 1000)}mv_skew_{sign}{abs(skew_ps):.1f}ps_{settings}".replace(".", "p")
+    return f"{prefix}_{round(vtune * 1000)}mv_skew_{sign}{abs(skew_ps):.1f}ps_{settings}".replace(".", "p")
 
 
-def skew_runs(table, temperature, vtunes=LOCK_VTUNES_V, skews=SKEWS_PS, defaults_at=(0.1, 0.6)):
+def skew_runs(table, temperature, vtunes=LOCK_VTUNES_V, skews=SKEWS_PS, defaults_at=(0.1, 0.6), prefix="r1"):
     """Runs with the lock point at each vtune and each ref/refx skew.
 
     Every pair runs with the band held by the walk bit of CTRL. The lock
@@ -84,7 +118,7 @@ def skew_runs(table, temperature, vtunes=LOCK_VTUNES_V, skews=SKEWS_PS, defaults
             if any(abs(vtune - value) < 1e-9 for value in defaults_at):
                 variants.append(("default", [(BAND, band)]))
             for settings, writes in variants:
-                name = skew_name(vtune, skew, settings)
+                name = skew_name(vtune, skew, settings, prefix)
                 runs.append({"name": name, "frequency_hz": hz, "temperature_c": float(temperature), "band": band,
                              "vtune_v": table.vdd / 2, "duty_error_ps": float(skew),
                              "expected_cycles": LOCK_CYCLES + HOLD_CYCLES + 64, "half_periods": True,
