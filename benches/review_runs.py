@@ -117,10 +117,12 @@ def crossing_part(folder):
     if not figures["locked"]:
         raise MeasureError("the crossing run never locks")
     span = slice(record.mark("hold"), record.mark("hold") + review.HOLD_CYCLES)
-    vtunes = record.arrays["model_vtune_v"][span]
-    report("crossing_vtune_drift_uv_per_us", (vtunes[-1] - vtunes[0]) * 1e6 / (review.HOLD_CYCLES * cosim.CYCLE_NS
-                                                                              * 1e-3))
-    report("crossing_vtune_span_mv", float(np.ptp(vtunes)) * 1e3)
+    report("crossing_vtune_span_mv", float(np.ptp(record.arrays["model_vtune_v"][span])) * 1e3)
+
+    # leakage alone at the lock point, every refresh withheld; fs/ns and ps/us are one unit
+    drift = review.fine_drift_ps_per_us(table, figures["band"], figures["vtune_v"], temperature)
+    report("crossing_fine_drift_ps_per_us", drift)
+    report("capacity_over_fine_drift", capacity / abs(drift) if drift else float("inf"))
 
 
 PARTS = {"skew": skew_part, "crossing": crossing_part}

@@ -204,3 +204,16 @@ def test_monotone_line_passes_through_the_measured_points_and_never_turns_back()
 def test_monotone_line_fails_on_a_table_that_does_not_fit(reference):
     with pytest.raises((MeasureError, ValueError)):
         review.monotone_line(model_tables.make(), reference)
+
+
+@pytest.mark.parametrize("leak", [2.0, -2.0])
+def test_fine_drift_follows_the_leakage_through_the_line_gain(leak):
+    # 2 uV/ns raises vtune, and the line loses 180 ps/V, so the error falls 0.36 ps/us
+    drift = review.fine_drift_ps_per_us(model_tables.make(leak=leak), 3, 0.35, 27.0, cycles=2000)
+    assert drift == pytest.approx(-leak * 0.18, rel=0.02)
+
+
+def test_fine_drift_without_leakage_is_nil_and_fails_on_a_short_run():
+    assert abs(review.fine_drift_ps_per_us(model_tables.make(), 3, 0.35, 27.0, cycles=500)) < 1e-3
+    with pytest.raises(MeasureError):
+        review.fine_drift_ps_per_us(model_tables.make(), 3, 0.35, 27.0, cycles=1)

@@ -227,3 +227,19 @@ def refresh_capacity(table, temperature, window, interval_ns=REFRESH_INTERVAL_NS
     capacity = smallest / interval_ns * 1e3
     drift = leakage * 1e-3 * gain * 1e3
     return capacity, drift, capacity / drift if drift > 0 else float("inf")
+
+
+def fine_drift_ps_per_us(table, band, vtune, temperature, frequency=FREQUENCY, cycles=HOLD_CYCLES):
+    """Error drift of the model held in fine mode with every refresh withheld, from a start at band and vtune.
+
+    The slope is fitted to the errors at the ref edges, so it is the drift
+    that leakage alone puts on the line there, which refresh must outrun.
+    """
+    if int(cycles) < 2:
+        raise MeasureError("the drift needs two or more logic cycles")
+    loop = model.LoopModel(table, frequency, temperature, band, vtune, half_periods=True)
+    controls = (int(band), 0, 1, 1, 0, 0)
+    model.drive(loop, lambda pd_a, pd_b, lol_hit: controls, cycles)
+    halves = loop.half_record()
+    times, errors = halves["time_ns"][1::2], halves["error_ps"][1::2]
+    return float(np.polyfit(times, errors, 1)[0] * 1e3)
