@@ -196,3 +196,54 @@ with skew and in band 4 at 0.246 V without (band 3 at 0.186 V on the
 measured line), and the 0.6 V reference (band 7) locked in band 3 at 0.175
 to 0.178 V, each within 900 to 1284 ns, with mean errors within -0.79 to
 +0.01 ps.
+
+Fast-hot crossing
+-----------------
+
+The ``crossing`` part measures the model's tables at fast_hot and runs the
+product's reset settings at 2.0 GHz and 125 °C from reset to lock, then
+holds 10 µs. It also runs the model alone from the lock point in fine mode
+with every refresh withheld, which gives the drift that leakage alone puts
+on the line there. The refresh capacity is the smallest fast-mode step of
+any band over the centre window at 125 °C over the longest refresh interval
+(8 ns), and the worst leakage drift is the largest leakage of the model's
+table over the centre window times the largest d16 gain of any band there,
+as the pump document takes them. Figures are model, tables measured at the
+crossing, and two runs of the part gave the same figures.
+
+=============================================  ============
+Table at the crossing                          Value
+=============================================  ============
+operating band at 2.0 GHz                      4
+line scaling error, fit residual (ps)          1.58, 1.31
+detector flip skew after a 0 (ps)              +0.215
+deser4 load margin (ps), word lag              16.9, 0
+div4 clk_logic and slot after refx (ps)        22.1, 31.3
+preset level (V), time constant (ns)           0.201, 14.6
+fast-mode step over the centre window (ps)     0.164 to 0.292
+leakage at 66, 233, 399, 598 mV (µV/ns)        +3.62, +0.18, -0.55, -9.86
+=============================================  ============
+
+=============================================  ============
+Run at the crossing                            Value
+=============================================  ============
+lock after the release of reset (ns)           708
+band, vtune in lock (V)                        2, 0.183
+mean error, worst error in 10 µs (ps)          +0.20, +0.42
+ripple in 10 µs (ps pp)                        0.44
+refresh grants up, down in 10 µs               660, 1006
+band changes, losses of lock                   0, 0
+refresh capacity (fs/ns)                       20.4
+worst leakage drift, centre window (fs/ns)     0.59
+capacity over the worst leakage drift          34.6
+fine-mode drift at the lock point (ps/µs)      -0.39
+capacity over that drift                       52.8
+=============================================  ============
+
+The worst leakage drift comes from the low end of the window (0.25 of vdd,
+0.166 V), where the model interpolates linearly between its leakage points
+at 66 and 233 mV and reads about 1.7 µV/ns. The pump tables' own sweep gave
+0.34 µV/ns at 0.2 V with the earlier reservoirs, so this figure is on the
+high side. The capacity is now larger than with the 2 fF reservoirs (13.0
+fs/ns), because the smallest step in the window grew from 0.104 to
+0.164 ps.
