@@ -241,9 +241,9 @@ capacity over that drift                       52.8
 =============================================  ============
 
 The worst leakage drift comes from the low end of the window (0.25 of vdd,
-0.166 V), where the model interpolates linearly between its leakage points
-at 66 and 233 mV and reads about 1.7 µV/ns. The pump tables' own sweep gave
-0.34 µV/ns at 0.2 V with the earlier reservoirs, so this figure is on the
-high side. The capacity is now larger than with the 2 fF reservoirs (13.0
-fs/ns), because the smallest step in the window grew from 0.104 to
-0.164 ps.
+0.166 V), where the model interpolates linearly between its leakage points at
+66 and 233 mV and reads 1.56 µV/ns. The pump tables' own sweep gave 0.34
+µV/ns at 0.2 V with the earlier reservoirs, so this figure is on the high
+side. The capacity is larger than the pump tables' 13.0 fs/ns, because the
+smallest step grew from 0.104 ps (2 fF reservoirs, 0.3 to 0.55 of vdd) to
+0.164 ps (1.4 and 3.1 fF, the present centre window).
