@@ -217,3 +217,10 @@ def test_fine_drift_without_leakage_is_nil_and_fails_on_a_short_run():
     assert abs(review.fine_drift_ps_per_us(model_tables.make(), 3, 0.35, 27.0, cycles=500)) < 1e-3
     with pytest.raises(MeasureError):
         review.fine_drift_ps_per_us(model_tables.make(), 3, 0.35, 27.0, cycles=1)
+
+
+@pytest.mark.parametrize("pattern, worst", [([0.5, -0.6, 0.1, 0.0], -0.6), ([-0.6, 0.5, 0.0, 0.1], -0.6),
+                                            ([0.7, -0.6, 0.1, 0.0], 0.7), ([-0.6, 0.0, 0.1, 0.7], 0.7)])
+def test_held_figures_take_the_worst_error_in_both_orders(tmp_path, pattern, worst):
+    record = held_record(tmp_path, hold=40, errors=np.tile(pattern, 40))
+    assert review.held_figures(record, hold_cycles=40)["worst_error_ps"] == pytest.approx(worst)
