@@ -1,8 +1,4 @@
-"""Recorded model runs of the design review, with dll_ctrl under cocotb on tables measured at the corner.
-
-skew: lock points at 0.1, 0.35 and 0.6 V with ref/refx skew of -0.4, 0 and +0.4 ps (R1).
-crossing: the product's settings held 10 us in lock at the corner, meant for the fast-hot crossing (R10, R16).
-"""
+"""Recorded model runs of the design review (skew at tt, crossing at the fast-hot crossing), dll_ctrl under cocotb."""
 
 import os
 import sys

@@ -247,3 +247,36 @@ The worst leakage drift comes from the low end of the window (0.25 of vdd,
 side. The capacity is larger than the pump tables' 13.0 fs/ns, because the
 smallest step grew from 0.104 ps (2 fF reservoirs, 0.3 to 0.55 of vdd) to
 0.164 ps (1.4 and 3.1 fF, the present centre window).
+
+Running them
+------------
+
+The configuration lives under ``build/review/review.toml`` and is not part of
+the repository. It has the kind, kit, library and ``[spice]`` entries of
+``signoff/damtap.toml``, the corners tt and ss of the specification, and:
+
+.. code-block:: toml
+
+   [[corner]]
+   name = "fast_hot"
+   process = "ff"
+   vdd = 0.665
+   temp = 125
+   params = {cap_scale = 0.85, res_scale = 0.85}
+
+   [[bench]]
+   name = "review_skew"
+   command = "python benches/review_runs.py skew"
+   minutes = 90
+
+   [[bench]]
+   name = "review_crossing"
+   command = "python benches/review_runs.py crossing"
+   minutes = 90
+
+with every leaf cell in each bench's ``cell`` list, and one row on
+``review_skew.skew_runs_locked`` so that the file validates. The runs were
+``signoff sim build/review/review.toml review_skew --corner tt`` and
+``review_crossing --corner fast_hot``, one ngspice process each
+(``DAMTAP_REVIEW_WORKERS`` sets more). The tables took 797 s at tt and 1171
+to 1225 s at the crossing, and the cocotb runs 25 s and 14 s.
