@@ -278,5 +278,5 @@ with every leaf cell in each bench's ``cell`` list, and one row on
 ``review_skew.skew_runs_locked`` so that the file validates. The runs were
 ``signoff sim build/review/review.toml review_skew --corner tt`` and
 ``review_crossing --corner fast_hot``, one ngspice process each
-(``DAMTAP_REVIEW_WORKERS`` sets more). The tables took 797 s at tt and 1171
-to 1225 s at the crossing, and the cocotb runs 25 s and 14 s.
+(``DAMTAP_REVIEW_WORKERS`` sets more). The tables took 797 and 823 s at tt and 1171
+to 1225 s at the crossing, and each set of cocotb runs 14 to 25 s.
