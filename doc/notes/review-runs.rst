@@ -32,7 +32,8 @@ The first set used the model's line as the model bench builds it. Its cubic
 turns back above about 0.57 V at tt (design note on the line's turn at the
 top of vtune), so the 0.6 V runs locked at 0.51 to 0.52 V. The second set
 runs the same on a line through the measured points. Both sets are below
-(model, tables measured by the ``skew`` part at tt).
+(model, tables measured by the ``skew`` part at tt, from one run of the part;
+an earlier run with the first set alone gave the same figures).
 
 .. list-table::
    :header-rows: 1
@@ -278,5 +279,5 @@ with every leaf cell in each bench's ``cell`` list, and one row on
 ``review_skew.skew_runs_locked`` so that the file validates. The runs were
 ``signoff sim build/review/review.toml review_skew --corner tt`` and
 ``review_crossing --corner fast_hot``, one ngspice process each
-(``DAMTAP_REVIEW_WORKERS`` sets more). The tables took 797 and 823 s at tt and 1171
-to 1225 s at the crossing, and each set of cocotb runs 14 to 25 s.
+(``DAMTAP_REVIEW_WORKERS`` sets more). The tables took 797 and 823 s at tt
+and 1171 to 1225 s at the crossing, and each set of cocotb runs 14 to 25 s.
