@@ -37,8 +37,14 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        allowed from ``frz`` on.
      - Icarus bench in ``tb/`` and the logic bench around the model: one-sided
        word pairs after ``frz`` give exactly one refresh of the right sign a
-       grant. The model runs at vtune 0.1, 0.35 and 0.6 V with ±0.4 ps skew
-       are not built (``r1-skew-runs``).
+       grant. Model runs with dll_ctrl under cocotb (tables at tt, band held
+       by the walk bit of CTRL) with lock points at 0.1, 0.35 and 0.6 V and
+       ref/refx skew of -0.4, 0 and +0.4 ps: all nine set lock in 548 to
+       740 ns and hold it 10 µs with no band change, mean error -0.86 to
+       +0.57 ps. At 0.6 V they use a line through the measured points,
+       because the model's cubic turns back there, and y reads 0.850 at that
+       lock against the duty window's top of 0.875 (design notes on the
+       review runs and on the line's turn at the top of vtune).
    * - R2
      - A monitor on ``d17p`` trips every cycle at zero error and never at
        -22 ps.
@@ -126,8 +132,12 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        1 µV/ns.
      - Pump table functions ``leakage_sweep`` at every corner and the fast-hot
        crossing (doc/pump.rst), and the model bench's ramps and ripple with
-       that leakage table. A refreshed cup at 0.9 of vdd loses 11.7 % a cycle
-       at ss, above the centre window (``reservoir-droop-high-vtune``).
+       that leakage table. A 10 µs model run at the fast-hot crossing (tables
+       measured there, default settings) locks in band 2 at 0.183 V with a
+       worst error of +0.42 ps, 660 up and 1006 down refreshes, no band
+       change and no loss of lock. A refreshed 1.4 fF cup at 0.9 of vdd
+       loses 15.7 % a cycle at ss (pump bench, schematic), over the 10 %
+       allowance, above the centre window (``reservoir-droop-high-vtune``).
    * - R11
      - A reference beyond band 0 runs fast mode forever with no error bit.
      - high
@@ -181,7 +191,11 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        1 µV/ns.
      - ``leakage_sweep`` and the refresh capacity at every corner and the
        fast-hot crossing (doc/pump.rst). Model ramps and ripple with default
-       windows in the model bench.
+       windows in the model bench. At the crossing the refresh capacity is
+       20.4 fs/ns, 34.6 times the worst leakage drift of the model's table
+       over the centre window and 52.8 times the model's drift at its lock
+       point with refresh withheld (model, tables at the crossing, design
+       note on the review runs).
    * - R17
      - The line stand-in loaded vtune with 0.3 fF against 34 varactors and
        ignored the band bits.
@@ -301,7 +315,8 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        window keeps lock at 0.3 of vdd or more.
      - ``leakage_sweep`` and refresh capacity at the crossing (56 to 143
        times the worst drift at the corners and the crossing, doc/pump.rst).
-       The 10 µs model run at the crossing is not built (``crossing-model-run``).
+       The 10 µs model run at the crossing holds lock with 660 up and 1006
+       down refreshes (model, design note on the review runs).
    * - C5
      - A grant whose output delay from ``clk_logic`` lies near 290 to 380 ps
        straddles two slot precharge windows and gives two precharges.
