@@ -160,6 +160,10 @@ def main():
     gaps = loop.spacings(t, [waves[f"v(ph{j})"] for j in range(32)], vdd, last_cycle, PERIOD)
     worst_gap = loop.spacing_error_max(gaps, PERIOD)
     steps = loop.event_steps(t, named["vtune"], named["upx"], named["dn"], vdd, first=first)
+    # step an event at the middle of the centre window, where the settling run states its own
+    events = loop.share_events(t, named["vtune"], named["upx"], named["dn"], vdd, first=first)
+    common = loop.common_step(events, vdd, sum(top.centre_window()) / 2 * vdd, curves[band]["vtune"],
+                              curves[band]["d16_ps"])
 
     print("# balance probes (vtune mV, error ps, early_a): "
           + ", ".join(f"{vtune * 1e3:.2f} {error:.3f} {int(fast)}" for vtune, error, fast in probes), file=sys.stderr)
@@ -179,6 +183,8 @@ def main():
     print(f"step_up_mv = {steps['up'] * 1e3:.4f}")
     print(f"step_dn_mv = {steps['down'] * 1e3:.4f}")
     print(f"vtune_mv = {steps['vtune'] * 1e3:.2f}")
+    for text in loop.common_step_lines(common):
+        print(text, file=sys.stderr if text.startswith("#") else sys.stdout)
     print(f"band = {band}")
     print(f"balance_vtune_mv = {balance_vtune * 1e3:.2f}")
     print(f"balance_error_ps = {balance_error:.3f}")

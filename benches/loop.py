@@ -353,6 +353,17 @@ def main(full=False, cycles=CYCLES):
             print(f"# the band moved during fast mode: {bands_seen}", file=sys.stderr)
     except MeasureError as failure:
         failures.append(f"pump steps of the settling run: {failure}")
+    # step an event at the middle of the centre window, in ps through the run's own line curve of the band
+    try:
+        events = loop.share_events(t, named["vtune"], named["upx"], named["dn"], vdd, first=in_band, last=fast_end)
+        grid = curves[band]["vtune"]
+        d16 = curves[band]["d16_ps"] if full else standin.standin_delays(line_text, band, grid, vdd,
+                                                                         folder / "standin_curve")[0]
+        common = loop.common_step(events, vdd, (window[0] + window[1]) / 2 * vdd, grid, d16)
+        for text in loop.common_step_lines(common):
+            print(text, file=sys.stderr if text.startswith("#") else sys.stdout)
+    except (MeasureError, spice.SpiceError) as failure:
+        failures.append(f"common step of the settling run: {failure}")
     if beside is not None:
         failures += step_report(beside["records"], beside["table"], band, lock_point, corner["temp"])
         if beside["table_seconds"] is not None:

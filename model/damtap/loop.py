@@ -237,8 +237,8 @@ def spacing_error_max(gaps, period):
     return float(np.max(np.abs(gaps - period / 32)))
 
 
-def share_steps(t, vtune, share, vdd, first=0.0, guard=5e-12, next_starts=None):
-    """vtune change over every whole share pulse that starts after first.
+def share_steps(t, vtune, share, vdd, first=0.0, guard=5e-12, next_starts=None, last=None):
+    """vtune change over every whole share pulse that starts after first (and before last, when given).
 
     vtune is read guard before the pulse rises and again guard before the
     next share of either kind rises (next_starts, default this signal's own
@@ -252,7 +252,8 @@ def share_steps(t, vtune, share, vdd, first=0.0, guard=5e-12, next_starts=None):
     falls = crossings(t, share, vdd / 2, "fall")
     starts = rises if next_starts is None else np.sort(np.asarray(next_starts, dtype=float))
     steps, levels = [], []
-    for rise in rises[rises >= first]:
+    chosen = rises[rises >= first] if last is None else rises[(rises >= first) & (rises < last)]
+    for rise in chosen:
         closing = falls[falls > rise]
         following = starts[starts > rise]
         if closing.size == 0 or following.size == 0 or following[0] - guard < closing[0] + guard:
@@ -263,11 +264,18 @@ def share_steps(t, vtune, share, vdd, first=0.0, guard=5e-12, next_starts=None):
     return np.array(steps), np.array(levels)
 
 
+def share_events(t, vtune, upx, dn, vdd, first=0.0, last=None):
+    """Every whole up and down share that opens from first on (and before last): vtune steps and vtune before each, in volts."""
+    starts = np.concatenate([crossings(t, upx, vdd / 2, "rise"), crossings(t, dn, vdd / 2, "rise")])
+    up, up_levels = share_steps(t, vtune, upx, vdd, first, next_starts=starts, last=last)
+    down, down_levels = share_steps(t, vtune, dn, vdd, first, next_starts=starts, last=last)
+    return {"up": up, "up_levels": up_levels, "down": down, "down_levels": down_levels}
+
+
 def event_steps(t, vtune, upx, dn, vdd, first=0.0):
     """Mean |vtune step| of the up and of the down share events, and mean vtune before them, in volts."""
-    starts = np.concatenate([crossings(t, upx, vdd / 2, "rise"), crossings(t, dn, vdd / 2, "rise")])
-    up, up_levels = share_steps(t, vtune, upx, vdd, first, next_starts=starts)
-    down, down_levels = share_steps(t, vtune, dn, vdd, first, next_starts=starts)
+    events = share_events(t, vtune, upx, dn, vdd, first)
+    up, up_levels, down, down_levels = (events[key] for key in ("up", "up_levels", "down", "down_levels"))
     if up.size == 0 or down.size == 0:
         raise MeasureError(f"{up.size} whole up and {down.size} whole down events; both kinds are needed")
     return {
@@ -277,6 +285,88 @@ def event_steps(t, vtune, upx, dn, vdd, first=0.0):
         "count_up": int(up.size),
         "count_down": int(down.size),
     }
+
+
+def step_at_vtune(events, vdd, vtune):
+    """Step an event of each sign at one vtune, from every event's own share ratio.
+
+    An up share moves vtune by (vdd - v) cup/(cup + C) and a down share by
+    v cdn/(cdn + C), with v the level just before it. So each event gives its
+    ratio from its own v, and the mean ratio of each sign is taken back to
+    vtune. Two runs whose events lie at different levels can then be compared
+    at one vtune. events is what share_events returns. Steps are in volts.
+    """
+    if not 0 < vdd or not 0 < vtune < vdd:
+        raise MeasureError(f"vtune {vtune} V must lie inside a supply of {vdd} V")
+    ratios = {}
+    for kind, sign in (("up", 1.0), ("down", -1.0)):
+        try:
+            steps = np.asarray(events[kind], dtype=float)
+            levels = np.asarray(events[f"{kind}_levels"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"garbled {kind} events") from None
+        if steps.ndim != 1 or steps.shape != levels.shape:
+            raise MeasureError(f"{kind} steps and levels differ in shape")
+        if steps.size == 0:
+            raise MeasureError(f"no whole {kind} event to read the step from")
+        if not (np.all(np.isfinite(steps)) and np.all(np.isfinite(levels))):
+            raise MeasureError(f"non-finite {kind} step or level")
+        if np.any(levels <= 0) or np.any(levels >= vdd):
+            raise MeasureError(f"a {kind} event starts outside the supply")
+        if np.any(sign * steps <= 0):
+            raise MeasureError(f"a {kind} share moved vtune against its sign")
+        swing = vdd - levels if sign > 0 else levels
+        ratios[kind] = (sign * steps / swing, levels)
+    up_ratio, up_levels = ratios["up"]
+    down_ratio, down_levels = ratios["down"]
+    return {
+        "up": float(np.mean(up_ratio) * (vdd - vtune)),
+        "down": float(np.mean(down_ratio) * vtune),
+        "up_ratio": float(np.mean(up_ratio)),
+        "down_ratio": float(np.mean(down_ratio)),
+        "count_up": int(up_ratio.size),
+        "count_down": int(down_ratio.size),
+        "up_levels": (float(up_levels.min()), float(up_levels.max())),
+        "down_levels": (float(down_levels.min()), float(down_levels.max())),
+        "vtune": float(vtune),
+    }
+
+
+def common_step(events, vdd, vtune, line_vtune, d16_ps):
+    """step_at_vtune with each step also in ps of line delay, through the gain of one band's d16 curve at vtune.
+
+    The gain comes from the monotone cubic through the curve, as in the
+    pump's step table.
+    """
+    from damtap import pump
+
+    figures = step_at_vtune(events, vdd, vtune)
+    table = {"vtune_v": list(np.asarray(line_vtune, dtype=float)), "bands": {0: {"d16_ps": d16_ps}}}
+    gain = pump.line_gain_ps_per_mv(table, 0, vtune)
+    if not np.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"the line's gain at {vtune:.3f} V reads {gain} ps/mV")
+    figures["gain_ps_per_mv"] = gain
+    figures["up_ps"] = figures["up"] * 1e3 * gain
+    figures["down_ps"] = figures["down"] * 1e3 * gain
+    return figures
+
+
+def common_step_lines(figures):
+    """Printed figures of common_step, the same names in every bench."""
+    up_low, up_high = figures["up_levels"]
+    down_low, down_high = figures["down_levels"]
+    return [
+        f"common_step_vtune_mv = {figures['vtune'] * 1e3:.1f}",
+        f"common_step_up_mv = {figures['up'] * 1e3:.4f}",
+        f"common_step_dn_mv = {figures['down'] * 1e3:.4f}",
+        f"common_step_up_ps = {figures['up_ps']:.4f}",
+        f"common_step_dn_ps = {figures['down_ps']:.4f}",
+        f"common_step_gain_ps_per_mv = {figures['gain_ps_per_mv']:.4f}",
+        f"common_step_up_events = {figures['count_up']}",
+        f"common_step_dn_events = {figures['count_down']}",
+        f"# common step: up events from {up_low * 1e3:.1f} to {up_high * 1e3:.1f} mV, "
+        f"down events from {down_low * 1e3:.1f} to {down_high * 1e3:.1f} mV",
+    ]
 
 
 def chain_delays(t, source, taps, vdd, start):
