@@ -1,25 +1,23 @@
 """Ten reference cycles of the whole transistor deck, started next to the detectors' balance point."""
 
-import concurrent.futures
 import sys
 import time
 
 import numpy as np
 
 from damtap import loop, spice, top
-from damtap.balance import flip_bracket, next_targets, vtune_for_error
+from damtap.balance import flip_bracket, next_target, vtune_for_error, vtune_toward
 from damtap.measure import MeasureError, cpu_seconds, crossings
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
 CYCLES = 10
 SEARCH_CYCLES = 1.6
-SEARCH_ROUNDS = 6
+SEARCH_PROBES = 8
 SEARCH_RESOLUTION_PS = 0.5
-# early_a flipped near -0.25 ps at tt and ss and near -0.65 ps at ff (cycles bench, schematic)
-EXPECTED_FLIP_PS = -0.25
-FIRST_SPAN_PS = 2.0
-# later probes end this long after the decision that the first ones read
+# early_a flipped at -0.46, -0.05 and -0.52 ps at tt, ss and ff (cycles bench, schematic, CI run of 99a554a)
+EXPECTED_FLIP_PS = -0.35
+# later probes end this long after the decision that the first one read
 SEARCH_MARGIN = 30e-12
 SEARCH_MAX_STEP = 2e-12
 START_OFFSET_PS = 1.5
@@ -67,44 +65,41 @@ def balance_point(folder, vdd):
 def balance(folder, values, corner, guess, gain_ps_per_v):
     """Error where early_a flips with the pump held off, and the probes that placed it.
 
-    Probes run two at a time. The first pair sits FIRST_SPAN_PS apart around
-    the table's lock vtune and gives the deck's own error against vtune.
-    Every later probe is aimed through the probes measured so far at an
-    error that balance.next_targets asks for, until the flip is bracketed
-    within SEARCH_RESOLUTION_PS. The table gain only places the first pair,
-    and the first pair's decision time sets where the later probes end.
+    Probes run one at a time. The first is aimed by the line table at the
+    expected flip, and each later one through the probes measured so far at
+    the error that balance.next_target asks for, until the flip is bracketed
+    within SEARCH_RESOLUTION_PS. The table gain only places the second probe,
+    and the first probe's decision time sets where the later ones end.
     """
     vdd = corner["vdd"]
+    # At -40 C probes at 2 ps lost their time step and ran again at 1 ps, and read the error about 0.3 ps
+    # away from the probes that did not, so every probe there runs at the ten cycles' own step.
+    max_step = MAX_STEP if corner["temp"] < 0 else SEARCH_MAX_STEP
     probes = []
-    decided = []
-
-    def probe(number, vtune, stop):
+    stop = None
+    # error falls as vtune rises, and the table puts zero error at guess
+    vtune = guess - EXPECTED_FLIP_PS / gain_ps_per_v
+    for number in range(SEARCH_PROBES):
         run_folder = folder / f"balance_{number}"
         top.write_setup(run_folder, top.TRANSISTOR_BLOCKS)
         spice.run_with_smaller_step(
-            lambda step: deck(values, corner, vtune, False, SEARCH_CYCLES, step, stop), SEARCH_MAX_STEP, run_folder,
+            lambda step: deck(values, corner, vtune, False, SEARCH_CYCLES, step, stop), max_step, run_folder,
             "balance",
         )
         error, fast, when = balance_point(run_folder, vdd)
-        decided.append(when)
-        return vtune, error * 1e12, fast
-
-    # error falls as vtune rises
-    half_span = FIRST_SPAN_PS / 2 / gain_ps_per_v
-    aims = (guess + half_span, guess - half_span)
-    stop = None
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        for _ in range(SEARCH_ROUNDS):
-            jobs = [pool.submit(probe, len(probes) + index, vtune, stop) for index, vtune in enumerate(aims)]
-            probes += [job.result() for job in jobs]
-            low, high = flip_bracket(probes)
-            targets = next_targets(low, high, SEARCH_RESOLUTION_PS, EXPECTED_FLIP_PS)
-            if targets is None:
-                break
-            aims = [vtune_for_error(probes, target) for target in targets]
-            stop = max(decided) + SEARCH_MARGIN
+        probes.append((vtune, error * 1e12, fast))
+        if stop is None:
+            stop = when + SEARCH_MARGIN
+        low, high = flip_bracket(probes)
+        target = next_target(low, high, SEARCH_RESOLUTION_PS, EXPECTED_FLIP_PS)
+        if target is None:
+            break
+        if len(probes) == 1:
+            vtune = vtune_toward(probes[0], target, gain_ps_per_v)
         else:
-            raise MeasureError(f"the balance search did not close within {SEARCH_ROUNDS} rounds: {probes}")
+            vtune = vtune_for_error(probes, target)
+    else:
+        raise MeasureError(f"the balance search did not close within {SEARCH_PROBES} probes: {probes}")
     return (low + high) / 2, high - low, probes
 
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from damtap.balance import flip_bracket, next_targets, vtune_for_error
+from damtap.balance import flip_bracket, next_target, vtune_for_error, vtune_toward
 from damtap.measure import MeasureError
 
 
@@ -55,37 +55,50 @@ def test_vtune_for_error_needs_two_probes_and_a_falling_error():
         vtune_for_error([(0.3, 1.0, False), (0.4, 2.0, False)], 0.0)
 
 
-def test_next_targets_halves_a_narrow_bracket():
-    assert next_targets(-1.0, -0.2, 0.5) == (pytest.approx(-0.6),)
-    assert next_targets(-0.3, 0.25, 0.5) == (pytest.approx(-0.025),)
-    assert next_targets(-0.3, 0.2, 0.5) is None
+def test_next_target_halves_a_narrow_bracket():
+    assert next_target(-1.0, -0.2, 0.5) == pytest.approx(-0.6)
+    assert next_target(-0.3, 0.25, 0.5) == pytest.approx(-0.025)
+    assert next_target(-0.3, 0.2, 0.5) is None
 
 
-def test_next_targets_pairs_around_the_expected_flip_inside_a_wide_bracket():
-    assert next_targets(-1.41, 0.70, 0.5, -0.25) == (pytest.approx(-0.45), pytest.approx(-0.05))
-    # the expected flip near a closed side: the pair keeps 0.4 ps inside it
-    assert next_targets(-1.5, 1.5, 0.5, 1.4) == (pytest.approx(0.7), pytest.approx(1.1))
-    assert next_targets(-1.5, 1.5, 0.5, -1.4) == (pytest.approx(-1.1), pytest.approx(-0.7))
+def test_next_target_probes_the_expected_flip_inside_a_wide_bracket():
+    assert next_target(-1.41, 0.70, 0.5, -0.35) == pytest.approx(-0.35)
+    # the expected flip near a closed side: the probe keeps a step inside it
+    assert next_target(-1.5, 1.5, 0.5, 1.4) == pytest.approx(1.1)
+    assert next_target(-1.5, 1.5, 0.5, -1.4) == pytest.approx(-1.1)
+    assert next_target(0.3, 3.3, 0.5, -0.35) == pytest.approx(0.7)
+    assert next_target(-3.3, -0.3, 0.5, 0.0) == pytest.approx(-0.7)
 
 
-def test_next_targets_cuts_a_bracket_away_from_the_expected_flip_in_thirds():
-    assert next_targets(0.3, 3.3, 0.5, -0.25) == (pytest.approx(1.3), pytest.approx(2.3))
-    assert next_targets(-3.3, -0.3, 0.5, 0.0) == (pytest.approx(-2.3), pytest.approx(-1.3))
+def test_next_target_with_one_side_open():
+    # the known side far from the expected flip: just past the flip
+    assert next_target(-math.inf, 0.78, 0.5, -0.35) == pytest.approx(-0.55)
+    assert next_target(-1.5, math.inf, 0.5, -0.35) == pytest.approx(-0.15)
+    # the known side already past it: a step beyond that side
+    assert next_target(-math.inf, -0.48, 0.5, -0.35) == pytest.approx(-0.88)
+    assert next_target(0.3, math.inf, 0.5, -0.35) == pytest.approx(0.7)
 
 
-def test_next_targets_with_one_side_open():
-    # far from the expected flip: a pair around it
-    assert next_targets(-10.0, math.inf, 0.5) == (pytest.approx(-0.2), pytest.approx(0.2))
-    assert next_targets(-math.inf, 10.0, 0.5) == (pytest.approx(-0.2), pytest.approx(0.2))
-    # the known side already past it: a pair just beyond that side
-    assert next_targets(0.3, math.inf, 0.5) == (pytest.approx(0.7), pytest.approx(1.1))
-    assert next_targets(-math.inf, -0.3, 0.5) == (pytest.approx(-1.1), pytest.approx(-0.7))
-
-
-def test_next_targets_rejects_a_bad_bracket():
+def test_next_target_rejects_a_bad_bracket():
     with pytest.raises(MeasureError):
-        next_targets(-math.inf, math.inf, 0.5)
+        next_target(-math.inf, math.inf, 0.5)
     with pytest.raises(MeasureError):
-        next_targets(0.5, -0.5, 0.5)
+        next_target(0.5, -0.5, 0.5)
     with pytest.raises(MeasureError):
-        next_targets(-1.0, 1.0, 0.0)
+        next_target(-1.0, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        next_target(float("nan"), 1.0, 0.5)
+
+
+def test_vtune_toward_steps_by_the_gain_in_the_falling_direction():
+    # 200 ps/V: 1 ps less error is 5 mV more vtune
+    assert vtune_toward((0.22, 0.78, False), -0.22, 200.0) == pytest.approx(0.225, abs=1e-12)
+    assert vtune_toward((0.22, 0.78, False), 1.78, 200.0) == pytest.approx(0.215, abs=1e-12)
+    # half the gain doubles the move
+    assert vtune_toward((0.22, 0.78, False), -0.22, 100.0) == pytest.approx(0.23, abs=1e-12)
+    with pytest.raises(MeasureError):
+        vtune_toward((0.22, 0.78, False), 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        vtune_toward((0.22, 0.78, False), 0.0, -200.0)
+    with pytest.raises(MeasureError):
+        vtune_toward((0.22, float("nan"), False), 0.0, 200.0)

@@ -52,15 +52,15 @@ def vtune_for_error(probes, error_ps):
     return float(v0 + (error_ps - e0) * (v1 - v0) / (e1 - e0))
 
 
-def next_targets(low, high, resolution_ps, centre_ps=0.0):
-    """Errors (ps) for the next probes, one or two, or None when the bracket is narrow enough.
+def next_target(low, high, resolution_ps, centre_ps=0.0):
+    """Error (ps) for the next probe, or None when the bracket is narrow enough.
 
-    A closed bracket up to 1.6 resolutions wide is halved by one probe.
-    Otherwise two probes go 0.8 of the resolution apart around the expected
-    flip, kept that far inside a closed side. A closed bracket that does not
-    hold the expected flip, or is too narrow for the pair, is cut in thirds.
-    The margins let a probe land a little off its aim and still close the
-    bracket within the resolution.
+    Probes go one at a time and step 0.8 of the resolution at least, so
+    that a probe landing a little off its aim still closes the bracket. With
+    one side open the probe goes past the expected flip (centre_ps) or a step
+    beyond the closed side, whichever lies further on. A closed bracket up to
+    1.6 resolutions wide is halved. A wider one is probed at the expected
+    flip, kept a step inside both sides.
     """
     if resolution_ps <= 0 or math.isnan(low) or math.isnan(high) or low >= high:
         raise MeasureError(f"bad bracket {low} to {high} or resolution {resolution_ps}")
@@ -68,12 +68,24 @@ def next_targets(low, high, resolution_ps, centre_ps=0.0):
         raise MeasureError("the bracket needs one closed side")
     if high - low <= resolution_ps:
         return None
-    if high - low <= 1.6 * resolution_ps:
-        return ((low + high) / 2,)
     spacing = 0.8 * resolution_ps
-    first = min(max(centre_ps - spacing / 2, low + spacing), high - 2 * spacing)
-    closed = not (math.isinf(low) or math.isinf(high))
-    if closed and not (low < centre_ps < high and first >= low + spacing):
-        third = (high - low) / 3
-        return low + third, low + 2 * third
-    return first, first + spacing
+    if math.isinf(low):
+        return min(high - spacing, centre_ps - spacing / 2)
+    if math.isinf(high):
+        return max(low + spacing, centre_ps + spacing / 2)
+    if high - low <= 2 * spacing:
+        return (low + high) / 2
+    return min(max(centre_ps, low + spacing), high - spacing)
+
+
+def vtune_toward(probe, error_ps, gain_ps_per_v):
+    """vtune for error_ps from one probe and a gain, where only one probe is known yet.
+
+    The error falls as vtune rises, so the gain is the magnitude of the slope.
+    """
+    vtune, error, _ = probe
+    if not gain_ps_per_v > 0 or not math.isfinite(gain_ps_per_v):
+        raise MeasureError(f"gain {gain_ps_per_v} ps/V cannot place a probe")
+    if not math.isfinite(error):
+        raise MeasureError(f"non-finite probe error {error}")
+    return float(vtune + (error - error_ps) / gain_ps_per_v)
