@@ -161,3 +161,80 @@ because the loop must lower vtune, and at 0.32 of vdd a down share moves
 vtune by about half as much as an up share. In every run the error falls
 along a straight line, as a bang-bang loop slews, so t63 measures the slew
 rate rather than a time constant.
+
+Step an event against the cycles run
+------------------------------------
+
+The stand-in line loads vtune with the capacitance measured on the
+transistor line, so a share should move vtune by the same amount in the
+settling run as in the cycles run of the whole transistor deck. The two
+runs share events at no common vtune: the settling run slews up from
+about 0.21 of vdd and dithers at its lock point, while the cycles run starts
+next to the balance point that its own search finds. Both benches therefore
+state the step at one vtune, the middle of dll_ctrl's centre window (0.30 of
+vdd), with ``damtap.loop.share_events`` and ``damtap.loop.common_step``:
+
+* Every whole share is read from 5 ps before it opens to 5 ps before the
+  next share of either kind opens, as in the cycles bench (see the design
+  note on reading the event step). The settling run takes the events of
+  fast mode, from the band bits reading the run's band to ``frz``. The
+  cycles run takes every event after its first reference cycle.
+* An up share moves vtune by (vdd - v)·cup/(cup + C) and a down share by
+  v·cdn/(cdn + C), with v the level just before it and C everything on
+  vtune. So each event gives its share ratio from its own v, and the mean
+  ratio of each sign is taken to the common vtune.
+* The step in ps is the step in mV times the gain of the band's d16 curve
+  at the common vtune, from the monotone cubic through the line table as in
+  the pump's step table. The cycles bench uses the transistor line's curve
+  from its band walk. The settling run runs its calibrated stand-in on the
+  same vtune grid and uses the stand-in's own curve.
+
+======================  ====================================================
+Figure                  Meaning
+======================  ====================================================
+common_step_vtune_mv    the common vtune, the middle of the centre window
+common_step_up_mv       up step an event at that vtune
+common_step_dn_mv       down step an event at that vtune
+common_step_up_ps       up step in ps of d16 through the run's own line
+common_step_dn_ps       down step in ps of d16 through the run's own line
+common_step_*_events    events of each sign that the figure uses
+======================  ====================================================
+
+The benches share no results, so the agreement itself is read by hand from
+the two benches' figures. Both functions were applied to the waveforms that
+the CI run of revision 99a554a left at each corner (schematic, the
+settling run with its stand-ins fitted at the corner, the cycles run on the
+whole transistor deck), with the line curves re-read from the line runs of
+that CI run and the stand-in's from the last round of its calibration:
+
+=============================  ==========  ==========  ==========
+Figure                         tt          ss          ff
+=============================  ==========  ==========  ==========
+band                           4           0           7
+common vtune (mV)              209.5       199.1       220.0
+settling run, up (mV / ps)     0.659/0.177 0.612/0.197 0.705/0.169
+cycles run, up (mV / ps)       0.662/0.180 0.604/0.199 0.704/0.170
+settling run, down (mV / ps)   0.502/0.135 0.439/0.142 0.524/0.126
+cycles run, down (mV / ps)     0.501/0.136 0.440/0.145 0.505/0.122
+settling over cycles, up       -0.4 %      +1.3 %      +0.2 %
+settling over cycles, down     +0.3 %      -0.1 %      +3.7 %
+events, settling run (up, dn)  115, 13     110, 18     126, 18
+events, cycles run (up, dn)    12, 6       12, 6       12, 6
+=============================  ==========  ==========  ==========
+
+The ratios are in mV. In ps they read -1.9 and -1.2 % at tt, -0.8 and
+-2.2 % at ss and -0.5 and +3.0 % at ff, since the stand-in's gain at the
+common vtune lies 0.7 to 2.1 % under the transistor line's. Both runs agree
+well within the 10 % that the design review asks for, at every corner.
+
+The events lie in different places. In the settling run the up events span
+the slew, 148 to 222 mV at tt, and the down events all come in the dither
+near lock, 220 to 222 mV at tt, 208 to 209 mV at ss and 238 to 240 mV at ff.
+The cycles run's events lie 232 to 238, 215 to 219 and 254 to 260 mV at
+tt, ss and ff. One event at a time reads less cleanly than the means: the
+readings alternate from half period to half period, by about ±9 % for the
+up events of the slew at tt and by up to ±25 % in the dither at ss, and the
+first event of the settling run at tt reads a quarter of the others. A run
+of consecutive events telescopes, since each reading ends where the next
+begins, so the means hold and the alternation is a matter of where the
+reading points fall against the switches' kick on vtune.
