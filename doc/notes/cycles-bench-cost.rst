@@ -55,6 +55,9 @@ Later probes end 30 ps after the decision that the first pair read
 since the decision comes after the second ref edge through refbuf, 737 ps
 at tt and 746 ps at ss, and a shorter first probe could end before it.
 
+The pairs have since given way to one probe at a time (design note on
+balance probes one at a time).
+
 Results
 -------
 
