@@ -197,6 +197,7 @@ common_step_up_mv       up step an event at that vtune
 common_step_dn_mv       down step an event at that vtune
 common_step_up_ps       up step in ps of d16 through the run's own line
 common_step_dn_ps       down step in ps of d16 through the run's own line
+common_step_gain_...    gain of the run's own line at that vtune (ps/mV)
 common_step_*_events    events of each sign that the figure uses
 ======================  ====================================================
 
@@ -222,10 +223,17 @@ events, settling run (up, dn)  115, 13     110, 18     126, 18
 events, cycles run (up, dn)    12, 6       12, 6       12, 6
 =============================  ==========  ==========  ==========
 
-The ratios are in mV. In ps they read -1.9 and -1.2 % at tt, -0.8 and
--2.2 % at ss and -0.5 and +3.0 % at ff, since the stand-in's gain at the
+The ratios in the table are in mV. In ps they read -1.9 and -1.2 % at tt,
+-0.8 and -2.2 % at ss and -0.5 and +3.0 % at ff, since the stand-in's gain at the
 common vtune lies 0.7 to 2.1 % under the transistor line's. Both runs agree
 well within the 10 % that the design review asks for, at every corner.
+
+The cycles bench was then run with these figures at each corner, with its
+balance probes one at a time (cycles bench, schematic). Its runs started
+within 1.7 mV of the CI run's and read 0.664/0.505, 0.604/0.441 and
+0.708/0.507 mV up/down at tt, ss and ff, within 0.9 % of the figures above,
+so against those runs the settling run reads -0.6 and -0.6 % at tt, +1.3
+and -0.4 % at ss and -0.4 and +3.3 % at ff.
 
 The events lie in different places. In the settling run the up events span
 the slew, 148 to 222 mV at tt, and the down events all come in the dither
@@ -234,7 +242,12 @@ The cycles run's events lie 232 to 238, 215 to 219 and 254 to 260 mV at
 tt, ss and ff. One event at a time reads less cleanly than the means: the
 readings alternate from half period to half period, by about ±9 % for the
 up events of the slew at tt and by up to ±25 % in the dither at ss, and the
-first event of the settling run at tt reads a quarter of the others. A run
-of consecutive events telescopes, since each reading ends where the next
-begins, so the means hold and the alternation is a matter of where the
-reading points fall against the switches' kick on vtune.
+first event of the settling run at tt reads a quarter of the others.
+The readings of consecutive events telescope, since each ends where the
+next begins, so the alternation only moves part of a step from one event
+to its neighbour, and over a run of events of one sign the mean holds. We
+take it to be the kick of the share switches on vtune, which the reading
+points meet differently in the two half periods. In the dither, where up
+and down events alternate, some of it can move between the signs, so a
+mean from dither events alone, as the settling run's down step, may be off
+by a few per cent. The reading has not been moved to take this out.
