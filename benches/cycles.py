@@ -105,6 +105,7 @@ def balance(folder, values, corner, guess, gain_ps_per_v):
 
 def main():
     started = time.time()
+    spice.lower_priority()
     corner = spice.corner_params()
     vdd = corner["vdd"]
     folder = spice.work_folder("cycles")
