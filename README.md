@@ -111,13 +111,15 @@ times count from there (design note on the cost of the settling run). The
 lock transient of the settling run at tt is `doc/lock_transient_tt.png`,
 drawn by `damtap.plots.lock_transient` from that run.
 
-`make full-lock` was run once, outside CI, on revision 385e627 (before the
-low lock point, with 2 fF reservoirs and the band chosen by an earlier
-rule): the whole transistor deck with dll_ctrl co-simulated locked at tt in
-band 4, 43.4 ns after the release of reset from a start error of 22.5 ps,
-with a mean error in lock of -0.28 ps and a ripple of 0.014 ps peak to
-peak, at 38.7 s of one core a reference cycle (8004 s in all). It has not
-been run on the present design.
+`make full-lock` was run once more, outside CI, on revision dc790a8 (the
+low lock point, 1.4 and 3.1 fF reservoirs): the whole transistor deck with
+dll_ctrl co-simulated locked at tt in band 4, 50.4 ns after the release of
+reset from a start error of 22.6 ps, with frz at 46.4 ns, a mean error in
+lock of -0.14 ps and a ripple of 0.010 ps peak to peak, vtune settling at
+0.317 of vdd, at 31.2 s of one core a reference cycle (4692 s in all). Its
+fast-mode steps were 0.68 mV up and 0.54 mV down an event at 209 mV,
+against 0.69 and 0.54 mV at 192 mV in the settling run of the CI run. The run before it, on revision 385e627 (2 fF reservoirs,
+an earlier band rule), locked in 43.4 ns with a mean error of -0.28 ps.
 
 The whole CI run took 3577 s (about 60 minutes) against the 40 minutes
 allowed and the 120-minute limit of CI. The settling runs took 49 to 55
