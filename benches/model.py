@@ -26,14 +26,10 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def held(band, mode):
-    """A controller that holds one mode whatever the words say."""
-    controls = (band, mode["preset"], mode["pump_en"], mode["frz"], mode["refresh_up"], mode["refresh_dn"])
-
-    def controller(pd_a, pd_b, lol_hit):
-        return controls
-
-    return controller
+def held(loop, band, mode, cycles, temperatures=None):
+    """The pump held in one mode whatever the words say, in the model's compiled loop."""
+    loop.run_held(band, mode["preset"], mode["pump_en"], mode["frz"], mode["refresh_up"], mode["refresh_dn"], cycles,
+                  temperatures)
 
 
 def run_with_controller(table, controller, cycles, band, vtune_v, frequency_hz=FREQUENCY, temperature_c=None,
@@ -49,8 +45,9 @@ def run_with_controller(table, controller, cycles, band, vtune_v, frequency_hz=F
 
 def settled_loop(table, band, frequency_hz=FREQUENCY, temperature_c=None):
     """Fast mode from mid-vtune until the error dithers; returns the model."""
-    loop = run_with_controller(table, held(band, FAST), SETTLE_CYCLES, band, table.vdd / 2, frequency_hz,
-                               temperature_c, half_periods=True)
+    temperature = table.notes.get("temperature", 27.0) if temperature_c is None else temperature_c
+    loop = model.LoopModel(table, frequency_hz, temperature, band, table.vdd / 2, half_periods=True)
+    held(loop, band, FAST, SETTLE_CYCLES)
     tail = loop.record()["error_ps"][-RIPPLE_CYCLES:]
     if np.max(np.abs(tail)) > 3.0:
         raise MeasureError(f"fast mode in band {band} does not settle near lock (error {tail[-1]:.2f} ps)")
@@ -63,7 +60,7 @@ def step_response(table, band, sign):
     start = loop.time_ns
     half_ps = 0.5e12 / FREQUENCY + sign * STEP_PS
     loop.set_frequency(0.5e12 / half_ps)
-    model.drive(loop, held(band, FAST), STEP_CYCLES)
+    held(loop, band, FAST, STEP_CYCLES)
     halves = loop.half_record()
     # rows start at a cycle boundary, so every second row from the second is a p-half
     after = halves["time_ns"] >= start
@@ -76,7 +73,7 @@ def step_response(table, band, sign):
 
 def ripple(table, band):
     loop = settled_loop(table, band)
-    model.drive(loop, held(band, FAST), RIPPLE_CYCLES)
+    held(loop, band, FAST, RIPPLE_CYCLES)
     # p-halves only: the errors at the ref edges
     errors = loop.half_record()["error_ps"][-model.HALVES * RIPPLE_CYCLES + 1::2]
     return float(np.ptp(errors))
@@ -87,7 +84,7 @@ def leakage_drift(table, temperature):
     band = model.band_at(table, temperature)
     loop = settled_loop(table, band, temperature_c=temperature)
     start_ns, start_error = loop.time_ns, loop.error_ps
-    model.drive(loop, held(band, FINE), LEAK_CYCLES)
+    held(loop, band, FINE, LEAK_CYCLES)
     return (loop.error_ps - start_error) / (loop.time_ns - start_ns) * 1e3
 
 
@@ -99,11 +96,10 @@ def ramp_run(table, band, temperature):
     loop = settled_loop(table, band)
     settled_cycles = len(loop.record()["error_ps"])
 
-    def heat(model_now, cycle):
-        model_now.set_temperature(temperature + (target - temperature) * cycle / RAMP_CYCLES)
-
+    # the same sums, cycle by cycle, as set_temperature at every cycle would take
+    temperatures = temperature + (target - temperature) * np.arange(RAMP_CYCLES) / RAMP_CYCLES
     started = time.time()
-    model.drive(loop, held(band, FAST), RAMP_CYCLES, heat)
+    held(loop, band, FAST, RAMP_CYCLES, temperatures)
     seconds = time.time() - started
     errors = loop.record()["error_ps"][settled_cycles:]
     return seconds, float(np.max(np.abs(errors))), target

@@ -335,3 +335,71 @@ def test_fine_mode_held_by_single_refreshes_against_leakage():
     assert abs(np.mean(errors)) < step
     # 20 uV/ns over 6 us moves vtune far more than the refreshes allow for
     assert drifting.error_ps < -5.0
+
+
+# packed calls
+
+def _cycles_by_call(loop, controls, temperatures):
+    words = None
+    for temperature in temperatures:
+        loop.set_temperature(temperature)
+        words = loop.logic_cycle(*controls)
+    return words
+
+
+@pytest.mark.parametrize("controls", [(3, *FAST), (3, *FINE), (3, 1, 0, 0, 0, 0), (3, 0, 1, 1, 1, 0)])
+def test_held_run_matches_cycle_by_cycle_calls(controls):
+    temperatures = 27.0 + 60.0 * np.arange(300) / 300
+    tables = model_tables.make(temperatures=(-40.0, 27.0, 125.0), line_temperature_slope=1e-3, leak=-2.0)
+    by_call = build(error_ps=12.0, tables=tables, half_periods=True)
+    held = build(error_ps=12.0, tables=tables, half_periods=True)
+    words = _cycles_by_call(by_call, controls, temperatures)
+    assert held.run_held(*controls, 300, temperatures) == words
+    for name, values in by_call.record().items():
+        assert np.array_equal(held.record()[name], values), name
+    for name, values in by_call.half_record().items():
+        assert np.array_equal(held.half_record()[name], values), name
+    assert held.vtune_v == by_call.vtune_v and held.error_ps == by_call.error_ps
+
+
+def test_held_run_grows_its_record_past_the_first_rows():
+    loop = build(error_ps=-5.0, half_periods=True)
+    loop.run_held(3, *FAST, 1500)
+    loop.run_held(3, *FAST, 1000)
+    assert loop.record()["time_ns"].size == 2500
+    assert loop.half_record()["time_ns"].size == 2500 * model.HALVES
+    assert np.all(np.diff(loop.record()["time_ns"]) > 0)
+
+
+def test_held_run_rejects_a_temperature_list_of_the_wrong_length():
+    with pytest.raises(model.ModelError):
+        build().run_held(3, *FAST, 10, np.full(9, 27.0))
+
+
+def test_packed_call_matches_the_six_controls():
+    by_controls = build(error_ps=8.0)
+    packed = build(error_ps=8.0)
+    sequence = [(3, *FAST)] * 5 + [(3, 0, 1, 1, 1, 0), (3, 0, 1, 1, 0, 1), (2, *FINE), (4, 1, 0, 0, 0, 0)]
+    for controls in sequence:
+        pd_a, pd_b, lol_hit = by_controls.logic_cycle(*controls)
+        code = model.control_word(*controls)
+        assert packed.logic_cycle_packed(code) == pd_a + 16 * pd_b + 256 * lol_hit
+    assert packed.band == 4 and packed.vtune_v == by_controls.vtune_v
+
+
+def test_control_word_takes_the_bits_of_the_controls_vector():
+    from damtap import cosim
+
+    assert model.BAND_MASK == cosim.BAND_MASK
+    assert (model.PRESET_BIT, model.PUMP_EN_BIT, model.FRZ_BIT, model.REFRESH_UP_BIT, model.REFRESH_DN_BIT) == (
+        cosim.PRESET, cosim.PUMP_EN, cosim.FRZ, cosim.REFRESH_UP, cosim.REFRESH_DN)
+    assert model.control_word(5, 1, 0, 0, 0, 0) == 5 | 8
+    assert model.control_word(0, 0, 0, 1, 0, 1) == 32 | 128
+    assert model.control_word(7, 0, 1, 0, 1, 0) == 7 | 16 | 64
+
+
+def test_packed_call_with_a_band_outside_the_table_fails():
+    full = model_tables.make()
+    loop = build(tables=model_tables.make(line=full.line[:, :, :4, :]))
+    with pytest.raises(model.ModelError):
+        loop.logic_cycle_packed(model.control_word(5, *FAST))

@@ -12,7 +12,10 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from damtap import model, tables
-from damtap.cosim import BAND_MASK, ERROR, FRZ, LOCK, PRESET, PUMP_EN, REFRESH_DN, REFRESH_UP
+from damtap.cosim import ERROR, FRZ, LOCK, PUMP_EN
+
+# band, preset, pump_en, frz, refresh_up and refresh_dn of the controls vector
+CONTROL_MASK = 0xFF
 
 
 def save_arrays(path, arrays):
@@ -46,6 +49,7 @@ class Run:
         self.reads = []
         self.conditions = []
         self.timings = []
+        self.cpu_timings = []
         self.release_cycle = -1
         self.forced = None
         self.forced_lol = None
@@ -77,14 +81,13 @@ class Run:
         elif self.writing:
             self.dut.bus_write.value = 0
             self.writing = 0
-        pd_a, pd_b, lol_hit = self.loop.logic_cycle(
-            value & BAND_MASK, (value >> PRESET) & 1, (value >> PUMP_EN) & 1, (value >> FRZ) & 1,
-            (value >> REFRESH_UP) & 1, (value >> REFRESH_DN) & 1)
+        # the model's control word and words are packed as the testbench's vectors
+        packed = self.loop.logic_cycle_packed(value & CONTROL_MASK)
         if self.forced is not None:
             pd_a, pd_b, lol_hit = self.forced
+            packed = pd_a | (pd_b << 4) | (lol_hit << 8)
         elif self.forced_lol is not None:
-            lol_hit = self.forced_lol
-        packed = pd_a | (pd_b << 4) | (lol_hit << 8)
+            packed = (packed & 0xFF) | (self.forced_lol << 8)
         if packed != self.driven:
             self.inputs.value = packed
             self.driven = packed
@@ -110,10 +113,11 @@ class Run:
         return until is None
 
     async def operation(self, op):
-        started, first = time.perf_counter(), self.cycle
+        started, used, first = time.perf_counter(), time.process_time(), self.cycle
         await self._operation(op)
         if self.cycle - first >= 1000:
             self.timings.append((op["op"], op.get("tag", ""), self.cycle - first, time.perf_counter() - started))
+            self.cpu_timings.append((op["op"], op.get("tag", ""), self.cycle - first, time.process_time() - used))
 
     async def _operation(self, op):
         kind = op["op"]
@@ -185,6 +189,7 @@ class Run:
             "reads": self.reads,
             "conditions": self.conditions,
             "timings": self.timings,
+            "cpu_timings": self.cpu_timings,
             "record": str(path),
         }
         return summary

@@ -47,6 +47,15 @@ STATE_SIZE = 8
 OUT_ERROR, OUT_VTUNE, OUT_EARLY, OUT_EVENT, OUT_MISS, OUT_PRECHARGE = range(6)
 OUT_SIZE = 6
 
+# vdd, detector offset, monitor offset, preset tau (ps), preset level
+CONSTANT_SIZE = 5
+CONTROL_SIZE = 6
+COUNTER_SIZE = 4
+
+# control word, packed as the logic's controls vector: band in bits 0 to 2, then one bit each
+BAND_MASK = 0x7
+PRESET_BIT, PUMP_EN_BIT, FRZ_BIT, REFRESH_UP_BIT, REFRESH_DN_BIT = 3, 4, 5, 6, 7
+
 # record columns
 RECORD_COLUMNS = ("time_ns", "error_ps", "vtune_v", "band", "up_events", "down_events", "refreshes")
 
@@ -82,14 +91,25 @@ def _bilinear(table, temperature_index, temperature_weight, vtune_index, vtune_w
 
 
 @njit(cache=False)
+def _line_bilinear(line, layer, band, temperature_index, temperature_weight, vtune_index, vtune_weight):
+    """_bilinear on line[layer, :, band, :], indexed in place: a slice of the 4-D table a call cost more than the sums."""
+    upper_t = min(temperature_index + 1, line.shape[1] - 1)
+    upper_v = min(vtune_index + 1, line.shape[3] - 1)
+    low = (line[layer, temperature_index, band, vtune_index] * (1 - vtune_weight)
+           + line[layer, temperature_index, band, upper_v] * vtune_weight)
+    high = line[layer, upper_t, band, vtune_index] * (1 - vtune_weight) + line[layer, upper_t, band, upper_v] * vtune_weight
+    return low * (1 - temperature_weight) + high * temperature_weight
+
+
+@njit(cache=False)
 def line_delays(line, line_temperatures, line_vtunes, band, vtune, temperature):
     """d16, detector path, n15 and d17n control-tap delays (ps) at band, vtune and temperature."""
     ti, tw = _locate(line_temperatures, temperature)
     vi, vw = _locate(line_vtunes, vtune)
-    d16 = _bilinear(line[0, :, band, :], ti, tw, vi, vw)
-    detector = _bilinear(line[1, :, band, :], ti, tw, vi, vw)
-    n15 = _bilinear(line[2, :, band, :], ti, tw, vi, vw)
-    d17n = _bilinear(line[3, :, band, :], ti, tw, vi, vw)
+    d16 = _line_bilinear(line, 0, band, ti, tw, vi, vw)
+    detector = _line_bilinear(line, 1, band, ti, tw, vi, vw)
+    n15 = _line_bilinear(line, 2, band, ti, tw, vi, vw)
+    d17n = _line_bilinear(line, 3, band, ti, tw, vi, vw)
     return d16, detector, n15, d17n
 
 
@@ -279,6 +299,59 @@ def step_cycle(state, history, controls, constants,
     return pd_a + 16 * pd_b + 256 * lol_hit
 
 
+TABLE_ORDER = ("line", "line_temperatures", "line_vtunes", "ratios", "step_temperatures", "step_vtunes",
+               "leakage", "leakage_temperatures", "leakage_vtunes")
+
+
+# Packed calls
+#
+# Handing numba the 17 arrays of step_cycle costs several microseconds a call,
+# more than the cycle itself, so the model keeps its state in two flat arrays
+# (floats and integers) and its tables in one tuple, built once, and unpacks
+# them in compiled code.
+
+@njit(cache=False)
+def packed_cycle(work, flags, tables, rows, halves, code):
+    """step_cycle on packed state and tables, controls packed as a control word; -1 for a band not in the tables."""
+    line = tables[0]
+    band = code & BAND_MASK
+    if band >= line.shape[2]:
+        return -1
+    state = work[:STATE_SIZE]
+    constants = work[STATE_SIZE:STATE_SIZE + CONSTANT_SIZE]
+    out = work[STATE_SIZE + CONSTANT_SIZE:].reshape((HALVES, OUT_SIZE))
+    history = flags[:2 * HALVES]
+    controls = flags[2 * HALVES:2 * HALVES + CONTROL_SIZE]
+    counters = flags[2 * HALVES + CONTROL_SIZE:]
+    controls[0] = band
+    controls[1] = (code >> PRESET_BIT) & 1
+    controls[2] = (code >> PUMP_EN_BIT) & 1
+    controls[3] = (code >> FRZ_BIT) & 1
+    controls[4] = (code >> REFRESH_UP_BIT) & 1
+    controls[5] = (code >> REFRESH_DN_BIT) & 1
+    return step_cycle(state, history, controls, constants, line, tables[1], tables[2], tables[3], tables[4],
+                      tables[5], tables[6], tables[7], tables[8], out, counters, rows, halves)
+
+
+@njit(cache=False)
+def held_cycles(work, flags, tables, rows, halves, code, temperatures):
+    """One logic cycle a temperature with the controls held; the words of the last cycle packed."""
+    packed = 0
+    for temperature in temperatures:
+        work[TEMPERATURE] = temperature
+        packed = packed_cycle(work, flags, tables, rows, halves, code)
+        if packed < 0:
+            return packed
+    return packed
+
+
+def control_word(band, preset, pump_en, frz, refresh_up, refresh_dn):
+    """The six controls packed as a control word."""
+    return (int(band) | (1 << PRESET_BIT if preset else 0) | (1 << PUMP_EN_BIT if pump_en else 0)
+            | (1 << FRZ_BIT if frz else 0) | (1 << REFRESH_UP_BIT if refresh_up else 0)
+            | (1 << REFRESH_DN_BIT if refresh_dn else 0))
+
+
 class LoopModel:
     """The loop at one corner, advanced one logic cycle a call."""
 
@@ -286,21 +359,23 @@ class LoopModel:
                  residual_ps=0.0, half_periods=False):
         self.tables = tables
         arrays = tables.model_arrays()
-        self._line = arrays["line"]
-        self._line_temperatures = arrays["line_temperatures"]
-        self._line_vtunes = arrays["line_vtunes"]
-        self._ratios = arrays["ratios"]
-        self._step_temperatures = arrays["step_temperatures"]
-        self._step_vtunes = arrays["step_vtunes"]
-        self._leakage = arrays["leakage"]
-        self._leakage_temperatures = arrays["leakage_temperatures"]
-        self._leakage_vtunes = arrays["leakage_vtunes"]
-        self._constants = np.array([tables.vdd, tables.detector_offset_ps, tables.monitor_offset_ps,
-                                    tables.preset_tau_ns * 1e3, tables.preset_level_v])
+        self._tables = tuple(np.ascontiguousarray(arrays[name], dtype=np.float64) for name in TABLE_ORDER)
+        self._line, self._line_temperatures, self._line_vtunes = self._tables[:3]
         self._lag = int(tables.word_lag)
         self._bands = self._line.shape[2]
 
-        self._state = np.zeros(STATE_SIZE)
+        # state, constants and half-period outputs in one array, decisions, controls and counters in another
+        self._work = np.zeros(STATE_SIZE + CONSTANT_SIZE + HALVES * OUT_SIZE)
+        self._state = self._work[:STATE_SIZE]
+        self._constants = self._work[STATE_SIZE:STATE_SIZE + CONSTANT_SIZE]
+        self._out = self._work[STATE_SIZE + CONSTANT_SIZE:].reshape((HALVES, OUT_SIZE))
+        self._flags = np.zeros(2 * HALVES + CONTROL_SIZE + COUNTER_SIZE, dtype=np.int64)
+        self._history = self._flags[:2 * HALVES]
+        self._controls = self._flags[2 * HALVES:2 * HALVES + CONTROL_SIZE]
+        self._counters = self._flags[2 * HALVES + CONTROL_SIZE:]
+        self._constants[:] = [tables.vdd, tables.detector_offset_ps, tables.monitor_offset_ps,
+                              tables.preset_tau_ns * 1e3, tables.preset_level_v]
+
         self._state[VTUNE] = float(vtune_v)
         # reservoirs start as a share left them
         self._state[UP_RESERVOIR] = float(vtune_v)
@@ -309,8 +384,6 @@ class LoopModel:
         self._state[RESIDUAL_PS] = float(residual_ps)
         self.set_frequency(frequency_hz)
         self.set_temperature(temperature_c)
-        self._controls = np.zeros(6, dtype=np.int64)
-        self._out = np.zeros((HALVES, OUT_SIZE))
         self._band = int(band)
         if not 0 <= self._band < self._bands:
             raise ModelError(f"band {band} is outside the table's {self._bands} bands")
@@ -319,14 +392,14 @@ class LoopModel:
         d16, detector, _, _ = line_delays(self._line, self._line_temperatures, self._line_vtunes, self._band,
                                           self._state[VTUNE], self._state[TEMPERATURE])
         half = self._state[HALF_PS]
-        self._history = np.zeros(2 * HALVES, dtype=np.int64)
         for h in range(2 * HALVES):
             skew = duty_error_ps if h % 2 else -duty_error_ps
             self._history[h] = decide(detector - half + skew + residual_ps, tables.detector_offset_ps)
         self._start_error = d16 - half + duty_error_ps
 
         # word lag, last miss, record rows and half rows used
-        self._counters = np.array([self._lag, 0, 0, 0], dtype=np.int64)
+        self._counters[:] = [self._lag, 0, 0, 0]
+        self._cycles = 0
         self._rows = np.zeros((1024, len(RECORD_COLUMNS)))
         self._keep_halves = bool(half_periods)
         self._halves = np.zeros((1024 * HALVES if half_periods else 0, 5))
@@ -369,25 +442,51 @@ class LoopModel:
         band = int(band)
         if not 0 <= band < self._bands:
             raise ModelError(f"band {band} is outside the table's {self._bands} bands")
-        self._band = band
-        controls = self._controls
-        controls[0] = band
-        controls[1] = 1 if preset else 0
-        controls[2] = 1 if pump_en else 0
-        controls[3] = 1 if frz else 0
-        controls[4] = 1 if refresh_up else 0
-        controls[5] = 1 if refresh_dn else 0
-        counters = self._counters
-        if counters[2] == self._rows.shape[0]:
-            self._rows = np.concatenate([self._rows, np.zeros_like(self._rows)])
-        if self._keep_halves and counters[3] + HALVES > self._halves.shape[0]:
-            self._halves = np.concatenate([self._halves, np.zeros_like(self._halves)])
-        packed = step_cycle(self._state, self._history, controls, self._constants,
-                            self._line, self._line_temperatures, self._line_vtunes,
-                            self._ratios, self._step_temperatures, self._step_vtunes,
-                            self._leakage, self._leakage_temperatures, self._leakage_vtunes,
-                            self._out, counters, self._rows, self._halves)
+        packed = self.logic_cycle_packed(control_word(band, preset, pump_en, frz, refresh_up, refresh_dn))
         return packed & 15, (packed >> 4) & 15, packed >> 8
+
+    def logic_cycle_packed(self, code):
+        """One logic cycle with the controls as a control word; returns pd_a + 16 pd_b + 256 lol_hit."""
+        if self._cycles == self._rows.shape[0]:
+            self._grow(self._cycles + 1)
+        packed = packed_cycle(self._work, self._flags, self._tables, self._rows, self._halves, code)
+        if packed < 0:
+            raise ModelError(f"band {code & BAND_MASK} is outside the table's {self._bands} bands")
+        self._band = code & BAND_MASK
+        self._cycles += 1
+        return packed
+
+    def run_held(self, band, preset, pump_en, frz, refresh_up, refresh_dn, cycles, temperatures=None):
+        """Logic cycles with the controls held whatever the words say, in one compiled loop.
+
+        temperatures, if given, holds the temperature of each cycle. Returns the
+        words of the last cycle as logic_cycle does.
+        """
+        band = int(band)
+        if not 0 <= band < self._bands:
+            raise ModelError(f"band {band} is outside the table's {self._bands} bands")
+        if temperatures is None:
+            temperatures = np.full(int(cycles), self._state[TEMPERATURE])
+        temperatures = np.ascontiguousarray(temperatures, dtype=np.float64)
+        if temperatures.shape != (int(cycles),):
+            raise ModelError(f"{temperatures.size} temperatures for {cycles} cycles")
+        self._grow(self._cycles + temperatures.size)
+        code = control_word(band, preset, pump_en, frz, refresh_up, refresh_dn)
+        packed = held_cycles(self._work, self._flags, self._tables, self._rows, self._halves, code, temperatures)
+        self._cycles += temperatures.size
+        self._band = band
+        return packed & 15, (packed >> 4) & 15, packed >> 8
+
+    def _grow(self, cycles):
+        """Record rows for at least this many cycles, doubled as needed."""
+        size = self._rows.shape[0]
+        while size < cycles:
+            size *= 2
+        if size > self._rows.shape[0]:
+            self._rows = np.concatenate([self._rows, np.zeros((size - self._rows.shape[0], self._rows.shape[1]))])
+            if self._keep_halves:
+                self._halves = np.concatenate(
+                    [self._halves, np.zeros((size * HALVES - self._halves.shape[0], self._halves.shape[1]))])
 
     # records
 
