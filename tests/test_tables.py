@@ -1,11 +1,13 @@
 import json
 import os
+import pathlib
 
 import numpy as np
 import pytest
 
 import model_tables
 from damtap import pump, spice, tables
+from damtap.measure import MeasureError
 from damtap.tables import TableError, Tables
 
 VTUNES = [0.07, 0.21, 0.35, 0.49, 0.63]
@@ -429,6 +431,8 @@ def test_points_default_to_the_model_bench_sweeps():
     {"other_steps": (0.45,)},
     {"offset_resolution_ps": 0.0},
     {"offset_resolution_ps": 5.0},
+    {"offset_resolution_ps": 0.6},
+    {"deser4_words": 1},
 ])
 def test_points_refuse_a_bad_sweep(change):
     with pytest.raises(TableError):
@@ -453,6 +457,7 @@ def test_measure_runs_the_points_it_is_given(tmp_path, monkeypatch):
     assert pumps[-40.0]["vtunes"] == pytest.approx([0.35])
     assert pumps[125.0]["leakage_vtunes"] == pytest.approx([0.14, 0.56])
     assert seen["deser4"][0][1]["cycles"] == 11
+    assert seen["deser4"][0][1]["words"] == 2
     assert seen["offset"][0][1]["resolution_ps"] == pytest.approx(0.4)
     # one point at the other temperatures scales the corner's three
     assert result.step_vtunes.tolist() == pytest.approx([0.07, 0.35, 0.63])
@@ -496,3 +501,66 @@ def test_measure_takes_a_line_table_that_the_caller_measures(tmp_path, monkeypat
     assert ("line", -40.0) in seen and ("line", 125.0) in seen
     assert reference["bands"][0]["d16_ps"][0] == pytest.approx(1.01 * (200.0 - 7.0))
     assert result.line[0, 1, 0, 0] == pytest.approx(1.01 * (200.0 - 7.0))
+
+
+# detector offset bracket
+
+def _threshold(flip_ps, calls):
+    def decide(skew):
+        calls.append(skew)
+        return 1 if skew * 1e12 < flip_ps else 0
+    return decide
+
+
+@pytest.mark.parametrize("resolution_ps", [0.1, 0.4])
+@pytest.mark.parametrize("flip_ps", [-0.088, 0.218, -0.159, 0.49, -0.49, 0.0317])
+def test_narrow_bracket_finds_the_wide_bracket_flip_in_fewer_runs(flip_ps, resolution_ps):
+    from damtap import digital
+
+    wide, narrow = [], []
+    found_wide = digital.flip_point(_threshold(flip_ps, wide), -tables.OFFSET_SPAN, tables.OFFSET_SPAN,
+                                    resolution_ps * 1e-12)
+    found_narrow = digital.flip_point(_threshold(flip_ps, narrow), -tables.OFFSET_BRACKET, tables.OFFSET_BRACKET,
+                                      resolution_ps * 1e-12)
+    assert found_narrow == found_wide
+    assert abs(found_narrow[0] * 1e12 - flip_ps) <= resolution_ps
+    assert len(narrow) == len(wide) - 2
+
+
+def _fake_offset(flip_ps, spans):
+    from damtap import digital
+
+    def offset(folder, vdd, prior, span, resolution):
+        spans.append((span, pathlib.Path(folder).name))
+        return digital.flip_point(_threshold(flip_ps, []), -span, span, resolution)
+
+    return offset
+
+
+def test_detector_offset_stays_in_the_narrow_bracket(tmp_path, monkeypatch):
+    corner(monkeypatch)
+    spans = []
+    value = tables.detector_offset(tmp_path / "offset", 0, 0.1e-12, offset=_fake_offset(0.218, spans))
+    assert value * 1e12 == pytest.approx(0.218, abs=0.1)
+    assert spans == [(tables.OFFSET_BRACKET, "offset")]
+
+
+@pytest.mark.parametrize("flip_ps", [1.3, -0.7])
+def test_detector_offset_widens_when_the_flip_lies_outside(tmp_path, monkeypatch, flip_ps):
+    corner(monkeypatch)
+    spans = []
+    value = tables.detector_offset(tmp_path / "offset", 0, 0.1e-12, offset=_fake_offset(flip_ps, spans))
+    assert value * 1e12 == pytest.approx(flip_ps, abs=0.1)
+    assert spans == [(tables.OFFSET_BRACKET, "offset"), (tables.OFFSET_SPAN, "wide")]
+
+
+def test_detector_offset_fails_beyond_the_wide_bracket_and_on_other_errors(tmp_path, monkeypatch):
+    corner(monkeypatch)
+    with pytest.raises(MeasureError, match="no flip"):
+        tables.detector_offset(tmp_path / "offset", 0, 0.1e-12, offset=_fake_offset(3.0, []))
+
+    def broken(folder, vdd, prior, span, resolution):
+        raise MeasureError("the first edge did not set early_a to 0")
+
+    with pytest.raises(MeasureError, match="first edge"):
+        tables.detector_offset(tmp_path / "offset", 0, 0.1e-12, offset=broken)

@@ -410,7 +410,8 @@ def read_words(t, waves_by_bit, vdd, times):
     return [tuple(int(level[i]) for level in levels) for i in range(len(times))]
 
 
-def deser4_figures(data, vdd, period=PERIOD):
+def deser4_figures(data, vdd, period=PERIOD, least_words=4):
+    """Words, word delays, pin loads and load margin of a deser4 run; ok needs least_words right words, both sides."""
     t = data["time"]
     logic = data["v(clk_logic)"]
     reads = crossings(t, logic, vdd / 2, "rise")
@@ -442,7 +443,7 @@ def deser4_figures(data, vdd, period=PERIOD):
         )
     edges = transition_times(t, [data[f"v(a{i})"] for i in toggling], vdd)
     figures = {
-        "ok": int(ok and counts >= 4),
+        "ok": int(ok and counts >= least_words),
         "words": counts,
         "word_delay": float(np.mean(np.concatenate(list(word_delays.values())))),
         "word_delay_rise": float(np.mean(word_delays["rise"])),
@@ -685,9 +686,9 @@ def first_full_load(data, vdd):
     raise MeasureError("no load with four shifts before it")
 
 
-def deser4_measured(data, vdd, period=PERIOD):
+def deser4_measured(data, vdd, period=PERIOD, least_words=4):
     """Word edges after the first full load: the edges at that load still depend on the start state."""
-    figures = deser4_figures(data, vdd)
+    figures = deser4_figures(data, vdd, least_words=least_words)
     result = dict(figures)
     result["after"] = first_full_load(data, vdd) + period / 2
     result["times"] = _word_times(data, vdd, result["after"])

@@ -91,6 +91,17 @@ def _bilinear(table, temperature_index, temperature_weight, vtune_index, vtune_w
 
 
 @njit(cache=False)
+def _layer_bilinear(table, layer, temperature_index, temperature_weight, vtune_index, vtune_weight):
+    """_bilinear on table[layer], indexed in place."""
+    upper_t = min(temperature_index + 1, table.shape[1] - 1)
+    upper_v = min(vtune_index + 1, table.shape[2] - 1)
+    low = (table[layer, temperature_index, vtune_index] * (1 - vtune_weight)
+           + table[layer, temperature_index, upper_v] * vtune_weight)
+    high = table[layer, upper_t, vtune_index] * (1 - vtune_weight) + table[layer, upper_t, upper_v] * vtune_weight
+    return low * (1 - temperature_weight) + high * temperature_weight
+
+
+@njit(cache=False)
 def _line_bilinear(line, layer, band, temperature_index, temperature_weight, vtune_index, vtune_weight):
     """_bilinear on line[layer, :, band, :], indexed in place: a slice of the 4-D table a call cost more than the sums."""
     upper_t = min(temperature_index + 1, line.shape[1] - 1)
@@ -118,7 +129,7 @@ def share_ratios(ratios, step_temperatures, step_vtunes, vtune, temperature):
     """Effective cup/(cup + cint) and cdn/(cdn + cint) from the measured steps."""
     ti, tw = _locate(step_temperatures, temperature)
     vi, vw = _locate(step_vtunes, vtune)
-    return _bilinear(ratios[0], ti, tw, vi, vw), _bilinear(ratios[1], ti, tw, vi, vw)
+    return _layer_bilinear(ratios, 0, ti, tw, vi, vw), _layer_bilinear(ratios, 1, ti, tw, vi, vw)
 
 
 @njit(cache=False)

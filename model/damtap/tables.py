@@ -12,6 +12,7 @@ import re
 import numpy as np
 
 from damtap import spice
+from damtap.measure import MeasureError
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 STEP_VTUNE_SHARES = (0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9)
@@ -31,13 +32,19 @@ PRESET_DIVIDER_OHMS = 15e3
 # them at tt (0.5005 and 0.2949 of vdd, schematic).
 PRESET_SWITCH_OHMS = 2.8e3
 # The flip after a 1 lies 0.17 to 0.23 ps from the flip after a 0 on the digital
-# bench. The model ignores that hysteresis and pays for one bisection of 8 runs.
+# bench. The model ignores that hysteresis and pays for one bisection.
 OFFSET_PRIORS = (0,)
 OFFSET_SPAN = 2e-12
 OFFSET_RESOLUTION = 0.1e-12
+# The flip lay within 0.22 ps of 0 at every corner, so the bisection starts on
+# +-0.5 ps and widens to OFFSET_SPAN only when both ends read alike. Both
+# brackets halve onto the same points, so a flip inside the narrow one is found
+# exactly where the wide one finds it, in two runs fewer.
+OFFSET_BRACKET = 0.5e-12
 FREQUENCY = 2.0e9
-# the second checked word of each side is read in the 13th cycle
-DESER4_CYCLES = 13
+# the first checked word of each side is read in the 9th cycle
+DESER4_CYCLES = 9
+DESER4_WORDS = 2
 
 
 class TableError(ValueError):
@@ -46,13 +53,14 @@ class TableError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Points:
-    """Where measure samples the blocks: vtune shares of each sweep, offset resolution, deser4 length."""
+    """Where measure samples the blocks: vtune shares of each sweep, offset resolution, deser4 length and words."""
 
     steps: tuple = STEP_VTUNE_SHARES
     other_steps: tuple = OTHER_STEP_VTUNE_SHARES
     leakage: tuple = LEAKAGE_VTUNE_SHARES
     offset_resolution_ps: float = OFFSET_RESOLUTION * 1e12
     deser4_cycles: int = DESER4_CYCLES
+    deser4_words: int = DESER4_WORDS
 
     def __post_init__(self):
         for name in ("steps", "other_steps", "leakage"):
@@ -62,8 +70,10 @@ class Points:
                 raise TableError(f"{name} shares must rise strictly between 0 and 1")
         if not set(self.other_steps) <= set(self.steps):
             raise TableError("the other temperatures' step shares must be among the corner's")
-        if not 0 < self.offset_resolution_ps <= OFFSET_SPAN * 1e12:
+        if not 0 < self.offset_resolution_ps <= OFFSET_BRACKET * 1e12:
             raise TableError(f"offset resolution {self.offset_resolution_ps} ps is outside the bisection span")
+        if int(self.deser4_words) < 2:
+            raise TableError("deser4 needs a checked word of each side")
 
 
 # The logic bench needs a loop that behaves like the circuit, not the corner's figures to
@@ -477,10 +487,7 @@ def _job(kind, folder, temperature, corner_temperature, arguments):
         if kind == "line":
             return line.measure_table(folder / "line", **arguments)
         if kind == "offset":
-            vdd = spice.corner_params()["vdd"]
-            offset, _ = digital.bbpd_offset(folder, vdd, prior=arguments["prior"], span=OFFSET_SPAN,
-                                            resolution=arguments["resolution_ps"] * 1e-12)
-            return offset * 1e12
+            return detector_offset(folder, arguments["prior"], arguments["resolution_ps"] * 1e-12) * 1e12
         if kind == "div4":
             vdd = spice.corner_params()["vdd"]
             _, data = digital.run_deck(digital.div4_deck(), folder)
@@ -490,10 +497,26 @@ def _job(kind, folder, temperature, corner_temperature, arguments):
         if kind == "deser4":
             vdd = spice.corner_params()["vdd"]
             _, data = digital.run_deck(digital.deser4_deck(cycles=arguments["cycles"]), folder)
-            measured = digital.deser4_measured(data, vdd)
+            measured = digital.deser4_measured(data, vdd, least_words=arguments["words"])
             return {"ok": bool(measured["ok"]), "load_margin_ps": measured["load_margin"] * 1e12,
                     "word_delay_ps": measured["word_delay"] * 1e12}
     raise TableError(f"unknown measurement {kind}")
+
+
+def detector_offset(folder, prior, resolution, narrow=OFFSET_BRACKET, wide=OFFSET_SPAN, offset=None):
+    """Flip skew of dff_pd in s, bisected from +-narrow, or from +-wide when both ends of the narrow bracket read alike."""
+    from damtap import digital
+
+    offset = digital.bbpd_offset if offset is None else offset
+    vdd = spice.corner_params()["vdd"]
+    folder = pathlib.Path(folder)
+    try:
+        value, _ = offset(folder, vdd, prior=prior, span=narrow, resolution=resolution)
+    except MeasureError as failure:
+        if not str(failure).startswith("no flip"):
+            raise
+        value, _ = offset(folder / "wide", vdd, prior=prior, span=wide, resolution=resolution)
+    return value
 
 
 def pump_tables(folder, vtunes, leakage_vtunes, temperature):
@@ -551,7 +574,8 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
         pumps = {t: runner.submit("pump", folder / f"at_{t:g}C", t, own,
                                   {"vtunes": vtunes if t == own else other_vtunes, "leakage_vtunes": leakage_vtunes})
                  for t in [own] + others}
-        deser = runner.submit("deser4", folder / "deser4", None, own, {"cycles": points.deser4_cycles})
+        deser = runner.submit("deser4", folder / "deser4", None, own,
+                              {"cycles": points.deser4_cycles, "words": points.deser4_words})
         offsets = [runner.submit("offset", folder / f"offset_after_{prior}", None, own,
                                  {"prior": prior, "resolution_ps": points.offset_resolution_ps})
                    for prior in OFFSET_PRIORS]
