@@ -310,3 +310,50 @@ def test_deser4_deck_stops_after_its_cycles(tmp_path, monkeypatch):
 def test_deser4_deck_refuses_a_length_the_bits_do_not_cover(cycles):
     with pytest.raises((MeasureError, ValueError)):
         digital.deser4_deck(cycles=cycles)
+
+
+def deser4_record(stop, wrong_bit=None):
+    """An ideal deser4 run: words loaded at each falling clk_logic from the last four shifts of each side."""
+    period = digital.PERIOD
+    step = 1e-12
+    clk = digital.edge_list(period, 20, 100e-12)
+    clkx = clk + period / 2
+    logic_falls = 1135e-12 + 2 * period * 2 * np.arange(4)
+    logic_rises = np.sort(np.concatenate([[135e-12], logic_falls + 2 * period]))
+    data = {"time": np.arange(0, stop, step)}
+
+    def edges(rises, falls):
+        return sorted(time for time in list(rises) + list(falls) if time < stop - 20e-12)
+
+    data["v(clk)"] = wave(edges(clk, clk + period / 2), stop, step=step)[1]
+    data["v(clkx)"] = wave(edges(clkx, clk), stop, start_high=True, step=step)[1]
+    data["v(clk_logic)"] = wave(edges(logic_rises, logic_falls), stop, step=step)[1]
+    for side, bits, shifts in (("a", digital.BITS_A, clk), ("b", digital.BITS_B, clkx)):
+        rises, falls, high = digital.data_edges(bits, shifts, period)
+        data[f"v(early_{side})"] = wave(edges(rises, falls), stop, start_high=high, step=step)[1]
+        counts = [np.count_nonzero(shifts < load) for load in logic_falls]
+        words = [(0, 0, 0, 0)] + [(0,) * max(0, 4 - count) + tuple(bits[max(0, count - 4):count]) for count in counts]
+        for index in range(4):
+            levels = [word[index] for word in words]
+            # the load at 3.1 ns is the first with four shifts behind it
+            if wrong_bit == (side, index):
+                levels[2] = 1 - levels[2]
+            changes = [load + 40e-12 for load, before, after in zip(logic_falls, levels, levels[1:]) if before != after]
+            data[f"v({side}{index})"] = wave(edges(changes, []), stop, start_high=bool(levels[0]), step=step)[1]
+    for name in ("early", "clk", "logic"):
+        data[f"i(Vsense_{name})"] = np.full(data["time"].size, 1e-6)
+    return data
+
+
+def test_deser4_figures_take_one_checked_word_a_side_when_asked():
+    # nine cycles: the first load with four shifts of each side behind it is read at about 4.1 ns
+    short = deser4_record(4.6e-9)
+    figures = digital.deser4_figures(short, VDD, least_words=2)
+    assert figures["ok"] == 1 and figures["words"] == 2
+    assert digital.deser4_figures(short, VDD)["ok"] == 0
+
+
+def test_deser4_figures_fail_a_wrong_bit_in_the_one_word():
+    for side in "ab":
+        figures = digital.deser4_figures(deser4_record(4.6e-9, wrong_bit=(side, 2)), VDD, least_words=2)
+        assert figures["ok"] == 0
