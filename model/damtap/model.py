@@ -74,9 +74,14 @@ def _locate(grid, x):
         return 0, 0.0
     if x >= grid[count - 1]:
         return count - 2, 1.0
-    index = np.searchsorted(grid, x) - 1
-    if index < 0:
-        index = 0
+    # the last grid point below x, by bisection; np.searchsorted gives the same and compiles for a second
+    index, above = 0, count - 1
+    while above - index > 1:
+        middle = (index + above) // 2
+        if grid[middle] < x:
+            index = middle
+        else:
+            above = middle
     return index, (x - grid[index]) / (grid[index + 1] - grid[index])
 
 
