@@ -91,8 +91,8 @@ line               8 bands x 5 vtunes                         the same, plus two
                                                               at -40 and 125 °C
 steps              3 vtunes (0.1, 0.5 and 0.9 of vdd)         7 vtunes
 leakage            3 vtunes (0.1, 0.6 and 0.9 of vdd)         4 vtunes
-detector offset    bisected to 0.4 ps (6 runs)                0.1 ps (8 runs)
-word alignment     deser4 bench, 13 cycles                    the same
+detector offset    bisected to 0.4 ps (4 runs)                0.1 ps (6 runs)
+word alignment     deser4 bench, 9 cycles                     the same
 refresh slot       div4 bench                                 the same
 =================  =========================================  ==========================
 

@@ -33,14 +33,22 @@ Attribute or method               Meaning
                                   up_events, down_events, refreshes
 ``half_record()``                 per half period (with ``half_periods=True``): time_ns,
                                   error_ps, vtune_v, early, event
+``logic_cycle_packed(code)``      the same cycle with the six controls packed as dll_ctrl's
+                                  controls vector packs them (band in bits 0 to 2, then preset,
+                                  pump_en, frz, refresh_up, refresh_dn); returns
+                                  pd_a + 16 pd_b + 256 lol_hit
+``run_held(controls, cycles)``    cycles with the six controls held, in one compiled loop, with
+                                  an optional temperature for each cycle
 ``damtap.model.drive``            closes the loop through a controller in Python
 ================================  ==============================================================
 
 ``drive(loop, controller, cycles, on_cycle)`` calls
 ``controller(pd_a, pd_b, lol_hit)`` for the six controls before every cycle,
 and ``on_cycle(loop, cycle)`` can change the frequency or temperature. The
-model bench holds a mode this way, and the logic bench replaces the
-controller by dll_ctrl.
+cocotb harness calls ``logic_cycle_packed`` with the integer it reads from the
+testbench and drives the integer it gets back, and the model bench holds a
+mode through ``run_held``, which takes the same steps as ``logic_cycle``
+called once a cycle.
 
 Equations
 ---------
@@ -71,7 +79,8 @@ In each half period the model takes, in this order:
       \mathrm{early} = [\, e_{det} + r < s \,]
 
    where s is the data-minus-clock skew at which dff_pd flips
-   (``damtap.digital.bbpd_offset``, bisected to 0.1 ps after a 0). The flip
+   (``damtap.digital.bbpd_offset``, bisected to 0.1 ps after a 0 from a
+   bracket of ±0.5 ps, widened to ±2 ps when both ends read alike). The flip
    after a 1 lies 0.17 to 0.23 ps away on the digital bench, a hysteresis
    that the model leaves out. A 1 gives a down event, lower vtune and more
    delay.
@@ -145,7 +154,7 @@ steps               ``damtap.pump.step_sweep``, 7 vtunes                   corne
 steps               1 vtune (mid-supply), scaling the corner's table       the other two
 leakage             ``damtap.pump.leakage_sweep``, 4 vtunes                all three
 detector offset     ``damtap.digital.bbpd_offset`` after a 0               corner
-word alignment      deser4 bench, 13 cycles (load margin)                  corner
+word alignment      deser4 bench, 9 cycles (load margin)                   corner
 refresh slot        div4 bench (division by 4, one-period slot)            corner
 ==================  =====================================================  ==================
 
@@ -159,8 +168,9 @@ The steps change by 4 % at most from -40 to 125 °C, and by nearly one ratio
 at every vtune, so the other two temperatures measure one step point at
 mid-supply and scale the corner's seven by its ratio (design note on the
 table sweep cuts). The deser4 deck
-stops after 13 reference cycles, once the second checked word of each side
-has been read. ``damtap.tables.Points`` holds these choices, and the logic
+stops after 9 reference cycles, once the first word of each side with four
+shifts behind it has been read and checked (design note on the model and
+logic bench cost). ``damtap.tables.Points`` holds these choices, and the logic
 bench passes a cheaper set of its own (Logic bench and the closed loop
 under cocotb, Logic bench).
 

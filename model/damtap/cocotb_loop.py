@@ -88,8 +88,10 @@ class Run:
             packed = pd_a | (pd_b << 4) | (lol_hit << 8)
         elif self.forced_lol is not None:
             packed = (packed & 0xFF) | (self.forced_lol << 8)
+        # Deposited at once through the GPI handle: cocotb would hold the write for a ReadWrite
+        # phase, a second wake each cycle, and dll_ctrl samples the words only at the next rising edge.
         if packed != self.driven:
-            self.inputs.value = packed
+            self.inputs._handle.set_signal_val_int(0, packed)
             self.driven = packed
         cycle = self.cycle
         if cycle == self.controls.size:
