@@ -184,12 +184,22 @@ def run_cycle(state, history, controls, constants,
         constants[0], constants[1], constants[2], constants[3], constants[4])
     half = state[HALF_PS]
     temperature = state[TEMPERATURE]
+    # The temperature holds for the whole cycle, so its place on each grid is found once. The
+    # lookups below are those of line_delays, share_ratios and leakage_rate, written out because
+    # the calls with their arrays cost more than the sums.
+    line_t, line_tw = _locate(line_temperatures, temperature)
+    step_t, step_tw = _locate(step_temperatures, temperature)
+    leak_t, leak_tw = _locate(leakage_temperatures, temperature)
     for h in range(HALVES):
         vtune = state[VTUNE]
         p_half = h % 2 == 1
 
         # phase error of the edge that starts this half period
-        d16, detector, n15, d17n = line_delays(line, line_temperatures, line_vtunes, band, vtune, temperature)
+        line_v, line_vw = _locate(line_vtunes, vtune)
+        d16 = _line_bilinear(line, 0, band, line_t, line_tw, line_v, line_vw)
+        detector = _line_bilinear(line, 1, band, line_t, line_tw, line_v, line_vw)
+        n15 = _line_bilinear(line, 2, band, line_t, line_tw, line_v, line_vw)
+        d17n = _line_bilinear(line, 3, band, line_t, line_tw, line_v, line_vw)
         skew = state[DUTY_PS] if p_half else -state[DUTY_PS]
         error = d16 - half + skew
         early = decide(detector - half + skew + state[RESIDUAL_PS], detector_offset)
@@ -207,7 +217,9 @@ def run_cycle(state, history, controls, constants,
         if preset == 1:
             vtune = preset_relax(vtune, preset_level, half, preset_tau)
         if pump_en == 1:
-            up_ratio, down_ratio = share_ratios(ratios, step_temperatures, step_vtunes, vtune, temperature)
+            step_v, step_vw = _locate(step_vtunes, vtune)
+            up_ratio = _layer_bilinear(ratios, 0, step_t, step_tw, step_v, step_vw)
+            down_ratio = _layer_bilinear(ratios, 1, step_t, step_tw, step_v, step_vw)
             if frz == 0:
                 if early == 0:
                     state[UP_RESERVOIR] = vdd
@@ -229,7 +241,8 @@ def run_cycle(state, history, controls, constants,
                 event = -1
 
         # leakage over the half period
-        vtune += leakage_rate(leakage, leakage_temperatures, leakage_vtunes, vtune, temperature) * half * 1e-3
+        leak_v, leak_vw = _locate(leakage_vtunes, vtune)
+        vtune += _bilinear(leakage, leak_t, leak_tw, leak_v, leak_vw) * 1e-6 * half * 1e-3
 
         state[VTUNE] = vtune
         state[TIME_PS] += half
