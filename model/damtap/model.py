@@ -335,16 +335,20 @@ TABLE_ORDER = ("line", "line_temperatures", "line_vtunes", "ratios", "step_tempe
 # Packed calls
 #
 # Handing numba the 17 arrays of step_cycle costs several microseconds a call,
-# more than the cycle itself, so the model keeps its state in two flat arrays
-# (floats and integers) and its tables in one tuple, built once, and unpacks
-# them in compiled code.
+# more than the cycle itself, and a tuple of arrays as much, so the model keeps
+# its state in two flat arrays (floats and integers) and its tables in a third,
+# built once with a layout of where each table lies, and unpacks them in
+# compiled code.
 
 @njit(cache=False)
-def packed_cycle(work, flags, tables, rows, halves, code):
-    """step_cycle on packed state and tables, controls packed as a control word; -1 for a band not in the tables."""
-    line = tables[0]
+def packed_cycle(work, flags, tables, layout, rows, halves, code):
+    """step_cycle on packed state and tables, controls packed as a control word; -1 for a band not in the tables.
+
+    tables holds every table flat, one after the other, and layout holds each one's start, end
+    and shape (four entries, unused ones 1), in TABLE_ORDER.
+    """
     band = code & BAND_MASK
-    if band >= line.shape[2]:
+    if band >= layout[0, 4]:
         return -1
     state = work[:STATE_SIZE]
     constants = work[STATE_SIZE:STATE_SIZE + CONSTANT_SIZE]
@@ -358,17 +362,22 @@ def packed_cycle(work, flags, tables, rows, halves, code):
     controls[3] = (code >> FRZ_BIT) & 1
     controls[4] = (code >> REFRESH_UP_BIT) & 1
     controls[5] = (code >> REFRESH_DN_BIT) & 1
-    return step_cycle(state, history, controls, constants, line, tables[1], tables[2], tables[3], tables[4],
-                      tables[5], tables[6], tables[7], tables[8], out, counters, rows, halves)
+    line = tables[layout[0, 0]:layout[0, 1]].reshape((layout[0, 2], layout[0, 3], layout[0, 4], layout[0, 5]))
+    ratios = tables[layout[3, 0]:layout[3, 1]].reshape((layout[3, 2], layout[3, 3], layout[3, 4]))
+    leakage = tables[layout[6, 0]:layout[6, 1]].reshape((layout[6, 2], layout[6, 3]))
+    return step_cycle(state, history, controls, constants, line, tables[layout[1, 0]:layout[1, 1]],
+                      tables[layout[2, 0]:layout[2, 1]], ratios, tables[layout[4, 0]:layout[4, 1]],
+                      tables[layout[5, 0]:layout[5, 1]], leakage, tables[layout[7, 0]:layout[7, 1]],
+                      tables[layout[8, 0]:layout[8, 1]], out, counters, rows, halves)
 
 
 @njit(cache=False)
-def held_cycles(work, flags, tables, rows, halves, code, temperatures):
+def held_cycles(work, flags, tables, layout, rows, halves, code, temperatures):
     """One logic cycle a temperature with the controls held; the words of the last cycle packed."""
     packed = 0
     for temperature in temperatures:
         work[TEMPERATURE] = temperature
-        packed = packed_cycle(work, flags, tables, rows, halves, code)
+        packed = packed_cycle(work, flags, tables, layout, rows, halves, code)
         if packed < 0:
             return packed
     return packed
@@ -388,8 +397,15 @@ class LoopModel:
                  residual_ps=0.0, half_periods=False):
         self.tables = tables
         arrays = tables.model_arrays()
-        self._tables = tuple(np.ascontiguousarray(arrays[name], dtype=np.float64) for name in TABLE_ORDER)
-        self._line, self._line_temperatures, self._line_vtunes = self._tables[:3]
+        parts = [np.ascontiguousarray(arrays[name], dtype=np.float64) for name in TABLE_ORDER]
+        self._line, self._line_temperatures, self._line_vtunes = parts[:3]
+        self._tables = np.concatenate([part.ravel() for part in parts])
+        self._layout = np.ones((len(parts), 6), dtype=np.int64)
+        start = 0
+        for index, part in enumerate(parts):
+            self._layout[index, :2] = start, start + part.size
+            self._layout[index, 2:2 + part.ndim] = part.shape
+            start += part.size
         self._lag = int(tables.word_lag)
         self._bands = self._line.shape[2]
 
@@ -478,7 +494,7 @@ class LoopModel:
         """One logic cycle with the controls as a control word; returns pd_a + 16 pd_b + 256 lol_hit."""
         if self._cycles == self._rows.shape[0]:
             self._grow(self._cycles + 1)
-        packed = packed_cycle(self._work, self._flags, self._tables, self._rows, self._halves, code)
+        packed = packed_cycle(self._work, self._flags, self._tables, self._layout, self._rows, self._halves, code)
         if packed < 0:
             raise ModelError(f"band {code & BAND_MASK} is outside the table's {self._bands} bands")
         self._band = code & BAND_MASK
@@ -501,7 +517,8 @@ class LoopModel:
             raise ModelError(f"{temperatures.size} temperatures for {cycles} cycles")
         self._grow(self._cycles + temperatures.size)
         code = control_word(band, preset, pump_en, frz, refresh_up, refresh_dn)
-        packed = held_cycles(self._work, self._flags, self._tables, self._rows, self._halves, code, temperatures)
+        packed = held_cycles(self._work, self._flags, self._tables, self._layout, self._rows, self._halves, code,
+                             temperatures)
         self._cycles += temperatures.size
         self._band = band
         return packed & 15, (packed >> 4) & 15, packed >> 8
