@@ -273,6 +273,24 @@ def test_cocotb_smoke_run_in_icarus(tmp_path):
     assert np.all(np.isfinite(record.error_ps))
 
 
+def test_cocotb_forced_words_and_lol_hit_reach_the_logic(tmp_path):
+    table = model_tables.make()
+    tables_path = cosim.save_tables(table, tmp_path)
+    build = cosim.build(tmp_path / "sim", "icarus")
+    ops = [{"op": "reset", "cycles": 4}, {"op": "run", "cycles": 3},
+           {"op": "force", "tag": "words", "words": [(5, 10, 1), (15, 0, 0)]},
+           {"op": "force_lol", "tag": "lol", "pattern": [1, 0], "cycles": 4}, {"op": "run", "cycles": 2}]
+    plan = [{"name": "forced", "frequency_hz": 2e9, "temperature_c": 27.0, "band": 3, "vtune_v": 0.35,
+             "expected_cycles": 64, "ops": ops}]
+    record = cosim.run_plans(build, [plan], tmp_path / "runs", tables_path, workers=1)["forced"]
+    decisions = record.arrays["decisions"].astype(int)
+    start = record.mark("words")
+    assert decisions[start:start + 2].tolist() == [5 + 16 * 10 + 256, 15]
+    lol = record.mark("lol")
+    assert (decisions[lol:lol + 4] >> 8).tolist() == [1, 0, 1, 0]
+    assert record.controls.size == 4 + 3 + 2 + 4 + 2
+
+
 def test_cocotb_fails_without_the_simulator(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(cosim.CosimError):
