@@ -5,8 +5,7 @@ The model bench has a share of 6 core-minutes a corner and the logic bench
 of 8. In the CI run of revision 99a554a (8 cores, 11 to 18 processes) the
 model bench took 1137, 1342 and 1787 s of CPU time at tt, ss and ff, of
 which 836 to 1246 s went to its block tables and 277 to 515 s to the runs of
-dll_ctrl under cocotb, and the logic bench 580 s at tt. This note gives what
-was cut, why no figure moves, and what is left.
+dll_ctrl under cocotb, and the logic bench 580 s at tt.
 
 Runs with dll_ctrl under cocotb
 -------------------------------
@@ -78,9 +77,9 @@ deck now stops after 9 reference cycles (4.6 ns) and checks that one word of
 each side, where 13 cycles checked two. A load one shift early or late would
 read a different word on both sides (1100 or 0010 against 1001 on side a,
 1101 or 0100 against 1010 on side b). Cut at 4.6 ns, the 13-cycle waveform
-of the tt run read both words right and the same load margin, 17.1943 ps.
-The deck took 86 s at tt in the run after the cut, where the 13-cycle deck
-had taken about 120 s of one core at that load.
+of the tt run read both words right and the same load margin, 17.1943 ps,
+and the 9-cycle decks read 17.194, 22.544 and 13.519 ps at tt, ss and ff,
+as the 13-cycle decks of the CI run did.
 
 What was not cut
 ----------------
@@ -96,24 +95,78 @@ for div4's checks, which skip four periods.
 The leakage deck runs three reservoir states and three capacitance ramps,
 of which the model reads the shared state and the vtune ramp, about a third
 of the run. Its decks took 115 s of the tt run, so a deck of the shared
-state alone would save about 75 s. The Verilator build of dll_ctrl takes
+state alone would save about 70 s. The Verilator build of dll_ctrl takes
 37 s of CPU time (12 s of wall time) in every model bench run.
 
 Cost
 ----
 
-All runs are ``signoff sim signoff/damtap.toml BENCH --corner C`` on the
-shared machine at a load of about 8 to 10 on 8 cores. The model bench at tt
-before the cuts is the run of revision dc790a8, and the logic bench before
-the cuts the same revision.
+Every run below is ``signoff sim signoff/damtap.toml BENCH --corner C`` on
+the shared machine, and every figure that the model and logic benches print
+came out the same before and after, at every corner: lock_time_ns 996, 1092
+and 1188, drift_error_ps -0.44888, 0.53726 and -0.49054, no band change and
+no loss of lock, and the step table from 0.13056 to 0.26085, 0.13102 to
+0.25238 and 0.13665 to 0.28881 ps at tt, ss and ff. Only the timings,
+``model_seconds_per_million_cycles`` and the logged deser4 word delay
+(43.93 against 43.91 ps at tt, a mean over fewer word edges) moved.
+
+The CPU time of one ngspice deck moves with the machine's load by more
+than the cuts: the line at 27 °C took 210 s in the tt run before and 301 s
+in the tt run after, the same deck at two loads. The table below therefore
+also gives the decks that changed, by the times of their run folders, and a
+pair of runs made side by side, one ngspice process each, at the same load.
+
+=================================  ===========  ===========
+Model bench at tt                  before       after
+=================================  ===========  ===========
+revision                           dc790a8      308939e
+bench_cpu_seconds                  1071.5       1073.4
+bench_seconds                      570.6        598.3
+model_table_cpu_seconds            774.2        848.5
+closed_loop_cpu_seconds            274.1        213.8
+model_seconds_per_million_cycles   16.9         2.8
+line at 27 °C, wall (s)            210          301
+deser4, wall (s)                   108          71
+detector runs, wall (s)            77 (8)       54 (6)
+=================================  ===========  ===========
+
+PAIR
+
+At ss and ff the run before is that of CI (revision 99a554a, at 11 to 18
+processes on 8 cores) and the run after is of revision 33dadb1 at a load of
+about 8, so these columns overstate the cut:
+
+==============================  ==========  ==========  ==========  ==========
+Model bench                     ss before   ss after    ff before   ff after
+==============================  ==========  ==========  ==========  ==========
+bench_cpu_seconds               1341.8      1062.3      1786.9      1272.9
+model_table_cpu_seconds         856.8       726.1       1246.4      957.9
+closed_loop_cpu_seconds         465.2       323.3       515.4       304.1
+==============================  ==========  ==========  ==========  ==========
 
 ==============================  ==========  ==========
 Logic bench at tt               before      after
 ==============================  ==========  ==========
-bench_cpu_seconds               512.4       462.2
-bench_seconds                   313.7       271.1
-tables, wall (s)                289         243
+revision                        dc790a8     308939e
+bench_cpu_seconds               512.4       456.4
+bench_seconds                   313.7       255.2
+tables, wall (s)                289         236
 ==============================  ==========  ==========
 
-The logic bench passed the same 38 checks with the same details before and
-after (lock times, bands, mean errors and counts).
+The logic bench passed the same 38 checks with the same details (lock
+times, bands, mean errors and counts) before and after.
+
+What is left
+------------
+
+Neither bench comes near its aim. The model bench spends about 750 to 950 s
+of CPU time on tables at a moderate load: the line at the corner (210 to 300
+s) and at -40 and 125 °C (150 to 170 s), nine step decks (150 s), twelve
+leakage decks (115 s), deser4 (70 s), six detector runs (55 s) and div4. The
+closed loop spends 23 to 29 µs of CPU time a ramp cycle at tt, of which
+about 13 µs is cocotb's wake alone, and about 80 s in the Verilator build,
+two model compiles and the records. The logic bench's line at the corner alone is
+about 240 s of its 456 s. Below that lies either a leakage deck of the
+shared state alone (about 70 s of the model bench), a line table shared
+between benches, which the rule that benches share no results does not
+allow, or a closed loop without a wake of cocotb every logic cycle.
