@@ -74,7 +74,7 @@ def _locate(grid, x):
         return 0, 0.0
     if x >= grid[count - 1]:
         return count - 2, 1.0
-    # the last grid point below x, by bisection; np.searchsorted gives the same and compiles for a second
+    # the last grid point below x, by bisection: np.searchsorted gives the same and takes a second to compile
     index, above = 0, count - 1
     while above - index > 1:
         middle = (index + above) // 2
@@ -334,11 +334,11 @@ TABLE_ORDER = ("line", "line_temperatures", "line_vtunes", "ratios", "step_tempe
 
 # Packed calls
 #
-# Handing numba the 17 arrays of step_cycle costs several microseconds a call,
-# more than the cycle itself, and a tuple of arrays as much, so the model keeps
-# its state in two flat arrays (floats and integers) and its tables in a third,
-# built once with a layout of where each table lies, and unpacks them in
-# compiled code.
+# Handing numba the 17 arrays of step_cycle costs about 3 us a call, more than
+# the cycle itself now takes, and a tuple of the tables as much, so the model
+# keeps its state in two flat arrays (floats and integers) and its tables in a
+# third, built once with a layout of where each table lies, and unpacks them
+# in compiled code.
 
 @njit(cache=False)
 def packed_cycle(work, flags, tables, layout, rows, halves, code):
