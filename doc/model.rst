@@ -258,8 +258,9 @@ and 1214 s in two runs after, model bench at tt on the shared machine at
 different loads), and what the rest is spent on.
 
 The design note on the model and logic bench cost gives the later cuts: a
-model cycle in about half the compute and a third of the call overhead, the
+model cycle in half the compute and with a third of the call overhead, the
 held runs in one compiled loop, six detector runs in place of eight and a
-9-cycle deser4 deck. Every figure of the model bench came out the same at tt
-and ss, and a logic cycle under cocotb took 26.0 µs of CPU time against 38.9
-µs (model bench, Verilator, tables of the tt run).
+9-cycle deser4 deck. Every figure of the model bench came out the same at
+tt, ss and ff. Run side by side at tt at one load, the bench took 852 s of
+CPU time against 978 s before, and a logic cycle under cocotb took 26.0 µs
+of CPU time against 38.9 µs (Verilator, tables of the tt run).

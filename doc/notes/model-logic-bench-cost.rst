@@ -130,7 +130,28 @@ deser4, wall (s)                   108          71
 detector runs, wall (s)            77 (8)       54 (6)
 =================================  ===========  ===========
 
-PAIR
+The pair of runs side by side at tt, each with one ngspice process
+(``DAMTAP_MODEL_WORKERS=1``), the one before from a work tree at revision
+dc790a8 and the one after at revision 308939e, shows the cut at one load:
+
+=================================  ===========  ===========
+Model bench at tt, side by side    before       after
+=================================  ===========  ===========
+bench_cpu_seconds                  978.3        852.5
+bench_seconds                      871.0        754.0
+model_table_cpu_seconds            693.2        633.9
+closed_loop_cpu_seconds            260.7        205.8
+model_seconds_per_million_cycles   17.8         3.1
+line at 27, -40 and 125 °C (s)     330          324
+deser4 (s)                         89           62
+detector runs (s)                  63 (8)       45 (6)
+step decks (s)                     119          117
+leakage decks (s)                  81           76
+=================================  ===========  ===========
+
+That is 126 s of CPU time, 13 %: 59 s in the tables, 55 s in the closed
+loop and about 12 s in the held runs. At 852 s the model bench still takes
+14 core-minutes at tt against its aim of 10.
 
 At ss and ff the run before is that of CI (revision 99a554a, at 11 to 18
 processes on 8 cores) and the run after is of revision 33dadb1 at a load of
