@@ -94,8 +94,8 @@ for div4's checks, which skip four periods.
 
 The leakage deck runs three reservoir states and three capacitance ramps,
 of which the model reads the shared state and the vtune ramp, about a third
-of the run. Its decks took 115 s of the tt run, so a deck of the shared
-state alone would save about 70 s. The Verilator build of dll_ctrl takes
+of the run. Its twelve decks took 76 to 115 s in the tt runs below, so a
+deck of the shared state alone would save 50 to 70 s. The Verilator build of dll_ctrl takes
 37 s of CPU time (12 s of wall time) in every model bench run.
 
 Cost
@@ -180,14 +180,14 @@ times, bands, mean errors and counts) before and after.
 What is left
 ------------
 
-Neither bench comes near its aim. The model bench spends about 750 to 950 s
-of CPU time on tables at a moderate load: the line at the corner (210 to 300
-s) and at -40 and 125 °C (150 to 170 s), nine step decks (150 s), twelve
-leakage decks (115 s), deser4 (70 s), six detector runs (55 s) and div4. The
+Neither bench comes near its aim. After the cuts the model bench spent 630
+to 960 s of CPU time on its tables in the runs above: the three line decks
+(320 to 470 s), nine step decks (120 to 150 s), twelve leakage decks (76 to
+115 s), deser4 (60 to 70 s), six detector runs (45 to 55 s) and div4. The
 closed loop spends 23 to 29 µs of CPU time a ramp cycle at tt, of which
 about 13 µs is cocotb's wake alone, and about 80 s in the Verilator build,
-two model compiles and the records. The logic bench's line at the corner alone is
-about 240 s of its 456 s. Below that lies either a leakage deck of the
-shared state alone (about 70 s of the model bench), a line table shared
+two model compiles and the records. The logic bench's line at the corner
+alone is about 240 s of its 456 s. Below that lies either a leakage deck of
+the shared state alone (50 to 70 s of the model bench), a line table shared
 between benches, which the rule that benches share no results does not
 allow, or a closed loop without a wake of cocotb every logic cycle.
