@@ -51,6 +51,7 @@ def closed_loop_part(folder):
 
 def main():
     started = time.time()
+    spice.lower_priority()
     work = os.environ.get("SIGNOFF_DIR")
     with tempfile.TemporaryDirectory() as scratch:
         folder = pathlib.Path(work or scratch) / "logic"

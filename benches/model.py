@@ -137,6 +137,7 @@ def model_figures(table, own, log):
 
 def main():
     started = time.time()
+    spice.lower_priority()
     corner = spice.corner_params()
     folder = spice.work_folder("model")
     workers = int(os.environ.get("DAMTAP_MODEL_WORKERS", "2"))
