@@ -31,10 +31,12 @@ RELEASE = 1e-9
 SETTLE_BAND_PS = 1.0
 LOCK_WINDOW_PS = 10.0
 # step runs: fast mode from about 12 ns, five logic cycles of it before the step near 22 ns,
-# then 44 ns, which still reads a settling of 40 ns. At ss the stand-in starts 2.3 ps from lock
-# and slews for 4 ns, so three cycles were too few.
+# then 30 ns, half again the longest settling seen (19.3 ns). At ss the stand-in starts 2.3 ps
+# from lock and slews for 4 ns, so three cycles were too few.
 STEP_SETTLE_CYCLES = 40
-STEP_AFTER_CYCLES = 88
+STEP_AFTER_CYCLES = 60
+# the model's step and leakage sweeps cover the vtune over which d16 lies this near T/2
+MODEL_REACH_PS = 2 * step.STEP_PS
 RUNS = 3
 
 
@@ -45,11 +47,12 @@ def phase_loads(full):
     return "\n".join(lines + [f"cwire_ph{j} ph{j} 0 {{wire_cap}}" for j in range(32)])
 
 
-def step_report(records, table, band, vtune, temperature):
+def step_report(records, table, band, vtune, temperature, vtune_range):
     """Figures of both transistor steps and, when the tables are there, the same steps in the model.
 
     table is the model's Tables or the failure that stopped their
-    measurement, which fails the bench. Returns the failures.
+    measurement, which fails the bench. vtune_range is where those tables
+    read as full sweeps would. Returns the failures.
     """
     failures = []
     if isinstance(table, Exception):
@@ -81,7 +84,8 @@ def step_report(records, table, band, vtune, temperature):
             continue
         try:
             times, errors, start = step.model_record(table, band, vtune, temperature, FREQUENCY, sign,
-                                                     record["fast_cycles"], record["after_logic_cycles"])
+                                                     record["fast_cycles"], record["after_logic_cycles"],
+                                                     vtune_range=vtune_range)
             model_figures = step.step_figures(times, errors, start, sign)
         except (MeasureError, model.ModelError) as failure:
             failures.append(f"{name} step in the model: {failure}")
@@ -101,6 +105,28 @@ def step_report(records, table, band, vtune, temperature):
     print(f"step_run_band = {band}")
     print(f"step_run_vtune_mv = {vtune * 1e3:.1f}")
     return failures
+
+
+def measure_dividers(folder, vdd):
+    """Transistor div4 and deser4 runs for digital.fit_standins, and the figures that the model's tables take from them.
+
+    The deser4 run is the stand-in fit's, two cycles longer than the one
+    damtap.tables makes, so its load margin is the least over two more loads.
+    """
+    if digital.DESER4_CYCLES < tables.DESER4_CYCLES:
+        raise MeasureError(f"the deser4 fit runs {digital.DESER4_CYCLES} cycles, the tables need {tables.DESER4_CYCLES}")
+    _, data = digital.run_deck(digital.div4_deck(), folder / "div4")
+    div4 = digital.div4_measured(data, vdd)
+    div4_figures = digital.div4_figures(data, vdd)
+    _, data = digital.run_deck(digital.deser4_deck(), folder / "deser4")
+    deser4 = digital.deser4_measured(data, vdd)
+    figures = {
+        "div4": {"ok": bool(div4_figures["ok"]), "logic_delay_ps": div4_figures["logic_delay"] * 1e12,
+                 "slot_delay_ps": div4_figures["slot_delay"] * 1e12},
+        "deser4": {"ok": bool(deser4["ok"]), "load_margin_ps": deser4["load_margin"] * 1e12,
+                   "word_delay_ps": deser4["word_delay"] * 1e12},
+    }
+    return {"div4": div4, "deser4": deser4}, figures
 
 
 def main(full=False, cycles=CYCLES):
@@ -125,18 +151,30 @@ def main(full=False, cycles=CYCLES):
 
     jobs = concurrent.futures.ThreadPoolExecutor(max_workers=8)
     line_table = concurrent.futures.Future()
+    table_dividers = concurrent.futures.Future()
+    settle_slot = False
     try:
-        # the model's tables that need no band start at once, on one worker, and wait for the line table
-        def model_tables():
+        def model_tables(points):
+            # one worker, which waits for the line table and the dividers
             with slots:
                 began = time.time()
                 measured, _ = tables.measure(folder / "tables", 1, temperatures=(corner["temp"],),
                                              log=lambda text: print(f"# {text}", file=sys.stderr),
-                                             line_table=line_table)
+                                             line_table=line_table, points=points, dividers=table_dividers)
                 return measured, time.time() - began
 
-        table_job = None if full else jobs.submit(model_tables)
-        divider_job = None if full else jobs.submit(in_slot, digital.fit_standins, folder / "dividers")
+        def dividers_fitted():
+            # the transistor div4 and deser4 runs serve the stand-in fits and the model's tables
+            with slots:
+                try:
+                    measured, figures = measure_dividers(folder / "dividers", vdd)
+                except BaseException as failure:
+                    table_dividers.set_exception(failure)
+                    raise
+                table_dividers.set_result(figures)
+                return digital.fit_standins(folder / "dividers", measured=measured)
+
+        divider_job = None if full else jobs.submit(dividers_fitted)
 
         # line at the corner, band and start point
         prepare_started = time.time()
@@ -154,6 +192,13 @@ def main(full=False, cycles=CYCLES):
         check_vtune = (vtune0 + lock_point) / 2
         step_max_step = line.COLD_STEP if corner["temp"] < 0 else line.MAX_STEP
 
+        # the model's step and leakage sweeps where its step runs can take vtune
+        model_window = step.step_window(curve["vtune"], curve["d16_ps"], half_period_ps, MODEL_REACH_PS, vdd)
+        model_points = step.model_points(model_window, tables.STEP_VTUNE_SHARES, tables.LEAKAGE_VTUNE_SHARES,
+                                         tables.Points())
+        model_range = step.sampled_range(model_points, tables.STEP_VTUNE_SHARES, tables.LEAKAGE_VTUNE_SHARES, vdd)
+        table_job = None if full else jobs.submit(model_tables, model_points)
+
         # bands the loop may move to, the vtune load, the rest of the model's line table and the transistor step check
         fit_bands = [other for other in (band - 1, band, band + 1) if 0 <= other <= 7]
         missing = {other: jobs.submit(in_slot, measure_band, other) for other in fit_bands if other not in curves}
@@ -168,18 +213,6 @@ def main(full=False, cycles=CYCLES):
                                     check_vtune, vdd, step_max_step)
         for other, job in missing.items():
             curves[other] = job.result()
-        cap_points, caps = cap_job.result()
-        dividers = None if divider_job is None else divider_job.result()
-        cap_fit, cap_fit_error = standin.fit_vtune_cap(cap_points, caps)
-
-        # stand-ins fitted at the corner
-        used_taps = None if full else top.read_taps(top.settling_top())
-        with slots:
-            calibrating.set()
-            line_text, line_error, buffer_error, band_errors = standin.calibrated_bands(
-                {other: curves[other] for other in fit_bands}, vdd, folder / "standin", vtune_cap=cap_fit,
-                quiet_phases=True, used_taps=used_taps)
-        prepare_seconds = time.time() - prepare_started
         measured_curves = dict(curves)
 
         def put_line_table():
@@ -194,30 +227,55 @@ def main(full=False, cycles=CYCLES):
 
         if not full:
             jobs.submit(put_line_table)
+        cap_points, caps = cap_job.result()
+        dividers = None if divider_job is None else divider_job.result()
+        cap_fit, cap_fit_error = standin.fit_vtune_cap(cap_points, caps)
+
+        # Stand-ins fitted at the corner. The settling run takes over the calibration's slot, so that
+        # nothing else starts before it.
+        used_taps = None if full else top.read_taps(top.settling_top())
+        slots.acquire()
+        settle_slot = True
+        calibrating.set()
+        line_text, line_error, buffer_error, band_errors = standin.calibrated_bands(
+            {other: curves[other] for other in fit_bands}, vdd, folder / "standin", vtune_cap=cap_fit,
+            quiet_phases=True, used_taps=used_taps)
+        prepare_seconds = time.time() - prepare_started
     except BaseException as failure:
         calibrating.set()
-        if not line_table.done():
-            line_table.set_exception(MeasureError(f"the line table was not put together: {failure!r}"))
+        if settle_slot:
+            slots.release()
+        for future, name in ((line_table, "line table"), (table_dividers, "divider figures")):
+            if not future.done():
+                future.set_exception(MeasureError(f"the {name} was not measured: {failure!r}"))
         jobs.shutdown(wait=True)
         raise
-    extra = "" if full else "\n".join(
-        [
-            top.settling_top(),
-            line_text,
-            digital.standin_params_spice(dividers["params"]),
-            ".subckt div4 clk clk_logic slot vdd vss",
-            "x1 clk clk_logic slot vdd vss div4_standin",
-            ".ends div4",
-            ".subckt deser4 early clk clk_logic word0 word1 word2 word3 vdd vss",
-            "x1 early clk clk_logic word0 word1 word2 word3 vdd vss deser4_standin",
-            ".ends deser4",
-        ]
-    )
-    cint = top.pump_cint() * corner["cap_scale"]
-    vtune_ic = vtune0 if full else standin.start_vtune_ic(cap_fit, vtune0, cint)
+    def setup_text(monitor_load):
+        return "" if full else "\n".join(
+            [
+                top.settling_top(monitor_load=monitor_load),
+                line_text,
+                digital.standin_params_spice(dividers["params"]),
+                ".subckt div4 clk clk_logic slot vdd vss",
+                "x1 clk clk_logic slot vdd vss div4_standin",
+                ".ends div4",
+                ".subckt deser4 early clk clk_logic word0 word1 word2 word3 vdd vss",
+                "x1 early clk clk_logic word0 word1 word2 word3 vdd vss deser4_standin",
+                ".ends deser4",
+            ]
+        )
+
     run_folder = folder / ("full" if full else "run")
     blocks = top.TRANSISTOR_BLOCKS + ("dll_ctrl_cosim",) if full else top.SETTLING_BLOCKS
-    top.write_setup(run_folder, blocks, extra)
+    try:
+        cint = top.pump_cint() * corner["cap_scale"]
+        vtune_ic = vtune0 if full else standin.start_vtune_ic(cap_fit, vtune0, cint)
+        top.write_setup(run_folder, blocks, setup_text(False))
+        step_extra = None if full else setup_text(True)
+    except BaseException:
+        slots.release()
+        jobs.shutdown(wait=True)
+        raise
 
     values = {
         "reference": f"pulse(0 {{vdd}} {DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
@@ -241,8 +299,9 @@ def main(full=False, cycles=CYCLES):
     step_values = None if full else dict(values, vtune0=f"{step_ic:.6f}")
 
     def step_run(name, sign):
+        # fast mode is held and lock never comes, so the monitor is only a load (see monitor_load)
         step_folder = folder / f"step_{name}"
-        top.write_setup(step_folder, blocks, extra)
+        top.write_setup(step_folder, top.STEP_BLOCKS, step_extra)
         with slots:
             started_at = time.time()
             record = step.transistor_step(step_folder, step_values, vdd, sign, DELAY, EDGE, PERIOD, MAX_STEP,
@@ -278,9 +337,16 @@ def main(full=False, cycles=CYCLES):
             outcome["table"], outcome["table_seconds"] = failure, None
         return outcome
 
+    def settling_run():
+        # in the slot that the calibration took
+        try:
+            return spice.run_with_smaller_step(deck, MAX_STEP, run_folder, "settle")
+        finally:
+            slots.release()
+
     run_started = time.time()
     try:
-        settle_job = jobs.submit(in_slot, spice.run_with_smaller_step, deck, MAX_STEP, run_folder, "settle")
+        settle_job = jobs.submit(settling_run)
         beside_job = None if full else jobs.submit(beside_settling)
         settle_job.result()
         run_seconds = time.time() - run_started
@@ -354,7 +420,9 @@ def main(full=False, cycles=CYCLES):
     except MeasureError as failure:
         failures.append(f"pump steps of the settling run: {failure}")
     if beside is not None:
-        failures += step_report(beside["records"], beside["table"], band, lock_point, corner["temp"])
+        failures += step_report(beside["records"], beside["table"], band, lock_point, corner["temp"], model_range)
+        print(f"model_step_shares = {' '.join(f'{share:g}' for share in model_points.steps)}")
+        print(f"model_leakage_shares = {' '.join(f'{share:g}' for share in model_points.leakage)}")
         if beside["table_seconds"] is not None:
             print(f"model_table_seconds = {beside['table_seconds']:.0f}")
         print(f"model_line_bands_measured = {len(model_bands)}")

@@ -145,11 +145,13 @@ def held_fast(band):
 
 
 def model_record(tables, band, vtune_v, temperature_c, frequency_hz, sign, before_cycles, after_cycles,
-                 step_ps=STEP_PS):
+                 step_ps=STEP_PS, vtune_range=None):
     """The model held in fast mode, with T/2 moved by sign x step_ps after before_cycles logic cycles.
 
     Returns the ref edge times (ns) and errors (ps) of the record and the
-    start of the logic cycle that takes the new period.
+    start of the logic cycle that takes the new period. vtune_range (V), when
+    given, is where the tables read as the full sweeps would (sampled_range),
+    and the record fails when vtune leaves it.
     """
     loop_model = model.LoopModel(tables, frequency_hz, temperature_c, band, vtune_v, half_periods=True)
     controller = held_fast(band)
@@ -158,8 +160,71 @@ def model_record(tables, band, vtune_v, temperature_c, frequency_hz, sign, befor
     loop_model.set_frequency(1.0 / (1.0 / frequency_hz + 2 * sign * step_ps * 1e-12))
     model.drive(loop_model, controller, after_cycles)
     halves = loop_model.half_record()
+    if vtune_range is not None:
+        visited = np.concatenate([[vtune_v], halves["vtune_v"]])
+        low, high = vtune_range
+        if np.min(visited) < low or np.max(visited) > high:
+            raise MeasureError(f"the model's vtune went from {np.min(visited) * 1e3:.1f} to {np.max(visited) * 1e3:.1f} mV, "
+                               f"outside the {low * 1e3:.1f} to {high * 1e3:.1f} mV its step and leakage sweeps cover")
     # ref edges are the odd half periods of each cycle
     return halves["time_ns"][1::2], halves["error_ps"][1::2], start
+
+
+# Sweep points of the model's tables
+
+def covering(grid, low, high):
+    """The run of grid points (rising shares) from the last at or below low to the first at or above high."""
+    grid = np.asarray(grid, dtype=float)
+    if grid.ndim != 1 or grid.size == 0 or np.any(np.diff(grid) <= 0) or not low <= high:
+        raise MeasureError("covering needs a rising grid and low at or below high")
+    first = np.nonzero(grid <= low)[0]
+    last = np.nonzero(grid >= high)[0]
+    begin = first[-1] if first.size else 0
+    end = last[0] if last.size else grid.size - 1
+    return tuple(float(value) for value in grid[begin:end + 1])
+
+
+def step_window(vtune, d16_ps, half_period_ps, reach_ps, vdd):
+    """Shares of vdd over which the band's d16 lies within reach_ps of T/2, held to the sweep."""
+    vtune = np.asarray(vtune, dtype=float)
+    d16 = np.asarray(d16_ps, dtype=float)
+    if vtune.ndim != 1 or vtune.shape != d16.shape or vtune.size < 2 or not np.all(np.isfinite(d16)):
+        raise MeasureError("the band's sweep must hold two or more finite points")
+    if not (reach_ps > 0 and vdd > 0):
+        raise MeasureError("reach and vdd must be positive")
+    order = np.argsort(vtune)
+    vtune, d16 = vtune[order], d16[order]
+    if np.any(np.diff(d16) >= 0):
+        raise MeasureError("d16 must fall as vtune rises")
+    ends = np.interp([half_period_ps + reach_ps, half_period_ps - reach_ps], d16[::-1], vtune[::-1])
+    return float(ends[0] / vdd), float(ends[1] / vdd)
+
+
+def model_points(window, steps, leakage, base):
+    """Points (damtap.tables) with the step and leakage shares that cover window, the rest as base."""
+    import dataclasses
+
+    chosen = covering(steps, *window)
+    return dataclasses.replace(base, steps=chosen, other_steps=(chosen[len(chosen) // 2],),
+                               leakage=covering(leakage, *window))
+
+
+def sampled_range(points, steps, leakage, vdd):
+    """vtune (V) over which tables on points read what tables on the full steps and leakage grids read.
+
+    The model interpolates linearly between points and holds the end values,
+    so a run of neighbouring grid points reads the same between its ends, and
+    beyond an end that is also the full grid's.
+    """
+    lows, highs = [], []
+    for chosen, full in ((points.steps, steps), (points.leakage, leakage)):
+        chosen, full = [float(value) for value in chosen], [float(value) for value in full]
+        start = full.index(chosen[0]) if chosen[0] in full else -1
+        if start < 0 or full[start:start + len(chosen)] != chosen:
+            raise MeasureError(f"shares {chosen} are not neighbours on the grid {full}")
+        lows.append(-math.inf if start == 0 else chosen[0] * vdd)
+        highs.append(math.inf if start + len(chosen) == len(full) else chosen[-1] * vdd)
+    return max(lows), min(highs)
 
 
 # Figures

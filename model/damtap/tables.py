@@ -524,13 +524,17 @@ class Runner:
         self.pool.shutdown(wait=True, cancel_futures=True)
 
 
-def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=None, points=None):
+def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=None, points=None, dividers=None):
     """Every table of the model at the signoff corner; returns Tables and the line table at the corner.
 
     line_table may be a concurrent.futures.Future of the full line table at
     the corner that the caller measures itself, in which case no line table
     is measured here at the corner and the other jobs run while it comes.
     points (a Points) sets the sweeps, by default those of the model bench.
+    dividers may likewise be a Future of the transistor div4 and deser4
+    figures (keys div4 and deser4, each as the div4 and deser4 jobs return
+    it) that the caller has measured with a deser4 run of at least
+    points.deser4_cycles cycles, in which case neither block is run here.
     """
     points = Points() if points is None else points
     corner = spice.corner_params()
@@ -551,11 +555,12 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
         pumps = {t: runner.submit("pump", folder / f"at_{t:g}C", t, own,
                                   {"vtunes": vtunes if t == own else other_vtunes, "leakage_vtunes": leakage_vtunes})
                  for t in [own] + others}
-        deser = runner.submit("deser4", folder / "deser4", None, own, {"cycles": points.deser4_cycles})
+        deser = (runner.submit("deser4", folder / "deser4", None, own, {"cycles": points.deser4_cycles})
+                 if dividers is None else None)
         offsets = [runner.submit("offset", folder / f"offset_after_{prior}", None, own,
                                  {"prior": prior, "resolution_ps": points.offset_resolution_ps})
                    for prior in OFFSET_PRIORS]
-        divider = runner.submit("div4", folder / "div4", None, own, {})
+        divider = runner.submit("div4", folder / "div4", None, own, {}) if dividers is None else None
         for t, job in checks.items():
             log(f"temperature override to {t:g} C reads {job.result():g} C in the run")
         reference = reference_job.result()
@@ -566,11 +571,12 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
         offset_values = [job.result() for job in offsets]
         log("detector flip skew after " + ", ".join(f"a {prior}: {value:.3f} ps"
                                                     for prior, value in zip(OFFSET_PRIORS, offset_values)))
-        deser4 = deser.result()
+        given = None if dividers is None else dividers.result()
+        deser4 = deser.result() if given is None else given["deser4"]
         log(f"deser4 load margin {deser4['load_margin_ps']:.2f} ps, word delay {deser4['word_delay_ps']:.2f} ps")
         if not deser4["ok"]:
             raise TableError("deser4 loaded wrong words on its bench")
-        div4 = divider.result()
+        div4 = divider.result() if given is None else given["div4"]
         log(f"div4 clk_logic {div4['logic_delay_ps']:.2f} ps and slot {div4['slot_delay_ps']:.2f} ps after refx")
         # the model puts the refresh precharge in the first p-half of the cycle, which needs
         # a slot one reference period wide that starts with clk_logic

@@ -10,27 +10,40 @@ TRANSISTOR_BLOCKS = ("refbuf", "delay_line", "line", "bbpd", "pulse_gen", "pump"
 SETTLING_BLOCKS = (
     "refbuf", "bbpd", "pulse_gen", "pump", "monitor", "div4_standin", "deser4_standin", "dll_ctrl_cosim",
 )
+# the step runs hold fast mode, where lol_hit cannot act, so the monitor is only a load there
+STEP_BLOCKS = tuple("monitor_load" if block == "monitor" else block for block in SETTLING_BLOCKS)
 
 
-def settling_top():
+def settling_top(monitor_load=False):
     """damtap as the settling run uses it: the spare gates on unused control taps left out.
 
     The stand-in drives its control outputs from ideal sources, so those
     gates load nothing that the run can see, and they cost 44 transistor
-    evaluations every iteration.
+    evaluations every iteration. With monitor_load the monitor instance
+    becomes monitor_load, which keeps the monitor's input gates and holds
+    lol_hit low, for runs in which dll_ctrl never reaches lock.
     """
     path = spice.ROOT / "spice" / "damtap.sp"
     if not path.is_file():
         raise spice.SpiceError(f"missing block {path}")
-    kept, dropped = [], 0
+    kept, dropped, monitors = [], 0, 0
     for text in path.read_text().splitlines():
-        name = text.split()[0].lower() if text.split() else ""
+        words = text.split()
+        name = words[0].lower() if words else ""
         if name.startswith(("xspare_", "cws_")):
             dropped += 1
             continue
+        if name == "xmonitor":
+            monitors += 1
+            if words[-1] != "monitor":
+                raise spice.SpiceError(f"xmonitor in damtap.sp is a {words[-1]}, not a monitor")
+            if monitor_load:
+                text = " ".join(words[:-1] + ["monitor_load"])
         kept.append(text)
     if dropped == 0:
         raise spice.SpiceError("damtap.sp has no spare gates to leave out; check the settling top")
+    if monitors != 1:
+        raise spice.SpiceError(f"damtap.sp holds {monitors} monitor instances, the settling top needs one")
     return "\n".join(kept) + "\n"
 
 
