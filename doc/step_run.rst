@@ -6,18 +6,20 @@ period step. The loop bench runs it twice beside its acquisition run, once
 with the period 20 ps longer and once 20 ps shorter, so that T/2 moves by
 10 ps and the loop sees a 10 ps phase error of either sign. Each step is its
 own ngspice process in its own folder, on the same blocks as the settling
-run: refbuf, bbpd, pulse_gen, pump and monitor as transistors, the line,
-div4 and deser4 as the stand-ins fitted at the corner, and dll_ctrl
-co-simulated. The three runs go side by side, so the steps add no wall time
-while they are shorter than the acquisition run. The bench never has more
-than three ngspice runs at once: every run takes one of three slots, and
-the model's table jobs hold one while they last.
+run: refbuf, bbpd, pulse_gen and pump as transistors with the monitor's
+input gates as its load, the line, div4 and deser4 as the stand-ins fitted
+at the corner, and dll_ctrl co-simulated. The three runs go side by side,
+so the steps add no wall time while they are shorter than the acquisition
+run. The bench never has more than three ngspice runs at once: every run
+takes one of three slots, and the model's table jobs hold one while they
+last. The acquisition run takes over the slot of the stand-in's
+calibration, so no other run can start between the two.
 
 Set-up
 ------
 
 A step run fills the acquisition run's deck (``benches/loop.cir``) with
-three differences:
+four differences:
 
 * The wrapper's ``hold_fast`` pin is tied to vdd, so dll_ctrl holds fast mode
   (CTRL.hold at FAST) and never sets ``frz``.
@@ -28,6 +30,12 @@ three differences:
 * The reference is a PWL clock driver behind the same 100 ohm, with the
   same 12 ps edges. Its period is 500 ps up to the step and 500 ± 20 ps from
   then on.
+* The monitor is replaced by ``monitor_load``. With fast mode held the logic
+  never reaches lock, and outside lock dll_ctrl ignores ``lol_hit``, so the
+  monitor's flops can change nothing in these runs. ``monitor_load`` keeps
+  every gate that the monitor hangs on ref_rm, n15, d17n and clk_logic, each
+  driving the gate after it, and holds ``lol_hit`` low with a tie-off
+  inverter. It has 40 devices against the monitor's 178.
 
 The step is placed at a fixed div4 phase. div4 runs on refx, and the model
 starts each logic cycle with the refx edge just before a rising clk_logic.
@@ -38,9 +46,11 @@ some 10 ns (five logic cycles) when the step comes. div4's stand-in
 starts with both flops low and takes the refx rise at power-up as its first
 edge, so that refx edge follows source fall 3, 7, 11 and so on. Each run
 checks this on its own waveforms and prints ``step_*_div4_phase``, which
-must be 0. The run goes on for 88 reference cycles (44 ns) after the step,
-so a settling of up to 40 ns is still read with some settled cycles behind
-it.
+must be 0. The run goes on for 60 reference cycles (about 30 ns) after the
+step, half again the longest settling seen so far (19.3 ns), so a settling
+of up to about 28 ns is still read with settled cycles behind it. A
+settling that the record cannot read fails the step ("the error has not
+settled by the end of the record").
 
 The step's start is the refx edge that ends the first new half period,
 taken as the first ref edge with the new period less one new half period.
@@ -77,16 +87,29 @@ Model side
 ----------
 
 The loop bench measures the model's tables itself with
-``damtap.tables.measure`` at the corner's own temperature only, which is
-the cheapest set that module offers: the full line table, the detector
-offset, the deser4 and div4 checks, and the step and leakage sweeps. The
-line table is the one thing the bench has mostly measured already, because
-the walk and the stand-in fit run the transistor line band by band on the
-same vtune grid. So the bench puts the model's line table together from
-those runs and one more run of the bands that are still missing (four at
-tt), and hands it to ``tables.measure`` as a future. The other table jobs
-run on one worker from the start of the bench, beside the walk. The step
-and leakage sweeps come from ``damtap.pump``. A table that cannot be
+``damtap.tables.measure`` at the corner's own temperature only: the full
+line table, the detector offset, the deser4 and div4 figures, and the step
+and leakage sweeps. The line table is the one thing the bench has mostly
+measured already, because the walk and the stand-in fit run the transistor
+line band by band on the same vtune grid. So the bench puts the model's
+line table together from those runs and one more run of the bands that are
+still missing (four or five), and hands it to ``tables.measure`` as a
+future. The transistor div4 and deser4 runs are those of the divider
+stand-in fits, whose figures go to ``tables.measure`` as a second future
+(``dividers``). The deser4 run is 15 reference cycles, two more than the
+tables' own, so its load margin is the least over two more loads.
+
+The step and leakage sweeps run only where the step runs can take vtune.
+The bench finds the vtune range over which the band's d16 lies within
+20 ps of T/2 (twice the step) and sweeps the points of the usual grids
+(``tables.STEP_VTUNE_SHARES`` and ``LEAKAGE_VTUNE_SHARES``) from the one
+at or below that range to the one at or above it, usually three of seven
+and three of four. The model interpolates linearly between points and
+holds the end values, so between those ends it reads exactly what it would
+read from the full sweeps. Each model step run checks that its vtune stayed
+inside that range and fails if it did not. The bench prints the shares as
+``model_step_shares`` and ``model_leakage_shares``. The table jobs start on
+one worker once the walk has chosen the band. A table that cannot be
 measured fails the bench after it has printed every other figure.
 
 The model starts in the same band at the same vtune and runs as many logic
