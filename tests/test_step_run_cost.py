@@ -43,31 +43,43 @@ def linear_band(vtune=np.linspace(0.07, 0.63, 9)):
 def test_step_window_known_answer_in_either_order():
     vtune, d16 = linear_band()
     low, high = step.step_window(vtune, d16, 250.0, 20.0, VDD)
-    assert low * VDD == pytest.approx(0.21 - 20 * 0.56 / 200)
-    assert high * VDD == pytest.approx(0.21 + 20 * 0.56 / 200)
+    grid = 0.56 / 4000 / VDD
+    assert low * VDD == pytest.approx(0.21 - 20 * 0.56 / 200, abs=grid * VDD)
+    assert high * VDD == pytest.approx(0.21 + 20 * 0.56 / 200, abs=grid * VDD)
     assert step.step_window(vtune[::-1], d16[::-1], 250.0, 20.0, VDD) == pytest.approx((low, high))
     # twice the reach, twice the width
     wide = step.step_window(vtune, d16, 250.0, 40.0, VDD)
-    assert wide[1] - wide[0] == pytest.approx(2 * (high - low))
+    assert wide[1] - wide[0] == pytest.approx(2 * (high - low), abs=2 * grid)
 
 
 def test_step_window_is_held_to_the_sweep():
     vtune, d16 = linear_band()
     low, high = step.step_window(vtune, d16, 295.0, 20.0, VDD)
     assert low * VDD == pytest.approx(0.07)
-    assert high * VDD == pytest.approx(0.07 + 25 * 0.56 / 200)
+    assert high * VDD == pytest.approx(0.07 + 25 * 0.56 / 200, abs=0.56 / 4000)
 
 
-def test_step_window_rejects_garbled_sweeps():
+def test_step_window_takes_in_every_part_of_a_curve_that_turns():
+    vtune = np.linspace(0.07, 0.63, 9)
+    # falls to 240 ps at 0.35 V and rises again: both ends lie within 20 ps of 250 ps only near the middle
+    d16 = 240.0 + 200.0 * np.abs(vtune - 0.35)
+    low, high = step.step_window(vtune, d16, 250.0, 20.0, VDD)
+    assert low * VDD == pytest.approx(0.35 - 0.15, abs=0.56 / 4000)
+    assert high * VDD == pytest.approx(0.35 + 0.15, abs=0.56 / 4000)
+
+
+def test_step_window_rejects_garbled_sweeps_and_a_band_that_misses_t2():
     vtune, d16 = linear_band()
-    with pytest.raises(MeasureError):
-        step.step_window(vtune, d16[::-1], 250.0, 20.0, VDD)
     with pytest.raises(MeasureError):
         step.step_window(vtune[:-1], d16, 250.0, 20.0, VDD)
     with pytest.raises(MeasureError):
         step.step_window(vtune, np.where(vtune > 0.3, np.nan, d16), 250.0, 20.0, VDD)
     with pytest.raises(MeasureError):
         step.step_window(vtune, d16, 250.0, 0.0, VDD)
+    with pytest.raises(MeasureError, match="no nearer"):
+        step.step_window(vtune, d16, 400.0, 20.0, VDD)
+    with pytest.raises(MeasureError, match="repeats"):
+        step.step_window(np.full(9, 0.3), d16, 250.0, 20.0, VDD)
 
 
 def test_model_points_and_their_range():

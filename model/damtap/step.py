@@ -184,20 +184,28 @@ def covering(grid, low, high):
     return tuple(float(value) for value in grid[begin:end + 1])
 
 
-def step_window(vtune, d16_ps, half_period_ps, reach_ps, vdd):
-    """Shares of vdd over which the band's d16 lies within reach_ps of T/2, held to the sweep."""
+def step_window(vtune, d16_ps, half_period_ps, reach_ps, vdd, points=4001):
+    """Lowest and highest share of vdd at which the band's d16 lies within reach_ps of T/2.
+
+    d16 is read linearly between the sweep's points on a fine grid, so a
+    curve that is flat or not monotonic only widens the window.
+    """
     vtune = np.asarray(vtune, dtype=float)
     d16 = np.asarray(d16_ps, dtype=float)
-    if vtune.ndim != 1 or vtune.shape != d16.shape or vtune.size < 2 or not np.all(np.isfinite(d16)):
+    if vtune.ndim != 1 or vtune.shape != d16.shape or vtune.size < 2 \
+            or not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(d16))):
         raise MeasureError("the band's sweep must hold two or more finite points")
     if not (reach_ps > 0 and vdd > 0):
         raise MeasureError("reach and vdd must be positive")
     order = np.argsort(vtune)
     vtune, d16 = vtune[order], d16[order]
-    if np.any(np.diff(d16) >= 0):
-        raise MeasureError("d16 must fall as vtune rises")
-    ends = np.interp([half_period_ps + reach_ps, half_period_ps - reach_ps], d16[::-1], vtune[::-1])
-    return float(ends[0] / vdd), float(ends[1] / vdd)
+    if np.any(np.diff(vtune) <= 0):
+        raise MeasureError("the band's sweep repeats a vtune")
+    fine = np.linspace(vtune[0], vtune[-1], points)
+    near = fine[np.abs(np.interp(fine, vtune, d16) - half_period_ps) <= reach_ps]
+    if near.size == 0:
+        raise MeasureError(f"the band's d16 comes no nearer than {reach_ps:g} ps to T/2")
+    return float(near[0] / vdd), float(near[-1] / vdd)
 
 
 def model_points(window, steps, leakage, base):
