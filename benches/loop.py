@@ -141,12 +141,15 @@ def main(full=False, cycles=CYCLES):
         with slots:
             return function(*arguments, **keywords)
 
-    # The transistor step check waits until the stand-in's calibration has its slot, which the settling
-    # run waits for.
+    # The transistor step check and the model's line run wait until the stand-in's calibration has its
+    # slot, which the settling run then keeps, so neither can hold up the path to the settling run.
     calibrating = threading.Event()
+    unprepared = threading.Event()
 
     def after_calibration(function, *arguments):
         calibrating.wait()
+        if unprepared.is_set():
+            raise MeasureError("the preparation failed before the calibration")
         return in_slot(function, *arguments)
 
     jobs = concurrent.futures.ThreadPoolExecutor(max_workers=8)
@@ -208,7 +211,8 @@ def main(full=False, cycles=CYCLES):
         check_job = None
         if not full:
             if model_bands:
-                model_band_job = jobs.submit(in_slot, line.measure_table, folder / "line" / "model_bands", model_bands)
+                model_band_job = jobs.submit(after_calibration, line.measure_table, folder / "line" / "model_bands",
+                                             model_bands)
             check_job = jobs.submit(after_calibration, top.step_check, folder / "steps_line", None, band,
                                     check_vtune, vdd, step_max_step)
         for other, job in missing.items():
@@ -242,6 +246,7 @@ def main(full=False, cycles=CYCLES):
             quiet_phases=True, used_taps=used_taps)
         prepare_seconds = time.time() - prepare_started
     except BaseException as failure:
+        unprepared.set()
         calibrating.set()
         if settle_slot:
             slots.release()
