@@ -145,42 +145,39 @@ the full transistor deck vtune also moves at power-up, so an error read
 earlier is not the loop's. The run prints it as ``start_error_ps``, with
 ``start_time_ns`` counted from the release of reset.
 
-Results at tt
--------------
+Results
+-------
 
-The loop bench at tt (schematic, stand-ins fitted at the corner) chose
-band 6 with the lock at 343.1 mV, 0.490 of vdd and inside the centre
-window, and ran both steps from there beside the acquisition run:
+The loop bench at tt, ss and ff (schematic, stand-ins fitted at each
+corner) chose band 4, 0 and 7 and ran both steps from the table's lock
+point in that band beside the acquisition run. The model's tables swept
+the step points at 0.2, 0.35 and 0.5 of vdd and the leakage points at 0.1,
+0.35 and 0.6 at every corner.
 
-===========================  ================  ================
-Figure                       Period +20 ps     Period -20 ps
-===========================  ================  ================
-settling within 1 ps (ns)    16.40             18.01
-t63 (ns)                     10.94             11.40
-1/(2π t63) (MHz)             14.54             13.96
-first error (ps)             -9.74             10.19
-div4 phase                   0                 0
-fast-mode logic cycles       5                 5
-seconds a reference cycle    6.60              6.21
-===========================  ================  ================
+=================================  =============  =============  =============
+Figure                             tt             ss             ff
+=================================  =============  =============  =============
+band, lock vtune (mV)              4, 221.6       0, 210.4    7, 238.4
+settling, longer / shorter (ns)    17.79 / 14.05  15.86 / 12.35  18.77 / 15.50
+t63, longer / shorter (ns)         11.98 / 9.13   10.72 / 7.96   12.66 / 10.15
+model settling (ns)                16.52 / 12.81  14.76 / 11.90  16.96 / 13.19
+``bandwidth_mhz``                  17.44          19.98          15.67
+``settling_mismatch_pct``          8.83           6.91           14.92
+div4 phase, fast-mode cycles       0, 5           0, 5           0, 5
+=================================  =============  =============  =============
 
-So ``bandwidth_mhz`` read 14.54, from the longer period. The acquisition
-run took 5.98 s a reference cycle, the preparation 384 s and the whole
-bench 1580 s, and the steps ended before the acquisition run did. The
-model's tables were not measured in that run (see the design note on the
-model tables), so ``settling_mismatch_pct`` has no value from the bench.
+At tt and ss every figure is the same as in the CI run of revision
+99a554a, which ran the monitor in the step runs and a record of 88 cycles
+(settling 17.790 against 17.788 ns at tt). At ff the transistor steps
+settled 0.57 ns sooner and 0.44 ns later than in that run (19.34 and
+15.06 ns), because one fast-mode decision before the step went the other
+way (see the design note on the cost of the step runs), so the bandwidth
+read 15.67 against 16.38 MHz and the agreement 14.92 against 12.44 %. The
+bandwidth comes from the shorter period at every corner. In every run the error falls along a straight line, as a
+bang-bang loop slews, so t63 measures the slew rate rather than a time
+constant.
 
-Two trials put the model beside these steps on tables measured at tt with
-the pump's sweeps from their development version (schematic and model).
-On the records of the bench run above the model settled in 12.96 ns
-(longer period) and 21.37 ns (shorter), 20.9 % and 18.7 % away, so the
-agreement figure would read 20.9 %. The design note on the model's line
-table explains why the two signs err in opposite directions at this lock
-point. An earlier trial with the band then chosen by the older rule (band
-4, lock at 221.6 mV, 0.32 of vdd) gave 19.39 and 7.87 ns on transistors
-against 16.71 and 7.98 ns in the model, 13.8 % at worst, with 32.5 MHz
-from the shorter period. There the longer period settled much more slowly,
-because the loop must lower vtune, and at 0.32 of vdd a down share moves
-vtune by about half as much as an up share. In every run the error falls
-along a straight line, as a bang-bang loop slews, so t63 measures the slew
-rate rather than a time constant.
+An earlier trial at tt, with band 6 chosen by an older rule (lock at
+343.1 mV), had the model settle in 21.37 ns on the shorter period, the
+longest settling read so far. The 60-cycle record still reads that with
+about 8 ns of settled cycles behind it.

@@ -110,3 +110,82 @@ no other job can start between the two. In the CI run at tt the
 acquisition waited 26 s for a slot that the model's line run held. The
 step runs and the transistor step check take the slots that the tables
 and the model's line run leave.
+
+The model line run now also waits until the calibration has its slot, as
+the transistor step check already did, so at the moment the calibration is
+ready the only other slot that can be taken is the tables'. The tt and ss
+runs below were made before this last change, the ff run after it.
+
+Before and after
+----------------
+
+Before is the CI run of revision 99a554a, after the loop bench run with
+``signoff sim`` at each corner on this branch, both schematic with the
+stand-ins fitted at the corner. The machine was shared in both, but far
+more loaded in the CI run (11 to 18 processes on 8 cores) than in the runs
+after (a load of 5 to 10), so the CPU seconds of the two were not measured
+under the same conditions. The acquisition run, which did not change, is
+the gauge: it took 17.1 to 17.7 s of wall time a reference cycle in the CI
+run and 8.0 to 11.2 s after. Each cell gives before and after.
+
+==============================  ===============  ===============  ===============
+Figure                          tt               ss               ff
+==============================  ===============  ===============  ===============
+locked                          1, 1             1, 1             1, 1
+lock_time_ns                    46.92, 46.92     46.95, 46.95     50.91, 50.91
+ripple_pp_ps                    0.013, 0.013     0.153, 0.153     0.031, 0.031
+step_longer_settling_ns         17.790, 17.788   15.857, 15.857   19.335, 18.766
+step_shorter_settling_ns        14.045, 14.045   12.352, 12.352   15.061, 15.499
+bandwidth_mhz                   17.44, 17.44     19.98, 19.98     16.38, 15.67
+settling_mismatch_pct           8.83, 8.83       6.91, 6.91       12.44, 14.92
+step_check_mismatch_pct         1.46, 1.46       8.32, 8.32       3.93, 3.93
+step runs, cycles each          133, 105         133, 105         133, 105
+step runs, s a cycle (wall)     17.4, 8.7        17.0, 6.6        18.7, 9.6
+acquisition, s a cycle (wall)   17.28, 9.86      17.08, 8.00      17.65, 11.21
+model_table_seconds             701, 254         677, 161         717, 196
+prepare_seconds                 548, 287         458, 239         716, 314
+bench_seconds                   3047, 1713       2931, 1396       3280, 1937
+bench_cpu_seconds               4947, 3490       4652, 3098       5604, 4167
+==============================  ===============  ===============  ===============
+
+The step runs' seconds a cycle are those of the longer period. In the runs
+after, a step run took 0.72 to 0.88 of the acquisition's time a cycle,
+where it took about the same before. The model's settling times were the
+same to the last digit at every corner (16.518 and 12.805 ns at tt), so the
+tables on the fewer points read as before.
+
+The step runs after were compared with the CI run's edge by edge over the
+105 reference cycles they share, since the decks differ only in the monitor.
+At tt the error at each ref edge moved by 0.007 ps at most and at ss by
+0.005 ps (apart from the first ref edge, in the power-up at 0.13 ns, by
+0.050 ps), so the figures came out the same.
+
+At ff they did not. Up to 13.1 ns, 1.2 ns into fast mode, the ref, refx,
+n16 and dn edges moved by 0.043 ps at most. There the error sat at -0.28
+against -0.31 ps, near the detector's flip, and the next decision went the
+other way. One down share more in the run after put the error 0.31 ps away
+at 13.6 ns, and the two runs dithered in different phases from then on.
+The first error after the step read -9.93 against -10.24 ps (longer period)
+and 10.03 against 9.71 ps (shorter). A single share at the step moves the
+transistor settling by about half a nanosecond either way, and it did
+(18.766 against 19.335 ns, 15.499 against 15.061 ns). clk_logic also moved
+by 0.20 ps at ff, although it comes from the div4 stand-in's ideal output,
+because XSPICE takes the refx crossing at a time point, so a changed time
+step moves it. Any change to the deck can flip a decision that lies this
+near the flip, so the step figures carry a spread of about ±0.5 ns from the
+dither phase at the step, which the CI run's figures had as well. At ff the
+agreement moved from 12.44 to 14.92 % against the 20 % limit, and every row
+stayed met.
+
+What is left over
+-----------------
+
+At tt the bench now takes 3490 s of CPU, 58 core-minutes, at 52 at ss and
+69 at ff, all at the lighter load of these runs, so the aim of 45 is not
+reached. From the wall times, the acquisition run is over a third of the
+bench, the two step runs about 45 % and the preparation and tables the
+rest (tt). Of each step run's 105 cycles, 24 come before ``pump_en``, spent on
+the wrapper's start-up, which only a change to the co-simulation wrapper
+could shorten. KLU, which might have made every transistor run cheaper,
+stops the deck (see the note on KLU on the settling deck). The
+acquisition run needs about 130 of its 144 cycles for lock and the ripple.
