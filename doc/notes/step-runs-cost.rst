@@ -8,7 +8,7 @@ for. About 65 % of the bench's transistor cycles were the two 10 ps step
 runs (133 reference cycles each, beside 144 of acquisition), and the
 model's tables held one of the bench's three ngspice slots for about 700 s.
 The acquisition run is unchanged. What was cut is below, with why each cut
-leaves the figures as they were.
+should leave the figures as they were, and where one did not.
 
 Monitor in the step runs
 ------------------------
@@ -25,7 +25,8 @@ three on clk_logic), each driving the gate that follows it, and ties
 keeps the monitor.
 
 To show that nothing the detector and pump see has moved, the tt step deck
-of the CI run (longer period, band 4) was run for 26 ns both ways, which
+of the CI run (longer period, band 4, schematic) was run on this machine
+for 26 ns both ways, which
 takes in the reset, the start of fast mode at 11.9 ns, the step at 21.9 ns
 and eight reference cycles after it. Against the run with the monitor, the
 run with ``monitor_load`` moved the edges by at most:
@@ -53,8 +54,8 @@ The record went on for 88 reference cycles (44 ns) after the step. In the CI
 run the transistor steps settled in 12.4 to 19.3 ns and the model's in 11.9
 to 17.0 ns at tt, ss and ff. The record now goes on for 60 cycles, which is
 29.0 ns after the step for the shorter period and 31.5 ns for the longer,
-half again the longest settling. Settling, t63 and the first error of all
-six CI transistor records were recomputed from their waveforms cut where a
+half again the longest settling. Settling and t63 of all six CI
+transistor records were recomputed from their waveforms cut where a
 60-cycle run ends, and came out the same to the printed digit (for example
 19.335 and 13.188 ns at ff, longer period). After settling the error
 stayed within 0.56 ps in every record. A later settling fails the step
