@@ -149,7 +149,12 @@ bench_seconds                   3047, 1713       2931, 1396       3280, 1937
 bench_cpu_seconds               4947, 3490       4652, 3098       5604, 4167
 ==============================  ===============  ===============  ===============
 
-The step runs' seconds a cycle are those of the longer period. In the runs
+The step runs' seconds a cycle are those of the longer period. A second
+run at tt with the final code, the model line run waiting for the
+calibration's slot, gave every figure as the first to the last digit, with
+``prepare_seconds`` 253, ``bench_seconds`` 1412 and ``bench_cpu_seconds``
+3179 (53 core-minutes) at 8.01 s a cycle of acquisition and 6.26 s a cycle
+of the longer step. In the runs
 after, a step run took 0.72 to 0.88 of the acquisition's time a cycle,
 where it took about the same before. The model's settling times were the
 same to the last digit at every corner (16.518 and 12.805 ns at tt), so the
@@ -181,9 +186,9 @@ stayed met.
 What is left over
 -----------------
 
-At tt the bench now takes 3490 s of CPU, 58 core-minutes, at 52 at ss and
-69 at ff, all at the lighter load of these runs, so the aim of 45 is not
-reached. From the wall times, the acquisition run is over a third of the
+At tt the bench now takes 3179 to 3490 s of CPU, 53 to 58 core-minutes,
+52 at ss and 69 at ff, all at the lighter load of these runs, so the aim of
+45 is not reached. From the wall times, the acquisition run is over a third of the
 bench, the two step runs about 45 % and the preparation and tables the
 rest (tt). Of each step run's 105 cycles, 24 come before ``pump_en``, spent on
 the wrapper's start-up, which only a change to the co-simulation wrapper
