@@ -146,6 +146,11 @@ def main(full=False, cycles=CYCLES):
     calibrating = threading.Event()
     unprepared = threading.Event()
 
+    def aside(function, *arguments):
+        # off the path to the settling run, so behind it in the machine's queue too
+        with spice.side_runs():
+            return function(*arguments)
+
     def after_calibration(function, *arguments):
         calibrating.wait()
         if unprepared.is_set():
@@ -200,7 +205,7 @@ def main(full=False, cycles=CYCLES):
         model_points = step.model_points(model_window, tables.STEP_VTUNE_SHARES, tables.LEAKAGE_VTUNE_SHARES,
                                          tables.Points())
         model_range = step.sampled_range(model_points, tables.STEP_VTUNE_SHARES, tables.LEAKAGE_VTUNE_SHARES, vdd)
-        table_job = None if full else jobs.submit(model_tables, model_points)
+        table_job = None if full else jobs.submit(aside, model_tables, model_points)
 
         # bands the loop may move to, the vtune load, the rest of the model's line table and the transistor step check
         fit_bands = [other for other in (band - 1, band, band + 1) if 0 <= other <= 7]
@@ -211,9 +216,9 @@ def main(full=False, cycles=CYCLES):
         check_job = None
         if not full:
             if model_bands:
-                model_band_job = jobs.submit(after_calibration, line.measure_table, folder / "line" / "model_bands",
-                                             model_bands)
-            check_job = jobs.submit(after_calibration, top.step_check, folder / "steps_line", None, band,
+                model_band_job = jobs.submit(aside, after_calibration, line.measure_table,
+                                             folder / "line" / "model_bands", model_bands)
+            check_job = jobs.submit(aside, after_calibration, top.step_check, folder / "steps_line", None, band,
                                     check_vtune, vdd, step_max_step)
         for other, job in missing.items():
             curves[other] = job.result()
@@ -324,7 +329,7 @@ def main(full=False, cycles=CYCLES):
         # Both steps, then the stand-in's step check, with the settling run beside them: three ngspice runs
         # at most, which the slots also hold against the model's tables. Each stage keeps its own failure.
         outcome = {"records": {}}
-        runs = {name: jobs.submit(step_run, name, sign) for name, sign in step.SIGNS}
+        runs = {name: jobs.submit(aside, step_run, name, sign) for name, sign in step.SIGNS}
         for name, job in runs.items():
             try:
                 outcome["records"][name] = job.result()
@@ -352,7 +357,7 @@ def main(full=False, cycles=CYCLES):
     run_started = time.time()
     try:
         settle_job = jobs.submit(settling_run)
-        beside_job = None if full else jobs.submit(beside_settling)
+        beside_job = None if full else jobs.submit(aside, beside_settling)
         settle_job.result()
         run_seconds = time.time() - run_started
         failures = []

@@ -112,3 +112,22 @@ def test_side_runs_start_behind_the_acquisition():
         assert seen == [None]
     assert spice._start_hook() is None
     assert _niceness(spice._start_hook()) == own
+
+
+def test_table_workers_of_side_runs_start_behind_the_acquisition():
+    import os
+
+    from damtap import tables
+
+    own = os.nice(0)
+    with spice.side_runs():
+        runner = tables.Runner(1)
+    try:
+        assert runner.pool.submit(os.nice, 0).result() == min(own + spice.BACKGROUND_NICE, 19)
+    finally:
+        runner.close()
+    runner = tables.Runner(1)
+    try:
+        assert runner.pool.submit(os.nice, 0).result() == own
+    finally:
+        runner.close()

@@ -47,8 +47,12 @@ def side_runs():
         _side.on = before
 
 
+def in_side_runs():
+    return getattr(_side, "on", False)
+
+
 def _start_hook():
-    if not getattr(_side, "on", False):
+    if not in_side_runs():
         return None
     return lambda: os.nice(BACKGROUND_NICE)
 

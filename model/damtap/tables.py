@@ -537,8 +537,10 @@ class Runner:
     """Measurement jobs on a pool of processes, at most workers ngspice runs at once."""
 
     def __init__(self, workers=1):
+        # workers started for side runs take their lower priority with them
         self.pool = concurrent.futures.ProcessPoolExecutor(
-            max_workers=max(1, int(workers)), mp_context=multiprocessing.get_context("spawn"))
+            max_workers=max(1, int(workers)), mp_context=multiprocessing.get_context("spawn"),
+            initializer=spice.lower_priority if spice.in_side_runs() else None)
 
     def submit(self, *arguments):
         return self.pool.submit(_job, *arguments)
