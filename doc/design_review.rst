@@ -171,8 +171,17 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        works on the deck's own errors, the line bench measures the vtune load
        in two bands, and the model and logic benches take thinner sweeps
        (design notes on the cost of the settling run, the cycles and line
-       benches and the table sweep cuts). Every bench but the refresh bench
-       stays over its share (``bench-budgets``).
+       benches and the table sweep cuts). The step runs then took the
+       monitor as a load only and a 60-cycle record, the model's tables in
+       the loop bench reuse its divider runs and sweep only where the step
+       can take vtune, the balance probes go one at a time, the model's cycle
+       and its call from cocotb were made cheaper with the same figures, and
+       every run off the settling run's acquisition starts at nice 4 (design
+       notes on the cost of the step runs and the model tables, on the balance
+       probes and on the model and logic bench cost). The CI run of revision
+       c3a10d3 took 2689 s and 309 core-minutes of benches, against 3577 s
+       before. Every bench but the refresh bench stays over its share and the
+       run over its 40 minutes (``bench-budgets``).
    * - R15
      - Without mismatch the cycles run read the wraps at 11.3 and 11.0 ps at
        tt and 9.3 ps at ff against 15.6 ps, because refbuf drove element 1
@@ -205,9 +214,12 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        fits of the run band and both neighbours.
      - Settling run step check (stand-in against the transistor line with the
        transistor pump, same band and vtune), printed as
-       ``step_check_mismatch_pct``. The settling run's step an event against
-       the cycles run's at the same band and vtune is not compared yet
-       (``step-agreement``).
+       ``step_check_mismatch_pct``. Both the settling run and the cycles run
+       print the step an event at the middle of the centre window, read from
+       each event's own share ratio (``common_step_*``, doc/step_run.rst). In
+       the CI run of revision c3a10d3 they agree within 0.7, 1.3 and 3.3 % in
+       mV and 2.1, 2.4 and 2.6 % in ps at tt, ss and ff, read from the two
+       benches' printed figures.
    * - R18
      - The settling run slewed about 0.44 ps an event, over the 0.35 ps
        budget, and the step varies several fold with the operating point.
@@ -278,9 +290,12 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        benches would take CI past 40 minutes.
      - medium
      - The 10 ps step runs of both signs run as their own ngspice processes
-       beside the acquisition run.
-     - CI wall time in the README. The benches stay over their shares
-       (``bench-budgets``).
+       beside the acquisition run, with the monitor as a load only, since
+       fast mode is held and ``lol_hit`` cannot act there.
+     - CI wall time in the README: 2689 s in the CI run of revision c3a10d3.
+       The step runs, step checks and the model's tables start at nice 4, so
+       the acquisition keeps a core, and it ran at 8.5 to 10.3 s a reference
+       cycle. The benches stay over their shares (``bench-budgets``).
    * - C1
      - At 125 °C after ``frz`` the leakage drifts the line faster than
        refreshes can return it.

@@ -43,8 +43,8 @@ decision words, which is all the drift tracking there is.
 ## Results
 
 The figures below come from one run of `.ci/run` (`make check`, which runs
-pytest and then `signoff run signoff/damtap.toml`) in a fresh clone of
-revision 99a554a with an empty HOME, on 8 cores, at the corners of the
+pytest beside `signoff run signoff/damtap.toml`) in a fresh clone of
+revision c3a10d3 with an empty HOME, on 8 cores, at the corners of the
 specification: tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +15 %) and
 ff (0.735 V, -40 °C, passives -15 %). Its verdict was SIGNOFF OPEN: every row
 that failed stands in `signoff/pending`. Every circuit figure is schematic,
@@ -64,11 +64,11 @@ that of the loop's own steps and no jitter.
 | Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | settling run |
 | Ripple in lock, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.013 | 0.153 | 0.031 | settling run |
-| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.4 | 20.0 | 16.4 | settling run |
-| Model against the settling run on the step (%) | ≤ 20 | 8.8 | 6.9 | 12.4 | settling run and model |
+| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.4 | 20.0 | 15.7 | settling run |
+| Model against the settling run on the step (%) | ≤ 20 | 8.8 | 6.9 | 14.9 | settling run and model |
 | Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
-| Static error of n16 against ref (ps) | ±4 | -0.20 | 0.09 | -0.30 | cycles run |
-| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.50 | 0.12 | 0.16 | cycles run |
+| Static error of n16 against ref (ps) | ±4 | -0.14 | 0.05 | -0.27 | cycles run |
+| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.39 | 0.08 | 0.39 | cycles run |
 | Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 996 | 1092 | 1188 | model |
 | Phase error through 80 °C ramps (ps) | ±5 | -0.45 | 0.54 | -0.49 | model |
 | Band changes in the ramps | 0 | 0 | 0 | 0 | model |
@@ -98,16 +98,27 @@ point lies beyond a rail still locks (doc/dll_ctrl.rst).
 | lock after reset release (ns) | 46.9 | 47.0 | 50.9 |
 | ripple in lock, peak to peak (ps) | 0.013 | 0.153 | 0.031 |
 | mean error in lock (ps) | -0.03 | -0.27 | -0.03 |
-| 10 ps step, period +20 ps: settling, settling run / model (ns) | 17.8 / 16.5 | 15.9 / 14.8 | 19.3 / 17.0 |
-| 10 ps step, period -20 ps: settling, settling run / model (ns) | 14.0 / 12.8 | 12.4 / 11.9 | 15.1 / 13.2 |
-| bandwidth, the worse step (MHz, limit 50) | 17.4 | 20.0 | 16.4 |
-| model against the settling run (%, limit 20) | 8.8 | 6.9 | 12.4 |
+| 10 ps step, period +20 ps: settling, settling run / model (ns) | 17.8 / 16.5 | 15.9 / 14.8 | 18.8 / 17.0 |
+| 10 ps step, period -20 ps: settling, settling run / model (ns) | 14.0 / 12.8 | 12.4 / 11.9 | 15.5 / 13.2 |
+| bandwidth, the worse step (MHz, limit 50) | 17.4 | 20.0 | 15.7 |
+| model against the settling run (%, limit 20) | 8.8 | 6.9 | 14.9 |
 | step an event, up / down (mV) at vtune (mV) | 0.69 / 0.54 at 192 | 0.70 / 0.49 at 186 | 0.73 / 0.58 at 207 |
 | stand-in against the transistor line on the step (%) | 1.5 | 8.3 | 3.9 |
-| seconds a reference cycle | 17.3 | 17.1 | 17.7 |
+| step an event at 0.30 of vdd, up / down (mV), settling run | 0.659 / 0.502 | 0.612 / 0.439 | 0.705 / 0.524 |
+| the same in the cycles run (whole transistor deck) | 0.664 / 0.505 | 0.604 / 0.441 | 0.708 / 0.507 |
+| seconds a reference cycle | 9.2 | 8.5 | 10.3 |
 
 The settling run releases dll_ctrl's reset at 1 ns, so its lock and start
-times count from there (design note on the cost of the settling run). The
+times count from there (design note on the cost of the settling run). Its
+step runs carry the monitor as a load only, since fast mode is held and
+lol_hit cannot act, and record 60 reference cycles after the step. At ff one
+fast-mode decision before the step, which sat at the detector's flip point,
+went the other way from the run before, so the step settled 0.6 ns sooner
+on the longer period and 0.4 ns later on the shorter (design note on the
+cost of the step runs and the model tables). The step an event at the
+middle of the centre window, read from each event's own share ratio, agrees
+between the settling run and the cycles run within 0.7, 1.3 and 3.3 % in mV
+and 2.1, 2.4 and 2.6 % in ps at tt, ss and ff (doc/step_run.rst). The
 lock transient of the settling run at tt is `doc/lock_transient_tt.png`,
 drawn by `damtap.plots.lock_transient` from that run.
 
@@ -121,15 +132,20 @@ fast-mode steps were 0.68 mV up and 0.54 mV down an event at 209 mV,
 against 0.69 and 0.54 mV at 192 mV in the settling run of the CI run. The run before it, on revision 385e627 (2 fF reservoirs,
 an earlier band rule), locked in 43.4 ns with a mean error of -0.28 ps.
 
-The whole CI run took 3577 s (about 60 minutes) against the 40 minutes
-allowed and the 120-minute limit of CI. The settling runs took 49 to 55
-minutes of wall time and 78 to 93 core-minutes a corner, the model benches
-22 to 27 minutes (19 to 30 core-minutes), the cycles runs 23 to 38 minutes
-(13 to 23 core-minutes), the line benches 8 to 11 minutes (5 to 8
-core-minutes) and the logic bench 11 minutes (10 core-minutes), with the
-machine loaded at 11 to 18 processes on 8 cores for most of the run. Every
-bench but the refresh bench is over its share of the simulation budget
-(`bench-budgets` in `signoff/pending`).
+The whole CI run took 2689 s (about 45 minutes) against the 40 minutes
+allowed and the 120-minute limit of CI, and 309 core-minutes of the
+benches. The settling runs took 37 to 40 minutes of wall time and 54 to 67
+core-minutes a corner, the model benches 15 to 22 minutes (16 to 24
+core-minutes), the cycles runs 29 to 30 minutes (12 to 15 core-minutes), the
+line benches 9 to 12 minutes (5 to 7 core-minutes), the logic bench 6
+minutes (7 core-minutes) and the refresh benches 2 to 3 core-minutes. The
+settling run's acquisition is the longest chain, so its ngspice runs keep
+their priority and every other run and bench starts at nice 4; the
+acquisitions then ran at 8.5 to 10.3 s a reference cycle. With all benches
+at 309 core-minutes the run cannot end before about 39 minutes on 8 cores,
+and the last bench to start (the model bench at ff, 29 minutes in) ran on
+alone for its last 4 minutes. Every bench but the refresh bench is over its
+share of the simulation budget (`bench-budgets` in `signoff/pending`).
 
 ## Tools and set-up
 
