@@ -31,19 +31,23 @@ test: all
 	$(PYTHON) -m pytest -q
 
 # Every configuration in signoff/, whole, with the virtual environment on PATH
-signoff: all
-	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run -j $$(nproc) $$config; \
+SIGNOFF_ALL = for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run -j $$(nproc) $$config || exit 1; \
 	done
+
+signoff: all
+	@$(SIGNOFF_ALL)
 
 # pytest runs beside the sign-off run, whose settling runs take longest, and its log
 # is printed at the end; either failing fails the check
 check: all
 	@$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
-	$(MAKE) --no-print-directory signoff; signed=$$?; \
+	trap 'kill $$tests 2>/dev/null' INT TERM; \
+	( $(SIGNOFF_ALL) ); signed=$$?; \
 	wait $$tests; tested=$$?; \
 	echo "== pytest, run beside the sign-off run"; cat build/pytest.log; \
-	[ $$tested -eq 0 ] || echo "pytest failed"; \
+	[ $$signed -eq 0 ] || echo "check: signoff run failed"; \
+	[ $$tested -eq 0 ] || echo "check: pytest failed"; \
 	[ $$tested -eq 0 ] && [ $$signed -eq 0 ]
 
 # Settling run at tt, leaving the lock transient in build/settle/. signoff sim exits

@@ -256,8 +256,10 @@ def main(full=False, cycles=CYCLES):
         if settle_slot:
             slots.release()
         for future, name in ((line_table, "line table"), (table_dividers, "divider figures")):
-            if not future.done():
+            try:
                 future.set_exception(MeasureError(f"the {name} was not measured: {failure!r}"))
+            except concurrent.futures.InvalidStateError:
+                pass
         jobs.shutdown(wait=True)
         raise
     def setup_text(monitor_load):
@@ -283,6 +285,7 @@ def main(full=False, cycles=CYCLES):
         top.write_setup(run_folder, blocks, setup_text(False))
         step_extra = None if full else setup_text(True)
     except BaseException:
+        unprepared.set()
         slots.release()
         jobs.shutdown(wait=True)
         raise

@@ -403,3 +403,12 @@ def test_packed_call_with_a_band_outside_the_table_fails():
     loop = build(tables=model_tables.make(line=full.line[:, :, :4, :]))
     with pytest.raises(model.ModelError):
         loop.logic_cycle_packed(model.control_word(5, *FAST))
+
+
+def test_settling_needs_a_whole_group_in_the_band():
+    # the average crosses 1 ps between 9.5 and 10 ns, so it must hold through 11.5 ns
+    times, errors = ramp(1)
+    keep = int(np.searchsorted(times, 11.5)) + 1
+    assert model.settling_ns(times[:keep], errors[:keep], 0.0) == pytest.approx(9.75)
+    with pytest.raises(model.ModelError):
+        model.settling_ns(times[:keep - 1], errors[:keep - 1], 0.0)

@@ -13,6 +13,9 @@ def test_run_gives_measures(tmp_path):
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.tran 1n 10n\n.meas tran vb find v(b) at=5n\n.end\n"
     values = spice.run(deck, tmp_path, "divider", measures=["vb"])
     assert values["vb"] == pytest.approx(0.75, rel=1e-6)
+    with spice.side_runs():
+        values = spice.run(deck, tmp_path / "aside", "divider", measures=["vb"])
+    assert values["vb"] == pytest.approx(0.75, rel=1e-6)
 
 
 def test_run_fails_on_missing_measure(tmp_path):
@@ -88,12 +91,12 @@ def test_failure_names_every_fatal_message(tmp_path):
     assert "unknown subckt" in str(failure.value) or "error" in str(failure.value)
 
 
-def _niceness(hook):
+def _niceness(command):
     import subprocess
     import sys
 
-    result = subprocess.run([sys.executable, "-c", "import os; print(os.nice(0))"], capture_output=True,
-                            text=True, preexec_fn=hook, check=True)
+    result = subprocess.run([*command[:-3], sys.executable, "-c", "import os; print(os.nice(0))"],
+                            capture_output=True, text=True, check=True)
     return int(result.stdout)
 
 
@@ -102,16 +105,18 @@ def test_side_runs_start_behind_the_acquisition():
     import threading
 
     own = os.nice(0)
-    assert spice._start_hook() is None
+    assert spice._command("bench.cir") == ["ngspice", "-b", "bench.cir"]
     with spice.side_runs():
-        assert _niceness(spice._start_hook()) == min(own + spice.BACKGROUND_NICE, 19)
+        command = spice._command("bench.cir")
+        assert command[-3:] == ["ngspice", "-b", "bench.cir"]
+        assert _niceness(command) == min(own + spice.BACKGROUND_NICE, 19)
         seen = []
-        other = threading.Thread(target=lambda: seen.append(spice._start_hook()))
+        other = threading.Thread(target=lambda: seen.append(spice._command("bench.cir")))
         other.start()
         other.join()
-        assert seen == [None]
-    assert spice._start_hook() is None
-    assert _niceness(spice._start_hook()) == own
+        assert seen == [["ngspice", "-b", "bench.cir"]]
+    assert spice._command("bench.cir") == ["ngspice", "-b", "bench.cir"]
+    assert _niceness(spice._command("bench.cir")) == own
 
 
 def test_table_workers_of_side_runs_start_behind_the_acquisition():

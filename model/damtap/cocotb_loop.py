@@ -91,6 +91,7 @@ class Run:
             packed = (packed & 0xFF) | (self.forced_lol << 8)
         # Deposited at once through the GPI handle: cocotb would hold the write for a ReadWrite
         # phase, a second wake each cycle, and dll_ctrl samples the words only at the next rising edge.
+        # The handle is cocotb's own, so pyproject holds cocotb to 2.1.
         if packed != self.driven:
             self.inputs._handle.set_signal_val_int(0, packed)
             self.driven = packed

@@ -597,7 +597,8 @@ def settling_ns(times_ns, errors_ps, start_ns, band_ps=1.0, group=4):
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    if last + 1 >= average.size:
+    # a crossing read only once it has held for a whole averaging group
+    if last + group >= average.size:
         raise ModelError("the error has not settled by the end of the record")
     before, after = abs(average[last]), abs(average[last + 1])
     share = (before - band_ps) / (before - after)

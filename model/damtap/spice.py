@@ -51,10 +51,10 @@ def in_side_runs():
     return getattr(_side, "on", False)
 
 
-def _start_hook():
-    if not in_side_runs():
-        return None
-    return lambda: os.nice(BACKGROUND_NICE)
+def _command(circuit):
+    # nice(1) rather than a pre-exec hook, since the benches start runs from several threads
+    batch = ["ngspice", "-b", circuit]
+    return ["nice", "-n", str(BACKGROUND_NICE), *batch] if in_side_runs() else batch
 
 
 def osdi_path():
@@ -135,10 +135,7 @@ def run(deck, folder, name="bench", measures=(), extra_init=()):
     circuit.write_text(deck if deck.endswith("\n") else deck + "\n")
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(
-            ["ngspice", "-b", circuit.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-            preexec_fn=_start_hook(),
-        )
+        result = subprocess.run(_command(circuit.name), cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     fatal = sorted({match.group(0).strip().lower() for match in FATAL.finditer(text)})
     if result.returncode != 0 or fatal:
