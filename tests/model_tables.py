@@ -47,3 +47,69 @@ def make(leak=0.0, offset=0.0, lag=0, temperatures=(27.0,), line_temperature_slo
     )
     values.update(changes)
     return Tables(**values)
+
+
+# Uneven tables: every layer and grid of its own, so a lookup that takes the wrong one moves the answer
+
+UNEVEN_LINE_TEMPERATURES = (-40.0, 27.0, 125.0)
+UNEVEN_STEP_TEMPERATURES = (0.0, 100.0)
+UNEVEN_LEAKAGE_TEMPERATURES = (-10.0, 70.0)
+UNEVEN_LINE_SLOPE = 2e-3
+DETECTOR_LEAD_PS = 8.0
+
+
+def uneven_d16(band, vtune, temperature):
+    return d16(band, vtune) * (1 + UNEVEN_LINE_SLOPE * (temperature - 27.0))
+
+
+def uneven_detector(band, vtune, temperature):
+    return uneven_d16(band, vtune, temperature) - DETECTOR_LEAD_PS - 0.5 * band
+
+
+def uneven_up_share(vtune, temperature):
+    return CUP_SHARE * (1 + 0.5 * vtune / VDD) * (1 + 4e-3 * (temperature - 27.0))
+
+
+def uneven_down_share(vtune, temperature):
+    return 0.6 * CUP_SHARE * (1 + 0.3 * (1 - vtune / VDD)) * (1 - 3e-3 * (temperature - 27.0))
+
+
+def uneven_droop(vtune, temperature):
+    return (-1500.0 + 4000.0 * vtune / VDD) * (1 + 2e-2 * (temperature - 27.0))
+
+
+def make_uneven(leakage=True):
+    """Tables whose up and down shares, detector and d16 layers and temperature grids all differ."""
+    vtunes = np.linspace(0.07, 0.63, 5)
+    temperatures = np.array(UNEVEN_LINE_TEMPERATURES)
+    line = np.zeros((4, temperatures.size, 8, vtunes.size))
+    for ti, temperature in enumerate(temperatures):
+        for band in range(8):
+            delay = uneven_d16(band, vtunes, temperature)
+            line[0, ti, band] = delay
+            line[1, ti, band] = uneven_detector(band, vtunes, temperature)
+            line[2, ti, band] = delay * 15 / 16
+            line[3, ti, band] = delay * 17 / 16
+    step_vtunes = np.array([0.08, 0.2, 0.33, 0.47, 0.6])
+    up = [[uneven_up_share(v, t) * (VDD - v) * 1e3 for v in step_vtunes] for t in UNEVEN_STEP_TEMPERATURES]
+    down = [[uneven_down_share(v, t) * v * 1e3 for v in step_vtunes] for t in UNEVEN_STEP_TEMPERATURES]
+    leakage_vtunes = np.array([0.1, 0.3, 0.55])
+    droop = [[uneven_droop(v, t) if leakage else 0.0 for v in leakage_vtunes] for t in UNEVEN_LEAKAGE_TEMPERATURES]
+    return Tables(
+        vdd=VDD,
+        line_vtunes=vtunes,
+        line_temperatures=temperatures,
+        line=line,
+        step_vtunes=step_vtunes,
+        step_temperatures=list(UNEVEN_STEP_TEMPERATURES),
+        up_mv=up,
+        dn_mv=down,
+        leakage_vtunes=leakage_vtunes,
+        leakage_temperatures=list(UNEVEN_LEAKAGE_TEMPERATURES),
+        droop_uv_per_ns=droop,
+        detector_offset_ps=0.0,
+        monitor_offset_ps=0.0,
+        word_lag=0,
+        preset_tau_ns=13.5,
+        preset_level_v=VDD / 2,
+    )

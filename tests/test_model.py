@@ -403,3 +403,99 @@ def test_packed_call_with_a_band_outside_the_table_fails():
     loop = build(tables=model_tables.make(line=full.line[:, :, :4, :]))
     with pytest.raises(model.ModelError):
         loop.logic_cycle_packed(model.control_word(5, *FAST))
+
+
+# packed tables against the standalone lookups
+
+UNEVEN_TEMPERATURE = 50.0
+
+
+def uneven_vtune(band, delay_ps, temperature=UNEVEN_TEMPERATURE):
+    """vtune at which the uneven tables' d16 is delay_ps."""
+    scaled = delay_ps / (1 + model_tables.UNEVEN_LINE_SLOPE * (temperature - 27.0))
+    return 0.35 + (scaled - d16(band, 0.35)) / model_tables.GAIN_PS_PER_V
+
+
+def uneven_arrays(leakage=True):
+    tables = model_tables.make_uneven(leakage=leakage)
+    return tables, tables.model_arrays()
+
+
+def one_cycle(loop, band, controls, path):
+    if path == "call":
+        loop.logic_cycle(band, *controls)
+    elif path == "packed":
+        loop.logic_cycle_packed(model.control_word(band, *controls))
+    else:
+        loop.run_held(band, *controls, 1, np.array([UNEVEN_TEMPERATURE]))
+    return loop.half_record()
+
+
+@pytest.mark.parametrize("vtune, direction", [(0.15, 1), (0.55, -1)])
+def test_one_share_takes_the_ratio_of_its_own_direction(vtune, direction):
+    tables, arrays = uneven_arrays(leakage=False)
+    band = 2
+    d16_ps, detector_ps, _, _ = model.line_delays(arrays["line"], arrays["line_temperatures"], arrays["line_vtunes"],
+                                                  band, vtune, UNEVEN_TEMPERATURE)
+    assert np.sign(d16_ps - HALF_PS) == np.sign(detector_ps - HALF_PS) == direction
+    up, down = model.share_ratios(arrays["ratios"], arrays["step_temperatures"], arrays["step_vtunes"], vtune,
+                                  UNEVEN_TEMPERATURE)
+    assert up == pytest.approx(model_tables.uneven_up_share(vtune, UNEVEN_TEMPERATURE), rel=0.02)
+    assert down == pytest.approx(model_tables.uneven_down_share(vtune, UNEVEN_TEMPERATURE), rel=0.02)
+    if direction > 0:
+        expected, _ = model.share(vtune, VDD, up)
+    else:
+        expected, _ = model.share(vtune, 0.0, down)
+
+    loop = LoopModel(tables, 2.0e9, UNEVEN_TEMPERATURE, band, vtune, half_periods=True)
+    halves = one_cycle(loop, band, FAST, "packed")
+    assert halves["event"][0] == direction
+    assert halves["vtune_v"][0] == pytest.approx(expected, abs=1e-13)
+
+
+@pytest.mark.parametrize("path", ["call", "packed", "held"])
+def test_error_follows_the_d16_layer_at_the_state(path):
+    tables, arrays = uneven_arrays()
+    band = 5
+    start = uneven_vtune(band, HALF_PS + 12.0)
+    loop = LoopModel(tables, 2.0e9, UNEVEN_TEMPERATURE, band, start, half_periods=True)
+    halves = one_cycle(loop, band, IDLE, path)
+    before = np.concatenate([[start], halves["vtune_v"][:-1]])
+    expected = [model.line_delays(arrays["line"], arrays["line_temperatures"], arrays["line_vtunes"], band, vtune,
+                                  UNEVEN_TEMPERATURE)[0] - HALF_PS for vtune in before]
+    assert np.allclose(halves["error_ps"], expected, rtol=0, atol=1e-9)
+    assert loop.error_ps == pytest.approx(expected[-1], abs=1e-9)
+    assert expected[0] == pytest.approx(12.0, abs=1e-9)
+
+
+def test_decision_follows_the_detector_layer_where_it_parts_from_d16():
+    tables, arrays = uneven_arrays()
+    band = 5
+    # d16 reads 5 ps slow while the detector path, 10.5 ps ahead of it, reads fast
+    start = uneven_vtune(band, HALF_PS + 5.0)
+    d16_ps, detector_ps, _, _ = model.line_delays(arrays["line"], arrays["line_temperatures"], arrays["line_vtunes"],
+                                                  band, start, UNEVEN_TEMPERATURE)
+    assert d16_ps > HALF_PS + 4.0 and detector_ps < HALF_PS - 4.0
+    loop = LoopModel(tables, 2.0e9, UNEVEN_TEMPERATURE, band, start, half_periods=True)
+    assert loop.logic_cycle(band, *IDLE)[:2] == (15, 15)
+    assert loop.half_record()["early"].tolist() == [1] * model.HALVES
+
+
+@pytest.mark.parametrize("path", ["call", "packed", "held"])
+def test_leakage_drift_with_the_pump_off_follows_the_leakage_table(path):
+    tables, arrays = uneven_arrays()
+    band = 5
+    start = uneven_vtune(band, HALF_PS + 30.0)
+    assert arrays["leakage_vtunes"][0] < start < arrays["leakage_vtunes"][-1]
+    loop = LoopModel(tables, 2.0e9, UNEVEN_TEMPERATURE, band, start, half_periods=True)
+    halves = one_cycle(loop, band, IDLE, path)
+    expected = []
+    vtune = start
+    for _ in range(model.HALVES):
+        vtune += model.leakage_rate(arrays["leakage"], arrays["leakage_temperatures"], arrays["leakage_vtunes"],
+                                    vtune, UNEVEN_TEMPERATURE) * HALF_PS * 1e-3
+        expected.append(vtune)
+    assert np.allclose(halves["vtune_v"], expected, rtol=0, atol=1e-14)
+    # about 2.6 mV over the cycle (3.3 mV from the 70 C row), far above the tolerance
+    assert expected[-1] - start == pytest.approx(
+        model_tables.uneven_droop(start, UNEVEN_TEMPERATURE) * 1e-6 * 2.0, rel=0.05)
