@@ -9,7 +9,11 @@ loop on transistors was then read as a designer would at a design review
 word-counted refresh rule was built, one reader with no part in it worked
 cases through the rule by hand for about ten minutes and found C4 to C7.
 Rail steps in every band were read the same way before they were built, by
-one reader with no part in them, who found W1 to W9.
+one reader with no part in them, who found W1 to W9. The cuts to the bench
+costs (step runs with the monitor as a load only, the model's packed tables,
+the balance probes one at a time, the runs started behind the acquisition)
+were read after they were merged, for about fifteen minutes, by one reader
+with no part in them, who found B1 to B9 (listed at the end).
 
 Each finding below has its fix in the design and a test or run that covers
 it. Where that test is not built yet, or where the run shows the fix does not
@@ -442,5 +446,90 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - In fine mode heating can hold vtune at the rail with an error up to
        22 ps, with no monitor trip and no status bit.
      - low
-     - Not fixed: the lock point needs room for the heating drift.
-     - Open (``damtap:spec:drift_error``, ``line-tuning-room``).
+     - The lock point lies at 0.25 to 0.35 of vdd, which leaves the line
+       room to get faster by the drift of an 80 °C heating ramp.
+     - Model bench: every ramp holds lock with drift errors of -0.45, +0.54
+       and -0.49 ps at tt, ss and ff (CI run of revision c3a10d3). On paper
+       a heating ramp from -40 °C at 1.8 GHz at ss, which the bench does not
+       run, still runs out of tuning (``line-tuning-room``).
+
+Bench and model changes read after they were merged
+---------------------------------------------------
+
+The reader checked by reading that the monitor load of the step runs keeps
+the first gate of every net the monitor reads (ref_rm, n15, d17n and
+clk_logic), that the acquisition keeps the transistor monitor, that the
+calibration's slot is released once on every path, and that the packed
+tables, the bisection lookup and the held runs match the code they replace.
+The reader did not read the cycles bench beyond its balance search, the
+line, logic and refresh benches, the cosim, digital, tables and balance
+tests or the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - Finding
+     - Case
+     - Rank
+     - Resolution
+   * - B1
+     - With a 60-cycle step record, a settling read from the last averaged
+       point outside the band would accept a crossing one cycle before the
+       record ends.
+     - medium
+     - The settling time is read only once the average has held inside the
+       band for a whole averaging group, and the bench fails otherwise
+       (``model.settling_ns``, test on a ramp cut one cycle short).
+   * - B2
+     - The model's table job in the loop bench holds a slot while it waits
+       for the line table, so the step check, the model's line run and the
+       two step runs share one slot until the line run ends.
+     - low
+     - Not changed. It costs wall time, not figures, and the step runs start
+       behind the acquisition anyway.
+   * - B3
+     - After a failed preparation, setting the exception on a future that
+       another thread has just completed raised a second error and hid the
+       first.
+     - low
+     - The second error is caught, so the first is raised.
+   * - B4
+     - A failure while the decks were written after the preparation left the
+       side jobs waiting for the calibration running to their end.
+     - low
+     - That failure now stops them like a failed preparation.
+   * - B5
+     - A pre-exec hook that lowers the priority runs Python in the forked
+       child of a process with several threads.
+     - low
+     - Side runs start through nice(1) (test in ``tests/test_spice.py``).
+   * - B6
+     - The cocotb harness writes the input word through cocotb's own
+       handle, which a cocotb upgrade could change.
+     - low
+     - The project holds cocotb to 2.1.
+   * - B7
+     - The fake tables of the model tests had equal up and down ratios, the
+       detector layer equal to d16 and one step and leakage temperature, so
+       a swapped layer or temperature index in the packed cycle would pass.
+     - medium
+     - Tests on uneven tables check the packed cycle against the standalone
+       lookups. Each was seen to fail with the up and down layers swapped,
+       with the line's temperature index in place of the step's or the
+       leakage's, with the step's in place of the line's, and with line
+       layers 0 and 1 swapped (each swap applied to a scratch copy).
+   * - B8
+     - The loop bench's model takes its deser4 figures from the divider
+       fits' 15-cycle run, the model bench's from its own 9-cycle run, so
+       the two benches' deser4 figures can differ at one corner.
+     - low
+     - Said in ``tables.measure``. Neither figure is a row.
+   * - B9
+     - ``make check`` printed no line of its own when the sign-off run
+       failed, left pytest running when interrupted, and ran pytest under
+       ``make -n``.
+     - low
+     - It names the part that failed, stops pytest on an interrupt, and
+       calls the sign-off loop without a recursive make.
+
