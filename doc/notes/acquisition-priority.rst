@@ -27,7 +27,8 @@ The run took 2689 s against 3577 s. The benches used 309 core-minutes, so
 on eight cores the run cannot end before about 39 minutes. The order in
 which ``signoff run`` starts its jobs is its own: the model bench at ff
 started 29 minutes in, when a slot came free, and ran on alone for the last
-4 minutes.
+4 minutes. The run of revision 7d916e6, with the same work, took
+2897 s and 335 core-minutes, and the model bench at ff again ran last.
 
 So a shorter CI run now needs less CPU time, not a better order. The cuts
 not made yet are the 24 reference cycles of each step run before

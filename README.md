@@ -144,8 +144,12 @@ their priority and every other run and bench starts at nice 4; the
 acquisitions then ran at 8.5 to 10.3 s a reference cycle. With all benches
 at 309 core-minutes the run cannot end before about 39 minutes on 8 cores,
 and the last bench to start (the model bench at ff, 29 minutes in) ran on
-alone for its last 4 minutes. Every bench but the refresh bench is over its
-share of the simulation budget (`bench-budgets` in `signoff/pending`).
+alone for its last 4 minutes. A second run, on revision 7d916e6 after the
+fixes of the last reading (design review, B1 to B9), printed every figure of
+the table above to the last digit and took 2897 s and 335 core-minutes, at a
+load of 11 to 16 for most of the run. Every bench but the refresh bench is
+over its share of the simulation budget (`bench-budgets` in
+`signoff/pending`).
 
 ## Tools and set-up
 
