@@ -63,7 +63,7 @@ rather than reading short. With the five logic cycles of fast mode before
 the step (see the note on the step runs' lead-in) a step run is now 105
 reference cycles instead of 133.
 
-The lead-in before the step is 43 reference cycles. Reset is released at
+Each step run spends 43 reference cycles before the step. Reset is released at
 1 ns, and ``pump_en`` rises at 11.9 ns at every corner, on the sixth
 clk_logic edge after the release: two for the co-simulation wrapper's reset
 synchroniser, one for its write of the band, one for the write of CTRL,
