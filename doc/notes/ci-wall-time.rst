@@ -1,0 +1,91 @@
+Wall time of the CI run
+=======================
+
+CI runs ``make check``: pytest beside ``signoff run`` on every configuration
+in ``signoff/``, each bench at tt, ss and ff, on 8 cores. The whole run must
+end within 75 minutes, and each bench has a share of the simulation budget
+in core-minutes (the architecture, Simulation budget).
+
+Every run below was one ``.ci/run`` in a fresh clone with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Revision
+     - Wall time (s)
+     - Core-minutes of the benches
+     - What changed before it
+   * - fd88252
+     - about 4500
+     - not printed
+     - first loop model and logic benches
+   * - 99a554a
+     - 3577
+     - not summed
+     - shorter acquisition and step runs, thinner table sweeps
+   * - c3a10d3
+     - 2689
+     - 309
+     - step runs with the monitor as a load, packed model tables, balance
+       probes one at a time, side runs behind the acquisition (nice 4)
+   * - 7d916e6
+     - 2897
+     - 335
+     - review fixes only, same figures to the last digit, machine load 11
+       to 16
+   * - 6ef8824
+     - 2562
+     - not read
+     - documents and the pending list printed first
+
+The settling run's acquisition is the longest chain. Its ngspice runs keep
+their priority, and every other run and bench starts at nice 4, so the
+acquisitions ran at 8.5 to 10.3 s a reference cycle in the run of c3a10d3.
+With all benches at 309 core-minutes the run cannot end before about 39
+minutes on 8 cores, and the last bench to start (the model bench at ff, 29
+minutes in) ran on alone for its last 4 minutes.
+
+Per bench, in the run of c3a10d3 (``bench_cpu_seconds``, wall time a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Core-minutes a corner
+     - Share of the budget
+     - Wall time a corner (min)
+   * - loop (settling run)
+     - 54 to 67
+     - 18
+     - 37 to 40
+   * - cycles
+     - 12 to 15
+     - 6
+     - 29 to 30
+   * - model
+     - 16 to 24
+     - 6
+     - 15 to 22
+   * - line
+     - 5 to 7
+     - 5
+     - 9 to 12
+   * - logic (at tt only)
+     - 7
+     - 8, with the flow
+     - 6
+   * - refresh
+     - 2 to 3
+     - not listed
+     - under 3
+
+Three speed-up attempts were made on every bench over its share, each in
+its own note (the settling run's cost, profile and speed, the step runs and
+the model tables, the cycles bench, the line bench, the table sweep cuts,
+the model and logic benches). They took the whole run from about 75 to 45
+minutes, under the 75 allowed, and every bench but the refresh bench is
+still over its share. That overrun stays in ``signoff/pending`` as
+``bench-budgets``. The cuts not made are the 24 reference cycles that each
+step run spends before ``pump_en`` on the co-simulation wrapper's start-up,
+and the model bench's leakage decks of the shared state only (about one
+core-minute a corner).

@@ -132,24 +132,10 @@ fast-mode steps were 0.68 mV up and 0.54 mV down an event at 209 mV,
 against 0.69 and 0.54 mV at 192 mV in the settling run of the CI run. The run before it, on revision 385e627 (2 fF reservoirs,
 an earlier band rule), locked in 43.4 ns with a mean error of -0.28 ps.
 
-The whole CI run took 2689 s (about 45 minutes) against the 40 minutes
-allowed and the 120-minute limit of CI, and 309 core-minutes of the
-benches. The settling runs took 37 to 40 minutes of wall time and 54 to 67
-core-minutes a corner, the model benches 15 to 22 minutes (16 to 24
-core-minutes), the cycles runs 29 to 30 minutes (12 to 15 core-minutes), the
-line benches 9 to 12 minutes (5 to 7 core-minutes), the logic bench 6
-minutes (7 core-minutes) and the refresh benches 2 to 3 core-minutes. The
-settling run's acquisition is the longest chain, so its ngspice runs keep
-their priority and every other run and bench starts at nice 4; the
-acquisitions then ran at 8.5 to 10.3 s a reference cycle. With all benches
-at 309 core-minutes the run cannot end before about 39 minutes on 8 cores,
-and the last bench to start (the model bench at ff, 29 minutes in) ran on
-alone for its last 4 minutes. A second run, on revision 7d916e6 after the
-fixes of the last reading (design review, B1 to B9), printed every figure of
-the table above to the last digit and took 2897 s and 335 core-minutes, at a
-load of 11 to 16 for most of the run. Every bench but the refresh bench is
+The whole CI run of revision c3a10d3 took 2689 s (about 45 minutes) on 8
+cores, against the 75 minutes allowed. Every bench but the refresh bench is
 over its share of the simulation budget (`bench-budgets` in
-`signoff/pending`).
+`signoff/pending`, design note on the wall time of the CI run).
 
 ## Tools and set-up
 
