@@ -79,10 +79,10 @@ Per bench, in the run of c3a10d3 (``bench_cpu_seconds``, wall time a corner):
      - not listed
      - under 3
 
-Three speed-up attempts were made on every bench over its share, each in
-its own note (the settling run's cost, profile and speed, the step runs and
-the model tables, the cycles bench, the line bench, the table sweep cuts,
-the model and logic benches). They took the whole run from about 75 to 45
+The speed-up attempts on the benches over their shares are recorded in
+notes of their own (the settling run's cost, profile and speed, the step
+runs and the model tables, the cycles bench, the line bench, the table
+sweep cuts, the model and logic benches). They took the whole run from about 75 to 45
 minutes, under the 75 allowed, and every bench but the refresh bench is
 still over its share. That overrun stays in ``signoff/pending`` as
 ``bench-budgets``. The cuts not made are the 24 reference cycles that each
