@@ -50,15 +50,20 @@ check: all
 	[ $$tested -eq 0 ] || echo "check: pytest failed"; \
 	[ $$tested -eq 0 ] && [ $$signed -eq 0 ]
 
-# Settling run at tt, leaving the lock transient in build/settle/. signoff sim exits
-# non-zero while any row of the bench is unmet, so the bench's own lock figure decides.
-SETTLE_RUN := build/signoff/damtap.sim.loop/spec/loop/tt
+# Settling run at tt with its acquisition alone (benches/settle.toml), leaving the lock
+# transient in build/settle/. The bench's progress lines are followed while signoff sim runs,
+# and tail stops with this shell. signoff sim exits non-zero while any row of the bench is
+# unmet, so the bench's own lock figure decides.
+SETTLE_RUN := build/signoff/settle.sim.settle/spec/settle/tt
 settle: all
 	@mkdir -p build/settle
-	rm -rf build/signoff/damtap.sim.loop
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/damtap.toml loop --corner tt
+	rm -rf build/signoff/settle.sim.settle
+	@tail -n +1 -F --pid=$$$$ $(SETTLE_RUN)/loop/progress.txt 2>/dev/null & follower=$$!; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/settle.toml settle --corner tt; \
+	sleep 2; kill $$follower 2>/dev/null; true
 	@test -f $(SETTLE_RUN)/command.log || { echo "make settle: the settling run left no log in $(SETTLE_RUN)" >&2; exit 1; }
-	@grep -Eq '^locked = 1$$' $(SETTLE_RUN)/command.log || { echo "make settle: the settling run did not lock at tt, see $(SETTLE_RUN)/command.log" >&2; exit 1; }
+	@grep -Eq '^locked = 1$$' $(SETTLE_RUN)/command.log || { grep -h '^loop bench failed' $(SETTLE_RUN)/command.log >&2; \
+	  echo "make settle: the settling run did not lock at tt, see $(SETTLE_RUN)/command.log" >&2; exit 1; }
 	cp $(SETTLE_RUN)/loop/run/lock_transient.png build/settle/lock_transient_tt.png
 	@echo "make settle: locked at tt, lock transient in build/settle/lock_transient_tt.png"
 

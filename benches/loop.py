@@ -2,6 +2,8 @@
 
 With --full the line and dividers are transistors too, which is the full
 transistor lock; it takes hours a corner and is run by `make full-lock`.
+With --acquisition only the settling run and what it needs are run, with
+its progress written to progress.txt in the bench's folder (`make settle`).
 """
 
 import concurrent.futures
@@ -11,7 +13,7 @@ import time
 
 import numpy as np
 
-from damtap import digital, line, loop, model, plots, spice, standin, step, tables, top
+from damtap import digital, line, loop, model, plots, progress, spice, standin, step, tables, top
 from damtap.measure import MeasureError, cpu_seconds
 
 FREQUENCY = 2.0e9
@@ -38,6 +40,7 @@ STEP_AFTER_CYCLES = 60
 # the model's step and leakage sweeps cover the vtune over which d16 lies this near T/2
 MODEL_REACH_PS = 2 * step.STEP_PS
 RUNS = 3
+RAW_FILE = "waves.raw"
 
 
 def phase_loads(full):
@@ -129,13 +132,43 @@ def measure_dividers(folder, vdd):
     return {"div4": div4, "deser4": deser4}, figures
 
 
-def main(full=False, cycles=CYCLES):
+def progress_path():
+    return spice.work_folder("loop") / "progress.txt"
+
+
+def settling_alone(deck, folder, vdd, cycles):
+    """The settling run with its progress followed in the raw file that ngspice writes as it runs."""
+    stop = DELAY + cycles * PERIOD
+    progress.announce(progress_path(), f"settling run: {cycles} reference cycles, {stop * 1e9:.1f} ns")
+    follower = progress.Follower(folder / RAW_FILE, progress_path(), vdd, PERIOD, stop)
+
+    def streamed(max_step):
+        follower.restart()
+        return progress.streamed_deck(deck(max_step))
+
+    with follower:
+        spice.run_with_smaller_step(streamed, MAX_STEP, folder, "settle", rawfile=RAW_FILE)
+    progress.announce(progress_path(), f"settling run ended, reading its waves "
+                                       f"({follower.seconds:.1f} s of CPU to follow it)")
+    print(f"progress_lines = {follower.lines}")
+    print(f"progress_cpu_seconds = {follower.seconds:.2f}")
+
+
+def settling_waves(folder, acquisition):
+    if acquisition:
+        return progress.read_raw(folder / RAW_FILE)
+    return spice.read_wrdata(folder / "waves.txt")
+
+
+def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
     started = time.time()
     corner = spice.corner_params()
     vdd = corner["vdd"]
     folder = spice.work_folder("loop")
     half_period_ps = PERIOD / 2 * 1e12
-    slots = threading.BoundedSemaphore(RUNS)
+    slots = threading.BoundedSemaphore(runs)
+    # the acquisition alone skips the step runs, step checks and model tables
+    alone = full or acquisition
 
     def in_slot(function, *arguments, **keywords):
         with slots:
@@ -205,7 +238,7 @@ def main(full=False, cycles=CYCLES):
         model_points = step.model_points(model_window, tables.STEP_VTUNE_SHARES, tables.LEAKAGE_VTUNE_SHARES,
                                          tables.Points())
         model_range = step.sampled_range(model_points, tables.STEP_VTUNE_SHARES, tables.LEAKAGE_VTUNE_SHARES, vdd)
-        table_job = None if full else jobs.submit(aside, model_tables, model_points)
+        table_job = None if alone else jobs.submit(aside, model_tables, model_points)
 
         # bands the loop may move to, the vtune load, the rest of the model's line table and the transistor step check
         fit_bands = [other for other in (band - 1, band, band + 1) if 0 <= other <= 7]
@@ -214,7 +247,7 @@ def main(full=False, cycles=CYCLES):
         model_bands = [other for other in range(8) if other not in curves and other not in fit_bands]
         model_band_job = None
         check_job = None
-        if not full:
+        if not alone:
             if model_bands:
                 model_band_job = jobs.submit(aside, after_calibration, line.measure_table,
                                              folder / "line" / "model_bands", model_bands)
@@ -234,7 +267,7 @@ def main(full=False, cycles=CYCLES):
             except BaseException as failure:
                 line_table.set_exception(failure)
 
-        if not full:
+        if not alone:
             jobs.submit(put_line_table)
         cap_points, caps = cap_job.result()
         dividers = None if divider_job is None else divider_job.result()
@@ -353,6 +386,8 @@ def main(full=False, cycles=CYCLES):
     def settling_run():
         # in the slot that the calibration took
         try:
+            if acquisition:
+                return settling_alone(deck, run_folder, vdd, cycles)
             return spice.run_with_smaller_step(deck, MAX_STEP, run_folder, "settle")
         finally:
             slots.release()
@@ -360,7 +395,7 @@ def main(full=False, cycles=CYCLES):
     run_started = time.time()
     try:
         settle_job = jobs.submit(settling_run)
-        beside_job = None if full else jobs.submit(aside, beside_settling)
+        beside_job = None if alone else jobs.submit(aside, beside_settling)
         settle_job.result()
         run_seconds = time.time() - run_started
         failures = []
@@ -375,7 +410,7 @@ def main(full=False, cycles=CYCLES):
             checks = beside["checks"]
 
     # figures
-    waves = spice.read_wrdata(run_folder / "waves.txt")
+    waves = settling_waves(run_folder, acquisition)
     t = waves["time"]
     edge_times, errors = loop.phase_errors(t, waves["v(xdut.ref)"], waves["v(xdut.xline.n16)"], vdd)
     bits = [waves[f"v(band{bit})"] for bit in range(3)]
@@ -491,7 +526,11 @@ if __name__ == "__main__":
     try:
         arguments = sys.argv[1:]
         count = int(arguments[arguments.index("--cycles") + 1]) if "--cycles" in arguments else CYCLES
-        main(full="--full" in arguments, cycles=count)
+        runs = int(arguments[arguments.index("--runs") + 1]) if "--runs" in arguments else RUNS
+        if "--acquisition" in arguments:
+            progress.announce(progress_path(), "loop bench: measuring the line bands, the vtune load and the "
+                                               "dividers, then fitting the stand-ins (some minutes)")
+        main(full="--full" in arguments, cycles=count, acquisition="--acquisition" in arguments, runs=runs)
     except (spice.SpiceError, MeasureError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

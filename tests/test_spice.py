@@ -61,7 +61,7 @@ def test_corner_params_garbled(monkeypatch):
 def test_smaller_step_after_a_lost_time_step(monkeypatch, tmp_path):
     tried = []
 
-    def fake_run(deck, folder, name="bench", measures=()):
+    def fake_run(deck, folder, name="bench", measures=(), rawfile=None):
         tried.append(deck)
         if deck > 1e-12:
             raise spice.SpiceError("ngspice failed in x.log: Timestep too small")
@@ -72,8 +72,23 @@ def test_smaller_step_after_a_lost_time_step(monkeypatch, tmp_path):
     assert tried == [4e-12, 2e-12, 1e-12]
 
 
+def test_every_try_writes_the_same_raw_file(monkeypatch, tmp_path):
+    files = []
+
+    def fake_run(deck, folder, name="bench", measures=(), rawfile=None):
+        files.append(rawfile)
+        if deck > 1e-12:
+            raise spice.SpiceError("ngspice failed in x.log: Timestep too small")
+        return {}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    spice.run_with_smaller_step(lambda step: step, 2e-12, tmp_path, rawfile="waves.raw")
+    assert files == ["waves.raw", "waves.raw"]
+    assert spice._command("bench.cir", "waves.raw") == ["ngspice", "-b", "-r", "waves.raw", "bench.cir"]
+
+
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
-    def fake_run(deck, folder, name="bench", measures=()):
+    def fake_run(deck, folder, name="bench", measures=(), rawfile=None):
         raise spice.SpiceError("ngspice failed in x.log: singular matrix")
 
     monkeypatch.setattr(spice, "run", fake_run)

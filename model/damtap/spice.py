@@ -51,9 +51,9 @@ def in_side_runs():
     return getattr(_side, "on", False)
 
 
-def _command(circuit):
+def _command(circuit, rawfile=None):
     # nice(1) rather than a pre-exec hook, since the benches start runs from several threads
-    batch = ["ngspice", "-b", circuit]
+    batch = ["ngspice", "-b", circuit] if rawfile is None else ["ngspice", "-b", "-r", rawfile, circuit]
     return ["nice", "-n", str(BACKGROUND_NICE), *batch] if in_side_runs() else batch
 
 
@@ -125,8 +125,11 @@ def parse_measures(text):
     return values
 
 
-def run(deck, folder, name="bench", measures=(), extra_init=()):
-    """Run one deck in batch mode; fail on any ngspice error or missing measure."""
+def run(deck, folder, name="bench", measures=(), extra_init=(), rawfile=None):
+    """Run one deck in batch mode; fail on any ngspice error or missing measure.
+
+    With rawfile, a deck without a .control block writes its waves there as it runs.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1", f"osdi {osdi_path()}", *extra_init]
@@ -135,7 +138,7 @@ def run(deck, folder, name="bench", measures=(), extra_init=()):
     circuit.write_text(deck if deck.endswith("\n") else deck + "\n")
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(_command(circuit.name), cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        result = subprocess.run(_command(circuit.name, rawfile), cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     fatal = sorted({match.group(0).strip().lower() for match in FATAL.finditer(text)})
     if result.returncode != 0 or fatal:
@@ -166,7 +169,7 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def run_with_smaller_step(make_deck, max_step, folder, name="bench", measures=(), smallest=0.5e-12):
+def run_with_smaller_step(make_deck, max_step, folder, name="bench", measures=(), smallest=0.5e-12, rawfile=None):
     """Run a deck made by make_deck(max_step); after a lost time step, run it again with half the step.
 
     ASAP7 decks at -40 C can lose their time step with a 2 ps limit and run
@@ -174,7 +177,7 @@ def run_with_smaller_step(make_deck, max_step, folder, name="bench", measures=()
     """
     while True:
         try:
-            return run(make_deck(max_step), folder, name, measures)
+            return run(make_deck(max_step), folder, name, measures, rawfile=rawfile)
         except SpiceError as failure:
             if "timestep too small" not in str(failure).lower() or max_step / 2 < smallest:
                 raise
