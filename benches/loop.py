@@ -156,7 +156,7 @@ def settling_alone(deck, folder, vdd, cycles):
 
 def settling_waves(folder, acquisition):
     if acquisition:
-        return progress.read_raw(folder / RAW_FILE)
+        return progress.as_wrdata(progress.read_raw(folder / RAW_FILE))
     return spice.read_wrdata(folder / "waves.txt")
 
 

@@ -146,6 +146,15 @@ def test_read_raw_round_trip_and_truncation(tmp_path):
         progress.read_raw(tmp_path / "none.raw")
 
 
+def test_columns_round_as_wrdata_writes_them():
+    rounded = progress.as_wrdata({"time": np.array([1.0000000004e-9, 2.0e-13]),
+                                  "v(pump_en)": np.array([0.35000000000000003, 0.1234567896])})
+    assert rounded["time"].tolist() == [1e-9, 2e-13]
+    assert rounded["v(pump_en)"].tolist() == [0.35, 0.12345679]
+    assert rounded["time"][0] == float("1.00000000e-09")
+    assert rounded["v(pump_en)"][0] > 0.7 / 2 - 1e-12 and not rounded["v(pump_en)"][0] > 0.7 / 2
+
+
 DECK = """title
 v1 a 0 1
 .tran 1p 1n

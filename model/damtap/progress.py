@@ -107,6 +107,17 @@ def read_raw(path):
     return {name: rows[:, index].copy() for index, name in enumerate(names)}
 
 
+def as_wrdata(waves):
+    """Every column rounded to the nine significant digits that wrdata writes.
+
+    The bench compares samples with thresholds, and a sample of a logic
+    output can lie on vdd/2 itself, where the last digit decides. Rounded,
+    the raw file's columns equal those of the text file that the sign-off
+    run's settling run writes, so both give the same figures.
+    """
+    return {name: np.char.mod("%.8e", values).astype(float) for name, values in waves.items()}
+
+
 def code(bits, vdd):
     return int(sum(1 << (len(bits) - 1 - index) for index, bit in enumerate(bits) if bit > vdd / 2))
 
