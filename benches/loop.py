@@ -4,6 +4,8 @@ With --full the line and dividers are transistors too, which is the full
 transistor lock; it takes hours a corner and is run by `make full-lock`.
 With --acquisition only the settling run and what it needs are run, with
 its progress written to progress.txt in the bench's folder (`make settle`).
+--runs N sets how many ngspice runs go at once (3), and --cycles the length
+of the settling run.
 """
 
 import concurrent.futures

@@ -300,6 +300,27 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        The step runs, step checks and the model's tables start at nice 4, so
        the acquisition keeps a core, and it ran at 8.5 to 10.3 s a reference
        cycle. The benches stay over their shares (``bench-budgets``).
+   * - R31
+     - ``make settle``, the README's main command, locked and left its PNG
+       after 21 minutes on an otherwise idle machine and printed nothing
+       while the bench ran, because every line went to a log inside
+       ``build/signoff``.
+     - medium
+     - ``make settle`` runs the loop bench with ``--acquisition``
+       (``benches/settle.toml``, outside the sign-off run): the line bands,
+       the vtune load, the dividers, the stand-in fit and the settling run,
+       with no step runs, step checks or model tables. ngspice writes the
+       settling deck's raw file as it runs, and a thread of the bench writes
+       time, phase error, band, state and vtune every 2 ns of simulated time
+       to a file that the target follows (design note on the settling run's
+       progress).
+     - ``tests/test_progress.py``. ``make settle`` from a fresh clone of
+       revision fef2a41 with an empty HOME: 1153 s on the shared machine, 36
+       progress lines, locked at tt (schematic blocks around the fitted
+       stand-ins) with the settling run's figures of the CI runs of revisions
+       c3a10d3 and 7d916e6 to the digits of the README. Both settling decks run by hand for 40 cycles from one set-up
+       gave the same time points and, at wrdata's nine digits, the same
+       columns.
    * - C1
      - At 125 °C after ``frz`` the leakage drifts the line faster than
        refreshes can return it.

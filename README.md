@@ -164,12 +164,33 @@ Makefile.
 Two commands do all the set-up on a fresh machine:
 
 ```
-make settle    # settling run at tt, leaves the lock transient in build/settle/lock_transient_tt.png
+make settle    # settling run's acquisition at tt with its progress, leaves build/settle/lock_transient_tt.png
 make check     # netlists, logic, Python package, then pytest beside signoff run on every configuration
 ```
 
-`make settle` exits 0 when the run locks, whatever the bench's other rows say,
-and stops with a plain message when it does not. `.ci/run` calls `make check`.
+`make settle` runs the loop bench's acquisition alone at tt
+(`benches/settle.toml`, the bench with `--acquisition`, outside the sign-off
+run). It measures the line bands, the vtune load and the dividers, fits the
+stand-ins and runs the settling run, with none of the step runs, step checks
+and model tables. While the settling run goes, it prints a line every 2 ns of
+simulated time, counted from the start of the run (the bench's own figures
+count from the reset release at 1 ns):
+
+```
+  44.0 of 72.0 ns  phase error   +0.01 ps  band 4  FINE    vtune 220.6 mV
+```
+
+From a fresh clone of revision fef2a41 with an empty HOME, `make settle` took
+19 minutes (1153 s), started at nice 4 on 8 cores shared with other runs at a
+load of 8 to 10. The preparation took 200 s, the settling run 913 s (6.3 s a
+reference cycle), and the netlists, logic and Python packages the rest. It
+locked in band 4, 46.92 ns after the reset release, from a start error of
+21.27 ps, with 0.013 ps of ripple and a mean error of -0.029 ps, which
+round to the figures of the settling run at tt in the table above. The design note on the settling
+run's progress says how the lines are read and what they cost. `make settle`
+exits 0 when the run locks, whatever the bench's other figures say, and stops
+with a plain message when the bench fails before its lock figure or the run
+does not lock. `.ci/run` calls `make check`.
 `make full-lock` runs the full transistor lock at tt with the co-simulated
 logic, which takes hours and is not part of CI (its result is below).
 
