@@ -86,8 +86,12 @@ In each half period the model takes, in this order:
    delay.
 
 4. The monitor at each ref edge: n15 must be ahead of ref and d17n behind
-   it, with the same flip skew s, so it trips near e = +16τ/15 and -16τ/17
-   (τ = D16/16), +16.7 and -14.7 ps at 2.0 GHz.
+   it. Each window flip-flop flips at its own skew, s plus the measured
+   delay of its sampling instant after the detector's (``damtap.skew``),
+   read from a table over the line's temperatures. With the window
+   flip-flops clocked as the detector is, that delay is a few hundredths of
+   a ps, and the monitor trips near e = +16τ/15 and -16τ/17 (τ = D16/16), +16.7 and
+   -14.7 ps at 2.0 GHz.
 
 5. The pump. Each reservoir is followed as a voltage (u for cup, w for cdn).
    A share with cint moves both to
@@ -154,6 +158,8 @@ steps               ``damtap.pump.step_sweep``, 7 vtunes                   corne
 steps               1 vtune (mid-supply), scaling the corner's table       the other two
 leakage             ``damtap.pump.leakage_sweep``, 4 vtunes                all three
 detector offset     ``damtap.digital.bbpd_offset`` after a 0               corner
+monitor offsets     detector offset plus the window flip-flops' skew       all three
+                    (``damtap.skew``, refbuf, bbpd and monitor, 0.1 ps)
 word alignment      deser4 bench, 9 cycles (load margin)                   corner
 refresh slot        div4 bench (division by 4, one-period slot)            corner
 ==================  =====================================================  ==================

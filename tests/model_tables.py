@@ -40,7 +40,7 @@ def make(leak=0.0, offset=0.0, lag=0, temperatures=(27.0,), line_temperature_slo
         leakage_temperatures=[27.0],
         droop_uv_per_ns=[[leak, leak]],
         detector_offset_ps=offset,
-        monitor_offset_ps=offset,
+        monitor_offsets_ps=np.full((2, len(temperatures)), float(offset)),
         word_lag=lag,
         preset_tau_ns=13.5,
         preset_level_v=VDD / 2,
@@ -56,6 +56,8 @@ UNEVEN_STEP_TEMPERATURES = (0.0, 100.0)
 UNEVEN_LEAKAGE_TEMPERATURES = (-10.0, 70.0)
 UNEVEN_LINE_SLOPE = 2e-3
 DETECTOR_LEAD_PS = 8.0
+# flip skews of the window flip-flops on n15 and on d17n at each line temperature
+UNEVEN_MONITOR_OFFSETS_PS = ((0.5, 1.1, 2.4), (-0.3, -0.9, -1.7))
 
 
 def uneven_d16(band, vtune, temperature):
@@ -108,7 +110,7 @@ def make_uneven(leakage=True):
         leakage_temperatures=list(UNEVEN_LEAKAGE_TEMPERATURES),
         droop_uv_per_ns=droop,
         detector_offset_ps=0.0,
-        monitor_offset_ps=0.0,
+        monitor_offsets_ps=UNEVEN_MONITOR_OFFSETS_PS,
         word_lag=0,
         preset_tau_ns=13.5,
         preset_level_v=VDD / 2,

@@ -508,3 +508,46 @@ def test_leakage_drift_with_the_pump_off_follows_the_leakage_table(path):
     # about 2.6 mV over the cycle (3.3 mV from the 70 C row), far above the tolerance
     assert expected[-1] - start == pytest.approx(
         model_tables.uneven_droop(start, UNEVEN_TEMPERATURE) * 1e-6 * 2.0, rel=0.05)
+
+
+# monitor offsets of their own
+
+def test_monitor_offsets_interpolate_each_flop_on_the_line_temperatures():
+    tables, arrays = uneven_arrays()
+    early, late = model.monitor_offsets(arrays["monitor"], arrays["line_temperatures"], UNEVEN_TEMPERATURE)
+    share = (UNEVEN_TEMPERATURE - 27.0) / (125.0 - 27.0)
+    (early_row, late_row) = model_tables.UNEVEN_MONITOR_OFFSETS_PS
+    assert early == pytest.approx(early_row[1] + share * (early_row[2] - early_row[1]))
+    assert late == pytest.approx(late_row[1] + share * (late_row[2] - late_row[1]))
+    assert model.monitor_offsets(arrays["monitor"], arrays["line_temperatures"], -40.0) == pytest.approx(
+        (early_row[0], late_row[0]))
+
+
+def two_cycles(loop, band, path):
+    if path == "call":
+        loop.logic_cycle(band, *IDLE)
+        return loop.logic_cycle(band, *IDLE)[2]
+    if path == "packed":
+        loop.logic_cycle_packed(model.control_word(band, *IDLE))
+        return loop.logic_cycle_packed(model.control_word(band, *IDLE)) >> 8
+    return loop.run_held(band, *IDLE, 2, np.full(2, UNEVEN_TEMPERATURE))[2]
+
+
+@pytest.mark.parametrize("path", ["call", "packed", "held"])
+@pytest.mark.parametrize("side, margin_ps, trips", [
+    ("early", 0.05, 1), ("early", -0.05, 0), ("late", -0.05, 1), ("late", 0.05, 0)])
+def test_monitor_trips_at_each_flops_own_offset(path, side, margin_ps, trips):
+    # n15 lies 15/16 and d17n 17/16 of d16 on the uneven tables, and no leakage moves vtune
+    tables, arrays = uneven_arrays(leakage=False)
+    band = 4
+    early, late = model.monitor_offsets(arrays["monitor"], arrays["line_temperatures"], UNEVEN_TEMPERATURE)
+    if side == "early":
+        delay = (HALF_PS + early + margin_ps) * 16 / 15
+    else:
+        delay = (HALF_PS + late + margin_ps) * 16 / 17
+    loop = LoopModel(tables, 2.0e9, UNEVEN_TEMPERATURE, band, uneven_vtune(band, delay))
+    _, _, n15, d17n = model.line_delays(arrays["line"], arrays["line_temperatures"], arrays["line_vtunes"], band,
+                                        loop.vtune_v, UNEVEN_TEMPERATURE)
+    offset, value = (early, n15) if side == "early" else (late, d17n)
+    assert value - HALF_PS - offset == pytest.approx(margin_ps, abs=1e-6)
+    assert two_cycles(loop, band, path) == trips

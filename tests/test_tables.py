@@ -74,6 +74,9 @@ def test_missing_entry_fails(tmp_path):
     {"word_lag": 3},
     {"preset_tau_ns": 0.0},
     {"detector_offset_ps": "x"},
+    {"monitor_offsets_ps": [[0.0], [0.0], [0.0]]},
+    {"monitor_offsets_ps": [[0.0, float("nan")]]},
+    {"monitor_offsets_ps": [0.0, 0.0]},
     {"step_vtunes": np.linspace(0.0, 0.63, 7)},
 ])
 def test_garbled_table_fails(change):
@@ -285,6 +288,8 @@ def fake_job(kind, folder, temperature, corner_temperature, arguments):
         return line_table(scale, bands, corner_temperature if temperature is None else temperature)
     if kind == "offset":
         return -0.1 if arguments["prior"] == 0 else -0.3
+    if kind == "monitor":
+        return monitor_skews(temperature)
     if kind == "div4":
         return {"ok": True, "logic_delay_ps": 22.0, "slot_delay_ps": 32.0}
     if kind == "deser4":
@@ -295,6 +300,10 @@ def fake_job(kind, folder, temperature, corner_temperature, arguments):
                 "leakage": {"vtune_v": arguments["leakage_vtunes"],
                             "droop_uv_per_ns": [1.0] * len(arguments["leakage_vtunes"])}}
     raise AssertionError(kind)
+
+
+def monitor_skews(temperature):
+    return {"early": 1.0 + 0.01 * temperature, "late": -0.5 - 0.002 * temperature}
 
 
 def corner(monkeypatch):
@@ -310,6 +319,10 @@ def test_measure_builds_tables_at_three_temperatures(tmp_path, monkeypatch):
     assert result.line_temperatures.tolist() == [-40.0, 27.0, 125.0]
     assert result.step_temperatures.tolist() == [-40.0, 27.0, 125.0]
     assert result.detector_offset_ps == pytest.approx(-0.1)
+    # each column the detector offset moved by that temperature's skews, in the line's temperature order
+    for column, temperature in enumerate((-40.0, 27.0, 125.0)):
+        assert result.monitor_offsets_ps[0, column] == pytest.approx(-0.1 + 1.0 + 0.01 * temperature)
+        assert result.monitor_offsets_ps[1, column] == pytest.approx(-0.1 - 0.5 - 0.002 * temperature)
     assert result.word_lag == 0
     assert result.notes["line_scaling_error_ps"] == pytest.approx(0.0, abs=1e-9)
     # band 7 reaches 250 ps nearest mid-vtune (at 0.2 V), and the other temperatures measure it and band 5
@@ -344,6 +357,26 @@ def test_measure_fails_on_a_divider_without_its_slot(tmp_path, monkeypatch):
     monkeypatch.setattr(__import__(__name__), "fake_job", job)
     with pytest.raises(TableError, match="div4"):
         tables.measure(tmp_path, log=lambda text: None)
+
+
+@pytest.mark.parametrize("garbled", [{"early": 0.2}, {"early": "slow", "late": 0.1}, None])
+def test_measure_fails_on_a_garbled_monitor_skew(tmp_path, monkeypatch, garbled):
+    corner(monkeypatch)
+    original = fake_job
+
+    def job(kind, folder, temperature, *rest):
+        if kind == "monitor" and temperature == 125.0:
+            return garbled
+        return original(kind, folder, temperature, *rest)
+
+    monkeypatch.setattr(__import__(__name__), "fake_job", job)
+    with pytest.raises(TableError, match="monitor skew at 125 C"):
+        tables.measure(tmp_path, log=lambda text: None)
+
+
+def test_window_offsets_need_every_temperature():
+    with pytest.raises(TableError, match="no monitor skew at -40 C"):
+        tables.window_offsets(0.0, {27.0: {"early": 0.0, "late": 0.0}}, [-40.0, 27.0])
 
 
 def test_measure_fails_without_the_corner(tmp_path, monkeypatch):
@@ -459,6 +492,8 @@ def test_measure_runs_the_points_it_is_given(tmp_path, monkeypatch):
     assert seen["deser4"][0][1]["cycles"] == 11
     assert seen["deser4"][0][1]["words"] == 2
     assert seen["offset"][0][1]["resolution_ps"] == pytest.approx(0.4)
+    assert sorted(temperature for temperature, _ in seen["monitor"]) == [-40.0, 27.0, 125.0]
+    assert all(arguments["resolution_ps"] == pytest.approx(0.4) for _, arguments in seen["monitor"])
     # one point at the other temperatures scales the corner's three
     assert result.step_vtunes.tolist() == pytest.approx([0.07, 0.35, 0.63])
     assert result.up_mv.shape == (3, 3)

@@ -1,36 +1,4 @@
-"""Edge-by-edge model of the Damtap loop, stepped one logic cycle at a time.
-
-The model is driven by the logic (or by a controller written in Python) at
-every rising clk_logic edge:
-
-    model = LoopModel(tables, frequency_hz, temperature_c, band, vtune_v)
-    pd_a, pd_b, lol_hit = model.logic_cycle(band, preset, pump_en, frz, refresh_up, refresh_dn)
-
-tables is a damtap.tables.Tables. The six controls are the outputs of
-dll_ctrl just after a clk_logic edge, and they act on the eight half periods
-of the logic cycle that this edge starts. The call returns what dll_ctrl
-samples at the next edge: the words pd_a and pd_b (bit 0 oldest, as deser4
-loads them) and lol_hit (as the monitor's collector flip-flop holds it).
-
-A logic cycle starts with the half period of the refx edge just before the
-clk_logic edge (div4 runs on refx), so the half periods alternate n, p, n, p,
-and so on. In each half period the detector decides on the edge that starts
-it, the pump acts on that decision, and leakage acts over the whole half
-period. Other attributes:
-
-    model.error_ps         phase error e at the last ref edge (ps)
-    model.vtune_v          vtune now (V)
-    model.set_frequency(hz), model.set_temperature(c)   from the next logic cycle on
-    model.record()         per logic cycle: time_ns, error_ps, vtune_v, band,
-                           up_events, down_events, refreshes
-    model.half_record()    per half period, when built with half_periods=True
-
-LoopModel also takes duty_error_ps (refx late on T/2 by this much, so the
-detectors leave a dead zone twice as wide), residual_ps (of the replica
-clock path) and half_periods. drive(model, controller, cycles) closes the
-loop through a controller written in Python. The equations are given in the
-"Loop model" document, section "Equations".
-"""
+"""Edge-by-edge model of the Damtap loop, one logic cycle a call; the Loop model document gives its interface and equations."""
 
 import numpy as np
 from numba import njit
@@ -47,8 +15,8 @@ STATE_SIZE = 8
 OUT_ERROR, OUT_VTUNE, OUT_EARLY, OUT_EVENT, OUT_MISS, OUT_PRECHARGE = range(6)
 OUT_SIZE = 6
 
-# vdd, detector offset, monitor offset, preset tau (ps), preset level
-CONSTANT_SIZE = 5
+# vdd, detector offset, preset tau (ps), preset level
+CONSTANT_SIZE = 4
 CONTROL_SIZE = 6
 COUNTER_SIZE = 4
 
@@ -130,6 +98,16 @@ def line_delays(line, line_temperatures, line_vtunes, band, vtune, temperature):
 
 
 @njit(cache=False)
+def monitor_offsets(monitor, line_temperatures, temperature):
+    """Flip skews (ps) of the window flip-flops on n15 and on d17n, in the detector's frame, at a temperature."""
+    ti, tw = _locate(line_temperatures, temperature)
+    upper = min(ti + 1, monitor.shape[1] - 1)
+    early = monitor[0, ti] * (1 - tw) + monitor[0, upper] * tw
+    late = monitor[1, ti] * (1 - tw) + monitor[1, upper] * tw
+    return early, late
+
+
+@njit(cache=False)
 def share_ratios(ratios, step_temperatures, step_vtunes, vtune, temperature):
     """Effective cup/(cup + cint) and cdn/(cdn + cint) from the measured steps."""
     ti, tw = _locate(step_temperatures, temperature)
@@ -171,17 +149,17 @@ def decide(detector_error_ps, offset_ps):
 def run_cycle(state, history, controls, constants,
               line, line_temperatures, line_vtunes,
               ratios, step_temperatures, step_vtunes,
-              leakage, leakage_temperatures, leakage_vtunes, out):
+              leakage, leakage_temperatures, leakage_vtunes, monitor, out):
     """Eight half periods with the controls of one logic cycle.
 
     controls: band, preset, pump_en, frz, refresh_up, refresh_dn.
-    constants: vdd, detector offset, monitor offset, preset tau (ps), preset level.
+    constants: vdd, detector offset, preset tau (ps), preset level.
+    monitor holds the window flip-flops' flip skews [n15 or d17n, line temperature].
     history holds the decisions of the last and this logic cycle (16 entries).
     """
     band, preset, pump_en, frz, refresh_up, refresh_dn = (
         controls[0], controls[1], controls[2], controls[3], controls[4], controls[5])
-    vdd, detector_offset, monitor_offset, preset_tau, preset_level = (
-        constants[0], constants[1], constants[2], constants[3], constants[4])
+    vdd, detector_offset, preset_tau, preset_level = constants[0], constants[1], constants[2], constants[3]
     half = state[HALF_PS]
     temperature = state[TEMPERATURE]
     # The temperature holds for the whole cycle, so its place on each grid is found once. The
@@ -190,6 +168,9 @@ def run_cycle(state, history, controls, constants,
     line_t, line_tw = _locate(line_temperatures, temperature)
     step_t, step_tw = _locate(step_temperatures, temperature)
     leak_t, leak_tw = _locate(leakage_temperatures, temperature)
+    upper_t = min(line_t + 1, monitor.shape[1] - 1)
+    early_offset = monitor[0, line_t] * (1 - line_tw) + monitor[0, upper_t] * line_tw
+    late_offset = monitor[1, line_t] * (1 - line_tw) + monitor[1, upper_t] * line_tw
     for h in range(HALVES):
         vtune = state[VTUNE]
         p_half = h % 2 == 1
@@ -208,7 +189,7 @@ def run_cycle(state, history, controls, constants,
         # monitor at ref: n15 must be ahead of ref and d17n behind it
         miss = 0
         if p_half:
-            if n15 - half + skew >= monitor_offset or d17n - half + skew < monitor_offset:
+            if n15 - half + skew >= early_offset or d17n - half + skew < late_offset:
                 miss = 1
 
         # pump
@@ -276,7 +257,7 @@ def words(history, lag):
 def step_cycle(state, history, controls, constants,
                line, line_temperatures, line_vtunes,
                ratios, step_temperatures, step_vtunes,
-               leakage, leakage_temperatures, leakage_vtunes, out, counters, rows, halves):
+               leakage, leakage_temperatures, leakage_vtunes, monitor, out, counters, rows, halves):
     """One logic cycle with its words, monitor collection and records.
 
     counters: word lag, last cycle's miss, record rows used, half rows used.
@@ -284,7 +265,7 @@ def step_cycle(state, history, controls, constants,
     """
     start_ns = state[TIME_PS] * 1e-3
     run_cycle(state, history, controls, constants, line, line_temperatures, line_vtunes,
-              ratios, step_temperatures, step_vtunes, leakage, leakage_temperatures, leakage_vtunes, out)
+              ratios, step_temperatures, step_vtunes, leakage, leakage_temperatures, leakage_vtunes, monitor, out)
     pd_a, pd_b = words(history, counters[0])
     for h in range(HALVES):
         history[h] = history[HALVES + h]
@@ -329,12 +310,12 @@ def step_cycle(state, history, controls, constants,
 
 
 TABLE_ORDER = ("line", "line_temperatures", "line_vtunes", "ratios", "step_temperatures", "step_vtunes",
-               "leakage", "leakage_temperatures", "leakage_vtunes")
+               "leakage", "leakage_temperatures", "leakage_vtunes", "monitor")
 
 
 # Packed calls
 #
-# Handing numba the 17 arrays of step_cycle costs about 3 us a call, more than
+# Handing numba the 18 arrays of step_cycle costs about 3 us a call, more than
 # the cycle itself now takes, and a tuple of the tables as much, so the model
 # keeps its state in two flat arrays (floats and integers) and its tables in a
 # third, built once with a layout of where each table lies, and unpacks them
@@ -365,10 +346,11 @@ def packed_cycle(work, flags, tables, layout, rows, halves, code):
     line = tables[layout[0, 0]:layout[0, 1]].reshape((layout[0, 2], layout[0, 3], layout[0, 4], layout[0, 5]))
     ratios = tables[layout[3, 0]:layout[3, 1]].reshape((layout[3, 2], layout[3, 3], layout[3, 4]))
     leakage = tables[layout[6, 0]:layout[6, 1]].reshape((layout[6, 2], layout[6, 3]))
+    monitor = tables[layout[9, 0]:layout[9, 1]].reshape((layout[9, 2], layout[9, 3]))
     return step_cycle(state, history, controls, constants, line, tables[layout[1, 0]:layout[1, 1]],
                       tables[layout[2, 0]:layout[2, 1]], ratios, tables[layout[4, 0]:layout[4, 1]],
                       tables[layout[5, 0]:layout[5, 1]], leakage, tables[layout[7, 0]:layout[7, 1]],
-                      tables[layout[8, 0]:layout[8, 1]], out, counters, rows, halves)
+                      tables[layout[8, 0]:layout[8, 1]], monitor, out, counters, rows, halves)
 
 
 @njit(cache=False)
@@ -418,8 +400,7 @@ class LoopModel:
         self._history = self._flags[:2 * HALVES]
         self._controls = self._flags[2 * HALVES:2 * HALVES + CONTROL_SIZE]
         self._counters = self._flags[2 * HALVES + CONTROL_SIZE:]
-        self._constants[:] = [tables.vdd, tables.detector_offset_ps, tables.monitor_offset_ps,
-                              tables.preset_tau_ns * 1e3, tables.preset_level_v]
+        self._constants[:] = [tables.vdd, tables.detector_offset_ps, tables.preset_tau_ns * 1e3, tables.preset_level_v]
 
         self._state[VTUNE] = float(vtune_v)
         # reservoirs start as a share left them

@@ -11,7 +11,7 @@ import re
 
 import numpy as np
 
-from damtap import spice
+from damtap import skew, spice
 from damtap.measure import MeasureError
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -111,7 +111,10 @@ class Tables:
     Steps are vtune moves of one fast-mode event in mV, leakage the signed
     vtune slope in uV/ns (positive rises). The detector offset is the data
     minus clock skew at which dff_pd flips (damtap.digital.bbpd_offset), so
-    a decision reads early when the skew is below it. word_lag counts
+    a decision reads early when the skew is below it. The monitor offsets
+    [n15 or d17n, line temperature] are the same for the window flip-flops
+    on their own clock path: the detector offset moved by their measured
+    sampling skew against the detector (damtap.skew). word_lag counts
     reference periods by which the deser4 words trail the alignment of an
     on-time load.
     """
@@ -128,7 +131,7 @@ class Tables:
     leakage_temperatures: np.ndarray
     droop_uv_per_ns: np.ndarray
     detector_offset_ps: float
-    monitor_offset_ps: float
+    monitor_offsets_ps: np.ndarray
     word_lag: int
     preset_tau_ns: float
     preset_level_v: float
@@ -162,7 +165,11 @@ class Tables:
         self.droop_uv_per_ns = _array(self.droop_uv_per_ns, "leakage table", 2)
         if self.droop_uv_per_ns.shape != (self.leakage_temperatures.size, self.leakage_vtunes.size):
             raise TableError("leakage table does not match its grids")
-        for name in ("detector_offset_ps", "monitor_offset_ps", "preset_tau_ns", "preset_level_v"):
+        self.monitor_offsets_ps = _array(self.monitor_offsets_ps, "monitor offsets", 2)
+        if self.monitor_offsets_ps.shape != (len(skew.WINDOW_FLOPS), self.line_temperatures.size):
+            raise TableError(f"monitor offsets have shape {self.monitor_offsets_ps.shape}, "
+                             f"not one row a window flip-flop and a column a line temperature")
+        for name in ("detector_offset_ps", "preset_tau_ns", "preset_level_v"):
             value = getattr(self, name)
             try:
                 value = float(value)
@@ -201,6 +208,7 @@ class Tables:
             "leakage": np.ascontiguousarray(self.droop_uv_per_ns),
             "leakage_temperatures": self.leakage_temperatures,
             "leakage_vtunes": self.leakage_vtunes,
+            "monitor": np.ascontiguousarray(self.monitor_offsets_ps),
         }
 
     def to_dict(self):
@@ -488,6 +496,8 @@ def _job(kind, folder, temperature, corner_temperature, arguments):
             return line.measure_table(folder / "line", **arguments)
         if kind == "offset":
             return detector_offset(folder, arguments["prior"], arguments["resolution_ps"] * 1e-12) * 1e12
+        if kind == "monitor":
+            return monitor_skews(folder, arguments["resolution_ps"] * 1e-12)
         if kind == "div4":
             vdd = spice.corner_params()["vdd"]
             _, data = digital.run_deck(digital.div4_deck(), folder)
@@ -517,6 +527,38 @@ def detector_offset(folder, prior, resolution, narrow=OFFSET_BRACKET, wide=OFFSE
             raise
         value, _ = offset(folder / "wide", vdd, prior=prior, span=wide, resolution=resolution)
     return value
+
+
+def monitor_skews(folder, resolution):
+    """Sampling skew (ps) of each window flip-flop against the detector, each on its own clock path from ref."""
+    vdd = spice.corner_params()["vdd"]
+    result = skew.sampling_instants(pathlib.Path(folder) / "monitor", vdd, resolution=resolution)
+    return {flop: value * 1e12 for flop, value in skew.skews(result["flips"]).items()}
+
+
+def checked_skews(values, temperature):
+    """One temperature's window skews, each flop present and finite."""
+    try:
+        if not isinstance(values, dict):
+            raise MeasureError("not a mapping")
+        return skew.skews_checked(values)
+    except (MeasureError, TypeError, ValueError) as bad:
+        raise TableError(f"garbled monitor skew at {temperature:g} C: {bad}") from None
+
+
+def window_offsets(detector_offset_ps, skews_by_temperature, temperatures):
+    """Monitor offsets [window flop, temperature] in ps from the detector offset and each temperature's skews."""
+    offsets = np.zeros((len(skew.WINDOW_FLOPS), len(temperatures)))
+    for column, temperature in enumerate(temperatures):
+        if temperature not in skews_by_temperature:
+            raise TableError(f"no monitor skew at {temperature:g} C")
+        values = checked_skews(skews_by_temperature[temperature], temperature)
+        try:
+            moved = skew.monitor_offsets(detector_offset_ps, values)
+        except MeasureError as bad:
+            raise TableError(f"monitor offset at {temperature:g} C: {bad}") from None
+        offsets[:, column] = [moved[flop] for flop in skew.WINDOW_FLOPS]
+    return offsets
 
 
 def pump_tables(folder, vtunes, leakage_vtunes, temperature):
@@ -586,6 +628,9 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
         offsets = [runner.submit("offset", folder / f"offset_after_{prior}", None, own,
                                  {"prior": prior, "resolution_ps": points.offset_resolution_ps})
                    for prior in OFFSET_PRIORS]
+        monitors = {t: runner.submit("monitor", folder / f"at_{t:g}C", t, own,
+                                     {"resolution_ps": points.offset_resolution_ps})
+                    for t in [own] + others}
         divider = runner.submit("div4", folder / "div4", None, own, {}) if dividers is None else None
         for t, job in checks.items():
             log(f"temperature override to {t:g} C reads {job.result():g} C in the run")
@@ -597,6 +642,10 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
         offset_values = [job.result() for job in offsets]
         log("detector flip skew after " + ", ".join(f"a {prior}: {value:.3f} ps"
                                                     for prior, value in zip(OFFSET_PRIORS, offset_values)))
+        monitor_values = {t: checked_skews(job.result(), t) for t, job in monitors.items()}
+        for t in sorted(monitor_values):
+            log(f"monitor window at {t:g} C samples " + ", ".join(
+                f"{flop} {monitor_values[t][flop]:+.3f} ps" for flop in skew.WINDOW_FLOPS) + " from the detector")
         given = None if dividers is None else dividers.result()
         deser4 = deser.result() if given is None else given["deser4"]
         log(f"deser4 load margin {deser4['load_margin_ps']:.2f} ps, word delay {deser4['word_delay_ps']:.2f} ps")
@@ -637,7 +686,7 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
         leakage_temperatures=step_temperatures,
         droop_uv_per_ns=[s["droop_uv_per_ns"] for s in leaks],
         detector_offset_ps=float(np.mean(offset_values)),
-        monitor_offset_ps=float(np.mean(offset_values)),
+        monitor_offsets_ps=window_offsets(float(np.mean(offset_values)), monitor_values, line_temperatures),
         word_lag=0 if deser4["load_margin_ps"] > 0 else 1,
         preset_tau_ns=preset_time_constant(corner["res_scale"], corner["cap_scale"]),
         preset_level_v=preset_level(vdd, corner["res_scale"]),
@@ -649,6 +698,7 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
             "line_scaling_error_ps": scaling_error,
             "line_fit_error_ps": fit_error,
             "offsets_ps": offset_values,
+            "monitor_skews_ps": {f"{t:g}": monitor_values[t] for t in sorted(monitor_values)},
             "deser4_load_margin_ps": deser4["load_margin_ps"],
             "deser4_word_delay_ps": deser4["word_delay_ps"],
             "div4_logic_delay_ps": div4["logic_delay_ps"],
