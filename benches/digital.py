@@ -63,6 +63,7 @@ def main():
     hits = digital.monitor_hits(data, vdd)
     print(f"monitor lol_hit per logic cycle: {hits}, expected {digital.MONITOR_EXPECTED}")
     report("monitor_ok", int(hits == digital.MONITOR_EXPECTED))
+    report("monitor_local_lag_ps", digital.local_lag(data, vdd) * 1e12)
 
     # stand-ins for the settling run
     fit = digital.fit_standins(folder / "standins", {"div4": div4_measured, "deser4": deser4})

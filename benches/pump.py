@@ -283,7 +283,7 @@ def pulse_gen_bench(corner):
 
 
 # Reference buffer
-REFBUF_OUTPUTS = ("ref", "refx", "ref_ra", "refx_rb", "ref_rm", "refl", "refxl")
+REFBUF_OUTPUTS = ("ref", "refx", "ref_ra", "refx_rb", "ref_re", "ref_rl", "refx_rs", "refl", "refxl")
 INPUT_RAMP = 10e-12
 
 
@@ -330,7 +330,9 @@ def refbuf_bench(corner):
     lines += gate_loads("refx", 2, "line_n")
     lines += clock_loads("ref_ra", 1, "bbpd_a")
     lines += clock_loads("refx_rb", 1, "bbpd_b")
-    lines += clock_loads("ref_rm", 2, "monitor")
+    lines += clock_loads("ref_re", 1, "monitor_early")
+    lines += clock_loads("ref_rl", 1, "monitor_late")
+    lines += gate_loads("refx_rs", 1, "sticky")
     lines += gate_loads("refl", 3, "deser")
     lines += gate_loads("refxl", 6, "divider")
     # The band varactors of the element stages leave the operating point
@@ -361,7 +363,8 @@ def refbuf_bench(corner):
         "ref_rise_ps": rise * 1e12,
         "replica_delay_ps": replica * 1e12,
         "replica_b_delay_ps": delay("refx", "refx_rb") * 1e12,
-        "replica_monitor_delay_ps": delay("ref", "ref_rm") * 1e12,
+        "replica_monitor_delay_ps": delay("ref", "ref_re") * 1e12,
+        "replica_monitor_late_delay_ps": delay("ref", "ref_rl") * 1e12,
         "tap_buffer_delay_ps": reference * 1e12,
         "replica_error_ps": (replica - reference) * 1e12,
         "refl_delay_ps": delay("ref", "refl") * 1e12,

@@ -42,14 +42,15 @@ def deck(band, vtune, refbuf_file):
     lines += [
         f"vsource source 0 pulse(0 {{vdd}} {DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
         "rsource source refin 100",
-        "xrefbuf refin ref refx ref_ra refx_rb ref_rm refl refxl vtune b0 b1 b2 vdd 0 refbuf",
+        "xrefbuf refin ref refx ref_ra refx_rb ref_re ref_rl refx_rs refl refxl vtune b0 b1 b2 vdd 0 refbuf",
         f"xline ref refx vtune b0 b1 b2 {phases} {controls} cd17n vdd 0 line",
         "xbbpd ref_ra refx_rb cn16 cp16 early_a early_b vdd 0 bbpd",
-        "xmonitor ref_rm cn15 cd17n 0 lol_hit vdd 0 monitor",
+        "xmonitor ref_re ref_rl refx_rs cn15 cd17n 0 lol_hit vdd 0 monitor",
     ]
 
     # loads
-    nets = ["refin", "ref", "refx", "ref_ra", "refx_rb", "ref_rm", "refl", "refxl", "early_a", "early_b", "lol_hit", "cd17n"]
+    nets = ["refin", "ref", "refx", "ref_ra", "refx_rb", "ref_re", "ref_rl", "refx_rs", "refl", "refxl", "early_a", "early_b",
+            "lol_hit", "cd17n"]
     for j in range(32):
         lines.append(f"xsampler{j} ph{j} vdd 0 sampler_load")
         nets.append(f"ph{j}")

@@ -3,7 +3,7 @@
 + clk_logic pd_a0 pd_a1 pd_a2 pd_a3 pd_b0 pd_b1 pd_b2 pd_b3 lol_hit vdd vss
 
 * reference and replica clocks
-xrefbuf refin ref refx ref_ra refx_rb ref_rm refl refxl vtune band0 band1 band2 vdd vss refbuf
+xrefbuf refin ref refx ref_ra refx_rb ref_re ref_rl refx_rs refl refxl vtune band0 band1 band2 vdd vss refbuf
 
 * line with its tap buffers
 xline ref refx vtune band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31
@@ -12,7 +12,7 @@ xline ref refx vtune band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 p
 
 * detector and monitor
 xbbpd ref_ra refx_rb cn16 cp16 early_a early_b vdd vss bbpd
-xmonitor ref_rm cn15 cd17n clk_logic lol_hit vdd vss monitor
+xmonitor ref_re ref_rl refx_rs cn15 cd17n clk_logic lol_hit vdd vss monitor
 
 * pulses and pump
 xpulse cp5 cp9 cp10 cp14 cn5 cn9 cn10 cn14 early_a early_b frz pump_en refresh_up refresh_dn slot
@@ -52,7 +52,9 @@ cw0 ref vss {wire_cap}
 cw1 refx vss {wire_cap}
 cw2 ref_ra vss {wire_cap}
 cw3 refx_rb vss {wire_cap}
-cw4 ref_rm vss {wire_cap}
+cw4 ref_re vss {wire_cap}
+cw50 ref_rl vss {wire_cap}
+cw51 refx_rs vss {wire_cap}
 cw5 refl vss {wire_cap}
 cw6 refxl vss {wire_cap}
 cw7 vtune vss {wire_cap}

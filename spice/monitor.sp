@@ -1,15 +1,17 @@
 * Damtap loss-of-lock monitor
 
-.subckt monitor ref_rm n15 d17n clk_logic lol_hit vdd vss
+.subckt monitor ref_re ref_rl refx_rs n15 d17n clk_logic lol_hit vdd vss
 
 * window samplers: n15 must read 1 and d17n must read 0
-xearly n15 ref_rm early early_n vdd vss dff_pd
-xlate d17n ref_rm late late_n vdd vss dff_pd
+* Each is clocked by a tap buffer of its own that drives nothing else, as the
+* detector is, so both sample where the detector does.
+xearly n15 ref_re early early_n vdd vss dff_pd
+xlate d17n ref_rl late late_n vdd vss dff_pd
 xmiss early_n late miss vdd vss or2
 
-* local ref for the sticky bit, so ref_rm carries three gate loads
-xlocal0 ref_rm local0 vdd vss inv
-xlocal1 local0 local vdd vss inv
+* local ref for the sticky bit, from a tap buffer on refx so that no window
+* clock carries it; refx_rs falls as ref rises
+xlocal refx_rs local vdd vss inv
 
 * sticky bit: sticky <= (miss | sticky) & ~clear
 xany miss sticky any_n vdd vss nor2
@@ -30,7 +32,6 @@ Cearly_n early_n vss {wire_cap}
 Clate late vss {wire_cap}
 Clate_n late_n vss {wire_cap}
 Cmiss miss vss {wire_cap}
-Clocal0 local0 vss {wire_cap}
 Clocal local vss {wire_cap}
 Cany_n any_n vss {wire_cap}
 Csticky_d sticky_d vss {wire_cap}

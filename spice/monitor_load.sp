@@ -1,18 +1,18 @@
 * Damtap loss-of-lock monitor as a load only, for runs in which dll_ctrl cannot be in lock
-* Every gate input that the monitor puts on ref_rm, n15, d17n and clk_logic is kept as the
+* Every gate input that the monitor puts on its clocks, n15, d17n and clk_logic is kept as the
 * same standard gate, driving the gate that follows it, so refbuf, the tap buffers and the
 * divider see the monitor's load. The sampling flops behind those inputs are left out.
 
-.subckt monitor_load ref_rm n15 d17n clk_logic lol_hit vdd vss
+.subckt monitor_load ref_re ref_rl refx_rs n15 d17n clk_logic lol_hit vdd vss
 
-* ref_rm: the clock inverters of both window samplers and the local ref inverter
+* ref_re, ref_rl: the clock inverters of the window samplers; refx_rs: the local ref inverter
 * The samplers' second clock inverter has one fin, so the replica's next gate is one fin heavier.
-xearly_clk ref_rm early_c1 vdd vss inv
+xearly_clk ref_re early_c1 vdd vss inv
 xearly_clk_next early_c1 early_c2 vdd vss inv
-xlate_clk ref_rm late_c1 vdd vss inv
+xlate_clk ref_rl late_c1 vdd vss inv
 xlate_clk_next late_c1 late_c2 vdd vss inv
-xlocal0 ref_rm local0 vdd vss inv
-xlocal1 local0 local vdd vss inv
+xlocal refx_rs local vdd vss inv
+xlocal_next local local_next vdd vss inv
 
 * n15 and d17n: the data inverters of the window samplers
 xearly_d n15 early_d1 vdd vss inv
@@ -35,8 +35,8 @@ Cearly_c1 early_c1 vss {wire_cap}
 Cearly_c2 early_c2 vss {wire_cap}
 Clate_c1 late_c1 vss {wire_cap}
 Clate_c2 late_c2 vss {wire_cap}
-Clocal0 local0 vss {wire_cap}
 Clocal local vss {wire_cap}
+Clocal_next local_next vss {wire_cap}
 Cearly_d1 early_d1 vss {wire_cap}
 Cearly_d2 early_d2 vss {wire_cap}
 Clate_d1 late_d1 vss {wire_cap}

@@ -1,6 +1,6 @@
 * Damtap reference buffer and splitter
 
-.subckt refbuf refin ref refx ref_ra refx_rb ref_rm refl refxl vtune b0 b1 b2 vdd vss
+.subckt refbuf refin ref refx ref_ra refx_rb ref_re ref_rl refx_rs refl refxl vtune b0 b1 b2 vdd vss
 
 * The input, split and inner chain inverters are sized 3:2 (PMOS:NMOS),
 * which keeps their thresholds within 12 mV of mid-supply at every corner, so
@@ -84,16 +84,24 @@ xs3n_a_load s3n_a refxl_b vdd vss inv
 xs3n_b s3n s3n_b vdd vss tap_buffer
 xs3n_b_load s3n_b s3n_b_sink vdd vss inv
 
-* detector and monitor clocks, two tap buffers on each output as on a line tap
+* detector and monitor clocks
+* One tap buffer for each flip-flop that samples at ref, each driving that
+* flip-flop's clock pin alone, so the monitor's window flip-flops sample within
+* 0.02 ps of the detector (skew bench). A shared buffer with three gates made
+* them sample 2.9 ps late at tt.
 xref_ra ref ref_ra vdd vss tap_buffer
-xref_rm ref ref_rm vdd vss tap_buffer
+xref_re ref ref_re vdd vss tap_buffer
+xref_rl ref ref_rl vdd vss tap_buffer
+* refx carries three tap buffers as ref does: the detector's, the monitor's
+* sticky clock (one inverter in the monitor) and a dummy with one inverter
 xrefx_rb refx refx_rb vdd vss tap_buffer
+xrefx_rs refx refx_rs vdd vss tap_buffer
 xrefx_dummy refx refx_dummy vdd vss tap_buffer
 xrefx_dummy_load refx_dummy refx_dummy_sink vdd vss inv
 
 * logic clocks
 * They leave one stage ahead of ref, through stage 3's tap buffers, so ref and
-* refx keep the load of a line tap.
+* refx carry the sampling clocks alone.
 * 4 fins: up to six gates of div4 and deser4
 Nrefl_p refl refl_b vdd vdd pmos_lvt l=20n nfin=4
 Nrefl_n refl refl_b vss vss nmos_lvt l=20n nfin=4

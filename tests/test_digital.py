@@ -276,6 +276,29 @@ def test_monitor_hits_skip_the_first_collect():
     assert digital.monitor_hits(data, VDD, period) == (1, 0)
 
 
+def test_local_lag_of_the_sticky_clock():
+    t, ref = clock(500e-12, 4, 100e-12, 2100e-12)
+    _, local = clock(500e-12, 4, 112e-12, 2100e-12)
+    data = {"time": t, "v(ref_rm)": ref, "v(xdut.local)": local}
+    assert digital.local_lag(data, VDD) == pytest.approx(12e-12, abs=0.05e-12)
+
+
+def test_local_lag_fails_on_a_sticky_clock_of_the_wrong_sense():
+    # refx_rs driven in ref's sense makes local rise at ref's fall
+    t, ref = clock(500e-12, 4, 100e-12, 2100e-12)
+    _, local = clock(500e-12, 4, 362e-12, 2100e-12)
+    data = {"time": t, "v(ref_rm)": ref, "v(xdut.local)": local}
+    with pytest.raises(MeasureError, match="over 30 ps"):
+        digital.local_lag(data, VDD)
+
+
+def test_local_lag_fails_without_a_local_edge():
+    t, ref = clock(500e-12, 4, 100e-12, 2100e-12)
+    data = {"time": t, "v(ref_rm)": ref, "v(xdut.local)": np.zeros_like(t)}
+    with pytest.raises(MeasureError, match="no ref_rm or no local edge"):
+        digital.local_lag(data, VDD)
+
+
 def test_clock_edges_skip_the_supply_ramp():
     t, clk = wave([350e-12, 600e-12, 850e-12], 1000e-12, start_high=True)
     ramp = np.clip(t / digital.SUPPLY_RAMP, 0, 1)

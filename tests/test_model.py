@@ -551,3 +551,12 @@ def test_monitor_trips_at_each_flops_own_offset(path, side, margin_ps, trips):
     offset, value = (early, n15) if side == "early" else (late, d17n)
     assert value - HALF_PS - offset == pytest.approx(margin_ps, abs=1e-6)
     assert two_cycles(loop, band, path) == trips
+
+
+@pytest.mark.parametrize("residual_ps, error_ps, trips", [(0.0, 15.5, 0), (1.5, 15.5, 1), (0.0, 16.8, 1),
+                                                           (-1.5, 16.8, 0)])
+def test_monitor_takes_the_replica_residual_as_the_detector_does(residual_ps, error_ps, trips):
+    # n15 trips at e = (15.625 - residual) 16/15 on the even tables: 16.67 ps, or 15.07 ps with 1.5 ps
+    loop = build(error_ps=error_ps, residual_ps=residual_ps)
+    assert loop.logic_cycle(3, *IDLE)[2] == 0
+    assert loop.logic_cycle(3, *IDLE)[2] == trips

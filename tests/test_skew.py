@@ -134,24 +134,27 @@ def test_worst_fails_on_nothing_or_non_finite(values):
 
 
 def test_monitor_offsets_move_the_detector_offset_by_the_skew():
-    offsets = skew.monitor_offsets(-0.1e-12, {"early": 3e-12, "late": -0.4e-12})
-    assert offsets["early"] == pytest.approx(2.9e-12)
+    # xearly trips after a 1 (flip at +0.1 ps), xlate after a 0 (-0.1 ps)
+    offsets = skew.monitor_offsets(-0.1e-12, 0.1e-12, {"early": 3e-12, "late": -0.4e-12})
+    assert offsets["early"] == pytest.approx(3.1e-12)
     assert offsets["late"] == pytest.approx(-0.5e-12)
 
 
 def test_monitor_offsets_fail_on_a_missing_or_garbled_skew():
     with pytest.raises(MeasureError, match="late"):
-        skew.monitor_offsets(0.0, {"early": 1e-12})
+        skew.monitor_offsets(0.0, 0.0, {"early": 1e-12})
     with pytest.raises((MeasureError, ValueError)):
-        skew.monitor_offsets(0.0, {"early": "slow", "late": 0.0})
+        skew.monitor_offsets(0.0, 0.0, {"early": "slow", "late": 0.0})
     with pytest.raises(MeasureError):
-        skew.monitor_offsets(float("nan"), {"early": 0.0, "late": 0.0})
+        skew.monitor_offsets(float("nan"), 0.0, {"early": 0.0, "late": 0.0})
+    with pytest.raises(MeasureError):
+        skew.monitor_offsets(0.0, float("inf"), {"early": 0.0, "late": 0.0})
 
 
 # reading a run
 
 def test_test_clock_edges_take_each_pin_on_the_test_edge():
-    delays = {"detector": 96e-12, "early": 99e-12, "late": 99e-12}
+    delays = {"detector": 96e-12, "early": 99e-12, "late": 98.5e-12}
     edges = skew.test_clock_edges(run_data(delays), VDD)
     for flop, delay in delays.items():
         assert edges[flop] == pytest.approx(skew.DELAY + skew.TEST_EDGE * PERIOD + delay, abs=0.01e-12)
@@ -236,7 +239,7 @@ def test_deck_gives_every_net_one_wire_and_each_flop_its_data(tmp_path, monkeypa
     text = skew.deck({flop: 500e-12 for flop in skew.FLOPS}, 1e-9, 0.665)
     wires = [line.split()[1] for line in text.splitlines() if line.startswith("cwire_")]
     assert len(wires) == len(set(wires))
-    for net in ("ref", "refx", "ref_ra", "ref_rm", "n16", "n15", "d17n", "p1", "n2"):
+    for net in ("ref", "refx", "ref_ra", "ref_re", "ref_rl", "refx_rs", "n16", "n15", "d17n", "p1", "n2"):
         assert net in wires
     assert "xbbpd ref_ra refx_rb n16 0 early_a early_b vdd 0 bbpd" in text
     assert "vtune vtune 0 0.1995" in text

@@ -169,9 +169,9 @@ def test_monitor_load_has_the_monitor_ports_and_only_standard_gates():
     text = (spice.ROOT / "spice" / "monitor_load.sp").read_text()
     instances = [line.split() for line in text.splitlines() if line[:1].lower() == "x"]
     assert {words[-1] for words in instances} <= {"inv", "and2"}
-    # three gates on ref_rm, one on each window tap, three on clk_logic, and lol_hit driven low
+    # one gate on each clock, one on each window tap, three on clk_logic, and lol_hit driven low
     inputs = [words[1] for words in instances]
-    assert inputs.count("ref_rm") == 3
+    assert inputs.count("ref_re") == inputs.count("ref_rl") == inputs.count("refx_rs") == 1
     assert inputs.count("n15") == inputs.count("d17n") == 1
     assert inputs.count("clk_logic") == 3
     assert ["xlol_low", "vdd", "lol_hit", "vdd", "vss", "inv"] in instances

@@ -319,9 +319,10 @@ def test_measure_builds_tables_at_three_temperatures(tmp_path, monkeypatch):
     assert result.line_temperatures.tolist() == [-40.0, 27.0, 125.0]
     assert result.step_temperatures.tolist() == [-40.0, 27.0, 125.0]
     assert result.detector_offset_ps == pytest.approx(-0.1)
-    # each column the detector offset moved by that temperature's skews, in the line's temperature order
+    # each column the detector's flip skew (after a 1 for xearly, a 0 for xlate) moved by that
+    # temperature's skews, in the line's temperature order
     for column, temperature in enumerate((-40.0, 27.0, 125.0)):
-        assert result.monitor_offsets_ps[0, column] == pytest.approx(-0.1 + 1.0 + 0.01 * temperature)
+        assert result.monitor_offsets_ps[0, column] == pytest.approx(-0.3 + 1.0 + 0.01 * temperature)
         assert result.monitor_offsets_ps[1, column] == pytest.approx(-0.1 - 0.5 - 0.002 * temperature)
     assert result.word_lag == 0
     assert result.notes["line_scaling_error_ps"] == pytest.approx(0.0, abs=1e-9)
@@ -376,7 +377,7 @@ def test_measure_fails_on_a_garbled_monitor_skew(tmp_path, monkeypatch, garbled)
 
 def test_window_offsets_need_every_temperature():
     with pytest.raises(TableError, match="no monitor skew at -40 C"):
-        tables.window_offsets(0.0, {27.0: {"early": 0.0, "late": 0.0}}, [-40.0, 27.0])
+        tables.window_offsets(0.0, 0.2, {27.0: {"early": 0.0, "late": 0.0}}, [-40.0, 27.0])
 
 
 def test_measure_fails_without_the_corner(tmp_path, monkeypatch):

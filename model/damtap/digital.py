@@ -551,6 +551,8 @@ TAU = PERIOD / 32
 MONITOR_ERRORS = {6: 25e-12, 9: 5e-12, 10: -5e-12, 13: -25e-12}
 MONITOR_EXPECTED = (0, 1, 0, 1)
 LOGIC_DELAY = 40e-12
+# local, the sticky clock, must rise near ref; with refx_rs in ref's sense it rises half a period away
+LOCAL_LAG_MAX = 30e-12
 
 
 def monitor_deck(errors=None, period=PERIOD):
@@ -559,16 +561,31 @@ def monitor_deck(errors=None, period=PERIOD):
     ref = edge_list(period, MONITOR_EDGES, delay)
     moved = ref + np.array([errors.get(k, 0.0) for k in range(MONITOR_EDGES)])
     body = clock_driver("ref", "ref_rm", period, MONITOR_EDGES, delay)
+    body += clock_driver("refx", "refx_rs", period, MONITOR_EDGES, delay + period / 2, start_high=True)
     body += driver("n15", "n15", moved - TAU, moved - TAU + period / 2)
     body += driver("d17n", "d17n", moved + TAU, moved + TAU + period / 2)
     body += clock_driver("logic", "clk_logic", 4 * period, MONITOR_EDGES // 4, delay + period / 2 + LOGIC_DELAY)
     body += [
-        "xdut ref_rm n15 d17n clk_logic lol_hit vdd vss monitor",
+        "xdut ref_rm ref_rm refx_rs n15 d17n clk_logic lol_hit vdd vss monitor",
         "xload lol_hit lol_hit_load vdd vss inv",
     ]
-    nets = ["ref_rm", "n15", "d17n", "clk_logic", "lol_hit", "lol_hit_load"]
-    probes = ["v(ref_rm)", "v(n15)", "v(d17n)", "v(clk_logic)", "v(lol_hit)"]
+    nets = ["ref_rm", "refx_rs", "n15", "d17n", "clk_logic", "lol_hit", "lol_hit_load"]
+    probes = ["v(ref_rm)", "v(n15)", "v(d17n)", "v(clk_logic)", "v(lol_hit)", "v(xdut.local)"]
     return deck("monitor bench", ["monitor"], body, nets, probes, delay + MONITOR_EDGES * period)
+
+
+def local_lag(data, vdd, limit=LOCAL_LAG_MAX):
+    """Median delay of the monitor's local clock after ref_rm, rising edges; a rise far from ref fails."""
+    t = data["time"]
+    clocks = clock_edges(t, data["v(ref_rm)"], vdd)
+    locals_ = crossings(t, data["v(xdut.local)"], vdd / 2, "rise")
+    locals_ = locals_[locals_ > clocks[0]] if clocks.size else locals_
+    if clocks.size == 0 or locals_.size == 0:
+        raise MeasureError("no ref_rm or no local edge")
+    lags = np.array([local - clocks[clocks <= local][-1] for local in locals_])
+    if np.any(lags < 0) or np.any(lags > limit):
+        raise MeasureError(f"local rises {lags.max() * 1e12:.1f} ps after ref_rm, over {limit * 1e12:.0f} ps")
+    return float(np.median(lags))
 
 
 def monitor_hits(data, vdd, period=PERIOD):

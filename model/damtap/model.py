@@ -189,7 +189,9 @@ def run_cycle(state, history, controls, constants,
         # monitor at ref: n15 must be ahead of ref and d17n behind it
         miss = 0
         if p_half:
-            if n15 - half + skew >= early_offset or d17n - half + skew < late_offset:
+            # the window's clock buffers are copies of the detector's, so they share its residual
+            residual = state[RESIDUAL_PS]
+            if n15 - half + skew + residual >= early_offset or d17n - half + skew + residual < late_offset:
                 miss = 1
 
         # pump

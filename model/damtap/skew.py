@@ -38,7 +38,7 @@ READ_AFTER = 0.3 * PERIOD
 FLOPS = ("detector", "early", "late")
 WINDOW_FLOPS = ("early", "late")
 DATA_PINS = {"detector": "n16", "early": "n15", "late": "d17n"}
-CLOCK_PINS = {"detector": "ref_ra", "early": "ref_rm", "late": "ref_rm"}
+CLOCK_PINS = {"detector": "ref_ra", "early": "ref_re", "late": "ref_rl"}
 OUTPUTS = {"detector": "early_a", "early": "xmonitor.early", "late": "xmonitor.late"}
 
 
@@ -88,9 +88,9 @@ def deck(data_times, stop, vdd, header=None, band=None, vtune_share=None, max_st
     lines += [
         f"vsource source 0 pulse(0 {{vdd}} {DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
         f"rsource source refin {SOURCE_OHMS}",
-        "xrefbuf refin ref refx ref_ra refx_rb ref_rm refl refxl vtune b0 b1 b2 vdd 0 refbuf",
+        "xrefbuf refin ref refx ref_ra refx_rb ref_re ref_rl refx_rs refl refxl vtune b0 b1 b2 vdd 0 refbuf",
     ]
-    nets += ["refin", "ref", "refx", "ref_ra", "refx_rb", "ref_rm", "refl", "refxl"]
+    nets += ["refin", "ref", "refx", "ref_ra", "refx_rb", "ref_re", "ref_rl", "refx_rs", "refl", "refxl"]
 
     # first elements of the line, each tap with its two tap buffers
     inputs = ("ref", "refx")
@@ -108,12 +108,15 @@ def deck(data_times, stop, vdd, header=None, band=None, vtune_share=None, max_st
     # detector and monitor; p16 is held low, clk_logic too
     lines += [
         "xbbpd ref_ra refx_rb n16 0 early_a early_b vdd 0 bbpd",
-        "xmonitor ref_rm n15 d17n 0 lol_hit vdd 0 monitor",
-        "xload_a early_a early_a_sink vdd 0 inv",
-        "xload_b early_b early_b_sink vdd 0 inv",
+        "xmonitor ref_re ref_rl refx_rs n15 d17n 0 lol_hit vdd 0 monitor",
         "xload_lol lol_hit lol_hit_sink vdd 0 inv",
     ]
-    nets += ["early_a", "early_b", "lol_hit", "early_a_sink", "early_b_sink", "lol_hit_sink"]
+    nets += ["early_a", "early_b", "lol_hit", "lol_hit_sink"]
+    # each decision drives pulse_gen's inverter and deser4's first flip-flop, whose clock is held here
+    for side in ("a", "b"):
+        lines += [f"xload_{side} early_{side} early_{side}_sink vdd 0 inv",
+                  f"xdeser_{side} early_{side} 0 shift_{side} shift_{side}_n vdd 0 dff"]
+        nets += [f"early_{side}_sink", f"shift_{side}", f"shift_{side}_n"]
     for clock in ("refl", "refxl"):
         for index in range(3):
             lines.append(f"xload_{clock}{index} {clock} {clock}_sink{index} vdd 0 inv")
@@ -264,11 +267,17 @@ def worst(values):
     return max(values, key=abs)
 
 
-def monitor_offsets(detector_offset, skew_values):
-    """The window flops' flip skew in the model's frame: the detector's offset moved by their sampling skew."""
-    if not np.isfinite(detector_offset):
+def monitor_offsets(after_zero, after_one, skew_values):
+    """The window flops' flip skew in the model's frame: the detector's flip skew moved by their sampling skew.
+
+    In lock xearly reads 1 at every edge, so its trip is a decision after a
+    1, and xlate's after a 0; each takes the detector's flip skew after the
+    same prior.
+    """
+    bases = {"early": after_one, "late": after_zero}
+    if not all(np.isfinite(float(value)) for value in bases.values()):
         raise MeasureError("non-finite detector offset")
-    return {flop: float(detector_offset) + value for flop, value in skews_checked(skew_values).items()}
+    return {flop: float(bases[flop]) + value for flop, value in skews_checked(skew_values).items()}
 
 
 def skews_checked(skew_values):

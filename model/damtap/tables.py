@@ -546,15 +546,15 @@ def checked_skews(values, temperature):
         raise TableError(f"garbled monitor skew at {temperature:g} C: {bad}") from None
 
 
-def window_offsets(detector_offset_ps, skews_by_temperature, temperatures):
-    """Monitor offsets [window flop, temperature] in ps from the detector offset and each temperature's skews."""
+def window_offsets(after_zero_ps, after_one_ps, skews_by_temperature, temperatures):
+    """Monitor offsets [window flop, temperature] in ps from the detector's flip skews and each temperature's skews."""
     offsets = np.zeros((len(skew.WINDOW_FLOPS), len(temperatures)))
     for column, temperature in enumerate(temperatures):
         if temperature not in skews_by_temperature:
             raise TableError(f"no monitor skew at {temperature:g} C")
         values = checked_skews(skews_by_temperature[temperature], temperature)
         try:
-            moved = skew.monitor_offsets(detector_offset_ps, values)
+            moved = skew.monitor_offsets(after_zero_ps, after_one_ps, values)
         except MeasureError as bad:
             raise TableError(f"monitor offset at {temperature:g} C: {bad}") from None
         offsets[:, column] = [moved[flop] for flop in skew.WINDOW_FLOPS]
@@ -628,6 +628,9 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
         offsets = [runner.submit("offset", folder / f"offset_after_{prior}", None, own,
                                  {"prior": prior, "resolution_ps": points.offset_resolution_ps})
                    for prior in OFFSET_PRIORS]
+        # xearly's trip follows a 1, so the window needs the flip after a 1 as well
+        after_one = runner.submit("offset", folder / "offset_after_1", None, own,
+                                  {"prior": 1, "resolution_ps": points.offset_resolution_ps})
         monitors = {t: runner.submit("monitor", folder / f"at_{t:g}C", t, own,
                                      {"resolution_ps": points.offset_resolution_ps})
                     for t in [own] + others}
@@ -642,6 +645,8 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
         offset_values = [job.result() for job in offsets]
         log("detector flip skew after " + ", ".join(f"a {prior}: {value:.3f} ps"
                                                     for prior, value in zip(OFFSET_PRIORS, offset_values)))
+        after_one_value = after_one.result()
+        log(f"detector flip skew after a 1, for the monitor's xearly: {after_one_value:.3f} ps")
         monitor_values = {t: checked_skews(job.result(), t) for t, job in monitors.items()}
         for t in sorted(monitor_values):
             log(f"monitor window at {t:g} C samples " + ", ".join(
@@ -686,7 +691,8 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
         leakage_temperatures=step_temperatures,
         droop_uv_per_ns=[s["droop_uv_per_ns"] for s in leaks],
         detector_offset_ps=float(np.mean(offset_values)),
-        monitor_offsets_ps=window_offsets(float(np.mean(offset_values)), monitor_values, line_temperatures),
+        monitor_offsets_ps=window_offsets(float(offset_values[OFFSET_PRIORS.index(0)]), after_one_value, monitor_values,
+                                          line_temperatures),
         word_lag=0 if deser4["load_margin_ps"] > 0 else 1,
         preset_tau_ns=preset_time_constant(corner["res_scale"], corner["cap_scale"]),
         preset_level_v=preset_level(vdd, corner["res_scale"]),
@@ -699,6 +705,7 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
             "line_fit_error_ps": fit_error,
             "offsets_ps": offset_values,
             "monitor_skews_ps": {f"{t:g}": monitor_values[t] for t in sorted(monitor_values)},
+            "offset_after_1_ps": after_one_value,
             "deser4_load_margin_ps": deser4["load_margin_ps"],
             "deser4_word_delay_ps": deser4["word_delay_ps"],
             "div4_logic_delay_ps": div4["logic_delay_ps"],
