@@ -17,11 +17,13 @@ Nref1_p ref1 input vdd vdd pmos_lvt l=20n nfin=3
 Nref1_n ref1 input vss vss nmos_lvt l=20n nfin=2
 Nref2_p ref2 ref1 vdd vdd pmos_lvt l=20n nfin=6
 Nref2_n ref2 ref1 vss vss nmos_lvt l=20n nfin=4
-* 12:16 times the rise of ref0 against the fall of refx0 so that stage 1
-* has the least offset to pass on: element 1 lies 0.004 ps from the rest at
-* tt against 0.25 ps with 9:7 (line input bench, band 4, vtune 0.35 V)
+* 12:18 times the rise of ref0 against the fall of refx0 so that stage 1
+* has the least offset to pass on. With three tap buffers on ref and refx,
+* elements 1 and 2 lie at most 0.27 ps from the rest at ss and 0.25 ps at ff,
+* against 0.34 ps at ss with 12:16 and 0.28 ps at ff with 12:20 (line input
+* bench at each corner's cycles-run band and vtune).
 Nref3_p ref0 ref2 vdd vdd pmos_lvt l=20n nfin=12
-Nref3_n ref0 ref2 vss vss nmos_lvt l=20n nfin=16
+Nref3_n ref0 ref2 vss vss nmos_lvt l=20n nfin=18
 
 * refx chain from split, the same three stages
 Nrefx1_p refx1 split vdd vdd pmos_lvt l=20n nfin=3
@@ -29,7 +31,7 @@ Nrefx1_n refx1 split vss vss nmos_lvt l=20n nfin=2
 Nrefx2_p refx2 refx1 vdd vdd pmos_lvt l=20n nfin=6
 Nrefx2_n refx2 refx1 vss vss nmos_lvt l=20n nfin=4
 Nrefx3_p refx0 refx2 vdd vdd pmos_lvt l=20n nfin=12
-Nrefx3_n refx0 refx2 vss vss nmos_lvt l=20n nfin=16
+Nrefx3_n refx0 refx2 vss vss nmos_lvt l=20n nfin=18
 
 * cross-coupled pairs
 * The inner pairs are as strong as the stage that drives them. They pull out
