@@ -100,16 +100,43 @@ margin.
 Monitor
 -------
 
-``monitor ref_rm n15 d17n clk_logic lol_hit vdd vss`` samples n15 and d17n with
-two dff_pd on the rising ref_rm. n15 must read 1 and d17n must read 0. A miss
-is kept in a sticky flip-flop, clocked by ref_rm through two inverters, with
-next state (miss or sticky) and not clear. At each rising clk_logic a
-collector flip-flop takes miss or sticky into lol_hit, which then holds for one
-logic cycle. clear is clk_logic and not (clk_logic at the last ref_rm edge),
-so the sticky bit empties at the first ref_rm edge after each collection, and
-each decision is counted in exactly one logic cycle. This relies on
-clk_logic rising near the middle of the ref_rm period, which div4 on refx
-gives.
+``monitor ref_re ref_rl refx_rs n15 d17n clk_logic lol_hit vdd vss`` samples
+n15 with a dff_pd on the rising ref_re and d17n with another on the rising
+ref_rl. n15 must read 1 and d17n must read 0. A miss is kept in a sticky
+flip-flop with next state (miss or sticky) and not clear. At each rising
+clk_logic a collector flip-flop takes miss or sticky into lol_hit, which then
+holds for one logic cycle. clear is clk_logic and not (clk_logic at the last
+ref edge), so the sticky bit empties at the first ref edge after each
+collection, and each decision is counted in exactly one logic cycle. This
+relies on clk_logic rising near the middle of the reference period, which
+div4 on refx gives.
+
+The monitor's clocks
+~~~~~~~~~~~~~~~~~~~~
+
+The window has to be centred on the detector's sampling instant, so each
+window flip-flop is clocked exactly as the detector's xa is: a tap buffer of
+its own on refbuf's ref output that drives its clock pin and nothing else.
+
+=========  ===================================  ======================================
+Net        Source                               Load
+=========  ===================================  ======================================
+ref_ra     tap buffer on ref                    bbpd xa clock (1 gate)
+ref_re     tap buffer on ref                    monitor xearly clock (1 gate)
+ref_rl     tap buffer on ref                    monitor xlate clock (1 gate)
+refx_rs    tap buffer on refx                   monitor local inverter (1 gate)
+local      inverter on refx_rs                  sticky and seen clocks
+=========  ===================================  ======================================
+
+refx_rs falls as ref rises, so one inverter gives the sticky logic a clock
+in ref's sense, about one inverter delay after the window clocks. That order
+gives the sticky flip-flop a hold margin of a clock-to-output delay, an or2
+and a nor2 against a new miss. The skew bench (``benches/skew.py``)
+bisects the data-pin time at which each of the three flip-flops flips and
+prints the window flip-flops' instants less the detector's. With one shared
+buffer for both window flip-flops and the local inverter they sampled 2.9,
+3.9 and 2.3 ps after the detector at tt, ss and ff, which moved the trips
+toward the 22 ps ceiling (design note on the monitor's clock skew).
 
 Pin loads
 ---------
@@ -126,10 +153,9 @@ deser4 early        1 dff data input      0.233   0.207   0.272
 deser4 clk_logic    1 inverter            0.233   0.207   0.273
 ==================  ====================  ======  ======  ======
 
-bbpd and monitor inputs are single standard gates. ref_rm carries three (two
-dff_pd clock inputs and the local clock inverter), and the monitor's
-clk_logic carries three (a dff data input, an and2 input and a dff clock
-input).
+bbpd and monitor inputs are single standard gates, the clocks included, and
+the monitor's clk_logic carries three (a dff data input, an and2 input and a
+dff clock input).
 
 Stand-ins
 ---------

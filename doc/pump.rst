@@ -258,7 +258,7 @@ Reference buffer
 
 refin drives a 3:2-fin inverter, and a second one makes the split node. The
 ref chain starts from the first inverter and the refx chain from the second,
-each three inverters tapered 3:2, 6:4 and 12:16 fins. Cross-coupled pairs tie
+each three inverters tapered 3:2, 6:4 and 12:18 fins. Cross-coupled pairs tie
 the chains at every stage and pull out the one-inverter lead of the ref chain.
 The note on the reference splitter explains why the usual pass-gate splitter
 was dropped.
@@ -273,28 +273,36 @@ enough, because an element passes on about -0.6 of the offset between the
 rise of one input and the fall of the other, so the error alternates and
 dies out slowly (see the note on the line input stages).
 
-Every stage output is loaded as a line tap is: the next element and two tap
-buffers, each of which drives one standard gate. On ref the two tap buffers
-give the detector clock (ref_ra) and the monitor clock (ref_rm). On refx they
-give the detector clock (refx_rb) and a dummy. ref_ra and cn16 are therefore
-the same tap buffer driven by the same kind of edge, so the detector flips
-near zero phase error with no trim, and the 8 kOhm inputs of the earlier
-replicas (whose spread followed res_scale and not the transistors) are gone.
-The logic clocks refl and refxl leave one stage ahead of ref, from a tap
-buffer of stage 3 through its inverter load and a 4-fin inverter, so that ref
-and refx carry no extra load. The block has 210 transistors.
+The outputs of stages 1 to 3 are loaded as a line tap is: the next element
+and two tap buffers, each of which drives one standard gate. ref carries
+three tap buffers, one for each flip-flop that samples at ref: the detector
+clock (ref_ra) and the clocks of the monitor's two window flip-flops (ref_re
+and ref_rl). refx carries three as well: the detector clock (refx_rb), the
+clock of the monitor's sticky logic (refx_rs) and a dummy. Each drives one
+gate, so the window flip-flops sample where the detector does (design note on
+the monitor's clock skew). ref_ra and cn16 are the same tap buffer with the
+same load, so the detector flips near zero phase error with no trim, and the
+8 kOhm inputs of the earlier replicas (whose spread followed res_scale and
+not the transistors) are gone. ref's edge is a little slower than n16's,
+since it drives one tap buffer more, and ref_ra lags ref by 0.06 to 0.18 ps
+more than cn16 lags n16 (table below). The logic clocks refl and refxl leave
+one stage ahead of ref, from a tap buffer of stage 3 through its inverter
+load and a 4-fin inverter, so that ref and refx carry the sampling clocks
+alone. The block has 218 transistors.
 
 =================== =============== =========================================================
 Device              Fins            Why this size
 =================== =============== =========================================================
 input, split        3:2             threshold within 12 mV of mid-supply at every corner
 chain stages 1, 2   3:2, 6:4        taper toward the output stage
-chain stage 3       12:16           its rise crosses the other side's fall where stage 1
-                                    passes on the least offset (element 1 error 0.004 ps
-                                    at tt against 0.25 ps with 9:7, band 4, 0.35 V)
+chain stage 3       12:18           its rise crosses the other side's fall where stage 1
+                                    passes on the least offset: elements 1 and 2 within
+                                    0.27 ps of the rest at every corner, against 0.34 ps
+                                    with 12:16 and 0.28 ps with 12:20 (line input bench)
 pairs               as the stage    pull the chains together, the output pair at 3:2 trims
 element stages      delay_element   the line's own element, vtune and band
 stage loads         2 tap_buffer    the load of a line tap, each buffer with one inverter
+ref, refx loads     3 tap_buffer    one a sampling clock, each with one gate (skew bench)
 refl, refxl         4:4             up to six gates of div4 and deser4
 =================== =============== =========================================================
 
@@ -303,24 +311,28 @@ transistor line with its phase and control loads, the detector and the
 monitor, at a held band and vtune, and prints the delay of every element over
 the last whole cycle. It was run in the band of each corner's cycles run, at
 the balance point of its search (tt, ss) or at the vtune measured during the
-run (ff), schematic with 0.15 fF of wire:
+run (ff), schematic with 0.15 fF of wire, with three tap buffers on ref and
+refx and 12:18 output inverters:
 
 ====================================== ======= ======= =======
 Figure                                 tt      ss      ff
 ====================================== ======= ======= =======
 band                                   4       2       5
 vtune (V)                              0.221   0.332   0.158
-element delay, elements 6 to 16 (ps)   15.90   15.67   15.60
-element 1 minus the rest (ps)          0.025   0.131   -0.280
-element 2 minus the rest (ps)          -0.015  -0.084  0.177
-ref to ref_ra (ps)                     10.13   11.99   8.08
-n16 to cn16 (ps)                       10.15   11.99   8.09
-refbuf stages, ref0 to ref (ps)        56.2    57.1    54.1
+element delay, elements 6 to 16 (ps)   15.89   15.67   15.60
+element 1 minus the rest (ps)          0.098   0.270   -0.196
+element 2 minus the rest (ps)          0.114   0.136   0.250
+ref to ref_ra (ps)                     10.21   12.16   8.15
+n16 to cn16 (ps)                       10.13   11.98   8.10
+refbuf stages, ref0 to ref (ps)        56.6    57.6    54.4
 ====================================== ======= ======= =======
 
-The tight end is ff at the low end of vtune, where element 1 is 0.28 ps fast
-against the 0.3 ps allowed. The two detector clocks and the control taps they
-are compared with agree within 0.02 ps at every corner.
+The tight end is ss, where element 1 is 0.27 ps slow against the 0.3 ps
+allowed. With two tap buffers on ref and refx and 12:16 inverters, element 1
+read 0.025, 0.131 and -0.280 ps and the detector clocks agreed with their
+control taps within 0.02 ps. The third tap buffer slows ref's edge, so ref_ra
+now lags by 0.08, 0.18 and 0.06 ps more than cn16, which moves the static
+error by about as much (design note on the monitor's clock skew).
 
 ref and refx now cross like a pair of taps. At tt the rise of ref comes
 3.39 ps before the fall of refx, as the rise of p8 comes 3.37 ps before the
@@ -328,7 +340,9 @@ fall of n8 (line input bench), where ref0 and refx0 are -1.38 ps apart. The
 refbuf part of the pump bench, run once at tt with the stages at band 3 and
 0.35 V, reads a crossing skew of 0.84 ps (0.09 ps with the earlier buffer),
 a pair duty error of 0.08 ps and a replica error of 0.13 ps. Only rising
-edges time the phases, so the skew moves no spacing.
+edges time the phases, so the skew moves no spacing. Neither the pump bench
+nor the figures of this paragraph were run again with three tap buffers on
+ref and refx.
 
 The cycles run of the whole deck with this buffer gives (schematic):
 
@@ -363,7 +377,8 @@ Block        Ports
 pump         up_b upx upx_b dnx dn dn_b preset vtune vdd vss
 pulse_gen    cp5 cp9 cp10 cp14 cn5 cn9 cn10 cn14 early_a early_b frz pump_en refresh_up
              refresh_dn slot up_b upx upx_b dnx dn dn_b vdd vss
-refbuf       refin ref refx ref_ra refx_rb ref_rm refl refxl vtune b0 b1 b2 vdd vss
+refbuf       refin ref refx ref_ra refx_rb ref_re ref_rl refx_rs refl refxl vtune b0 b1 b2
+             vdd vss
 ============ =========================================================================
 
 up_b, upx_b and dn_b are active low. vtune is the only analog port. refbuf

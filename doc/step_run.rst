@@ -33,9 +33,9 @@ four differences:
 * The monitor is replaced by ``monitor_load``. With fast mode held the logic
   never reaches lock, and outside lock dll_ctrl ignores ``lol_hit``, so the
   monitor's flops can change nothing in these runs. ``monitor_load`` keeps
-  every gate that the monitor hangs on ref_rm, n15, d17n and clk_logic, each
+  every gate that the monitor hangs on its clocks, n15, d17n and clk_logic, each
   driving the gate after it, and holds ``lol_hit`` low with a tie-off
-  inverter. It has 40 devices against the monitor's 178.
+  inverter. It has 36 devices against the monitor's 176.
 
 The step is placed at a fixed div4 phase. div4 runs on refx, and the model
 starts each logic cycle with the refx edge just before a rising clk_logic.

@@ -77,6 +77,7 @@ that of the loop's own steps and no jitter.
 | Reference outside every band fails cleanly | 1 | 1 | | | logic bench (model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 | A refresh grant up to 250 ps after clk_logic gives one precharge | 1 (own row) | 1 | 1 | 1 | refresh bench |
+| Monitor window flip-flops' sampling skew against the detector, crossings included (ps) | ≤ 0.3 (own row) | 0.000 | 0.000 | 0.000 | skew bench (revision 42ff1e8) |
 
 The loop locks low in vtune, at 0.25 to 0.35 of vdd, where the line can
 still get faster by the drift of an 80 °C heating ramp. The pump's
