@@ -89,8 +89,8 @@ xs3n_b_load s3n_b s3n_b_sink vdd vss inv
 * detector and monitor clocks
 * One tap buffer for each flip-flop that samples at ref, each driving that
 * flip-flop's clock pin alone, so the monitor's window flip-flops sample within
-* 0.02 ps of the detector (skew bench). A shared buffer with three gates made
-* them sample 2.9 ps late at tt.
+* 0.03 ps of the detector at every corner and crossing (skew bench). A shared
+* buffer with three gates made them sample 2.3 to 3.9 ps late.
 xref_ra ref ref_ra vdd vss tap_buffer
 xref_re ref ref_re vdd vss tap_buffer
 xref_rl ref ref_rl vdd vss tap_buffer
