@@ -13,7 +13,9 @@ one reader with no part in them, who found W1 to W9. The cuts to the bench
 costs (step runs with the monitor as a load only, the model's packed tables,
 the balance probes one at a time, the runs started behind the acquisition)
 were read after they were merged, for about fifteen minutes, by one reader
-with no part in them, who found B1 to B9 (listed at the end).
+with no part in them, who found B1 to B9 (listed at the end). The monitor
+clock change of R27 was read before it was built by one reader with no part
+in it, for about five minutes, who found M1 to M6.
 
 Each finding below has its fix in the design and a test or run that covers
 it. Where that test is not built yet, or where the run shows the fix does not
@@ -300,6 +302,29 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        The step runs, step checks and the model's tables start at nice 4, so
        the acquisition keeps a core, and it ran at 8.5 to 10.3 s a reference
        cycle. The benches stay over their shares (``bench-budgets``).
+   * - R27
+     - ref_rm clocked both window flip-flops and the sticky bit's local
+       inverter, three gates against the detector clock's one, so the window
+       sampled 2.89, 3.91 and 2.27 ps after the detector at tt, ss and ff,
+       and 3.19 and 3.01 ps at the slow-cold and fast-hot crossings (skew
+       bench, schematic, revision 6ef8824), moving the upper trip toward the
+       22 ps ceiling. The model copied the detector's offset for the monitor.
+     - high
+     - Each flip-flop that samples at ref has a tap buffer of its own on ref
+       that drives its clock pin alone (ref_ra, ref_re, ref_rl). refx
+       carries three tap buffers too, and the sticky logic is clocked through
+       one inverter on refx_rs. The model takes each window flip-flop's
+       offset from the skew deck at the line's three temperatures.
+     - Row ``monitor_skew`` (skew bench, at most 0.3 ps, crossings
+       included): 0.000 ps at tt, ss and ff, no bisection step (0.03 ps)
+       between the flips (revision 42ff1e8), against 2.887, 3.912 and
+       3.012 ps at revision 6ef8824. Cycles bench at tt (revision 42ff1e8):
+       spacing_error_max 0.081 ps, static_error -0.061 ps, correction_ok 1.
+       Model bench at tt (revision 42ff1e8): lock_time 996 ns, drift_error
+       -0.449 ps, no band change and no loss of lock in the ramps, with both
+       window flip-flops within 0.001 ps of the detector at -40, 27 and
+       125 °C. The monitor bench (``monitor_floor``, ``monitor_ceiling``) is
+       not built yet (``monitor-bench``).
    * - C1
      - At 125 °C after ``frz`` the leakage drifts the line faster than
        refreshes can return it.
@@ -452,6 +477,66 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        and -0.49 ps at tt, ss and ff (CI run of revision c3a10d3). On paper
        a heating ramp from -40 °C at 1.8 GHz at ss, which the bench does not
        run, still runs out of tuning (``line-tuning-room``).
+   * - M1
+     - With a third tap buffer on ref, ref_ra is no longer the same buffer on
+       the same kind of edge as cn16, and the replica residual was measured
+       at ff only.
+     - medium
+     - Accepted and recorded. ref_ra now lags ref 0.08, 0.18 and 0.06 ps
+       more than cn16 lags n16 at tt, ss and ff (line input bench), inside
+       the 0.5 ps that aperture and replica residual are allowed. A dummy
+       tap-buffer input on n16 and p16 would cost spacing at elements 16
+       and 17. Comments and the refbuf section no longer say that ref
+       carries a line tap's load.
+     - Line input bench at tt, ss and ff (``benches/refbuf_line.py``,
+       outside CI); static_error on the cycles bench at tt, -0.061 ps. The
+       cycles bench at ss was not run with the change.
+   * - M2
+     - Element 1 no longer sees a tap's edge. With 12:16 output inverters
+       element 1 read +0.342 ps at ss against the 0.3 ps allowed.
+     - medium
+     - The chain's output inverters are 12:18, the best of 12:16, 12:18 and
+       12:20 at ss and ff: elements 1 and 2 read +0.098 and +0.114 ps at tt,
+       +0.270 and +0.136 ps at ss, -0.196 and +0.250 ps at ff.
+     - Line input bench at each corner's cycles-run band and vtune;
+       spacing_nominal 0.081 ps on the cycles bench at tt. The bands for
+       1.8 and 2.1 GHz were not run.
+   * - M3
+     - The monitor's functional deck drove one clock, so a sticky clock of
+       the wrong sense (local rising at ref's fall) would pass unseen.
+     - medium
+     - The deck drives refx_rs from its own source in refx's sense and
+       fails when local rises more than 30 ps after ref
+       (``damtap.digital.local_lag``).
+     - Monitor deck at tt, ss and ff: lol_hit (0, 1, 0, 1) as expected, local
+       2.91, 4.11 and 2.05 ps after ref; tests of ``local_lag`` with the
+       wrong sense.
+   * - M4
+     - Ports are positional, so a swapped clock port or a wire capacitor
+       counted twice would pass the benches that instantiate the monitor
+       alone.
+     - low
+     - Every deck wires the clocks by name (the nets carry the ports'
+       names), and the blocks put no capacitor on a port.
+     - ``tests/test_clock_ports.py``: the top deck, the skew deck, the line
+       input deck, the refbuf bench and the monitor deck.
+   * - M5
+     - The window offsets took the detector's flip after a 0 for both
+       window flip-flops and left out the replica residual.
+     - low
+     - xearly, which reads 1 in lock, takes the detector's flip after a 1,
+       xlate the flip after a 0, each moved by its measured skew, and the
+       model adds the replica residual to both window tests.
+     - ``tests/test_tables.py`` and ``tests/test_model.py`` (priors and
+       residual); model bench at tt.
+   * - M6
+     - The skew deck at three temperatures adds to the model bench's time.
+     - low
+     - Stated: the three skew points of the model's tables took 256 s of
+       one core at tt, six runs each, and the detector's flip after a 1 a
+       few seconds more. The model bench is over its share
+       (``bench-budgets``).
+     - Model bench at tt: bench_cpu_seconds 916 (revision 42ff1e8).
 
 Bench and model changes read after they were merged
 ---------------------------------------------------
