@@ -18,7 +18,7 @@ SOURCE_OHMS = 100
 # to 0. The clock pins cross within 0.001 ps of each other's place on the second
 # and third edges at tt.
 TEST_EDGE = 1
-# one element's worth of line behind ref, so ref carries its real load
+# the first line elements behind ref, so ref carries its real load
 ELEMENTS = 2
 VTUNE_SHARE = 0.30
 BAND = 4
@@ -26,8 +26,9 @@ STEP = 0.1e-12
 # The flip points at 1 ps and 0.5 ps steps agree within 0.003 ps at tt. A deck
 # that loses its time step runs again at half the step.
 MAX_STEP = 1e-12
-# Flip against the clock-pin crossing: within 0.22 ps of 0 for dff_pd driven
-# by inverters (detector offset in the model's tables), so +-1 ps holds it.
+# The detector flips -0.64 to +0.23 ps from its clock-pin crossing over the
+# corners and crossings, so +-1 ps holds it. A clock edge slowed by extra load
+# moved the window flip-flops' flips past 1 ps at ss, hence the wide bracket.
 BRACKET = 1e-12
 WIDE_BRACKET = 4e-12
 RESOLUTION = 0.05e-12
@@ -281,6 +282,7 @@ def monitor_offsets(after_zero, after_one, skew_values):
 
 
 def skews_checked(skew_values):
+    """Each window flop's skew as a finite float."""
     missing = [flop for flop in WINDOW_FLOPS if flop not in skew_values]
     if missing:
         raise MeasureError(f"no skew for {', '.join(missing)}")
