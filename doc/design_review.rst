@@ -318,8 +318,9 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - Row ``monitor_skew`` (skew bench, at most 0.3 ps, crossings
        included): 0.000 ps at tt, ss and ff, no bisection step (0.03 ps)
        between the flips (revision 42ff1e8), against 2.887, 3.912 and
-       3.012 ps at revision 6ef8824. Cycles bench at tt (revision 42ff1e8):
-       spacing_error_max 0.081 ps, static_error -0.061 ps, correction_ok 1.
+       3.012 ps at revision 6ef8824. Cycles bench at tt, ss and ff (revision
+       42ff1e8): spacing_error_max 0.081, 0.13 and 0.224 ps, static_error
+       -0.061, +0.187 and -0.084 ps, correction_ok 1 at each.
        Model bench at tt (revision 42ff1e8): lock_time 996 ns, drift_error
        -0.449 ps, no band change and no loss of lock in the ramps, with both
        window flip-flops within 0.001 ps of the detector at -40, 27 and
@@ -489,8 +490,9 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        and 17. Comments and the refbuf section no longer say that ref
        carries a line tap's load.
      - Line input bench at tt, ss and ff (``benches/refbuf_line.py``,
-       outside CI); static_error on the cycles bench at tt, -0.061 ps. The
-       cycles bench at ss was not run with the change.
+       outside CI); static_error on the cycles bench -0.061, +0.187 and
+       -0.084 ps at tt, ss and ff (revision 42ff1e8), against -0.14, 0.05
+       and -0.27 ps in the CI run of revision c3a10d3.
    * - M2
      - Element 1 no longer sees a tap's edge. With 12:16 output inverters
        element 1 read +0.342 ps at ss against the 0.3 ps allowed.
@@ -499,8 +501,9 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        12:20 at ss and ff: elements 1 and 2 read +0.098 and +0.114 ps at tt,
        +0.270 and +0.136 ps at ss, -0.196 and +0.250 ps at ff.
      - Line input bench at each corner's cycles-run band and vtune;
-       spacing_nominal 0.081 ps on the cycles bench at tt. The bands for
-       1.8 and 2.1 GHz were not run.
+       spacing_nominal 0.081, 0.13 and 0.224 ps on the cycles bench at tt,
+       ss and ff (revision 42ff1e8). The bands for 1.8 and 2.1 GHz were not
+       run.
    * - M3
      - The monitor's functional deck drove one clock, so a sticky clock of
        the wrong sense (local rising at ref's fall) would pass unseen.

@@ -84,9 +84,20 @@ by about as much. That stays inside the 0.5 ps that aperture and replica
 residual may take, and a matching load on n16 and p16 would disturb the
 spacing at elements 16 and 17, so it is accepted. The 12:20 and scratch
 three-buffer runs used copies of refbuf that differ from the committed one
-only in those devices. The cycles bench at tt with the change reads a worst
-spacing of 0.081 ps, a static error of -0.061 ps and correction_ok 1
-(revision 42ff1e8).
+only in those devices. The cycles bench with the change (revision 42ff1e8)
+reads:
+
+=======================================  ========  ========  ========
+Figure                                   tt        ss        ff
+=======================================  ========  ========  ========
+worst spacing against T/32 (ps)          0.081     0.13      0.224
+static error (ps)                        -0.061    +0.187    -0.084
+correction_ok                            1         1         1
+=======================================  ========  ========  ========
+
+In the CI run of revision c3a10d3, before the change, the same figures were
+0.39, 0.08 and 0.39 ps and -0.14, +0.05 and -0.27 ps. The static error at
+ss moved by +0.14 ps, close to the +0.175 ps of the replica.
 
 The model's monitor offsets now come from the same skew deck: at the corner
 and at -40, 27 and 125 °C the tables bisect the three flip-flops to 0.1 ps
