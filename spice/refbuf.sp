@@ -1,6 +1,6 @@
 * Damtap reference buffer and splitter
 
-.subckt refbuf refin ref refx ref_ra refx_rb ref_rm refl refxl vtune b0 b1 b2 vdd vss
+.subckt refbuf refin ref refx ref_ra refx_rb ref_re ref_rl refx_rs refl refxl vtune b0 b1 b2 vdd vss
 
 * The input, split and inner chain inverters are sized 3:2 (PMOS:NMOS),
 * which keeps their thresholds within 12 mV of mid-supply at every corner, so
@@ -17,11 +17,13 @@ Nref1_p ref1 input vdd vdd pmos_lvt l=20n nfin=3
 Nref1_n ref1 input vss vss nmos_lvt l=20n nfin=2
 Nref2_p ref2 ref1 vdd vdd pmos_lvt l=20n nfin=6
 Nref2_n ref2 ref1 vss vss nmos_lvt l=20n nfin=4
-* 12:16 times the rise of ref0 against the fall of refx0 so that stage 1
-* has the least offset to pass on: element 1 lies 0.004 ps from the rest at
-* tt against 0.25 ps with 9:7 (line input bench, band 4, vtune 0.35 V)
+* 12:18 times the rise of ref0 against the fall of refx0 so that stage 1
+* has the least offset to pass on. With three tap buffers on ref and refx,
+* elements 1 and 2 lie at most 0.27 ps from the rest at ss and 0.25 ps at ff,
+* against 0.34 ps at ss with 12:16 and 0.28 ps at ff with 12:20 (line input
+* bench at each corner's cycles-run band and vtune).
 Nref3_p ref0 ref2 vdd vdd pmos_lvt l=20n nfin=12
-Nref3_n ref0 ref2 vss vss nmos_lvt l=20n nfin=16
+Nref3_n ref0 ref2 vss vss nmos_lvt l=20n nfin=18
 
 * refx chain from split, the same three stages
 Nrefx1_p refx1 split vdd vdd pmos_lvt l=20n nfin=3
@@ -29,7 +31,7 @@ Nrefx1_n refx1 split vss vss nmos_lvt l=20n nfin=2
 Nrefx2_p refx2 refx1 vdd vdd pmos_lvt l=20n nfin=6
 Nrefx2_n refx2 refx1 vss vss nmos_lvt l=20n nfin=4
 Nrefx3_p refx0 refx2 vdd vdd pmos_lvt l=20n nfin=12
-Nrefx3_n refx0 refx2 vss vss nmos_lvt l=20n nfin=16
+Nrefx3_n refx0 refx2 vss vss nmos_lvt l=20n nfin=18
 
 * cross-coupled pairs
 * The inner pairs are as strong as the stage that drives them. They pull out
@@ -84,16 +86,24 @@ xs3n_a_load s3n_a refxl_b vdd vss inv
 xs3n_b s3n s3n_b vdd vss tap_buffer
 xs3n_b_load s3n_b s3n_b_sink vdd vss inv
 
-* detector and monitor clocks, two tap buffers on each output as on a line tap
+* detector and monitor clocks
+* One tap buffer for each flip-flop that samples at ref, each driving that
+* flip-flop's clock pin alone, so the monitor's window flip-flops sample within
+* 0.03 ps of the detector at every corner and crossing (skew bench). A shared
+* buffer with three gates made them sample 2.3 to 3.9 ps late.
 xref_ra ref ref_ra vdd vss tap_buffer
-xref_rm ref ref_rm vdd vss tap_buffer
+xref_re ref ref_re vdd vss tap_buffer
+xref_rl ref ref_rl vdd vss tap_buffer
+* refx carries three tap buffers as ref does: the detector's, the monitor's
+* sticky clock (one inverter in the monitor) and a dummy with one inverter
 xrefx_rb refx refx_rb vdd vss tap_buffer
+xrefx_rs refx refx_rs vdd vss tap_buffer
 xrefx_dummy refx refx_dummy vdd vss tap_buffer
 xrefx_dummy_load refx_dummy refx_dummy_sink vdd vss inv
 
 * logic clocks
 * They leave one stage ahead of ref, through stage 3's tap buffers, so ref and
-* refx keep the load of a line tap.
+* refx carry the sampling clocks alone.
 * 4 fins: up to six gates of div4 and deser4
 Nrefl_p refl refl_b vdd vdd pmos_lvt l=20n nfin=4
 Nrefl_n refl refl_b vss vss nmos_lvt l=20n nfin=4
