@@ -297,11 +297,30 @@ def model_runs(table, corner, temperature):
 
     for frequency, start, end in ramps(corner):
         name = f"ramp_{frequency / 1e9:.1f}GHz_{start:g}C_to_{end:g}C"
-        ops = _start() + [_until_lock(), {"op": "run", "cycles": SETTLE_CYCLES},
-                          {"op": "ramp", "from_c": start, "to_c": end, "cycles": RAMP_CYCLES, "tag": "ramp"}]
-        runs.append(_spec(name, table, frequency, start, ops, RAMP_CYCLES + 4096))
+        runs.append(_ramp_spec(name, table, frequency, start, end))
         notes["ramps"].append(name)
+    least_room_ramps(table, runs, notes)
     return runs, notes
+
+
+def _ramp_spec(name, table, frequency, start, end):
+    ops = _start() + [_until_lock(), {"op": "run", "cycles": SETTLE_CYCLES},
+                      {"op": "ramp", "from_c": start, "to_c": end, "cycles": RAMP_CYCLES, "tag": "ramp"}]
+    return _spec(name, table, frequency, start, ops, RAMP_CYCLES + 4096)
+
+
+def least_room_ramps(table, runs, notes):
+    """Adds the heating and the cooling ramp with the least tuning room over the whole range."""
+    from damtap import ramps as least_room
+
+    heating, cooling, unlockable = least_room.pick(table)
+    notes["least_room"], notes["unlockable_starts"] = [], unlockable
+    for case in (heating, cooling):
+        name = (f"least_room_{case.kind}_{case.frequency_hz / 1e9:.3f}GHz_{case.start_c:g}C_to_"
+                f"{case.end_c:g}C")
+        runs.append(_ramp_spec(name, table, case.frequency_hz, case.start_c, case.end_c))
+        notes["ramps"].append(name)
+        notes["least_room"].append((name, case, case.describe(table.vdd)))
 
 
 def split(runs, plans=2):
@@ -447,6 +466,13 @@ def _step_figures(records, notes, report, log):
 
 
 def _ramp_figures(records, notes, report, log):
+    for name, case, text in notes.get("least_room", []):
+        log(f"{name}: least tuning room on paper, {text}")
+        report(f"drift_{case.kind}_room_pct", 100 * case.room)
+    if "unlockable_starts" in notes:
+        for frequency, start, end, reason in notes["unlockable_starts"][:5]:
+            log(f"no lock on paper at {frequency / 1e9:.3f} GHz and {start:g} C: {reason}")
+        report("drift_unlockable_starts", len(notes["unlockable_starts"]))
     worst, changes, losses, lines = ramp_figures(records, notes["ramps"])
     for line in lines:
         log(line)

@@ -1,0 +1,371 @@
+"""The 80 C ramps with the least tuning room, picked from the model's line tables."""
+
+import dataclasses
+import pathlib
+import re
+
+import numpy as np
+
+from damtap.measure import MeasureError
+
+FREQUENCIES = np.linspace(1.8e9, 2.1e9, 301)
+TEMPERATURE_RANGE = (-40.0, 125.0)
+SPAN_C = 80.0
+START_STEP_C = 1.0
+# longest walk and re-centring chain the logic can take over eight bands
+MOST_STEPS = 32
+# the envelope must fall strictly, so flat stretches tilt by this much a grid point
+TILT_PS = 1e-6
+
+
+@dataclasses.dataclass(frozen=True)
+class Logic:
+    """dll_ctrl's reset values that place the lock point, as shares of full scale."""
+
+    start_band: int
+    duty_low: float
+    duty_high: float
+    centre_low: float
+    centre_high: float
+
+    def __post_init__(self):
+        if not 0.0 <= self.duty_low < self.centre_low < self.centre_high < self.duty_high <= 1.0:
+            raise MeasureError(f"duty window {self.duty_low} to {self.duty_high} and centre window "
+                               f"{self.centre_low} to {self.centre_high} do not nest inside full scale")
+
+
+def logic_defaults(path=None):
+    """Logic from the reset values in rtl/dll_ctrl.sv."""
+    from damtap import spice
+
+    path = spice.ROOT / "rtl" / "dll_ctrl.sv" if path is None else pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing logic source {path}")
+    text = path.read_text()
+    values = {}
+    for name in ("BAND_PRESET", "DUTY_THRESHOLD", "DUTY_DELTA", "CENTRE_LOW", "CENTRE_HIGH"):
+        match = re.search(rf"\bDEFAULT_{name}\s*=\s*\d+'d(\d+)\s*;", text)
+        if not match:
+            raise MeasureError(f"{path} has no DEFAULT_{name}")
+        values[name] = int(match.group(1))
+    threshold, delta = values["DUTY_THRESHOLD"], values["DUTY_DELTA"]
+    return Logic(start_band=values["BAND_PRESET"], duty_low=(threshold - delta) / 256,
+                 duty_high=(threshold + delta) / 256, centre_low=values["CENTRE_LOW"] / 256,
+                 centre_high=values["CENTRE_HIGH"] / 256)
+
+
+@dataclasses.dataclass
+class Line:
+    """Where the loop parks: delay[temperature, band, vtune] in ps, with the pump's event shares.
+
+    delay is the detector-path delay less the detector's flip skew, so the
+    loop parks where it equals T/2. ratios[0] and ratios[1] are the shares
+    of the gap to vdd and to ground that an up and a down event move vtune
+    by, on their own grids. reach is the vtune span in V over which the line
+    tunes; the model holds it flat beyond.
+    """
+
+    vdd: float
+    vtunes: np.ndarray
+    temperatures: np.ndarray
+    delay: np.ndarray
+    ratio_vtunes: np.ndarray
+    ratio_temperatures: np.ndarray
+    ratios: np.ndarray
+    preset_v: float
+    reach: tuple = None
+
+    def __post_init__(self):
+        self.vdd = _number(self.vdd, "vdd")
+        self.preset_v = _number(self.preset_v, "preset level")
+        self.vtunes = _rising(self.vtunes, "line vtunes")
+        self.temperatures = _rising(self.temperatures, "line temperatures", least=1)
+        self.delay = _finite(self.delay, "line delays", 3)
+        if self.delay.shape[0] != self.temperatures.size or self.delay.shape[2] != self.vtunes.size:
+            raise MeasureError(f"line delays of shape {self.delay.shape} do not lie on {self.temperatures.size} "
+                               f"temperatures and {self.vtunes.size} vtunes")
+        if np.any(self.delay <= 0):
+            raise MeasureError("a line delay is not positive")
+        self.ratio_vtunes = _rising(self.ratio_vtunes, "step vtunes")
+        self.ratio_temperatures = _rising(self.ratio_temperatures, "step temperatures", least=1)
+        self.ratios = _finite(self.ratios, "event shares", 3)
+        if self.ratios.shape != (2, self.ratio_temperatures.size, self.ratio_vtunes.size) \
+                or self.ratio_vtunes.size < 2:
+            raise MeasureError("event shares do not lie on their grids")
+        if np.any(self.ratios <= 0) or np.any(self.ratios >= 1):
+            raise MeasureError("an event share lies outside 0 to 1")
+        if not 0 < self.preset_v < self.vdd:
+            raise MeasureError(f"preset level {self.preset_v} V lies outside the supply")
+        reach = (self.vtunes[0], self.vtunes[-1]) if self.reach is None else self.reach
+        low, high = (float(value) for value in reach)
+        if not self.vtunes[0] <= low < high <= self.vtunes[-1]:
+            raise MeasureError(f"reach {low} to {high} V lies outside the line's vtunes")
+        self.reach = (low, high)
+
+    @property
+    def bands(self):
+        return self.delay.shape[1]
+
+
+def _number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"garbled {name}") from None
+    if not np.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name} must be positive, not {value}")
+    return value
+
+
+def _finite(value, name, ndim):
+    try:
+        array = np.array(value, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"garbled {name}") from None
+    if array.ndim != ndim or array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} must be a finite array of {ndim} dimensions")
+    return array
+
+
+def _rising(value, name, least=2):
+    array = _finite(value, name, 1)
+    if array.size < least or np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{name} must rise strictly through {least} or more points")
+    return array
+
+
+def line_from_tables(table):
+    """Line from the model's Tables: detector layer less the flip skew, and the measured steps."""
+    from damtap import tables as model_tables
+
+    if not isinstance(table, model_tables.Tables):
+        raise MeasureError(f"expected model tables, not {type(table).__name__}")
+    return Line(vdd=table.vdd, vtunes=table.line_vtunes, temperatures=table.line_temperatures,
+                delay=table.line[1] - table.detector_offset_ps, ratio_vtunes=table.step_vtunes,
+                ratio_temperatures=table.step_temperatures, ratios=table.share_ratios(),
+                preset_v=table.preset_level_v)
+
+
+# Curves at one temperature
+
+class _Curves:
+    """Falling envelopes of every band and the duty share over vtune, at one temperature."""
+
+    def __init__(self, line, temperature):
+        self.line = line
+        weights = _weights(line.temperatures, temperature)
+        delay = np.tensordot(weights, line.delay, axes=1)
+        # A fit that turns back at the top of vtune cannot be tuned past its lowest point: above it
+        # a slow line raises vtune and gets slower, so the loop runs to the rail.
+        envelope = np.minimum.accumulate(delay, axis=1)
+        self.envelope = envelope - TILT_PS * np.arange(line.vtunes.size)
+        self.preset = np.array([np.interp(line.preset_v, line.vtunes, curve) for curve in delay])
+        low, high = line.reach
+        self.bottom = np.array([np.interp(low, line.vtunes, curve) for curve in self.envelope])
+        self.top = np.array([np.interp(high, line.vtunes, curve) for curve in self.envelope])
+        step_weights = _weights(line.ratio_temperatures, temperature)
+        self.up_share = step_weights @ line.ratios[0]
+        self.down_share = step_weights @ line.ratios[1]
+
+    def lock_point(self, band, half_ps):
+        """vtune where the band parks at T/2, or 'slow' or 'fast' when it lies beyond the reach."""
+        if self.top[band] > half_ps:
+            return "slow"
+        if self.bottom[band] < half_ps:
+            return "fast"
+        curve = self.envelope[band]
+        return float(np.interp(half_ps, curve[::-1], self.line.vtunes[::-1]))
+
+    def duty(self, vtune):
+        """Share of up decisions at which fast mode balances at vtune: N_up a_up (vdd - v) = N_dn a_dn v."""
+        grid = self.line.ratio_vtunes
+        up = np.interp(vtune, grid, self.up_share) * (self.line.vdd - vtune)
+        down = np.interp(vtune, grid, self.down_share) * vtune
+        return float(down / (up + down))
+
+
+def _weights(grid, value):
+    """Linear weights on a rising grid, held at its ends, as the model interpolates temperature."""
+    weights = np.zeros(grid.size)
+    if grid.size == 1 or value <= grid[0]:
+        weights[0] = 1.0
+    elif value >= grid[-1]:
+        weights[-1] = 1.0
+    else:
+        index = int(np.searchsorted(grid, value, side="right")) - 1
+        share = (value - grid[index]) / (grid[index + 1] - grid[index])
+        weights[index], weights[index + 1] = 1 - share, share
+    return weights
+
+
+# The logic's acquisition
+
+@dataclasses.dataclass(frozen=True)
+class Acquisition:
+    band: int
+    vtune: float
+    walk_band: int
+    steps: tuple
+
+
+class AcquisitionError(MeasureError):
+    """The logic would raise its error bit, so the ramp would start without lock."""
+
+
+def walk(curves, logic, half_ps):
+    """Band where the walk ends: votes at the preset level, one step a vote, until the vote flips or ties."""
+    band, moved = logic.start_band, None
+    while True:
+        delay = curves.preset[band]
+        if delay == half_ps:
+            return band
+        heavier = delay < half_ps
+        if moved is not None and moved != heavier:
+            return band
+        if band == (curves.line.bands - 1 if heavier else 0):
+            return band
+        band += 1 if heavier else -1
+        moved = heavier
+
+
+def acquire(curves, logic, half_ps):
+    """The band and vtune the logic locks in: the walk, rail steps and re-centring as dll_ctrl takes them."""
+    band = walk(curves, logic, half_ps)
+    start = band
+    last = curves.line.bands - 1
+    recentred = None
+    recentred_last = blocked = False
+    rails = set()
+    steps = []
+    for _ in range(MOST_STEPS):
+        point = curves.lock_point(band, half_ps)
+        duty = None if isinstance(point, str) else curves.duty(point)
+        # a lock point beyond the duty window never ends fast mode, and y asks for a rail step
+        if point == "slow" or (duty is not None and duty > logic.duty_high):
+            rail = "lighter"
+        elif point == "fast" or (duty is not None and duty < logic.duty_low):
+            rail = "heavier"
+        else:
+            rail = None
+        if rail is not None:
+            # a rail that undoes the last re-centring step returns there and stays
+            back = recentred_last and recentred is not None and recentred != rail
+            gap = (band == 0 or "heavier" in rails) if rail == "lighter" else (band == last or "lighter" in rails)
+            if gap and not back:
+                raise AcquisitionError(f"a rail {rail} in band {band} finds a gap (steps {steps})")
+            band += -1 if rail == "lighter" else 1
+            rails.add(rail)
+            blocked = blocked or back
+            recentred_last = False
+            steps.append(f"rail {rail}")
+            continue
+        if duty > logic.centre_high and band != 0 and recentred != "heavier" and not blocked \
+                and "heavier" not in rails:
+            band -= 1
+            recentred, recentred_last = "lighter", True
+            steps.append("centre lighter")
+            continue
+        if duty < logic.centre_low and band != last and recentred != "lighter" and not blocked \
+                and "lighter" not in rails:
+            band += 1
+            recentred, recentred_last = "heavier", True
+            steps.append("centre heavier")
+            continue
+        return Acquisition(band=band, vtune=point, walk_band=start, steps=tuple(steps))
+    raise AcquisitionError(f"no lock after {MOST_STEPS} band steps")
+
+
+# Tuning room at the end of a ramp
+
+@dataclasses.dataclass(frozen=True)
+class Ramp:
+    kind: str
+    frequency_hz: float
+    start_c: float
+    end_c: float
+    band: int
+    start_vtune: float
+    end_vtune: float
+    room: float
+
+    def describe(self, vdd):
+        end = "beyond reach" if self.end_vtune is None else f"{self.end_vtune / vdd:.3f} of vdd"
+        return (f"{self.kind} {self.start_c:g} to {self.end_c:g} C at {self.frequency_hz / 1e9:.3f} GHz in band "
+                f"{self.band}, lock at {self.start_vtune / vdd:.3f} of vdd, end at {end}, room {100 * self.room:+.2f} %")
+
+
+def room(curves, band, half_ps):
+    """Tuning room of a band at T/2: how far the reach goes past the lock point, as a share of T/2.
+
+    The line must tune toward the side the ramp pushes it, faster when the
+    band is slow at the lock point it had, slower when fast. Positive while
+    the new lock point lies inside the reach, negative by the share of T/2
+    the line falls short when it lies beyond. Returns the room for each
+    side, (faster, slower).
+    """
+    return (half_ps - curves.top[band]) / half_ps, (curves.bottom[band] - half_ps) / half_ps
+
+
+def ramp_case(line, logic, frequency_hz, start_c, end_c, cache=None):
+    """The Ramp of one reference and span, or AcquisitionError when the logic cannot lock at the start."""
+    half = 0.5e12 / frequency_hz
+    cache = {} if cache is None else cache
+    for temperature in (start_c, end_c):
+        if temperature not in cache:
+            cache[temperature] = _Curves(line, temperature)
+    acquired = acquire(cache[start_c], logic, half)
+    after = cache[end_c]
+    faster, slower = room(after, acquired.band, half)
+    # the side the ramp pushes: slower at the old lock point asks for a faster line
+    at_lock = float(np.interp(acquired.vtune, line.vtunes, after.envelope[acquired.band]))
+    share = faster if at_lock > half else slower
+    end = after.lock_point(acquired.band, half)
+    return Ramp(kind="heating" if end_c > start_c else "cooling", frequency_hz=float(frequency_hz),
+                start_c=float(start_c), end_c=float(end_c), band=acquired.band, start_vtune=acquired.vtune,
+                end_vtune=None if isinstance(end, str) else end, room=float(share))
+
+
+def spans(range_c=TEMPERATURE_RANGE, span_c=SPAN_C, step_c=START_STEP_C):
+    """(start, end) of every heating and every cooling span of span_c within the range, ends included."""
+    low, high = (float(value) for value in range_c)
+    if not (high - low >= span_c > 0 and step_c > 0):
+        raise MeasureError(f"no {span_c:g} C span fits {low:g} to {high:g} C in steps of {step_c:g}")
+    count = int(np.floor((high - low - span_c) / step_c + 1e-9)) + 1
+    starts = low + step_c * np.arange(count)
+    if starts[-1] < high - span_c - 1e-9:
+        starts = np.append(starts, high - span_c)
+    heating = [(float(start), float(start + span_c)) for start in starts]
+    cooling = [(float(high - start + low), float(high - start + low - span_c)) for start in starts]
+    return heating, cooling
+
+
+def worst_ramps(line, logic, frequencies=FREQUENCIES, range_c=TEMPERATURE_RANGE, span_c=SPAN_C,
+                step_c=START_STEP_C):
+    """The heating and the cooling Ramp with the least room, and the cases where the logic cannot lock.
+
+    Ties go to the first case met, lowest reference and coldest start first.
+    """
+    frequencies = np.sort(_finite(frequencies, "frequencies", 1))
+    if np.any(frequencies <= 0):
+        raise MeasureError("frequencies must be positive")
+    cache, worst, failures = {}, {}, []
+    heating, cooling = spans(range_c, span_c, step_c)
+    for kind, cases in (("heating", heating), ("cooling", sorted(cooling))):
+        for frequency in frequencies:
+            for start, end in cases:
+                try:
+                    case = ramp_case(line, logic, frequency, start, end, cache)
+                except AcquisitionError as failure:
+                    failures.append((float(frequency), start, end, str(failure)))
+                    continue
+                if kind not in worst or case.room < worst[kind].room:
+                    worst[kind] = case
+    for kind in ("heating", "cooling"):
+        if kind not in worst:
+            raise MeasureError(f"no {kind} ramp locks at its start")
+    return worst["heating"], worst["cooling"], failures
+
+
+def pick(table, logic=None):
+    """worst_ramps over the specification's range on the model's Tables, at dll_ctrl's reset values."""
+    return worst_ramps(line_from_tables(table), logic_defaults() if logic is None else logic)
