@@ -313,9 +313,7 @@ def test_model_runs_fall_back_to_the_end_bands_and_cover_every_figure():
     # no band lies 80 ps from T/2 here, so the end bands serve, 60 and 45 ps away
     assert [(side, band, round(error)) for side, band, error, _ in notes["lock"]] == [("slow", 7, 60), ("fast", 0, -45)]
     names = {run["name"] for run in runs}
-    assert len(notes["ramps"]) == 12 and set(notes["ramps"]) <= names
-    assert [case.kind for _, case, _ in notes["least_room"]] == ["heating", "cooling"]
-    assert all(name in notes["ramps"] for name, _, _ in notes["least_room"])
+    assert len(notes["ramps"]) == 10 and set(notes["ramps"]) <= names
     assert len(notes["steps"]) == 4 and "ripple" in names
     # a longer half period reads as a negative error
     assert sorted(step for _, step in notes["steps"]) == [-10.0, -10.0, 10.0, 10.0]

@@ -299,7 +299,6 @@ def model_runs(table, corner, temperature):
         name = f"ramp_{frequency / 1e9:.1f}GHz_{start:g}C_to_{end:g}C"
         runs.append(_ramp_spec(name, table, frequency, start, end))
         notes["ramps"].append(name)
-    least_room_ramps(table, runs, notes)
     return runs, notes
 
 
@@ -309,18 +308,71 @@ def _ramp_spec(name, table, frequency, start, end):
     return _spec(name, table, frequency, start, ops, RAMP_CYCLES + 4096)
 
 
-def least_room_ramps(table, runs, notes):
-    """Adds the heating and the cooling ramp with the least tuning room over the whole range."""
+# acquisitions run at a time to find where the logic really locks, and at most that many rounds
+ACQUISITIONS = 32
+ACQUISITION_ROUNDS = 6
+
+
+def least_room_ramps(table, runs, notes, run_specs, log):
+    """Adds the heating and the cooling ramp with the least tuning room over the whole range.
+
+    The survey on the line tables gives each case the least room of every
+    band the logic could lock in. The cases are taken least room first, and
+    the logic's own acquisition under cocotb (run_specs) tells the band it
+    really locks in, until no case left could have less room than the worst
+    one seen.
+    """
     from damtap import ramps as least_room
 
-    heating, cooling, unlockable = least_room.pick(table)
-    notes["least_room"], notes["unlockable_starts"] = [], unlockable
-    for case in (heating, cooling):
-        name = (f"least_room_{case.kind}_{case.frequency_hz / 1e9:.3f}GHz_{case.start_c:g}C_to_"
-                f"{case.end_c:g}C")
-        runs.append(_ramp_spec(name, table, case.frequency_hz, case.start_c, case.end_c))
+    line, logic = least_room.line_from_tables(table), least_room.logic_defaults()
+    found = least_room.survey(line, logic)
+    notes["least_room"] = []
+    worst = {kind: None for kind in found}
+    checked = {kind: 0 for kind in found}
+    for round_ in range(ACQUISITION_ROUNDS + 1):
+        batch = []
+        for kind, cases in found.items():
+            done = checked[kind] >= len(cases) or (
+                worst[kind] is not None and worst[kind].room <= cases[checked[kind]].bound)
+            if not done:
+                batch += [(index, cases[index]) for index in
+                          range(checked[kind], min(len(cases), checked[kind] + ACQUISITIONS))]
+                checked[kind] = min(len(cases), checked[kind] + ACQUISITIONS)
+        if not batch:
+            break
+        if round_ == ACQUISITION_ROUNDS:
+            raise MeasureError(f"the least-room search did not close in {ACQUISITION_ROUNDS} rounds")
+        specs = [_spec(f"acquire_{case.kind}_{index}", table, case.frequency_hz, case.start_c,
+                       _start() + [_until_lock()], LOCK_CYCLES) for index, case in batch]
+        records = run_specs(specs)
+        for (index, case), spec in zip(batch, specs):
+            ramp = _acquired_ramp(line, case, records[spec["name"]])
+            if worst[case.kind] is None or ramp.room < worst[case.kind].room:
+                worst[case.kind] = ramp
+
+    for kind, ramp in worst.items():
+        locked = [case.nominal for case in found[kind] if case.nominal is not None]
+        paper = min(locked, key=lambda nominal: nominal.room).describe(table.vdd) if locked else "no case locks"
+        log(f"least room on paper: {paper}; {checked[kind]} acquisitions with dll_ctrl")
+        name = f"least_room_{kind}_{ramp.frequency_hz / 1e9:.3f}GHz_{ramp.start_c:g}C_to_{ramp.end_c:g}C"
+        runs.append(_ramp_spec(name, table, ramp.frequency_hz, ramp.start_c, ramp.end_c))
         notes["ramps"].append(name)
-        notes["least_room"].append((name, case, case.describe(table.vdd)))
+        notes["least_room"].append((name, ramp, ramp.describe(table.vdd)))
+    notes["unlockable_starts"] = [(case.frequency_hz, case.start_c, case.end_c, case.reason)
+                                  for cases in found.values() for case in cases if case.nominal is None]
+
+
+def _acquired_ramp(line, case, record):
+    """The Ramp of a case in the band and at the vtune where the logic locked; no lock gives no room at all."""
+    from damtap import ramps as least_room
+
+    if not record.conditions.get("lock", False):
+        return least_room.Ramp(kind=case.kind, frequency_hz=case.frequency_hz, start_c=case.start_c,
+                               end_c=case.end_c, band=int(record.band[-1]), start_vtune=float("nan"),
+                               end_vtune=None, room=-np.inf)
+    cycle = record.condition_cycles["lock"] - 1
+    return least_room.ramp_in_band(line, case.frequency_hz, case.start_c, case.end_c, int(record.band[cycle]),
+                                   float(record.arrays["model_vtune_v"][cycle]))
 
 
 def split(runs, plans=2):
@@ -393,6 +445,9 @@ def model_bench_figures(table, corner, temperature, folder, report, log, simulat
     tables_path = cosim.save_tables(table, folder)
     build = cosim.build(folder / "sim", simulator)
     log(f"{simulator} build of dll_ctrl for cocotb took {build['seconds']:.0f} s")
+    least_room_ramps(table, runs, notes, lambda specs: cosim.run_plans(build, split(specs, workers),
+                                                                      folder / "acquisitions", tables_path, workers),
+                     log)
     records = cosim.run_plans(build, split(runs, workers), folder / "runs", tables_path, workers)
     cycles = sum(record.controls.size for record in records.values())
     log(f"{len(records)} cocotb runs in {simulator}, {cycles} logic cycles, {time.time() - started:.0f} s "
@@ -468,7 +523,7 @@ def _step_figures(records, notes, report, log):
 def _ramp_figures(records, notes, report, log):
     for name, case, text in notes.get("least_room", []):
         log(f"{name}: least tuning room on paper, {text}")
-        report(f"drift_{case.kind}_room_pct", 100 * case.room)
+        report(f"drift_{case.kind}_room_pct", max(100 * case.room, -100.0))
     if "unlockable_starts" in notes:
         for frequency, start, end, reason in notes["unlockable_starts"][:5]:
             log(f"no lock on paper at {frequency / 1e9:.3f} GHz and {start:g} C: {reason}")

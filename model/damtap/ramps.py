@@ -14,6 +14,8 @@ SPAN_C = 80.0
 START_STEP_C = 1.0
 # longest walk and re-centring chain the logic can take over eight bands
 MOST_STEPS = 32
+# how far y may read from its balance at the end of fast mode, as a share of full scale
+MARGIN = 0.04
 # the envelope must fall strictly, so flat stretches tilt by this much a grid point
 TILT_PS = 1e-6
 
@@ -230,49 +232,84 @@ def walk(curves, logic, half_ps):
 
 def acquire(curves, logic, half_ps):
     """The band and vtune the logic locks in: the walk, rail steps and re-centring as dll_ctrl takes them."""
-    band = walk(curves, logic, half_ps)
-    start = band
+    return outcomes(curves, logic, half_ps)[0]
+
+
+def outcomes(curves, logic, half_ps, margin=0.0):
+    """Every Acquisition the logic can end in when its y may lie up to margin either side of the balance.
+
+    The tracker's y at the end of fast mode still carries some of the slew
+    before it (y read 0.010 to 0.018 above the balance at lock in the model
+    bench's tables at ss), so a lock point near an edge of the centre window
+    can go either way. With no margin there is exactly one outcome. A path
+    that raises the error bit is dropped, and AcquisitionError is raised
+    when every path does.
+    """
+    found, errors = [], []
+    start = walk(curves, logic, half_ps)
+    pending = [(start, None, False, False, frozenset(), ())]
+    while pending:
+        band, recentred, recentred_last, blocked, rails, steps = pending.pop(0)
+        if len(steps) > MOST_STEPS:
+            errors.append(f"no lock after {MOST_STEPS} band steps")
+            continue
+        try:
+            taken = _next(curves, logic, half_ps, margin, band, recentred, recentred_last, blocked, rails)
+        except AcquisitionError as failure:
+            errors.append(f"{failure} (steps {steps})")
+            continue
+        for step in taken:
+            if step is None:
+                outcome = Acquisition(band=band, vtune=curves.lock_point(band, half_ps), walk_band=start,
+                                      steps=steps)
+                if outcome not in found:
+                    found.append(outcome)
+                continue
+            kind, side = step
+            if kind == "rail":
+                back = recentred_last and recentred is not None and recentred != side
+                pending.append((band + (-1 if side == "lighter" else 1), recentred, False, blocked or back,
+                                rails | {side}, steps + (f"rail {side}",)))
+            else:
+                pending.append((band + (-1 if side == "lighter" else 1), side, True, blocked, rails,
+                                steps + (f"centre {side}",)))
+    if not found:
+        raise AcquisitionError("; ".join(errors))
+    return found
+
+
+def _next(curves, logic, half_ps, margin, band, recentred, recentred_last, blocked, rails):
+    """What fast mode can do next in a band: ("rail", side), ("centre", side) or None for lock."""
     last = curves.line.bands - 1
-    recentred = None
-    recentred_last = blocked = False
-    rails = set()
-    steps = []
-    for _ in range(MOST_STEPS):
-        point = curves.lock_point(band, half_ps)
-        duty = None if isinstance(point, str) else curves.duty(point)
-        # a lock point beyond the duty window never ends fast mode, and y asks for a rail step
-        if point == "slow" or (duty is not None and duty > logic.duty_high):
-            rail = "lighter"
-        elif point == "fast" or (duty is not None and duty < logic.duty_low):
-            rail = "heavier"
-        else:
-            rail = None
-        if rail is not None:
-            # a rail that undoes the last re-centring step returns there and stays
-            back = recentred_last and recentred is not None and recentred != rail
-            gap = (band == 0 or "heavier" in rails) if rail == "lighter" else (band == last or "lighter" in rails)
-            if gap and not back:
-                raise AcquisitionError(f"a rail {rail} in band {band} finds a gap (steps {steps})")
-            band += -1 if rail == "lighter" else 1
-            rails.add(rail)
-            blocked = blocked or back
-            recentred_last = False
-            steps.append(f"rail {rail}")
-            continue
-        if duty > logic.centre_high and band != 0 and recentred != "heavier" and not blocked \
-                and "heavier" not in rails:
-            band -= 1
-            recentred, recentred_last = "lighter", True
-            steps.append("centre lighter")
-            continue
-        if duty < logic.centre_low and band != last and recentred != "lighter" and not blocked \
-                and "lighter" not in rails:
-            band += 1
-            recentred, recentred_last = "heavier", True
-            steps.append("centre heavier")
-            continue
-        return Acquisition(band=band, vtune=point, walk_band=start, steps=tuple(steps))
-    raise AcquisitionError(f"no lock after {MOST_STEPS} band steps")
+    point = curves.lock_point(band, half_ps)
+    duty = None if isinstance(point, str) else curves.duty(point)
+
+    # a lock point beyond the duty window never ends fast mode, and y asks for a rail step
+    if point == "slow" or (duty is not None and duty > logic.duty_high):
+        rail = "lighter"
+    elif point == "fast" or (duty is not None and duty < logic.duty_low):
+        rail = "heavier"
+    else:
+        rail = None
+    if rail is not None:
+        # a rail that undoes the last re-centring step returns there and stays
+        back = recentred_last and recentred is not None and recentred != rail
+        gap = (band == 0 or "heavier" in rails) if rail == "lighter" else (band == last or "lighter" in rails)
+        if gap and not back:
+            raise AcquisitionError(f"a rail {rail} in band {band} finds a gap")
+        return [("rail", rail)]
+
+    lighter = band != 0 and recentred != "heavier" and not blocked and "heavier" not in rails
+    heavier = band != last and recentred != "lighter" and not blocked and "lighter" not in rails
+    taken = []
+    if lighter and duty > logic.centre_high - margin:
+        taken.append(("centre", "lighter"))
+    if heavier and duty < logic.centre_low + margin:
+        taken.append(("centre", "heavier"))
+    if not (lighter and duty > logic.centre_high + margin) and not (heavier and duty < logic.centre_low - margin):
+        if margin > 0 or not taken:
+            taken.append(None)
+    return taken
 
 
 # Tuning room at the end of a ramp
@@ -289,6 +326,9 @@ class Ramp:
     room: float
 
     def describe(self, vdd):
+        if not np.isfinite(self.room):
+            return (f"{self.kind} {self.start_c:g} to {self.end_c:g} C at {self.frequency_hz / 1e9:.3f} GHz, "
+                    f"no lock at the start")
         end = "beyond reach" if self.end_vtune is None else f"{self.end_vtune / vdd:.3f} of vdd"
         return (f"{self.kind} {self.start_c:g} to {self.end_c:g} C at {self.frequency_hz / 1e9:.3f} GHz in band "
                 f"{self.band}, lock at {self.start_vtune / vdd:.3f} of vdd, end at {end}, room {100 * self.room:+.2f} %")
@@ -308,21 +348,46 @@ def room(curves, band, half_ps):
 
 def ramp_case(line, logic, frequency_hz, start_c, end_c, cache=None):
     """The Ramp of one reference and span, or AcquisitionError when the logic cannot lock at the start."""
-    half = 0.5e12 / frequency_hz
     cache = {} if cache is None else cache
-    for temperature in (start_c, end_c):
-        if temperature not in cache:
-            cache[temperature] = _Curves(line, temperature)
-    acquired = acquire(cache[start_c], logic, half)
-    after = cache[end_c]
-    faster, slower = room(after, acquired.band, half)
+    acquired = acquire(_curves(line, start_c, cache), logic, 0.5e12 / frequency_hz)
+    return ramp_in_band(line, frequency_hz, start_c, end_c, acquired.band, acquired.vtune, cache)
+
+
+def ramp_in_band(line, frequency_hz, start_c, end_c, band, start_vtune, cache=None):
+    """The Ramp of a loop locked in band at start_vtune at the start of the span."""
+    half = 0.5e12 / frequency_hz
+    after = _curves(line, end_c, {} if cache is None else cache)
+    faster, slower = room(after, band, half)
     # the side the ramp pushes: slower at the old lock point asks for a faster line
-    at_lock = float(np.interp(acquired.vtune, line.vtunes, after.envelope[acquired.band]))
+    at_lock = float(np.interp(start_vtune, line.vtunes, after.envelope[band]))
     share = faster if at_lock > half else slower
-    end = after.lock_point(acquired.band, half)
+    end = after.lock_point(band, half)
     return Ramp(kind="heating" if end_c > start_c else "cooling", frequency_hz=float(frequency_hz),
-                start_c=float(start_c), end_c=float(end_c), band=acquired.band, start_vtune=acquired.vtune,
+                start_c=float(start_c), end_c=float(end_c), band=int(band), start_vtune=float(start_vtune),
                 end_vtune=None if isinstance(end, str) else end, room=float(share))
+
+
+def _curves(line, temperature, cache):
+    if temperature not in cache:
+        cache[temperature] = _Curves(line, temperature)
+    return cache[temperature]
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    """One reference and span: the Ramp of the nominal acquisition and the least room over every outcome.
+
+    nominal is None when the nominal acquisition cannot lock, and bound is
+    -inf when no outcome locks.
+    """
+
+    kind: str
+    frequency_hz: float
+    start_c: float
+    end_c: float
+    nominal: Ramp
+    bound: float
+    reason: str = ""
 
 
 def spans(range_c=TEMPERATURE_RANGE, span_c=SPAN_C, step_c=START_STEP_C):
@@ -339,28 +404,55 @@ def spans(range_c=TEMPERATURE_RANGE, span_c=SPAN_C, step_c=START_STEP_C):
     return heating, cooling
 
 
-def worst_ramps(line, logic, frequencies=FREQUENCIES, range_c=TEMPERATURE_RANGE, span_c=SPAN_C,
-                step_c=START_STEP_C):
-    """The heating and the cooling Ramp with the least room, and the cases where the logic cannot lock.
+def survey(line, logic, frequencies=FREQUENCIES, range_c=TEMPERATURE_RANGE, span_c=SPAN_C, step_c=START_STEP_C,
+           margin=MARGIN):
+    """Every Case of every reference and span, {"heating": [...], "cooling": [...]}, least bound first.
 
-    Ties go to the first case met, lowest reference and coldest start first.
+    Ties keep the order met, lowest reference and coldest start first.
     """
     frequencies = np.sort(_finite(frequencies, "frequencies", 1))
     if np.any(frequencies <= 0):
         raise MeasureError("frequencies must be positive")
-    cache, worst, failures = {}, {}, []
+    cache, found = {}, {}
     heating, cooling = spans(range_c, span_c, step_c)
     for kind, cases in (("heating", heating), ("cooling", sorted(cooling))):
+        found[kind] = []
         for frequency in frequencies:
+            half = 0.5e12 / frequency
             for start, end in cases:
+                curves = _curves(line, start, cache)
                 try:
-                    case = ramp_case(line, logic, frequency, start, end, cache)
+                    acquired = acquire(curves, logic, half)
+                    nominal, reason = ramp_in_band(line, frequency, start, end, acquired.band, acquired.vtune,
+                                                   cache), ""
                 except AcquisitionError as failure:
-                    failures.append((float(frequency), start, end, str(failure)))
-                    continue
-                if kind not in worst or case.room < worst[kind].room:
-                    worst[kind] = case
+                    nominal, reason = None, str(failure)
+                try:
+                    bound = min(ramp_in_band(line, frequency, start, end, outcome.band, outcome.vtune, cache).room
+                                for outcome in outcomes(curves, logic, half, margin))
+                except AcquisitionError as failure:
+                    bound, reason = -np.inf, reason or str(failure)
+                found[kind].append(Case(kind=kind, frequency_hz=float(frequency), start_c=start, end_c=end,
+                                        nominal=nominal, bound=float(bound), reason=reason))
+        found[kind].sort(key=lambda case: case.bound)
+    return found
+
+
+def worst_ramps(line, logic, frequencies=FREQUENCIES, range_c=TEMPERATURE_RANGE, span_c=SPAN_C,
+                step_c=START_STEP_C):
+    """The heating and the cooling Ramp with the least room on paper, and the cases where the logic cannot lock.
+
+    Ties go to the first case met, lowest reference and coldest start first.
+    """
+    found = survey(line, logic, frequencies, range_c, span_c, step_c, margin=0.0)
+    worst, failures = {}, []
     for kind in ("heating", "cooling"):
+        ordered = sorted(found[kind], key=lambda case: (case.frequency_hz, case.start_c))
+        for case in ordered:
+            if case.nominal is None:
+                failures.append((case.frequency_hz, case.start_c, case.end_c, case.reason))
+            elif kind not in worst or case.nominal.room < worst[kind].room:
+                worst[kind] = case.nominal
         if kind not in worst:
             raise MeasureError(f"no {kind} ramp locks at its start")
     return worst["heating"], worst["cooling"], failures
