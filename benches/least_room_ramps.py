@@ -1,20 +1,30 @@
 #!/usr/bin/env python3
 """The ramps with the least tuning room on saved model tables, and their runs with dll_ctrl under cocotb.
 
-Usage: least_room_ramps.py MODEL_TABLES [--run]
+Usage: least_room_ramps.py MODEL_TABLES [--run] [--window LOW HIGH]
+(a centre window other than dll_ctrl's reset values, in 1/256 of full scale, written over the bus)
 """
 
-import pathlib
+import argparse
 import sys
+import dataclasses
+import pathlib
 import time
 
 from damtap import closed_loop, cosim, ramps, tables
 
 
-def main(path, run):
+def main(path, run, window):
     table = tables.load(path)
+    logic, writes = ramps.logic_defaults(), ()
+    if window:
+        low, high = window
+        logic = dataclasses.replace(logic, centre_low=low / 256, centre_high=high / 256)
+        threshold, delta = round(256 * (logic.duty_low + logic.duty_high) / 2), round(128 * (logic.duty_high
+                                                                                              - logic.duty_low))
+        writes = ((cosim.DUTY_WINDOW, (high << 24) | (low << 16) | (delta << 8) | threshold),)
     started = time.time()
-    heating, cooling, unlockable = ramps.pick(table)
+    heating, cooling, unlockable = ramps.pick(table, logic)
     print(f"pick took {time.time() - started:.1f} s")
     for case in (heating, cooling):
         print(case.describe(table.vdd))
@@ -24,12 +34,12 @@ def main(path, run):
     if not run:
         return
 
-    folder = pathlib.Path(path).resolve().parent / "least_room"
+    folder = pathlib.Path(path).resolve().parent / ("least_room" + (f"_{window[0]}_{window[1]}" if window else ""))
     tables_path = cosim.save_tables(table, folder)
     build = cosim.build(folder / "sim", "verilator")
     runs, notes = [], {"ramps": []}
     closed_loop.least_room_ramps(table, runs, notes, lambda specs: cosim.run_plans(
-        build, closed_loop.split(specs), folder / "acquisitions", tables_path, 2), print)
+        build, closed_loop.split(specs), folder / "acquisitions", tables_path, 2), print, logic, writes)
     for name, ramp, text in notes["least_room"]:
         print(f"{name}: {text}")
     records = cosim.run_plans(build, [[spec] for spec in runs], folder / "runs", tables_path, len(runs))
@@ -40,11 +50,13 @@ def main(path, run):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3) or (len(sys.argv) == 3 and sys.argv[2] != "--run"):
-        print(__doc__.strip(), file=sys.stderr)
-        sys.exit(2)
+    parser = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
+    parser.add_argument("tables")
+    parser.add_argument("--run", action="store_true")
+    parser.add_argument("--window", type=int, nargs=2)
+    arguments = parser.parse_args()
     try:
-        main(sys.argv[1], len(sys.argv) == 3)
+        main(arguments.tables, arguments.run, arguments.window)
     except (tables.TableError, cosim.CosimError, closed_loop.MeasureError) as failure:
         print(f"least-room ramps failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+        raise SystemExit(1)

@@ -393,3 +393,97 @@ def test_records_refuse_objects(tmp_path):
 
     with pytest.raises(ValueError):
         cocotb_loop.save_arrays(tmp_path / "run.npz", {"notes": np.array([{"a": 1}], dtype=object)})
+
+
+# The ramps with the least tuning room
+
+def least_room_tables():
+    return model_tables.make(temperatures=(-40.0, 27.0, 125.0), line_temperature_slope=1e-3,
+                             step_temperatures=[-40.0, 27.0, 125.0], up_mv=[model_tables.make().up_mv[0]] * 3,
+                             dn_mv=[model_tables.make().dn_mv[0]] * 3)
+
+
+def locking_runner(folder, table, band_for=None, never=()):
+    """run_specs that locks every acquisition where the survey expects, or in band_for(spec) when given."""
+    from damtap import ramps
+
+    line, logic = ramps.line_from_tables(table), ramps.logic_defaults()
+    calls = []
+
+    def run_specs(specs):
+        calls.append(len(specs))
+        records = {}
+        for spec in specs:
+            half = 0.5e12 / spec["frequency_hz"]
+            curves = ramps._Curves(line, spec["temperature_c"])
+            acquired = ramps.acquire(curves, logic, half)
+            band = acquired.band if band_for is None else band_for(spec, acquired.band)
+            vtune = curves.lock_point(band, half)
+            locked = spec["frequency_hz"] not in never
+            conditions = [("lock", "lock", locked, 10 if locked else 20)]
+            records[spec["name"]] = make_record(folder, spec["name"], [band] * 20, [0.0] * 20, conditions=conditions,
+                                                arrays={"model_vtune_v": np.full(20, vtune)})
+        return records
+
+    return run_specs, calls
+
+
+@pytest.fixture
+def coarse_survey(monkeypatch):
+    from damtap import ramps
+
+    monkeypatch.setattr(ramps, "FREQUENCIES", np.linspace(1.8e9, 2.1e9, 16))
+    monkeypatch.setattr(ramps, "START_STEP_C", 15.0)
+    monkeypatch.setattr(closed_loop, "ACQUISITIONS", 8)
+
+
+def test_least_room_ramps_follow_the_bands_dll_ctrl_locks_in(tmp_path, coarse_survey):
+    from damtap import ramps
+
+    table = least_room_tables()
+    paper_heating, paper_cooling, _ = ramps.pick(table)
+    runs, notes = [], {"ramps": []}
+    run_specs, calls = locking_runner(tmp_path, table)
+    closed_loop.least_room_ramps(table, runs, notes, run_specs, lambda text: None)
+    picked = {ramp.kind: ramp for _, ramp, _ in notes["least_room"]}
+    assert picked["heating"].room == pytest.approx(paper_heating.room)
+    assert picked["cooling"].room == pytest.approx(paper_cooling.room)
+    assert [run["name"] for run in runs] == notes["ramps"] == [name for name, _, _ in notes["least_room"]]
+    assert runs[0]["ops"][-1] == {"op": "ramp", "from_c": picked["heating"].start_c, "to_c": picked["heating"].end_c,
+                                  "cycles": closed_loop.RAMP_CYCLES, "tag": "ramp"}
+    assert calls and calls[0] <= 2 * closed_loop.ACQUISITIONS
+
+
+def test_least_room_ramps_take_the_band_the_logic_really_locks_in(tmp_path, coarse_survey):
+    from damtap import ramps
+
+    table = least_room_tables()
+    line, logic = ramps.line_from_tables(table), ramps.logic_defaults()
+    paper, _, _ = ramps.pick(table)
+
+    # at the paper's worst heating reference the logic locks one band lighter, lower in vtune
+    def lighter(spec, band):
+        return band - 1 if spec["frequency_hz"] == paper.frequency_hz else band
+
+    expected = np.inf
+    for case in ramps.survey(line, logic, margin=(0.0, 0.0))["heating"]:
+        band = lighter({"frequency_hz": case.frequency_hz}, case.nominal.band)
+        vtune = ramps._Curves(line, case.start_c).lock_point(band, 0.5e12 / case.frequency_hz)
+        expected = min(expected, ramps.ramp_in_band(line, case.frequency_hz, case.start_c, case.end_c, band,
+                                                    vtune).room)
+    runs, notes = [], {"ramps": []}
+    closed_loop.least_room_ramps(table, runs, notes, locking_runner(tmp_path, table, lighter)[0], lambda text: None)
+    heating = notes["least_room"][0][1]
+    assert heating.room == pytest.approx(expected)
+    assert heating.room > paper.room + 1e-3
+
+
+def test_least_room_ramps_pick_a_start_that_never_locks(tmp_path, coarse_survey):
+    table = least_room_tables()
+    never = {float(np.linspace(1.8e9, 2.1e9, 16)[5])}
+    runs, notes = [], {"ramps": []}
+    closed_loop.least_room_ramps(table, runs, notes, locking_runner(tmp_path, table, never=never)[0],
+                                 lambda text: None)
+    for _, ramp, text in notes["least_room"]:
+        assert ramp.frequency_hz in never and ramp.room == -np.inf
+        assert "no lock at the start" in text

@@ -302,29 +302,32 @@ def model_runs(table, corner, temperature):
     return runs, notes
 
 
-def _ramp_spec(name, table, frequency, start, end):
-    ops = _start() + [_until_lock(), {"op": "run", "cycles": SETTLE_CYCLES},
+def _ramp_spec(name, table, frequency, start, end, writes=()):
+    ops = _start(writes) + [_until_lock(), {"op": "run", "cycles": SETTLE_CYCLES},
                       {"op": "ramp", "from_c": start, "to_c": end, "cycles": RAMP_CYCLES, "tag": "ramp"}]
     return _spec(name, table, frequency, start, ops, RAMP_CYCLES + 4096)
 
 
-# acquisitions run at a time to find where the logic really locks, and at most that many rounds
-ACQUISITIONS = 32
-ACQUISITION_ROUNDS = 6
+# Acquisitions of the first round that finds where the logic really locks, doubled each round. A round
+# costs a start of the simulator in each process, about as much as 500 acquisitions.
+ACQUISITIONS = 256
+ACQUISITION_ROUNDS = 5
 
 
-def least_room_ramps(table, runs, notes, run_specs, log):
+def least_room_ramps(table, runs, notes, run_specs, log, logic=None, writes=()):
     """Adds the heating and the cooling ramp with the least tuning room over the whole range.
 
     The survey on the line tables gives each case the least room of every
     band the logic could lock in. The cases are taken least room first, and
     the logic's own acquisition under cocotb (run_specs) tells the band it
     really locks in, until no case left could have less room than the worst
-    one seen.
+    one seen. A trial of other settings passes its logic and the bus writes
+    that set them after reset.
     """
     from damtap import ramps as least_room
 
-    line, logic = least_room.line_from_tables(table), least_room.logic_defaults()
+    line = least_room.line_from_tables(table)
+    logic = least_room.logic_defaults() if logic is None else logic
     found = least_room.survey(line, logic)
     notes["least_room"] = []
     worst = {kind: None for kind in found}
@@ -335,15 +338,15 @@ def least_room_ramps(table, runs, notes, run_specs, log):
             done = checked[kind] >= len(cases) or (
                 worst[kind] is not None and worst[kind].room <= cases[checked[kind]].bound)
             if not done:
-                batch += [(index, cases[index]) for index in
-                          range(checked[kind], min(len(cases), checked[kind] + ACQUISITIONS))]
-                checked[kind] = min(len(cases), checked[kind] + ACQUISITIONS)
+                size = ACQUISITIONS << round_
+                batch += [(index, cases[index]) for index in range(checked[kind], min(len(cases), checked[kind] + size))]
+                checked[kind] = min(len(cases), checked[kind] + size)
         if not batch:
             break
         if round_ == ACQUISITION_ROUNDS:
             raise MeasureError(f"the least-room search did not close in {ACQUISITION_ROUNDS} rounds")
         specs = [_spec(f"acquire_{case.kind}_{index}", table, case.frequency_hz, case.start_c,
-                       _start() + [_until_lock()], LOCK_CYCLES) for index, case in batch]
+                       _start(writes) + [_until_lock()], LOCK_CYCLES) for index, case in batch]
         records = run_specs(specs)
         for (index, case), spec in zip(batch, specs):
             ramp = _acquired_ramp(line, case, records[spec["name"]])
@@ -355,7 +358,7 @@ def least_room_ramps(table, runs, notes, run_specs, log):
         paper = min(locked, key=lambda nominal: nominal.room).describe(table.vdd) if locked else "no case locks"
         log(f"least room on paper: {paper}; {checked[kind]} acquisitions with dll_ctrl")
         name = f"least_room_{kind}_{ramp.frequency_hz / 1e9:.3f}GHz_{ramp.start_c:g}C_to_{ramp.end_c:g}C"
-        runs.append(_ramp_spec(name, table, ramp.frequency_hz, ramp.start_c, ramp.end_c))
+        runs.append(_ramp_spec(name, table, ramp.frequency_hz, ramp.start_c, ramp.end_c, writes))
         notes["ramps"].append(name)
         notes["least_room"].append((name, ramp, ramp.describe(table.vdd)))
     notes["unlockable_starts"] = [(case.frequency_hz, case.start_c, case.end_c, case.reason)

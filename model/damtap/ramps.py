@@ -14,8 +14,8 @@ SPAN_C = 80.0
 START_STEP_C = 1.0
 # longest walk and re-centring chain the logic can take over eight bands
 MOST_STEPS = 32
-# how far y may read from its balance at the end of fast mode, as a share of full scale
-MARGIN = 0.04
+# how far below and above its balance y may read at the end of fast mode, as a share of full scale
+MARGIN = (-0.005, 0.03)
 # the envelope must fall strictly, so flat stretches tilt by this much a grid point
 TILT_PS = 1e-6
 
@@ -235,16 +235,19 @@ def acquire(curves, logic, half_ps):
     return outcomes(curves, logic, half_ps)[0]
 
 
-def outcomes(curves, logic, half_ps, margin=0.0):
-    """Every Acquisition the logic can end in when its y may lie up to margin either side of the balance.
+def outcomes(curves, logic, half_ps, margin=(0.0, 0.0)):
+    """Every Acquisition the logic can end in when its y may read from margin[0] to margin[1] off the balance.
 
-    The tracker's y at the end of fast mode still carries some of the slew
-    before it (y read 0.010 to 0.018 above the balance at lock in the model
-    bench's tables at ss), so a lock point near an edge of the centre window
-    can go either way. With no margin there is exactly one outcome. A path
-    that raises the error bit is dropped, and AcquisitionError is raised
-    when every path does.
+    The tracker's y at the end of fast mode reads a little above the balance
+    of the step table (0.010 to 0.018 of full scale at lock, model bench
+    tables at ss, 1.80 to 2.00 GHz at -40 C), so a lock point near an edge
+    of the centre window can go either way. With no margin there is exactly
+    one outcome. A path that raises the error bit is dropped, and
+    AcquisitionError is raised when every path does.
     """
+    below, above = (float(value) for value in margin)
+    if below > 0 or above < 0:
+        raise MeasureError(f"margin {margin} must hold the balance itself")
     found, errors = [], []
     start = walk(curves, logic, half_ps)
     pending = [(start, None, False, False, frozenset(), ())]
@@ -254,7 +257,7 @@ def outcomes(curves, logic, half_ps, margin=0.0):
             errors.append(f"no lock after {MOST_STEPS} band steps")
             continue
         try:
-            taken = _next(curves, logic, half_ps, margin, band, recentred, recentred_last, blocked, rails)
+            taken = _next(curves, logic, half_ps, below, above, band, recentred, recentred_last, blocked, rails)
         except AcquisitionError as failure:
             errors.append(f"{failure} (steps {steps})")
             continue
@@ -278,7 +281,7 @@ def outcomes(curves, logic, half_ps, margin=0.0):
     return found
 
 
-def _next(curves, logic, half_ps, margin, band, recentred, recentred_last, blocked, rails):
+def _next(curves, logic, half_ps, below, above, band, recentred, recentred_last, blocked, rails):
     """What fast mode can do next in a band: ("rail", side), ("centre", side) or None for lock."""
     last = curves.line.bands - 1
     point = curves.lock_point(band, half_ps)
@@ -302,13 +305,12 @@ def _next(curves, logic, half_ps, margin, band, recentred, recentred_last, block
     lighter = band != 0 and recentred != "heavier" and not blocked and "heavier" not in rails
     heavier = band != last and recentred != "lighter" and not blocked and "lighter" not in rails
     taken = []
-    if lighter and duty > logic.centre_high - margin:
+    if lighter and duty + above > logic.centre_high:
         taken.append(("centre", "lighter"))
-    if heavier and duty < logic.centre_low + margin:
+    if heavier and duty + below < logic.centre_low:
         taken.append(("centre", "heavier"))
-    if not (lighter and duty > logic.centre_high + margin) and not (heavier and duty < logic.centre_low - margin):
-        if margin > 0 or not taken:
-            taken.append(None)
+    if not (lighter and duty + below > logic.centre_high) and not (heavier and duty + above < logic.centre_low):
+        taken.append(None)
     return taken
 
 
@@ -404,12 +406,13 @@ def spans(range_c=TEMPERATURE_RANGE, span_c=SPAN_C, step_c=START_STEP_C):
     return heating, cooling
 
 
-def survey(line, logic, frequencies=FREQUENCIES, range_c=TEMPERATURE_RANGE, span_c=SPAN_C, step_c=START_STEP_C,
-           margin=MARGIN):
+def survey(line, logic, frequencies=None, range_c=TEMPERATURE_RANGE, span_c=SPAN_C, step_c=None, margin=MARGIN):
     """Every Case of every reference and span, {"heating": [...], "cooling": [...]}, least bound first.
 
     Ties keep the order met, lowest reference and coldest start first.
     """
+    frequencies = FREQUENCIES if frequencies is None else frequencies
+    step_c = START_STEP_C if step_c is None else step_c
     frequencies = np.sort(_finite(frequencies, "frequencies", 1))
     if np.any(frequencies <= 0):
         raise MeasureError("frequencies must be positive")
@@ -438,13 +441,12 @@ def survey(line, logic, frequencies=FREQUENCIES, range_c=TEMPERATURE_RANGE, span
     return found
 
 
-def worst_ramps(line, logic, frequencies=FREQUENCIES, range_c=TEMPERATURE_RANGE, span_c=SPAN_C,
-                step_c=START_STEP_C):
+def worst_ramps(line, logic, frequencies=None, range_c=TEMPERATURE_RANGE, span_c=SPAN_C, step_c=None):
     """The heating and the cooling Ramp with the least room on paper, and the cases where the logic cannot lock.
 
     Ties go to the first case met, lowest reference and coldest start first.
     """
-    found = survey(line, logic, frequencies, range_c, span_c, step_c, margin=0.0)
+    found = survey(line, logic, frequencies, range_c, span_c, step_c, margin=(0.0, 0.0))
     worst, failures = {}, []
     for kind in ("heating", "cooling"):
         ordered = sorted(found[kind], key=lambda case: (case.frequency_hz, case.start_c))
