@@ -206,6 +206,56 @@ time does not.
 The lock time, drift and logic rows need dll_ctrl in the loop and are added
 through ``run_with_controller`` in the bench.
 
+Ramps with the least tuning room
+--------------------------------
+
+The drift rows hold for any 80 °C ramp in 2 ms from lock, anywhere in 1.8 to
+2.1 GHz and -40 to 125 °C. Besides its ten fixed ramps (2.0 GHz at every
+corner, 2.1 GHz at ss and 1.8 GHz at ff, five spans each), the bench runs
+the heating and the cooling ramp that leave the line the least tuning room,
+found on its own tables by ``damtap.ramps`` and ``closed_loop.least_room_ramps``.
+
+The survey takes every reference on a 1 MHz grid and every 80 °C span that
+starts on a 1 °C grid, ends included. For each it follows dll_ctrl at the
+start temperature: the walk votes every band at the preset level, fast mode
+parks where the detector-path delay less the flip skew equals T/2, a lock
+point beyond the line's reach or outside the duty window takes a rail step,
+and re-centring compares the share of up decisions with the centre window,
+with the rules of the dll_ctrl document (one way only, never back across a
+rail step, a rail that undoes re-centring returns and stays). The share of
+up decisions at a lock point v is the balance of the step table,
+
+.. math::
+
+   y = \frac{a_{dn} v}{a_{up} (v_{dd} - v) + a_{dn} v}
+
+In the band it locks in, the line must then follow the ramp to the end
+temperature. The tuning room is how far T/2 lies inside the delay the band
+reaches over the line table's vtune span (0.1 to 0.9 of vdd, beyond which the
+model holds the line flat), as a share of T/2: for heating
+(T/2 - D_min)/(T/2), with D_min the lowest delay of the band at the end
+temperature, and for cooling (D(0.1 vdd) - T/2)/(T/2). A negative room is the
+share by which the line falls short. Where the cubic fit of the line turns
+back at the top of vtune, the loop runs on to the rail once it passes the
+lowest point, so a heating ramp that runs out ends with the error of the
+table's last point, somewhat more than the room says.
+
+The tracker's y at the end of fast mode reads above the balance by 0.010 to
+0.018 of full scale (model bench tables at ss, -40 °C, 1.80 to 2.00 GHz,
+dll_ctrl under cocotb), so a lock point near an edge of the centre window can
+go either way. The survey therefore gives each case the least room over
+every outcome with y from 0.005 below to 0.03 above its balance, and the
+bench runs dll_ctrl's own acquisition (to lock, under cocotb on the model)
+for the cases in order of that bound, 256 a kind in the first round and
+twice as many in each further one, until the least room confirmed is no
+larger than the bound of the next case. The two confirmed cases are then
+run as the other ramps are, and the drift figures take the worst over all
+twelve. The bench prints both picks and the figures
+``drift_heating_room_pct`` and ``drift_cooling_room_pct`` (confirmed) and
+``drift_unlockable_starts`` (cases in which the survey finds no lock at all).
+``benches/least_room_ramps.py`` runs the same on saved tables, with another
+centre window written over the bus when given one.
+
 Results
 -------
 

@@ -525,7 +525,7 @@ def _step_figures(records, notes, report, log):
 
 def _ramp_figures(records, notes, report, log):
     for name, case, text in notes.get("least_room", []):
-        log(f"{name}: least tuning room on paper, {text}")
+        log(f"{name}: least tuning room with dll_ctrl's acquisition, {text}")
         report(f"drift_{case.kind}_room_pct", max(100 * case.room, -100.0))
     if "unlockable_starts" in notes:
         for frequency, start, end, reason in notes["unlockable_starts"][:5]:
