@@ -6,9 +6,9 @@ Usage: least_room_ramps.py MODEL_TABLES [--run] [--window LOW HIGH]
 """
 
 import argparse
-import sys
 import dataclasses
 import pathlib
+import sys
 import time
 
 from damtap import closed_loop, cosim, ramps, tables

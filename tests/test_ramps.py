@@ -76,6 +76,33 @@ def test_a_rail_that_undoes_re_centring_returns_and_stays():
     assert acquired.vtune == pytest.approx(0.385, abs=1e-5)
 
 
+def test_a_margin_on_y_opens_both_ways_at_a_window_edge():
+    # band 5 locks at 0.49 of vdd, just under the window top; one band lighter it locks at 0.204
+    exact = ramps.outcomes(curves(), LOGIC, 165.7)
+    assert [(found.band, round(found.vtune, 3)) for found in exact] == [(5, 0.343)]
+    wide = ramps.outcomes(curves(), LOGIC, 165.7, margin=(-0.005, 0.03))
+    assert sorted((found.band, round(found.vtune, 3)) for found in wide) == [(4, 0.143), (5, 0.343)]
+    # a margin wholly below the balance cannot reach the top
+    assert len(ramps.outcomes(curves(), LOGIC, 165.7, margin=(-0.03, 0.0))) == 1
+    with pytest.raises(MeasureError):
+        ramps.outcomes(curves(), LOGIC, 165.7, margin=(0.01, 0.03))
+
+
+def test_the_survey_bounds_each_case_by_its_worst_outcome():
+    heating = ramps.survey(line(), LOGIC, [frequency(165.7)], range_c=(27.0, 107.0))["heating"]
+    (case,) = heating
+    # in band 4 from 0.143 V the line at 107 C reaches 208.8 - 63 = 145.8 ps, in band 5 169 ps
+    assert case.nominal.band == 5 and case.nominal.room == pytest.approx((165.7 - 169.0) / 165.7, rel=1e-3)
+    assert case.bound == pytest.approx(case.nominal.room)
+    # cooling to -40 C: band 5 keeps 166.2 ps at the bottom, band 4 only 148.9 ps
+    (cooling,) = ramps.survey(line(), LOGIC, [frequency(165.7)], range_c=(-40.0, 27.0), span_c=67.0)["cooling"]
+    assert cooling.nominal.band == 5 and cooling.nominal.room == pytest.approx(0.5 / 165.7, rel=1e-3)
+    assert cooling.bound == pytest.approx((148.88 - 165.7) / 165.7, rel=1e-3)
+    (exact,) = ramps.survey(line(), LOGIC, [frequency(165.7)], range_c=(-40.0, 27.0), span_c=67.0,
+                            margin=(0.0, 0.0))["cooling"]
+    assert exact.bound == pytest.approx(exact.nominal.room)
+
+
 def test_a_gap_between_bands_fails_the_acquisition():
     # 5.6 ps of tuning a band against 20 ps between bands
     with pytest.raises(ramps.AcquisitionError):
