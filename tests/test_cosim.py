@@ -403,8 +403,11 @@ def least_room_tables():
                              dn_mv=[model_tables.make().dn_mv[0]] * 3)
 
 
-def locking_runner(folder, table, band_for=None, never=()):
-    """run_specs that locks every acquisition where the survey expects, or in band_for(spec) when given."""
+def locking_runner(folder, table, band_for=None, never=(), offset=0.01):
+    """run_specs that locks every acquisition where the survey expects, or in band_for(spec) when given.
+
+    DUTY reads offset above the balance at the lock point.
+    """
     from damtap import ramps
 
     line, logic = ramps.line_from_tables(table), ramps.logic_defaults()
@@ -421,8 +424,10 @@ def locking_runner(folder, table, band_for=None, never=()):
             vtune = curves.lock_point(band, half)
             locked = spec["frequency_hz"] not in never
             conditions = [("lock", "lock", locked, 10 if locked else 20)]
+            duty = round((curves.duty(vtune) + offset) * 2048 * 48) if locked else 0
             records[spec["name"]] = make_record(folder, spec["name"], [band] * 20, [0.0] * 20, conditions=conditions,
-                                                arrays={"model_vtune_v": np.full(20, vtune)})
+                                                arrays={"model_vtune_v": np.full(20, vtune)},
+                                                reads=[("duty", cosim.DUTY, duty, 12)])
         return records
 
     return run_specs, calls
@@ -487,3 +492,19 @@ def test_least_room_ramps_pick_a_start_that_never_locks(tmp_path, coarse_survey)
     for _, ramp, text in notes["least_room"]:
         assert ramp.frequency_hz in never and ramp.room == -np.inf
         assert "no lock at the start" in text
+
+
+def test_least_room_ramps_widen_the_margin_to_the_offsets_they_read(tmp_path, coarse_survey):
+    from damtap import ramps
+
+    table = least_room_tables()
+    lines = []
+    runs, notes = [], {"ramps": []}
+    closed_loop.least_room_ramps(table, runs, notes, locking_runner(tmp_path, table, offset=0.05)[0], lines.append)
+    low, high = notes["y_offsets"]
+    assert low == pytest.approx(0.05, abs=1e-4) and high == pytest.approx(0.05, abs=1e-4)
+    assert notes["margin"] == (ramps.MARGIN[0], pytest.approx(0.05 + closed_loop.OFFSET_ALLOWANCE, abs=1e-4))
+    assert any("survey again" in line for line in lines)
+    runs, notes = [], {"ramps": []}
+    closed_loop.least_room_ramps(table, runs, notes, locking_runner(tmp_path, table, offset=0.01)[0], lines.append)
+    assert notes["margin"] == ramps.MARGIN

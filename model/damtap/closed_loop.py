@@ -314,53 +314,76 @@ ACQUISITIONS = 256
 ACQUISITION_ROUNDS = 5
 
 
+# kept between the y offsets the acquisitions show and the survey's margin
+OFFSET_ALLOWANCE = 0.005
+
+
 def least_room_ramps(table, runs, notes, run_specs, log, logic=None, writes=()):
     """Adds the heating and the cooling ramp with the least tuning room over the whole range.
 
     The survey on the line tables gives each case the least room of every
-    band the logic could lock in. The cases are taken least room first, and
-    the logic's own acquisition under cocotb (run_specs) tells the band it
-    really locks in, until no case left could have less room than the worst
-    one seen. A trial of other settings passes its logic and the bus writes
-    that set them after reset.
+    band the logic could lock in with y off its balance within a margin.
+    The cases are taken least room first, and the logic's own acquisition
+    under cocotb (run_specs) tells the band it really locks in, until no
+    case left could have less room than the worst one seen. Each acquisition
+    also reads y at lock, and when its offset from the balance comes within
+    OFFSET_ALLOWANCE of the margin's ends, the margin is widened and the
+    survey taken again. A trial of other settings passes its logic and the
+    bus writes that set them after reset.
     """
     from damtap import ramps as least_room
+    from damtap.cosim import DUTY
 
     line = least_room.line_from_tables(table)
     logic = least_room.logic_defaults() if logic is None else logic
-    found = least_room.survey(line, logic)
+    margin = least_room.MARGIN
+    found = least_room.survey(line, logic, margin=margin)
     notes["least_room"] = []
     worst = {kind: None for kind in found}
-    checked = {kind: 0 for kind in found}
+    confirmed, offsets = set(), []
     for round_ in range(ACQUISITION_ROUNDS + 1):
         batch = []
         for kind, cases in found.items():
-            done = checked[kind] >= len(cases) or (
-                worst[kind] is not None and worst[kind].room <= cases[checked[kind]].bound)
-            if not done:
-                size = ACQUISITIONS << round_
-                batch += [(index, cases[index]) for index in range(checked[kind], min(len(cases), checked[kind] + size))]
-                checked[kind] = min(len(cases), checked[kind] + size)
+            waiting = [case for case in cases if (kind, case.frequency_hz, case.start_c) not in confirmed]
+            if waiting and (worst[kind] is None or worst[kind].room > waiting[0].bound):
+                batch += waiting[:ACQUISITIONS << round_]
         if not batch:
             break
         if round_ == ACQUISITION_ROUNDS:
             raise MeasureError(f"the least-room search did not close in {ACQUISITION_ROUNDS} rounds")
-        specs = [_spec(f"acquire_{case.kind}_{index}", table, case.frequency_hz, case.start_c,
-                       _start(writes) + [_until_lock()], LOCK_CYCLES) for index, case in batch]
+        specs = [_spec(f"acquire_{case.kind}_{round_}_{index}", table, case.frequency_hz, case.start_c,
+                       _start(writes) + [_until_lock(), {"op": "read", "address": DUTY, "tag": "duty"}],
+                       LOCK_CYCLES) for index, case in enumerate(batch)]
         records = run_specs(specs)
-        for (index, case), spec in zip(batch, specs):
-            ramp = _acquired_ramp(line, case, records[spec["name"]])
+        for case, spec in zip(batch, specs):
+            record = records[spec["name"]]
+            ramp = _acquired_ramp(line, case, record)
+            confirmed.add((case.kind, case.frequency_hz, case.start_c))
             if worst[case.kind] is None or ramp.room < worst[case.kind].room:
                 worst[case.kind] = ramp
+            if np.isfinite(ramp.room):
+                balance = least_room.duty_at(line, case.start_c, ramp.start_vtune)
+                offsets.append(record.read("duty") / (2048 * logic.window_length) - balance)
+        if offsets and (min(offsets) - OFFSET_ALLOWANCE < margin[0] or max(offsets) + OFFSET_ALLOWANCE > margin[1]):
+            margin = (min(margin[0], min(offsets) - OFFSET_ALLOWANCE), max(margin[1], max(offsets) + OFFSET_ALLOWANCE))
+            log(f"y read {min(offsets):+.4f} to {max(offsets):+.4f} off its balance at lock, survey again with "
+                f"a margin of {margin[0]:+.4f} to {margin[1]:+.4f}")
+            found = least_room.survey(line, logic, margin=margin)
 
+    notes["y_offsets"] = (min(offsets), max(offsets)) if offsets else None
+    notes["margin"] = margin
     for kind, ramp in worst.items():
         locked = [case.nominal for case in found[kind] if case.nominal is not None]
         paper = min(locked, key=lambda nominal: nominal.room).describe(table.vdd) if locked else "no case locks"
-        log(f"least room on paper: {paper}; {checked[kind]} acquisitions with dll_ctrl")
+        count = sum(1 for key in confirmed if key[0] == kind)
+        log(f"least room on paper: {paper}; {count} acquisitions with dll_ctrl")
         name = f"least_room_{kind}_{ramp.frequency_hz / 1e9:.3f}GHz_{ramp.start_c:g}C_to_{ramp.end_c:g}C"
         runs.append(_ramp_spec(name, table, ramp.frequency_hz, ramp.start_c, ramp.end_c, writes))
         notes["ramps"].append(name)
         notes["least_room"].append((name, ramp, ramp.describe(table.vdd)))
+    if offsets:
+        log(f"y read {min(offsets):+.4f} to {max(offsets):+.4f} off its balance at lock in {len(offsets)} "
+            f"acquisitions, survey margin {margin[0]:+.4f} to {margin[1]:+.4f}")
     notes["unlockable_starts"] = [(case.frequency_hz, case.start_c, case.end_c, case.reason)
                                   for cases in found.values() for case in cases if case.nominal is None]
 

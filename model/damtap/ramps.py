@@ -29,6 +29,7 @@ class Logic:
     duty_high: float
     centre_low: float
     centre_high: float
+    window_length: int = 48
 
     def __post_init__(self):
         if not 0.0 <= self.duty_low < self.centre_low < self.centre_high < self.duty_high <= 1.0:
@@ -45,7 +46,7 @@ def logic_defaults(path=None):
         raise MeasureError(f"missing logic source {path}")
     text = path.read_text()
     values = {}
-    for name in ("BAND_PRESET", "DUTY_THRESHOLD", "DUTY_DELTA", "CENTRE_LOW", "CENTRE_HIGH"):
+    for name in ("BAND_PRESET", "DUTY_THRESHOLD", "DUTY_DELTA", "CENTRE_LOW", "CENTRE_HIGH", "WINDOW_LENGTH"):
         match = re.search(rf"\bDEFAULT_{name}\s*=\s*\d+'d(\d+)\s*;", text)
         if not match:
             raise MeasureError(f"{path} has no DEFAULT_{name}")
@@ -53,7 +54,7 @@ def logic_defaults(path=None):
     threshold, delta = values["DUTY_THRESHOLD"], values["DUTY_DELTA"]
     return Logic(start_band=values["BAND_PRESET"], duty_low=(threshold - delta) / 256,
                  duty_high=(threshold + delta) / 256, centre_low=values["CENTRE_LOW"] / 256,
-                 centre_high=values["CENTRE_HIGH"] / 256)
+                 centre_high=values["CENTRE_HIGH"] / 256, window_length=values["WINDOW_LENGTH"])
 
 
 @dataclasses.dataclass
@@ -184,6 +185,11 @@ class _Curves:
         up = np.interp(vtune, grid, self.up_share) * (self.line.vdd - vtune)
         down = np.interp(vtune, grid, self.down_share) * vtune
         return float(down / (up + down))
+
+
+def duty_at(line, temperature, vtune):
+    """The balance of the step table at vtune and a temperature, as Curves.duty gives it."""
+    return _Curves(line, temperature).duty(vtune)
 
 
 def _weights(grid, value):
