@@ -13,7 +13,10 @@ one reader with no part in them, who found W1 to W9. The cuts to the bench
 costs (step runs with the monitor as a load only, the model's packed tables,
 the balance probes one at a time, the runs started behind the acquisition)
 were read after they were merged, for about fifteen minutes, by one reader
-with no part in them, who found B1 to B9 (listed at the end).
+with no part in them, who found B1 to B9 (listed at the end). A narrower
+centre window, proposed for the ramps with the least tuning room, was read
+before it was built by one reader with no part in it, who found D1 to D7
+(after B9).
 
 Each finding below has its fix in the design and a test or run that covers
 it. Where that test is not built yet, or where the run shows the fix does not
@@ -300,6 +303,26 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        The step runs, step checks and the model's tables start at nice 4, so
        the acquisition keeps a core, and it ran at 8.5 to 10.3 s a reference
        cycle. The benches stay over their shares (``bench-budgets``).
+   * - R30
+     - The drift rows cover any 80 °C ramp within the range, but the model
+       bench ramped only 2.0 GHz, 1.8 GHz at ff and 2.1 GHz at ss, while its
+       line tables showed a heating ramp from -40 °C near 1.8 GHz at ss
+       running out of tuning.
+     - high
+     - The model bench picks at each corner the heating and the cooling
+       ramp with the least tuning room over 1.8 to 2.1 GHz and -40 to
+       125 °C (``damtap.ramps``, with the band confirmed by dll_ctrl's own
+       acquisition) and runs both beside its fixed ramps. The heating pick
+       at ss, -40 to 40 °C at 1.815 GHz in band 7 from 0.345 of vdd, ends
+       5.91 ps slow, so ``drift_error`` stands in ``signoff/pending``. A
+       centre window of 104 to 124 held every pick within 0.53 ps in a
+       trial on saved tables, but its reading (D1 to D7) found it chosen on
+       too small an offset of y, so it is not built (design notes on the
+       ramps with the least tuning room and the fourth drift attempt).
+     - ``tests/test_ramps.py`` and the least-room tests of
+       ``tests/test_cosim.py``; model bench at tt, ss and ff on revision
+       8d750d9 (ss also on 76c47eb): ``drift_error_ps``,
+       ``drift_heating_room_pct`` and ``drift_cooling_room_pct``.
    * - C1
      - At 125 °C after ``frz`` the leakage drifts the line faster than
        refreshes can return it.
@@ -532,4 +555,71 @@ tests or the documents.
      - low
      - It names the part that failed, stops pytest on an interrupt, and
        calls the sign-off loop without a recursive make.
-
+   * - D1
+     - The survey's margin on y (0.005 below to 0.03 above the balance) is
+       not a bound: the trial at ss kept band 2 at 1.870 GHz with a balance
+       of 96.4 against a floor of 104, an offset of at least 0.030, and at
+       1.860 to 1.868 GHz band 2 would be kept with negative cooling room.
+       The window study assumed an offset of 0.014.
+     - medium
+     - Every acquisition of the least-room search reads y at lock. When the
+       offsets from the balance come within 0.005 of the margin's ends, the
+       margin is widened to hold them and the survey is taken again. The
+       window is not built, and the design note on the fourth drift attempt
+       gives the confirmed cooling room of the trial at ss (+0.09 %).
+     - Test of the widened margin in ``tests/test_cosim.py``; model bench
+       at tt, ss and ff on revision 8d750d9 (offsets and margin printed).
+   * - D2
+     - The heating fix rests on about one count: at ss from -40 °C band 7
+       locks at 1.800 and 1.805 GHz with balances of 122.6 and 123.9
+       against a top of 124, and only the offset moves them to band 6. Band
+       7 at -40 and 27 °C is scaled from band 2, with up to 1.46 ps of
+       scaling error, about 2.5 counts.
+     - medium
+     - Not built. A window must be chosen with the offsets that the
+       acquisitions now measure and with bands 6 and 7 measured, not scaled,
+       at -40 and 27 °C.
+     - Open under ``damtap:spec:drift_error``.
+   * - D3
+     - 104 to 124 is narrower than the step between adjacent bands (20 to 25
+       counts at ss), so lock points still fall outside 0.27 to 0.33 of vdd,
+       while the step table, the step runs, the refresh capacity and
+       ``band_in_centre_window`` would be taken over the window's ends.
+     - medium
+     - Not built. With a narrower window those checks must follow the
+       lowest and highest lock vtune of the confirmed acquisitions.
+     - Open under ``damtap:spec:drift_error``.
+   * - D4
+     - The 5.91 ps at ss is the cubic fit's value at 0.9 of vdd (281.4 ps)
+       less T/2. The fit turns back above its lowest point (279.2 ps), a
+       known fault of the model's line (``model-line-top``), and a monotone
+       fit exists (``damtap.review.monotone_line``).
+     - medium
+     - Not done here. The monotone fit needs the measured line at every
+       temperature, and the model bench keeps the measured table of its own
+       corner only. The lowest point of the cubic still lies 3.7 ps above
+       T/2, so a heating fix is needed either way. More reach at the top buys
+       little, since the curve is flat there.
+     - Open under ``model-line-top`` and ``damtap:spec:drift_error``.
+   * - D5
+     - The logic bench's beyond-rail case predicts the band with the
+       window's top taken without the offset, so with a narrower window it
+       can fail without a fault in the logic.
+     - low
+     - Not built. Applies to any change of the window.
+     - None yet.
+   * - D6
+     - At tt and ff the 2.0 GHz lock points (0.317 and 0.32 of vdd in the
+       settling run) would read 122 to 125 with the offset, straddling a top
+       of 124, so the product could lock one band lighter than the loop
+       bench measures.
+     - low
+     - Not built. A window change needs the band at 2.0 GHz confirmed by
+       acquisitions at tt and ff, and the loop bench rerun if it moves.
+     - None yet.
+   * - D7
+     - ``tests/test_loop.py``, the README, the R4 line and the dll_ctrl
+       document quote 99 to 129 or 0.25 to 0.35 of vdd.
+     - low
+     - Not built, so they stay right. They change with the window.
+     - pytest suite.

@@ -248,7 +248,10 @@ every outcome with y from 0.005 below to 0.03 above its balance, and the
 bench runs dll_ctrl's own acquisition (to lock, under cocotb on the model)
 for the cases in order of that bound, 256 a kind in the first round and
 twice as many in each further one, until the least room confirmed is no
-larger than the bound of the next case. The two confirmed cases are then
+larger than the bound of the next case. Each acquisition reads y at lock
+(DUTY), and when its offset from the balance comes within 0.005 of the
+margin's ends, the margin is widened to hold it and the survey is taken
+again, so the bound follows what dll_ctrl does. The two confirmed cases are then
 run as the other ramps are, and the drift figures take the worst over all
 twelve. The bench prints both picks and the figures
 ``drift_heating_room_pct`` and ``drift_cooling_room_pct`` (confirmed) and

@@ -8,10 +8,11 @@ so the only way to start that ramp lower in vtune is to re-centre to band 6
 sooner, which the top of the centre window decides. This attempt narrows the
 window from 99..129 to 104..124 of full scale (vtune about 0.27 to 0.33 of
 vdd in place of 0.25 to 0.35). It is a change of the lock point's rule, so
-it was written up for a reading by someone with no part in it before it is
-built. No reading came back within 20 minutes, so the change is not in the
-design: dll_ctrl keeps 99..129, and the figures below come from a trial
-with the window written over the bus.
+it was written up and read by one reader with no part in it before it was
+to be built. The reading (design review, D1 to D7) found that the window
+was chosen on too small an offset of y and with about one count to spare,
+so the change is not in the design: dll_ctrl keeps 99..129, and the figures
+below come from a trial with the window written over the bus.
 
 Choosing the window
 -------------------
@@ -98,3 +99,27 @@ what the change moves besides the drift rows.
 A lock point between 0.33 and 0.35 or between 0.25 and 0.27 of vdd would
 take one more re-centring run, about 0.4 µs, against 1092 ns of lock time
 at ss today and a limit of 2000 ns.
+
+What the reading found
+----------------------
+
+The survey took y at most 0.03 above its balance, and the window study took
+0.014. The trial's own cooling pick at ss kept band 2 with a balance of 96.4
+against the floor of 104, so y read at least 0.030 high there, and cases at
+1.860 to 1.868 GHz with negative cooling room may be kept as well (D1). The
+least-room search now reads y at every acquisition and widens its margin to
+what it sees. At ss from -40 °C the trial's top moves band 7 at 1.800 and
+1.805 GHz to band 6 only by the offset, on balances of 122.6 and 123.9, and
+band 7 at -40 and 27 °C is scaled from band 2 with up to 1.46 ps of error
+(D2). The window is narrower than the step between adjacent bands, so lock
+points still fall outside it, while the step checks would shrink to its
+ends (D3). The 5.91 ps is the cubic fit's value at 0.9 of vdd, which turns
+back above its lowest point of 279.2 ps (D4). The lowest point alone still
+leaves the line 3.7 ps short, so the heating case needs a fix either way.
+
+Before a window is chosen again, the model's line needs the monotone fit at
+every temperature (the bench keeps the measured table of its own corner
+only) and bands 6 and 7 measured at -40 and 27 °C, and the window must hold
+the offsets the acquisitions measure. A rule that leaves band 7 for band 6
+whenever y lies above about 0.45 is the other candidate the reading named,
+and a change of the varactors the only device-level one. None was tried.

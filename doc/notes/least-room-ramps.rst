@@ -49,6 +49,16 @@ dll_ctrl over a million logic cycles.
      - 40 to -40 °C, 1.884 GHz, band 2 at 0.253 of vdd, +0.84 %
      - 40 to -40 °C, 1.859 GHz, band 2 at 0.237 of vdd, -0.50 %
      - -1.18 ps, vtune to 0 V
+   * - ff
+     - heating
+     - -40 to 40 °C, 2.080 GHz, band 7 at 0.370 of vdd, +3.61 %
+     - -40 to 40 °C, 2.067 GHz, band 7 at 0.360 of vdd, +4.22 %
+     - -0.35 ps, vtune to 0.435 V
+   * - ff
+     - cooling
+     - 40 to -40 °C, 1.845 GHz, band 6 at 0.300 of vdd, +4.82 %
+     - 40 to -40 °C, 1.926 GHz, band 5 at 0.273 of vdd, +4.11 %
+     - -0.52 ps, vtune to 0.104 V
 
 No ramp changed band or lost lock. The paper pick at ss (1.825 GHz) is not
 what dll_ctrl does: there the walk ends in band 7 with the lock point at

@@ -65,7 +65,7 @@ class Line:
     loop parks where it equals T/2. ratios[0] and ratios[1] are the shares
     of the gap to vdd and to ground that an up and a down event move vtune
     by, on their own grids. reach is the vtune span in V over which the line
-    tunes; the model holds it flat beyond.
+    tunes, beyond which the model holds it flat.
     """
 
     vdd: float
