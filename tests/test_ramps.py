@@ -246,3 +246,14 @@ def test_line_from_tables_parks_on_the_detector_layer_less_the_flip_skew():
     assert taken.ratios[1, 1, 3] == pytest.approx(model_tables.uneven_down_share(0.47, 100.0))
     assert taken.reach == (pytest.approx(0.07), pytest.approx(0.63))
     assert taken.preset_v == pytest.approx(VDD / 2)
+
+
+def test_a_missing_or_garbled_tables_file_fails_the_pick(tmp_path):
+    from damtap import tables
+
+    with pytest.raises(tables.TableError):
+        ramps.pick(tables.load(tmp_path / "missing.json"))
+    garbled = tmp_path / "tables.json"
+    garbled.write_text('{"vdd": 0.7, "line": [[1, 2]]}\n')
+    with pytest.raises(tables.TableError):
+        ramps.pick(tables.load(garbled))
