@@ -240,10 +240,10 @@ back at the top of vtune, the loop runs on to the rail once it passes the
 lowest point, so a heating ramp that runs out ends with the error of the
 table's last point, somewhat more than the room says.
 
-The tracker's y at the end of fast mode reads above the balance by 0.010 to
-0.018 of full scale (model bench tables at ss, -40 °C, 1.80 to 2.00 GHz,
-dll_ctrl under cocotb), so a lock point near an edge of the centre window can
-go either way. The survey therefore gives each case the least room over
+The tracker's y at the end of fast mode reads above the balance by 0.009 to
+0.035 of full scale (every acquisition of the model bench at tt, ss and ff,
+revision 8d750d9, dll_ctrl under cocotb), so a lock point near an edge of
+the centre window can go either way. The survey therefore gives each case the least room over
 every outcome with y from 0.005 below to 0.03 above its balance, and the
 bench runs dll_ctrl's own acquisition (to lock, under cocotb on the model)
 for the cases in order of that bound, 256 a kind in the first round and

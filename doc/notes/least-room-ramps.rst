@@ -85,3 +85,39 @@ transistor line still tunes there (the note on the second drift attempt),
 so this figure errs toward the slow side.
 
 The fourth drift attempt takes the fix.
+
+Bench runs and cost
+-------------------
+
+The model bench at tt, ss and ff on revision 8d750d9 (model, one run a
+corner on the shared machine, two ngspice or simulator processes at a time)
+confirmed the same six cases as the table above and printed the figures
+below. y read 0.009 to 0.035 above its balance at lock over all the
+acquisitions, so at tt and ss the search widened its margin from +0.030 to
++0.040 and took the survey again, which moved no pick.
+
+===============================  ==========  ==========  ==========
+Figure                           tt          ss          ff
+===============================  ==========  ==========  ==========
+drift_error_ps (12 ramps)        -0.45       +5.91       -0.52
+drift_band_changes               0           0           0
+drift_lock_losses                0           0           0
+drift_heating_room_pct           +1.77       -1.28       +4.22
+drift_cooling_room_pct           +0.92       -0.50       +4.11
+acquisitions (heating/cooling)   256/768     256/256     256/1792
+closed_loop_cpu_seconds          226         269         415
+bench_cpu_seconds                702         767         1225
+===============================  ==========  ==========  ==========
+
+The worst figure at tt and ff comes from a fixed ramp, not a least-room one.
+The two new ramps are two million more logic cycles under cocotb, about
+50 s of CPU time at 26 µs a cycle, and an acquisition costs about 20 ms
+(700 logic cycles to lock), while each round of the search starts the
+simulator in two processes again (verilator build, cocotb and the model's
+compile), about as much as 500 acquisitions. At ss the closed-loop part
+took 269 s of CPU time against 197 s on revision 6ef8824, and the whole
+bench 767 s against 865 s, the tables varying more with the load than the
+new runs cost. At ff the cooling search took three rounds (1792
+acquisitions), and the closed-loop part 415 s. The bench stays within the 16
+to 24 core-minutes a corner of the CI run (13 to 20 here), still over its
+share of 6.

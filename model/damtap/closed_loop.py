@@ -304,7 +304,7 @@ def model_runs(table, corner, temperature):
 
 def _ramp_spec(name, table, frequency, start, end, writes=()):
     ops = _start(writes) + [_until_lock(), {"op": "run", "cycles": SETTLE_CYCLES},
-                      {"op": "ramp", "from_c": start, "to_c": end, "cycles": RAMP_CYCLES, "tag": "ramp"}]
+                            {"op": "ramp", "from_c": start, "to_c": end, "cycles": RAMP_CYCLES, "tag": "ramp"}]
     return _spec(name, table, frequency, start, ops, RAMP_CYCLES + 4096)
 
 

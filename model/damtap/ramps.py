@@ -245,9 +245,9 @@ def outcomes(curves, logic, half_ps, margin=(0.0, 0.0)):
     """Every Acquisition the logic can end in when its y may read from margin[0] to margin[1] off the balance.
 
     The tracker's y at the end of fast mode reads a little above the balance
-    of the step table (0.010 to 0.018 of full scale at lock, model bench
-    tables at ss, 1.80 to 2.00 GHz at -40 C), so a lock point near an edge
-    of the centre window can go either way. With no margin there is exactly
+    of the step table (0.009 to 0.035 of full scale at lock in the model
+    bench's acquisitions), so a lock point near an edge of the centre window
+    can go either way. With no margin there is exactly
     one outcome. A path that raises the error bit is dropped, and
     AcquisitionError is raised when every path does.
     """

@@ -70,9 +70,9 @@ that of the loop's own steps and no jitter.
 | Static error of n16 against ref (ps) | ±4 | -0.14 | 0.05 | -0.27 | cycles run |
 | Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.39 | 0.08 | 0.39 | cycles run |
 | Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 996 | 1092 | 1188 | model |
-| Phase error through 80 °C ramps (ps) | ±5 | -0.45 | 0.54 | -0.49 | model |
-| Band changes in the ramps | 0 | 0 | 0 | 0 | model |
-| Losses of lock in the ramps | 0 | 0 | 0 | 0 | model |
+| Phase error through 80 °C ramps, least-room ramps included (ps) | ±5 | -0.45 | 5.91 (missed) | -0.52 | model bench, revision 8d750d9 |
+| Band changes in the ramps | 0 | 0 | 0 | 0 | model bench, revision 8d750d9 |
+| Losses of lock in the ramps | 0 | 0 | 0 | 0 | model bench, revision 8d750d9 |
 | Failed checks of the logic bench (of 38) | 0 | 0 | | | logic bench (model) |
 | Reference outside every band fails cleanly | 1 | 1 | | | logic bench (model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
