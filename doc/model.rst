@@ -259,6 +259,12 @@ twelve. The bench prints both picks and the figures
 ``benches/least_room_ramps.py`` runs the same on saved tables, with another
 centre window written over the bus when given one.
 
+At ss the heating pick (-40 to 40 °C at 1.815 GHz, band 7 from 0.345 of
+vdd) ends 5.91 ps slow, and every other pick at tt, ss and ff stays within
+1.2 ps (model bench, revision 8d750d9). The design note on the ramps with the
+least tuning room gives every pick with its room and figures, and what the
+search costs.
+
 Results
 -------
 

@@ -71,7 +71,8 @@ Why the heating ramp runs out
 
 Band 7 is the heaviest, so re-centring cannot move a lock point at the top
 of the centre window to a heavier band, and at -40 °C near 1.8 GHz at ss it
-is the band that locks. An 80 °C rise needs the line about 13 % faster, and
+is the band that locks. An 80 °C rise slows band 7 by 15 % at its lock
+point (275.6 to 318.1 ps at 0.345 of vdd), so the line must get 13 % faster, and
 band 7 flattens at the top of vtune: at 40 °C its detector-path delay falls
 to 279.2 ps at 0.78 of vdd against T/2 = 275.5 ps and rises again to
 281.4 ps at 0.9 of vdd in the cubic fit. Past the lowest point the slow
@@ -82,9 +83,9 @@ model holds the table's last point, and the error ends near
 The cooling case at ss runs below the table's reach (vtune to 0 V), but the
 line is held flat below 0.1 of vdd, so the error stays at -1.18 ps. The
 transistor line still tunes there (the note on the second drift attempt),
-so this figure errs toward the slow side.
+so this figure is pessimistic.
 
-The fourth drift attempt takes the fix.
+The design note on the fourth drift attempt takes up the fix.
 
 Bench runs and cost
 -------------------
