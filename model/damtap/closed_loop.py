@@ -297,11 +297,108 @@ def model_runs(table, corner, temperature):
 
     for frequency, start, end in ramps(corner):
         name = f"ramp_{frequency / 1e9:.1f}GHz_{start:g}C_to_{end:g}C"
-        ops = _start() + [_until_lock(), {"op": "run", "cycles": SETTLE_CYCLES},
-                          {"op": "ramp", "from_c": start, "to_c": end, "cycles": RAMP_CYCLES, "tag": "ramp"}]
-        runs.append(_spec(name, table, frequency, start, ops, RAMP_CYCLES + 4096))
+        runs.append(_ramp_spec(name, table, frequency, start, end))
         notes["ramps"].append(name)
     return runs, notes
+
+
+def _ramp_spec(name, table, frequency, start, end, writes=()):
+    ops = _start(writes) + [_until_lock(), {"op": "run", "cycles": SETTLE_CYCLES},
+                            {"op": "ramp", "from_c": start, "to_c": end, "cycles": RAMP_CYCLES, "tag": "ramp"}]
+    return _spec(name, table, frequency, start, ops, RAMP_CYCLES + 4096)
+
+
+# Acquisitions of the first round that finds where the logic really locks, doubled each round. A round
+# costs a start of the simulator in each process, about as much as 500 acquisitions.
+ACQUISITIONS = 256
+ACQUISITION_ROUNDS = 5
+
+
+# kept between the y offsets the acquisitions show and the survey's margin
+OFFSET_ALLOWANCE = 0.005
+
+
+def least_room_ramps(table, runs, notes, run_specs, log, logic=None, writes=()):
+    """Adds the heating and the cooling ramp with the least tuning room over the whole range.
+
+    The survey on the line tables gives each case the least room of every
+    band the logic could lock in with y off its balance within a margin.
+    The cases are taken least room first, and the logic's own acquisition
+    under cocotb (run_specs) tells the band it really locks in, until no
+    case left could have less room than the worst one seen. Each acquisition
+    also reads y at lock, and when its offset from the balance comes within
+    OFFSET_ALLOWANCE of the margin's ends, the margin is widened and the
+    survey taken again. A trial of other settings passes its logic and the
+    bus writes that set them after reset.
+    """
+    from damtap import ramps as least_room
+    from damtap.cosim import DUTY
+
+    line = least_room.line_from_tables(table)
+    logic = least_room.logic_defaults() if logic is None else logic
+    margin = least_room.MARGIN
+    found = least_room.survey(line, logic, margin=margin)
+    notes["least_room"] = []
+    worst = {kind: None for kind in found}
+    confirmed, offsets = set(), []
+    for round_ in range(ACQUISITION_ROUNDS + 1):
+        batch = []
+        for kind, cases in found.items():
+            waiting = [case for case in cases if (kind, case.frequency_hz, case.start_c) not in confirmed]
+            if waiting and (worst[kind] is None or worst[kind].room > waiting[0].bound):
+                batch += waiting[:ACQUISITIONS << round_]
+        if not batch:
+            break
+        if round_ == ACQUISITION_ROUNDS:
+            raise MeasureError(f"the least-room search did not close in {ACQUISITION_ROUNDS} rounds")
+        specs = [_spec(f"acquire_{case.kind}_{round_}_{index}", table, case.frequency_hz, case.start_c,
+                       _start(writes) + [_until_lock(), {"op": "read", "address": DUTY, "tag": "duty"}],
+                       LOCK_CYCLES) for index, case in enumerate(batch)]
+        records = run_specs(specs)
+        for case, spec in zip(batch, specs):
+            record = records[spec["name"]]
+            ramp = _acquired_ramp(line, case, record)
+            confirmed.add((case.kind, case.frequency_hz, case.start_c))
+            if worst[case.kind] is None or ramp.room < worst[case.kind].room:
+                worst[case.kind] = ramp
+            if np.isfinite(ramp.room):
+                balance = least_room.duty_at(line, case.start_c, ramp.start_vtune)
+                offsets.append(record.read("duty") / (2048 * logic.window_length) - balance)
+        if offsets and (min(offsets) - OFFSET_ALLOWANCE < margin[0] or max(offsets) + OFFSET_ALLOWANCE > margin[1]):
+            margin = (min(margin[0], min(offsets) - OFFSET_ALLOWANCE), max(margin[1], max(offsets) + OFFSET_ALLOWANCE))
+            log(f"y read {min(offsets):+.4f} to {max(offsets):+.4f} off its balance at lock, survey again with "
+                f"a margin of {margin[0]:+.4f} to {margin[1]:+.4f}")
+            found = least_room.survey(line, logic, margin=margin)
+
+    notes["y_offsets"] = (min(offsets), max(offsets)) if offsets else None
+    notes["margin"] = margin
+    for kind, ramp in worst.items():
+        locked = [case.nominal for case in found[kind] if case.nominal is not None]
+        paper = min(locked, key=lambda nominal: nominal.room).describe(table.vdd) if locked else "no case locks"
+        count = sum(1 for key in confirmed if key[0] == kind)
+        log(f"least room on paper: {paper}; {count} acquisitions with dll_ctrl")
+        name = f"least_room_{kind}_{ramp.frequency_hz / 1e9:.3f}GHz_{ramp.start_c:g}C_to_{ramp.end_c:g}C"
+        runs.append(_ramp_spec(name, table, ramp.frequency_hz, ramp.start_c, ramp.end_c, writes))
+        notes["ramps"].append(name)
+        notes["least_room"].append((name, ramp, ramp.describe(table.vdd)))
+    if offsets:
+        log(f"y read {min(offsets):+.4f} to {max(offsets):+.4f} off its balance at lock in {len(offsets)} "
+            f"acquisitions, survey margin {margin[0]:+.4f} to {margin[1]:+.4f}")
+    notes["unlockable_starts"] = [(case.frequency_hz, case.start_c, case.end_c, case.reason)
+                                  for cases in found.values() for case in cases if case.nominal is None]
+
+
+def _acquired_ramp(line, case, record):
+    """The Ramp of a case in the band and at the vtune where the logic locked; no lock gives no room at all."""
+    from damtap import ramps as least_room
+
+    if not record.conditions.get("lock", False):
+        return least_room.Ramp(kind=case.kind, frequency_hz=case.frequency_hz, start_c=case.start_c,
+                               end_c=case.end_c, band=int(record.band[-1]), start_vtune=float("nan"),
+                               end_vtune=None, room=-np.inf)
+    cycle = record.condition_cycles["lock"] - 1
+    return least_room.ramp_in_band(line, case.frequency_hz, case.start_c, case.end_c, int(record.band[cycle]),
+                                   float(record.arrays["model_vtune_v"][cycle]))
 
 
 def split(runs, plans=2):
@@ -374,6 +471,9 @@ def model_bench_figures(table, corner, temperature, folder, report, log, simulat
     tables_path = cosim.save_tables(table, folder)
     build = cosim.build(folder / "sim", simulator)
     log(f"{simulator} build of dll_ctrl for cocotb took {build['seconds']:.0f} s")
+    least_room_ramps(table, runs, notes, lambda specs: cosim.run_plans(build, split(specs, workers),
+                                                                      folder / "acquisitions", tables_path, workers),
+                     log)
     records = cosim.run_plans(build, split(runs, workers), folder / "runs", tables_path, workers)
     cycles = sum(record.controls.size for record in records.values())
     log(f"{len(records)} cocotb runs in {simulator}, {cycles} logic cycles, {time.time() - started:.0f} s "
@@ -447,6 +547,13 @@ def _step_figures(records, notes, report, log):
 
 
 def _ramp_figures(records, notes, report, log):
+    for name, case, text in notes.get("least_room", []):
+        log(f"{name}: least tuning room with dll_ctrl's acquisition, {text}")
+        report(f"drift_{case.kind}_room_pct", max(100 * case.room, -100.0))
+    if "unlockable_starts" in notes:
+        for frequency, start, end, reason in notes["unlockable_starts"][:5]:
+            log(f"no lock on paper at {frequency / 1e9:.3f} GHz and {start:g} C: {reason}")
+        report("drift_unlockable_starts", len(notes["unlockable_starts"]))
     worst, changes, losses, lines = ramp_figures(records, notes["ramps"])
     for line in lines:
         log(line)
