@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test signoff check settle full-lock clean
+.PHONY: all netlists venv test signoff check settle settle-range full-lock clean
 
 all: netlists rtl venv
 
@@ -65,6 +65,23 @@ settle: all
 # Full transistor lock at tt, hours long and outside CI
 full-lock: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/full_lock.toml full_lock --corner tt
+
+# Settling runs at the ends of the reference range, side by side and outside CI: 1.8 GHz at ff
+# and 2.1 GHz at ss. Both run to the end, and the target fails when either misses a row.
+RANGE_RUNS := build/signoff/settle_range.sim
+settle-range: all
+	rm -rf $(RANGE_RUNS).loop_1g8 $(RANGE_RUNS).loop_2g1
+	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH; \
+	signoff sim benches/settle_range.toml loop_1g8 --corner ff & low=$$!; \
+	signoff sim benches/settle_range.toml loop_2g1 --corner ss & high=$$!; \
+	wait $$low; low_status=$$?; wait $$high; high_status=$$?; \
+	for run in loop_1g8/ff loop_2g1/ss; do \
+	  log=$(RANGE_RUNS).$${run%/*}/spec/$$run/command.log; \
+	  echo "== $$run"; grep -E '^(locked|lock_time_ns|ripple_pp_ps|bandwidth_mhz|settling_mismatch_pct|band|vtune_lock_share) = ' $$log || echo "no figures in $$log"; \
+	done; \
+	[ $$low_status -eq 0 ] || echo "make settle-range: the run at 1.8 GHz at ff missed a row"; \
+	[ $$high_status -eq 0 ] || echo "make settle-range: the run at 2.1 GHz at ss missed a row"; \
+	[ $$low_status -eq 0 ] && [ $$high_status -eq 0 ]
 
 clean:
 	rm -rf build

@@ -15,10 +15,6 @@ from damtap import digital, line, loop, model, plots, spice, standin, step, tabl
 from damtap.measure import MeasureError, cpu_seconds
 
 FREQUENCY = 2.0e9
-PERIOD = 1 / FREQUENCY
-# Lock comes 44 to 48 ns after the release at every corner (about reference cycle 98), and the
-# ripple needs 32 reference cycles in lock, so 144 cycles leave 7 ns for a later lock.
-CYCLES = 144
 RIPPLE_EDGES = 32
 START_ERROR_PS = 24.0
 STEP = 0.25e-12
@@ -47,7 +43,7 @@ def phase_loads(full):
     return "\n".join(lines + [f"cwire_ph{j} ph{j} 0 {{wire_cap}}" for j in range(32)])
 
 
-def step_report(records, table, band, vtune, temperature, vtune_range):
+def step_report(records, table, band, vtune, temperature, vtune_range, frequency):
     """Figures of both transistor steps and, when the tables are there, the same steps in the model.
 
     table is the model's Tables or the failure that stopped their
@@ -83,7 +79,7 @@ def step_report(records, table, band, vtune, temperature, vtune_range):
         if table is None:
             continue
         try:
-            times, errors, start = step.model_record(table, band, vtune, temperature, FREQUENCY, sign,
+            times, errors, start = step.model_record(table, band, vtune, temperature, frequency, sign,
                                                      record["fast_cycles"], record["after_logic_cycles"],
                                                      vtune_range=vtune_range)
             model_figures = step.step_figures(times, errors, start, sign)
@@ -107,7 +103,7 @@ def step_report(records, table, band, vtune, temperature, vtune_range):
     return failures
 
 
-def measure_dividers(folder, vdd):
+def measure_dividers(folder, vdd, period):
     """Transistor div4 and deser4 runs for digital.fit_standins, and the figures that the model's tables take from them.
 
     The deser4 run is the stand-in fit's, two cycles longer than the one
@@ -115,11 +111,11 @@ def measure_dividers(folder, vdd):
     """
     if digital.DESER4_CYCLES < tables.DESER4_CYCLES:
         raise MeasureError(f"the deser4 fit runs {digital.DESER4_CYCLES} cycles, the tables need {tables.DESER4_CYCLES}")
-    _, data = digital.run_deck(digital.div4_deck(), folder / "div4")
-    div4 = digital.div4_measured(data, vdd)
-    div4_figures = digital.div4_figures(data, vdd)
-    _, data = digital.run_deck(digital.deser4_deck(), folder / "deser4")
-    deser4 = digital.deser4_measured(data, vdd)
+    _, data = digital.run_deck(digital.div4_deck(period=period), folder / "div4")
+    div4 = digital.div4_measured(data, vdd, period)
+    div4_figures = digital.div4_figures(data, vdd, period)
+    _, data = digital.run_deck(digital.deser4_deck(period=period), folder / "deser4")
+    deser4 = digital.deser4_measured(data, vdd, period)
     figures = {
         "div4": {"ok": bool(div4_figures["ok"]), "logic_delay_ps": div4_figures["logic_delay"] * 1e12,
                  "slot_delay_ps": div4_figures["slot_delay"] * 1e12},
@@ -129,12 +125,13 @@ def measure_dividers(folder, vdd):
     return {"div4": div4, "deser4": deser4}, figures
 
 
-def main(full=False, cycles=CYCLES):
+def main(full=False, cycles=None, frequency=FREQUENCY):
     started = time.time()
     corner = spice.corner_params()
     vdd = corner["vdd"]
     folder = spice.work_folder("loop")
-    half_period_ps = PERIOD / 2 * 1e12
+    period = 1 / frequency
+    half_period_ps = period / 2 * 1e12
     slots = threading.BoundedSemaphore(RUNS)
 
     def in_slot(function, *arguments, **keywords):
@@ -168,26 +165,27 @@ def main(full=False, cycles=CYCLES):
                 began = time.time()
                 measured, _ = tables.measure(folder / "tables", 1, temperatures=(corner["temp"],),
                                              log=lambda text: print(f"# {text}", file=sys.stderr),
-                                             line_table=line_table, points=points, dividers=table_dividers)
+                                             line_table=line_table, points=points, dividers=table_dividers,
+                                             frequency=frequency)
                 return measured, time.time() - began
 
         def dividers_fitted():
             # the transistor div4 and deser4 runs serve the stand-in fits and the model's tables
             with slots:
                 try:
-                    measured, figures = measure_dividers(folder / "dividers", vdd)
+                    measured, figures = measure_dividers(folder / "dividers", vdd, period)
                 except BaseException as failure:
                     table_dividers.set_exception(failure)
                     raise
                 table_dividers.set_result(figures)
-                return digital.fit_standins(folder / "dividers", measured=measured)
+                return digital.fit_standins(folder / "dividers", measured=measured, period=period)
 
         divider_job = None if full else jobs.submit(dividers_fitted)
 
         # line at the corner, band and start point
         prepare_started = time.time()
         window = top.centre_window()
-        measure_band = top.line_band_measurer(folder / "line")
+        measure_band = top.line_band_measurer(folder / "line", period)
         band, lock_point, curves = top.find_band(lambda other: in_slot(measure_band, other), half_period_ps, vdd,
                                                  window=window)
         inside = top.in_window(lock_point, vdd, window)
@@ -210,16 +208,16 @@ def main(full=False, cycles=CYCLES):
         # bands the loop may move to, the vtune load, the rest of the model's line table and the transistor step check
         fit_bands = [other for other in (band - 1, band, band + 1) if 0 <= other <= 7]
         missing = {other: jobs.submit(in_slot, measure_band, other) for other in fit_bands if other not in curves}
-        cap_job = jobs.submit(in_slot, line.measure_vtune_cap, folder / "vtune_cap", [band])
+        cap_job = jobs.submit(in_slot, line.measure_vtune_cap, folder / "vtune_cap", [band], None, period)
         model_bands = [other for other in range(8) if other not in curves and other not in fit_bands]
         model_band_job = None
         check_job = None
         if not full:
             if model_bands:
                 model_band_job = jobs.submit(aside, after_calibration, line.measure_table,
-                                             folder / "line" / "model_bands", model_bands)
+                                             folder / "line" / "model_bands", model_bands, None, period)
             check_job = jobs.submit(aside, after_calibration, top.step_check, folder / "steps_line", None, band,
-                                    check_vtune, vdd, step_max_step)
+                                    check_vtune, vdd, step_max_step, period)
         for other, job in missing.items():
             curves[other] = job.result()
         measured_curves = dict(curves)
@@ -239,6 +237,11 @@ def main(full=False, cycles=CYCLES):
         cap_points, caps = cap_job.result()
         dividers = None if divider_job is None else divider_job.result()
         cap_fit, cap_fit_error = standin.fit_vtune_cap(cap_points, caps)
+        cint = top.pump_cint() * corner["cap_scale"]
+        slew = top.slew_events(curve["vtune"], curve["d16_ps"], vtune0, half_period_ps, vdd,
+                               *top.event_shares(cint, corner["cap_scale"], standin.vtune_cap_ff(
+                                   cap_fit, np.linspace(min(vtune0, lock_point), max(vtune0, lock_point), 9))))
+        cycles = top.acquisition_cycles(slew, RIPPLE_EDGES) if cycles is None else cycles
 
         # Stand-ins fitted at the corner. The settling run takes over the calibration's slot, so that
         # nothing else starts before it.
@@ -248,7 +251,7 @@ def main(full=False, cycles=CYCLES):
         calibrating.set()
         line_text, line_error, buffer_error, band_errors = standin.calibrated_bands(
             {other: curves[other] for other in fit_bands}, vdd, folder / "standin", vtune_cap=cap_fit,
-            quiet_phases=True, used_taps=used_taps)
+            quiet_phases=True, used_taps=used_taps, period=period)
         prepare_seconds = time.time() - prepare_started
     except BaseException as failure:
         unprepared.set()
@@ -280,7 +283,6 @@ def main(full=False, cycles=CYCLES):
     run_folder = folder / ("full" if full else "run")
     blocks = top.TRANSISTOR_BLOCKS + ("dll_ctrl_cosim",) if full else top.SETTLING_BLOCKS
     try:
-        cint = top.pump_cint() * corner["cap_scale"]
         vtune_ic = vtune0 if full else standin.start_vtune_ic(cap_fit, vtune0, cint)
         top.write_setup(run_folder, blocks, setup_text(False))
         step_extra = None if full else setup_text(True)
@@ -291,7 +293,7 @@ def main(full=False, cycles=CYCLES):
         raise
 
     values = {
-        "reference": f"pulse(0 {{vdd}} {DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        "reference": f"pulse(0 {{vdd}} {DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
         "hold_fast": "0",
         "release": f"{RELEASE:.4e}",
         "release_end": f"{RELEASE + 20e-12:.4e}",
@@ -300,7 +302,7 @@ def main(full=False, cycles=CYCLES):
         "band_preset1": "vdd" if band & 2 else "0",
         "band_preset2": "vdd" if band & 4 else "0",
         "step": f"{STEP:.3e}",
-        "tstop": f"{DELAY + cycles * PERIOD:.4e}",
+        "tstop": f"{DELAY + cycles * period:.4e}",
         "phase_loads": phase_loads(full),
     }
 
@@ -317,7 +319,7 @@ def main(full=False, cycles=CYCLES):
         top.write_setup(step_folder, top.STEP_BLOCKS, step_extra)
         with slots:
             started_at = time.time()
-            record = step.transistor_step(step_folder, step_values, vdd, sign, DELAY, EDGE, PERIOD, MAX_STEP,
+            record = step.transistor_step(step_folder, step_values, vdd, sign, DELAY, EDGE, period, MAX_STEP,
                                           STEP_SETTLE_CYCLES, STEP_AFTER_CYCLES)
         record["seconds"] = time.time() - started_at
         return record
@@ -326,7 +328,8 @@ def main(full=False, cycles=CYCLES):
         # The transistor line moves vtune at power-up, so the stand-in starts where the transistor deck's shares began.
         target = transistor["first_vtune"] - top.STEP_CHECK_SKIPPED * transistor["step_up_mv"] * 1e-3
         standin_ic = standin.start_vtune_ic(cap_fit, target, cint)
-        return in_slot(top.step_check, folder / "steps_standin", line_text, band, standin_ic, vdd, step_max_step)
+        return in_slot(top.step_check, folder / "steps_standin", line_text, band, standin_ic, vdd, step_max_step,
+                       period)
 
     def beside_settling():
         # Both steps, then the stand-in's step check, with the settling run beside them: three ngspice runs
@@ -381,7 +384,7 @@ def main(full=False, cycles=CYCLES):
     bits = [waves[f"v(band{bit})"] for bit in range(3)]
     in_band = top.first_in_band(t, bits, vdd, band, RELEASE)
     # the edge in flight at the band switch crosses both bands, so the first whole one comes half a period later
-    keep = edge_times >= in_band + PERIOD / 2
+    keep = edge_times >= in_band + period / 2
     edge_times, errors = edge_times[keep], errors[keep]
     start_at, start_error = top.start_point(t, waves["v(pump_en)"], bits, vdd, band, RELEASE, edge_times, errors)
     start_error *= 1e12
@@ -394,7 +397,7 @@ def main(full=False, cycles=CYCLES):
     if lock_at is not None:
         in_lock = edge_times >= lock_at
         held = loop.held_high(t, waves["v(lock)"], vdd / 2, lock_at)
-        trips = loop.first_high(t, waves["v(lol_hit)"], vdd / 2, lock_at + 4 * PERIOD)
+        trips = loop.first_high(t, waves["v(lol_hit)"], vdd / 2, lock_at + 4 * period)
         bounded = np.all(np.abs(errors[in_lock]) * 1e12 < LOCK_WINDOW_PS) if np.any(in_lock) else False
         locked = bool(held and trips is None and bounded and np.count_nonzero(in_lock) >= 16)
 
@@ -437,14 +440,15 @@ def main(full=False, cycles=CYCLES):
         events = loop.share_events(t, named["vtune"], named["upx"], named["dn"], vdd, first=in_band, last=fast_end)
         grid = curves[band]["vtune"]
         d16 = curves[band]["d16_ps"] if full else standin.standin_delays(line_text, band, grid, vdd,
-                                                                         folder / "standin_curve")[0]
+                                                                         folder / "standin_curve", period=period)[0]
         common = loop.common_step(events, vdd, (window[0] + window[1]) / 2 * vdd, grid, d16)
         for text in loop.common_step_lines(common):
             print(text, file=sys.stderr if text.startswith("#") else sys.stdout)
     except (MeasureError, spice.SpiceError) as failure:
         failures.append(f"common step of the settling run: {failure}")
     if beside is not None:
-        failures += step_report(beside["records"], beside["table"], band, lock_point, corner["temp"], model_range)
+        failures += step_report(beside["records"], beside["table"], band, lock_point, corner["temp"], model_range,
+                                frequency)
         print(f"model_step_shares = {' '.join(f'{share:g}' for share in model_points.steps)}")
         print(f"model_leakage_shares = {' '.join(f'{share:g}' for share in model_points.leakage)}")
         if beside["table_seconds"] is not None:
@@ -460,6 +464,9 @@ def main(full=False, cycles=CYCLES):
         # compared as shares of the reservoir swing, which takes out the few mV between the two runs
         mismatch = max(abs(standin_only[f"{kind}_share"] / transistor[f"{kind}_share"] - 1) for kind in ("up", "dn"))
         print(f"step_check_mismatch_pct = {mismatch * 100:.2f}")
+    print(f"frequency_ghz = {frequency / 1e9:.3f}")
+    print(f"cycles = {cycles}")
+    print(f"slew_events_expected = {slew}")
     print(f"start_error_ps = {start_error:.2f}")
     print(f"start_time_ns = {(start_at - RELEASE) * 1e9:.2f}")
     print(f"band = {band}")
@@ -490,8 +497,9 @@ def main(full=False, cycles=CYCLES):
 if __name__ == "__main__":
     try:
         arguments = sys.argv[1:]
-        count = int(arguments[arguments.index("--cycles") + 1]) if "--cycles" in arguments else CYCLES
-        main(full="--full" in arguments, cycles=count)
+        count = int(arguments[arguments.index("--cycles") + 1]) if "--cycles" in arguments else None
+        reference = float(arguments[arguments.index("--frequency") + 1]) if "--frequency" in arguments else FREQUENCY
+        main(full="--full" in arguments, cycles=count, frequency=reference)
     except (spice.SpiceError, MeasureError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -357,3 +357,30 @@ def test_deser4_figures_fail_a_wrong_bit_in_the_one_word():
     for side in "ab":
         figures = digital.deser4_figures(deser4_record(4.6e-9, wrong_bit=(side, 2)), VDD, least_words=2)
         assert figures["ok"] == 0
+
+
+def test_divider_decks_follow_the_period(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text("* stand-in file\n")
+        monkeypatch.setenv(name, str(path))
+    period = 1 / 1.8e9
+    for text, length in ((digital.div4_deck(period=period), 100e-12 + digital.DIV4_CYCLES * period),
+                         (digital.deser4_deck(period=period), 100e-12 + digital.DESER4_CYCLES * period)):
+        tran = [row for row in text.splitlines() if row.startswith(".tran")][0]
+        assert float(tran.split()[2]) == pytest.approx(length, rel=1e-3)
+
+
+def test_deser4_measured_reads_at_its_period(monkeypatch):
+    seen = []
+
+    def figures(data, vdd, period=digital.PERIOD, least_words=4):
+        seen.append(period)
+        return {"ok": 1}
+
+    monkeypatch.setattr(digital, "deser4_figures", figures)
+    monkeypatch.setattr(digital, "first_full_load", lambda data, vdd: 1e-9)
+    monkeypatch.setattr(digital, "_word_times", lambda data, vdd, after, edge="both": [])
+    result = digital.deser4_measured({"time": np.zeros(2)}, VDD, period=1 / 1.8e9)
+    assert seen == [pytest.approx(1 / 1.8e9)]
+    assert result["after"] == pytest.approx(1e-9 + 0.5 / 1.8e9)

@@ -321,3 +321,134 @@ def test_cap_deck_ramps_vtune_and_runs_past_the_last_ramp(tmp_path, monkeypatch)
     assert "wrdata cap.txt v(vtune) i(vtune)" in text and "echo cap_done = 1" in text
     bit2 = [row for row in text.splitlines() if row.startswith("vb2 ")][0]
     assert "{vdd}" in bit2
+
+
+# schedules at other reference periods
+
+PERIOD_18 = 1 / 1.8e9
+
+
+def run_on(slot, tau_low, tau_high, period):
+    """Edges of a line with element delay linear in vtune through one slot at the given period."""
+    times = [slot["start"]] + [time + line.STEP for time, _ in slot["steps"]]
+    levels = [slot["from"]] + [level for _, level in slot["steps"]]
+    low, high = sorted((slot["from"], slot["to"]))
+
+    def delay_at(time):
+        share = levels[int(np.searchsorted(times, time, side="right")) - 1]
+        return (tau_low + (tau_high - tau_low) * (share - low) / (high - low)) * 1e-12
+
+    samples = []
+    launch = slot["first"]
+    while launch <= slot["last"] + 1e-15:
+        crossings = [launch]
+        for _ in range(line.TAPS + 1):
+            crossings.append(crossings[-1] + delay_at(crossings[-1]))
+        tap = np.array(crossings[1:])
+        samples.append({"start": launch, "tap": tap, "control": tap + 9e-12})
+        launch += period / 2
+    return samples
+
+
+def test_next_launch_and_clock_follow_the_period():
+    half = PERIOD_18 / 2
+    assert line.next_launch(line.FIRST_EDGE + 1e-12, PERIOD_18) == pytest.approx(line.FIRST_EDGE + half)
+    assert line.next_launch(line.FIRST_EDGE + 1e-12) == pytest.approx(line.FIRST_EDGE + 250e-12)
+    points = line.clock_points(3e-9, True, PERIOD_18)
+    middles = [(a[0] + b[0]) / 2 for a, b in zip(points[2::2], points[3::2])]
+    assert np.diff(middles) == pytest.approx(np.full(len(middles) - 1, half), rel=1e-9)
+    assert line.family_of(line.FIRST_EDGE + 3 * half, PERIOD_18) == "n"
+    assert line.family_of(line.FIRST_EDGE + 4 * half, PERIOD_18) == "p"
+
+
+def test_schedule_at_the_default_period_is_the_one_at_2_ghz():
+    crossings = [300e-12, 320e-12]
+    assert line.schedule([0, 1], crossings) == line.schedule([0, 1], crossings, period=500e-12)
+
+
+def test_schedule_fails_plainly_for_a_half_period_longer_than_a_crossing():
+    with pytest.raises(line.ScheduleError, match="half period of 278 ps is longer than its 270 ps crossing"):
+        line.schedule([0], [270e-12], period=PERIOD_18)
+    # a slot without inner points holds nothing, so it needs no check
+    assert len(line.schedule([0], [270e-12], grid=[0.1, 0.9], period=PERIOD_18)) == 1
+
+
+@pytest.mark.parametrize("period", [PERIOD_18, 500e-12, 1 / 2.1e9])
+def test_aligned_holds_each_begin_before_a_launch_and_outlast_its_crossings(period):
+    crossing = 270e-12
+    slots = line.schedule([0, 1], [crossing, crossing], period=period, aligned=True)
+    for slot in slots:
+        assert [level for _, _, level in slot["holds"]] == pytest.approx(
+            [0.3, 0.5, 0.7] if slot["from"] < slot["to"] else [0.7, 0.5, 0.3])
+        ends = [slot["stair"][0]] + [end for _, end, _ in slot["holds"]]
+        for (begin, end, _), (step_time, _), before in zip(slot["holds"], slot["steps"], ends):
+            launch = line.next_launch(begin, period)
+            assert launch - begin == pytest.approx(line.LAUNCH_LEAD)
+            assert end >= launch + line.COVER_ELEMENTS * crossing / 17 - 1e-15
+            assert step_time == pytest.approx(begin - line.STEP)
+            assert step_time >= before - 1e-15
+        assert slot["steps"][-1][0] == pytest.approx(slot["holds"][-1][1])
+        assert slot["steps"][-1][0] + line.STEP + line.FINAL_SETTLE <= slot["last"] + 1e-15
+
+
+@pytest.mark.parametrize("tau_low, tau_high", [(9.0, 6.0), (16.0, 11.0)])
+def test_aligned_schedule_measures_a_fast_band_at_1_8_ghz(tau_low, tau_high):
+    # a line crossing in 100 to 160 ps is idle for over half of each 278 ps half period
+    slot = line.schedule([0], [270e-12], period=PERIOD_18, aligned=True)[0]
+    samples = run_on(slot, tau_low, tau_high, PERIOD_18)
+    grid = np.linspace(0.1, 0.9, 5)
+    table = line.band_table(slot, samples, grid, VDD)
+    expected = tau_low + (tau_high - tau_low) * (grid - 0.1) / 0.8
+    assert table["tau_ps"] == pytest.approx(expected, abs=0.05)
+
+
+def test_spread_holds_at_1_8_ghz_can_miss_every_crossing():
+    # Spread holds with the 1.8 GHz edges and a crossing bound that passes the check: a line of
+    # 100 ps at the top of vtune leaves the hold at 0.7 of vdd between edges, as at ff in band 0.
+    slot = line.schedule([0], [300e-12], period=PERIOD_18)[0]
+    samples = run_on(slot, 6.0, 4.8, PERIOD_18)
+    low, high = line.element_delays(samples[0]), line.element_delays(samples[-1])
+    with pytest.raises(line.ScheduleError, match="only 0 element crossings"):
+        line.hold_shares(samples, slot["holds"], low, high)
+
+
+def test_cap_span_follows_the_half_period():
+    assert line.cap_span() == ((-0.05, 1.05), pytest.approx(2e-9))
+    assert line.cap_span(1 / 2.1e9) == ((-0.05, 1.05), pytest.approx(2e-9))
+    (low, high), length = line.cap_span(PERIOD_18)
+    rate = 1.1 / 2e-9
+    assert low == pytest.approx(0.1 - rate * (PERIOD_18 / 2 + line.CAP_GUARD), rel=1e-9)
+    assert high == pytest.approx(0.9 + rate * (PERIOD_18 / 2 + line.CAP_GUARD), rel=1e-9)
+    assert length == pytest.approx((high - low) / rate, rel=1e-9)
+    assert low == pytest.approx(-0.0638, abs=1e-4)
+    for bad in (0.0, -500e-12):
+        with pytest.raises(line.LineError, match="positive"):
+            line.cap_span(bad)
+
+
+def test_cap_ramp_reaches_the_window_ends_at_1_8_ghz():
+    def capacitance(v):
+        return 90e-15 - 60e-15 * v
+    window = PERIOD_18 / 2
+    ends = np.array([0.1, 0.9])
+    # the fixed span of 2.0 GHz leaves the window's ends out of the measured span
+    t, vtune, current = synthetic_ramp(capacitance, slope=1.1 / 2e-9, window=window, end=2e-9)
+    vtune = vtune - 0.05
+    with pytest.raises(line.LineError, match="outside"):
+        line.vtune_capacitance(t, vtune, current, 0.0, 2e-9, window, ends)
+    (low, high), length = line.cap_span(PERIOD_18)
+    t, vtune, current = synthetic_ramp(capacitance, slope=(high - low) / length, window=window, end=length)
+    vtune = vtune + low
+    current = -np.gradient(np.cumsum(capacitance(vtune)) * (vtune[1] - vtune[0])
+                           + 5e-15 * np.sin(2 * np.pi * t / window) * (1 + vtune), t)
+    measured = line.vtune_capacitance(t, vtune, current, 0.0, length, window, ends)
+    assert measured == pytest.approx(capacitance(ends), rel=0.03)
+
+
+def test_cap_schedule_at_1_8_ghz_ramps_further():
+    slots = line.cap_schedule([2, 6], PERIOD_18)
+    (low, high), length = line.cap_span(PERIOD_18)
+    assert (slots[0]["from"], slots[0]["to"]) == (low, high)
+    assert (slots[1]["from"], slots[1]["to"]) == (high, low)
+    for slot in slots:
+        assert slot["ramp"][1] - slot["ramp"][0] == pytest.approx(length)

@@ -515,3 +515,94 @@ def test_read_taps_finds_the_readers_of_the_line_taps():
     assert top.read_taps(text) == {"cn16", "cp16", "cn15", "cd17n"}
     with pytest.raises(SpiceError):
         top.read_taps("xline cp1 cp2 line\ncw17 cp1 vss 1f\n")
+
+
+# acquisition length
+
+LINEAR_VTUNE = [0.0, 0.35, 0.7]
+LINEAR_D16 = [300.0, 250.0, 200.0]
+
+
+def test_slew_events_known_answer_both_ways():
+    # up: 0.6 (0.99)^n reaches 0.35 V after 53.6 events; down: 0.6 (0.98)^n passes it after 26.7
+    assert top.slew_events(LINEAR_VTUNE, LINEAR_D16, 0.1, 250.0, VDD, 0.01, 0.02) == 54
+    assert top.slew_events(LINEAR_VTUNE, LINEAR_D16, 0.6, 250.0, VDD, 0.01, 0.02) == 27
+    # shares the other way round swap the counts, so a swapped share shows
+    assert top.slew_events(LINEAR_VTUNE, LINEAR_D16, 0.1, 250.0, VDD, 0.02, 0.01) == 27
+
+
+def test_slew_events_follow_the_half_period_and_sweep_order():
+    # at T/2 = 275 ps the lock point is 0.175 V
+    events = top.slew_events(LINEAR_VTUNE, LINEAR_D16, 0.6, 275.0, VDD, 0.01, 0.02)
+    assert events == int(np.ceil(np.log(0.175 / 0.6) / np.log(0.98) + 1e-9))
+    assert top.slew_events(LINEAR_VTUNE[::-1], LINEAR_D16[::-1], 0.6, 275.0, VDD, 0.01, 0.02) == events
+
+
+def test_slew_events_fail_when_the_lock_point_or_start_is_outside_the_sweep():
+    with pytest.raises(MeasureError, match="does not reach T/2"):
+        top.slew_events(LINEAR_VTUNE, [300.0, 280.0, 260.0], 0.1, 250.0, VDD, 0.01, 0.02)
+    with pytest.raises(MeasureError, match="does not reach T/2"):
+        top.slew_events(LINEAR_VTUNE, [240.0, 230.0, 220.0], 0.5, 250.0, VDD, 0.01, 0.02)
+    # a share that jumps past the end of the sweep in one event
+    with pytest.raises(MeasureError, match="leaves the sweep"):
+        top.slew_events([0.1, 0.15, 0.2], [300.0, 250.0, 200.0], 0.11, 250.0, VDD, 0.4, 0.02)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        top.slew_events(LINEAR_VTUNE, LINEAR_D16, 0.8, 250.0, VDD, 0.01, 0.02)
+
+
+@pytest.mark.parametrize("vtune, d16, up, down", [
+    (LINEAR_VTUNE, [300.0, float("nan"), 200.0], 0.01, 0.02),
+    (LINEAR_VTUNE, LINEAR_D16[:2], 0.01, 0.02),
+    (LINEAR_VTUNE, LINEAR_D16, 0.0, 0.02),
+    (LINEAR_VTUNE, LINEAR_D16, 0.01, 0.6),
+])
+def test_slew_events_reject_garbled_input(vtune, d16, up, down):
+    with pytest.raises(MeasureError):
+        top.slew_events(vtune, d16, 0.1, 250.0, VDD, up, down)
+
+
+def test_event_shares_known_answer_and_the_largest_load():
+    up, down = top.event_shares(1.35e-12, 1.0, [80.0, 50.0], cup=1.4e-15, cdn=3.1e-15, parasitic=0.5e-15)
+    assert up == pytest.approx(1.9 / 1430, rel=1e-9)
+    assert down == pytest.approx(3.6 / 1430, rel=1e-9)
+    assert top.event_shares(1.35e-12, 1.0, [50.0, 80.0], cup=1.4e-15, cdn=3.1e-15, parasitic=0.5e-15) == (up, down)
+    # the passive spread scales the reservoirs and cint (given scaled), not the switches
+    up, down = top.event_shares(0.85 * 1.35e-12, 0.85, [80.0], cup=1.4e-15, cdn=3.1e-15, parasitic=0.5e-15)
+    assert up == pytest.approx((0.85 * 1.4 + 0.5) / (0.85 * 1350 + 80), rel=1e-9)
+    assert down == pytest.approx((0.85 * 3.1 + 0.5) / (0.85 * 1350 + 80), rel=1e-9)
+
+
+@pytest.mark.parametrize("line_ff", [[], [float("nan")], [-5.0]])
+def test_event_shares_reject_a_garbled_line_load(line_ff):
+    with pytest.raises(MeasureError):
+        top.event_shares(1.35e-12, 1.0, line_ff, cup=1.4e-15, cdn=3.1e-15)
+
+
+def test_acquisition_cycles_known_answer():
+    # 40 + ceil(1.15 x 56.5) + 32 + 8: near the 144 cycles of the 2.0 GHz runs
+    assert top.acquisition_cycles(113, 32) == 145
+    assert top.acquisition_cycles(230, 32) == 40 + 133 + 32 + 8
+    assert top.acquisition_cycles(0, 32, overhead=10, margin=1.0, spare=0) == 42
+
+
+@pytest.mark.parametrize("events, ripple", [(-1, 32), (12.5, 32), (None, 32), (100, 0)])
+def test_acquisition_cycles_reject_garbled_input(events, ripple):
+    with pytest.raises(MeasureError):
+        top.acquisition_cycles(events, ripple)
+
+
+def test_step_check_deck_follows_the_period(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text("* stand-in file\n")
+        monkeypatch.setenv(name, str(path))
+    from damtap import line
+
+    period = 1 / 1.8e9
+    text, start, stop = top.step_check_deck(None, 4, 0.2, period=period)
+    assert start == pytest.approx(line.FIRST_EDGE + period)
+    assert stop == pytest.approx(line.FIRST_EDGE + 7.5 * period)
+    default, _, default_stop = top.step_check_deck(None, 4, 0.2)
+    assert default_stop == pytest.approx(line.FIRST_EDGE + 7.5 * 500e-12)
+    source = [row for row in text.splitlines() if row.startswith("vsrc ")][0]
+    assert source == f"vsrc src 0 {line._pwl(line.clock_points(stop, True, period))}"

@@ -235,3 +235,22 @@ def test_used_taps_keep_the_read_taps_and_quiet_the_rest(tmp_path):
 def test_used_taps_must_be_control_taps(taps):
     with pytest.raises(MeasureError):
         line_standin_spice(synthetic_fits(), used_taps=taps)
+
+
+def test_standin_check_follows_the_reference_period(tmp_path):
+    # the stand-in holds no state between edges, so its d16 is the same at 1.8 and 2.0 GHz;
+    # a ref pulse of the wrong width would move p16 against the second ref edge
+    text = line_standin_spice(synthetic_fits(), name="line")
+    points = [0.2, 0.45]
+    at_2 = standin_delays(text, 3, points, 0.7, tmp_path / "at_2")
+    at_18 = standin_delays(text, 3, points, 0.7, tmp_path / "at_18", period=1 / 1.8e9)
+    assert at_18[0] == pytest.approx(at_2[0], abs=0.3)
+    assert at_18[1] == pytest.approx(at_2[1], abs=0.3)
+    sources = [row for row in (tmp_path / "at_18" / "check.cir").read_text().splitlines() if row.startswith("vref")]
+    assert len(sources) == 2 and all(row.endswith("265.7778p 555.5556p)") for row in sources)
+
+
+@pytest.mark.parametrize("period", [0.0, 20e-12, -500e-12])
+def test_standin_check_rejects_a_period_too_short_for_its_edges(tmp_path, period):
+    with pytest.raises(MeasureError, match="period"):
+        standin_delays(line_standin_spice(synthetic_fits(), name="line"), 3, [0.3], 0.7, tmp_path, period=period)

@@ -564,3 +564,31 @@ def test_detector_offset_fails_beyond_the_wide_bracket_and_on_other_errors(tmp_p
 
     with pytest.raises(MeasureError, match="first edge"):
         tables.detector_offset(tmp_path / "offset", 0, 0.1e-12, offset=broken)
+
+
+def test_measure_follows_the_reference_frequency(tmp_path, monkeypatch):
+    corner(monkeypatch)
+    seen = {}
+    original = fake_job
+
+    def job(kind, folder, temperature, corner_temperature, arguments):
+        seen.setdefault(kind, []).append((temperature, arguments))
+        return original(kind, folder, temperature, corner_temperature, arguments)
+
+    monkeypatch.setattr(__import__(__name__), "fake_job", job)
+    # T/2 = 217.4 ps: band 5 reaches it at 0.33 V, nearest mid-vtune, band 6 at 0.43 V
+    result, _ = tables.measure(tmp_path, log=lambda text: None, frequency=2.3e9)
+    assert result.notes["operating_band"] == 5
+    assert result.notes["scaled_band"] == 7
+    for kind in ("div4", "deser4", "line"):
+        assert all(arguments["period"] == pytest.approx(1 / 2.3e9) for _, arguments in seen[kind])
+    # at 1.8 GHz (277.8 ps) no band of this line is slow enough
+    with pytest.raises(TableError, match="no band reaches T/2 at 1.8 GHz"):
+        tables.measure(tmp_path, log=lambda text: None, frequency=1.8e9)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -2e9, float("nan")])
+def test_measure_rejects_a_frequency_that_is_not_positive(tmp_path, monkeypatch, frequency):
+    corner(monkeypatch)
+    with pytest.raises(TableError, match="positive"):
+        tables.measure(tmp_path, log=lambda text: None, frequency=frequency)

@@ -688,7 +688,7 @@ def first_full_load(data, vdd):
 
 def deser4_measured(data, vdd, period=PERIOD, least_words=4):
     """Word edges after the first full load: the edges at that load still depend on the start state."""
-    figures = deser4_figures(data, vdd, least_words=least_words)
+    figures = deser4_figures(data, vdd, period=period, least_words=least_words)
     result = dict(figures)
     result["after"] = first_full_load(data, vdd) + period / 2
     result["times"] = _word_times(data, vdd, result["after"])
@@ -735,11 +735,11 @@ def _deser4_error(reference, model):
     return worst
 
 
-def _run_deser4_standin(params, folder, vdd, after):
-    text = deser4_deck("deser4_standin")
+def _run_deser4_standin(params, folder, vdd, after, period=PERIOD):
+    text = deser4_deck("deser4_standin", period)
     text = text.replace(".options", standin_params_spice(params) + ".options", 1)
     _, data = run_deck(text, folder)
-    figures = deser4_figures(data, vdd)
+    figures = deser4_figures(data, vdd, period=period)
     if not figures["ok"]:
         raise MeasureError(f"deserializer stand-in words are wrong in {folder}")
     figures["times"] = _word_times(data, vdd, after)
@@ -753,16 +753,16 @@ def fit_standins(folder, measured=None, period=PERIOD):
 
     Returns the parameter values and the worst edge error of each stand-in in ps.
     measured may hold the transistor results of div4_measured and deser4_measured
-    (keys div4 and deser4) to save their runs.
+    (keys div4 and deser4) to save their runs, measured at the same period.
     """
     vdd = spice.corner_params()["vdd"]
     measured = dict(measured or {})
     if "div4" not in measured:
-        _, data = run_deck(div4_deck(), folder / "div4")
+        _, data = run_deck(div4_deck(period=period), folder / "div4")
         measured["div4"] = div4_measured(data, vdd, period)
     if "deser4" not in measured:
-        _, data = run_deck(deser4_deck(), folder / "deser4")
-        measured["deser4"] = deser4_measured(data, vdd)
+        _, data = run_deck(deser4_deck(period=period), folder / "deser4")
+        measured["deser4"] = deser4_measured(data, vdd, period)
 
     # div4: first guess, then one correction by the residual delay of each edge
     params = div4_standin_guess(measured["div4"])
@@ -778,13 +778,13 @@ def fit_standins(folder, measured=None, period=PERIOD):
     # deser4: same, one correction on each word edge
     reference = measured["deser4"]
     deser = deser4_standin_guess(reference)
-    first = _run_deser4_standin(deser, folder / "deser4_standin_guess", vdd, reference["after"])
+    first = _run_deser4_standin(deser, folder / "deser4_standin_guess", vdd, reference["after"], period)
     residual = {edge: _mean_shift(reference[f"{edge}_times"], first[f"{edge}_times"]) for edge in ("rise", "fall")}
     common = min(residual.values())
     deser["deser4_word_delay"] = max(deser["deser4_word_delay"] + common, BRIDGE_DELAY)
     for edge in ("rise", "fall"):
         deser[f"deser4_word_{edge}_delay"] += residual[edge] - common
-    final = _run_deser4_standin(deser, folder / "deser4_standin", vdd, reference["after"])
+    final = _run_deser4_standin(deser, folder / "deser4_standin", vdd, reference["after"], period)
     deser_error = _deser4_error(reference, final)
 
     params.update(deser)

@@ -24,6 +24,9 @@ STEP = 5e-12
 STAIR = 70e-12
 HOLD_ELEMENTS = 5
 FINAL_SETTLE = 30e-12
+# aligned holds: begin this long before a launch and last until that edge has crossed this many elements
+LAUNCH_LEAD = 5e-12
+COVER_ELEMENTS = 6
 # ngspice loses its time step at -40 C with a 2 or 3 ps limit, not with 1.5 ps
 MAX_STEP = "3p"
 COLD_STEP = "1.5p"
@@ -50,14 +53,14 @@ class ScheduleError(LineError):
 
 # Stimulus
 
-def next_launch(time):
+def next_launch(time, period=PERIOD):
     """First edge launch at or after time; ref and refx rise in turn every half period."""
-    half = PERIOD / 2
+    half = period / 2
     count = max(0, int(np.ceil((time - FIRST_EDGE) / half - 1e-9)))
     return FIRST_EDGE + count * half
 
 
-def schedule(bands, crossings, grid=None):
+def schedule(bands, crossings, grid=None, period=PERIOD, aligned=False):
     """Band slots of one run.
 
     In each slot the band bits are steady. vtune holds one end of the window
@@ -66,6 +69,13 @@ def schedule(bands, crossings, grid=None):
     and reaches the other end shortly before the last edge is launched,
     holding there while that edge crosses. The staircase climbs in every other slot, so
     vtune never jumps between slots. Grid points are shares of vdd.
+
+    The holds are spread evenly over the staircase, which finds crossings
+    only while some edge is in the line. A line faster than half the period
+    lies idle between edges, so a half period longer than a band's crossing
+    time fails here. With aligned every hold starts just before an edge
+    launch and lasts until that edge has crossed COVER_ELEMENTS elements at
+    the band's crossing time, which finds crossings at any half period.
     """
     grid = np.linspace(WINDOW[0], WINDOW[1], GRID_POINTS) if grid is None else np.asarray(grid, dtype=float)
     bands = [int(band) for band in bands]
@@ -79,16 +89,26 @@ def schedule(bands, crossings, grid=None):
     start = 0.0
     for index, (band, crossing) in enumerate(zip(bands, crossings)):
         levels = [float(level) for level in (grid if index % 2 == 0 else grid[::-1])]
-        first = next_launch(start + BAND_SETTLE if index else FIRST_EDGE)
+        first = next_launch(start + BAND_SETTLE if index else FIRST_EDGE, period)
         stair = first + crossing
         inner = levels[1:-1]
         hold = max(STAIR, HOLD_ELEMENTS * crossing / (TAPS + 1))
-        last = next_launch(stair + hold * len(inner) + STEP + FINAL_SETTLE)
-        final = last - FINAL_SETTLE - STEP
-        width = (final - stair) / max(len(inner), 1)
-        holds = [(stair + number * width + STEP, stair + (number + 1) * width, level)
-                 for number, level in enumerate(inner)]
-        steps = [(stair + number * width, level) for number, level in enumerate(inner)]
+        if aligned:
+            holds, steps, end = _aligned_holds(stair, inner, hold, crossing, period)
+            last = next_launch(end + STEP + FINAL_SETTLE, period)
+            final = last - FINAL_SETTLE - STEP
+            if holds:
+                holds[-1] = (holds[-1][0], final, holds[-1][2])
+        else:
+            if inner and period / 2 > crossing:
+                raise ScheduleError(f"band {band}: the half period of {period / 2 * 1e12:.0f} ps is longer than "
+                                    f"its {crossing * 1e12:.0f} ps crossing, so a hold can fall between edges")
+            last = next_launch(stair + hold * len(inner) + STEP + FINAL_SETTLE, period)
+            final = last - FINAL_SETTLE - STEP
+            width = (final - stair) / max(len(inner), 1)
+            holds = [(stair + number * width + STEP, stair + (number + 1) * width, level)
+                     for number, level in enumerate(inner)]
+            steps = [(stair + number * width, level) for number, level in enumerate(inner)]
         steps.append((final, levels[-1]))
         slots.append({
             "band": band,
@@ -106,11 +126,25 @@ def schedule(bands, crossings, grid=None):
     return slots
 
 
+def _aligned_holds(stair, levels, hold, crossing, period):
+    """Holds that each begin just before an edge launch; returns holds, vtune steps and the end of the last hold."""
+    holds, steps = [], []
+    time = stair
+    for level in levels:
+        launch = next_launch(time + STEP + LAUNCH_LEAD, period)
+        begin = launch - LAUNCH_LEAD
+        end = max(begin + hold, launch + COVER_ELEMENTS * crossing / (TAPS + 1))
+        steps.append((begin - STEP, level))
+        holds.append((begin, end, level))
+        time = end
+    return holds, steps, time
+
+
 def _pwl(points):
     return "pwl(" + " ".join(f"{time * 1e12:.4f}p {value}" for time, value in points) + ")"
 
 
-def clock_points(stop, rising_first):
+def clock_points(stop, rising_first, period=PERIOD):
     """PWL points of a 50 % clock with its first 50 % crossing near FIRST_EDGE."""
     low, high = ("0", "{vdd}") if rising_first else ("{vdd}", "0")
     points = [(0.0, "0"), (POWER_UP, low)]
@@ -121,7 +155,7 @@ def clock_points(stop, rising_first):
         points.append((crossing - EDGE / 2, level))
         points.append((crossing + EDGE / 2, other))
         level = other
-        crossing += PERIOD / 2
+        crossing += period / 2
     return points
 
 
@@ -147,7 +181,7 @@ def bit_points(slots, bit):
     return points
 
 
-def deck(slots, max_step=MAX_STEP, vtune=None, bits=None, probes=None, stop=None, done="line_done"):
+def deck(slots, max_step=MAX_STEP, vtune=None, bits=None, probes=None, stop=None, done="line_done", period=PERIOD):
     """One run over every band: the line driven through a source resistance, every output loaded.
 
     vtune and bits (PWL points) and probes replace those of the table run when given.
@@ -168,8 +202,8 @@ def deck(slots, max_step=MAX_STEP, vtune=None, bits=None, probes=None, stop=None
     lines.append(f"vtune vtune 0 {_pwl(vtune)}")
     lines.append("")
     lines.append("* reference pair with real edges through two inverter stages, the last three inverters wide")
-    lines.append(f"vsrc src 0 {_pwl(clock_points(stop, True))}")
-    lines.append(f"vsrcx srcx 0 {_pwl(clock_points(stop, False))}")
+    lines.append(f"vsrc src 0 {_pwl(clock_points(stop, True, period))}")
+    lines.append(f"vsrcx srcx 0 {_pwl(clock_points(stop, False, period))}")
     for net, source in (("ref", "src"), ("refx", "srcx")):
         lines.append(f"xd_{net} {source} d_{net} vdd 0 inv")
         for copy in range(DRIVER_COPIES):
@@ -214,6 +248,10 @@ def deck(slots, max_step=MAX_STEP, vtune=None, bits=None, probes=None, stop=None
 # vtune capacitance run
 CAP_RAMP = 2e-9
 CAP_SPAN = (-0.05, 1.05)
+# The capacitance at a vtune comes from the half periods on either side of it, so the ramp must
+# pass each end of the window by a half period and this much more. CAP_SPAN alone gives that for
+# half periods up to 252 ps (2.0 GHz and above), and beyond that the span widens at the same rate.
+CAP_GUARD = 20e-12
 CAP_START = 600e-12
 CAP_SETTLE = 250e-12
 CAP_POINTS = 9
@@ -221,7 +259,22 @@ CAP_POINTS = 9
 CAP_TAIL = 20e-12
 
 
-def cap_schedule(bands):
+def cap_span(period=PERIOD):
+    """Ends of the capacitance ramp (shares of vdd) and its length, at the rate of CAP_SPAN over CAP_RAMP.
+
+    The ramp reaches past each end of WINDOW by half a period and CAP_GUARD,
+    and never less far than CAP_SPAN.
+    """
+    if not period > 0:
+        raise LineError(f"the period must be positive, not {period}")
+    rate = (CAP_SPAN[1] - CAP_SPAN[0]) / CAP_RAMP
+    reach = rate * (period / 2 + CAP_GUARD)
+    low = min(CAP_SPAN[0], WINDOW[0] - reach)
+    high = max(CAP_SPAN[1], WINDOW[1] + reach)
+    return (low, high), (high - low) / rate
+
+
+def cap_schedule(bands, period=PERIOD):
     """Band slots of the capacitance run: after a band switch and a settling time, vtune ramps across the window.
 
     The ramp rises in every other slot, so vtune never jumps.
@@ -229,17 +282,18 @@ def cap_schedule(bands):
     bands = [int(band) for band in bands]
     if not bands or any(band not in BANDS for band in bands):
         raise LineError(f"bands must be codes 0 to 7, not {bands}")
+    span, length = cap_span(period)
     slots = []
     start = 0.0
     for index, band in enumerate(bands):
-        low, high = CAP_SPAN if index % 2 == 0 else CAP_SPAN[::-1]
+        low, high = span if index % 2 == 0 else span[::-1]
         ramp = (CAP_START if index == 0 else start + CAP_SETTLE)
-        slots.append({"band": band, "start": start, "ramp": (ramp, ramp + CAP_RAMP), "from": low, "to": high})
-        start = ramp + CAP_RAMP
+        slots.append({"band": band, "start": start, "ramp": (ramp, ramp + length), "from": low, "to": high})
+        start = ramp + length
     return slots
 
 
-def cap_deck(slots, max_step=MAX_STEP):
+def cap_deck(slots, max_step=MAX_STEP, period=PERIOD):
     vtune = [(0.0, "0"), (POWER_UP, f"{{{slots[0]['from']}*vdd}}")]
     for slot in slots:
         vtune.append((slot["ramp"][0], f"{{{slot['from']}*vdd}}"))
@@ -253,7 +307,8 @@ def cap_deck(slots, max_step=MAX_STEP):
             points.append((after["start"], level(before["band"])))
             points.append((after["start"] + EDGE, level(after["band"])))
         bits.append(points)
-    return deck(slots, max_step, vtune, bits, ["v(vtune)", "i(vtune)"], slots[-1]["ramp"][1] + CAP_TAIL, "cap_done")
+    return deck(slots, max_step, vtune, bits, ["v(vtune)", "i(vtune)"], slots[-1]["ramp"][1] + CAP_TAIL, "cap_done",
+                period)
 
 
 def vtune_capacitance(t, vtune, current, start, end, window, points):
@@ -301,18 +356,19 @@ def vtune_capacitance(t, vtune, current, start, end, window, points):
     return values
 
 
-def measure_vtune_cap(folder, bands=range(8), points=None):
+def measure_vtune_cap(folder, bands=range(8), points=None, period=PERIOD):
     """Cycle-averaged vtune capacitance of the line in every band, in fF, with the bench's wire taken off.
 
-    Returns the vtune points (V) and a map from band to capacitances there.
+    The line runs at the reference period. Returns the vtune points (V) and a
+    map from band to capacitances there.
     """
     corner = spice.corner_params()
     vdd = corner["vdd"]
     points = np.linspace(WINDOW[0], WINDOW[1], CAP_POINTS) * vdd if points is None else np.asarray(points)
-    slots = cap_schedule(bands)
+    slots = cap_schedule(bands, period)
     max_step = COLD_STEP if corner["temp"] < 0 else MAX_STEP
     folder = pathlib.Path(folder)
-    spice.run(cap_deck(slots, max_step), folder, "cap", ["cap_done"])
+    spice.run(cap_deck(slots, max_step, period), folder, "cap", ["cap_done"])
     waves = spice.read_wrdata(folder / "cap.txt")
     for name in ("time", "v(vtune)", "i(vtune)"):
         if name not in waves:
@@ -321,7 +377,7 @@ def measure_vtune_cap(folder, bands=range(8), points=None):
     caps = {}
     for slot in slots:
         values = vtune_capacitance(waves["time"], waves["v(vtune)"], waves["i(vtune)"], *slot["ramp"],
-                                   PERIOD / 2, points)
+                                   period / 2, points)
         caps[slot["band"]] = ((values - wire) * 1e15).tolist()
     return points.tolist(), caps
 
@@ -340,30 +396,30 @@ def wire_cap():
 
 # Measurements
 
-def launch_edge(t, wave, near, level):
+def launch_edge(t, wave, near, level, period=PERIOD):
     """The rising crossing of a line input closest to its scheduled time."""
     edges = measure.crossings(t, wave, level, "rise")
     if edges.size == 0:
         raise LineError("line input never rises")
     nearest = edges[np.argmin(np.abs(edges - near))]
-    if abs(nearest - near) > PERIOD / 4:
+    if abs(nearest - near) > period / 4:
         raise LineError(f"no line input edge near {near * 1e12:.1f} ps")
     return nearest
 
 
-def family_of(launch):
+def family_of(launch, period=PERIOD):
     """Edges launched by ref run through the p taps, those launched by refx through the n taps."""
-    index = int(round((launch - FIRST_EDGE) / (PERIOD / 2)))
+    index = int(round((launch - FIRST_EDGE) / (period / 2)))
     return "p" if index % 2 == 0 else "n"
 
 
-def edge_sample(t, waves, launch, vdd, until):
+def edge_sample(t, waves, launch, vdd, until, period=PERIOD):
     """Crossing times of one launched edge at every tap and control tap.
 
     Crossings after until are left out (nan), as are the rest of the chain.
     """
     level = vdd / 2
-    if family_of(launch) == "p":
+    if family_of(launch, period) == "p":
         source = "v(ref)"
         taps = [f"v(xl.p{k})" for k in range(1, TAPS + 1)] + ["v(xl.d17p)"]
         controls = [f"v(cp{k})" for k in range(1, TAPS + 1)] + ["v(xl.cd17p)"]
@@ -374,7 +430,7 @@ def edge_sample(t, waves, launch, vdd, until):
     for name in [source] + taps + controls:
         if name not in waves:
             raise LineError(f"missing waveform {name}")
-    start = launch_edge(t, waves[source], launch, level)
+    start = launch_edge(t, waves[source], launch, level, period)
     tap_times = np.full(TAPS + 1, np.nan)
     control_times = np.full(TAPS + 1, np.nan)
     previous = start
@@ -536,29 +592,29 @@ def least_overlap_pct(ranges):
 
 # Runs
 
-def slot_samples(t, waves, slot, vdd):
+def slot_samples(t, waves, slot, vdd, period=PERIOD):
     launches = []
     launch = slot["first"]
     while launch <= slot["last"] + 1e-15:
         launches.append(launch)
-        launch += PERIOD / 2
-    return [edge_sample(t, waves, launch, vdd, slot["end"]) for launch in launches]
+        launch += period / 2
+    return [edge_sample(t, waves, launch, vdd, slot["end"], period) for launch in launches]
 
 
-def run_line(folder, bands, grid_share, crossings, vdd, max_step=MAX_STEP):
+def run_line(folder, bands, grid_share, crossings, vdd, max_step=MAX_STEP, period=PERIOD, aligned=False):
     """One transient over the bands; returns the tables and the longest crossing of each band.
 
     A run that loses its time step is repeated once with the smaller step.
     """
-    slots = schedule(bands, crossings, grid_share)
+    slots = schedule(bands, crossings, grid_share, period, aligned)
     folder = pathlib.Path(folder)
     try:
-        spice.run(deck(slots, max_step), folder, "line", ["line_done"])
+        spice.run(deck(slots, max_step, period=period), folder, "line", ["line_done"])
     except spice.SpiceError as error:
         if "timestep too small" not in str(error).lower() or max_step == COLD_STEP:
             raise
         folder = folder.parent / f"{folder.name}_small_step"
-        spice.run(deck(slots, COLD_STEP), folder, "line", ["line_done"])
+        spice.run(deck(slots, COLD_STEP, period=period), folder, "line", ["line_done"])
     waves = spice.read_wrdata(folder / "line.txt")
     if "time" not in waves:
         raise LineError("missing waveform time")
@@ -568,7 +624,7 @@ def run_line(folder, bands, grid_share, crossings, vdd, max_step=MAX_STEP):
 
     tables, longest = {}, {}
     for slot in slots:
-        samples = slot_samples(t, waves, slot, vdd)
+        samples = slot_samples(t, waves, slot, vdd, period)
         if samples[0]["control"][-1] > slot["stair"][0] or samples[-1]["start"] < slot["stair"][1]:
             raise ScheduleError(f"band {slot['band']}: an end edge overlaps the vtune steps")
         tables[slot["band"]] = band_table(slot, samples, grid_share, vdd)
@@ -581,12 +637,14 @@ def first_crossings(bands, process):
     return [base * (1 + growth * int(band)) for band in bands]
 
 
-def measure_table(folder, bands=range(8), vtunes=None):
+def measure_table(folder, bands=range(8), vtunes=None, period=PERIOD):
     """Line table at the corner that signoff sets: per band and vtune, tau, d16 and tap delays.
 
     vtunes are in volts, by default five points across the usable window. Tap
     delays are from the rising line input (ref for p and cp taps, refx for n
-    and cn taps and cd17n), in ps.
+    and cn taps and cd17n), in ps. The line runs at the reference period.
+    A run whose schedule proves too short is repeated once with longer
+    crossings and holds aligned to the edges.
     """
     corner = spice.corner_params()
     vdd = corner["vdd"]
@@ -601,10 +659,10 @@ def measure_table(folder, bands=range(8), vtunes=None):
     max_step = COLD_STEP if corner["temp"] < 0 else MAX_STEP
     folder = pathlib.Path(folder)
     try:
-        tables, _ = run_line(folder / "run1", bands, share, crossings, vdd, max_step)
+        tables, _ = run_line(folder / "run1", bands, share, crossings, vdd, max_step, period)
     except ScheduleError:
         crossings = [RETRY_FACTOR * crossing for crossing in crossings]
-        tables, _ = run_line(folder / "run2", bands, share, crossings, vdd, max_step)
+        tables, _ = run_line(folder / "run2", bands, share, crossings, vdd, max_step, period, aligned=True)
     return {
         "corner": corner["corner"],
         "vdd": vdd,

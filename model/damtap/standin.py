@@ -23,6 +23,12 @@ LN2 = math.log(2.0)
 STAGE_CAP = 1e-15
 SHARPNESS = 0.04
 MATERIAL_FF = 9.0
+# stand-in check: the reference period of the loop bench's default, its edge, and the run's length,
+# which holds the second ref edge and the line's crossing after it
+PERIOD = 500e-12
+CHECK_EDGE = 12e-12
+CHECK_START = 100e-12
+CHECK_STOP = 1.5e-9
 
 
 def fit_polynomial(x, y, degree=3):
@@ -258,16 +264,17 @@ def line_standin_spice(fits, edge_ps=8.0, input_cap=0.3e-15, name="line_standin"
     return "\n".join(lines) + "\n"
 
 
-def standin_delays(text, band, vtune, vdd, folder, name="line"):
+def standin_delays(text, band, vtune, vdd, folder, name="line", period=PERIOD):
     """d16 and the cp16 buffer delay of the stand-in at each vtune of one band, in ps."""
     vtune = np.asarray(vtune, dtype=float)
-    return standin_points(text, [(band, point) for point in vtune], vdd, folder, name)
+    return standin_points(text, [(band, point) for point in vtune], vdd, folder, name, period)
 
 
-def standin_points(text, points, vdd, folder, name="line"):
+def standin_points(text, points, vdd, folder, name="line", period=PERIOD):
     """d16 and the cp16 buffer delay of the stand-in at each (band, vtune), in ps, from one run.
 
-    Every point is its own instance with its own band bits and vtune.
+    Every point is its own instance with its own band bits and vtune, driven
+    at the reference period.
     """
     from damtap import spice
     from damtap.measure import crossings
@@ -275,6 +282,9 @@ def standin_points(text, points, vdd, folder, name="line"):
     points = [(int(band), float(value)) for band, value in points]
     if not points:
         raise MeasureError("no vtune to run the stand-in at")
+    if not 2 * CHECK_EDGE < period:
+        raise MeasureError(f"the stand-in check needs a period over {2 * CHECK_EDGE * 1e12:.0f} ps, not {period!r}")
+    high = period / 2 - CHECK_EDGE
     ports = " ".join(f"ph{j}" for j in range(32)) + " "
     ports += " ".join(f"cp{k}" for k in range(1, 17)) + " " + " ".join(f"cn{k}" for k in range(1, 17))
     deck = [
@@ -282,8 +292,8 @@ def standin_points(text, points, vdd, folder, name="line"):
         text,
         f"vdd vdd 0 {vdd}",
         f"vhigh high 0 {vdd}",
-        f"vref ref 0 pulse(0 {vdd} 100p 12p 12p 238p 500p)",
-        f"vrefx refx 0 pulse({vdd} 0 100p 12p 12p 238p 500p)",
+        f"vref ref 0 pulse(0 {vdd} 100p 12p 12p {high * 1e12:.4f}p {period * 1e12:.4f}p)",
+        f"vrefx refx 0 pulse({vdd} 0 100p 12p 12p {high * 1e12:.4f}p {period * 1e12:.4f}p)",
     ]
     probes = ["v(ref)"]
     for index, (band, value) in enumerate(points):
@@ -293,7 +303,7 @@ def standin_points(text, points, vdd, folder, name="line"):
         deck.append(f"x{index} ref refx vtune{index} {' '.join(bits)} {local} cd17n_{index} vdd 0 {name}")
         probes += [f"v(x{index}.p16)", f"v(cp16_{index})"]
     deck += [
-        ".tran 0.5p 1.5n 0 2p uic",
+        f".tran 0.5p {max(CHECK_STOP, CHECK_START + 2 * period) * 1e12:.1f}p 0 2p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -325,18 +335,21 @@ def standin_points(text, points, vdd, folder, name="line"):
     return np.array(d16), np.array(buffer)
 
 
-def calibrated_line(vtune, tau_ps, d16_ps, buffer_ps, band, vdd, folder, name="line", rounds=2, vtune_cap=None):
+def calibrated_line(vtune, tau_ps, d16_ps, buffer_ps, band, vdd, folder, name="line", rounds=2, vtune_cap=None,
+                    period=PERIOD):
     """Stand-in text for one band whose d16 and buffer delay match the table when simulated.
 
     Returns the text and the worst remaining error of d16 and of the buffer
     delay, in ps, from a last run of the stand-in.
     """
     curve = {"vtune": vtune, "tau_ps": tau_ps, "d16_ps": d16_ps, "buffer_ps": buffer_ps}
-    text, d16_error, buffer_error, _ = calibrated_bands({band: curve}, vdd, folder, name, rounds, vtune_cap)
+    text, d16_error, buffer_error, _ = calibrated_bands({band: curve}, vdd, folder, name, rounds, vtune_cap,
+                                                        period=period)
     return text, d16_error, buffer_error
 
 
-def calibrated_bands(curves, vdd, folder, name="line", rounds=2, vtune_cap=None, quiet_phases=False, used_taps=None):
+def calibrated_bands(curves, vdd, folder, name="line", rounds=2, vtune_cap=None, quiet_phases=False, used_taps=None,
+                     period=PERIOD):
     """Stand-in text with every band's fit, calibrated against the table in one run a round.
 
     curves maps a band to its vtune, tau_ps, d16_ps and buffer_ps. Returns
@@ -358,7 +371,8 @@ def calibrated_bands(curves, vdd, folder, name="line", rounds=2, vtune_cap=None,
         fits = {band: fit_line(targets[band]["vtune"], targets[band]["tau_ps"], targets[band]["d16_ps"],
                                targets[band]["buffer_ps"]) for band in bands}
         text = line_standin_spice(fits, name=name, vtune_cap=vtune_cap)
-        d16_sim, buffer_sim = standin_points(text, points, vdd, pathlib.Path(folder) / f"round{round_index}", name)
+        d16_sim, buffer_sim = standin_points(text, points, vdd, pathlib.Path(folder) / f"round{round_index}", name,
+                                             period)
         errors, start = {}, 0
         for band in bands:
             count = targets[band]["vtune"].size

@@ -490,14 +490,16 @@ def _job(kind, folder, temperature, corner_temperature, arguments):
             return detector_offset(folder, arguments["prior"], arguments["resolution_ps"] * 1e-12) * 1e12
         if kind == "div4":
             vdd = spice.corner_params()["vdd"]
-            _, data = digital.run_deck(digital.div4_deck(), folder)
-            figures = digital.div4_figures(data, vdd)
+            period = arguments.get("period", digital.PERIOD)
+            _, data = digital.run_deck(digital.div4_deck(period=period), folder)
+            figures = digital.div4_figures(data, vdd, period)
             return {"ok": bool(figures["ok"]), "logic_delay_ps": figures["logic_delay"] * 1e12,
                     "slot_delay_ps": figures["slot_delay"] * 1e12}
         if kind == "deser4":
             vdd = spice.corner_params()["vdd"]
-            _, data = digital.run_deck(digital.deser4_deck(cycles=arguments["cycles"]), folder)
-            measured = digital.deser4_measured(data, vdd, least_words=arguments["words"])
+            period = arguments.get("period", digital.PERIOD)
+            _, data = digital.run_deck(digital.deser4_deck(period=period, cycles=arguments["cycles"]), folder)
+            measured = digital.deser4_measured(data, vdd, period, least_words=arguments["words"])
             return {"ok": bool(measured["ok"]), "load_margin_ps": measured["load_margin"] * 1e12,
                     "word_delay_ps": measured["word_delay"] * 1e12}
     raise TableError(f"unknown measurement {kind}")
@@ -549,8 +551,12 @@ class Runner:
         self.pool.shutdown(wait=True, cancel_futures=True)
 
 
-def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=None, points=None, dividers=None):
+def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=None, points=None, dividers=None,
+            frequency=FREQUENCY):
     """Every table of the model at the signoff corner; returns Tables and the line table at the corner.
+
+    The line, div4 and deser4 run at the reference frequency, which also
+    picks the operating band.
 
     line_table may be a concurrent.futures.Future of the full line table at
     the corner that the caller measures itself, in which case no line table
@@ -562,6 +568,9 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
     points.deser4_cycles cycles, in which case neither block is run here.
     """
     points = Points() if points is None else points
+    if not frequency > 0:
+        raise TableError(f"the reference frequency must be positive, not {frequency!r}")
+    period = 1 / frequency
     corner = spice.corner_params()
     vdd = corner["vdd"]
     own = float(corner["temp"])
@@ -574,25 +583,25 @@ def measure(folder, workers=1, temperatures=TEMPERATURES, log=print, line_table=
     # longest first, so that the line at the corner, which the others wait for, starts at once
     runner = Runner(workers)
     try:
-        reference_job = (runner.submit("line", folder / f"at_{own:g}C", None, own, {}) if line_table is None
-                         else line_table)
+        reference_job = (runner.submit("line", folder / f"at_{own:g}C", None, own, {"period": period})
+                         if line_table is None else line_table)
         checks = {t: runner.submit("check", folder / f"at_{t:g}C", t, own, {}) for t in others}
         pumps = {t: runner.submit("pump", folder / f"at_{t:g}C", t, own,
                                   {"vtunes": vtunes if t == own else other_vtunes, "leakage_vtunes": leakage_vtunes})
                  for t in [own] + others}
         deser = (runner.submit("deser4", folder / "deser4", None, own,
-                               {"cycles": points.deser4_cycles, "words": points.deser4_words})
+                               {"cycles": points.deser4_cycles, "words": points.deser4_words, "period": period})
                  if dividers is None else None)
         offsets = [runner.submit("offset", folder / f"offset_after_{prior}", None, own,
                                  {"prior": prior, "resolution_ps": points.offset_resolution_ps})
                    for prior in OFFSET_PRIORS]
-        divider = runner.submit("div4", folder / "div4", None, own, {}) if dividers is None else None
+        divider = runner.submit("div4", folder / "div4", None, own, {"period": period}) if dividers is None else None
         for t, job in checks.items():
             log(f"temperature override to {t:g} C reads {job.result():g} C in the run")
         reference = reference_job.result()
-        band = operating_band(reference)
+        band = operating_band(reference, frequency)
         second = band + SECOND_BAND_DISTANCE if band + SECOND_BAND_DISTANCE < 8 else band - SECOND_BAND_DISTANCE
-        partial_jobs = {t: runner.submit("line", folder / f"at_{t:g}C", t, own, {"bands": [band, second]})
+        partial_jobs = {t: runner.submit("line", folder / f"at_{t:g}C", t, own, {"bands": [band, second], "period": period})
                         for t in others}
         offset_values = [job.result() for job in offsets]
         log("detector flip skew after " + ", ".join(f"a {prior}: {value:.3f} ps"

@@ -1,5 +1,6 @@
 """Decks of the whole loop: the settling run and the transistor cycles run."""
 
+import math
 import pathlib
 
 import numpy as np
@@ -227,15 +228,17 @@ def in_window(vtune, vdd, window=None):
     return bool(low * vdd <= vtune <= high * vdd)
 
 
-def line_band_measurer(folder):
-    """measure_band for find_band: one transistor line run per band, kept in folder.
+def line_band_measurer(folder, period=None):
+    """measure_band for find_band: one transistor line run per band at the reference period, kept in folder.
 
     Each curve also keeps the band's whole line table entry under figures.
     """
     from damtap import line
 
+    period = line.PERIOD if period is None else period
+
     def measure(band):
-        table = line.measure_table(pathlib.Path(folder) / f"band{band}", bands=[band])
+        table = line.measure_table(pathlib.Path(folder) / f"band{band}", bands=[band], period=period)
         return kept_curves(table)[band]
 
     return measure
@@ -387,7 +390,7 @@ PULSE_MODES = ("early_a", "early_b", "frz", "pump_en", "refresh_up", "refresh_dn
 PUMP_SWITCHES = ("up_b", "upx", "upx_b", "dnx", "dn", "dn_b")
 
 
-def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, max_step="3p"):
+def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, max_step="3p", period=None):
     """Line, pulse_gen and pump at one band and vtune: up shares, then down shares.
 
     With standin_text None the line is the transistor line, else the text
@@ -396,7 +399,7 @@ def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, ma
     """
     from damtap import line
 
-    period = line.PERIOD
+    period = line.PERIOD if period is None else period
     switch = line.FIRST_EDGE + (1 + up_periods) * period + 20e-12
     stop = line.FIRST_EDGE + (1 + up_periods + down_periods) * period + period / 2
     blocks = ["delay_line", "line", "pulse_gen", "pump"] if standin_text is None else ["pulse_gen", "pump"]
@@ -409,8 +412,8 @@ def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, ma
     lines += ["", f"vdd vdd 0 {line._pwl([(0.0, '0'), (line.POWER_UP, '{vdd}')])}"]
     for bit in range(3):
         lines.append(f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}")
-    lines.append(f"vsrc src 0 {line._pwl(line.clock_points(stop, True))}")
-    lines.append(f"vsrcx srcx 0 {line._pwl(line.clock_points(stop, False))}")
+    lines.append(f"vsrc src 0 {line._pwl(line.clock_points(stop, True, period))}")
+    lines.append(f"vsrcx srcx 0 {line._pwl(line.clock_points(stop, False, period))}")
     for net, source in (("ref", "src"), ("refx", "srcx")):
         lines.append(f"xd_{net} {source} d_{net} vdd 0 inv")
         for copy in range(line.DRIVER_COPIES):
@@ -459,9 +462,9 @@ def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, ma
     return "\n".join(lines) + "\n", line.FIRST_EDGE + period, stop
 
 
-def step_check(folder, standin_text, band, vtune0, vdd, max_step="3p"):
+def step_check(folder, standin_text, band, vtune0, vdd, max_step="3p", period=None):
     """Step figures (step_figures) of one step check run."""
-    deck, start, stop = step_check_deck(standin_text, band, vtune0, max_step=max_step)
+    deck, start, stop = step_check_deck(standin_text, band, vtune0, max_step=max_step, period=period)
     folder = pathlib.Path(folder)
     spice.run(deck, folder, "steps", ["steps_done"])
     waves = spice.read_wrdata(folder / "steps.txt")
@@ -531,3 +534,95 @@ def start_point(t, pump_en, bits, vdd, band, release, edge_times, errors):
     if later.size == 0:
         raise MeasureError("no ref edge after pump_en rises in the band")
     return float(edge_times[later[0]]), float(errors[later[0]])
+
+
+# Acquisition length
+
+# Fast mode acts on both detectors, so while the decisions are one-sided each reference cycle
+# makes two pump events.
+EVENTS_PER_CYCLE = 2
+# Reference cycles of the settling run that are not slew: from t = 0 through the release, the
+# reset synchronizer and the preset to pump_en (about 28), and from the lock point through fast
+# mode's two windows and fine mode's window to lock (about 10). Read from the runs at 2.0 GHz
+# (lock at cycle 96 to 104 after slews of 57 to 64 estimated cycles) and the one at 1.8 GHz at ff.
+ACQUISITION_OVERHEAD_CYCLES = 40
+# the slew estimate takes the reservoirs' shares from their nominal values, a few percent off
+SLEW_MARGIN = 1.15
+ACQUISITION_SPARE_CYCLES = 8
+
+
+def event_shares(cint, cap_scale, line_ff, cup=None, cdn=None, parasitic=None):
+    """Shares a_up and a_dn of the gap to its rail that one up and one down event move vtune by.
+
+    cint is the scaled integration capacitor in F and line_ff the line's vtune
+    load in fF; the largest of several values is taken, which gives the
+    smallest shares and so the longest slew. The reservoirs scale with the
+    passives, their switch and wire load does not.
+    """
+    from damtap import pump, window
+    from damtap.measure import MeasureError
+
+    if cup is None or cdn is None:
+        values = pump.pump_parameters()
+        cup = values["cup_value"] if cup is None else cup
+        cdn = values["cdn_value"] if cdn is None else cdn
+    parasitic = window.RESERVOIR_PARASITIC if parasitic is None else parasitic
+    line = np.atleast_1d(np.asarray(line_ff, dtype=float))
+    if line.size == 0 or not np.all(np.isfinite(line)) or np.any(line < 0):
+        raise MeasureError(f"garbled line load {line_ff!r}")
+    if not (cint > 0 and cap_scale > 0 and cup > 0 and cdn > 0 and parasitic >= 0):
+        raise MeasureError("capacitors and their scale must be positive")
+    total = cint + np.max(line) * 1e-15
+    return (cup * cap_scale + parasitic) / total, (cdn * cap_scale + parasitic) / total
+
+
+def slew_events(vtune, d16_ps, start, half_period_ps, vdd, share_up, share_down, limit=20000):
+    """Fast-mode events that take vtune from start to where the band's d16 reaches T/2.
+
+    A slow line (d16 above T/2) takes up events, each moving vtune by
+    share_up of its gap to vdd, and a fast one down events, each moving it
+    by share_down of its gap to ground. d16 is read linearly between the
+    sweep's points.
+    """
+    from damtap.measure import MeasureError
+
+    vtune = np.asarray(vtune, dtype=float)
+    d16 = np.asarray(d16_ps, dtype=float)
+    if vtune.ndim != 1 or vtune.size < 2 or d16.shape != vtune.shape \
+            or not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(d16))):
+        raise MeasureError("the band's sweep must hold two or more finite points")
+    if not (0 < share_up < 0.5 and 0 < share_down < 0.5 and vdd > 0 and half_period_ps > 0):
+        raise MeasureError("event shares must lie between 0 and 0.5, vdd and T/2 must be positive")
+    order = np.argsort(vtune)
+    vtune, d16 = vtune[order], d16[order]
+    low, high = vtune[0], vtune[-1]
+    if not low <= start <= high:
+        raise MeasureError(f"the start at {start * 1e3:.1f} mV lies outside the sweep")
+
+    def error(value):
+        return float(np.interp(value, vtune, d16)) - half_period_ps
+
+    slow = error(start) > 0
+    if (error(high if slow else low) > 0) == slow:
+        raise MeasureError(f"d16 does not reach T/2 between the start at {start * 1e3:.1f} mV and the end of the sweep")
+    value, events = float(start), 0
+    while (error(value) > 0) == slow:
+        value = value + share_up * (vdd - value) if slow else value - share_down * value
+        events += 1
+        if not low <= value <= high:
+            raise MeasureError(f"vtune leaves the sweep at {value * 1e3:.1f} mV before d16 reaches T/2")
+        if events > limit:
+            raise MeasureError(f"no lock within {limit} events")
+    return events
+
+
+def acquisition_cycles(events, ripple_cycles, overhead=ACQUISITION_OVERHEAD_CYCLES, margin=SLEW_MARGIN,
+                       spare=ACQUISITION_SPARE_CYCLES):
+    """Reference cycles of the settling run: start-up, the slew with its margin, lock, the ripple window and a spare."""
+    from damtap.measure import MeasureError
+
+    if not (isinstance(events, (int, np.integer)) and events >= 0):
+        raise MeasureError(f"the slew needs a whole number of events, not {events!r}")
+    if not (ripple_cycles > 0 and overhead >= 0 and margin >= 1 and spare >= 0):
+        raise MeasureError("ripple cycles must be positive, the margin 1 or more")
+    return int(overhead + math.ceil(margin * events / EVENTS_PER_CYCLE) + ripple_cycles + spare)
