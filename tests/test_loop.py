@@ -538,6 +538,17 @@ def test_slew_events_follow_the_half_period_and_sweep_order():
     assert top.slew_events(LINEAR_VTUNE[::-1], LINEAR_D16[::-1], 0.6, 275.0, VDD, 0.01, 0.02) == events
 
 
+def test_slew_events_read_the_sweep_through_a_cubic():
+    # d16 = 300 - 400 v + 400 v^2 on four points reaches 250 ps at v = 0.1464 V, where straight
+    # lines between the points would put it at 0.1556 V
+    vtune = np.array([0.0, 0.2, 0.4, 0.6])
+    d16 = 300 - 400 * vtune + 400 * vtune**2
+    lock = (1 - np.sqrt(0.5)) / 2
+    events = top.slew_events(vtune, d16, 0.5, 250.0, VDD, 0.01, 0.02)
+    assert events == int(np.ceil(np.log(lock / 0.5) / np.log(0.98)))
+    assert events != int(np.ceil(np.log(0.1556 / 0.5) / np.log(0.98)))
+
+
 def test_slew_events_fail_when_the_lock_point_or_start_is_outside_the_sweep():
     with pytest.raises(MeasureError, match="does not reach T/2"):
         top.slew_events(LINEAR_VTUNE, [300.0, 280.0, 260.0], 0.1, 250.0, VDD, 0.01, 0.02)
@@ -579,10 +590,10 @@ def test_event_shares_reject_a_garbled_line_load(line_ff):
 
 
 def test_acquisition_cycles_known_answer():
-    # 40 + ceil(1.15 x 56.5) + 32 + 8: near the 144 cycles of the 2.0 GHz runs
-    assert top.acquisition_cycles(113, 32) == 145
-    assert top.acquisition_cycles(230, 32) == 40 + 133 + 32 + 8
-    assert top.acquisition_cycles(0, 32, overhead=10, margin=1.0, spare=0) == 42
+    # 24 + ceil(1.4 x 53.5) + 32 + 8: near the 144 cycles of the 2.0 GHz runs
+    assert top.acquisition_cycles(107, 32) == 139
+    assert top.acquisition_cycles(206, 32) == 24 + 145 + 32 + 8
+    assert top.acquisition_cycles(0, 32, lead=10, margin=1.0, spare=0) == 42
 
 
 @pytest.mark.parametrize("events, ripple", [(-1, 32), (12.5, 32), (None, 32), (100, 0)])

@@ -541,13 +541,13 @@ def start_point(t, pump_en, bits, vdd, band, release, edge_times, errors):
 # Fast mode acts on both detectors, so while the decisions are one-sided each reference cycle
 # makes two pump events.
 EVENTS_PER_CYCLE = 2
-# Reference cycles of the settling run that are not slew: from t = 0 through the release, the
-# reset synchronizer and the preset to pump_en (about 28), and from the lock point through fast
-# mode's two windows and fine mode's window to lock (about 10). Read from the runs at 2.0 GHz
-# (lock at cycle 96 to 104 after slews of 57 to 64 estimated cycles) and the one at 1.8 GHz at ff.
-ACQUISITION_OVERHEAD_CYCLES = 40
-# the slew estimate takes the reservoirs' shares from their nominal values, a few percent off
-SLEW_MARGIN = 1.15
+# pump_en rises about 24 reference cycles into the settling run (12 ns at 2.0 GHz), after the
+# release, the reset synchronizer and the co-simulation wrapper's start-up
+ACQUISITION_LEAD_CYCLES = 24
+# The runs at 2.0 GHz locked 1.34 (tt) and 1.38 (ff) times the estimated slew after pump_en, with
+# the approach to lock, the dither and fast and fine mode's windows on top of the slew. The run
+# at 1.8 GHz at ff that ran out of cycles reached frz 1.16 times its estimate after pump_en.
+SLEW_MARGIN = 1.4
 ACQUISITION_SPARE_CYCLES = 8
 
 
@@ -581,8 +581,9 @@ def slew_events(vtune, d16_ps, start, half_period_ps, vdd, share_up, share_down,
 
     A slow line (d16 above T/2) takes up events, each moving vtune by
     share_up of its gap to vdd, and a fast one down events, each moving it
-    by share_down of its gap to ground. d16 is read linearly between the
-    sweep's points.
+    by share_down of its gap to ground. d16 is read from a cubic fit of the
+    sweep, as the stand-in and the model read it, and linearly between the
+    points of a sweep too short for a cubic.
     """
     from damtap.measure import MeasureError
 
@@ -596,11 +597,15 @@ def slew_events(vtune, d16_ps, start, half_period_ps, vdd, share_up, share_down,
     order = np.argsort(vtune)
     vtune, d16 = vtune[order], d16[order]
     low, high = vtune[0], vtune[-1]
+    if np.any(np.diff(vtune) <= 0):
+        raise MeasureError("the band's sweep repeats a vtune")
     if not low <= start <= high:
         raise MeasureError(f"the start at {start * 1e3:.1f} mV lies outside the sweep")
+    fit = np.polyfit(vtune, d16, 3) if vtune.size > 3 else None
 
     def error(value):
-        return float(np.interp(value, vtune, d16)) - half_period_ps
+        delay = np.polyval(fit, value) if fit is not None else np.interp(value, vtune, d16)
+        return float(delay) - half_period_ps
 
     slow = error(start) > 0
     if (error(high if slow else low) > 0) == slow:
@@ -616,13 +621,13 @@ def slew_events(vtune, d16_ps, start, half_period_ps, vdd, share_up, share_down,
     return events
 
 
-def acquisition_cycles(events, ripple_cycles, overhead=ACQUISITION_OVERHEAD_CYCLES, margin=SLEW_MARGIN,
+def acquisition_cycles(events, ripple_cycles, lead=ACQUISITION_LEAD_CYCLES, margin=SLEW_MARGIN,
                        spare=ACQUISITION_SPARE_CYCLES):
-    """Reference cycles of the settling run: start-up, the slew with its margin, lock, the ripple window and a spare."""
+    """Reference cycles of the settling run: the lead to pump_en, the slew to lock with its margin, the ripple and a spare."""
     from damtap.measure import MeasureError
 
     if not (isinstance(events, (int, np.integer)) and events >= 0):
         raise MeasureError(f"the slew needs a whole number of events, not {events!r}")
-    if not (ripple_cycles > 0 and overhead >= 0 and margin >= 1 and spare >= 0):
+    if not (ripple_cycles > 0 and lead >= 0 and margin >= 1 and spare >= 0):
         raise MeasureError("ripple cycles must be positive, the margin 1 or more")
-    return int(overhead + math.ceil(margin * events / EVENTS_PER_CYCLE) + ripple_cycles + spare)
+    return int(lead + math.ceil(margin * events / EVENTS_PER_CYCLE) + ripple_cycles + spare)
