@@ -97,6 +97,14 @@ every tap delay between its end values. The run starts from 0 V with the
 supply ramping up, so it needs no operating point. The table run takes
 about 4.5 minutes of one core a corner.
 
+The loop bench runs the same table at its own reference frequency, 1.8 to
+2.1 GHz. A fast band at 1.8 GHz crosses the line in less than a half period
+and lies idle between edges, where a hold placed anywhere may see no
+crossing. The schedule then fails at once and the retry places every hold
+just before an edge launch, long enough for that edge to cross six
+elements (design note on the line table at long half periods). At 2.0 GHz
+the schedule is unchanged.
+
 From d16 (p16 against ref at the line input) at the two ends of the window,
 each band covers 1/(2 d16) of reference frequency. The bench prints the
 ends of the covered interval that contains 2.0 GHz, the least overlap of
@@ -165,7 +173,10 @@ mirror-image edges), so its average over one half period, differenced over
 the next half period and divided by the change of vtune, is the
 cycle-averaged capacitance at the vtune between them. The bench's own wire
 capacitor on vtune is taken off. Nine points from 0.1 to 0.9 of vdd are
-printed for every band.
+printed for every band. The loop bench ramps the load of its own band at
+its reference frequency, and below 1.83 GHz the ramp reaches further past
+the window at the same rate, so that the first and last half periods of
+averaging still lie outside it (design note on the vtune capacitance ramp).
 
 The bench ramps bands 0 and 7 only. The band changes the load through the
 edge rates alone, so band 0 carries the most and band 7 the least, and the
