@@ -102,7 +102,7 @@ The loop bench runs the same table at its own reference frequency, 1.8 to
 and lies idle between edges, where a hold placed anywhere may see no
 crossing. The schedule then fails at once and the retry places every hold
 just before an edge launch, long enough for that edge to cross six
-elements (design note on the line table at long half periods). At 2.0 GHz
+elements (design note on the line table holds at 1.8 GHz). At 2.0 GHz
 the schedule is unchanged.
 
 From d16 (p16 against ref at the line input) at the two ends of the window,
