@@ -2,6 +2,9 @@
 
 With --full the line and dividers are transistors too, which is the full
 transistor lock; it takes hours a corner and is run by `make full-lock`.
+--frequency sets the reference (2.0 GHz by default), which every run and
+table of the bench follows; `make settle-range` runs 1.8 GHz at ff and
+2.1 GHz at ss.
 """
 
 import concurrent.futures
