@@ -617,3 +617,19 @@ def test_step_check_deck_follows_the_period(tmp_path, monkeypatch):
     assert default_stop == pytest.approx(line.FIRST_EDGE + 7.5 * 500e-12)
     source = [row for row in text.splitlines() if row.startswith("vsrc ")][0]
     assert source == f"vsrc src 0 {line._pwl(line.clock_points(stop, True, period))}"
+
+
+def test_share_steps_over_a_half_period_drop_the_line_s_own_charge():
+    # a line's edges swing vtune by 0.1 mV within each 278 ps half period; read 100 ps after the
+    # share the steps hold a part of that swing, read a half period on they are exact
+    half = 0.5 / 1.8e9
+    times = [1e-9 + index * half for index in range(6)]
+    t, vtune, share = share_record([0.7e-3] * 6, times)
+    ripple = 0.1e-3 * np.cos(2 * np.pi * (t - 1e-9) / half)
+    fixed = top.share_steps(t, vtune + ripple, share, 0.7, stop=t[-1])[1]
+    whole = top.share_steps(t, vtune + ripple, share, 0.7, stop=t[-1], half_period=half)[1]
+    assert np.mean(fixed) < 0.6e-3
+    assert whole == pytest.approx(np.full(whole.size, 0.7e-3), abs=2e-6)
+    assert whole.size >= 4
+    with pytest.raises(MeasureError, match="half period"):
+        top.share_steps(t, vtune, share, 0.7, half_period=10e-12)

@@ -323,13 +323,16 @@ def start_vtune(vtune, d16_ps, lock_point, start_error_ps, half_period_ps):
 
 # Pump steps
 
-def share_steps(t, vtune, share, vdd, lead=20e-12, lag=100e-12, start=0.0, stop=None):
+def share_steps(t, vtune, share, vdd, lead=20e-12, lag=100e-12, start=0.0, stop=None, half_period=None):
     """vtune change over every share pulse between start and stop, in V.
 
     vtune is read lead before the share switch turns on and lag after it
     turns off. The switches kick vtune by about 0.8 mV as they open, which
     settles within some 60 ps, so the lag must outlast that kick and still
-    end before the next share, a half period later.
+    end before the next share, a half period later. With half_period, vtune
+    is read again one half period after the first reading instead, at the
+    same point of the line's cycle, so the charge that a transistor line's
+    own edges put on vtune within the half period drops out.
     Returns the share start times, the steps and vtune before each share.
     """
     from damtap import pump
@@ -341,18 +344,24 @@ def share_steps(t, vtune, share, vdd, lead=20e-12, lag=100e-12, start=0.0, stop=
     if t.shape != vtune.shape or t.shape != np.asarray(share).shape:
         raise MeasureError("time, vtune and share pulse differ in shape")
     stop = t[-1] if stop is None else stop
+    if half_period is not None and not half_period > lead:
+        raise MeasureError(f"a half period of {half_period!r} s is no longer than the lead")
+
+    def read_at(on, off):
+        return off + lag if half_period is None else on - lead + half_period
+
     pulses = [(on, off) for on, off in pump.pulses(t, share, vdd / 2, "high")
-              if on - lead >= max(start, t[0]) and off + lag <= min(stop, t[-1])]
+              if on - lead >= max(start, t[0]) and read_at(on, off) <= min(stop, t[-1])]
     if not pulses:
         return np.zeros(0), np.zeros(0), np.zeros(0)
     on = np.array([pulse[0] for pulse in pulses])
     off = np.array([pulse[1] for pulse in pulses])
     before = sample(t, vtune, on - lead)
-    after = sample(t, vtune, off + lag)
+    after = sample(t, vtune, read_at(on, off))
     return on, after - before, before
 
 
-def step_figures(t, waves, vdd, start, stop):
+def step_figures(t, waves, vdd, start, stop, half_period=None):
     """Pump steps of the up and down shares between start and stop.
 
     Gives the mean |dvtune| of each kind in mV, their counts, the mean vtune
@@ -365,8 +374,10 @@ def step_figures(t, waves, vdd, start, stop):
     for key in ("vtune", "upx", "dn"):
         if key not in waves:
             raise MeasureError(f"missing waveform {key}")
-    up_on, up, up_before = share_steps(t, waves["vtune"], waves["upx"], vdd, start=start, stop=stop)
-    down_on, down, down_before = share_steps(t, waves["vtune"], waves["dn"], vdd, start=start, stop=stop)
+    up_on, up, up_before = share_steps(t, waves["vtune"], waves["upx"], vdd, start=start, stop=stop,
+                                       half_period=half_period)
+    down_on, down, down_before = share_steps(t, waves["vtune"], waves["dn"], vdd, start=start, stop=stop,
+                                             half_period=half_period)
     if up.size == 0 or down.size == 0:
         raise MeasureError(f"{up.size} up and {down.size} down shares, both kinds are needed")
     if np.any(up <= 0) or np.any(down >= 0):
@@ -463,13 +474,22 @@ def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, ma
 
 
 def step_check(folder, standin_text, band, vtune0, vdd, max_step="3p", period=None):
-    """Step figures (step_figures) of one step check run."""
+    """Step figures (step_figures) of one step check run, each step read over a whole half period.
+
+    The transistor line's edges put charge on vtune within every half period
+    and the stand-in's do not, so a step read a fixed time after the share
+    holds a part of that charge that depends on the period (design note on
+    the step check at 1.8 GHz).
+    """
+    from damtap import line
+
+    period = line.PERIOD if period is None else period
     deck, start, stop = step_check_deck(standin_text, band, vtune0, max_step=max_step, period=period)
     folder = pathlib.Path(folder)
     spice.run(deck, folder, "steps", ["steps_done"])
     waves = spice.read_wrdata(folder / "steps.txt")
     named = {"vtune": waves["v(vtune)"], "upx": waves["v(upx)"], "dn": waves["v(dn)"]}
-    return step_figures(waves["time"], named, vdd, start, stop)
+    return step_figures(waves["time"], named, vdd, start, stop, half_period=period / 2)
 
 
 def band_codes(t, bits, vdd, start, stop):
