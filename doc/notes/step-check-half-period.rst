@@ -5,9 +5,10 @@ The step check runs the pump and pulse_gen once on the transistor line and
 once on the stand-in, three reference periods of up shares and three of
 down shares, and compares the steps as shares of the reservoir swing. Each
 step was read from vtune 20 ps before the share to 100 ps after it. The
-loop bench at 1.8 GHz at ff (``make settle-range`` run by hand on revision
-9132121) printed a mismatch of 14.43 %, against 1.46 % at tt at 2.0 GHz
-(revision 5db6216). The transistor line read 0.650 mV up and 0.588 mV down
+loop bench at 1.8 GHz at ff, run once before ``make settle-range`` (the
+bench ``loop_1g8`` of ``benches/settle_range.toml`` on revision 9132121),
+printed a mismatch of 14.43 %, against 1.46 % at tt at 2.0 GHz (revision
+5db6216). The transistor line read 0.650 mV up and 0.588 mV down
 an event, the stand-in 0.743 and 0.504 mV.
 
 The transistor line's edges put charge on vtune through its varactors
