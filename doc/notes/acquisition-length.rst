@@ -19,8 +19,10 @@ it. Fast mode makes two events a reference cycle. The run then takes 24
 cycles up to ``pump_en``, the slew cycles times 1.4, the 32 cycles of the
 ripple and 8 more. The factor covers the approach to lock and the windows
 of fast and fine mode. The runs locked 1.34 (tt, 2.0 GHz), 1.38 (ff,
-2.0 GHz, the CI run of revision c3a10d3) and 1.24 (ff, 1.8 GHz) times their
-estimated slew after ``pump_en``.
+2.0 GHz) and 1.24 (ff, 1.8 GHz) times their
+estimated slew after ``pump_en``. The ff figure at 2.0 GHz takes its lock
+time from the CI run of revision c3a10d3 and its estimate from the line's
+band 7 run by hand at ff at 2.0 GHz on revision 5ed2f09.
 
 ==============================  ===========  ===========
 Figure                          tt, 2.0 GHz  ff, 1.8 GHz
