@@ -172,6 +172,10 @@ make check     # netlists, logic, Python package, then pytest beside signoff run
 and stops with a plain message when it does not. `.ci/run` calls `make check`.
 `make full-lock` runs the full transistor lock at tt with the co-simulated
 logic, which takes hours and is not part of CI (its result is below).
+`make settle-range` runs the settling run at the ends of the reference
+range, 1.8 GHz at ff and 2.1 GHz at ss, side by side (about 40 minutes,
+outside CI), prints their main figures and fails when either misses a row
+(its result is below).
 
 ## Layout
 
