@@ -240,6 +240,8 @@ def main(full=False, cycles=None, frequency=FREQUENCY):
         cap_points, caps = cap_job.result()
         dividers = None if divider_job is None else divider_job.result()
         cap_fit, cap_fit_error = standin.fit_vtune_cap(cap_points, caps)
+        # The acquisition runs as long as the expected slew needs. At 1.8 GHz at ff the run starts fast
+        # at low vtune, where down events are small, and slews nearly twice as many events as at 2.0 GHz.
         cint = top.pump_cint() * corner["cap_scale"]
         slew = top.slew_events(curve["vtune"], curve["d16_ps"], vtune0, half_period_ps, vdd,
                                *top.event_shares(cint, corner["cap_scale"], standin.vtune_cap_ff(
