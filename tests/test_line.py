@@ -371,6 +371,9 @@ def test_schedule_fails_plainly_for_a_half_period_longer_than_a_crossing():
         line.schedule([0], [270e-12], period=PERIOD_18)
     # a slot without inner points holds nothing, so it needs no check
     assert len(line.schedule([0], [270e-12], grid=[0.1, 0.9], period=PERIOD_18)) == 1
+    for bad in (0.0, -500e-12, float("nan")):
+        with pytest.raises(line.LineError, match="period must be positive"):
+            line.schedule([0], [270e-12], period=bad, aligned=True)
 
 
 @pytest.mark.parametrize("period", [PERIOD_18, 500e-12, 1 / 2.1e9])

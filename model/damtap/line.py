@@ -83,6 +83,8 @@ def schedule(bands, crossings, grid=None, period=PERIOD, aligned=False):
         raise LineError(f"bands must be codes 0 to 7, not {bands}")
     if len(crossings) != len(bands) or min(crossings) <= 0:
         raise LineError("need a positive crossing time for every band")
+    if not period > 0:
+        raise LineError(f"the period must be positive, not {period!r}")
     if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0) or grid[0] < 0 or grid[-1] > 1:
         raise LineError("the vtune grid must rise through two or more shares of vdd within 0 to 1")
     slots = []
