@@ -132,6 +132,38 @@ fast-mode steps were 0.68 mV up and 0.54 mV down an event at 209 mV,
 against 0.69 and 0.54 mV at 192 mV in the settling run of the CI run. The run before it, on revision 385e627 (2 fF reservoirs,
 an earlier band rule), locked in 43.4 ns with a mean error of -0.28 ps.
 
+`make settle-range` was run once, outside CI, on revision 3480f96: the
+settling run at 1.8 GHz at ff and at 2.1 GHz at ss, side by side, with every
+run and table of the bench at its own reference (stand-ins fitted at the
+corner, schematic, model on tables measured at the corner). Both locked and
+met every row of the settling run. At 1.8 GHz at ff the band nearest the
+centre window is band 7, whose lock point lies below the window, so the run
+starts fast and slews down by small down events; the acquisition now takes
+its length from that slew (design note on the acquisition length). At
+2.1 GHz at ss band 0 locks above the window. The ripple is read over 32
+reference cycles after lock, as at 2.0 GHz.
+
+| Figure of `make settle-range` (revision 3480f96) | 1.8 GHz, ff | 2.1 GHz, ss |
+|---|---|---|
+| locked | 1 | 1 |
+| band (lock vtune as a share of vdd) | 7 (0.188) | 0 (0.381) |
+| phase error at the start (ps) | -24.2 | 21.8 |
+| reference cycles run (expected slew, events) | 209 (206) | 147 (118) |
+| lock after reset release (ns) | 83.3 | 48.5 |
+| ripple in lock, peak to peak (ps) | 0.019 | 0.019 |
+| mean error in lock (ps) | -0.21 | -0.13 |
+| 10 ps step, period +20 ps: settling, settling run / model (ns) | 29.9 / 26.0 | 14.5 / 12.8 |
+| 10 ps step, period -20 ps: settling, settling run / model (ns) | 11.0 / 9.7 | 14.5 / 14.6 |
+| bandwidth, the worse step (MHz, limit 50) | 22.4 | 17.1 |
+| model against the settling run (%, limit 20) | 12.9 | 11.7 |
+| stand-in against the transistor line on the step (%) | 0.72 | 0.28 |
+| wall time of the bench (s) | 2040 | 998 |
+
+The same bench at tt at 2.0 GHz on revision 5db6216 (139 cycles) gave every
+figure of the settling-run table above at tt to its last digit. The pump's
+step and leakage sweeps of the model's tables still run with 2.0 GHz tap
+timing at every reference.
+
 The whole CI run took 2689 s (about 45 minutes) against the 40 minutes
 allowed and the 120-minute limit of CI, and 309 core-minutes of the
 benches. The settling runs took 37 to 40 minutes of wall time and 54 to 67
