@@ -300,6 +300,35 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        The step runs, step checks and the model's tables start at nice 4, so
        the acquisition keeps a core, and it ran at 8.5 to 10.3 s a reference
        cycle. The benches stay over their shares (``bench-budgets``).
+   * - R29
+     - The loop bench worked at 2.0 GHz only. At 1.8 GHz at ff it started
+       24 ps fast in band 7, slewed down through about 230 down events of
+       0.42 mV, reached frz at 78.9 ns and no lock within its 144 cycles.
+       Its model tables failed with no element crossing in a hold of the
+       line table, whose holds fell between edges in bands 0 to 2, and the
+       2 ns vtune capacitance ramp lost its end points below about
+       1.83 GHz.
+     - medium
+     - The frequency comes in on the bench's command line (2.0 GHz when
+       none is given). The line table, its band runs and schedule, the
+       vtune capacitance ramp, the stand-in calibration, the divider runs
+       and fits, the step check, the step runs and the model's step follow
+       its period. A line table schedule whose half period outlasts a
+       band's crossing fails at once and is retried with holds placed on
+       edge launches, the ramp reaches a half period past the window, the
+       step check reads each step over a half period, and the acquisition
+       length follows the expected slew (design notes on the line table
+       holds, the vtune capacitance ramp, the step check and the
+       acquisition length at 1.8 GHz). The pump's step and leakage sweeps
+       still run with 2.0 GHz tap timing.
+     - ``make settle-range`` on revision 3480f96 (settling run and model):
+       locked at 1.8 GHz at ff in 83.3 ns (band 7, 209 cycles) and at
+       2.1 GHz at ss in 48.5 ns (band 0, 147 cycles), bandwidth 22.4 and
+       17.1 MHz, model agreement 12.9 and 11.7 %, recorded in the README.
+       The bench at tt at 2.0 GHz on revision 5db6216 gave the README's
+       figures (lock 46.9 ns, 17.4 MHz, 8.8 %). Tests in
+       ``tests/test_line.py``, ``test_loop.py``, ``test_tables.py``,
+       ``test_standin.py`` and ``test_digital.py``.
    * - C1
      - At 125 °C after ``frz`` the leakage drifts the line faster than
        refreshes can return it.
