@@ -5,7 +5,9 @@ transistor lock; it takes hours a corner and is run by `make full-lock`.
 With --acquisition only the settling run and what it needs are run, with
 its progress written to progress.txt in the bench's folder (`make settle`).
 --runs N sets how many ngspice runs go at once (3), and --cycles the length
-of the settling run.
+of the settling run. --frequency sets the reference (2.0 GHz by default),
+which every run and table of the bench follows; `make settle-range` runs
+1.8 GHz at ff and 2.1 GHz at ss.
 """
 
 import concurrent.futures
@@ -19,10 +21,6 @@ from damtap import digital, line, loop, model, plots, progress, spice, standin, 
 from damtap.measure import MeasureError, cpu_seconds
 
 FREQUENCY = 2.0e9
-PERIOD = 1 / FREQUENCY
-# Lock comes 44 to 48 ns after the release at every corner (about reference cycle 98), and the
-# ripple needs 32 reference cycles in lock, so 144 cycles leave 7 ns for a later lock.
-CYCLES = 144
 RIPPLE_EDGES = 32
 START_ERROR_PS = 24.0
 STEP = 0.25e-12
@@ -52,7 +50,7 @@ def phase_loads(full):
     return "\n".join(lines + [f"cwire_ph{j} ph{j} 0 {{wire_cap}}" for j in range(32)])
 
 
-def step_report(records, table, band, vtune, temperature, vtune_range):
+def step_report(records, table, band, vtune, temperature, vtune_range, frequency):
     """Figures of both transistor steps and, when the tables are there, the same steps in the model.
 
     table is the model's Tables or the failure that stopped their
@@ -88,7 +86,7 @@ def step_report(records, table, band, vtune, temperature, vtune_range):
         if table is None:
             continue
         try:
-            times, errors, start = step.model_record(table, band, vtune, temperature, FREQUENCY, sign,
+            times, errors, start = step.model_record(table, band, vtune, temperature, frequency, sign,
                                                      record["fast_cycles"], record["after_logic_cycles"],
                                                      vtune_range=vtune_range)
             model_figures = step.step_figures(times, errors, start, sign)
@@ -112,7 +110,7 @@ def step_report(records, table, band, vtune, temperature, vtune_range):
     return failures
 
 
-def measure_dividers(folder, vdd):
+def measure_dividers(folder, vdd, period):
     """Transistor div4 and deser4 runs for digital.fit_standins, and the figures that the model's tables take from them.
 
     The deser4 run is the stand-in fit's, two cycles longer than the one
@@ -120,11 +118,11 @@ def measure_dividers(folder, vdd):
     """
     if digital.DESER4_CYCLES < tables.DESER4_CYCLES:
         raise MeasureError(f"the deser4 fit runs {digital.DESER4_CYCLES} cycles, the tables need {tables.DESER4_CYCLES}")
-    _, data = digital.run_deck(digital.div4_deck(), folder / "div4")
-    div4 = digital.div4_measured(data, vdd)
-    div4_figures = digital.div4_figures(data, vdd)
-    _, data = digital.run_deck(digital.deser4_deck(), folder / "deser4")
-    deser4 = digital.deser4_measured(data, vdd)
+    _, data = digital.run_deck(digital.div4_deck(period=period), folder / "div4")
+    div4 = digital.div4_measured(data, vdd, period)
+    div4_figures = digital.div4_figures(data, vdd, period)
+    _, data = digital.run_deck(digital.deser4_deck(period=period), folder / "deser4")
+    deser4 = digital.deser4_measured(data, vdd, period)
     figures = {
         "div4": {"ok": bool(div4_figures["ok"]), "logic_delay_ps": div4_figures["logic_delay"] * 1e12,
                  "slot_delay_ps": div4_figures["slot_delay"] * 1e12},
@@ -138,11 +136,11 @@ def progress_path():
     return spice.work_folder("loop") / "progress.txt"
 
 
-def settling_alone(deck, folder, vdd, cycles):
+def settling_alone(deck, folder, vdd, cycles, period):
     """The settling run with its progress followed in the raw file that ngspice writes as it runs."""
-    stop = DELAY + cycles * PERIOD
+    stop = DELAY + cycles * period
     progress.announce(progress_path(), f"settling run: {cycles} reference cycles, {stop * 1e9:.1f} ns")
-    follower = progress.Follower(folder / RAW_FILE, progress_path(), vdd, PERIOD, stop)
+    follower = progress.Follower(folder / RAW_FILE, progress_path(), vdd, period, stop)
 
     def streamed(max_step):
         follower.restart()
@@ -162,12 +160,13 @@ def settling_waves(folder, acquisition):
     return spice.read_wrdata(folder / "waves.txt")
 
 
-def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
+def main(full=False, cycles=None, frequency=FREQUENCY, acquisition=False, runs=RUNS):
     started = time.time()
     corner = spice.corner_params()
     vdd = corner["vdd"]
     folder = spice.work_folder("loop")
-    half_period_ps = PERIOD / 2 * 1e12
+    period = 1 / frequency
+    half_period_ps = period / 2 * 1e12
     slots = threading.BoundedSemaphore(runs)
     # the acquisition alone skips the step runs, step checks and model tables
     alone = full or acquisition
@@ -203,26 +202,27 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
                 began = time.time()
                 measured, _ = tables.measure(folder / "tables", 1, temperatures=(corner["temp"],),
                                              log=lambda text: print(f"# {text}", file=sys.stderr),
-                                             line_table=line_table, points=points, dividers=table_dividers)
+                                             line_table=line_table, points=points, dividers=table_dividers,
+                                             frequency=frequency)
                 return measured, time.time() - began
 
         def dividers_fitted():
             # the transistor div4 and deser4 runs serve the stand-in fits and the model's tables
             with slots:
                 try:
-                    measured, figures = measure_dividers(folder / "dividers", vdd)
+                    measured, figures = measure_dividers(folder / "dividers", vdd, period)
                 except BaseException as failure:
                     table_dividers.set_exception(failure)
                     raise
                 table_dividers.set_result(figures)
-                return digital.fit_standins(folder / "dividers", measured=measured)
+                return digital.fit_standins(folder / "dividers", measured=measured, period=period)
 
         divider_job = None if full else jobs.submit(dividers_fitted)
 
         # line at the corner, band and start point
         prepare_started = time.time()
         window = top.centre_window()
-        measure_band = top.line_band_measurer(folder / "line")
+        measure_band = top.line_band_measurer(folder / "line", period)
         band, lock_point, curves = top.find_band(lambda other: in_slot(measure_band, other), half_period_ps, vdd,
                                                  window=window)
         inside = top.in_window(lock_point, vdd, window)
@@ -245,16 +245,16 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
         # bands the loop may move to, the vtune load, the rest of the model's line table and the transistor step check
         fit_bands = [other for other in (band - 1, band, band + 1) if 0 <= other <= 7]
         missing = {other: jobs.submit(in_slot, measure_band, other) for other in fit_bands if other not in curves}
-        cap_job = jobs.submit(in_slot, line.measure_vtune_cap, folder / "vtune_cap", [band])
+        cap_job = jobs.submit(in_slot, line.measure_vtune_cap, folder / "vtune_cap", [band], None, period)
         model_bands = [other for other in range(8) if other not in curves and other not in fit_bands]
         model_band_job = None
         check_job = None
         if not alone:
             if model_bands:
                 model_band_job = jobs.submit(aside, after_calibration, line.measure_table,
-                                             folder / "line" / "model_bands", model_bands)
+                                             folder / "line" / "model_bands", model_bands, None, period)
             check_job = jobs.submit(aside, after_calibration, top.step_check, folder / "steps_line", None, band,
-                                    check_vtune, vdd, step_max_step)
+                                    check_vtune, vdd, step_max_step, period)
         for other, job in missing.items():
             curves[other] = job.result()
         measured_curves = dict(curves)
@@ -274,6 +274,13 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
         cap_points, caps = cap_job.result()
         dividers = None if divider_job is None else divider_job.result()
         cap_fit, cap_fit_error = standin.fit_vtune_cap(cap_points, caps)
+        # The acquisition runs as long as the expected slew needs. At 1.8 GHz at ff the run starts fast
+        # at low vtune, where down events are small, and slews nearly twice as many events as at 2.0 GHz.
+        cint = top.pump_cint() * corner["cap_scale"]
+        slew = top.slew_events(curve["vtune"], curve["d16_ps"], vtune0, half_period_ps, vdd,
+                               *top.event_shares(cint, corner["cap_scale"], standin.vtune_cap_ff(
+                                   cap_fit, np.linspace(min(vtune0, lock_point), max(vtune0, lock_point), 9))))
+        cycles = top.acquisition_cycles(slew, RIPPLE_EDGES) if cycles is None else cycles
 
         # Stand-ins fitted at the corner. The settling run takes over the calibration's slot, so that
         # nothing else starts before it.
@@ -283,7 +290,7 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
         calibrating.set()
         line_text, line_error, buffer_error, band_errors = standin.calibrated_bands(
             {other: curves[other] for other in fit_bands}, vdd, folder / "standin", vtune_cap=cap_fit,
-            quiet_phases=True, used_taps=used_taps)
+            quiet_phases=True, used_taps=used_taps, period=period)
         prepare_seconds = time.time() - prepare_started
     except BaseException as failure:
         unprepared.set()
@@ -315,7 +322,6 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
     run_folder = folder / ("full" if full else "run")
     blocks = top.TRANSISTOR_BLOCKS + ("dll_ctrl_cosim",) if full else top.SETTLING_BLOCKS
     try:
-        cint = top.pump_cint() * corner["cap_scale"]
         vtune_ic = vtune0 if full else standin.start_vtune_ic(cap_fit, vtune0, cint)
         top.write_setup(run_folder, blocks, setup_text(False))
         step_extra = None if full else setup_text(True)
@@ -326,7 +332,7 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
         raise
 
     values = {
-        "reference": f"pulse(0 {{vdd}} {DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        "reference": f"pulse(0 {{vdd}} {DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
         "hold_fast": "0",
         "release": f"{RELEASE:.4e}",
         "release_end": f"{RELEASE + 20e-12:.4e}",
@@ -335,7 +341,7 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
         "band_preset1": "vdd" if band & 2 else "0",
         "band_preset2": "vdd" if band & 4 else "0",
         "step": f"{STEP:.3e}",
-        "tstop": f"{DELAY + cycles * PERIOD:.4e}",
+        "tstop": f"{DELAY + cycles * period:.4e}",
         "phase_loads": phase_loads(full),
     }
 
@@ -352,7 +358,7 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
         top.write_setup(step_folder, top.STEP_BLOCKS, step_extra)
         with slots:
             started_at = time.time()
-            record = step.transistor_step(step_folder, step_values, vdd, sign, DELAY, EDGE, PERIOD, MAX_STEP,
+            record = step.transistor_step(step_folder, step_values, vdd, sign, DELAY, EDGE, period, MAX_STEP,
                                           STEP_SETTLE_CYCLES, STEP_AFTER_CYCLES)
         record["seconds"] = time.time() - started_at
         return record
@@ -361,7 +367,8 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
         # The transistor line moves vtune at power-up, so the stand-in starts where the transistor deck's shares began.
         target = transistor["first_vtune"] - top.STEP_CHECK_SKIPPED * transistor["step_up_mv"] * 1e-3
         standin_ic = standin.start_vtune_ic(cap_fit, target, cint)
-        return in_slot(top.step_check, folder / "steps_standin", line_text, band, standin_ic, vdd, step_max_step)
+        return in_slot(top.step_check, folder / "steps_standin", line_text, band, standin_ic, vdd, step_max_step,
+                       period)
 
     def beside_settling():
         # Both steps, then the stand-in's step check, with the settling run beside them: three ngspice runs
@@ -389,7 +396,7 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
         # in the slot that the calibration took
         try:
             if acquisition:
-                return settling_alone(deck, run_folder, vdd, cycles)
+                return settling_alone(deck, run_folder, vdd, cycles, period)
             return spice.run_with_smaller_step(deck, MAX_STEP, run_folder, "settle")
         finally:
             slots.release()
@@ -418,7 +425,7 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
     bits = [waves[f"v(band{bit})"] for bit in range(3)]
     in_band = top.first_in_band(t, bits, vdd, band, RELEASE)
     # the edge in flight at the band switch crosses both bands, so the first whole one comes half a period later
-    keep = edge_times >= in_band + PERIOD / 2
+    keep = edge_times >= in_band + period / 2
     edge_times, errors = edge_times[keep], errors[keep]
     start_at, start_error = top.start_point(t, waves["v(pump_en)"], bits, vdd, band, RELEASE, edge_times, errors)
     start_error *= 1e12
@@ -431,7 +438,7 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
     if lock_at is not None:
         in_lock = edge_times >= lock_at
         held = loop.held_high(t, waves["v(lock)"], vdd / 2, lock_at)
-        trips = loop.first_high(t, waves["v(lol_hit)"], vdd / 2, lock_at + 4 * PERIOD)
+        trips = loop.first_high(t, waves["v(lol_hit)"], vdd / 2, lock_at + 4 * period)
         bounded = np.all(np.abs(errors[in_lock]) * 1e12 < LOCK_WINDOW_PS) if np.any(in_lock) else False
         locked = bool(held and trips is None and bounded and np.count_nonzero(in_lock) >= 16)
 
@@ -474,14 +481,15 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
         events = loop.share_events(t, named["vtune"], named["upx"], named["dn"], vdd, first=in_band, last=fast_end)
         grid = curves[band]["vtune"]
         d16 = curves[band]["d16_ps"] if full else standin.standin_delays(line_text, band, grid, vdd,
-                                                                         folder / "standin_curve")[0]
+                                                                         folder / "standin_curve", period=period)[0]
         common = loop.common_step(events, vdd, (window[0] + window[1]) / 2 * vdd, grid, d16)
         for text in loop.common_step_lines(common):
             print(text, file=sys.stderr if text.startswith("#") else sys.stdout)
     except (MeasureError, spice.SpiceError) as failure:
         failures.append(f"common step of the settling run: {failure}")
     if beside is not None:
-        failures += step_report(beside["records"], beside["table"], band, lock_point, corner["temp"], model_range)
+        failures += step_report(beside["records"], beside["table"], band, lock_point, corner["temp"], model_range,
+                                frequency)
         print(f"model_step_shares = {' '.join(f'{share:g}' for share in model_points.steps)}")
         print(f"model_leakage_shares = {' '.join(f'{share:g}' for share in model_points.leakage)}")
         if beside["table_seconds"] is not None:
@@ -497,6 +505,9 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
         # compared as shares of the reservoir swing, which takes out the few mV between the two runs
         mismatch = max(abs(standin_only[f"{kind}_share"] / transistor[f"{kind}_share"] - 1) for kind in ("up", "dn"))
         print(f"step_check_mismatch_pct = {mismatch * 100:.2f}")
+    print(f"frequency_ghz = {frequency / 1e9:.3f}")
+    print(f"cycles = {cycles}")
+    print(f"slew_events_expected = {slew}")
     print(f"start_error_ps = {start_error:.2f}")
     print(f"start_time_ns = {(start_at - RELEASE) * 1e9:.2f}")
     print(f"band = {band}")
@@ -527,12 +538,14 @@ def main(full=False, cycles=CYCLES, acquisition=False, runs=RUNS):
 if __name__ == "__main__":
     try:
         arguments = sys.argv[1:]
-        count = int(arguments[arguments.index("--cycles") + 1]) if "--cycles" in arguments else CYCLES
+        count = int(arguments[arguments.index("--cycles") + 1]) if "--cycles" in arguments else None
         runs = int(arguments[arguments.index("--runs") + 1]) if "--runs" in arguments else RUNS
+        reference = float(arguments[arguments.index("--frequency") + 1]) if "--frequency" in arguments else FREQUENCY
         if "--acquisition" in arguments:
             progress.announce(progress_path(), "loop bench: measuring the line bands, the vtune load and the "
                                                "dividers, then fitting the stand-ins (some minutes)")
-        main(full="--full" in arguments, cycles=count, acquisition="--acquisition" in arguments, runs=runs)
+        main(full="--full" in arguments, cycles=count, frequency=reference, acquisition="--acquisition" in arguments,
+             runs=runs)
     except (spice.SpiceError, MeasureError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

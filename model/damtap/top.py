@@ -1,5 +1,6 @@
 """Decks of the whole loop: the settling run and the transistor cycles run."""
 
+import math
 import pathlib
 
 import numpy as np
@@ -227,15 +228,17 @@ def in_window(vtune, vdd, window=None):
     return bool(low * vdd <= vtune <= high * vdd)
 
 
-def line_band_measurer(folder):
-    """measure_band for find_band: one transistor line run per band, kept in folder.
+def line_band_measurer(folder, period=None):
+    """measure_band for find_band: one transistor line run per band at the reference period, kept in folder.
 
     Each curve also keeps the band's whole line table entry under figures.
     """
     from damtap import line
 
+    period = line.PERIOD if period is None else period
+
     def measure(band):
-        table = line.measure_table(pathlib.Path(folder) / f"band{band}", bands=[band])
+        table = line.measure_table(pathlib.Path(folder) / f"band{band}", bands=[band], period=period)
         return kept_curves(table)[band]
 
     return measure
@@ -320,13 +323,16 @@ def start_vtune(vtune, d16_ps, lock_point, start_error_ps, half_period_ps):
 
 # Pump steps
 
-def share_steps(t, vtune, share, vdd, lead=20e-12, lag=100e-12, start=0.0, stop=None):
+def share_steps(t, vtune, share, vdd, lead=20e-12, lag=100e-12, start=0.0, stop=None, half_period=None):
     """vtune change over every share pulse between start and stop, in V.
 
     vtune is read lead before the share switch turns on and lag after it
     turns off. The switches kick vtune by about 0.8 mV as they open, which
     settles within some 60 ps, so the lag must outlast that kick and still
-    end before the next share, a half period later.
+    end before the next share, a half period later. With half_period, vtune
+    is read again one half period after the first reading instead, at the
+    same point of the line's cycle, so the charge that a transistor line's
+    own edges put on vtune within the half period drops out.
     Returns the share start times, the steps and vtune before each share.
     """
     from damtap import pump
@@ -338,18 +344,24 @@ def share_steps(t, vtune, share, vdd, lead=20e-12, lag=100e-12, start=0.0, stop=
     if t.shape != vtune.shape or t.shape != np.asarray(share).shape:
         raise MeasureError("time, vtune and share pulse differ in shape")
     stop = t[-1] if stop is None else stop
+    if half_period is not None and not half_period > lead:
+        raise MeasureError(f"a half period of {half_period!r} s is no longer than the lead")
+
+    def read_at(on, off):
+        return off + lag if half_period is None else on - lead + half_period
+
     pulses = [(on, off) for on, off in pump.pulses(t, share, vdd / 2, "high")
-              if on - lead >= max(start, t[0]) and off + lag <= min(stop, t[-1])]
+              if on - lead >= max(start, t[0]) and read_at(on, off) <= min(stop, t[-1])]
     if not pulses:
         return np.zeros(0), np.zeros(0), np.zeros(0)
     on = np.array([pulse[0] for pulse in pulses])
     off = np.array([pulse[1] for pulse in pulses])
     before = sample(t, vtune, on - lead)
-    after = sample(t, vtune, off + lag)
+    after = sample(t, vtune, read_at(on, off))
     return on, after - before, before
 
 
-def step_figures(t, waves, vdd, start, stop):
+def step_figures(t, waves, vdd, start, stop, half_period=None):
     """Pump steps of the up and down shares between start and stop.
 
     Gives the mean |dvtune| of each kind in mV, their counts, the mean vtune
@@ -362,8 +374,10 @@ def step_figures(t, waves, vdd, start, stop):
     for key in ("vtune", "upx", "dn"):
         if key not in waves:
             raise MeasureError(f"missing waveform {key}")
-    up_on, up, up_before = share_steps(t, waves["vtune"], waves["upx"], vdd, start=start, stop=stop)
-    down_on, down, down_before = share_steps(t, waves["vtune"], waves["dn"], vdd, start=start, stop=stop)
+    up_on, up, up_before = share_steps(t, waves["vtune"], waves["upx"], vdd, start=start, stop=stop,
+                                       half_period=half_period)
+    down_on, down, down_before = share_steps(t, waves["vtune"], waves["dn"], vdd, start=start, stop=stop,
+                                             half_period=half_period)
     if up.size == 0 or down.size == 0:
         raise MeasureError(f"{up.size} up and {down.size} down shares, both kinds are needed")
     if np.any(up <= 0) or np.any(down >= 0):
@@ -387,7 +401,7 @@ PULSE_MODES = ("early_a", "early_b", "frz", "pump_en", "refresh_up", "refresh_dn
 PUMP_SWITCHES = ("up_b", "upx", "upx_b", "dnx", "dn", "dn_b")
 
 
-def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, max_step="3p"):
+def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, max_step="3p", period=None):
     """Line, pulse_gen and pump at one band and vtune: up shares, then down shares.
 
     With standin_text None the line is the transistor line, else the text
@@ -396,7 +410,7 @@ def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, ma
     """
     from damtap import line
 
-    period = line.PERIOD
+    period = line.PERIOD if period is None else period
     switch = line.FIRST_EDGE + (1 + up_periods) * period + 20e-12
     stop = line.FIRST_EDGE + (1 + up_periods + down_periods) * period + period / 2
     blocks = ["delay_line", "line", "pulse_gen", "pump"] if standin_text is None else ["pulse_gen", "pump"]
@@ -409,8 +423,8 @@ def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, ma
     lines += ["", f"vdd vdd 0 {line._pwl([(0.0, '0'), (line.POWER_UP, '{vdd}')])}"]
     for bit in range(3):
         lines.append(f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}")
-    lines.append(f"vsrc src 0 {line._pwl(line.clock_points(stop, True))}")
-    lines.append(f"vsrcx srcx 0 {line._pwl(line.clock_points(stop, False))}")
+    lines.append(f"vsrc src 0 {line._pwl(line.clock_points(stop, True, period))}")
+    lines.append(f"vsrcx srcx 0 {line._pwl(line.clock_points(stop, False, period))}")
     for net, source in (("ref", "src"), ("refx", "srcx")):
         lines.append(f"xd_{net} {source} d_{net} vdd 0 inv")
         for copy in range(line.DRIVER_COPIES):
@@ -459,14 +473,23 @@ def step_check_deck(standin_text, band, vtune0, up_periods=3, down_periods=3, ma
     return "\n".join(lines) + "\n", line.FIRST_EDGE + period, stop
 
 
-def step_check(folder, standin_text, band, vtune0, vdd, max_step="3p"):
-    """Step figures (step_figures) of one step check run."""
-    deck, start, stop = step_check_deck(standin_text, band, vtune0, max_step=max_step)
+def step_check(folder, standin_text, band, vtune0, vdd, max_step="3p", period=None):
+    """Step figures (step_figures) of one step check run, each step read over a whole half period.
+
+    The transistor line's edges put charge on vtune within every half period
+    and the stand-in's do not, so a step read a fixed time after the share
+    holds a part of that charge that depends on the period (design note on
+    the step check at 1.8 GHz).
+    """
+    from damtap import line
+
+    period = line.PERIOD if period is None else period
+    deck, start, stop = step_check_deck(standin_text, band, vtune0, max_step=max_step, period=period)
     folder = pathlib.Path(folder)
     spice.run(deck, folder, "steps", ["steps_done"])
     waves = spice.read_wrdata(folder / "steps.txt")
     named = {"vtune": waves["v(vtune)"], "upx": waves["v(upx)"], "dn": waves["v(dn)"]}
-    return step_figures(waves["time"], named, vdd, start, stop)
+    return step_figures(waves["time"], named, vdd, start, stop, half_period=period / 2)
 
 
 def band_codes(t, bits, vdd, start, stop):
@@ -531,3 +554,100 @@ def start_point(t, pump_en, bits, vdd, band, release, edge_times, errors):
     if later.size == 0:
         raise MeasureError("no ref edge after pump_en rises in the band")
     return float(edge_times[later[0]]), float(errors[later[0]])
+
+
+# Acquisition length
+
+# Fast mode acts on both detectors, so while the decisions are one-sided each reference cycle
+# makes two pump events.
+EVENTS_PER_CYCLE = 2
+# pump_en rises about 24 reference cycles into the settling run (12 ns at 2.0 GHz), after the
+# release, the reset synchronizer and the co-simulation wrapper's start-up
+ACQUISITION_LEAD_CYCLES = 24
+# The runs at 2.0 GHz locked 1.34 (tt) and 1.38 (ff) times the estimated slew after pump_en, with
+# the approach to lock, the dither and fast and fine mode's windows on top of the slew. The run
+# at 1.8 GHz at ff that ran out of cycles reached frz 1.16 times its estimate after pump_en.
+SLEW_MARGIN = 1.4
+ACQUISITION_SPARE_CYCLES = 8
+
+
+def event_shares(cint, cap_scale, line_ff, cup=None, cdn=None, parasitic=None):
+    """Shares a_up and a_dn of the gap to its rail that one up and one down event move vtune by.
+
+    cint is the scaled integration capacitor in F and line_ff the line's vtune
+    load in fF; the largest of several values is taken, which gives the
+    smallest shares and so the longest slew. The reservoirs scale with the
+    passives, their switch and wire load does not.
+    """
+    from damtap import pump, window
+    from damtap.measure import MeasureError
+
+    if cup is None or cdn is None:
+        values = pump.pump_parameters()
+        cup = values["cup_value"] if cup is None else cup
+        cdn = values["cdn_value"] if cdn is None else cdn
+    parasitic = window.RESERVOIR_PARASITIC if parasitic is None else parasitic
+    line = np.atleast_1d(np.asarray(line_ff, dtype=float))
+    if line.size == 0 or not np.all(np.isfinite(line)) or np.any(line < 0):
+        raise MeasureError(f"garbled line load {line_ff!r}")
+    if not (cint > 0 and cap_scale > 0 and cup > 0 and cdn > 0 and parasitic >= 0):
+        raise MeasureError("capacitors and their scale must be positive")
+    total = cint + np.max(line) * 1e-15
+    return (cup * cap_scale + parasitic) / total, (cdn * cap_scale + parasitic) / total
+
+
+def slew_events(vtune, d16_ps, start, half_period_ps, vdd, share_up, share_down, limit=20000):
+    """Fast-mode events that take vtune from start to where the band's d16 reaches T/2.
+
+    A slow line (d16 above T/2) takes up events, each moving vtune by
+    share_up of its gap to vdd, and a fast one down events, each moving it
+    by share_down of its gap to ground. d16 is read from a cubic fit of the
+    sweep, as the stand-in and the model read it, and linearly between the
+    points of a sweep too short for a cubic.
+    """
+    from damtap.measure import MeasureError
+
+    vtune = np.asarray(vtune, dtype=float)
+    d16 = np.asarray(d16_ps, dtype=float)
+    if vtune.ndim != 1 or vtune.size < 2 or d16.shape != vtune.shape \
+            or not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(d16))):
+        raise MeasureError("the band's sweep must hold two or more finite points")
+    if not (0 < share_up < 0.5 and 0 < share_down < 0.5 and vdd > 0 and half_period_ps > 0):
+        raise MeasureError("event shares must lie between 0 and 0.5, vdd and T/2 must be positive")
+    order = np.argsort(vtune)
+    vtune, d16 = vtune[order], d16[order]
+    low, high = vtune[0], vtune[-1]
+    if np.any(np.diff(vtune) <= 0):
+        raise MeasureError("the band's sweep repeats a vtune")
+    if not low <= start <= high:
+        raise MeasureError(f"the start at {start * 1e3:.1f} mV lies outside the sweep")
+    fit = np.polyfit(vtune, d16, 3) if vtune.size > 3 else None
+
+    def error(value):
+        delay = np.polyval(fit, value) if fit is not None else np.interp(value, vtune, d16)
+        return float(delay) - half_period_ps
+
+    slow = error(start) > 0
+    if (error(high if slow else low) > 0) == slow:
+        raise MeasureError(f"d16 does not reach T/2 between the start at {start * 1e3:.1f} mV and the end of the sweep")
+    value, events = float(start), 0
+    while (error(value) > 0) == slow:
+        value = value + share_up * (vdd - value) if slow else value - share_down * value
+        events += 1
+        if not low <= value <= high:
+            raise MeasureError(f"vtune leaves the sweep at {value * 1e3:.1f} mV before d16 reaches T/2")
+        if events > limit:
+            raise MeasureError(f"no lock within {limit} events")
+    return events
+
+
+def acquisition_cycles(events, ripple_cycles, lead=ACQUISITION_LEAD_CYCLES, margin=SLEW_MARGIN,
+                       spare=ACQUISITION_SPARE_CYCLES):
+    """Reference cycles of the settling run: the lead to pump_en, the slew to lock with its margin, the ripple and a spare."""
+    from damtap.measure import MeasureError
+
+    if not (isinstance(events, (int, np.integer)) and events >= 0):
+        raise MeasureError(f"the slew needs a whole number of events, not {events!r}")
+    if not (ripple_cycles > 0 and lead >= 0 and margin >= 1 and spare >= 0):
+        raise MeasureError("ripple cycles must be positive, the margin 1 or more")
+    return int(lead + math.ceil(margin * events / EVENTS_PER_CYCLE) + ripple_cycles + spare)
