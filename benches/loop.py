@@ -11,13 +11,13 @@ import time
 
 import numpy as np
 
-from damtap import digital, line, loop, model, plots, spice, standin, step, tables, top
+from damtap import digital, line, loop, model, plots, ripple, spice, standin, step, tables, top
 from damtap.measure import MeasureError, cpu_seconds
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
 # Lock comes 44 to 48 ns after the release at every corner (about reference cycle 98), and the
-# ripple needs 32 reference cycles in lock, so 144 cycles leave 7 ns for a later lock.
+# lock residual is read over 32 reference cycles in lock, so 144 cycles leave 7 ns for a later lock.
 CYCLES = 144
 RIPPLE_EDGES = 32
 START_ERROR_PS = 24.0
@@ -107,6 +107,60 @@ def step_report(records, table, band, vtune, temperature, vtune_range):
     return failures
 
 
+def ripple_run(folder, values, setup, vdd):
+    began = time.time()
+    record = ripple.transistor_run(folder, values, setup, vdd, MAX_STEP, ripple.CURRENT_NA, ripple.SWITCH,
+                                   ripple.CYCLES, DELAY, PERIOD)
+    record["seconds"] = time.time() - began
+    return record
+
+
+def ripple_report(record, table, band, vtune, temperature, capacitance):
+    """Figures of the transistor ripple run and of the model with the same current. Returns the failures.
+
+    record is the run's record or the failure that stopped it, table the
+    model's Tables or the failure that stopped their measurement, and
+    capacitance (F) what the current sees on vtune.
+    """
+    failures = []
+    drift = ripple.drift_uv_per_ns(-ripple.CURRENT_NA, capacitance)
+    print(f"ripple_current_first_na = {-ripple.CURRENT_NA:.1f}")
+    print(f"ripple_current_second_na = {ripple.CURRENT_NA:.1f}")
+    print(f"ripple_switch_ns = {ripple.SWITCH * 1e9:.1f}")
+    print(f"ripple_vtune_cap_ff = {capacitance * 1e15:.1f}")
+    print(f"ripple_drift_first_uv_per_ns = {drift:.2f}")
+    if isinstance(record, Exception):
+        failures.append(f"ripple run: {record}")
+    else:
+        print(f"ripple_seconds_per_cycle = {record['seconds'] / record['cycles']:.2f}")
+        if record["lock_at"] is not None:
+            print(f"ripple_lock_time_ns = {(record['lock_at'] - RELEASE) * 1e9:.2f}")
+        print(f"ripple_grants_up_total = {record['up_grants'].size}")
+        print(f"ripple_grants_dn_total = {record['down_grants'].size}")
+        try:
+            figures = ripple.transistor_figures(record)
+            print(f"ripple_grants_up = {figures['ups']}")
+            print(f"ripple_grants_dn = {figures['downs']}")
+            print(f"ripple_window_ns = {(record['end'] - record['lock_at']) * 1e9:.1f}")
+            print(f"ripple_drift_first_measured_uv_per_ns = {figures['drift_sink'] * 1e-3:.2f}")
+            print(f"ripple_drift_second_measured_uv_per_ns = {figures['drift_source'] * 1e-3:.2f}")
+            print(f"ripple_mean_ps = {figures['mean'] * 1e12:.3f}")
+            print(f"ripple_pp_ps = {figures['pp'] * 1e12:.3f}")
+        except MeasureError as failure:
+            failures.append(f"ripple: {failure}")
+    if isinstance(table, Exception) or isinstance(record, Exception):
+        return failures
+    try:
+        figures = ripple.model_run(table, band, vtune, temperature, FREQUENCY, drift, record["fast_cycles"])
+        print(f"ripple_model_grants_up = {figures['ups']}")
+        print(f"ripple_model_grants_dn = {figures['downs']}")
+        print(f"ripple_model_mean_ps = {figures['mean']:.3f}")
+        print(f"ripple_model_pp_ps = {figures['pp']:.3f}")
+    except (MeasureError, model.ModelError) as failure:
+        failures.append(f"ripple in the model: {failure}")
+    return failures
+
+
 def measure_dividers(folder, vdd):
     """Transistor div4 and deser4 runs for digital.fit_standins, and the figures that the model's tables take from them.
 
@@ -157,7 +211,7 @@ def main(full=False, cycles=CYCLES):
             raise MeasureError("the preparation failed before the calibration")
         return in_slot(function, *arguments)
 
-    jobs = concurrent.futures.ThreadPoolExecutor(max_workers=8)
+    jobs = concurrent.futures.ThreadPoolExecutor(max_workers=10)
     line_table = concurrent.futures.Future()
     table_dividers = concurrent.futures.Future()
     settle_slot = False
@@ -360,6 +414,9 @@ def main(full=False, cycles=CYCLES):
     run_started = time.time()
     try:
         settle_job = jobs.submit(settling_run)
+        # the ripple run, the longest beside the acquisition, takes its slot ahead of the step runs
+        ripple_job = None if full else jobs.submit(aside, in_slot, ripple_run, folder / "ripple", step_values,
+                                                   setup_text(False), vdd)
         beside_job = None if full else jobs.submit(aside, beside_settling)
         settle_job.result()
         run_seconds = time.time() - run_started
@@ -405,9 +462,9 @@ def main(full=False, cycles=CYCLES):
         print(f"lock_time_ns = {(lock_at - RELEASE) * 1e9:.2f}")
         if locked:
             try:
-                print(f"ripple_pp_ps = {loop.ripple_pp(edge_times, errors, lock_at, RIPPLE_EDGES) * 1e12:.3f}")
+                print(f"lock_residual_pp_ps = {loop.ripple_pp(edge_times, errors, lock_at, RIPPLE_EDGES) * 1e12:.3f}")
             except MeasureError as failure:
-                failures.append(f"ripple: {failure}")
+                failures.append(f"lock residual: {failure}")
             print(f"lock_error_mean_ps = {np.mean(errors[edge_times >= lock_at]) * 1e12:.3f}")
     if frz_at is not None:
         print(f"frz_time_ns = {(frz_at - RELEASE) * 1e9:.2f}")
@@ -450,6 +507,13 @@ def main(full=False, cycles=CYCLES):
         if beside["table_seconds"] is not None:
             print(f"model_table_seconds = {beside['table_seconds']:.0f}")
         print(f"model_line_bands_measured = {len(model_bands)}")
+    if ripple_job is not None:
+        try:
+            ripple_record = ripple_job.result()
+        except (spice.SpiceError, ValueError) as failure:
+            ripple_record = failure
+        ripple_cap = cint + standin.vtune_cap_ff(cap_fit, lock_point) * 1e-15
+        failures += ripple_report(ripple_record, beside["table"], band, lock_point, corner["temp"], ripple_cap)
     if checks is not None:
         transistor, standin_only = checks
         print(f"step_check_line_vtune_mv = {transistor['vtune_mv']:.1f}")

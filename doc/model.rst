@@ -39,8 +39,15 @@ Attribute or method               Meaning
                                   pd_a + 16 pd_b + 256 lol_hit
 ``run_held(controls, cycles)``    cycles with the six controls held, in one compiled loop, with
                                   an optional temperature for each cycle
+``shift_leakage(uv_per_ns)``      adds a drift to the leakage table at every vtune and
+                                  temperature, as a bench current on vtune would (the ripple
+                                  run, see the step run document)
 ``damtap.model.drive``            closes the loop through a controller in Python
 ================================  ==============================================================
+
+``LoopModel`` also takes ``duty_error_ps`` (refx late on T/2 by this much, so
+the detectors leave a dead zone twice as wide), ``residual_ps`` (of the
+replica clock path) and ``half_periods``.
 
 ``drive(loop, controller, cycles, on_cycle)`` calls
 ``controller(pd_a, pd_b, lol_hit)`` for the six controls before every cycle,

@@ -1,36 +1,4 @@
-"""Edge-by-edge model of the Damtap loop, stepped one logic cycle at a time.
-
-The model is driven by the logic (or by a controller written in Python) at
-every rising clk_logic edge:
-
-    model = LoopModel(tables, frequency_hz, temperature_c, band, vtune_v)
-    pd_a, pd_b, lol_hit = model.logic_cycle(band, preset, pump_en, frz, refresh_up, refresh_dn)
-
-tables is a damtap.tables.Tables. The six controls are the outputs of
-dll_ctrl just after a clk_logic edge, and they act on the eight half periods
-of the logic cycle that this edge starts. The call returns what dll_ctrl
-samples at the next edge: the words pd_a and pd_b (bit 0 oldest, as deser4
-loads them) and lol_hit (as the monitor's collector flip-flop holds it).
-
-A logic cycle starts with the half period of the refx edge just before the
-clk_logic edge (div4 runs on refx), so the half periods alternate n, p, n, p,
-and so on. In each half period the detector decides on the edge that starts
-it, the pump acts on that decision, and leakage acts over the whole half
-period. Other attributes:
-
-    model.error_ps         phase error e at the last ref edge (ps)
-    model.vtune_v          vtune now (V)
-    model.set_frequency(hz), model.set_temperature(c)   from the next logic cycle on
-    model.record()         per logic cycle: time_ns, error_ps, vtune_v, band,
-                           up_events, down_events, refreshes
-    model.half_record()    per half period, when built with half_periods=True
-
-LoopModel also takes duty_error_ps (refx late on T/2 by this much, so the
-detectors leave a dead zone twice as wide), residual_ps (of the replica
-clock path) and half_periods. drive(model, controller, cycles) closes the
-loop through a controller written in Python. The equations are given in the
-"Loop model" document, section "Equations".
-"""
+"""Edge-by-edge model of the Damtap loop, one logic cycle a call (the "Loop model" document)."""
 
 import numpy as np
 from numba import njit
@@ -458,6 +426,13 @@ class LoopModel:
 
     def set_temperature(self, c):
         self._state[TEMPERATURE] = float(c)
+
+    def shift_leakage(self, uv_per_ns):
+        """Add a drift (uV/ns, positive raises vtune) to the leakage at every vtune and temperature, as a current on vtune would."""
+        if not np.isfinite(uv_per_ns):
+            raise ModelError(f"leakage shift must be finite, not {uv_per_ns}")
+        start, end = self._layout[TABLE_ORDER.index("leakage"), :2]
+        self._tables[start:end] += float(uv_per_ns)
 
     @property
     def error_ps(self):
