@@ -107,15 +107,15 @@ def step_report(records, table, band, vtune, temperature, vtune_range):
     return failures
 
 
-def ripple_run(folder, values, setup, vdd):
+def ripple_run(folder, values, setup, vdd, current_na):
     began = time.time()
-    record = ripple.transistor_run(folder, values, setup, vdd, MAX_STEP, ripple.CURRENT_NA, ripple.SWITCH,
+    record = ripple.transistor_run(folder, values, setup, vdd, MAX_STEP, current_na, ripple.SWITCH,
                                    ripple.CYCLES, DELAY, PERIOD)
     record["seconds"] = time.time() - began
     return record
 
 
-def ripple_report(record, table, band, vtune, temperature, capacitance):
+def ripple_report(record, table, band, vtune, temperature, capacitance, current_na):
     """Figures of the transistor ripple run and of the model with the same current. Returns the failures.
 
     record is the run's record or the failure that stopped it, table the
@@ -123,9 +123,9 @@ def ripple_report(record, table, band, vtune, temperature, capacitance):
     capacitance (F) what the current sees on vtune.
     """
     failures = []
-    drift = ripple.drift_uv_per_ns(-ripple.CURRENT_NA, capacitance)
-    print(f"ripple_current_first_na = {-ripple.CURRENT_NA:.1f}")
-    print(f"ripple_current_second_na = {ripple.CURRENT_NA:.1f}")
+    drift = ripple.drift_uv_per_ns(-current_na, capacitance)
+    print(f"ripple_current_first_na = {-current_na:.1f}")
+    print(f"ripple_current_second_na = {current_na:.1f}")
     print(f"ripple_switch_ns = {ripple.SWITCH * 1e9:.1f}")
     print(f"ripple_vtune_cap_ff = {capacitance * 1e15:.1f}")
     print(f"ripple_drift_first_uv_per_ns = {drift:.2f}")
@@ -415,8 +415,9 @@ def main(full=False, cycles=CYCLES):
     try:
         settle_job = jobs.submit(settling_run)
         # the ripple run, the longest beside the acquisition, takes its slot ahead of the step runs
+        ripple_current = ripple.CURRENT_NA * corner["cap_scale"]
         ripple_job = None if full else jobs.submit(aside, in_slot, ripple_run, folder / "ripple", step_values,
-                                                   setup_text(False), vdd)
+                                                   setup_text(False), vdd, ripple_current)
         beside_job = None if full else jobs.submit(aside, beside_settling)
         settle_job.result()
         run_seconds = time.time() - run_started
@@ -513,7 +514,8 @@ def main(full=False, cycles=CYCLES):
         except (spice.SpiceError, ValueError) as failure:
             ripple_record = failure
         ripple_cap = cint + standin.vtune_cap_ff(cap_fit, lock_point) * 1e-15
-        failures += ripple_report(ripple_record, beside["table"], band, lock_point, corner["temp"], ripple_cap)
+        failures += ripple_report(ripple_record, beside["table"], band, lock_point, corner["temp"], ripple_cap,
+                                  ripple_current)
     if checks is not None:
         transistor, standin_only = checks
         print(f"step_check_line_vtune_mv = {transistor['vtune_mv']:.1f}")

@@ -300,6 +300,21 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        The step runs, step checks and the model's tables start at nice 4, so
        the acquisition keeps a core, and it ran at 8.5 to 10.3 s a reference
        cycle. The benches stay over their shares (``bench-budgets``).
+   * - R28
+     - The settling run read ripple over 32 reference cycles after lock, in
+       which no refresh grant falls, so the ripple rows judged the fine-mode
+       residual (0.013 ps at tt) and not the refresh steps of lock.
+     - high
+     - A ripple run of its own beside the step runs, started at the lock
+       point with no mode held, with a bench current on vtune (70 nA times
+       cap_scale, sunk and then sourced) standing for leakage. The ripple
+       figure fails unless its window, from lock to the end of the run,
+       holds three grants or more of each sign. The model runs with the
+       same current and needs ten of each. The acquisition's old figure is
+       kept as ``lock_residual_pp_ps``.
+     - ``ripple`` and ``ripple_stretch`` on the ripple run of the loop bench,
+       with the grant counts printed (the ripple run document).
+       RUNS
    * - C1
      - At 125 °C after ``frz`` the leakage drifts the line faster than
        refreshes can return it.

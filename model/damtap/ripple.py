@@ -8,15 +8,15 @@ import numpy as np
 from damtap import closed_loop, loop, model, spice, step, top
 from damtap.measure import MeasureError, crossings
 
-# Bench current on vtune, standing in for leakage. The first half of the run sinks it (vtune
-# falls, the line slows, refresh_up grants), the rest sources it (refresh_dn grants). 90 nA
-# is about 64 uV/ns at tt, 70 % of what one down grant every three logic cycles can answer
-# (design note on the ripple run's current).
-CURRENT_NA = 90.0
-# Lock comes near 26 ns. The up grants then come about every 11 ns, so three of them lie
-# before the switch, and the down grants about every 8.5 ns after it.
-SWITCH = 56e-9
-CYCLES = 176
+# Bench current on vtune at tt, standing in for leakage, scaled by cap_scale at the other corners.
+# The first part of the run sinks it (vtune falls, the line slows, refresh_up grants), the rest
+# sources it (refresh_dn grants). 80 nA is about 56 uV/ns at tt, 62 % of what one down grant
+# every three logic cycles answers (design note on the ripple run's current).
+CURRENT_NA = 80.0
+# Lock comes near 24 ns and the up grants about every 12 ns, so three lie before the switch. The
+# error then crosses the dead zone in about 18 ns, and the down grants come about every 10 ns.
+SWITCH = 58e-9
+CYCLES = 220
 LEAST_GRANTS = 3
 MODEL_LEAST_GRANTS = 10
 # the model runs each sign long enough for some twenty grants
@@ -135,7 +135,7 @@ def transistor_run(folder, values, setup, vdd, max_step, current_na=CURRENT_NA, 
     point), setup is the text that follows the blocks in setup.spice.
     """
     folder = pathlib.Path(folder)
-    top.write_setup(folder, top.SETTLING_BLOCKS, setup + current_source(current_na, switch))
+    top.write_setup(folder, top.SETTLING_BLOCKS, setup.rstrip("\n") + "\n" + current_source(current_na, switch))
     filled = dict(values, hold_fast="0", tstop=f"{delay + cycles * period:.4e}")
 
     def deck(step_limit):

@@ -1,0 +1,110 @@
+The ripple run
+==============
+
+In lock the reservoirs are frozen, so the loop moves only by refresh
+grants: dll_ctrl grants one precharge, one step, for each one-sided pair of
+decision words (the ``dll_ctrl`` document, Drift tracking). The ripple in lock
+is therefore the sawtooth of those steps against whatever drifts vtune,
+plus the detector's dead zone, which the error crosses when the drift
+changes sign. The product's leakage is far too small to show this in a
+transistor run: it drifts vtune by under 1 µV/ns (the pump document,
+Leakage in fine mode), and the acquisition run sees no grant at all in its
+24 ns of lock. So the loop bench runs the ripple on a run of its own, with a
+bench current on vtune that stands for leakage. The product has no such
+current.
+
+A ripple figure counts only over a window that holds at least three
+refresh grants of each sign (the architecture, Budgets: Ripple). Without
+them the bench prints no ``ripple_pp_ps``, says why and fails.
+
+Set-up
+------
+
+The ripple run fills the acquisition run's deck (``benches/loop.cir``) on
+the same blocks: refbuf, bbpd, pulse_gen, pump and monitor as transistors,
+the line, div4 and deser4 as the stand-ins fitted at the corner, and
+dll_ctrl co-simulated with its shortest windows and the product's refresh
+rule (REFRESH_WORDS 1, REFRESH_HOLD 2). It differs from the acquisition in
+three ways:
+
+* vtune starts at the lock point of the run's band, as in the step runs.
+  No mode is held, so dll_ctrl goes from FAST to FINE and LOCK by itself.
+  Fast mode starts at about 12 ns, as in the step runs, and at tt
+  ``lock`` follows about 12 ns later.
+* The monitor stays a transistor block. In lock ``lol_hit`` acts, and two
+  trips in a row would end lock.
+* A current source ``iripple`` from ground to vtune, set in
+  ``damtap.ripple.current_source``, sinks the current up to 56 ns and then
+  sources it, with a 20 ps edge. The current is 70 nA times the corner's
+  cap_scale. The steps and vtune's capacitance both scale with cap_scale,
+  so the grants come at about the same interval at every corner. The
+  design note on the ripple run's current gives the sizing.
+
+The run is its own ngspice process in its own folder (``loop/ripple``) and
+lasts 224 reference cycles (112 ns). It takes a slot as soon as the
+acquisition run starts, ahead of the step runs, because it is the longest
+run beside the acquisition. The two step runs then share the third slot
+(the 10 ps step run document).
+
+Figures
+-------
+
+The window runs from the rise of ``lock`` to the end of the run. Grants are
+the rising edges of ``refresh_up`` and ``refresh_dn`` at mid-supply
+(``damtap.ripple.grant_times``), each of which admits one precharge. The
+ripple is the peak-to-peak error (n16 against ref at every ref edge) over
+the window (``damtap.ripple.ripple_window``). ``damtap.ripple.transistor_figures``
+fails the figure when lock is lost, when ``lol_hit`` rises after lock, or
+when the window holds fewer than three grants of either sign. The current's
+effect is read back as the median slope of vtune between grants, from 2.5 ns
+after a grant to the next one, on each side of the switch, and printed
+beside I/C, with C the fitted stand-in's vtune capacitance at the lock point
+plus cint.
+
+====================================  ====================================================
+Figure                                Meaning
+====================================  ====================================================
+ripple_current_first_na               current into vtune up to the switch (negative, sunk)
+ripple_current_second_na              current into vtune after the switch
+ripple_switch_ns                      time of the switch
+ripple_vtune_cap_ff                   C, cint plus the stand-in's vtune load at lock
+ripple_drift_first_uv_per_ns          I/C of the first current
+ripple_drift_*_measured_uv_per_ns     vtune slope between grants, before and after the switch
+ripple_grants_up, ripple_grants_dn    grants of each sign in the window
+ripple_grants_*_total                 grants of each sign over the whole run
+ripple_window_ns                      length of the window
+ripple_mean_ps                        mean error over the window
+ripple_pp_ps                          the ripple, judged by the rows ripple and ripple_stretch
+ripple_model_*                        the same current in the model (below)
+lock_residual_pp_ps                   the acquisition's 32 reference cycles after lock
+====================================  ====================================================
+
+``lock_residual_pp_ps`` is the figure that the ripple rows judged before.
+It holds no grant, so it shows only the fine-mode residual, and it is kept
+for comparison.
+
+Model side
+----------
+
+The model runs with the tables that the loop bench measures for its step
+comparison. The drift I/C of the same current is added to the model's
+leakage table at every vtune (``LoopModel.shift_leakage``). The model starts
+at the same band and vtune, runs fast mode (``damtap.step.held_fast``) for
+as many logic cycles as the transistor run spent between ``pump_en`` and
+``frz``, and then fine mode under ``damtap.ripple.FineHeld``, which grants
+refreshes by dll_ctrl's rule with REFRESH_WORDS and REFRESH_HOLD read from
+the RTL's reset values. Fine mode runs 160 logic cycles with the sunk
+current and 160 with the sourced one. The window is the whole of fine mode
+and must hold at least ten grants of each sign. Grants and ripple are read
+with ``closed_loop.refresh_pulses`` and ``closed_loop.ripple_pp_ps``, the
+functions of the model bench's own ripple.
+
+Note that the model's detectors have no duty error here, as in the step
+comparison, so they leave no dead zone. The model therefore grants in lock
+even with no current, about one refresh every three logic cycles of
+alternating sign, and its ripple is set by the refresh steps alone.
+
+Results
+-------
+
+RESULTS
