@@ -552,9 +552,9 @@ The wrapper differs from the product in these reset values:
      - The wrapper loads BAND before the first preset
 
 REFRESH_WORDS, REFRESH_HOLD and RAIL keep their product values, so the
-settling run measures ripple with the product's own refresh rule, and the rail
-count still stands for a real slew. Because the walk is off, a rail in any
-band raises the error bit and stops the pump. After reset the wrapper writes
+loop bench's ripple run measures ripple with the product's own refresh
+rule, and the rail count still stands for a real slew. Because the walk is
+off, a rail in any band raises the error bit and stops the pump. After reset the wrapper writes
 the ``band_preset`` pins into BAND, then writes CTRL every cycle with enable
 set and the hold field at FAST while ``hold_fast`` is high. The controller
 leaves IDLE two cycles after the BAND write, so ``pump_en`` rises on the

@@ -41,7 +41,7 @@ Attribute or method               Meaning
                                   an optional temperature for each cycle
 ``shift_leakage(uv_per_ns)``      adds a drift to the leakage table at every vtune and
                                   temperature, as a bench current on vtune would (the ripple
-                                  run, see the step run document)
+                                  run document)
 ``damtap.model.drive``            closes the loop through a controller in Python
 ================================  ==============================================================
 

@@ -8,12 +8,12 @@ with the period 20 ps longer and once 20 ps shorter, so that T/2 moves by
 own ngspice process in its own folder, on the same blocks as the settling
 run: refbuf, bbpd, pulse_gen and pump as transistors with the monitor's
 input gates as its load, the line, div4 and deser4 as the stand-ins fitted
-at the corner, and dll_ctrl co-simulated. The three runs go side by side,
-so the steps add no wall time while they are shorter than the acquisition
-run. The bench never has more than three ngspice runs at once: every run
-takes one of three slots, and the model's table jobs hold one while they
-last. The acquisition run takes over the slot of the stand-in's
-calibration, so no other run can start between the two.
+at the corner, and dll_ctrl co-simulated. The bench never has more than
+three ngspice runs at once: every run takes one of three slots, and the
+model's table jobs hold one while they last. The acquisition run takes over
+the slot of the stand-in's calibration, so no other run can start between
+the two. The ripple run (the ripple run document), the longest beside the
+acquisition, takes the next slot, and the two step runs share the third.
 
 Set-up
 ------

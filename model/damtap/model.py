@@ -428,7 +428,7 @@ class LoopModel:
         self._state[TEMPERATURE] = float(c)
 
     def shift_leakage(self, uv_per_ns):
-        """Add a drift (uV/ns, positive raises vtune) to the leakage at every vtune and temperature, as a current on vtune would."""
+        """Add a drift (uV/ns, positive raises vtune) to the leakage table, as a current on vtune would."""
         if not np.isfinite(uv_per_ns):
             raise ModelError(f"leakage shift must be finite, not {uv_per_ns}")
         start, end = self._layout[TABLE_ORDER.index("leakage"), :2]

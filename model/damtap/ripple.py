@@ -183,7 +183,7 @@ def transistor_figures(record, least=LEAST_GRANTS):
 # Model run
 
 class FineHeld:
-    """dll_ctrl in FINE or LOCK: frz high, one refresh for each run of words one-sided pairs, then hold cycles uncounted."""
+    """dll_ctrl in FINE or LOCK: frz high, a refresh for each run of one-sided word pairs, then hold cycles not counted."""
 
     def __init__(self, band, words=1, hold=2):
         if not (1 <= words <= 3 and 1 <= hold <= 3):

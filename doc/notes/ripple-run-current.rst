@@ -1,0 +1,88 @@
+Size of the ripple run's bench current
+======================================
+
+The ripple run puts a current on vtune that stands for leakage, so that
+refresh grants come within a few logic cycles (the ripple run document).
+The product's leakage drifts vtune by under 1 µV/ns, which would take one
+grant every few hundred nanoseconds. The current is bounded on both sides:
+
+* It must be large enough for three grants of each sign, and the crossing
+  of the detector's dead zone between them, to fit in a run not much longer
+  than the step runs.
+* It must stay well inside what refresh can answer. dll_ctrl grants at
+  most one refresh every three logic cycles (6 ns) at its default hold, so
+  the capacity is one step every 6 ns. Near that limit the grants fall
+  behind, the error walks deeper past the detector's edge, and the ripple
+  grows with the current rather than with the loop.
+
+At tt, in band 4 at the lock point (221.6 mV), one grant moves vtune by
+about 0.65 mV up and 0.54 mV down, read from the sawtooth of the runs
+below (the step plus the drift over the 2 ns it was read across). vtune
+carries 1432 fF (cint and the stand-in's varactor load). The capacity is
+then about 108 µV/ns up and 90 µV/ns down.
+
+First attempt: 90 nA
+--------------------
+
+The first loop bench run at tt (revision 9b9d3b7, schematic around the
+fitted stand-ins) sank 90 nA up to 56 ns and sourced it after, in a run of
+176 reference cycles. I/C was 62.8 µV/ns, and the drift read between grants
+61.7 µV/ns. Lock rose at 23.9 ns. Up grants came at 27.9, 39.9 and 49.9 ns,
+each with the error at about +0.12 ps. After the switch the error took
+22 ns to cross to the other edge of the dead zone, near -0.33 ps, and the
+down grants came at 77.9 and 87.9 ns, two before the run ended at 88 ns.
+The bench failed as it should ("the ripple window holds 3 up and 2 down
+refresh grants, fewer than 3 of each sign") and printed every other figure.
+
+The down grants came 10 ns apart, where the drift needed one every 8.6 ns,
+so the error at each down grant was a little deeper than at the one
+before. 90 nA is 70 % of the down capacity, and the grants, which come
+only at whole logic cycles after their words, did not keep up.
+
+Second attempt: 60, 70 and 80 nA
+--------------------------------
+
+The ripple deck of that run was run alone three more times at tt, with 60,
+70 and 80 nA, the same switch at 56 ns and a record of 120 ns:
+
+=======  ====================  ==================================  ==============
+Current  Up grants (ns)        Down grants (ns)                    Ripple (ps)
+=======  ====================  ==================================  ==============
+60 nA    41.9, 57.9            75.9, 89.9, 101.9, 115.9            0.433
+70 nA    35.9, 49.9            81.9, 91.9, 103.9, 115.9            0.445
+80 nA    31.9, 43.9, 55.9      73.9, 83.9, 93.9, 103.9, 113.9      0.456
+90 nA    27.9, 39.9, 49.9      77.9, 87.9 (run ended at 88 ns)     0.463
+=======  ====================  ==================================  ==============
+
+The ripple is read from lock (23.9 ns in every run) to the end. In every
+run the up grants came with the error at +0.11 to +0.12 ps and the down
+grants at -0.31 to -0.34 ps, so the dead zone that the error crosses is
+about 0.44 ps wide, and the ripple is that plus the overshoot past each
+edge. At 80 nA the error at the five down grants went from -0.326 to
+-0.337 ps, 0.003 ps deeper a grant, since the grants come every five logic
+cycles where the drift needs 9.6 ns. The first up grant came later the
+smaller the current, because the current also moves the fast-mode dither
+that fine mode starts from, so at 60 and 70 nA only two up grants fell
+before the switch.
+
+Choice
+------
+
+The current is 80 nA at tt, 56 µV/ns on vtune, 52 % of the up capacity and
+62 % of the down capacity, with grants every five to six logic cycles. The
+drift read between grants was 54.8 µV/ns sunk and 54.9 µV/ns sourced,
+2 % under I/C. The switch is at 58 ns, 2 ns after the third up grant
+seen at 80 nA, and the run lasts 220 reference cycles (110 ns), 16 ns after
+the third down grant.
+
+A step moves vtune by a share of cdn (or cup) over the whole vtune load, and
+the current drifts it by I over the same load. Both reservoirs and cint
+scale with cap_scale, so the grant interval is about v cdn / I. The bench
+therefore scales the current with cap_scale (92 nA at ss, 68 nA at ff), which
+keeps the interval and the share of the capacity near the tt figures at
+every corner, apart from the ±5 % of the lock vtune that follows vdd.
+
+The current's drift is about 80 times the largest leakage drift of the
+pump's fine-mode sweep (0.68 µV/ns at ff and 0.6 of vdd, the pump document). With the product's own leakage the sawtooth would be one step wide
+with almost no overshoot, so the figure with the bench current is the
+larger of the two.
