@@ -306,15 +306,19 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        residual (0.013 ps at tt) and not the refresh steps of lock.
      - high
      - A ripple run of its own beside the step runs, started at the lock
-       point with no mode held, with a bench current on vtune (70 nA times
+       point with no mode held, with a bench current on vtune (80 nA times
        cap_scale, sunk and then sourced) standing for leakage. The ripple
        figure fails unless its window, from lock to the end of the run,
        holds three grants or more of each sign. The model runs with the
        same current and needs ten of each. The acquisition's old figure is
        kept as ``lock_residual_pp_ps``.
      - ``ripple`` and ``ripple_stretch`` on the ripple run of the loop bench,
-       with the grant counts printed (the ripple run document).
-       RUNS
+       with the grant counts printed (the ripple run document). Loop bench
+       at tt (revision bfa035a, schematic around the fitted stand-ins): 3 up
+       and 4 down grants in the window, ripple 0.456 ps, the model 0.527 ps
+       over 47 and 56 grants. A first run at 90 nA held two down grants and
+       failed as it should (design note on the ripple run's current).
+       SSRUN
    * - C1
      - At 125 °C after ``frz`` the leakage drifts the line faster than
        refreshes can return it.

@@ -30,18 +30,18 @@ three ways:
 * vtune starts at the lock point of the run's band, as in the step runs.
   No mode is held, so dll_ctrl goes from FAST to FINE and LOCK by itself.
   Fast mode starts at about 12 ns, as in the step runs, and at tt
-  ``lock`` follows about 12 ns later.
+  ``frz`` follows 8 ns later and ``lock`` 4 ns after that.
 * The monitor stays a transistor block. In lock ``lol_hit`` acts, and two
   trips in a row would end lock.
 * A current source ``iripple`` from ground to vtune, set in
-  ``damtap.ripple.current_source``, sinks the current up to 56 ns and then
-  sources it, with a 20 ps edge. The current is 70 nA times the corner's
+  ``damtap.ripple.current_source``, sinks the current up to 58 ns and then
+  sources it, with a 20 ps edge. The current is 80 nA times the corner's
   cap_scale. The steps and vtune's capacitance both scale with cap_scale,
   so the grants come at about the same interval at every corner. The
   design note on the ripple run's current gives the sizing.
 
 The run is its own ngspice process in its own folder (``loop/ripple``) and
-lasts 224 reference cycles (112 ns). It takes a slot as soon as the
+lasts 220 reference cycles (110 ns). It takes a slot as soon as the
 acquisition run starts, ahead of the step runs, because it is the longest
 run beside the acquisition. The two step runs then share the third slot
 (the 10 ps step run document).
@@ -107,4 +107,41 @@ alternating sign, and its ripple is set by the refresh steps alone.
 Results
 -------
 
-RESULTS
+The loop bench was run with ``signoff sim`` at tt on revision bfa035a
+(schematic, stand-ins fitted at the corner, band 4, lock point 221.6 mV)
+on a machine shared with other runs. The ripple run's lock rose 22.9 ns
+after the release of reset.
+
+====================================  ==================  ==================
+Figure                                tt                  ss
+====================================  ==================  ==================
+current, first and second (nA)        -80, +80            SS_CURRENT
+vtune capacitance (fF)                1432                SS_CAP
+drift, I/C and measured (µV/ns)       -55.9, -54.8/+54.9  SS_DRIFT
+up grants (ns)                        31.9, 43.9, 55.9    SS_UP
+down grants (ns)                      77.9, 87.9, 97.9,   SS_DN
+                                      107.9
+grants in the window, up and down     3, 4                SS_GRANTS
+``ripple_pp_ps``                      0.456               SS_PP
+mean error over the window (ps)       -0.121              SS_MEAN
+model grants, up and down             47, 56              SS_MGRANTS
+model ripple (ps)                     0.527               SS_MPP
+``lock_residual_pp_ps``               0.013               SS_RESID
+====================================  ==================  ==================
+
+At tt every up grant came with the error at +0.11 to +0.12 ps and every
+down grant at -0.33 ps, so the error crossed a dead zone of about 0.44 ps
+after the switch, which took 20 ns. The ripple is that dead zone with the
+overshoot past each edge. The model, which has no dead zone, reads about
+as much from the refresh steps of both signs, which alternate in it.
+
+The ripple run took 6.36 s a reference cycle, 1399 s in all, and ran from
+the end of the preparation (202 s) to near the end of the bench. It is now
+the longest chain of the bench, ahead of the acquisition (144 cycles at
+6.09 s). The bench took 1662 s of wall time and 3814 s of CPU (64
+core-minutes), against 1412 s and 3179 s (53 core-minutes) at tt in the
+last recorded run before it, at a similar load of 5 to 10 (design note on
+the cost of the step runs). The machine ran other benches beside it at a
+load of 5 to 9 throughout, so the two are not measured under the same
+conditions. The two step runs, which now share one slot, took 4.66 and
+5.02 s a reference cycle.

@@ -75,6 +75,13 @@ drift read between grants was 54.8 µV/ns sunk and 54.9 µV/ns sourced,
 seen at 80 nA, and the run lasts 220 reference cycles (110 ns), 16 ns after
 the third down grant.
 
+The loop bench at tt with these settings (revision bfa035a) read the same
+up grants and down grants at 77.9, 87.9, 97.9 and 107.9 ns: 3 up and 4 down
+in the window and a ripple of 0.456 ps. The margins are thin on the up
+side: the third up grant falls 2 ns before the switch, and a fast-mode
+dither that ends one logic cycle later would leave two up grants and fail
+the figure. The third down grant falls 12 ns before the end.
+
 A step moves vtune by a share of cdn (or cup) over the whole vtune load, and
 the current drifts it by I over the same load. Both reservoirs and cint
 scale with cap_scale, so the grant interval is about v cdn / I. The bench

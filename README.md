@@ -63,7 +63,7 @@ that of the loop's own steps and no jitter.
 | Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench |
 | Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | settling run |
-| Ripple in lock, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.013 | 0.153 | 0.031 | settling run |
+| Ripple in lock over refresh grants of both signs, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.456 | SSREADME | not run | ripple run of the loop bench, revision bfa035a, outside CI |
 | Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.4 | 20.0 | 15.7 | settling run |
 | Model against the settling run on the step (%) | ≤ 20 | 8.8 | 6.9 | 14.9 | settling run and model |
 | Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
@@ -96,7 +96,11 @@ point lies beyond a rail still locks (doc/dll_ctrl.rst).
 | band (lock vtune as a share of vdd) | 4 (0.32) | 0 (0.32) | 7 (0.32) |
 | phase error at the start (ps) | 21.3 | 21.0 | 21.2 |
 | lock after reset release (ns) | 46.9 | 47.0 | 50.9 |
-| ripple in lock, peak to peak (ps) | 0.013 | 0.153 | 0.031 |
+| lock residual, 32 reference cycles after lock, peak to peak (ps) | 0.013 | 0.153 | 0.031 |
+| ripple run: bench current, sunk then sourced (nA) | 80 | SSCUR | |
+| ripple run: refresh grants in the window, up / down | 3 / 4 | SSGR | |
+| ripple run: ripple over the window, peak to peak (ps) | 0.456 | SSPP | |
+| ripple run in the model: grants up / down, ripple (ps) | 47 / 56, 0.527 | SSM | |
 | mean error in lock (ps) | -0.03 | -0.27 | -0.03 |
 | 10 ps step, period +20 ps: settling, settling run / model (ns) | 17.8 / 16.5 | 15.9 / 14.8 | 18.8 / 17.0 |
 | 10 ps step, period -20 ps: settling, settling run / model (ns) | 14.0 / 12.8 | 12.4 / 11.9 | 15.5 / 13.2 |
@@ -107,6 +111,11 @@ point lies beyond a rail still locks (doc/dll_ctrl.rst).
 | step an event at 0.30 of vdd, up / down (mV), settling run | 0.659 / 0.502 | 0.612 / 0.439 | 0.705 / 0.524 |
 | the same in the cycles run (whole transistor deck) | 0.664 / 0.505 | 0.604 / 0.441 | 0.708 / 0.507 |
 | seconds a reference cycle | 9.2 | 8.5 | 10.3 |
+
+The ripple run's rows come from the loop bench run on its own at tt and ss
+on revision bfa035a, outside CI, and ff has not been run. The ripple run
+puts a bench current on vtune, which the product does not have, so that
+refresh grants of both signs fall in its window (the ripple run document).
 
 The settling run releases dll_ctrl's reset at 1 ns, so its lock and start
 times count from there (design note on the cost of the settling run). Its
