@@ -39,16 +39,6 @@ def test_drift_is_current_over_capacitance_with_its_sign():
         ripple.drift_uv_per_ns(90.0, 0.0)
 
 
-def test_grant_interval_is_step_over_drift():
-    assert ripple.grant_interval_ns(0.6, 60.0) == pytest.approx(10.0)
-    assert ripple.grant_interval_ns(0.6, -60.0) == pytest.approx(10.0)
-    assert ripple.grant_interval_ns(1.2, 60.0) == pytest.approx(20.0)
-    with pytest.raises(MeasureError):
-        ripple.grant_interval_ns(0.6, 0.0)
-    with pytest.raises(MeasureError):
-        ripple.grant_interval_ns(-0.6, 60.0)
-
-
 # grants and the window
 
 def test_grant_times_are_the_rising_edges_at_mid_supply():

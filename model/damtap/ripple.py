@@ -14,7 +14,7 @@ from damtap.measure import MeasureError, crossings
 # every three logic cycles answers (design note on the ripple run's current).
 CURRENT_NA = 80.0
 # Lock comes near 24 ns and the up grants about every 12 ns, so three lie before the switch. The
-# error then crosses the dead zone in about 18 ns, and the down grants come about every 10 ns.
+# error then crosses the dead zone in about 20 ns, and the down grants come about every 10 ns.
 SWITCH = 58e-9
 CYCLES = 220
 LEAST_GRANTS = 3
@@ -57,13 +57,6 @@ def drift_uv_per_ns(current_na, capacitance_f):
     if not capacitance_f > 0:
         raise MeasureError(f"vtune capacitance must be positive, not {capacitance_f}")
     return current_na * 1e-9 / capacitance_f * 1e-3
-
-
-def grant_interval_ns(step_mv, drift):
-    """Logic time between grants when each grant's step answers drift (uV/ns) of the opposite sign."""
-    if not step_mv > 0 or not drift:
-        raise MeasureError("a grant interval needs a positive step and a drift")
-    return step_mv * 1e3 / abs(drift)
 
 
 # Waveform figures
