@@ -13,10 +13,12 @@ from damtap.measure import MeasureError, crossings
 # sources it (refresh_dn grants). 80 nA is about 56 uV/ns at tt, 62 % of what one down grant
 # every three logic cycles answers (design note on the ripple run's current).
 CURRENT_NA = 80.0
-# Lock comes near 24 ns and the up grants about every 12 ns, so three lie before the switch. The
-# error then crosses the dead zone in about 20 ns, and the down grants come about every 10 ns.
-SWITCH = 58e-9
-CYCLES = 220
+# Lock comes near 24 ns. At ss the first up grant came only at 46 ns, because fine mode starts
+# from mid dead zone, 0.4 ps short of its up edge, and the grants then come every 10 to 12 ns.
+# After the switch the error takes 20 to 30 ns to cross the dead zone, and the down grants come
+# every 8 to 10 ns (design note on the ripple run's current).
+SWITCH = 70e-9
+CYCLES = 264
 LEAST_GRANTS = 3
 MODEL_LEAST_GRANTS = 10
 # the model runs each sign long enough for some twenty grants
