@@ -34,14 +34,14 @@ three ways:
 * The monitor stays a transistor block. In lock ``lol_hit`` acts, and two
   trips in a row would end lock.
 * A current source ``iripple`` from ground to vtune, set in
-  ``damtap.ripple.current_source``, sinks the current up to 58 ns and then
+  ``damtap.ripple.current_source``, sinks the current up to 70 ns and then
   sources it, with a 20 ps edge. The current is 80 nA times the corner's
   cap_scale. The steps and vtune's capacitance both scale with cap_scale,
   so the grants come at about the same interval at every corner. The
   design note on the ripple run's current gives the sizing.
 
 The run is its own ngspice process in its own folder (``loop/ripple``) and
-lasts 220 reference cycles (110 ns). It takes a slot as soon as the
+lasts 264 reference cycles (132 ns). It takes a slot as soon as the
 acquisition run starts, ahead of the step runs, because it is the longest
 run beside the acquisition. The two step runs then share the third slot
 (the 10 ps step run document).
@@ -107,10 +107,14 @@ alternating sign, and its ripple is set by the refresh steps alone.
 Results
 -------
 
-The loop bench was run with ``signoff sim`` at tt on revision bfa035a
-(schematic, stand-ins fitted at the corner, band 4, lock point 221.6 mV)
-on a machine shared with other runs. The ripple run's lock rose 22.9 ns
-after the release of reset.
+The loop bench was run with ``signoff sim`` at tt on revision bfa035a,
+with the switch at 58 ns and a run of 220 reference cycles (schematic,
+stand-ins fitted at the corner, band 4, lock point 221.6 mV), on a machine
+shared with other runs. The ripple run's lock rose 22.9 ns after the
+release of reset. At ss the same settings gave only two up grants before
+the switch (design note on the ripple run's current), and the ss column
+comes from the run with the switch at 70 ns and 264 cycles (revision
+124ccf2). ff has not been run.
 
 ====================================  ==================  ==================
 Figure                                tt                  ss

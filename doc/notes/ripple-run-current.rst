@@ -82,6 +82,28 @@ side: the third up grant falls 2 ns before the switch, and a fast-mode
 dither that ends one logic cycle later would leave two up grants and fail
 the figure. The third down grant falls 12 ns before the end.
 
+Third attempt: a later switch for ss
+------------------------------------
+
+The loop bench at ss (revision 67e4378, band 0, lock point 210.4 mV) sank
+92 nA, 57.1 µV/ns on 1612 fF, and failed with "the ripple window holds 2 up
+and 4 down refresh grants". Fast mode had left the error at about +0.3 ps,
+in the middle of a dead zone that runs from +0.20 ps (down grants) to
++0.76 ps (up grants) at ss, 0.56 ps wide. Fine mode therefore drifted for
+22 ns before the first up grant at 45.9 ns, and the second came at 55.9 ns,
+just before the switch. The down grants came at 77.9, 87.9, 95.9 and
+103.9 ns. Over the whole run from lock the error spanned 0.182 to 0.778 ps,
+0.596 ps, and the model read 0.566 ps over 47 up and 56 down grants. Every
+other row was met (locked, bandwidth 19.98 MHz, agreement 6.91 %).
+
+Where fine mode starts in the dead zone depends on the last fast-mode
+events, so the first grant can come anywhere from a few nanoseconds to
+about 25 ns after ``frz``. The switch is now at 70 ns, which leaves room for
+a first up grant near 46 ns and two more 10 to 12 ns apart, and the run
+lasts 264 reference cycles (132 ns), room for a 30 ns crossing and three
+down grants 10 ns apart after it. This costs 44 reference cycles more
+than the 220 of the tt run above, about 4.5 minutes of one core at tt.
+
 A step moves vtune by a share of cdn (or cup) over the whole vtune load, and
 the current drifts it by I over the same load. Both reservoirs and cint
 scale with cap_scale, so the grant interval is about v cdn / I. The bench
