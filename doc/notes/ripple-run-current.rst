@@ -75,6 +75,20 @@ drift read between grants was 54.8 µV/ns sunk and 54.9 µV/ns sourced,
 seen at 80 nA, and the run lasts 220 reference cycles (110 ns), 16 ns after
 the third down grant.
 
+A step moves vtune by a share of cdn (or cup) over the whole vtune load, and
+the current drifts it by I over the same load. Both reservoirs and cint
+scale with cap_scale, so the grant interval is about v cdn / I. The bench
+therefore scales the current with cap_scale (92 nA at ss, 68 nA at ff), which
+keeps the interval and the share of the capacity near the tt figures at
+every corner, apart from the ±5 % of the lock vtune that follows vdd.
+
+The current's drift is about 80 times the largest leakage drift of the
+pump's fine-mode sweep (0.68 µV/ns at ff and 0.6 of vdd, the pump
+document). The product's leakage has one sign at a given vtune, so with it
+we expect a sawtooth about one step wide with almost no overshoot. The
+figure with the bench current, which also crosses the dead zone, should be
+the larger. This was not run.
+
 The loop bench at tt with these settings (revision bfa035a) read the same
 up grants and down grants at 77.9, 87.9, 97.9 and 107.9 ns: 3 up and 4 down
 in the window and a ripple of 0.456 ps. The margins are thin on the up
@@ -103,15 +117,3 @@ a first up grant near 46 ns and two more 10 to 12 ns apart, and the run
 lasts 264 reference cycles (132 ns), room for a 30 ns crossing and three
 down grants 10 ns apart after it. This costs 44 reference cycles more
 than the 220 of the tt run above, about 4.5 minutes of one core at tt.
-
-A step moves vtune by a share of cdn (or cup) over the whole vtune load, and
-the current drifts it by I over the same load. Both reservoirs and cint
-scale with cap_scale, so the grant interval is about v cdn / I. The bench
-therefore scales the current with cap_scale (92 nA at ss, 68 nA at ff), which
-keeps the interval and the share of the capacity near the tt figures at
-every corner, apart from the ±5 % of the lock vtune that follows vdd.
-
-The current's drift is about 80 times the largest leakage drift of the
-pump's fine-mode sweep (0.68 µV/ns at ff and 0.6 of vdd, the pump document). With the product's own leakage the sawtooth would be one step wide
-with almost no overshoot, so the figure with the bench current is the
-larger of the two.
