@@ -318,7 +318,10 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        and 4 down grants in the window, ripple 0.456 ps, the model 0.527 ps
        over 47 and 56 grants. A first run at 90 nA held two down grants and
        failed as it should (design note on the ripple run's current).
-       SSRUN
+       At ss (revision 67e4378) the run held 2 up grants and the figure was
+       refused, so the switch moved from 58 to 70 ns and the run from 220 to
+       264 cycles (revision 124ccf2). That setting has not been run to its
+       end at any corner (``ripple`` in ``signoff/pending``).
    * - C1
      - At 125 °C after ``frz`` the leakage drifts the line faster than
        refreshes can return it.

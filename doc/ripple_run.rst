@@ -111,26 +111,28 @@ The loop bench was run with ``signoff sim`` at tt on revision bfa035a,
 with the switch at 58 ns and a run of 220 reference cycles (schematic,
 stand-ins fitted at the corner, band 4, lock point 221.6 mV), on a machine
 shared with other runs. The ripple run's lock rose 22.9 ns after the
-release of reset. At ss the same settings gave only two up grants before
-the switch (design note on the ripple run's current), and the ss column
-comes from the run with the switch at 70 ns and 264 cycles (revision
-124ccf2). ff has not been run.
+release of reset. The ss column is the same bench at ss on revision
+67e4378, with the same settings. It held only two up grants before the
+switch, so it printed no ``ripple_pp_ps`` and failed (design note on the
+ripple run's current). The switch then moved to 70 ns and the run to 264
+cycles (revision 124ccf2), and that setting has not been run to its end
+at any corner. ff has not been run.
 
 ====================================  ==================  ==================
 Figure                                tt                  ss
 ====================================  ==================  ==================
-current, first and second (nA)        -80, +80            SS_CURRENT
-vtune capacitance (fF)                1432                SS_CAP
-drift, I/C and measured (µV/ns)       -55.9, -54.8/+54.9  SS_DRIFT
-up grants (ns)                        31.9, 43.9, 55.9    SS_UP
-down grants (ns)                      77.9, 87.9, 97.9,   SS_DN
-                                      107.9
-grants in the window, up and down     3, 4                SS_GRANTS
-``ripple_pp_ps``                      0.456               SS_PP
-mean error over the window (ps)       -0.121              SS_MEAN
-model grants, up and down             47, 56              SS_MGRANTS
-model ripple (ps)                     0.527               SS_MPP
-``lock_residual_pp_ps``               0.013               SS_RESID
+current, first and second (nA)        -80, +80            -92, +92
+vtune capacitance (fF)                1432                1612
+drift, I/C and measured (µV/ns)       -55.9, -54.8/+54.9  -57.1, not read
+up grants (ns)                        31.9, 43.9, 55.9    45.9, 55.9
+down grants (ns)                      77.9, 87.9, 97.9,   77.9, 87.9, 95.9,
+                                      107.9               103.9
+grants in the window, up and down     3, 4                2, 4 (refused)
+``ripple_pp_ps``                      0.456               none (0.596 by hand)
+mean error over the window (ps)       -0.121              not printed
+model grants, up and down             47, 56              47, 56
+model ripple (ps)                     0.527               0.566
+``lock_residual_pp_ps``               0.013               0.153
 ====================================  ==================  ==================
 
 At tt every up grant came with the error at +0.11 to +0.12 ps and every
@@ -138,6 +140,11 @@ down grant at -0.33 ps, so the error crossed a dead zone of about 0.44 ps
 after the switch, which took 20 ns. The ripple is that dead zone with the
 overshoot past each edge. The model, which has no dead zone, reads about
 as much from the refresh steps of both signs, which alternate in it.
+
+At ss the dead zone ran from +0.20 ps (down grants) to +0.76 ps (up
+grants), and fast mode left the error in its middle, so the first up grant
+came 22 ns after ``frz``. The error from lock to the end spanned 0.596 ps,
+read by hand from the waves, which would miss the stretch row.
 
 The ripple run took 6.36 s a reference cycle, 1399 s in all, and ran from
 the end of the preparation (202 s) to near the end of the bench. It is now

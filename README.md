@@ -63,7 +63,7 @@ that of the loop's own steps and no jitter.
 | Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench |
 | Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | settling run |
-| Ripple in lock over refresh grants of both signs, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.456 | SSREADME | not run | ripple run of the loop bench, revision bfa035a, outside CI |
+| Ripple in lock over refresh grants of both signs, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.456 | none, 2 up grants | not run | ripple run of the loop bench, revisions bfa035a and 67e4378, outside CI |
 | Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.4 | 20.0 | 15.7 | settling run |
 | Model against the settling run on the step (%) | ≤ 20 | 8.8 | 6.9 | 14.9 | settling run and model |
 | Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
@@ -97,10 +97,10 @@ point lies beyond a rail still locks (doc/dll_ctrl.rst).
 | phase error at the start (ps) | 21.3 | 21.0 | 21.2 |
 | lock after reset release (ns) | 46.9 | 47.0 | 50.9 |
 | lock residual, 32 reference cycles after lock, peak to peak (ps) | 0.013 | 0.153 | 0.031 |
-| ripple run: bench current, sunk then sourced (nA) | 80 | SSCUR | |
-| ripple run: refresh grants in the window, up / down | 3 / 4 | SSGR | |
-| ripple run: ripple over the window, peak to peak (ps) | 0.456 | SSPP | |
-| ripple run in the model: grants up / down, ripple (ps) | 47 / 56, 0.527 | SSM | |
+| ripple run: bench current, sunk then sourced (nA) | 80 | 92 | |
+| ripple run: refresh grants in the window, up / down | 3 / 4 | 2 / 4, too few | |
+| ripple run: ripple over the window, peak to peak (ps) | 0.456 | none | |
+| ripple run in the model: grants up / down, ripple (ps) | 47 / 56, 0.527 | 47 / 56, 0.566 | |
 | mean error in lock (ps) | -0.03 | -0.27 | -0.03 |
 | 10 ps step, period +20 ps: settling, settling run / model (ns) | 17.8 / 16.5 | 15.9 / 14.8 | 18.8 / 17.0 |
 | 10 ps step, period -20 ps: settling, settling run / model (ns) | 14.0 / 12.8 | 12.4 / 11.9 | 15.5 / 13.2 |
@@ -112,8 +112,10 @@ point lies beyond a rail still locks (doc/dll_ctrl.rst).
 | the same in the cycles run (whole transistor deck) | 0.664 / 0.505 | 0.604 / 0.441 | 0.708 / 0.507 |
 | seconds a reference cycle | 9.2 | 8.5 | 10.3 |
 
-The ripple run's rows come from the loop bench run on its own at tt and ss
-on revision bfa035a, outside CI, and ff has not been run. The ripple run
+The ripple run's rows come from the loop bench run on its own at tt
+(revision bfa035a) and ss (revision 67e4378), outside CI, and ff has not
+been run. At ss the run held two up grants, too few for a figure, and the
+ripple run's later switch has not been run to its end yet. The ripple run
 puts a bench current on vtune, which the product does not have, so that
 refresh grants of both signs fall in its window (the ripple run document).
 
