@@ -117,3 +117,10 @@ a first up grant near 46 ns and two more 10 to 12 ns apart, and the run
 lasts 264 reference cycles (132 ns), room for a 30 ns crossing and three
 down grants 10 ns apart after it. This costs 44 reference cycles more
 than the 220 of the tt run above, about 4.5 minutes of one core at tt.
+
+The loop bench at ss with the switch at 70 ns and 264 cycles (revision
+124ccf2) then held 3 up and 5 down grants and read a ripple of 0.593 ps
+(row ripple met, ripple_stretch missed), the model 0.566 ps, with the
+drift read between grants at -54.2 and +58.5 µV/ns against 57.1 µV/ns of
+I/C. The bench took 1982 s and 4217 s of CPU. This setting has not been
+run at tt or ff.
