@@ -328,6 +328,29 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        window flip-flops within 0.001 ps of the detector at -40, 27 and
        125 °C. The monitor bench (``monitor_floor``, ``monitor_ceiling``) is
        not built yet (``monitor-bench``).
+   * - R28
+     - The settling run read ripple over 32 reference cycles after lock, in
+       which no refresh grant falls, so the ripple rows judged the fine-mode
+       residual (0.013 ps at tt) and not the refresh steps of lock.
+     - high
+     - A ripple run of its own beside the step runs, started at the lock
+       point with no mode held, with a bench current on vtune (80 nA times
+       cap_scale, sunk and then sourced) standing for leakage. The ripple
+       figure fails unless its window, from lock to the end of the run,
+       holds three grants or more of each sign. The model runs with the
+       same current and needs ten of each. The acquisition's old figure is
+       kept as ``lock_residual_pp_ps``.
+     - ``ripple`` and ``ripple_stretch`` on the ripple run of the loop bench,
+       with the grant counts printed (the ripple run document). Loop bench
+       at tt (revision bfa035a, schematic around the fitted stand-ins): 3 up
+       and 4 down grants in the window, ripple 0.456 ps, the model 0.527 ps
+       over 47 and 56 grants. A first run at 90 nA held two down grants and
+       failed as it should (design note on the ripple run's current).
+       At ss (revision 67e4378) the run held 2 up grants and the figure was
+       refused, so the switch moved from 58 to 70 ns and the run from 220 to
+       264 cycles (revision 124ccf2). With that setting at ss: 3 up and 5
+       down grants, ripple 0.593 ps (met, the stretch row missed), the model
+       0.566 ps. tt and ff are first run with it in CI.
    * - R29
      - The loop bench worked at 2.0 GHz only. At 1.8 GHz at ff it started
        24 ps fast in band 7, slewed down through about 230 down events of

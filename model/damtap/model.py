@@ -442,6 +442,13 @@ class LoopModel:
     def set_temperature(self, c):
         self._state[TEMPERATURE] = float(c)
 
+    def shift_leakage(self, uv_per_ns):
+        """Add a drift (uV/ns, positive raises vtune) to the leakage table, as a current on vtune would."""
+        if not np.isfinite(uv_per_ns):
+            raise ModelError(f"leakage shift must be finite, not {uv_per_ns}")
+        start, end = self._layout[TABLE_ORDER.index("leakage"), :2]
+        self._tables[start:end] += float(uv_per_ns)
+
     @property
     def error_ps(self):
         if self._counters[2] == 0:
