@@ -149,6 +149,9 @@ def ripple_report(record, table, band, vtune, temperature, capacitance, current_
             print(f"ripple_drift_second_measured_uv_per_ns = {figures['drift_source'] * 1e-3:.2f}")
             print(f"ripple_mean_ps = {figures['mean'] * 1e12:.3f}")
             print(f"ripple_pp_ps = {figures['pp'] * 1e12:.3f}")
+        except ripple.RippleRefused as refusal:
+            # the ripple rows fail on the missing figure, and the bench's other rows still stand
+            print(f"# ripple_pp_ps not printed: {refusal}", file=sys.stderr)
         except MeasureError as failure:
             failures.append(f"ripple: {failure}")
     if isinstance(table, Exception) or isinstance(record, Exception):

@@ -88,13 +88,17 @@ def test_ripple_window_reads_peak_to_peak_inside_the_window_only(order):
 ])
 def test_ripple_window_fails_without_three_grants_of_each_sign(ups, downs):
     times, errors = window_series()
-    with pytest.raises(MeasureError, match="fewer than 3"):
+    with pytest.raises(ripple.RippleRefused, match="fewer than 3"):
         ripple.ripple_window(times, errors, ups, downs, 10e-9, 50e-9)
 
 
 def test_ripple_window_fails_on_garbled_errors():
     times, errors = window_series()
     ups, downs = [12e-9, 20e-9, 28e-9], [34e-9, 40e-9, 46e-9]
+    # a garbled record stops the bench, unlike a window with too few grants
+    with pytest.raises(MeasureError) as caught:
+        ripple.ripple_window(times, errors[:-1], ups, downs, 10e-9, 50e-9)
+    assert not isinstance(caught.value, ripple.RippleRefused)
     with pytest.raises(MeasureError):
         ripple.ripple_window(times, errors[:-1], ups, downs, 10e-9, 50e-9)
     bad = errors.copy()

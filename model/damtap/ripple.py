@@ -27,6 +27,10 @@ MODEL_SIGN_CYCLES = 160
 DRIFT_GUARD = 2.5e-9
 
 
+class RippleRefused(MeasureError):
+    """The run held too few grants, or lost lock, so it gives no ripple figure; the run itself stands."""
+
+
 def refresh_rule(path=None):
     """REFRESH_WORDS and REFRESH_HOLD at dll_ctrl's reset values, read from the RTL."""
     path = spice.ROOT / "rtl" / "dll_ctrl.sv" if path is None else pathlib.Path(path)
@@ -92,8 +96,8 @@ def ripple_window(times, errors, up_grants, down_grants, start, end, least=LEAST
     ups = grants_in(up_grants, start, end)
     downs = grants_in(down_grants, start, end)
     if ups < least or downs < least:
-        raise MeasureError(f"the ripple window holds {ups} up and {downs} down refresh grants, "
-                           f"fewer than {least} of each sign")
+        raise RippleRefused(f"the ripple window holds {ups} up and {downs} down refresh grants, "
+                            f"fewer than {least} of each sign")
     inside = errors[(times >= start) & (times < end)]
     if inside.size < 2:
         raise MeasureError("the ripple window holds fewer than two errors")
@@ -162,9 +166,9 @@ def transistor_run(folder, values, setup, vdd, max_step, current_na=CURRENT_NA, 
 def transistor_figures(record, least=LEAST_GRANTS):
     """Ripple over the run from lock to its end, which must hold lock and least grants of each sign."""
     if record["lock_at"] is None:
-        raise MeasureError("the ripple run never locks")
+        raise RippleRefused("the ripple run never locks")
     if not record["held"] or record["trips"] is not None:
-        raise MeasureError("the ripple run loses lock or trips the monitor after lock")
+        raise RippleRefused("the ripple run loses lock or trips the monitor after lock")
     figures = ripple_window(record["edge_times"], record["errors"], record["up_grants"], record["down_grants"],
                             record["lock_at"], record["end"], least)
     grants = np.concatenate([record["up_grants"], record["down_grants"]])
