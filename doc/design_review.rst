@@ -350,7 +350,11 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        refused, so the switch moved from 58 to 70 ns and the run from 220 to
        264 cycles (revision 124ccf2). With that setting at ss: 3 up and 5
        down grants, ripple 0.593 ps (met, the stretch row missed), the model
-       0.566 ps. tt and ff are first run with it in CI.
+       0.566 ps. In the CI run of revision 3178621: 0.571 ps over 3 up and 5
+       down grants at tt, 0.592 ps over 4 and 5 at ss, and at ff 0 up and 1
+       down grant, so no figure (``ripple`` in ``signoff/pending``). The
+       bench then failed whole at ff, so a window with too few grants now
+       leaves only the ripple figure out.
    * - R29
      - The loop bench worked at 2.0 GHz only. At 1.8 GHz at ff it started
        24 ps fast in band 7, slewed down through about 230 down events of

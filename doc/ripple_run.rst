@@ -15,7 +15,10 @@ current.
 
 A ripple figure counts only over a window that holds at least three
 refresh grants of each sign (the architecture, Budgets: Ripple). Without
-them the bench prints no ``ripple_pp_ps``, says why and fails.
+them, or when the run loses lock, the bench prints no ``ripple_pp_ps`` and
+says why (``damtap.ripple.RippleRefused``), so the ripple rows fail on the
+missing figure while the bench's other rows still stand. A garbled record
+or a failed run stops the bench.
 
 Set-up
 ------
@@ -107,33 +110,38 @@ alternating sign, and its ripple is set by the refresh steps alone.
 Results
 -------
 
-The loop bench was run with ``signoff sim`` at tt on revision bfa035a,
-with the switch at 58 ns and a run of 220 reference cycles (schematic,
-stand-ins fitted at the corner, band 4, lock point 221.6 mV), on a machine
-shared with other runs. The ripple run's lock rose 22.9 ns after the
-release of reset. The ss column is the same bench at ss on revision
-67e4378, with the same settings. It held only two up grants before the
-switch, so it printed no ``ripple_pp_ps`` and failed (design note on the
-ripple run's current). The switch then moved to 70 ns and the run to 264
-cycles (revision 124ccf2), and that setting has not been run to its end
-at any corner. ff has not been run.
+In the CI run of revision 3178621 (``.ci/run`` in a fresh clone, schematic,
+stand-ins fitted at the corner, switch at 70 ns, 264 reference cycles) the
+ripple run gave:
 
-====================================  ==================  ==================
-Figure                                tt                  ss
-====================================  ==================  ==================
-current, first and second (nA)        -80, +80            -92, +92
-vtune capacitance (fF)                1432                1612
-drift, I/C and measured (µV/ns)       -55.9, -54.8/+54.9  -57.1, not read
-up grants (ns)                        31.9, 43.9, 55.9    45.9, 55.9
-down grants (ns)                      77.9, 87.9, 97.9,   77.9, 87.9, 95.9,
-                                      107.9               103.9
-grants in the window, up and down     3, 4                2, 4 (refused)
-``ripple_pp_ps``                      0.456               none (0.596 by hand)
-mean error over the window (ps)       -0.121              not printed
-model grants, up and down             47, 56              47, 56
-model ripple (ps)                     0.527               0.566
-``lock_residual_pp_ps``               0.013               0.153
-====================================  ==================  ==================
+====================================  ============  ============  ============
+Figure                                tt            ss            ff
+====================================  ============  ============  ============
+current, first and second (nA)        -80, +80      -92, +92      -68, +68
+vtune capacitance (fF)                1432          1612          1263
+drift, I/C (µV/ns)                    -55.9         -57.1         -53.8
+drift measured (µV/ns)                -55.0/+54.9   -54.3/+58.5   not read
+lock after the release (ns)           22.9          23.0          22.9
+grants in the window, up and down     3, 5          4, 5          0, 1 (refused)
+``ripple_pp_ps``                      0.571         0.592         none
+mean error over the window (ps)       -0.071        -0.033        not printed
+model grants, up and down             47, 56        47, 56        47, 57
+model ripple (ps)                     0.527         0.566         0.481
+``lock_residual_pp_ps``               0.015         0.237         0.031
+seconds a reference cycle             7.74          7.79          7.93
+====================================  ============  ============  ============
+
+At ff the error went from -0.12 ps at 20 ns to +0.50 ps at the switch and
+back to -0.11 ps at 130 ns, and no run of one-sided words formed until one
+down grant at 123.9 ns. The ff row of ``ripple`` stands in
+``signoff/pending``. The current and the switch time must be set so that
+the error leaves the dead zone at every corner, which has not been done
+yet.
+
+The runs before it, at tt on revision bfa035a (switch at 58 ns, 220
+cycles) and at ss on revision 67e4378 (the same settings), are in the design
+note on the ripple run's current. At ss the earlier switch left two up
+grants, too few, so the switch moved to 70 ns.
 
 At tt every up grant came with the error at +0.11 to +0.12 ps and every
 down grant at -0.33 ps, so the error crossed a dead zone of about 0.44 ps

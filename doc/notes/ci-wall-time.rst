@@ -37,6 +37,11 @@ Every run below was one ``.ci/run`` in a fresh clone with an empty HOME.
      - 2562
      - not read
      - documents and the pending list printed first
+   * - 3178621
+     - 2848
+     - 316 (user time of the whole run)
+     - skew bench, ripple run of 264 reference cycles beside the step
+       runs, least-room drift ramps, measured monitor offsets
 
 The settling run's acquisition is the longest chain. Its ngspice runs keep
 their priority, and every other run and bench starts at nice 4, so the

@@ -44,18 +44,20 @@ decision words, which is all the drift tracking there is.
 
 The figures below come from one run of `.ci/run` (`make check`, which runs
 pytest beside `signoff run signoff/damtap.toml`) in a fresh clone of
-revision c3a10d3 with an empty HOME, on 8 cores, at the corners of the
+revision 3178621 with an empty HOME, on 8 cores, at the corners of the
 specification: tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +15 %) and
-ff (0.735 V, -40 °C, passives -15 %). Its verdict was SIGNOFF OPEN: every row
-that failed stands in `signoff/pending`. Every circuit figure is schematic,
-with 0.15 fF of wire on every net. The line bench runs the transistor line.
-The settling run (bench `loop`) runs refbuf, bbpd, pulse_gen, pump and
-monitor as transistors around stand-ins of the line and dividers fitted at
-the corner, with dll_ctrl co-simulated. The cycles run is ten reference
-cycles of the whole transistor deck. The model and logic benches run the
-loop model on tables that they measure from the block benches at the
-corner, with dll_ctrl under cocotb. Every run is noiseless, so the ripple is
-that of the loop's own steps and no jitter.
+ff (0.735 V, -40 °C, passives -15 %). In that run the loop bench at ff exited
+with a failure after it had printed its figures, because its ripple run held
+too few refresh grants; the bench now leaves the ripple figure out in that
+case, so that only the ripple rows fail (`signoff/pending`). Every circuit
+figure is schematic, with 0.15 fF of wire on every net. The line bench runs
+the transistor line. The settling run (bench `loop`) runs refbuf, bbpd,
+pulse_gen, pump and monitor as transistors around stand-ins of the line and
+dividers fitted at the corner, with dll_ctrl co-simulated. The cycles run is
+ten reference cycles of the whole transistor deck. The model and logic
+benches run the loop model on tables that they measure from the block
+benches at the corner, with dll_ctrl under cocotb. Every run is noiseless, so
+the ripple is that of the loop's own steps and no jitter.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -63,21 +65,21 @@ that of the loop's own steps and no jitter.
 | Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench |
 | Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | settling run |
-| Ripple in lock over refresh grants of both signs, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.456 | none, 2 up grants | not run | ripple run of the loop bench, revisions bfa035a and 67e4378, outside CI |
-| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.4 | 20.0 | 15.7 | settling run |
-| Model against the settling run on the step (%) | ≤ 20 | 8.8 | 6.9 | 14.9 | settling run and model |
+| Ripple in lock over refresh grants of both signs, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.571 | 0.592 | none: 0 up and 1 down grants (pending) | ripple run of the loop bench |
+| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.4 | 19.7 | 15.6 | settling run |
+| Model against the settling run on the step (%) | ≤ 20 | 8.6 | 6.9 | 14.9 | settling run and model |
 | Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
-| Static error of n16 against ref (ps) | ±4 | -0.14 | 0.05 | -0.27 | cycles run |
-| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.39 | 0.08 | 0.39 | cycles run |
+| Static error of n16 against ref (ps) | ±4 | -0.06 | 0.19 | -0.08 | cycles run |
+| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.08 | 0.13 | 0.22 | cycles run |
+| Monitor window flip-flops' sampling skew against the detector, crossings included (ps) | ≤ 0.3 (own row) | 0.000 | 0.000 | 0.000 | skew bench |
 | Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 996 | 1092 | 1188 | model |
-| Phase error through 80 °C ramps, least-room ramps included (ps) | ±5 | -0.45 | 5.91 (missed) | -0.52 | model bench, revision 8d750d9 |
-| Band changes in the ramps | 0 | 0 | 0 | 0 | model bench, revision 8d750d9 |
-| Losses of lock in the ramps | 0 | 0 | 0 | 0 | model bench, revision 8d750d9 |
+| Phase error through 80 °C ramps, least-room ramps included (ps) | ±5 | -0.45 | 5.91 (pending) | -0.49 | model |
+| Band changes in the ramps | 0 | 0 | 0 | 0 | model |
+| Losses of lock in the ramps | 0 | 0 | 0 | 0 | model |
 | Failed checks of the logic bench (of 38) | 0 | 0 | | | logic bench (model) |
 | Reference outside every band fails cleanly | 1 | 1 | | | logic bench (model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 | A refresh grant up to 250 ps after clk_logic gives one precharge | 1 (own row) | 1 | 1 | 1 | refresh bench |
-| Monitor window flip-flops' sampling skew against the detector, crossings included (ps) | ≤ 0.3 (own row) | 0.000 | 0.000 | 0.000 | skew bench (revision 42ff1e8) |
 
 The loop locks low in vtune, at 0.25 to 0.35 of vdd, where the line can
 still get faster by the drift of an 80 °C heating ramp. The pump's
@@ -87,38 +89,51 @@ judges the bands, holds vtune at 0.30 of vdd. Over that window the step
 table of the model bench (ps of line delay an up or a down event, every
 band, -40, 27 and 125 °C) reads 0.131 to 0.261 ps at tt, 0.131 to 0.252 ps
 at ss and 0.137 to 0.289 ps at ff. The design notes on the three drift
-attempts give the path there. Rail detection acts in every band and steps
+attempts give the path there. The model bench also runs, at each corner, the
+heating and the cooling ramp with the least tuning room over 1.8 to 2.1 GHz
+and -40 to 125 °C, with the band confirmed by dll_ctrl's own acquisition. At
+ss the heating ramp from -40 to 40 °C at 1.815 GHz, locked in band 7 at 0.345
+of vdd, runs out of tuning and ends 5.91 ps slow, so `drift_error` stands in
+`signoff/pending`. A narrower centre window held every such ramp in a trial,
+but it was not built after its reading (design notes on the ramps with the
+least tuning room and on the fourth drift attempt, design review D1 to D7).
+Rail detection acts in every band and steps
 the band toward the lock point, so a walk that ends in a band whose lock
 point lies beyond a rail still locks (doc/dll_ctrl.rst).
 
 | Figure of the settling run (bench `loop`) | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| band (lock vtune as a share of vdd) | 4 (0.32) | 0 (0.32) | 7 (0.32) |
+| band (lock vtune as a share of vdd) | 4 (0.317) | 0 (0.316) | 7 (0.324) |
 | phase error at the start (ps) | 21.3 | 21.0 | 21.2 |
+| reference cycles of the acquisition, from the expected slew | 139 | 132 | 146 |
 | lock after reset release (ns) | 46.9 | 47.0 | 50.9 |
-| lock residual, 32 reference cycles after lock, peak to peak (ps) | 0.013 | 0.153 | 0.031 |
-| ripple run: bench current, sunk then sourced (nA) | 80 | 92 | |
-| ripple run: refresh grants in the window, up / down | 3 / 4 | 2 / 4, too few | |
-| ripple run: ripple over the window, peak to peak (ps) | 0.456 | none | |
-| ripple run in the model: grants up / down, ripple (ps) | 47 / 56, 0.527 | 47 / 56, 0.566 | |
-| mean error in lock (ps) | -0.03 | -0.27 | -0.03 |
-| 10 ps step, period +20 ps: settling, settling run / model (ns) | 17.8 / 16.5 | 15.9 / 14.8 | 18.8 / 17.0 |
+| lock residual, 32 reference cycles after lock, peak to peak (ps) | 0.015 | 0.237 | 0.031 |
+| mean error in lock (ps) | 0.02 | 0.09 | 0.27 |
+| ripple run: bench current, sunk then sourced (nA) | 80 | 92 | 68 |
+| ripple run: refresh grants from lock to the end, up / down | 3 / 5 | 4 / 5 | 0 / 1, too few |
+| ripple run: ripple over that window, peak to peak (ps) | 0.571 | 0.592 | none |
+| ripple run in the model: grants up / down, ripple (ps) | 47 / 56, 0.527 | 47 / 56, 0.566 | 47 / 57, 0.481 |
+| 10 ps step, period +20 ps: settling, settling run / model (ns) | 17.6 / 16.5 | 15.9 / 14.8 | 18.6 / 17.0 |
 | 10 ps step, period -20 ps: settling, settling run / model (ns) | 14.0 / 12.8 | 12.4 / 11.9 | 15.5 / 13.2 |
-| bandwidth, the worse step (MHz, limit 50) | 17.4 | 20.0 | 15.7 |
-| model against the settling run (%, limit 20) | 8.8 | 6.9 | 14.9 |
-| step an event, up / down (mV) at vtune (mV) | 0.69 / 0.54 at 192 | 0.70 / 0.49 at 186 | 0.73 / 0.58 at 207 |
-| stand-in against the transistor line on the step (%) | 1.5 | 8.3 | 3.9 |
-| step an event at 0.30 of vdd, up / down (mV), settling run | 0.659 / 0.502 | 0.612 / 0.439 | 0.705 / 0.524 |
-| the same in the cycles run (whole transistor deck) | 0.664 / 0.505 | 0.604 / 0.441 | 0.708 / 0.507 |
-| seconds a reference cycle | 9.2 | 8.5 | 10.3 |
+| bandwidth, the worse step (MHz, limit 50) | 17.4 | 19.7 | 15.6 |
+| model against the settling run (%, limit 20) | 8.6 | 6.9 | 14.9 |
+| step an event in fast mode, up / down (mV) at vtune (mV) | 0.69 / 0.54 at 192 | 0.71 / 0.49 at 186 | 0.73 / 0.58 at 207 |
+| stand-in against the transistor line on the step (%) | 0.19 | 0.22 | 0.54 |
+| step an event at the middle of the centre window, up / down (mV), settling run | 0.659 / 0.502 | 0.612 / 0.443 | 0.705 / 0.523 |
+| the same in the cycles run (whole transistor deck) | 0.662 / 0.504 | 0.605 / 0.444 | 0.711 / 0.510 |
+| seconds a reference cycle, acquisition / ripple run | 6.5 / 7.7 | 6.2 / 7.8 | 7.6 / 7.9 |
 
-The ripple run's rows come from the loop bench run on its own at tt
-(revision bfa035a) and ss (revision 67e4378), outside CI, and ff has not
-been run. At ss the run held two up grants, too few for a figure, and the
-ripple run's later switch has not been run to its end yet. The ripple run
-puts a bench current on vtune, which the product does not have, so that
-refresh grants of both signs fall in its window (the ripple run document).
+The ripple run starts at the lock point with no mode held and puts a bench
+current on vtune, which the product does not have, sunk until 70 ns and then
+sourced, so that refresh grants of both signs fall in its window (the ripple
+run document). Its figure counts only when the window from lock to the end
+of the run holds three grants or more of each sign. At ff the 68 nA moved the
+error from -0.12 to +0.50 ps and back, and only one grant fell, so the ff
+figure is missing and the ripple row stands in `signoff/pending`. The stretch
+limit of 0.5 ps is missed at tt and ss. The stand-in's step check now reads
+each step over a whole half period (design note on the step check at
+1.8 GHz).
 
 The settling run releases dll_ctrl's reset at 1 ns, so its lock and start
 times count from there (design note on the cost of the settling run). Its
@@ -129,8 +144,8 @@ went the other way from the run before, so the step settled 0.6 ns sooner
 on the longer period and 0.4 ns later on the shorter (design note on the
 cost of the step runs and the model tables). The step an event at the
 middle of the centre window, read from each event's own share ratio, agrees
-between the settling run and the cycles run within 0.7, 1.3 and 3.3 % in mV
-and 2.1, 2.4 and 2.6 % in ps at tt, ss and ff (doc/step_run.rst). The
+between the settling run and the cycles run within 0.4, 1.1 and 2.5 % in mV
+and 1.8, 2.3 and 1.8 % in ps at tt, ss and ff (doc/step_run.rst). The
 lock transient of the settling run at tt is `doc/lock_transient_tt.png`,
 drawn by `damtap.plots.lock_transient` from that run.
 
@@ -176,8 +191,9 @@ figure of the settling-run table above at tt to its last digit. The pump's
 step and leakage sweeps of the model's tables still run with 2.0 GHz tap
 timing at every reference.
 
-The whole CI run of revision c3a10d3 took 2689 s (about 45 minutes) on 8
-cores, against the 75 minutes allowed. Every bench but the refresh bench is
+The whole CI run of revision 3178621 took 2848 s (47 minutes) on 8 cores and
+316 core-minutes, against the 75 minutes allowed. The loop benches' ripple
+runs, 264 reference cycles each, were the last runs to end. Every bench but the refresh bench is
 over its share of the simulation budget (`bench-budgets` in
 `signoff/pending`, design note on the wall time of the CI run).
 
