@@ -13,7 +13,9 @@ one reader with no part in them, who found W1 to W9. The cuts to the bench
 costs (step runs with the monitor as a load only, the model's packed tables,
 the balance probes one at a time, the runs started behind the acquisition)
 were read after they were merged, for about fifteen minutes, by one reader
-with no part in them, who found B1 to B9 (listed at the end). The monitor
+with no part in them, who found B1 to B9 (listed at the end). The logic and
+the loop model were then read as a designer would at a design review, with
+runs (R27 to R31). The monitor
 clock change of R27 was read before it was built by one reader with no part
 in it, for about five minutes, who found M1 to M6. A narrower centre window,
 proposed for the ramps with the least tuning room, was read before it was
