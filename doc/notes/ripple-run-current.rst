@@ -124,3 +124,17 @@ The loop bench at ss with the switch at 70 ns and 264 cycles (revision
 drift read between grants at -54.2 and +58.5 µV/ns against 57.1 µV/ns of
 I/C. The bench took 1982 s and 4217 s of CPU. This setting has not been
 run at tt or ff.
+
+The CI run of revision 3178621 ran it at every corner. At tt it held 3 up
+and 5 down grants (0.571 ps) and at ss 4 and 5 (0.592 ps). At ff the
+68 nA held no up grant and one down grant, so the run gave no figure and
+the ripple row stands in ``signoff/pending``. Read from its waves, the
+error rose from -0.05 ps at lock (22.9 ns) to +0.51 ps at the switch and
+fell back to -0.12 ps by the end. The early_a flip-flop read 0 from about
+35 ns on, but early_b, read 60 ps after its refx edge, still read 1 in
+about half the cycles at +0.45 to +0.51 ps, so no word was one-sided.
+The dead zone between the two detectors at ff is therefore wider than
+0.5 ps here, and the sink phase ends before the error leaves it. At tt the
+first up grant came at 49.9 ns with the error near +0.2 ps. A longer sink
+phase or a current sized to each corner's dead zone should give the ff
+grants, at the cost of a longer run. Neither has been run yet.
