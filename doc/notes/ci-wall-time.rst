@@ -42,6 +42,11 @@ Every run below was one ``.ci/run`` in a fresh clone with an empty HOME.
      - 316 (user time of the whole run)
      - skew bench, ripple run of 264 reference cycles beside the step
        runs, least-room drift ramps, measured monitor offsets
+   * - 2f8cd53
+     - 1902
+     - 195 (user time of the whole run)
+     - a ripple window with too few grants leaves only the ripple figure
+       out; the machine ran nothing else
 
 The settling run's acquisition is the longest chain. Its ngspice runs keep
 their priority, and every other run and bench starts at nice 4, so the

@@ -42,14 +42,17 @@ decision words, which is all the drift tracking there is.
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make check`, which runs
-pytest beside `signoff run signoff/damtap.toml`) in a fresh clone of
-revision 3178621 with an empty HOME, on 8 cores, at the corners of the
-specification: tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +15 %) and
-ff (0.735 V, -40 °C, passives -15 %). In that run the loop bench at ff exited
-with a failure after it had printed its figures, because its ripple run held
-too few refresh grants; the bench now leaves the ripple figure out in that
-case, so that only the ripple rows fail (`signoff/pending`). Every circuit
+The figures below come from two runs of `.ci/run` (`make check`, which runs
+pytest beside `signoff run signoff/damtap.toml`), each in a fresh clone with
+an empty HOME, on 8 cores, at the corners of the specification: tt (0.70 V,
+27 °C), ss (0.665 V, 125 °C, passives +15 %) and ff (0.735 V, -40 °C,
+passives -15 %). The first, of revision 3178621, ended SIGNOFF FAIL, because
+the loop bench at ff exited with a failure after it had printed its figures,
+when its ripple run held too few refresh grants. The bench now leaves the
+ripple figure out in that case, so that only the ripple rows fail. The
+second, of revision 2f8cd53, printed every figure of the first to the last
+digit and ended SIGNOFF OPEN: every row that failed stands in
+`signoff/pending`. Every circuit
 figure is schematic, with 0.15 fF of wire on every net. The line bench runs
 the transistor line. The settling run (bench `loop`) runs refbuf, bbpd,
 pulse_gen, pump and monitor as transistors around stand-ins of the line and
@@ -191,9 +194,10 @@ figure of the settling-run table above at tt to its last digit. The pump's
 step and leakage sweeps of the model's tables still run with 2.0 GHz tap
 timing at every reference.
 
-The whole CI run of revision 3178621 took 2848 s (47 minutes) on 8 cores and
-316 core-minutes, against the 75 minutes allowed. The loop benches' ripple
-runs, 264 reference cycles each, were the last runs to end. Every bench but the refresh bench is
+The whole CI run of revision 2f8cd53 took 1902 s (32 minutes) on 8 cores,
+against the 75 minutes allowed, and the run of revision 3178621 2848 s on a
+machine shared with other runs. The loop benches' ripple runs, 264
+reference cycles each, are the last runs to end. Every bench but the refresh bench is
 over its share of the simulation budget (`bench-budgets` in
 `signoff/pending`, design note on the wall time of the CI run).
 
