@@ -230,13 +230,14 @@ count from the reset release at 1 ns):
   44.0 of 72.0 ns  phase error   +0.01 ps  band 4  FINE    vtune 220.6 mV
 ```
 
+On an otherwise idle machine, from a fresh clone of revision c470c13 with an
+empty HOME, `make settle` took 9.5 minutes (571 s) and locked at tt in band 4.
 From a fresh clone of revision fef2a41 with an empty HOME, `make settle` took
 19 minutes (1153 s), started at nice 4 on 8 cores shared with other runs at a
 load of 8 to 10. The preparation took 200 s, the settling run 913 s (6.3 s a
 reference cycle), and the netlists, logic and Python packages the rest. It
 locked in band 4, 46.92 ns after the reset release, from a start error of
-21.27 ps, with 0.013 ps of ripple and a mean error of -0.029 ps, which
-round to the figures of the settling run at tt in the table above. The design note on the settling
+21.27 ps, with 0.013 ps of lock residual and a mean error of -0.029 ps. The design note on the settling
 run's progress says how the lines are read and what they cost. `make settle`
 exits 0 when the run locks, whatever the bench's other figures say, and stops
 with a plain message when the bench fails before its lock figure or the run
