@@ -345,7 +345,7 @@ def share_steps(t, vtune, share, vdd, lead=20e-12, lag=100e-12, start=0.0, stop=
         raise MeasureError("time, vtune and share pulse differ in shape")
     stop = t[-1] if stop is None else stop
     if half_period is not None and not half_period > lead:
-        raise MeasureError(f"a half period of {half_period!r} s is no longer than the lead-in")
+        raise MeasureError(f"a half period of {half_period!r} s leaves no room for the cycles before pump_en")
 
     def read_at(on, off):
         return off + lag if half_period is None else on - lead + half_period
@@ -643,7 +643,7 @@ def slew_events(vtune, d16_ps, start, half_period_ps, vdd, share_up, share_down,
 
 def acquisition_cycles(events, ripple_cycles, lead=ACQUISITION_LEAD_CYCLES, margin=SLEW_MARGIN,
                        spare=ACQUISITION_SPARE_CYCLES):
-    """Reference cycles of the settling run: the lead-in to pump_en, the slew to lock with its margin, the ripple and a spare."""
+    """Reference cycles of the settling run: the cycles up to pump_en, the slew to lock with its margin, the ripple and a spare."""
     from damtap.measure import MeasureError
 
     if not (isinstance(events, (int, np.integer)) and events >= 0):
