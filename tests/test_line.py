@@ -294,18 +294,6 @@ def test_cap_schedule_alternates_the_ramp_and_keeps_slots_apart():
         line.cap_schedule([8])
 
 
-@pytest.mark.parametrize("text, value", [("0.15f", 0.15e-15), ("0.3F", 0.3e-15), ("1e-16", 1e-16)])
-def test_wire_cap_reads_the_setting(monkeypatch, text, value):
-    monkeypatch.setenv("DAMTAP_WIRE_CAP", text)
-    assert line.wire_cap() == pytest.approx(value)
-
-
-def test_wire_cap_rejects_garbled_setting(monkeypatch):
-    monkeypatch.setenv("DAMTAP_WIRE_CAP", "lots")
-    with pytest.raises(line.LineError):
-        line.wire_cap()
-
-
 def test_cap_deck_ramps_vtune_and_runs_past_the_last_ramp(tmp_path, monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = tmp_path / f"{name}.spice"

@@ -151,3 +151,104 @@ def test_table_workers_of_side_runs_start_behind_the_acquisition():
         assert runner.pool.submit(os.nice, 0).result() == own
     finally:
         runner.close()
+
+
+# wire load from the corner
+
+def write_header(folder, wire=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    lines = ["* tt", ".temp 27", ".param vdd=0.7", ".param cap_scale=1.0", ".param res_scale=1.0"]
+    if wire is not None:
+        lines.append(f".param wire_cap={wire}")
+    header.write_text("\n".join(lines) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return header, netlist
+
+
+def use_corner(monkeypatch, header, netlist, wire=None):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    if wire is None:
+        monkeypatch.delenv("SIGNOFF_WIRE_CAP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_WIRE_CAP", wire)
+
+
+def simulated_wire_cap(folder):
+    """The wire capacitor that a deck from includes() carries, from its RC time constant."""
+    deck = "\n".join([
+        "wire load probe",
+        spice.includes(),
+        "v1 a 0 pwl(0 0 1p 1)",
+        "r1 a b 1meg",
+        "c1 b 0 {wire_cap}",
+        ".tran 1p 3n",
+        ".meas tran tau when v(b)=0.6321206 rise=1",
+        ".end",
+    ])
+    return spice.run(deck, folder, "wire", ["tau"])["tau"] / 1e6
+
+
+@pytest.mark.parametrize("text, value", [("0.3f", 0.3e-15), ("3e-16", 3e-16), ("0.15F", 0.15e-15), ("0.3fF", 0.3e-15)])
+def test_wire_cap_reads_the_corner(monkeypatch, text, value):
+    monkeypatch.setenv("SIGNOFF_WIRE_CAP", text)
+    assert spice.wire_cap() == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["lots", "", "0.3", "-0.15f", "0f", "0.3e-15e"])
+def test_wire_cap_rejects_a_garbled_corner(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_WIRE_CAP", text)
+    with pytest.raises(spice.SpiceError):
+        spice.wire_cap()
+
+
+def test_corner_wire_cap_reaches_the_deck_once(tmp_path, monkeypatch):
+    header, netlist = write_header(tmp_path / "corner", "3e-16")
+    use_corner(monkeypatch, header, netlist, "3e-16")
+    assert ".param wire_cap" not in spice.includes()
+    assert simulated_wire_cap(tmp_path / "run") == pytest.approx(0.3e-15, rel=0.02)
+
+
+def test_environment_wire_cap_reaches_a_deck_whose_header_has_none(tmp_path, monkeypatch):
+    header, netlist = write_header(tmp_path / "corner")
+    use_corner(monkeypatch, header, netlist, "0.3f")
+    assert spice.includes().count(".param wire_cap=") == 1
+    assert simulated_wire_cap(tmp_path / "run") == pytest.approx(0.3e-15, rel=0.02)
+
+
+def test_absent_wire_cap_gives_the_specification_load(tmp_path, monkeypatch):
+    header, netlist = write_header(tmp_path / "corner")
+    use_corner(monkeypatch, header, netlist)
+    assert spice.wire_cap() == pytest.approx(0.15e-15)
+    assert simulated_wire_cap(tmp_path / "run") == pytest.approx(0.15e-15, rel=0.02)
+
+
+def test_header_and_corner_disagreeing_fail(tmp_path, monkeypatch):
+    header, netlist = write_header(tmp_path / "corner", "3e-16")
+    use_corner(monkeypatch, header, netlist, "1.5e-16")
+    with pytest.raises(spice.SpiceError, match="wire_cap"):
+        spice.includes()
+    use_corner(monkeypatch, header, netlist)
+    with pytest.raises(spice.SpiceError, match="wire_cap"):
+        spice.includes()
+
+
+def test_wire_cap_found_in_an_included_header(tmp_path, monkeypatch):
+    header, netlist = write_header(tmp_path / "corner", "3e-16")
+    outer = tmp_path / "header_125C.spice"
+    outer.write_text(f'.include "{header}"\n.temp 125\n')
+    use_corner(monkeypatch, outer, netlist, "3e-16")
+    assert spice.declared_wire_caps(outer) == [pytest.approx(3e-16)]
+    assert ".param wire_cap" not in spice.includes()
+    use_corner(monkeypatch, outer, netlist, "0.15f")
+    with pytest.raises(spice.SpiceError, match="wire_cap"):
+        spice.includes()
+
+
+def test_garbled_wire_cap_in_a_header_fails(tmp_path, monkeypatch):
+    header, netlist = write_header(tmp_path / "corner", "plenty")
+    use_corner(monkeypatch, header, netlist, "3e-16")
+    with pytest.raises(spice.SpiceError):
+        spice.includes()

@@ -375,25 +375,13 @@ def measure_vtune_cap(folder, bands=range(8), points=None, period=PERIOD):
     for name in ("time", "v(vtune)", "i(vtune)"):
         if name not in waves:
             raise LineError(f"missing waveform {name}")
-    wire = wire_cap()
+    wire = spice.wire_cap()
     caps = {}
     for slot in slots:
         values = vtune_capacitance(waves["time"], waves["v(vtune)"], waves["i(vtune)"], *slot["ramp"],
                                    period / 2, points)
         caps[slot["band"]] = ((values - wire) * 1e15).tolist()
     return points.tolist(), caps
-
-
-def wire_cap():
-    """The wire capacitor that every net carries, in F."""
-    text = os.environ.get("DAMTAP_WIRE_CAP", "0.15f").strip().lower()
-    scale = {"f": 1e-15, "p": 1e-12, "a": 1e-18}
-    try:
-        if text and text[-1] in scale:
-            return float(text[:-1]) * scale[text[-1]]
-        return float(text)
-    except ValueError:
-        raise LineError(f"garbled wire capacitance {text!r}") from None
 
 
 # Measurements

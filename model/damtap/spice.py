@@ -25,6 +25,16 @@ FATAL = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 
+# wire load
+DEFAULT_WIRE_CAP = 0.15e-15
+WIRE_CAP_CEILING = 10e-15
+SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+SPICE_NUMBER = re.compile(rf"^({NUMBER})(meg|[tgkmunpfa]?)f?$")
+PARAM_LINE = re.compile(r"^\.param\s", re.IGNORECASE)
+PARAM_ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
+INCLUDE_LINE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.IGNORECASE)
+
 
 # The settling run's acquisition is the longest chain of the sign-off run, so every other
 # ngspice run and every other bench gives way to it by a few nice steps.
@@ -103,11 +113,76 @@ def work_folder(name):
     return folder
 
 
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (0.3f, 1e-16, 2meg), as a float."""
+    match = SPICE_NUMBER.match(str(text).strip().lower())
+    if not match:
+        raise SpiceError(f"garbled number {text!r}")
+    return float(match.group(1)) * SCALES[match.group(2)]
+
+
+def wire_cap():
+    """The wire capacitor on every net at this corner, in F.
+
+    The corner's wire_cap parameter (SIGNOFF_WIRE_CAP) sets it, and a corner
+    without one carries the specification's 0.15 fF.
+    """
+    text = os.environ.get("SIGNOFF_WIRE_CAP")
+    if text is None:
+        return DEFAULT_WIRE_CAP
+    value = spice_number(text)
+    if not 0 < value < WIRE_CAP_CEILING:
+        raise SpiceError(f"SIGNOFF_WIRE_CAP={text!r} is not a wire capacitance in F")
+    return value
+
+
+def declared_wire_caps(path, seen=None):
+    """Values of every .param wire_cap in a header and the files that it includes, in F."""
+    path = pathlib.Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise SpiceError(f"missing included file {path}")
+    values = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.strip()
+        if PARAM_LINE.match(words):
+            for name, value in PARAM_ASSIGNMENT.findall(words):
+                if name.lower() == "wire_cap":
+                    values.append(spice_number(value))
+        include = INCLUDE_LINE.match(words)
+        if include:
+            # a missing model file is left to ngspice, which fails the run on it
+            child = pathlib.Path(include.group(1))
+            child = child if child.is_absolute() else path.parent / child
+            if child.is_file():
+                values += declared_wire_caps(child, seen)
+    return values
+
+
+def wire_cap_line(header):
+    """The deck's one .param wire_cap line, or none where the corner's header already sets it.
+
+    ngspice takes the last of two .param lines of one name, so a second line
+    after the header would silently override the corner's value.
+    """
+    wire = wire_cap()
+    declared = declared_wire_caps(header)
+    if not declared:
+        return [f".param wire_cap={wire:.6g}"]
+    if any(abs(value - wire) > 1e-6 * wire for value in declared):
+        shown = ", ".join(f"{value:.6g}" for value in declared)
+        raise SpiceError(f"{header} sets wire_cap to {shown} F, but the corner gives {wire:.6g} F")
+    return []
+
+
 def includes(extra=()):
     """.include lines for the signoff header, the leaf cells and hand blocks."""
-    lines = [f'.include "{path}"' for path in signoff_files()]
-    wire = os.environ.get("DAMTAP_WIRE_CAP", "0.15f")
-    lines.append(f".param wire_cap={wire}")
+    header, netlist = signoff_files()
+    lines = [f'.include "{header}"', f'.include "{netlist}"']
+    lines += wire_cap_line(header)
     for block in extra:
         path = ROOT / "spice" / f"{block}.sp"
         if not path.is_file():
