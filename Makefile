@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test signoff check settle settle-range full-lock clean
+.PHONY: all netlists venv test signoff check settle settle-range full-lock doubled-wire crossings clean
 
 all: netlists rtl venv
 
@@ -87,6 +87,25 @@ settle-range: all
 	[ $$low_status -eq 0 ] || echo "make settle-range: the run at 1.8 GHz at ff missed a row"; \
 	[ $$high_status -eq 0 ] || echo "make settle-range: the run at 2.1 GHz at ss missed a row"; \
 	[ $$low_status -eq 0 ] && [ $$high_status -eq 0 ]
+
+# Runs outside CI on configurations that benches/variants.py writes into build/variants/ from
+# signoff/damtap.toml: every row with 0.30 fF of wire on every net, and each block's shortest
+# bench at the crossings of the specification's ranges. Each runs to the end, prints its table
+# and fails when a row is missed. VARIANT_JOBS sets how many benches run at once.
+VARIANT_JOBS ?= $$(nproc)
+VARIANT_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run -j $(VARIANT_JOBS) build/variants/$(1).toml; status=$$?; \
+	table=build/signoff/$(1)/spec/table.md; \
+	if [ -f $$table ]; then echo "== $(1): $$table"; cat $$table; else echo "make $@: the run left no $$table"; status=1; fi; \
+	[ $$status -eq 0 ] || echo "make $@: a row was missed or a check failed, see build/signoff/$(1)"; \
+	exit $$status
+
+doubled-wire: all
+	$(PYTHON) benches/variants.py doubled-wire build/variants/damtap_doubled_wire.toml
+	@$(call VARIANT_RUN,damtap_doubled_wire)
+
+crossings: all
+	$(PYTHON) benches/variants.py crossings build/variants/damtap_crossings.toml
+	@$(call VARIANT_RUN,damtap_crossings)
 
 clean:
 	rm -rf build
