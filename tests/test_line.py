@@ -1,9 +1,11 @@
 import json
+import pathlib
+import re
 
 import numpy as np
 import pytest
 
-from damtap import line
+from damtap import line, spice
 
 VDD = 0.7
 
@@ -443,3 +445,26 @@ def test_cap_schedule_at_1_8_ghz_ramps_further():
     assert (slots[1]["from"], slots[1]["to"]) == (high, low)
     for slot in slots:
         assert slot["ramp"][1] - slot["ramp"][0] == pytest.approx(length)
+
+
+def test_run_line_steps_down_after_a_lost_time_step(tmp_path, monkeypatch):
+    used = []
+
+    def lost_until_smallest(deck, folder, name, measures):
+        step = re.search(r"^\.tran \S+ \S+ 0 (\S+)", deck, re.MULTILINE).group(1)
+        used.append((step, pathlib.Path(folder).name))
+        if step != "0.75p":
+            raise spice.SpiceError("ngspice failed in line.log: timestep too small")
+        raise spice.SpiceError("ngspice failed in line.log: singular matrix")
+
+    monkeypatch.setattr(spice, "run", lost_until_smallest)
+    monkeypatch.setattr(line, "deck", lambda slots, max_step, period: f"* line\n.tran 1p 10n 0 {max_step} uic\n")
+    with pytest.raises(spice.SpiceError, match="singular"):
+        line.run_line(tmp_path / "run1", [0], [0.1, 0.9], [100e-12], 0.7, line.MAX_STEP)
+    assert used == [("3p", "run1"), ("1.5p", "run1_step_1.5p"), ("0.75p", "run1_step_0.75p")]
+
+    used.clear()
+    with pytest.raises(spice.SpiceError, match="timestep"):
+        monkeypatch.setattr(line, "RETRY_STEPS", ("1.5p",))
+        line.run_line(tmp_path / "run1", [0], [0.1, 0.9], [100e-12], 0.7, line.COLD_STEP)
+    assert used == [("1.5p", "run1")]

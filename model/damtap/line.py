@@ -30,6 +30,8 @@ COVER_ELEMENTS = 6
 # ngspice loses its time step at -40 C with a 2 or 3 ps limit, not with 1.5 ps
 MAX_STEP = "3p"
 COLD_STEP = "1.5p"
+# At ss and -40 C a band switch lost its time step at 1.5 ps and ran at 0.75 ps
+RETRY_STEPS = (COLD_STEP, "0.75p")
 
 # Time from the line input to the last control tap at the low end of vtune,
 # a little over the longest seen at each process: band 0 and the growth a
@@ -594,17 +596,20 @@ def slot_samples(t, waves, slot, vdd, period=PERIOD):
 def run_line(folder, bands, grid_share, crossings, vdd, max_step=MAX_STEP, period=PERIOD, aligned=False):
     """One transient over the bands; returns the tables and the longest crossing of each band.
 
-    A run that loses its time step is repeated once with the smaller step.
+    A run that loses its time step is repeated with each smaller step of RETRY_STEPS.
     """
     slots = schedule(bands, crossings, grid_share, period, aligned)
-    folder = pathlib.Path(folder)
-    try:
-        spice.run(deck(slots, max_step, period=period), folder, "line", ["line_done"])
-    except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower() or max_step == COLD_STEP:
-            raise
-        folder = folder.parent / f"{folder.name}_small_step"
-        spice.run(deck(slots, COLD_STEP, period=period), folder, "line", ["line_done"])
+    first = folder = pathlib.Path(folder)
+    steps = [step for step in RETRY_STEPS if spice.spice_number(step) < spice.spice_number(max_step)]
+    while True:
+        try:
+            spice.run(deck(slots, max_step, period=period), folder, "line", ["line_done"])
+            break
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or not steps:
+                raise
+            max_step = steps.pop(0)
+            folder = first.parent / f"{first.name}_step_{max_step}"
     waves = spice.read_wrdata(folder / "line.txt")
     if "time" not in waves:
         raise LineError("missing waveform time")
