@@ -6,12 +6,22 @@ import time
 
 import numpy as np
 
-from damtap import line, spice
+from damtap import line, spice, tables
 from damtap.measure import cpu_seconds
 
 # The bands change the vtune load only through their edge rates, band 0 the
 # highest and band 7 the lowest, so the two end bands bound the spread.
 CAP_BANDS = (0, 7)
+
+# The slow corner's models at -40 C, the slow-cold crossing, are run here too,
+# since the band table lost its time step there before the line runs stepped down to 0.75 ps.
+COLD_CROSSING = {"ss": -40.0}
+
+
+def coverage(table):
+    ranges = [line.band_range_ghz(table["bands"][band]["d16_ps"]) for band in sorted(table["bands"])]
+    low, high = line.covered_interval(ranges, 2.0)
+    return low, high, line.least_overlap_pct(ranges)
 
 
 def main():
@@ -29,8 +39,7 @@ def main():
     bands = sorted(table["bands"])
     vtune = np.asarray(table["vtune_v"])
     ranges = [line.band_range_ghz(table["bands"][band]["d16_ps"]) for band in bands]
-    low, high = line.covered_interval(ranges, 2.0)
-    overlap = line.least_overlap_pct(ranges)
+    low, high, overlap = coverage(table)
 
     middle = len(vtune) // 2
     band_3 = table["bands"][3]
@@ -61,9 +70,23 @@ def main():
         "vtune_cap_ff_min": float(cap_all.min()),
         "vtune_cap_ff_max": float(cap_all.max()),
         "vtune_cap_band_spread_ff": float(np.max(np.ptp(cap_all, axis=0))),
-        "bench_seconds": time.time() - started,
-        "bench_cpu_seconds": cpu_seconds(),
     }
+
+    # slow-cold crossing, after the corner's runs since it changes the environment
+    corner = spice.corner_params()
+    if corner["corner"] in COLD_CROSSING:
+        temperature = COLD_CROSSING[corner["corner"]]
+        with tables.at_temperature(folder / "cold", temperature):
+            cold = line.measure_table(folder / "cold" / "table")
+        line.save_table(cold, folder / "line_table_cold.json")
+        cold_low, cold_high, cold_overlap = coverage(cold)
+        print(f"slow-cold crossing: {corner['corner']} models at {temperature:g} C and {corner['vdd']:g} V",
+              file=sys.stderr)
+        figures.update({"cold_fref_low_ghz": cold_low, "cold_fref_high_ghz": cold_high,
+                        "cold_band_overlap_pct": cold_overlap})
+
+    figures["bench_seconds"] = time.time() - started
+    figures["bench_cpu_seconds"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
