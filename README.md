@@ -248,6 +248,18 @@ logic, which takes hours and is not part of CI (its result is below).
 range, 1.8 GHz at ff and 2.1 GHz at ss, side by side (about 40 minutes,
 outside CI), prints their main figures and fails when either misses a row
 (its result is below).
+`make crossings` runs the shortest bench of each block at the four crossings
+that the specification's ranges allow (slow and cold, fast and hot at low
+supply, and the passives spread against the devices both ways), and `make
+doubled-wire` runs every bench and row of the sign-off run with 0.30 fF of
+wire on every net. Both are outside CI. `benches/variants.py` writes their
+configurations into `build/variants/` from `signoff/damtap.toml`, and each
+run leaves `spec/values.csv` and `spec/table.md` under
+`build/signoff/damtap_crossings/` or `build/signoff/damtap_doubled_wire/`,
+prints its table and fails when a row is missed. `VARIANT_JOBS` sets how many
+benches run at once (every core by default). The crossings took 15 minutes
+at two benches at once (doc/crossings.rst), and the doubled-wire run is
+about 300 core-minutes, most of it in the loop bench.
 
 ## Layout
 
@@ -269,5 +281,7 @@ the planted faults of `tests/faults/` are not built yet (`signoff/pending`).
 
 Everything that `signoff/pending` lists is still run and printed by `signoff
 run`, and it gates nothing until it is met. The specification's layout fault
-does not apply here, because no block of Damtap is drawn on ASAP7: the doubled
-wire-load run takes the place of a layout, and it is not built yet either.
+does not apply here, because no block of Damtap is drawn on ASAP7, and the
+doubled wire-load run (`make doubled-wire`) takes the place of a layout. Its
+figures are in the design note on the doubled wire load, and the datasheet
+is to report how each margin moves.
