@@ -258,7 +258,7 @@ run leaves `spec/values.csv` and `spec/table.md` under
 `build/signoff/damtap_crossings/` or `build/signoff/damtap_doubled_wire/`,
 prints its table and fails when a row is missed. `VARIANT_JOBS` sets how many
 benches run at once (every core by default). The crossings took 15 minutes
-at two benches at once (doc/crossings.rst), and the doubled-wire run is
+at two benches at once (the corner crossings document), and the doubled-wire run is
 about 300 core-minutes, most of it in the loop bench.
 
 ## Layout
