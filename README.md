@@ -205,7 +205,7 @@ over its share of the simulation budget (`bench-budgets` in
 
 The project needs the machine's ngspice 45 (with OSDI and XSPICE), xschem,
 Icarus Verilog, Verilator 5.036 or newer, Yosys (with read_slang built in), the
-ASAP7 kit under `$PDK_ROOT`, Python 3.10 or newer, and the sign-off command
+ASAP7 kit under `$PDK_ROOT`, Python 3.11 or newer (for tomllib), and the sign-off command
 `signoff`. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed
 off. Every package that the Python code imports (numpy, numba, matplotlib,
 pytest, cocotb) is served by PyPI and installed into `build/venv` by the
