@@ -17,7 +17,8 @@ CONFIG = "signoff/damtap.toml"
 DOUBLED_WIRE_CAP = 0.30e-15
 
 # Each block and the shortest bench that runs it at a crossing. The digital
-# bench is not a bench of the sign-off run, so its entry is made here.
+# bench is not a bench of the sign-off run, so its entry is made here, and it
+# exits 0 when a block fails, so each of its checks is a row.
 CROSSING_BENCHES = {
     "line": "line, delay elements and tap buffers",
     "skew": "refbuf, bbpd and the monitor's clocks",
@@ -31,6 +32,10 @@ DIGITAL_ROWS = [
      "about": "div4 divides by four and marks its slot (transistor div4, crossings)"},
     {"name": "deser4_crossing", "figure": "digital.deser4_ok", "min": 1,
      "about": "deser4 words match the bits shifted in on both clock phases (transistor div4 and deser4, crossings)"},
+    {"name": "bbpd_sign_crossing", "figure": "digital.bbpd_sign_ok", "min": 1,
+     "about": "Detector decisions take the sign of data 5 ps before and after the clock (transistor bbpd, crossings)"},
+    {"name": "monitor_deck_crossing", "figure": "digital.monitor_ok", "min": 1,
+     "about": "Monitor trips at errors of 25 ps and not at 5 ps, short deck (transistor monitor, crossings)"},
 ]
 
 

@@ -113,7 +113,8 @@ def test_crossings_cross_the_locked_corners(tmp_path):
     assert [bench["name"] for bench in crossed["bench"]] == ["line", "digital"]
     assert missing == ["skew", "refresh", "monitor"]
     # rows of the chosen benches that hold at every corner
-    assert [row["name"] for row in crossed["spec"]] == ["ref_range_low", "div4_crossing", "deser4_crossing"]
+    assert [row["name"] for row in crossed["spec"]] == ["ref_range_low", "div4_crossing", "deser4_crossing",
+                                                        "bbpd_sign_crossing", "monitor_deck_crossing"]
 
 
 def test_written_configuration_reads_back(tmp_path):
