@@ -42,8 +42,8 @@ also runs the detector's decision sign and offset and a short monitor deck.
 Its rows ask that div4 divides by four with its slot in place (``div4_ok``)
 and that every deser4 word matches the bits shifted in on both clock phases
 (``deser4_ok``). The bench exits 0 when a check fails, so its detector sign
-(``bbpd_sign_ok``) and monitor deck (``monitor_ok``) are rows too from
-revision e79b25f on. In the run below they were printed and not judged, and
+(``bbpd_sign_ok``) and monitor deck (``monitor_ok``) are rows too since
+revision e01ef84. In the run below they were printed and not judged, and
 read 1 at all four crossings.
 
 Results
