@@ -258,8 +258,9 @@ run leaves `spec/values.csv` and `spec/table.md` under
 `build/signoff/damtap_crossings/` or `build/signoff/damtap_doubled_wire/`,
 prints its table and fails when a row is missed. `VARIANT_JOBS` sets how many
 benches run at once (every core by default). The crossings took 15 minutes
-at two benches at once (the corner crossings document), and the doubled-wire run is
-about 300 core-minutes, most of it in the loop bench.
+at two benches at once (the corner crossings document), and the doubled-wire run took
+4829 s, most of it in the loop bench (126 core-minutes over its three corners).
+Its figures and failures are in the design note on the doubled wire load.
 
 ## Layout
 
