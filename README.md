@@ -205,7 +205,7 @@ over its share of the simulation budget (`bench-budgets` in
 
 The project needs the machine's ngspice 45 (with OSDI and XSPICE), xschem,
 Icarus Verilog, Verilator 5.036 or newer, Yosys (with read_slang built in), the
-ASAP7 kit under `$PDK_ROOT`, Python 3.10 or newer, and the sign-off command
+ASAP7 kit under `$PDK_ROOT`, Python 3.11 or newer (for tomllib), and the sign-off command
 `signoff`. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed
 off. Every package that the Python code imports (numpy, numba, matplotlib,
 pytest, cocotb) is served by PyPI and installed into `build/venv` by the
@@ -248,6 +248,19 @@ logic, which takes hours and is not part of CI (its result is below).
 range, 1.8 GHz at ff and 2.1 GHz at ss, side by side (about 40 minutes,
 outside CI), prints their main figures and fails when either misses a row
 (its result is below).
+`make crossings` runs the shortest bench of each block at the four crossings
+that the specification's ranges allow (slow and cold, fast and hot at low
+supply, and the passives spread against the devices both ways), and `make
+doubled-wire` runs every bench and row of the sign-off run with 0.30 fF of
+wire on every net. Both are outside CI. `benches/variants.py` writes their
+configurations into `build/variants/` from `signoff/damtap.toml`, and each
+run leaves `spec/values.csv` and `spec/table.md` under
+`build/signoff/damtap_crossings/` or `build/signoff/damtap_doubled_wire/`,
+prints its table and fails when a row is missed. `VARIANT_JOBS` sets how many
+benches run at once (every core by default). The crossings took 15 minutes
+at two benches at once (the corner crossings document), and the doubled-wire run took
+4829 s, most of it in the loop bench (126 core-minutes over its three corners).
+Its figures and failures are in the design note on the doubled wire load.
 
 ## Layout
 
@@ -269,5 +282,7 @@ the planted faults of `tests/faults/` are not built yet (`signoff/pending`).
 
 Everything that `signoff/pending` lists is still run and printed by `signoff
 run`, and it gates nothing until it is met. The specification's layout fault
-does not apply here, because no block of Damtap is drawn on ASAP7: the doubled
-wire-load run takes the place of a layout, and it is not built yet either.
+does not apply here, because no block of Damtap is drawn on ASAP7, and the
+doubled wire-load run (`make doubled-wire`) takes the place of a layout. Its
+figures are in the design note on the doubled wire load, and the datasheet
+is to report how each margin moves.
