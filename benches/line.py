@@ -25,6 +25,7 @@ def main():
         table = table_job.result()
         cap_points, caps = cap_job.result()
     line.save_table(table, folder / "line_table.json")
+    line.save_tuning(table, folder.parent / "line_tuning.csv")
 
     bands = sorted(table["bands"])
     vtune = np.asarray(table["vtune_v"])

@@ -681,6 +681,82 @@ def save_table(table, path):
     path.write_text(json.dumps(table, indent=1) + "\n")
 
 
+# Tuning curves of every band, for the datasheet
+TUNING_COLUMNS = ("corner", "vdd_v", "temp_c", "wire_cap_ff", "band", "vtune_v", "vtune_share", "tau_ps", "d16_ps",
+                  "fref_ghz")
+
+
+def tuning_rows(table, wire_ff):
+    """One row a band and vtune point: element delay, d16 and the reference at which 16 elements lock."""
+    rows = []
+    vdd = float(table["vdd"])
+    for band in sorted(table["bands"]):
+        figures = table["bands"][band]
+        for vtune, tau, d16 in zip(table["vtune_v"], figures["tau_ps"], figures["d16_ps"]):
+            rows.append({
+                "corner": table["corner"],
+                "vdd_v": f"{vdd:.4g}",
+                "temp_c": f"{float(table['temp']):g}",
+                "wire_cap_ff": f"{wire_ff:.4g}",
+                "band": str(int(band)),
+                "vtune_v": f"{vtune:.5f}",
+                "vtune_share": f"{vtune / vdd:.4f}",
+                "tau_ps": f"{tau:.4f}",
+                "d16_ps": f"{d16:.4f}",
+                "fref_ghz": f"{1e3 / (2 * d16):.5f}",
+            })
+    return rows
+
+
+def save_tuning(table, path, wire_ff=None):
+    path = pathlib.Path(path)
+    wire_ff = wire_cap() * 1e15 if wire_ff is None else wire_ff
+    lines = [",".join(TUNING_COLUMNS)]
+    lines += [",".join(row[name] for name in TUNING_COLUMNS) for row in tuning_rows(table, wire_ff)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def load_tuning(path):
+    """Rows of a tuning table, numbers as floats and the band as an int; a garbled or short table fails."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LineError(f"missing tuning table {path}")
+    text = path.read_text().splitlines()
+    if not text or tuple(text[0].strip().split(",")) != TUNING_COLUMNS:
+        raise LineError(f"tuning table {path}: the header is not {','.join(TUNING_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(text[1:], start=2):
+        fields = line.strip().split(",")
+        if len(fields) != len(TUNING_COLUMNS):
+            raise LineError(f"tuning table {path}, line {number}: {len(fields)} fields, not {len(TUNING_COLUMNS)}")
+        row = dict(zip(TUNING_COLUMNS, fields))
+        try:
+            for name in TUNING_COLUMNS[1:]:
+                row[name] = float(row[name])
+        except ValueError:
+            raise LineError(f"tuning table {path}, line {number}: garbled number in {line.strip()!r}") from None
+        if not all(np.isfinite(row[name]) for name in TUNING_COLUMNS[1:]) or row["d16_ps"] <= 0:
+            raise LineError(f"tuning table {path}, line {number}: a value is not finite or d16 is not positive")
+        if row["band"] not in BANDS or row["band"] != int(row["band"]):
+            raise LineError(f"tuning table {path}, line {number}: band {row['band']:g} is not a code 0 to 7")
+        row["band"] = int(row["band"])
+        rows.append(row)
+    if not rows:
+        raise LineError(f"tuning table {path} holds no rows")
+    corners = {row["corner"] for row in rows}
+    if len(corners) != 1:
+        raise LineError(f"tuning table {path} mixes corners {sorted(corners)}")
+    bands = {row["band"] for row in rows}
+    if bands != set(BANDS):
+        raise LineError(f"tuning table {path} lacks bands {sorted(set(BANDS) - bands)}")
+    for band in BANDS:
+        points = [row["vtune_v"] for row in rows if row["band"] == band]
+        if len(points) < 2 or np.any(np.diff(points) <= 0):
+            raise LineError(f"tuning table {path}: band {band} needs two or more rising vtune points")
+    return rows
+
+
 def load_table(path):
     path = pathlib.Path(path)
     if not path.is_file():
