@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test signoff check settle settle-range full-lock clean
+.PHONY: all netlists venv test signoff check settle settle-range full-lock datasheet clean
 
 all: netlists rtl venv
 
@@ -87,6 +87,13 @@ settle-range: all
 	[ $$low_status -eq 0 ] || echo "make settle-range: the run at 1.8 GHz at ff missed a row"; \
 	[ $$high_status -eq 0 ] || echo "make settle-range: the run at 2.1 GHz at ss missed a row"; \
 	[ $$low_status -eq 0 ] && [ $$high_status -eq 0 ]
+
+# Tables and plots of doc/datasheet.rst from finished runs, for example
+# make datasheet RUN=build/signoff/damtap REVISION=1a2b3c4 DOUBLED=<its folder> DOUBLED_REVISION=1a2b3c4
+# RUN and DOUBLED may list several folders. A run that is not given prints as not run.
+datasheet: venv
+	$(PYTHON) -m damtap.datasheet $(foreach run,$(RUN),--run $(run)) $(if $(REVISION),--revision $(REVISION)) \
+	  $(foreach run,$(DOUBLED),--doubled $(run)) $(if $(DOUBLED_REVISION),--doubled-revision $(DOUBLED_REVISION))
 
 clean:
 	rm -rf build
