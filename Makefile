@@ -91,9 +91,11 @@ settle-range: all
 # Tables and plots of doc/datasheet.rst from finished runs, for example
 # make datasheet RUN=build/signoff/damtap REVISION=1a2b3c4 DOUBLED=<its folder> DOUBLED_REVISION=1a2b3c4
 # RUN and DOUBLED may list several folders. A run that is not given prints as not run.
+# LOCK_TRANSIENT and LOCK_TRANSIENT_RUN give a lock transient when RUN holds no settling run.
 datasheet: venv
 	$(PYTHON) -m damtap.datasheet $(foreach run,$(RUN),--run $(run)) $(if $(REVISION),--revision $(REVISION)) \
-	  $(foreach run,$(DOUBLED),--doubled $(run)) $(if $(DOUBLED_REVISION),--doubled-revision $(DOUBLED_REVISION))
+	  $(foreach run,$(DOUBLED),--doubled $(run)) $(if $(DOUBLED_REVISION),--doubled-revision $(DOUBLED_REVISION)) \
+	  $(if $(LOCK_TRANSIENT),--lock-transient $(LOCK_TRANSIENT) --lock-transient-run "$(LOCK_TRANSIENT_RUN)")
 
 clean:
 	rm -rf build

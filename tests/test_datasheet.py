@@ -30,7 +30,7 @@ def test_known_values_give_the_known_table_line(config):
     run = datasheet.load_run([LINE_TT], "abc1234", rows)
     low = rows_by_name(rows)["ref_range_low"]
     assert datasheet.results_lines([low], run, benches) == [[
-        "Lowest reference frequency covered by some band (transistor line bench) (GHz)", "≤ 1.8",
+        "Lowest reference frequency covered by some band (transistor line bench)", "≤ 1.8 GHz",
         "1.466", "not run", "not run", "met", "line bench, schematic"]]
 
 
@@ -93,6 +93,17 @@ def test_garbled_values_fail(tmp_path, text, message):
         datasheet.read_values(path)
 
 
+def test_statuses_of_one_row_are_all_kept(config, tmp_path):
+    rows, _ = config
+    folder = copy_case(tmp_path)
+    table = folder / "spec" / "table.md"
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join(lines + [lines[2].replace("| met |", "| missed |")]) + "\n")
+    run = datasheet.load_run([folder], "abc1234", rows)
+    assert datasheet.status(rows_by_name(rows)["ref_range_low"], run) == "met, missed"
+    assert datasheet.status(rows_by_name(rows)["ref_range_high"], run) == "met"
+
+
 def test_garbled_table_line_fails(tmp_path):
     path = tmp_path / "table.md"
     text = (LINE_TT / "spec" / "table.md").read_text().splitlines()
@@ -147,6 +158,7 @@ def test_margin_line_without_the_doubled_run_reads_not_run(config):
     lines = datasheet.margin_lines([low], run, None, benches)
     assert lines[0][2:] == ["tt", "1.466", "not run", "not run"]
     assert [entry[2] for entry in lines] == ["tt", "ss", "ff"]
+    assert lines[1][:2] == ["", ""]
 
 
 def test_margin_line_with_both_runs(config):
@@ -162,10 +174,16 @@ def test_margin_line_with_both_runs(config):
 
 def test_limit_texts(config):
     by_name = rows_by_name(config[0])
-    assert datasheet.limit_text(by_name["static_error"]) == "±4"
-    assert datasheet.limit_text(by_name["lock_time"]) == "≤ 2000 at ss"
-    assert datasheet.limit_text(by_name["ripple_stretch"]) == "≤ 0.5 (stretch)"
-    assert datasheet.limit_text(by_name["band_overlap"]) == "≥ 10"
+    assert datasheet.limit_text(by_name["static_error"]) == "±4 ps"
+    assert datasheet.limit_text(by_name["lock_time"]) == "≤ 2000 ns at ss"
+    assert datasheet.limit_text(by_name["ripple_stretch"]) == "≤ 0.5 ps (stretch)"
+    assert datasheet.limit_text(by_name["band_overlap"]) == "≥ 10 %"
+    assert datasheet.limit_text(by_name["lock_corners"]) == "≥ 1"
+
+
+def test_table_cells_escape_markup():
+    text = datasheet.list_table(["Row"], [["|mean| + 3 sigma, *all* of vtune_cap"]], [10])
+    assert "\\|mean\\| + 3 sigma, \\*all\\* of vtune\\_cap" in text
 
 
 def test_configuration_holds_every_row(config):

@@ -130,7 +130,7 @@ def read_values(path):
 
 
 def read_statuses(path):
-    """Status of every row in a run's spec/table.md, by the row's description."""
+    """Statuses of every row in a run's spec/table.md, by the row's description."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise DatasheetError(f"missing {path}")
@@ -145,7 +145,7 @@ def read_statuses(path):
         cells = [cell.strip() for cell in text.strip("|").split("|")]
         if not text.startswith("|") or len(cells) != len(TABLE_HEADER):
             raise DatasheetError(f"{path}, line {number}: garbled table line {text!r}")
-        statuses[cells[0]] = cells[-1]
+        statuses.setdefault(cells[0], []).append(cells[-1])
     return statuses
 
 
@@ -176,10 +176,10 @@ def load_run(folders, revision, rows):
             if key in values:
                 raise DatasheetError(f"row {key[0]} at {key[1]} comes from two runs")
             values[key] = value
-        for description, status in table.items():
+        for description, entries in table.items():
             if description not in about:
                 raise DatasheetError(f"{folder}: table.md row {description!r} is not in the configuration")
-            statuses.setdefault(about[description], {})[folder] = status
+            statuses.setdefault(about[description], {})[folder] = entries
         for name, corner in found:
             if folder not in statuses.get(name, {}):
                 raise DatasheetError(f"{folder}: row {name} has a figure but no status in table.md")
@@ -207,8 +207,8 @@ def figure(row, corner, run, benches):
 def status(row, run):
     if run is None or row.name not in run.statuses:
         return NOT_RUN
-    found = list(run.statuses[row.name].values())
-    return found[0] if len(set(found)) == 1 else ", ".join(sorted(set(found)))
+    found = sorted({entry for entries in run.statuses[row.name].values() for entry in entries})
+    return ", ".join(found)
 
 
 def margin(row, value):
@@ -235,6 +235,7 @@ def number(value):
 
 
 def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
     if row.minimum is not None and row.maximum is not None:
         text = f"±{number(row.maximum)}" if row.minimum == -row.maximum else \
             f"{number(row.minimum)} to {number(row.maximum)}"
@@ -242,14 +243,10 @@ def limit_text(row):
         text = f"≤ {number(row.maximum)}"
     else:
         text = f"≥ {number(row.minimum)}"
+    text += unit
     if len(row.corners) < len(CORNERS):
         text += " at " + ", ".join(row.corners)
     return text + (" (stretch)" if row.stretch else "")
-
-
-def row_title(row):
-    unit = f" ({row.unit})" if row.unit else ""
-    return f"{row.about}{unit}"
 
 
 def cell(found):
@@ -271,12 +268,19 @@ def run_text(row, benches):
     return text if row.bench in benches else text + ", bench not built yet"
 
 
+def escape(text):
+    """Cell text with the characters that reST would read as markup escaped."""
+    for mark in ("\\", "|", "*", "`", "_"):
+        text = text.replace(mark, "\\" + mark)
+    return text
+
+
 def list_table(header, lines, widths):
     out = [".. list-table::", "   :header-rows: 1", "   :widths: " + " ".join(str(width) for width in widths), ""]
     for entries in [header] + lines:
         for index, entry in enumerate(entries):
             lead = "   * - " if index == 0 else "     - "
-            out.append(lead + (str(entry).replace("\n", " ") if str(entry) else ""))
+            out.append(lead + escape(str(entry).replace("\n", " ")))
     return "\n".join(out).rstrip() + "\n"
 
 
@@ -284,20 +288,21 @@ def results_lines(rows, run, benches):
     lines = []
     for row in rows:
         cells = [cell(figure(row, corner, run, benches)) for corner in CORNERS]
-        lines.append([row_title(row), limit_text(row)] + cells + [status(row, run), run_text(row, benches)])
+        lines.append([row.about, limit_text(row)] + cells + [status(row, run), run_text(row, benches)])
     return lines
 
 
 def margin_lines(rows, single, doubled, benches):
     lines = []
     for row in rows:
-        for corner in row.corners:
+        for index, corner in enumerate(row.corners):
             first = figure(row, corner, single, benches)
             second = figure(row, corner, doubled, benches)
             move = NOT_RUN
             if first != NOT_RUN and second != NOT_RUN:
                 move = number(margin_move(row, first[0], second[0]))
-            lines.append([row_title(row), limit_text(row), corner, cell(first), cell(second), move])
+            title = [row.about, limit_text(row)] if index == 0 else ["", ""]
+            lines.append(title + [corner, cell(first), cell(second), move])
     return lines
 
 
