@@ -109,7 +109,11 @@ From d16 (p16 against ref at the line input) at the two ends of the window,
 each band covers 1/(2 d16) of reference frequency. The bench prints the
 ends of the covered interval that contains 2.0 GHz, the least overlap of
 adjacent bands as a share of the narrower band's range, and some
-informative figures.
+informative figures. It also writes ``line_tuning.csv`` into its run folder,
+one line a band and vtune point with the corner, vdd, temperature and wire
+load, tau, d16 and the reference 1/(2 d16) at which the band locks there.
+The datasheet's tuning curves are drawn from that table, and its printed
+figures are the same with or without it.
 
 ==================================== ======================================================
 Figure                               Meaning

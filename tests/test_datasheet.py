@@ -104,6 +104,15 @@ def test_statuses_of_one_row_are_all_kept(config, tmp_path):
     assert datasheet.status(rows_by_name(rows)["ref_range_high"], run) == "met"
 
 
+@pytest.mark.parametrize("text", ["", "| Row | Limit | Status |\n|---|---|---|\n| a | b | met |\n",
+                                  "| Lowest | at most 1.8 | 1.4 | GHz | tt | 1.4 | 1.4 | met |\n"])
+def test_table_without_its_header_fails(tmp_path, text):
+    path = tmp_path / "table.md"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="header"):
+        datasheet.read_statuses(path)
+
+
 def test_garbled_table_line_fails(tmp_path):
     path = tmp_path / "table.md"
     text = (LINE_TT / "spec" / "table.md").read_text().splitlines()

@@ -248,6 +248,11 @@ logic, which takes hours and is not part of CI (its result is below).
 range, 1.8 GHz at ff and 2.1 GHz at ss, side by side (about 40 minutes,
 outside CI), prints their main figures and fails when either misses a row
 (its result is below).
+`make datasheet` writes the tables and plots of `doc/datasheet.rst` from the
+folders of finished runs, for example `make datasheet RUN=build/signoff/damtap
+REVISION=<revision>` after a whole `signoff run`, with `DOUBLED` and
+`DOUBLED_REVISION` for the doubled-wire run. A run that is not given prints
+as not run.
 
 ## Layout
 
