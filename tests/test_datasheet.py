@@ -188,6 +188,7 @@ def test_limit_texts(config):
     assert datasheet.limit_text(by_name["ripple_stretch"]) == "≤ 0.5 ps (stretch)"
     assert datasheet.limit_text(by_name["band_overlap"]) == "≥ 10 %"
     assert datasheet.limit_text(by_name["lock_corners"]) == "≥ 1"
+    assert datasheet.limit_text(by_name["monitor_skew"]) == "≤ 0.3 ps (own row)"
 
 
 def test_table_cells_escape_markup():
@@ -267,6 +268,23 @@ def test_generate_writes_tables_and_plots(tmp_path):
     assert not (output / "tuning_ss.png").exists()
     assert "a settling run" in (output / "lock_transient.rst").read_text()
     assert (tmp_path / datasheet.LOCK_TRANSIENT).read_bytes() == lock.read_bytes()
+
+
+def test_generate_draws_the_doubled_wire_curves_dashed(tmp_path):
+    doubled = copy_case(tmp_path)
+    tuning = doubled / "spec" / "line" / "tt" / "line_tuning.csv"
+    tuning.write_text(tuning.read_text().replace("tt,0.7,27,0.15,", "tt,0.7,27,0.3,"))
+    output = tmp_path / "out"
+    datasheet.generate([LINE_TT], "abc1234", [doubled], "def5678", output=output,
+                       lock_image=datasheet.ROOT / "doc" / datasheet.LOCK_TRANSIENT, lock_origin="a settling run")
+    assert "doubled-wire run of revision def5678" in (output / "tuning.rst").read_text()
+    assert "the figures come from signoff sim runs of revision def5678" in (output / "margins.rst").read_text()
+
+
+def test_generate_refuses_a_doubled_run_at_the_single_wire_load(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="another wire load"):
+        datasheet.generate([LINE_TT], "abc1234", [LINE_TT], "def5678", output=tmp_path / "out",
+                           lock_image=datasheet.ROOT / "doc" / datasheet.LOCK_TRANSIENT, lock_origin="a run")
 
 
 def test_generate_needs_the_run_of_a_lock_transient(tmp_path):

@@ -253,7 +253,7 @@ def limit_text(row):
     text += unit
     if len(row.corners) < len(CORNERS):
         text += " at " + ", ".join(row.corners)
-    return text + (" (stretch)" if row.stretch else "")
+    return text + (" (stretch)" if row.stretch else "") + (" (own row)" if row.own else "")
 
 
 def cell(found):
@@ -361,7 +361,7 @@ def band_ranges(rows):
     return ranges
 
 
-def plot_tuning(rows, path, title):
+def plot_tuning(rows, path, title, doubled=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -369,8 +369,14 @@ def plot_tuning(rows, path, title):
     figure_, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for band in line.BANDS:
         points = [row for row in rows if row["band"] == band]
-        axis.plot([row["vtune_share"] for row in points], [row["fref_ghz"] for row in points], "o-",
-                  markersize=3, linewidth=1, label=f"band {band}")
+        curve, = axis.plot([row["vtune_share"] for row in points], [row["fref_ghz"] for row in points], "o-",
+                           markersize=3, linewidth=1, label=f"band {band}")
+        if doubled is not None:
+            points = [row for row in doubled if row["band"] == band]
+            axis.plot([row["vtune_share"] for row in points], [row["fref_ghz"] for row in points], "--",
+                      color=curve.get_color(), linewidth=0.8)
+    if doubled is not None:
+        axis.plot([], [], "k--", linewidth=0.8, label=f"{DOUBLED_WIRE_FF:.2f} fF")
     axis.axhspan(*REFERENCE_LIMITS_GHZ, color="0.92", zorder=0)
     for limit in REFERENCE_LIMITS_GHZ:
         axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
@@ -388,9 +394,13 @@ def plot_tuning(rows, path, title):
     plt.close(figure_)
 
 
-def tuning_section(run, output):
-    """Plots of every corner's tuning curves, and the include that shows them with their runs."""
+def tuning_section(run, output, doubled_run=None):
+    """Plots of every corner's tuning curves, and the include that shows them with their runs.
+
+    Where the doubled-wire run has its own line bench at the corner, its curves are drawn dashed.
+    """
     paths = tuning_paths(run)
+    doubled_paths = tuning_paths(doubled_run)
     text = [GENERATED]
     ranges = {}
     for corner in CORNERS:
@@ -401,9 +411,14 @@ def tuning_section(run, output):
         rows = load_tuning(paths[corner], corner, WIRE_FF)
         ranges[corner] = band_ranges(rows)
         source = f"line bench at {corner}, revision {run.revision}, schematic, {WIRE_FF:.2f} fF"
-        plot_tuning(rows, image, f"Tuning curves, {source}")
-        text += [f".. figure:: datasheet/{image.name}", f"   :alt: tuning curves at {corner}", "",
-                 f"   Reference at which each band locks against vtune at {corner} ({source}).", ""]
+        caption = f"   Reference at which each band locks against vtune at {corner} ({source})."
+        doubled = None
+        if corner in doubled_paths:
+            doubled = load_tuning(doubled_paths[corner], corner, DOUBLED_WIRE_FF)
+            caption += (f" Dashed, the same bench in the doubled-wire run of revision {doubled_run.revision} "
+                        f"at {DOUBLED_WIRE_FF:.2f} fF.")
+        plot_tuning(rows, image, f"Tuning curves, {source}", doubled)
+        text += [f".. figure:: datasheet/{image.name}", f"   :alt: tuning curves at {corner}", "", caption, ""]
     missing = [corner for corner in CORNERS if corner not in ranges]
     if missing:
         text += [f"The line bench has not been run at {joined(missing)} for this datasheet, so those "
@@ -466,7 +481,7 @@ def generate(single_folders, revision, doubled_folders=(), doubled_revision=None
     files = {
         "results.rst": "\n".join(results),
         "margins.rst": "\n".join(margins),
-        "tuning.rst": tuning_section(single, output),
+        "tuning.rst": tuning_section(single, output, doubled),
         "lock_transient.rst": lock_transient_section(single, output, lock_image, lock_origin),
     }
     for name, text in files.items():
