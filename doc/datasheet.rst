@@ -6,7 +6,7 @@ Damtap is a delay-locked loop that turns a 2.0 GHz reference (1.8 to
 samplers of a serial-link receiver. Sixteen pseudo-differential delay
 elements, tuned by vtune and by a 3-bit band code, lock their total delay
 to half a reference period, so the true and complement taps together give
-the 32 phases. The pump corrects vtune in fixed packets of charge: a small
+the 32 phases. The pump corrects vtune in fixed packets of charge. A small
 reservoir is precharged to a rail and then shared with the integration
 capacitor (cint 1.35 pF, cup 1.4 fF, cdn 3.1 fF), so the loop locks by
 counting charge-sharing events. A controller in SystemVerilog (dll_ctrl,
@@ -38,9 +38,10 @@ so the common buffer delay does not change the spacing.
 Ports
 -----
 
-Damtap comes as two views that the integration joins: the analog top
-(``damtap`` in ``spice/damtap.sp``) and the controller (``dll_ctrl`` in
-``rtl/dll_ctrl.sv``). The ports of the IP are:
+Damtap comes as two views, the analog top (``damtap`` in
+``spice/damtap.sp``) and the controller (``dll_ctrl`` in
+``rtl/dll_ctrl.sv``), which the integration joins. The ports of the IP are
+these.
 
 .. list-table::
    :header-rows: 1
@@ -322,8 +323,8 @@ blocks at 0.15 fF of wire, a model figure from the Python loop model on
 tables that its bench measures at the corner. An empty cell is a corner at
 which the row is not judged, and "not run" is a figure that no run behind
 this page has made yet. Every run is noiseless, so a ripple is that of the
-loop's own steps and never a jitter. The status is the one that the run's
-own table gives. The ngspice decks and logs of every run stay in the run's
+loop's own steps and never a jitter. The status column copies the run's own
+table. The ngspice decks and logs of every run stay in the run's
 folder under ``build/signoff``.
 
 .. include:: datasheet/results.rst
@@ -331,8 +332,8 @@ folder under ``build/signoff``.
 Margins under doubled wire load
 -------------------------------
 
-No block of Damtap is drawn, so every row is run once more with 0.30 fF on
-every net in place of an extraction. The margin of a figure is its distance
+No block of Damtap is drawn, so the doubled-wire run repeats every row with
+0.30 fF on every net in place of an extraction. The margin of a figure is its distance
 inside the limit in the row's unit (limit minus figure for an upper limit,
 figure minus limit for a lower one, the nearer side for a two-sided row),
 and it is negative outside the limit. The move is the margin at 0.30 fF less
@@ -347,20 +348,23 @@ Tuning curves
 The line bench runs the transistor line with both buffer paths in every
 band and steps vtune through five points from 0.1 to 0.9 of vdd. The curves
 give the reference at which each band locks, 1/(2 d16) with d16 the delay
-from ref at the line input to p16, and the dashed lines mark the 1.8 and
-2.1 GHz ends of the reference range. Almost all of the tuning happens below
-0.7 of vdd, where the varactors still reach inversion (the delay line
-document). The loop locks low in vtune, at 0.25 to 0.35 of vdd, where each
-band still has room to speed up through an 80 °C heating ramp. The table
-gives each band's reference range between the ends of the vtune window.
+from ref at the line input to p16, and the black dashed lines mark the 1.8
+and 2.1 GHz ends of the reference range. Where the doubled-wire run has its
+own line bench at a corner, its curves are drawn dashed in the band's
+colour. Almost all of the tuning happens below 0.7 of vdd, where the
+varactors still reach inversion (the delay line document). The centre
+window of dll_ctrl holds the lock point at 0.25 to 0.35 of vdd, low on the
+curves, to leave the line room to get faster as it heats. The table gives
+each band's reference range between the ends of the vtune window.
 
 .. include:: datasheet/tuning.rst
 
 Lock transient
 --------------
 
-The loop starts in a preset band with a phase error, slews in fast mode, freezes the reservoirs (``frz``) and sets ``lock`` when the
-detector's decision changes sign. The plot is drawn from the settling run,
+The loop starts in a preset band with a phase error, slews in fast mode,
+freezes the reservoirs (``frz``) and sets ``lock`` when the detector's
+decision changes sign. The plot is drawn from the settling run,
 where refbuf, bbpd, pulse_gen, pump and monitor are transistors around
 stand-ins of the line and dividers fitted at the corner, and dll_ctrl is
 co-simulated with its shortest windows.
