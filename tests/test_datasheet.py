@@ -291,3 +291,25 @@ def test_generate_needs_the_run_of_a_lock_transient(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="needs the run"):
         datasheet.generate([LINE_TT], "abc1234", output=tmp_path / "out",
                            lock_image=datasheet.ROOT / "doc" / datasheet.LOCK_TRANSIENT)
+
+
+def test_lock_transient_comes_from_the_runs_settling_run(config, tmp_path):
+    rows, _ = config
+    folder = copy_case(tmp_path)
+    plot = folder / "spec" / "loop" / "tt" / "loop" / "run" / "lock_transient.png"
+    plot.parent.mkdir(parents=True)
+    plot.write_bytes(b"plot of the run")
+    output = tmp_path / "doc" / "datasheet"
+    output.mkdir(parents=True)
+    run = datasheet.load_run([folder], "abc1234", rows)
+    text = datasheet.lock_transient_section(run, output)
+    assert "settling run (bench loop) at tt of revision abc1234" in text
+    assert (tmp_path / "doc" / datasheet.LOCK_TRANSIENT).read_bytes() == b"plot of the run"
+
+
+def test_bench_not_built_is_named_in_the_run_column(config):
+    rows, benches = config
+    monitor = rows_by_name(rows)["monitor_floor"]
+    line_row = rows_by_name(rows)["band_overlap"]
+    assert datasheet.run_text(monitor, benches) == "monitor bench, schematic, bench not built yet"
+    assert datasheet.run_text(line_row, benches) == "line bench, schematic"
