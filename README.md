@@ -261,6 +261,11 @@ benches run at once (every core by default). The crossings took 15 minutes
 at two benches at once (the corner crossings document), and the doubled-wire run took
 4829 s, most of it in the loop bench (126 core-minutes over its three corners).
 Its figures and failures are in the design note on the doubled wire load.
+`make datasheet` writes the tables and plots of `doc/datasheet.rst` from the
+folders of finished runs, for example `make datasheet RUN=build/signoff/damtap
+REVISION=<revision>` after a whole `signoff run`, with `DOUBLED` and
+`DOUBLED_REVISION` for the doubled-wire run. A run that is not given prints
+as not run.
 
 ## Layout
 
