@@ -50,14 +50,43 @@ def test_row_absent_from_the_run_reads_not_run(config):
     assert datasheet.status(by_name["static_error"], run) == datasheet.NOT_RUN
 
 
-def test_bench_that_ran_without_a_row_fails(config, tmp_path):
+def without_overlap_figure(tmp_path, config):
     rows, _ = config
     folder = copy_case(tmp_path)
     values = folder / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines() if "band_overlap" not in line))
+    return rows, folder
+
+
+def test_bench_that_ran_without_a_row_and_without_its_log_fails(config, tmp_path):
+    rows, folder = without_overlap_figure(tmp_path, config)
     run = datasheet.load_run([folder], "abc1234", rows)
-    with pytest.raises(datasheet.DatasheetError, match="left no figure"):
+    with pytest.raises(datasheet.DatasheetError, match="command.log"):
         datasheet.results_lines(rows, run, {"line"})
+
+
+def test_figure_dropped_by_signoff_is_read_from_the_bench_log(config, tmp_path):
+    rows, folder = without_overlap_figure(tmp_path, config)
+    (folder / "spec" / "line" / "tt" / "command.log").write_text(
+        "band 0: 1.2 to 1.9 GHz\nband_overlap_pct = 12.5\nband_overlap_pct = 87.25\n")
+    run = datasheet.load_run([folder], "abc1234", rows)
+    found = datasheet.figure(rows_by_name(rows)["band_overlap"], "tt", run, {"line"})
+    assert found == (pytest.approx(87.25), "87.25")
+
+
+def test_bench_log_without_the_figure_reads_no_figure(config, tmp_path):
+    rows, folder = without_overlap_figure(tmp_path, config)
+    (folder / "spec" / "line" / "tt" / "command.log").write_text("fref_low_ghz = 1.4\n")
+    run = datasheet.load_run([folder], "abc1234", rows)
+    assert datasheet.figure(rows_by_name(rows)["band_overlap"], "tt", run, {"line"}) == datasheet.NO_FIGURE
+
+
+def test_garbled_figure_in_the_bench_log_fails(config, tmp_path):
+    rows, folder = without_overlap_figure(tmp_path, config)
+    (folder / "spec" / "line" / "tt" / "command.log").write_text("band_overlap_pct = lots\n")
+    run = datasheet.load_run([folder], "abc1234", rows)
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.figure(rows_by_name(rows)["band_overlap"], "tt", run, {"line"})
 
 
 def test_missing_values_file_fails(config, tmp_path):
@@ -313,3 +342,15 @@ def test_bench_not_built_is_named_in_the_run_column(config):
     line_row = rows_by_name(rows)["band_overlap"]
     assert datasheet.run_text(monitor, benches) == "monitor bench, schematic, bench not built yet"
     assert datasheet.run_text(line_row, benches) == "line bench, schematic"
+
+
+def test_table_cells_keep_escaped_bars_in_their_cell():
+    line = r"| Spacing, \|mean\| + 3 sigma | at most 3 |  | ps |  |  |  | not measured |"
+    cells = datasheet.table_cells(line)
+    assert len(cells) == 8
+    assert cells[0] == "Spacing, |mean| + 3 sigma"
+    assert cells[-1] == "not measured"
+
+
+def test_table_cells_split_plain_lines():
+    assert datasheet.table_cells("| a | b |") == ["a", "b"]

@@ -5,6 +5,7 @@ import csv
 import dataclasses
 import math
 import pathlib
+import re
 import shutil
 import sys
 import tomllib
@@ -20,6 +21,7 @@ CORNERS = ("tt", "ss", "ff")
 WIRE_FF = 0.15
 DOUBLED_WIRE_FF = 0.30
 NOT_RUN = "not run"
+NO_FIGURE = "no figure"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 REFERENCE_LIMITS_GHZ = (1.8, 2.1)
@@ -59,6 +61,7 @@ class Row:
     stretch: bool
     about: str
     own: bool
+    quantity: str = ""
 
 
 # Configuration
@@ -68,9 +71,11 @@ def _spec_rows(entries, corners, own):
     for entry in entries:
         try:
             bench = entry["figure"].split(".")[0]
+            if "." not in entry["figure"]:
+                raise KeyError("figure")
             rows.append(Row(entry["name"], bench, entry.get("min"), entry.get("max"), entry.get("unit", ""),
                             tuple(entry.get("corners", corners)), bool(entry.get("stretch", False)),
-                            entry["about"], own))
+                            entry["about"], own, entry["figure"].split(".", 1)[1]))
         except (KeyError, AttributeError) as bad:
             raise DatasheetError(f"garbled [[spec]] entry {entry!r}: {bad}") from None
     return rows
@@ -129,6 +134,16 @@ def read_values(path):
     return values
 
 
+def table_cells(text):
+    """Cells of one Markdown table line; an escaped bar belongs to its cell."""
+    body = text.strip()
+    if body.startswith("|"):
+        body = body[1:]
+    if body.endswith("|") and not body.endswith("\\|"):
+        body = body[:-1]
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", body)]
+
+
 def read_statuses(path):
     """Statuses of every row in a run's spec/table.md, by the row's description."""
     path = pathlib.Path(path)
@@ -140,7 +155,7 @@ def read_statuses(path):
         text = text.strip()
         if not text or text.startswith("#"):
             continue
-        cells = [cell.strip() for cell in text.strip("|").split("|")]
+        cells = table_cells(text)
         if cells == TABLE_HEADER:
             header_seen = True
             continue
@@ -207,8 +222,36 @@ def figure(row, corner, run, benches):
     if run is not None and (row.name, corner) in run.values:
         return run.values[(row.name, corner)]
     if run is not None and row.bench in benches and (row.bench, corner) in run.covered:
-        raise DatasheetError(f"bench {row.bench} ran at {corner} but left no figure for row {row.name}")
+        return logged_figure(row, corner, run)
     return NOT_RUN
+
+
+def logged_figure(row, corner, run):
+    """The figure the bench printed at the corner, where signoff kept none in values.csv.
+
+    signoff keeps a row's figures only when every corner gives one, and none from a bench that
+    exits non-zero, so a figure the bench printed is read back from its own log. A bench that
+    printed none gives NO_FIGURE, and a log that is missing or garbled fails.
+    """
+    pattern = re.compile(rf"^{re.escape(row.quantity)}\s*=\s*(\S+)\s*$")
+    found = None
+    for folder in run.folders:
+        log = folder / "spec" / row.bench / corner / "command.log"
+        if not (folder / "spec" / row.bench / corner).is_dir():
+            continue
+        if not log.is_file():
+            raise DatasheetError(f"bench {row.bench} ran at {corner} but left no {log}")
+        for line in log.read_text(errors="replace").splitlines():
+            match = pattern.match(line.strip())
+            if match:
+                try:
+                    value = float(match.group(1))
+                except ValueError:
+                    raise DatasheetError(f"{log}: garbled figure line {line.strip()!r}") from None
+                if not math.isfinite(value):
+                    raise DatasheetError(f"{log}: figure {row.quantity} is not finite")
+                found = (value, match.group(1))
+    return NO_FIGURE if found is None else found
 
 
 def status(row, run):
@@ -259,8 +302,8 @@ def limit_text(row):
 def cell(found):
     if found is None:
         return ""
-    if found == NOT_RUN:
-        return NOT_RUN
+    if found in (NOT_RUN, NO_FIGURE):
+        return found
     return number(found[0])
 
 
@@ -306,7 +349,7 @@ def margin_lines(rows, single, doubled, benches):
             first = figure(row, corner, single, benches)
             second = figure(row, corner, doubled, benches)
             move = NOT_RUN
-            if first != NOT_RUN and second != NOT_RUN:
+            if first not in (NOT_RUN, NO_FIGURE) and second not in (NOT_RUN, NO_FIGURE):
                 move = number(margin_move(row, first[0], second[0]))
             title = [row.about, limit_text(row)] if index == 0 else ["", ""]
             lines.append(title + [corner, cell(first), cell(second), move])
