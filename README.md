@@ -259,11 +259,13 @@ outside CI), prints their main figures and fails when either misses a row
 | `rtl/`, `tb/` | dll_ctrl, its co-simulation wrappers and its Icarus benches |
 | `model/damtap/` | the Python package: ngspice runner, measurements, stand-in fits, the loop model and its tables, the cocotb harness |
 | `signoff/` | `damtap.toml`, the locked limits and the pending list |
-| `tests/` | pytest; `tests/cases/` holds the small RTL inputs of the synthesis and reset checks, and every other test makes its signals in code |
+| `tests/` | pytest; `tests/cases/` holds the small RTL inputs of the synthesis and reset checks, and every other test makes its signals in code; `tests/faults/` holds the planted faults |
 | `doc/` | the design review, block and bench documents, design notes |
 
-No test uses a file from elsewhere, so there is no `tests/fixtures/` yet, and
-the planted faults of `tests/faults/` are not built yet (`signoff/pending`).
+No test uses a file from elsewhere, so there is no `tests/fixtures/` yet.
+Each patch in `tests/faults/` is a deliberate test bug that the faults check
+plants in a copy of the project, where it must turn a passing row into a
+failing one (design note on the planted faults).
 
 ## What is not checked
 
