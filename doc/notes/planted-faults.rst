@@ -101,13 +101,29 @@ that ``damtap`` found.
 Cost
 ----
 
-The faulted runs took 637 s of one core for the model bench at ss (one
-table worker), 165 s for the refresh bench at three corners and 236 s for
-the logic bench, about 17 core-minutes against the 30 of the faults budget.
+The faults check of ``signoff run --only faults`` on ``signoff/damtap.toml``
+starts, besides the three faulted runs, a clean run of the spec with no row
+named, which went on to the line and loop benches, so it would simulate the
+whole specification once more. It was stopped after five minutes, so the
+check's verdict on the project's own configuration was not taken. Whether a
+whole run, where the spec check has already run, skips that clean pass was
+not tried.
 
-Under ``signoff run --only faults`` the check also starts a clean run of the
-spec with no row named, which went on to the line and loop benches, so it
-would simulate the whole specification once more. It was stopped after
-five minutes and the check's own verdict was not taken. Whether a whole
-run, where the spec check has already run, skips that clean pass was not
-tried.
+The verdict was taken instead on a trial configuration that was not kept:
+the corners, the model, refresh and logic benches, the three rows and the
+three faults, all as in ``signoff/damtap.toml``, run on revision aa32e01 on
+one core with one table worker for the model bench. It read PASS, 3 of 3
+faults caught, in 2084 s of wall time and 35 core-minutes:
+
+=============================  ======================================  ==========
+Run                            Figure                                  Time (s)
+=============================  ======================================  ==========
+``preset_divider_extra_zero``  ``lock_time`` 2660 ns at ss             632
+``refresh_slot_inverted``      ``refresh_delay`` 0 at tt, ss and ff    169
+``rail_counter_narrow``        ``logic_calibration_fails_cleanly`` 0   248
+clean pass of the three rows   every row met                           1030
+=============================  ======================================  ==========
+
+The faulted runs alone take about 18 core-minutes against the 30 of the
+faults budget. With the clean pass, as under ``--only faults``, the check
+is over that budget, and on the whole specification far over it.
