@@ -1,0 +1,199 @@
+"""Line mismatch bench: phase spacings over 30 fixed seeds, the line balanced by its own refbuf and bbpd in each."""
+
+import concurrent.futures
+import sys
+import time
+
+import numpy as np
+
+from damtap import line_mismatch, mismatch, spice, top
+from damtap.balance import flip_bracket, next_target, vtune_for_error, vtune_toward
+from damtap.measure import MeasureError, cpu_seconds, crossings
+
+FREQUENCY = 2.0e9
+PERIOD = 1 / FREQUENCY
+SEEDS = tuple(range(1, 31))
+WORKERS = 2
+DELAY = 20e-12
+EDGE = 12e-12
+SEARCH_PROBES = 8
+SEARCH_RESOLUTION_PS = 0.5
+# early_a flipped at -0.46, -0.05 and -0.52 ps at tt, ss and ff (cycles bench, schematic, CI run of 99a554a)
+EXPECTED_FLIP_PS = -0.35
+# the first probe runs 1.6 periods, later ones end this long after the decision that it read
+FIRST_PROBE = DELAY + 1.6 * PERIOD
+SEARCH_MARGIN = 30e-12
+# Probes and the spacing run share one step limit. A nominal probe at 2 ps put the error 0.27 ps
+# away from the same vtune at 1 ps, and the cold corner loses its time step at 2 ps.
+MAX_STEP = 1e-12
+# The first edge out of refbuf meets a line that starts from zero, so spacings are read from the
+# second ref edge on. In a nominal run at tt the second and third cycles agreed within 1e-7 ps.
+MEASURED_CYCLES = 2
+# refbuf and the phase path put phase 0 about 125 ps after the source edge at tt
+SPACING_MARGIN = 250e-12
+
+
+def run_probe(folder, kept, circuit, band, vtune, stop, max_step, name):
+    spice.run_with_smaller_step(
+        lambda step: line_mismatch.deck(kept, circuit, band, vtune, stop, step, PERIOD, DELAY, EDGE),
+        max_step, folder, name,
+    )
+    return spice.read_wrdata(folder / "waves.txt")
+
+
+def balance(folder, kept, circuit, band, corner, aim, gain_ps_per_v):
+    """Error (ps) where early_a flips at a held vtune, its bracket and the probes (vtune, error ps, fast).
+
+    aim is the vtune of the first probe. Later probes are placed as in the
+    cycles bench, through balance.next_target, until the flip is bracketed
+    within SEARCH_RESOLUTION_PS.
+    """
+    vdd = corner["vdd"]
+    probes = []
+    stop = FIRST_PROBE
+    vtune = aim
+    for number in range(SEARCH_PROBES):
+        waves = run_probe(folder / f"probe_{number}", kept, circuit, band, vtune, stop, MAX_STEP, "probe")
+        error, fast, when = line_mismatch.balance_point(waves, vdd, PERIOD)
+        probes.append((vtune, error * 1e12, fast))
+        if number == 0:
+            stop = when + SEARCH_MARGIN
+        low, high = flip_bracket(probes)
+        target = next_target(low, high, SEARCH_RESOLUTION_PS, EXPECTED_FLIP_PS)
+        if target is None:
+            return (low + high) / 2, high - low, probes
+        if len(probes) == 1:
+            vtune = vtune_toward(probes[0], target, gain_ps_per_v)
+        else:
+            vtune = vtune_for_error(probes, target)
+    raise MeasureError(f"the balance search did not close within {SEARCH_PROBES} probes: {probes}")
+
+
+def measure(folder, kept, circuit, band, corner, vtune):
+    """Spacings (s) of MEASURED_CYCLES cycles at a held vtune, from the second ref edge on, and the errors of those cycles."""
+    vdd = corner["vdd"]
+    stop = DELAY + (MEASURED_CYCLES + 1) * PERIOD + SPACING_MARGIN
+    waves = run_probe(folder, kept, circuit, band, vtune, stop, MAX_STEP, "spacings")
+    t = waves["time"]
+    # ref can glitch high as the supply comes up, so the cycles are counted from the source
+    ref = crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    starts = ref[ref > DELAY + PERIOD][:MEASURED_CYCLES]
+    if starts.size < MEASURED_CYCLES:
+        raise MeasureError(f"only {starts.size} ref edges after the second source edge in the spacing run")
+    gaps = line_mismatch.cycle_spacings(waves, vdd, PERIOD, starts)
+    error, fast, _ = line_mismatch.balance_point(
+        {key: value[t <= starts[-1] + PERIOD / 2] for key, value in waves.items()}, vdd, PERIOD)
+    return gaps, error, fast
+
+
+def run_seed(folder, band, corner, aim, gain, seed, sigma=mismatch.SIGMA_V):
+    started = time.time()
+    kept, circuit, values = line_mismatch.mismatched(seed, sigma)
+    error, bracket, probes = balance(folder, kept, circuit, band, corner, aim, gain)
+    vtune = vtune_for_error(probes, error)
+    gaps, run_error, fast = measure(folder / "spacings", kept, circuit, band, corner, vtune)
+    return {
+        "seed": seed,
+        "devices": len(values),
+        "balance_error_ps": error,
+        "bracket_ps": bracket,
+        "probes": probes,
+        "vtune": vtune,
+        "run_error_ps": run_error * 1e12,
+        "run_fast": fast,
+        "gaps": gaps.mean(axis=0),
+        "cycle_difference_ps": float(np.max(np.ptp(gaps, axis=0)) * 1e12),
+        "seconds": time.time() - started,
+    }
+
+
+def main():
+    started = time.time()
+    spice.lower_priority()
+    corner = spice.corner_params()
+    vdd = corner["vdd"]
+    folder = spice.work_folder("line_mismatch")
+
+    # band and first aim from the transistor line, as the cycles bench takes them
+    band, guess, curves = top.find_band(top.line_band_measurer(folder / "line"), PERIOD / 2 * 1e12, vdd)
+    gain = abs(np.gradient(curves[band]["d16_ps"], curves[band]["vtune"]))
+    gain_at_guess = float(np.interp(guess, curves[band]["vtune"], gain))
+    table_aim = guess - EXPECTED_FLIP_PS / gain_at_guess
+
+    # the deck without mismatch places the first probe of every seed
+    nominal = run_seed(folder / "nominal", band, corner, table_aim, gain_at_guess, 0, sigma=0.0)
+    aim = nominal["vtune"]
+
+    print(f"# seeds: {' '.join(str(seed) for seed in SEEDS)}", file=sys.stderr)
+    print(f"# band {band}, table lock {guess * 1e3:.2f} mV, nominal balance {nominal['vtune'] * 1e3:.2f} mV "
+          f"at {nominal['balance_error_ps']:.3f} ps", file=sys.stderr)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run_seed, folder / f"seed_{seed}", band, corner, aim, gain_at_guess, seed) for seed in SEEDS]
+        try:
+            results = [job.result() for job in jobs]
+        except BaseException:
+            # a failed seed ends the bench, so the seeds not started yet are dropped
+            pool.shutdown(cancel_futures=True)
+            raise
+
+    gaps = np.array([result["gaps"] for result in results])
+    statistics = line_mismatch.spacing_statistics(gaps, PERIOD)
+    names = line_mismatch.pair_names()
+    worst = statistics["worst"]
+    wraps = [names.index("p16-n1"), names.index("n16-p1")]
+    inner = [j for j in range(line_mismatch.PHASES) if j not in wraps]
+    balance_errors = np.array([result["balance_error_ps"] for result in results])
+    balance_vtunes = np.array([result["vtune"] for result in results])
+    probe_counts = [len(result["probes"]) for result in results]
+
+    for result in results:
+        print(f"# seed {result['seed']}: balance {result['vtune'] * 1e3:.2f} mV at {result['balance_error_ps']:.3f} ps "
+              f"within {result['bracket_ps']:.3f} ps after {len(result['probes'])} probes, run error "
+              f"{result['run_error_ps']:.3f} ps, worst spacing error "
+              f"{np.max(np.abs(result['gaps'] - PERIOD / 32)) * 1e12:.3f} ps, {result['seconds']:.0f} s", file=sys.stderr)
+    print("# pair  mean  sigma  |mean|+3sigma (ps)", file=sys.stderr)
+    for j, name in enumerate(names):
+        print(f"# {name:8s} {statistics['mean'][j] * 1e12:7.3f} {statistics['sigma'][j] * 1e12:6.3f} "
+              f"{statistics['figure'][j] * 1e12:6.3f}", file=sys.stderr)
+    print(f"# worst pair {names[worst]}", file=sys.stderr)
+
+    figures = {
+        "mismatch_sigma_mv": mismatch.SIGMA_V * 1e3,
+        "mismatch_seeds": len(SEEDS),
+        "mismatch_seed_first": SEEDS[0],
+        "mismatch_seed_last": SEEDS[-1],
+        "mismatch_devices": results[0]["devices"],
+        "band": band,
+        "spacing_error_3sigma_ps": statistics["figure"][worst] * 1e12,
+        "spacing_worst_pair": worst,
+        "spacing_worst_mean_ps": statistics["mean"][worst] * 1e12,
+        "spacing_worst_sigma_ps": statistics["sigma"][worst] * 1e12,
+        "spacing_wrap_p16_n1_3sigma_ps": statistics["figure"][wraps[0]] * 1e12,
+        "spacing_wrap_n16_p1_3sigma_ps": statistics["figure"][wraps[1]] * 1e12,
+        "spacing_inner_3sigma_ps": np.max(statistics["figure"][inner]) * 1e12,
+        "spacing_sigma_max_ps": np.max(statistics["sigma"]) * 1e12,
+        "spacing_sigma_inner_mean_ps": np.mean(statistics["sigma"][inner]) * 1e12,
+        "spacing_mean_max_ps": np.max(np.abs(statistics["mean"])) * 1e12,
+        "spacing_nominal_error_max_ps": np.max(np.abs(nominal["gaps"] - PERIOD / 32)) * 1e12,
+        "balance_error_mean_ps": np.mean(balance_errors),
+        "balance_error_sigma_ps": np.std(balance_errors, ddof=1),
+        "balance_error_nominal_ps": nominal["balance_error_ps"],
+        "balance_vtune_mean_mv": np.mean(balance_vtunes) * 1e3,
+        "balance_vtune_sigma_mv": np.std(balance_vtunes, ddof=1) * 1e3,
+        "balance_vtune_nominal_mv": nominal["vtune"] * 1e3,
+        "balance_probes_max": max(probe_counts),
+        "balance_probes_total": sum(probe_counts) + len(nominal["probes"]),
+        "cycle_difference_max_ps": max(result["cycle_difference_ps"] for result in results),
+        "bench_seconds": time.time() - started,
+        "bench_cpu_seconds": cpu_seconds(),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, MeasureError) as failure:
+        print(f"line_mismatch bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,176 @@
+"""Line under threshold mismatch: deck of refbuf, line and bbpd, and the spacing statistics over seeds."""
+
+import math
+import pathlib
+import re
+
+import numpy as np
+
+from damtap import loop, mismatch, spice
+from damtap.measure import MeasureError
+
+BLOCKS = ("refbuf", "delay_line", "line", "bbpd")
+PHASES = 32
+# control taps that the detector reads; every other one carries one standard gate
+DETECTOR_TAPS = ("cp16", "cn16")
+REFBUF_PORTS = "refin ref refx ref_ra refx_rb ref_re ref_rl refx_rs refl refxl vtune b0 b1 b2 vdd 0 refbuf"
+
+
+def tap_name(phase):
+    """Line tap of phase output j: p(j+1) below 16, n(j-15) above."""
+    if not 0 <= phase < PHASES:
+        raise MeasureError(f"no phase {phase}")
+    return f"p{phase + 1}" if phase < 16 else f"n{phase - 15}"
+
+
+def pair_names():
+    """Names of the 32 adjacent pairs in the order of loop.spacings, wraps p16-n1 and n16-p1 included."""
+    return [f"{tap_name(j)}-{tap_name((j + 1) % PHASES)}" for j in range(PHASES)]
+
+
+def circuit():
+    """Top-level instances and loads of the bench, with no source, for damtap.mismatch.apply."""
+    phases = " ".join(f"ph{j}" for j in range(PHASES))
+    controls = [f"cp{k}" for k in range(1, 17)] + [f"cn{k}" for k in range(1, 17)] + ["cd17n"]
+    lines = [
+        f"xrefbuf {REFBUF_PORTS}",
+        f"xline ref refx vtune b0 b1 b2 {phases} {' '.join(controls)} vdd 0 line",
+        "xbbpd ref_ra refx_rb cn16 cp16 early_a early_b vdd 0 bbpd",
+    ]
+    nets = ["refin", "ref", "refx", "vtune", "b0", "b1", "b2", "early_a", "early_b"]
+
+    # next stages
+    for j in range(PHASES):
+        lines.append(f"xsampler{j} ph{j} vdd 0 sampler_load")
+        nets.append(f"ph{j}")
+    for name in controls:
+        nets.append(name)
+        if name not in DETECTOR_TAPS:
+            lines.append(f"xload_{name} {name} sink_{name} vdd 0 inv")
+            nets.append(f"sink_{name}")
+    # The monitor's flip-flops sit behind their own tap buffers in refbuf, so one gate each stands in for them.
+    for clock in ("ref_re", "ref_rl", "refx_rs"):
+        lines.append(f"xload_{clock} {clock} sink_{clock} vdd 0 inv")
+        nets += [clock, f"sink_{clock}"]
+    for clock in ("refl", "refxl"):
+        nets.append(clock)
+        for index in range(3):
+            lines.append(f"xload_{clock}{index} {clock} sink_{clock}{index} vdd 0 inv")
+            nets.append(f"sink_{clock}{index}")
+    nets += ["ref_ra", "refx_rb"]
+    lines += [f"cwire_{net} {net} 0 {{wire_cap}}" for net in nets]
+    return "\n".join(lines) + "\n"
+
+
+def netlist():
+    """Leaf cells, blocks and the bench circuit as one text, and the include lines that stay includes.
+
+    spice.includes gives the signoff header, the cell netlist, the wire load
+    and the blocks. The cells and blocks are read in, since every instance
+    of them needs its own copy, and every other line is kept as it is.
+    """
+    header = {str(path) for path in spice.signoff_files()[:1]}
+    kept, inline = [], []
+    for text in spice.includes(BLOCKS).splitlines():
+        match = re.match(r'^\.include\s+"?([^"]+)"?\s*$', text.strip(), re.IGNORECASE)
+        if match and match.group(1) not in header:
+            path = pathlib.Path(match.group(1))
+            if not path.is_file():
+                raise spice.SpiceError(f"missing netlist {path}")
+            inline.append(path.read_text())
+        else:
+            kept.append(text)
+    inline.append(circuit())
+    return "\n".join(inline), "\n".join(kept)
+
+
+def mismatched(seed, sigma=mismatch.SIGMA_V):
+    """Kept include lines, the circuit with this seed's DELVTRAND values, and the values by instance path."""
+    text, kept = netlist()
+    try:
+        circuit_text, values = mismatch.apply(text, seed, sigma)
+    except mismatch.MismatchError as bad:
+        raise spice.SpiceError(f"mismatch of seed {seed}: {bad}") from None
+    return kept, circuit_text, values
+
+
+PROBES = ["v(ref)", "v(refx)", "v(xline.n16)", "v(early_a)"] + [f"v(ph{j})" for j in range(PHASES)]
+
+
+def deck(kept, circuit_text, band, vtune, stop, max_step, period, delay, edge, step=0.25e-12):
+    """A run of one seed's circuit at a held vtune and band, from a reference behind 100 ohm."""
+    bits = ["{vdd}" if band >> bit & 1 else "0" for bit in range(3)]
+    lines = [
+        "* Damtap line under mismatch: refbuf, line and bbpd at a held vtune",
+        kept,
+        circuit_text,
+        ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6",
+        "vdd vdd 0 {vdd}",
+        f"vtune vtune 0 {vtune:.6f}",
+        *[f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(bits)],
+        f"vsource source 0 pulse(0 {{vdd}} {delay:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
+        "rsource source refin 100",
+        f".tran {step:.3e} {stop:.4e} 0 {max_step:.3e} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "rusage time",
+        "wrdata waves.txt " + " ".join(PROBES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def balance_point(waves, vdd, period):
+    """Phase error of the last n16 edge against ref, the early_a decision that follows it, and its time."""
+    for name in ("time", "v(ref)", "v(xline.n16)", "v(early_a)"):
+        if name not in waves:
+            raise MeasureError(f"missing waveform {name}")
+    t = waves["time"]
+    times, errors = loop.phase_errors(t, waves["v(ref)"], waves["v(xline.n16)"], vdd)
+    when = times[-1] + period / 4
+    if when > t[-1]:
+        raise MeasureError("the run ends before its last decision settles")
+    decision = loop.sample(t, waves["v(early_a)"], [when])[0] > vdd / 2
+    return float(errors[-1]), bool(decision), float(when)
+
+
+def cycle_spacings(waves, vdd, period, starts):
+    """The 32 spacings (s) of each cycle that starts at the first phase 0 edge after each of starts."""
+    phases = []
+    for j in range(PHASES):
+        name = f"v(ph{j})"
+        if name not in waves:
+            raise MeasureError(f"missing waveform {name}")
+        phases.append(waves[name])
+    return np.array([loop.spacings(waves["time"], phases, vdd, start, period) for start in starts])
+
+
+def spacing_statistics(gaps, period):
+    """Spacing error against T/32 of every pair over the seeds: mean, sigma and |mean| + 3 sigma, in s.
+
+    gaps holds one row of 32 spacings a seed, in the order of loop.spacings.
+    sigma is the sample standard deviation over the seeds. worst is the pair
+    with the largest |mean| + 3 sigma, the first one on a tie.
+    """
+    gaps = np.asarray(gaps, dtype=float)
+    if gaps.ndim != 2 or gaps.shape[1] != PHASES:
+        raise MeasureError(f"expected one row of {PHASES} spacings a seed, got shape {gaps.shape}")
+    if gaps.shape[0] < 2:
+        raise MeasureError("a sigma needs two seeds or more")
+    if not np.all(np.isfinite(gaps)) or not (math.isfinite(period) and period > 0):
+        raise MeasureError("spacings must be finite and the period positive")
+    if np.any(gaps <= 0):
+        raise MeasureError("a spacing is not positive, so two edges are out of order")
+    # every row must add up to one period, which a swapped or missing edge breaks
+    totals = gaps.sum(axis=1)
+    if np.any(np.abs(totals - period) > period / 500):
+        raise MeasureError(f"the spacings of a seed add up to {totals.min():.4g} to {totals.max():.4g} s, not one period")
+    errors = gaps - period / PHASES
+    mean = errors.mean(axis=0)
+    sigma = errors.std(axis=0, ddof=1)
+    figure = np.abs(mean) + 3 * sigma
+    worst = int(np.argmax(figure))
+    return {"mean": mean, "sigma": sigma, "figure": figure, "worst": worst, "seeds": gaps.shape[0]}

@@ -1,0 +1,182 @@
+import numpy as np
+import pytest
+
+from damtap.line_mismatch import balance_point, cycle_spacings, pair_names, spacing_statistics
+from damtap.measure import MeasureError
+
+PERIOD = 500e-12
+TAU = PERIOD / 32
+VDD = 0.7
+EDGE = 4e-12
+T = np.arange(0, 3 * PERIOD, 0.1e-12)
+
+
+def clock(first_rise):
+    """Square wave of the period whose rising edges cross vdd/2 at first_rise + k T."""
+    x = (T - first_rise + EDGE / 2) % PERIOD
+    rising = np.clip(x / EDGE, 0, 1)
+    falling = np.clip(1 - (x - PERIOD / 2) / EDGE, 0, 1)
+    return VDD * np.where(x < PERIOD / 2, rising, falling)
+
+
+def phase_waves(offsets):
+    """Phase j rises at 100 ps + j tau + offsets[j]."""
+    waves = {"time": T}
+    for j in range(32):
+        waves[f"v(ph{j})"] = clock(100e-12 + j * TAU + offsets[j])
+    return waves
+
+
+def seeds_with(errors_by_pair, seeds=30):
+    """Rows of spacings with the given per-seed errors on some pairs, each spread back over the other 31."""
+    gaps = np.full((seeds, 32), TAU)
+    for pair, errors in errors_by_pair.items():
+        others = [j for j in range(32) if j != pair]
+        gaps[:, pair] += errors
+        gaps[:, others] -= np.asarray(errors)[:, None] / 31
+    return gaps
+
+
+def alternating(mean, half_spread, seeds=30):
+    return mean + half_spread * np.where(np.arange(seeds) % 2 == 0, 1.0, -1.0)
+
+
+def test_pair_names_follow_the_spacings_with_both_wraps():
+    names = pair_names()
+    assert len(names) == 32
+    assert names[0] == "p1-p2" and names[14] == "p15-p16"
+    assert names[15] == "p16-n1" and names[16] == "n1-n2"
+    assert names[31] == "n16-p1"
+
+
+def test_known_mean_and_sigma():
+    # pair 4: mean +0.4 ps, +-0.3 ps about it; the other pairs share the opposite
+    gaps = seeds_with({4: alternating(0.4e-12, 0.3e-12)})
+    statistics = spacing_statistics(gaps, PERIOD)
+    sigma = 0.3e-12 * np.sqrt(30 / 29)
+    assert statistics["mean"][4] == pytest.approx(0.4e-12, abs=1e-18)
+    assert statistics["sigma"][4] == pytest.approx(sigma, rel=1e-9)
+    assert statistics["figure"][4] == pytest.approx(0.4e-12 + 3 * sigma, rel=1e-9)
+    assert statistics["mean"][5] == pytest.approx(-0.4e-12 / 31, abs=1e-18)
+    assert statistics["figure"][5] == pytest.approx(statistics["figure"][4] / 31, rel=1e-9)
+    assert statistics["worst"] == 4
+    assert statistics["seeds"] == 30
+
+
+def test_a_tie_goes_to_the_first_pair():
+    spread = alternating(0.2e-12, 0.3e-12)
+    assert spacing_statistics(seeds_with({6: spread, 22: spread}), PERIOD)["worst"] == 6
+
+
+def test_worst_pair_in_both_orders():
+    small, large = alternating(0.1e-12, 0.2e-12), alternating(0.1e-12, 0.5e-12)
+    assert spacing_statistics(seeds_with({3: large, 20: small}), PERIOD)["worst"] == 3
+    assert spacing_statistics(seeds_with({3: small, 20: large}), PERIOD)["worst"] == 20
+    # the wraps are pairs like the rest
+    assert spacing_statistics(seeds_with({31: large, 20: small}), PERIOD)["worst"] == 31
+    assert spacing_statistics(seeds_with({15: large, 20: small}), PERIOD)["worst"] == 15
+
+
+def test_a_negative_mean_counts_by_its_size():
+    # pair 8 runs 1 ps short and pair 9 1 ps long, pair 20 0.5 ps long, all with the same spread
+    gaps = seeds_with({8: alternating(-1e-12, 0.1e-12), 20: alternating(0.5e-12, 0.1e-12)})
+    statistics = spacing_statistics(gaps, PERIOD)
+    mean = -1e-12 - 0.5e-12 / 31
+    assert statistics["mean"][8] == pytest.approx(mean, abs=1e-18)
+    assert statistics["figure"][8] == pytest.approx(-mean + 3 * 0.1e-12 * np.sqrt(30 / 29), rel=1e-9)
+    assert statistics["worst"] == 8
+
+
+def test_bad_spacings_fail():
+    good = seeds_with({4: alternating(0.4e-12, 0.3e-12)})
+    with pytest.raises(MeasureError):
+        spacing_statistics(good[:1], PERIOD)
+    with pytest.raises(MeasureError):
+        spacing_statistics(good[:, :31], PERIOD)
+    with pytest.raises(MeasureError):
+        spacing_statistics(good[0], PERIOD)
+    with pytest.raises(MeasureError):
+        spacing_statistics([], PERIOD)
+    with pytest.raises(MeasureError):
+        spacing_statistics(good, 0.0)
+    garbled = good.copy()
+    garbled[3, 7] = np.nan
+    with pytest.raises(MeasureError):
+        spacing_statistics(garbled, PERIOD)
+    # two edges out of order give one negative spacing
+    swapped = good.copy()
+    swapped[2, 6], swapped[2, 7] = -2e-12, 2 * TAU + 2e-12
+    with pytest.raises(MeasureError):
+        spacing_statistics(swapped, PERIOD)
+    # a missing edge leaves a row that does not add up to the period
+    missing = good.copy()
+    missing[5, 12] = 0.5 * TAU
+    with pytest.raises(MeasureError):
+        spacing_statistics(missing, PERIOD)
+    with pytest.raises(MeasureError):
+        spacing_statistics(good, 2 * PERIOD)
+
+
+def test_cycle_spacings_known_edges():
+    offsets = np.zeros(32)
+    offsets[5] = 1.0e-12
+    offsets[31] = -0.6e-12
+    gaps = cycle_spacings(phase_waves(offsets), VDD, PERIOD, [50e-12, 550e-12])
+    expected = np.full(32, TAU)
+    expected[4] += 1.0e-12
+    expected[5] -= 1.0e-12
+    expected[30] -= 0.6e-12
+    expected[31] += 0.6e-12
+    assert gaps.shape == (2, 32)
+    assert gaps[0] == pytest.approx(expected, abs=0.02e-12)
+    assert gaps[1] == pytest.approx(expected, abs=0.02e-12)
+
+
+def test_cycle_spacings_show_swapped_phases_as_a_negative_spacing():
+    waves = phase_waves(np.zeros(32))
+    waves["v(ph9)"], waves["v(ph10)"] = waves["v(ph10)"], waves["v(ph9)"]
+    gaps = cycle_spacings(waves, VDD, PERIOD, [50e-12])
+    assert gaps[0][9] == pytest.approx(-TAU, abs=0.02e-12)
+    with pytest.raises(MeasureError):
+        spacing_statistics(np.vstack([gaps, gaps]), PERIOD)
+
+
+def test_cycle_spacings_missing_or_flat_phase_fails():
+    waves = phase_waves(np.zeros(32))
+    del waves["v(ph17)"]
+    with pytest.raises(MeasureError):
+        cycle_spacings(waves, VDD, PERIOD, [50e-12])
+    waves = phase_waves(np.zeros(32))
+    waves["v(ph17)"] = np.zeros_like(T)
+    with pytest.raises(MeasureError):
+        cycle_spacings(waves, VDD, PERIOD, [50e-12])
+
+
+def balance_waves(error, early_high):
+    return {
+        "time": T,
+        "v(ref)": clock(100e-12),
+        "v(xline.n16)": clock(100e-12 + error),
+        "v(early_a)": np.full_like(T, VDD if early_high else 0.0),
+    }
+
+
+def test_balance_point_reads_the_error_and_the_decision():
+    error, fast, when = balance_point(balance_waves(1.5e-12, False), VDD, PERIOD)
+    assert error == pytest.approx(1.5e-12, abs=0.02e-12)
+    assert fast is False
+    assert when == pytest.approx(100e-12 + 2 * PERIOD + PERIOD / 4, abs=0.02e-12)
+    error, fast, _ = balance_point(balance_waves(-2.0e-12, True), VDD, PERIOD)
+    assert error == pytest.approx(-2.0e-12, abs=0.02e-12)
+    assert fast is True
+
+
+def test_balance_point_missing_waveform_or_short_run_fails():
+    waves = balance_waves(1.5e-12, False)
+    del waves["v(early_a)"]
+    with pytest.raises(MeasureError):
+        balance_point(waves, VDD, PERIOD)
+    waves = balance_waves(1.5e-12, False)
+    short = {key: value[T < 100e-12 + 2 * PERIOD + 50e-12] for key, value in waves.items()}
+    with pytest.raises(MeasureError):
+        balance_point(short, VDD, PERIOD)
