@@ -7,7 +7,7 @@ import time
 import numpy as np
 
 from damtap import line_mismatch, mismatch, spice, top
-from damtap.balance import flip_bracket, next_target, vtune_for_error, vtune_toward
+from damtap.balance import flip_bracket, vtune_for_error, vtune_toward
 from damtap.measure import MeasureError, cpu_seconds, crossings
 
 FREQUENCY = 2.0e9
@@ -45,8 +45,9 @@ def balance(folder, kept, circuit, band, corner, aim, gain_ps_per_v):
     """Error (ps) where early_a flips at a held vtune, its bracket and the probes (vtune, error ps, fast).
 
     aim is the vtune of the first probe. Later probes are placed as in the
-    cycles bench, through balance.next_target, until the flip is bracketed
-    within SEARCH_RESOLUTION_PS.
+    cycles bench, with a step that doubles while the flip lies on one side
+    (line_mismatch.search_target), until the flip is bracketed within
+    SEARCH_RESOLUTION_PS.
     """
     vdd = corner["vdd"]
     probes = []
@@ -58,9 +59,9 @@ def balance(folder, kept, circuit, band, corner, aim, gain_ps_per_v):
         probes.append((vtune, error * 1e12, fast))
         if number == 0:
             stop = when + SEARCH_MARGIN
-        low, high = flip_bracket(probes)
-        target = next_target(low, high, SEARCH_RESOLUTION_PS, EXPECTED_FLIP_PS)
+        target = line_mismatch.search_target(probes, SEARCH_RESOLUTION_PS, EXPECTED_FLIP_PS)
         if target is None:
+            low, high = flip_bracket(probes)
             return (low + high) / 2, high - low, probes
         if len(probes) == 1:
             vtune = vtune_toward(probes[0], target, gain_ps_per_v)

@@ -180,3 +180,40 @@ def test_balance_point_missing_waveform_or_short_run_fails():
     short = {key: value[T < 100e-12 + 2 * PERIOD + 50e-12] for key, value in waves.items()}
     with pytest.raises(MeasureError):
         balance_point(short, VDD, PERIOD)
+
+
+def test_netlist_includes_are_read_in_and_a_missing_one_fails(tmp_path):
+    from damtap import spice
+    from damtap.line_mismatch import _read_in
+
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "inv.spice").write_text(".subckt inv a y vdd vss\nNn y a vss vss nmos_lvt\n.ends\n")
+    (tmp_path / "list.spice").write_text('* cells\n.include "cells/inv.spice"\n')
+    text = _read_in(tmp_path / "list.spice")
+    assert ".subckt inv a y vdd vss" in text and ".include" not in text
+    (tmp_path / "broken.spice").write_text('.include "cells/nand2.spice"\n')
+    with pytest.raises(spice.SpiceError):
+        _read_in(tmp_path / "broken.spice")
+
+
+def test_search_target_doubles_its_step_while_one_side_is_open():
+    from damtap.line_mismatch import search_target
+
+    # fast at -0.7 and 0.1 ps: steps of 0.4 and then 0.8 ps past the largest fast error
+    assert search_target([(0.26, -0.7, True)], 0.5, -0.35) == pytest.approx(-0.15)
+    assert search_target([(0.26, -0.7, True), (0.25, 0.1, True)], 0.5, -0.35) == pytest.approx(0.9)
+    assert search_target([(0.26, -0.7, True), (0.25, 0.1, True), (0.24, 0.9, True)], 0.5, -0.35) == pytest.approx(2.5)
+    # the same the other way, slow probes stepping down
+    assert search_target([(0.24, 0.5, False)], 0.5, -0.35) == pytest.approx(-0.55)
+    assert search_target([(0.24, 0.5, False), (0.25, -0.3, False)], 0.5, -0.35) == pytest.approx(-1.1)
+
+
+def test_search_target_narrows_a_closed_bracket_and_stops():
+    from damtap.line_mismatch import search_target
+
+    assert search_target([(0.26, -0.7, True), (0.25, 0.1, False)], 0.5, -0.35) == pytest.approx(-0.3)
+    assert search_target([(0.26, -0.3, True), (0.25, 0.1, False)], 0.5, -0.35) is None
+    with pytest.raises(MeasureError):
+        search_target([(0.26, 0.3, True), (0.25, -0.1, False)], 0.5, -0.35)
+    with pytest.raises(MeasureError):
+        search_target([], 0.5, -0.35)

@@ -192,3 +192,23 @@ def spacing_statistics(gaps, period):
     figure = np.abs(mean) + 3 * sigma
     worst = int(np.argmax(figure))
     return {"mean": mean, "sigma": sigma, "figure": figure, "worst": worst, "seeds": gaps.shape[0]}
+
+
+def search_target(probes, resolution_ps, centre_ps):
+    """Error (ps) for the next balance probe, or None when the flip is bracketed within resolution_ps.
+
+    A closed bracket is narrowed as balance.next_target does. While one side
+    is open, each probe on the closed side doubles the step past it, because
+    under mismatch the flip can lie a few ps from where it lies without.
+    """
+    from damtap.balance import flip_bracket, next_target
+
+    low, high = flip_bracket(probes)
+    if math.isinf(low) == math.isinf(high):
+        return next_target(low, high, resolution_ps, centre_ps)
+    spacing = 0.8 * resolution_ps
+    closed = sum(1 for _, _, fast in probes if fast == math.isinf(high))
+    step = spacing * 2 ** (closed - 1)
+    if math.isinf(high):
+        return max(low + step, centre_ps + spacing / 2)
+    return min(high - step, centre_ps - spacing / 2)
