@@ -16,7 +16,7 @@ SEEDS = tuple(range(1, 31))
 WORKERS = 2
 DELAY = 20e-12
 EDGE = 12e-12
-SEARCH_PROBES = 8
+SEARCH_PROBES = 12
 SEARCH_RESOLUTION_PS = 0.5
 # early_a flipped at -0.46, -0.05 and -0.52 ps at tt, ss and ff (cycles bench, schematic, CI run of 99a554a)
 EXPECTED_FLIP_PS = -0.35

@@ -208,10 +208,29 @@ def test_search_target_doubles_its_step_while_one_side_is_open():
     assert search_target([(0.24, 0.5, False), (0.25, -0.3, False)], 0.5, -0.35) == pytest.approx(-1.1)
 
 
-def test_search_target_narrows_a_closed_bracket_and_stops():
+def test_search_target_steps_through_a_wide_bracket_from_the_latest_side():
+    from damtap.line_mismatch import search_target
+
+    # slow far above, then fast twice in a row just below the expected flip
+    probes = [(0.237, 5.65, False), (0.260, -0.68, True)]
+    assert search_target(probes, 0.5, -0.35) == pytest.approx(-0.28)
+    probes.append((0.259, -0.30, True))
+    assert search_target(probes, 0.5, -0.35) == pytest.approx(0.5)
+    probes.append((0.257, 0.48, True))
+    assert search_target(probes, 0.5, -0.35) == pytest.approx(2.08)
+    # a step never passes the middle of the bracket
+    assert search_target([(0.237, 1.0, False), (0.260, -3.0, True), (0.25, -2.6, True), (0.24, -1.8, True)],
+                         0.5, -0.35) == pytest.approx(-0.4)
+    # the same from the slow side
+    probes = [(0.237, -5.0, True), (0.230, 0.5, False), (0.232, 0.1, False)]
+    assert search_target(probes, 0.5, -0.35) == pytest.approx(-0.7)
+
+
+def test_search_target_halves_a_narrow_bracket_and_stops():
     from damtap.line_mismatch import search_target
 
     assert search_target([(0.26, -0.7, True), (0.25, 0.1, False)], 0.5, -0.35) == pytest.approx(-0.3)
+    assert search_target([(0.26, -0.9, True), (0.25, 0.7, False)], 0.5, -0.35) == pytest.approx(-0.1)
     assert search_target([(0.26, -0.3, True), (0.25, 0.1, False)], 0.5, -0.35) is None
     with pytest.raises(MeasureError):
         search_target([(0.26, 0.3, True), (0.25, -0.1, False)], 0.5, -0.35)

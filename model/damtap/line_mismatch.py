@@ -197,18 +197,31 @@ def spacing_statistics(gaps, period):
 def search_target(probes, resolution_ps, centre_ps):
     """Error (ps) for the next balance probe, or None when the flip is bracketed within resolution_ps.
 
-    A closed bracket is narrowed as balance.next_target does. While one side
-    is open, each probe on the closed side doubles the step past it, because
-    under mismatch the flip can lie a few ps from where it lies without.
+    probes are (vtune, error_ps, fast) in the order they ran. Under mismatch
+    the flip can lie a few ps from centre_ps, so the search steps away from
+    the latest probe's side and doubles the step with every probe in a row
+    on that side. With one side open the first step goes past centre_ps. A
+    closed bracket is never stepped past its middle, and one of four steps or
+    less is halved.
     """
-    from damtap.balance import flip_bracket, next_target
+    from damtap.balance import flip_bracket
 
     low, high = flip_bracket(probes)
-    if math.isinf(low) == math.isinf(high):
-        return next_target(low, high, resolution_ps, centre_ps)
+    if high - low <= resolution_ps:
+        return None
     spacing = 0.8 * resolution_ps
-    closed = sum(1 for _, _, fast in probes if fast == math.isinf(high))
-    step = spacing * 2 ** (closed - 1)
-    if math.isinf(high):
-        return max(low + step, centre_ps + spacing / 2)
-    return min(high - step, centre_ps - spacing / 2)
+    if not (math.isinf(low) or math.isinf(high)) and high - low <= 4 * spacing:
+        return (low + high) / 2
+    side = probes[-1][2]
+    run = 0
+    for _, _, fast in reversed(probes):
+        if fast != side:
+            break
+        run += 1
+    step = spacing * 2 ** (run - 1)
+    middle = (low + high) / 2
+    if side:
+        target = max(low + step, centre_ps + spacing / 2) if math.isinf(high) else low + step
+        return target if math.isinf(high) else min(target, middle)
+    target = min(high - step, centre_ps - spacing / 2) if math.isinf(low) else high - step
+    return target if math.isinf(low) else max(target, middle)
