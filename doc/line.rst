@@ -268,22 +268,22 @@ whose run fails stops the bench with an error.
 
 For every pair, wraps p16-n1 and n16-p1 included, the spacing error
 against T/32 is averaged over the 30 seeds and its sample standard
-deviation taken, and the figure is |mean| + 3 sigma of the worst pair.
+deviation taken, and the figure is abs(mean) + 3 sigma of the worst pair.
 
 ======================================= ====================================================
 Figure                                  Meaning
 ======================================= ====================================================
-spacing_error_3sigma_ps                 worst pair's |mean| + 3 sigma (the specification's
+spacing_error_3sigma_ps                 worst pair's abs(mean) + 3 sigma (the specification's
                                         row, at most 3 ps)
 spacing_worst_pair                      that pair as the index of the first phase of the
                                         pair (0 is p1-p2, 15 is p16-n1, 31 is n16-p1)
 spacing_worst_mean_ps, _sigma_ps        mean and sigma of that pair
-spacing_wrap_p16_n1_3sigma_ps,          |mean| + 3 sigma of the two wraps
+spacing_wrap_p16_n1_3sigma_ps,          abs(mean) + 3 sigma of the two wraps
 spacing_wrap_n16_p1_3sigma_ps
 spacing_inner_3sigma_ps                 worst of the 30 pairs inside the two halves
 spacing_sigma_max_ps                    largest sigma of a pair
 spacing_sigma_inner_mean_ps             mean sigma of the inner pairs
-spacing_mean_max_ps                     largest |mean| of a pair
+spacing_mean_max_ps                     largest abs(mean) of a pair
 spacing_nominal_error_max_ps            worst spacing error of the deck without mismatch at
                                         its own balance point
 balance_error_mean_ps, _sigma_ps        error of n16 against ref where early_a flips, over

@@ -5,7 +5,7 @@ The line mismatch bench gives every transistor instance of refbuf, the line
 with both buffer paths, the detector and the next stages its own threshold
 offset (15 mV sigma), balances the line by early_a in each of 30 seeds and
 reads the 32 adjacent spacings. The specification allows 3 ps of
-|mean| + 3 sigma for the worst pair. The bench reads far more, at every
+abs(mean) + 3 sigma for the worst pair. The bench reads far more, at every
 corner (line_mismatch bench, schematic, revision ba0dbf3):
 
 @RESULTS@
@@ -27,21 +27,23 @@ bench without mismatch was held at its own balance point (band 4, vtune
 (``delvtrand`` of 0.015, which acts as 15 mV more gate drive). The table
 gives the largest change of one spacing, the root sum of squares of the
 changes over all 32 spacings, and the change of the two wraps, all in ps.
+For the four weak devices it gives the largest magnitude of the four.
 vtune was held, so the n16 error moved as well (last column).
 
-================ ======= ===== ============ ============ ==========
-Device of xe8    largest rss   p16-n1 wrap  n16-p1 wrap  n16 error
-================ ======= ===== ============ ============ ==========
-spp (7 fins)     0.62    1.05  +0.37        -0.03        +0.03
-snn (7 fins)     0.76    1.12  +0.47        -0.02        +0.03
-spn (7 fins)     0.61    1.04  -0.03        +0.36        -0.36
-snp (7 fins)     0.77    1.13  -0.02        +0.47        -0.46
-vp (varactor)    0.32    0.52  -0.12        -0.15        +0.15
-b2p (band 4)     0.13    0.27  -0.08        -0.10        +0.10
-wpp, wnp, wpn,   0.02 to 0.05 to under 0.05 under 0.05   under 0.05
-wnn (1 fin)      0.07    0.14
-b0p, b1p (off)   0       0     0            0            0
-================ ======= ===== ============ ============ ==========
+========================== ======= ===== =========== =========== =========
+Device of xe8              largest rss   p16-n1 wrap n16-p1 wrap n16 error
+========================== ======= ===== =========== =========== =========
+spp (7 fins)               0.62    1.05  +0.37       -0.03       +0.03
+snn (7 fins)               0.76    1.12  +0.47       -0.02       +0.03
+spn (7 fins)               0.61    1.04  -0.03       +0.36       -0.36
+snp (7 fins)               0.77    1.13  -0.02       +0.47       -0.46
+vp (varactor)              0.32    0.52  -0.12       -0.15       +0.15
+vn (varactor)              0.32    0.53  -0.15       -0.11       +0.12
+b2p (band varactor, on)    0.13    0.27  -0.08       -0.10       +0.10
+b2n (band varactor, on)    0.12    0.26  -0.10       -0.07       +0.08
+wpp, wnp, wpn, wnn (1 fin) 0.07    0.14  0.04        0.04        0.04
+b0p, b1p (band 4, off)     0       0     0           0           0
+========================== ======= ===== =========== =========== =========
 
 Two things follow. First, a rising p tap is made by the strong pull-up of
 its own side (spp) and the strong pull-down of the other side (snn), and a
