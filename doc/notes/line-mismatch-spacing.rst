@@ -54,12 +54,25 @@ the 32 strong devices on a set moves the end of its own edge by about
 ref, so whatever the p edge gains or loses over the whole line lands in
 the p16-n1 wrap. With 32 devices of about 0.37 to 0.47 ps on each side,
 the line's strong devices alone give that wrap a sigma near
-0.42 x sqrt(64) = 3.4 ps, about 10 ps at 3 sigma. Second, an offset on one device moves the edge at its element
-by 0.6 to 0.8 ps and the error alternates and decays by about 0.6 an
-element behind it (the same decay as the line input's, design note on the
-element stages ahead of the line). Summed over the 4 strong devices, 2
-varactors and 2 band varactors of every element, an inner spacing has a
-sigma near 1.6 ps before the tap and phase buffers add their own.
+0.42 x sqrt(64) = 3.4 ps, about 10 ps at 3 sigma.
+
+Second, an offset on one device moves the edge at its element by 0.6 to
+0.8 ps, and the error alternates and decays by about 0.6 an element behind
+it (the same decay as the line input's, design note on the element stages
+ahead of the line). Spread over the pairs, the root sums of squares of the
+4 strong devices, 2 varactors and 2 band varactors of every element give
+an inner spacing a sigma near 1.6 ps before the tap and phase buffers add
+their own.
+
+The buffers add more than expected. The same runs on the phase path of p8
+moved phase 7 by 0.56 ps for the first pull-down of its tap buffer (nn1 of
+xtpp8, the device that makes the rising phase) and 0.18 ps for the second
+pull-up (np2), against 0.10 and 0.03 ps for the other two and 0.02 ps for
+the first pull-up of the phase buffer. The tap edge is slow, because the
+varactors load it, so a threshold shift in the first gate that reads it is
+a time shift of the edge. Each of these moves one phase alone, so it adds
+to the two spacings beside it with opposite signs and does not travel down
+the line.
 
 The seeds of the tt run fit this picture. Over the 30 seeds the p16-n1
 wrap error was fitted by least squares to three terms: the skew of refx
@@ -70,9 +83,10 @@ balance (sigma 2.91 ps), and the seed's balance error (sigma 1.25 ps). The
 change after the balance is the table's wrap change plus its n16 error
 change, which the balance turns into a wrap change when it moves vtune
 (+0.40, +0.50, -0.39 and -0.48 ps for spp, snn, spn and snp). The fit gives
-1.42, 0.70 and -0.93 for the three terms and explains 67 % of the variance,
-leaving 2.5 ps of sigma for the devices it leaves out (the tap and phase buffers of
-p16 and n1, element 17, the weak devices and the varactors). The skew of
+1.42, 0.70 and -0.93 for the three terms and explains 67 % of the
+variance, leaving 2.5 ps of sigma for the devices it leaves out (the tap
+and phase buffers of p16 and n1, element 17, the weak devices and the
+varactors). The skew of
 refbuf alone explains 38 %. Its four element stages carry the two edges on
 disjoint devices just as the line does, and its inverter chains on the ref
 and refx sides are separate devices as well.
