@@ -66,13 +66,15 @@ their own.
 
 The buffers add more than expected. The same runs on the phase path of p8
 moved phase 7 by 0.56 ps for the first pull-down of its tap buffer (nn1 of
-xtpp8, the device that makes the rising phase) and 0.18 ps for the second
-pull-up (np2), against 0.10 and 0.03 ps for the other two and 0.02 ps for
-the first pull-up of the phase buffer. The tap edge is slow, because the
-varactors load it, so a threshold shift in the first gate that reads it is
-a time shift of the edge. Each of these moves one phase alone, so it adds
-to the two spacings beside it with opposite signs and does not travel down
-the line.
+xtpp8, the device that makes the rising phase) and 0.18 ps for its second
+pull-up (np2), against 0.10 and 0.03 ps for the other two. In the phase
+buffer the devices that make the rising phase moved it by 0.19 (nn1) and
+0.13 ps (np2), the other two by 0.02 and 0.03 ps. The tap edge is slow,
+because the varactors load it, so a threshold shift in the first gate
+that reads it is a time shift of the edge. Each of these moves one phase
+alone, by about 0.64 ps at one sigma for the eight devices together, so
+it adds about 0.9 ps of sigma to the two spacings beside it, with opposite
+signs, and does not travel down the line.
 
 The seeds of the tt run fit this picture. Over the 30 seeds the p16-n1
 wrap error was fitted by least squares to three terms: the skew of refx
