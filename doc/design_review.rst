@@ -97,9 +97,11 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - high
      - Spacing is judged over all 32 pairs with both wraps, with the line
        balanced by its own detector.
-     - The cycles run prints the 32 spacings and their worst against T/32
-       (row ``spacing_nominal``). The mismatch bench is not built yet
-       (``line-mismatch-bench``).
+     - The cycles run prints the 32 spacings and their worst against T/32 (row
+       ``spacing_nominal``). Under mismatch the line mismatch bench, balanced
+       by early_a, reads the wrap p16-n1 as the worst pair at 13.88, 14.93 ps
+       of abs(mean) + 3σ at tt and ss (line mismatch bench, schematic, revision
+       ba0dbf3), so ``spacing_3sigma`` stays pending (R13).
    * - R6
      - A detector sampling a buffered tap with a clock matched to the line
        input settles near -12 ps.
@@ -132,7 +134,8 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - Every tap drives two equal buffers. Every control buffer drives one
        standard gate, with a spare gate where a tap has no user.
      - The cycles run prints the 32 spacings (row ``spacing_nominal``). The
-       mismatch bench is not built yet (``line-mismatch-bench``).
+       line mismatch bench loads every control buffer as the product does,
+       and its row misses (R13).
    * - R10
      - Off-switch leakage on cint droops the line by several ps between
        refresh grants.
@@ -169,7 +172,14 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        over few seeds reads high.
      - high
      - Target a true 3σ of 1.5 ps (R23), with 30 fixed seeds.
-     - Not built yet (``line-mismatch-bench``).
+     - The line mismatch bench, seeds 1 to 30 printed. Its worst pair reads
+       13.88, 14.93 ps at tt and ss, and the worst inner pair alone 6.55, 6.88
+       ps (line mismatch bench, schematic, revision ba0dbf3). The estimate
+       counted one strong device an edge, where every edge has two with the
+       varactors and buffers behind them, and left out the skew of refx against
+       ref that refbuf adds. No change of sizes is known to close the gap
+       (design note on the spacing under mismatch), so ``spacing_3sigma`` stays
+       pending.
    * - R14
      - The whole CI came to about 80 minutes on 8 cores.
      - high
@@ -277,7 +287,8 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        from the limit.
      - high
      - Target a true 3σ of 1.5 ps.
-     - Not built yet (``line-mismatch-bench``).
+     - The line mismatch bench misses by far (R13), so the margin this
+       finding is about does not arise yet.
    * - R24
      - One stage ahead of element 1 leaves it about 1 ps of error, because
        the disturbance alternates and dies out over several elements.
