@@ -121,3 +121,20 @@ def test_sample_sigma_over_a_large_hierarchy():
 def test_garbled_or_empty_netlist_fails(netlist):
     with pytest.raises(MismatchError):
         apply(netlist, 1)
+
+
+def test_adding_an_instance_keeps_every_other_value():
+    _, before = apply(NETLIST, 5)
+    grown = NETLIST.replace("xi d e vdd 0 inv\n", "xextra a z vdd 0 buf\nxi d e vdd 0 inv\n")
+    _, after = apply(grown, 5)
+    after = dict(after)
+    assert len(after) == len(before) + 5
+    for path, value in before:
+        assert after[path] == value
+
+
+def test_values_are_independent_of_neighbouring_paths():
+    _, values = apply(chain(400), 3)
+    drawn = np.array([value for _, value in values])
+    # adjacent instances must not be correlated by the keyed draws
+    assert abs(np.corrcoef(drawn[:-1], drawn[1:])[0, 1]) < 0.15

@@ -10,6 +10,7 @@ for nmos_lvt at 0.7 V of gate, 35.85 uA against 32.61 uA at 0.45 V, and
 -15 mV matched a weaker gate the same way.
 """
 
+import hashlib
 import re
 
 import numpy as np
@@ -116,9 +117,9 @@ def _parse(text):
 
 
 class _Expander:
-    def __init__(self, definitions, rng, sigma):
+    def __init__(self, definitions, seed, sigma):
         self.definitions = definitions
-        self.rng = rng
+        self.seed = seed
         self.sigma = sigma
         self.copies = []
         self.values = []
@@ -148,8 +149,9 @@ class _Expander:
             raise MismatchError(f"line {number}: N line of unknown model {positional[5]}")
         if any(token.split("=")[0].lower() == PARAMETER for token in tokens):
             raise MismatchError(f"line {number}: {tokens[0]} already carries {PARAMETER}")
-        value = float(self.rng.normal(0.0, self.sigma))
-        self.values.append((".".join(path + [tokens[0].lower()]), value))
+        where = ".".join(path + [tokens[0].lower()])
+        value = float(instance_generator(self.seed, where).normal(0.0, self.sigma))
+        self.values.append((where, value))
         return f"{' '.join(tokens)} {PARAMETER}={value:.6e}"
 
     def instance(self, line, number, path, stack):
@@ -172,20 +174,31 @@ class _Expander:
         return " ".join([tokens[0], *nodes, copy, *parameters])
 
 
+def instance_generator(seed, where):
+    """Generator of one instance, keyed on the seed and the instance path.
+
+    Each value depends on its own path only, so adding or moving a device
+    elsewhere in the netlist leaves every other device's value as it was.
+    """
+    digest = hashlib.sha256(where.encode()).digest()
+    words = [int.from_bytes(digest[index:index + 4], "little") for index in range(0, 16, 4)]
+    return np.random.default_rng([int(seed), *words])
+
+
 def apply(text, seed, sigma=SIGMA_V):
     """Netlist text with a DELVTRAND (V) on every transistor instance, and the values by instance path.
 
     text holds the subcircuits and the top-level lines of one circuit, with no
     title line. Every subcircuit instance gets a copy of its subcircuit under a
     name of its own, so two instances of one leaf cell carry different values,
-    and subcircuits that no instance reaches are left out. Values are drawn
-    depth first in netlist order. Lines other than N and X lines pass
+    and subcircuits that no instance reaches are left out. Each value is drawn
+    from the seed and its instance path alone. Lines other than N and X lines pass
     unchanged, and a .control block is kept as it is.
     """
     if not isinstance(text, str) or not text.strip():
         raise MismatchError("empty netlist")
     definitions, top = _parse(text)
-    expander = _Expander(definitions, np.random.default_rng(seed), sigma)
+    expander = _Expander(definitions, seed, sigma)
     body = expander.lines(top, [], frozenset())
     if not expander.values:
         raise MismatchError("no transistor instance in the netlist")
