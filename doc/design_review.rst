@@ -99,9 +99,9 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        balanced by its own detector.
      - The cycles run prints the 32 spacings and their worst against T/32 (row
        ``spacing_nominal``). Under mismatch the line mismatch bench, balanced
-       by early_a, reads the wrap p16-n1 as the worst pair at 13.88, 14.93 ps
-       of abs(mean) + 3σ at tt and ss (line mismatch bench, schematic, revision
-       ba0dbf3), so ``spacing_3sigma`` stays pending (R13).
+       by early_a, reads the wrap p16-n1 as the worst pair at 13.88, 14.93,
+       12.78 ps of abs(mean) + 3σ at tt, ss and ff (line mismatch bench,
+       schematic, revision ba0dbf3), so ``spacing_3sigma`` stays pending (R13).
    * - R6
      - A detector sampling a buffered tap with a clock matched to the line
        input settles near -12 ps.
@@ -173,13 +173,13 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - high
      - Target a true 3σ of 1.5 ps (R23), with 30 fixed seeds.
      - The line mismatch bench, seeds 1 to 30 printed. Its worst pair reads
-       13.88, 14.93 ps at tt and ss, and the worst inner pair alone 6.55, 6.88
-       ps (line mismatch bench, schematic, revision ba0dbf3). The estimate
-       counted one strong device an edge, where every edge has two with the
-       varactors and buffers behind them, and left out the skew of refx against
-       ref that refbuf adds. No change of sizes is known to close the gap
-       (design note on the spacing under mismatch), so ``spacing_3sigma`` stays
-       pending.
+       13.88, 14.93, 12.78 ps at tt, ss and ff, and the worst inner pair alone
+       6.55, 6.88, 6.59 ps (line mismatch bench, schematic, revision ba0dbf3).
+       The estimate counted one strong device an edge, where every edge has two
+       with the varactors and buffers behind them, and left out the skew of
+       refx against ref that refbuf adds. No change of sizes is known to close
+       the gap (design note on the spacing under mismatch), so
+       ``spacing_3sigma`` stays pending.
    * - R14
      - The whole CI came to about 80 minutes on 8 cores.
      - high

@@ -295,28 +295,28 @@ mismatch_devices                        transistors that carry one
 ======================================= ====================================================
 
 Results of the line mismatch bench (schematic, wire load 0.15 fF, revision
-ba0dbf3, 30 seeds at tt and ss):
+ba0dbf3, 30 seeds at each corner):
 
 ==================================== ========= ========= =========
 Figure                               tt        ss        ff
 ==================================== ========= ========= =========
-spacing_error_3sigma_ps              13.88     14.93
-spacing_worst_pair                   15        15
-spacing_worst_mean_ps                0.52      -0.02
-spacing_worst_sigma_ps               4.45      4.97
-spacing_wrap_n16_p1_3sigma_ps        5.19      5.50
-spacing_inner_3sigma_ps              6.55      6.88
-spacing_sigma_inner_mean_ps          1.73      1.75
-spacing_mean_max_ps                  0.76      0.69
-spacing_nominal_error_max_ps         0.46      0.18
-balance_error_mean_ps                0.34      0.79
-balance_error_sigma_ps               1.25      1.50
-balance_vtune_mean_mv                237.1     219.0
-balance_vtune_sigma_mv               10.8      10.0
-band                                 4         0
-balance_probes_total                 170       180
-bench_seconds                        2324      2411
-bench_cpu_seconds                    4456      4603
+spacing_error_3sigma_ps              13.88     14.93     12.78
+spacing_worst_pair                   15        15        15
+spacing_worst_mean_ps                0.52      -0.02     0.54
+spacing_worst_sigma_ps               4.45      4.97      4.08
+spacing_wrap_n16_p1_3sigma_ps        5.19      5.50      5.31
+spacing_inner_3sigma_ps              6.55      6.88      6.59
+spacing_sigma_inner_mean_ps          1.73      1.75      1.73
+spacing_mean_max_ps                  0.76      0.69      0.76
+spacing_nominal_error_max_ps         0.46      0.18      0.36
+balance_error_mean_ps                0.34      0.79      0.16
+balance_error_sigma_ps               1.25      1.50      1.12
+balance_vtune_mean_mv                237.1     219.0     259.1
+balance_vtune_sigma_mv               10.8      10.0      11.8
+band                                 4         0         7
+balance_probes_total                 170       180       153
+bench_seconds                        2324      2411      2614
+bench_cpu_seconds                    4456      4603      4969
 ==================================== ========= ========= =========
 
 The row fails by far at every corner. The worst pair is the wrap p16-n1,

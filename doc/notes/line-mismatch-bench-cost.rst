@@ -8,7 +8,10 @@ and 2324 s of wall time with two workers, on a machine loaded with 9 to 11
 processes on its eight cores (line_mismatch bench, tt, schematic, revision
 ba0dbf3). ngspice reported 3061 s of analysis for the 165 balance probes of
 the 30 seeds (18.6 s each), 1247 s for their 30 spacing runs (41.6 s each)
-and 131 s for the deck without mismatch, run two at a time.
+and 131 s for the deck without mismatch, run two at a time. At ss it took
+4603 s of CPU time (77 core-minutes) and 2411 s of wall time with 180
+probes, and at ff 4969 s (83 core-minutes) and 2614 s with 153 probes,
+every probe there at the same 1 ps limit.
 
 A probe cannot be much shorter. The first edge out of refbuf meets a line
 that starts from zero and its n16 error is about -67 ps, so the first

@@ -5,28 +5,29 @@ The line mismatch bench gives every transistor instance of refbuf, the line
 with both buffer paths, the detector and the next stages its own threshold
 offset (15 mV sigma), balances the line by early_a in each of 30 seeds and
 reads the 32 adjacent spacings. The specification allows 3 ps of
-abs(mean) + 3 sigma for the worst pair. The bench reads far more, at tt and ss
-(line_mismatch bench, schematic, revision ba0dbf3):
+abs(mean) + 3 sigma for the worst pair. The bench reads far more, at every
+corner (line_mismatch bench, schematic, revision ba0dbf3):
 
-====================================== ======= =======
-Figure                                 tt      ss
-====================================== ======= =======
-worst pair, abs(mean) + 3 sigma (ps)   13.88   14.93
-worst pair's mean (ps)                 +0.52   -0.02
-worst pair's sigma (ps)                4.45    4.97
-wrap n16-p1 (ps)                       5.19    5.50
-worst inner pair (ps)                  6.55    6.88
-mean sigma of the inner pairs (ps)     1.73    1.75
-sigma of the balance error (ps)        1.25    1.50
-====================================== ======= =======
+====================================== ======= ======= =======
+Figure                                 tt      ss      ff
+====================================== ======= ======= =======
+worst pair, abs(mean) + 3 sigma (ps)   13.88   14.93   12.78
+worst pair's mean (ps)                 +0.52   -0.02   +0.54
+worst pair's sigma (ps)                4.45    4.97    4.08
+wrap n16-p1 (ps)                       5.19    5.50    5.31
+worst inner pair (ps)                  6.55    6.88    6.59
+mean sigma of the inner pairs (ps)     1.73    1.75    1.73
+sigma of the balance error (ps)        1.25    1.50    1.12
+====================================== ======= ======= =======
 
 The worst pair is the wrap p16-n1 at every corner, and every inner pair
-misses as well, with a sigma of 1.25 to 2.12 ps at tt against the 1.0 ps that
-3 ps at 3 sigma allows. The design aimed at a true 3 sigma of 1.5 ps from
-an element sigma near 0.7 ps (design review, R13 and R23). That estimate
-counted one strong device an edge, where the schematic has two on every
-edge, together with the varactors and the buffers, and it left out the
-skew between ref and refx that refbuf adds.
+misses as well, with a sigma of 1.25 to 2.12 ps at tt (1.21 to 2.21 at ss,
+1.32 to 2.06 at ff) against the 1.0 ps that 3 ps at 3 sigma allows. The
+design aimed at a true 3 sigma of 1.5 ps from an element sigma near 0.7 ps
+(design review, R13 and R23). That estimate counted one strong device an
+edge, where the schematic has two on every edge, together with the
+varactors and the buffers, and it left out the skew between ref and refx
+that refbuf adds.
 
 Cause
 -----
