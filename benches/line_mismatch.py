@@ -27,8 +27,7 @@ SEARCH_MARGIN = 30e-12
 # away from the same vtune at 1 ps, and the cold corner loses its time step at 2 ps.
 MAX_STEP = 1e-12
 # The first edge out of refbuf meets a line that starts from zero, so spacings are read from the
-# second ref edge on. In a nominal run at tt the second and third cycles agreed within 1e-7 ps.
-MEASURED_CYCLES = 2
+# second ref edge on. At tt the second and third cycles agreed within 2e-5 ps, so one is read.
 # refbuf and the phase path put phase 0 about 125 ps after the source edge at tt
 SPACING_MARGIN = 250e-12
 
@@ -41,17 +40,19 @@ def run_probe(folder, kept, circuit, band, vtune, stop, max_step, name):
     return spice.read_wrdata(folder / "waves.txt")
 
 
-def balance(folder, kept, circuit, band, corner, aim, gain_ps_per_v):
-    """Error (ps) where early_a flips at a held vtune, its bracket and the probes (vtune, error ps, fast).
+def balance(folder, kept, circuit, band, corner, aim, gain_ps_per_v, first_stop, centre):
+    """Error (ps) where early_a flips at a held vtune, its bracket, the probes (vtune, error ps, fast),
+    the time of the last decision and the detector skew of the first probe.
 
-    aim is the vtune of the first probe. Later probes are placed as in the
-    cycles bench, with a step that doubles while the flip lies on one side
-    (line_mismatch.search_target), until the flip is bracketed within
+    aim is the vtune of the first probe. centre(skew) gives the expected flip
+    (ps) from the first probe's detector skew, and later probes are placed as
+    in the cycles bench, with a step that doubles while the flip lies on one
+    side (line_mismatch.search_target), until the flip is bracketed within
     SEARCH_RESOLUTION_PS.
     """
     vdd = corner["vdd"]
     probes = []
-    stop = FIRST_PROBE
+    stop = first_stop
     vtune = aim
     for number in range(SEARCH_PROBES):
         waves = run_probe(folder / f"probe_{number}", kept, circuit, band, vtune, stop, MAX_STEP, "probe")
@@ -59,10 +60,12 @@ def balance(folder, kept, circuit, band, corner, aim, gain_ps_per_v):
         probes.append((vtune, error * 1e12, fast))
         if number == 0:
             stop = when + SEARCH_MARGIN
-        target = line_mismatch.search_target(probes, SEARCH_RESOLUTION_PS, EXPECTED_FLIP_PS)
+            skew = line_mismatch.detector_skew(waves, vdd, PERIOD)
+            expected = centre(skew * 1e12)
+        target = line_mismatch.search_target(probes, SEARCH_RESOLUTION_PS, expected)
         if target is None:
             low, high = flip_bracket(probes)
-            return (low + high) / 2, high - low, probes
+            return (low + high) / 2, high - low, probes, when, skew
         if len(probes) == 1:
             vtune = vtune_toward(probes[0], target, gain_ps_per_v)
         else:
@@ -71,26 +74,26 @@ def balance(folder, kept, circuit, band, corner, aim, gain_ps_per_v):
 
 
 def measure(folder, kept, circuit, band, corner, vtune):
-    """Spacings (s) of MEASURED_CYCLES cycles at a held vtune, from the second ref edge on, and the errors of those cycles."""
+    """Spacings (s) of the cycle from the second ref edge at a held vtune, and the error of that cycle."""
     vdd = corner["vdd"]
-    stop = DELAY + (MEASURED_CYCLES + 1) * PERIOD + SPACING_MARGIN
+    stop = DELAY + 2 * PERIOD + SPACING_MARGIN
     waves = run_probe(folder, kept, circuit, band, vtune, stop, MAX_STEP, "spacings")
     t = waves["time"]
-    # ref can glitch high as the supply comes up, so the cycles are counted from the source
+    # ref can glitch high as the supply comes up, so the cycle is counted from the source
     ref = crossings(t, waves["v(ref)"], vdd / 2, "rise")
-    starts = ref[ref > DELAY + PERIOD][:MEASURED_CYCLES]
-    if starts.size < MEASURED_CYCLES:
-        raise MeasureError(f"only {starts.size} ref edges after the second source edge in the spacing run")
+    starts = ref[ref > DELAY + PERIOD][:1]
+    if starts.size < 1:
+        raise MeasureError("no ref edge after the second source edge in the spacing run")
     gaps = line_mismatch.cycle_spacings(waves, vdd, PERIOD, starts)
     error, fast, _ = line_mismatch.balance_point(
         {key: value[t <= starts[-1] + PERIOD / 2] for key, value in waves.items()}, vdd, PERIOD)
-    return gaps, error, fast
+    return gaps[0], error, fast
 
 
-def run_seed(folder, band, corner, aim, gain, seed, sigma=mismatch.SIGMA_V):
+def run_seed(folder, band, corner, aim, gain, first_stop, centre, seed, sigma=mismatch.SIGMA_V):
     started = time.time()
     kept, circuit, values = line_mismatch.mismatched(seed, sigma)
-    error, bracket, probes = balance(folder, kept, circuit, band, corner, aim, gain)
+    error, bracket, probes, when, skew = balance(folder, kept, circuit, band, corner, aim, gain, first_stop, centre)
     vtune = vtune_for_error(probes, error)
     gaps, run_error, fast = measure(folder / "spacings", kept, circuit, band, corner, vtune)
     return {
@@ -100,10 +103,11 @@ def run_seed(folder, band, corner, aim, gain, seed, sigma=mismatch.SIGMA_V):
         "bracket_ps": bracket,
         "probes": probes,
         "vtune": vtune,
+        "when": when,
+        "skew_ps": skew * 1e12,
         "run_error_ps": run_error * 1e12,
         "run_fast": fast,
-        "gaps": gaps.mean(axis=0),
-        "cycle_difference_ps": float(np.max(np.ptp(gaps, axis=0)) * 1e12),
+        "gaps": gaps,
         "seconds": time.time() - started,
     }
 
@@ -122,14 +126,21 @@ def main():
     table_aim = guess - EXPECTED_FLIP_PS / gain_at_guess
 
     # the deck without mismatch places the first probe of every seed
-    nominal = run_seed(folder / "nominal", band, corner, table_aim, gain_at_guess, 0, sigma=0.0)
+    nominal = run_seed(folder / "nominal", band, corner, table_aim, gain_at_guess, FIRST_PROBE,
+                       lambda skew: EXPECTED_FLIP_PS, 0, sigma=0.0)
     aim = nominal["vtune"]
+    first_stop = nominal["when"] + SEARCH_MARGIN
+
+    # a seed's detector skew moves its flip against the nominal one by as much
+    def centre(skew_ps):
+        return nominal["balance_error_ps"] + nominal["skew_ps"] - skew_ps
 
     print(f"# seeds: {' '.join(str(seed) for seed in SEEDS)}", file=sys.stderr)
     print(f"# band {band}, table lock {guess * 1e3:.2f} mV, nominal balance {nominal['vtune'] * 1e3:.2f} mV "
-          f"at {nominal['balance_error_ps']:.3f} ps", file=sys.stderr)
+          f"at {nominal['balance_error_ps']:.3f} ps, detector skew {nominal['skew_ps']:.3f} ps", file=sys.stderr)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(run_seed, folder / f"seed_{seed}", band, corner, aim, gain_at_guess, seed) for seed in SEEDS]
+        jobs = [pool.submit(run_seed, folder / f"seed_{seed}", band, corner, aim, gain_at_guess, first_stop,
+                               centre, seed) for seed in SEEDS]
         try:
             results = [job.result() for job in jobs]
         except BaseException:
@@ -149,7 +160,8 @@ def main():
 
     for result in results:
         print(f"# seed {result['seed']}: balance {result['vtune'] * 1e3:.2f} mV at {result['balance_error_ps']:.3f} ps "
-              f"within {result['bracket_ps']:.3f} ps after {len(result['probes'])} probes, run error "
+              f"within {result['bracket_ps']:.3f} ps after {len(result['probes'])} probes, detector skew "
+              f"{result['skew_ps']:.3f} ps, expected flip {centre(result['skew_ps']):.3f} ps, run error "
               f"{result['run_error_ps']:.3f} ps, worst spacing error "
               f"{np.max(np.abs(result['gaps'] - PERIOD / 32)) * 1e12:.3f} ps, {result['seconds']:.0f} s", file=sys.stderr)
     print("# pair  mean  sigma  |mean|+3sigma (ps)", file=sys.stderr)
@@ -184,7 +196,6 @@ def main():
         "balance_vtune_nominal_mv": nominal["vtune"] * 1e3,
         "balance_probes_max": max(probe_counts),
         "balance_probes_total": sum(probe_counts) + len(nominal["probes"]),
-        "cycle_difference_max_ps": max(result["cycle_difference_ps"] for result in results),
         "bench_seconds": time.time() - started,
         "bench_cpu_seconds": cpu_seconds(),
     }

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from damtap.line_mismatch import balance_point, cycle_spacings, pair_names, spacing_statistics
+from damtap.line_mismatch import balance_point, cycle_spacings, detector_skew, pair_names, spacing_statistics
 from damtap.measure import MeasureError
 
 PERIOD = 500e-12
@@ -180,6 +180,37 @@ def test_balance_point_missing_waveform_or_short_run_fails():
     short = {key: value[T < 100e-12 + 2 * PERIOD + 50e-12] for key, value in waves.items()}
     with pytest.raises(MeasureError):
         balance_point(short, VDD, PERIOD)
+
+
+def skew_waves(error, ref_delay, tap_delay):
+    waves = balance_waves(error, False)
+    waves["v(ref_ra)"] = clock(100e-12 + ref_delay)
+    waves["v(cn16)"] = clock(100e-12 + error + tap_delay)
+    return waves
+
+
+def test_detector_skew_known_answer_in_both_orders():
+    assert detector_skew(skew_waves(1.5e-12, 20e-12, 23e-12), VDD, PERIOD) == pytest.approx(3e-12, abs=0.02e-12)
+    assert detector_skew(skew_waves(-2.0e-12, 23e-12, 20e-12), VDD, PERIOD) == pytest.approx(-3e-12, abs=0.02e-12)
+
+
+def test_detector_skew_does_not_follow_the_error():
+    assert detector_skew(skew_waves(8e-12, 20e-12, 20e-12), VDD, PERIOD) == pytest.approx(0.0, abs=0.02e-12)
+
+
+def test_detector_skew_missing_flat_or_inverted_tap_fails():
+    waves = skew_waves(1.5e-12, 20e-12, 23e-12)
+    del waves["v(cn16)"]
+    with pytest.raises(MeasureError):
+        detector_skew(waves, VDD, PERIOD)
+    waves = skew_waves(1.5e-12, 20e-12, 23e-12)
+    waves["v(ref_ra)"] = np.zeros_like(T)
+    with pytest.raises(MeasureError):
+        detector_skew(waves, VDD, PERIOD)
+    # an inverting buffer puts the nearest rising edge half a period away
+    waves = skew_waves(1.5e-12, 20e-12, 23e-12 + PERIOD / 2)
+    with pytest.raises(MeasureError):
+        detector_skew(waves, VDD, PERIOD)
 
 
 def test_netlist_includes_are_read_in_and_a_missing_one_fails(tmp_path):

@@ -7,7 +7,7 @@ import re
 import numpy as np
 
 from damtap import loop, mismatch, spice
-from damtap.measure import MeasureError
+from damtap.measure import MeasureError, crossings
 
 BLOCKS = ("refbuf", "delay_line", "line", "bbpd")
 PHASES = 32
@@ -112,7 +112,7 @@ def mismatched(seed, sigma=mismatch.SIGMA_V):
     return kept, circuit_text, values
 
 
-PROBES = ["v(ref)", "v(refx)", "v(xline.n16)", "v(early_a)"] + [f"v(ph{j})" for j in range(PHASES)]
+PROBES = ["v(ref)", "v(refx)", "v(xline.n16)", "v(early_a)", "v(ref_ra)", "v(cn16)"] + [f"v(ph{j})" for j in range(PHASES)]
 
 
 def deck(kept, circuit_text, band, vtune, stop, max_step, period, delay, edge, step=0.25e-12):
@@ -153,6 +153,32 @@ def balance_point(waves, vdd, period):
         raise MeasureError("the run ends before its last decision settles")
     decision = loop.sample(t, waves["v(early_a)"], [when])[0] > vdd / 2
     return float(errors[-1]), bool(decision), float(when)
+
+
+def detector_skew(waves, vdd, period):
+    """Delay of cn16 behind n16 less that of ref_ra behind ref (s), at the last n16 edge.
+
+    The detector flips where cn16 meets ref_ra, so a seed whose skew is larger
+    by x flips at an n16 error smaller by x.
+    """
+    for name in ("time", "v(ref)", "v(xline.n16)", "v(ref_ra)", "v(cn16)"):
+        if name not in waves:
+            raise MeasureError(f"missing waveform {name}")
+    t = waves["time"]
+    times, errors = loop.phase_errors(t, waves["v(ref)"], waves["v(xline.n16)"], vdd)
+    ref_edge = times[-1]
+    n16_edge = ref_edge + errors[-1]
+    delays = []
+    for name, edge in (("v(cn16)", n16_edge), ("v(ref_ra)", ref_edge)):
+        found = crossings(t, waves[name], vdd / 2, "rise")
+        if found.size == 0:
+            raise MeasureError(f"{name} never rises")
+        nearest = found[np.argmin(np.abs(found - edge))]
+        # a buffer delay beyond a quarter period means an edge is missing or of the wrong sense
+        if abs(nearest - edge) > period / 4:
+            raise MeasureError(f"{name} rises {(nearest - edge) * 1e12:.1f} ps from its source edge")
+        delays.append(nearest - edge)
+    return float(delays[0] - delays[1])
 
 
 def cycle_spacings(waves, vdd, period, starts):
