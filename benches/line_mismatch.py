@@ -131,9 +131,8 @@ def main():
     aim = nominal["vtune"]
     first_stop = nominal["when"] + SEARCH_MARGIN
 
-    # a seed's detector skew moves its flip against the nominal one by as much
     def centre(skew_ps):
-        return nominal["balance_error_ps"] + nominal["skew_ps"] - skew_ps
+        return line_mismatch.expected_flip(nominal["balance_error_ps"], nominal["skew_ps"], skew_ps)
 
     print(f"# seeds: {' '.join(str(seed) for seed in SEEDS)}", file=sys.stderr)
     print(f"# band {band}, table lock {guess * 1e3:.2f} mV, nominal balance {nominal['vtune'] * 1e3:.2f} mV "

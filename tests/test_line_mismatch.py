@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from damtap.line_mismatch import balance_point, cycle_spacings, detector_skew, pair_names, spacing_statistics
+from damtap.line_mismatch import balance_point, cycle_spacings, detector_skew, expected_flip, pair_names, spacing_statistics
 from damtap.measure import MeasureError
 
 PERIOD = 500e-12
@@ -211,6 +211,13 @@ def test_detector_skew_missing_flat_or_inverted_tap_fails():
     waves = skew_waves(1.5e-12, 20e-12, 23e-12 + PERIOD / 2)
     with pytest.raises(MeasureError):
         detector_skew(waves, VDD, PERIOD)
+
+
+def test_expected_flip_moves_against_the_skew():
+    assert expected_flip(-0.2, 0.1, 1.6) == pytest.approx(-1.7)
+    assert expected_flip(-0.2, 1.6, 0.1) == pytest.approx(1.3)
+    with pytest.raises(MeasureError):
+        expected_flip(-0.2, float("nan"), 0.1)
 
 
 def test_netlist_includes_are_read_in_and_a_missing_one_fails(tmp_path):

@@ -181,6 +181,14 @@ def detector_skew(waves, vdd, period):
     return float(delays[0] - delays[1])
 
 
+def expected_flip(nominal_flip_ps, nominal_skew_ps, skew_ps):
+    """Error (ps) where a seed's early_a should flip, from its detector skew and the nominal deck's."""
+    values = (nominal_flip_ps, nominal_skew_ps, skew_ps)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"non-finite flip or skew in {values}")
+    return nominal_flip_ps + nominal_skew_ps - skew_ps
+
+
 def cycle_spacings(waves, vdd, period, starts):
     """The 32 spacings (s) of each cycle that starts at the first phase 0 edge after each of starts."""
     phases = []
