@@ -26,9 +26,10 @@ SEARCH_MARGIN = 30e-12
 # Probes and the spacing run share one step limit. A nominal probe at 2 ps put the error 0.27 ps
 # away from the same vtune at 1 ps, and the cold corner loses its time step at 2 ps.
 MAX_STEP = 1e-12
-# The first edge out of refbuf meets a line that starts from zero, so spacings are read from the
-# second ref edge on. At tt the second and third cycles agreed within 2e-5 ps, so one is read.
-# refbuf and the phase path put phase 0 about 125 ps after the source edge at tt
+# The first ref edge out of refbuf meets a line that starts from zero, but the first refx edge
+# comes a half period later. At tt a cycle read from the first n1 edge agreed with the next one
+# within 3e-5 ps, so the spacing run reads that one cycle.
+# refbuf and the phase path put n1 about 126 ps after the falling source edge at tt
 SPACING_MARGIN = 250e-12
 
 
@@ -74,19 +75,18 @@ def balance(folder, kept, circuit, band, corner, aim, gain_ps_per_v, first_stop,
 
 
 def measure(folder, kept, circuit, band, corner, vtune):
-    """Spacings (s) of the cycle from the second ref edge at a held vtune, and the error of that cycle."""
+    """Spacings (s) of one cycle at a held vtune, and the error and decision of that cycle."""
     vdd = corner["vdd"]
-    stop = DELAY + 2 * PERIOD + SPACING_MARGIN
+    stop = DELAY + 1.5 * PERIOD + SPACING_MARGIN
     waves = run_probe(folder, kept, circuit, band, vtune, stop, MAX_STEP, "spacings")
     t = waves["time"]
-    # ref can glitch high as the supply comes up, so the cycle is counted from the source
-    ref = crossings(t, waves["v(ref)"], vdd / 2, "rise")
-    starts = ref[ref > DELAY + PERIOD][:1]
+    # refx can glitch as the supply comes up, so the cycle is counted from the first falling source edge
+    refx = crossings(t, waves["v(refx)"], vdd / 2, "rise")
+    starts = refx[refx > DELAY + PERIOD / 2][:1]
     if starts.size < 1:
-        raise MeasureError("no ref edge after the second source edge in the spacing run")
-    gaps = line_mismatch.cycle_spacings(waves, vdd, PERIOD, starts)
-    error, fast, _ = line_mismatch.balance_point(
-        {key: value[t <= starts[-1] + PERIOD / 2] for key, value in waves.items()}, vdd, PERIOD)
+        raise MeasureError("refx does not rise after the first falling source edge in the spacing run")
+    gaps = line_mismatch.cycle_spacings(waves, vdd, PERIOD, starts, first=16)
+    error, fast, _ = line_mismatch.balance_point(waves, vdd, PERIOD)
     return gaps[0], error, fast
 
 
@@ -129,6 +129,8 @@ def main():
     nominal = run_seed(folder / "nominal", band, corner, table_aim, gain_at_guess, FIRST_PROBE,
                        lambda skew: EXPECTED_FLIP_PS, 0, sigma=0.0)
     aim = nominal["vtune"]
+    # the table gain placed the second probe of a seed about 15 % short at tt, so the seeds take the deck's own
+    deck_gain = line_mismatch.probe_gain(nominal["probes"])
     first_stop = nominal["when"] + SEARCH_MARGIN
 
     def centre(skew_ps):
@@ -136,9 +138,10 @@ def main():
 
     print(f"# seeds: {' '.join(str(seed) for seed in SEEDS)}", file=sys.stderr)
     print(f"# band {band}, table lock {guess * 1e3:.2f} mV, nominal balance {nominal['vtune'] * 1e3:.2f} mV "
-          f"at {nominal['balance_error_ps']:.3f} ps, detector skew {nominal['skew_ps']:.3f} ps", file=sys.stderr)
+          f"at {nominal['balance_error_ps']:.3f} ps, detector skew {nominal['skew_ps']:.3f} ps, "
+          f"gain {deck_gain:.1f} ps/V against {gain_at_guess:.1f} ps/V of the table", file=sys.stderr)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(run_seed, folder / f"seed_{seed}", band, corner, aim, gain_at_guess, first_stop,
+        jobs = [pool.submit(run_seed, folder / f"seed_{seed}", band, corner, aim, deck_gain, first_stop,
                                centre, seed) for seed in SEEDS]
         try:
             results = [job.result() for job in jobs]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from damtap.line_mismatch import balance_point, cycle_spacings, detector_skew, expected_flip, pair_names, spacing_statistics
+from damtap.line_mismatch import balance_point, cycle_spacings, detector_skew, expected_flip, pair_names, probe_gain, spacing_statistics
 from damtap.measure import MeasureError
 
 PERIOD = 500e-12
@@ -218,6 +218,34 @@ def test_expected_flip_moves_against_the_skew():
     assert expected_flip(-0.2, 1.6, 0.1) == pytest.approx(1.3)
     with pytest.raises(MeasureError):
         expected_flip(-0.2, float("nan"), 0.1)
+
+
+def test_probe_gain_known_slope_in_either_order():
+    probes = [(0.23, 4.0, False), (0.25, 0.0, True), (0.24, 2.0, False)]
+    assert probe_gain(probes) == pytest.approx(200.0)
+    assert probe_gain(probes[::-1]) == pytest.approx(200.0)
+
+
+def test_probe_gain_rising_error_one_vtune_or_nan_fails():
+    with pytest.raises(MeasureError):
+        probe_gain([(0.23, 0.0, True), (0.25, 4.0, False)])
+    with pytest.raises(MeasureError):
+        probe_gain([(0.23, 0.0, True), (0.23, 4.0, False)])
+    with pytest.raises(MeasureError):
+        probe_gain([(0.23, float("nan"), True), (0.25, 4.0, False)])
+
+
+def test_cycle_spacings_from_another_first_phase_keep_their_order():
+    offsets = np.zeros(32)
+    offsets[16] = 2e-12
+    waves = phase_waves(offsets)
+    from_p1 = cycle_spacings(waves, VDD, PERIOD, [50e-12])[0]
+    from_n1 = cycle_spacings(waves, VDD, PERIOD, [50e-12], first=16)[0]
+    assert from_n1 == pytest.approx(from_p1, abs=0.02e-12)
+    assert from_n1[15] == pytest.approx(TAU + 2e-12, abs=0.02e-12)
+    assert from_n1[16] == pytest.approx(TAU - 2e-12, abs=0.02e-12)
+    with pytest.raises(MeasureError):
+        cycle_spacings(waves, VDD, PERIOD, [50e-12], first=32)
 
 
 def test_netlist_includes_are_read_in_and_a_missing_one_fails(tmp_path):

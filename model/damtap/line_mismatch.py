@@ -181,6 +181,23 @@ def detector_skew(waves, vdd, period):
     return float(delays[0] - delays[1])
 
 
+def probe_gain(probes):
+    """Delay gain (ps/V) of a deck from its probes (vtune, error ps, fast), by least squares.
+
+    The error must fall as vtune rises, and the gain is given as a magnitude.
+    """
+    vtune = np.array([probe[0] for probe in probes], dtype=float)
+    error = np.array([probe[1] for probe in probes], dtype=float)
+    if np.unique(vtune).size < 2:
+        raise MeasureError("a gain needs probes at two vtunes or more")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(error))):
+        raise MeasureError(f"non-finite probe in {probes}")
+    slope = np.polyfit(vtune, error, 1)[0]
+    if not slope < 0:
+        raise MeasureError(f"the probe error rises with vtune ({slope:.4g} ps/V)")
+    return float(-slope)
+
+
 def expected_flip(nominal_flip_ps, nominal_skew_ps, skew_ps):
     """Error (ps) where a seed's early_a should flip, from its detector skew and the nominal deck's."""
     values = (nominal_flip_ps, nominal_skew_ps, skew_ps)
@@ -189,15 +206,21 @@ def expected_flip(nominal_flip_ps, nominal_skew_ps, skew_ps):
     return nominal_flip_ps + nominal_skew_ps - skew_ps
 
 
-def cycle_spacings(waves, vdd, period, starts):
-    """The 32 spacings (s) of each cycle that starts at the first phase 0 edge after each of starts."""
+def cycle_spacings(waves, vdd, period, starts, first=0):
+    """The 32 spacings (s) of each cycle that starts at the first edge of phase first after each of starts.
+
+    Spacings come in the order of loop.spacings whichever phase starts the cycle.
+    """
+    if not 0 <= first < PHASES:
+        raise MeasureError(f"no phase {first}")
     phases = []
     for j in range(PHASES):
-        name = f"v(ph{j})"
+        name = f"v(ph{(j + first) % PHASES})"
         if name not in waves:
             raise MeasureError(f"missing waveform {name}")
         phases.append(waves[name])
-    return np.array([loop.spacings(waves["time"], phases, vdd, start, period) for start in starts])
+    gaps = [loop.spacings(waves["time"], phases, vdd, start, period) for start in starts]
+    return np.roll(np.array(gaps), first, axis=1)
 
 
 def spacing_statistics(gaps, period):
