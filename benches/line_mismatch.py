@@ -85,7 +85,9 @@ def measure(folder, kept, circuit, band, corner, vtune):
     starts = refx[refx > DELAY + PERIOD / 2][:1]
     if starts.size < 1:
         raise MeasureError("refx does not rise after the first falling source edge in the spacing run")
-    gaps = line_mismatch.cycle_spacings(waves, vdd, PERIOD, starts, first=16)
+    # The cycle starts at n2, not n1, because the phase before its start must lie a sixty-fourth of a
+    # period clear of it, and a seed's p16-n1 wrap can be shorter than that.
+    gaps = line_mismatch.cycle_spacings(waves, vdd, PERIOD, starts, first=17)
     error, fast, _ = line_mismatch.balance_point(waves, vdd, PERIOD)
     return gaps[0], error, fast
 
