@@ -255,16 +255,24 @@ Each seed is balanced by its own detector. A probe holds vtune, runs until
 the second ref edge at the line input has been sampled, and reads the error
 of n16 against ref and the decision of early_a. The first probe sits at the
 balance point of the deck without mismatch, which the bench finds first by
-the same search. Later probes are placed through the errors measured so
-far. Each one steps on from the latest probe toward the flip, by a step
-that doubles while the decisions stay on one side, a bracket of 1.6 ps or
-less is halved, and the search ends when the flip is bracketed within
-0.5 ps. The spacing run then holds vtune where the probes
-put the middle of that bracket and reads two whole cycles from the second
-ref edge on, whose spacings agreed within 2e-5 ps at tt since every source is
-periodic. Probes and spacing run share a 1 ps step limit, because a 2 ps
-limit put the error 0.27 ps away. A seed whose search does not close or
-whose run fails stops the bench with an error.
+the same search. The second is placed with the delay gain measured on the
+probes of that deck, at the flip that the seed's detector skew predicts.
+The skew is the delay of cn16 behind n16 less that of ref_ra behind ref, read
+from the first probe, and a seed whose skew is larger by x is expected to
+flip at an error smaller by x than the deck without mismatch. Later probes
+are placed through the errors measured so far. Each one steps on from the
+latest probe toward the flip, by a step that doubles while the decisions
+stay on one side, a bracket of 1.6 ps or less is halved, and the search ends
+when the flip is bracketed within 0.5 ps. The spacing run then holds vtune
+where the probes put the middle of that bracket and reads one cycle, from
+the first n2 edge to the next. The first refx edge comes a half period after
+the first ref edge, when the line has settled from its start, and at tt a
+cycle read this way agreed with the next within 3e-5 ps. The cycle does not
+start at n1 because a seed's p16-n1 wrap can be shorter than the sixty-fourth
+of a period that the reading keeps clear before the cycle's start. Probes and spacing run share a
+1 ps step limit, because a 2 ps limit put the error 0.27 ps away. A seed
+whose search does not close or whose run fails stops the bench with an
+error.
 
 For every pair, wraps p16-n1 and n16-p1 included, the spacing error
 against T/32 is averaged over the 30 seeds and its sample standard
