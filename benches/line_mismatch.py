@@ -20,14 +20,14 @@ SEARCH_PROBES = 12
 SEARCH_RESOLUTION_PS = 0.5
 # early_a flipped at -0.46, -0.05 and -0.52 ps at tt, ss and ff (cycles bench, schematic, CI run of 99a554a)
 EXPECTED_FLIP_PS = -0.35
-# the first probe runs 1.6 periods, later ones end this long after the decision that it read
+# the nominal deck's first probe runs 1.6 periods, and every later probe ends this long after its decision
 FIRST_PROBE = DELAY + 1.6 * PERIOD
 SEARCH_MARGIN = 30e-12
 # Probes and the spacing run share one step limit. A nominal probe at 2 ps put the error 0.27 ps
 # away from the same vtune at 1 ps, and the cold corner loses its time step at 2 ps.
 MAX_STEP = 1e-12
 # The first ref edge out of refbuf meets a line that starts from zero, but the first refx edge
-# comes a half period later. At tt a cycle read from the first n1 edge agreed with the next one
+# comes a half period later. At tt a cycle read from the first n1 or n2 edge agreed with the next one
 # within 3e-5 ps, so the spacing run reads that one cycle.
 # refbuf and the phase path put n1 about 126 ps after the falling source edge at tt
 SPACING_MARGIN = 250e-12
@@ -131,7 +131,7 @@ def main():
     nominal = run_seed(folder / "nominal", band, corner, table_aim, gain_at_guess, FIRST_PROBE,
                        lambda skew: EXPECTED_FLIP_PS, 0, sigma=0.0)
     aim = nominal["vtune"]
-    # the table gain placed the second probe of a seed about 15 % short at tt, so the seeds take the deck's own
+    # the table gain put the second probe of a seed about 15 % past its aim at tt, so the seeds take the deck's own
     deck_gain = line_mismatch.probe_gain(nominal["probes"])
     first_stop = nominal["when"] + SEARCH_MARGIN
 
