@@ -7,7 +7,7 @@ import re
 import numpy as np
 
 from damtap import loop, mismatch, spice
-from damtap.measure import MeasureError
+from damtap.measure import MeasureError, crossings
 
 BLOCKS = ("refbuf", "delay_line", "line", "bbpd")
 PHASES = 32
@@ -112,7 +112,7 @@ def mismatched(seed, sigma=mismatch.SIGMA_V):
     return kept, circuit_text, values
 
 
-PROBES = ["v(ref)", "v(refx)", "v(xline.n16)", "v(early_a)"] + [f"v(ph{j})" for j in range(PHASES)]
+PROBES = ["v(ref)", "v(refx)", "v(xline.n16)", "v(early_a)", "v(ref_ra)", "v(cn16)"] + [f"v(ph{j})" for j in range(PHASES)]
 
 
 def deck(kept, circuit_text, band, vtune, stop, max_step, period, delay, edge, step=0.25e-12):
@@ -155,15 +155,72 @@ def balance_point(waves, vdd, period):
     return float(errors[-1]), bool(decision), float(when)
 
 
-def cycle_spacings(waves, vdd, period, starts):
-    """The 32 spacings (s) of each cycle that starts at the first phase 0 edge after each of starts."""
+def detector_skew(waves, vdd, period):
+    """Delay of cn16 behind n16 less that of ref_ra behind ref (s), at the last n16 edge.
+
+    The detector flips where cn16 meets ref_ra, so a seed whose skew is larger
+    by x flips at an n16 error smaller by x.
+    """
+    for name in ("time", "v(ref)", "v(xline.n16)", "v(ref_ra)", "v(cn16)"):
+        if name not in waves:
+            raise MeasureError(f"missing waveform {name}")
+    t = waves["time"]
+    times, errors = loop.phase_errors(t, waves["v(ref)"], waves["v(xline.n16)"], vdd)
+    ref_edge = times[-1]
+    n16_edge = ref_edge + errors[-1]
+    delays = []
+    for name, edge in (("v(cn16)", n16_edge), ("v(ref_ra)", ref_edge)):
+        found = crossings(t, waves[name], vdd / 2, "rise")
+        if found.size == 0:
+            raise MeasureError(f"{name} never rises")
+        nearest = found[np.argmin(np.abs(found - edge))]
+        # a buffer delay beyond a quarter period means an edge is missing or of the wrong sense
+        if abs(nearest - edge) > period / 4:
+            raise MeasureError(f"{name} rises {(nearest - edge) * 1e12:.1f} ps from its source edge")
+        delays.append(nearest - edge)
+    return float(delays[0] - delays[1])
+
+
+def probe_gain(probes):
+    """Delay gain (ps/V) of a deck from its probes (vtune, error ps, fast), by least squares.
+
+    The error must fall as vtune rises, and the gain is given as a magnitude.
+    """
+    vtune = np.array([probe[0] for probe in probes], dtype=float)
+    error = np.array([probe[1] for probe in probes], dtype=float)
+    if np.unique(vtune).size < 2:
+        raise MeasureError("a gain needs probes at two vtunes or more")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(error))):
+        raise MeasureError(f"non-finite probe in {probes}")
+    slope = np.polyfit(vtune, error, 1)[0]
+    if not slope < 0:
+        raise MeasureError(f"the probe error rises with vtune ({slope:.4g} ps/V)")
+    return float(-slope)
+
+
+def expected_flip(nominal_flip_ps, nominal_skew_ps, skew_ps):
+    """Error (ps) where a seed's early_a should flip, from its detector skew and the nominal deck's."""
+    values = (nominal_flip_ps, nominal_skew_ps, skew_ps)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"non-finite flip or skew in {values}")
+    return nominal_flip_ps + nominal_skew_ps - skew_ps
+
+
+def cycle_spacings(waves, vdd, period, starts, first=0):
+    """The 32 spacings (s) of each cycle that starts at the first edge of phase first after each of starts.
+
+    Spacings come in the order of loop.spacings whichever phase starts the cycle.
+    """
+    if not 0 <= first < PHASES:
+        raise MeasureError(f"no phase {first}")
     phases = []
     for j in range(PHASES):
-        name = f"v(ph{j})"
+        name = f"v(ph{(j + first) % PHASES})"
         if name not in waves:
             raise MeasureError(f"missing waveform {name}")
         phases.append(waves[name])
-    return np.array([loop.spacings(waves["time"], phases, vdd, start, period) for start in starts])
+    gaps = [loop.spacings(waves["time"], phases, vdd, start, period) for start in starts]
+    return np.roll(np.array(gaps), first, axis=1)
 
 
 def spacing_statistics(gaps, period):
