@@ -1,0 +1,217 @@
+import numpy as np
+import pytest
+
+from damtap import monitor
+from damtap.measure import MeasureError
+
+PERIOD = 500e-12
+VDD = 0.7
+
+
+def record(errors, threshold, sign, offset=2.5):
+    """Reference edges one period apart, a window that misses at sign * e >= threshold, collections every 4 edges."""
+    errors = np.asarray(errors, dtype=float)
+    times = np.arange(errors.size) * PERIOD
+    collect = (np.arange(errors.size // 4 + 1) * 4 + offset) * PERIOD
+    hits = []
+    for index, at in enumerate(collect):
+        before = collect[index - 1] if index else -np.inf
+        inside = (times > before) & (times < at)
+        hits.append(int(np.any(sign * errors[inside] >= threshold)))
+    return times, errors, collect, np.array(hits)
+
+
+def ramp(start, end, cycles):
+    return np.linspace(start, end, cycles)
+
+
+# trip of one ramp
+
+def test_trip_slow_side_known_answer():
+    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 16.7, 1)
+    result = monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
+    assert result["low"] < 16.7 <= result["high"]
+    assert result["high"] - result["low"] == pytest.approx(1.0, abs=0.01)
+    assert result["trip"] == pytest.approx(16.7, abs=0.5)
+    assert result["bound"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_trip_fast_side_known_answer():
+    times, errors, collect, hits = record(ramp(-11.7, -18.7, 29), 14.7, -1)
+    result = monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, -1)
+    assert result["low"] < 14.7 <= result["high"]
+    assert result["trip"] == pytest.approx(-14.7, abs=0.5)
+
+
+def test_trip_with_swapped_sign_fails():
+    times, errors, collect, hits = record(ramp(-11.7, -18.7, 29), 14.7, -1)
+    with pytest.raises(MeasureError):
+        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
+
+
+def test_trip_on_an_inward_ramp_fails():
+    times, errors, collect, hits = record(ramp(20.0, 13.0, 29), 16.7, 1)
+    with pytest.raises(MeasureError):
+        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
+
+
+def test_trip_not_reached_or_passed_at_once():
+    times, errors, collect, hits = record(ramp(13.0, 16.0, 29), 16.7, 1)
+    with pytest.raises(monitor.NotBracketed) as late:
+        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
+    assert late.value.side == "late"
+    times, errors, collect, hits = record(ramp(17.0, 20.0, 29), 16.7, 1)
+    with pytest.raises(monitor.NotBracketed) as early:
+        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
+    assert early.value.side == "early"
+
+
+def test_trip_fails_when_lol_hit_falls_back():
+    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 16.7, 1)
+    hits[-2] = 0
+    with pytest.raises(MeasureError):
+        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
+
+
+def test_trip_fails_on_garbled_or_missing_record():
+    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 16.7, 1)
+    with pytest.raises(MeasureError):
+        monitor.trip(times, errors[:-1], collect, hits, 0.0, times[-1] + PERIOD, 1)
+    with pytest.raises(MeasureError):
+        monitor.trip([], [], collect, hits, 0.0, times[-1] + PERIOD, 1)
+    bad = hits.copy()
+    bad[3] = 2
+    with pytest.raises(MeasureError):
+        monitor.trip(times, errors, collect, bad, 0.0, times[-1] + PERIOD, 1)
+    with pytest.raises(MeasureError):
+        monitor.trip(times, np.where(times > 5e-9, np.nan, errors), collect, hits, 0.0, times[-1] + PERIOD, 1)
+    # an edge lost from a collection window
+    with pytest.raises(MeasureError):
+        monitor.trip(np.delete(times, 9), np.delete(errors, 9), collect, hits, 0.0, times[-1] + PERIOD, 1)
+
+
+# quiet holds
+
+def test_quiet_hold():
+    times, errors, collect, hits = record(np.full(72, 5.0), 16.7, 1)
+    result = monitor.quiet(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 5.0, 64, 1.0)
+    assert result["ok"] == 1
+    assert result["cycles"] >= 64
+    hits[5] = 1
+    assert monitor.quiet(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 5.0, 64, 1.0)["ok"] == 0
+
+
+def test_quiet_hold_too_short_or_off_target_fails():
+    times, errors, collect, hits = record(np.full(40, 5.0), 16.7, 1)
+    with pytest.raises(MeasureError):
+        monitor.quiet(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 5.0, 64, 1.0)
+    times, errors, collect, hits = record(np.full(72, 5.0), 16.7, 1)
+    with pytest.raises(MeasureError):
+        monitor.quiet(times, errors, collect, hits, 0.0, times[-1] + PERIOD, -5.0, 64, 1.0)
+
+
+# floor and ceiling
+
+def test_floor_and_ceiling_in_both_orders():
+    trips = [{"low": 16.2, "high": 17.1}, {"low": 13.9, "high": 14.8}, {"low": 18.0, "high": 19.2}]
+    assert monitor.floor_ceiling(trips) == (13.9, 19.2)
+    assert monitor.floor_ceiling(trips[::-1]) == (13.9, 19.2)
+
+
+def test_floor_and_ceiling_fail_on_garbled_input():
+    with pytest.raises(MeasureError):
+        monitor.floor_ceiling([])
+    with pytest.raises(MeasureError):
+        monitor.floor_ceiling([{"low": 16.2}])
+    with pytest.raises(MeasureError):
+        monitor.floor_ceiling([{"low": 17.0, "high": 16.0}])
+    with pytest.raises(MeasureError):
+        monitor.floor_ceiling([{"low": float("nan"), "high": 16.0}])
+
+
+# waves
+
+def square(t, rises, width):
+    v = np.zeros_like(t)
+    for rise in rises:
+        v = np.where((t >= rise) & (t < rise + width), VDD, v)
+    return v
+
+
+def test_edge_errors_known_answer_and_swapped_edge():
+    t = np.arange(0, 4e-9, 0.1e-12)
+    ref_rises = np.arange(1, 8) * PERIOD + 20e-12
+    ref = square(t, ref_rises, PERIOD / 2)
+    n16 = square(t, ref_rises[1:] + 3e-12, PERIOD / 2)
+    times, errors = monitor.edge_errors(t, ref, n16, VDD)
+    assert np.allclose(errors, 3.0, atol=0.1)
+    assert np.allclose(times, ref_rises[1:], atol=0.2e-12)
+    _, swapped = monitor.edge_errors(t, n16, ref, VDD)
+    assert np.allclose(swapped, -3.0, atol=0.1)
+
+
+def test_collections_read_lol_hit_after_each_clk_logic_edge():
+    t = np.arange(0, 12e-9, 1e-12)
+    clk_rises = np.array([1.25, 3.25, 5.25, 7.25, 9.25]) * 1e-9
+    clk = square(t, clk_rises, 1e-9)
+    lol = square(t, [clk_rises[2] + 20e-12], 4e-9)
+    edges, hits = monitor.collections(t, clk, lol, VDD, PERIOD)
+    assert np.allclose(edges, clk_rises, atol=2e-12)
+    assert list(hits) == [0, 0, 1, 1, 0]
+
+
+def test_collections_fail_on_a_wrong_divider_or_undecided_level():
+    t = np.arange(0, 12e-9, 1e-12)
+    clk = square(t, np.array([1.25, 3.25, 4.25, 7.25]) * 1e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        monitor.collections(t, clk, np.zeros_like(t), VDD, PERIOD)
+    clk = square(t, np.array([1.25, 3.25, 5.25, 7.25]) * 1e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        monitor.collections(t, clk, np.full_like(t, VDD / 2), VDD, PERIOD)
+
+
+# set-up
+
+def test_expected_trips():
+    assert monitor.expected_trip_ps(500e-12, 1) == pytest.approx(16.667, abs=0.01)
+    assert monitor.expected_trip_ps(500e-12, -1) == pytest.approx(-14.706, abs=0.01)
+    assert monitor.expected_trip_ps(1 / 1.8e9, 1) == pytest.approx(18.52, abs=0.01)
+    assert monitor.expected_trip_ps(1 / 2.1e9, -1) == pytest.approx(-14.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        monitor.expected_trip_ps(500e-12, 0)
+
+
+def test_vtune_for_error():
+    vtune = [0.1, 0.2, 0.3, 0.4]
+    error = [30.0, 10.0, 0.0, -6.0]
+    assert monitor.vtune_for_error(vtune, error, 20.0) == pytest.approx(0.15)
+    assert monitor.vtune_for_error(vtune[::-1], error[::-1], -3.0) == pytest.approx(0.35)
+    with pytest.raises(MeasureError):
+        monitor.vtune_for_error(vtune, error, 40.0)
+    with pytest.raises(MeasureError):
+        monitor.vtune_for_error(vtune, [30.0, 10.0, 12.0, -6.0], 0.0)
+
+
+def test_schedule_windows():
+    points, windows, stop = monitor.schedule(PERIOD, [("hold", 0.2, 0.2, 10), ("ramp", 0.25, 0.3, 20)])
+    begin = monitor.POWER_UP + monitor.DELAY
+    assert stop == pytest.approx(begin + 30 * PERIOD)
+    assert windows["hold"] == pytest.approx((begin + monitor.FIRST_VALID * PERIOD, begin + 10 * PERIOD))
+    assert windows["ramp"][0] == pytest.approx(begin + (10 + monitor.SETTLE_CYCLES) * PERIOD)
+    assert points[0] == (0.0, 0.2)
+    assert points[-1] == pytest.approx((stop, 0.3))
+    with pytest.raises(MeasureError):
+        monitor.schedule(PERIOD, [("hold", 0.2, 0.2, 10), ("hold", 0.2, 0.2, 10)])
+    with pytest.raises(MeasureError):
+        monitor.schedule(PERIOD, [])
+
+
+def test_corrected_map():
+    vtune = [0.1, 0.2, 0.3, 0.4]
+    error = [30.0, 10.0, 0.0, -6.0]
+    moved = monitor.corrected_map(vtune, error, [0.3, 0.2], [1.0, 3.0])
+    assert np.allclose(moved, [33.0, 13.0, 1.0, -5.0])
+    with pytest.raises(MeasureError):
+        monitor.corrected_map(vtune, error, [0.2], [])
+    with pytest.raises(MeasureError):
+        monitor.corrected_map(vtune, error, [0.2, 0.3], [0.0, 25.0])
