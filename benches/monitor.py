@@ -11,7 +11,11 @@ from damtap import line, mismatch, monitor, spice, top
 from damtap.measure import MeasureError, cpu_seconds
 
 FREQUENCIES = (1.8e9, 2.0e9, 2.1e9)
-# The quiet holds of R2 run at 2.0 GHz, each 64 reference cycles of whole collections.
+# The quiet holds of R2 run at 2.0 GHz at tt, each 64 reference cycles of
+# whole collections. They test the window's polarity, which no corner bears
+# on, and they cost 210 reference cycles, near 47 core-minutes. Every ramp
+# also starts with a quiet collection 3 ps inside its trip.
+QUIET_CORNERS = ("tt",)
 QUIET_FREQUENCY = 2.0e9
 QUIET_ERRORS_PS = (0.0, 5.0, -5.0)
 QUIET_CYCLES = 64
@@ -34,7 +38,9 @@ RETRY_MARGIN_PS = 1.5
 # Mismatch seeds run the two cases that set the floor and the ceiling: the
 # fast side at 2.1 GHz (nominal trip 14.0 ps) and the slow side at 1.8 GHz
 # (18.5 ps). Every other case lies 0.7 ps or more further inside its limit.
-SEEDS = (11, 12, 13, 14, 15, 16, 17, 18)
+# A seed costs about 67 reference cycles, near 15 core-minutes a corner, so
+# the list is short.
+SEEDS = (11, 12)
 MISMATCH_CASES = ((2.1e9, -1), (1.8e9, 1))
 
 # vtune map of the chosen band, from the line table at the frequency
@@ -221,13 +227,14 @@ def main(arguments=None):
 
         # the long runs with quiet holds go first
         jobs = {}
+        quiet_here = corner["corner"] in QUIET_CORNERS
         order = [QUIET_FREQUENCY] + [frequency for frequency in FREQUENCIES if frequency != QUIET_FREQUENCY]
         for frequency in order:
             for sign in SIGNS:
-                hold = QUIET_ERRORS_PS[1] * sign if frequency == QUIET_FREQUENCY else None
+                hold = QUIET_ERRORS_PS[1] * sign if quiet_here and frequency == QUIET_FREQUENCY else None
                 jobs[(frequency, sign)] = pool.submit(
                     trip_job, folder / label(frequency) / SIGNS[sign], frequency, sign, maps[frequency], vdd, hold)
-            if frequency == QUIET_FREQUENCY:
+            if quiet_here and frequency == QUIET_FREQUENCY:
                 zero = pool.submit(quiet_job, folder / label(frequency) / "zero", frequency, maps[frequency], vdd,
                                    QUIET_ERRORS_PS[0])
         for seed in seeds:
@@ -236,7 +243,7 @@ def main(arguments=None):
                     seed_job, folder / f"seed{seed}" / f"{label(frequency)}_{SIGNS[sign]}", frequency, sign,
                     maps[frequency], vdd, seed)
         results = {key: job.result() for key, job in jobs.items()}
-        quiet_zero = zero.result()
+        quiet_zero = zero.result() if quiet_here else None
 
     trips = []
     nominal = {key: value for key, value in results.items() if len(key) == 2}
@@ -264,12 +271,15 @@ def main(arguments=None):
             magnitudes = [abs(result["trip"]) for result in entries]
             print(f"{name}_seed_min_ps = {min(magnitudes):.3f}")
             print(f"{name}_seed_max_ps = {max(magnitudes):.3f}")
-    quiet = [quiet_zero] + [results[(QUIET_FREQUENCY, sign)][1] for sign in SIGNS]
-    for target, entry in zip(QUIET_ERRORS_PS, quiet):
-        print(f"# quiet hold at {target:+.0f} ps: {entry['cycles']} cycles at {entry['low']:+.2f} to "
-              f"{entry['high']:+.2f} ps, lol_hit {'never' if entry['ok'] else 'once or more'} set")
+    if quiet_here:
+        quiet = [quiet_zero] + [results[(QUIET_FREQUENCY, sign)][1] for sign in SIGNS]
+        for target, entry in zip(QUIET_ERRORS_PS, quiet):
+            print(f"# quiet hold at {target:+.0f} ps: {entry['cycles']} cycles at {entry['low']:+.2f} to "
+                  f"{entry['high']:+.2f} ps, lol_hit {'never' if entry['ok'] else 'once or more'} set")
+        print(f"quiet_ok = {int(all(entry['ok'] for entry in quiet))}")
+    else:
+        print(f"# no quiet holds at {corner['corner']}: they run at {', '.join(QUIET_CORNERS)}")
     floor, ceiling = monitor.floor_ceiling(trips)
-    print(f"quiet_ok = {int(all(entry['ok'] for entry in quiet))}")
     print(f"trip_floor_ps = {floor:.3f}")
     print(f"trip_ceiling_ps = {ceiling:.3f}")
     print(f"ramp_ps_per_cycle = {max(entry['ramp_ps_per_cycle'] for entry in trips):.3f}")

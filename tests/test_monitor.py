@@ -215,3 +215,19 @@ def test_corrected_map():
         monitor.corrected_map(vtune, error, [0.2], [])
     with pytest.raises(MeasureError):
         monitor.corrected_map(vtune, error, [0.2, 0.3], [0.0, 25.0])
+
+
+def test_trip_in_the_first_whole_collection_uses_the_one_before():
+    # settling edges at the start, then the ramp; the first whole collection after start already trips
+    errors = np.concatenate([[5.0, 5.0, 12.0], ramp(12.0, 20.0, 30)])
+    times, errors, collect, hits = record(errors, 13.0, 1)
+    start = 2.2 * PERIOD
+    result = monitor.trip(times, errors, collect, hits, start, times[-1] + PERIOD, 1)
+    assert result["low"] < 13.0 <= result["high"]
+    assert result["low"] >= 12.0
+
+
+def test_trip_below_an_unsettled_edge_is_not_bracketed():
+    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 13.1, 1)
+    with pytest.raises(monitor.NotBracketed):
+        monitor.trip(times, errors, collect, hits, 2.4 * PERIOD, times[-1] + PERIOD, 1)

@@ -320,28 +320,38 @@ def trip(edge_times, errors_ps, collect_times, hits, start, stop, sign):
     The first miss lies among the reference edges of that collection, after
     the last edge of the collection before it, which read 0. So the trip lies
     above that edge's error magnitude (low) and at most at the largest of the
-    tripping collection's (high).
+    tripping collection's (high). Collections that end between start and
+    stop are read. The first of them may reach back before start, since a 0
+    there also clears the settling edges, but it must read 0, and the edge
+    below the bracket must lie after start.
     """
     if sign not in (1, -1):
         raise MeasureError(f"sign must be +1 or -1, not {sign!r}")
     edge_times, errors, collect_times, hits = _checked_record(edge_times, errors_ps, collect_times, hits)
-    chosen = _windows(edge_times, collect_times, start, stop)
-    if len(chosen) < 2:
-        raise MeasureError(f"only {len(chosen)} whole collections inside the ramp")
-    first_edges = chosen[0][1]
-    last_edges = chosen[-1][1]
-    if not sign * (errors[last_edges[-1]] - errors[first_edges[0]]) > 0:
+    read = [index for index in range(1, collect_times.size) if start < collect_times[index] <= stop]
+    if len(read) < 2:
+        raise MeasureError(f"only {len(read)} collections inside the ramp")
+    ramp = np.nonzero((edge_times > start) & (edge_times < collect_times[read[-1]]))[0]
+    if ramp.size < 2 or not sign * (errors[ramp[-1]] - errors[ramp[0]]) > 0:
         raise MeasureError("the error does not move outward over the ramp")
-    read = [hits[index] for index, _ in chosen]
-    if read[0] == 1:
+    for index in read[1:]:
+        count = np.count_nonzero((edge_times > collect_times[index - 1]) & (edge_times < collect_times[index]))
+        if count != LOGIC_DIVIDE:
+            raise MeasureError(f"{count} reference edges in the collection at {collect_times[index] * 1e9:.3f} ns, "
+                               f"not {LOGIC_DIVIDE}")
+    values = [hits[index] for index in read]
+    if values[0] == 1:
         raise NotBracketed("lol_hit reads 1 from the first collection of the ramp", "early")
-    if 1 not in read:
-        raise NotBracketed(f"no trip up to {errors[last_edges[-1]]:+.2f} ps", "late")
-    first = read.index(1)
-    if 0 in read[first:]:
+    if 1 not in values:
+        raise NotBracketed(f"no trip up to {errors[ramp[-1]]:+.2f} ps", "late")
+    first = values.index(1)
+    if 0 in values[first:]:
         raise MeasureError("lol_hit fell back to 0 after the trip while the error kept growing")
-    index, inside = chosen[first]
-    previous = np.nonzero(edge_times <= collect_times[index - 1])[0][-1]
+    index = read[first]
+    inside = np.nonzero((edge_times > collect_times[index - 1]) & (edge_times < collect_times[index]))[0]
+    previous = inside[0] - 1
+    if previous < 0 or edge_times[previous] <= start:
+        raise NotBracketed("the edge below the trip lies before the ramp settled", "early")
     low = sign * errors[previous]
     high = float(np.max(sign * errors[inside]))
     if not low > 0:
