@@ -14,7 +14,7 @@ FREQUENCIES = (1.8e9, 2.0e9, 2.1e9)
 # The quiet holds of R2 run at 2.0 GHz at tt, each 64 reference cycles of
 # whole collections. They test the window's polarity, which no corner bears
 # on, and they cost 210 reference cycles, near 47 core-minutes. Every ramp
-# also starts with a quiet collection 3 ps inside its trip.
+# also starts with a quiet collection 2 ps inside its trip.
 QUIET_CORNERS = ("tt",)
 QUIET_FREQUENCY = 2.0e9
 QUIET_ERRORS_PS = (0.0, 5.0, -5.0)
@@ -27,8 +27,8 @@ HOLD_CYCLES = QUIET_CYCLES + 6.5
 # collection window of four cycles, so the bracket is about 1 ps wide and the
 # trip printed is its middle, within 0.5 ps.
 RAMP_PS_PER_CYCLE = 0.25
-INNER_SPAN_PS = 3.0
-OUTER_SPAN_PS = 2.5
+INNER_SPAN_PS = 2.0
+OUTER_SPAN_PS = 2.0
 # The first whole collection after a step lies up to 5.5 cycles in, so the ramp
 # waits 4 cycles to leave one quiet collection ahead of the trip.
 LEAD_CYCLES = 4
@@ -78,7 +78,21 @@ def band_and_map(folder, frequency, vdd):
     grid = np.linspace(low, high, MAP_POINTS)
     table = line.measure_table(folder / "map", bands=[band], vtunes=grid, period=period)
     entry = table["bands"][band]
-    return {"band": band, "lock": lock, "vtune": grid, "error_ps": np.asarray(entry["d16_ps"]) - half_ps}
+    controls = np.asarray(entry["cp_ps"])
+    return {"band": band, "lock": lock, "vtune": grid, "error_ps": np.asarray(entry["d16_ps"]) - half_ps,
+            "element16_ps": controls[:, 15] - controls[:, 14],
+            "element17_ps": np.asarray(entry["cd17n_ps"]) - controls[:, 15]}
+
+
+def expected_centre(mapping, period, sign):
+    """Trip magnitude that the line table puts the window at: element 16's delay on the slow side, 17's on the fast.
+
+    n15 leaves the window when element 16's delay is all that is left of the
+    half period, and d17n enters it one element 17 delay after n16.
+    """
+    ideal_v = monitor.vtune_for_error(mapping["vtune"], mapping["error_ps"], monitor.expected_trip_ps(period, sign))
+    delays = mapping["element16_ps"] if sign > 0 else mapping["element17_ps"]
+    return float(np.interp(ideal_v, mapping["vtune"], delays))
 
 
 def run_transient(folder, frequency, band, segments, vdd, seed=None):
@@ -135,7 +149,7 @@ def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, log
     """One outward ramp through the trip of this sign, after a quiet hold at hold_ps when given."""
     period = 1 / frequency
     vtune, error = mapping["vtune"], mapping["error_ps"]
-    centre = abs(monitor.expected_trip_ps(period, sign))
+    centre = expected_centre(mapping, period, sign)
     quiet = None
     for attempt in range(RETRIES + 1):
         start_ps = sign * (centre - INNER_SPAN_PS)
@@ -156,8 +170,8 @@ def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, log
         try:
             result = monitor.trip(*args, windows["lead"][0], windows["ramp"][1], sign)
         except monitor.NotBracketed as missed:
-            # centre the next ramp past the errors this one covered, through its own map
-            inside = (record["times"] > windows["lead"][0]) & (record["times"] < windows["ramp"][1])
+            # centre the next ramp past the errors this one covered, on a line through its own errors
+            inside = (record["times"] > windows["ramp"][0]) & (record["times"] < windows["ramp"][1])
             seen = record["errors"][inside]
             log(f"# {label(frequency)} {SIGNS[sign]}{'' if seed is None else f' seed {seed}'}: ramp {attempt + 1}: {missed} "
                 f"(errors {seen.min():+.2f} to {seen.max():+.2f} ps)")
@@ -165,14 +179,14 @@ def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, log
                 centre = np.min(sign * seen) - RETRY_MARGIN_PS
             else:
                 centre = np.max(sign * seen) + RETRY_MARGIN_PS
-            vtune = np.concatenate([vtune, record["vtune"][inside]])
-            error = np.concatenate([error, seen])
-            order = np.argsort(vtune)
-            vtune, error = vtune[order], error[order]
-            keep = np.concatenate([[True], np.diff(error) < 0])
-            vtune, error = vtune[keep], error[keep]
+            slope, intercept = np.polyfit(record["vtune"][inside], seen, 1)
+            if not slope < 0:
+                raise MeasureError(f"the error of the ramp in {folder} does not fall as vtune rises")
+            reach = np.array([-60.0, 60.0])
+            vtune, error = (reach - intercept) / slope, reach
             continue
         result["attempts"] = attempt + 1
+        result["expected"] = sign * expected_centre(mapping, period, sign)
         result["ramp_ps_per_cycle"] = float(np.median(np.abs(np.diff(record["errors"][
             (record["times"] > windows["ramp"][0]) & (record["times"] < windows["ramp"][1])]))))
         return result, quiet
@@ -209,7 +223,7 @@ def main(arguments=None):
     folder = spice.work_folder("monitor")
     print(f"# monitor: refbuf from a 100 ohm source, the whole transistor line with its tap and phase loads, "
           f"bbpd, div4, deser4 and the monitor; vtune ramps the error outward at {RAMP_PS_PER_CYCLE} ps a "
-          f"reference cycle from {INNER_SPAN_PS} ps inside the ideal trip to {OUTER_SPAN_PS} ps beyond it; "
+          f"reference cycle from {INNER_SPAN_PS} ps inside the trip that the line table gives to {OUTER_SPAN_PS} ps beyond it; "
           f"the error is t(n16) - t(ref) at the line input, the trip is read from lol_hit at clk_logic")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
