@@ -34,6 +34,9 @@ OUTER_SPAN_PS = 2.0
 LEAD_CYCLES = 4
 RETRIES = 2
 RETRY_MARGIN_PS = 1.5
+# Mismatch moved the window by about 1 ps against the nominal centre at ss,
+# so a seed's ramp spans 3 ps either side.
+SEED_SPAN_PS = 3.0
 
 # Mismatch seeds run the two cases that set the floor and the ceiling: the
 # fast side at 2.1 GHz (nominal trip 14.0 ps) and the slow side at 1.8 GHz
@@ -145,16 +148,21 @@ def calibrate(folder, frequency, mapping, vdd, signs=tuple(SIGNS), seed=None):
     return dict(mapping, error_ps=moved, offsets=list(zip(points, offsets)))
 
 
-def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, log=print):
-    """One outward ramp through the trip of this sign, after a quiet hold at hold_ps when given."""
+def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, span=(INNER_SPAN_PS, OUTER_SPAN_PS),
+             log=print):
+    """One outward ramp through the trip of this sign, after a quiet hold at hold_ps when given.
+
+    span gives how far inside and beyond the expected trip the ramp starts and ends, in ps.
+    """
     period = 1 / frequency
+    inner, outer = span
     vtune, error = mapping["vtune"], mapping["error_ps"]
     centre = expected_centre(mapping, period, sign)
     quiet = None
     for attempt in range(RETRIES + 1):
-        start_ps = sign * (centre - INNER_SPAN_PS)
-        end_ps = sign * (centre + OUTER_SPAN_PS)
-        ramp_cycles = (INNER_SPAN_PS + OUTER_SPAN_PS) / RAMP_PS_PER_CYCLE
+        start_ps = sign * (centre - inner)
+        end_ps = sign * (centre + outer)
+        ramp_cycles = (inner + outer) / RAMP_PS_PER_CYCLE
         start_v = monitor.vtune_for_error(vtune, error, start_ps)
         end_v = monitor.vtune_for_error(vtune, error, end_ps)
         segments = []
@@ -196,7 +204,7 @@ def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, log
 def seed_job(folder, frequency, sign, mapping, vdd, seed):
     """One mismatch seed: the map moved onto that seed's line, then the ramp."""
     moved = calibrate(folder / "calibration", frequency, mapping, vdd, (sign,), seed)
-    result, _ = trip_job(folder, frequency, sign, moved, vdd, seed=seed)
+    result, _ = trip_job(folder, frequency, sign, moved, vdd, seed=seed, span=(SEED_SPAN_PS, SEED_SPAN_PS))
     result["offset_ps"] = moved["offsets"][0][1]
     return result
 
