@@ -23,7 +23,7 @@ xe17 p16 n16 d17p d17n vtune b0 b1 b2 vdd vss delay_element
 
 * element 18 loads element 17 as every element is loaded by the next, so d17n
 * rises one whole element delay after n16. With only its tap buffers on it,
-* element 17 ran 3.1 to 3.7 ps fast at ss and moved the monitor's fast-side
+* element 17 ran 2.9 to 3.7 ps fast at ss and moved the monitor's fast-side
 * trip from -14.0 to about -10.5 ps at 2.1 GHz (design note on the monitor's
 * late window edge).
 xe18 d17p d17n d18p d18n vtune b0 b1 b2 vdd vss delay_element
