@@ -275,8 +275,9 @@ def main(arguments=None):
         print(f"{name}_ps = {result['trip']:.3f}")
         print(f"{name}_bound_ps = {result['bound']:.3f}")
         print(f"# {name}: between {result['low']:.3f} and {result['high']:.3f} ps in magnitude, "
-              f"ramp {result['ramp_ps_per_cycle']:.3f} ps a cycle, {result['attempts']} ramp(s), expected "
-              f"{monitor.expected_trip_ps(1 / frequency, sign):+.2f} ps")
+              f"ramp {result['ramp_ps_per_cycle']:.3f} ps a cycle, {result['attempts']} ramp(s); ideal window "
+              f"{monitor.expected_trip_ps(1 / frequency, sign):+.2f} ps, element {16 if sign > 0 else 17} of the "
+              f"line table {result['expected']:+.2f} ps")
     if seeds:
         print(f"# mismatch: DELVTRAND of sigma {mismatch.SIGMA_V * 1e3:g} mV on every transistor instance, seeds "
               + " ".join(str(seed) for seed in seeds))
