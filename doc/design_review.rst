@@ -61,9 +61,10 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - high
      - The monitor samples ``d17n``, which must read 0, and ``n15``, which
        must read 1.
-     - Block bench ``digital`` (a clean and a missing case). The monitor bench
-       at 0 and ±5 ps and the monitor rows are not built yet
-       (``monitor-bench``).
+     - Block bench ``digital`` (a clean and a missing case). Monitor bench at
+       tt (revision 4381fbb, schematic): 64 reference cycles held at 0, +5
+       and -5 ps at 2.0 GHz (read -0.10, +4.74 and -4.86 ps) never set
+       lol_hit, quiet_ok = 1 (project row ``monitor_quiet``, tt only).
    * - R3
      - A refresh that lasts a logic cycle admits eight precharges and
        overshoots the dead zone both ways.
@@ -163,7 +164,14 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - The monitor trips move with τ and break the 22 ps and 10 ps limits.
      - medium
      - Spread at most ±3.5 ps, checked at 1.8, 2.0 and 2.1 GHz.
-     - Not built yet (``monitor-bench``).
+     - Monitor bench, both signs at 1.8, 2.0 and 2.1 GHz (schematic): without
+       mismatch every trip lies within 0.6 ps of +T/30 and -T/34 at tt
+       (revision 4381fbb) and ss (revision 23cfbad), once element 17 is
+       loaded by a dummy element 18 (it ran about 3 ps fast, design note on
+       the monitor's late window edge). Under mismatch at ss one of two
+       seeds moves both trips by about 3.5 ps, and ``monitor_ceiling``
+       misses at 22.57 ps (pending, design note on the monitor under
+       mismatch at ss).
    * - R13
      - The spacing budget sums to exactly 3.0 ps, and the worst of 32 pairs
        over few seeds reads high.
@@ -328,8 +336,9 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        Model bench at tt (revision 42ff1e8): lock_time 996 ns, drift_error
        -0.449 ps, no band change and no loss of lock in the ramps, with both
        window flip-flops within 0.001 ps of the detector at -40, 27 and
-       125 °C. The monitor bench (``monitor_floor``, ``monitor_ceiling``) is
-       not built yet (``monitor-bench``).
+       125 °C. The monitor bench reads the slow-side trip at 2.0 GHz at
+       +16.68 ps at tt and +16.51 ps at ss against +16.67 ps for an ideal
+       window (revisions 4381fbb and 23cfbad, schematic).
    * - R28
      - The settling run read ripple over 32 reference cycles after lock, in
        which no refresh grant falls, so the ripple rows judged the fine-mode

@@ -1,0 +1,40 @@
+Cost of the monitor bench
+=========================
+
+The architecture gives the monitor bench 12 core-minutes a corner. Its deck
+holds the whole transistor line with both buffer paths and their loads,
+refbuf, bbpd, div4, both deser4 and the monitor, 1938 transistors with
+the dummy element 18 (1916 before it), and at tt it runs at about 13.4 s
+of one core a reference cycle with a 2 ps step limit and a relative
+tolerance of 1e-4 (a first run of 40 cycles at 2.0 GHz). Eight cycles at
+a tolerance of 1e-3 took 93 s at 2 ps, 80 s at 3 ps and 179 s at 1 ps.
+The budget therefore buys about 50 reference cycles a corner, and each
+ramp needs about 20 with its lead, so the budget cannot hold the six
+nominal ramps with their calibration and line tables.
+
+At tt the bench runs about 340 reference cycles without seeds: the six
+ramps of 20 cycles, the quiet holds at 0 and ±5 ps (3 x 70.5 cycles), two
+calibration holds a frequency and the line tables for the band walk and
+the map. It took 2308 s and 72 core-minutes there (revision 4381fbb).
+Each mismatch seed adds a calibration hold and a ramp of 28 cycles for
+each of its two cases, about 70 cycles, and a ramp that misses its trip
+runs again. At ss with two seeds, three of the four seed ramps ran twice,
+and the bench took 1947 s and 57 core-minutes (revision 23cfbad).
+
+Speed-up attempts
+-----------------
+
+1. A 3 ps step limit cut eight cycles from 93 to 80 s but moved the error
+   at a fixed vtune by +0.40 ps against 2 ps (tt, band 4, 0.222 V), so it
+   was not taken.
+2. A relative tolerance of 1e-3 in place of 1e-4 runs about 13 % faster
+   (11.6 against 13.4 s a cycle at tt). The skew bench and the cycles run
+   measure the sampling instants at 1e-4, and the trips were not compared
+   at 1e-3, so it was not taken.
+3. The quiet holds, 210 of about 340 cycles, run at tt only, since they test
+   the window's polarity, and every ramp at every corner starts from a
+   quiet collection 2 ps inside its trip. Seeds run only the two cases
+   that set the floor and the ceiling, and the seed list is two long.
+
+With these the bench is still over its share (``bench-budgets`` in
+``signoff/pending``). The figures of each run are in the monitor document.
