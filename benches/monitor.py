@@ -34,15 +34,16 @@ OUTER_SPAN_PS = 2.0
 LEAD_CYCLES = 4
 RETRIES = 2
 RETRY_MARGIN_PS = 1.5
-# Mismatch moved the window by about 1 ps against the nominal centre at ss,
-# so a seed's ramp spans 3 ps either side.
+# A seed's ramp spans 3 ps either side of the nominal centre. Seed 11 moved
+# the trips by 3.5 ps at ss, and a ramp that misses runs again.
 SEED_SPAN_PS = 3.0
 
-# Mismatch seeds run the two cases that set the floor and the ceiling: the
-# fast side at 2.1 GHz (nominal trip 14.0 ps) and the slow side at 1.8 GHz
-# (18.5 ps). Every other case lies 0.7 ps or more further inside its limit.
-# A seed costs about 67 reference cycles, near 15 core-minutes a corner, so
-# the list is short.
+# Mismatch seeds run the two cases that set the floor and the ceiling of the
+# ideal window: the fast side at 2.1 GHz (14.0 ps) and the slow side at
+# 1.8 GHz (18.5 ps). Without mismatch at ss the fast side at 2.0 GHz lay
+# 0.08 ps below the one at 2.1 GHz, so the seeds leave that case out. A seed
+# costs about 70 reference cycles, near 15 core-minutes a corner, so the
+# list is short.
 SEEDS = (11, 12)
 MISMATCH_CASES = ((2.1e9, -1), (1.8e9, 1))
 

@@ -231,3 +231,14 @@ def test_trip_below_an_unsettled_edge_is_not_bracketed():
     times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 13.1, 1)
     with pytest.raises(monitor.NotBracketed):
         monitor.trip(times, errors, collect, hits, 2.4 * PERIOD, times[-1] + PERIOD, 1)
+
+
+def test_traversal_vtune_reads_halfway_through_the_line():
+    t = np.linspace(0, 10e-9, 1001)
+    vtune = 0.1 + 0.01 * t / 1e-9
+    edges = np.array([3e-9, 5e-9])
+    errors = np.array([2.0, -2.0])
+    values = monitor.traversal_vtune(t, vtune, edges, errors, PERIOD)
+    halfway = edges + errors * 1e-12 - (PERIOD / 2 + errors * 1e-12) / 2
+    assert np.allclose(values, 0.1 + 0.01 * halfway / 1e-9)
+    assert values[0] < 0.1 + 0.01 * 3.0
