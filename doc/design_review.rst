@@ -166,7 +166,9 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - Spread at most ±3.5 ps, checked at 1.8, 2.0 and 2.1 GHz.
      - Monitor bench, both signs at 1.8, 2.0 and 2.1 GHz (schematic): without
        mismatch every trip lies within 0.6 ps of +T/30 and -T/34 at tt
-       (revision 4381fbb) and ss (revision 23cfbad), once element 17 is
+       (revision 4381fbb) and ss (revision 23cfbad) and within 0.8 ps at ff
+       (revision 4d4d2d5, read from the waves of a run stopped before its
+       seeds), once element 17 is
        loaded by a dummy element 18 (it ran about 3 ps fast, design note on
        the monitor's late window edge). Under mismatch at ss one of two
        seeds moves both trips by about 3.5 ps, and ``monitor_ceiling``

@@ -120,32 +120,37 @@ Results
 
 Every figure below is from the schematic, with 0.15 fF of wire on every
 net, run by ``signoff sim signoff/damtap.toml monitor`` at each corner. The
-ss run is of revision 23cfbad and the ff run of revision 4d4d2d5, both
-with the two seeds. The tt run is of revision 4381fbb with the seeds left
-out (``--seeds 0`` in the command of a local copy of the configuration),
-so its figures are nominal only. Trips are the middles of their brackets,
-and floor and ceiling are the brackets' ends.
+ss run is of revision 23cfbad with the two seeds. The tt run is of
+revision 4381fbb with the seeds left out (``--seeds 0`` in the command of
+a local copy of the configuration), so its figures are nominal only. The
+ff run, of revision 4d4d2d5 with the two seeds, was stopped after its
+nominal ramps to meet a deadline, so its seeds did not run and it printed
+no figures. Its trips were read from the waves of its ramps with the
+bench's own functions (``damtap.monitor.trip`` on the same windows), and
+its floor and ceiling are over those six brackets. Trips are the middles
+of their brackets, and floor and ceiling are the brackets' ends.
 
 =========================================  ==============  ==============  ==============
 Figure                                     tt              ss              ff
 =========================================  ==============  ==============  ==============
-Slow-side trip at 1.8 GHz (ps)             +18.25          +18.40          FF1
-Fast-side trip at 1.8 GHz (ps)             -16.84          -15.85          FF2
-Slow-side trip at 2.0 GHz (ps)             +16.68          +16.51          FF3
-Fast-side trip at 2.0 GHz (ps)             -14.43          -14.11          FF4
-Slow-side trip at 2.1 GHz (ps)             +15.84          +15.72          FF5
-Fast-side trip at 2.1 GHz (ps)             -14.30          -14.19          FF6
-Largest read-out bound (ps)                0.58            0.54            FF7
-Slow side at 1.8 GHz, seeds 11, 12 (ps)    not run         +22.06, +16.21  not run
-Fast side at 2.1 GHz, seeds 11, 12 (ps)    not run         -10.66, -13.99  not run
+Slow-side trip at 1.8 GHz (ps)             +18.25          +18.40          +18.40
+Fast-side trip at 1.8 GHz (ps)             -16.84          -15.85          -16.61
+Slow-side trip at 2.0 GHz (ps)             +16.68          +16.51          +16.46
+Fast-side trip at 2.0 GHz (ps)             -14.43          -14.11          -14.80
+Slow-side trip at 2.1 GHz (ps)             +15.84          +15.72          +15.13
+Fast-side trip at 2.1 GHz (ps)             -14.30          -14.19          -14.49
+Largest read-out bound (ps)                0.58            0.54            0.56
+Slow side at 1.8 GHz, seeds 11, 12 (ps)    not run         +22.06, +16.21  stopped
+Fast side at 2.1 GHz, seeds 11, 12 (ps)    not run         -10.66, -13.99  stopped
 quiet_ok (0 and ±5 ps, 64 cycles each)     1               no holds        no holds
-trip_floor_ps (at least 10)                13.78           10.13           FF8
-trip_ceiling_ps (at most 22)               18.77           22.57           FF9
-Wall time, core time (s)                   2308, 4334      1947, 3439      FF10
+trip_floor_ps (at least 10)                13.78           10.13           13.98
+trip_ceiling_ps (at most 22)               18.77           22.57           18.88
+Wall time, core time (s)                   2308, 4334      1947, 3439      stopped
 =========================================  ==============  ==============  ==============
 
-The window sits within 0.6 ps of the ideal one without mismatch at every
-corner run, and the bound of the read-out is 0.46 to 0.58 ps. Under
+Without mismatch every trip lies within 0.8 ps of the ideal window at
+every corner, the farthest being the slow side at 2.1 GHz at ff (+15.13
+against +15.87 ps), and the bound of the read-out is 0.46 to 0.58 ps. Under
 mismatch at ss, one seed of two moved both trips by about 3.5 ps toward a
 slow line and the ceiling misses (design note on the monitor under
 mismatch at ss). Before element 17 was loaded by a dummy, the fast side at
