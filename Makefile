@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test signoff check settle settle-range full-lock doubled-wire crossings datasheet clean
+.PHONY: all netlists venv test signoff check settle settle-range full-lock monitor doubled-wire crossings datasheet clean
 
 all: netlists rtl venv
 
@@ -87,6 +87,19 @@ settle-range: all
 	[ $$low_status -eq 0 ] || echo "make settle-range: the run at 1.8 GHz at ff missed a row"; \
 	[ $$high_status -eq 0 ] || echo "make settle-range: the run at 2.1 GHz at ss missed a row"; \
 	[ $$low_status -eq 0 ] && [ $$high_status -eq 0 ]
+
+# The monitor bench at tt, ss and ff, outside CI (benches/monitor.toml), one corner after
+# another so that each keeps its own run folder. It fails when any corner misses a row.
+MONITOR_RUNS := build/signoff/monitor.sim.monitor
+monitor: all
+	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH; status=0; \
+	for corner in tt ss ff; do \
+	  signoff sim benches/monitor.toml monitor --corner $$corner --out $(MONITOR_RUNS)_$$corner || status=1; \
+	  grep -hE '^(trip_floor_ps|trip_ceiling_ps|quiet_ok) = ' $(MONITOR_RUNS)_$$corner/spec/monitor/$$corner/command.log 2>/dev/null \
+	    || { echo "make monitor: no figures at $$corner"; status=1; }; \
+	done; \
+	[ $$status -eq 0 ] || echo "make monitor: a corner missed a row, see $(MONITOR_RUNS)_*"; \
+	exit $$status
 
 # Runs outside CI on configurations that benches/variants.py writes into build/variants/ from
 # signoff/damtap.toml: every row with 0.30 fF of wire on every net, and each block's shortest

@@ -1,10 +1,12 @@
 Delay line
 ==========
 
-The line is sixteen pseudo-differential delay elements and a dummy
-seventeenth. Element 1 takes ref and refx, element k gives the true tap p_k
-and the complement tap n_k, and element 17 loads element 16 like every
-other element and gives d17p and d17n. A rising ref reaches p_k after k
+The line is sixteen pseudo-differential delay elements and two dummies.
+Element 1 takes ref and refx, element k gives the true tap p_k and the
+complement tap n_k, and element 17 loads element 16 like every other
+element and gives d17p and d17n. Element 18 loads element 17 in turn, so
+d17n rises one whole element delay after n16 (design note on the monitor's
+late window edge). A rising ref reaches p_k after k
 element delays and a rising refx reaches n_k after k element delays, so in
 lock 16 tau is half a reference period (tau = 15.625 ps at 2.0 GHz).
 ref and refx come from four delay elements at the end of the reference
@@ -159,8 +161,8 @@ grid and by only 1 ps/V between 0.7 and 0.9 of vdd.
 vtune load
 ----------
 
-Only the 34 vtune varactors (one on each output of the 17 elements) load
-vtune. The band varactors have their channels on the bit inverters, so the
+Only the vtune varactors (one on each output of every element, 34 when the
+figures below were measured and 36 since element 18 was added) load vtune. The band varactors have their channels on the bit inverters, so the
 band changes the load only through the shape of the output edges. Because
 the two outputs of an element are complementary, one varactor of each pair
 is near inversion and the other is off at almost every instant, and the

@@ -107,8 +107,8 @@ Leakage in fine mode
 --------------------
 
 The leakage sweep holds vtune and both reservoirs by sources with the pump
-idle in fine mode, the preset switch off and the 17 delay elements of the
-line on vtune, and reads the current into vtune and into each reservoir.
+idle in fine mode, the preset switch off and the delay elements of the
+line on vtune (17 when the figures here were measured, 18 since), and reads the current into vtune and into each reservoir.
 Whatever leaks into a reservoir after a share reaches vtune at its next
 share, so it counts as leakage onto vtune. The drift is that current over
 the vtune capacitance, which the same run takes from a 10 mV ramp (cint plus

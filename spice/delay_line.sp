@@ -1,4 +1,4 @@
-* Damtap delay line: sixteen elements and a dummy seventeenth
+* Damtap delay line: sixteen elements and the dummies 17 and 18
 
 .subckt delay_line ref refx vtune b0 b1 b2 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 d17p d17n vdd vss
 

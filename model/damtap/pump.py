@@ -478,7 +478,7 @@ def leak_schedule(vdd, vtune):
 
 
 def leakage_deck(vdd, vtune, band, folder, temp=None, line=True):
-    """Pump idle in fine mode, with the preset switch and the 17 delay elements on vtune.
+    """Pump idle in fine mode, with the preset switch and the line's delay elements on vtune.
 
     vtune and both reservoirs are held by sources and the currents through
     them are recorded. The operating point of this deck does not converge at
@@ -630,7 +630,7 @@ def leakage_sweep(folder, vtunes, temp=None, band=0, workers=1, line=True):
     """Rate of change of vtune with the loop in fine mode and the pump idle.
 
     A DC operating point of the pump, its pulse generator, the preset switch
-    and the 17 delay elements of the line, with vtune and the reservoirs held
+    and the delay elements of the line, with vtune and the reservoirs held
     by sources, in a short transient (the operating point does not converge
     at ff). The current into vtune is divided by the vtune capacitance taken
     from a small ramp of the same run. droop_uv_per_ns has both reservoirs
