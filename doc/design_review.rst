@@ -19,7 +19,10 @@ runs (R27 to R31). The monitor
 clock change of R27 was read before it was built by one reader with no part
 in it, for about five minutes, who found M1 to M6. A narrower centre window,
 proposed for the ramps with the least tuning room, was read before it was
-built by one reader with no part in it, who found D1 to D7 (after B9).
+built by one reader with no part in it, who found D1 to D7 (after B9). The dummy
+element 18, added to load element 17 for the monitor's late window edge, was
+read after it was built by one reader with no part in it, for about ten
+minutes and with no simulation, who found E1 to E6 (at the end).
 
 Each finding below has its fix in the design and a test or run that covers
 it. Where that test is not built yet, or where the run shows the fix does not
@@ -811,3 +814,67 @@ tests or the documents.
      - low
      - Not built, so they stay right. They change with the window.
      - pytest suite.
+
+
+Element 18 read after it was built
+----------------------------------
+
+The reader read the change to the line, the note on the monitor's late
+window edge and every deck that builds the line, and ran the mismatch
+module on the line mismatch netlist with and without element 18. No
+simulation was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - Finding
+     - Case
+     - Rank
+     - Resolution
+   * - E1
+     - The mismatch values were drawn in netlist order, so element 18 gave
+       666 of the 1258 devices of the line mismatch deck new values and the
+       seeds of earlier runs could no longer be compared one by one.
+     - medium
+     - Each value is now drawn from the seed and its instance path alone
+       (``damtap.mismatch.instance_generator``). The line mismatch figures
+       quoted for revisions ba0dbf3 and d74600b predate both changes.
+     - ``tests/test_mismatch.py`` (a device added elsewhere keeps every other
+       value); the line mismatch bench in the next sign-off run.
+   * - E2
+     - The pump's leakage deck instantiates the line, so it now carries 18
+       elements, while its document, docstrings and the line's texts said
+       17 and 34 varactors.
+     - low
+     - Texts now say which count their figures were measured with. The
+       extra varactor leakage is about 1/17 more.
+     - Line, pump and cycles benches in the next sign-off run.
+   * - E3
+     - A deck with its own copy of the line end would miss element 18.
+     - none
+     - None found. Every deck takes the line through ``spice.includes``, and
+       the settling run's stand-in already gave element 17 a whole element
+       delay.
+     - None needed.
+   * - E4
+     - Element 18 left floating or disturbing element 17 through the weak
+       cross-coupling.
+     - none
+     - None found. Its outputs carry their own varactors, band loads and
+       wire, and only its input devices' gate capacitance reaches element 17.
+       Bands 0 and 7 and the vtune ends were not looked at on their own.
+     - Monitor bench at tt, ss and ff.
+   * - E5
+     - The extra vtune load and power against the step and power budgets.
+     - none
+     - None broken. A pump step falls by about 0.3 to 0.4 %, the smallest
+       stays at or above 0.08 ps, and power grows by about 9 uW.
+     - Pump bench and, once built, the power bench.
+   * - E6
+     - The window edge and the trip points.
+     - none
+     - d17n now rises T + τ after ref, and the fast-side trips return to
+       -T/34 (-16.3, -14.7 and -14.0 ps at 1.8, 2.0 and 2.1 GHz). The slow
+       side, which sets the ceiling, does not move.
+     - Monitor bench at tt, ss and ff (``make monitor``).

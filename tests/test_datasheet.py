@@ -336,12 +336,13 @@ def test_lock_transient_comes_from_the_runs_settling_run(config, tmp_path):
     assert (tmp_path / "doc" / datasheet.LOCK_TRANSIENT).read_bytes() == b"plot of the run"
 
 
-def test_bench_not_built_is_named_in_the_run_column(config):
+def test_bench_outside_the_run_or_not_built_is_named_in_the_run_column(config):
     rows, benches = config
-    monitor = rows_by_name(rows)["monitor_floor"]
-    line_row = rows_by_name(rows)["band_overlap"]
-    assert datasheet.run_text(monitor, benches) == "monitor bench, schematic, bench not built yet"
-    assert datasheet.run_text(line_row, benches) == "line bench, schematic"
+    by_name = rows_by_name(rows)
+    assert datasheet.run_text(by_name["monitor_floor"], benches - {"monitor"}) == \
+        "monitor bench, schematic, run outside the sign-off run"
+    assert datasheet.run_text(by_name["power"], benches) == "power run, schematic and mapped logic, bench not built yet"
+    assert datasheet.run_text(by_name["band_overlap"], benches) == "line bench, schematic"
 
 
 def test_table_cells_keep_escaped_bars_in_their_cell():

@@ -315,7 +315,11 @@ def joined(words):
 def run_text(row, benches):
     name, source = ROW_RUNS.get(row.name, BENCH_RUNS[row.bench])
     text = f"{name}, {source}"
-    return text if row.bench in benches else text + ", bench not built yet"
+    if row.bench in benches:
+        return text
+    if (ROOT / "benches" / f"{row.bench}.py").is_file():
+        return text + ", run outside the sign-off run"
+    return text + ", bench not built yet"
 
 
 def escape(text):

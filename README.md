@@ -266,6 +266,11 @@ folders of finished runs, for example `make datasheet RUN=build/signoff/damtap
 REVISION=<revision>` after a whole `signoff run`, with `DOUBLED` and
 `DOUBLED_REVISION` for the doubled-wire run. A run that is not given prints
 as not run.
+`make monitor` runs the monitor bench (`benches/monitor.toml`) at tt, ss and
+ff, one corner after another. It is outside CI because it takes 57 to 72
+core-minutes a corner, which would take the CI run past its 75 minutes, so
+the sign-off run has no monitor figure and the monitor rows stand in
+`signoff/pending` (the monitor document gives the figures of its runs).
 
 ## Layout
 
