@@ -85,7 +85,7 @@ holds with them swapped.
 Further figures of the same run:
 
 ====================================== ========= ========== ============= =============
-Figure                                 ss_cold   ff_hot     ss_low_       ff_high_
+Figure                                 ss_cold   ff_hot     ss_low\_      ff_high\_
                                                             passives      passives
 ====================================== ========= ========== ============= =============
 Refresh: latest grant with one         310       310        380           310

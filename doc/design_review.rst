@@ -746,6 +746,19 @@ tests or the documents.
      - low
      - It names the part that failed, stops pytest on an interrupt, and
        calls the sign-off loop without a recursive make.
+
+Narrower centre window read before it was built
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Finding
+     - Case
+     - Rank
+     - Resolution
+     - Test or run
    * - D1
      - The survey's margin on y (0.005 below to 0.03 above the balance) is
        not a bound: the trial at ss kept band 2 at 1.870 GHz with a balance
@@ -826,12 +839,13 @@ simulation was run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 40 10 45
+   :widths: 5 35 8 32 20
 
    * - Finding
      - Case
      - Rank
      - Resolution
+     - Test or run
    * - E1
      - The mismatch values were drawn in netlist order, so element 18 gave
        666 of the 1258 devices of the line mismatch deck new values and the

@@ -77,7 +77,7 @@ step_shorter_settling_ns                  transistor run, period 480 ps after th
 step_*_t63_ns, step_*_bandwidth_mhz       t63 and 1/(2π t63) of each sign
 bandwidth_mhz                             the higher of the two bandwidths
 model_step_*_settling_ns                  the same steps in the model
-settling_mismatch_pct                     the worse sign of 100 |t_model - t_transistor| / t_transistor
+settling_mismatch_pct                     the worse sign of 100 abs(t_model - t_transistor) / t_transistor
 step_*_div4_phase                         refx edges between the step and its clk_logic edge, must be 0
 step_*_fast_cycles                        logic cycles of fast mode before the step
 step_run_band, step_run_vtune_mv          band and vtune that both runs start from
@@ -157,7 +157,7 @@ the step points at 0.2, 0.35 and 0.5 of vdd and the leakage points at 0.1,
 =================================  =============  =============  =============
 Figure                             tt             ss             ff
 =================================  =============  =============  =============
-band, lock vtune (mV)              4, 221.6       0, 210.4    7, 238.4
+band, lock vtune (mV)              4, 221.6       0, 210.4       7, 238.4
 settling, longer / shorter (ns)    17.79 / 14.05  15.86 / 12.35  18.77 / 15.50
 t63, longer / shorter (ns)         11.98 / 9.13   10.72 / 7.96   12.66 / 10.15
 model settling (ns)                16.52 / 12.81  14.76 / 11.90  16.96 / 13.19
@@ -217,7 +217,7 @@ common_step_up_mv       up step an event at that vtune
 common_step_dn_mv       down step an event at that vtune
 common_step_up_ps       up step in ps of d16 through the run's own line
 common_step_dn_ps       down step in ps of d16 through the run's own line
-common_step_gain_...    gain of the run's own line at that vtune (ps/mV)
+common_step_gain\_...   gain of the run's own line at that vtune (ps/mV)
 common_step_*_events    events of each sign that the figure uses
 ======================  ====================================================
 
@@ -228,20 +228,20 @@ settling run with its stand-ins fitted at the corner, the cycles run on the
 whole transistor deck), with the line curves re-read from the line runs of
 that CI run and the stand-in's from the last round of its calibration:
 
-=============================  ==========  ==========  ==========
-Figure                         tt          ss          ff
-=============================  ==========  ==========  ==========
-band                           4           0           7
-common vtune (mV)              209.5       199.1       220.0
-settling run, up (mV / ps)     0.659/0.177 0.612/0.197 0.705/0.169
-cycles run, up (mV / ps)       0.662/0.180 0.604/0.199 0.704/0.170
-settling run, down (mV / ps)   0.502/0.135 0.439/0.142 0.524/0.126
-cycles run, down (mV / ps)     0.501/0.136 0.440/0.145 0.505/0.122
-settling over cycles, up       -0.4 %      +1.3 %      +0.2 %
-settling over cycles, down     +0.3 %      -0.1 %      +3.7 %
-events, settling run (up, dn)  115, 13     110, 18     126, 18
-events, cycles run (up, dn)    12, 6       12, 6       12, 6
-=============================  ==========  ==========  ==========
+=============================  ============  ============  ============
+Figure                         tt            ss            ff
+=============================  ============  ============  ============
+band                           4             0             7
+common vtune (mV)              209.5         199.1         220.0
+settling run, up (mV / ps)     0.659/0.177   0.612/0.197   0.705/0.169
+cycles run, up (mV / ps)       0.662/0.180   0.604/0.199   0.704/0.170
+settling run, down (mV / ps)   0.502/0.135   0.439/0.142   0.524/0.126
+cycles run, down (mV / ps)     0.501/0.136   0.440/0.145   0.505/0.122
+settling over cycles, up       -0.4 %        +1.3 %        +0.2 %
+settling over cycles, down     +0.3 %        -0.1 %        +3.7 %
+events, settling run (up, dn)  115, 13       110, 18       126, 18
+events, cycles run (up, dn)    12, 6         12, 6         12, 6
+=============================  ============  ============  ============
 
 The ratios in the table are in mV. In ps they read -1.9 and -1.2 % at tt,
 -0.8 and -2.2 % at ss and -0.5 and +3.0 % at ff, since the stand-in's gain at the

@@ -88,27 +88,27 @@ to 6.7 s of wall time a cycle of the first CI runs on a quieter machine
 (architecture, Simulation budget), so the CPU times below are high for the
 same work.
 
-==============================  ============  ============
-Figure                          before        after
-==============================  ============  ============
-bench_cpu_seconds               6603          5271
-bench_seconds                   3564          1922
-prepare_seconds                 431           407
-acquisition, cycles             200           144
-acquisition, s a cycle (wall)   15.63         10.47
-step runs, cycles each          149           125
-step runs, s a cycle (wall)     17.3 / 17.1   10.9 / 10.7
-line bands run for the model    8             4
-locked                          1             1
-lock_time_ns                    47.92         46.92
-ripple_pp_ps                    0.013         0.013
-lock_error_mean_ps              -0.111        -0.111
-settling, longer / shorter      23.53 / 14.56 23.57 / 14.54
-model, longer / shorter         21.92 / 13.51 21.77 / 13.76
-bandwidth_mhz                   16.96         17.00
-settling_mismatch_pct           7.22          7.62
-step_check_mismatch_pct         2.52          2.52
-==============================  ============  ============
+==============================  ==============  ==============
+Figure                          before          after
+==============================  ==============  ==============
+bench_cpu_seconds               6603            5271
+bench_seconds                   3564            1922
+prepare_seconds                 431             407
+acquisition, cycles             200             144
+acquisition, s a cycle (wall)   15.63           10.47
+step runs, cycles each          149             125
+step runs, s a cycle (wall)     17.3 / 17.1     10.9 / 10.7
+line bands run for the model    8               4
+locked                          1               1
+lock_time_ns                    47.92           46.92
+ripple_pp_ps                    0.013           0.013
+lock_error_mean_ps              -0.111          -0.111
+settling, longer / shorter      23.53 / 14.56   23.57 / 14.54
+model, longer / shorter         21.92 / 13.51   21.77 / 13.76
+bandwidth_mhz                   16.96           17.00
+settling_mismatch_pct           7.22            7.62
+step_check_mismatch_pct         2.52            2.52
+==============================  ==============  ==============
 
 The acquisition is the same transient moved 4 ns earlier: ripple, mean
 error and the fast-mode steps (0.8241 and 0.4661 mV) agree to the last
