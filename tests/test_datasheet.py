@@ -282,6 +282,17 @@ def test_tuning_table_written_by_the_line_bench_reads_back(tmp_path):
     assert rows[1]["vtune_share"] == pytest.approx(0.9)
 
 
+def test_tuning_table_takes_the_corner_wire_load_when_none_is_given(tmp_path, monkeypatch):
+    table = {"corner": "tt", "vdd": 0.7, "temp": 27, "vtune_v": [0.07, 0.63],
+             "bands": {band: {"tau_ps": [17.0, 14.0], "d16_ps": [272.0, 224.0]} for band in range(8)}}
+    monkeypatch.delenv("SIGNOFF_WIRE_CAP", raising=False)
+    line.save_tuning(table, tmp_path / "nominal.csv")
+    assert len(datasheet.load_tuning(tmp_path / "nominal.csv", "tt", 0.15)) == 16
+    monkeypatch.setenv("SIGNOFF_WIRE_CAP", "0.3f")
+    line.save_tuning(table, tmp_path / "doubled.csv")
+    assert len(datasheet.load_tuning(tmp_path / "doubled.csv", "tt", 0.30)) == 16
+
+
 # whole generator
 
 def test_generate_writes_tables_and_plots(tmp_path):

@@ -703,7 +703,7 @@ def tuning_rows(table, wire_ff):
 
 def save_tuning(table, path, wire_ff=None):
     path = pathlib.Path(path)
-    wire_ff = wire_cap() * 1e15 if wire_ff is None else wire_ff
+    wire_ff = spice.wire_cap() * 1e15 if wire_ff is None else wire_ff
     lines = [",".join(TUNING_COLUMNS)]
     lines += [",".join(row[name] for name in TUNING_COLUMNS) for row in tuning_rows(table, wire_ff)]
     path.parent.mkdir(parents=True, exist_ok=True)
