@@ -366,3 +366,22 @@ def test_table_cells_keep_escaped_bars_in_their_cell():
 
 def test_table_cells_split_plain_lines():
     assert datasheet.table_cells("| a | b |") == ["a", "b"]
+
+
+def test_doubled_run_without_tuning_tables_draws_no_dashed_curves(config, tmp_path):
+    rows, _ = config
+    folder = copy_case(tmp_path)
+    (folder / "spec" / "line" / "tt" / "line_tuning.csv").unlink()
+    run = datasheet.load_run([folder], "abc1234", rows)
+    assert datasheet.tuning_paths(run, required=False) == {}
+    with pytest.raises(datasheet.DatasheetError, match="left no line_tuning.csv"):
+        datasheet.tuning_paths(run)
+
+
+def test_margin_move_without_a_figure_reads_no_figure(config, tmp_path, monkeypatch):
+    rows, _ = config
+    overlap = rows_by_name(rows)["band_overlap"]
+    answers = {"single": (87.0, "87"), "doubled": datasheet.NO_FIGURE}
+    monkeypatch.setattr(datasheet, "figure", lambda row, corner, run, benches: answers[run])
+    lines = datasheet.margin_lines([overlap], "single", "doubled", {"line"})
+    assert lines[0][-3:] == ["87", datasheet.NO_FIGURE, datasheet.NO_FIGURE]

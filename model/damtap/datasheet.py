@@ -352,7 +352,7 @@ def margin_lines(rows, single, doubled, benches):
         for index, corner in enumerate(row.corners):
             first = figure(row, corner, single, benches)
             second = figure(row, corner, doubled, benches)
-            move = NOT_RUN
+            move = NO_FIGURE if NO_FIGURE in (first, second) else NOT_RUN
             if first not in (NOT_RUN, NO_FIGURE) and second not in (NOT_RUN, NO_FIGURE):
                 move = number(margin_move(row, first[0], second[0]))
             title = [row.about, limit_text(row)] if index == 0 else ["", ""]
@@ -375,8 +375,12 @@ def describe(run, wire_ff, awaited):
 
 # Tuning curves
 
-def tuning_paths(run):
-    """Tuning table of each corner that the run's line bench covered."""
+def tuning_paths(run, required=True):
+    """Tuning table of each corner that the run's line bench covered.
+
+    A line run without its table fails, unless the table is not required, as for the
+    doubled-wire curves, which a run made before the line bench wrote the table lacks.
+    """
     paths = {}
     if run is None:
         return paths
@@ -384,9 +388,10 @@ def tuning_paths(run):
         for corner in CORNERS:
             path = folder / "spec" / "line" / corner / "line_tuning.csv"
             if ("line", corner) in run.covered and folder.joinpath("spec", "line", corner).is_dir():
-                if not path.is_file():
+                if path.is_file():
+                    paths[corner] = path
+                elif required:
                     raise DatasheetError(f"the line bench ran at {corner} in {folder} but left no {path.name}")
-                paths[corner] = path
     return paths
 
 
@@ -447,7 +452,7 @@ def tuning_section(run, output, doubled_run=None):
     Where the doubled-wire run has its own line bench at the corner, its curves are drawn dashed.
     """
     paths = tuning_paths(run)
-    doubled_paths = tuning_paths(doubled_run)
+    doubled_paths = tuning_paths(doubled_run, required=False)
     text = [GENERATED]
     ranges = {}
     for corner in CORNERS:

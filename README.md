@@ -42,47 +42,65 @@ decision words, which is all the drift tracking there is.
 
 ## Results
 
-The figures below come from two runs of `.ci/run` (`make check`, which runs
-pytest beside `signoff run signoff/damtap.toml`), each in a fresh clone with
-an empty HOME, on 8 cores, at the corners of the specification: tt (0.70 V,
-27 °C), ss (0.665 V, 125 °C, passives +15 %) and ff (0.735 V, -40 °C,
-passives -15 %). The first, of revision 3178621, ended SIGNOFF FAIL, because
-the loop bench at ff exited with a failure after it had printed its figures,
-when its ripple run held too few refresh grants. The bench now leaves the
-ripple figure out in that case, so that only the ripple rows fail. The
-second, of revision 2f8cd53, printed every figure of the first to the last
-digit and ended SIGNOFF OPEN: every row that failed stands in
-`signoff/pending`. Every circuit
-figure is schematic, with 0.15 fF of wire on every net. The line bench runs
-the transistor line. The settling run (bench `loop`) runs refbuf, bbpd,
+The figures below come from one run of `.ci/run` (`make check`, which runs
+pytest beside `signoff run signoff/damtap.toml`) on revision 3c97264, in a
+fresh clone with an empty HOME, on 8 cores, at the corners of the
+specification: tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +15 %) and
+ff (0.735 V, -40 °C, passives -15 %). It took 3833 s and ended SIGNOFF FAIL,
+because the line bench stopped on a name left over from a merge before it
+printed its figures. The line bench was mended on revision 2ad0ee9 and run
+alone at tt, ss and ff (`signoff sim`), and its figures below come from those
+runs. Every other row that failed stands in `signoff/pending`, the three
+planted faults were caught (399 s) and pytest passed (887 tests). Every
+circuit figure is schematic, with 0.15 fF of wire on every net. The line bench
+runs the transistor line. The settling run (bench `loop`) runs refbuf, bbpd,
 pulse_gen, pump and monitor as transistors around stand-ins of the line and
 dividers fitted at the corner, with dll_ctrl co-simulated. The cycles run is
-ten reference cycles of the whole transistor deck. The model and logic
-benches run the loop model on tables that they measure from the block
-benches at the corner, with dll_ctrl under cocotb. Every run is noiseless, so
-the ripple is that of the loop's own steps and no jitter.
+ten reference cycles of the whole transistor deck. The line mismatch bench
+runs refbuf, the line with both buffer paths and bbpd under 30 seeds of
+threshold mismatch. The model and logic benches run the loop model on tables
+that they measure from the block benches at the corner, with dll_ctrl under
+cocotb. Every run is noiseless, so the ripple is that of the loop's own steps
+and no jitter.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest reference covered (GHz) | ≤ 1.8 | 1.466 | 1.196 | 1.684 | line bench |
-| Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench |
-| Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
+| Lowest reference covered (GHz) | ≤ 1.8 | 1.466 | 1.196 | 1.684 | line bench (2ad0ee9) |
+| Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench (2ad0ee9) |
+| Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench (2ad0ee9) |
+| The same three at the slow-cold crossing (ss, -40 °C, 0.665 V) (own rows) | ≤ 1.8, ≥ 2.1, ≥ 10 | | 1.502, 3.216, 87.5 | | line bench at ss (2ad0ee9) |
+| Worst adjacent spacing under mismatch, abs(mean) + 3σ over 30 seeds (ps) | ≤ 3 | 19.33 (pending) | 19.70 (pending) | 17.74 (pending) | line mismatch bench |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | settling run |
-| Ripple in lock over refresh grants of both signs, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.571 | 0.592 | none: 0 up and 1 down grants (pending) | ripple run of the loop bench |
-| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.4 | 19.7 | 15.6 | settling run |
-| Model against the settling run on the step (%) | ≤ 20 | 8.6 | 6.9 | 14.9 | settling run and model |
+| Ripple in lock over refresh grants of both signs, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.562 | 0.592 | none: 2 up and 2 down grants (pending) | ripple run of the loop bench |
+| Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.5 | 19.8 | 16.4 | settling run |
+| Model against the settling run on the step (%) | ≤ 20 | 8.9 | 10.8 | 12.9 | settling run and model |
 | Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
-| Static error of n16 against ref (ps) | ±4 | -0.06 | 0.19 | -0.08 | cycles run |
-| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.08 | 0.13 | 0.22 | cycles run |
+| Static error of n16 against ref (ps) | ±4 | -0.05 | 0.26 | -0.17 | cycles run |
+| Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.08 | 0.27 | 0.39 | cycles run |
 | Monitor window flip-flops' sampling skew against the detector, crossings included (ps) | ≤ 0.3 (own row) | 0.000 | 0.000 | 0.000 | skew bench |
+| Smallest error that trips the monitor (ps) | ≥ 10 | 13.78, no seeds | 10.13 with two seeds | 13.98, no seeds | monitor bench, outside CI (pending) |
+| Largest error that does not trip the monitor (ps) | ≤ 22 | 18.77, no seeds | 22.57 with two seeds (pending) | 18.88, no seeds | monitor bench, outside CI |
 | Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 996 | 1092 | 1188 | model |
-| Phase error through 80 °C ramps, least-room ramps included (ps) | ±5 | -0.45 | 5.91 (pending) | -0.49 | model |
+| Phase error through 80 °C ramps, least-room ramps included (ps) | ±5 | -0.36 | 5.93 (pending) | -0.47 | model |
 | Band changes in the ramps | 0 | 0 | 0 | 0 | model |
 | Losses of lock in the ramps | 0 | 0 | 0 | 0 | model |
 | Failed checks of the logic bench (of 38) | 0 | 0 | | | logic bench (model) |
 | Reference outside every band fails cleanly | 1 | 1 | | | logic bench (model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 | A refresh grant up to 250 ps after clk_logic gives one precharge | 1 (own row) | 1 | 1 | 1 | refresh bench |
+
+The spacing under mismatch misses by far, at every corner, and always at
+the wrap p16 to n1. The edge launched by ref and the edge launched by refx
+cross the line on disjoint strong devices, and the detector holds only n16
+against ref, so the whole difference of the two edges over the line, with
+the skew of refx against ref that refbuf adds, lands on that wrap (sigma
+6.0 ps at tt in this run). The inner pairs read 5.8 to 6.2 ps. No sizing can
+close it, since the offset is 15 mV on every instance whatever its size, so
+it needs a change of the architecture (design note on the spacing under
+mismatch). The monitor figures come from the monitor bench's own runs
+(revisions 4381fbb, 23cfbad and 4d4d2d5, the monitor document), which
+predate the per-path mismatch draws.
+
 
 The loop locks low in vtune, at 0.25 to 0.35 of vdd, where the line can
 still get faster by the drift of an 80 °C heating ramp. The pump's
@@ -96,13 +114,21 @@ attempts give the path there. The model bench also runs, at each corner, the
 heating and the cooling ramp with the least tuning room over 1.8 to 2.1 GHz
 and -40 to 125 °C, with the band confirmed by dll_ctrl's own acquisition. At
 ss the heating ramp from -40 to 40 °C at 1.815 GHz, locked in band 7 at 0.345
-of vdd, runs out of tuning and ends 5.91 ps slow, so `drift_error` stands in
+of vdd, runs out of tuning and ends 5.93 ps slow (5.91 in the run of
+2f8cd53), so `drift_error` stands in
 `signoff/pending`. A narrower centre window held every such ramp in a trial,
 but it was not built after its reading (design notes on the ramps with the
 least tuning room and on the fourth drift attempt, design review D1 to D7).
 Rail detection acts in every band and steps
 the band toward the lock point, so a walk that ends in a band whose lock
 point lies beyond a rail still locks (doc/dll_ctrl.rst).
+
+The settling run's detailed figures below are those of the CI run of
+revision 2f8cd53, before the second dummy element. In the run of 3c97264 the
+run locked in 46.92, 46.95 and 50.91 ns after the release at tt, ss and ff,
+with a lock residual of 0.014, 0.164 and 0.021 ps, a mean error in lock of
+-0.22, -0.16 and -0.03 ps, ripple-run grants of 3 / 4, 3 / 6 and 2 / 2 (up /
+down) and the bandwidths and agreements of the table above.
 
 | Figure of the settling run (bench `loop`) | tt | ss | ff |
 |---|---|---|---|
