@@ -250,16 +250,16 @@ def test_cycle_spacings_from_another_first_phase_keep_their_order():
 
 def test_netlist_includes_are_read_in_and_a_missing_one_fails(tmp_path):
     from damtap import spice
-    from damtap.line_mismatch import _read_in
+    from damtap.spice import read_in
 
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "inv.spice").write_text(".subckt inv a y vdd vss\nNn y a vss vss nmos_lvt\n.ends\n")
     (tmp_path / "list.spice").write_text('* cells\n.include "cells/inv.spice"\n')
-    text = _read_in(tmp_path / "list.spice")
+    text = read_in(tmp_path / "list.spice")
     assert ".subckt inv a y vdd vss" in text and ".include" not in text
     (tmp_path / "broken.spice").write_text('.include "cells/nand2.spice"\n')
     with pytest.raises(spice.SpiceError):
-        _read_in(tmp_path / "broken.spice")
+        read_in(tmp_path / "broken.spice")
 
 
 def test_search_target_doubles_its_step_while_one_side_is_open():

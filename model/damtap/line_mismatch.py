@@ -2,7 +2,6 @@
 
 import math
 import pathlib
-import re
 
 import numpy as np
 
@@ -62,27 +61,6 @@ def circuit():
     return "\n".join(lines) + "\n"
 
 
-INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
-
-
-def _read_in(path, depth=0):
-    """Text of a netlist file with its own .include lines read in, relative paths from its folder."""
-    path = pathlib.Path(path)
-    if depth > 8:
-        raise spice.SpiceError(f"includes nest too deep at {path}")
-    if not path.is_file():
-        raise spice.SpiceError(f"missing netlist {path}")
-    lines = []
-    for text in path.read_text().splitlines():
-        match = INCLUDE.match(text)
-        if match:
-            inner = pathlib.Path(match.group(1))
-            lines.append(_read_in(inner if inner.is_absolute() else path.parent / inner, depth + 1))
-        else:
-            lines.append(text)
-    return "\n".join(lines)
-
-
 def netlist():
     """Leaf cells, blocks and the bench circuit as one text, and the include lines that stay includes.
 
@@ -93,9 +71,9 @@ def netlist():
     header = {str(path) for path in spice.signoff_files()[:1]}
     kept, inline = [], []
     for text in spice.includes(BLOCKS).splitlines():
-        match = INCLUDE.match(text)
+        match = spice.INCLUDE.match(text)
         if match and match.group(1) not in header:
-            inline.append(_read_in(match.group(1)))
+            inline.append(spice.read_in(match.group(1)))
         else:
             kept.append(text)
     inline.append(circuit())

@@ -39,20 +39,6 @@ def _pwl(points):
 BLOCKS = ("refbuf", "delay_line", "line", "bbpd", "monitor", "div4", "deser4")
 
 
-def inlined(path, depth=0):
-    """Text of a netlist file with its .include lines replaced by the files they name."""
-    path = pathlib.Path(path)
-    if depth > 4:
-        raise spice.SpiceError(f"includes nest too deep at {path}")
-    if not path.is_file():
-        raise spice.SpiceError(f"missing netlist {path}")
-    out = []
-    for line in path.read_text().splitlines():
-        match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
-        out.append(inlined(match.group(1), depth + 1) if match else line)
-    return "\n".join(out)
-
-
 def with_mismatch(includes, circuit, seed):
     """The corner's includes and the circuit, with every transistor instance given its own DELVTRAND.
 
@@ -65,7 +51,7 @@ def with_mismatch(includes, circuit, seed):
     for line in includes.splitlines():
         match = re.match(r'^\.include\s+"([^"]+)"\s*$', line)
         if match and (match.group(1) == cells or match.group(1).startswith(str(spice.ROOT / "spice"))):
-            bodies.append(inlined(match.group(1)))
+            bodies.append(spice.read_in(match.group(1)))
         else:
             kept.append(line)
     if len(bodies) != len(BLOCKS) + 1:

@@ -191,6 +191,27 @@ def includes(extra=()):
     return "\n".join(lines)
 
 
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+
+
+def read_in(path, depth=0):
+    """Text of a netlist file with its own .include lines read in, relative paths from its folder."""
+    path = pathlib.Path(path)
+    if depth > 8:
+        raise SpiceError(f"includes nest too deep at {path}")
+    if not path.is_file():
+        raise SpiceError(f"missing netlist {path}")
+    lines = []
+    for text in path.read_text().splitlines():
+        match = INCLUDE.match(text)
+        if match:
+            inner = pathlib.Path(match.group(1))
+            lines.append(read_in(inner if inner.is_absolute() else path.parent / inner, depth + 1))
+        else:
+            lines.append(text)
+    return "\n".join(lines)
+
+
 def parse_measures(text):
     values = {}
     for line in text.splitlines():
