@@ -322,5 +322,13 @@ Everything that `signoff/pending` lists is still run and printed by `signoff
 run`, and it gates nothing until it is met. The specification's layout fault
 does not apply here, because no block of Damtap is drawn on ASAP7, and the
 doubled wire-load run (`make doubled-wire`) takes the place of a layout. Its
-figures are in the design note on the doubled wire load, and the datasheet
-is to report how each margin moves.
+figures are in the design note on the doubled wire load, and the datasheet's
+margins table reports how each margin moves (from the run of revision
+3322a5c, which predates the line mismatch bench and element 18).
+
+Two things are left out of the sign-off run on purpose, and both stand in
+`signoff/pending`. The monitor bench runs only as `make monitor`, because
+with it the CI run would pass its 75 minutes, so `signoff run` prints the
+monitor rows as not measured. The crossings run once, outside CI, as the
+specification asks (`make crossings`, the corner crossings document), and
+only the slow-cold line case is kept as rows of the sign-off run.
