@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test signoff check settle settle-range full-lock monitor doubled-wire crossings datasheet clean
+.PHONY: all netlists venv test signoff check settle settle-range full-lock monitor doubled-wire crossings attempt datasheet clean
 
 all: netlists rtl venv
 
@@ -119,6 +119,21 @@ doubled-wire: all
 crossings: all
 	$(PYTHON) benches/variants.py crossings build/variants/damtap_crossings.toml
 	@$(call VARIANT_RUN,damtap_crossings)
+
+# A recorded design attempt, benches/attempts/NAME.patch, runs one bench at one corner on a
+# patched copy of the tree, for example
+# make attempt ATTEMPT=NAME BENCH=line_mismatch CORNER=tt
+# The copy's own model/ goes first on PYTHONPATH, since the venv's editable install points here.
+ATTEMPT_COPY = build/attempts/$(ATTEMPT)
+attempt: all
+	@test -n "$(ATTEMPT)" -a -n "$(BENCH)" -a -n "$(CORNER)" || { echo "make attempt: give ATTEMPT, BENCH and CORNER"; exit 2; }
+	@test -f benches/attempts/$(ATTEMPT).patch || { echo "make attempt: no benches/attempts/$(ATTEMPT).patch"; exit 2; }
+	rm -rf $(ATTEMPT_COPY) && mkdir -p $(ATTEMPT_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(ATTEMPT_COPY)
+	cd $(ATTEMPT_COPY) && patch -p1 --fuzz=0 --quiet < $(CURDIR)/benches/attempts/$(ATTEMPT).patch
+	$(MAKE) -C $(ATTEMPT_COPY) netlists rtl
+	cd $(ATTEMPT_COPY) && PYTHONPATH=$(CURDIR)/$(ATTEMPT_COPY)/model PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	  signoff sim signoff/damtap.toml $(BENCH) --corner $(CORNER)
 
 # Tables and plots of doc/datasheet.rst from finished runs, for example
 # make datasheet RUN=build/signoff/damtap REVISION=1a2b3c4 DOUBLED=<its folder> DOUBLED_REVISION=1a2b3c4
