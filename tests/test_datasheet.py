@@ -165,6 +165,48 @@ def test_figure_from_two_runs_fails(config):
         datasheet.load_run([LINE_TT, LINE_TT], "abc1234", rows)
 
 
+def test_figure_of_a_later_revision_replaces_the_earlier_one(config, tmp_path):
+    rows, _ = config
+    later = copy_case(tmp_path)
+    values = later / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("87.7572", "80.5"))
+    run = datasheet.load_run([f"{LINE_TT}@abc1234", f"{later}@def5678"], None, rows)
+    assert run.values[("band_overlap", "tt")] == (pytest.approx(80.5), "80.5")
+    run = datasheet.load_run([f"{later}@def5678", f"{LINE_TT}@abc1234"], None, rows)
+    assert run.values[("band_overlap", "tt")] == (pytest.approx(87.7572), "87.7572")
+    text = datasheet.describe(run, 0.15, "a run")
+    assert "revision def5678" in text and "revision abc1234" in text and "the later run" in text
+
+
+def test_folder_names_its_own_revision(config):
+    rows, _ = config
+    run = datasheet.load_run([f"{LINE_TT}@def5678"], "abc1234", rows)
+    assert run.revision_of(LINE_TT) == "def5678"
+    run = datasheet.load_run([LINE_TT], "abc1234", rows)
+    assert run.revision_of(LINE_TT) == "abc1234"
+
+
+@pytest.mark.parametrize("entry", [f"{LINE_TT}@", "@abc1234"])
+def test_folder_with_an_empty_revision_or_path_fails(config, entry):
+    rows, _ = config
+    with pytest.raises(datasheet.DatasheetError, match="needs a revision"):
+        datasheet.load_run([entry], None, rows)
+
+
+def test_folder_without_any_revision_fails(config):
+    rows, _ = config
+    with pytest.raises(datasheet.DatasheetError, match="needs a revision"):
+        datasheet.load_run([LINE_TT], None, rows)
+
+
+def test_rows_of_a_bench_outside_the_run_are_listed(config):
+    rows, benches = config
+    quiet = rows_by_name(rows)["monitor_quiet"]
+    assert quiet.own and quiet.corners == ("tt",)
+    assert "monitor" not in benches
+    assert [row.name for row in rows].count("monitor_floor") == 1
+
+
 # margins
 
 def test_margin_move_of_a_max_row(config):

@@ -14,6 +14,8 @@ from damtap import line
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "damtap.toml"
+# configurations of benches run outside the sign-off run, whose own rows the datasheet lists too
+OUTSIDE_CONFIGS = (ROOT / "benches" / "monitor.toml",)
 OUTPUT = ROOT / "doc" / "datasheet"
 LOCK_TRANSIENT = "lock_transient_tt.png"
 
@@ -81,18 +83,25 @@ def _spec_rows(entries, corners, own):
     return rows
 
 
-def load_config(path=CONFIG):
-    """Rows of the specification and of the project, the corners and the benches built."""
+def load_config(path=CONFIG, outside=OUTSIDE_CONFIGS):
+    """Rows of the specification and of the project, the corners and the benches of the sign-off run.
+
+    The own rows of the configurations in outside, which are not in the sign-off run, are added.
+    """
     path = pathlib.Path(path)
     try:
         config = tomllib.loads(path.read_text())
         limits = tomllib.loads((ROOT / config["include"]).read_text())
         corners = tuple(corner["name"] for corner in limits["corner"])
+        extra = [tomllib.loads(pathlib.Path(other).read_text()) for other in outside]
     except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as bad:
-        raise DatasheetError(f"cannot read the configuration {path}: {bad}") from None
+        raise DatasheetError(f"cannot read the configuration {path} or {list(outside)}: {bad}") from None
     if corners != CORNERS:
         raise DatasheetError(f"the configuration's corners are {corners}, not {CORNERS}")
     rows = _spec_rows(limits.get("spec", []), corners, False) + _spec_rows(config.get("spec", []), corners, True)
+    for other in extra:
+        names = {row.name for row in rows}
+        rows += [row for row in _spec_rows(other.get("spec", []), corners, True) if row.name not in names]
     benches = {bench["name"] for bench in config.get("bench", [])}
     for row in rows:
         if row.bench not in BENCH_RUNS:
@@ -180,24 +189,47 @@ class Run:
     statuses: dict
     covered: set
     whole: bool
+    revisions: dict = dataclasses.field(default_factory=dict)
+
+    def revision_of(self, folder):
+        return self.revisions.get(pathlib.Path(folder), self.revision)
+
+
+def split_folder(text, revision):
+    """A run folder given as FOLDER or FOLDER@REVISION, with the revision it was made at."""
+    folder, mark, own = str(text).rpartition("@")
+    if not mark:
+        folder, own = str(text), revision
+    if not own or not folder:
+        raise DatasheetError(f"run folder {text!r} needs a revision (FOLDER@REVISION or --revision)")
+    return pathlib.Path(folder), own
 
 
 def load_run(folders, revision, rows):
-    """Merge run folders; a figure given twice or a row the configuration lacks fails."""
+    """Merge run folders, each FOLDER or FOLDER@REVISION, in order.
+
+    Where runs of two revisions give one figure, the later folder's is kept. A figure given
+    twice by one revision, or a row the configuration lacks, fails.
+    """
     about = {row.about: row.name for row in rows}
     known = {row.name for row in rows}
-    values, statuses, covered = {}, {}, set()
+    values, statuses, covered, revisions, sources = {}, {}, set(), {}, {}
     whole = False
-    for folder in folders:
-        folder = pathlib.Path(folder)
+    paths = []
+    for entry in folders:
+        folder, revisions_entry = split_folder(entry, revision)
+        revisions[folder] = revisions_entry
+        paths.append(folder)
+        whole_folder = (folder / "report.json").is_file()
         found = read_values(folder / "spec" / "values.csv")
         table = read_statuses(folder / "spec" / "table.md")
         for key, value in found.items():
             if key[0] not in known:
                 raise DatasheetError(f"{folder}: row {key[0]} is not in the configuration")
-            if key in values:
-                raise DatasheetError(f"row {key[0]} at {key[1]} comes from two runs")
+            if key in values and revisions[sources[key]] == revisions[folder]:
+                raise DatasheetError(f"row {key[0]} at {key[1]} comes from two runs of one revision")
             values[key] = value
+            sources[key] = folder
         for description, entries in table.items():
             if description not in about:
                 raise DatasheetError(f"{folder}: table.md row {description!r} is not in the configuration")
@@ -208,8 +240,9 @@ def load_run(folders, revision, rows):
         spec = folder / "spec"
         covered |= {(bench.name, corner.name) for bench in spec.iterdir() if bench.is_dir()
                     for corner in bench.iterdir() if corner.is_dir()}
-        whole = whole or (folder / "report.json").is_file()
-    return Run([pathlib.Path(folder) for folder in folders], revision, values, statuses, covered, whole)
+        whole = whole or whole_folder
+    first = revisions[paths[0]] if paths else revision
+    return Run(paths, revision or first, values, statuses, covered, whole, revisions)
 
 
 def figure(row, corner, run, benches):
@@ -360,17 +393,34 @@ def margin_lines(rows, single, doubled, benches):
     return lines
 
 
+def folder_covered(folder):
+    spec = pathlib.Path(folder) / "spec"
+    return {(bench.name, corner.name) for bench in spec.iterdir() if bench.is_dir()
+            for corner in bench.iterdir() if corner.is_dir()}
+
+
 def describe(run, wire_ff, awaited):
     if run is None:
         return f"At {wire_ff:.2f} fF no run has been made yet. Its cells read {NOT_RUN} and await {awaited}."
-    if run.whole:
-        return f"At {wire_ff:.2f} fF the figures come from the whole sign-off run of revision {run.revision}."
-    parts = []
-    for bench in sorted({bench for bench, _ in run.covered}):
-        corners = [corner for corner in CORNERS if (bench, corner) in run.covered]
-        parts.append(f"bench {bench} at {joined(corners)}")
-    return (f"At {wire_ff:.2f} fF the figures come from signoff sim runs of revision {run.revision} "
-            f"({'; '.join(parts)}). Every other cell reads {NOT_RUN} and awaits {awaited}.")
+    texts = []
+    simulated = {}
+    for folder in run.folders:
+        if (folder / "report.json").is_file():
+            texts.append(f"the whole sign-off run of revision {run.revision_of(folder)}")
+        else:
+            simulated.setdefault(run.revision_of(folder), set()).update(folder_covered(folder))
+    for revision, covered in simulated.items():
+        parts = []
+        for bench in sorted({bench for bench, _ in covered}):
+            corners = [corner for corner in CORNERS if (bench, corner) in covered]
+            parts.append(f"bench {bench} at {joined(corners)}")
+        texts.append(f"signoff sim runs of revision {revision} ({'; '.join(parts)})")
+    text = f"At {wire_ff:.2f} fF the figures come from {joined(texts)}."
+    if len(set(run.revisions.values())) > 1:
+        text += " Where two revisions give one figure, the later run named here gives it."
+    if not run.whole:
+        text += f" Every other cell reads {NOT_RUN} and awaits {awaited}."
+    return text
 
 
 # Tuning curves
@@ -389,7 +439,7 @@ def tuning_paths(run, required=True):
             path = folder / "spec" / "line" / corner / "line_tuning.csv"
             if ("line", corner) in run.covered and folder.joinpath("spec", "line", corner).is_dir():
                 if path.is_file():
-                    paths[corner] = path
+                    paths[corner] = (path, run.revision_of(folder))
                 elif required:
                     raise DatasheetError(f"the line bench ran at {corner} in {folder} but left no {path.name}")
     return paths
@@ -460,14 +510,16 @@ def tuning_section(run, output, doubled_run=None):
         if corner not in paths:
             image.unlink(missing_ok=True)
             continue
-        rows = load_tuning(paths[corner], corner, WIRE_FF)
+        path, revision = paths[corner]
+        rows = load_tuning(path, corner, WIRE_FF)
         ranges[corner] = band_ranges(rows)
-        source = f"line bench at {corner}, revision {run.revision}, schematic, {WIRE_FF:.2f} fF"
+        source = f"line bench at {corner}, revision {revision}, schematic, {WIRE_FF:.2f} fF"
         caption = f"   Reference at which each band locks against vtune at {corner} ({source})."
         doubled = None
         if corner in doubled_paths:
-            doubled = load_tuning(doubled_paths[corner], corner, DOUBLED_WIRE_FF)
-            caption += (f" Dashed, the same bench in the doubled-wire run of revision {doubled_run.revision} "
+            doubled_path, doubled_revision = doubled_paths[corner]
+            doubled = load_tuning(doubled_path, corner, DOUBLED_WIRE_FF)
+            caption += (f" Dashed, the same bench in the doubled-wire run of revision {doubled_revision} "
                         f"at {DOUBLED_WIRE_FF:.2f} fF.")
         plot_tuning(rows, image, f"Tuning curves, {source}", doubled)
         text += [f".. figure:: datasheet/{image.name}", f"   :alt: tuning curves at {corner}", "", caption, ""]
@@ -494,7 +546,7 @@ def lock_transient_section(run, output, image=None, origin=None):
             found = folder / "spec" / "loop" / "tt" / "loop" / "run" / "lock_transient.png"
             if found.is_file():
                 source = found
-                origin = f"the settling run (bench loop) at tt of revision {run.revision}, schematic blocks " \
+                origin = f"the settling run (bench loop) at tt of revision {run.revision_of(folder)}, schematic blocks " \
                          f"around stand-ins fitted at the corner, dll_ctrl co-simulated"
     if source is None and image is not None:
         if origin is None:
@@ -543,18 +595,20 @@ def generate(single_folders, revision, doubled_folders=(), doubled_revision=None
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's tables and plots from sign-off runs.")
-    parser.add_argument("--run", action="append", default=[], help="run folder at 0.15 fF (build/signoff/damtap)")
-    parser.add_argument("--revision", help="revision of the --run folders")
-    parser.add_argument("--doubled", action="append", default=[], help="run folder of the doubled-wire run")
-    parser.add_argument("--doubled-revision", help="revision of the --doubled folders")
+    parser.add_argument("--run", action="append", default=[],
+                        help="run folder at 0.15 fF (build/signoff/damtap), or FOLDER@REVISION")
+    parser.add_argument("--revision", help="revision of the --run folders that name none")
+    parser.add_argument("--doubled", action="append", default=[],
+                        help="run folder of the doubled-wire run, or FOLDER@REVISION")
+    parser.add_argument("--doubled-revision", help="revision of the --doubled folders that name none")
     parser.add_argument("--lock-transient", help="lock transient PNG when the runs hold none (make settle)")
     parser.add_argument("--lock-transient-run", help="the run that drew --lock-transient")
     parser.add_argument("--output", default=str(OUTPUT))
     arguments = parser.parse_args(argv)
-    if arguments.run and not arguments.revision:
-        parser.error("--run needs --revision")
-    if arguments.doubled and not arguments.doubled_revision:
-        parser.error("--doubled needs --doubled-revision")
+    if any("@" not in folder for folder in arguments.run) and not arguments.revision:
+        parser.error("a --run folder without @REVISION needs --revision")
+    if any("@" not in folder for folder in arguments.doubled) and not arguments.doubled_revision:
+        parser.error("a --doubled folder without @REVISION needs --doubled-revision")
     try:
         generate(arguments.run, arguments.revision, arguments.doubled, arguments.doubled_revision,
                  arguments.output, lock_image=arguments.lock_transient, lock_origin=arguments.lock_transient_run)
