@@ -125,3 +125,151 @@ What would close it is a change of the architecture, for example a line
 whose two edges share their devices, or a second control, driven by
 early_b on p16, that sets the skew of refx against ref. A trim would do it
 too, but the specification rules one out.
+
+Attempt 1: a skew control held at each seed's balance
+------------------------------------------------------
+
+The wrap p16-n1 carries whatever the ref-launched edge gains or loses
+against the refx-launched edge, because the detector only holds n16 against
+ref. This attempt adds a second control that moves the refx edge against the
+ref edge until early_b (p16 sampled by refx_rb) flips as well. Its closed
+loop is not built. The bench holds each seed at the vtune and code where
+both decisions flip, which is the best that such a loop could do, and reads
+the spacings there. The attempt is kept as a patch
+(``benches/attempts/skew_legs.patch``) and is not a product change.
+
+**What was built.** ``refbuf_skew`` is a copy of refbuf with two words of
+six bits, skr for the ref edge and skx for the refx edge, of which the logic
+would set one at a time. A bit of skr switches a PMOS leg beside the outp
+pull-up and an NMOS leg beside the outn pull-down of the same stage, so both
+devices of the ref edge get the same help, and a bit of skx switches the
+mirror pair for the refx edge. A leg is an input device (1 fin, 20 nm, on
+the stage's own input) over a switch (1 fin, 960 nm) whose gate sits at a
+rail, so no bias point moves with the corner. Bit 0 has one leg in element
+stage 1, and bit k has 2^(k-1) legs in each of stages 1 and 2. Stages 3 and
+4 carry no legs. The bench counts one code from 0 to 126: above 63 the code
+less 63 goes to skx, below it 63 less the code goes to skr, so a higher code
+moves the refx edge earlier. The nominal run confirmed the sign: from code
+63 to 67 at tt, x (n16 against ref) moved by -0.679 ps a code and y (p16
+against refx) by +0.728 ps a code.
+
+Each seed is searched in both controls at once. Every probe reads both
+errors, x at the second ref edge and y at the second refx edge, since the
+first p16 edge leaves a line that starts from zero and read y - x 0.52 ps
+away from the next cycle's in the nominal deck at tt. vtune moves x and y
+together, and the code moves them apart, so y - x depends on the code alone.
+The next probe takes its targets for x and y from the bracket search of the
+single-control bench, picks the code whose y - x lies nearest the
+difference of the targets (measured at probed codes, and stepped by the
+nominal sensitivity beyond them), and sets vtune to aim x at that code. x
+is bracketed within 0.5 ps. Since early_b gives only a side, y is bracketed
+once no code can land a quarter of the resolution inside its bracket, and
+the seed is held at the code nearest the middle of that bracket. A seed whose
+flip lies beyond the codes would be held at the end code and flagged. The
+nominal deck gives the start point and the 2x2 sensitivity: early_a is
+balanced at code 63, and one more probe at code 67 gives the code's effect.
+
+**Sizing.** The first sizing used one complementary five-bit word with
+1-fin, 20 nm devices in both leg positions and both stages. It moved y - x
+by 3.2 ps a code at the middle and by 73.5 ps from the middle to code 0
+(skew sweep, tt), far coarser than the 3 ps row can take. The signed words
+with a 480 nm switch moved it by 1.28 ps a code at the middle and a 960 nm
+switch, with half the current, by 1.32 ps. The step of a leg is set by the
+charge on the node between its two devices, not by its current, so a longer
+switch cannot make it finer, and 1.3 to 1.6 ps of y - x a code is the
+smallest step that this leg gives.
+
+**Code sweep without mismatch.** The deck of the bench without mismatch was
+balanced by early_a at code 63 and run for one cycle at each code in the
+table at that vtune (``python benches/line_mismatch.py --sweep`` through a
+local sign-off configuration with the five corners, schematic, the patch on
+revision da8988b). The range is the change of y - x from code 63 to each end.
+With x held by vtune, the p16-n1 wrap moves by as much as y - x, with the
+opposite sign.
+Elements 1 and 2 against the rest is the largest magnitude, over both edges,
+of each one's delay less the mean of elements 3 to 16.
+
+=================== ============ ============ ============ ============ ============
+Figure              tt           ss           ff           ss_cold      ff_hot
+=================== ============ ============ ============ ============ ============
+band, vtune (mV)    4, 238.4     0, 219.1     7, 259.6     4, 224.7     2, 198.0
+range to code 0     -51.0        -58.2        -49.9        -48.2        -55.3
+range to code 126   +48.0        +52.0        +50.0        +45.9        +49.8
+ps a code, middle   1.32         1.50         1.35         1.16         1.56
+ps a code, 0 to 62  0.80         0.92         0.78         0.76         0.87
+ps a code, 64-126   0.75         0.81         0.78         0.72         0.78
+elements 1, 2 at 0  0.30         0.48         0.33         0.71         0.55
+same at 63          0.47         1.06         0.07         0.53         0.59
+same at 126         0.49         0.85         0.74         0.16         1.74
+=================== ============ ============ ============ ============ ============
+
+The range covers at least 45.9 ps each way at every corner, more than twice
+the 18 ps that a wrap sigma of 6 ps asks for at 3 sigma. The step is coarse, though:
+1.16 to 1.56 ps a code at the middle, so a held code can leave the wrap up
+to one step from the flip of early_b. The legs also load stages 1 and 2 when
+they are off (the drains of 62 or 64 fins of 20 nm input devices on every
+output of those stages), and element 1 no longer sees a tap-like edge: without mismatch it
+lies 1.06 ps from the rest at ss at code 63, against the 0.3 ps that the
+element stages ahead of the line were sized for.
+
+**The recorded run.** ``make attempt ATTEMPT=skew_legs BENCH=line_mismatch
+CORNER=tt`` applies the patch to a copy of revision da8988b and runs the line
+mismatch bench at tt: 30 seeds (1 to 30) of 15 mV, 1392 devices, two workers,
+schematic. The row is missed, and the bench printed:
+
+========================================= ===========================
+Figure                                    tt, held at each balance
+========================================= ===========================
+worst pair, abs(mean) + 3 sigma (ps)      8.49 (n16-p1)
+wrap n16-p1: figure, mean, sigma (ps)     8.49, +0.40, 2.70
+wrap p16-n1: figure, mean, sigma (ps)     7.64, +0.66, 2.33
+worst inner pair (ps)                     6.01 (p7-p8)
+mean sigma of the inner pairs (ps)        1.61
+held codes (nominal 63)                   54 to 74
+least margin to code 0 and to code 126    54 and 52 codes
+seeds held at an end code                 0
+largest y residual at the held code (ps)  0.72
+sigma of the flips of x and y (ps)        1.10 and 0.98
+probes a seed, most and total             7 and 158
+wall time and CPU time (s)                4160 and 7639
+========================================= ===========================
+
+Against the CI run of revision 3c97264 without the control (19.33 ps, wrap
+p16-n1 sigma 6.01 ps, worst inner pair 6.05 ps), the p16-n1 wrap falls to
+7.64 ps and its sigma to 2.33 ps, but the other wrap and the inner pairs do
+not move, and n16-p1 is now the worst pair. With both edges of the wrap
+pinned to the two reference edges, what is left in each wrap should be
+element 1 of its edge, the buffers of the taps beside it, the legs' own
+mismatch and the offset of each flip-flop of the detector (the flips of x
+and y spread by 1.10 and 0.98 ps over the seeds). These terms were not
+separated in this run. The inner pairs keep the spread of the
+line's own devices, which no control at the line input reaches. The row
+stays missed by far: even a perfect wrap would leave 6.01 ps on the inner
+pairs against 3 ps.
+
+The search took 3 to 7 probes a seed, so the joint balance cost about what
+the single-control search did, but each probe runs half a period longer to
+read early_b at the second refx edge. The bench took 127 core-minutes,
+against about 63 for the CI run of revision 3c97264. The patch was not run
+at ss or ff.
+
+**What the closed loop would still need.** The figures above hold each
+seed at its own balance, so they are the best that a second loop could give
+with these legs. Building that loop needs more than the legs:
+
+- A counter in dll_ctrl that steps the code only on words where pd_a and
+  pd_b disagree, and never on early_b alone. A drift of the line moves both
+  decisions the same way and must reach vtune only, never the code.
+- The counter held through acquisition (band walk and fast mode), so that it
+  cannot fight vtune while the line is far from lock, and a preset code that
+  it starts from after reset.
+- A rail flag in STATUS for a code held at 0 or 126 while the words still
+  push past it.
+- A skew state in the loop model, with the code's steps measured at each
+  corner, because every step moves x as well: 0.68 ps a code at tt, which
+  the vtune loop must take back. A code that dithers between two values
+  would add about that much to the ripple in lock, against the 1.0 ps of the
+  ripple row, so the counter must step rarely, for example after a long run
+  of disagreeing words.
+- A finer step, or an argument that one step is enough, since the step of
+  these legs (1.16 to 1.56 ps of the wrap) is a large share of the 3 ps row.
