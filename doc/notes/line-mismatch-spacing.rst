@@ -171,13 +171,13 @@ balanced at code 63, and one more probe at code 67 gives the code's effect.
 
 **Sizing.** The first sizing used one complementary five-bit word with
 1-fin, 20 nm devices in both leg positions and both stages. It moved y - x
-by 3.2 ps a code at the middle and by 73.5 ps from the middle to code 0
-(skew sweep, tt), far coarser than the 3 ps row can take. The signed words
-with a 480 nm switch moved it by 1.28 ps a code at the middle and a 960 nm
-switch, with half the current, by 1.32 ps. The step of a leg is set by the
-charge on the node between its two devices, not by its current, so a longer
-switch cannot make it finer, and 1.3 to 1.6 ps of y - x a code is the
-smallest step that this leg gives.
+by 3.2 ps a code at the middle and by 75 ps from code 16 to code 0 (skew
+sweep, tt), far coarser than the 3 ps row can take. The signed words with a
+480 nm switch moved it by 1.28 ps a code at the middle, and a 960 nm switch,
+with half the DC current, by 1.32 ps. This suggests that the charge on the
+node between the two devices of a leg sets its step rather than its
+current, so a longer switch did not make the step finer. No other leg was
+tried.
 
 **Code sweep without mismatch.** The deck of the bench without mismatch was
 balanced by early_a at code 63 and run for one cycle at each code in the
