@@ -206,11 +206,13 @@ same at 126         0.49         0.85         0.74         0.16         1.74
 The range covers at least 45.9 ps each way at every corner, more than twice
 the 18 ps that a wrap sigma of 6 ps asks for at 3 sigma. The step is coarse, though:
 1.16 to 1.56 ps a code at the middle, so a held code can leave the wrap up
-to one step from the flip of early_b. The legs also load stages 1 and 2 when
-they are off (the drains of 62 or 64 fins of 20 nm input devices on every
-output of those stages), and element 1 no longer sees a tap-like edge: without mismatch it
-lies 1.06 ps from the rest at ss at code 63, against the 0.3 ps that the
-element stages ahead of the line were sized for.
+to one step from the flip of early_b. Element 1 no longer sees a tap-like
+edge either: without mismatch it lies 1.06 ps from the rest at ss at code
+63, against the 0.3 ps that the element stages ahead of the line were sized
+for. We take this to be the load of the legs that are off (the drains of 62
+or 64 fins of 20 nm input devices on every output of stages 1 and 2), but
+refbuf without legs was not swept in this deck, so the two were not
+compared in one bench.
 
 **The recorded run.** ``make attempt ATTEMPT=skew_legs BENCH=line_mismatch
 CORNER=tt`` applies the patch to a copy of revision da8988b and runs the line
