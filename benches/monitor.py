@@ -221,9 +221,13 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help=f"run the first N mismatch seeds of the fixed list (default all {len(SEEDS)})")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"ngspice runs at once (default {WORKERS})")
     options = parser.parse_args(arguments)
     if not 0 <= options.seeds <= len(SEEDS):
         parser.error(f"--seeds must lie between 0 and {len(SEEDS)}")
+    if options.workers < 1:
+        parser.error("--workers must be 1 or more")
     seeds = SEEDS[:options.seeds]
     started = time.time()
     spice.lower_priority()
@@ -235,7 +239,7 @@ def main(arguments=None):
           f"reference cycle from {INNER_SPAN_PS} ps inside the trip that the line table gives to {OUTER_SPAN_PS} ps beyond it; "
           f"the error is t(n16) - t(ref) at the line input, the trip is read from lol_hit at clk_logic")
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
         maps = {frequency: pool.submit(band_and_map, folder / label(frequency), frequency, vdd)
                 for frequency in FREQUENCIES}
         maps = {frequency: job.result() for frequency, job in maps.items()}
