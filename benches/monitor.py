@@ -34,8 +34,8 @@ OUTER_SPAN_PS = 2.0
 LEAD_CYCLES = 4
 RETRIES = 2
 RETRY_MARGIN_PS = 1.5
-# A seed's ramp spans 3 ps either side of the nominal centre. Seed 11 moved
-# the trips by 3.5 ps at ss, and a ramp that misses runs again.
+# A seed's ramp spans 3 ps either side of the nominal centre. A draw has moved
+# the trips by up to 4.4 ps at ss, and a ramp that misses runs again.
 SEED_SPAN_PS = 3.0
 
 # Mismatch seeds run the two cases that set the floor and the ceiling of the
