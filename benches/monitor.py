@@ -46,6 +46,10 @@ SEED_SPAN_PS = 3.0
 # list is short.
 SEEDS = (11, 12)
 MISMATCH_CASES = ((2.1e9, -1), (1.8e9, 1))
+# Seed 11 as drawn before the draws were keyed on the instance path. It moved
+# the slow side at 1.8 GHz past the ceiling at ss (design note on the monitor
+# under mismatch at ss), so the bench keeps it as a listed case.
+DRAWS = (("seed 11 in netlist order", "tests/cases/monitor_draw_seed11_netlist_order.txt"),)
 
 # vtune map of the chosen band, from the line table at the frequency
 MAP_POINTS = 7
@@ -59,6 +63,15 @@ SIGNS = {1: "slow", -1: "fast"}
 
 def label(frequency):
     return f"{frequency / 1e9:.1f}".replace(".", "p") + "ghz"
+
+
+def case_label(case):
+    """A mismatch case in the log: a seed or a kept draw."""
+    return f"draw {case}" if isinstance(case, monitor.Draw) else f"seed {case}"
+
+
+def case_folder(case):
+    return case.slug if isinstance(case, monitor.Draw) else f"seed{case}"
 
 
 def band_and_map(folder, frequency, vdd):
@@ -182,7 +195,7 @@ def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, spa
             # centre the next ramp past the errors this one covered, on a line through its own errors
             inside = (record["times"] > windows["ramp"][0]) & (record["times"] < windows["ramp"][1])
             seen = record["errors"][inside]
-            log(f"# {label(frequency)} {SIGNS[sign]}{'' if seed is None else f' seed {seed}'}: ramp {attempt + 1}: {missed} "
+            log(f"# {label(frequency)} {SIGNS[sign]}{'' if seed is None else f' {case_label(seed)}'}: ramp {attempt + 1}: {missed} "
                 f"(errors {seen.min():+.2f} to {seen.max():+.2f} ps)")
             if missed.side == "early":
                 centre = np.min(sign * seen) - RETRY_MARGIN_PS
@@ -199,7 +212,7 @@ def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, spa
         result["ramp_ps_per_cycle"] = float(np.median(np.abs(np.diff(record["errors"][
             (record["times"] > windows["ramp"][0]) & (record["times"] < windows["ramp"][1])]))))
         return result, quiet
-    raise MeasureError(f"{label(frequency)} {SIGNS[sign]}{'' if seed is None else f' seed {seed}'}: no trip bracketed in {RETRIES + 1} ramps")
+    raise MeasureError(f"{label(frequency)} {SIGNS[sign]}{'' if seed is None else f' {case_label(seed)}'}: no trip bracketed in {RETRIES + 1} ramps")
 
 
 def seed_job(folder, frequency, sign, mapping, vdd, seed):
@@ -221,14 +234,20 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help=f"run the first N mismatch seeds of the fixed list (default all {len(SEEDS)})")
+    parser.add_argument("--draws", type=int, default=len(DRAWS),
+                        help=f"run the first N kept mismatch draws (default all {len(DRAWS)})")
     parser.add_argument("--workers", type=int, default=WORKERS,
                         help=f"ngspice runs at once (default {WORKERS})")
     options = parser.parse_args(arguments)
     if not 0 <= options.seeds <= len(SEEDS):
         parser.error(f"--seeds must lie between 0 and {len(SEEDS)}")
+    if not 0 <= options.draws <= len(DRAWS):
+        parser.error(f"--draws must lie between 0 and {len(DRAWS)}")
     if options.workers < 1:
         parser.error("--workers must be 1 or more")
     seeds = SEEDS[:options.seeds]
+    draws = [monitor.read_draw(spice.ROOT / path, name) for name, path in DRAWS[:options.draws]]
+    cases = list(seeds) + draws
     started = time.time()
     spice.lower_priority()
     corner = spice.corner_params()
@@ -264,11 +283,11 @@ def main(arguments=None):
             if quiet_here and frequency == QUIET_FREQUENCY:
                 zero = pool.submit(quiet_job, folder / label(frequency) / "zero", frequency, maps[frequency], vdd,
                                    QUIET_ERRORS_PS[0])
-        for seed in seeds:
+        for case in cases:
             for frequency, sign in MISMATCH_CASES:
-                jobs[(frequency, sign, seed)] = pool.submit(
-                    seed_job, folder / f"seed{seed}" / f"{label(frequency)}_{SIGNS[sign]}", frequency, sign,
-                    maps[frequency], vdd, seed)
+                jobs[(frequency, sign, case)] = pool.submit(
+                    seed_job, folder / case_folder(case) / f"{label(frequency)}_{SIGNS[sign]}", frequency, sign,
+                    maps[frequency], vdd, case)
         results = {key: job.result() for key, job in jobs.items()}
         quiet_zero = zero.result() if quiet_here else None
 
@@ -283,17 +302,21 @@ def main(arguments=None):
               f"ramp {result['ramp_ps_per_cycle']:.3f} ps a cycle, {result['attempts']} ramp(s); ideal window "
               f"{monitor.expected_trip_ps(1 / frequency, sign):+.2f} ps, element {16 if sign > 0 else 17} of the "
               f"line table {result['expected']:+.2f} ps")
-    if seeds:
-        print(f"# mismatch: DELVTRAND of sigma {mismatch.SIGMA_V * 1e3:g} mV on every transistor instance, seeds "
-              + " ".join(str(seed) for seed in seeds))
+    if cases:
+        print(f"# mismatch: DELVTRAND of sigma {mismatch.SIGMA_V * 1e3:g} mV on every transistor instance, "
+              + ", ".join(case_label(case) for case in cases))
+    for draw in draws:
+        print(f"# draw {draw}: {draw.replaced} devices from {dict(DRAWS)[draw.name]}, the rest drawn from seed "
+              f"{draw.seed} by instance path; {draw.unmatched} of its values name no device of the deck")
     print(f"mismatch_seeds = {len(seeds)}")
+    print(f"mismatch_draws = {len(draws)}")
     print(f"mismatch_sigma_mv = {mismatch.SIGMA_V * 1e3:g}")
     for frequency, sign in MISMATCH_CASES:
         name = f"trip_{label(frequency)}_{SIGNS[sign]}"
-        entries = [results[(frequency, sign, seed)] for seed in seeds]
-        for seed, result in zip(seeds, entries):
+        entries = [results[(frequency, sign, case)] for case in cases]
+        for case, result in zip(cases, entries):
             trips.append(result)
-            print(f"# {name} seed {seed}: {result['trip']:+.3f} ps within {result['bound']:.3f}, line "
+            print(f"# {name} {case_label(case)}: {result['trip']:+.3f} ps within {result['bound']:.3f}, line "
                   f"{result['offset_ps']:+.2f} ps off the nominal map, {result['attempts']} ramp(s)")
         if entries:
             magnitudes = [abs(result["trip"]) for result in entries]

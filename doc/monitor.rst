@@ -93,11 +93,20 @@ lol_hit stays 0 in all of them (the project's row ``monitor_quiet``). The
 transient each.
 
 Mismatch seeds give every transistor instance of the deck its own
-DELVTRAND, drawn with a sigma of 15 mV from a fixed seed
-(``damtap.mismatch``). A seed runs the two cases that set the floor and the
-ceiling, the fast side at 2.1 GHz and the slow side at 1.8 GHz, each after
-a hold that moves the map onto that seed's line. The bench prints the seeds,
-the sigma and each seed's trips.
+DELVTRAND, drawn with a sigma of 15 mV from a fixed seed and the instance
+path (``damtap.mismatch``). A seed runs the two cases that set the floor and
+the ceiling, the fast side at 2.1 GHz and the slow side at 1.8 GHz, each
+after a hold that moves the map onto that seed's line. The hold only places
+the ramp, and the trip is read from the seed's own waves like any other.
+The bench prints the seeds, the sigma and each seed's trips. Before
+revision 64dc40d the values were drawn in netlist order, so a seed of an
+older run names another draw. Seed 11 as it was then drawn moved the slow
+side at 1.8 GHz past the ceiling at ss, so the bench keeps that draw as a
+third case, read by instance path from
+``tests/cases/monitor_draw_seed11_netlist_order.txt`` (written by
+``tests/cases/monitor_draw.py``). A device that the file does not name
+takes seed 11's own draw by instance path, and the bench prints how many
+did.
 
 ======================================  ===============================================
 Figure                                  Meaning
@@ -108,10 +117,12 @@ trip_ceiling_ps                         largest error magnitude that can stay qu
 trip_<f>_<side>_ps                      trip at a frequency, slow side (+) or fast (-)
 trip_<f>_<side>_bound_ps                half the width of its bracket
 trip_<f>_<side>_seed_min_ps, _max_ps    smallest and largest trip magnitude over seeds
+                                        and kept draws
 quiet_ok                                1 when the quiet holds never set lol_hit (tt)
 ramp_ps_per_cycle                       largest median change of error a cycle
 readout_bound_ps                        largest bound of any trip
-mismatch_seeds, mismatch_sigma_mv       seed count and sigma
+mismatch_seeds, mismatch_draws          seed count and kept draw count
+mismatch_sigma_mv                       sigma of the threshold offsets
 bench_seconds, bench_cpu_seconds        wall and CPU time of the bench
 ======================================  ===============================================
 

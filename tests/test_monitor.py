@@ -1,9 +1,12 @@
+import pathlib
+
 import numpy as np
 import pytest
 
-from damtap import monitor
+from damtap import mismatch, monitor
 from damtap.measure import MeasureError
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD = 500e-12
 VDD = 0.7
 
@@ -242,3 +245,78 @@ def test_traversal_vtune_reads_halfway_through_the_line():
     halfway = edges + errors * 1e-12 - (PERIOD / 2 + errors * 1e-12) / 2
     assert np.allclose(values, 0.1 + 0.01 * halfway / 1e-9)
     assert values[0] < 0.1 + 0.01 * 3.0
+
+
+# kept mismatch draws
+
+NETLIST = """.subckt cell a b vdd vss
+np1 b a vdd vdd pmos_lvt l=20n nfin=2
+nn1 b a vss vss nmos_lvt l=20n nfin=2
+.ends
+xa in mid vdd 0 cell
+xb mid out vdd 0 cell
+"""
+
+
+def draw_file(tmp_path, text):
+    path = tmp_path / "draw.txt"
+    path.write_text(text)
+    return path
+
+
+def test_draw_replaces_named_devices_only(tmp_path):
+    draw = monitor.read_draw(draw_file(tmp_path, "# kept draw\nseed 7\nxa.np1 0.011\nxb.nn1 -0.022\n"), "test")
+    assert draw.seed == 7 and str(draw) == "test"
+    text, values = mismatch.apply(NETLIST, draw.seed)
+    seeded = dict(values)
+    text, values = draw.applied(text, values)
+    applied = dict(values)
+    assert applied["xa.np1"] == pytest.approx(0.011) and applied["xb.nn1"] == pytest.approx(-0.022)
+    assert applied["xa.nn1"] == seeded["xa.nn1"] and applied["xb.np1"] == seeded["xb.np1"]
+    assert draw.replaced == 2 and draw.unmatched == 0
+    # the values land in the netlist under their own instance's copy
+    copies = text.split(".ends")
+    first = next(part for part in copies if "* xa\n" in part)
+    second = next(part for part in copies if "* xb\n" in part)
+    assert "delvtrand=1.100000e-02" in first and "delvtrand=1.100000e-02" not in second
+    assert "delvtrand=-2.200000e-02" in second and "delvtrand=-2.200000e-02" not in first
+
+
+def test_draw_with_swapped_paths_swaps_values(tmp_path):
+    one = monitor.read_draw(draw_file(tmp_path, "seed 7\nxa.np1 0.011\nxb.np1 -0.022\n"))
+    text, values = mismatch.apply(NETLIST, 7)
+    _, first = one.applied(text, values)
+    two = monitor.read_draw(draw_file(tmp_path, "seed 7\nxa.np1 -0.022\nxb.np1 0.011\nxc.np1 0.001\n"))
+    _, second = two.applied(text, values)
+    assert dict(first)["xa.np1"] == dict(second)["xb.np1"] == pytest.approx(0.011)
+    assert dict(first)["xb.np1"] == dict(second)["xa.np1"] == pytest.approx(-0.022)
+    assert two.unmatched == 1
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "seed 7\n",
+    "xa.np1 0.01\nseed 7\n",
+    "seed 7\nseed 8\nxa.np1 0.01\n",
+    "seed seven\nxa.np1 0.01\n",
+    "seed 7\nxa.np1\n",
+    "seed 7\nxa.np1 0.01 extra\n",
+    "seed 7\nxa.np1 slow\n",
+    "seed 7\nxa.np1 nan\n",
+    "seed 7\nxa.np1 0.2\n",
+    "seed 7\nxa.np1 0.01\nXA.NP1 0.02\n",
+])
+def test_draw_file_garbled_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        monitor.read_draw(draw_file(tmp_path, text))
+
+
+def test_draw_file_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        monitor.read_draw(tmp_path / "none.txt")
+
+
+def test_kept_draw_of_the_bench_reads():
+    draw = monitor.read_draw(ROOT / "tests" / "cases" / "monitor_draw_seed11_netlist_order.txt")
+    assert draw.seed == 11 and len(draw.values) == 1938
+    assert draw.values["xrefbuf.nin_n"] == pytest.approx(0.02039621310)

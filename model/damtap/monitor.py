@@ -44,7 +44,7 @@ def with_mismatch(includes, circuit, seed):
 
     The cells and blocks are read into the netlist, since the mismatch pass
     needs every subcircuit that the circuit reaches. The model header and
-    wire_cap stay as spice.includes() wrote them.
+    wire_cap stay as spice.includes() wrote them. seed is a seed or a Draw.
     """
     cells = os.environ.get("SIGNOFF_NETLIST", "")
     kept, bodies = [], []
@@ -56,15 +56,109 @@ def with_mismatch(includes, circuit, seed):
             kept.append(line)
     if len(bodies) != len(BLOCKS) + 1:
         raise spice.SpiceError(f"read {len(bodies)} netlists for the mismatch pass, expected {len(BLOCKS) + 1}")
-    text, values = mismatch.apply("\n".join(bodies + [circuit]), seed)
+    if isinstance(seed, Draw):
+        text, values = mismatch.apply("\n".join(bodies + [circuit]), seed.seed)
+        text, values = seed.applied(text, values)
+    else:
+        text, values = mismatch.apply("\n".join(bodies + [circuit]), seed)
     return "\n".join(kept) + "\n" + text, values
 
 
-def deck(period, stop, band, vtune_points, max_step, reltol=1e-4, seed=None):
+# fixed draws
+
+DEVICE_VALUE = re.compile(rf"\b{mismatch.PARAMETER}=(\S+)$", re.IGNORECASE)
+
+
+class Draw:
+    """A mismatch draw kept as values by instance path, read from a file.
+
+    The file holds a seed line and then one instance path and value (V) a
+    line. Devices of the deck that the file does not name keep the seed's own
+    draw by instance path, and the counts of both kinds are kept.
+    """
+
+    def __init__(self, name, seed, values):
+        self.name = name
+        self.seed = int(seed)
+        self.values = dict(values)
+        self.replaced = None
+        self.unmatched = None
+
+    def __str__(self):
+        return self.name
+
+    @property
+    def slug(self):
+        return re.sub(r"\W+", "_", self.name).strip("_").lower()
+
+    def applied(self, text, values):
+        """Netlist text of mismatch.apply with each named device's value replaced by the draw's."""
+        out, path, pending, replaced = [], None, None, {}
+        for line in text.splitlines():
+            lowered = line.lower()
+            if lowered.startswith("* ") and " " not in line[2:].strip():
+                pending = line[2:].strip().lower()
+            elif lowered.startswith(".subckt"):
+                path, pending = pending, None
+            elif lowered.startswith(".ends"):
+                path = None
+            elif line[:1].lower() == "n" and DEVICE_VALUE.search(line):
+                where = ".".join(([path] if path else []) + [line.split()[0].lower()])
+                if where in self.values:
+                    line = DEVICE_VALUE.sub(f"{mismatch.PARAMETER}={self.values[where]:.6e}", line)
+                    replaced[where] = self.values[where]
+            out.append(line)
+        known = {where for where, _ in values}
+        if set(replaced) != known & set(self.values):
+            raise MeasureError(f"draw {self.name}: {len(known & set(self.values))} devices named, "
+                               f"{len(replaced)} found in the netlist")
+        self.replaced = len(replaced)
+        self.unmatched = len(set(self.values) - known)
+        return "\n".join(out) + "\n", [(where, replaced.get(where, value)) for where, value in values]
+
+
+def read_draw(path, name=None):
+    """A Draw from its file: a line 'seed N' and then 'instance_path value' lines; # starts a comment."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing mismatch draw {path}")
+    seed, values = None, {}
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: expected two fields, not {raw!r}")
+        if fields[0] == "seed":
+            if seed is not None or values:
+                raise MeasureError(f"{path}:{number}: the seed line must come once and first")
+            try:
+                seed = int(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: garbled seed {fields[1]!r}") from None
+            continue
+        if seed is None:
+            raise MeasureError(f"{path}:{number}: values before the seed line")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: garbled value {fields[1]!r}") from None
+        if not np.isfinite(value) or abs(value) > 10 * mismatch.SIGMA_V:
+            raise MeasureError(f"{path}:{number}: value {value!r} V lies beyond ten sigma")
+        where = fields[0].lower()
+        if where in values:
+            raise MeasureError(f"{path}:{number}: {where} appears twice")
+        values[where] = value
+    if seed is None or not values:
+        raise MeasureError(f"mismatch draw {path} holds no seed or no values")
+    return Draw(name or path.stem, seed, values)
+
+
+def circuit(period, band, vtune_points):
     """refbuf from a source behind 100 ohm, the whole line with its loads, bbpd, div4, deser4 and the monitor.
 
-    vtune_points is a list of (time, volts) for the bench's vtune source. With
-    a seed every transistor instance carries its own threshold offset.
+    vtune_points is a list of (time, volts) for the bench's vtune source.
     """
     control = [f"cp{k}" for k in range(1, TAPS + 1)] + [f"cn{k}" for k in range(1, TAPS + 1)] + ["cd17n"]
     phases = [f"ph{j}" for j in range(2 * TAPS)]
@@ -113,13 +207,16 @@ def deck(period, stop, band, vtune_points, max_step, reltol=1e-4, seed=None):
         nets.append(f"user_{net}")
 
     lines += [f"cwire_{net} {net} 0 {{wire_cap}}" for net in nets]
-    circuit = "\n".join(lines)
+    return "\n".join(lines)
 
+
+def deck(period, stop, band, vtune_points, max_step, reltol=1e-4, seed=None):
+    """The bench circuit in a transient deck. With a seed or a Draw every transistor instance carries its own offset."""
     includes = spice.includes(BLOCKS)
     if seed is None:
-        body = includes + "\n" + circuit
+        body = includes + "\n" + circuit(period, band, vtune_points)
     else:
-        body, _ = with_mismatch(includes, circuit, seed)
+        body, _ = with_mismatch(includes, circuit(period, band, vtune_points), seed)
     probes = ["v(ref)", f"v({RAW_N16})", "v(clk_logic)", "v(lol_hit)", "v(vtune)"]
     lines = [
         "* Damtap monitor bench",
