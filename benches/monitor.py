@@ -171,14 +171,15 @@ def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, spa
     period = 1 / frequency
     inner, outer = span
     vtune, error = mapping["vtune"], mapping["error_ps"]
+    limits = (MAP_SHARES[0] * vdd, MAP_SHARES[1] * vdd)
     centre = expected_centre(mapping, period, sign)
     quiet = None
     for attempt in range(RETRIES + 1):
         start_ps = sign * (centre - inner)
         end_ps = sign * (centre + outer)
         ramp_cycles = (inner + outer) / RAMP_PS_PER_CYCLE
-        start_v = monitor.vtune_for_error(vtune, error, start_ps)
-        end_v = monitor.vtune_for_error(vtune, error, end_ps)
+        start_v = monitor.vtune_reaching(vtune, error, start_ps, *limits)
+        end_v = monitor.vtune_reaching(vtune, error, end_ps, *limits)
         segments = []
         if hold_ps is not None and attempt == 0:
             hold_v = monitor.vtune_for_error(vtune, error, hold_ps)

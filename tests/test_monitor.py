@@ -320,3 +320,24 @@ def test_kept_draw_of_the_bench_reads():
     draw = monitor.read_draw(ROOT / "tests" / "cases" / "monitor_draw_seed11_netlist_order.txt")
     assert draw.seed == 11 and len(draw.values) == 1938
     assert draw.values["xrefbuf.nin_n"] == pytest.approx(0.02039621310)
+
+
+def test_vtune_reaching_inside_and_past_either_end():
+    vtune = [0.1, 0.2, 0.3]
+    error = [10.0, 0.0, -20.0]
+    assert monitor.vtune_reaching(vtune, error, 5.0, 0.0, 0.7) == pytest.approx(0.15)
+    # past the high end along the last segment (-200 ps/V), and past the low end along the first (-100 ps/V)
+    assert monitor.vtune_reaching(vtune, error, -30.0, 0.0, 0.7) == pytest.approx(0.35)
+    assert monitor.vtune_reaching(vtune[::-1], error[::-1], -30.0, 0.0, 0.7) == pytest.approx(0.35)
+    assert monitor.vtune_reaching(vtune, error, 15.0, 0.0, 0.7) == pytest.approx(0.05)
+
+
+def test_vtune_reaching_beyond_its_limits_or_on_a_garbled_curve_fails():
+    with pytest.raises(MeasureError):
+        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, 0.0, -20.0], -60.0, 0.0, 0.45)
+    with pytest.raises(MeasureError):
+        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, 0.0, -20.0], 30.0, 0.02, 0.7)
+    with pytest.raises(MeasureError):
+        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, 12.0, -20.0], -30.0, 0.0, 0.7)
+    with pytest.raises(MeasureError):
+        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, float("nan"), -20.0], -30.0, 0.0, 0.7)

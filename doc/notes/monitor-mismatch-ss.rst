@@ -47,8 +47,9 @@ was rebuilt for the runs below by applying the mismatch module of revision
 is the one of revision 23cfbad. Its slow side at 1.8 GHz now reads
 +22.82 ps (between 22.30 and 23.34 ps), in line with the +22.06 ps
 (bracket top 22.57 ps) of the first run, since the two brackets overlap.
-The old draw is the failing case, and the bench's own seed list no longer
-contains it.
+The old draw is the failing case, and the bench's seed list had lost it,
+so the bench now runs it as a kept draw, its values read by instance path
+from ``tests/cases/monitor_draw_seed11_netlist_order.txt``.
 
 Cause
 -----

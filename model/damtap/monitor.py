@@ -267,6 +267,32 @@ def vtune_for_error(vtune, error_ps, target_ps):
     return float(np.interp(target_ps, error[::-1], vtune[::-1]))
 
 
+def vtune_reaching(vtune, error_ps, target_ps, low, high):
+    """vtune at which the error curve reaches target_ps, carried on along its end segment past either end.
+
+    A seed's line can sit several ps off the nominal map, so a ramp end may
+    lie past the map's last point. The vtune must stay within low and high.
+    """
+    vtune = np.asarray(vtune, dtype=float)
+    error = np.asarray(error_ps, dtype=float)
+    if not low < high:
+        raise MeasureError(f"vtune limits {low} to {high} are not an interval")
+    try:
+        found = vtune_for_error(vtune, error, target_ps)
+    except MeasureError:
+        order = np.argsort(vtune)
+        vtune, error = vtune[order], error[order]
+        if vtune.size < 2 or np.any(np.diff(error) >= 0) or not np.all(np.isfinite(error)):
+            raise
+        ends = (0, 1) if target_ps > error[0] else (-2, -1)
+        slope = (error[ends[1]] - error[ends[0]]) / (vtune[ends[1]] - vtune[ends[0]])
+        anchor = ends[0] if target_ps > error[0] else ends[1]
+        found = float(vtune[anchor] + (target_ps - error[anchor]) / slope)
+    if not low <= found <= high:
+        raise MeasureError(f"{target_ps:+.2f} ps needs a vtune of {found:.3f} V, outside {low:.3f} to {high:.3f} V")
+    return found
+
+
 def corrected_map(vtune, error_ps, points, offsets_ps):
     """An error curve moved by offsets measured at some of its vtunes, interpolated between them.
 
