@@ -130,44 +130,60 @@ Results
 -------
 
 Every figure below is from the schematic, with 0.15 fF of wire on every
-net, run by ``signoff sim signoff/damtap.toml monitor`` at each corner. The
-ss run is of revision 23cfbad with the two seeds. The tt run is of
-revision 4381fbb with the seeds left out (``--seeds 0`` in the command of
-a local copy of the configuration), so its figures are nominal only. The
-ff run, of revision 4d4d2d5 with the two seeds, was stopped after its
-nominal ramps to meet a deadline, so its seeds did not run and it printed
-no figures. Its trips were read from the waves of its ramps with the
-bench's own functions (``damtap.monitor.trip`` on the same windows), and
-its floor and ceiling are over those six brackets. Trips are the middles
-of their brackets, and floor and ceiling are the brackets' ends.
+net. The tt column is the run of revision f8ecc53 by ``signoff sim
+benches/monitor.toml monitor --corner tt``, with seeds 11 and 12 drawn by
+instance path, from before the kept draw was added. At ss the trips without
+mismatch are from the run of revision 23cfbad, whose seeds were drawn in
+netlist order, so its seed 11 is the kept draw. The kept draw's slow side
+at revision 0d9c570 and seed 11's slow side as now drawn come from the
+bench's own seed job run alone on the same deck. At ff the trips without
+mismatch were read from the waves of the run of revision 4d4d2d5, stopped
+before its seeds, with the bench's own functions, and seed 11 ran alone
+through the bench's map, calibration and seed job (revisions 912d67d and
+1df9efe), since a whole ff run takes several core-hours. Trips are the
+middles of their brackets, and floor and ceiling are the brackets' ends.
 
-=========================================  ==============  ==============  ==============
-Figure                                     tt              ss              ff
-=========================================  ==============  ==============  ==============
-Slow-side trip at 1.8 GHz (ps)             +18.25          +18.40          +18.40
-Fast-side trip at 1.8 GHz (ps)             -16.84          -15.85          -16.61
-Slow-side trip at 2.0 GHz (ps)             +16.68          +16.51          +16.46
-Fast-side trip at 2.0 GHz (ps)             -14.43          -14.11          -14.80
-Slow-side trip at 2.1 GHz (ps)             +15.84          +15.72          +15.13
-Fast-side trip at 2.1 GHz (ps)             -14.30          -14.19          -14.49
-Largest read-out bound (ps)                0.58            0.54            0.56
-Slow side at 1.8 GHz, seeds 11, 12 (ps)    not run         +22.06, +16.21  stopped
-Fast side at 2.1 GHz, seeds 11, 12 (ps)    not run         -10.66, -13.99  stopped
-quiet_ok (0 and ±5 ps, 64 cycles each)     1               no holds        no holds
-trip_floor_ps (at least 10)                13.78           10.13           13.98
-trip_ceiling_ps (at most 22)               18.77           22.57           18.88
-Wall time, core time (s)                   2308, 4334      1947, 3439      stopped
-=========================================  ==============  ==============  ==============
+==================================================  ==============  ==============  ==============
+Figure                                              tt              ss              ff
+==================================================  ==============  ==============  ==============
+Slow-side trip at 1.8 GHz (ps)                      +18.25          +18.40          +18.40
+Fast-side trip at 1.8 GHz (ps)                      -16.84          -15.85          -16.61
+Slow-side trip at 2.0 GHz (ps)                      +16.68          +16.51          +16.46
+Fast-side trip at 2.0 GHz (ps)                      -14.43          -14.11          -14.80
+Slow-side trip at 2.1 GHz (ps)                      +15.84          +15.72          +15.13
+Fast-side trip at 2.1 GHz (ps)                      -14.30          -14.19          -14.49
+Largest read-out bound (ps)                         0.58            0.54            0.56
+Slow side at 1.8 GHz, seed 11 (ps)                  +17.78          +17.36          +17.72
+Fast side at 2.1 GHz, seed 11 (ps)                  -12.73          not run         -13.13
+Slow side at 1.8 GHz, seed 12 (ps)                  +19.21          not run         not run
+Fast side at 2.1 GHz, seed 12 (ps)                  -14.86          not run         not run
+Slow side at 1.8 GHz, kept draw (ps)                not run         +22.82          not run
+Fast side at 2.1 GHz, kept draw (ps)                not run         -10.66          not run
+quiet_ok (0 and ±5 ps, 64 cycles each)              1               no holds        no holds
+trip_floor_ps (at least 10)                         12.19           10.13           12.58
+trip_ceiling_ps (at most 22)                        19.74           23.34           18.88
+Wall time, core time (s)                            5620, 7564      1947, 3439      stopped
+==================================================  ==============  ==============  ==============
 
 Without mismatch every trip lies within 0.8 ps of the ideal window at
 every corner, the farthest being the slow side at 2.1 GHz at ff (+15.13
-against +15.87 ps), and the bound of the read-out is 0.46 to 0.58 ps. Under
-mismatch at ss, one seed of two moved both trips by about 3.5 ps toward a
-slow line and the ceiling misses (design note on the monitor under
-mismatch at ss). Before element 17 was loaded by a dummy, the fast side at
-tt at 2.0 GHz lay at -12.41 ps (design note on the monitor's late window
-edge).
+against +15.87 ps), and the bound of the read-out is 0.46 to 0.58 ps.
 
-The bench is far over its share of the simulation budget: at ss it took
-1947 s and 57 core-minutes with two seeds, against 12 core-minutes (design
-note on the cost of the monitor bench).
+Under mismatch, seeds 11 and 12 as drawn by instance path keep every trip
+inside the rows where they ran. At tt they move the fast side at 2.1 GHz
+by +1.6 and -0.6 ps and the slow side at 1.8 GHz by -0.5 and +1.0 ps, and
+at ff seed 11 moves them by +1.4 and -0.7 ps. The kept draw misses the
+ceiling at ss. Its element 16 is 3.0 ps slow and the window flip-flop
+xearly catches 0.75 ps late, and with the monitor free of mismatch its
+bracket top still reads 22.30 ps (design note on the monitor under
+mismatch at ss). At ss the kept draw's fast side (-10.66 ps) and the floor
+of 10.13 ps are from the run of revision 23cfbad, and the ceiling of
+23.34 ps is the kept draw's bracket top at revision 0d9c570. Before
+element 17 was loaded by a dummy, the fast side at tt at 2.0 GHz lay at
+-12.41 ps (design note on the monitor's late window edge).
+
+The bench is far over its share of the simulation budget. At tt it took
+5620 s and 126 core-minutes with its quiet holds and two seeds beside
+other runs on the machine, at ss 1947 s and 57 core-minutes (revision
+23cfbad), and a whole ff run would take near four core-hours (design note
+on the cost of the monitor bench).

@@ -38,3 +38,11 @@ Speed-up attempts
 
 With these the bench is still over its share (``bench-budgets`` in
 ``signoff/pending``). The figures of each run are in the monitor document.
+
+At ff (-40 C) the deck runs at about 33 to 47 s of one core a reference
+cycle, beside other runs on the machine (seed job and calibration holds of
+revisions f8ecc53 and 912d67d), where tt ran at 19 to 28 s in the same
+hours. A whole ff run with two seeds and the kept draw is then about 340
+reference cycles and its line tables, near four core-hours, so the ff run
+of revision f8ecc53 with one worker was stopped after its calibrations,
+and ff's seed cases were run alone through the bench's own functions.

@@ -134,4 +134,4 @@ and 5.7 ps on the fast side, so a window set about 1 ps toward the fast
 side would have 4.5 to 5 ps of room on every side. That needs a sampling
 offset in both window flip-flops, which the project's ``monitor_skew`` row
 (at most 0.3 ps against the detector) rules out as it stands. The ceiling
-stays in ``signoff/pending`` with the old seed 11's figure.
+stays in ``signoff/pending`` with the kept draw's figure.
