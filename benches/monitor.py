@@ -34,8 +34,8 @@ OUTER_SPAN_PS = 2.0
 LEAD_CYCLES = 4
 RETRIES = 2
 RETRY_MARGIN_PS = 1.5
-# A seed's ramp spans 3 ps either side of the nominal centre. Seed 11 moved
-# the trips by 3.5 ps at ss, and a ramp that misses runs again.
+# A seed's ramp spans 3 ps either side of the nominal centre. A draw has moved
+# the trips by up to 4.4 ps at ss, and a ramp that misses runs again.
 SEED_SPAN_PS = 3.0
 
 # Mismatch seeds run the two cases that set the floor and the ceiling of the
@@ -46,6 +46,10 @@ SEED_SPAN_PS = 3.0
 # list is short.
 SEEDS = (11, 12)
 MISMATCH_CASES = ((2.1e9, -1), (1.8e9, 1))
+# Seed 11 as drawn before the draws were keyed on the instance path. It moved
+# the slow side at 1.8 GHz past the ceiling at ss (design note on the monitor
+# under mismatch at ss), so the bench keeps it as a listed case.
+DRAWS = (("seed 11 in netlist order", "tests/cases/monitor_draw_seed11_netlist_order.txt"),)
 
 # vtune map of the chosen band, from the line table at the frequency
 MAP_POINTS = 7
@@ -59,6 +63,15 @@ SIGNS = {1: "slow", -1: "fast"}
 
 def label(frequency):
     return f"{frequency / 1e9:.1f}".replace(".", "p") + "ghz"
+
+
+def case_label(case):
+    """A mismatch case in the log: a seed or a kept draw."""
+    return f"draw {case}" if isinstance(case, monitor.Draw) else f"seed {case}"
+
+
+def case_folder(case):
+    return case.slug if isinstance(case, monitor.Draw) else f"seed{case}"
 
 
 def band_and_map(folder, frequency, vdd):
@@ -158,14 +171,15 @@ def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, spa
     period = 1 / frequency
     inner, outer = span
     vtune, error = mapping["vtune"], mapping["error_ps"]
+    limits = (MAP_SHARES[0] * vdd, MAP_SHARES[1] * vdd)
     centre = expected_centre(mapping, period, sign)
     quiet = None
     for attempt in range(RETRIES + 1):
         start_ps = sign * (centre - inner)
         end_ps = sign * (centre + outer)
         ramp_cycles = (inner + outer) / RAMP_PS_PER_CYCLE
-        start_v = monitor.vtune_for_error(vtune, error, start_ps)
-        end_v = monitor.vtune_for_error(vtune, error, end_ps)
+        start_v = monitor.vtune_reaching(vtune, error, start_ps, *limits)
+        end_v = monitor.vtune_reaching(vtune, error, end_ps, *limits)
         segments = []
         if hold_ps is not None and attempt == 0:
             hold_v = monitor.vtune_for_error(vtune, error, hold_ps)
@@ -182,7 +196,7 @@ def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, spa
             # centre the next ramp past the errors this one covered, on a line through its own errors
             inside = (record["times"] > windows["ramp"][0]) & (record["times"] < windows["ramp"][1])
             seen = record["errors"][inside]
-            log(f"# {label(frequency)} {SIGNS[sign]}{'' if seed is None else f' seed {seed}'}: ramp {attempt + 1}: {missed} "
+            log(f"# {label(frequency)} {SIGNS[sign]}{'' if seed is None else f' {case_label(seed)}'}: ramp {attempt + 1}: {missed} "
                 f"(errors {seen.min():+.2f} to {seen.max():+.2f} ps)")
             if missed.side == "early":
                 centre = np.min(sign * seen) - RETRY_MARGIN_PS
@@ -199,7 +213,7 @@ def trip_job(folder, frequency, sign, mapping, vdd, hold_ps=None, seed=None, spa
         result["ramp_ps_per_cycle"] = float(np.median(np.abs(np.diff(record["errors"][
             (record["times"] > windows["ramp"][0]) & (record["times"] < windows["ramp"][1])]))))
         return result, quiet
-    raise MeasureError(f"{label(frequency)} {SIGNS[sign]}{'' if seed is None else f' seed {seed}'}: no trip bracketed in {RETRIES + 1} ramps")
+    raise MeasureError(f"{label(frequency)} {SIGNS[sign]}{'' if seed is None else f' {case_label(seed)}'}: no trip bracketed in {RETRIES + 1} ramps")
 
 
 def seed_job(folder, frequency, sign, mapping, vdd, seed):
@@ -221,10 +235,20 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help=f"run the first N mismatch seeds of the fixed list (default all {len(SEEDS)})")
+    parser.add_argument("--draws", type=int, default=len(DRAWS),
+                        help=f"run the first N kept mismatch draws (default all {len(DRAWS)})")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"ngspice runs at once (default {WORKERS})")
     options = parser.parse_args(arguments)
     if not 0 <= options.seeds <= len(SEEDS):
         parser.error(f"--seeds must lie between 0 and {len(SEEDS)}")
+    if not 0 <= options.draws <= len(DRAWS):
+        parser.error(f"--draws must lie between 0 and {len(DRAWS)}")
+    if options.workers < 1:
+        parser.error("--workers must be 1 or more")
     seeds = SEEDS[:options.seeds]
+    draws = [monitor.read_draw(spice.ROOT / path, name) for name, path in DRAWS[:options.draws]]
+    cases = list(seeds) + draws
     started = time.time()
     spice.lower_priority()
     corner = spice.corner_params()
@@ -235,7 +259,7 @@ def main(arguments=None):
           f"reference cycle from {INNER_SPAN_PS} ps inside the trip that the line table gives to {OUTER_SPAN_PS} ps beyond it; "
           f"the error is t(n16) - t(ref) at the line input, the trip is read from lol_hit at clk_logic")
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
         maps = {frequency: pool.submit(band_and_map, folder / label(frequency), frequency, vdd)
                 for frequency in FREQUENCIES}
         maps = {frequency: job.result() for frequency, job in maps.items()}
@@ -260,11 +284,11 @@ def main(arguments=None):
             if quiet_here and frequency == QUIET_FREQUENCY:
                 zero = pool.submit(quiet_job, folder / label(frequency) / "zero", frequency, maps[frequency], vdd,
                                    QUIET_ERRORS_PS[0])
-        for seed in seeds:
+        for case in cases:
             for frequency, sign in MISMATCH_CASES:
-                jobs[(frequency, sign, seed)] = pool.submit(
-                    seed_job, folder / f"seed{seed}" / f"{label(frequency)}_{SIGNS[sign]}", frequency, sign,
-                    maps[frequency], vdd, seed)
+                jobs[(frequency, sign, case)] = pool.submit(
+                    seed_job, folder / case_folder(case) / f"{label(frequency)}_{SIGNS[sign]}", frequency, sign,
+                    maps[frequency], vdd, case)
         results = {key: job.result() for key, job in jobs.items()}
         quiet_zero = zero.result() if quiet_here else None
 
@@ -279,17 +303,21 @@ def main(arguments=None):
               f"ramp {result['ramp_ps_per_cycle']:.3f} ps a cycle, {result['attempts']} ramp(s); ideal window "
               f"{monitor.expected_trip_ps(1 / frequency, sign):+.2f} ps, element {16 if sign > 0 else 17} of the "
               f"line table {result['expected']:+.2f} ps")
-    if seeds:
-        print(f"# mismatch: DELVTRAND of sigma {mismatch.SIGMA_V * 1e3:g} mV on every transistor instance, seeds "
-              + " ".join(str(seed) for seed in seeds))
+    if cases:
+        print(f"# mismatch: DELVTRAND of sigma {mismatch.SIGMA_V * 1e3:g} mV on every transistor instance, "
+              + ", ".join(case_label(case) for case in cases))
+    for draw in draws:
+        print(f"# draw {draw}: {draw.replaced} devices from {dict(DRAWS)[draw.name]}, the rest drawn from seed "
+              f"{draw.seed} by instance path; {draw.unmatched} of its values name no device of the deck")
     print(f"mismatch_seeds = {len(seeds)}")
+    print(f"mismatch_draws = {len(draws)}")
     print(f"mismatch_sigma_mv = {mismatch.SIGMA_V * 1e3:g}")
     for frequency, sign in MISMATCH_CASES:
         name = f"trip_{label(frequency)}_{SIGNS[sign]}"
-        entries = [results[(frequency, sign, seed)] for seed in seeds]
-        for seed, result in zip(seeds, entries):
+        entries = [results[(frequency, sign, case)] for case in cases]
+        for case, result in zip(cases, entries):
             trips.append(result)
-            print(f"# {name} seed {seed}: {result['trip']:+.3f} ps within {result['bound']:.3f}, line "
+            print(f"# {name} {case_label(case)}: {result['trip']:+.3f} ps within {result['bound']:.3f}, line "
                   f"{result['offset_ps']:+.2f} ps off the nominal map, {result['attempts']} ramp(s)")
         if entries:
             magnitudes = [abs(result["trip"]) for result in entries]
