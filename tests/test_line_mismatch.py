@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from damtap.line_mismatch import balance_point, cycle_spacings, detector_skew, expected_flip, pair_names, probe_gain, spacing_statistics
+from damtap.line_mismatch import (balance_point, cycle_spacings, detector_skew, expected_flip, inner_sigma, line_setting,
+                                  pair_names, probe_gain, spacing_statistics, with_line_parameters)
 from damtap.measure import MeasureError
 
 PERIOD = 500e-12
@@ -302,3 +303,62 @@ def test_search_target_halves_a_narrow_bracket_and_stops():
         search_target([(0.26, 0.3, True), (0.25, -0.1, False)], 0.5, -0.35)
     with pytest.raises(MeasureError):
         search_target([], 0.5, -0.35)
+
+
+def test_inner_sigma_leaves_out_the_wraps():
+    spread = np.array([1.0, -1.0] * 15) * 1e-12
+    sigma = np.std(spread, ddof=1)
+    names = pair_names()
+    gaps = np.full((30, 32), TAU)
+    gaps[:, names.index("p16-n1")] += 10 * spread
+    gaps[:, names.index("n16-p1")] -= 10 * spread
+    gaps[:, 5] += spread
+    gaps[:, 6] -= spread
+    mean, largest = inner_sigma(gaps, PERIOD)
+    assert largest == pytest.approx(sigma, rel=1e-9)
+    assert mean == pytest.approx(2 * sigma / 30, rel=1e-9)
+
+
+def test_inner_sigma_picks_the_largest_in_both_orders():
+    spread = np.array([1.0, -1.0] * 15) * 1e-12
+    sigma = np.std(spread, ddof=1)
+    for first, second in ((1.0, 2.0), (2.0, 1.0)):
+        gaps = np.full((30, 32), TAU)
+        gaps[:, 3] += first * spread
+        gaps[:, 4] -= first * spread
+        gaps[:, 20] += second * spread
+        gaps[:, 21] -= second * spread
+        assert inner_sigma(gaps, PERIOD)[1] == pytest.approx(2 * sigma, rel=1e-9)
+
+
+def test_inner_sigma_bad_spacings_fail():
+    with pytest.raises(MeasureError):
+        inner_sigma(np.full((1, 32), TAU), PERIOD)
+    with pytest.raises(MeasureError):
+        inner_sigma(np.full((4, 31), TAU), PERIOD)
+
+
+def test_line_setting_reads_values_and_refuses_garble():
+    assert line_setting("none") == {}
+    assert line_setting("ring_r=4500,buffer_ring_r=1.5k") == {"ring_r": "4500", "buffer_ring_r": "1.5k"}
+    for bad in ("", "ring_r", "ring_r=", "ring_r=4k5", "4500=ring_r", "ring_r=4500;rm"):
+        with pytest.raises(MeasureError):
+            line_setting(bad)
+
+
+def test_with_line_parameters_reaches_the_top_line_instance_only():
+    text = "\n".join([
+        ".subckt line ref refx vdd vss",
+        "xline ref refx p1 n1 vdd vss delay_line",
+        ".ends",
+        "xline ref refx ph0 vdd 0 line",
+        "xbbpd a b c d bbpd",
+    ])
+    lines = with_line_parameters(text, {"ring_r": "4500"}).splitlines()
+    assert lines[1] == "xline ref refx p1 n1 vdd vss delay_line"
+    assert lines[3] == "xline ref refx ph0 vdd 0 line ring_r=4500"
+    assert with_line_parameters(text, {}) == text
+    with pytest.raises(MeasureError):
+        with_line_parameters("xbbpd a b c d bbpd", {"ring_r": "4500"})
+    with pytest.raises(MeasureError):
+        with_line_parameters(text + "\nxline ref refx ph0 vdd 0 line", {})

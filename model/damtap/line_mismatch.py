@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 
 import numpy as np
 
@@ -260,3 +261,36 @@ def search_target(probes, resolution_ps, centre_ps):
         return target if math.isinf(high) else min(target, middle)
     target = min(high - step, centre_ps - spacing / 2) if math.isinf(low) else high - step
     return target if math.isinf(low) else max(target, middle)
+
+
+def inner_sigma(gaps, period):
+    """Mean and largest sigma (s) over the seeds of the 30 pairs that are not wraps."""
+    statistics = spacing_statistics(gaps, period)
+    names = pair_names()
+    inner = [j for j, name in enumerate(names) if name not in ("p16-n1", "n16-p1")]
+    sigma = statistics["sigma"][inner]
+    return float(np.mean(sigma)), float(np.max(sigma))
+
+
+def line_setting(text):
+    """Parameters of the line instance from 'none' or 'name=value,name=value'."""
+    if text == "none":
+        return {}
+    setting = {}
+    for item in text.split(","):
+        match = re.fullmatch(r"([A-Za-z_]\w*)=([-+]?[0-9.]+(?:[eE][-+]?\d+)?(?:meg|[tgkmunpf])?)", item.strip())
+        if not match:
+            raise MeasureError(f"garbled line setting {item!r}")
+        setting[match.group(1)] = match.group(2)
+    return setting
+
+
+def with_line_parameters(text, setting):
+    """Bench netlist whose top-level line instance carries the setting's parameters."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith("xline ") and line.split()[-1] == "line"]
+    if len(found) != 1:
+        raise MeasureError(f"expected one line instance, found {len(found)}")
+    if setting:
+        lines[found[0]] += " " + " ".join(f"{name}={value}" for name, value in setting.items())
+    return "\n".join(lines)
