@@ -125,3 +125,114 @@ What would close it is a change of the architecture, for example a line
 whose two edges share their devices, or a second control, driven by
 early_b on p16, that sets the skew of refx against ref. A trim would do it
 too, but the specification rules one out.
+
+Attempt 2: averaging ring of ideal resistors
+---------------------------------------------
+
+The ring ties each phase to its two neighbours in phase order (p1 to p16,
+n1 to n16 and back to p1) through ideal resistors, which carry no mismatch
+in this kit. Where the edges of neighbouring phases overlap, each node is
+pulled toward the mean of its neighbours, so the time error of one phase is
+shared out over the phases around it. Because n_k is the complement of p_k,
+16 consecutive nodes of the ring are high and 16 low at any time, and the
+two resistors across the boundary carry current all the time.
+
+We swept the ring at two places on seeds 1 to 6 at tt, with every transistor
+instance under mismatch (phase buffers included): on the line taps, where
+the edges are slow and overlap, and on the tap buffer outputs of the phase
+path, the phase buffer inputs, where the edges are sharp. The sweep
+(``benches/spacing_sweep.py`` on a copy patched with
+``benches/attempts/phase_ring_places.patch``, revision 2cd0fe5, schematic)
+runs the mismatch deck of the line bench at a held band 4 and a vtune set by
+one step of the nominal deck's gain from 238.0 mV, so the nominal n16 error
+of the ring runs is +0.6 to +5.7 ps, against -0.35 ps at the flip. It reads
+the 32 spacings in the second cycle of a ring run, since the ring settles
+over about two periods, and in the first cycle without the ring, which
+agreed with the next five cycles within 0.01 ps. The same six
+seeds carry the same offsets in every column, so the columns compare
+directly. Supply current, transition times (20 to 80 %) and the delay of
+ph31 behind cn16 come from the nominal deck.
+
+====================================== ======= ======= ======= ======= ======= =======
+Figure                                 no ring taps    taps    taps    buffers buffers
+                                               9k      4.5k    2k      4.5k    1.5k
+====================================== ======= ======= ======= ======= ======= =======
+vtune held (mV)                        238.0   180.6   148.3   110.3   238.1   238.2
+supply current of the deck (uA)        621.3   667.8   707.5   786.6   744.0   868.4
+tap rise, p8 (ps)                      16.09   21.52   25.92   35.10   16.10   16.10
+phase buffer input rise, tpp8 (ps)     3.80    3.95    4.02    4.08    28.01   46.21
+ph31 behind cn16 (ps)                  8.081   8.107   8.104   8.118   9.504   13.364
+mean sigma of the inner pairs (ps)     1.493   1.467   1.507   1.575   1.615   1.825
+largest sigma of an inner pair (ps)    2.647   2.594   2.597   2.878   2.767   3.139
+====================================== ======= ======= ======= ======= ======= =======
+
+At 2k one seed (seed 6) had not settled in the second cycle (its spacings
+add up to 492.9 ps), so that column counts seeds 1 to 5, against 1.527 and
+2.854 ps for the same five seeds without the ring.
+
+No ring lowered the inner sigma by more than the spread of a six-seed
+estimate. On the taps each node carries the varactors, about 6 fF by the
+delay that a series resistor adds in Attempt 3, so even at 4.5k the ring's
+time constant (about 27 ps) is longer than the tap edge, and the ring mostly
+acts on the delay. It speeds the line by about 29 ps over 16
+elements at 4.5k (the balance moves from 238 to about 148 mV) and slows
+every tap edge, from 16.1 ps to 21.5, 25.9 and 35.1 ps at 9k, 4.5k and 2k.
+Every gate that reads a tap (the next element's strong inverters and the
+tap buffers) then turns its own offset into more time error, which undoes
+what the ring averages. At 2k the sigma rises. On the tap buffer outputs
+the edges are 3.8 ps against 15.6 ps between phases, so neighbours hardly
+overlap. The ring turns each node into a ramp of 28 ps at 4.5k and 46 ps at
+1.5k, and the phase buffer that reads it adds more error than the ring
+removes, 1.615 and 1.825 ps against 1.493 ps. A sharpening stage between
+that ring and the phase buffer would read the same ramp, so it was not
+built. The ring on the taps was chosen for the 30-seed run, at 9k, the
+value with the lowest sigma and the least current.
+
+The supply current rises by 46.5 uA at 9k and 86 uA at 4.5k on the taps,
+and by 123 uA at 4.5k on the buffer outputs (33, 60 and 86 uW at 0.7 V),
+less than the 2 vdd^2/R that two resistors across the whole supply would
+draw. We did not run down where the difference goes. Against the power
+budget of the architecture (0.84 mW, under the 1.2 mW limit) the ring on
+the taps at 9k would cost 33 uW. The ring on the taps feeds both the phase
+path and the control path, so ph31 keeps its place against cn16 within
+0.04 ps. On the buffer outputs it adds 1.4 ps at 4.5k and 5.3 ps at 1.5k of
+delay to every phase that the detector, which reads the control buffers,
+does not see.
+
+Every figure here is from tt. The ring's pull and the tap edge both move
+with the element delay, with vtune and with the corner, so the gain of the
+ring at ss and ff is not known. The ring also moves the line's delay, which
+the line bench would have to cover in every band, and that was not run.
+
+The 30-seed run of the ring on the taps at 9k (``make attempt
+ATTEMPT=phase_ring BENCH=line_mismatch CORNER=tt``, the patch
+``benches/attempts/phase_ring.patch`` on revision 2cd0fe5, schematic)
+gave these figures. Next to them stand the line without the ring in the
+CI run of revision 3c97264, with the same seeds and the same offsets, since
+the ring adds no transistor, and for the two figures that the pending list
+does not keep, the run of revision ba0dbf3 (earlier draws, this note's
+first table).
+
+====================================== =============== ===============
+Figure at tt, 30 seeds                 no ring         ring on the
+                                                       taps, 9k
+====================================== =============== ===============
+band picked by the bench               4               5
+worst pair, abs(mean) + 3 sigma (ps)   19.33 (p16-n1)  16.43 (p16-n1)
+sigma of the wrap p16-n1 (ps)          6.01            5.00
+wrap n16-p1 (ps)                       5.19 (ba0dbf3)  6.99
+worst inner pair (ps)                  6.05            4.82 (p7-p8)
+mean sigma of the inner pairs (ps)     1.73 (ba0dbf3)  1.30
+====================================== =============== ===============
+
+The inner pairs read better than in the sweep. The two runs do not sit at
+the same operating point, though. The ring speeds the line, so the bench
+locks it in band 5 where the line without the ring balances in band 4,
+and the sweep found no gain from the ring on the same six seeds in band 4.
+No run without the ring was made in band 5, so the difference cannot be
+given to the ring alone.
+
+The run took 2780 s and 85 core-minutes on two workers (5098 s of CPU
+time), against 63 core-minutes without the ring in the CI run of revision
+3c97264. Its spacing run is one period longer, and its seeds took 140
+balance probes in all, up to 8 a seed.
