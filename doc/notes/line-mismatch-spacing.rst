@@ -236,3 +236,82 @@ The run took 2780 s and 85 core-minutes on two workers (5098 s of CPU
 time), against 63 core-minutes without the ring in the CI run of revision
 3c97264. Its spacing run is one period longer, and its seeds took 140
 balance probes in all, up to 8 a seed.
+
+Attempt 3: a third of the element delay set by an ideal resistor
+------------------------------------------------------------------
+
+A strong device with a 15 mV offset changes its drive by about 3.3 %
+(section Why sizing does not help), and the element delay follows the
+resistance that charges the tap. If part of that resistance is an ideal
+resistor, which carries no mismatch, a device offset moves a smaller share
+of the delay. Each strong inverter of the element now drives its output
+through a 1.3 kOhm resistor (scaled by res_scale), and its two devices grow
+from 7 to 14 fins so that the element keeps its delay. The weak
+cross-coupled pair, the varactors and the next element stay on the output
+node. The four element stages of refbuf use the same cell, so they change
+as well.
+
+The resistor was sized on the nominal deck at tt, held at 238.0 mV in
+band 4 (``benches/spacing_sweep.py``, schematic). With 14 fins, 300, 600 and
+900 Ohm put n16 68.0, 48.5 and 27.8 ps ahead of ref, so each 300 Ohm adds
+about 1.3 ps an element, and 1.3 kOhm, about a third of the element delay,
+balances the line at 242.7 mV against 238.0 mV before. A second point, 21
+fins with 1.9 kOhm, left the line 24.4 ps slow even at 400 mV and was
+dropped. On seeds 1 to 6 (same sweep, the patched cell with 1.3 kOhm,
+revision 2cd0fe5):
+
+====================================== ========= ============
+Figure                                 element   element with
+                                                 resistor
+====================================== ========= ============
+vtune held (mV)                        238.0     242.7
+supply current of the deck (uA)        621.3     726.9
+tap rise, p8 (ps)                      16.09     19.15
+ph31 behind cn16 (ps)                  8.081     8.075
+mean sigma of the inner pairs (ps)     1.493     1.240
+largest sigma of an inner pair (ps)    2.647     2.088
+====================================== ========= ============
+
+The tap edge is slower, 19.2 ps against 16.1 ps, probably because the
+doubled gates load the previous tap. Every gate that reads a tap then turns its
+offset into a little more time error, which takes back part of what the
+resistor gains. The supply current of the deck rises by 105.6 uA (74 uW at
+0.7 V), which we did not split by block.
+
+The 30-seed run (``make attempt ATTEMPT=element_resistor BENCH=line_mismatch
+CORNER=tt``, the patch ``benches/attempts/element_resistor.patch`` on
+revision b809cde, schematic) locked the line in band 4, as before, at a
+nominal balance of 244.8 mV. It gave these figures, next to the line
+without the resistor in the CI run of revision 3c97264 (same seeds and
+offsets, since the resistor adds no transistor) and, for the three figures
+that the pending list does not keep, the run of revision ba0dbf3 (earlier
+draws, this note's first table):
+
+====================================== =============== ===============
+Figure at tt, 30 seeds                 element         element with
+                                                       resistor
+====================================== =============== ===============
+band picked by the bench               4               4
+worst pair, abs(mean) + 3 sigma (ps)   19.33 (p16-n1)  17.04 (p16-n1)
+sigma of the wrap p16-n1 (ps)          6.01            5.33
+wrap n16-p1 (ps)                       5.19 (ba0dbf3)  6.55
+worst inner pair (ps)                  6.05            4.89 (n1-n2)
+mean sigma of the inner pairs (ps)     1.73 (ba0dbf3)  1.25
+sigma of the balance error (ps)        1.25 (ba0dbf3)  1.22
+====================================== =============== ===============
+
+The mean inner sigma of 1.25 ps fits the six-seed sweep, which put the
+resistor at 1.240 against 1.493 ps on the same seeds, about a sixth lower,
+and the worst inner pair falls from 6.05 to 4.89 ps. Only one inner pair
+(n11-n12, 2.75 ps) meets 3 ps, so the row stays missed at tt, by the wrap
+as before and by every other inner pair. The run took 2300 s and 72
+core-minutes on two workers (4338 s of CPU time).
+
+The delay gain of the nominal deck falls from about 285 ps/V (its first
+two probes without the resistor, 223.8 and 239.6 mV in band 4, line
+mismatch bench on revision da8988b) to 202 ps/V (the bench's own figure),
+so each band is likely to span less delay over its vtune range. The line
+bench, which checks that 1.8 to 2.1 GHz stay covered with 10 % of overlap
+at every corner, was not run on this attempt. At ss and ff the resistor
+moves by 15 % against the devices (res_scale), so the spread of the
+element delay over corners changes as well, and only tt was run.
