@@ -229,8 +229,13 @@ The inner pairs read better than in the sweep. The two runs do not sit at
 the same operating point, though. The ring speeds the line, so the bench
 locks it in band 5 where the line without the ring balances in band 4,
 and the sweep found no gain from the ring on the same six seeds in band 4.
-No run without the ring was made in band 5, so the difference cannot be
-given to the ring alone.
+A short check on seeds 1 to 4 in band 5 (the same sweep, held at 285.8 and
+230.7 mV after one gain step, revision 2cd0fe5) gave a mean inner sigma of
+1.406 ps without the ring and 1.350 ps with it, and a largest one of 2.295
+and 2.495 ps, against 1.543 and 1.468 ps mean for the same four seeds in
+band 4. Most of the gain of the 30-seed run therefore comes from the
+heavier band, and the ring itself moves the inner pairs by less than the
+spread of so few seeds. We did not run 30 seeds without the ring in band 5.
 
 The run took 2780 s and 85 core-minutes on two workers (5098 s of CPU
 time), against 63 core-minutes without the ring in the CI run of revision
