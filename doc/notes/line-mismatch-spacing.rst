@@ -6,7 +6,11 @@ with both buffer paths, the detector and the next stages its own threshold
 offset (15 mV sigma), balances the line by early_a in each of 30 seeds and
 reads the 32 adjacent spacings. The specification allows 3 ps of
 abs(mean) + 3 sigma for the worst pair. The bench reads far more, at every
-corner (line_mismatch bench, schematic, revision ba0dbf3):
+corner (line_mismatch bench, schematic, revision ba0dbf3, with the
+offsets drawn in netlist order). With each offset drawn by instance path,
+the CI run of revision 3c97264 read 19.33, 19.70 and 17.74 ps, and the
+doubled-wire run (0.30 fF on every net, revision da8988b) 19.93, 21.50 and
+18.77 ps, always at the wrap p16-n1:
 
 ====================================== ======= ======= =======
 Figure                                 tt      ss      ff
@@ -118,8 +122,8 @@ but still only devices of that edge's own set, so the p16-n1 wrap keeps
 its square-root growth with the number of elements. Against a sigma of
 4.45 ps on the wrap and 1.25 to 2.12 ps on the inner pairs at tt, where the
 limit needs 1.0 ps, we know of no change of sizes of the elements or
-buffers that could close the gap, so no circuit attempt was run in this
-revision.
+buffers that could close the gap, so no circuit attempt was run in that
+revision. The three attempts below came later.
 
 What would close it is a change of the architecture, for example a line
 whose two edges share their devices, or a second control, driven by
@@ -189,8 +193,7 @@ opposite sign.
 Elements 1 and 2 against the rest is the largest magnitude, over both edges,
 of each one's delay less the mean of elements 3 to 16.
 
-=================== ============ ============ ============ ============ =====
-
+=================== ============ ============ ============ ============ ============
 Figure              tt           ss           ff           ss_cold      ff_hot
 =================== ============ ============ ============ ============ ============
 band, vtune (mV)    4, 238.4     0, 219.1     7, 259.6     4, 224.7     2, 198.0
@@ -276,7 +279,7 @@ with these legs. Building that loop needs more than the legs:
   of disagreeing words.
 - A finer step, or an argument that one step is enough, since the step of
   these legs (1.16 to 1.56 ps of the wrap) is a large share of the 3 ps row.
-=======
+
 Attempt 2: averaging ring of ideal resistors
 ---------------------------------------------
 
@@ -471,3 +474,31 @@ bench, which checks that 1.8 to 2.1 GHz stay covered with 10 % of overlap
 at every corner, was not run on this attempt. At ss and ff the resistor
 moves by 15 % against the devices (res_scale), so the spread of the
 element delay over corners changes as well, and only tt was run.
+
+Where the attempts leave the row
+--------------------------------
+
+All three attempts ran at tt only, on 30 seeds, each as a patch on a copy
+of the tree (``make attempt``), and none comes near 3 ps:
+
+==================================== ========== ============ ============
+Attempt at tt                        worst      worst inner  mean inner
+                                     pair (ps)  pair (ps)    sigma (ps)
+==================================== ========== ============ ============
+none (CI run of revision 3c97264)    19.33      6.05         not printed
+1, skew control held at balance      8.49       6.01         not printed
+2, averaging ring on the taps        16.43      4.82         1.30
+3, series resistor in each element   17.04      4.89         1.25
+==================================== ========== ============ ============
+
+Attempt 1 takes the wrap from 19.33 to 7.64 ps and leaves the inner pairs
+as they were. Attempts 2 and 3 take about a sixth off the inner sigma, at
+33 and 74 uW, and leave the wrap. Even the three together could not reach
+the 1.0 ps of inner sigma that 3 ps at 3 sigma asks for, since the best of
+them leaves 1.25 ps of mean inner sigma, and the worst inner pair reads
+about 4.8 ps. The row stays in ``signoff/pending`` with the best figure,
+8.49 ps at tt from attempt 1, and the design's own figures from the CI run.
+None of the three is in the design. The skew control would need its closed
+loop first (attempt 1's list), and the other two cost power and delay gain
+for a gain that does not change the verdict.
+
