@@ -22,7 +22,10 @@ proposed for the ramps with the least tuning room, was read before it was
 built by one reader with no part in it, who found D1 to D7 (after B9). The dummy
 element 18, added to load element 17 for the monitor's late window edge, was
 read after it was built by one reader with no part in it, for about ten
-minutes and with no simulation, who found E1 to E6 (at the end).
+minutes and with no simulation, who found E1 to E6. A skew control of refx
+against ref and a phase averaging ring, both aimed at the spacing under
+mismatch, were read before they were built by one reader with no part in
+them, who found S1 to S11 and P1 to P5 (at the end).
 
 Each finding below has its fix in the design and a test or run that covers
 it. Where that test is not built yet, or where the run shows the fix does not
@@ -892,3 +895,169 @@ simulation was run.
        -T/34 (-16.3, -14.7 and -14.0 ps at 1.8, 2.0 and 2.1 GHz). The slow
        side, which sets the ceiling, does not move.
      - Monitor bench at tt, ss and ff (``make monitor``).
+
+Skew control and phase averaging ring read before they were built
+-----------------------------------------------------------------
+
+Two changes aimed at the spacing under mismatch were read before they were
+built, for about fifteen minutes, by one reader with no part in them, with
+no simulation. The first is a second control that moves the edge launched by
+refx against the edge launched by ref until early_b flips too, driven by a
+low-pass of early_b onto one-sided pull-down legs in refbuf. The second is a
+ring of equal ideal resistors joining the phase path's tap-buffer outputs in
+phase order. The reader found S1 to S11 and P1 to P5. Neither change is in
+the design: each was measured as a recorded attempt on a patched copy of the
+tree (``make attempt``; design note on the spacing under mismatch), with the
+resolutions below taken into the attempt where they bear on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Finding
+     - Case
+     - Rank
+     - Resolution
+     - Test or run
+   * - S1
+     - In fine mode dll_ctrl grants a refresh only when all eight decisions
+       of a word pair agree. A skew loop on early_b keeps early_b toggling, so
+       no grant comes, and common-mode drift that reaches early_b first is
+       pushed into the n16 error (about 0.75 us from lock to the -14 ps trip
+       at the fast-hot leakage, hand estimate).
+     - high
+     - The closed loop, when built, counts only words where pd_a and pd_b
+       disagree, in dll_ctrl, so common-mode drift never reaches it. Not
+       built.
+     - Ripple run with the skew loop in, both signs of bench current, 2 us
+       at tt and the fast-hot crossing; not built (``spacing_3sigma``).
+   * - S2
+     - From the 80 ps preset error early_b stays one-sided for most of the
+       acquisition, so a low-pass of it winds up to most of its range, the
+       two decisions then disagree over a wide zone, and fast_done, lock and
+       re-centring read a mixed tracker whatever vtune is.
+     - high
+     - A disagreement-driven counter holds by itself far from lock, where
+       both decisions agree. Lock waits for the skew loop. Not built.
+     - Model with a skew state from +80 and -80 ps at ss; not built.
+   * - S3
+     - A one-sided leg moves only one of an edge's two devices, leaves an
+       offset inside the edge that element 1 inherits, and gives about
+       ±5 ps over two stages against the ±20 ps needed.
+     - high
+     - The attempt uses two-sided legs (an NMOS leg beside the pull-down and
+       a PMOS leg beside the pull-up of the same edge, switched together by
+       one code bit) in stages 1 and 2, with stages 3 and 4 clean. The range
+       is at least 45.9 ps each way at every corner and crossing, but
+       elements 1 and 2 lie up to 1.06 ps from the rest at ss at the middle
+       code and 1.74 ps at the fast-hot crossing at the top code, against
+       0.3 ps. Open, with the loop.
+     - The attempt's nominal code sweep at tt, ss, ff and both device
+       crossings (design note on the spacing under mismatch).
+   * - S4
+     - An RC of 1 us on early_b wanders by about 5.5 mV rms with white
+       decisions, 0.15 to 0.5 ps of skew, and footer kickback grows as the
+       capacitor shrinks.
+     - medium
+     - The attempt's knob is digital, switched at the rails, so it has no
+       analogue ripple or kickback. Its step is coarse, 1.16 to 1.56 ps of
+       the wrap a code at the middle, so a dithering code would add about
+       0.7 ps of ripple. Open: the loop must step rarely, or the step must
+       be finer.
+     - Code sweep (ps per step).
+   * - S5
+     - A footer biased near vdd/2 sits near threshold at slow-cold, so its
+       gain and range move with the corner.
+     - medium
+     - Legs are switched fully on or off; the range is read at the worst
+       crossing.
+     - Code sweep at both device crossings.
+   * - S6
+     - A saturated control goes unseen, since the monitor reads only n15 and
+       d17n, and a ±20 ps range is about 3 sigma at ss with no room for
+       drift or a reference duty error.
+     - medium
+     - The attempt prints each seed's code and its margin to each end of
+       the range: codes 54 to 74 of 0 to 126 at tt, so no seed came within
+       52 codes of an end. The closed loop needs a rail flag in dll_ctrl.
+       Not built.
+     - Line mismatch bench of the attempt.
+   * - S7
+     - Nothing presets the control, and an initial condition in the deck
+       would hide a start-up of about 3 RC.
+     - medium
+     - A digital code resets to its middle with dll_ctrl. Not built.
+     - Reset test of dll_ctrl, when built.
+   * - S8
+     - The sign is right by reading, but no run would catch a swapped leg.
+     - low
+     - The attempt's nominal run confirmed the sign: from code 63 to 67 at
+       tt, x moved by -0.679 ps and y by +0.728 ps a code.
+     - Code sweep.
+   * - S9
+     - A bench that drives the control from a source misses the closed-loop
+       effects, and a second bracketed flip doubles the mismatch bench's
+       cost.
+     - medium
+     - The attempt balances both controls in one joint search from the two
+       errors every probe reads, 3 to 7 probes a seed. Each probe runs half
+       a period longer to read early_b at the second refx edge, so the bench
+       took 127 core-minutes at tt against 63. The closed-loop effects wait
+       for the loop.
+     - Line mismatch bench of the attempt (its cost is printed).
+   * - S10
+     - With both flips pinned the wrap still carries both detector paths'
+       balance errors, the phase buffers of p16 and n1 and element 1's part,
+       about 2.2 ps of sigma (6.6 ps at 3 sigma), and the inner pairs stay at
+       5.8 to 6.2 ps.
+     - medium
+     - Confirmed: held at each seed's balance, the p16-n1 wrap reads 7.64
+       ps, the n16-p1 wrap 8.49 ps (now the worst pair) and the worst inner
+       pair 6.01 ps at tt.
+     - Line mismatch bench of the attempt.
+   * - S11
+     - Logic timing against ±20 ps of skew (deser4, div4, the slot and the
+       monitor's clear path).
+     - none
+     - None found: over 200 ps of margin remain.
+     - None needed.
+   * - P1
+     - n_k is the complement of p_k, so 16 ring nodes are high and 16 low at
+       any instant and the two boundary resistors always carry nearly vdd,
+       about 110 uW at 4.5 kOhm against the 0.84 mW power row.
+     - high
+     - Measured: the ring on the taps at 9 kOhm added about 33 uW at tt,
+       less than the estimate, for a reason not run down.
+     - Attempt 2 (design note on the spacing under mismatch).
+   * - P2
+     - The tap buffer's 5 to 6 ps edge hardly overlaps its neighbours', so a
+       resistor near the output resistance mostly slows every node, and a
+       lower one turns each node into a ramp whose phase buffer then adds more
+       time error.
+     - high
+     - Confirmed by the sweep (six seeds, tt): on the taps the ring mostly
+       slowed the tap edges (16.1 to 35.1 ps) and left the mean inner sigma
+       at 1.47 to 1.58 ps against 1.49 ps; on the tap-buffer outputs it made
+       it worse (1.62 to 1.83 ps). The 30-seed run used 9 kOhm on the taps.
+     - Attempt 2.
+   * - P3
+     - The averaging gain moves with tau and the corners, so a first run at
+       tt cannot predict the worst corner.
+     - medium
+     - Accepted: the attempt ran at tt only.
+     - Attempt 2 at ss and ff, 1.8 and 2.1 GHz, before any adoption.
+   * - P4
+     - The detector and monitor read the control buffers, so the ring delays
+       the phases against the control taps and breaks the equal-copies
+       premise of R6 and R9; it does nothing for the wrap at the detector.
+     - medium
+     - Measured: on the taps the ring moves ph31 against cn16 by under
+       0.04 ps; on the tap-buffer outputs by 1.4 to 5.3 ps.
+     - Attempt 2.
+   * - P5
+     - The jitter estimate would see neither the ring's resistor noise nor its
+       change of impulse sensitivity.
+     - low
+     - The ring is not in the design. The jitter bench, when built, takes it
+       up if it is ever adopted.
+     - Jitter bench (``jitter-bench``).

@@ -78,8 +78,8 @@ and no jitter.
 | Static error of n16 against ref (ps) | ±4 | -0.05 | 0.26 | -0.17 | cycles run |
 | Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.08 | 0.27 | 0.39 | cycles run |
 | Monitor window flip-flops' sampling skew against the detector, crossings included (ps) | ≤ 0.3 (own row) | 0.000 | 0.000 | 0.000 | skew bench |
-| Smallest error that trips the monitor (ps) | ≥ 10 | 13.78, no seeds | 10.13 with two seeds | 13.98, no seeds | monitor bench, outside CI (pending) |
-| Largest error that does not trip the monitor (ps) | ≤ 22 | 18.77, no seeds | 22.57 with two seeds (pending) | 18.88, no seeds | monitor bench, outside CI |
+| Smallest error that trips the monitor (ps) | ≥ 10 | 12.19, seeds 11 and 12 (f8ecc53) | 10.13, kept draw (23cfbad) | 12.58, seed 11 alone (1df9efe) | monitor bench, outside CI (pending) |
+| Largest error that does not trip the monitor (ps) | ≤ 22 | 19.74, seeds 11 and 12 (f8ecc53) | 23.34, kept draw (0d9c570, pending) | 18.88, seed 11 alone (1df9efe) | monitor bench, outside CI (pending) |
 | Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 996 | 1092 | 1188 | model |
 | Phase error through 80 °C ramps, least-room ramps included (ps) | ±5 | -0.36 | 5.93 (pending) | -0.47 | model |
 | Band changes in the ramps | 0 | 0 | 0 | 0 | model |
@@ -95,11 +95,21 @@ cross the line on disjoint strong devices, and the detector holds only n16
 against ref, so the whole difference of the two edges over the line, with
 the skew of refx against ref that refbuf adds, lands on that wrap (sigma
 6.0 ps at tt in this run). The inner pairs read 5.8 to 6.2 ps. No sizing can
-close it, since the offset is 15 mV on every instance whatever its size, so
-it needs a change of the architecture (design note on the spacing under
-mismatch). The monitor figures come from the monitor bench's own runs
-(revisions 4381fbb, 23cfbad and 4d4d2d5, the monitor document), which
-predate the per-path mismatch draws.
+close it, since the offset is 15 mV on every instance whatever its size.
+Three recorded attempts ran at tt as patches on a copy of the tree (`make
+attempt`). A skew control of refx against ref, held at each seed's balance,
+took the worst pair to 8.49 ps, and an averaging ring of ideal resistors on
+the taps or a series resistor in each element took about a sixth off the
+inner sigma (worst inner pair 4.8 to 4.9 ps). None is in the design, and the
+row stays missed (design note on the spacing under mismatch).
+
+The monitor figures come from the monitor bench's own runs outside CI (the
+monitor document). Its kept draw is seed 11 as it was drawn in netlist order
+before the draws were keyed by instance path, since that draw missed the
+ceiling at ss: element 16 of the line is 3.0 ps slow in it, and with
+mismatch everywhere but the monitor the largest quiet error still reads
+22.30 ps (design note on the monitor under mismatch at ss). Seed 12 has not
+run at ss and ff, and no whole ff run has finished.
 
 
 The loop locks low in vtune, at 0.25 to 0.35 of vdd, where the line can
@@ -290,11 +300,15 @@ Its figures and failures are in the design note on the doubled wire load.
 `make datasheet` writes the tables and plots of `doc/datasheet.rst` from the
 folders of finished runs, for example `make datasheet RUN=build/signoff/damtap
 REVISION=<revision>` after a whole `signoff run`, with `DOUBLED` and
-`DOUBLED_REVISION` for the doubled-wire run. A run that is not given prints
-as not run.
+`DOUBLED_REVISION` for the doubled-wire run. A folder may name its own
+revision as `FOLDER@REVISION`. A run that is not given prints as not run.
+
+`make attempt ATTEMPT=<name> BENCH=<bench> CORNER=<corner>` runs one bench at
+one corner on a copy of the tree patched with `benches/attempts/<name>.patch`,
+a recorded design attempt that is not part of the design.
 `make monitor` runs the monitor bench (`benches/monitor.toml`) at tt, ss and
-ff, one corner after another. It is outside CI because it takes 57 to 72
-core-minutes a corner, which would take the CI run past its 75 minutes, so
+ff, one corner after another. It is outside CI because it takes one to
+four core-hours a corner, which would take the CI run past its 75 minutes, so
 the sign-off run has no monitor figure and the monitor rows stand in
 `signoff/pending` (the monitor document gives the figures of its runs).
 
