@@ -134,4 +134,104 @@ and 5.7 ps on the fast side, so a window set about 1 ps toward the fast
 side would have 4.5 to 5 ps of room on every side. That needs a sampling
 offset in both window flip-flops, which the project's ``monitor_skew`` row
 (at most 0.3 ps against the detector) rules out as it stands. The ceiling
-stays in ``signoff/pending`` with the kept draw's figure.
+stays in ``signoff/pending`` with the kept draw's figure. Attempt 1 below
+moves the window with the data edges instead, as a recorded patch.
+
+Attempt 1: a window shift on the monitor's data inputs
+------------------------------------------------------
+
+The nominal window is not centred between the limits. At ss the ceiling is
+set by the slow side at 1.8 GHz (+18.40 ps, 3.6 ps under 22 ps) and the
+floor by the fast side at 2.1 GHz (-14.19 ps, 4.2 ps over 10 ps), while the
+slow side at 2.1 GHz (+15.72 ps) and the fast side at 1.8 GHz (-15.85 ps)
+have 5.7 and 6.2 ps. Moving both trips about 1 ps toward the fast side
+balances them at 4.5 to 5 ps.
+
+The attempt delays the two window data edges inside the monitor and leaves
+the flip-flops' clocks alone, so the monitor's sampling instants stay where
+``monitor_skew`` holds them. The monitor's n15 and d17n inputs are cn15 and
+cd17n, the outputs of the line's own tap buffers xtcn15 and xtcn17. In the
+top deck nothing but the monitor reads them (the detector reads cn16 and
+cp16), so a load there moves no other block's timing. The sign follows from
+the trip sums above. A later cn15 enters the slow-side sum with a minus
+sign, so the slow side trips at a smaller error, and a later cd17n does the
+same on the fast side, so both trips move toward the fast side.
+
+The change is a capacitor on each of the two inputs inside the monitor,
+scaled by cap_scale (``benches/attempts/monitor_window_shift.patch``). It
+was sized in a small deck: a tap buffer fed by two inverters from a 15 ps
+edge, driving the data input of dff_pd and 0.15 fF of wire, with the delay
+read at vdd/2.
+
+======================  ===============  ===============
+Extra load (fF)         tt (ps)          ss (ps)
+======================  ===============  ===============
+0.1                     +0.57, +0.52     +1.03, +0.81
+0.2                     +1.13, +1.02     +2.02, +1.56
+======================  ===============  ===============
+
+The pairs are the added delay of the rising and the falling edge. The first
+size, 0.2 fF (about 1 ps at tt), moved the trips at ss by 2.2 to 3.5 ps,
+about 1.5 times the added delay at vdd/2. The slower data edge probably
+moves the flip-flop's flip point as well, which the small deck does not
+read. The size was then halved to 0.1 fF, which
+the patch holds.
+
+Runs
+~~~~
+
+Every run is at ss on the schematic with 0.15 fF of wire on every net, on
+revision 4c5c48e with the patch applied, whose circuit is the one of
+revisions 23cfbad and 0d9c570. They are the bench's own functions run from
+a scratch script on a patched copy of the tree: the band, map and
+calibration of each frequency, ``trip_job`` for the ramps without mismatch,
+and ``seed_job`` with the kept draw. The figures without the patch are
+those of the monitor's document (ss column): the trips without mismatch and
+the kept draw's fast side from the run of revision 23cfbad, the kept draw's
+slow side from revision 0d9c570. Trips are bracket middles, with the
+bracket in parentheses.
+
+===============================  ==========================  ==========================  ==========================
+Trip at ss (ps)                  without the patch           0.2 fF                      0.1 fF
+===============================  ==========================  ==========================  ==========================
+slow side at 1.8 GHz             +18.40                      +15.48 (14.99 to 15.97)     +17.43 (16.93 to 17.93)
+fast side at 2.1 GHz             -14.19                      -16.37 (15.89 to 16.86)     -15.19 (14.69 to 15.69)
+fast side at 1.8 GHz             -15.85                      not run                     -16.90 (16.39 to 17.42)
+slow side at 2.1 GHz             +15.72                      +12.74 (12.26 to 13.23)     +14.70 (14.21 to 15.19)
+kept draw, slow side at 1.8 GHz  +22.82 (22.30 to 23.34)     +19.30 (18.80 to 19.81)     +21.33 (20.81 to 21.86)
+kept draw, fast side at 2.1 GHz  -10.66 (bottom 10.13)       -13.17 (12.60 to 13.73)     -12.03 (11.45 to 12.60)
+===============================  ==========================  ==========================  ==========================
+
+With 0.1 fF every trip that was run moved by 1.0 to 1.5 ps toward the fast
+side, and the kept draw's slow side at 1.8 GHz reads +21.33 ps with its
+bracket top at 21.86 ps, under the 22 ps ceiling by 0.14 ps. Its fast side
+at 2.1 GHz moves away from the floor, to a bracket bottom of 11.45 ps. The
+draw's slow side moved by 1.5 ps where the trips without mismatch moved by
+1.0 ps. Its xearly catches late, and a slower data edge may move a late
+flip point further, but that was not run on its own. With 0.2 fF the window
+overshoots: the slow side at 2.1 GHz falls to a bracket bottom of 12.26 ps,
+so the floor's room there shrinks from 5.7 to 2.3 ps, less than the 4.2 ps
+that the fast side at 2.1 GHz had before.
+
+Without mismatch at 0.1 fF the trip middles leave 4.6 ps under the ceiling
+on the slow side at 1.8 GHz (3.6 ps before), 5.1 ps under it on the fast
+side at 1.8 GHz (6.2 ps before), and 5.2 and 4.7 ps over the floor on the
+fast and the slow side at 2.1 GHz (4.2 and 5.7 ps before), close to the 4.5
+to 5 ps that a centred window would leave.
+
+Taking it into the design
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 0.1 fF shift closes the ceiling for the kept draw at ss, and without
+mismatch it raises the least room under the ceiling from 3.6 to 4.6 ps and
+over the floor from 4.2 to 4.7 ps, so it is the better of the two sizes. It
+should not go in on these runs alone. The margin on the kept draw is 0.14
+ps, inside one read-out bound (0.53 ps), and these runs leave out both
+sides at 2.0 GHz, tt (where the same load gives about half its delay at ss)
+and ff, the seeds drawn by instance path, and the doubled-wire run. The
+project's ``monitor_skew`` bench was not run with the patch either. It
+reads each data edge at the monitor's own input pins, after the new load,
+so it would see the slower edge's change of flip point but not the added
+delay itself. To take it in, the patch is applied and the whole monitor
+bench is run at tt, ss and ff, with the skew bench at every corner, and the
+change is kept only if every row is met in all of them.
