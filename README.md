@@ -96,8 +96,9 @@ against ref, so the whole difference of the two edges over the line, with
 the skew of refx against ref that refbuf adds, lands on that wrap (sigma
 6.0 ps at tt in this run). The inner pairs read 5.8 to 6.2 ps. No sizing can
 close it, since the offset is 15 mV on every instance whatever its size.
-Three recorded attempts ran at tt as patches on a copy of the tree (`make
-attempt`). A skew control of refx against ref, held at each seed's balance,
+Three recorded attempts ran as patches on a copy of the tree (`make
+attempt`, line mismatch bench at tt, 30 seeds, schematic, revisions da8988b,
+2cd0fe5 and b809cde). A skew control of refx against ref, held at each seed's balance,
 took the worst pair to 8.49 ps, and an averaging ring of ideal resistors on
 the taps or a series resistor in each element took about a sixth off the
 inner sigma (worst inner pair 4.8 to 4.9 ps). None is in the design, and the
