@@ -17,6 +17,10 @@ import numpy as np
 
 SIGMA_V = 0.015
 PARAMETER = "delvtrand"
+# Seeds of the mismatch benches. The sign-off run takes the first SIGNOFF_SEEDS of them in both
+# the line mismatch and the monitor bench, so both judge the same draws; make mismatch-seeds runs all.
+SEEDS = tuple(range(1, 31))
+SIGNOFF_SEEDS = 10
 TRANSISTOR_MODEL = re.compile(r"^[np]mos_\w+$", re.IGNORECASE)
 
 
