@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test signoff check settle settle-range full-lock monitor doubled-wire crossings attempt datasheet clean
+.PHONY: all netlists venv test signoff check settle settle-range full-lock monitor doubled-wire crossings mismatch-seeds attempt datasheet clean
 
 all: netlists rtl venv
 
@@ -102,8 +102,8 @@ monitor: all
 	exit $$status
 
 # Runs outside CI on configurations that benches/variants.py writes into build/variants/ from
-# signoff/damtap.toml: every row with 0.30 fF of wire on every net, and each block's shortest
-# bench at the crossings of the specification's ranges. Each runs to the end, prints its table
+# signoff/damtap.toml: every row with 0.30 fF of wire on every net, each block's shortest
+# bench at the crossings of the specification's ranges, and the mismatch benches over every seed. Each runs to the end, prints its table
 # and fails when a row is missed. VARIANT_JOBS sets how many benches run at once.
 VARIANT_JOBS ?= $$(nproc)
 VARIANT_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run -j $(VARIANT_JOBS) build/variants/$(1).toml; status=$$?; \
@@ -120,17 +120,27 @@ crossings: all
 	$(PYTHON) benches/variants.py crossings build/variants/damtap_crossings.toml
 	@$(call VARIANT_RUN,damtap_crossings)
 
+# The line mismatch and monitor benches over all thirty seeds at tt, ss and ff; the sign-off
+# run gives them the first ten
+mismatch-seeds: all
+	$(PYTHON) benches/variants.py mismatch-seeds build/variants/damtap_mismatch_seeds.toml
+	@$(call VARIANT_RUN,damtap_mismatch_seeds)
+
 # A recorded design attempt, benches/attempts/NAME.patch, runs one bench at one corner on a
-# patched copy of the tree, for example
+# patched copy of the revision that its header names, for example
 # make attempt ATTEMPT=NAME BENCH=line_mismatch CORNER=tt
 # The copy's own model/ goes first on PYTHONPATH, since the venv's editable install points here.
 ATTEMPT_COPY = build/attempts/$(ATTEMPT)
+ATTEMPT_PATCH = benches/attempts/$(ATTEMPT).patch
 attempt: all
 	@test -n "$(ATTEMPT)" -a -n "$(BENCH)" -a -n "$(CORNER)" || { echo "make attempt: give ATTEMPT, BENCH and CORNER"; exit 2; }
-	@test -f benches/attempts/$(ATTEMPT).patch || { echo "make attempt: no benches/attempts/$(ATTEMPT).patch"; exit 2; }
+	@test -f $(ATTEMPT_PATCH) || { echo "make attempt: no $(ATTEMPT_PATCH)"; exit 2; }
 	rm -rf $(ATTEMPT_COPY) && mkdir -p $(ATTEMPT_COPY)
-	git ls-files -z | xargs -0 cp --parents -t $(ATTEMPT_COPY)
-	cd $(ATTEMPT_COPY) && patch -p1 --fuzz=0 --quiet < $(CURDIR)/benches/attempts/$(ATTEMPT).patch
+	@revision=$$(sed -n -E 's/^Ran on revision ([0-9a-f]+)(; the diff applies to revision ([0-9a-f]+))?\.$$/\1 \3/p' $(ATTEMPT_PATCH) | awk '{print $$NF}'); \
+	test -n "$$revision" || { echo "make attempt: $(ATTEMPT_PATCH) names no revision"; exit 2; }; \
+	echo "make attempt: $(ATTEMPT) on revision $$revision"; \
+	git archive $$revision | tar -x -C $(ATTEMPT_COPY)
+	cd $(ATTEMPT_COPY) && patch -p1 --fuzz=0 --quiet < $(CURDIR)/$(ATTEMPT_PATCH)
 	$(MAKE) -C $(ATTEMPT_COPY) netlists rtl
 	cd $(ATTEMPT_COPY) && PYTHONPATH=$(CURDIR)/$(ATTEMPT_COPY)/model PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	  signoff sim signoff/damtap.toml $(BENCH) --corner $(CORNER)

@@ -1,5 +1,6 @@
-"""Line mismatch bench: phase spacings over 30 fixed seeds, the line balanced by its own refbuf and bbpd in each."""
+"""Line mismatch bench: phase spacings over fixed seeds, the line balanced by its own refbuf and bbpd in each."""
 
+import argparse
 import concurrent.futures
 import sys
 import time
@@ -12,8 +13,8 @@ from damtap.measure import MeasureError, cpu_seconds, crossings
 
 FREQUENCY = 2.0e9
 PERIOD = 1 / FREQUENCY
-SEEDS = tuple(range(1, 31))
-WORKERS = 2
+# four runs at once, so that the sign-off run does not wait on this bench alone at its end
+WORKERS = 4
 DELAY = 20e-12
 EDGE = 12e-12
 SEARCH_PROBES = 12
@@ -114,7 +115,19 @@ def run_seed(folder, band, corner, aim, gain, first_stop, centre, seed, sigma=mi
     }
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=int, default=mismatch.SIGNOFF_SEEDS,
+                        help=f"run the first N of the fixed seeds (default {mismatch.SIGNOFF_SEEDS}, "
+                             f"at most {len(mismatch.SEEDS)})")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once (default {WORKERS})")
+    options = parser.parse_args(arguments)
+    # the sigma of the spacings needs a few seeds to mean anything
+    if not 3 <= options.seeds <= len(mismatch.SEEDS):
+        parser.error(f"--seeds must lie between 3 and {len(mismatch.SEEDS)}")
+    if options.workers < 1:
+        parser.error("--workers must be 1 or more")
+    seeds = mismatch.SEEDS[:options.seeds]
     started = time.time()
     spice.lower_priority()
     corner = spice.corner_params()
@@ -138,13 +151,13 @@ def main():
     def centre(skew_ps):
         return line_mismatch.expected_flip(nominal["balance_error_ps"], nominal["skew_ps"], skew_ps)
 
-    print(f"# seeds: {' '.join(str(seed) for seed in SEEDS)}", file=sys.stderr)
+    print(f"# seeds: {' '.join(str(seed) for seed in seeds)}", file=sys.stderr)
     print(f"# band {band}, table lock {guess * 1e3:.2f} mV, nominal balance {nominal['vtune'] * 1e3:.2f} mV "
           f"at {nominal['balance_error_ps']:.3f} ps, detector skew {nominal['skew_ps']:.3f} ps, "
           f"gain {deck_gain:.1f} ps/V against {gain_at_guess:.1f} ps/V of the table", file=sys.stderr)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
         jobs = [pool.submit(run_seed, folder / f"seed_{seed}", band, corner, aim, deck_gain, first_stop,
-                               centre, seed) for seed in SEEDS]
+                               centre, seed) for seed in seeds]
         try:
             results = [job.result() for job in jobs]
         except BaseException:
@@ -176,9 +189,9 @@ def main():
 
     figures = {
         "mismatch_sigma_mv": mismatch.SIGMA_V * 1e3,
-        "mismatch_seeds": len(SEEDS),
-        "mismatch_seed_first": SEEDS[0],
-        "mismatch_seed_last": SEEDS[-1],
+        "mismatch_seeds": len(seeds),
+        "mismatch_seed_first": seeds[0],
+        "mismatch_seed_last": seeds[-1],
         "mismatch_devices": results[0]["devices"],
         "band": band,
         "spacing_error_3sigma_ps": statistics["figure"][worst] * 1e12,

@@ -3,6 +3,7 @@
 
     python benches/variants.py doubled-wire build/variants/damtap_doubled_wire.toml
     python benches/variants.py crossings build/variants/damtap_crossings.toml
+    python benches/variants.py mismatch-seeds build/variants/damtap_mismatch_seeds.toml
 """
 
 import copy
@@ -11,6 +12,8 @@ import pathlib
 import re
 import sys
 import tomllib
+
+from damtap import mismatch
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/damtap.toml"
@@ -37,6 +40,13 @@ DIGITAL_ROWS = [
     {"name": "monitor_deck_crossing", "figure": "digital.monitor_ok", "min": 1,
      "about": "Monitor trips at errors of 25 ps and not at 5 ps, short deck (transistor monitor, crossings)"},
 ]
+
+
+# The sign-off run gives its mismatch benches the first of their fixed seeds. This run gives them
+# all, with their time-outs grown in proportion.
+SEED_BENCHES = ("line_mismatch", "monitor")
+ALL_SEEDS = len(mismatch.SEEDS)
+SIGNOFF_SEEDS = mismatch.SIGNOFF_SEEDS
 
 
 class VariantError(RuntimeError):
@@ -148,6 +158,34 @@ def crossings(config):
     return variant, missing
 
 
+def mismatch_seeds(config, seeds=ALL_SEEDS):
+    """The mismatch benches and their rows at every corner, each bench given the first seeds of its fixed list.
+
+    Returns the configuration and the mismatch benches that the sign-off configuration lacks.
+    """
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    missing = [name for name in SEED_BENCHES if name not in benches]
+    chosen = []
+    for name in SEED_BENCHES:
+        if name in missing:
+            continue
+        bench = copy.deepcopy(benches[name])
+        if "--seeds" in bench["command"]:
+            raise VariantError(f"the {name} bench already sets its seeds")
+        bench["command"] += f" --seeds {seeds}"
+        bench["minutes"] = int(bench.get("minutes", 30) * seeds / SIGNOFF_SEEDS)
+        chosen.append(bench)
+    if not chosen:
+        raise VariantError("the configuration has no mismatch bench")
+    names = {bench["name"] for bench in chosen}
+    variant = {key: copy.deepcopy(value) for key, value in config.items() if key not in ("bench", "spec", "fault", "goal")}
+    corners_by_name(variant)
+    variant["name"] = "damtap_mismatch_seeds"
+    variant["bench"] = chosen
+    variant["spec"] = [copy.deepcopy(row) for row in config.get("spec", []) if row["figure"].split(".")[0] in names]
+    return variant, missing
+
+
 # Writing
 
 BARE_KEY = re.compile(r"^[A-Za-z0-9_-]+$")
@@ -204,8 +242,11 @@ def write(kind, out, root=ROOT):
     elif kind == "crossings":
         variant, missing = crossings(config)
         title = f"{origin}\nThe shortest bench of each block at the crossings of the specification's ranges."
+    elif kind == "mismatch-seeds":
+        variant, missing = mismatch_seeds(config)
+        title = f"{origin}\nThe mismatch benches at every corner over all {ALL_SEEDS} of their fixed seeds."
     else:
-        raise VariantError(f"unknown variant {kind!r}: doubled-wire or crossings")
+        raise VariantError(f"unknown variant {kind!r}: doubled-wire, crossings or mismatch-seeds")
     text = dumps(variant, title)
     if tomllib.loads(text) != {key: value for key, value in variant.items()}:
         raise VariantError("the written configuration reads back differently")
@@ -228,7 +269,8 @@ def main(arguments):
     print(f"wrote {out}: {len(variant['corner'])} corners, {len(variant['bench'])} benches, "
           f"{len(variant['spec'])} rows")
     for name in missing:
-        print(f"not run at the crossings: {CROSSING_BENCHES[name]}, since signoff/damtap.toml has no {name} bench")
+        where = f"at the crossings: {CROSSING_BENCHES[name]}" if kind == "crossings" else f"over all seeds: {name}"
+        print(f"not run {where}, since signoff/damtap.toml has no {name} bench")
     return 0
 
 

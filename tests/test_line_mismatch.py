@@ -362,3 +362,20 @@ def test_with_line_parameters_reaches_the_top_line_instance_only():
         with_line_parameters("xbbpd a b c d bbpd", {"ring_r": "4500"})
     with pytest.raises(MeasureError):
         with_line_parameters(text + "\nxline ref refx ph0 vdd 0 line", {})
+
+
+def bench_module():
+    import importlib.util
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parents[1] / "benches" / "line_mismatch.py"
+    spec = importlib.util.spec_from_file_location("line_mismatch_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("arguments", [["--seeds", "31"], ["--seeds", "2"], ["--seeds", "ten"], ["--workers", "0"]])
+def test_bench_refuses_a_seed_count_outside_the_list_or_no_workers(arguments):
+    with pytest.raises(SystemExit) as stopped:
+        bench_module().main(arguments)
+    assert stopped.value.code == 2

@@ -117,9 +117,58 @@ def test_crossings_cross_the_locked_corners(tmp_path):
                                                         "bbpd_sign_crossing", "monitor_deck_crossing"]
 
 
+SEEDED = CONFIG + """
+[[bench]]
+name = "line_mismatch"
+cell = ["inv"]
+command = "python benches/line_mismatch.py"
+minutes = 120
+[[bench]]
+name = "monitor"
+cell = ["inv"]
+command = "python benches/monitor.py --workers 3"
+minutes = 90
+[[spec]]
+name = "spacing_3sigma"
+figure = "line_mismatch.spacing_error_3sigma_ps"
+max = 3.0
+[[spec]]
+name = "monitor_quiet"
+figure = "monitor.quiet_ok"
+min = 1
+corners = ["tt"]
+reason = "polarity"
+"""
+
+
+def test_mismatch_seeds_runs_both_benches_over_every_seed(tmp_path):
+    config = variants.load(variants.CONFIG, project(tmp_path, config=SEEDED))
+    seeded, missing = variants.mismatch_seeds(config)
+    assert missing == []
+    assert [(bench["name"], bench["command"], bench["minutes"]) for bench in seeded["bench"]] == [
+        ("line_mismatch", "python benches/line_mismatch.py --seeds 30", 360),
+        ("monitor", "python benches/monitor.py --workers 3 --seeds 30", 270),
+    ]
+    assert [row["name"] for row in seeded["spec"]] == ["spacing_3sigma", "monitor_quiet"]
+    assert [corner["name"] for corner in seeded["corner"]] == ["tt", "ss", "ff"]
+    assert "fault" not in seeded
+
+
+def test_mismatch_seeds_lists_a_missing_bench_and_fails_with_none(tmp_path):
+    config = variants.load(variants.CONFIG, project(tmp_path / "a", config=SEEDED.split("[[bench]]\nname = \"monitor\"")[0]))
+    seeded, missing = variants.mismatch_seeds(config)
+    assert missing == ["monitor"]
+    assert [bench["name"] for bench in seeded["bench"]] == ["line_mismatch"]
+    with pytest.raises(variants.VariantError, match="no mismatch bench"):
+        variants.mismatch_seeds(variants.load(variants.CONFIG, project(tmp_path / "b")))
+    twice = SEEDED.replace("line_mismatch.py\"", "line_mismatch.py --seeds 5\"")
+    with pytest.raises(variants.VariantError, match="already sets its seeds"):
+        variants.mismatch_seeds(variants.load(variants.CONFIG, project(tmp_path / "c", config=twice)))
+
+
 def test_written_configuration_reads_back(tmp_path):
-    root = project(tmp_path)
-    for kind in ("doubled-wire", "crossings"):
+    root = project(tmp_path, config=SEEDED)
+    for kind in ("doubled-wire", "crossings", "mismatch-seeds"):
         out = tmp_path / "build" / f"{kind}.toml"
         variant, _ = variants.write(kind, out, root)
         text = out.read_text()
@@ -151,7 +200,7 @@ def test_missing_corner_fails(tmp_path):
         variants.crossings(config)
 
 
-def test_project_configuration_generates_both_runs(tmp_path):
-    for kind in ("doubled-wire", "crossings"):
+def test_project_configuration_generates_every_run(tmp_path):
+    for kind in ("doubled-wire", "crossings", "mismatch-seeds"):
         variant, _ = variants.write(kind, tmp_path / f"{kind}.toml")
         assert {corner["name"] for corner in variant["corner"]}

@@ -15,3 +15,11 @@ and those of the line mismatch module passed on the patched copy (62
 tests). ``tests/test_attempts.py`` now dry-runs every patch of
 ``benches/attempts`` against the tree, so a later change that breaks one
 fails pytest.
+
+A patch no longer has to fit the current tree. Each header names the
+revision that its recorded run used (``Ran on revision ...``), and where
+the diff was made again on a later tree, that revision too. ``make
+attempt`` applies the patch to a copy of that revision (``git archive``),
+and ``tests/test_attempts.py`` dry-runs each patch against the tree of its
+own revision, so a later change of the design leaves the recorded attempts
+as they ran.
