@@ -494,8 +494,8 @@ ss and ff, one corner after another, and prints its trip figures. ``make
 mismatch-seeds`` runs the line mismatch and monitor benches over all thirty
 of their fixed seeds at every corner, where the sign-off run gives them the
 first ten. Its configuration is written by ``benches/variants.py`` like the
-ones above, and its results are recorded in the line mismatch and monitor
-documents.
+ones above, and its results are recorded in the design note on the spacing
+under mismatch and in the monitor document.
 
 
 make attempt
