@@ -502,3 +502,31 @@ None of the three is in the design. The skew control would need its closed
 loop first (attempt 1's list), and the other two cost power and delay gain
 for a gain that does not change the verdict.
 
+
+Ten seeds in the sign-off run
+-----------------------------
+
+The sign-off run now gives the bench the first ten of its thirty seeds, the
+same ten that the monitor bench runs, with four runs at once, because the
+thirty seeds ran one pair after another and set the wall time of the whole
+CI run. ``make mismatch-seeds`` runs all thirty at tt, ss and ff. Its run
+on revision d265c46 (schematic, 0.15 fF, three corners side by side beside
+other runs) gave the figures of the CI run of revision 3c97264 to the last
+digit, as the draws are keyed on seed and instance path:
+
+==================================== ======== ======== ========
+Thirty seeds (revision d265c46)      tt       ss       ff
+==================================== ======== ======== ========
+worst pair, wrap p16-n1 (ps)         19.33    19.70    17.74
+wrap n16-p1 (ps)                     7.67     8.19     7.19
+worst inner pair (ps)                6.05     6.20     5.82
+mean sigma of the inner pairs (ps)   1.60     1.62     1.57
+core-minutes                         121      133      126
+==================================== ======== ======== ========
+
+The first ten seeds alone read 14.41 ps at tt, with the wrap n16-p1 at
+7.82 ps, the worst inner pair at 7.80 ps and a mean inner sigma of 1.53 ps
+(revision 8c50319, 864 s and 38 core-minutes on four workers beside other
+runs). Ten seeds give a rougher estimate of the spread than thirty, so the
+sign-off figure moves by a few ps against the thirty-seed one, and the row
+misses by far either way.
