@@ -15,7 +15,7 @@ the balance probes one at a time, the runs started behind the acquisition)
 were read after they were merged, for about fifteen minutes, by one reader
 with no part in them, who found B1 to B9 (listed at the end). The logic and
 the loop model were then read as a designer would at a design review, with
-runs (R27 to R31). The monitor
+runs (R27 to R31), and so were the corners (R32 to R36). The monitor
 clock change of R27 was read before it was built by one reader with no part
 in it, for about five minutes, who found M1 to M6. A narrower centre window,
 proposed for the ramps with the least tuning room, was read before it was
@@ -455,6 +455,61 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
        c3a10d3 and 7d916e6 to the digits of the README. Both settling decks run by hand for 40 cycles from one set-up
        gave the same time points and, at wrdata's nine digits, the same
        columns.
+   * - R32
+     - Every phase is read from p_k or n_k alone, so one element's p/n skew
+       rings along the line through the weak cross-coupled pair, the largest
+       term of an inner pair's spread.
+     - high
+     - Not built yet. The tap stage that reads the p/n crossing and the servo
+       of refx against ref from early_b are the next repairs of the spacing
+       row, which stands in ``signoff/pending`` (``spacing_3sigma``).
+     - Line mismatch bench, ten seeds in the sign-off run and thirty by
+       ``make mismatch-seeds`` (the design note on the spacing under
+       mismatch gives both runs).
+   * - R33
+     - The heavy bands span 26 to 31 % of their delay, under the 32 % of R4,
+       so the least-room heating ramp at ss runs out of tuning.
+     - high
+     - Not built yet (``drift_error`` in ``signoff/pending``).
+     - Model bench at ss, least-room ramps.
+   * - R34
+     - The monitor's trips under mismatch have about two sigma of room, two
+       seeds cannot show the rows either way, and the bench ran outside the
+       sign-off run, so ``signoff run`` had no monitor figure.
+     - high
+     - The bench was rebuilt on short holds and runs inside the sign-off run
+       at tt, ss and ff (the monitor document). Each case (the nominal deck,
+       the ten seeds that the line mismatch bench also runs, and the kept
+       draw) holds the whole deck at the ideal trip at 1.8 GHz (slow side)
+       and 2.1 GHz (fast side), reads e, element 16's and 17's delays and
+       the clock and data times at the window flip-flops from the waves, and
+       bisects each window flip-flop's margin on copies of those waves with
+       the case's own flip-flop devices. The four trips follow from these
+       terms. Fixed-error runs at exactly -10 ps (2.1 GHz) and +22 ps
+       (1.8 GHz) on the worst cases must agree with them
+       (``monitor_fixed_agree``). Each trip prints its worst seed and
+       abs(mean) plus and minus 3 sigma. ``make mismatch-seeds`` runs all
+       thirty seeds. The repairs of the window (the shift of monitor attempt
+       1, cn15 and cd17n through the tap stage of R32, a smaller flip-flop
+       offset) are not built yet.
+     - Monitor bench in the sign-off run at tt, ss and ff, figures in the
+       README's run; ``tests/test_monitor.py`` and
+       ``tests/test_monitor_bench.py``.
+   * - R35
+     - In fast mode the decision gates the precharge that opens 5 tau into
+       the half period, so near lock a late decision can cut its own
+       precharge, as the doubled-wire run shows at ss.
+     - high
+     - Not built yet (``doubled-wire-run`` in ``signoff/pending``).
+     - Cycles run at ss and 2.1 GHz at 0.30 fF, and a row for the margin
+       from decision to precharge, when built.
+   * - R36
+     - A reference step between ``frz`` and lock lets lock rise for two
+       cycles while the error lies beyond the monitor's window.
+     - low
+     - Not built yet (``review-corners`` in ``signoff/pending``).
+     - A case of the logic bench with a step a few cycles after ``frz``,
+       when built.
    * - C1
      - At 125 °C after ``frz`` the leakage drifts the line faster than
        refreshes can return it.
