@@ -88,14 +88,14 @@ settle-range: all
 	[ $$high_status -eq 0 ] || echo "make settle-range: the run at 2.1 GHz at ss missed a row"; \
 	[ $$low_status -eq 0 ] && [ $$high_status -eq 0 ]
 
-# The monitor bench at tt, ss and ff, outside CI (benches/monitor.toml), one corner after
-# another so that each keeps its own run folder. It fails when any corner misses a row.
+# The monitor bench of the sign-off run at tt, ss and ff, one corner after another so that
+# each keeps its own run folder. It fails when any corner misses a row.
 MONITOR_RUNS := build/signoff/monitor.sim.monitor
 monitor: all
 	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH; status=0; \
 	for corner in tt ss ff; do \
-	  signoff sim benches/monitor.toml monitor --corner $$corner --out $(MONITOR_RUNS)_$$corner || status=1; \
-	  grep -hE '^(trip_floor_ps|trip_ceiling_ps|quiet_ok) = ' $(MONITOR_RUNS)_$$corner/spec/monitor/$$corner/command.log 2>/dev/null \
+	  signoff sim signoff/damtap.toml monitor --corner $$corner --out $(MONITOR_RUNS)_$$corner || status=1; \
+	  grep -hE '^(trip_floor_ps|trip_ceiling_ps|fixed_runs_agree|quiet_ok) = ' $(MONITOR_RUNS)_$$corner/spec/monitor/$$corner/command.log 2>/dev/null \
 	    || { echo "make monitor: no figures at $$corner"; status=1; }; \
 	done; \
 	[ $$status -eq 0 ] || echo "make monitor: a corner missed a row, see $(MONITOR_RUNS)_*"; \

@@ -199,11 +199,12 @@ def test_folder_without_any_revision_fails(config):
         datasheet.load_run([LINE_TT], None, rows)
 
 
-def test_rows_of_a_bench_outside_the_run_are_listed(config):
+def test_monitor_rows_are_in_the_run(config):
     rows, benches = config
     quiet = rows_by_name(rows)["monitor_quiet"]
     assert quiet.own and quiet.corners == ("tt",)
-    assert "monitor" not in benches
+    assert rows_by_name(rows)["monitor_fixed_agree"].own
+    assert "monitor" in benches
     assert [row.name for row in rows].count("monitor_floor") == 1
 
 

@@ -24,75 +24,6 @@ def record(errors, threshold, sign, offset=2.5):
     return times, errors, collect, np.array(hits)
 
 
-def ramp(start, end, cycles):
-    return np.linspace(start, end, cycles)
-
-
-# trip of one ramp
-
-def test_trip_slow_side_known_answer():
-    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 16.7, 1)
-    result = monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-    assert result["low"] < 16.7 <= result["high"]
-    assert result["high"] - result["low"] == pytest.approx(1.0, abs=0.01)
-    assert result["trip"] == pytest.approx(16.7, abs=0.5)
-    assert result["bound"] == pytest.approx(0.5, abs=0.01)
-
-
-def test_trip_fast_side_known_answer():
-    times, errors, collect, hits = record(ramp(-11.7, -18.7, 29), 14.7, -1)
-    result = monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, -1)
-    assert result["low"] < 14.7 <= result["high"]
-    assert result["trip"] == pytest.approx(-14.7, abs=0.5)
-
-
-def test_trip_with_swapped_sign_fails():
-    times, errors, collect, hits = record(ramp(-11.7, -18.7, 29), 14.7, -1)
-    with pytest.raises(MeasureError):
-        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-
-
-def test_trip_on_an_inward_ramp_fails():
-    times, errors, collect, hits = record(ramp(20.0, 13.0, 29), 16.7, 1)
-    with pytest.raises(MeasureError):
-        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-
-
-def test_trip_not_reached_or_passed_at_once():
-    times, errors, collect, hits = record(ramp(13.0, 16.0, 29), 16.7, 1)
-    with pytest.raises(monitor.NotBracketed) as late:
-        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-    assert late.value.side == "late"
-    times, errors, collect, hits = record(ramp(17.0, 20.0, 29), 16.7, 1)
-    with pytest.raises(monitor.NotBracketed) as early:
-        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-    assert early.value.side == "early"
-
-
-def test_trip_fails_when_lol_hit_falls_back():
-    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 16.7, 1)
-    hits[-2] = 0
-    with pytest.raises(MeasureError):
-        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-
-
-def test_trip_fails_on_garbled_or_missing_record():
-    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 16.7, 1)
-    with pytest.raises(MeasureError):
-        monitor.trip(times, errors[:-1], collect, hits, 0.0, times[-1] + PERIOD, 1)
-    with pytest.raises(MeasureError):
-        monitor.trip([], [], collect, hits, 0.0, times[-1] + PERIOD, 1)
-    bad = hits.copy()
-    bad[3] = 2
-    with pytest.raises(MeasureError):
-        monitor.trip(times, errors, collect, bad, 0.0, times[-1] + PERIOD, 1)
-    with pytest.raises(MeasureError):
-        monitor.trip(times, np.where(times > 5e-9, np.nan, errors), collect, hits, 0.0, times[-1] + PERIOD, 1)
-    # an edge lost from a collection window
-    with pytest.raises(MeasureError):
-        monitor.trip(np.delete(times, 9), np.delete(errors, 9), collect, hits, 0.0, times[-1] + PERIOD, 1)
-
-
 # quiet holds
 
 def test_quiet_hold():
@@ -111,25 +42,6 @@ def test_quiet_hold_too_short_or_off_target_fails():
     times, errors, collect, hits = record(np.full(72, 5.0), 16.7, 1)
     with pytest.raises(MeasureError):
         monitor.quiet(times, errors, collect, hits, 0.0, times[-1] + PERIOD, -5.0, 64, 1.0)
-
-
-# floor and ceiling
-
-def test_floor_and_ceiling_in_both_orders():
-    trips = [{"low": 16.2, "high": 17.1}, {"low": 13.9, "high": 14.8}, {"low": 18.0, "high": 19.2}]
-    assert monitor.floor_ceiling(trips) == (13.9, 19.2)
-    assert monitor.floor_ceiling(trips[::-1]) == (13.9, 19.2)
-
-
-def test_floor_and_ceiling_fail_on_garbled_input():
-    with pytest.raises(MeasureError):
-        monitor.floor_ceiling([])
-    with pytest.raises(MeasureError):
-        monitor.floor_ceiling([{"low": 16.2}])
-    with pytest.raises(MeasureError):
-        monitor.floor_ceiling([{"low": 17.0, "high": 16.0}])
-    with pytest.raises(MeasureError):
-        monitor.floor_ceiling([{"low": float("nan"), "high": 16.0}])
 
 
 # waves
@@ -220,33 +132,6 @@ def test_corrected_map():
         monitor.corrected_map(vtune, error, [0.2, 0.3], [0.0, 25.0])
 
 
-def test_trip_in_the_first_whole_collection_uses_the_one_before():
-    # settling edges at the start, then the ramp; the first whole collection after start already trips
-    errors = np.concatenate([[5.0, 5.0, 12.0], ramp(12.0, 20.0, 30)])
-    times, errors, collect, hits = record(errors, 13.0, 1)
-    start = 2.2 * PERIOD
-    result = monitor.trip(times, errors, collect, hits, start, times[-1] + PERIOD, 1)
-    assert result["low"] < 13.0 <= result["high"]
-    assert result["low"] >= 12.0
-
-
-def test_trip_below_an_unsettled_edge_is_not_bracketed():
-    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 13.1, 1)
-    with pytest.raises(monitor.NotBracketed):
-        monitor.trip(times, errors, collect, hits, 2.4 * PERIOD, times[-1] + PERIOD, 1)
-
-
-def test_traversal_vtune_reads_halfway_through_the_line():
-    t = np.linspace(0, 10e-9, 1001)
-    vtune = 0.1 + 0.01 * t / 1e-9
-    edges = np.array([3e-9, 5e-9])
-    errors = np.array([2.0, -2.0])
-    values = monitor.traversal_vtune(t, vtune, edges, errors, PERIOD)
-    halfway = edges + errors * 1e-12 - (PERIOD / 2 + errors * 1e-12) / 2
-    assert np.allclose(values, 0.1 + 0.01 * halfway / 1e-9)
-    assert values[0] < 0.1 + 0.01 * 3.0
-
-
 # kept mismatch draws
 
 NETLIST = """.subckt cell a b vdd vss
@@ -322,22 +207,187 @@ def test_kept_draw_of_the_bench_reads():
     assert draw.values["xrefbuf.nin_n"] == pytest.approx(0.02039621310)
 
 
-def test_vtune_reaching_inside_and_past_either_end():
-    vtune = [0.1, 0.2, 0.3]
-    error = [10.0, 0.0, -20.0]
-    assert monitor.vtune_reaching(vtune, error, 5.0, 0.0, 0.7) == pytest.approx(0.15)
-    # past the high end along the last segment (-200 ps/V), and past the low end along the first (-100 ps/V)
-    assert monitor.vtune_reaching(vtune, error, -30.0, 0.0, 0.7) == pytest.approx(0.35)
-    assert monitor.vtune_reaching(vtune[::-1], error[::-1], -30.0, 0.0, 0.7) == pytest.approx(0.35)
-    assert monitor.vtune_reaching(vtune, error, 15.0, 0.0, 0.7) == pytest.approx(0.05)
+# trips from the terms
+
+def test_ideal_window_gives_the_ideal_trips():
+    period_ps = 500.0
+    tau = period_ps / 32
+    assert monitor.slow_trip_ps(0.0, tau, tau, period_ps) == pytest.approx(period_ps / 30)
+    assert monitor.fast_trip_ps(0.0, tau, tau, period_ps) == pytest.approx(-period_ps / 34)
 
 
-def test_vtune_reaching_beyond_its_limits_or_on_a_garbled_curve_fails():
+def test_trips_from_a_hold_off_the_trip():
+    # a hold at e = +5 ps: cn15 moves by (1 - tau16/255) for each ps of error
+    period_ps = 500.0
+    assert monitor.slow_trip_ps(5.0, 9.0, 15.0, period_ps) == pytest.approx(5.0 + 9.0 / (1 - 15.0 / 255.0))
+    assert monitor.fast_trip_ps(5.0, 20.0, 17.0, period_ps) == pytest.approx(5.0 - 20.0 / (1 + 17.0 / 255.0))
+    # a swapped sign of the scaling or a margin taken twice lands far from these
+    assert monitor.slow_trip_ps(5.0, 9.0, 15.0, period_ps) > 5.0 + 9.0 / (1 + 15.0 / 255.0) + 1.0
+    assert monitor.fast_trip_ps(5.0, 20.0, 17.0, period_ps) > 5.0 - 20.0 / (1 - 17.0 / 255.0) + 2.0
+    assert monitor.slow_trip_ps(0.0, 2 * 15.625, 15.625, period_ps) - 500.0 / 30 == pytest.approx(500.0 / 30)
+
+
+def test_negative_margin_means_the_hold_is_past_its_trip():
+    assert monitor.slow_trip_ps(18.0, -0.5, 15.0, 500.0) < 18.0
+    assert monitor.fast_trip_ps(-14.0, -0.5, 15.0, 500.0) > -14.0
+
+
+@pytest.mark.parametrize("terms", [
+    (float("nan"), 1.0, 15.0, 500.0),
+    (0.0, float("inf"), 15.0, 500.0),
+    (0.0, 1.0, -15.0, 500.0),
+    (0.0, 1.0, 0.0, 500.0),
+    (0.0, 1.0, 15.0, -500.0),
+    (0.0, 1.0, 300.0, 500.0),
+])
+def test_trips_fail_on_garbled_terms(terms):
     with pytest.raises(MeasureError):
-        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, 0.0, -20.0], -60.0, 0.0, 0.45)
+        monitor.slow_trip_ps(*terms)
     with pytest.raises(MeasureError):
-        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, 0.0, -20.0], 30.0, 0.02, 0.7)
+        monitor.fast_trip_ps(*terms)
+
+
+def test_expected_margins_invert_the_trips():
+    margins = monitor.expected_margins_ps(3.0, 16.0, 15.0, 500.0)
+    assert monitor.slow_trip_ps(3.0, margins["early"], 16.0, 500.0) == pytest.approx(500.0 / 30)
+    assert monitor.fast_trip_ps(3.0, margins["late"], 15.0, 500.0) == pytest.approx(-500.0 / 34)
+
+
+# figures
+
+def test_statistics_known_answer():
+    figures = monitor.statistics([-14.0, -15.0, -16.0])
+    assert figures["mean"] == pytest.approx(-15.0)
+    assert figures["sigma"] == pytest.approx(1.0)
+    assert figures["high"] == pytest.approx(18.0) and figures["low"] == pytest.approx(12.0)
+
+
+def test_statistics_fail_on_garbled_input():
+    for values in ([15.0], [15.0, float("nan")], [15.0, -14.0]):
+        with pytest.raises(MeasureError):
+            monitor.statistics(values)
+
+
+def test_worst_case_in_both_orders():
+    trips = {1: 18.0, 2: 21.5, 3: -11.0}
+    assert monitor.worst_case(trips, 10.0, 22.0) == 2
+    assert monitor.worst_case(dict(reversed(list(trips.items()))), 10.0, 22.0) == 2
+    assert monitor.worst_case({1: -10.2, 2: 21.5}, 10.0, 22.0) == 1
     with pytest.raises(MeasureError):
-        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, 12.0, -20.0], -30.0, 0.0, 0.7)
+        monitor.worst_case({}, 10.0, 22.0)
+
+
+def test_floor_and_ceiling_in_both_orders():
+    trips = [18.2, -13.9, 19.1, -16.0]
+    assert monitor.floor_ceiling(trips) == (13.9, 19.1)
+    assert monitor.floor_ceiling(trips[::-1]) == (13.9, 19.1)
+    for bad in ([], [15.0, float("nan")], [0.0]):
+        with pytest.raises(MeasureError):
+            monitor.floor_ceiling(bad)
+
+
+def test_fixed_run_agreement():
+    # fast side at -10 ps: a trip predicted at -12 ps means no trip at -10
+    assert monitor.fixed_agrees(-12.0, -10.0, 0, 0.1)
+    assert not monitor.fixed_agrees(-12.0, -10.0, 1, 0.1)
+    assert monitor.fixed_agrees(-9.5, -10.0, 1, 0.1)
+    assert not monitor.fixed_agrees(-9.5, -10.0, 0, 0.1)
+    # slow side at +22 ps
+    assert monitor.fixed_agrees(21.0, 22.0, 1, 0.1)
+    assert not monitor.fixed_agrees(23.0, 22.0, 1, 0.1)
+    # within the bound either reading agrees
+    assert monitor.fixed_agrees(22.05, 22.0, 1, 0.1) and monitor.fixed_agrees(22.05, 22.0, 0, 0.1)
+    for bad in ((12.0, -10.0, 0, 0.1), (float("nan"), -10.0, 0, 0.1), (-12.0, -10.0, 2, 0.1)):
+        with pytest.raises(MeasureError):
+            monitor.fixed_agrees(*bad)
+
+
+# hold readings
+
+def sloped(t, rises, width, edge=4e-12):
+    """Logic level with a rise at each of rises lasting width, with linear edges."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v = np.maximum(v, np.clip((t - rise) / edge + 0.5, 0, 1) * np.clip((rise + width - t) / edge + 0.5, 0, 1))
+    return v * VDD
+
+
+def hold_waves(error_ps, tau16_ps, tau17_ps, edges=6, period=PERIOD, start=120e-12):
+    """Waves of a hold: each ref edge's n16 at e, n15 tau16 before, d17n tau17 after, fixed buffers."""
+    t = np.arange(0, start + (edges + 0.5) * period, 0.5e-12)
+    refs = start + np.arange(edges) * period
+    n16 = refs + error_ps * 1e-12
+    rises = {"v(ref)": refs, "v(xline.n15)": n16 - tau16_ps * 1e-12, f"v({monitor.RAW_N16})": n16,
+             "v(xline.d17n)": n16 + tau17_ps * 1e-12, "v(ref_re)": refs + 13e-12, "v(ref_rl)": refs + 12e-12,
+             "v(refx_rs)": refs + period / 2 + 11e-12, "v(cn15)": n16 - tau16_ps * 1e-12 + 14e-12,
+             "v(cd17n)": n16 + tau17_ps * 1e-12 + 15e-12}
+    waves = {name: sloped(t, edges_at, period / 2) for name, edges_at in rises.items()}
+    waves["time"] = t
+    return waves
+
+
+def test_hold_readings_known_answer():
+    waves = hold_waves(4.0, 16.0, 15.0)
+    readings = monitor.hold_readings(waves, VDD, PERIOD, 300e-12)
+    last = monitor.settled(readings, 0.05)
+    assert last["e"] == pytest.approx(4.0, abs=0.1)
+    assert last["tau16"] == pytest.approx(16.0, abs=0.1) and last["tau17"] == pytest.approx(15.0, abs=0.1)
+    assert last["ref_re"] == pytest.approx(13.0, abs=0.1) and last["ref_rl"] == pytest.approx(12.0, abs=0.1)
+    assert last["cn15"] == pytest.approx(4.0 - 16.0 + 14.0, abs=0.1)
+    assert last["cd17n"] == pytest.approx(4.0 + 15.0 + 15.0, abs=0.1)
+    # n15 and d17n swapped read as negative element delays, which find no edge
+    swapped = dict(waves, **{"v(xline.n15)": waves["v(xline.d17n)"], "v(xline.d17n)": waves["v(xline.n15)"]})
     with pytest.raises(MeasureError):
-        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, float("nan"), -20.0], -30.0, 0.0, 0.7)
+        monitor.hold_readings(swapped, VDD, PERIOD, 300e-12)
+
+
+def test_hold_readings_fail_on_a_missing_wave():
+    waves = hold_waves(4.0, 16.0, 15.0)
+    del waves["v(cd17n)"]
+    with pytest.raises(MeasureError):
+        monitor.hold_readings(waves, VDD, PERIOD, 300e-12)
+
+
+def test_settled_needs_two_agreeing_readings():
+    reading = {term: 1.0 for term in monitor.READ_TERMS}
+    assert monitor.settled([dict(reading), dict(reading)], 0.05) == reading
+    moved = dict(reading, tau16=1.08)
+    with pytest.raises(MeasureError):
+        monitor.settled([dict(reading), moved], 0.05)
+    with pytest.raises(MeasureError):
+        monitor.settled([reading], 0.05)
+    with pytest.raises(MeasureError):
+        monitor.settled([dict(reading), dict(reading, e=float("nan"))], 0.05)
+
+
+def test_flip_window_and_splice():
+    waves = hold_waves(4.0, 16.0, 15.0)
+    reading = monitor.settled(monitor.hold_readings(waves, VDD, PERIOD, 300e-12), 0.05)
+    copies, cuts, clocks, length = monitor.flip_window(waves, reading, PERIOD)
+    assert length == pytest.approx(1.7 * PERIOD)
+    assert clocks["early"] == pytest.approx(1.25 * PERIOD + 13e-12, abs=0.2e-12)
+    times, volts = copies["cn15"]
+    moved_t, moved_v = monitor.spliced(times, volts, cuts["early"], 3e-12)
+    from damtap.measure import crossings
+    before, after = crossings(times, volts, VDD / 2, "rise"), crossings(moved_t, moved_v, VDD / 2, "rise")
+    # the edge ahead of the cut stays, the sampled edge moves 3 ps later
+    assert after[0] == pytest.approx(before[0], abs=0.05e-12)
+    assert after[-1] - before[-1] == pytest.approx(3e-12, abs=0.05e-12)
+    assert np.all(np.diff(moved_t) > 0)
+
+
+def test_flip_decisions_fail_on_a_missing_output():
+    t = np.arange(0, 1e-9, 1e-12)
+    waves = {"time": t, "v(xmonitor.early)": np.full_like(t, VDD)}
+    with pytest.raises(MeasureError):
+        monitor.flip_decisions(waves, VDD, {"early": 100e-12, "late": 100e-12}, PERIOD)
+    waves["v(xmonitor.late)"] = np.zeros_like(t)
+    assert monitor.flip_decisions(waves, VDD, {"early": 100e-12, "late": 100e-12}, PERIOD) == {"early": 1, "late": 0}
+
+
+def test_thinned_keeps_the_edges():
+    t = np.arange(0, 1e-9, 0.25e-12)
+    v = sloped(t, [300e-12], 250e-12)
+    thin_t, thin_v = monitor.thinned(t, v)
+    assert thin_t.size < 20
+    assert np.max(np.abs(np.interp(t, thin_t, thin_v) - v)) <= 0.2e-3

@@ -15,7 +15,7 @@ from damtap import line
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "damtap.toml"
 # configurations of benches run outside the sign-off run, whose own rows the datasheet lists too
-OUTSIDE_CONFIGS = (ROOT / "benches" / "monitor.toml",)
+OUTSIDE_CONFIGS = ()
 OUTPUT = ROOT / "doc" / "datasheet"
 LOCK_TRANSIENT = "lock_transient_tt.png"
 

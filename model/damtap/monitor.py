@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from damtap import digital, loop, mismatch, spice
+from damtap import digital, line_mismatch, loop, mismatch, spice
 from damtap.measure import MeasureError, crossings
 
 TAPS = 16
@@ -36,10 +36,12 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
 
 
-BLOCKS = ("refbuf", "delay_line", "line", "bbpd", "monitor", "div4", "deser4")
+BLOCKS = ("refbuf", "delay_line", "line", "bbpd", "monitor", "div4")
+FULL_BLOCKS = ("refbuf", "delay_line", "line", "bbpd", "monitor", "div4", "deser4")
+FLIP_BLOCKS = ("monitor",)
 
 
-def with_mismatch(includes, circuit, seed):
+def with_mismatch(includes, circuit, seed, blocks=BLOCKS):
     """The corner's includes and the circuit, with every transistor instance given its own DELVTRAND.
 
     The cells and blocks are read into the netlist, since the mismatch pass
@@ -54,13 +56,16 @@ def with_mismatch(includes, circuit, seed):
             bodies.append(spice.read_in(match.group(1)))
         else:
             kept.append(line)
-    if len(bodies) != len(BLOCKS) + 1:
-        raise spice.SpiceError(f"read {len(bodies)} netlists for the mismatch pass, expected {len(BLOCKS) + 1}")
-    if isinstance(seed, Draw):
-        text, values = mismatch.apply("\n".join(bodies + [circuit]), seed.seed)
-        text, values = seed.applied(text, values)
-    else:
-        text, values = mismatch.apply("\n".join(bodies + [circuit]), seed)
+    if len(bodies) != len(blocks) + 1:
+        raise spice.SpiceError(f"read {len(bodies)} netlists for the mismatch pass, expected {len(blocks) + 1}")
+    try:
+        if isinstance(seed, Draw):
+            text, values = mismatch.apply("\n".join(bodies + [circuit]), seed.seed)
+            text, values = seed.applied(text, values)
+        else:
+            text, values = mismatch.apply("\n".join(bodies + [circuit]), seed)
+    except mismatch.MismatchError as bad:
+        raise spice.SpiceError(f"mismatch of {seed}: {bad}") from None
     return "\n".join(kept) + "\n" + text, values
 
 
@@ -155,8 +160,8 @@ def read_draw(path, name=None):
     return Draw(name or path.stem, seed, values)
 
 
-def circuit(period, band, vtune_points):
-    """refbuf from a source behind 100 ohm, the whole line with its loads, bbpd, div4, deser4 and the monitor.
+def full_circuit(period, band, vtune_points):
+    """The whole top deck but pulse_gen and the pump, as the kept draw was drawn on (tests/cases/monitor_draw.py).
 
     vtune_points is a list of (time, volts) for the bench's vtune source.
     """
@@ -236,6 +241,188 @@ def deck(period, stop, band, vtune_points, max_step, reltol=1e-4, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def circuit():
+    """refbuf, the whole line with its loads, bbpd, the monitor and div4, as top-level instances with no source.
+
+    The instance names are those of the line mismatch bench (xrefbuf, xline,
+    xbbpd) and of the top deck (xmonitor, xdiv4), so a seed gives every shared
+    device the same value in each. deser4 and pulse_gen are left out, and one
+    inverter stands for each of their inputs.
+    """
+    phases = " ".join(f"ph{j}" for j in range(2 * TAPS))
+    controls = [f"cp{k}" for k in range(1, TAPS + 1)] + [f"cn{k}" for k in range(1, TAPS + 1)] + ["cd17n"]
+    lines = [
+        f"xrefbuf {line_mismatch.REFBUF_PORTS}",
+        f"xline ref refx vtune b0 b1 b2 {phases} {' '.join(controls)} vdd 0 line",
+        "xbbpd ref_ra refx_rb cn16 cp16 early_a early_b vdd 0 bbpd",
+        "xmonitor ref_re ref_rl refx_rs cn15 cd17n clk_logic lol_hit vdd 0 monitor",
+        "xdiv4 refxl clk_logic slot vdd 0 div4",
+    ]
+    nets = ["refin", "ref", "refx", "vtune", "b0", "b1", "b2", "ref_ra", "refx_rb", "ref_re", "ref_rl", "refx_rs",
+            "refl", "refxl", "early_a", "early_b", "clk_logic", "lol_hit", "slot"]
+
+    # next stages
+    for j in range(2 * TAPS):
+        lines.append(f"xsampler{j} ph{j} vdd 0 sampler_load")
+        nets.append(f"ph{j}")
+    for name in controls:
+        nets.append(name)
+        if name not in SAMPLED_TAPS:
+            lines.append(f"xload_{name} {name} sink_{name} vdd 0 inv")
+            nets.append(f"sink_{name}")
+
+    # deser4 and pulse_gen inputs
+    loads = {"refl": 3, "refxl": 2, "clk_logic": 2, "early_a": 2, "early_b": 2, "slot": 1, "lol_hit": 1}
+    for net, count in loads.items():
+        for index in range(count):
+            lines.append(f"xload_{net}{index} {net} sink_{net}{index} vdd 0 inv")
+            nets.append(f"sink_{net}{index}")
+    lines += [f"cwire_{net} {net} 0 {{wire_cap}}" for net in nets]
+    return "\n".join(lines) + "\n"
+
+
+def sources(period, band, vtune_points):
+    """Supply ramp, vtune, band bits and the reference behind 100 ohm; vtune_points is a list of (time, volts)."""
+    lines = [
+        "* supply ramp from 0 V, so the run needs no operating point",
+        f"vdd vdd 0 {_pwl([(0.0, 0), (POWER_UP, '{vdd}')])}",
+        f"vtune vtune 0 {_pwl([(0.0, 0)] + [(max(time, POWER_UP), f'{volts:.6f}') for time, volts in vtune_points])}",
+    ]
+    for bit in range(3):
+        lines.append(f"vb{bit} b{bit} 0 {_pwl([(0.0, 0), (POWER_UP, '{vdd}' if band >> bit & 1 else 0)])}")
+    lines += [
+        f"vsource source 0 pulse(0 {{vdd}} {POWER_UP + DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} "
+        f"{period:.4e})",
+        f"rsource source refin {SOURCE_OHMS}",
+    ]
+    return "\n".join(lines)
+
+
+HOLD_PROBES = ["v(ref)", "v(xline.n15)", f"v({RAW_N16})", "v(xline.d17n)", "v(ref_re)", "v(ref_rl)", "v(refx_rs)",
+               "v(cn15)", "v(cd17n)", "v(clk_logic)", "v(lol_hit)", "v(vtune)"]
+
+
+def deck(period, stop, band, vtune_points, max_step, reltol=1e-4, seed=None):
+    """The bench circuit in a transient deck. With a seed or a Draw every transistor instance carries its own offset."""
+    includes = spice.includes(BLOCKS)
+    if seed is None:
+        body = includes + "\n" + circuit()
+    else:
+        body, _ = with_mismatch(includes, circuit(), seed)
+    lines = [
+        "* Damtap monitor bench",
+        body,
+        sources(period, band, vtune_points),
+        f".options method=trap reltol={reltol:g} abstol=1e-12 vntol=1e-6",
+        f".tran {STEP:.3e} {stop:.4e} 0 {max_step:.3e} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "run",
+        "wrdata waves.txt " + " ".join(HOLD_PROBES),
+        "echo monitor_done = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# flip deck
+
+FLIP_INPUTS = ("ref_re", "ref_rl", "refx_rs", "cn15", "cd17n")
+FLIP_DATA = {"early": "cn15", "late": "cd17n"}
+FLIP_CLOCKS = {"early": "ref_re", "late": "ref_rl"}
+FLIP_OUTPUTS = {"early": "xmonitor.early", "late": "xmonitor.late"}
+# The copies start after the supply has settled, holding their first value until then.
+FLIP_LEAD = 60e-12
+FLIP_STEP = 0.1e-12
+FLIP_MAX_STEP = 1e-12
+FLIP_READ_AFTER = 0.3
+
+
+def flip_circuit():
+    """The monitor alone under the hold deck's instance name, so a seed gives its devices the same values."""
+    lines = [
+        "xmonitor ref_re ref_rl refx_rs cn15 cd17n clk_logic lol_hit vdd 0 monitor",
+        "xload_lol_hit0 lol_hit sink_lol_hit0 vdd 0 inv",
+    ]
+    lines += [f"cwire_{net} {net} 0 {{wire_cap}}" for net in ("lol_hit", "sink_lol_hit0")]
+    return "\n".join(lines) + "\n"
+
+
+def thinned(times, volts, tolerance=0.2e-3):
+    """The points of a wave that a straight line between kept neighbours misses by more than tolerance (V).
+
+    Every PWL point is a breakpoint, so the recorded grid would hold the flip
+    runs to the hold's own steps.
+    """
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    keep = np.zeros(times.size, dtype=bool)
+    keep[[0, -1]] = True
+    spans = [(0, times.size - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        line = volts[first] + (volts[last] - volts[first]) * (times[inner] - times[first]) / (times[last] - times[first])
+        worst = int(np.argmax(np.abs(volts[inner] - line)))
+        if abs(volts[inner][worst] - line[worst]) > tolerance:
+            middle = int(inner[worst])
+            keep[middle] = True
+            spans += [(first, middle), (middle, last)]
+    return times[keep], volts[keep]
+
+
+def spliced(times, volts, cut, shift):
+    """A recorded wave moved later by shift from cut on; cut must lie where the wave is flat."""
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    before = times < cut
+    after = times + shift >= cut
+    joined_t = np.concatenate([times[before], times[after] + shift])
+    joined_v = np.concatenate([volts[before], volts[after]])
+    keep = np.concatenate([[True], np.diff(joined_t) > 1e-16])
+    return joined_t[keep], joined_v[keep]
+
+
+def flip_deck(copies, shifts, cuts, stop, max_step=FLIP_MAX_STEP, seed=None):
+    """The monitor driven by PWL copies of a hold's waves, each data wave moved by its flop's shift from its cut.
+
+    copies maps each input to (times, volts) with time 0 at the copy's start.
+    """
+    includes = spice.includes(FLIP_BLOCKS)
+    if seed is None:
+        body = includes + "\n" + flip_circuit()
+    else:
+        body, _ = with_mismatch(includes, flip_circuit(), seed, FLIP_BLOCKS)
+    lines = ["* Damtap monitor window flip-flops on copies of a hold", body,
+             f"vdd vdd 0 {_pwl([(0.0, 0), (FLIP_LEAD / 2, '{vdd}')])}", "vclk clk_logic 0 0"]
+    for name in FLIP_INPUTS:
+        times, volts = copies[name]
+        for flop, data in FLIP_DATA.items():
+            if name == data:
+                times, volts = spliced(times, volts, cuts[flop], shifts[flop])
+        times, volts = thinned(times, volts)
+        points = [(0.0, f"{volts[0]:.6f}")] + [(FLIP_LEAD + time, f"{value:.6f}") for time, value in zip(times, volts)]
+        lines.append(f"vin_{name} {name} 0 {_pwl(points)}")
+    lines += [
+        ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6",
+        f".tran {FLIP_STEP:.3e} {FLIP_LEAD + stop:.4e} 0 {max_step:.3e} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata waves.txt " + " ".join(f"v({FLIP_OUTPUTS[flop]})" for flop in FLIP_OUTPUTS),
+        "echo flip_done = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # expected trips
 
 def expected_trip_ps(period, sign):
@@ -265,32 +452,6 @@ def vtune_for_error(vtune, error_ps, target_ps):
     if not error[-1] <= target_ps <= error[0]:
         raise MeasureError(f"{target_ps:+.2f} ps lies outside the curve's {error[-1]:+.2f} to {error[0]:+.2f} ps")
     return float(np.interp(target_ps, error[::-1], vtune[::-1]))
-
-
-def vtune_reaching(vtune, error_ps, target_ps, low, high):
-    """vtune at which the error curve reaches target_ps, carried on along its end segment past either end.
-
-    A seed's line can sit several ps off the nominal map, so a ramp end may
-    lie past the map's last point. The vtune must stay within low and high.
-    """
-    vtune = np.asarray(vtune, dtype=float)
-    error = np.asarray(error_ps, dtype=float)
-    if not low < high:
-        raise MeasureError(f"vtune limits {low} to {high} are not an interval")
-    try:
-        found = vtune_for_error(vtune, error, target_ps)
-    except MeasureError:
-        order = np.argsort(vtune)
-        vtune, error = vtune[order], error[order]
-        if vtune.size < 2 or np.any(np.diff(error) >= 0) or not np.all(np.isfinite(error)):
-            raise
-        ends = (0, 1) if target_ps > error[0] else (-2, -1)
-        slope = (error[ends[1]] - error[ends[0]]) / (vtune[ends[1]] - vtune[ends[0]])
-        anchor = ends[0] if target_ps > error[0] else ends[1]
-        found = float(vtune[anchor] + (target_ps - error[anchor]) / slope)
-    if not low <= found <= high:
-        raise MeasureError(f"{target_ps:+.2f} ps needs a vtune of {found:.3f} V, outside {low:.3f} to {high:.3f} V")
-    return found
 
 
 def corrected_map(vtune, error_ps, points, offsets_ps):
@@ -357,15 +518,6 @@ def edge_errors(t, ref, n16, vdd):
     return times, errors * 1e12
 
 
-def traversal_vtune(t, vtune, edge_times, errors_ps, period):
-    """vtune halfway through each edge's passage of the line, launched 16 tau = T/2 + e before its n16 rise."""
-    edge_times = np.asarray(edge_times, dtype=float)
-    errors = np.asarray(errors_ps, dtype=float) * 1e-12
-    passage = period / 2 + errors
-    arrivals = edge_times + errors
-    return np.interp(arrivals - passage / 2, t, vtune)
-
-
 def collections(t, clk_logic, lol_hit, vdd, period, after=0.0):
     """Rising clk_logic edges after a time and the lol_hit value each one collected, read one period later.
 
@@ -415,67 +567,6 @@ def _windows(edge_times, collect_times, start, stop):
     return chosen
 
 
-class NotBracketed(MeasureError):
-    """The ramp did not pass the trip: side is 'early' (tripped at once) or 'late' (never tripped)."""
-
-    def __init__(self, message, side):
-        super().__init__(message)
-        self.side = side
-
-
-def trip(edge_times, errors_ps, collect_times, hits, start, stop, sign):
-    """Trip magnitude of one outward ramp, bracketed by the edges around the first collection that read 1.
-
-    The first miss lies among the reference edges of that collection, after
-    the last edge of the collection before it, which read 0. So the trip lies
-    above that edge's error magnitude (low) and at most at the largest of the
-    tripping collection's (high). Collections that end between start and
-    stop are read. The first of them may reach back before start, since a 0
-    there also clears the settling edges, but it must read 0, and the edge
-    below the bracket must lie after start.
-    """
-    if sign not in (1, -1):
-        raise MeasureError(f"sign must be +1 or -1, not {sign!r}")
-    edge_times, errors, collect_times, hits = _checked_record(edge_times, errors_ps, collect_times, hits)
-    read = [index for index in range(1, collect_times.size) if start < collect_times[index] <= stop]
-    if len(read) < 2:
-        raise MeasureError(f"only {len(read)} collections inside the ramp")
-    ramp = np.nonzero((edge_times > start) & (edge_times < collect_times[read[-1]]))[0]
-    if ramp.size < 2 or not sign * (errors[ramp[-1]] - errors[ramp[0]]) > 0:
-        raise MeasureError("the error does not move outward over the ramp")
-    for index in read[1:]:
-        count = np.count_nonzero((edge_times > collect_times[index - 1]) & (edge_times < collect_times[index]))
-        if count != LOGIC_DIVIDE:
-            raise MeasureError(f"{count} reference edges in the collection at {collect_times[index] * 1e9:.3f} ns, "
-                               f"not {LOGIC_DIVIDE}")
-    values = [hits[index] for index in read]
-    if values[0] == 1:
-        raise NotBracketed("lol_hit reads 1 from the first collection of the ramp", "early")
-    if 1 not in values:
-        raise NotBracketed(f"no trip up to {errors[ramp[-1]]:+.2f} ps", "late")
-    first = values.index(1)
-    if 0 in values[first:]:
-        raise MeasureError("lol_hit fell back to 0 after the trip while the error kept growing")
-    index = read[first]
-    inside = np.nonzero((edge_times > collect_times[index - 1]) & (edge_times < collect_times[index]))[0]
-    previous = inside[0] - 1
-    if previous < 0 or edge_times[previous] <= start:
-        raise NotBracketed("the edge below the trip lies before the ramp settled", "early")
-    low = sign * errors[previous]
-    high = float(np.max(sign * errors[inside]))
-    if not low > 0:
-        raise MeasureError(f"the error before the trip is {errors[previous]:+.2f} ps, not of sign {sign:+d}")
-    if high < low:
-        raise MeasureError("the error fell back across the trip")
-    return {
-        "low": float(low),
-        "high": high,
-        "trip": float(sign * (low + high) / 2),
-        "bound": float((high - low) / 2),
-        "time": float(collect_times[index]),
-    }
-
-
 def quiet(edge_times, errors_ps, collect_times, hits, start, stop, target_ps, cycles, tolerance_ps):
     """Whether lol_hit stays 0 over at least cycles reference edges held within tolerance of target_ps."""
     edge_times, errors, collect_times, hits = _checked_record(edge_times, errors_ps, collect_times, hits)
@@ -495,19 +586,203 @@ def quiet(edge_times, errors_ps, collect_times, hits, start, stop, target_ps, cy
     }
 
 
-def floor_ceiling(trips):
-    """Smallest magnitude that can trip and largest that can stay quiet, over trip brackets (low, high)."""
-    trips = list(trips)
+# terms of a hold
+
+HOLD_EDGES = ("n15", "n16", "d17n", "ref_re", "ref_rl", "cn15", "cd17n")
+HOLD_WAVES = {"n15": "v(xline.n15)", "n16": f"v({RAW_N16})", "d17n": "v(xline.d17n)", "ref_re": "v(ref_re)",
+              "ref_rl": "v(ref_rl)", "cn15": "v(cn15)", "cd17n": "v(cd17n)"}
+
+
+def _first(edges, low, high, what):
+    found = edges[(edges > low) & (edges < high)]
+    if found.size != 1:
+        raise MeasureError(f"{found.size} {what} edges between {low * 1e12:.1f} and {high * 1e12:.1f} ps, not one")
+    return float(found[0])
+
+
+def hold_readings(waves, vdd, period, after):
+    """The window terms at every reference edge after a time whose n16 edge the run holds, in ps against that edge.
+
+    e is t(n16) - t(ref), tau16 t(n16) - t(n15) and tau17 t(d17n) - t(n16).
+    The clock and data times are those of the monitor's pins at the ref edge
+    whose rising n15 and d17n the window flip-flops sample, from that edge.
+    """
+    for name in ["time", "v(ref)"] + list(HOLD_WAVES.values()):
+        if name not in waves:
+            raise MeasureError(f"missing waveform {name}")
+    t = waves["time"]
+    refs, errors = loop.phase_errors(t, waves["v(ref)"], waves[HOLD_WAVES["n16"]], vdd)
+    rises = {key: crossings(t, waves[name], vdd / 2, "rise") for key, name in HOLD_WAVES.items()}
+    quarter = period / 4
+    readings = []
+    for ref, error in zip(refs, errors):
+        if ref <= after:
+            continue
+        n16 = ref + error
+        n15 = _first(rises["n15"], n16 - quarter, n16, "n15")
+        d17n = _first(rises["d17n"], n16, n16 + quarter, "d17n")
+        data = {"cn15": _first(rises["cn15"], n15, n15 + quarter, "cn15"),
+                "cd17n": _first(rises["cd17n"], d17n, d17n + quarter, "cd17n")}
+        if data["cd17n"] + quarter > t[-1]:
+            break
+        clocks = {name: _first(rises[name], ref - quarter, ref + quarter, name) for name in ("ref_re", "ref_rl")}
+        reading = {"ref": float(ref), "e": float(error) * 1e12, "tau16": (n16 - n15) * 1e12,
+                   "tau17": (d17n - n16) * 1e12}
+        reading.update({name: (value - ref) * 1e12 for name, value in {**clocks, **data}.items()})
+        readings.append(reading)
+    if not readings:
+        raise MeasureError("no whole reading in the hold")
+    return readings
+
+
+READ_TERMS = ("e", "tau16", "tau17", "ref_re", "ref_rl", "cn15", "cd17n")
+
+
+def settled(readings, tolerance_ps):
+    """The last reading, once the last two agree in every term within tolerance_ps."""
+    if len(readings) < 2:
+        raise MeasureError(f"{len(readings)} readings in the hold, two are needed")
+    last, before = readings[-1], readings[-2]
+    for term in READ_TERMS:
+        values = (float(last[term]), float(before[term]))
+        if not all(np.isfinite(value) for value in values):
+            raise MeasureError(f"non-finite {term} in the hold")
+        if abs(values[0] - values[1]) > tolerance_ps:
+            raise MeasureError(f"{term} still moves by {values[0] - values[1]:+.3f} ps between the last two edges")
+    return last
+
+
+def flip_window(waves, reading, period):
+    """PWL copies of the monitor's inputs over the reading's edge and the one before it, and where to read.
+
+    Returns the copies (time 0 at the window's start), each data wave's cut in
+    the middle of its low phase ahead of the sampled edge, the test clock
+    edge of each flop and the copy's length, all in s of the copy's time.
+    """
+    names = {name: f"v({name})" for name in FLIP_INPUTS}
+    for name in ["time"] + list(names.values()):
+        if name not in waves:
+            raise MeasureError(f"missing waveform {name}")
+    t = waves["time"]
+    ref = reading["ref"]
+    # every input is flat a quarter period ahead of the edge before
+    start = ref - 1.25 * period
+    stop = ref + 0.45 * period
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("the hold does not cover the flip window")
+    inside = (t >= start) & (t <= stop)
+    copies = {name: (t[inside] - start, waves[column][inside]) for name, column in names.items()}
+    cuts, clocks = {}, {}
+    for flop, data in FLIP_DATA.items():
+        rise = ref + reading[data] * 1e-12
+        falls = crossings(t, waves[names[data]], float(np.max(waves[names[data]])) / 2, "fall")
+        falls = falls[(falls < rise) & (falls > rise - 0.75 * period) & (falls > start)]
+        if falls.size != 1:
+            raise MeasureError(f"{falls.size} falls of {data} in the cycle ahead of its sampled rise")
+        cuts[flop] = (falls[0] + rise) / 2 - start
+        clocks[flop] = ref + reading[FLIP_CLOCKS[flop]] * 1e-12 - start
+    return copies, cuts, clocks, stop - start
+
+
+def flip_decisions(waves, vdd, clocks, period):
+    """Each window flop's output after its test clock edge (copy time): 1 when it caught its data as high."""
+    for name in ["time"] + [f"v({FLIP_OUTPUTS[flop]})" for flop in FLIP_OUTPUTS]:
+        if name not in waves:
+            raise MeasureError(f"missing waveform {name}")
+    t = waves["time"]
+    return {flop: int(digital.logic_levels(t, waves[f"v({FLIP_OUTPUTS[flop]})"], vdd,
+                                           [FLIP_LEAD + clocks[flop] + FLIP_READ_AFTER * period])[0])
+            for flop in clocks}
+
+
+# trips from the terms
+
+def _terms(error_ps, margin_ps, tau_ps, period_ps):
+    values = [float(value) for value in (error_ps, margin_ps, tau_ps, period_ps)]
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError(f"non-finite term in {values}")
+    error, margin, tau, period = values
+    if not period > 0 or not tau > 0:
+        raise MeasureError(f"element delay {tau} ps and period {period} ps must be positive")
+    line = period / 2 + error
+    if not tau < line:
+        raise MeasureError(f"element delay {tau} ps is not shorter than the line's {line} ps")
+    return error, margin, tau, line
+
+
+def slow_trip_ps(error_ps, margin_ps, tau16_ps, period_ps):
+    """Slow-side trip from a hold: cn15 arrives later by (1 - tau16 / 16tau) for each ps of error, 16tau = T/2 + e."""
+    error, margin, tau, line = _terms(error_ps, margin_ps, tau16_ps, period_ps)
+    return error + margin / (1 - tau / line)
+
+
+def fast_trip_ps(error_ps, margin_ps, tau17_ps, period_ps):
+    """Fast-side trip from a hold: cd17n arrives earlier by (1 + tau17 / 16tau) for each ps of error taken off."""
+    error, margin, tau, line = _terms(error_ps, margin_ps, tau17_ps, period_ps)
+    return error - margin / (1 + tau / line)
+
+
+def expected_margins_ps(error_ps, tau16_ps, tau17_ps, period_ps):
+    """Margins of both flops that would put the trips at the ideal window, the centres of the bisections."""
+    slow = _terms(error_ps, 0.0, tau16_ps, period_ps)
+    fast = _terms(error_ps, 0.0, tau17_ps, period_ps)
+    return {"early": (expected_trip_ps(period_ps * 1e-12, 1) - slow[0]) * (1 - slow[2] / slow[3]),
+            "late": (fast[0] - expected_trip_ps(period_ps * 1e-12, -1)) * (1 + fast[2] / fast[3])}
+
+
+# figures
+
+def statistics(trips):
+    """Mean and sample sigma of signed trips over the seeds, |mean| + 3 sigma and |mean| - 3 sigma."""
+    values = np.asarray([float(value) for value in trips])
+    if values.size < 2:
+        raise MeasureError("a sigma needs two seeds or more")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("non-finite trip")
+    if not (np.all(values > 0) or np.all(values < 0)):
+        raise MeasureError("trips of both signs in one set")
+    mean = float(values.mean())
+    sigma = float(values.std(ddof=1))
+    return {"mean": mean, "sigma": sigma, "high": abs(mean) + 3 * sigma, "low": abs(mean) - 3 * sigma}
+
+
+def worst_case(trips, floor, ceiling):
+    """Key of the trip nearest either limit of its magnitude, the first one on a tie."""
     if not trips:
         raise MeasureError("no trips")
-    lows, highs = [], []
-    for entry in trips:
-        try:
-            low, high = float(entry["low"]), float(entry["high"])
-        except (KeyError, TypeError, ValueError):
-            raise MeasureError(f"garbled trip {entry!r}") from None
-        if not (np.isfinite(low) and np.isfinite(high)) or not 0 < low <= high:
-            raise MeasureError(f"trip bracket {low} to {high} is not a positive interval")
-        lows.append(low)
-        highs.append(high)
-    return min(lows), max(highs)
+    room = {}
+    for key, value in trips.items():
+        value = float(value)
+        if not np.isfinite(value):
+            raise MeasureError(f"non-finite trip of {key}")
+        room[key] = min(abs(value) - floor, ceiling - abs(value))
+    return min(room, key=room.get)
+
+
+def floor_ceiling(trips):
+    """Smallest and largest trip magnitude."""
+    values = [float(value) for value in trips]
+    if not values:
+        raise MeasureError("no trips")
+    if not all(np.isfinite(value) and value != 0 for value in values):
+        raise MeasureError(f"garbled trips {values}")
+    magnitudes = [abs(value) for value in values]
+    return min(magnitudes), max(magnitudes)
+
+
+def fixed_agrees(predicted_ps, achieved_ps, tripped, bound_ps):
+    """Whether a fixed-error run's lol_hit matches the predicted trip of the same sign.
+
+    The run should trip when its error reaches past the prediction. A
+    prediction within bound_ps of the achieved error agrees either way.
+    """
+    values = [float(value) for value in (predicted_ps, achieved_ps, bound_ps)]
+    if not all(np.isfinite(value) for value in values) or not bound_ps >= 0:
+        raise MeasureError(f"garbled fixed run {values}")
+    if predicted_ps * achieved_ps <= 0:
+        raise MeasureError(f"the prediction {predicted_ps:+.2f} ps and the run {achieved_ps:+.2f} ps differ in sign")
+    if tripped not in (0, 1):
+        raise MeasureError(f"lol_hit must read 0 or 1, not {tripped!r}")
+    if abs(abs(predicted_ps) - abs(achieved_ps)) <= bound_ps:
+        return True
+    return bool(tripped) == (abs(achieved_ps) > abs(predicted_ps))
