@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import os
 import sys
 import time
 
@@ -233,12 +234,16 @@ def trip_name(frequency, sign):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--seeds", type=int, default=mismatch.SIGNOFF_SEEDS,
+    # signoff sim passes no arguments to the command, so make monitor-seeds sets MONITOR_SEEDS
+    default_seeds = int(os.environ.get("MONITOR_SEEDS", mismatch.SIGNOFF_SEEDS))
+    default_workers = int(os.environ.get("MONITOR_WORKERS", WORKERS))
+    parser.add_argument("--seeds", type=int, default=default_seeds,
                         help=f"run the first N mismatch seeds (default {mismatch.SIGNOFF_SEEDS}, at most "
-                             f"{len(mismatch.SEEDS)})")
+                             f"{len(mismatch.SEEDS)}, or MONITOR_SEEDS)")
     parser.add_argument("--draws", type=int, default=len(DRAWS),
                         help=f"run the first N kept mismatch draws (default all {len(DRAWS)})")
-    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once (default {WORKERS})")
+    parser.add_argument("--workers", type=int, default=default_workers,
+                        help=f"ngspice runs at once (default {WORKERS}, or MONITOR_WORKERS)")
     options = parser.parse_args(arguments)
     if not 0 <= options.seeds <= len(mismatch.SEEDS):
         parser.error(f"--seeds must lie between 0 and {len(mismatch.SEEDS)}")

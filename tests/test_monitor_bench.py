@@ -12,52 +12,42 @@ SPEC = importlib.util.spec_from_file_location("monitor_bench", ROOT / "benches" 
 monitor_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(monitor_bench)
 
-FREQUENCY = 2.0e9
-PERIOD = 1 / FREQUENCY
+PERIOD = 500e-12
 VDD = 0.7
-SAMPLE = 0.5e-12
-EDGE = 4e-12
 
 
-def nominal_map():
-    """Error falling 100 ps a volt through zero at 0.3 V, with elements 16 and 17 at the ideal window's delays."""
-    vtune = np.linspace(0.1, 0.5, 9)
-    return {"band": 3, "lock": 0.3, "vtune": vtune, "error_ps": -100.0 * (vtune - 0.3),
-            "element16_ps": np.full(vtune.size, monitor.expected_trip_ps(PERIOD, 1)),
-            "element17_ps": np.full(vtune.size, -monitor.expected_trip_ps(PERIOD, -1))}
-
-
-def square(t, rises, width):
-    """Logic level with a rise at each of rises lasting width, with linear edges."""
+def sloped(t, rises, width, edge=4e-12):
     v = np.zeros_like(t)
     for rise in rises:
-        v = np.maximum(v, np.clip((t - rise) / EDGE + 0.5, 0, 1) * np.clip((rise + width - t) / EDGE + 0.5, 0, 1))
+        v = np.maximum(v, np.clip((t - rise) / edge + 0.5, 0, 1) * np.clip((rise + width - t) / edge + 0.5, 0, 1))
     return v * VDD
 
 
-def fake_run(line_offset_ps, threshold_ps, sign, drop=None):
-    """ngspice stand-in: waves of a line whose error is the map's plus line_offset_ps, tripping at threshold_ps."""
+def hold_waves(error_ps, tau16_ps, tau17_ps, edges=5, start=120e-12):
+    t = np.arange(0, start + (edges + 0.5) * PERIOD, 0.5e-12)
+    refs = start + np.arange(edges) * PERIOD
+    n16 = refs + error_ps * 1e-12
+    rises = {"v(ref)": refs, "v(xline.n15)": n16 - tau16_ps * 1e-12, f"v({monitor.RAW_N16})": n16,
+             "v(xline.d17n)": n16 + tau17_ps * 1e-12, "v(ref_re)": refs + 13e-12, "v(ref_rl)": refs + 12e-12,
+             "v(refx_rs)": refs + PERIOD / 2 + 11e-12, "v(cn15)": n16 - tau16_ps * 1e-12 + 14e-12,
+             "v(cd17n)": n16 + tau17_ps * 1e-12 + 15e-12}
+    waves = {name: sloped(t, edges_at, PERIOD / 2) for name, edges_at in rises.items()}
+    waves["time"] = t
+    return waves
 
-    def deck(period, stop, band, points, max_step, reltol=1e-4, seed=None):
-        return {"period": period, "stop": stop, "points": points}
+
+def fake_flips(monkeypatch, slow_ps, fast_ps, drop=None):
+    """ngspice stand-in for the flip deck: xearly misses past a delay of slow_ps, xlate catches ahead of fast_ps."""
+
+    def deck(copies, points, cuts, length, step, seed=None):
+        return {"points": points, "length": length}
 
     def run(make_deck, max_step, folder, name, measures, smallest=0.5e-12):
         made = make_deck(max_step)
-        t = np.arange(0.0, made["stop"], SAMPLE)
-        times, volts = zip(*made["points"])
-        vtune = np.interp(t, times, volts)
-        mapping = nominal_map()
-        ref_rises = np.arange(monitor.POWER_UP + monitor.DELAY, made["stop"] - PERIOD, PERIOD)
-        errors = np.interp(np.interp(ref_rises, t, vtune), mapping["vtune"], mapping["error_ps"]) + line_offset_ps
-        collect = ref_rises[3::4] + PERIOD / 2
-        hits = [int(np.any(sign * errors[(ref_rises < at) & (ref_rises > at - 4 * PERIOD)] >= threshold_ps))
-                for at in collect]
-        lol_hit = np.zeros_like(t)
-        for at, hit in zip(collect, hits):
-            lol_hit[(t > at + PERIOD / 4) & (t <= at + 4 * PERIOD + PERIOD / 4)] = hit * VDD
-        waves = {"time": t, "v(ref)": square(t, ref_rises, PERIOD / 2),
-                 f"v({monitor.RAW_N16})": square(t, ref_rises + errors * 1e-12, PERIOD / 2),
-                 "v(clk_logic)": square(t, collect, 2 * PERIOD), "v(lol_hit)": lol_hit, "v(vtune)": vtune}
+        t = np.arange(0.0, monitor.FLIP_LEAD + made["length"], 1e-12)
+        early = VDD if made["points"]["early"] < slow_ps * 1e-12 else 0.0
+        late = VDD if made["points"]["late"] < -fast_ps * 1e-12 else 0.0
+        waves = {"time": t, "v(xmonitor.early)": np.full_like(t, early), "v(xmonitor.late)": np.full_like(t, late)}
         if drop:
             del waves[drop]
         folder.mkdir(parents=True, exist_ok=True)
@@ -65,25 +55,56 @@ def fake_run(line_offset_ps, threshold_ps, sign, drop=None):
         np.savetxt(folder / "waves.txt", np.column_stack([waves[key] for key in names]), header=" ".join(names),
                    comments="")
 
-    return deck, run
-
-
-@pytest.mark.parametrize("sign, offset", [(1, 2.0), (1, -1.5), (-1, 2.0), (-1, -1.5)])
-def test_seed_trip_is_read_from_its_own_waves(tmp_path, monkeypatch, sign, offset):
-    # the seed's line sits offset ps off the map, and the window trips at a known error of its own waves
-    threshold = abs(monitor.expected_trip_ps(PERIOD, sign)) + 0.7
-    deck, run = fake_run(offset, threshold, sign)
-    monkeypatch.setattr(monitor_bench.monitor, "deck", deck)
+    monkeypatch.setattr(monitor_bench.monitor, "flip_deck", deck)
     monkeypatch.setattr(monitor_bench.spice, "run_with_smaller_step", run)
-    result, _ = monitor_bench.trip_job(tmp_path, FREQUENCY, sign, nominal_map(), VDD, seed=11, span=(3.0, 3.0))
-    assert result["low"] < threshold <= result["high"]
-    assert abs(result["trip"]) == pytest.approx(threshold, abs=0.6)
-    assert result["trip"] * sign > 0
 
 
-def test_seed_trip_fails_on_missing_waves(tmp_path, monkeypatch):
-    deck, run = fake_run(2.0, 17.0, 1, drop="v(lol_hit)")
-    monkeypatch.setattr(monitor_bench.monitor, "deck", deck)
-    monkeypatch.setattr(monitor_bench.spice, "run_with_smaller_step", run)
+def reading_of(waves):
+    return monitor.settled(monitor.hold_readings(waves, VDD, PERIOD, 300e-12), 0.05)
+
+
+@pytest.mark.parametrize("slow, fast", [(1.3, 27.0), (-2.1, 33.5), (29.0, 0.7)])
+def test_flip_margins_known_answer(tmp_path, monkeypatch, slow, fast):
+    fake_flips(monkeypatch, slow, fast)
+    waves = hold_waves(14.0, 16.0, 15.0)
+    margins = monitor_bench.flip_margins(tmp_path, waves, reading_of(waves), PERIOD, VDD, None)
+    assert margins["slow"] == pytest.approx(slow, abs=0.05)
+    assert margins["fast"] == pytest.approx(fast, abs=0.05)
+
+
+def test_flip_margins_fail_on_a_missing_output(tmp_path, monkeypatch):
+    fake_flips(monkeypatch, 1.3, 27.0, drop="v(xmonitor.late)")
+    waves = hold_waves(14.0, 16.0, 15.0)
     with pytest.raises(MeasureError):
-        monitor_bench.trip_job(tmp_path, FREQUENCY, 1, nominal_map(), VDD, seed=11, span=(3.0, 3.0))
+        monitor_bench.flip_margins(tmp_path, waves, reading_of(waves), PERIOD, VDD, None)
+
+
+def test_flip_margins_fail_when_no_flip_lies_in_the_wide_bracket(tmp_path, monkeypatch):
+    fake_flips(monkeypatch, 80.0, 27.0)
+    waves = hold_waves(14.0, 16.0, 15.0)
+    with pytest.raises(MeasureError):
+        monitor_bench.flip_margins(tmp_path, waves, reading_of(waves), PERIOD, VDD, None)
+
+
+def test_fixed_run_is_corrected_once_by_secant(tmp_path, monkeypatch):
+    # the map's slope is -100 ps/V but the deck's line moves by -80 ps/V, 3 ps off at the hold
+    calls = []
+
+    def run(folder, frequency, band, vtune, vdd, case):
+        calls.append(vtune)
+        error = 20.0 - 80.0 * (vtune - 0.2) + (0.4 if len(calls) > 1 else 0.0)
+        return {"vtune": vtune, "error": error, "low": error, "high": error, "hits": [0, 0, 0]}
+
+    monkeypatch.setattr(monitor_bench, "fixed_run", run)
+    vtune = np.linspace(0.1, 0.4, 7)
+    mapping = {"band": 3, "vtune": vtune, "error_ps": -100.0 * (vtune - 0.2) + 17.0}
+    hold = {"vtune": 0.2, "reading": {"e": 20.0}}
+    result = monitor_bench.fixed_job(tmp_path, 1.8e9, 22.0, mapping, hold, VDD, None)
+    assert len(calls) == 2 and result["runs"] == 2
+    assert calls[0] == pytest.approx(0.18)
+    assert result["error"] == pytest.approx(22.4, abs=0.01)
+    # a first run within 0.2 ps is not corrected
+    calls.clear()
+    mapping["error_ps"] = -80.0 * (vtune - 0.2) + 20.0
+    result = monitor_bench.fixed_job(tmp_path, 1.8e9, 22.0, mapping, hold, VDD, None)
+    assert len(calls) == 1 and result["error"] == pytest.approx(22.0)
