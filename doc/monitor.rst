@@ -43,84 +43,102 @@ the replica clocks' residual and mismatch must stay inside that room.
 Monitor bench
 -------------
 
-``benches/monitor.py`` is the command bench ``monitor``. Its deck
-(``damtap.monitor.deck``) holds refbuf fed by a reference source behind
-100 ohm with 12 ps edges, the whole transistor line with both buffer paths
-and a sampler load on every phase, bbpd, div4, both deser4 and the
-monitor, all connected as in the top deck. pulse_gen and the pump are left
-out, so an inverter stands for pulse_gen's first gate on its control taps,
-on early_a, early_b and slot, and for dll_ctrl's on lol_hit, and every
-other control tap carries its spare inverter as in the top deck. The
-monitor's clocks ref_re, ref_rl and refx_rs come from refbuf, and
-clk_logic comes from div4. Only vtune, the band bits and the supply are
-bench sources. The deck has 1938 transistors.
+``benches/monitor.py`` is the bench ``monitor`` of the sign-off run
+(``signoff/damtap.toml``). It reads each trip as a sum of delays measured
+in a short hold, so no run has to ramp the error through the trip.
 
-The phase error is measured from the waves, cycle by cycle, as
-e = t(n16 rise) - t(ref rise), with n16 the line's own tap before its
-buffers and ref the line input. lol_hit is read one reference period after
-each rising clk_logic, at the value that dll_ctrl would take at its next
-edge.
+The hold deck (``damtap.monitor.deck``) is the circuit of the line
+mismatch bench with the real monitor on its clocks and data taps: refbuf
+fed by a reference source behind 100 ohm with 12 ps edges, the whole
+transistor line with both buffer paths and a sampler load on every phase,
+bbpd, the monitor and div4. deser4 and pulse_gen are left out, and an
+inverter stands for each of their inputs. cn15 and cd17n drive the monitor
+alone, as in the top deck. The instances are named as in the line
+mismatch bench and the top deck (``xrefbuf``, ``xline``, ``xbbpd``,
+``xmonitor``, ``xdiv4``), so a seed gives every shared device the same
+value in each.
 
-For each frequency the bench first finds the band that dll_ctrl settles on
-(the walk from band 3 and the re-centring, on transistor line tables at
-that frequency), then measures a finer line table of that band around the
-expected trips. The line table drives element 1 from inverters, and its
-errors read 4 to 8 ps below the bench deck's at tt (design note on the
-monitor bench's vtune map), so two short holds of the bench deck at the
-vtunes of the expected trips move the table onto the deck.
+For each frequency the bench finds the band that dll_ctrl settles on,
+measures a line table of that band (the map of error against vtune) and
+moves the map onto the hold deck with one hold at the ideal trip. Each case
+then runs two holds, one at 1.8 GHz at the vtune where the map puts +T/30
+and one at 2.1 GHz where it puts -T/34. A hold lasts three reference
+periods after the supply ramp and reads two edges, which must agree within
+0.05 ps in every term. At the last edge it reads:
 
-The ramps are centred on the trips that the line table gives, element 16's
-delay on the slow side and element 17's on the fast side, each at the
-vtune of the ideal trip. Each trip is then found inside one transient.
-vtune holds the error 2 ps inside that centre for four cycles and then
-ramps it outward at about 0.25 ps a reference cycle to 2 ps beyond it
-(3 ps either side for a mismatch seed). The trip lies among the four
-reference edges of the first collection that reads 1, after
-the last edge of the collection before it, which read 0. The bench prints
-the middle of that bracket as the trip and half its width as the bound.
-Both the ramp and the read-out latency are inside that bound: the sticky
-bit and the collection at clk_logic place the first miss within one logic
-cycle, four reference cycles, and the ramp moves the error by about 1 ps
-over them, so the bound is near 0.5 ps. A ramp that starts past its trip
-or ends before it is run once or twice more, placed by the errors it
-measured. trip_floor_ps is the smallest low end of any bracket, and
-trip_ceiling_ps the largest high end, so both figures lean toward failing.
+======================  ===============================================
+Term                    Read as
+======================  ===============================================
+e                       t(n16) - t(ref), at the line input
+τ16                     t(n16) - t(n15)
+τ17                     t(d17n) - t(n16)
+ref_re, ref_rl          clock times at the monitor's pins, from ref
+cn15, cd17n             data times at the monitor's pins, from ref
+======================  ===============================================
+
+The window flip-flops' margins are then bisected to 0.05 ps in a small
+deck of the monitor alone (instance ``xmonitor``, with the case's own
+mismatch values), its inputs driven by PWL copies of the hold's ref_re,
+ref_rl, refx_rs, cn15 and cd17n over the sampled edge and the one before,
+with clk_logic low. The data wave is moved later by a shift Δ from the
+middle of its low phase ahead of the sampled edge, so the edge before keeps
+the flip-flop's state as in lock. m_slow is the delay of cn15 at which
+xearly misses and m_fast the advance of cd17n at which xlate catches.
+
+As vtune moves, every element delay scales with the line's delay
+16τ = T/2 + e, so cn15 moves by (1 - τ16/16τ) and cd17n by (1 + τ17/16τ)
+for each ps of error. The trips are therefore
+
+- slow side: e_trip = e + m_slow / (1 - τ16 / (T/2 + e))
+- fast side: e_trip = e - m_fast / (1 + τ17 / (T/2 + e))
+
+and the ideal window (m = τ = T/32 at e = 0) gives +T/30 and -T/34. Both
+sides are read from each hold, so a case gives four trips. The side away
+from its hold is carried about 35 ps (1.8 GHz) or 30 ps (2.1 GHz) from
+the hold, and the bench prints that distance. The scaling leaves out
+any move of the tap buffers and of refbuf's clocks with vtune.
+
+The cases are the deck without mismatch, the first mismatch seeds of
+``mismatch.SEEDS`` (ten in the sign-off run, ``--seeds`` or
+``MONITOR_SEEDS`` for more, ``make monitor-seeds`` for all thirty) and the
+kept draw. Mismatch gives every transistor instance its own DELVTRAND,
+drawn with a sigma of 15 mV from the seed and the instance path
+(``damtap.mismatch``). Seed 11 as drawn in netlist order before revision
+64dc40d moved the slow side at 1.8 GHz past the ceiling at ss, so the
+bench keeps that draw, read by instance path from
+``tests/cases/monitor_draw_seed11_netlist_order.txt``. A device that the
+file does not name (the stand-in loads of the hold deck) takes seed 11's
+own draw by instance path.
+
+Two fixed-error runs check the trips against lol_hit itself: one at 2.1
+GHz held at exactly -10 ps on the case with the smallest fast-side trip,
+and one at 1.8 GHz held at +22 ps on the case with the largest slow-side
+trip. vtune is placed from that case's hold and the map's slope, and a run
+whose error lands more than 0.2 ps off is run once more at a vtune from the
+secant. Each run covers at least three whole collections of lol_hit, read
+one reference period after each rising clk_logic. fixed_runs_agree is 1
+when each run trips exactly when its error lies past the predicted trip,
+where a prediction within 0.1 ps (bisection and read-out) of the run's error
+agrees with either reading.
 
 At tt the bench also holds the error at 0, +5 and -5 ps at 2.0 GHz for 64
 reference cycles of whole collections each and prints quiet_ok = 1 when
-lol_hit stays 0 in all of them (the project's row ``monitor_quiet``). The
-±5 ps holds lead into the ramps of the same sign, so they cost one
-transient each.
-
-Mismatch seeds give every transistor instance of the deck its own
-DELVTRAND, drawn with a sigma of 15 mV from a fixed seed and the instance
-path (``damtap.mismatch``). A seed runs the two cases that set the floor and
-the ceiling, the fast side at 2.1 GHz and the slow side at 1.8 GHz, each
-after a hold that moves the map onto that seed's line. The hold only places
-the ramp, and the trip is read from the seed's own waves like any other.
-The bench prints the seeds, the sigma and each seed's trips. Before
-revision 64dc40d the values were drawn in netlist order, so a seed of an
-older run names another draw. Seed 11 as it was then drawn moved the slow
-side at 1.8 GHz past the ceiling at ss, so the bench keeps that draw as a
-third case, read by instance path from
-``tests/cases/monitor_draw_seed11_netlist_order.txt`` (written by
-``tests/cases/monitor_draw.py``). A device that the file does not name
-takes seed 11's own draw by instance path, and the bench prints how many
-did.
+lol_hit stays 0 in all of them (the project's row ``monitor_quiet``).
 
 ======================================  ===============================================
 Figure                                  Meaning
 ======================================  ===============================================
-trip_floor_ps                           smallest error magnitude that can trip, over
-                                        frequencies, signs and seeds
-trip_ceiling_ps                         largest error magnitude that can stay quiet
-trip_<f>_<side>_ps                      trip at a frequency, slow side (+) or fast (-)
-trip_<f>_<side>_bound_ps                half the width of its bracket
-trip_<f>_<side>_seed_min_ps, _max_ps    smallest and largest trip magnitude over seeds
-                                        and kept draws
+trip_floor_ps                           smallest trip magnitude over cases, frequencies
+                                        and sides
+trip_ceiling_ps                         largest trip magnitude
+trip_<f>_<side>_ps                      trip of the deck without mismatch
+trip_<f>_<side>_mean_ps, _sigma_ps      mean and sigma over the seeds
+trip_<f>_<side>_mean_plus_3sigma_ps     \|mean\| + 3 sigma, and \|mean\| - 3 sigma
+trip_<f>_<side>_worst_seed              the seed nearest a limit, and its trip (_ps)
+fixed_<f>_<side>_error_ps               error held in a fixed-error run, its
+                                        collections and lol_hit
+fixed_runs_agree                        1 when both fixed runs agree with the trips
 quiet_ok                                1 when the quiet holds never set lol_hit (tt)
-ramp_ps_per_cycle                       largest median change of error a cycle
-readout_bound_ps                        largest bound of any trip
 mismatch_seeds, mismatch_draws          seed count and kept draw count
 mismatch_sigma_mv                       sigma of the threshold offsets
 bench_seconds, bench_cpu_seconds        wall and CPU time of the bench

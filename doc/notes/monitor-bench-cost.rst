@@ -46,3 +46,26 @@ hours. A whole ff run with two seeds and the kept draw is then about 340
 reference cycles and its line tables, near four core-hours, so the ff run
 of revision f8ecc53 with one worker was stopped after its calibrations,
 and ff's seed cases were run alone through the bench's own functions.
+
+Holds in place of ramps
+-----------------------
+
+The bench now reads every trip from a short hold (the monitor document,
+Monitor bench). Its hold deck is the line mismatch bench's circuit with
+the monitor and div4, and at tt a hold of three reference periods after
+the supply ramp took 65 s beside other runs on the machine, where the
+whole deck ran at 13 to 19 s a cycle. The line reads the same terms from
+its first whole cycle on: in a scratch hold of five periods at tt the
+element delays and pin times of the second to the fourth reading agreed
+within 0.0001 ps, so the bench reads two edges and checks that they agree
+within 0.05 ps.
+
+The flip runs of the monitor alone first took 17 s each, since every point
+of the recorded waves is a breakpoint of its PWL source. Keeping only the
+points that a straight line between kept neighbours misses by 0.2 mV, and
+copying 1.7 periods in place of 2.2, brought a run to 8 s, and the trips
+moved by 0.005 ps at 1.8 GHz and 0.035 ps at 2.1 GHz, under the 0.05 ps of
+the bisection. A bracket of ±6.4 ps about the margins of the ideal window
+takes eight runs. Without mismatch at tt the trips read +18.44 and -16.36 ps
+at 1.8 GHz and +15.63 and -14.03 ps at 2.1 GHz, within 0.5 ps of the ramp
+bench's bracket middles (+18.25, -16.84, +15.84 and -14.30 ps).
