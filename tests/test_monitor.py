@@ -391,3 +391,13 @@ def test_thinned_keeps_the_edges():
     thin_t, thin_v = monitor.thinned(t, v)
     assert thin_t.size < 20
     assert np.max(np.abs(np.interp(t, thin_t, thin_v) - v)) <= 0.2e-3
+
+
+def test_hold_readings_leave_out_an_edge_whose_flip_window_passes_the_end():
+    waves = hold_waves(-4.0, 16.0, 15.0)
+    last_ref = 120e-12 + 5 * PERIOD
+    keep = waves["time"] <= last_ref + 0.4 * PERIOD
+    cut = {name: values[keep] for name, values in waves.items()}
+    readings = monitor.hold_readings(cut, VDD, PERIOD, 300e-12)
+    assert readings[-1]["ref"] < last_ref - PERIOD / 2
+    monitor.flip_window(cut, readings[-1], PERIOD)

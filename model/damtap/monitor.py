@@ -339,6 +339,8 @@ FLIP_LEAD = 60e-12
 FLIP_STEP = 0.1e-12
 FLIP_MAX_STEP = 1e-12
 FLIP_READ_AFTER = 0.3
+# the copies run this far past the sampled edge, beyond the read of either flop
+FLIP_READ_SPAN = 0.45
 
 
 def flip_circuit():
@@ -623,7 +625,7 @@ def hold_readings(waves, vdd, period, after):
         d17n = _first(rises["d17n"], n16, n16 + quarter, "d17n")
         data = {"cn15": _first(rises["cn15"], n15, n15 + quarter, "cn15"),
                 "cd17n": _first(rises["cd17n"], d17n, d17n + quarter, "cd17n")}
-        if data["cd17n"] + quarter > t[-1]:
+        if data["cd17n"] + quarter > t[-1] or ref + FLIP_READ_SPAN * period > t[-1]:
             break
         clocks = {name: _first(rises[name], ref - quarter, ref + quarter, name) for name in ("ref_re", "ref_rl")}
         reading = {"ref": float(ref), "e": float(error) * 1e12, "tau16": (n16 - n15) * 1e12,
@@ -667,7 +669,7 @@ def flip_window(waves, reading, period):
     ref = reading["ref"]
     # every input is flat a quarter period ahead of the edge before
     start = ref - 1.25 * period
-    stop = ref + 0.45 * period
+    stop = ref + FLIP_READ_SPAN * period
     if start < t[0] or stop > t[-1]:
         raise MeasureError("the hold does not cover the flip window")
     inside = (t >= start) & (t <= stop)
