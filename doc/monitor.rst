@@ -148,7 +148,43 @@ Results
 -------
 
 Every figure below is from the schematic, with 0.15 fF of wire on every
-net. The tt column is the run of revision f8ecc53 by ``signoff sim
+net, at tt. The first run of the hold bench (revision e9e3485, ten seeds
+and the kept draw, by ``signoff sim signoff/damtap.toml monitor --corner
+tt``) stopped on three of its 24 holds (seeds 3, 7 and 9 at 2.1 GHz), whose
+last reading's flip window ran past the end of the hold (design note on the
+monitor hold's flip window). The trips of its other 21 holds were read
+again from its run folders by the bench's own functions, with ngspice
+replaced by the runs already on disk:
+
+==============================  ==============  ==============  ==============  ==============
+Trip at tt (ps)                 1.8 GHz slow    1.8 GHz fast    2.1 GHz slow    2.1 GHz fast
+==============================  ==============  ==============  ==============  ==============
+without mismatch                +18.33          -16.32          +15.63          -14.17
+ramp bench, without mismatch    +18.25          -16.84          +15.84          -14.30
+seed mean (10, 10, 7, 7)        +19.49          -15.50          +16.18          -13.57
+seed sigma                      1.84            1.92            1.37            1.76
+\|mean\| + 3 sigma               25.00           21.25           20.30           18.84
+\|mean\| - 3 sigma               13.98           9.74            12.06           8.29
+seed nearest a limit            3: +21.77       4: -12.81       5: +17.93       5: -11.62
+kept draw                       +21.44          -14.24          +18.43          -11.71
+==============================  ==============  ==============  ==============  ==============
+
+Over those 21 holds the smallest trip is 11.62 ps (seed 5, fast side at
+2.1 GHz) and the largest 21.77 ps (seed 3, slow side at 1.8 GHz), so both
+rows are met at tt, with 1.6 and 0.2 ps of room. Without mismatch the trips
+lie within 0.5 ps of the ramp bench's bracket middles, inside its read-out
+bound. The spread over the seeds is wider than the two seeds of the ramp
+bench suggested: one sigma is 1.4 to 1.9 ps, and \|mean\| + 3 sigma of the
+slow side at 1.8 GHz reaches 25.0 ps, past the ceiling, while \|mean\| - 3
+sigma of the fast side at 2.1 GHz falls to 8.3 ps, under the floor.
+
+RUN_3SEEDS
+
+Results of the ramp bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are of the ramp bench that the hold bench replaced. The tt
+column is the run of revision f8ecc53 by ``signoff sim
 benches/monitor.toml monitor --corner tt``, with seeds 11 and 12 drawn by
 instance path, from before the kept draw was added. At ss the trips without
 mismatch are from the run of revision 23cfbad, whose seeds were drawn in
