@@ -69,3 +69,15 @@ the bisection. A bracket of ±6.4 ps about the margins of the ideal window
 takes eight runs. Without mismatch at tt the trips read +18.44 and -16.36 ps
 at 1.8 GHz and +15.63 and -14.03 ps at 2.1 GHz, within 0.5 ps of the ramp
 bench's bracket middles (+18.25, -16.84, +15.84 and -14.30 ps).
+
+The first sign-off run of the hold bench at tt (revision e9e3485, four
+workers, ten seeds and the kept draw) ran for 2700 s beside the 30-seed line
+mismatch runs of another worktree, with a load of 9 to 13 on 8 cores, and
+stopped on the flip window of three holds (design note on the monitor
+hold's flip window) before its fixed-error runs. Band, map and
+calibration took the first 11 minutes, the quiet holds at 2.0 GHz about
+22 minutes each on three workers, and a case (two holds with their flip
+runs) about 4.4 minutes of one worker, 1 to 1.5 minutes of it in each hold
+and the rest in 16 flip runs. Ten seeds and the kept draw are therefore
+near 53 worker-minutes a corner, over the bench's share of about 25
+core-minutes, and the quiet holds add about 66 at tt.
