@@ -108,3 +108,50 @@ def test_fixed_run_is_corrected_once_by_secant(tmp_path, monkeypatch):
     mapping["error_ps"] = -80.0 * (vtune - 0.2) + 20.0
     result = monitor_bench.fixed_job(tmp_path, 1.8e9, 22.0, mapping, hold, VDD, None)
     assert len(calls) == 1 and result["error"] == pytest.approx(22.0)
+
+
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    # stand-ins for every run: each case's trips sit at the ideal window moved by its seed number / 10 ps
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("MONITOR_SEEDS", raising=False)
+    monkeypatch.setattr(monitor_bench.spice, "lower_priority", lambda: None)
+    vtune = np.linspace(0.1, 0.4, 7)
+
+    def band_and_map(folder, frequency, vdd):
+        return {"band": 3, "lock": 0.25, "vtune": vtune, "error_ps": -100.0 * (vtune - 0.25)}
+
+    def calibrate(folder, frequency, mapping, vdd, targets):
+        return dict(mapping, offsets=[(0.2, 1.0)])
+
+    def case_job(folder, frequency, sign, mapping, vdd, case):
+        shift = 0.0 if case is None else (case.seed if isinstance(case, monitor.Draw) else case) / 10
+        period = 1 / frequency
+        trips = {1: monitor.expected_trip_ps(period, 1) + shift, -1: monitor.expected_trip_ps(period, -1) + shift}
+        reading = {term: 1.0 for term in monitor.READ_TERMS}
+        reading["e"] = monitor.expected_trip_ps(period, sign)
+        return {"vtune": 0.2, "reading": reading, "margins": {"slow": 0.0, "fast": 30.0, "runs": 8}, "trips": trips}
+
+    def fixed_job(folder, frequency, target, mapping, result, vdd, case):
+        return {"vtune": 0.2, "error": target, "low": target, "high": target, "hits": [0, 0, 0], "runs": 1}
+
+    def quiet_job(folder, frequency, mapping, vdd, target):
+        return {"ok": 1, "cycles": 64, "low": target, "high": target}
+
+    for name, stand_in in (("band_and_map", band_and_map), ("calibrate", calibrate), ("case_job", case_job),
+                           ("fixed_job", fixed_job), ("quiet_job", quiet_job)):
+        monkeypatch.setattr(monitor_bench, name, stand_in)
+    monitor_bench.main(["--seeds", "3", "--workers", "1"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
+    assert figures["mismatch_seeds"] == "3" and figures["mismatch_draws"] == "1"
+    # the kept draw (seed 11) moves every trip by +1.1 ps
+    assert float(figures["trip_floor_ps"]) == pytest.approx(1e12 / 2.1e9 / 34 - 1.1, abs=0.001)
+    assert float(figures["trip_ceiling_ps"]) == pytest.approx(1e12 / 1.8e9 / 30 + 1.1, abs=0.001)
+    assert float(figures["trip_1p8ghz_slow_mean_ps"]) == pytest.approx(1e12 / 1.8e9 / 30 + 0.2, abs=0.001)
+    assert float(figures["trip_1p8ghz_slow_sigma_ps"]) == pytest.approx(0.1, abs=0.001)
+    assert figures["trip_1p8ghz_slow_worst_seed"] == "3"
+    assert figures["trip_2p1ghz_fast_worst_seed"] == "3"
+    assert figures["quiet_ok"] == "1"
+    # at -10 ps the fast trip predicted at -14.0 + 0.3 ps lies beyond, and lol_hit reads 0; at +22 ps it should trip
+    assert figures["fixed_runs_agree"] == "0"
