@@ -178,7 +178,29 @@ bench suggested: one sigma is 1.4 to 1.9 ps, and \|mean\| + 3 sigma of the
 slow side at 1.8 GHz reaches 25.0 ps, past the ceiling, while \|mean\| - 3
 sigma of the fast side at 2.1 GHz falls to 8.3 ps, under the floor.
 
-RUN_3SEEDS
+With the fix, a whole run at tt with three seeds and the kept draw
+(revision bf68b08, ``MONITOR_SEEDS=3``, five workers) met all four rows:
+
+========================================  ================================
+Figure at tt, revision bf68b08            Value
+========================================  ================================
+trip_floor_ps (at least 10)               11.71 (kept draw, fast, 2.1 GHz)
+trip_ceiling_ps (at most 22)              21.77 (seed 3, slow, 1.8 GHz)
+seed 3, fast side at 2.1 GHz              -13.27 ps
+fixed run at 2.1 GHz, kept draw           -9.93 ps, lol_hit 0000, predicted
+                                          -11.71 ps
+fixed run at 1.8 GHz, seed 3              +21.98 ps (second run), lol_hit
+                                          1111, predicted +21.77 ps
+fixed_runs_agree                          1
+quiet_ok (0, +5, -5 ps, 64 cycles each)   1 (held at -0.03, +5.01, -5.05 ps)
+bench_seconds, bench_cpu_seconds          2000, 6791
+========================================  ================================
+
+Its other trips equal those of the first run. The fixed run at +22 ps lay
+0.2 ps past seed 3's predicted slow-side trip and tripped in every
+collection, and the one at -10 ps lay 1.8 ps inside the kept draw's fast
+side and never tripped. The ss and ff runs of the hold bench have not been
+made yet.
 
 Results of the ramp bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
