@@ -179,10 +179,10 @@ slow side at 1.8 GHz reaches 25.0 ps, past the ceiling, while \|mean\| - 3
 sigma of the fast side at 2.1 GHz falls to 8.3 ps, under the floor.
 
 With the fix, a whole run at tt with three seeds and the kept draw
-(revision bf68b08, ``MONITOR_SEEDS=3``, five workers) met all four rows:
+(revision 8c4cf88, ``MONITOR_SEEDS=3``, five workers) met all four rows:
 
 ========================================  ================================
-Figure at tt, revision bf68b08            Value
+Figure at tt, revision 8c4cf88            Value
 ========================================  ================================
 trip_floor_ps (at least 10)               11.71 (kept draw, fast, 2.1 GHz)
 trip_ceiling_ps (at most 22)              21.77 (seed 3, slow, 1.8 GHz)
