@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test signoff check settle settle-range full-lock monitor monitor-seeds doubled-wire crossings attempt datasheet clean
+.PHONY: all netlists venv test signoff check settle settle-range full-lock monitor doubled-wire crossings attempt datasheet clean
 
 all: netlists rtl venv
 
@@ -99,16 +99,6 @@ monitor: all
 	    || { echo "make monitor: no figures at $$corner"; status=1; }; \
 	done; \
 	[ $$status -eq 0 ] || echo "make monitor: a corner missed a row, see $(MONITOR_RUNS)_*"; \
-	exit $$status
-
-# The monitor bench with all 30 mismatch seeds at one corner (MONITOR_CORNER, tt by default).
-MONITOR_CORNER ?= tt
-monitor-seeds: all
-	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH MONITOR_SEEDS=30 \
-	  signoff sim signoff/damtap.toml monitor --corner $(MONITOR_CORNER) --out $(MONITOR_RUNS)_seeds_$(MONITOR_CORNER); \
-	status=$$?; \
-	grep -hE '^(trip_floor_ps|trip_ceiling_ps|fixed_runs_agree|mismatch_seeds) = ' \
-	  $(MONITOR_RUNS)_seeds_$(MONITOR_CORNER)/spec/monitor/$(MONITOR_CORNER)/command.log; \
 	exit $$status
 
 # Runs outside CI on configurations that benches/variants.py writes into build/variants/ from

@@ -2,14 +2,13 @@
 
 import argparse
 import concurrent.futures
-import os
 import sys
 import time
 
 import numpy as np
 
 from damtap import line, mismatch, monitor, skew, spice, top
-from damtap.measure import MeasureError, cpu_seconds
+from damtap.measure import MeasureError, cpu_seconds, crossings
 
 # Each case holds the error at the ideal trip of the side that sets a limit there: the slow side at
 # 1.8 GHz (ceiling) and the fast side at 2.1 GHz (floor). Both sides are read from each hold.
@@ -23,8 +22,11 @@ CEILING_PS = 22.0
 HOLD_CYCLES = 3
 HOLD_SETTLE = 1.0
 HOLD_TOLERANCE_PS = 0.05
-# The flops are bisected on a bracket around the margins of the ideal window, widened once.
+# The nominal case's flops are bisected on a bracket around the margins of the ideal window, and
+# every other case's around the margins at which its pin times put the nominal flip points. A
+# bracket without a flip is widened once.
 FLIP_BRACKET = 6.4e-12
+CASE_BRACKET = 2.5e-12
 FLIP_WIDE_BRACKET = 40e-12
 FLIP_RESOLUTION = 0.05e-12
 # a prediction this close to a fixed run's error agrees with either reading
@@ -45,12 +47,21 @@ QUIET_FREQUENCY = 2.0e9
 QUIET_ERRORS_PS = (0.0, 5.0, -5.0)
 QUIET_CYCLES = 64
 QUIET_TOLERANCE_PS = 1.0
-# a window opens 1.5 cycles into its hold and the first whole collection may start 4 cycles later
+# a window opens 1.5 cycles into its replay and the first whole collection may start 4 cycles later
 QUIET_HOLD_CYCLES = QUIET_CYCLES + 6.5
+# The 64 cycles replay one settled period of a short hold on the monitor and div4. The held deck
+# has no noise and repeats exactly once settled, so the replay sees the monitor's inputs that a
+# long hold would.
+QUIET_REPEATS = int(np.ceil(QUIET_HOLD_CYCLES)) + 1
 
 # Seed 11 as drawn before the draws were keyed on the instance path. It moved the slow side at
 # 1.8 GHz past the ceiling at ss (design note on the monitor under mismatch at ss).
 DRAWS = (("seed 11 in netlist order", "tests/cases/monitor_draw_seed11_netlist_order.txt"),)
+
+# At ff (-40 C) the whole deck lost its time step at 2 ps at 2.1 GHz (calibration hold of revision
+# bf68b08, 97 s before it failed, then a clean rerun at 1 ps). Holds there start at 1 ps, which spares
+# the lost run and keeps the calibration and the case holds of a corner on one step.
+START_STEPS = {"ff": 1e-12}
 
 # vtune map of the chosen band, from the line table at the frequency
 MAP_POINTS = 7
@@ -103,9 +114,10 @@ def run_record(folder, frequency, band, segments, vdd, case, stop_after=0.5):
     """One run of the bench deck on a vtune schedule; its waves, the segments' windows and the end."""
     period = 1 / frequency
     points, windows, stop = monitor.schedule(period, segments)
+    first_step = START_STEPS.get(spice.corner_params()["corner"], monitor.MAX_STEP)
     spice.run_with_smaller_step(
         lambda step: monitor.deck(period, stop + stop_after * period, band, points, step, seed=case),
-        monitor.MAX_STEP, folder, "monitor", ["monitor_done"], smallest=0.5e-12,
+        first_step, folder, "monitor", ["monitor_done"], smallest=0.5e-12,
     )
     waves = spice.read_wrdata(folder / "waves.txt")
     for name in ["time"] + monitor.HOLD_PROBES:
@@ -124,13 +136,22 @@ def hold(folder, frequency, band, vtune, vdd, case):
     return monitor.settled(readings, HOLD_TOLERANCE_PS), waves
 
 
-def flip_margins(folder, waves, reading, period, vdd, case):
-    """Margins (ps) of xearly and xlate at the hold's last edge, bisected on copies of its waves."""
+def flip_margins(folder, waves, reading, period, vdd, case, nominal=None):
+    """Margins (ps) of xearly and xlate at the hold's last edge, bisected on copies of its waves.
+
+    nominal is the nominal case's reading and margins at this frequency, which centre the bracket.
+    """
     copies, cuts, clocks, length = monitor.flip_window(waves, reading, period)
-    expected = monitor.expected_margins_ps(reading["e"], reading["tau16"], reading["tau17"], period * 1e12)
+    if nominal is None:
+        expected = monitor.expected_margins_ps(reading["e"], reading["tau16"], reading["tau17"], period * 1e12)
+        width = FLIP_BRACKET
+    else:
+        expected = monitor.predicted_margins_ps(reading, nominal["reading"], nominal["margins"])
+        width = CASE_BRACKET
     # a shift moves the data later; both flops catch at the early end of their bracket
     centres = {"early": expected["early"] * 1e-12, "late": -expected["late"] * 1e-12}
     runs = []
+    started = time.time()
 
     def decide(points):
         run_folder = folder / f"run_{len(runs):02d}"
@@ -144,12 +165,13 @@ def flip_margins(folder, waves, reading, period, vdd, case):
         return {flop: (centre - width, centre + width) for flop, centre in centres.items()}
 
     try:
-        flips = skew.parallel_flips(decide, bracketed(FLIP_BRACKET), FLIP_RESOLUTION)
+        flips = skew.parallel_flips(decide, bracketed(width), FLIP_RESOLUTION)
     except MeasureError as failure:
         if not str(failure).startswith("no flip"):
             raise
         flips = skew.parallel_flips(decide, bracketed(FLIP_WIDE_BRACKET), FLIP_RESOLUTION)
-    return {"slow": flips["early"] * 1e12, "fast": -flips["late"] * 1e12, "runs": len(runs)}
+    return {"slow": flips["early"] * 1e12, "fast": -flips["late"] * 1e12, "runs": len(runs),
+            "seconds": (time.time() - started) / len(runs)}
 
 
 def calibrate(folder, frequency, mapping, vdd, targets):
@@ -163,12 +185,16 @@ def calibrate(folder, frequency, mapping, vdd, targets):
     return dict(mapping, error_ps=moved, offsets=list(zip(points, offsets)))
 
 
-def case_job(folder, frequency, sign, mapping, vdd, case):
-    """One case's hold at the ideal trip of this side, its flip margins and the trips of both sides."""
+def case_job(folder, frequency, sign, mapping, vdd, case, nominal=None):
+    """One case's hold at the ideal trip of this side, its flip margins and the trips of both sides.
+
+    nominal is the nominal case's job at this frequency, awaited once the hold has run.
+    """
     period = 1 / frequency
     vtune = monitor.vtune_for_error(mapping["vtune"], mapping["error_ps"], monitor.expected_trip_ps(period, sign))
     reading, waves = hold(folder / "hold", frequency, mapping["band"], vtune, vdd, case)
-    margins = flip_margins(folder / "flips", waves, reading, period, vdd, case)
+    margins = flip_margins(folder / "flips", waves, reading, period, vdd, case,
+                           None if nominal is None else nominal.result())
     period_ps = period * 1e12
     trips = {1: monitor.slow_trip_ps(reading["e"], margins["slow"], reading["tau16"], period_ps),
              -1: monitor.fast_trip_ps(reading["e"], margins["fast"], reading["tau17"], period_ps)}
@@ -220,12 +246,28 @@ def fixed_job(folder, frequency, target, mapping, case_result, vdd, case):
 
 
 def quiet_job(folder, frequency, mapping, vdd, target):
+    """A short hold at the target error, and 64 cycles or more of its settled period replayed on the monitor and div4."""
     period = 1 / frequency
     v = monitor.vtune_for_error(mapping["vtune"], mapping["error_ps"], target)
-    waves, windows, stop = run_record(folder, frequency, mapping["band"], [("hold", v, v, QUIET_HOLD_CYCLES)], vdd,
-                                      None)
-    times, errors, collect, hits, _ = held_collections(waves, windows, stop, period, vdd)
-    return monitor.quiet(times, errors, collect, hits, *windows["hold"], target, QUIET_CYCLES, QUIET_TOLERANCE_PS)
+    reading, waves = hold(folder / "hold", frequency, mapping["band"], v, vdd, None)
+    copies = monitor.settled_period(waves, vdd, period, monitor.POWER_UP + monitor.DELAY + HOLD_SETTLE * period,
+                                    HOLD_TOLERANCE_PS)
+    opens = monitor.REPLAY_LEAD + monitor.FIRST_VALID * period
+    stop = monitor.REPLAY_LEAD + QUIET_HOLD_CYCLES * period
+    spice.run_with_smaller_step(
+        lambda step: monitor.replay_deck(copies, QUIET_REPEATS, period, stop + period, step), monitor.MAX_STEP,
+        folder / "replay", "replay", ["replay_done"], smallest=0.25e-12)
+    replay = spice.read_wrdata(folder / "replay" / "waves.txt")
+    for name in ("time", "v(ref_re)", "v(clk_logic)", "v(lol_hit)"):
+        if name not in replay:
+            raise MeasureError(f"missing waveform {name} in {folder / 'replay'}")
+    t = replay["time"]
+    edges = crossings(t, replay["v(ref_re)"], vdd / 2, "rise")
+    collect, hits = monitor.collections(t, replay["v(clk_logic)"], replay["v(lol_hit)"], vdd, period,
+                                        monitor.REPLAY_LEAD + period / 2)
+    # every replayed edge carries the error read from the hold
+    errors = np.full(edges.size, reading["e"])
+    return monitor.quiet(edges, errors, collect, hits, opens, stop, target, QUIET_CYCLES, QUIET_TOLERANCE_PS)
 
 
 def trip_name(frequency, sign):
@@ -234,16 +276,12 @@ def trip_name(frequency, sign):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    # signoff sim passes no arguments to the command, so make monitor-seeds sets MONITOR_SEEDS
-    default_seeds = int(os.environ.get("MONITOR_SEEDS", mismatch.SIGNOFF_SEEDS))
-    default_workers = int(os.environ.get("MONITOR_WORKERS", WORKERS))
-    parser.add_argument("--seeds", type=int, default=default_seeds,
+    parser.add_argument("--seeds", type=int, default=mismatch.SIGNOFF_SEEDS,
                         help=f"run the first N mismatch seeds (default {mismatch.SIGNOFF_SEEDS}, at most "
-                             f"{len(mismatch.SEEDS)}, or MONITOR_SEEDS)")
+                             f"{len(mismatch.SEEDS)})")
     parser.add_argument("--draws", type=int, default=len(DRAWS),
                         help=f"run the first N kept mismatch draws (default all {len(DRAWS)})")
-    parser.add_argument("--workers", type=int, default=default_workers,
-                        help=f"ngspice runs at once (default {WORKERS}, or MONITOR_WORKERS)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once (default {WORKERS})")
     options = parser.parse_args(arguments)
     if not 0 <= options.seeds <= len(mismatch.SEEDS):
         parser.error(f"--seeds must lie between 0 and {len(mismatch.SEEDS)}")
@@ -275,18 +313,20 @@ def main(arguments=None):
                                        vdd, targets[frequency]) for frequency, job in maps.items()}
         maps = {frequency: job.result() for frequency, job in maps.items()}
 
-        # the long quiet holds go first
+        # The nominal case goes first, since the other cases centre their bisections on its flip points
+        # and wait for it after their holds.
+        jobs = {}
+        for case in cases:
+            for frequency, sign in HOLDS:
+                nominal = None if case is None else jobs[(frequency, "nominal")]
+                jobs[(frequency, case_folder(case))] = pool.submit(
+                    case_job, folder / case_folder(case) / label(frequency), frequency, sign, maps[frequency], vdd,
+                    case, nominal)
         quiet = {}
         if quiet_here:
             for target in QUIET_ERRORS_PS:
                 quiet[target] = pool.submit(quiet_job, folder / label(QUIET_FREQUENCY) / f"quiet{target:+.0f}",
                                             QUIET_FREQUENCY, maps[QUIET_FREQUENCY], vdd, target)
-        jobs = {}
-        for case in cases:
-            for frequency, sign in HOLDS:
-                jobs[(frequency, case_folder(case))] = pool.submit(
-                    case_job, folder / case_folder(case) / label(frequency), frequency, sign, maps[frequency], vdd,
-                    case)
         results = {key: job.result() for key, job in jobs.items()}
 
         # worst cases for the fixed-error runs
@@ -311,7 +351,8 @@ def main(arguments=None):
             print(f"# {case_label(case)} {label(frequency)} hold at {result['vtune']:.4f} V: e {reading['e']:+.3f}, "
                   f"tau16 {reading['tau16']:.3f}, tau17 {reading['tau17']:.3f}, ref_re {reading['ref_re']:.3f}, "
                   f"ref_rl {reading['ref_rl']:.3f}, cn15 {reading['cn15']:+.3f}, cd17n {reading['cd17n']:+.3f} ps; "
-                  f"m_slow {margins['slow']:+.3f}, m_fast {margins['fast']:+.3f} ps ({margins['runs']} flip runs)")
+                  f"m_slow {margins['slow']:+.3f}, m_fast {margins['fast']:+.3f} ps ({margins['runs']} flip runs, "
+                  f"{margins['seconds']:.1f} s each)")
 
     if len(cases) > 1:
         print(f"# mismatch: DELVTRAND of sigma {mismatch.SIGMA_V * 1e3:g} mV on every transistor instance, "
@@ -365,8 +406,11 @@ def main(arguments=None):
     print(f"fixed_runs_agree = {int(all(agree))}")
 
     if quiet_here:
+        print(f"# quiet holds: each holds the whole deck for {HOLD_CYCLES} periods and replays its last settled "
+              "period, checked against the period before, on the monitor and div4; the held deck is noiseless and "
+              "repeats once settled, so the replayed cycles are those of a long hold")
         for target, entry in quiet.items():
-            print(f"# quiet hold at {target:+.0f} ps: {entry['cycles']} cycles at {entry['low']:+.2f} to "
+            print(f"# quiet hold at {target:+.0f} ps: {entry['cycles']} replayed cycles at {entry['low']:+.2f} to "
                   f"{entry['high']:+.2f} ps, lol_hit {'never' if entry['ok'] else 'once or more'} set")
         print(f"quiet_ok = {int(all(entry['ok'] for entry in quiet.values()))}")
     else:

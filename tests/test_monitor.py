@@ -3,8 +3,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from damtap import mismatch, monitor
-from damtap.measure import MeasureError
+from damtap import mismatch, monitor, spice
+from damtap.measure import MeasureError, crossings
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD = 500e-12
@@ -320,7 +320,7 @@ def hold_waves(error_ps, tau16_ps, tau17_ps, edges=6, period=PERIOD, start=120e-
     rises = {"v(ref)": refs, "v(xline.n15)": n16 - tau16_ps * 1e-12, f"v({monitor.RAW_N16})": n16,
              "v(xline.d17n)": n16 + tau17_ps * 1e-12, "v(ref_re)": refs + 13e-12, "v(ref_rl)": refs + 12e-12,
              "v(refx_rs)": refs + period / 2 + 11e-12, "v(cn15)": n16 - tau16_ps * 1e-12 + 14e-12,
-             "v(cd17n)": n16 + tau17_ps * 1e-12 + 15e-12}
+             "v(cd17n)": n16 + tau17_ps * 1e-12 + 15e-12, "v(refxl)": refs + period / 2 + 16e-12}
     waves = {name: sloped(t, edges_at, period / 2) for name, edges_at in rises.items()}
     waves["time"] = t
     return waves
@@ -401,3 +401,164 @@ def test_hold_readings_leave_out_an_edge_whose_flip_window_passes_the_end():
     readings = monitor.hold_readings(cut, VDD, PERIOD, 300e-12)
     assert readings[-1]["ref"] < last_ref - PERIOD / 2
     monitor.flip_window(cut, readings[-1], PERIOD)
+
+
+def test_predicted_margins_follow_the_pin_times():
+    nominal = {"ref_re": 11.0, "ref_rl": 10.5, "cn15": 10.0, "cd17n": 47.0}
+    margins = {"slow": 0.6, "fast": 36.0}
+    assert monitor.predicted_margins_ps(nominal, nominal, margins) == pytest.approx({"early": 0.6, "late": 36.0})
+    # data 2 ps later and the early clock 0.5 ps later leave 1.5 ps less setup; a later cd17n leaves more to advance
+    case = {"ref_re": 11.5, "ref_rl": 10.0, "cn15": 12.0, "cd17n": 50.0}
+    predicted = monitor.predicted_margins_ps(case, nominal, margins)
+    assert predicted["early"] == pytest.approx(0.6 - 1.5) and predicted["late"] == pytest.approx(36.0 + 3.5)
+    with pytest.raises(MeasureError):
+        monitor.predicted_margins_ps({"ref_re": 11.0, "cn15": 10.0, "cd17n": 47.0}, nominal, margins)
+    with pytest.raises(MeasureError):
+        monitor.predicted_margins_ps(dict(case, cn15=float("nan")), nominal, margins)
+
+
+# flip deck
+
+CELLS = """* stand-in cells, one transistor each
+.subckt inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt and2 a b y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt or2 a b y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt nor2 a b y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt dff d clk q qn vdd vss
+Nn q d vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt sampler_load a vdd vss
+Nn a a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt tap_buffer a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt phase_buffer a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt delay_element a y vtune b0 b1 b2 vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt dff_pd d clk q qn vdd vss
+Nn q d vss vss nmos_lvt l=20n nfin=1
+Np qn d vdd vdd pmos_lvt l=20n nfin=1
+.ends
+"""
+
+
+def signoff_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param wire_cap=1.5e-16\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+
+
+def test_window_subcircuit_holds_the_window_flops_and_their_loads():
+    text = monitor.window_subcircuit()
+    cells = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+    assert cells == ["xearly", "xlate", "xmiss"]
+    loads = {line.split()[1] for line in text.splitlines() if line.startswith("C")}
+    assert loads == {"early", "early_n", "late", "late_n", "miss"}
+    assert "xmonitor ref_re ref_rl cn15 cd17n vdd 0 monitor_window" in monitor.flip_circuit()
+
+
+def test_window_subcircuit_fails_without_a_flop(tmp_path):
+    block = tmp_path / "monitor.sp"
+    text = (ROOT / "spice" / "monitor.sp").read_text()
+    block.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xlate")))
+    with pytest.raises(Exception, match="xlate"):
+        monitor.window_subcircuit(block)
+
+
+def test_window_flops_keep_their_hold_deck_values(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch)
+    _, whole = monitor.with_mismatch(spice.includes(monitor.BLOCKS), monitor.circuit(), 3)
+    _, window = monitor.with_mismatch(spice.includes(monitor.FLIP_BLOCKS), monitor.flip_circuit(), 3,
+                                      monitor.FLIP_BLOCKS)
+    whole, window = dict(whole), dict(window)
+    assert set(window) == {path for path in whole if path.split(".")[:2] in
+                           (["xmonitor", "xearly"], ["xmonitor", "xlate"], ["xmonitor", "xmiss"])}
+    assert {path: whole[path] for path in window} == window
+    assert window["xmonitor.xearly.np"] != window["xmonitor.xlate.np"]
+    _, other = monitor.with_mismatch(spice.includes(monitor.FLIP_BLOCKS), monitor.flip_circuit(), 4,
+                                     monitor.FLIP_BLOCKS)
+    assert dict(other)["xmonitor.xearly.np"] != window["xmonitor.xearly.np"]
+
+
+# quiet replay
+
+def test_replay_of_a_settled_period_reproduces_the_hold():
+    waves = hold_waves(5.0, 16.0, 15.0)
+    copies = monitor.settled_period(waves, VDD, PERIOD, 300e-12, 0.05)
+    assert set(copies) == set(monitor.REPLAY_INPUTS)
+    times, volts = monitor.replayed(*copies["cn15"], 5, PERIOD)
+    assert times[-1] == pytest.approx(5 * PERIOD)
+    # the copy starts a quarter period before the last ref edge with a quarter period after it
+    last_ref = 120e-12 + 5 * PERIOD
+    start = last_ref - 0.75 * PERIOD
+    rises = crossings(times, volts, VDD / 2, "rise")
+    assert rises.size == 5
+    expected = last_ref + (5.0 - 16.0 + 14.0) * 1e-12 - start + np.arange(5) * PERIOD
+    assert np.max(np.abs(rises - expected)) < 0.05e-12
+    falls = crossings(times, volts, VDD / 2, "fall")
+    assert falls.size == 5 and np.max(np.abs(falls - (expected - PERIOD / 2))) < 0.05e-12
+    clock_t, clock_v = monitor.replayed(*copies["ref_re"], 5, PERIOD)
+    assert crossings(clock_t, clock_v, VDD / 2, "rise")[0] == pytest.approx(0.75 * PERIOD + 13e-12, abs=0.05e-12)
+
+
+def test_replay_fails_on_a_period_that_does_not_repeat():
+    waves = hold_waves(5.0, 16.0, 15.0)
+    t = waves["time"]
+    # the last cd17n rise 0.2 ps late
+    last = 120e-12 + 5 * PERIOD + (5.0 + 15.0 + 15.0) * 1e-12
+    late = sloped(t, 120e-12 + np.arange(5) * PERIOD + 35e-12, PERIOD / 2)
+    waves["v(cd17n)"] = np.maximum(late, sloped(t, [last + 0.2e-12], PERIOD / 2))
+    with pytest.raises(MeasureError, match="cd17n"):
+        monitor.settled_period(waves, VDD, PERIOD, 300e-12, 0.05)
+    # a glitch that crosses no threshold
+    waves = hold_waves(5.0, 16.0, 15.0)
+    glitch = (t > 120e-12 + 4.9 * PERIOD) & (t < 120e-12 + 4.9 * PERIOD + 20e-12)
+    waves["v(refx_rs)"] = waves["v(refx_rs)"] + np.where(glitch, 0.2, 0.0)
+    with pytest.raises(MeasureError, match="refx_rs"):
+        monitor.settled_period(waves, VDD, PERIOD, 300e-12, 0.05)
+    # too short a hold for two settled periods
+    with pytest.raises(MeasureError):
+        monitor.settled_period(hold_waves(5.0, 16.0, 15.0, edges=2), VDD, PERIOD, 300e-12, 0.05)
+
+
+def test_replay_fails_on_a_missing_wave(tmp_path, monkeypatch):
+    waves = hold_waves(5.0, 16.0, 15.0)
+    del waves["v(refxl)"]
+    with pytest.raises(MeasureError, match="refxl"):
+        monitor.settled_period(waves, VDD, PERIOD, 300e-12, 0.05)
+    signoff_files(tmp_path, monkeypatch)
+    copies = monitor.settled_period(hold_waves(5.0, 16.0, 15.0), VDD, PERIOD, 300e-12, 0.05)
+    del copies["refxl"]
+    with pytest.raises(MeasureError, match="refxl"):
+        monitor.replay_deck(copies, 4, PERIOD, 3 * PERIOD)
+
+
+def test_replay_deck_drives_the_monitor_and_div4_with_the_hold_deck_loads(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch)
+    copies = monitor.settled_period(hold_waves(5.0, 16.0, 15.0), VDD, PERIOD, 300e-12, 0.05)
+    text = monitor.replay_deck(copies, 4, PERIOD, 3 * PERIOD)
+    lines = text.splitlines()
+    hold = monitor.circuit().splitlines()
+    for name in ("xmonitor", "xdiv4", "xload_clk_logic0", "xload_clk_logic1", "xload_slot0", "xload_lol_hit0"):
+        assert [line for line in lines if line.split()[:1] == [name]] == [line for line in hold if line.split()[:1] == [name]]
+    for net in ("clk_logic", "lol_hit", "slot", "sink_lol_hit0"):
+        assert f"cwire_{net} {net} 0 {{wire_cap}}" in lines
+    sources = [line.split()[1] for line in lines if line.startswith("vin_")]
+    assert sorted(sources) == sorted(monitor.REPLAY_INPUTS)
+    with pytest.raises(MeasureError):
+        monitor.replay_deck(copies, 4, PERIOD, 5 * PERIOD)

@@ -86,6 +86,22 @@ def test_flip_margins_fail_when_no_flip_lies_in_the_wide_bracket(tmp_path, monke
         monitor_bench.flip_margins(tmp_path, waves, reading_of(waves), PERIOD, VDD, None)
 
 
+def test_flip_margins_centred_on_the_nominal_flip_points(tmp_path, monkeypatch):
+    fake_flips(monkeypatch, -6.1, 45.13)
+    waves = hold_waves(14.0, 16.0, 15.0)
+    reading = reading_of(waves)
+    # the nominal case flipped 0.5 ps off this case's flip points at the same pin times
+    nominal = {"reading": reading, "margins": {"slow": -5.6, "fast": 44.6}}
+    margins = monitor_bench.flip_margins(tmp_path / "near", waves, reading, PERIOD, VDD, 3, nominal)
+    assert margins["slow"] == pytest.approx(-6.1, abs=0.05) and margins["fast"] == pytest.approx(45.13, abs=0.05)
+    assert margins["runs"] == 7
+    # 4 ps off, so the bracket is widened once
+    nominal = {"reading": reading, "margins": {"slow": -2.1, "fast": 44.6}}
+    margins = monitor_bench.flip_margins(tmp_path / "far", waves, reading, PERIOD, VDD, 3, nominal)
+    assert margins["slow"] == pytest.approx(-6.1, abs=0.05) and margins["fast"] == pytest.approx(45.13, abs=0.05)
+    assert margins["runs"] > 7
+
+
 def test_fixed_run_is_corrected_once_by_secant(tmp_path, monkeypatch):
     # the map's slope is -100 ps/V but the deck's line moves by -80 ps/V, 3 ps off at the hold
     calls = []
@@ -115,7 +131,6 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "27",
                         "SIGNOFF_DIR": str(tmp_path)}.items():
         monkeypatch.setenv(name, value)
-    monkeypatch.delenv("MONITOR_SEEDS", raising=False)
     monkeypatch.setattr(monitor_bench.spice, "lower_priority", lambda: None)
     vtune = np.linspace(0.1, 0.4, 7)
 
@@ -125,13 +140,14 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     def calibrate(folder, frequency, mapping, vdd, targets):
         return dict(mapping, offsets=[(0.2, 1.0)])
 
-    def case_job(folder, frequency, sign, mapping, vdd, case):
+    def case_job(folder, frequency, sign, mapping, vdd, case, nominal=None):
+        assert (nominal is None) == (case is None)
         shift = 0.0 if case is None else (case.seed if isinstance(case, monitor.Draw) else case) / 10
         period = 1 / frequency
         trips = {1: monitor.expected_trip_ps(period, 1) + shift, -1: monitor.expected_trip_ps(period, -1) + shift}
         reading = {term: 1.0 for term in monitor.READ_TERMS}
         reading["e"] = monitor.expected_trip_ps(period, sign)
-        return {"vtune": 0.2, "reading": reading, "margins": {"slow": 0.0, "fast": 30.0, "runs": 8}, "trips": trips}
+        return {"vtune": 0.2, "reading": reading, "margins": {"slow": 0.0, "fast": 30.0, "runs": 8, "seconds": 4.0}, "trips": trips}
 
     def fixed_job(folder, frequency, target, mapping, result, vdd, case):
         return {"vtune": 0.2, "error": target, "low": target, "high": target, "hits": [0, 0, 0], "runs": 1}

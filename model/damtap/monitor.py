@@ -38,7 +38,6 @@ def _pwl(points):
 
 BLOCKS = ("refbuf", "delay_line", "line", "bbpd", "monitor", "div4")
 FULL_BLOCKS = ("refbuf", "delay_line", "line", "bbpd", "monitor", "div4", "deser4")
-FLIP_BLOCKS = ("monitor",)
 
 
 def with_mismatch(includes, circuit, seed, blocks=BLOCKS):
@@ -271,14 +270,23 @@ def circuit():
             lines.append(f"xload_{name} {name} sink_{name} vdd 0 inv")
             nets.append(f"sink_{name}")
 
-    # deser4 and pulse_gen inputs
-    loads = {"refl": 3, "refxl": 2, "clk_logic": 2, "early_a": 2, "early_b": 2, "slot": 1, "lol_hit": 1}
+    lines += next_stages(NEXT_STAGES, nets)
+    lines += [f"cwire_{net} {net} 0 {{wire_cap}}" for net in nets]
+    return "\n".join(lines) + "\n"
+
+
+# inverters that stand for the inputs of deser4, pulse_gen and dll_ctrl
+NEXT_STAGES = {"refl": 3, "refxl": 2, "clk_logic": 2, "early_a": 2, "early_b": 2, "slot": 1, "lol_hit": 1}
+
+
+def next_stages(loads, nets):
+    """Inverter loads on each net, named as in the hold deck; their output nets are added to nets."""
+    lines = []
     for net, count in loads.items():
         for index in range(count):
             lines.append(f"xload_{net}{index} {net} sink_{net}{index} vdd 0 inv")
             nets.append(f"sink_{net}{index}")
-    lines += [f"cwire_{net} {net} 0 {{wire_cap}}" for net in nets]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def sources(period, band, vtune_points):
@@ -299,7 +307,7 @@ def sources(period, band, vtune_points):
 
 
 HOLD_PROBES = ["v(ref)", "v(xline.n15)", f"v({RAW_N16})", "v(xline.d17n)", "v(ref_re)", "v(ref_rl)", "v(refx_rs)",
-               "v(cn15)", "v(cd17n)", "v(clk_logic)", "v(lol_hit)", "v(vtune)"]
+               "v(cn15)", "v(cd17n)", "v(refxl)", "v(clk_logic)", "v(lol_hit)", "v(vtune)"]
 
 
 def deck(period, stop, band, vtune_points, max_step, reltol=1e-4, seed=None):
@@ -330,7 +338,7 @@ def deck(period, stop, band, vtune_points, max_step, reltol=1e-4, seed=None):
 
 # flip deck
 
-FLIP_INPUTS = ("ref_re", "ref_rl", "refx_rs", "cn15", "cd17n")
+FLIP_INPUTS = ("ref_re", "ref_rl", "cn15", "cd17n")
 FLIP_DATA = {"early": "cn15", "late": "cd17n"}
 FLIP_CLOCKS = {"early": "ref_re", "late": "ref_rl"}
 FLIP_OUTPUTS = {"early": "xmonitor.early", "late": "xmonitor.late"}
@@ -341,16 +349,52 @@ FLIP_MAX_STEP = 1e-12
 FLIP_READ_AFTER = 0.3
 # the copies run this far past the sampled edge, beyond the read of either flop
 FLIP_READ_SPAN = 0.45
+FLIP_BLOCKS = ()
+
+# the window flip-flops and the gate they drive, cut from spice/monitor.sp
+WINDOW_CELLS = ("xearly", "xlate", "xmiss")
+WINDOW_PORTS = ("ref_re", "ref_rl", "n15", "d17n", "vdd", "vss")
+
+
+def window_subcircuit(path=None):
+    """monitor_window: the window flip-flops of the monitor and the gate they drive, with their wire loads."""
+    path = pathlib.Path(path or spice.ROOT / "spice" / "monitor.sp")
+    if not path.is_file():
+        raise spice.SpiceError(f"missing block {path}")
+    body, inside = [], False
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and tokens[1].lower() == "monitor":
+            inside = True
+        elif keyword == ".ends" and inside:
+            break
+        elif inside:
+            body.append(tokens)
+    cells = {tokens[0].lower(): tokens for tokens in body if tokens[0][:1].lower() == "x"}
+    missing = [name for name in WINDOW_CELLS if name not in cells]
+    if missing:
+        raise spice.SpiceError(f"{path} holds no {', '.join(missing)} in subcircuit monitor")
+    nets = {node for name in WINDOW_CELLS for node in cells[name][1:-1]} - set(WINDOW_PORTS)
+    lines = [f".subckt monitor_window {' '.join(WINDOW_PORTS)}"]
+    lines += [" ".join(cells[name]) for name in WINDOW_CELLS]
+    loads = [tokens for tokens in body if tokens[0][:1].lower() == "c" and tokens[1] in nets]
+    if {tokens[1] for tokens in loads} != nets:
+        raise spice.SpiceError(f"the window nets {sorted(nets)} lack a wire load in {path}")
+    lines += [" ".join(tokens) for tokens in loads]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
 
 
 def flip_circuit():
-    """The monitor alone under the hold deck's instance name, so a seed gives its devices the same values."""
-    lines = [
-        "xmonitor ref_re ref_rl refx_rs cn15 cd17n clk_logic lol_hit vdd 0 monitor",
-        "xload_lol_hit0 lol_hit sink_lol_hit0 vdd 0 inv",
-    ]
-    lines += [f"cwire_{net} {net} 0 {{wire_cap}}" for net in ("lol_hit", "sink_lol_hit0")]
-    return "\n".join(lines) + "\n"
+    """The window flip-flops under the hold deck's instance path (xmonitor.xearly, xmonitor.xlate).
+
+    The devices keep their paths, so a seed gives them the values they have
+    in the hold deck.
+    """
+    return window_subcircuit() + "xmonitor ref_re ref_rl cn15 cd17n vdd 0 monitor_window\n"
 
 
 def thinned(times, volts, tolerance=0.2e-3):
@@ -401,7 +445,7 @@ def flip_deck(copies, shifts, cuts, stop, max_step=FLIP_MAX_STEP, seed=None):
     else:
         body, _ = with_mismatch(includes, flip_circuit(), seed, FLIP_BLOCKS)
     lines = ["* Damtap monitor window flip-flops on copies of a hold", body,
-             f"vdd vdd 0 {_pwl([(0.0, 0), (FLIP_LEAD / 2, '{vdd}')])}", "vclk clk_logic 0 0"]
+             f"vdd vdd 0 {_pwl([(0.0, 0), (FLIP_LEAD / 2, '{vdd}')])}"]
     for name in FLIP_INPUTS:
         times, volts = copies[name]
         for flop, data in FLIP_DATA.items():
@@ -732,6 +776,27 @@ def expected_margins_ps(error_ps, tau16_ps, tau17_ps, period_ps):
             "late": (fast[0] - expected_trip_ps(period_ps * 1e-12, -1)) * (1 + fast[2] / fast[3])}
 
 
+def predicted_margins_ps(reading, nominal, margins):
+    """Margins of both flops at a reading's pin times, if they flip where the nominal case's flops did.
+
+    The nominal case's flip points are taken against its own clocks: xearly
+    misses when cn15 reaches ref_re later than cn15 + m_slow did, and xlate
+    catches when cd17n reaches ref_rl ahead of cd17n - m_fast.
+    """
+    terms = [reading.get(name) for name in ("ref_re", "ref_rl", "cn15", "cd17n")]
+    terms += [nominal.get(name) for name in ("ref_re", "ref_rl", "cn15", "cd17n")]
+    terms += [margins.get("slow"), margins.get("fast")]
+    if any(term is None for term in terms):
+        raise MeasureError("a pin time or a nominal margin is missing")
+    values = [float(term) for term in terms]
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError(f"non-finite pin time or margin in {values}")
+    ref_re, ref_rl, cn15, cd17n, nominal_re, nominal_rl, nominal_cn15, nominal_cd17n, slow, fast = values
+    early_setup = nominal_cn15 + slow - nominal_re
+    late_setup = nominal_cd17n - fast - nominal_rl
+    return {"early": ref_re + early_setup - cn15, "late": cd17n - ref_rl - late_setup}
+
+
 # figures
 
 def statistics(trips):
@@ -788,3 +853,109 @@ def fixed_agrees(predicted_ps, achieved_ps, tripped, bound_ps):
     if abs(abs(predicted_ps) - abs(achieved_ps)) <= bound_ps:
         return True
     return bool(tripped) == (abs(achieved_ps) > abs(predicted_ps))
+
+
+# quiet replay
+
+REPLAY_INPUTS = ("ref_re", "ref_rl", "refx_rs", "cn15", "cd17n", "refxl")
+REPLAY_LEAD = FLIP_LEAD
+# a period repeats when every edge moves by at most the hold's tolerance and no sample by more than this share of vdd
+REPLAY_VOLTS = 0.05
+
+
+def settled_period(waves, vdd, period, after, tolerance_ps):
+    """One period of the monitor's and div4's input waves, checked against the period before it.
+
+    The period starts a quarter period before the last ref edge that has a
+    quarter period after it, where every input is flat. Both periods must lie
+    after after. Returns the copies with time 0 at the period's start.
+    """
+    names = {name: f"v({name})" for name in REPLAY_INPUTS}
+    for name in ["time", "v(ref)"] + list(names.values()):
+        if name not in waves:
+            raise MeasureError(f"missing waveform {name}")
+    t = np.asarray(waves["time"], dtype=float)
+    refs = crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    refs = refs[refs + period / 4 <= t[-1]]
+    if refs.size == 0:
+        raise MeasureError("no ref edge to anchor the replayed period")
+    end = refs[-1] + period / 4
+    start = end - period
+    if start - period < after:
+        raise MeasureError(f"the hold holds no two settled periods after {after * 1e9:.3f} ns")
+    copies = {}
+    for name, column in names.items():
+        volts = np.asarray(waves[column], dtype=float)
+        for direction in ("rise", "fall"):
+            edges = crossings(t, volts, vdd / 2, direction)
+            now = edges[(edges >= start) & (edges < end)]
+            before = edges[(edges >= start - period) & (edges < start)]
+            if now.size == 0 or now.size != before.size:
+                raise MeasureError(f"{name} has {before.size} and then {now.size} {direction} edges in two periods")
+            moved = (now - before - period) * 1e12
+            if np.max(np.abs(moved)) > tolerance_ps:
+                raise MeasureError(f"{name} does not repeat: a {direction} edge moves by "
+                                   f"{moved[np.argmax(np.abs(moved))]:+.3f} ps from one period to the next")
+        inside = (t >= start) & (t <= end)
+        gap = np.abs(volts[inside] - np.interp(t[inside] - period, t, volts))
+        if np.max(gap) > REPLAY_VOLTS * vdd:
+            raise MeasureError(f"{name} does not repeat: it differs by {np.max(gap) * 1e3:.0f} mV from the period "
+                               "before")
+        copies[name] = (t[inside] - start, volts[inside])
+    return copies
+
+
+def replayed(times, volts, repeats, period):
+    """A copy of one period (times 0 to period) laid end to end repeats times."""
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if times.size < 2 or times.shape != volts.shape or not np.all(np.diff(times) > 0):
+        raise MeasureError("a replayed period needs rising times and one value for each")
+    if times[0] < 0 or times[-1] > period * (1 + 1e-9) or repeats < 1:
+        raise MeasureError("the copy does not fit its period or has no repeats")
+    head = times < period - 1e-16
+    joined_t = [times[head] + index * period for index in range(repeats)] + [[repeats * period]]
+    joined_v = [volts[head]] * repeats + [[volts[-1]]]
+    return np.concatenate(joined_t), np.concatenate(joined_v)
+
+
+def replay_circuit():
+    """The monitor and div4 with the wire and next-stage loads of the hold deck, under its instance names."""
+    lines = [
+        "xmonitor ref_re ref_rl refx_rs cn15 cd17n clk_logic lol_hit vdd 0 monitor",
+        "xdiv4 refxl clk_logic slot vdd 0 div4",
+    ]
+    nets = list(REPLAY_INPUTS) + ["clk_logic", "lol_hit", "slot"]
+    lines += next_stages({net: NEXT_STAGES[net] for net in ("clk_logic", "slot", "lol_hit")}, nets)
+    lines += [f"cwire_{net} {net} 0 {{wire_cap}}" for net in nets]
+    return "\n".join(lines) + "\n"
+
+
+def replay_deck(copies, repeats, period, stop, max_step=MAX_STEP):
+    """The monitor and div4 driven by one period of a hold's input waves, repeated, after REPLAY_LEAD."""
+    missing = [name for name in REPLAY_INPUTS if name not in copies]
+    if missing:
+        raise MeasureError(f"no copy of {', '.join(missing)}")
+    if stop > REPLAY_LEAD + repeats * period:
+        raise MeasureError("the run outlasts its replayed periods")
+    lines = ["* Damtap monitor and div4 on a replayed period of a hold", spice.includes(("monitor", "div4")),
+             replay_circuit(), f"vdd vdd 0 {_pwl([(0.0, 0), (REPLAY_LEAD / 2, '{vdd}')])}"]
+    for name in REPLAY_INPUTS:
+        times, volts = thinned(*copies[name])
+        times, volts = replayed(times, volts, repeats, period)
+        points = [(0.0, f"{volts[0]:.6f}")] + [(REPLAY_LEAD + time, f"{value:.6f}") for time, value in zip(times, volts)]
+        lines.append(f"vin_{name} {name} 0 {_pwl(points)}")
+    lines += [
+        ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6",
+        f".tran {STEP:.3e} {stop:.4e} 0 {max_step:.3e} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "run",
+        "wrdata waves.txt v(ref_re) v(clk_logic) v(lol_hit)",
+        "echo replay_done = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
