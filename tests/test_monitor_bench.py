@@ -30,7 +30,7 @@ def hold_waves(error_ps, tau16_ps, tau17_ps, edges=5, start=120e-12):
     rises = {"v(ref)": refs, "v(xline.n15)": n16 - tau16_ps * 1e-12, f"v({monitor.RAW_N16})": n16,
              "v(xline.d17n)": n16 + tau17_ps * 1e-12, "v(ref_re)": refs + 13e-12, "v(ref_rl)": refs + 12e-12,
              "v(refx_rs)": refs + PERIOD / 2 + 11e-12, "v(cn15)": n16 - tau16_ps * 1e-12 + 14e-12,
-             "v(cd17n)": n16 + tau17_ps * 1e-12 + 15e-12}
+             "v(cd17n)": n16 + tau17_ps * 1e-12 + 15e-12, "v(refxl)": refs + PERIOD / 2 + 16e-12}
     waves = {name: sloped(t, edges_at, PERIOD / 2) for name, edges_at in rises.items()}
     waves["time"] = t
     return waves
@@ -100,6 +100,51 @@ def test_flip_margins_centred_on_the_nominal_flip_points(tmp_path, monkeypatch):
     margins = monitor_bench.flip_margins(tmp_path / "far", waves, reading, PERIOD, VDD, 3, nominal)
     assert margins["slow"] == pytest.approx(-6.1, abs=0.05) and margins["fast"] == pytest.approx(45.13, abs=0.05)
     assert margins["runs"] > 7
+
+
+def fake_replay(monkeypatch, error_ps, hit_at=None, drop=None):
+    """Stand-ins for the quiet hold and its replay: lol_hit set from hit_at (s) on, if given."""
+    waves = hold_waves(error_ps, 16.0, 15.0)
+
+    def hold(folder, frequency, band, vtune, vdd, case):
+        return reading_of(waves), waves
+
+    def run(make_deck, max_step, folder, name, measures, smallest=0.5e-12):
+        text = make_deck(max_step)
+        stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
+        t = np.arange(0.0, stop, 1e-12)
+        refs = monitor.REPLAY_LEAD + 13e-12 + np.arange(int(stop / PERIOD) + 1) * PERIOD
+        replay = {"time": t, "v(ref_re)": sloped(t, refs, PERIOD / 2),
+                  "v(clk_logic)": sloped(t, refs[2::4] + PERIOD / 2, 2 * PERIOD),
+                  "v(lol_hit)": np.where(t > hit_at, VDD, 0.0) if hit_at else np.zeros_like(t)}
+        if drop:
+            del replay[drop]
+        folder.mkdir(parents=True, exist_ok=True)
+        names = list(replay)
+        np.savetxt(folder / "waves.txt", np.column_stack([replay[key] for key in names]), header=" ".join(names),
+                   comments="")
+
+    monkeypatch.setattr(monitor_bench, "hold", hold)
+    monkeypatch.setattr(monitor_bench.spice, "run_with_smaller_step", run)
+    monkeypatch.setattr(monitor_bench.monitor, "replay_deck",
+                        lambda copies, repeats, period, stop, step: f".tran 1e-13 {stop:.6e}\n")
+
+
+def test_quiet_job_reads_the_replayed_collections(tmp_path, monkeypatch):
+    mapping = {"band": 3, "vtune": np.linspace(0.1, 0.4, 7), "error_ps": -100.0 * (np.linspace(0.1, 0.4, 7) - 0.25)}
+    fake_replay(monkeypatch, 5.0)
+    entry = monitor_bench.quiet_job(tmp_path / "quiet", 2e9, mapping, VDD, 5.0)
+    assert entry["ok"] == 1 and entry["cycles"] >= 64
+    assert entry["low"] == pytest.approx(5.0, abs=0.1) and entry["high"] == entry["low"]
+    fake_replay(monkeypatch, 5.0, hit_at=monitor.REPLAY_LEAD + 40 * PERIOD)
+    assert monitor_bench.quiet_job(tmp_path / "hit", 2e9, mapping, VDD, 5.0)["ok"] == 0
+    # held 2 ps off its target
+    fake_replay(monkeypatch, 7.0)
+    with pytest.raises(MeasureError):
+        monitor_bench.quiet_job(tmp_path / "off", 2e9, mapping, VDD, 5.0)
+    fake_replay(monkeypatch, 5.0, drop="v(lol_hit)")
+    with pytest.raises(MeasureError):
+        monitor_bench.quiet_job(tmp_path / "missing", 2e9, mapping, VDD, 5.0)
 
 
 def test_fixed_run_is_corrected_once_by_secant(tmp_path, monkeypatch):
