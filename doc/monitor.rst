@@ -77,13 +77,25 @@ cn15, cd17n             data times at the monitor's pins, from ref
 ======================  ===============================================
 
 The window flip-flops' margins are then bisected to 0.05 ps in a small
-deck of the monitor alone (instance ``xmonitor``, with the case's own
-mismatch values), its inputs driven by PWL copies of the hold's ref_re,
-ref_rl, refx_rs, cn15 and cd17n over the sampled edge and the one before,
-with clk_logic low. The data wave is moved later by a shift Δ from the
+deck that holds only what they see: xearly, xlate, the or2 that their
+outputs drive and the wire loads of their nets. These are cut from
+``spice/monitor.sp`` into the subcircuit ``monitor_window``, placed as
+``xmonitor``, so every device keeps its instance path (``xmonitor.xearly``
+and so on) and a seed gives it the value it has in the hold deck. The
+inputs are driven by PWL copies of the hold's ref_re, ref_rl, cn15 and
+cd17n over the sampled edge and the one before. The data wave is moved later by a shift Δ from the
 middle of its low phase ahead of the sampled edge, so the edge before keeps
 the flip-flop's state as in lock. m_slow is the delay of cn15 at which
 xearly misses and m_fast the advance of cd17n at which xlate catches.
+
+The nominal case runs first, and its bisections are centred on the margins
+of the ideal window with a bracket of ±6.4 ps (eight runs). Every other case
+waits for it after its hold and is centred on the margins at which its own
+pin times meet the nominal flip points, that is, with the same setup of
+xearly (cn15 + m_slow - ref_re) and of xlate (cd17n - m_fast - ref_rl) as
+the nominal case at that frequency. Its bracket is ±2.5 ps (seven runs),
+which leaves room for the flops' own mismatch. A bracket that holds no flip
+is widened once to ±40 ps.
 
 As vtune moves, every element delay scales with the line's delay
 16τ = T/2 + e, so cn15 moves by (1 - τ16/16τ) and cd17n by (1 + τ17/16τ)
@@ -99,9 +111,8 @@ the hold, and the bench prints that distance. The scaling leaves out
 any move of the tap buffers and of refbuf's clocks with vtune.
 
 The cases are the deck without mismatch, the first mismatch seeds of
-``mismatch.SEEDS`` (ten in the sign-off run, ``--seeds`` or
-``MONITOR_SEEDS`` for more, ``make monitor-seeds`` for all thirty) and the
-kept draw. Mismatch gives every transistor instance its own DELVTRAND,
+``mismatch.SEEDS`` (ten in the sign-off run, and up to thirty with
+``--seeds``) and the kept draw. Mismatch gives every transistor instance its own DELVTRAND,
 drawn with a sigma of 15 mV from the seed and the instance path
 (``damtap.mismatch``). Seed 11 as drawn in netlist order before revision
 64dc40d moved the slow side at 1.8 GHz past the ceiling at ss, so the
@@ -121,9 +132,31 @@ when each run trips exactly when its error lies past the predicted trip,
 where a prediction within 0.1 ps (bisection and read-out) of the run's error
 agrees with either reading.
 
-At tt the bench also holds the error at 0, +5 and -5 ps at 2.0 GHz for 64
-reference cycles of whole collections each and prints quiet_ok = 1 when
-lol_hit stays 0 in all of them (the project's row ``monitor_quiet``).
+At tt the bench also checks the window's polarity at 0, +5 and -5 ps of
+error at 2.0 GHz, over 64 reference cycles of whole collections each, and
+prints quiet_ok = 1 when lol_hit stays 0 in all of them (the project's row
+``monitor_quiet``). The 64 cycles are a replay of one settled period of the
+whole deck. For each error the whole deck is held for three periods, like a
+case, and its e must lie within 1 ps of the target. The last period that
+starts a quarter period before a ref edge is then checked against the
+period before it (every edge of the monitor's and div4's inputs within
+0.05 ps, and no sample more than 5 % of vdd apart) and replayed 72 times on
+a deck of the monitor and div4 alone. That deck uses the hold deck's
+instance names (``xmonitor``, ``xdiv4``), wire loads and next-stage
+inverters on clk_logic, slot and lol_hit, with PWL sources at ref_re,
+ref_rl, refx_rs, cn15, cd17n and div4's clock input refxl. lol_hit is read
+in every collection of the replay as in a hold.
+
+The replay is faithful because the held deck has no noise source and a
+constant vtune. Once its line has settled, every period of the monitor's
+inputs repeats the one before, as the check shows, so a long hold would
+feed the monitor the same period 64 times. Only the monitor and div4 hold
+state from cycle to cycle, and both run in the replay as transistors.
+
+At ff every whole-deck run starts at a 1 ps step. The 2.1 GHz calibration
+hold of revision bf68b08 lost its time step at 2 ps after 97 s and ran
+cleanly at 1 ps, and one step for a whole corner keeps the calibration's
+offsets valid for the case holds.
 
 ======================================  ===============================================
 Figure                                  Meaning

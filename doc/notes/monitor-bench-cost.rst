@@ -81,3 +81,39 @@ runs) about 4.4 minutes of one worker, 1 to 1.5 minutes of it in each hold
 and the rest in 16 flip runs. Ten seeds and the kept draw are therefore
 near 53 worker-minutes a corner, over the bench's share of about 25
 core-minutes, and the quiet holds add about 66 at tt.
+
+Replayed quiet cycles and a smaller flip deck
+---------------------------------------------
+
+Two changes cut the bench's cost (revision e24bc4d). All figures are from
+the schematic at tt, taken beside other runs on the machine with a load of
+6 to 12 on 8 cores.
+
+The quiet holds no longer run the whole deck for 70.5 cycles. Each holds
+it for three periods, like a case, and replays one settled period 72 times
+on the monitor and div4 alone (the monitor document, Monitor bench). A
+scratch quiet hold at -5 ps took 59 s for the hold and 214 s for the
+replay, against about 22 minutes for a quiet hold of revision e9e3485. The
+replay takes about 1 ps a time point, half the hold's, because every point
+of its PWL sources is a breakpoint, and its 72 periods hold some 35 000
+points. A hold at a vtune where the table, not the bench deck, put +5 ps
+read +9.94 ps and failed the 1 ps tolerance, as it should.
+
+The flip deck now holds the window flip-flops, the or2 they drive and their
+wire loads, in place of the whole monitor. The nominal case keeps the
+bracket of ±6.4 ps about the ideal window (eight runs a hold), and the
+other cases take ±2.5 ps about the nominal flip points (seven runs). On the
+hold waves of the run of revision 8c4cf88 the new deck ran at 1.7 to 2.3 s
+a run, against about 8 s for the whole monitor, and its margins for the
+nominal case and seeds 1 to 3 agreed with that run's within 0.05 ps, the
+bisection's resolution. The centres predicted from the nominal flip points
+lay 0.2 to 1.0 ps from the flips found.
+
+==================================  =====================  =====================
+Cost at tt                          Before (e9e3485)       After (e24bc4d)
+==================================  =====================  =====================
+Flip runs a case                    16                     16 nominal, 14 others
+Seconds a flip run                  about 8                1.7 to 2.3
+Flip runs of a case (s)             about 130              about 30
+Quiet hold at one error             about 22 min           about 4.5 min
+==================================  =====================  =====================
