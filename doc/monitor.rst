@@ -43,84 +43,135 @@ the replica clocks' residual and mismatch must stay inside that room.
 Monitor bench
 -------------
 
-``benches/monitor.py`` is the command bench ``monitor``. Its deck
-(``damtap.monitor.deck``) holds refbuf fed by a reference source behind
-100 ohm with 12 ps edges, the whole transistor line with both buffer paths
-and a sampler load on every phase, bbpd, div4, both deser4 and the
-monitor, all connected as in the top deck. pulse_gen and the pump are left
-out, so an inverter stands for pulse_gen's first gate on its control taps,
-on early_a, early_b and slot, and for dll_ctrl's on lol_hit, and every
-other control tap carries its spare inverter as in the top deck. The
-monitor's clocks ref_re, ref_rl and refx_rs come from refbuf, and
-clk_logic comes from div4. Only vtune, the band bits and the supply are
-bench sources. The deck has 1938 transistors.
+``benches/monitor.py`` is the bench ``monitor`` of the sign-off run
+(``signoff/damtap.toml``). It reads each trip as a sum of delays measured
+in a short hold, so no run has to ramp the error through the trip.
 
-The phase error is measured from the waves, cycle by cycle, as
-e = t(n16 rise) - t(ref rise), with n16 the line's own tap before its
-buffers and ref the line input. lol_hit is read one reference period after
-each rising clk_logic, at the value that dll_ctrl would take at its next
-edge.
+The hold deck (``damtap.monitor.deck``) is the circuit of the line
+mismatch bench with the real monitor on its clocks and data taps: refbuf
+fed by a reference source behind 100 ohm with 12 ps edges, the whole
+transistor line with both buffer paths and a sampler load on every phase,
+bbpd, the monitor and div4. deser4 and pulse_gen are left out, and an
+inverter stands for each of their inputs. cn15 and cd17n drive the monitor
+alone, as in the top deck. The instances are named as in the line
+mismatch bench and the top deck (``xrefbuf``, ``xline``, ``xbbpd``,
+``xmonitor``, ``xdiv4``), so a seed gives every shared device the same
+value in each.
 
-For each frequency the bench first finds the band that dll_ctrl settles on
-(the walk from band 3 and the re-centring, on transistor line tables at
-that frequency), then measures a finer line table of that band around the
-expected trips. The line table drives element 1 from inverters, and its
-errors read 4 to 8 ps below the bench deck's at tt (design note on the
-monitor bench's vtune map), so two short holds of the bench deck at the
-vtunes of the expected trips move the table onto the deck.
+For each frequency the bench finds the band that dll_ctrl settles on,
+measures a line table of that band (the map of error against vtune) and
+moves the map onto the hold deck with one hold at the ideal trip. Each case
+then runs two holds, one at 1.8 GHz at the vtune where the map puts +T/30
+and one at 2.1 GHz where it puts -T/34. A hold lasts three reference
+periods after the supply ramp and reads two edges, which must agree within
+0.05 ps in every term. At the last edge it reads:
 
-The ramps are centred on the trips that the line table gives, element 16's
-delay on the slow side and element 17's on the fast side, each at the
-vtune of the ideal trip. Each trip is then found inside one transient.
-vtune holds the error 2 ps inside that centre for four cycles and then
-ramps it outward at about 0.25 ps a reference cycle to 2 ps beyond it
-(3 ps either side for a mismatch seed). The trip lies among the four
-reference edges of the first collection that reads 1, after
-the last edge of the collection before it, which read 0. The bench prints
-the middle of that bracket as the trip and half its width as the bound.
-Both the ramp and the read-out latency are inside that bound: the sticky
-bit and the collection at clk_logic place the first miss within one logic
-cycle, four reference cycles, and the ramp moves the error by about 1 ps
-over them, so the bound is near 0.5 ps. A ramp that starts past its trip
-or ends before it is run once or twice more, placed by the errors it
-measured. trip_floor_ps is the smallest low end of any bracket, and
-trip_ceiling_ps the largest high end, so both figures lean toward failing.
+======================  ===============================================
+Term                    Read as
+======================  ===============================================
+e                       t(n16) - t(ref), at the line input
+τ16                     t(n16) - t(n15)
+τ17                     t(d17n) - t(n16)
+ref_re, ref_rl          clock times at the monitor's pins, from ref
+cn15, cd17n             data times at the monitor's pins, from ref
+======================  ===============================================
 
-At tt the bench also holds the error at 0, +5 and -5 ps at 2.0 GHz for 64
-reference cycles of whole collections each and prints quiet_ok = 1 when
-lol_hit stays 0 in all of them (the project's row ``monitor_quiet``). The
-±5 ps holds lead into the ramps of the same sign, so they cost one
-transient each.
+The window flip-flops' margins are then bisected to 0.05 ps in a small
+deck that holds only what they see: xearly, xlate, the or2 that their
+outputs drive and the wire loads of their nets. These are cut from
+``spice/monitor.sp`` into the subcircuit ``monitor_window``, placed as
+``xmonitor``, so every device keeps its instance path (``xmonitor.xearly``
+and so on) and a seed gives it the value it has in the hold deck. The
+inputs are driven by PWL copies of the hold's ref_re, ref_rl, cn15 and
+cd17n over the sampled edge and the one before. The data wave is moved later by a shift Δ from the
+middle of its low phase ahead of the sampled edge, so the edge before keeps
+the flip-flop's state as in lock. m_slow is the delay of cn15 at which
+xearly misses and m_fast the advance of cd17n at which xlate catches.
 
-Mismatch seeds give every transistor instance of the deck its own
-DELVTRAND, drawn with a sigma of 15 mV from a fixed seed and the instance
-path (``damtap.mismatch``). A seed runs the two cases that set the floor and
-the ceiling, the fast side at 2.1 GHz and the slow side at 1.8 GHz, each
-after a hold that moves the map onto that seed's line. The hold only places
-the ramp, and the trip is read from the seed's own waves like any other.
-The bench prints the seeds, the sigma and each seed's trips. Before
-revision 64dc40d the values were drawn in netlist order, so a seed of an
-older run names another draw. Seed 11 as it was then drawn moved the slow
-side at 1.8 GHz past the ceiling at ss, so the bench keeps that draw as a
-third case, read by instance path from
-``tests/cases/monitor_draw_seed11_netlist_order.txt`` (written by
-``tests/cases/monitor_draw.py``). A device that the file does not name
-takes seed 11's own draw by instance path, and the bench prints how many
-did.
+The nominal case runs first, and its bisections are centred on the margins
+of the ideal window with a bracket of ±6.4 ps (eight runs). Every other case
+waits for it after its hold and is centred on the margins at which its own
+pin times meet the nominal flip points, that is, with the same setup of
+xearly (cn15 + m_slow - ref_re) and of xlate (cd17n - m_fast - ref_rl) as
+the nominal case at that frequency. Its bracket is ±2.5 ps (seven runs),
+which leaves room for the flops' own mismatch. A bracket that holds no flip
+is widened once to ±40 ps.
+
+As vtune moves, every element delay scales with the line's delay
+16τ = T/2 + e, so cn15 moves by (1 - τ16/16τ) and cd17n by (1 + τ17/16τ)
+for each ps of error. The trips are therefore
+
+- slow side: e_trip = e + m_slow / (1 - τ16 / (T/2 + e))
+- fast side: e_trip = e - m_fast / (1 + τ17 / (T/2 + e))
+
+and the ideal window (m = τ = T/32 at e = 0) gives +T/30 and -T/34. Both
+sides are read from each hold, so a case gives four trips. The side away
+from its hold is carried about 35 ps (1.8 GHz) or 30 ps (2.1 GHz) from
+the hold, and the bench prints that distance. The scaling leaves out
+any move of the tap buffers and of refbuf's clocks with vtune.
+
+The cases are the deck without mismatch, the first mismatch seeds of
+``mismatch.SEEDS`` (ten in the sign-off run, and up to thirty with
+``--seeds``) and the kept draw. Mismatch gives every transistor instance its own DELVTRAND,
+drawn with a sigma of 15 mV from the seed and the instance path
+(``damtap.mismatch``). Seed 11 as drawn in netlist order before revision
+64dc40d moved the slow side at 1.8 GHz past the ceiling at ss, so the
+bench keeps that draw, read by instance path from
+``tests/cases/monitor_draw_seed11_netlist_order.txt``. A device that the
+file does not name (the stand-in loads of the hold deck) takes seed 11's
+own draw by instance path.
+
+Two fixed-error runs check the trips against lol_hit itself: one at 2.1
+GHz held at exactly -10 ps on the case with the smallest fast-side trip,
+and one at 1.8 GHz held at +22 ps on the case with the largest slow-side
+trip. vtune is placed from that case's hold and the map's slope, and a run
+whose error lands more than 0.2 ps off is run once more at a vtune from the
+secant. Each run covers at least three whole collections of lol_hit, read
+one reference period after each rising clk_logic. fixed_runs_agree is 1
+when each run trips exactly when its error lies past the predicted trip,
+where a prediction within 0.1 ps (bisection and read-out) of the run's error
+agrees with either reading.
+
+At tt the bench also checks the window's polarity at 0, +5 and -5 ps of
+error at 2.0 GHz, over 64 reference cycles of whole collections each, and
+prints quiet_ok = 1 when lol_hit stays 0 in all of them (the project's row
+``monitor_quiet``). The 64 cycles are a replay of one settled period of the
+whole deck. For each error the whole deck is held for three periods, like a
+case, and its e must lie within 1 ps of the target. The last period that
+starts a quarter period before a ref edge is then checked against the
+period before it (every edge of the monitor's and div4's inputs within
+0.05 ps, and no sample more than 5 % of vdd apart) and replayed 72 times on
+a deck of the monitor and div4 alone. That deck uses the hold deck's
+instance names (``xmonitor``, ``xdiv4``), wire loads and next-stage
+inverters on clk_logic, slot and lol_hit, with PWL sources at ref_re,
+ref_rl, refx_rs, cn15, cd17n and div4's clock input refxl. lol_hit is read
+in every collection of the replay as in a hold.
+
+The replay is faithful because the held deck has no noise source and a
+constant vtune. Once its line has settled, every period of the monitor's
+inputs repeats the one before, as the check shows, so a long hold would
+feed the monitor the same period 64 times. Only the monitor and div4 hold
+state from cycle to cycle, and both run in the replay as transistors.
+
+At ff every whole-deck run starts at a 1 ps step. The 2.1 GHz calibration
+hold of revision bf68b08 lost its time step at 2 ps after 97 s and ran
+cleanly at 1 ps, and one step for a whole corner keeps the calibration's
+offsets valid for the case holds.
 
 ======================================  ===============================================
 Figure                                  Meaning
 ======================================  ===============================================
-trip_floor_ps                           smallest error magnitude that can trip, over
-                                        frequencies, signs and seeds
-trip_ceiling_ps                         largest error magnitude that can stay quiet
-trip_<f>_<side>_ps                      trip at a frequency, slow side (+) or fast (-)
-trip_<f>_<side>_bound_ps                half the width of its bracket
-trip_<f>_<side>_seed_min_ps, _max_ps    smallest and largest trip magnitude over seeds
-                                        and kept draws
+trip_floor_ps                           smallest trip magnitude over cases, frequencies
+                                        and sides
+trip_ceiling_ps                         largest trip magnitude
+trip_<f>_<side>_ps                      trip of the deck without mismatch
+trip_<f>_<side>_mean_ps, _sigma_ps      mean and sigma over the seeds
+trip_<f>_<side>_mean_plus_3sigma_ps     \|mean\| + 3 sigma, and \|mean\| - 3 sigma
+trip_<f>_<side>_worst_seed              the seed nearest a limit, and its trip (_ps)
+fixed_<f>_<side>_error_ps               error held in a fixed-error run, its
+                                        collections and lol_hit
+fixed_runs_agree                        1 when both fixed runs agree with the trips
 quiet_ok                                1 when the quiet holds never set lol_hit (tt)
-ramp_ps_per_cycle                       largest median change of error a cycle
-readout_bound_ps                        largest bound of any trip
 mismatch_seeds, mismatch_draws          seed count and kept draw count
 mismatch_sigma_mv                       sigma of the threshold offsets
 bench_seconds, bench_cpu_seconds        wall and CPU time of the bench
@@ -130,7 +181,65 @@ Results
 -------
 
 Every figure below is from the schematic, with 0.15 fF of wire on every
-net. The tt column is the run of revision f8ecc53 by ``signoff sim
+net, at tt. The first run of the hold bench (revision e9e3485, ten seeds
+and the kept draw, by ``signoff sim signoff/damtap.toml monitor --corner
+tt``) stopped on three of its 24 holds (seeds 3, 7 and 9 at 2.1 GHz), whose
+last reading's flip window ran past the end of the hold (design note on the
+monitor hold's flip window). The trips of its other 21 holds were read
+again from its run folders by the bench's own functions, with ngspice
+replaced by the runs already on disk:
+
+==============================  ==============  ==============  ==============  ==============
+Trip at tt (ps)                 1.8 GHz slow    1.8 GHz fast    2.1 GHz slow    2.1 GHz fast
+==============================  ==============  ==============  ==============  ==============
+without mismatch                +18.33          -16.32          +15.63          -14.17
+ramp bench, without mismatch    +18.25          -16.84          +15.84          -14.30
+seed mean (10, 10, 7, 7)        +19.49          -15.50          +16.18          -13.57
+seed sigma                      1.84            1.92            1.37            1.76
+\|mean\| + 3 sigma               25.00           21.25           20.30           18.84
+\|mean\| - 3 sigma               13.98           9.74            12.06           8.29
+seed nearest a limit            3: +21.77       4: -12.81       5: +17.93       5: -11.62
+kept draw                       +21.44          -14.24          +18.43          -11.71
+==============================  ==============  ==============  ==============  ==============
+
+Over those 21 holds the smallest trip is 11.62 ps (seed 5, fast side at
+2.1 GHz) and the largest 21.77 ps (seed 3, slow side at 1.8 GHz), so both
+rows are met at tt, with 1.6 and 0.2 ps of room. Without mismatch the trips
+lie within 0.5 ps of the ramp bench's bracket middles, inside its read-out
+bound. The spread over the seeds is wider than the two seeds of the ramp
+bench suggested: one sigma is 1.4 to 1.9 ps, and \|mean\| + 3 sigma of the
+slow side at 1.8 GHz reaches 25.0 ps, past the ceiling, while \|mean\| - 3
+sigma of the fast side at 2.1 GHz falls to 8.3 ps, under the floor.
+
+With the fix, a whole run at tt with three seeds and the kept draw
+(revision 8c4cf88, ``MONITOR_SEEDS=3``, five workers) met all four rows:
+
+========================================  ================================
+Figure at tt, revision 8c4cf88            Value
+========================================  ================================
+trip_floor_ps (at least 10)               11.71 (kept draw, fast, 2.1 GHz)
+trip_ceiling_ps (at most 22)              21.77 (seed 3, slow, 1.8 GHz)
+seed 3, fast side at 2.1 GHz              -13.27 ps
+fixed run at 2.1 GHz, kept draw           -9.93 ps, lol_hit 0000, predicted
+                                          -11.71 ps
+fixed run at 1.8 GHz, seed 3              +21.98 ps (second run), lol_hit
+                                          1111, predicted +21.77 ps
+fixed_runs_agree                          1
+quiet_ok (0, +5, -5 ps, 64 cycles each)   1 (held at -0.03, +5.01, -5.05 ps)
+bench_seconds, bench_cpu_seconds          2000, 6791
+========================================  ================================
+
+Its other trips equal those of the first run. The fixed run at +22 ps lay
+0.2 ps past seed 3's predicted slow-side trip and tripped in every
+collection, and the one at -10 ps lay 1.8 ps inside the kept draw's fast
+side and never tripped. The ss and ff runs of the hold bench have not been
+made yet.
+
+Results of the ramp bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are of the ramp bench that the hold bench replaced. The tt
+column is the run of revision f8ecc53 by ``signoff sim
 benches/monitor.toml monitor --corner tt``, with seeds 11 and 12 drawn by
 instance path, from before the kept draw was added. At ss the trips without
 mismatch are from the run of revision 23cfbad, whose seeds were drawn in

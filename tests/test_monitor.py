@@ -3,8 +3,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from damtap import mismatch, monitor
-from damtap.measure import MeasureError
+from damtap import mismatch, monitor, spice
+from damtap.measure import MeasureError, crossings
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD = 500e-12
@@ -22,75 +22,6 @@ def record(errors, threshold, sign, offset=2.5):
         inside = (times > before) & (times < at)
         hits.append(int(np.any(sign * errors[inside] >= threshold)))
     return times, errors, collect, np.array(hits)
-
-
-def ramp(start, end, cycles):
-    return np.linspace(start, end, cycles)
-
-
-# trip of one ramp
-
-def test_trip_slow_side_known_answer():
-    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 16.7, 1)
-    result = monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-    assert result["low"] < 16.7 <= result["high"]
-    assert result["high"] - result["low"] == pytest.approx(1.0, abs=0.01)
-    assert result["trip"] == pytest.approx(16.7, abs=0.5)
-    assert result["bound"] == pytest.approx(0.5, abs=0.01)
-
-
-def test_trip_fast_side_known_answer():
-    times, errors, collect, hits = record(ramp(-11.7, -18.7, 29), 14.7, -1)
-    result = monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, -1)
-    assert result["low"] < 14.7 <= result["high"]
-    assert result["trip"] == pytest.approx(-14.7, abs=0.5)
-
-
-def test_trip_with_swapped_sign_fails():
-    times, errors, collect, hits = record(ramp(-11.7, -18.7, 29), 14.7, -1)
-    with pytest.raises(MeasureError):
-        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-
-
-def test_trip_on_an_inward_ramp_fails():
-    times, errors, collect, hits = record(ramp(20.0, 13.0, 29), 16.7, 1)
-    with pytest.raises(MeasureError):
-        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-
-
-def test_trip_not_reached_or_passed_at_once():
-    times, errors, collect, hits = record(ramp(13.0, 16.0, 29), 16.7, 1)
-    with pytest.raises(monitor.NotBracketed) as late:
-        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-    assert late.value.side == "late"
-    times, errors, collect, hits = record(ramp(17.0, 20.0, 29), 16.7, 1)
-    with pytest.raises(monitor.NotBracketed) as early:
-        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-    assert early.value.side == "early"
-
-
-def test_trip_fails_when_lol_hit_falls_back():
-    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 16.7, 1)
-    hits[-2] = 0
-    with pytest.raises(MeasureError):
-        monitor.trip(times, errors, collect, hits, 0.0, times[-1] + PERIOD, 1)
-
-
-def test_trip_fails_on_garbled_or_missing_record():
-    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 16.7, 1)
-    with pytest.raises(MeasureError):
-        monitor.trip(times, errors[:-1], collect, hits, 0.0, times[-1] + PERIOD, 1)
-    with pytest.raises(MeasureError):
-        monitor.trip([], [], collect, hits, 0.0, times[-1] + PERIOD, 1)
-    bad = hits.copy()
-    bad[3] = 2
-    with pytest.raises(MeasureError):
-        monitor.trip(times, errors, collect, bad, 0.0, times[-1] + PERIOD, 1)
-    with pytest.raises(MeasureError):
-        monitor.trip(times, np.where(times > 5e-9, np.nan, errors), collect, hits, 0.0, times[-1] + PERIOD, 1)
-    # an edge lost from a collection window
-    with pytest.raises(MeasureError):
-        monitor.trip(np.delete(times, 9), np.delete(errors, 9), collect, hits, 0.0, times[-1] + PERIOD, 1)
 
 
 # quiet holds
@@ -111,25 +42,6 @@ def test_quiet_hold_too_short_or_off_target_fails():
     times, errors, collect, hits = record(np.full(72, 5.0), 16.7, 1)
     with pytest.raises(MeasureError):
         monitor.quiet(times, errors, collect, hits, 0.0, times[-1] + PERIOD, -5.0, 64, 1.0)
-
-
-# floor and ceiling
-
-def test_floor_and_ceiling_in_both_orders():
-    trips = [{"low": 16.2, "high": 17.1}, {"low": 13.9, "high": 14.8}, {"low": 18.0, "high": 19.2}]
-    assert monitor.floor_ceiling(trips) == (13.9, 19.2)
-    assert monitor.floor_ceiling(trips[::-1]) == (13.9, 19.2)
-
-
-def test_floor_and_ceiling_fail_on_garbled_input():
-    with pytest.raises(MeasureError):
-        monitor.floor_ceiling([])
-    with pytest.raises(MeasureError):
-        monitor.floor_ceiling([{"low": 16.2}])
-    with pytest.raises(MeasureError):
-        monitor.floor_ceiling([{"low": 17.0, "high": 16.0}])
-    with pytest.raises(MeasureError):
-        monitor.floor_ceiling([{"low": float("nan"), "high": 16.0}])
 
 
 # waves
@@ -220,33 +132,6 @@ def test_corrected_map():
         monitor.corrected_map(vtune, error, [0.2, 0.3], [0.0, 25.0])
 
 
-def test_trip_in_the_first_whole_collection_uses_the_one_before():
-    # settling edges at the start, then the ramp; the first whole collection after start already trips
-    errors = np.concatenate([[5.0, 5.0, 12.0], ramp(12.0, 20.0, 30)])
-    times, errors, collect, hits = record(errors, 13.0, 1)
-    start = 2.2 * PERIOD
-    result = monitor.trip(times, errors, collect, hits, start, times[-1] + PERIOD, 1)
-    assert result["low"] < 13.0 <= result["high"]
-    assert result["low"] >= 12.0
-
-
-def test_trip_below_an_unsettled_edge_is_not_bracketed():
-    times, errors, collect, hits = record(ramp(13.0, 20.0, 29), 13.1, 1)
-    with pytest.raises(monitor.NotBracketed):
-        monitor.trip(times, errors, collect, hits, 2.4 * PERIOD, times[-1] + PERIOD, 1)
-
-
-def test_traversal_vtune_reads_halfway_through_the_line():
-    t = np.linspace(0, 10e-9, 1001)
-    vtune = 0.1 + 0.01 * t / 1e-9
-    edges = np.array([3e-9, 5e-9])
-    errors = np.array([2.0, -2.0])
-    values = monitor.traversal_vtune(t, vtune, edges, errors, PERIOD)
-    halfway = edges + errors * 1e-12 - (PERIOD / 2 + errors * 1e-12) / 2
-    assert np.allclose(values, 0.1 + 0.01 * halfway / 1e-9)
-    assert values[0] < 0.1 + 0.01 * 3.0
-
-
 # kept mismatch draws
 
 NETLIST = """.subckt cell a b vdd vss
@@ -322,22 +207,358 @@ def test_kept_draw_of_the_bench_reads():
     assert draw.values["xrefbuf.nin_n"] == pytest.approx(0.02039621310)
 
 
-def test_vtune_reaching_inside_and_past_either_end():
-    vtune = [0.1, 0.2, 0.3]
-    error = [10.0, 0.0, -20.0]
-    assert monitor.vtune_reaching(vtune, error, 5.0, 0.0, 0.7) == pytest.approx(0.15)
-    # past the high end along the last segment (-200 ps/V), and past the low end along the first (-100 ps/V)
-    assert monitor.vtune_reaching(vtune, error, -30.0, 0.0, 0.7) == pytest.approx(0.35)
-    assert monitor.vtune_reaching(vtune[::-1], error[::-1], -30.0, 0.0, 0.7) == pytest.approx(0.35)
-    assert monitor.vtune_reaching(vtune, error, 15.0, 0.0, 0.7) == pytest.approx(0.05)
+# trips from the terms
+
+def test_ideal_window_gives_the_ideal_trips():
+    period_ps = 500.0
+    tau = period_ps / 32
+    assert monitor.slow_trip_ps(0.0, tau, tau, period_ps) == pytest.approx(period_ps / 30)
+    assert monitor.fast_trip_ps(0.0, tau, tau, period_ps) == pytest.approx(-period_ps / 34)
 
 
-def test_vtune_reaching_beyond_its_limits_or_on_a_garbled_curve_fails():
+def test_trips_from_a_hold_off_the_trip():
+    # a hold at e = +5 ps: cn15 moves by (1 - tau16/255) for each ps of error
+    period_ps = 500.0
+    assert monitor.slow_trip_ps(5.0, 9.0, 15.0, period_ps) == pytest.approx(5.0 + 9.0 / (1 - 15.0 / 255.0))
+    assert monitor.fast_trip_ps(5.0, 20.0, 17.0, period_ps) == pytest.approx(5.0 - 20.0 / (1 + 17.0 / 255.0))
+    # a swapped sign of the scaling or a margin taken twice lands far from these
+    assert monitor.slow_trip_ps(5.0, 9.0, 15.0, period_ps) > 5.0 + 9.0 / (1 + 15.0 / 255.0) + 1.0
+    assert monitor.fast_trip_ps(5.0, 20.0, 17.0, period_ps) > 5.0 - 20.0 / (1 - 17.0 / 255.0) + 2.0
+    assert monitor.slow_trip_ps(0.0, 2 * 15.625, 15.625, period_ps) - 500.0 / 30 == pytest.approx(500.0 / 30)
+
+
+def test_negative_margin_means_the_hold_is_past_its_trip():
+    assert monitor.slow_trip_ps(18.0, -0.5, 15.0, 500.0) < 18.0
+    assert monitor.fast_trip_ps(-14.0, -0.5, 15.0, 500.0) > -14.0
+
+
+@pytest.mark.parametrize("terms", [
+    (float("nan"), 1.0, 15.0, 500.0),
+    (0.0, float("inf"), 15.0, 500.0),
+    (0.0, 1.0, -15.0, 500.0),
+    (0.0, 1.0, 0.0, 500.0),
+    (0.0, 1.0, 15.0, -500.0),
+    (0.0, 1.0, 300.0, 500.0),
+])
+def test_trips_fail_on_garbled_terms(terms):
     with pytest.raises(MeasureError):
-        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, 0.0, -20.0], -60.0, 0.0, 0.45)
+        monitor.slow_trip_ps(*terms)
     with pytest.raises(MeasureError):
-        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, 0.0, -20.0], 30.0, 0.02, 0.7)
+        monitor.fast_trip_ps(*terms)
+
+
+def test_expected_margins_invert_the_trips():
+    margins = monitor.expected_margins_ps(3.0, 16.0, 15.0, 500.0)
+    assert monitor.slow_trip_ps(3.0, margins["early"], 16.0, 500.0) == pytest.approx(500.0 / 30)
+    assert monitor.fast_trip_ps(3.0, margins["late"], 15.0, 500.0) == pytest.approx(-500.0 / 34)
+
+
+# figures
+
+def test_statistics_known_answer():
+    figures = monitor.statistics([-14.0, -15.0, -16.0])
+    assert figures["mean"] == pytest.approx(-15.0)
+    assert figures["sigma"] == pytest.approx(1.0)
+    assert figures["high"] == pytest.approx(18.0) and figures["low"] == pytest.approx(12.0)
+
+
+def test_statistics_fail_on_garbled_input():
+    for values in ([15.0], [15.0, float("nan")], [15.0, -14.0]):
+        with pytest.raises(MeasureError):
+            monitor.statistics(values)
+
+
+def test_worst_case_in_both_orders():
+    trips = {1: 18.0, 2: 21.5, 3: -11.0}
+    assert monitor.worst_case(trips, 10.0, 22.0) == 2
+    assert monitor.worst_case(dict(reversed(list(trips.items()))), 10.0, 22.0) == 2
+    assert monitor.worst_case({1: -10.2, 2: 21.5}, 10.0, 22.0) == 1
     with pytest.raises(MeasureError):
-        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, 12.0, -20.0], -30.0, 0.0, 0.7)
+        monitor.worst_case({}, 10.0, 22.0)
+
+
+def test_floor_and_ceiling_in_both_orders():
+    trips = [18.2, -13.9, 19.1, -16.0]
+    assert monitor.floor_ceiling(trips) == (13.9, 19.1)
+    assert monitor.floor_ceiling(trips[::-1]) == (13.9, 19.1)
+    for bad in ([], [15.0, float("nan")], [0.0]):
+        with pytest.raises(MeasureError):
+            monitor.floor_ceiling(bad)
+
+
+def test_fixed_run_agreement():
+    # fast side at -10 ps: a trip predicted at -12 ps means no trip at -10
+    assert monitor.fixed_agrees(-12.0, -10.0, 0, 0.1)
+    assert not monitor.fixed_agrees(-12.0, -10.0, 1, 0.1)
+    assert monitor.fixed_agrees(-9.5, -10.0, 1, 0.1)
+    assert not monitor.fixed_agrees(-9.5, -10.0, 0, 0.1)
+    # slow side at +22 ps
+    assert monitor.fixed_agrees(21.0, 22.0, 1, 0.1)
+    assert not monitor.fixed_agrees(23.0, 22.0, 1, 0.1)
+    # within the bound either reading agrees
+    assert monitor.fixed_agrees(22.05, 22.0, 1, 0.1) and monitor.fixed_agrees(22.05, 22.0, 0, 0.1)
+    for bad in ((12.0, -10.0, 0, 0.1), (float("nan"), -10.0, 0, 0.1), (-12.0, -10.0, 2, 0.1)):
+        with pytest.raises(MeasureError):
+            monitor.fixed_agrees(*bad)
+
+
+# hold readings
+
+def sloped(t, rises, width, edge=4e-12):
+    """Logic level with a rise at each of rises lasting width, with linear edges."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v = np.maximum(v, np.clip((t - rise) / edge + 0.5, 0, 1) * np.clip((rise + width - t) / edge + 0.5, 0, 1))
+    return v * VDD
+
+
+def hold_waves(error_ps, tau16_ps, tau17_ps, edges=6, period=PERIOD, start=120e-12):
+    """Waves of a hold: each ref edge's n16 at e, n15 tau16 before, d17n tau17 after, fixed buffers."""
+    t = np.arange(0, start + (edges + 0.5) * period, 0.5e-12)
+    refs = start + np.arange(edges) * period
+    n16 = refs + error_ps * 1e-12
+    rises = {"v(ref)": refs, "v(xline.n15)": n16 - tau16_ps * 1e-12, f"v({monitor.RAW_N16})": n16,
+             "v(xline.d17n)": n16 + tau17_ps * 1e-12, "v(ref_re)": refs + 13e-12, "v(ref_rl)": refs + 12e-12,
+             "v(refx_rs)": refs + period / 2 + 11e-12, "v(cn15)": n16 - tau16_ps * 1e-12 + 14e-12,
+             "v(cd17n)": n16 + tau17_ps * 1e-12 + 15e-12, "v(refxl)": refs + period / 2 + 16e-12}
+    waves = {name: sloped(t, edges_at, period / 2) for name, edges_at in rises.items()}
+    waves["time"] = t
+    return waves
+
+
+def test_hold_readings_known_answer():
+    waves = hold_waves(4.0, 16.0, 15.0)
+    readings = monitor.hold_readings(waves, VDD, PERIOD, 300e-12)
+    last = monitor.settled(readings, 0.05)
+    assert last["e"] == pytest.approx(4.0, abs=0.1)
+    assert last["tau16"] == pytest.approx(16.0, abs=0.1) and last["tau17"] == pytest.approx(15.0, abs=0.1)
+    assert last["ref_re"] == pytest.approx(13.0, abs=0.1) and last["ref_rl"] == pytest.approx(12.0, abs=0.1)
+    assert last["cn15"] == pytest.approx(4.0 - 16.0 + 14.0, abs=0.1)
+    assert last["cd17n"] == pytest.approx(4.0 + 15.0 + 15.0, abs=0.1)
+    # n15 and d17n swapped read as negative element delays, which find no edge
+    swapped = dict(waves, **{"v(xline.n15)": waves["v(xline.d17n)"], "v(xline.d17n)": waves["v(xline.n15)"]})
     with pytest.raises(MeasureError):
-        monitor.vtune_reaching([0.1, 0.2, 0.3], [10.0, float("nan"), -20.0], -30.0, 0.0, 0.7)
+        monitor.hold_readings(swapped, VDD, PERIOD, 300e-12)
+
+
+def test_hold_readings_fail_on_a_missing_wave():
+    waves = hold_waves(4.0, 16.0, 15.0)
+    del waves["v(cd17n)"]
+    with pytest.raises(MeasureError):
+        monitor.hold_readings(waves, VDD, PERIOD, 300e-12)
+
+
+def test_settled_needs_two_agreeing_readings():
+    reading = {term: 1.0 for term in monitor.READ_TERMS}
+    assert monitor.settled([dict(reading), dict(reading)], 0.05) == reading
+    moved = dict(reading, tau16=1.08)
+    with pytest.raises(MeasureError):
+        monitor.settled([dict(reading), moved], 0.05)
+    with pytest.raises(MeasureError):
+        monitor.settled([reading], 0.05)
+    with pytest.raises(MeasureError):
+        monitor.settled([dict(reading), dict(reading, e=float("nan"))], 0.05)
+
+
+def test_flip_window_and_splice():
+    waves = hold_waves(4.0, 16.0, 15.0)
+    reading = monitor.settled(monitor.hold_readings(waves, VDD, PERIOD, 300e-12), 0.05)
+    copies, cuts, clocks, length = monitor.flip_window(waves, reading, PERIOD)
+    assert length == pytest.approx(1.7 * PERIOD)
+    assert clocks["early"] == pytest.approx(1.25 * PERIOD + 13e-12, abs=0.2e-12)
+    times, volts = copies["cn15"]
+    moved_t, moved_v = monitor.spliced(times, volts, cuts["early"], 3e-12)
+    from damtap.measure import crossings
+    before, after = crossings(times, volts, VDD / 2, "rise"), crossings(moved_t, moved_v, VDD / 2, "rise")
+    # the edge ahead of the cut stays, the sampled edge moves 3 ps later
+    assert after[0] == pytest.approx(before[0], abs=0.05e-12)
+    assert after[-1] - before[-1] == pytest.approx(3e-12, abs=0.05e-12)
+    assert np.all(np.diff(moved_t) > 0)
+
+
+def test_flip_decisions_fail_on_a_missing_output():
+    t = np.arange(0, 1e-9, 1e-12)
+    waves = {"time": t, "v(xmonitor.early)": np.full_like(t, VDD)}
+    with pytest.raises(MeasureError):
+        monitor.flip_decisions(waves, VDD, {"early": 100e-12, "late": 100e-12}, PERIOD)
+    waves["v(xmonitor.late)"] = np.zeros_like(t)
+    assert monitor.flip_decisions(waves, VDD, {"early": 100e-12, "late": 100e-12}, PERIOD) == {"early": 1, "late": 0}
+
+
+def test_thinned_keeps_the_edges():
+    t = np.arange(0, 1e-9, 0.25e-12)
+    v = sloped(t, [300e-12], 250e-12)
+    thin_t, thin_v = monitor.thinned(t, v)
+    assert thin_t.size < 20
+    assert np.max(np.abs(np.interp(t, thin_t, thin_v) - v)) <= 0.2e-3
+
+
+def test_hold_readings_leave_out_an_edge_whose_flip_window_passes_the_end():
+    waves = hold_waves(-4.0, 16.0, 15.0)
+    last_ref = 120e-12 + 5 * PERIOD
+    keep = waves["time"] <= last_ref + 0.4 * PERIOD
+    cut = {name: values[keep] for name, values in waves.items()}
+    readings = monitor.hold_readings(cut, VDD, PERIOD, 300e-12)
+    assert readings[-1]["ref"] < last_ref - PERIOD / 2
+    monitor.flip_window(cut, readings[-1], PERIOD)
+
+
+def test_predicted_margins_follow_the_pin_times():
+    nominal = {"ref_re": 11.0, "ref_rl": 10.5, "cn15": 10.0, "cd17n": 47.0}
+    margins = {"slow": 0.6, "fast": 36.0}
+    assert monitor.predicted_margins_ps(nominal, nominal, margins) == pytest.approx({"early": 0.6, "late": 36.0})
+    # data 2 ps later and the early clock 0.5 ps later leave 1.5 ps less setup; a later cd17n leaves more to advance
+    case = {"ref_re": 11.5, "ref_rl": 10.0, "cn15": 12.0, "cd17n": 50.0}
+    predicted = monitor.predicted_margins_ps(case, nominal, margins)
+    assert predicted["early"] == pytest.approx(0.6 - 1.5) and predicted["late"] == pytest.approx(36.0 + 3.5)
+    with pytest.raises(MeasureError):
+        monitor.predicted_margins_ps({"ref_re": 11.0, "cn15": 10.0, "cd17n": 47.0}, nominal, margins)
+    with pytest.raises(MeasureError):
+        monitor.predicted_margins_ps(dict(case, cn15=float("nan")), nominal, margins)
+
+
+# flip deck
+
+CELLS = """* stand-in cells, one transistor each
+.subckt inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt and2 a b y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt or2 a b y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt nor2 a b y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt dff d clk q qn vdd vss
+Nn q d vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt sampler_load a vdd vss
+Nn a a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt tap_buffer a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt phase_buffer a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt delay_element a y vtune b0 b1 b2 vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt dff_pd d clk q qn vdd vss
+Nn q d vss vss nmos_lvt l=20n nfin=1
+Np qn d vdd vdd pmos_lvt l=20n nfin=1
+.ends
+"""
+
+
+def signoff_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param wire_cap=1.5e-16\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+
+
+def test_window_subcircuit_holds_the_window_flops_and_their_loads():
+    text = monitor.window_subcircuit()
+    cells = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+    assert cells == ["xearly", "xlate", "xmiss"]
+    loads = {line.split()[1] for line in text.splitlines() if line.startswith("C")}
+    assert loads == {"early", "early_n", "late", "late_n", "miss"}
+    assert "xmonitor ref_re ref_rl cn15 cd17n vdd 0 monitor_window" in monitor.flip_circuit()
+
+
+def test_window_subcircuit_fails_without_a_flop(tmp_path):
+    block = tmp_path / "monitor.sp"
+    text = (ROOT / "spice" / "monitor.sp").read_text()
+    block.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xlate")))
+    with pytest.raises(Exception, match="xlate"):
+        monitor.window_subcircuit(block)
+
+
+def test_window_flops_keep_their_hold_deck_values(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch)
+    _, whole = monitor.with_mismatch(spice.includes(monitor.BLOCKS), monitor.circuit(), 3)
+    _, window = monitor.with_mismatch(spice.includes(monitor.FLIP_BLOCKS), monitor.flip_circuit(), 3,
+                                      monitor.FLIP_BLOCKS)
+    whole, window = dict(whole), dict(window)
+    assert set(window) == {path for path in whole if path.split(".")[:2] in
+                           (["xmonitor", "xearly"], ["xmonitor", "xlate"], ["xmonitor", "xmiss"])}
+    assert {path: whole[path] for path in window} == window
+    assert window["xmonitor.xearly.np"] != window["xmonitor.xlate.np"]
+    _, other = monitor.with_mismatch(spice.includes(monitor.FLIP_BLOCKS), monitor.flip_circuit(), 4,
+                                     monitor.FLIP_BLOCKS)
+    assert dict(other)["xmonitor.xearly.np"] != window["xmonitor.xearly.np"]
+
+
+# quiet replay
+
+def test_replay_of_a_settled_period_reproduces_the_hold():
+    waves = hold_waves(5.0, 16.0, 15.0)
+    copies = monitor.settled_period(waves, VDD, PERIOD, 300e-12, 0.05)
+    assert set(copies) == set(monitor.REPLAY_INPUTS)
+    times, volts = monitor.replayed(*copies["cn15"], 5, PERIOD)
+    assert times[-1] == pytest.approx(5 * PERIOD)
+    # the copy starts a quarter period before the last ref edge with a quarter period after it
+    last_ref = 120e-12 + 5 * PERIOD
+    start = last_ref - 0.75 * PERIOD
+    rises = crossings(times, volts, VDD / 2, "rise")
+    assert rises.size == 5
+    expected = last_ref + (5.0 - 16.0 + 14.0) * 1e-12 - start + np.arange(5) * PERIOD
+    assert np.max(np.abs(rises - expected)) < 0.05e-12
+    falls = crossings(times, volts, VDD / 2, "fall")
+    assert falls.size == 5 and np.max(np.abs(falls - (expected - PERIOD / 2))) < 0.05e-12
+    clock_t, clock_v = monitor.replayed(*copies["ref_re"], 5, PERIOD)
+    assert crossings(clock_t, clock_v, VDD / 2, "rise")[0] == pytest.approx(0.75 * PERIOD + 13e-12, abs=0.05e-12)
+
+
+def test_replay_fails_on_a_period_that_does_not_repeat():
+    waves = hold_waves(5.0, 16.0, 15.0)
+    t = waves["time"]
+    # the last cd17n rise 0.2 ps late
+    last = 120e-12 + 5 * PERIOD + (5.0 + 15.0 + 15.0) * 1e-12
+    late = sloped(t, 120e-12 + np.arange(5) * PERIOD + 35e-12, PERIOD / 2)
+    waves["v(cd17n)"] = np.maximum(late, sloped(t, [last + 0.2e-12], PERIOD / 2))
+    with pytest.raises(MeasureError, match="cd17n"):
+        monitor.settled_period(waves, VDD, PERIOD, 300e-12, 0.05)
+    # a glitch that crosses no threshold
+    waves = hold_waves(5.0, 16.0, 15.0)
+    glitch = (t > 120e-12 + 4.9 * PERIOD) & (t < 120e-12 + 4.9 * PERIOD + 20e-12)
+    waves["v(refx_rs)"] = waves["v(refx_rs)"] + np.where(glitch, 0.2, 0.0)
+    with pytest.raises(MeasureError, match="refx_rs"):
+        monitor.settled_period(waves, VDD, PERIOD, 300e-12, 0.05)
+    # too short a hold for two settled periods
+    with pytest.raises(MeasureError):
+        monitor.settled_period(hold_waves(5.0, 16.0, 15.0, edges=2), VDD, PERIOD, 300e-12, 0.05)
+
+
+def test_replay_fails_on_a_missing_wave(tmp_path, monkeypatch):
+    waves = hold_waves(5.0, 16.0, 15.0)
+    del waves["v(refxl)"]
+    with pytest.raises(MeasureError, match="refxl"):
+        monitor.settled_period(waves, VDD, PERIOD, 300e-12, 0.05)
+    signoff_files(tmp_path, monkeypatch)
+    copies = monitor.settled_period(hold_waves(5.0, 16.0, 15.0), VDD, PERIOD, 300e-12, 0.05)
+    del copies["refxl"]
+    with pytest.raises(MeasureError, match="refxl"):
+        monitor.replay_deck(copies, 4, PERIOD, 3 * PERIOD)
+
+
+def test_replay_deck_drives_the_monitor_and_div4_with_the_hold_deck_loads(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch)
+    copies = monitor.settled_period(hold_waves(5.0, 16.0, 15.0), VDD, PERIOD, 300e-12, 0.05)
+    text = monitor.replay_deck(copies, 4, PERIOD, 3 * PERIOD)
+    lines = text.splitlines()
+    hold = monitor.circuit().splitlines()
+    for name in ("xmonitor", "xdiv4", "xload_clk_logic0", "xload_clk_logic1", "xload_slot0", "xload_lol_hit0"):
+        assert [line for line in lines if line.split()[:1] == [name]] == [line for line in hold if line.split()[:1] == [name]]
+    for net in ("clk_logic", "lol_hit", "slot", "sink_lol_hit0"):
+        assert f"cwire_{net} {net} 0 {{wire_cap}}" in lines
+    sources = [line.split()[1] for line in lines if line.startswith("vin_")]
+    assert sorted(sources) == sorted(monitor.REPLAY_INPUTS)
+    with pytest.raises(MeasureError):
+        monitor.replay_deck(copies, 4, PERIOD, 5 * PERIOD)
