@@ -212,7 +212,7 @@ slow side at 1.8 GHz reaches 25.0 ps, past the ceiling, while \|mean\| - 3
 sigma of the fast side at 2.1 GHz falls to 8.3 ps, under the floor.
 
 With the fix, a whole run at tt with three seeds and the kept draw
-(revision 8c4cf88, ``MONITOR_SEEDS=3``, five workers) met all four rows:
+(revision 8c4cf88, three seeds, five workers) met all four rows:
 
 ========================================  ================================
 Figure at tt, revision 8c4cf88            Value

@@ -214,32 +214,6 @@ def full_circuit(period, band, vtune_points):
     return "\n".join(lines)
 
 
-def deck(period, stop, band, vtune_points, max_step, reltol=1e-4, seed=None):
-    """The bench circuit in a transient deck. With a seed or a Draw every transistor instance carries its own offset."""
-    includes = spice.includes(BLOCKS)
-    if seed is None:
-        body = includes + "\n" + circuit(period, band, vtune_points)
-    else:
-        body, _ = with_mismatch(includes, circuit(period, band, vtune_points), seed)
-    probes = ["v(ref)", f"v({RAW_N16})", "v(clk_logic)", "v(lol_hit)", "v(vtune)"]
-    lines = [
-        "* Damtap monitor bench",
-        body,
-        f".options method=trap reltol={reltol:g} abstol=1e-12 vntol=1e-6",
-        f".tran {STEP:.3e} {stop:.4e} 0 {max_step:.3e} uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "run",
-        "wrdata waves.txt " + " ".join(probes),
-        "echo monitor_done = 1",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def circuit():
     """refbuf, the whole line with its loads, bbpd, the monitor and div4, as top-level instances with no source.
 
