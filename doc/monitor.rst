@@ -232,8 +232,49 @@ bench_seconds, bench_cpu_seconds          2000, 6791
 Its other trips equal those of the first run. The fixed run at +22 ps lay
 0.2 ps past seed 3's predicted slow-side trip and tripped in every
 collection, and the one at -10 ps lay 1.8 ps inside the kept draw's fast
-side and never tripped. The ss and ff runs of the hold bench have not been
-made yet.
+side and never tripped. The runs at every corner follow.
+
+Results at tt, ss and ff
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench as it runs in the sign-off run was run at each corner by
+``signoff sim signoff/damtap.toml monitor --corner <corner>`` on revision
+46b3779, with the first ten seeds of the line mismatch bench and the kept
+draw, four workers a corner and the three corners at once. All figures are
+from the schematic with 0.15 fF of wire on every net. The floor is met at
+every corner. The ceiling is met at tt and ff and missed at ss, where the
+kept draw's slow side at 1.8 GHz trips at +22.82 ps and seed 7 at +22.04 ps
+(``monitor_ceiling`` in ``signoff/pending``).
+
+==========================================  ==================  ==================  ==================
+Figure (ps)                                 tt                  ss                  ff
+==========================================  ==================  ==================  ==================
+1.8 GHz slow, without mismatch              +18.33              +18.65              +18.44
+1.8 GHz fast, without mismatch              -16.32              -15.99              -16.41
+2.1 GHz slow, without mismatch              +15.69              +16.01              +15.58
+2.1 GHz fast, without mismatch              -14.17              -13.84              -14.12
+1.8 GHz slow, mean and sigma of ten seeds   +19.49, 1.84        +19.80, 1.90        +19.23, 1.59
+2.1 GHz fast, mean and sigma of ten seeds   -13.39, 1.50        -13.04, 1.69        -13.43, 1.28
+1.8 GHz slow, \|mean\| + 3 sigma            25.00               25.51               24.01
+2.1 GHz fast, \|mean\| - 3 sigma            8.88                7.95                9.58
+1.8 GHz slow, seed nearest the ceiling      3: +21.78           7: +22.04           3: +21.40
+2.1 GHz fast, seed nearest the floor        5: -11.61           5: -11.14           5: -11.70
+kept draw, 1.8 GHz slow and 2.1 GHz fast    +21.44, -11.71      +22.82, -10.37      +21.41, -12.54
+trip_floor_ps (at least 10)                 11.61               10.37               11.70
+trip_ceiling_ps (at most 22)                21.78               22.82 (missed)      21.41
+fixed run at 2.1 GHz, -10 ps                seed 5, 0000        kept draw, 0000     seed 5, 0000
+fixed run at 1.8 GHz, +22 ps                seed 3, 1111        kept draw, 0000     kept draw, 1111
+fixed_runs_agree                            1                   1                   1
+quiet_ok (tt only)                          1
+wall and CPU time (s)                       2323, 2822          1905, 1775          2711, 3339
+==========================================  ==================  ==================  ==================
+
+The fixed runs held -10.02, -10.01 and -10.01 ps and +21.98, +21.90 and
++21.94 ps. At ss the run at +21.90 ps lay 0.92 ps inside the kept draw's
+predicted trip and never tripped, which agrees with the ceiling being
+missed there. The three corners ran at once, and for their first 28 minutes
+a doubled-wire run shared the machine, at loads of up to 32 on 8 cores, so
+the wall times are long.
 
 Results of the ramp bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -117,3 +117,14 @@ Seconds a flip run                  about 8                1.7 to 2.3
 Flip runs of a case (s)             about 130              about 30
 Quiet hold at one error             about 22 min           about 4.5 min
 ==================================  =====================  =====================
+
+Cost in the sign-off run
+------------------------
+
+With both cuts, ten seeds and the kept draw, the bench took 47, 30 and 56
+core-minutes at tt, ss and ff (revision 46b3779, the monitor document,
+Results at tt, ss and ff), against its share of 12 core-minutes a corner.
+At tt about 17 of them go to the quiet holds. The ff deck runs at a 1 ps
+step and costs the most. The bench stays over its share
+(``bench-budgets`` in ``signoff/pending``), and its three corners add
+about 17 minutes of 8 cores to the CI run.

@@ -235,3 +235,17 @@ so it would see the slower edge's change of flip point but not the added
 delay itself. To take it in, the patch is applied and the whole monitor
 bench is run at tt, ss and ff, with the skew bench at every corner, and the
 change is kept only if every row is met in all of them.
+
+On the hold bench
+~~~~~~~~~~~~~~~~~
+
+The hold bench of the sign-off run reads the same miss. At ss on revision
+46b3779 the kept draw's slow side at 1.8 GHz trips at +22.82 ps, and seed 7
+of the ten seeds that the line mismatch bench also runs at +22.04 ps, so
+the ceiling is missed by an ordinary seed too. The fixed run at +21.90 ps
+on the kept draw never set lol_hit. Over the ten seeds that side has a mean
+of +19.80 ps and a sigma of 1.90 ps, so \|mean\| + 3 sigma reaches 25.5 ps,
+and the room under the ceiling is about 1.2 sigma. The attempt above moves
+the window by about 1 ps, which is not enough for that spread, so it was not
+rerun on the hold bench. The repairs that the design review names for it
+(R34) are the next attempts.
