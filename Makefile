@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test signoff check settle settle-range full-lock monitor doubled-wire crossings mismatch-seeds attempt datasheet clean
+.PHONY: all netlists venv test signoff check flow settle settle-range full-lock monitor doubled-wire crossings mismatch-seeds attempt datasheet clean
 
 all: netlists rtl venv
 
@@ -49,6 +49,11 @@ check: all
 	[ $$signed -eq 0 ] || echo "check: signoff run failed"; \
 	[ $$tested -eq 0 ] || echo "check: pytest failed"; \
 	[ $$tested -eq 0 ] && [ $$signed -eq 0 ]
+
+# dll_ctrl through the stock OpenROAD flow alone, in build/flow (about 10 minutes on two threads).
+# The flow bench of the sign-off run runs the same script.
+flow:
+	bash flow/run.sh build/flow
 
 # Settling run at tt with its acquisition alone (benches/settle.toml), leaving the lock
 # transient in build/settle/. The bench's progress lines are followed while signoff sim runs,

@@ -105,7 +105,9 @@ verdict is SIGNOFF OPEN.
 
 The project needs the machine's ngspice 45 (with OSDI and XSPICE), xschem,
 Icarus Verilog, Verilator 5.036 or newer, Yosys (with read_slang built in),
-the ASAP7 kit under `$PDK_ROOT`, Python 3.11 or newer, and the sign-off
-command `signoff`. Every package that the Python code imports (numpy, numba,
-matplotlib, pytest, cocotb) is served by PyPI and installed into `build/venv`
-by the Makefile.
+OpenROAD-flow-scripts with its OpenROAD under `$FLOW_HOME`, the ASAP7 kit
+under `$PDK_ROOT`, Python 3.11 or newer, and the sign-off command `signoff`.
+Every package that the Python code imports (numpy, numba, matplotlib, pytest,
+cocotb) is served by PyPI and installed into `build/venv` by the Makefile.
+The flow's own `make lvs` fails as installed, so the logic's flow leaves it
+out.
