@@ -385,6 +385,21 @@ def test_flip_decisions_fail_on_a_missing_output():
     assert monitor.flip_decisions(waves, VDD, {"early": 100e-12, "late": 100e-12}, PERIOD) == {"early": 1, "late": 0}
 
 
+def test_flip_decisions_read_a_metastable_flop_at_the_end_of_the_run():
+    # early rises 300 ps after its read, late hangs at mid-supply to the end
+    t = np.arange(0, 1e-9, 1e-12)
+    read = monitor.FLIP_LEAD + 100e-12 + monitor.FLIP_READ_AFTER * PERIOD
+    rising = np.where(t < read + 300e-12, VDD / 2, VDD)
+    waves = {"time": t, "v(xmonitor.early)": rising, "v(xmonitor.late)": np.zeros_like(t)}
+    assert monitor.flip_decisions(waves, VDD, {"early": 100e-12, "late": 100e-12}, PERIOD) == {"early": 1, "late": 0}
+    falling = np.where(t < read + 300e-12, VDD / 2, 0.0)
+    waves = {"time": t, "v(xmonitor.early)": np.full_like(t, VDD), "v(xmonitor.late)": falling}
+    assert monitor.flip_decisions(waves, VDD, {"early": 100e-12, "late": 100e-12}, PERIOD) == {"early": 1, "late": 0}
+    waves["v(xmonitor.late)"] = np.full_like(t, VDD / 2)
+    with pytest.raises(MeasureError, match="undecided"):
+        monitor.flip_decisions(waves, VDD, {"early": 100e-12, "late": 100e-12}, PERIOD)
+
+
 def test_thinned_keeps_the_edges():
     t = np.arange(0, 1e-9, 0.25e-12)
     v = sloped(t, [300e-12], 250e-12)

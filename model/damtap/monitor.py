@@ -705,14 +705,28 @@ def flip_window(waves, reading, period):
 
 
 def flip_decisions(waves, vdd, clocks, period):
-    """Each window flop's output after its test clock edge (copy time): 1 when it caught its data as high."""
+    """Each window flop's output after its test clock edge (copy time): 1 when it caught its data as high.
+
+    A bisection step can put the data within a few fs of the flip point, where
+    the flop hangs metastable past the usual read. Such a flop is read again at
+    the end of the run, and either value it settles to is a fair answer, since
+    the flip point lies inside that step.
+    """
     for name in ["time"] + [f"v({FLIP_OUTPUTS[flop]})" for flop in FLIP_OUTPUTS]:
         if name not in waves:
             raise MeasureError(f"missing waveform {name}")
     t = waves["time"]
-    return {flop: int(digital.logic_levels(t, waves[f"v({FLIP_OUTPUTS[flop]})"], vdd,
-                                           [FLIP_LEAD + clocks[flop] + FLIP_READ_AFTER * period])[0])
-            for flop in clocks}
+    decisions = {}
+    for flop in clocks:
+        output = waves[f"v({FLIP_OUTPUTS[flop]})"]
+        read = FLIP_LEAD + clocks[flop] + FLIP_READ_AFTER * period
+        try:
+            decisions[flop] = int(digital.logic_levels(t, output, vdd, [read])[0])
+        except MeasureError as error:
+            if "undecided" not in str(error) or t[-1] <= read:
+                raise
+            decisions[flop] = int(digital.logic_levels(t, output, vdd, [t[-1]])[0])
+    return decisions
 
 
 # trips from the terms
