@@ -105,3 +105,42 @@ The line keeps its coverage with room (lowest reference 1.436, 1.165 and
 88.0 %), and the settling run locks at every corner (42.9, 51.0 and 46.9 ns
 after the reset release, in bands 3, 0 and 6). The ripple run meets its
 1 ps at tt and ss, and the bandwidth at ff is 23.2 MHz.
+
+Run of revision c237247
+-----------------------
+
+``make doubled-wire`` ran again on revision c237247, the first revision
+whose sign-off configuration holds every bench but the flow, power and
+jitter benches, so that its figures and the CI run of the same revision
+give the datasheet's margins table. It ran eight benches at once on 8
+cores, for 6396 s, beside the OpenROAD flow of the logic on two threads
+and, for its last 48 minutes, the CI run of the same revision. It ended SIGNOFF FAIL,
+which is the picture of revision 3322a5c with three changes: the line
+mismatch bench ran ten seeds, the monitor bench ran, and the loop bench's
+ripple run gave figures. All figures are from the schematic at 0.30 fF.
+
+- Met at every corner: the line's range, overlap and slow-cold rows, the
+  cycles run's count and sign and its static error (-1.14, -1.16 and
+  -0.87 ps at tt, ss and ff), the refresh, skew and reset rows, and the
+  monitor's quiet holds at tt.
+- Missed: the spacing under mismatch (14.56, 13.79 and 14.53 ps over ten
+  seeds, against 14.41 ps at tt at 0.15 fF), the nominal spacing of the
+  cycles run (1.17, 1.21 and 1.30 ps at tt, ss and ff, the wraps carrying
+  the static error as before), and one case of the logic bench
+  (reference_just_inside_band_0 did not lock in 8000 cycles).
+- Without a figure: the loop and model rows. The loop locked at every
+  corner (mean error in lock -0.90, -1.42 and -0.66 ps), but at tt neither
+  step run found the loop within 1.5 ps of zero before its step, at ss the
+  settling run's pump steps showed a share that moved vtune against its
+  sign (the race of the design review, R35), and at ff the common step
+  showed the same on an up share. The model bench at tt and ss stopped
+  because the model's step never settled within 1 ps of zero, and at ff it
+  gave a lock time of 1284 ns and a drift error of -1.26 ps.
+- The monitor bench gave a floor and ceiling of 12.26 and 20.90 ps at tt
+  and 12.11 and 20.68 ps at ff, and stopped at ss on a window flip-flop
+  that hung metastable in a flip run (design note on the metastable read in
+  the flip runs). The bench was mended on revision 9325d6a, and its ss run
+  at 0.30 fF on that revision is given in the datasheet.
+
+The causes are those of the sections above, and none is mended yet
+(``doubled-wire-run`` in ``signoff/pending``).
