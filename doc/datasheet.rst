@@ -342,70 +342,15 @@ the margin.
 
 .. include:: datasheet/margins.rst
 
-The rows that read "not run" or "no figure" at 0.30 fF above were run
-later, with ``signoff sim`` on the doubled-wire configuration of revision
-da8988b (line mismatch bench at tt, ss and ff, line bench at ss, schematic),
-whose benches and circuits match those of the 0.15 fF figures. The generator
-needs the run folders of both wire loads, and the 0.30 fF folder of revision
-3322a5c was not kept, so these figures are given here by hand from the
-benches' logs until both runs are made on one revision. The 0.15 fF figures
-are those of the table above.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 7 10 10 10
-
-   * - Row
-     - Limit
-     - Corner
-     - 0.15 fF
-     - 0.30 fF
-     - Margin move
-   * - Worst adjacent-phase spacing under mismatch, abs(mean) + 3 sigma
-       (ps)
-     - ≤ 3 ps
-     - tt
-     - 19.33
-     - 19.93
-     - -0.60
-   * -
-     -
-     - ss
-     - 19.70
-     - 21.50
-     - -1.80
-   * -
-     -
-     - ff
-     - 17.74
-     - 18.77
-     - -1.03
-   * - Lowest reference covered at the slow-cold crossing (GHz)
-     - ≤ 1.8 GHz at ss
-     - ss
-     - 1.502
-     - 1.462
-     - +0.040
-   * - Highest reference covered at the slow-cold crossing (GHz)
-     - ≥ 2.1 GHz at ss
-     - ss
-     - 3.216
-     - 3.043
-     - -0.173
-   * - Least band overlap at the slow-cold crossing (%)
-     - ≥ 10 % at ss
-     - ss
-     - 87.49
-     - 87.40
-     - -0.09
-
-The worst pair stays the wrap p16-n1 at 0.30 fF, and the worst inner pair
-reads 6.06, 6.71 and 6.08 ps at tt, ss and ff (6.05, 6.20 and 5.82 ps at
-0.15 fF). The same
-line bench at ss met its three rows of the slow corner at 0.30 fF as well
-(1.165 and 2.419 GHz, 87.99 %). The monitor bench, which runs outside the
-sign-off run and takes one to four core-hours a corner, has not been run at
-0.30 fF, so ``monitor_floor`` and ``monitor_ceiling`` have no figure there.
+Both wire loads come from revision c237247: the 0.15 fF figures from its CI
+run and the 0.30 fF figures from ``make doubled-wire`` on the same
+revision. One figure is the exception. The monitor bench stopped at ss at
+0.30 fF on a window flip-flop that hung metastable in a flip run, so its
+ss figures at 0.30 fF come from ``signoff sim`` on the doubled-wire
+configuration of revision 9325d6a, where the read was mended (design note
+on the metastable read in the flip runs). "no figure" marks a bench that
+ran and stopped before it printed the row's figure. The causes of the
+misses at 0.30 fF are in the design note on the doubled wire load.
 
 Tuning curves
 -------------

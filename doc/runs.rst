@@ -5,6 +5,23 @@ The README gives the figures of one CI run. This page keeps the runs made
 outside CI, by the make targets that the sign-off run does not call, and the
 results of earlier CI runs, each with its revision.
 
+The CI run of revision c237247
+-----------------------------
+
+``.ci/run`` on revision c237247, in a fresh clone with an empty HOME, ended
+SIGNOFF OPEN after 7186 s on 8 cores: 25 of 36 rows passed, the three
+planted faults were caught (842 s) and 962 pytest cases passed. For its
+first 48 minutes the doubled-wire run of the same revision shared the
+machine, so the sign-off run's 6319 s are not the CI's own time. It was the
+first CI run with the monitor bench inside the sign-off run and with the
+line mismatch bench on the first ten of its seeds. Its figures and those of
+the doubled-wire run of the same revision make the datasheet's tables.
+Every figure that it shares with the README's run of revision 47c3fa7
+matches that run, and every figure it shares with the run of revision
+3c97264 below matches to the last digit, but for the line bench, which
+stopped in that run, and the spacing under mismatch, which ran thirty seeds
+there and ten here (14.41, 13.66 and 14.04 ps at tt, ss and ff).
+
 Results of the CI run of revision 3c97264
 -----------------------------------------
 
@@ -476,9 +493,10 @@ run leaves ``spec/values.csv`` and ``spec/table.md`` under
 ``build/signoff/damtap_crossings/`` or ``build/signoff/damtap_doubled_wire/``,
 prints its table and fails when a row is missed. ``VARIANT_JOBS`` sets how many
 benches run at once (every core by default). The crossings took 15 minutes
-at two benches at once (the corner crossings document), and the doubled-wire run took
-4829 s, most of it in the loop bench (126 core-minutes over its three corners).
-Its figures and failures are in the design note on the doubled wire load.
+at two benches at once (the corner crossings document), and the doubled-wire run of
+revision c237247 took 6396 s with eight benches at once, beside other work.
+Its figures and failures are in the design note on the doubled wire load and
+in the datasheet's margins table.
 ``make datasheet`` writes the tables and plots of ``doc/datasheet.rst`` from the
 folders of finished runs, for example ``make datasheet RUN=build/signoff/damtap
 REVISION=<revision>`` after a whole ``signoff run``, with ``DOUBLED`` and

@@ -140,7 +140,10 @@ ripple run gave figures. All figures are from the schematic at 0.30 fF.
   and 12.11 and 20.68 ps at ff, and stopped at ss on a window flip-flop
   that hung metastable in a flip run (design note on the metastable read in
   the flip runs). The bench was mended on revision 9325d6a, and its ss run
-  at 0.30 fF on that revision is given in the datasheet.
+  at 0.30 fF on that revision gave 11.19 and 21.59 ps, with both fixed runs
+  agreeing. The doubled wire moves the kept draw's slow side at 1.8 GHz
+  from +22.82 to +21.43 ps at ss, so the ceiling that misses at 0.15 fF is
+  met there.
 
 The causes are those of the sections above, and none is mended yet
 (``doubled-wire-run`` in ``signoff/pending``).
