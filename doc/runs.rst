@@ -16,11 +16,18 @@ machine, so the sign-off run's 6319 s are not the CI's own time. It was the
 first CI run with the monitor bench inside the sign-off run and with the
 line mismatch bench on the first ten of its seeds. Its figures and those of
 the doubled-wire run of the same revision make the datasheet's tables.
-Every figure that it shares with the README's run of revision 47c3fa7
-matches that run, and every figure it shares with the run of revision
-3c97264 below matches to the last digit, but for the line bench, which
-stopped in that run, and the spacing under mismatch, which ran thirty seeds
-there and ten here (14.41, 13.66 and 14.04 ps at tt, ss and ff).
+The README gives its figures. Every figure it shares with the run of
+revision 3c97264 below matches to the last digit, but for the line bench,
+which stopped in that run, and the spacing under mismatch, which ran thirty
+seeds there and ten here (14.41, 13.66 and 14.04 ps at tt, ss and ff).
+
+``.ci/run`` on revision 47c3fa7, which adds the flow bench of the logic and
+the monitor bench's read of a metastable flip-flop, ended SIGNOFF FAIL. Its
+line bench at ss passed its 30-minute time-out while the end of the run
+above shared the machine, so the line rows had no figure, and the bench's
+time-out is now 90 minutes. Every other figure it shares with the run of
+c237247 is equal to the last digit, and its flow bench gave the figures in
+the README.
 
 Results of the CI run of revision 3c97264
 -----------------------------------------

@@ -99,3 +99,26 @@ still over its share. That overrun stays in ``signoff/pending`` as
 step run spends before ``pump_en`` on the co-simulation wrapper's start-up,
 and the model bench's leakage decks of the shared state only (about one
 core-minute a corner).
+
+The monitor bench in the sign-off run
+-------------------------------------
+
+With the monitor bench inside the sign-off run, the CI run of revision
+47c3fa7 spent 4960 s in its sign-off rows alone, before the planted faults,
+on 8 cores that it shared with the end of another CI run for its first
+hour. The CI run of revision c237247 took 7186 s in all, beside a
+doubled-wire run for 48 minutes. Both are over the 75 minutes allowed. The benches of the CI run of
+revision c237247 used 462 core-minutes, the loop bench 150 of them, the
+monitor bench 145 and the line mismatch bench 77, so even a perfect packing
+onto 8 cores needs about an hour before the planted faults and pytest.
+
+The packing is far from perfect. signoff starts the runs in the order of
+the rows that need them, and the monitor's rows follow the line, loop,
+cycles and model rows, so with eight runs at once the monitor bench started
+about 47 minutes into the run, and its ff corner, the slowest at about 56
+core-minutes and with two fixed-error runs in series at its end, finished
+last. The planted faults then add about 14 minutes. The overrun stands in
+``signoff/pending`` under ``bench-budgets``. The cuts left are the
+monitor's quiet holds (about 17 core-minutes at tt), the ripple runs of
+the loop bench (about 25 core-minutes a corner), and more workers for the
+monitor bench once the other benches have ended.

@@ -43,45 +43,56 @@ decision words, which is all the drift tracking there is.
 ## Results
 
 The table gives the figures of one run of `.ci/run` (`make check`, pytest
-beside `signoff run signoff/damtap.toml`) on revision 3c97264, in a fresh
-clone with an empty HOME, on 8 cores, at the corners of the specification: tt
-(0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +15 %) and ff (0.735 V,
--40 °C, passives -15 %). It took 3833 s and ended SIGNOFF FAIL, because the
-line bench stopped before it printed its figures, so the line rows come from
-that bench run alone on revision 2ad0ee9. Every circuit figure is schematic,
-with 0.15 fF of wire on every net. The settling run holds refbuf, bbpd,
-pulse_gen, pump and the monitor as transistors around stand-ins of the line
-and dividers fitted at the corner, with dll_ctrl co-simulated, and the
-cycles run is ten reference cycles of the whole transistor deck. Figures
+beside `signoff run signoff/damtap.toml`) on revision c237247, in a fresh
+clone with an empty HOME, on 8 cores, at the corners of the specification:
+tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +15 %) and ff (0.735 V,
+-40 °C, passives -15 %). It ended SIGNOFF OPEN after 7186 s, with the three
+planted faults caught and 962 pytest cases passed, while a doubled-wire run
+shared the machine for its first 48 minutes. Every circuit figure is
+schematic, with 0.15 fF of wire on every net. The settling run holds
+refbuf, bbpd, pulse_gen, pump and the monitor as transistors around
+stand-ins of the line and dividers fitted at the corner, with dll_ctrl
+co-simulated, and the cycles run is ten reference cycles of the whole
+transistor deck. The mismatch benches run the first ten of their thirty
+fixed seeds, with 15 mV of threshold sigma on every transistor. Figures
 marked model come from the loop model on tables that its bench measures at
 the corner. A row marked pending misses its limit or has no figure yet, and
 `signoff/pending` gives the reason.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest reference covered (GHz) | ≤ 1.8 | 1.466 | 1.196 | 1.684 | line bench (2ad0ee9) |
-| Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench (2ad0ee9) |
-| Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench (2ad0ee9) |
-| The same three at the slow-cold crossing (ss, -40 °C, 0.665 V) (own rows) | ≤ 1.8, ≥ 2.1, ≥ 10 | | 1.502, 3.216, 87.5 | | line bench at ss (2ad0ee9) |
-| Worst adjacent spacing under mismatch, abs(mean) + 3σ over 30 seeds (ps) | ≤ 3 | 19.33 (pending) | 19.70 (pending) | 17.74 (pending) | line mismatch bench |
+| Lowest reference covered (GHz) | ≤ 1.8 | 1.466 | 1.196 | 1.684 | line bench |
+| Highest reference covered (GHz) | ≥ 2.1 | 3.449 | 2.550 | 4.551 | line bench |
+| Least band overlap (%) | ≥ 10 | 87.8 | 88.1 | 87.8 | line bench |
+| The same three at the slow-cold crossing (ss, -40 °C, 0.665 V) (own rows) | ≤ 1.8, ≥ 2.1, ≥ 10 | | 1.502, 3.216, 87.5 | | line bench at ss |
+| Worst adjacent spacing under mismatch, abs(mean) + 3σ over the first 10 seeds (ps) | ≤ 3 | 14.41 (pending) | 13.66 (pending) | 14.04 (pending) | line mismatch bench |
 | Reaches and holds lock | 1 | 1 | 1 | 1 | settling run |
-| Ripple in lock over refresh grants of both signs, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.562 | 0.592 | none: 2 up and 2 down grants (pending) | ripple run of the loop bench |
+| Ripple in lock over refresh grants of both signs, peak to peak (ps) | ≤ 1.0 (stretch 0.5) | 0.562 | 0.592 | none: too few grants (pending) | ripple run of the loop bench |
 | Bandwidth from the 10 ps step (MHz) | ≤ 50 | 17.5 | 19.8 | 16.4 | settling run |
 | Model against the settling run on the step (%) | ≤ 20 | 8.9 | 10.8 | 12.9 | settling run and model |
 | Correct count and sign of pump events | 1 | 1 | 1 | 1 | cycles run |
 | Static error of n16 against ref (ps) | ±4 | -0.05 | 0.26 | -0.17 | cycles run |
 | Worst spacing against T/32, no mismatch (ps) | ≤ 1 (own row) | 0.08 | 0.27 | 0.39 | cycles run |
 | Monitor window flip-flops' sampling skew against the detector, crossings included (ps) | ≤ 0.3 (own row) | 0.000 | 0.000 | 0.000 | skew bench |
-| Smallest error that trips the monitor (ps) | ≥ 10 | 12.19, seeds 11 and 12 (f8ecc53) | 10.13, kept draw (23cfbad) | 12.58, seed 11 alone (1df9efe) | monitor bench, outside CI (pending) |
-| Largest error that does not trip the monitor (ps) | ≤ 22 | 19.74, seeds 11 and 12 (f8ecc53) | 23.34, kept draw (0d9c570, pending) | 18.88, seed 11 alone (1df9efe) | monitor bench, outside CI (pending) |
+| Smallest error that trips the monitor, first 10 seeds and the kept draw (ps) | ≥ 10 | 11.61 | 10.37 | 11.70 | monitor bench |
+| Largest error that does not trip the monitor, first 10 seeds and the kept draw (ps) | ≤ 22 | 21.78 | 22.82 (pending) | 21.41 | monitor bench |
+| No trip in 64 cycles held at 0 and ±5 ps, 2.0 GHz (own row) | 1 | 1 | | | monitor bench |
+| Fixed-error runs at -10 and +22 ps agree with the trips (own row) | 1 | 1 | 1 | 1 | monitor bench |
 | Lock time from an 80 ps error (ns) | ≤ 2000 at ss | 996 | 1092 | 1188 | model |
 | Phase error through 80 °C ramps, least-room ramps included (ps) | ±5 | -0.36 | 5.93 (pending) | -0.47 | model |
 | Band changes in the ramps | 0 | 0 | 0 | 0 | model |
 | Losses of lock in the ramps | 0 | 0 | 0 | 0 | model |
-| Failed checks of the logic bench (of 38) | 0 | 0 | | | logic bench (model) |
+| Failed checks of the logic bench | 0 | 0 | | | logic bench (model) |
 | Reference outside every band fails cleanly | 1 | 1 | | | logic bench (model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 | A refresh grant up to 250 ps after clk_logic gives one precharge | 1 (own row) | 1 | 1 | 1 | refresh bench |
+
+The flow bench of the logic came after that run. In the CI run of revision
+47c3fa7 it gave 0 routing violations, a 5 % derate, setup and hold slack of
+-1.048 (pending) and 0.062 ns at the slow corner and 0.007 and 0.020 ns at
+the fast corner. That run ended SIGNOFF FAIL, because the line bench at ss
+passed its 30-minute time-out while other runs shared the machine; its other
+figures equal those above. The power and jitter rows have no bench yet.
 
 The datasheet (`doc/datasheet.rst`) adds the ports, registers, tuning curves,
 the lock transient and the margins at 0.30 fF of wire. Runs outside CI and
@@ -97,7 +108,7 @@ make check     # netlists, logic and Python package, then pytest beside signoff 
 
 `make settle` takes about 10 minutes on an idle machine and exits 0 when the
 loop locks. `make check` is the CI's test command (`.ci/run` calls it) and
-takes about an hour on 8 cores. Only a `signoff` run whose last line reads
+takes 100 to 120 minutes on 8 cores, over the 75 that CI allows (`bench-budgets` in `signoff/pending`). Only a `signoff` run whose last line reads
 SIGNOFF PASS is signed off. While the pending list holds rows, the best
 verdict is SIGNOFF OPEN.
 
