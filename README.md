@@ -108,7 +108,7 @@ make check     # netlists, logic and Python package, then pytest beside signoff 
 
 `make settle` takes about 10 minutes on an idle machine and exits 0 when the
 loop locks. `make check` is the CI's test command (`.ci/run` calls it) and
-takes 100 to 120 minutes on 8 cores, over the 75 that CI allows (`bench-budgets` in `signoff/pending`). Only a `signoff` run whose last line reads
+takes 90 to 120 minutes on 8 cores, over the 75 that CI allows (`bench-budgets` in `signoff/pending`). Only a `signoff` run whose last line reads
 SIGNOFF PASS is signed off. While the pending list holds rows, the best
 verdict is SIGNOFF OPEN.
 
