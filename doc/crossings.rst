@@ -32,7 +32,8 @@ clocks
 pulse_gen and pump                 refresh               refresh_delay
 div4 and deser4                    digital               div4_crossing, deser4_crossing (own rows of
                                                          the crossings configuration)
-monitor                            monitor               not run, see below
+monitor                            monitor               monitor_floor, monitor_ceiling,
+                                                         monitor_fixed_agree
 ================================== ===================== ===============================================
 
 The digital bench (``benches/digital.py``) is not a bench of the sign-off
@@ -49,10 +50,14 @@ read 1 at all four crossings.
 Results
 -------
 
-The run was ``make crossings`` on revision 088e4be, 896 s of wall time at
-``-j 2`` on three cores shared with other work. The line bench at ss_cold
-failed there, and was mended and run again on revision 3322a5c (below). The
-figures at tt, ss and ff are those of the CI run of revision 2f8cd53.
+The run was ``make crossings`` on revision bd45efa with four benches at
+once (``VARIANT_JOBS=4``), on 8 cores shared with the doubled-wire run of
+the same revision and the end of its CI run, and its sign-off rows took
+5552 s. It ended SIGNOFF FAIL on the monitor rows below. Its monitor benches were held for 17 minutes, to leave
+the cores to the doubled-wire run's loop bench, which changes their wall
+time and nothing else. The figures at tt, ss and ff are those of the CI run
+of revision bd45efa. The line, skew, refresh and digital benches gave the
+same figures as the earlier runs of revisions 088e4be and 3322a5c.
 
 =================== ========= ========= ========== ========== ========= ========= =========
 Run                 Lowest    Highest   Least      Monitor    Refresh   div4      deser4
@@ -66,11 +71,40 @@ ss                  1.196     2.550     88.1       0.000      1
 ff                  1.684     4.551     87.8       0.000      1
 ss_cold             1.502     3.216     87.5       0.000      1         1         1
 ff_hot              1.305     3.294     88.4       0.000      1         1         1
-ss_low_passives     1.196     2.549     88.1       0.000      1         1         1
+ss_low_passives     1.196     2.550     88.1       0.000      1         1         1
 ff_high_passives    1.684     4.551     87.8       0.000      1         1         1
 =================== ========= ========= ========== ========== ========= ========= =========
 
-Every row is met at all four crossings. div4 and deser4 have no row in the
+The monitor bench runs as in the sign-off run: short holds at 1.8 and 2.1
+GHz on the deck without mismatch, the first ten seeds of the line mismatch
+bench and the kept draw, and the two fixed-error runs on the worst cases.
+
+=================== ========== ========== ==================================
+Run                 Floor (ps) Ceiling    Fixed-error runs agree with the
+                                (ps)       trips read from the holds
+=================== ========== ========== ==================================
+Limit               ≥ 10       ≤ 22       1
+tt                  11.61      21.78      1
+ss                  10.37      22.82      1
+ff                  11.70      21.41      1
+ss_cold             11.50      21.86      1
+ff_hot              10.92      22.09      0
+ss_low_passives     10.37      22.82      1
+ff_high_passives    11.71      21.38      1
+=================== ========== ========== ==================================
+
+The floor holds at every crossing. The ceiling misses at ss_low_passives
+with the figure of ss to the last digit, and at ff_hot by 0.09 ps, on the kept draw's slow side at 1.8 GHz. At ff_hot the
+fixed-error run on that draw also disagrees with its own prediction: held
+at +21.87 ps, 0.22 ps short of the trip that the holds predict, lol_hit read
+1 in all three collections. So at the hot end the short holds place that
+trip at least 0.2 ps late, and the real monitor of that draw trips inside
+the ceiling. The cause of the difference between the holds and the fixed
+run at 125 °C with fast devices at low supply has not been traced, and it
+stands in ``signoff/pending`` under ``corner-crossings`` (design note on the
+monitor at the fast-hot crossing).
+
+Every other row is met at all four crossings. div4 and deser4 have no row in the
 sign-off run, and the loop bench measures them at tt, ss and ff for its
 stand-ins.
 
@@ -120,11 +154,7 @@ before, because the cold table first loses its time step at 1.5 ps.
 What was not run
 ----------------
 
-The monitor's own bench (``monitor_floor`` and ``monitor_ceiling``) is not in
-the sign-off configuration yet, so the monitor was not run at the crossings
-beyond the short deck of the digital bench, which checks only that errors of
-25 ps trip and errors of 5 ps do not. When its bench lands, ``make
-crossings`` takes it up by name. The whole loop (settling run, cycles run,
-model) was not run at the crossings. The pump's step and leakage tables and
-the model's tables were run at the fast-hot crossing before (the review
-runs), and the skew bench runs the slow-cold and fast-hot crossings in CI.
+The whole loop (settling run, cycles run, model) was not run at the
+crossings. The pump's step and leakage tables and the model's tables were
+run at the fast-hot crossing before (the review runs), and the skew bench
+runs the slow-cold and fast-hot crossings in CI.

@@ -342,13 +342,9 @@ the margin.
 
 .. include:: datasheet/margins.rst
 
-Both wire loads come from revision c237247: the 0.15 fF figures from its CI
+Both wire loads come from revision bd45efa: the 0.15 fF figures from its CI
 run and the 0.30 fF figures from ``make doubled-wire`` on the same
-revision. One figure is the exception. The monitor bench stopped at ss at
-0.30 fF on a window flip-flop that hung metastable in a flip run, so its
-ss figures at 0.30 fF come from ``signoff sim`` on the doubled-wire
-configuration of revision 9325d6a, where the read was mended (design note
-on the metastable read in the flip runs). "no figure" marks a bench that
+revision. "no figure" marks a bench that
 ran and stopped before it printed the row's figure. The causes of the
 misses at 0.30 fF are in the design note on the doubled wire load.
 

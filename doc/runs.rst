@@ -5,8 +5,24 @@ The README gives the figures of one CI run. This page keeps the runs made
 outside CI, by the make targets that the sign-off run does not call, and the
 results of earlier CI runs, each with its revision.
 
+The CI runs of revision bd45efa
+------------------------------
+
+``.ci/run`` on revision bd45efa, in a fresh clone with an empty HOME, ended
+SIGNOFF OPEN after 9690 s on 8 cores: 30 of 36 rows passed, the three
+planted faults were caught (1448 s) and 986 pytest cases passed. The
+doubled-wire run of the same revision shared the machine for the first 24
+minutes and the last hour, the corner crossings for the last 40 minutes,
+and an unfinished run of the mismatch benches over all their seeds, at low
+priority, for the first two hours, so its time is not the CI's own. Its
+figures are those of the README, and with the doubled-wire run of the same
+revision they make the datasheet's tables. Every figure it shares with the
+run of revision c237247 below is equal to the last digit, and its flow
+bench gave the same figures as the run of revision 47c3fa7. A CI run of the
+same revision with the machine to itself took 4397 s.
+
 The CI run of revision c237247
------------------------------
+------------------------------
 
 ``.ci/run`` on revision c237247, in a fresh clone with an empty HOME, ended
 SIGNOFF OPEN after 7186 s on 8 cores: 25 of 36 rows passed, the three
@@ -14,12 +30,174 @@ planted faults were caught (842 s) and 962 pytest cases passed. For its
 first 48 minutes the doubled-wire run of the same revision shared the
 machine, so the sign-off run's 6319 s are not the CI's own time. It was the
 first CI run with the monitor bench inside the sign-off run and with the
-line mismatch bench on the first ten of its seeds. Its figures and those of
-the doubled-wire run of the same revision make the datasheet's tables.
-The README gives its figures. Every figure it shares with the run of
-revision 3c97264 below matches to the last digit, but for the line bench,
-which stopped in that run, and the spacing under mismatch, which ran thirty
-seeds there and ten here (14.41, 13.66 and 14.04 ps at tt, ss and ff).
+line mismatch bench on the first ten of its seeds, and its figures and
+those of the doubled-wire run of the same revision made the datasheet's
+first tables. Every figure it shares with the run of revision 3c97264 below matches to
+the last digit, but for the line bench, which stopped in that run, and the
+spacing under mismatch, which ran thirty seeds there and ten here. Every
+circuit figure is schematic, with 0.15 fF of wire on every net, and a row
+marked pending was in ``signoff/pending`` at that revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Lowest reference covered (GHz)
+     - ≤ 1.8
+     - 1.466
+     - 1.196
+     - 1.684
+     - line bench
+   * - Highest reference covered (GHz)
+     - ≥ 2.1
+     - 3.449
+     - 2.550
+     - 4.551
+     - line bench
+   * - Least band overlap (%)
+     - ≥ 10
+     - 87.8
+     - 88.1
+     - 87.8
+     - line bench
+   * - The same three at the slow-cold crossing (ss, -40 °C, 0.665 V) (own rows)
+     - ≤ 1.8, ≥ 2.1, ≥ 10
+     - 
+     - 1.502, 3.216, 87.5
+     - 
+     - line bench at ss
+   * - Worst adjacent spacing under mismatch, \|mean\| + 3σ over the first 10 seeds (ps)
+     - ≤ 3
+     - 14.41 (pending)
+     - 13.66 (pending)
+     - 14.04 (pending)
+     - line mismatch bench
+   * - Reaches and holds lock
+     - 1
+     - 1
+     - 1
+     - 1
+     - settling run
+   * - Ripple in lock over refresh grants of both signs, peak to peak (ps)
+     - ≤ 1.0 (stretch 0.5)
+     - 0.562
+     - 0.592
+     - none: too few grants (pending)
+     - ripple run of the loop bench
+   * - Bandwidth from the 10 ps step (MHz)
+     - ≤ 50
+     - 17.5
+     - 19.8
+     - 16.4
+     - settling run
+   * - Model against the settling run on the step (%)
+     - ≤ 20
+     - 8.9
+     - 10.8
+     - 12.9
+     - settling run and model
+   * - Correct count and sign of pump events
+     - 1
+     - 1
+     - 1
+     - 1
+     - cycles run
+   * - Static error of n16 against ref (ps)
+     - ±4
+     - -0.05
+     - 0.26
+     - -0.17
+     - cycles run
+   * - Worst spacing against T/32, no mismatch (ps)
+     - ≤ 1 (own row)
+     - 0.08
+     - 0.27
+     - 0.39
+     - cycles run
+   * - Monitor window flip-flops' sampling skew against the detector, crossings included (ps)
+     - ≤ 0.3 (own row)
+     - 0.000
+     - 0.000
+     - 0.000
+     - skew bench
+   * - Smallest error that trips the monitor, first 10 seeds and the kept draw (ps)
+     - ≥ 10
+     - 11.61
+     - 10.37
+     - 11.70
+     - monitor bench
+   * - Largest error that does not trip the monitor, first 10 seeds and the kept draw (ps)
+     - ≤ 22
+     - 21.78
+     - 22.82 (pending)
+     - 21.41
+     - monitor bench
+   * - No trip in 64 cycles held at 0 and ±5 ps, 2.0 GHz (own row)
+     - 1
+     - 1
+     - 
+     - 
+     - monitor bench
+   * - Fixed-error runs at -10 and +22 ps agree with the trips (own row)
+     - 1
+     - 1
+     - 1
+     - 1
+     - monitor bench
+   * - Lock time from an 80 ps error (ns)
+     - ≤ 2000 at ss
+     - 996
+     - 1092
+     - 1188
+     - model
+   * - Phase error through 80 °C ramps, least-room ramps included (ps)
+     - ±5
+     - -0.36
+     - 5.93 (pending)
+     - -0.47
+     - model
+   * - Band changes in the ramps
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - Losses of lock in the ramps
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - Failed checks of the logic bench
+     - 0
+     - 0
+     - 
+     - 
+     - logic bench (model)
+   * - Reference outside every band fails cleanly
+     - 1
+     - 1
+     - 
+     - 
+     - logic bench (model)
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - 
+     - 
+     - Icarus reset test
+   * - A refresh grant up to 250 ps after clk_logic gives one precharge
+     - 1 (own row)
+     - 1
+     - 1
+     - 1
+     - refresh bench
+
 
 ``.ci/run`` on revision 47c3fa7, which adds the flow bench of the logic and
 the monitor bench's read of a metastable flip-flop, ended SIGNOFF FAIL. Its
@@ -500,8 +678,10 @@ run leaves ``spec/values.csv`` and ``spec/table.md`` under
 ``build/signoff/damtap_crossings/`` or ``build/signoff/damtap_doubled_wire/``,
 prints its table and fails when a row is missed. ``VARIANT_JOBS`` sets how many
 benches run at once (every core by default). The crossings took 15 minutes
-at two benches at once (the corner crossings document), and the doubled-wire run of
-revision c237247 took 6396 s with eight benches at once, beside other work.
+at two benches at once before the monitor bench joined them (the corner
+crossings document). The doubled-wire run of revision c237247 took 6396 s
+with eight benches at once, beside other work, and that of revision bd45efa
+6613 s in its sign-off rows.
 Its figures and failures are in the design note on the doubled wire load and
 in the datasheet's margins table.
 ``make datasheet`` writes the tables and plots of ``doc/datasheet.rst`` from the
@@ -521,6 +701,14 @@ of their fixed seeds at every corner, where the sign-off run gives them the
 first ten. Its configuration is written by ``benches/variants.py`` like the
 ones above, and its results are recorded in the design note on the spacing
 under mismatch and in the monitor document.
+
+The line mismatch bench has run over all thirty seeds (revision d265c46,
+design note on the spacing under mismatch). The monitor bench has not: a
+``make mismatch-seeds`` on revision bd45efa, started at low priority beside
+the CI run, had reached the fourth seed of each corner after two hours and
+was stopped to leave the cores to the doubled-wire run and the crossings.
+Scaled from the ten seeds of the CI run, the target needs about 600
+core-minutes, 75 minutes of the whole machine.
 
 
 make attempt

@@ -117,7 +117,15 @@ the rows that need them, and the monitor's rows follow the line, loop,
 cycles and model rows, so with eight runs at once the monitor bench started
 about 47 minutes into the run, and its ff corner, the slowest at about 56
 core-minutes and with two fixed-error runs in series at its end, finished
-last. The planted faults then add about 14 minutes. The overrun stands in
+last. The planted faults then add about 14 minutes.
+
+A CI run of revision bd45efa with the machine to itself then took 4397 s,
+just under the 75 minutes, so the overrun of the runs above came from the
+work that shared the machine with them. Our own run of the same revision,
+beside the doubled-wire run and the crossings, took 9690 s, and in it the
+loop bench took 71 to 76 minutes of wall time at each corner, with 45 to
+56 core-minutes of its own. Each new bench now has to come with a cut of
+its own cost elsewhere. The overrun of each bench against its share stands in
 ``signoff/pending`` under ``bench-budgets``. The cuts left are the
 monitor's quiet holds (about 17 core-minutes at tt), the ripple runs of
 the loop bench (about 25 core-minutes a corner), and more workers for the

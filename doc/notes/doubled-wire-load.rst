@@ -145,5 +145,19 @@ ripple run gave figures. All figures are from the schematic at 0.30 fF.
   from +22.82 to +21.43 ps at ss, so the ceiling that misses at 0.15 fF is
   met there.
 
+Run of revision bd45efa
+-----------------------
+
+``make doubled-wire`` ran once more on revision bd45efa, whose CI run gives
+the README's figures, so that the datasheet's two wire loads come from one
+revision. It ran eight benches at once on 8 cores, beside the end of that
+CI run and the corner crossings, and ended SIGNOFF FAIL. Every figure of
+every bench equals that of the run of revision c237247 to the last digit,
+and the two benches that run c237247 lacked give: the monitor at ss, with a
+floor of 11.19 ps and a ceiling of 21.59 ps and both fixed runs agreeing,
+and the flow bench, which no wire load bears on, with the figures of the CI
+run. The sign-off rows took 6613 s, and the datasheet's margins table is
+drawn from this run and the CI run.
+
 The causes are those of the sections above, and none is mended yet
 (``doubled-wire-run`` in ``signoff/pending``).

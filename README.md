@@ -43,13 +43,12 @@ decision words, which is all the drift tracking there is.
 ## Results
 
 The table gives the figures of one run of `.ci/run` (`make check`, pytest
-beside `signoff run signoff/damtap.toml`) on revision c237247, in a fresh
+beside `signoff run signoff/damtap.toml`) on revision bd45efa, in a fresh
 clone with an empty HOME, on 8 cores, at the corners of the specification:
 tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +15 %) and ff (0.735 V,
--40 °C, passives -15 %). It ended SIGNOFF OPEN after 7186 s, with the three
-planted faults caught and 962 pytest cases passed, while a doubled-wire run
-shared the machine for its first 48 minutes. Every circuit figure is
-schematic, with 0.15 fF of wire on every net. The settling run holds
+-40 °C, passives -15 %). It ended SIGNOFF OPEN, with 30 of 36 rows passed,
+the three planted faults caught and 986 pytest cases passed. Every circuit
+figure is schematic, with 0.15 fF of wire on every net. The settling run holds
 refbuf, bbpd, pulse_gen, pump and the monitor as transistors around
 stand-ins of the line and dividers fitted at the corner, with dll_ctrl
 co-simulated, and the cycles run is ten reference cycles of the whole
@@ -85,14 +84,17 @@ the corner. A row marked pending misses its limit or has no figure yet, and
 | Failed checks of the logic bench | 0 | 0 | | | logic bench (model) |
 | Reference outside every band fails cleanly | 1 | 1 | | | logic bench (model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
+| Routing violations of dll_ctrl | 0 | 0 | | | flow bench |
+| Derate on cells and nets (%) | ≥ 5 | 5 | | | flow bench |
+| Setup slack at the slow corner (ns) | ≥ 0 | -1.048 (pending) | | | flow bench |
+| Hold slack at the slow corner (ns) | ≥ 0 | 0.062 | | | flow bench |
+| Setup slack at the fast corner (ns) | ≥ 0 | 0.007 | | | flow bench |
+| Hold slack at the fast corner (ns) | ≥ 0 | 0.020 | | | flow bench |
 | A refresh grant up to 250 ps after clk_logic gives one precharge | 1 (own row) | 1 | 1 | 1 | refresh bench |
 
-The flow bench of the logic came after that run. In the CI run of revision
-47c3fa7 it gave 0 routing violations, a 5 % derate, setup and hold slack of
--1.048 (pending) and 0.062 ns at the slow corner and 0.007 and 0.020 ns at
-the fast corner. That run ended SIGNOFF FAIL, because the line bench at ss
-passed its 30-minute time-out while other runs shared the machine; its other
-figures equal those above. The power and jitter rows have no bench yet.
+The flow bench times dll_ctrl at the kit's own slow and fast libraries, so
+its rows stand in the tt column. The power and jitter rows have no bench in
+this run.
 
 The datasheet (`doc/datasheet.rst`) adds the ports, registers, tuning curves,
 the lock transient and the margins at 0.30 fF of wire. Runs outside CI and
@@ -108,7 +110,9 @@ make check     # netlists, logic and Python package, then pytest beside signoff 
 
 `make settle` takes about 10 minutes on an idle machine and exits 0 when the
 loop locks. `make check` is the CI's test command (`.ci/run` calls it) and
-takes 90 to 120 minutes on 8 cores, over the 75 that CI allows (`bench-budgets` in `signoff/pending`). Only a `signoff` run whose last line reads
+took 4397 s on 8 cores in a CI run of revision bd45efa, just under the 75
+minutes that CI allows, and 9690 s in the run of the table above, which
+shared the machine with the doubled-wire run. Only a `signoff` run whose last line reads
 SIGNOFF PASS is signed off. While the pending list holds rows, the best
 verdict is SIGNOFF OPEN.
 
