@@ -276,6 +276,50 @@ missed there. The three corners ran at once, and for their first 28 minutes
 a doubled-wire run shared the machine, at loads of up to 32 on 8 cores, so
 the wall times are long.
 
+Over all thirty seeds
+~~~~~~~~~~~~~~~~~~~~~
+
+The same bench over all thirty seeds of the line mismatch bench, the
+deck without mismatch and the kept draw ran on revision bd45efa, one
+``signoff sim`` a corner on the configuration that ``make mismatch-seeds``
+writes, with four workers a corner and the three corners at once. All
+figures are from the schematic with 0.15 fF of wire on every net.
+
+==========================================  ==================  ==================  ==================
+Figure (ps)                                 tt                  ss                  ff
+==========================================  ==================  ==================  ==================
+1.8 GHz slow, mean and sigma of 30 seeds    +18.57, 2.15        +18.82, 2.08        +18.42, 1.77
+2.1 GHz fast, mean and sigma of 30 seeds    -13.80, 1.39        -13.49, 1.47        -13.80, 1.34
+1.8 GHz slow, \|mean\| + 3 sigma            25.03               25.06               23.74
+2.1 GHz fast, \|mean\| - 3 sigma            9.63                9.07                9.79
+1.8 GHz slow, seeds over 22 ps              18: +22.08          16: +22.42,         none (3: +21.40)
+                                                                18: +22.13,
+                                                                7: +22.04
+2.1 GHz fast, seed nearest the floor        5: -11.61           5: -11.14           5: -11.70
+kept draw, 1.8 GHz slow and 2.1 GHz fast    +21.44, -11.71      +22.82, -10.37      +21.41, -12.54
+trip_floor_ps (at least 10)                 11.61               10.37               11.70
+trip_ceiling_ps (at most 22)                22.08 (missed)      22.82 (missed)      21.41
+fixed run at 2.1 GHz, -10 ps                seed 5, 0000        kept draw, 0000     seed 5, 0000
+fixed run at 1.8 GHz, +22 ps                seed 18, 1111       kept draw, 0000     kept draw, 1111
+fixed_runs_agree                            1                   1                   1
+wall and CPU time (s)                       2408, 4517          1936, 3278          3084, 6340
+==========================================  ==================  ==================  ==================
+
+With thirty seeds the ceiling is missed at tt as well, by seed 18, whose
+fixed run at +22.00 ps tripped, 0.08 ps inside its predicted trip and so
+within the bench's bound. The ten seeds of the sign-off run miss it only at
+ss. Over thirty seeds the sigma of the slow side at 1.8 GHz is about 2.1 ps
+at tt and ss, against 1.8 to 1.9 ps over ten, and \|mean\| + 3 sigma is about
+25 ps, 3 ps over the ceiling. That is the picture of the design review's
+finding on the monitor window (R34): about two sigma of room on the slow
+side, so a few parts in a hundred miss the ceiling.
+
+At ff the ceiling holds over all thirty seeds, with \|mean\| + 3 sigma at
+23.7 ps. The floor holds at every corner, and \|mean\| - 3 sigma of the fast
+side at 2.1 GHz is 9.1 to 9.8 ps. ``signoff sim`` at ss and ff also lists
+the row ``monitor_quiet``, whose holds run at tt only, as not measured, and
+exits 1 for it.
+
 Results of the ramp bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

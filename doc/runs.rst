@@ -6,7 +6,7 @@ outside CI, by the make targets that the sign-off run does not call, and the
 results of earlier CI runs, each with its revision.
 
 The CI runs of revision bd45efa
-------------------------------
+-------------------------------
 
 ``.ci/run`` on revision bd45efa, in a fresh clone with an empty HOME, ended
 SIGNOFF OPEN after 9690 s on 8 cores: 30 of 36 rows passed, the three
@@ -702,13 +702,14 @@ first ten. Its configuration is written by ``benches/variants.py`` like the
 ones above, and its results are recorded in the design note on the spacing
 under mismatch and in the monitor document.
 
-The line mismatch bench has run over all thirty seeds (revision d265c46,
-design note on the spacing under mismatch). The monitor bench has not: a
-``make mismatch-seeds`` on revision bd45efa, started at low priority beside
-the CI run, had reached the fourth seed of each corner after two hours and
-was stopped to leave the cores to the doubled-wire run and the crossings.
-Scaled from the ten seeds of the CI run, the target needs about 600
-core-minutes, 75 minutes of the whole machine.
+The line mismatch bench has run over all thirty seeds on revision d265c46
+(design note on the spacing under mismatch). The monitor bench ran over all
+thirty on revision bd45efa, as one ``signoff sim`` a corner on the
+configuration that ``make mismatch-seeds`` writes, and its figures are in
+the monitor document (Over all thirty seeds). A whole ``make
+mismatch-seeds`` on revision bd45efa, started at low priority beside the CI
+run, had reached the fourth seed of each corner after two hours and was
+stopped to leave the cores to the doubled-wire run and the crossings.
 
 
 make attempt
