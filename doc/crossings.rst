@@ -57,7 +57,8 @@ the same revision and the end of its CI run, and its sign-off rows took
 the cores to the doubled-wire run's loop bench, which changes their wall
 time and nothing else. The figures at tt, ss and ff are those of the CI run
 of revision bd45efa. The line, skew, refresh and digital benches gave the
-same figures as the earlier runs of revisions 088e4be and 3322a5c.
+figures of the earlier runs of revisions 088e4be and 3322a5c to within
+0.001 GHz and 0.1 ps.
 
 =================== ========= ========= ========== ========== ========= ========= =========
 Run                 Lowest    Highest   Least      Monitor    Refresh   div4      deser4

@@ -13,13 +13,14 @@ SIGNOFF OPEN after 9690 s on 8 cores: 30 of 36 rows passed, the three
 planted faults were caught (1448 s) and 986 pytest cases passed. The
 doubled-wire run of the same revision shared the machine for the first 24
 minutes and the last hour, the corner crossings for the last 40 minutes,
-and an unfinished run of the mismatch benches over all their seeds, at low
-priority, for the first two hours, so its time is not the CI's own. Its
+an unfinished run of the mismatch benches over all their seeds, at low
+priority, for the first two hours, and the development runs of two new
+benches at the lowest priority, so its time is not the CI's own. Its
 figures are those of the README, and with the doubled-wire run of the same
 revision they make the datasheet's tables. Every figure it shares with the
 run of revision c237247 below is equal to the last digit, and its flow
-bench gave the same figures as the run of revision 47c3fa7. A CI run of the
-same revision with the machine to itself took 4397 s.
+bench gave the same figures as the run of revision 47c3fa7. The CI run at
+the landing of the same revision took 4397 s.
 
 The CI run of revision c237247
 ------------------------------

@@ -119,8 +119,8 @@ about 47 minutes into the run, and its ff corner, the slowest at about 56
 core-minutes and with two fixed-error runs in series at its end, finished
 last. The planted faults then add about 14 minutes.
 
-A CI run of revision bd45efa with the machine to itself then took 4397 s,
-just under the 75 minutes, so the overrun of the runs above came from the
+The CI run at the landing of revision bd45efa then took 4397 s, just under
+the 75 minutes, which suggests that the runs above were slowed mostly by the
 work that shared the machine with them. Our own run of the same revision,
 beside the doubled-wire run and the crossings, took 9690 s, and in it the
 loop bench took 71 to 76 minutes of wall time at each corner, with 45 to
