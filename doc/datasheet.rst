@@ -54,7 +54,7 @@ these.
    * - ``refin``
      - in
      - 1
-     - Reference clock, 1.8 to 2.1 GHz, full CMOS swing
+     - Reference clock, 1.8 to 2.1 GHz, full CMOS swing, 50 % duty cycle
    * - ``ph0`` .. ``ph31``
      - out
      - 32
@@ -292,8 +292,13 @@ Operating conditions
    * - Condition
      - Range
    * - Reference
-     - 1.8 to 2.1 GHz, 2.0 GHz nominal. The benches drive ``refin`` from a
-       clock source with 12 ps edges behind 100 Ohm
+     - 1.8 to 2.1 GHz, 2.0 GHz nominal, 50 % duty cycle. The complement
+       phases follow the falling edge of ``refin``, so a duty error moves
+       them against the true phases, and the loop can hold ``n16`` up to
+       twice that error from ``ref``. A reference of 49 % or 51 % duty fails
+       the static phase error or the phase spacing. The benches drive
+       ``refin`` at exactly 50 % duty from a clock source with 12 ps edges
+       behind 100 Ohm
    * - Supply
      - 0.70 V ±5 % (0.665 to 0.735 V)
    * - Temperature

@@ -510,6 +510,12 @@ around the fitted stand-ins), or cycles run (whole transistor deck).
      - Not built yet (``review-corners`` in ``signoff/pending``).
      - A case of the logic bench with a step a few cycles after ``frz``,
        when built.
+   * - R37
+     - A ``refin`` duty error moves the complement phases, so lock can hold
+       ``n16`` up to twice that error from ``ref``.
+     - medium
+     - Datasheet requires 50 % duty.
+     - No bench. Whole-top schematic runs at tt, 49 and 51 % duty.
    * - C1
      - At 125 °C after ``frz`` the leakage drifts the line faster than
        refreshes can return it.

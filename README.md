@@ -1,8 +1,9 @@
 # Damtap
 
 Damtap is a 32-phase delay-locked loop for the clocking of a serial-link
-receiver. It takes a 2.0 GHz reference (1.8 to 2.1 GHz) and delivers 32 phases
-spaced T/32, 15.625 ps at 2.0 GHz, which the samplers of several lanes share.
+receiver. It takes a 2.0 GHz reference (1.8 to 2.1 GHz, 50 % duty cycle) and
+delivers 32 phases spaced T/32, 15.625 ps at 2.0 GHz, which the samplers of
+several lanes share.
 It is built on ASAP7 LVT FinFETs (nmos_lvt, pmos_lvt) at 0.7 V ±5 % over
 -40 to 125 °C, as a pre-layout design on predictive models.
 
