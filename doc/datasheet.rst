@@ -296,7 +296,8 @@ Operating conditions
        phases follow the falling edge of ``refin``, so a duty error moves
        them against the true phases, and the loop can hold ``n16`` up to
        twice that error from ``ref``. A reference of 49 % or 51 % duty fails
-       the static phase error or the phase spacing. The benches drive
+       the static phase error or the phase spacing (schematic runs of the
+       whole analog top with dll_ctrl at tt). The benches drive
        ``refin`` at exactly 50 % duty from a clock source with 12 ps edges
        behind 100 Ohm
    * - Supply
