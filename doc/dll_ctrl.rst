@@ -568,10 +568,11 @@ after the reset release, settled within 1 ps in 24.1 ns and held lock with
 previous wrapper, which started fast mode on the first active edge, and the
 same ripple.
 
-``make rtl`` compiles the wrapper into ``build/rtl/dll_ctrl_cosim.vvp`` and
-writes ``build/rtl/dll_ctrl_cosim.param``, which gives that file's absolute
-path, since vvp opens it from the run folder. ``spice/dll_ctrl_cosim.sp``
-holds the subcircuit::
+``make rtl`` compiles the wrapper into ``build/rtl/dll_ctrl_cosim.vvp``.
+ngspice lowercases the file name that d_cosim hands to vvp, so the model
+opens ``dll_ctrl_cosim.vvp`` by name from the run folder, and the bench
+runner links the compiled file into every run folder. A run by hand needs
+the same link. ``spice/dll_ctrl_cosim.sp`` holds the subcircuit::
 
    .subckt dll_ctrl_cosim clk_logic rst_n pd_a0 pd_a1 pd_a2 pd_a3 pd_b0 pd_b1 pd_b2 pd_b3 lol_hit
    + band_preset0 band_preset1 band_preset2 hold_fast band0 band1 band2 preset pump_en frz

@@ -11,17 +11,11 @@ RTL_BENCH := $(RTL_DESIGN) tb/dll_ctrl_tb.sv
 
 .PHONY: rtl rtl-bench rtl-synth rtl-speed
 
-rtl: build/rtl/dll_ctrl_cosim.vvp build/rtl/dll_ctrl_cosim.param
+rtl: build/rtl/dll_ctrl_cosim.vvp
 
 build/rtl/dll_ctrl_cosim.vvp: $(RTL_COSIM)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s dll_ctrl_cosim -o $@ $(RTL_COSIM)
-
-# d_cosim hands this path to vvp, which opens it from the run folder, so it must be absolute
-build/rtl/dll_ctrl_cosim.param: build/rtl/dll_ctrl_cosim.vvp
-	@mkdir -p $(@D)
-	printf '%s\n' '* compiled dll_ctrl for spice/dll_ctrl_cosim.sp' \
-	  '.param dll_ctrl_vvp="$(abspath build/rtl/dll_ctrl_cosim.vvp)"' > $@
 
 build/rtl/dll_ctrl_tb.vvp: $(RTL_BENCH)
 	@mkdir -p $(@D)

@@ -1,8 +1,5 @@
 * dll_ctrl co-simulated in Icarus through d_cosim, shortest windows, hold_fast holds fast mode
 
-* Path of the compiled logic, written by `make rtl`
-.include ../build/rtl/dll_ctrl_cosim.param
-
 .subckt dll_ctrl_cosim clk_logic rst_n pd_a0 pd_a1 pd_a2 pd_a3 pd_b0 pd_b1 pd_b2 pd_b3 lol_hit
 + band_preset0 band_preset1 band_preset2 hold_fast band0 band1 band2 preset pump_en frz refresh_up refresh_dn lock error vdd vss
 
@@ -18,7 +15,8 @@ ain [%vd(hold_fast mid) %vd(band_preset2 mid) %vd(band_preset1 mid) %vd(band_pre
 alogic [d_hold_fast d_preset2 d_preset1 d_preset0 d_clk d_rst_n d_pd_a3 d_pd_a2 d_pd_a1 d_pd_a0 d_pd_b3 d_pd_b2 d_pd_b1 d_pd_b0 d_lol_hit]
 +      [d_band2 d_band1 d_band0 d_preset d_pump_en d_frz d_refresh_up d_refresh_dn d_lock d_error
 +       d_state2 d_state1 d_state0] logic
-.model logic d_cosim simulation="ivlng" sim_args=[{dll_ctrl_vvp}] delay=24p
+* ngspice lowercases this name, so build/rtl/dll_ctrl_cosim.vvp is linked into the run folder
+.model logic d_cosim simulation="ivlng" sim_args=["dll_ctrl_cosim.vvp"] delay=24p
 
 * outputs, 0 to 1 and then scaled to the supply
 aout [d_band2 d_band1 d_band0 d_preset d_pump_en d_frz d_refresh_up d_refresh_dn d_lock d_error

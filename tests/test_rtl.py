@@ -90,13 +90,19 @@ def cosim(tmp_path_factory):
     make("rtl")
     deck = deck_with_absolute_includes(ROOT / "tb/dll_ctrl_cosim.cir")
     assert ".param hold=0\n" in deck
+
+    # the compiled logic is read from a folder with capitals, which ngspice lowercases in d_cosim
+    logic_copy = tmp_path_factory.mktemp("Logic_With_Capitals") / spice.LOGIC.name
+    logic_copy.write_bytes(spice.LOGIC.read_bytes())
     names = [
         "t_fast", "t_fine", "t_lock", "output_delay", "lock_min", "frz_min", "preset_max",
         "error_max", "state_preset", "state_fast0", "state_fast1", "state_fine0", "state_fine1",
         "state_lock0", "state_lock1", "state_lock2", "band0_level", "band1_level", "band2_level",
         "up_rise", "up_fall", "up_area", "dn_rise", "dn_fall", "dn_area",
     ]
-    return spice.run(deck, tmp_path_factory.mktemp("dll_ctrl_cosim"), "dll_ctrl_cosim", names)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(spice, "LOGIC", logic_copy)
+        return spice.run(deck, tmp_path_factory.mktemp("dll_ctrl_cosim"), "dll_ctrl_cosim", names)
 
 
 def clock_edge(index):

@@ -30,6 +30,35 @@ def test_run_fails_on_unknown_subcircuit(tmp_path):
         spice.run(deck, tmp_path, "broken")
 
 
+def test_run_fails_when_vvp_cannot_open_its_file(tmp_path):
+    deck = "logic\nv1 a 0 1\n.control\necho /x/dll_ctrl_cosim.vvp: Unable to open input file.\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="unable to open input file"):
+        spice.run(deck, tmp_path, "logic")
+
+
+def test_run_links_the_compiled_logic(tmp_path, monkeypatch):
+    logic = tmp_path / "Build_With_Capitals" / "dll_ctrl_cosim.vvp"
+    logic.parent.mkdir()
+    logic.write_text("#! compiled logic\n")
+    monkeypatch.setattr(spice, "LOGIC", logic)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "dll_ctrl_cosim.vvp").symlink_to(tmp_path / "stale.vvp")
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.op\n.end\n"
+    spice.run(deck, folder, "divider")
+    assert (folder / "dll_ctrl_cosim.vvp").resolve() == logic.resolve()
+
+
+def test_run_without_compiled_logic(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "LOGIC", tmp_path / "none" / "dll_ctrl_cosim.vvp")
+    plain = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.tran 1n 10n\n.meas tran vb find v(b) at=5n\n.end\n"
+    assert spice.run(plain, tmp_path / "plain", "divider", measures=["vb"])["vb"] == pytest.approx(0.75, rel=1e-6)
+    needs_logic = f'logic\n.include "{spice.ROOT / "spice/dll_ctrl_cosim.sp"}"\n.tran 1p 1n\n.end\n'
+    with pytest.raises(spice.SpiceError, match="missing compiled logic"):
+        spice.run(needs_logic, tmp_path / "logic", "logic")
+    assert not (tmp_path / "logic" / "logic.log").exists()
+
+
 def test_wrdata_round_trip_and_garbled(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("time v(a)\n0 0.1\n1e-12 0.2\n")

@@ -21,7 +21,7 @@ MEASURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w]*)\s*=\s*({NUMBER})")
 FATAL = re.compile(
     r"(^\s*error\s*(?::|on\b|in\b)|simulation\(s\) aborted|timestep too small|singular matrix"
     r"|no such (?:vector|function)|could not find|unknown subckt|unable to find definition"
-    r"|measure .* failed|fatal)",
+    r"|measure .* failed|unable to open input file|fatal)",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -34,6 +34,10 @@ SPICE_NUMBER = re.compile(rf"^({NUMBER})(meg|[tgkmunpfa]?)f?$")
 PARAM_LINE = re.compile(r"^\.param\s", re.IGNORECASE)
 PARAM_ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
 INCLUDE_LINE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.IGNORECASE)
+
+# ngspice lowercases the file name that d_cosim hands to vvp, so a path with capitals never
+# reaches it. The compiled dll_ctrl is linked into every run folder and opened there by name.
+LOGIC = ROOT / "build/rtl/dll_ctrl_cosim.vvp"
 
 
 # The settling run's acquisition is the longest chain of the sign-off run, so every other
@@ -221,6 +225,18 @@ def parse_measures(text):
     return values
 
 
+def link_logic(folder, circuit):
+    """The compiled dll_ctrl under the name spice/dll_ctrl_cosim.sp opens, in the run folder."""
+    link = folder / LOGIC.name
+    if LOGIC.is_file():
+        if not (link.is_symlink() and link.resolve() == LOGIC.resolve()):
+            link.unlink(missing_ok=True)
+            link.symlink_to(LOGIC)
+    elif "d_cosim" in read_in(circuit).lower():
+        # vvp can hang ngspice when its file is missing, so the run is not started
+        raise SpiceError(f"missing compiled logic {LOGIC} (make rtl)")
+
+
 def run(deck, folder, name="bench", measures=(), extra_init=(), rawfile=None):
     """Run one deck in batch mode; fail on any ngspice error or missing measure.
 
@@ -232,6 +248,7 @@ def run(deck, folder, name="bench", measures=(), extra_init=(), rawfile=None):
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     circuit = folder / f"{name}.cir"
     circuit.write_text(deck if deck.endswith("\n") else deck + "\n")
+    link_logic(folder, circuit)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         result = subprocess.run(_command(circuit.name, rawfile), cwd=folder, stdout=out, stderr=subprocess.STDOUT)
