@@ -130,3 +130,12 @@ its own cost elsewhere. The overrun of each bench against its share stands in
 monitor's quiet holds (about 17 core-minutes at tt), the ripple runs of
 the loop bench (about 25 core-minutes a corner), and more workers for the
 monitor bench once the other benches have ended.
+
+The time also varies between runs of the same benches. The CI run at the
+landing of revision 7889fe4 took 4636 s. Fresh clones of revisions b94d846
+and 1380ab8, each run alone on the machine, took 3889 s and 4635 s, with
+3541 s and 4176 s of sign-off. The two revisions differ only in a datasheet
+sentence and in how the co-simulated logic reaches ngspice. Yet each bench
+run of over 200 s took 4 to 25 % more wall time in the second, the flow
+bench too (945 s and 1104 s), although it runs no ngspice. So the CI run
+can pass its 75 minutes with no change to its benches.

@@ -112,7 +112,8 @@ make check     # netlists, logic and Python package, then pytest beside signoff 
 `make settle` takes about 10 minutes on an idle machine and exits 0 when the
 loop locks. `make check` is the CI's test command (`.ci/run` calls it) and
 took 4397 s in the CI run at the landing of revision bd45efa, just under
-the 75 minutes that CI allows, and 9690 s in the run of the table above, which
+the 75 minutes that CI allows, 4635 s (over them) in a fresh clone of revision
+1380ab8 alone on the machine, and 9690 s in the run of the table above, which
 shared the machine with the doubled-wire run. Only a `signoff` run whose
 last line reads SIGNOFF PASS is signed off. While the pending list holds
 rows, the best verdict is SIGNOFF OPEN.
